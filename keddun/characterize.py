@@ -43,6 +43,7 @@ LIB_NAME = {"typ": "keddun_tall_typ_1p20V_25C", "slow": "keddun_tall_slow_1p08V_
 
 SIDE_SLEW = 0.05e-9          # slew of non-related inputs (s): they only set state
 LEAK_PHASE = 1e-6            # mid-stack nodes leak to their final level over ~1 us
+STATIC_POINTS = 2000   # leakage within 0.3 %, pin caps within 2.5 % of 20000 points (hrld_x1, maj3_x1)
 
 
 # ---------------------------------------------------------------- cell descriptions
@@ -284,7 +285,7 @@ def _ensure_deck(job):
     _W["key"] = key
 
 
-def _sim(job, init, ramps, cl, tstop, points=3000):
+def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
     """One transient; returns time, output, VDD current and every input source current."""
     s = _W["sess"]
     for p in job["inputs"]:
@@ -294,7 +295,7 @@ def _sim(job, init, ramps, cl, tstop, points=3000):
         s.cmd(f"alter @v{p.lower()}[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + " ]")
     if job["output"]:
         s.cmd(f"alter cl = {max(cl, 1e-18):.6e}")
-    step = max(10e-12, tstop / points)
+    step = step or max(10e-12, tstop / points)
     vecs = ([job["output"].lower()] if job["output"] else []) + ["vvdd#branch"] + \
         [f"v{p.lower()}#branch" for p in job["inputs"]] + [p.lower() for p in job["inputs"]]
     o = s.tran(f"{step:.3e}", f"{tstop:.4e}", vecs)
@@ -324,6 +325,26 @@ def _energy(o, pins, vdd, t0, t1):
     return float(np.trapezoid(p[m], t[m]) - base * (t[m][-1] - t[m][0]))
 
 
+# Arc windows: a phase lasts T = full input ramp + ARC_T0 + load x ARC_T_PER_F and is
+# lengthened (x2.5) until the output has settled within SETTLED x VDD, so T may start short.
+# The time step is a fixed fraction of T: points go where the edges are, not into a window
+# sized for the worst load (reference runs at 10x the points: see README, Liberty accuracy).
+ARC_T0 = 0.4e-9
+ARC_T_PER_F = 25e-9 / 1e-12
+STEPS_PER_PHASE = 100
+STEP_MIN = 1e-12
+STEPS_PER_RAMP = 300
+SETTLED = 0.02
+
+
+def _arc_step(T, slew):
+    """the larger of: the settling part of the window / STEPS_PER_PHASE, the input ramp /
+    STEPS_PER_RAMP (a slow input makes a slow output; 10x finer steps moved the delays
+    under 2 %), and STEP_MIN."""
+    ramp = slew / 0.6
+    return max(STEP_MIN, (T - ramp) / STEPS_PER_PHASE, ramp / STEPS_PER_RAMP)
+
+
 def job_arc(job):
     """One row of an arc's tables: fixed input slew, every load. Times in s."""
     _ensure_deck(job)
@@ -331,10 +352,10 @@ def job_arc(job):
     slew, phases, rel, out = job["slew"], job["phases"], job["related"], job["output"]
     rows = []
     for cl in job["loads"]:
-        T = slew / 0.6 + 1.5e-9 + cl * 60e-9 / 1e-12
+        T = slew / 0.6 + ARC_T0 + cl * ARC_T_PER_F
         for _try in range(3):
             init, ramps = phase_ramps(phases, vdd, T, rel, slew)
-            o = _sim(job, init, ramps, cl, T * len(phases))
+            o = _sim(job, init, ramps, cl, T * len(phases), step=_arc_step(T, slew))
             t, v = o["time"], o[out.lower()]
             res, ok = {}, True
             for k, (_, mark) in enumerate(phases):
@@ -347,7 +368,7 @@ def job_arc(job):
                     continue
                 rising = mark == "r"
                 end = np.interp(t1 - 1e-12, t, v)
-                if abs(end - (vdd if rising else 0.0)) > 0.05 * vdd:
+                if abs(end - (vdd if rising else 0.0)) > SETTLED * vdd:
                     ok = False
                     break
                 t50 = _cross(t, v, 0.5 * vdd, t0, t1, rising)
@@ -373,7 +394,7 @@ def job_static(job):
     vdd = CORNERS[job["corner"]].vdd
     phases, T = job["phases"], LEAK_PHASE
     init, ramps = phase_ramps(phases, vdd, T, None, SIDE_SLEW)
-    o = _sim(job, init, ramps, job["cl"], T * len(phases), points=20000)
+    o = _sim(job, init, ramps, job["cl"], T * len(phases), points=STATIC_POINTS)
     t = o["time"]
     states, cur = [], dict(phases[0][0])
     for k, (ch, _) in enumerate(phases):
@@ -403,7 +424,7 @@ def job_static(job):
 def _latch_run(job, d_ramps, g_ramps, d0, g0, tend):
     vdd = CORNERS[job["corner"]].vdd
     o = _sim(job, {"D": d0 * vdd, "GATE": g0 * vdd}, {"D": d_ramps, "GATE": g_ramps}, job["cl"],
-             tend, points=1500)
+             tend, points=CHECK_POINTS)
     return float(np.interp(tend - 1e-12, o["time"], o["q"])) / vdd
 
 
@@ -428,7 +449,9 @@ def _bisect(passes, lo, hi, tol):
     return hi
 
 
-SETTLE = 3e-9    # Q must sit at the right rail this long after the last input edge
+SETTLE = 1.5e-9  # Q must sit at the right rail this long after the last input edge (a late
+                 # settle counts as a fail: conservative; 3 ns gave the same values)
+CHECK_POINTS = 200  # per pass/fail run: PWL breakpoints resolve the race, 1500 gave the same values
 
 
 def job_constraint(job):
@@ -549,13 +572,25 @@ def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=N
     return results, cpu
 
 
-def netlist_for(root: Path, c: Cell, overrides: dict) -> Path:
+def extracted_path(c: Cell, build: str = "build") -> Path:
+    """where `keddun extract` (klayout-pex CC, pre_layout=0) leaves a cell's netlist."""
+    return Path(build) / "cells" / c.name / f"{c.name}.pex.spice"
+
+
+def netlist_for(root: Path, c: Cell, overrides: dict, extracted: bool = False,
+                build: str = "build") -> Path:
     if c.name in overrides:
         p = Path(overrides[c.name])
         if not p.exists():
             raise KeddunError(f"--netlist {c.name}: {p} does not exist")
         return p
-    return root / "cells" / c.file
+    if extracted:
+        p = extracted_path(c, build)
+        if not (root / p).exists():
+            raise KeddunError(f"--extracted: {p} missing (run `keddun cell {c.name}` and "
+                              f"`keddun extract` first, or `make extract`)")
+        return p
+    return Path("cells") / c.file
 
 
 def add_arguments(p: argparse.ArgumentParser):
@@ -563,6 +598,8 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--corner", nargs="*", choices=list(CORNERS), default=list(CORNERS))
     p.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                    help="use this netlist (e.g. build/cells/CELL/CELL.pex.sp) instead of cells/*.sp")
+    p.add_argument("--extracted", action="store_true",
+                   help="characterise build/cells/CELL/CELL.pex.spice (klayout-pex) of every cell")
     p.add_argument("--grid", type=int, default=0,
                    help="points per delay/power index (0 = the kit's full 7x7)")
     p.add_argument("--cgrid", type=int, default=0,
@@ -592,7 +629,8 @@ def run(args) -> int:
     grid = kit_grid(args.pdk_root)
     if args.grid or args.cgrid:
         grid = reduce_grid(grid, args.grid, args.cgrid)
-    netlists = {c.name: netlist_for(root, c, over) for c in cells if c.kind != "phys"}
+    netlists = {c.name: netlist_for(root, c, over, args.extracted, args.build)
+                for c in cells if c.kind != "phys"}
     t0 = time.time()
     saved = Path(args.build) / "lib" / "results.pkl"
     if args.rewrite:
@@ -636,6 +674,12 @@ if __name__ == "__main__":
 
 
 # ---------------------------------------------------------------- re-simulation check
+# A fresh run of the same netlists on this machine must land within these of the committed
+# Liberty (liberty.compare): bisection steps are 3 ps, table values carry 6 digits.
+FRESH_RTOL = 0.01
+FRESH_ATOL = 1e-5       # in the file's units (ns, pF, pJ, pW): the last printed digits
+FRESH_ATOL_TABLES = {"rise_constraint": 0.004, "fall_constraint": 0.004}   # 3 ps bisection
+
 def header_netlists(text: str) -> dict[str, str]:
     """cell (without prefix) -> netlist path, from the Liberty header comment."""
     head = text.split("*/", 1)[0]

@@ -103,7 +103,7 @@ def _templates(w: _W, g: dict) -> dict:
 
 
 def write_library(name, corner, cells, res, grid, netlists, root, prefix) -> str:
-    from .characterize import cell_width, ROW_H
+    from .characterize import cell_width, ROW_H, STEPS_PER_PHASE, STEPS_PER_RAMP
     w = _W()
     root = Path(root)
     w.lines.append("/*")
@@ -119,8 +119,11 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix) -> str
     w.lines.append(" a reduced index keeps the kit's first and last values and evenly spaced ones"
                    " between).")
     w.lines.append(" Inputs are linear ramps (table slew = 20-80 % time). Setup/hold/mpw: bisection"
-                   " to 3 ps on Q's final value (pass = Q settled to the right rail), not a")
-    w.lines.append(" delay push-out criterion. Internal energy = energy from VDD and the input"
+                   " to 3 ps on Q's final value (pass = Q settled to the right rail).")
+    w.lines.append(f" Time step: the larger of 1/{STEPS_PER_PHASE} of a phase's settling window and"
+                   f" 1/{STEPS_PER_RAMP} of the input ramp (against 10x finer steps on hrld_x1,"
+                   " inv_1, maj3_x1: delay within 2 %, transition 6 %, energy 7 %).")
+    w.lines.append(" Setup/hold: delay push-out is not used. Internal energy = energy from VDD and the input"
                    " sources - C_load*VDD^2 (rising output), above static power;")
     w.lines.append(" it can be negative on a pass-gate output (charged from D). Leakage: 1 us"
                    " after each state is set, VDD and input sources.")
@@ -356,3 +359,59 @@ def sta_check(libs, tcl: Path, timeout: float = 120) -> str:
     if bad or p.returncode != 0:
         raise KeddunError(f"OpenSTA: {bad[0] if bad else f'exit {p.returncode}'}")
     return out
+
+
+# ---------------------------------------------------------------- fresh-build equality
+_NUM = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
+
+
+def _skeleton(text: str) -> tuple[str, list[float]]:
+    """The file without its header comment, numbers replaced by '#', and the numbers."""
+    body = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    nums = [float(m.group(0)) for m in _NUM.finditer(body)]
+    return _NUM.sub("#", body), nums
+
+
+def compare(committed: str, fresh: str, rtol: float, atol: float, atol_by_table=None) -> list[str]:
+    """Differences between two Liberty texts: everything but numbers must match exactly
+    (cells, pins, arcs, attributes, table shapes, in order), each number within
+    rtol x |value| + atol (atol_by_table overrides atol inside the named tables, e.g.
+    bisected constraints). Returns one message per difference (at most 20)."""
+    sa, na = _skeleton(committed)
+    sb, nb = _skeleton(fresh)
+    if sa != sb:
+        la, lb = sa.splitlines(), sb.splitlines()
+        k = next((i for i, (x, y) in enumerate(zip(la, lb)) if x != y), min(len(la), len(lb)))
+        got = lb[k].strip() if k < len(lb) else "<end>"
+        want = la[k].strip() if k < len(la) else "<end>"
+        return [f"structure differs at line {k + 1} of the body: '{want}' vs '{got}'"]
+    bad = []
+    lines = sa.splitlines()
+    table, tab_of = "", []
+    for ln in lines:
+        m = re.match(r"\s*(\w+)\s*\(", ln)
+        if m:
+            table = m.group(1)
+        tab_of.append(table)
+    pos = [i for i, ln in enumerate(lines) for _ in range(ln.count("#"))]
+    for i, (a, b) in enumerate(zip(na, nb)):
+        tol = (atol_by_table or {}).get(tab_of[pos[i]], atol)
+        if abs(a - b) > rtol * max(abs(a), abs(b)) + tol:
+            bad.append(f"{_context(lines, pos[i])}: committed {a:g}, fresh {b:g}")
+            if len(bad) >= 20:
+                break
+    return bad
+
+
+def _context(lines: list[str], k: int) -> str:
+    """'cell (x) pin (y) <group>' around line k of a skeleton, for a readable message."""
+    names = {}
+    for ln in lines[:k + 1]:
+        m = re.match(r"\s*(cell|pin|timing|internal_power|leakage_power)\s*\(([^)]*)\)", ln)
+        if m:
+            names[m.group(1)] = m.group(2)
+            if m.group(1) == "cell":
+                names = {"cell": m.group(2)}
+    tab = next((re.match(r"\s*(\w+)", ln).group(1) for ln in reversed(lines[:k + 1])
+                if re.match(r"\s*\w+\s*\(", ln)), "")
+    return " ".join(f"{g} {v}" for g, v in names.items() if v) + f" {tab}"

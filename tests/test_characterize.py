@@ -86,7 +86,9 @@ def test_shape_check_catches_damage(tmp_path):
 @pytest.mark.parametrize("corner", list(C.CORNERS))
 def test_opensta_reads_without_warnings(corner):
     out = liberty.sta_check([LIBS[corner]], CASES / "char_sta.tcl")
-    assert "slack (MET)" in out and "hrld_x1" in out
+    # every report met; the last one is the path through hrld_x1 (l1)
+    assert "VIOLATED" not in out and out.count("slack (MET)") == 3
+    assert "hrld_x1" in out.split("Startpoint")[-1]
 
 
 @needs_sta
@@ -141,3 +143,35 @@ def test_netlist_override_recorded_and_failed_run_writes_nothing(tmp_path):
     assert _run(tmp_path, "--netlist", f"inv_1={CASES / 'char_inv_1_open.sp'}") == 2
     assert out.read_text() == text
     assert not [p for p in out.parent.iterdir() if p.name.startswith(".")]
+
+
+def test_extracted_without_extraction_is_one_line_error(tmp_path, capsys):
+    # --extracted on a build folder that holds no klayout-pex netlist: exit 2, one line, no file
+    assert _run(tmp_path, "--extracted") == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "inv_1.pex.spice missing" in err[0]
+    assert not (tmp_path / "lib").exists()
+
+
+def _first_value_scaled(text, cell, key, factor):
+    i = text.index(f"cell ({cell})")
+    k = text.index('"', text.index("values", text.index(key, i)))
+    e = text.index(",", k)
+    return text[:k + 1] + f"{float(text[k + 1:e]) * factor:.6g}" + text[e:]
+
+
+def test_fresh_build_compare_catches_damage():
+    text = LIBS["typ"].read_text()
+    assert liberty.compare(text, text, C.FRESH_RTOL, C.FRESH_ATOL, C.FRESH_ATOL_TABLES) == []
+    # a new date in the header comment is not a difference
+    assert liberty.compare(text, text.replace("UTC", "UTC (rerun)", 1), C.FRESH_RTOL,
+                           C.FRESH_ATOL, C.FRESH_ATOL_TABLES) == []
+    # damage 1: one delay 10 % off (beyond the stated noise)
+    msgs = liberty.compare(text, _first_value_scaled(text, "hrld_x1", "cell_rise", 1.1),
+                           C.FRESH_RTOL, C.FRESH_ATOL, C.FRESH_ATOL_TABLES)
+    assert len(msgs) == 1 and msgs[0].startswith("cell hrld_x1")
+    # damage 2: an arc's timing_sense changed (structure, compared exactly)
+    i = text.index("timing_sense", text.index("cell (inv_1)"))
+    bad = text[:i] + text[i:].replace("negative_unate", "positive_unate", 1)
+    msgs = liberty.compare(text, bad, C.FRESH_RTOL, C.FRESH_ATOL, C.FRESH_ATOL_TABLES)
+    assert msgs[0].startswith("structure differs")
