@@ -7,7 +7,11 @@ PY := .venv/bin/python
 KEDDUN := $(PY) -m keddun
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup tech views logic cells inject table lib doc block equiv test clean
+.PHONY: all setup tech views logic cells extract inject table lib doc block equiv test clean
+
+# every subckt of cells/*.sp (the schematic truth); the physical ones have nothing to extract
+CELLS := $(shell sed -n 's/^\.[sS][uU][bB][cC][kK][tT] \([^ ]*\).*/\1/p' cells/*.sp)
+LOGIC := $(filter-out TAP FILL%,$(CELLS))
 
 all: setup tech views logic
 
@@ -24,8 +28,22 @@ views: setup
 logic: setup
 	$(KEDDUN) logic --all --json build/logic.json --report report/logic.md
 
-lib: setup
-	$(PY) -m keddun.characterize --cgrid 2 --jobs $(JOBS) --out lib
+# one cell: layout + kit DRC + kit LVS (keddun cell exits 1 when either fails)
+build/cells/%/cell.ok: cells/*.sp keddun/layout.py keddun/lef.py | setup
+	$(KEDDUN) cell $*
+	touch $@
+
+build/cells/%/pex.ok: build/cells/%/cell.ok
+	$(KEDDUN) extract build/cells/$*/$*.gds $* build/cells/$* \
+	  --schematic $$(grep -l "^\.subckt $* " cells/*.sp)
+	touch $@
+
+cells: $(CELLS:%=build/cells/%/cell.ok)
+extract: $(LOGIC:%=build/cells/%/pex.ok)
+
+# Liberty on the klayout-pex netlists (typ + slow, 7x7 tables, 2x2 setup/hold)
+lib: extract
+	$(PY) -m keddun.characterize --extracted --cgrid 2 --jobs $(JOBS) --out lib
 
 doc: setup
 	$(PY) -m keddun.datasheet --out doc

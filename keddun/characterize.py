@@ -608,6 +608,9 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--out", default="lib", help="directory for the Liberty files")
     p.add_argument("--build", default="build")
     p.add_argument("--pdk-root")
+    p.add_argument("--compare", metavar="DIR",
+                   help="after writing, compare each Liberty with the one of the same name in DIR "
+                        "(e.g. the committed lib/): exit 1 on a difference beyond the stated noise")
     p.add_argument("--rewrite", action="store_true",
                    help="only rewrite Liberty from build/lib/results.pkl of the last run")
 
@@ -650,11 +653,40 @@ def run(args) -> int:
         out = Path(args.out) / f"{LIB_NAME[corner]}.lib"
         kit.atomic_write(out, text)
         print(f"wrote {out}", file=sys.stderr)
+    bad = []
+    if args.compare:
+        for corner in args.corner:
+            ref = Path(args.compare) / f"{LIB_NAME[corner]}.lib"
+            fresh = Path(args.out) / f"{LIB_NAME[corner]}.lib"
+            if not ref.exists():
+                raise KeddunError(f"--compare: {ref} does not exist")
+            text = ref.read_text()
+            if args.cells:      # a subset run compares only the cells it made
+                text = _only_cells(text, names)
+            msgs = liberty.compare(text, fresh.read_text(), FRESH_RTOL, FRESH_ATOL,
+                                   FRESH_ATOL_TABLES)
+            print(f"compare {fresh} with {ref}: {len(msgs)} difference(s)", file=sys.stderr)
+            bad += [f"  {corner}: {m}" for m in msgs]
     for n in names:
         if n in cpu:
             print(f"  {n}: {cpu[n]:.1f} s cpu", file=sys.stderr)
     print(f"total {wall:.1f} s wall on {args.jobs} workers", file=sys.stderr)
-    return 0
+    for m in bad:
+        print(m, file=sys.stderr)
+    return 1 if bad else 0
+
+
+def _only_cells(text: str, names: list[str]) -> str:
+    """the library text with only the named cells' groups (and everything outside cells)."""
+    out, i = [], 0
+    for m in re.finditer(r"^  cell \((\S+)\) \{$", text, re.M):
+        end = text.index("\n  }\n", m.start()) + 5
+        out.append(text[i:m.start()])
+        if m.group(1) in names:
+            out.append(text[m.start():end])
+        i = end
+    out.append(text[i:])
+    return "".join(out)
 
 
 def main(argv=None) -> int:

@@ -175,3 +175,12 @@ def test_fresh_build_compare_catches_damage():
     bad = text[:i] + text[i:].replace("negative_unate", "positive_unate", 1)
     msgs = liberty.compare(text, bad, C.FRESH_RTOL, C.FRESH_ATOL, C.FRESH_ATOL_TABLES)
     assert msgs[0].startswith("structure differs")
+
+
+def test_compare_with_committed_passes_fresh_and_catches_damage(tmp_path):
+    # a run compared with its own earlier output passes; with one delay 10 % off it fails
+    assert _run(tmp_path / "a") == 0
+    ref = tmp_path / "a" / "lib" / f"{C.LIB_NAME['typ']}.lib"
+    assert _run(tmp_path / "b", "--compare", str(ref.parent)) == 0
+    ref.write_text(_first_value_scaled(ref.read_text(), "inv_1", "cell_rise", 1.1))
+    assert _run(tmp_path / "c", "--compare", str(ref.parent)) == 1
