@@ -223,19 +223,25 @@ def pwl(v0: float, ramps: list[tuple[float, float, float]]) -> list[tuple[float,
     return [(t, at(t)) for t in ts]
 
 
-def phase_ramps(phases, vdd, T, related, slew):
-    """Phase list -> (initial values, ramps per pin); pin changes start at k*T."""
+def phase_ramps(phases, vdd, T, related, slew, short=None):
+    """Phase list -> (initial values, ramps per pin, phase boundaries). A phase lasts T;
+    with `short`, a phase that measures nothing (it only sets state, no output edge) lasts
+    its longest input ramp + short instead, since T is sized for the output's worst load."""
     init = dict(phases[0][0])
     cur = dict(init)
     ramps = {p: [] for p in init}
-    for k, (ch, _) in enumerate(phases[1:], start=1):
+    bounds = [0.0, T if (short is None or phases[0][1]) else short]
+    for ch, mark in phases[1:]:
+        t0, longest = bounds[-1], 0.0
         for p, v in ch.items():
             if cur.get(p) == v:
                 continue
             r = (slew if p == related else SIDE_SLEW) / 0.6
-            ramps.setdefault(p, []).append((k * T, (v - cur.get(p, 0)) * vdd, r))
+            ramps.setdefault(p, []).append((t0, (v - cur.get(p, 0)) * vdd, r))
             cur[p] = v
-    return {p: v * vdd for p, v in init.items()}, ramps
+            longest = max(longest, r)
+        bounds.append(t0 + (T if (short is None or mark) else longest + short))
+    return {p: v * vdd for p, v in init.items()}, ramps, bounds
 
 
 # ---------------------------------------------------------------- worker side
@@ -333,6 +339,7 @@ ARC_T0 = 0.4e-9
 ARC_T_PER_F = 25e-9 / 1e-12
 STEPS_PER_PHASE = 100
 STEP_MIN = 1e-12
+STATE_PHASE = 1e-9   # after its last input ramp, a phase that only sets state (no edge measured)
 STEPS_PER_RAMP = 300
 SETTLED = 0.02
 
@@ -354,14 +361,14 @@ def job_arc(job):
     for cl in job["loads"]:
         T = slew / 0.6 + ARC_T0 + cl * ARC_T_PER_F
         for _try in range(3):
-            init, ramps = phase_ramps(phases, vdd, T, rel, slew)
-            o = _sim(job, init, ramps, cl, T * len(phases), step=_arc_step(T, slew))
+            init, ramps, bounds = phase_ramps(phases, vdd, T, rel, slew, STATE_PHASE)
+            o = _sim(job, init, ramps, cl, bounds[-1], step=_arc_step(T, slew))
             t, v = o["time"], o[out.lower()]
             res, ok = {}, True
             for k, (_, mark) in enumerate(phases):
                 if not mark:
                     continue
-                t0, t1 = k * T, (k + 1) * T
+                t0, t1 = bounds[k], bounds[k + 1]
                 e = _energy(o, job["inputs"], vdd, t0, t1)
                 if mark in ("pr", "pf"):
                     res.setdefault(mark, []).append(e)
@@ -393,7 +400,7 @@ def job_static(job):
     _ensure_deck(job)
     vdd = CORNERS[job["corner"]].vdd
     phases, T = job["phases"], LEAK_PHASE
-    init, ramps = phase_ramps(phases, vdd, T, None, SIDE_SLEW)
+    init, ramps, _ = phase_ramps(phases, vdd, T, None, SIDE_SLEW)
     o = _sim(job, init, ramps, job["cl"], T * len(phases), points=STATIC_POINTS)
     t = o["time"]
     states, cur = [], dict(phases[0][0])
@@ -464,7 +471,6 @@ def job_constraint(job):
     vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], 3e-12
     out = []
-    est = None
     for ds, gs in job["points"]:
         rd, rg = ds / 0.6, gs / 0.6
         if kind != "mpw":
@@ -494,13 +500,33 @@ def job_constraint(job):
                     if abs(q - new) >= 0.1:
                         return False
                 return True
-        if est is None:
+        c, w = _predict(job["points"], out, ds, gs)
+        if c is None:
             lo, hi = (-1e-9, 1e-9) if kind != "mpw" else (0.0, 1e-9)
         else:
-            lo, hi = est - 0.06e-9, est + 0.06e-9
-        est = _bisect(ok, lo, hi, tol)
-        out.append(est)
+            lo, hi = c - w, c + w
+        out.append(_bisect(ok, lo, hi, tol))
     return out
+
+
+def _predict(points, done, ds, gs):
+    """(centre, half width) of the first bracket for point (ds, gs) from the points found.
+
+    Across the kit's slew grid a check moves by up to ~0.2 x the change of the full ramps, and
+    the D and GATE slews act nearly additively, so a grid corner with its three neighbours
+    known is predicted as a + b - c within +-40 ps; otherwise the nearest point found, widened
+    by a quarter of the ramp change (a wrong guess only costs bracket expansions)."""
+    if not done:
+        return None, None
+    got = dict(zip(points, done))
+    d_prev = [d for d, g in got if d < ds and (d, gs) in got]
+    g_prev = [g for d, g in got if g < gs and (ds, g) in got]
+    if d_prev and g_prev:
+        d0, g0 = max(d_prev), max(g_prev)
+        if (d0, g0) in got:
+            return got[(d0, gs)] + got[(ds, g0)] - got[(d0, g0)], 0.04e-9
+    (d1, g1), v = min(got.items(), key=lambda kv: abs(kv[0][0] - ds) + abs(kv[0][1] - gs))
+    return v, 0.04e-9 + 0.25 * (abs(ds - d1) + abs(gs - g1)) / 0.6
 
 
 _JOBS = {"arc": job_arc, "static": job_static, "constraint": job_constraint}

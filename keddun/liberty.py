@@ -122,7 +122,7 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix) -> str
                    " to 3 ps on Q's final value (pass = Q settled to the right rail).")
     w.lines.append(f" Time step: the larger of 1/{STEPS_PER_PHASE} of a phase's settling window and"
                    f" 1/{STEPS_PER_RAMP} of the input ramp (against 10x finer steps on hrld_x1,"
-                   " inv_1, maj3_x1: delay within 2 %, transition 6 %, energy 7 %).")
+                   " inv_1, maj3_x1: delay within 2 %, transition 8 %, energy 8 %).")
     w.lines.append(" Setup/hold: delay push-out is not used. Internal energy = energy from VDD and the input"
                    " sources - C_load*VDD^2 (rising output), above static power;")
     w.lines.append(" it can be negative on a pass-gate output (charged from D). Leakage: 1 us"
