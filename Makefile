@@ -43,7 +43,7 @@ extract: $(LOGIC:%=build/cells/%/pex.ok)
 
 # Liberty on the klayout-pex netlists (typ + slow, 7x7 tables, 2x2 setup/hold)
 lib: extract
-	$(PY) -m keddun.characterize --extracted --cgrid 2 --jobs $(JOBS) --out lib
+	$(PY) -m keddun.characterize --extracted --jobs $(JOBS) --out lib
 
 doc: setup
 	$(PY) -m keddun.datasheet --out doc

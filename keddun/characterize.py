@@ -628,8 +628,9 @@ def add_arguments(p: argparse.ArgumentParser):
                    help="characterise build/cells/CELL/CELL.pex.spice (klayout-pex) of every cell")
     p.add_argument("--grid", type=int, default=0,
                    help="points per delay/power index (0 = the kit's full 7x7)")
-    p.add_argument("--cgrid", type=int, default=0,
-                   help="points per setup/hold/mpw index (0 = the kit's full 4x4)")
+    p.add_argument("--cgrid", type=int, default=2,
+                   help="points per setup/hold/mpw index (default 2: the kit's first and last "
+                        "slews, what 20 min on 2 cores allows; 0 = the kit's full 4x4)")
     p.add_argument("--jobs", "-j", type=int, default=os.cpu_count() or 2)
     p.add_argument("--out", default="lib", help="directory for the Liberty files")
     p.add_argument("--build", default="build")

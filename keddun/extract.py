@@ -306,12 +306,8 @@ def extract(gds, topcell, outdir, mode="CC", schematic=None, verify_lvs=True) ->
 
 def cdl_to_ngspice(cdl, topcell) -> str:
     """The schematic subckt with M lines turned into the kit's X-call form (pre_layout=1)."""
-    from .netlist import parse_text
-    text = Path(cdl).read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(topcell)}\b.*?^\.ends\b.*?$", text, re.I | re.M | re.S)
-    if not m:
-        raise KeddunError(f"{cdl}: no subckt {topcell}")
-    sub = parse_text(m.group(0), cdl).get(topcell)
+    from .netlist import parse_text, subckt_block
+    sub = parse_text(subckt_block(cdl, topcell), cdl).get(topcell)
     lines = [f".subckt {sub.name} " + " ".join(sub.ports)]
     for t in sub.mos:
         lines.append(f"X{t.name} {t.d} {t.g} {t.s} {t.b} {t.model} w={t.w:.4g} l={t.l:.4g} "

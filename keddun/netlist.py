@@ -214,3 +214,14 @@ def parse_file(path: str | Path) -> Library:
     except OSError as e:
         raise NetlistError(f"{path}: cannot read ({e.strerror})") from None
     return parse_text(text, path)
+
+
+def subckt_block(path, cell: str) -> str:
+    """The text of one `.subckt cell ... .ends` block of a netlist file (e.g. the kit's CDL,
+    read at run time, never copied); a one-line error when the file has no such subckt."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b.*?$", Path(path).read_text(),
+                  re.I | re.M | re.S)
+    if not m:
+        raise KeddunError(f"{path}: no subckt {cell}")
+    return m.group(0)
+

@@ -139,7 +139,10 @@ def main(argv=None) -> int:
     stage("4 ngspice vs Verilog", lambda: run("equiv", [PY, "-m", "pytest", "-q", "-n", str(a.jobs),
                                                          "-p", "no:cacheprovider", "tests/test_equiv.py"]))
     stage("5 OpenROAD block + DRC/LVS", lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]))
-    stage("6 Liberty fresh + re-sim", lambda: run("lib", [PY, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+    stage("6 Liberty regenerated = lib/", lambda: run("lib_fresh", [
+        PY, "-m", "keddun.characterize", "--extracted", "--jobs", str(a.jobs),
+        "--out", "build/lib_fresh", "--compare", "lib"]))
+    stage("6 Liberty checks + re-sim", lambda: run("lib", [PY, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                                                         "tests/test_characterize.py"]))
     stage("7 XOR vs kit cells", lambda: run("xor", [PY, "-m", "keddun.xor",
                                                    *[str(p) for p in sorted(Path("build/cells").glob("*/*.gds"))

@@ -22,7 +22,7 @@ from . import KeddunError
 from . import logic
 from .catalog import family_of, netlist_cells
 from .kit import atomic_write, kit_path
-from .netlist import parse_file, parse_text
+from .netlist import parse_file, parse_text, subckt_block
 from .spice import corner, deck_cell_text, model_lines, run_batch, run_dir
 
 REF = "sg13g2_dlhq_1"
@@ -111,11 +111,9 @@ def kit_lib_delay(corner_name: str) -> float | None:
 
 def kit_cell(cdl: Path, cell: str):
     """One subckt of the kit's CDL, read at run time (never copied), as a Library with .text."""
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b.*?$", cdl.read_text(), re.I | re.M | re.S)
-    if not m:
-        raise KeddunError(f"{cdl}: no subckt {cell}")
-    lib = parse_text(m.group(0), cdl)
-    lib.text = m.group(0) + "\n"
+    block = subckt_block(cdl, cell)
+    lib = parse_text(block, cdl)
+    lib.text = block + "\n"
     return lib
 
 
