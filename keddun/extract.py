@@ -27,7 +27,7 @@ import time
 from pathlib import Path
 
 from . import KeddunError
-from .kit import atomic_write, kit_dir, kit_path, tool_env
+from .kit import atomic_write, kit_path, tool_env
 
 REPO = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VDD", "VSS", "0", "GND", "VSUBS")

@@ -55,7 +55,7 @@ def _bench(job):
     # delay: GATE high, D rises at 1 ns and falls at 3 ns
     # power: from 6 ns, GATE period T; D toggles once per 2 periods while GATE is low
     g = ["0 {0}".format(v), f"6n {v}"]
-    d = [f"0 0", f"1n 0", f"{1 + s:.4f}n {v}", f"3n {v}", f"{3 + s:.4f}n 0"]
+    d = ["0 0", "1n 0", f"{1 + s:.4f}n {v}", f"3n {v}", f"{3 + s:.4f}n 0"]
     lvl, t = 0, 6.0
     for k in range(8):
         g += [f"{t + T / 2:.4f}n {v}", f"{t + T / 2 + s:.4f}n 0", f"{t + T:.4f}n 0", f"{t + T + s:.4f}n {v}"]
