@@ -225,12 +225,15 @@ def pwl(v0: float, ramps: list[tuple[float, float, float]]) -> list[tuple[float,
 
 def phase_ramps(phases, vdd, T, related, slew, short=None):
     """Phase list -> (initial values, ramps per pin, phase boundaries). A phase lasts T;
-    with `short`, a phase that measures nothing (it only sets state, no output edge) lasts
-    its longest input ramp + short instead, since T is sized for the output's worst load."""
+    with `short`, a phase without an output edge (it sets state, or measures the energy of
+    an input edge that leaves the output alone: 'pr'/'pf') lasts its longest input ramp +
+    short instead, since T is sized for the output's worst load."""
     init = dict(phases[0][0])
     cur = dict(init)
     ramps = {p: [] for p in init}
-    bounds = [0.0, T if (short is None or phases[0][1]) else short]
+    def full(mark):     # only a measured output edge needs the load-sized window
+        return short is None or mark in ("r", "f")
+    bounds = [0.0, T if full(phases[0][1]) else short]
     for ch, mark in phases[1:]:
         t0, longest = bounds[-1], 0.0
         for p, v in ch.items():
@@ -240,7 +243,7 @@ def phase_ramps(phases, vdd, T, related, slew, short=None):
             ramps.setdefault(p, []).append((t0, (v - cur.get(p, 0)) * vdd, r))
             cur[p] = v
             longest = max(longest, r)
-        bounds.append(t0 + (T if (short is None or mark) else longest + short))
+        bounds.append(t0 + (T if full(mark) else longest + short))
     return {p: v * vdd for p, v in init.items()}, ramps, bounds
 
 
@@ -339,7 +342,7 @@ ARC_T0 = 0.4e-9
 ARC_T_PER_F = 25e-9 / 1e-12
 STEPS_PER_PHASE = 100
 STEP_MIN = 1e-12
-STATE_PHASE = 1e-9   # after its last input ramp, a phase that only sets state (no edge measured)
+STATE_PHASE = 1e-9   # after its last input ramp, a phase without an output edge
 STEPS_PER_RAMP = 300
 SETTLED = 0.02
 
