@@ -39,6 +39,7 @@ build/cells/%/pex.ok: build/cells/%/cell.ok
 	touch $@
 
 cells: $(CELLS:%=build/cells/%/cell.ok)
+	$(PY) -m keddun.views --lef lef/keddun_tall.lef
 extract: $(LOGIC:%=build/cells/%/pex.ok)
 
 # Liberty on the klayout-pex netlists (typ + slow, 7x7 tables, 2x2 setup/hold)

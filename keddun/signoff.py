@@ -132,6 +132,8 @@ def main(argv=None) -> int:
             f"; failed: {' '.join(bad)}" if bad else "")
 
     stage("1 rebuild cells", lambda: build_cells(cells, a.jobs, logs))
+    stage("1 LEF = lef/keddun_tall.lef", lambda: run("lef", [PY, "-m", "keddun.views", "--check-lef",
+                                                           "lef/keddun_tall.lef"]))
     stage("2 kit DRC per cell", lambda: verdicts(cells, "drc"))
     stage("2 kit DRC abutment", drc_abut)
     stage("3 kit LVS per cell", lambda: verdicts(cells, "lvs"))

@@ -1,5 +1,6 @@
 """Verilog view: fresh, compiles in Icarus, and each model behaves as its family says."""
 import random
+from pathlib import Path
 
 import pytest
 
@@ -69,3 +70,35 @@ def test_damaged_model_is_caught(root, tmp_path):
     assert not check(tmp_path, bad, "maj3_x1", root / "cells")[0]
     latch = module("hrld_x1", root / "cells").replace("if (GATE)", "if (!GATE)")
     assert not check(tmp_path, latch, "hrld_x1", root / "cells")[0]
+
+
+def _fake_lef(name, x1="1.440"):
+    return (f"VERSION 5.8 ;\n\nMACRO {name}\n  CLASS CORE ;\n  SIZE {x1} BY 5.040 ;\n"
+            f"  PIN A\n    PORT\n      LAYER Metal1 ;\n      RECT 0.095 1.095 0.935 1.305 ;\n"
+            f"    END\n  END A\nEND {name}\n\nEND LIBRARY\n")
+
+
+def test_merged_lef_equality_and_damage(tmp_path):
+    from keddun import views as V
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "inv.sp").write_text((Path(__file__).parent.parent / "cells/inv.sp").read_text())
+    build = tmp_path / "build"
+    for n in all_cells(cells):          # inv_1, inv_2 and the physical TAP/FILL cells
+        (build / n).mkdir(parents=True)
+        (build / n / f"{n}.lef").write_text(_fake_lef(n))
+    out = tmp_path / "keddun_tall.lef"
+    args = ["--cells-dir", str(cells), "--build-cells", str(build)]
+    assert V.main(["--lef", str(out), *args]) == 0
+    text = out.read_text()
+    assert text.count("\nMACRO ") == len(all_cells(cells)) and text.endswith("END LIBRARY\n")
+    assert V.main(["--check-lef", str(out), *args]) == 0
+    # damage: a fresh inv_2 one site wider than the committed file says
+    (build / "inv_2" / "inv_2.lef").write_text(_fake_lef("inv_2", "1.920"))
+    msgs = V.lef_differences(out, V.merged_lef(build, cells))
+    assert len(msgs) == 1 and "1.920" in msgs[0]
+    assert V.main(["--check-lef", str(out), *args]) == 1
+    # a cell never built: one-line error, exit 2, nothing written
+    (build / "inv_1" / "inv_1.lef").unlink()
+    assert V.main(["--lef", str(tmp_path / "new.lef"), *args]) == 2
+    assert not (tmp_path / "new.lef").exists()
