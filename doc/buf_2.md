@@ -14,7 +14,7 @@ Layout: [`build/cells/buf_2/buf_2.png`](../build/cells/buf_2/buf_2.png) (built, 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.92 fF |
+| A | input | 2.32 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -23,7 +23,7 @@ Layout: [`build/cells/buf_2/buf_2.png`](../build/cells/buf_2/buf_2.png) (built, 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 83.7 ps, cell_fall 87.6 ps, rise_transition 29.7 ps, fall_transition 29.9 ps |
-| slow | A -> Y | combinational | cell_rise 124.2 ps, cell_fall 127.0 ps, rise_transition 45.1 ps, fall_transition 46.2 ps |
+| typ | A -> Y | combinational | cell_rise 83.3 ps, cell_fall 85.6 ps, rise_transition 26.9 ps, fall_transition 27.4 ps |
+| slow | A -> Y | combinational | cell_rise 124.8 ps, cell_fall 125.2 ps, rise_transition 42.1 ps, fall_transition 43.7 ps |
 
-Leakage (mean over states): typ 123.6 pW, slow 643.3 pW
+Leakage (mean over states): typ 119.0 pW, slow 641.6 pW

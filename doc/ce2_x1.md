@@ -14,8 +14,8 @@ Layout: [`build/cells/ce2_x1/ce2_x1.png`](../build/cells/ce2_x1/ce2_x1.png) (bui
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.24 fF |
-| B | input | 2.24 fF |
+| A | input | 2.00 fF |
+| B | input | 2.09 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,9 +24,9 @@ Layout: [`build/cells/ce2_x1/ce2_x1.png`](../build/cells/ce2_x1/ce2_x1.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 69.3 ps, cell_fall 67.1 ps, rise_transition 63.2 ps, fall_transition 56.8 ps |
-| typ | B -> Y | combinational | cell_rise 72.8 ps, cell_fall 76.3 ps, rise_transition 62.7 ps, fall_transition 56.0 ps |
-| slow | A -> Y | combinational | cell_rise 101.9 ps, cell_fall 102.7 ps, rise_transition 93.9 ps, fall_transition 91.0 ps |
-| slow | B -> Y | combinational | cell_rise 104.9 ps, cell_fall 113.7 ps, rise_transition 93.2 ps, fall_transition 90.8 ps |
+| typ | A -> Y | combinational | cell_rise 68.5 ps, cell_fall 67.9 ps, rise_transition 63.1 ps, fall_transition 58.0 ps |
+| typ | B -> Y | combinational | cell_rise 72.2 ps, cell_fall 74.4 ps, rise_transition 63.5 ps, fall_transition 57.7 ps |
+| slow | A -> Y | combinational | cell_rise 101.7 ps, cell_fall 103.9 ps, rise_transition 95.2 ps, fall_transition 93.8 ps |
+| slow | B -> Y | combinational | cell_rise 105.0 ps, cell_fall 111.7 ps, rise_transition 95.3 ps, fall_transition 93.7 ps |
 
-Leakage (mean over states): typ 40.9 pW, slow 151.7 pW
+Leakage (mean over states): typ 33.3 pW, slow 163.8 pW

@@ -14,8 +14,8 @@ Layout: [`build/cells/cgce2_x1/cgce2_x1.png`](../build/cells/cgce2_x1/cgce2_x1.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.26 fF |
-| B | input | 2.16 fF |
+| A | input | 1.99 fF |
+| B | input | 2.00 fF |
 | CLK | input |  |
 | NCK | input |  |
 | Y | output |  |
@@ -26,9 +26,9 @@ Layout: [`build/cells/cgce2_x1/cgce2_x1.png`](../build/cells/cgce2_x1/cgce2_x1.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 124.2 ps, cell_fall 114.7 ps, rise_transition 102.6 ps, fall_transition 95.8 ps |
-| typ | B -> Y | combinational | cell_rise 128.7 ps, cell_fall 127.9 ps, rise_transition 102.5 ps, fall_transition 95.8 ps |
-| slow | A -> Y | combinational | cell_rise 185.5 ps, cell_fall 181.4 ps, rise_transition 156.9 ps, fall_transition 157.3 ps |
-| slow | B -> Y | combinational | cell_rise 191.2 ps, cell_fall 200.3 ps, rise_transition 157.1 ps, fall_transition 157.7 ps |
+| typ | A -> Y | combinational | cell_rise 115.4 ps, cell_fall 107.4 ps, rise_transition 101.1 ps, fall_transition 94.6 ps |
+| typ | B -> Y | combinational | cell_rise 120.2 ps, cell_fall 116.5 ps, rise_transition 101.1 ps, fall_transition 94.5 ps |
+| slow | A -> Y | combinational | cell_rise 174.3 ps, cell_fall 171.6 ps, rise_transition 156.0 ps, fall_transition 157.3 ps |
+| slow | B -> Y | combinational | cell_rise 179.8 ps, cell_fall 184.2 ps, rise_transition 156.0 ps, fall_transition 157.5 ps |
 
-Leakage (mean over states): typ 54.9 pW, slow 210.5 pW
+Leakage (mean over states): typ 50.5 pW, slow 214.0 pW

@@ -14,8 +14,8 @@ Layout: [`build/cells/cgce2_x2/cgce2_x2.png`](../build/cells/cgce2_x2/cgce2_x2.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 4.57 fF |
-| B | input | 4.31 fF |
+| A | input | 3.81 fF |
+| B | input | 3.72 fF |
 | CLK | input |  |
 | NCK | input |  |
 | Y | output |  |
@@ -26,9 +26,9 @@ Layout: [`build/cells/cgce2_x2/cgce2_x2.png`](../build/cells/cgce2_x2/cgce2_x2.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 99.3 ps, cell_fall 91.1 ps, rise_transition 69.2 ps, fall_transition 65.5 ps |
-| typ | B -> Y | combinational | cell_rise 103.8 ps, cell_fall 104.1 ps, rise_transition 68.9 ps, fall_transition 65.4 ps |
-| slow | A -> Y | combinational | cell_rise 146.3 ps, cell_fall 141.8 ps, rise_transition 104.6 ps, fall_transition 106.4 ps |
-| slow | B -> Y | combinational | cell_rise 151.9 ps, cell_fall 160.5 ps, rise_transition 104.7 ps, fall_transition 107.1 ps |
+| typ | A -> Y | combinational | cell_rise 92.0 ps, cell_fall 85.4 ps, rise_transition 64.4 ps, fall_transition 61.5 ps |
+| typ | B -> Y | combinational | cell_rise 97.7 ps, cell_fall 94.5 ps, rise_transition 64.2 ps, fall_transition 61.4 ps |
+| slow | A -> Y | combinational | cell_rise 137.2 ps, cell_fall 133.1 ps, rise_transition 97.9 ps, fall_transition 101.2 ps |
+| slow | B -> Y | combinational | cell_rise 144.0 ps, cell_fall 145.9 ps, rise_transition 97.8 ps, fall_transition 101.3 ps |
 
-Leakage (mean over states): typ 109.1 pW, slow 407.7 pW
+Leakage (mean over states): typ 121.2 pW, slow 432.2 pW

@@ -6,7 +6,7 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 9.60 x 5.04 um | 48.38 um2 | 24 |
+| 10.08 x 5.04 um | 50.80 um2 | 24 |
 
 Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) (built, not committed)
 
@@ -14,8 +14,8 @@ Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 5.10 fF |
-| GATE | input | 2.80 fF |
+| D | input | 5.34 fF |
+| GATE | input | 2.61 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 116.8 ps, cell_fall 116.9 ps, rise_transition 38.0 ps, fall_transition 37.0 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 163.3 ps, cell_fall 175.0 ps, rise_transition 38.4 ps, fall_transition 37.4 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -26.4 ps, fall_constraint 19.6 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 28.3 ps, fall_constraint -17.6 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 102.7 ps |
-| slow | D -> Q | combinational | cell_rise 174.5 ps, cell_fall 174.7 ps, rise_transition 56.7 ps, fall_transition 58.4 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 250.5 ps, cell_fall 268.9 ps, rise_transition 56.3 ps, fall_transition 58.5 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -37.6 ps, fall_constraint 29.9 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 39.6 ps, fall_constraint -28.0 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 145.6 ps |
+| typ | D -> Q | combinational | cell_rise 127.5 ps, cell_fall 126.6 ps, rise_transition 38.1 ps, fall_transition 37.8 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 185.3 ps, cell_fall 195.5 ps, rise_transition 38.0 ps, fall_transition 37.9 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -28.6 ps, fall_constraint 19.3 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 30.5 ps, fall_constraint -17.4 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 114.3 ps |
+| slow | D -> Q | combinational | cell_rise 194.7 ps, cell_fall 192.9 ps, rise_transition 58.9 ps, fall_transition 61.7 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 291.0 ps, cell_fall 306.4 ps, rise_transition 58.8 ps, fall_transition 61.9 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -41.8 ps, fall_constraint 31.4 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 43.8 ps, fall_constraint -29.5 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 167.0 ps |
 
-Leakage (mean over states): typ 393.9 pW, slow 2414.1 pW
+Leakage (mean over states): typ 379.7 pW, slow 2409.0 pW
 
 ## Radiation
 

@@ -14,8 +14,8 @@ Layout: [`build/cells/dice_x2/dice_x2.png`](../build/cells/dice_x2/dice_x2.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 5.10 fF |
-| GATE | input | 2.80 fF |
+| D | input | 6.30 fF |
+| GATE | input | 2.65 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/dice_x2/dice_x2.png`](../build/cells/dice_x2/dice_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 117.0 ps, cell_fall 117.8 ps, rise_transition 29.2 ps, fall_transition 28.8 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 163.1 ps, cell_fall 175.9 ps, rise_transition 28.8 ps, fall_transition 29.1 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -28.5 ps, fall_constraint 19.3 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 30.4 ps, fall_constraint -17.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 104.6 ps |
-| slow | D -> Q | combinational | cell_rise 175.6 ps, cell_fall 175.1 ps, rise_transition 43.2 ps, fall_transition 44.0 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 250.7 ps, cell_fall 269.0 ps, rise_transition 42.7 ps, fall_transition 44.0 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -39.7 ps, fall_constraint 27.7 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 41.7 ps, fall_constraint -25.7 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 147.5 ps |
+| typ | D -> Q | combinational | cell_rise 120.8 ps, cell_fall 123.0 ps, rise_transition 27.1 ps, fall_transition 27.2 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 179.5 ps, cell_fall 199.5 ps, rise_transition 27.1 ps, fall_transition 27.1 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -28.6 ps, fall_constraint 19.2 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 30.6 ps, fall_constraint -17.2 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 116.3 ps |
+| slow | D -> Q | combinational | cell_rise 184.2 ps, cell_fall 186.5 ps, rise_transition 42.0 ps, fall_transition 43.3 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 281.7 ps, cell_fall 312.2 ps, rise_transition 42.0 ps, fall_transition 43.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -41.9 ps, fall_constraint 29.4 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 43.8 ps, fall_constraint -27.4 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 171.0 ps |
 
-Leakage (mean over states): typ 440.0 pW, slow 2655.2 pW
+Leakage (mean over states): typ 424.1 pW, slow 2649.4 pW
 
 ## Radiation
 

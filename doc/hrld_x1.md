@@ -14,8 +14,8 @@ Layout: [`build/cells/hrld_x1/hrld_x1.png`](../build/cells/hrld_x1/hrld_x1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 4.57 fF |
-| GATE | input | 2.80 fF |
+| D | input | 11.58 fF |
+| GATE | input | 2.62 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/hrld_x1/hrld_x1.png`](../build/cells/hrld_x1/hrld_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 33.2 ps, cell_fall 33.4 ps, rise_transition 81.3 ps, fall_transition 76.4 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 110.3 ps, cell_fall 130.1 ps, rise_transition 50.5 ps, fall_transition 61.6 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -38.8 ps, fall_constraint 20.2 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 40.8 ps, fall_constraint -18.3 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 124.1 ps |
-| slow | D -> Q | combinational | cell_rise 50.7 ps, cell_fall 50.0 ps, rise_transition 104.2 ps, fall_transition 99.8 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 166.0 ps, cell_fall 198.4 ps, rise_transition 77.7 ps, fall_transition 96.2 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -57.9 ps, fall_constraint 26.3 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 59.9 ps, fall_constraint -24.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 180.7 ps |
+| typ | D -> Q | combinational | cell_rise 46.2 ps, cell_fall 52.9 ps, rise_transition 114.7 ps, fall_transition 109.6 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 196.9 ps, cell_fall 227.2 ps, rise_transition 99.5 ps, fall_transition 128.5 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -77.5 ps, fall_constraint 18.1 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 79.5 ps, fall_constraint -16.2 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 234.9 ps |
+| slow | D -> Q | combinational | cell_rise 71.1 ps, cell_fall 80.9 ps, rise_transition 163.8 ps, fall_transition 162.6 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 311.1 ps, cell_fall 363.2 ps, rise_transition 156.6 ps, fall_transition 204.6 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -130.0 ps, fall_constraint 20.0 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 132.0 ps, fall_constraint -16.2 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 375.6 ps |
 
-Leakage (mean over states): typ 466.3 pW, slow 2384.5 pW
+Leakage (mean over states): typ 439.9 pW, slow 2342.7 pW
 
 ## Radiation
 

@@ -14,8 +14,8 @@ Layout: [`build/cells/hrld_x2/hrld_x2.png`](../build/cells/hrld_x2/hrld_x2.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 5.72 fF |
-| GATE | input | 2.81 fF |
+| D | input | 14.01 fF |
+| GATE | input | 2.62 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/hrld_x2/hrld_x2.png`](../build/cells/hrld_x2/hrld_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 24.1 ps, cell_fall 24.7 ps, rise_transition 71.7 ps, fall_transition 67.3 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 110.7 ps, cell_fall 141.2 ps, rise_transition 40.7 ps, fall_transition 61.9 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -40.8 ps, fall_constraint 26.1 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 42.8 ps, fall_constraint -24.1 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 137.8 ps |
-| slow | D -> Q | combinational | cell_rise 36.5 ps, cell_fall 36.2 ps, rise_transition 89.9 ps, fall_transition 84.3 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 167.6 ps, cell_fall 215.7 ps, rise_transition 62.7 ps, fall_transition 94.7 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -63.8 ps, fall_constraint 36.1 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 65.8 ps, fall_constraint -34.1 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 202.3 ps |
+| typ | D -> Q | combinational | cell_rise 36.1 ps, cell_fall 35.9 ps, rise_transition 96.5 ps, fall_transition 86.9 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 223.2 ps, cell_fall 302.1 ps, rise_transition 93.4 ps, fall_transition 161.2 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -79.3 ps, fall_constraint 88.6 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 81.3 ps, fall_constraint -86.6 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 295.7 ps |
+| slow | D -> Q | combinational | cell_rise 55.2 ps, cell_fall 53.3 ps, rise_transition 135.7 ps, fall_transition 123.8 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 358.7 ps, cell_fall 489.7 ps, rise_transition 150.2 ps, fall_transition 250.1 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -133.7 ps, fall_constraint 127.9 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 137.6 ps, fall_constraint -124.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 474.0 ps |
 
-Leakage (mean over states): typ 566.3 pW, slow 2807.8 pW
+Leakage (mean over states): typ 534.8 pW, slow 2753.2 pW
 
 ## Radiation
 

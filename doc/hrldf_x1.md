@@ -14,8 +14,8 @@ Layout: [`build/cells/hrldf_x1/hrldf_x1.png`](../build/cells/hrldf_x1/hrldf_x1.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 1.35 fF |
-| GATE | input | 2.83 fF |
+| D | input | 1.67 fF |
+| GATE | input | 2.61 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/hrldf_x1/hrldf_x1.png`](../build/cells/hrldf_x1/hrldf_x1.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 367.7 ps, cell_fall 381.0 ps, rise_transition 247.0 ps, fall_transition 202.3 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 476.7 ps, cell_fall 459.5 ps, rise_transition 247.1 ps, fall_transition 202.2 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -404.5 ps, fall_constraint -368.0 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 406.5 ps, fall_constraint 370.0 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 528.8 ps |
-| slow | D -> Q | combinational | cell_rise 588.5 ps, cell_fall 604.1 ps, rise_transition 361.1 ps, fall_transition 331.0 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 760.9 ps, cell_fall 730.6 ps, rise_transition 361.2 ps, fall_transition 331.0 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -649.1 ps, fall_constraint -602.6 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 651.1 ps, fall_constraint 604.5 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 835.4 ps |
+| typ | D -> Q | combinational | cell_rise 485.6 ps, cell_fall 498.3 ps, rise_transition 514.3 ps, fall_transition 358.4 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 753.4 ps, cell_fall 683.0 ps, rise_transition 513.3 ps, fall_transition 356.8 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -680.3 ps, fall_constraint -485.6 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 682.3 ps, fall_constraint 487.6 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 958.9 ps |
+| slow | D -> Q | combinational | cell_rise 789.1 ps, cell_fall 816.6 ps, rise_transition 735.4 ps, fall_transition 589.3 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 1226.0 ps, cell_fall 1121.2 ps, rise_transition 735.1 ps, fall_transition 586.6 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -1100.8 ps, fall_constraint -812.1 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 1130.0 ps, fall_constraint 845.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 1541.6 ps |
 
-Leakage (mean over states): typ 475.5 pW, slow 2382.9 pW
+Leakage (mean over states): typ 441.4 pW, slow 2617.1 pW
 
 ## Radiation
 

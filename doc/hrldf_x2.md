@@ -14,8 +14,8 @@ Layout: [`build/cells/hrldf_x2/hrldf_x2.png`](../build/cells/hrldf_x2/hrldf_x2.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 1.33 fF |
-| GATE | input | 2.82 fF |
+| D | input | 1.67 fF |
+| GATE | input | 2.61 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/hrldf_x2/hrldf_x2.png`](../build/cells/hrldf_x2/hrldf_x2.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 365.1 ps, cell_fall 379.5 ps, rise_transition 247.7 ps, fall_transition 204.9 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 492.8 ps, cell_fall 468.4 ps, rise_transition 247.8 ps, fall_transition 204.7 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -422.1 ps, fall_constraint -379.7 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 424.0 ps, fall_constraint 381.7 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 565.7 ps |
-| slow | D -> Q | combinational | cell_rise 585.1 ps, cell_fall 602.9 ps, rise_transition 363.0 ps, fall_transition 334.2 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 787.3 ps, cell_fall 746.4 ps, rise_transition 363.2 ps, fall_transition 334.1 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -676.4 ps, fall_constraint -622.1 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 678.4 ps, fall_constraint 624.0 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 891.8 ps |
+| typ | D -> Q | combinational | cell_rise 474.8 ps, cell_fall 494.3 ps, rise_transition 445.0 ps, fall_transition 361.1 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 815.3 ps, cell_fall 718.4 ps, rise_transition 444.8 ps, fall_transition 357.7 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -662.8 ps, fall_constraint -454.4 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 666.7 ps, fall_constraint 456.4 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 1013.5 ps |
+| slow | D -> Q | combinational | cell_rise 773.8 ps, cell_fall 810.7 ps, rise_transition 630.9 ps, fall_transition 592.1 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 1330.3 ps, cell_fall 1179.1 ps, rise_transition 632.4 ps, fall_transition 588.7 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -1075.4 ps, fall_constraint -771.0 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 1100.8 ps, fall_constraint 786.5 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 1556.2 ps |
 
-Leakage (mean over states): typ 555.1 pW, slow 2670.3 pW
+Leakage (mean over states): typ 527.2 pW, slow 2792.6 pW
 
 ## Radiation
 

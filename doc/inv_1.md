@@ -14,7 +14,7 @@ Layout: [`build/cells/inv_1/inv_1.png`](../build/cells/inv_1/inv_1.png) (built, 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.78 fF |
+| A | input | 2.47 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -23,7 +23,7 @@ Layout: [`build/cells/inv_1/inv_1.png`](../build/cells/inv_1/inv_1.png) (built, 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 40.8 ps, cell_fall 43.7 ps, rise_transition 36.7 ps, fall_transition 35.3 ps |
-| slow | A -> Y | combinational | cell_rise 58.0 ps, cell_fall 63.9 ps, rise_transition 52.7 ps, fall_transition 53.2 ps |
+| typ | A -> Y | combinational | cell_rise 41.9 ps, cell_fall 44.6 ps, rise_transition 37.4 ps, fall_transition 35.7 ps |
+| slow | A -> Y | combinational | cell_rise 59.2 ps, cell_fall 65.2 ps, rise_transition 53.6 ps, fall_transition 54.9 ps |
 
-Leakage (mean over states): typ 46.1 pW, slow 241.1 pW
+Leakage (mean over states): typ 44.4 pW, slow 240.5 pW

@@ -14,7 +14,7 @@ Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (built, 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 5.62 fF |
+| A | input | 4.87 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -23,7 +23,7 @@ Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (built, 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 31.8 ps, cell_fall 34.4 ps, rise_transition 25.8 ps, fall_transition 24.0 ps |
-| slow | A -> Y | combinational | cell_rise 44.0 ps, cell_fall 49.0 ps, rise_transition 34.3 ps, fall_transition 35.1 ps |
+| typ | A -> Y | combinational | cell_rise 30.6 ps, cell_fall 33.2 ps, rise_transition 24.4 ps, fall_transition 23.0 ps |
+| slow | A -> Y | combinational | cell_rise 42.4 ps, cell_fall 46.8 ps, rise_transition 32.8 ps, fall_transition 33.2 ps |
 
-Leakage (mean over states): typ 92.2 pW, slow 482.2 pW
+Leakage (mean over states): typ 88.8 pW, slow 480.9 pW

@@ -14,9 +14,9 @@ Layout: [`build/cells/maj3_x1/maj3_x1.png`](../build/cells/maj3_x1/maj3_x1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 4.67 fF |
-| B | input | 4.59 fF |
-| C | input | 2.89 fF |
+| A | input | 4.39 fF |
+| B | input | 4.41 fF |
+| C | input | 2.95 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,11 +25,11 @@ Layout: [`build/cells/maj3_x1/maj3_x1.png`](../build/cells/maj3_x1/maj3_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 124.3 ps, cell_fall 124.3 ps, rise_transition 42.6 ps, fall_transition 41.6 ps |
-| typ | B -> Y | combinational | cell_rise 127.4 ps, cell_fall 119.7 ps, rise_transition 42.7 ps, fall_transition 44.3 ps |
-| typ | C -> Y | combinational | cell_rise 115.9 ps, cell_fall 115.0 ps, rise_transition 42.1 ps, fall_transition 45.5 ps |
-| slow | A -> Y | combinational | cell_rise 194.9 ps, cell_fall 189.7 ps, rise_transition 65.1 ps, fall_transition 66.4 ps |
-| slow | B -> Y | combinational | cell_rise 198.9 ps, cell_fall 182.3 ps, rise_transition 65.3 ps, fall_transition 71.2 ps |
-| slow | C -> Y | combinational | cell_rise 179.7 ps, cell_fall 175.7 ps, rise_transition 64.2 ps, fall_transition 73.5 ps |
+| typ | A -> Y | combinational | cell_rise 115.2 ps, cell_fall 114.7 ps, rise_transition 40.6 ps, fall_transition 40.2 ps |
+| typ | B -> Y | combinational | cell_rise 116.9 ps, cell_fall 111.4 ps, rise_transition 40.6 ps, fall_transition 42.2 ps |
+| typ | C -> Y | combinational | cell_rise 107.0 ps, cell_fall 108.1 ps, rise_transition 39.9 ps, fall_transition 42.8 ps |
+| slow | A -> Y | combinational | cell_rise 180.1 ps, cell_fall 175.3 ps, rise_transition 63.3 ps, fall_transition 65.5 ps |
+| slow | B -> Y | combinational | cell_rise 181.6 ps, cell_fall 170.1 ps, rise_transition 63.4 ps, fall_transition 68.8 ps |
+| slow | C -> Y | combinational | cell_rise 165.0 ps, cell_fall 164.9 ps, rise_transition 62.3 ps, fall_transition 69.8 ps |
 
-Leakage (mean over states): typ 204.4 pW, slow 757.0 pW
+Leakage (mean over states): typ 185.7 pW, slow 749.4 pW

@@ -14,9 +14,9 @@ Layout: [`build/cells/maj3_x2/maj3_x2.png`](../build/cells/maj3_x2/maj3_x2.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 4.63 fF |
-| B | input | 4.52 fF |
-| C | input | 2.91 fF |
+| A | input | 4.41 fF |
+| B | input | 4.35 fF |
+| C | input | 2.96 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,11 +25,11 @@ Layout: [`build/cells/maj3_x2/maj3_x2.png`](../build/cells/maj3_x2/maj3_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 134.2 ps, cell_fall 136.2 ps, rise_transition 37.4 ps, fall_transition 36.8 ps |
-| typ | B -> Y | combinational | cell_rise 137.8 ps, cell_fall 130.3 ps, rise_transition 37.6 ps, fall_transition 39.9 ps |
-| typ | C -> Y | combinational | cell_rise 126.0 ps, cell_fall 125.8 ps, rise_transition 36.7 ps, fall_transition 41.0 ps |
-| slow | A -> Y | combinational | cell_rise 211.7 ps, cell_fall 206.5 ps, rise_transition 57.6 ps, fall_transition 57.9 ps |
-| slow | B -> Y | combinational | cell_rise 216.4 ps, cell_fall 197.1 ps, rise_transition 57.7 ps, fall_transition 62.7 ps |
-| slow | C -> Y | combinational | cell_rise 196.7 ps, cell_fall 190.5 ps, rise_transition 56.7 ps, fall_transition 65.2 ps |
+| typ | A -> Y | combinational | cell_rise 119.6 ps, cell_fall 119.8 ps, rise_transition 32.7 ps, fall_transition 32.8 ps |
+| typ | B -> Y | combinational | cell_rise 121.6 ps, cell_fall 115.6 ps, rise_transition 32.7 ps, fall_transition 34.6 ps |
+| typ | C -> Y | combinational | cell_rise 111.6 ps, cell_fall 112.3 ps, rise_transition 31.9 ps, fall_transition 35.3 ps |
+| slow | A -> Y | combinational | cell_rise 188.0 ps, cell_fall 181.7 ps, rise_transition 51.5 ps, fall_transition 52.4 ps |
+| slow | B -> Y | combinational | cell_rise 190.0 ps, cell_fall 174.9 ps, rise_transition 51.6 ps, fall_transition 55.5 ps |
+| slow | C -> Y | combinational | cell_rise 173.1 ps, cell_fall 169.6 ps, rise_transition 50.3 ps, fall_transition 56.6 ps |
 
-Leakage (mean over states): typ 250.4 pW, slow 998.1 pW
+Leakage (mean over states): typ 230.1 pW, slow 989.8 pW

@@ -14,8 +14,8 @@ Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (bui
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 3.45 fF |
-| GATE | input | 2.82 fF |
+| D | input | 5.72 fF |
+| GATE | input | 2.88 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 33.2 ps, cell_fall 33.5 ps, rise_transition 79.7 ps, fall_transition 75.2 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 102.7 ps, cell_fall 120.6 ps, rise_transition 49.3 ps, fall_transition 58.1 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -30.6 ps, fall_constraint 20.5 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 32.5 ps, fall_constraint -18.6 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 114.2 ps |
-| slow | D -> Q | combinational | cell_rise 50.1 ps, cell_fall 50.0 ps, rise_transition 100.7 ps, fall_transition 97.8 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 153.7 ps, cell_fall 183.1 ps, rise_transition 74.8 ps, fall_transition 90.4 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -48.2 ps, fall_constraint 24.4 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 50.2 ps, fall_constraint -22.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 165.0 ps |
+| typ | D -> Q | combinational | cell_rise 33.3 ps, cell_fall 35.8 ps, rise_transition 83.8 ps, fall_transition 81.8 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 120.9 ps, cell_fall 143.6 ps, rise_transition 58.3 ps, fall_transition 69.2 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -35.0 ps, fall_constraint 17.4 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 37.0 ps, fall_constraint -15.4 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 139.3 ps |
+| slow | D -> Q | combinational | cell_rise 50.1 ps, cell_fall 54.3 ps, rise_transition 109.4 ps, fall_transition 110.8 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 185.8 ps, cell_fall 224.3 ps, rise_transition 91.8 ps, fall_transition 111.6 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -58.8 ps, fall_constraint 18.9 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 60.8 ps, fall_constraint -17.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 209.7 ps |
 
-Leakage (mean over states): typ 385.7 pW, slow 1939.1 pW
+Leakage (mean over states): typ 371.5 pW, slow 1878.2 pW
 
 ## Radiation
 

@@ -14,8 +14,8 @@ Layout: [`build/cells/rfc_x2/rfc_x2.png`](../build/cells/rfc_x2/rfc_x2.png) (bui
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 4.58 fF |
-| GATE | input | 2.82 fF |
+| D | input | 7.52 fF |
+| GATE | input | 3.11 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/rfc_x2/rfc_x2.png`](../build/cells/rfc_x2/rfc_x2.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 24.4 ps, cell_fall 25.0 ps, rise_transition 70.2 ps, fall_transition 66.4 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 104.3 ps, cell_fall 132.1 ps, rise_transition 38.9 ps, fall_transition 57.8 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -32.7 ps, fall_constraint 26.1 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 34.7 ps, fall_constraint -24.2 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 127.9 ps |
-| slow | D -> Q | combinational | cell_rise 36.7 ps, cell_fall 36.9 ps, rise_transition 86.8 ps, fall_transition 82.8 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 156.9 ps, cell_fall 201.2 ps, rise_transition 59.5 ps, fall_transition 88.6 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -54.1 ps, fall_constraint 33.9 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 56.1 ps, fall_constraint -32.0 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 188.5 ps |
+| typ | D -> Q | combinational | cell_rise 23.8 ps, cell_fall 25.4 ps, rise_transition 70.6 ps, fall_transition 69.7 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 121.9 ps, cell_fall 153.8 ps, rise_transition 45.0 ps, fall_transition 66.3 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -47.7 ps, fall_constraint 18.5 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 49.6 ps, fall_constraint -16.6 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 162.7 ps |
+| slow | D -> Q | combinational | cell_rise 34.8 ps, cell_fall 37.7 ps, rise_transition 88.8 ps, fall_transition 89.5 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 188.8 ps, cell_fall 241.4 ps, rise_transition 71.7 ps, fall_transition 105.3 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -79.4 ps, fall_constraint 22.0 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 81.3 ps, fall_constraint -20.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 248.7 ps |
 
-Leakage (mean over states): typ 490.3 pW, slow 2364.9 pW
+Leakage (mean over states): typ 473.3 pW, slow 2287.3 pW
 
 ## Radiation
 

@@ -14,9 +14,9 @@ Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.45 fF |
-| CLK | input | 1.02 fF |
-| NCK | input | 1.75 fF |
+| A | input | 1.51 fF |
+| CLK | input | 1.64 fF |
+| NCK | input | 2.18 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,7 +25,7 @@ Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 164.9 ps, cell_fall 167.5 ps, rise_transition 73.1 ps, fall_transition 69.4 ps |
-| slow | A -> Y | combinational | cell_rise 258.4 ps, cell_fall 260.0 ps, rise_transition 111.7 ps, fall_transition 112.4 ps |
+| typ | A -> Y | combinational | cell_rise 164.3 ps, cell_fall 166.5 ps, rise_transition 75.6 ps, fall_transition 70.5 ps |
+| slow | A -> Y | combinational | cell_rise 261.3 ps, cell_fall 261.9 ps, rise_transition 117.7 ps, fall_transition 115.9 ps |
 
-Leakage (mean over states): typ 46.3 pW, slow 264.7 pW
+Leakage (mean over states): typ 46.8 pW, slow 267.8 pW

@@ -14,9 +14,9 @@ Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.45 fF |
-| CLK | input | 1.61 fF |
-| NCK | input | 3.14 fF |
+| A | input | 1.51 fF |
+| CLK | input | 2.17 fF |
+| NCK | input | 3.68 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,7 +25,7 @@ Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 182.4 ps, cell_fall 192.4 ps, rise_transition 54.6 ps, fall_transition 55.1 ps |
-| slow | A -> Y | combinational | cell_rise 289.6 ps, cell_fall 296.1 ps, rise_transition 83.0 ps, fall_transition 86.8 ps |
+| typ | A -> Y | combinational | cell_rise 173.6 ps, cell_fall 180.9 ps, rise_transition 54.2 ps, fall_transition 52.4 ps |
+| slow | A -> Y | combinational | cell_rise 278.9 ps, cell_fall 280.2 ps, rise_transition 84.2 ps, fall_transition 84.3 ps |
 
-Leakage (mean over states): typ 77.0 pW, slow 418.2 pW
+Leakage (mean over states): typ 85.0 pW, slow 462.4 pW

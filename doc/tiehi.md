@@ -18,4 +18,4 @@ Layout: [`build/cells/tiehi/tiehi.png`](../build/cells/tiehi/tiehi.png) (built, 
 | VDD | power |  |
 | VSS | ground |  |
 
-Leakage (mean over states): typ 16.7 pW, slow 4.2 pW
+Leakage (mean over states): typ 15.0 pW, slow 3.6 pW

@@ -18,4 +18,4 @@ Layout: [`build/cells/tielo/tielo.png`](../build/cells/tielo/tielo.png) (built, 
 | VDD | power |  |
 | VSS | ground |  |
 
-Leakage (mean over states): typ 22.6 pW, slow 4.4 pW
+Leakage (mean over states): typ 21.5 pW, slow 4.1 pW

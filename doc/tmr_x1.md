@@ -14,8 +14,8 @@ Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (bui
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 3.46 fF |
-| GATE | input | 2.80 fF |
+| D | input | 5.48 fF |
+| GATE | input | 3.46 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 125.2 ps, cell_fall 123.4 ps, rise_transition 36.4 ps, fall_transition 35.9 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 201.1 ps, cell_fall 229.1 ps, rise_transition 37.0 ps, fall_transition 35.4 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -26.9 ps, fall_constraint 25.7 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 28.8 ps, fall_constraint -23.7 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 126.0 ps |
-| slow | D -> Q | combinational | cell_rise 191.6 ps, cell_fall 188.6 ps, rise_transition 54.9 ps, fall_transition 56.8 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 310.4 ps, cell_fall 355.6 ps, rise_transition 54.4 ps, fall_transition 57.0 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -44.5 ps, fall_constraint 31.8 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 46.4 ps, fall_constraint -29.9 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 184.7 ps |
+| typ | D -> Q | combinational | cell_rise 119.2 ps, cell_fall 118.9 ps, rise_transition 35.2 ps, fall_transition 34.9 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 206.4 ps, cell_fall 250.6 ps, rise_transition 35.0 ps, fall_transition 34.8 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -23.6 ps, fall_constraint 35.6 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 25.6 ps, fall_constraint -33.7 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 139.6 ps |
+| slow | D -> Q | combinational | cell_rise 183.3 ps, cell_fall 183.7 ps, rise_transition 54.2 ps, fall_transition 57.1 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 324.2 ps, cell_fall 397.5 ps, rise_transition 54.1 ps, fall_transition 57.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -41.4 ps, fall_constraint 47.5 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 43.3 ps, fall_constraint -45.5 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 210.0 ps |
 
-Leakage (mean over states): typ 538.5 pW, slow 2819.7 pW
+Leakage (mean over states): typ 505.7 pW, slow 2808.2 pW
 
 ## Radiation
 

@@ -14,8 +14,8 @@ Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (bui
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 3.46 fF |
-| GATE | input | 2.80 fF |
+| D | input | 5.06 fF |
+| GATE | input | 2.63 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 127.1 ps, cell_fall 125.6 ps, rise_transition 27.5 ps, fall_transition 27.4 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 203.2 ps, cell_fall 231.1 ps, rise_transition 27.4 ps, fall_transition 27.0 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -26.8 ps, fall_constraint 25.8 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 28.8 ps, fall_constraint -23.8 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 126.0 ps |
-| slow | D -> Q | combinational | cell_rise 195.2 ps, cell_fall 190.6 ps, rise_transition 40.9 ps, fall_transition 42.2 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 314.1 ps, cell_fall 357.5 ps, rise_transition 41.1 ps, fall_transition 42.6 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -44.4 ps, fall_constraint 32.0 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 46.4 ps, fall_constraint -30.0 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 184.7 ps |
+| typ | D -> Q | combinational | cell_rise 115.9 ps, cell_fall 115.3 ps, rise_transition 24.1 ps, fall_transition 24.0 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 199.5 ps, cell_fall 241.2 ps, rise_transition 24.0 ps, fall_transition 24.1 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -21.5 ps, fall_constraint 35.4 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 23.5 ps, fall_constraint -33.4 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 133.8 ps |
+| slow | D -> Q | combinational | cell_rise 177.7 ps, cell_fall 176.1 ps, rise_transition 36.8 ps, fall_transition 38.5 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 312.5 ps, cell_fall 379.9 ps, rise_transition 36.8 ps, fall_transition 38.5 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -37.2 ps, fall_constraint 49.1 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 39.2 ps, fall_constraint -47.2 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 202.2 ps |
 
-Leakage (mean over states): typ 584.6 pW, slow 3060.7 pW
+Leakage (mean over states): typ 548.2 pW, slow 3048.7 pW
 
 ## Radiation
 
