@@ -14,8 +14,8 @@ Layout: [`build/cells/ce2_x2/ce2_x2.png`](../build/cells/ce2_x2/ce2_x2.png) (bui
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.78 fF |
-| B | input | 3.90 fF |
+| A | input | 3.79 fF |
+| B | input | 3.98 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,9 +24,9 @@ Layout: [`build/cells/ce2_x2/ce2_x2.png`](../build/cells/ce2_x2/ce2_x2.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 46.3 ps, cell_fall 48.1 ps, rise_transition 40.8 ps, fall_transition 35.9 ps |
-| typ | B -> Y | combinational | cell_rise 51.5 ps, cell_fall 54.4 ps, rise_transition 38.3 ps, fall_transition 34.7 ps |
-| slow | A -> Y | combinational | cell_rise 67.5 ps, cell_fall 71.6 ps, rise_transition 58.9 ps, fall_transition 55.8 ps |
-| slow | B -> Y | combinational | cell_rise 73.0 ps, cell_fall 79.1 ps, rise_transition 56.3 ps, fall_transition 54.7 ps |
+| typ | A -> Y | combinational | cell_rise 46.9 ps, cell_fall 48.2 ps, rise_transition 40.1 ps, fall_transition 35.7 ps |
+| typ | B -> Y | combinational | cell_rise 51.8 ps, cell_fall 54.7 ps, rise_transition 38.3 ps, fall_transition 34.6 ps |
+| slow | A -> Y | combinational | cell_rise 68.3 ps, cell_fall 71.7 ps, rise_transition 58.1 ps, fall_transition 55.6 ps |
+| slow | B -> Y | combinational | cell_rise 73.5 ps, cell_fall 79.5 ps, rise_transition 56.2 ps, fall_transition 54.6 ps |
 
-Leakage (mean over states): typ 76.6 pW, slow 306.4 pW
+Leakage (mean over states): typ 77.4 pW, slow 305.0 pW

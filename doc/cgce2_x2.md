@@ -14,8 +14,8 @@ Layout: [`build/cells/cgce2_x2/cgce2_x2.png`](../build/cells/cgce2_x2/cgce2_x2.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.81 fF |
-| B | input | 3.72 fF |
+| A | input | 3.82 fF |
+| B | input | 4.24 fF |
 | CLK | input |  |
 | NCK | input |  |
 | Y | output |  |
@@ -26,9 +26,9 @@ Layout: [`build/cells/cgce2_x2/cgce2_x2.png`](../build/cells/cgce2_x2/cgce2_x2.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 92.0 ps, cell_fall 85.4 ps, rise_transition 64.4 ps, fall_transition 61.5 ps |
-| typ | B -> Y | combinational | cell_rise 97.7 ps, cell_fall 94.5 ps, rise_transition 64.2 ps, fall_transition 61.4 ps |
-| slow | A -> Y | combinational | cell_rise 137.2 ps, cell_fall 133.1 ps, rise_transition 97.9 ps, fall_transition 101.2 ps |
-| slow | B -> Y | combinational | cell_rise 144.0 ps, cell_fall 145.9 ps, rise_transition 97.8 ps, fall_transition 101.3 ps |
+| typ | A -> Y | combinational | cell_rise 92.4 ps, cell_fall 87.2 ps, rise_transition 67.7 ps, fall_transition 61.8 ps |
+| typ | B -> Y | combinational | cell_rise 98.8 ps, cell_fall 95.7 ps, rise_transition 67.5 ps, fall_transition 61.8 ps |
+| slow | A -> Y | combinational | cell_rise 137.8 ps, cell_fall 135.7 ps, rise_transition 103.3 ps, fall_transition 101.8 ps |
+| slow | B -> Y | combinational | cell_rise 145.5 ps, cell_fall 147.4 ps, rise_transition 103.3 ps, fall_transition 101.9 ps |
 
-Leakage (mean over states): typ 121.2 pW, slow 432.2 pW
+Leakage (mean over states): typ 105.3 pW, slow 417.1 pW
