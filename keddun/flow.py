@@ -188,14 +188,29 @@ M2_SPACE = 0.21                              # M2.b
 M1_SPACE = 0.18                              # M1.b
 
 
-def via_access(name: str, lef_text: str) -> list[str]:
-    """Signal pins of one macro on which no Via1 can land: the via's Metal1 pad must touch the
-    pin's Metal1 (it may stick out of it) and keep M1.b from every other net's Metal1, its Metal2
-    pad M2.b from every other net's Metal2 (pins and OBS of the LEF).
+V1_SPACE = 0.22                              # V1.b
+M2_WIDTH = 0.20                              # M2.a
+M2_GRID = 0.24                               # the block's Metal2 tracks (flow.tcl), cell-local
+PAD_H = 0.21                                 # our pin pads: one Metal1 track tall
 
-    A pin listed here is one the router's pin-access step reports as 'No access point' unless a
-    neighbour leaves room for a planar Metal1 approach; the cure is in the cell layout (keep
-    other nets' Metal2 off the input pads, or give the pin a longer pad).
+
+def via_access(name: str, lef_text: str) -> list[str]:
+    """Signal pins of one macro on which the router's pin access finds no Via1.
+
+    A pin with Metal2 of its own (outputs, inputs on source/drain strips): the via's Metal1 pad
+    must touch the pin's Metal1 (it may stick out of it) and keep M1.b from every other net's
+    Metal1, its Metal2 pad M2.b from every other net's Metal2 (pins and OBS of the LEF).
+
+    A Metal1-only pin (an input that drives gates) is held to what OpenROAD's pin access needs
+    there: the via centre on a Metal2 track (every 0.24 um from the cell origin) and on the centre
+    line of a 0.21 um tall pad (the Metal1 tracks of the block); its pads keep their spacing
+    (Euclidean) from every other net's Metal1, from all Metal2 and the cell's Via1 cuts, and stay
+    inside the cell by half a spacing; and a Metal2 wire can run from the via straight up to the
+    cell's top edge or down to its bottom edge with M2.b to all Metal2 (a landing boxed in by
+    Metal2 was refused by the router: ce2_x2/B, cgce2_x2/B, cgce2_x1/CLK; one in a 0.7 um Metal2
+    pocket was taken but left a Metal2 short that 64 detailed-routing iterations kept).
+
+    The cure for a pin listed here is in the cell layout (keddun.layout._landing).
     """
     import klayout.db as db
 
@@ -205,6 +220,22 @@ def via_access(name: str, lef_text: str) -> list[str]:
     def reg(rects, layer):
         return db.Region([db.Box(*(nm(v) for v in r)) for la, r in rects if la == layer])
 
+    def boxes(rects, layer):
+        return [tuple(nm(v) for v in r) for la, r in rects if la == layer]
+
+    def clear(bx, obst, sp):
+        s = nm(sp)
+        for o in obst:
+            dx = max(0, o[0] - bx[2], bx[0] - o[2])
+            dy = max(0, o[1] - bx[3], bx[1] - o[3])
+            if dx * dx + dy * dy < s * s:
+                return False
+        return True
+
+    def cbox(x, y, hx, hy):
+        return (x - nm(hx), y - nm(hy), x + nm(hx), y + nm(hy))
+
+    width, height = (nm(float(v)) for v in re.findall(r"^  SIZE ([\d.]+) BY ([\d.]+)", lef_text, re.M)[-1])
     pins = {pm.group(1): _rects(pm.group(2).splitlines())
             for pm in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1", lef_text, re.S | re.M)}
     obs = _obs_rects(lef_text)
@@ -219,13 +250,41 @@ def via_access(name: str, lef_text: str) -> list[str]:
                     oth[lay] += reg(r, lay)
         own = reg(rects, "Metal1")
         ok = False
-        for (m1x, m1y), (m2x, m2y) in zip(V1_M1, V1_M2):
-            cen = own.sized(nm(m1x) - 1, nm(m1y) - 1)          # the pad overlaps the pin
-            cen -= oth["Metal1"].sized(nm(M1_SPACE + m1x) - 1, nm(M1_SPACE + m1y) - 1)
-            cen -= oth["Metal2"].sized(nm(M2_SPACE + m2x) - 1, nm(M2_SPACE + m2y) - 1)
-            if not cen.is_empty():
-                ok = True
-                break
+        if boxes(rects, "Metal2"):
+            for (m1x, m1y), (m2x, m2y) in zip(V1_M1, V1_M2):
+                cen = own.sized(nm(m1x) - 1, nm(m1y) - 1)          # the pad overlaps the pin
+                cen -= oth["Metal1"].sized(nm(M1_SPACE + m1x) - 1, nm(M1_SPACE + m1y) - 1)
+                cen -= oth["Metal2"].sized(nm(M2_SPACE + m2x) - 1, nm(M2_SPACE + m2y) - 1)
+                if not cen.is_empty():
+                    ok = True
+                    break
+        else:
+            m1o = boxes(obs, "Metal1") + [bx for q, r in pins.items() if q != pin for bx in boxes(r, "Metal1")]
+            m2o = boxes(obs, "Metal2") + [bx for q, r in pins.items() if q != pin for bx in boxes(r, "Metal2")]
+            vo = boxes(obs, "Via1")
+            hv, hw = nm(0.19) // 2, nm(M2_WIDTH) // 2
+            for x0, y0, x1, y1 in boxes(rects, "Metal1"):
+                if y1 - y0 != nm(PAD_H):
+                    continue
+                y = (y0 + y1) // 2
+                for x in range(0, width + 1, nm(M2_GRID)):
+                    for (m1x, m1y), (m2x, m2y) in zip(V1_M1, V1_M2):
+                        m1, m2 = cbox(x, y, m1x, m1y), cbox(x, y, m2x, m2y)
+                        if m1[2] <= x0 or m1[0] >= x1 or m1[0] < nm(M1_SPACE) // 2 \
+                                or m1[2] > width - nm(M1_SPACE) // 2 or m2[0] < nm(M2_SPACE) // 2 \
+                                or m2[2] > width - nm(M2_SPACE) // 2:
+                            continue
+                        if not (clear(m1, m1o, M1_SPACE) and clear(m2, m2o, M2_SPACE)
+                                and clear((x - hv, y - hv, x + hv, y + hv), vo, V1_SPACE)):
+                            continue
+                        if clear((x - hw, y, x + hw, height), m2o, M2_SPACE) or \
+                                clear((x - hw, 0, x + hw, y), m2o, M2_SPACE):
+                            ok = True
+                            break
+                    if ok:
+                        break
+                if ok:
+                    break
         if not ok:
             bad.append(f"{name}/{pin}")
     return bad

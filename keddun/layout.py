@@ -468,6 +468,7 @@ class Built:
     folded: bool = False        # devices split into fingers: LVS must combine parallel devices
     direction: dict = field(default_factory=dict)   # port -> LEF DIRECTION
     tracks: dict = field(default_factory=dict)      # net -> (layer, box) of its channel track
+    landing: dict = field(default_factory=dict)     # input -> (Via1, M1 pad, M2 pad, M2 wire) kept free
 
 
 class RoutingError(KeddunError):
@@ -475,20 +476,34 @@ class RoutingError(KeddunError):
 
 
 def build(name: str, ports: list[str], mos: list[Mos], R: Rules, attempts: int = 4,
-          leaf: bool = False, ygrid=()) -> Built:
-    """Lay out a cell; if the channel cannot be routed, try other placements (fixed seeds)."""
+          leaf: bool = False, ygrid=(), access=None) -> Built:
+    """Lay out a cell; if the channel cannot be routed, try other placements (fixed seeds).
+
+    A whole cell whose routing failed where inputs' Via1 landings refused track options (see
+    _build_once) is tried again with an empty site on its right, then on its left, then on
+    both sides: room for a pin's Metal1 track to reach past the last Metal2 lines."""
     err = None
     # first as drawn; then with wide devices folded into fingers (a taller channel)
-    plans = [(seed, None) for seed in range(attempts)] + \
-            [(seed, FOLD) for seed in range(attempts)]
-    for seed, fold in plans:
-        try:
-            b = _build_once(name, ports, mos, R, seed, fold, leaf, ygrid)
-            b.folded = fold is not None and b.folded
-            return b
-        except RoutingError as e:
-            err = e
-    raise RoutingError(f"{err} after {len(plans)} placements")
+    plans = [(seed, None, 0) for seed in range(attempts)] + \
+            [(seed, FOLD, 0) for seed in range(attempts)]
+    tried, landing = 0, False
+    for extra in ((0, 0),) + (() if leaf else PIN_ROOM):
+        if extra != (0, 0) and not landing:
+            break
+        for seed, fold, _ in plans:
+            tried += 1
+            try:
+                b = _build_once(name, ports, mos, R, seed, fold, leaf, ygrid, access, extra)
+                b.folded = fold is not None and b.folded
+                return b
+            except RoutingError as e:
+                err = e
+                landing = landing or getattr(e, "landing", False)
+    raise RoutingError(f"{err} after {tried} placements")
+
+
+# empty sites (left, right) a whole cell may add for its input pins' Via1 landings (build)
+PIN_ROOM = ((0, 1), (1, 0), (1, 1))
 
 
 # folding limits (nm) for the second round of attempts: half the template's PMOS row
@@ -496,10 +511,19 @@ FOLD = {"p": 600, "n": 400}
 
 
 def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int,
-                fold: dict | None = None, leaf: bool = False, ygrid=()) -> Built:
+                fold: dict | None = None, leaf: bool = False, ygrid=(), access=None,
+                extra: tuple[int, int] = (0, 0)) -> Built:
     """leaf=True: a piece of a partitioned cell (see build_partitioned): channel tracks on
     Metal1 only and no Metal3 doglegs, so Metal3 above the piece stays free for the
-    inter-piece routing."""
+    inter-piece routing.
+
+    access: the input pins that must keep a Via1 landing for the block router (default: every
+    input port of a whole cell; none for a piece unless given). Of these, each net that only
+    drives gates (no Metal2 of its own in the pin) gets a Metal1 track, and on it (or on a
+    Metal1 extension of it) one Via1 position on the 0.24 um Metal2 track grid whose Via1,
+    Metal1 pad, Metal2 pad and Metal2 wire to the cell edge keep their spacing from every other
+    net's Metal1 and from all Metal2 and Via1 of the cell (see _landing); the router drops a
+    track option that would take the last such position, and backtracks."""
     ns, ps = _devices(mos, R, fold)
     folded = len(ns) + len(ps) != sum(t.ng * t.m for t in mos)
     for d in ns + ps:
@@ -522,13 +546,15 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
     right = _place(cols, R, needs_contact)
     W = max(SITE, -(-right // SITE) * SITE)
     # centre the devices in the cell
-    shift = _snap((W - right) / 2) if cols else 0
+    shift = (_snap((W - right) / 2) if cols else 0) + extra[0] * SITE
+    W += (extra[0] + extra[1]) * SITE
     for c in cols:
         c.x += shift
 
     cell = Cell(name)
     template(cell, R, W)
     b = Built(cell, W, folded=folded)
+    sig = [p for p in ports if p not in POWER]
 
     # ---- diffusion rows and regions
     regions: list[Region] = []
@@ -612,6 +638,12 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
                                     vy + R.v1 - R.v1 // 2)))
     for c in cols:
         terms.setdefault(c.g, []).append(("g", c.x, 0))
+    if access is None:
+        access = () if leaf else sig[:-1]
+    # an input on source/drain strips has Metal2 of its own in the pin (the router can take it
+    # there); an input that only drives gates has nothing but Metal1
+    access = sorted(n for n in set(access) & set(sig)
+                    if all(k == "g" for k, _, _ in terms.get(n, ())))
 
     # ---- channel routing
     # Every signal net owns one horizontal track in the channel, on Metal1 (preferred; pins
@@ -846,6 +878,78 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
 
     assign: dict[str, tuple[str, int]] = {}
     budget = [BUDGET[0]]
+    land_cache: dict = {}
+    pruned = [False]        # a track option was refused for an input's landing
+    # the last complete answer of landings() and the tracks it was found on: the placed shapes
+    # were a superset of the current ones then (every assignment re-runs landings()), so it
+    # still holds unless a new net's shapes come too close to it
+    last_ok: list = [None]
+
+    def landings():
+        """{port: (track extension or None, Via1, Metal1 pad, Metal2 pad, Metal2 wire)} for
+        every assigned access port, or None when one has no landing left (see _landing)."""
+        taken = {"Metal1": [], "Metal2": [], "Via1": []}
+        out = {}
+        for p in access:
+            if p not in assign:
+                continue
+            if assign[p][0] != "Metal1":
+                return None
+            got = _landing(p, shapes_of[p][0][1], W, R, placed, taken, land_cache.get(p))
+            if got is None:
+                return None
+            land_cache[p] = got
+            out[p] = got
+            ext, v, m1, m2, wire = got
+            taken["Metal1"] += [(p, bx) for bx in (ext, m1) if bx]
+            taken["Metal2"] += [(p, m2), (p, wire)]
+            taken["Via1"].append((p, v))
+        return out
+
+    def landings_kept():
+        got = landings()
+        last_ok[0] = None if got is None else \
+            ({p: shapes_of[p][0][1] for p in got}, got)
+        return got is not None
+
+    def still_fine(n, shp):
+        """The last answer of landings() stands with net n's shapes shp added."""
+        if last_ok[0] is None or n in access:
+            return False
+        trk, got = last_ok[0]
+        if set(trk) != {p for p in access if p in assign} or \
+                any(shapes_of[p][0][1] != t for p, t in trk.items()):
+            return False
+        for p, (ext, v, m1, m2, wire) in got.items():
+            for l_, bx in shp:
+                if l_ == "Metal1":
+                    mine = [] if p == n else [m1] + ([ext] if ext else [])
+                elif l_ == "Metal2":
+                    mine = [m2, wire]
+                elif l_ == "Via1":
+                    mine = [v]
+                else:
+                    continue
+                if any(clash(bx, o, space[l_]) for o in mine):
+                    return False
+        return True
+
+    def keeps_landings(n, layer, y, shp):
+        """Would net n on (layer, y) leave every assigned input its Via1 landing?"""
+        if not access or still_fine(n, shp):
+            return True
+        assign[n] = (layer, y)
+        old = shapes_of[n]
+        shapes_of[n] = shp
+        for l_, bx in shp:
+            placed.setdefault(l_, []).append((n, bx))
+        ok = landings_kept()
+        pruned[0] = pruned[0] or not ok
+        for l_, bx in reversed(shp):
+            placed[l_].pop()
+        shapes_of[n] = old
+        del assign[n]
+        return ok
 
     def solve():
         """Backtracking with most-constrained-net-first; deterministic tie-breaks."""
@@ -860,7 +964,7 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
             cands = []
             for layer, y in prefer(n):
                 shp = realize(n, layer, y)
-                if shp is not None:
+                if shp is not None and keeps_landings(n, layer, y, shp):
                     cands.append((layer, y, shp))
             if best is None or len(cands) < len(best[1]):
                 best = (n, cands)
@@ -872,7 +976,7 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
             for l_, bx in shp:
                 placed.setdefault(l_, []).append((n, bx))
             shapes_of[n] = shp
-            if solve():
+            if landings_kept() and solve():
                 return True
             for l_, bx in reversed(shp):
                 placed[l_].pop()
@@ -880,8 +984,17 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
         return False
 
     if not solve():
-        raise RoutingError(f"{name}: channel routing failed ({len(nets)} nets, "
-                          f"{len(options)} track options)")
+        e = RoutingError(f"{name}: channel routing failed ({len(nets)} nets, "
+                         f"{len(options)} track options"
+                         + (", inputs kept a Via1 landing" if pruned[0] else "") + ")")
+        e.landing = pruned[0]
+        raise e
+    land = landings()
+    for p, (ext, v, m1, m2, wire) in land.items():
+        if ext:
+            # the pin's Metal1 track grows to reach its landing
+            shapes_of[p] = [("Metal1", ext)] + shapes_of[p][1:]
+        b.landing[p] = (v, m1, m2, wire)
 
     for n in nets:
         layer, y = assign[n]
@@ -916,13 +1029,88 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
     _power_pins(cell, R, W, b)
     # cells/*.sp convention: inputs..., output, VDD, VSS (a pass-gate input sits on S/D too,
     # so the order, not the device terminal, decides)
-    sig = [p for p in ports if p not in POWER]
     for p in sig:
         b.direction[p] = "OUTPUT" if p == sig[-1] else "INPUT"
     missing = [p for p in ports if p not in b.pins]
     if missing:
         raise KeddunError(f"{name}: ports without a shape: {', '.join(missing)}")
     return b
+
+
+# Metal2 tracks of the block run every 0.24 um from x = 0 of the die; the core origin and every
+# site are on that grid, so a cell-local x on it is a Metal2 track in either orientation
+M2_TRACK = 240
+
+
+def _landing(net, track, W, R: Rules, placed, taken, hint=None):
+    """One Via1 position for the block router on the Metal1 track `track` (a box) of input `net`:
+    centre on the track's y and on the 0.24 um Metal2 grid; either Via1 orientation (Metal1 and
+    Metal2 pads 0.29 x 0.21 / 0.2 x 0.29 um or turned by 90 degrees); the Metal1 pad on the
+    track or beside it on a Metal1 extension of the track; Metal1 pad and extension at M1.b from
+    other nets' Metal1, the Metal2 pad at M2.b from all Metal2, the Via1 at V1.b from all Via1
+    (placed: layer -> [(net, box)], taken: the landings of other pins), pads inside the cell
+    less half a spacing. And the via must lead somewhere: a landing boxed in by Metal2 lines
+    left and right, a Metal2 bridge above and a drain line below was refused by OpenROAD's pin
+    access, and one in a Metal2 pocket 0.7 um tall was accepted but left a short the detailed
+    router never fixed. So a Metal2 wire (Mn.a wide) from the via centre straight up to the
+    cell's top edge or straight down to its bottom edge (Metal2 runs vertically) keeps M2.b from
+    all Metal2 too: the block router can always come in from outside the cell. Returns
+    (extension or None, via, m1 pad, m2 pad, escape wire) or None; the nearest to the track's centre first, `hint` (the last
+    answer) before everything else."""
+    y = (track[1] + track[3]) // 2
+    v = R.v1
+    m1a, m1b = v + 2 * R.v1_m1_end, v + 2 * R.v1_m1
+    m2a, m2b = v + 2 * R.v1_m2, v + 2 * R.v1_m2_end
+    variants = (((m1a, m1b), (m2a, m2b)), ((m1b, m1a), (m2b, m2a)))
+    sp = {"Metal1": R.m1_sp, "Metal2": R.m2_sp, "Via1": R.v1_sp}
+    ew = R.m2_w
+
+    def box(x, wx, wy):
+        return (x - wx // 2, y - wy // 2, x + wx - wx // 2, y + wy - wy // 2)
+
+    def clear(layer, bx, own_ok):
+        s = sp[layer]
+        for src in (placed.get(layer, ()), taken[layer]):
+            for pn, pb in src:
+                if own_ok and pn == net:
+                    continue
+                dx = max(0, pb[0] - bx[2], bx[0] - pb[2])
+                dy = max(0, pb[1] - bx[3], bx[1] - pb[3])
+                if dx * dx + dy * dy < s * s:
+                    return False
+        return True
+
+    def try_at(x, m1s, m2s):
+        m1, m2, via = box(x, *m1s), box(x, *m2s), box(x, v, v)
+        if m1[0] < R.edge_m1 or m1[2] > W - R.edge_m1 or m2[0] < R.edge_m2 or m2[2] > W - R.edge_m2:
+            return None
+        ext = None
+        if m1[0] < track[0] or m1[2] > track[2]:
+            ext = (min(track[0], m1[0]), track[1], max(track[2], m1[2]), track[3])
+            if not clear("Metal1", ext, True):
+                return None
+        if not (clear("Metal1", m1, True) and clear("Metal2", m2, False) and clear("Via1", via, False)):
+            return None
+        for wire in ((x - ew // 2, y, x + ew - ew // 2, HEIGHT), (x - ew // 2, 0, x + ew - ew // 2, y)):
+            if clear("Metal2", wire, False):
+                return ext, via, m1, m2, wire
+        return None
+
+    if hint is not None:
+        x = (hint[1][0] + hint[1][2]) // 2
+        for m1s, m2s in variants:
+            got = try_at(x, m1s, m2s)
+            if got is not None:
+                return got
+    c0 = (track[0] + track[2]) // 2
+    xs = sorted(range(M2_TRACK, W, M2_TRACK),
+                key=lambda x: (not track[0] <= x <= track[2], abs(x - c0), x))
+    for x in xs:
+        for m1s, m2s in variants:
+            got = try_at(x, m1s, m2s)
+            if got is not None:
+                return got
+    return None
 
 
 def _power_pins(cell: Cell, R: Rules, W: int, b: Built):
@@ -1122,7 +1310,8 @@ def _build_pieces(name, ports, mos, R, groups, cache=None, t0=None):
         if key not in cache:
             try:
                 cache[key] = build(f"{name}_p{k}", pp, [mos[i] for i in g], R, attempts=2,
-                                   leaf=True, ygrid=set(ports) - set(POWER))
+                                   leaf=True, ygrid=set(ports) - set(POWER),
+                                   access=[p for p in ports if p not in POWER][:-1])
             except RoutingError as e:
                 cache[key] = e
         if isinstance(cache[key], RoutingError):
@@ -1320,7 +1509,46 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
     missing = [p for p in ports if p not in b.pins]
     if missing:
         raise KeddunError(f"{name}: ports without a shape: {', '.join(missing)}")
+    # the stubs may have taken the Via1 landings the pieces kept for an input: pad its pieces
+    shut = open_inputs(b, R)
+    if shut:
+        ks = sorted(k for k in order if any(p in pieces[k].tracks for p in shut))
+        raise _StubError(f"{name}: no Via1 landing left on {', '.join(shut)}", ks)
     return b
+
+
+def open_inputs(b: Built, R: Rules) -> list[str]:
+    """Inputs of a finished cell that have only Metal1 (no Metal2 of their own) and no Via1
+    landing in the sense of _landing, read from the drawn layout: the pin is all Metal1 joined
+    to its label shapes (keddun.lef.net_metal), every other drawn Metal1 another net's, every
+    Metal2 and Via1 an obstacle. The Via1 Metal1 pad has to touch a 0.21 um tall part of the
+    pin (the block's Metal1 tracks run through their centres) and may stick out of it."""
+    from .lef import net_metal
+    pins, obs = net_metal(b)
+    others = {l_: [] for l_ in ("Metal1", "Metal2", "Via1")}
+    for l_ in others:
+        others[l_] += [("", bx) for bx in obs.get(l_, [])]
+    for n, lay in pins.items():
+        for l_ in ("Metal1", "Metal2"):
+            others[l_] += [(n, bx) for bx in lay[l_]]
+    bad = []
+    for p, dirn in sorted(b.direction.items()):
+        if dirn != "INPUT" or pins[p]["Metal2"]:
+            continue
+        ok = False
+        for bx in pins[p]["Metal1"]:
+            if bx[3] - bx[1] != R.trk_w:
+                continue
+            # the pad may reach R.v1/2 + end cap beyond the box: search as if the track were longer
+            reach = R.v1 // 2 + R.v1_m1_end
+            trk = (bx[0] - reach, bx[1], bx[2] + reach, bx[3])
+            got = _landing(p, trk, b.width, R, others, {"Metal1": [], "Metal2": [], "Via1": []})
+            if got is not None and got[0] is None:     # on the pin as drawn, no extension
+                ok = True
+                break
+        if not ok:
+            bad.append(p)
+    return bad
 
 
 def find_netlist(name: str, root: Path = Path("cells")) -> Path:
@@ -1420,17 +1648,21 @@ def run(args) -> int:
     kit.atomic_write(out / f"{args.name}.lef", lef.lef_text(b, args.name, R))
     print(f"{args.name}: {b.width / 1000:.2f} x {HEIGHT / 1000:.2f} um, layout {time.time() - t0:.1f} s",
           file=sys.stderr)
+    # the block router needs a Via1 landing on every Metal1-only input (see _landing)
+    shut = open_inputs(b, R)
+    if shut:
+        print(f"{args.name}: no Via1 landing on input {', '.join(shut)}", file=sys.stderr)
     if args.no_check:
-        return 0
+        return 1 if shut else 0
     d = drc.run_drc(gds, args.name, out / "drc", args.pdk_root)
     kit.atomic_write(out / "drc.txt", d.report())
     print(f"{args.name}: DRC {d.count} errors ({d.seconds:.1f} s)", file=sys.stderr)
     if spice is None:   # fillers: no devices, the kit LVS has nothing to compare
         kit.atomic_write(out / "lvs.txt", "LVS N/A (no devices)\n")
-        return 0 if d.count == 0 else 1
+        return 0 if d.count == 0 and not shut else 1
     sp = out / f"{args.name}.lvs.sp"
     kit.atomic_write(sp, spice)
     v = lvs.run_lvs(gds, sp, args.name, out / "lvs", args.pdk_root, combine=b.folded)
     kit.atomic_write(out / "lvs.txt", v.report())
     print(f"{args.name}: LVS {v.verdict} ({v.seconds:.1f} s)", file=sys.stderr)
-    return 0 if (d.count == 0 and v.ok) else 1
+    return 0 if (d.count == 0 and v.ok and not shut) else 1

@@ -143,6 +143,22 @@ def test_pin_without_via_landing_is_found():
     assert flow.via_access("inv_1", dmg) == ["inv_1/A"]
 
 
+@pytest.mark.skipif(not have("inv_1"), reason="inv_1 not built")
+def test_pin_with_boxed_in_via_is_found():
+    """A landing whose Metal2 pad fits but no Metal2 wire can leave it (the router refused
+    exactly that on ce2_x2/B): a Metal2 ring 0.5-0.6 um around the A pad."""
+    text, _ = _macro("inv_1")
+    a = re.search(r"PIN A\n.*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", text, re.S)
+    x0, y0, x1, y1 = (float(v) for v in a.groups())
+    X0, Y0, X1, Y1 = x0 - 0.6, y0 - 0.5, x1 + 0.6, y1 + 0.5
+    ring = [(X0 - 0.2, Y0 - 0.2, X1 + 0.2, Y0), (X0 - 0.2, Y1, X1 + 0.2, Y1 + 0.2),
+            (X0 - 0.2, Y0, X0, Y1), (X1, Y0, X1 + 0.2, Y1)]
+    cover = "  OBS\n    LAYER Metal2 ;\n" + "".join(
+        f"      RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;\n" for a, b, c, d in ring) + "  END\n"
+    dmg = text.replace("END inv_1", cover + "END inv_1", 1)
+    assert flow.via_access("inv_1", dmg) == ["inv_1/A"]
+
+
 def test_only_signed_off_cells_are_used(tmp_path):
     for name, drc, lvs in (("good", "DRC CLEAN: 0 errors", "LVS MATCH"), ("fill", "DRC CLEAN: 0", "LVS N/A (no devices)"),
                            ("bad", "DRC FAIL: 3 errors", "LVS MATCH"), ("nolvs", "DRC CLEAN: 0", None)):

@@ -159,6 +159,48 @@ def test_cli_filler(tmp_path):
 CELLS = Path(__file__).parent.parent / "cells"
 
 
+@pytest.mark.parametrize("name", ["ce2_x2", "cgce2_x2", "maj3_x1"])
+def test_gate_inputs_keep_a_via1_landing(rules, name):
+    """Every Metal1-only input keeps a Via1 landing the block router takes (issue #7: these
+    three had none); damaged: another net's Metal2 over each input pin must be caught."""
+    from keddun import flow
+    b, _ = layout.make(name, layout.find_netlist(name, CELLS), rules)
+    assert layout.open_inputs(b, rules) == []
+    text = lef.lef_text(b, name, rules)
+    assert flow.via_access(name, text) == []
+    inputs = [p for p, d in b.direction.items() if d == "INPUT"]
+    assert inputs
+    for p in inputs:
+        x0 = min(bx[0] for bx in b.pins[p])
+        x1 = max(bx[2] for bx in b.pins[p])
+        y0 = min(bx[1] for bx in b.pins[p])
+        y1 = max(bx[3] for bx in b.pins[p])
+        b.cell.top.shapes(b.cell.li["Metal2"]).insert(db.Box(x0 - 300, y0 - 300, x1 + 300, y1 + 300))
+    assert sorted(layout.open_inputs(b, rules)) == sorted(inputs)
+
+
+def test_landing_is_refused_when_boxed_in_and_reached_by_extension(rules):
+    R = rules
+    W = 4800
+    track = (1000, 1095, 1500, 1305)
+    empty = {"Metal1": [], "Metal2": [], "Via1": []}
+    got = layout._landing("A", track, W, R, {}, empty)
+    assert got is not None and got[0] is None
+    assert (got[1][0] + got[1][2]) // 2 % layout.M2_TRACK == 0
+    # another net's Metal2 over the whole track and 1 um around it: no landing on the track;
+    # the Metal1 track may grow past it to a free spot
+    placed = {"Metal2": [("B", (0, 0, 2500, 2400))]}
+    got = layout._landing("A", track, W, R, placed, empty)
+    assert got is not None and got[0] is not None and got[0][2] > 2500
+    # and with another net's Metal1 in the way of the extension, none at all
+    placed["Metal1"] = [("C", (2600, 1095, 4700, 1305))]
+    assert layout._landing("A", track, W, R, placed, empty) is None
+    # a landing that fits but is closed in by Metal2 above and below (no wire can leave)
+    placed = {"Metal2": [("B", (0, 1200 + 105 + 250, W, 1200 + 105 + 450)),
+                         ("B", (0, 1200 - 105 - 450, W, 1200 - 105 - 250))]}
+    assert layout._landing("A", track, W, R, placed, empty) is None
+
+
 @pytest.fixture(scope="module")
 def hrld(rules, tmp_path_factory):
     d = tmp_path_factory.mktemp("hrld_x1")

@@ -104,7 +104,8 @@ the HRLD paper's description (the RFC paper is not among our seeds).
 | lclayout source | `build/cells/NAME/NAME.lclayout.sp` | `keddun/lclayout_engine.py` |
 | LEF | `build/cells/NAME/NAME.lef` | `keddun cell` |
 | Verilog with specify | `verilog/keddun_tall.v` | `make views` (checked equal to a fresh build) |
-| Liberty typ / slow | `lib/` | our ngspice benches (`keddun/characterize.py`) |
+| LEF (all cells, one file) | `lef/keddun_tall.lef` | `make cells` (merge of `build/cells/NAME/NAME.lef`, checked equal to a fresh build) |
+| Liberty typ / slow | `lib/` | our ngspice benches on the extracted netlists (`make lib`, checked against a fresh run) |
 
 `tests/test_equiv.py` drives every cell's ngspice netlist (extracted where it exists) and its
 Verilog model with the same random one-input-at-a-time walk at typ and slow and compares the
@@ -122,12 +123,24 @@ output every period.
 - `report/compare.md` (typ, extracted): hrld_x1 D->Q 41 ps, 152 um2, 6.7 uW at 100 MHz, against
   dlhq_1 161 ps, 31 um2, 2.6 uW. hrld's Q is the storage node itself (no output buffer), which is
   why it is fast and why the block puts a buf_2 after each latch.
-- `report/shiftreg16.md`: the 16-stage block routes with 0 detailed-routing violations, kit DRC
-  clean, kit LVS match, STA met at typ and slow (10 ns two-phase clock), Icarus shifts a pattern
-  through all 16 stages.
-- Liberty (`lib/`) is characterised on the schematic netlists (7x7 delay/power grid, 2x2
-  setup/hold grid): about 38 min on 2 cores for both corners (`make lib`), over the 20 min goal,
-  so CI re-simulates one arc per cell against the tables instead of regenerating them.
+- `report/shiftreg16.md`: the 16-stage block uses every one of the 23 logic cells (ce2, cgce2,
+  maj3 and setf on taps of the chain, maj3 with tielo/tiehi as AND/OR) and routes with 0
+  detailed-routing violations, kit DRC clean, kit LVS match, STA met at typ and slow (10 ns
+  two-phase clock), Icarus shifts a pattern through all 16 stages. The cell generator keeps a
+  Via1 landing the router can use on every Metal1-only input (on the 0.24 um Metal2 grid, a
+  Metal2 wire free to the cell edge; the pin's Metal1 grows to reach it, or the cell gets an
+  empty site: dice_x1 is 10.08 um wide for it), and `flow.via_access` checks the same on the LEFs.
+- Liberty (`lib/`, `make lib`) is characterised on the klayout-pex netlists of all 23 logic
+  cells (7x7 delay/transition/power on the kit's index values, pin caps, leakage per state,
+  setup/hold on the kit's first and last slews (2x2) and 2 min-pulse-width points, bisected to
+  3 ps): 19.5 min wall (38.5 CPU-min) for both corners on 2 cores, measured with the machine's
+  other cores busy; the run on the final layouts took 43 CPU-min (7.9 min on 6 workers), which
+  is about 21.5 min on 2 cores: at the 20 min goal, not clearly under it. hrldf_x1/x2 take a
+  third of it. The time step is the larger of 1/100 of a phase's settling window and 1/300
+  of the input ramp; against runs with 10x finer steps the delays agree within 2 %,
+  transitions within 8 % and internal energies within 8 % (hrld_x1, inv_1, maj3_x1). A full
+  4x4 setup/hold grid costs about 3x the constraint time (another ~8 min on 2 cores) and is
+  left out of the default (`--cgrid 0` gives it).
 
 ## Sign-off (`make test`, what CI runs)
 
@@ -155,6 +168,8 @@ including set-up (~1 min: both venvs):
 | 7-8 XOR, logic, inject hrld_x1 (28 pairs, typ + slow) | 78 s |
 | 9 pytest with every damaged copy | 177 s |
 
-`make lib` (full Liberty, both corners) is not part of CI: on the schematic netlists it takes
-about 38 min on 2 cores; on the extracted netlists it took 14.4 min wall on 6 workers (85 min
-CPU), so the committed Liberty is still the schematic-based one.
+CI regenerates the whole Liberty from the freshly extracted netlists (`keddun lib --extracted
+--compare lib`) and compares it with `lib/`: everything but numbers exactly, numbers within
+1 % + 1e-5 (4 ps more for bisected setup/hold/mpw); ngspice is deterministic, so this catches
+any change of a cell, an extraction or a bench. The merged cell LEF `lef/keddun_tall.lef` is
+compared exactly with a merge of the freshly built cells.
