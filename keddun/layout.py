@@ -1275,28 +1275,25 @@ def _pad_and_assemble(name, ports, pieces, order, shared, R) -> Built:
     # a piece whose shared nets find no free spot for their stubs gets an empty site added on
     # its right (its Metal1 tracks extend into it) and the assembly is retried
     pad = {k: 0 for k in order}
-    t0 = time.time()
     for _ in range(8 * len(pieces)):
         try:
             return _assemble(name, ports, pieces, order, pad, shared, R)
         except _StubError as e:
             for k in e.pieces:
                 pad[k] += 1
-        if time.time() - t0 > PART_SECONDS:
-            break
     raise RoutingError(f"{name}: over-the-cell routing failed ({len(pieces)} pieces, "
                        f"{sum(pad.values())} padding sites)")
 
 
-# a cell that cannot be routed in pieces fails within about this many seconds per stage
-PART_SECONDS = 20
+# a cell that cannot be routed in pieces gives up after this many piece splits: a count, not
+# a time, so that a loaded machine (CI on 2 cores) draws the same layout as an idle one
+PART_SPLITS = 8
 
 
-def _build_pieces(name, ports, mos, R, groups, cache=None, t0=None):
+def _build_pieces(name, ports, mos, R, groups, cache=None, splits=0):
     """Lay out every piece (leaf mode); a piece that cannot route makes all pieces of its size
     split further. Pieces already built (or failed) are not laid out again."""
     cache = {} if cache is None else cache
-    t0 = time.time() if t0 is None else t0
     pnets = [{n for i in g for n in (mos[i].d, mos[i].g, mos[i].s)} - set(POWER) for g in groups]
     uses: dict[str, int] = {}
     for ns_ in pnets:
@@ -1315,12 +1312,12 @@ def _build_pieces(name, ports, mos, R, groups, cache=None, t0=None):
             except RoutingError as e:
                 cache[key] = e
         if isinstance(cache[key], RoutingError):
-            if len(g) <= 2 or time.time() - t0 > PART_SECONDS:
+            if len(g) <= 2 or splits >= PART_SPLITS:
                 raise cache[key]
             # too many shared nets for one channel: cut this piece smaller and start over
             sub = [[g[i] for i in h] for h in _partition([mos[i] for i in g], len(g) - 1)]
             rest = [h for h in groups if h is not g]
-            return _build_pieces(name, ports, mos, R, sorted(rest + sub), cache, t0)
+            return _build_pieces(name, ports, mos, R, sorted(rest + sub), cache, splits + 1)
         pieces.append(cache[key])
     return pieces, groups, pnets, shared
 
