@@ -103,8 +103,10 @@ def test_opensta_check_catches_damage(tmp_path):
         liberty.sta_check([bad], CASES / "char_sta.tcl")
 
 
-def test_resimulation_matches_tables(tmp_path):
-    assert C.recheck(LIBS["typ"], "typ", ROOT, tmp_path / "build", jobs=2) == []
+@pytest.mark.parametrize("corner", list(C.CORNERS))
+def test_resimulation_matches_tables(tmp_path, corner):
+    # typ is also regenerated whole in sign-off stage 6; slow relies on this one-arc check
+    assert C.recheck(LIBS[corner], corner, ROOT, tmp_path / "build", jobs=2) == []
 
 
 def _halve_checked_delay(text, cell):

@@ -168,8 +168,9 @@ including set-up (~1 min: both venvs):
 | 7-8 XOR, logic, inject hrld_x1 (28 pairs, typ + slow) | 78 s |
 | 9 pytest with every damaged copy | 177 s |
 
-CI regenerates the whole Liberty from the freshly extracted netlists (`keddun lib --extracted
---compare lib`) and compares it with `lib/`: everything but numbers exactly, numbers within
+CI regenerates the typ Liberty whole from the freshly extracted netlists (`keddun lib --extracted
+--corner typ --compare lib`; the slow corner too would put CI near 45 min on 2 cores, so slow
+is re-simulated one arc per cell) and compares it with `lib/`: everything but numbers exactly, numbers within
 1 % + 1e-5 (4 ps more for bisected setup/hold/mpw); ngspice is deterministic, so this catches
 any change of a cell, an extraction or a bench. The merged cell LEF `lef/keddun_tall.lef` is
 compared exactly with a merge of the freshly built cells.
