@@ -41,6 +41,12 @@ CORNERS = {
 }
 LIB_NAME = {"typ": "keddun_tall_typ_1p20V_25C", "slow": "keddun_tall_slow_1p08V_125C"}
 
+# A fresh run of the same netlists on this machine must land within these of the committed
+# Liberty (liberty.compare): bisection steps are 3 ps, table values carry 6 digits.
+FRESH_RTOL = 0.01
+FRESH_ATOL = 1e-5       # in the file's units (ns, pF, pJ, pW): the last printed digits
+FRESH_ATOL_TABLES = {"rise_constraint": 0.004, "fall_constraint": 0.004}   # 3 ps bisection
+
 SIDE_SLEW = 0.05e-9          # slew of non-related inputs (s): they only set state
 LEAK_PHASE = 1e-6            # mid-stack nodes leak to their final level over ~1 us
 STATIC_POINTS = 2000   # leakage within 0.3 %, pin caps within 2.5 % of 20000 points (hrld_x1, maj3_x1)
@@ -736,11 +742,6 @@ if __name__ == "__main__":
 
 
 # ---------------------------------------------------------------- re-simulation check
-# A fresh run of the same netlists on this machine must land within these of the committed
-# Liberty (liberty.compare): bisection steps are 3 ps, table values carry 6 digits.
-FRESH_RTOL = 0.01
-FRESH_ATOL = 1e-5       # in the file's units (ns, pF, pJ, pW): the last printed digits
-FRESH_ATOL_TABLES = {"rise_constraint": 0.004, "fall_constraint": 0.004}   # 3 ps bisection
 
 def header_netlists(text: str) -> dict[str, str]:
     """cell (without prefix) -> netlist path, from the Liberty header comment."""

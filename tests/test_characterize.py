@@ -186,3 +186,14 @@ def test_compare_with_committed_passes_fresh_and_catches_damage(tmp_path):
     assert _run(tmp_path / "b", "--compare", str(ref.parent)) == 0
     ref.write_text(_first_value_scaled(ref.read_text(), "inv_1", "cell_rise", 1.1))
     assert _run(tmp_path / "c", "--compare", str(ref.parent)) == 1
+
+
+def test_compare_from_the_command_line(tmp_path):
+    # as sign-off runs it (python -m, where module-level names after main() do not exist yet)
+    import subprocess
+    args = [sys.executable, "-m", "keddun.characterize", "--cells", "inv_1", "--corner", "typ",
+            "--grid", "2", "--jobs", "1", "--build", str(tmp_path / "build")]
+    assert subprocess.run(args + ["--out", str(tmp_path / "a")], cwd=ROOT).returncode == 0
+    r = subprocess.run(args + ["--out", str(tmp_path / "b"), "--compare", str(tmp_path / "a")],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0 and "0 difference(s)" in r.stderr
