@@ -154,19 +154,25 @@ slow; then the pytest suite, where every check has its damaged copy (spacing cut
 a node's only contact removed, swapped inputs, a LEF pin moved, a Liberty delay halved, HRLD
 with the I1 feed to CE2 cut, TMR with a voter input tied to VDD, a kit cell renamed as ours).
 
-Measured on a fresh clone with 2 cores (`taskset -c 0,1 bash .ci/run`): 18 min 18 s in all,
-including set-up (~1 min: both venvs):
+Measured on a fresh clone of this session's main (`bash .ci/run`, 8 cores, `-j 8`): 20 min 34 s
+wall, 88 CPU-min, including set-up; that run regenerated both Liberty corners (the typ-only
+stage 6 saves ~22 CPU-min), so on 2 cores expect about 35-40 min. Stage times on 8 cores:
 
 | stage | time |
 | --- | --- |
-| 1 rebuild all 27 cells (layout + kit DRC + kit LVS) | 298 s |
-| 2 kit DRC of the abutment array (normal + mirrored rows) | 22 s |
-| 4 klayout-pex extraction of 23 logic cells | 161 s |
-| 4 ngspice (extracted) vs Verilog, typ and slow | 62 s |
-| 5 OpenROAD shiftreg16 + kit DRC/LVS + STA + Icarus | 243 s |
-| 6 Liberty checks + one-arc re-simulation per cell | 12 s |
-| 7-8 XOR, logic, inject hrld_x1 (28 pairs, typ + slow) | 78 s |
-| 9 pytest with every damaged copy | 177 s |
+| 1 rebuild all 27 cells (layout + kit DRC + kit LVS) | 201 s |
+| 1 merged LEF equals lef/keddun_tall.lef | 0 s |
+| 2 kit DRC of the abutment array (normal + mirrored rows) | 26 s |
+| 4 klayout-pex extraction of 23 logic cells | 59 s |
+| 4 ngspice (extracted) vs Verilog, typ and slow | 24 s |
+| 5 OpenROAD shiftreg16 + kit DRC/LVS + STA + Icarus | 294 s |
+| 6 Liberty regenerated (both corners in that run) and compared with lib/ | 358 s |
+| 6 Liberty checks + one-arc re-simulation per cell | 13 s |
+| 7-8 XOR, logic, inject hrld_x1 (28 pairs, typ + slow) | 111 s |
+| 9 pytest with every damaged copy (202 passed, 3 skipped) | 103 s |
+
+In that run stage 6 stopped on a NameError after writing both files (fixed since; the fresh
+files matched lib/ with 0 differences at typ and slow when compared by hand).
 
 CI regenerates the typ Liberty whole from the freshly extracted netlists (`keddun lib --extracted
 --corner typ --compare lib`; the slow corner too would put CI near 45 min on 2 cores, so slow
