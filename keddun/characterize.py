@@ -342,8 +342,8 @@ def _energy(o, pins, vdd, t0, t1):
 
 # Arc windows: a phase lasts T = full input ramp + ARC_T0 + load x ARC_T_PER_F and is
 # lengthened (x2.5) until the output has settled within SETTLED x VDD, so T may start short.
-# The time step is a fixed fraction of T: points go where the edges are, not into a window
-# sized for the worst load (reference runs at 10x the points: see README, Liberty accuracy).
+# The time step comes from the window's settling part and the input ramp (_arc_step), not
+# from a point count over a window sized for the worst load (see README, Liberty accuracy).
 ARC_T0 = 0.4e-9
 ARC_T_PER_F = 25e-9 / 1e-12
 STEPS_PER_PHASE = 100
@@ -725,21 +725,6 @@ def _only_cells(text: str, names: list[str]) -> str:
     return "".join(out)
 
 
-def main(argv=None) -> int:
-    """`python -m keddun.characterize` until cli.py maps a `lib` subcommand here."""
-    ap = argparse.ArgumentParser(prog="keddun lib", description=__doc__.splitlines()[0])
-    add_arguments(ap)
-    args = ap.parse_args(argv)
-    try:
-        return run(args)
-    except KeddunError as e:
-        print(f"keddun lib: error: {e}", file=sys.stderr)
-        return 2
-
-
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 # ---------------------------------------------------------------- re-simulation check
 
@@ -787,3 +772,19 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
                     bad.append(f"{name} {rel}->{key}[{si}][{li}]: table {want:.4g} ns, "
                                f"simulated {got:.4g} ns")
     return bad
+
+
+def main(argv=None) -> int:
+    """`python -m keddun.characterize` until cli.py maps a `lib` subcommand here."""
+    ap = argparse.ArgumentParser(prog="keddun lib", description=__doc__.splitlines()[0])
+    add_arguments(ap)
+    args = ap.parse_args(argv)
+    try:
+        return run(args)
+    except KeddunError as e:
+        print(f"keddun lib: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

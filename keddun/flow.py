@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import KeddunError, kit
+from .lef import macro_text
 
 ROOT = Path(__file__).resolve().parent.parent
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -295,12 +296,9 @@ def merge_lef(cells: dict[str, tuple[Path, Path]], out: Path) -> None:
     against its GDS; a LEF that does not tell the router the truth stops the flow."""
     body, problems = [], []
     for name, (lef, gds) in sorted(cells.items()):
-        text = lef.read_text()
-        m = re.search(rf"^MACRO {re.escape(name)}\b.*?^END {re.escape(name)}\b", text, re.S | re.M)
-        if not m:
-            raise KeddunError(f"{lef}: no MACRO {name}")
-        problems += pin_check(name, m.group(0), gds)
-        body.append(m.group(0))
+        macro = macro_text(lef, name)
+        problems += pin_check(name, macro, gds)
+        body.append(macro)
     if problems:
         raise KeddunError("LEF vs GDS (rebuild the cell with `keddun cell NAME`): " + "; ".join(problems[:6])
                           + (f"; ... {len(problems)} in all" if len(problems) > 6 else ""))

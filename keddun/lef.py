@@ -9,7 +9,12 @@ Metal1..Metal4 is left out of the LEF, or the router would run wires through it.
 """
 from __future__ import annotations
 
+import re
+from pathlib import Path
+
 import klayout.db as db
+
+from . import KeddunError
 
 SITE_NAME = "keddun_tall"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
@@ -95,3 +100,13 @@ def lef_text(built, name: str, R=None) -> str:
         out.append("  END")
     out += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(out)
+
+
+def macro_text(path, name: str) -> str:
+    """The `MACRO name ... END name` block of a LEF file (one cell's, or a merged one)."""
+    m = re.search(rf"^MACRO {re.escape(name)}\b.*?^END {re.escape(name)}\b", Path(path).read_text(),
+                  re.S | re.M)
+    if not m:
+        raise KeddunError(f"{path}: no MACRO {name}")
+    return m.group(0)
+
