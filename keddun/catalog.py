@@ -51,6 +51,30 @@ FAMILIES = {
 PHYSICAL = ("TAP", "FILL1", "FILL2", "FILL4")      # cells without devices or netlist
 
 
+def _py(expr: str) -> str:
+    """Liberty/Verilog condition or function -> a Python expression over 0/1 pin values."""
+    return (expr.replace("&&", " and ").replace("&", " and ").replace("|", " or ")
+            .replace("!", " not ").replace("not =", "!="))
+
+
+def drives(fam: Family, vec: dict) -> bool:
+    """Does this input vector drive the output (rather than leave it holding)?"""
+    if fam.kind in ("comb", "tie", "phys"):
+        return True
+    return bool(eval(_py(fam.hold_when), {}, dict(vec)))
+
+
+def expected(fam: Family, vec: dict, prev: int | None) -> int | None:
+    """The output the intent asks for after `vec`, given the previous output `prev`."""
+    if fam.kind == "tie":
+        return int(fam.function)
+    if fam.kind == "comb":
+        return int(bool(eval(_py(fam.function), {}, dict(vec))))
+    if not drives(fam, vec):
+        return prev
+    return 1 - vec["A"] if fam.verilog == "~A" else vec[fam.verilog]
+
+
 def family_of(cell: str) -> Family:
     base = re.sub(r"(_x?\d+|\d+)$", "", cell.lower())
     if base not in FAMILIES:

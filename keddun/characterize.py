@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import KeddunError, kit, liberty, spice
+from . import KeddunError, catalog, kit, liberty, spice
 
 PREFIX = ""                  # Liberty cell name = subckt name = LEF/GDS/Verilog name
 ROW_H = 5.04                 # um, our tall row
@@ -110,6 +110,27 @@ def _gray(pins, fixed=None):
     return out
 
 
+def _cell(name, **kw) -> Cell:
+    """A Cell whose pins, kind, netlist file and Liberty function come from keddun/catalog.py
+    (the intent shared with the Verilog, datasheet and equivalence checks); kw adds what
+    only characterisation needs: arcs, leakage sequence, dont_use, a note."""
+    fam = catalog.family_of(name)
+    kind = {"hold": "comb"}.get(fam.kind, fam.kind)
+    f = _FILES.get(name)
+    if f is None and fam.kind != "phys":
+        _FILES.update({n: p.name for n, p in catalog.netlist_cells(_CELLS_DIR).items()})
+        f = _FILES.get(name)
+        if f is None:
+            raise KeddunError(f"no .subckt {name} in {_CELLS_DIR}/*.sp")
+    base = dict(kind=kind, file=f or "", inputs=list(fam.inputs), output=fam.output or "",
+                function={"latch": "IQ"}.get(fam.kind, fam.function or None))
+    return Cell(name, **{**base, **kw})
+
+
+_FILES: dict = {}
+_CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
+
+
 def _latch(name):
     d_arc = Arc("D", "positive_unate", "combinational",
                 _ph({"GATE": 1, "D": 0}, ({"D": 1}, "r"), ({"D": 0}, "f")))
@@ -118,46 +139,40 @@ def _latch(name):
                     ({"GATE": 0}, "pf"), ({"GATE": 1}, "pr"), {"GATE": 0}, {"D": 0},
                     ({"GATE": 1}, "f")))
     leak = _ph({"GATE": 1, "D": 0}, {"GATE": 0}, {"D": 1}, {"GATE": 1}, {"GATE": 0}, {"D": 0})
-    return Cell(name, "latch", inputs=["D", "GATE"], output="Q", function="IQ",
-                arcs=[d_arc, g_arc], leak=leak)
+    return _cell(name, arcs=[d_arc, g_arc], leak=leak)
 
 
 def cell_table() -> dict[str, Cell]:
     c = {}
     for n in ("inv_1", "inv_2"):
-        c[n] = Cell(n, "comb", "inv.sp", ["A"], "Y", "!A", arcs=[_unate("A", "negative_unate")],
-                    leak=_gray(["A"]))
-    c["buf_2"] = Cell("buf_2", "comb", "buf.sp", ["A"], "Y", "A",
-                      arcs=[_unate("A", "positive_unate")], leak=_gray(["A"]))
-    c["tiehi"] = Cell("tiehi", "tie", "tie.sp", [], "L_HI", "1", leak=_ph({}))
-    c["tielo"] = Cell("tielo", "tie", "tie.sp", [], "L_LO", "0", leak=_ph({}))
+        c[n] = _cell(n, arcs=[_unate("A", "negative_unate")], leak=_gray(["A"]))
+    c["buf_2"] = _cell("buf_2", arcs=[_unate("A", "positive_unate")], leak=_gray(["A"]))
+    c["tiehi"] = _cell("tiehi", leak=_ph({}))
+    c["tielo"] = _cell("tielo", leak=_ph({}))
     for x in ("x1", "x2"):
-        c[f"ce2_{x}"] = Cell(f"ce2_{x}", "comb", "ce2.sp", ["A", "B"], "Y", None,
-                             arcs=[_ce_arc("A", "B"), _ce_arc("B", "A")], leak=_CE_LEAK(),
-                             note="C-element: Y = !A when A == B, else holds (no Liberty function)")
+        c[f"ce2_{x}"] = _cell(f"ce2_{x}", arcs=[_ce_arc("A", "B"), _ce_arc("B", "A")],
+                              leak=_CE_LEAK(),
+                              note="C-element: Y = !A when A == B, else holds (no Liberty function)")
         en = {"CLK": 0, "NCK": 1}
-        c[f"cgce2_{x}"] = Cell(f"cgce2_{x}", "comb", "cgce2.sp", ["A", "B", "CLK", "NCK"], "Y",
-                               None, arcs=[_ce_arc("A", "B", en), _ce_arc("B", "A", en)],
-                               leak=_CE_LEAK(en), dont_use=True,
-                               note="clock-gated C-element, arcs with CLK=0 NCK=1 only")
-        c[f"maj3_{x}"] = Cell(f"maj3_{x}", "comb", "maj3.sp", ["A", "B", "C"], "Y",
-                              "(A&B)|(B&C)|(A&C)",
-                              arcs=[_unate("A", "positive_unate", {"B": 1, "C": 0}),
-                                    _unate("B", "positive_unate", {"A": 1, "C": 0}),
-                                    _unate("C", "positive_unate", {"A": 1, "B": 0})],
-                              leak=_gray(["A", "B", "C"]))
-        c[f"setf_{x}"] = Cell(f"setf_{x}", "comb", "setf.sp", ["A", "CLK", "NCK"], "Y", "A",
-                              three_state="!CLK|NCK",
-                              arcs=[_unate("A", "positive_unate", {"CLK": 1, "NCK": 0})],
-                              leak=_ph({"A": 0, "CLK": 1, "NCK": 0}, {"A": 1},
-                                       {"CLK": 0, "NCK": 1}, {"A": 0}), dont_use=True,
-                              note="SET filter, enabled while CLK=1 NCK=0; no enable arcs")
+        c[f"cgce2_{x}"] = _cell(f"cgce2_{x}", arcs=[_ce_arc("A", "B", en), _ce_arc("B", "A", en)],
+                                leak=_CE_LEAK(en), dont_use=True,
+                                note="clock-gated C-element, arcs with CLK=0 NCK=1 only")
+        c[f"maj3_{x}"] = _cell(f"maj3_{x}",
+                               arcs=[_unate("A", "positive_unate", {"B": 1, "C": 0}),
+                                     _unate("B", "positive_unate", {"A": 1, "C": 0}),
+                                     _unate("C", "positive_unate", {"A": 1, "B": 0})],
+                               leak=_gray(["A", "B", "C"]))
+        # Liberty has no "holds" for a combinational cell: the filter is a buffer whose
+        # output floats (three_state) outside its enable, which is what STA needs of it
+        c[f"setf_{x}"] = _cell(f"setf_{x}", function="A", three_state="!CLK|NCK",
+                               arcs=[_unate("A", "positive_unate", {"CLK": 1, "NCK": 0})],
+                               leak=_ph({"A": 0, "CLK": 1, "NCK": 0}, {"A": 1},
+                                        {"CLK": 0, "NCK": 1}, {"A": 0}), dont_use=True,
+                               note="SET filter, enabled while CLK=1 NCK=0; no enable arcs")
         for lt in ("hrld", "rfc", "dice", "tmr", "hrldf"):
-            cl = _latch(f"{lt}_{x}")
-            cl.file = f"{lt}.sp"
-            c[cl.name] = cl
-    for n in ("TAP", "FILL1", "FILL2", "FILL4"):
-        c[n] = Cell(n, "phys")
+            c[f"{lt}_{x}"] = _latch(f"{lt}_{x}")
+    for n in catalog.PHYSICAL:
+        c[n] = _cell(n)
     return c
 
 

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from . import KeddunError
-from .catalog import family_of, ports
+from .catalog import drives, family_of, ports
 from .spice import corner, deck_cell_text, model_lines, run_batch, run_dir
 from .views import module
 
@@ -33,14 +33,6 @@ def _inputs(cell, cells_dir):
     return fam, sig, [p for p in sig if p != fam.output]
 
 
-def _expected_drive(fam, v):
-    """Does this vector drive the output (so the run starts from a known state)?"""
-    if fam.kind in ("comb", "tie"):
-        return True
-    cond = fam.hold_when.replace("&&", " and ").replace("!", " not ").replace("not =", "!=")
-    return bool(eval(cond, {}, dict(v)))
-
-
 def vectors(cell, cells_dir="cells", n=40, seed=None) -> list[dict[str, int]]:
     fam, _, ins = _inputs(cell, cells_dir)
     free = [p for p in ins if p != "NCK"]
@@ -50,7 +42,7 @@ def vectors(cell, cells_dir="cells", n=40, seed=None) -> list[dict[str, int]]:
         v = dict(zip(free, bits))
         if "NCK" in ins:
             v["NCK"] = 1 - v["CLK"]
-        if _expected_drive(fam, v):
+        if drives(fam, v):
             start = v
             break
     out = [start]

@@ -64,15 +64,13 @@ def find_cells(cells_dir: Path, skipped: dict | None = None) -> dict[str, tuple[
     return out
 
 
-def liberty_for_lef(src: Path, dst: Path) -> int:
-    """Copy of a Liberty with its cells named like our LEF macros.
-
-    keddun/characterize.py names cells keddun_NAME; the LEF/GDS/Verilog call them NAME, and
-    OpenSTA binds timing to instances by master name. Returns the number of cells renamed.
-    """
-    text, n = re.subn(r"^(\s*cell\s*\(\s*\"?)keddun_", r"\1", src.read_text(), flags=re.M)
-    kit.atomic_write(dst, text)
-    return n
+def liberty_macro_mismatch(lib_text: str, lef_text: str) -> list[str]:
+    """LEF macros without a Liberty cell of the same name (OpenSTA binds timing to instances
+    by master name, so such a cell would be untimed in the block), filler/tap excepted."""
+    cells = set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)', lib_text, re.M))
+    macros = re.findall(r"^MACRO (\S+)", lef_text, re.M)
+    phys = re.compile(r"^(TAP|FILL\d+)$")
+    return [m for m in macros if m not in cells and not phys.match(m)]
 
 
 def subckt_pins(sp_dir: Path) -> dict[str, list[str]]:
@@ -723,10 +721,12 @@ def _place_route(b, cells, out, period, threads, site_lef, res) -> dict:
     merge_lef(cells, out / "keddun_cells.lef")
     typ, slow = Path(res.get("lib_typ") or ROOT / LIB_TYP), Path(res.get("lib_slow") or ROOT / LIB_SLOW)
     res["sta"] = typ.exists() and slow.exists()
-    if res["sta"]:
-        for src, c in ((typ, "typ"), (slow, "slow")):
-            liberty_for_lef(src, out / f"{c}.lib")
-        typ, slow = out / "typ.lib", out / "slow.lib"
+    if res["sta"]:   # Liberty cells carry the LEF macro names (characterize.PREFIX is "")
+        lef_text = (out / "keddun_cells.lef").read_text()
+        for lib in (typ, slow):
+            miss = liberty_macro_mismatch(lib.read_text(), lef_text)
+            if miss:
+                raise KeddunError(f"{lib}: no Liberty cell for LEF macro(s) {', '.join(miss)}")
         res["libs"] = (res.get("lib_typ") or LIB_TYP, res.get("lib_slow") or LIB_SLOW)
     env = kit.tool_env()
     env["KD_PIN_YS"] = " ".join(f"{y:.3f}" for y in pin_pad_ys(out / "keddun_cells.lef"))
@@ -830,8 +830,7 @@ def report(res: dict, path: Path, cmd: str) -> str:
         v, dt, _ = res["lvs"]
         L.append(f"- kit LVS (run_lvs.py --run_mode=deep, merged GDS vs block CDL): {v.upper()} ({dt:.0f} s)")
     if res.get("sta"):
-        L.append(f"- Liberty: {', '.join(res.get('libs', ()))}, cells keddun_NAME renamed to the LEF macro names NAME "
-                 "in a copy under the build directory")
+        L.append(f"- Liberty: {', '.join(res.get('libs', ()))}")
         L.append(f"- OpenSTA, clock period {res['period']} ns (phi1 high 0-{0.4 * res['period']:g} ns, phi2 "
                  f"{0.5 * res['period']:g}-{0.9 * res['period']:g} ns), global-route parasitics:")
         for c in ("typ", "slow"):

@@ -22,7 +22,7 @@ from keddun import KeddunError, extract, inject, spacing  # noqa: E402
 from keddun.kit import atomic_write, kit_path  # noqa: E402
 
 LATCHES = ["rfc_x1", "rfc_x2", "dice_x1", "dice_x2", "tmr_x1", "tmr_x2",
-           "hrld_x1", "hrld_x2", "hrldf_x1"]
+           "hrld_x1", "hrld_x2", "hrldf_x1", "hrldf_x2"]
 REF = "sg13g2_dlhq_1"
 BUILD = ROOT / "build"
 

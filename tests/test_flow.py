@@ -175,12 +175,14 @@ def test_only_signed_off_cells_are_used(tmp_path):
     assert set(flow.find_cells(tmp_path)) == {"good", "fill", "bad", "nolvs"}
 
 
-def test_liberty_cells_renamed_to_lef_macros(tmp_path):
-    src = tmp_path / "a.lib"
-    src.write_text('library (x) {\n  cell (keddun_inv_1) {\n  }\n  cell ("keddun_buf_2") {\n  }\n}\n')
-    assert flow.liberty_for_lef(src, tmp_path / "b.lib") == 2
-    out = (tmp_path / "b.lib").read_text()
-    assert "cell (inv_1)" in out and 'cell ("buf_2")' in out and "keddun_" not in out
+def test_liberty_cells_carry_the_lef_macro_names(root):
+    lef = (root / "lef/keddun_tall.lef").read_text()
+    for lib in (flow.LIB_TYP, flow.LIB_SLOW):
+        text = (root / lib).read_text()
+        assert flow.liberty_macro_mismatch(text, lef) == []
+        # damage: a prefixed cell name leaves that macro untimed
+        bad = text.replace("cell (hrld_x1)", "cell (keddun_hrld_x1)")
+        assert flow.liberty_macro_mismatch(bad, lef) == ["hrld_x1"]
 
 
 # ---------------------------------------------------------------- physical cells

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from keddun.catalog import PHYSICAL, all_cells, family_of, ports
+from keddun.catalog import PHYSICAL, all_cells, expected, family_of, ports
 from keddun.equiv import verilog_outputs
 from keddun.views import module, verilog
 
@@ -20,20 +20,6 @@ def test_every_cell_has_a_model(root):
         assert f"module {c} (" in text
 
 
-def reference(fam, vec, prev):
-    """Expected output from the family's intent, evaluated in Python."""
-    env = dict(vec)
-    if fam.kind == "tie":
-        return int(fam.function)
-    if fam.kind == "comb":
-        expr = fam.function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-        return int(bool(eval(expr, {}, env)))
-    cond = fam.hold_when.replace("&&", " and ").replace("!", " not ").replace("not =", "!=")
-    if eval(cond, {}, env):
-        return 1 - env["A"] if fam.verilog == "~A" else env[fam.verilog]
-    return prev
-
-
 def check(tmp_path, models, cell, cells_dir):
     fam = family_of(cell)
     sig = [p for p in ports(cell, cells_dir) if p not in ("VDD", "VSS")]
@@ -46,13 +32,13 @@ def check(tmp_path, models, cell, cells_dir):
         import itertools
         for bits in itertools.product((0, 1), repeat=len(ins)):
             v = dict(zip(ins, bits))
-            if reference(fam, v, None) is not None:
+            if expected(fam, v, None) is not None:
                 vectors.insert(0, v)
                 break
     got = verilog_outputs(cell, vectors, cells_dir, models)
     want, prev = [], None
     for v in vectors:
-        prev = reference(fam, v, prev)
+        prev = expected(fam, v, prev)
         want.append(str(prev))
     return got == want, (got, want)
 
@@ -102,3 +88,18 @@ def test_merged_lef_equality_and_damage(tmp_path):
     (build / "inv_1" / "inv_1.lef").unlink()
     assert V.main(["--lef", str(tmp_path / "new.lef"), *args]) == 2
     assert not (tmp_path / "new.lef").exists()
+
+
+def test_intent_evaluation_by_hand():
+    """catalog.expected against truth values written out by hand (the Verilog check and the
+    ngspice equivalence check both lean on it)."""
+    ce2, cg, setf, maj = (family_of(n) for n in ("ce2_x1", "cgce2_x1", "setf_x1", "maj3_x1"))
+    assert expected(ce2, {"A": 1, "B": 1}, None) == 0
+    assert expected(ce2, {"A": 1, "B": 0}, 1) == 1
+    assert expected(cg, {"A": 0, "B": 0, "CLK": 0, "NCK": 1}, 0) == 1
+    assert expected(cg, {"A": 0, "B": 0, "CLK": 1, "NCK": 0}, 0) == 0
+    assert expected(setf, {"A": 1, "CLK": 1, "NCK": 0}, 0) == 1
+    assert expected(setf, {"A": 1, "CLK": 0, "NCK": 1}, 0) == 0
+    assert [expected(maj, {"A": a, "B": b, "C": c}, None)
+            for a, b, c in ((1, 1, 0), (1, 0, 0), (0, 1, 1), (0, 0, 1))] == [1, 0, 1, 0]
+    assert expected(family_of("tielo"), {}, None) == 0
