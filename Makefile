@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(shell sed -n 's/^\.[sS][uU][bB][cC][kK][tT] \([^ ]*\).*/\1/p' cells/*.sp)
 LOGIC := $(filter-out TAP FILL%,$(CELLS))
 
-all: setup tech views logic
+all: setup tech views logic cells extract
 
 setup: .venv/.keddun-installed
 .venv/.keddun-installed: pyproject.toml scripts/setup.sh
@@ -46,25 +46,25 @@ extract: $(LOGIC:%=build/cells/%/pex.ok)
 # latch and on the kit's sg13g2_dlhq_1 extracted from the kit GDS; report/inject.md from the
 # JSON reports. Long (minutes per latch): `make -j4 inject`. rc 1 = ran, but a pair of a
 # documented DNU-recoverable latch did not recover: the report is kept and says so.
-LATCHES := $(filter hrld_% rfc_% dice_% tmr_%,$(LOGIC))
+LATCHES := $(filter hrld_% hrldf_% rfc_% dice_% tmr_%,$(LOGIC))
 REF := sg13g2_dlhq_1
 KIT_SC := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 build/ref/$(REF)/pex.ok: | setup
 	$(KEDDUN) extract $(KIT_SC)/gds/sg13g2_stdcell.gds $(REF) build/ref/$(REF) \
 	  --schematic $(KIT_SC)/cdl/sg13g2_stdcell.cdl
 	touch $@
-build/ref/$(REF)/inject.ok: build/ref/$(REF)/pex.ok
+build/ref/$(REF)/inject.ok: build/ref/$(REF)/pex.ok keddun/inject.py
 	$(KEDDUN) inject $(REF) --netlist build/ref/$(REF)/$(REF).pex.spice --corner all \
 	  --gds $(KIT_SC)/gds/sg13g2_stdcell.gds --lvsdb build/ref/$(REF)/extract_lvs/sg13g2_stdcell.lvsdb \
 	  --out build/ref/$(REF) || [ $$? -eq 1 ]
 	touch $@
-build/cells/%/inject.ok: build/cells/%/pex.ok
+build/cells/%/inject.ok: build/cells/%/pex.ok keddun/inject.py
 	$(KEDDUN) inject $* --corner all || [ $$? -eq 1 ]
 	touch $@
 inject: $(LATCHES:%=build/cells/%/inject.ok) build/ref/$(REF)/inject.ok
 	$(PY) scripts/inject_latches.py --table-only
 
-# Liberty on the klayout-pex netlists (typ + slow, 7x7 tables, 2x2 setup/hold)
+# Liberty on the klayout-pex netlists (typ + slow, 7x7 tables, 4x4 setup/hold)
 lib: extract
 	$(PY) -m keddun.characterize --extracted --jobs $(JOBS) --out lib
 

@@ -60,6 +60,7 @@ class Arc:
     ttype: str                         # combinational / rising_edge
     phases: list                       # [(changes dict, mark)], mark in '', 'r', 'f', 'pr', 'pf'
     when: str = ""
+    later: list | None = None          # phases for every load but the first (see job_arc)
 
 
 @dataclass
@@ -137,7 +138,11 @@ def _latch(name):
     g_arc = Arc("GATE", "non_unate", "rising_edge",
                 _ph({"GATE": 1, "D": 0}, ({"GATE": 0}, "pf"), {"D": 1}, ({"GATE": 1}, "r"),
                     ({"GATE": 0}, "pf"), ({"GATE": 1}, "pr"), {"GATE": 0}, {"D": 0},
-                    ({"GATE": 1}, "f")))
+                    ({"GATE": 1}, "f")),
+                # the Liberty takes GATE's no-output-change energies ('pf', 'pr') from the
+                # first load only (they do not see the load): the rest skip the extra toggle
+                later=_ph({"GATE": 1, "D": 0}, {"GATE": 0}, {"D": 1}, ({"GATE": 1}, "r"),
+                          {"GATE": 0}, {"D": 0}, ({"GATE": 1}, "f")))
     leak = _ph({"GATE": 1, "D": 0}, {"GATE": 0}, {"D": 1}, {"GATE": 1}, {"GATE": 0}, {"D": 0})
     return _cell(name, arcs=[d_arc, g_arc], leak=leak)
 
@@ -282,6 +287,7 @@ def _worker_init(build: str, pdk_root):
     # process per core they only steal time (measured 8x slower wall on a loaded machine)
     _W["sess"].cmd("set num_threads=1")
     _W["key"] = None
+    _W["trtol"] = None
     _W["pdk_root"] = pdk_root
 
 
@@ -313,6 +319,7 @@ def _ensure_deck(job):
     path.write_text(_deck(job))
     s.load(path)
     _W["key"] = key
+    _W["trtol"] = None      # a new circuit starts from its deck's options
 
 
 def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
@@ -361,7 +368,9 @@ def _energy(o, pins, vdd, t0, t1):
 # from a point count over a window sized for the worst load (see README, Liberty accuracy).
 ARC_T0 = 0.4e-9
 ARC_T_PER_F = 25e-9 / 1e-12
-STEPS_PER_PHASE = 100
+STEPS_PER_PHASE = 40
+ARC_TRTOL = 1        # tight truncation-error control puts the time points on the edges, so
+                     # the settling part of a window needs only STEPS_PER_PHASE of them
 STEP_MIN = 1e-12
 STATE_PHASE = 1e-9   # after its last input ramp, a phase without an output edge
 STEPS_PER_RAMP = 300
@@ -376,14 +385,26 @@ def _arc_step(T, slew):
     return max(STEP_MIN, (T - ramp) / STEPS_PER_PHASE, ramp / STEPS_PER_RAMP)
 
 
+def _trtol(v):
+    """ngspice's truncation-error factor for the next runs (kept per session)."""
+    if _W.get("trtol") != v:
+        _W["sess"].cmd(f"option trtol={v}")
+        _W["trtol"] = v
+
+
 def job_arc(job):
     """One row of an arc's tables: fixed input slew, every load. Times in s."""
     _ensure_deck(job)
+    _trtol(ARC_TRTOL)
     vdd = CORNERS[job["corner"]].vdd
-    slew, phases, rel, out = job["slew"], job["phases"], job["related"], job["output"]
-    rows = []
-    for cl in job["loads"]:
-        T = slew / 0.6 + ARC_T0 + cl * ARC_T_PER_F
+    slew, rel, out = job["slew"], job["related"], job["output"]
+    rows, extra = [], 0.0
+    for k_load, cl in enumerate(job["loads"]):
+        phases = job["phases"] if k_load == 0 or not job.get("later") else job["later"]
+        # a window that had to grow for one load (a slow cell: hrldf's SET filter delays Q
+        # ~0.5 ns) starts the next, larger load with the same extra time instead of failing again
+        base = slew / 0.6 + ARC_T0 + cl * ARC_T_PER_F
+        T = base + extra
         for _try in range(3):
             init, ramps, bounds = phase_ramps(phases, vdd, T, rel, slew, STATE_PHASE)
             o = _sim(job, init, ramps, cl, bounds[-1], step=_arc_step(T, slew))
@@ -409,6 +430,7 @@ def job_arc(job):
                 e_int = e - (cl * vdd * vdd if rising else 0.0)
                 res[mark] = (t50 - (t0 + slew / 0.6 / 2), tb - ta, e_int)
             if ok:
+                extra = max(extra, T - base)
                 break
             T *= 2.5
         else:
@@ -422,6 +444,7 @@ def job_arc(job):
 def job_static(job):
     """Leakage per visited state and input pin capacitances from the leakage sequence."""
     _ensure_deck(job)
+    _trtol(7)          # ngspice default: what the checks were validated with
     vdd = CORNERS[job["corner"]].vdd
     phases, T = job["phases"], LEAK_PHASE
     init, ramps, _ = phase_ramps(phases, vdd, T, None, SIDE_SLEW)
@@ -453,10 +476,12 @@ def job_static(job):
 
 # --- latch timing checks: Q's value 5 ns after the GATE edge decides pass/fail
 def _latch_run(job, d_ramps, g_ramps, d0, g0, tend):
+    """Q/VDD at tend, and Q/VDD's extremes over the run."""
     vdd = CORNERS[job["corner"]].vdd
     o = _sim(job, {"D": d0 * vdd, "GATE": g0 * vdd}, {"D": d_ramps, "GATE": g_ramps}, job["cl"],
              tend, points=CHECK_POINTS)
-    return float(np.interp(tend - 1e-12, o["time"], o["q"])) / vdd
+    q = o["q"] / vdd
+    return float(np.interp(tend - 1e-12, o["time"], q)), float(q.min()), float(q.max())
 
 
 def _bisect(passes, lo, hi, tol):
@@ -480,80 +505,172 @@ def _bisect(passes, lo, hi, tol):
     return hi
 
 
+def _search(passes, c, step, tol):
+    """smallest x with passes(x) (monotone: fails below, passes above), searched outward
+    from the guess c in steps that double until the outcome changes, then bisected to tol.
+    A guess within `step` costs 2 runs plus log2(step / tol); each doubling one more."""
+    if passes(c):
+        hi, lo = c, c - step
+        for _ in range(12):
+            if not passes(lo):
+                break
+            hi, step = lo, 2 * step
+            lo = hi - step
+        else:
+            raise KeddunError("search found no failing point below the guess")
+    else:
+        lo, hi = c, c + step
+        for _ in range(12):
+            if passes(hi):
+                break
+            lo, step = hi, 2 * step
+            hi = lo + step
+        else:
+            raise KeddunError("search found no passing point above the guess")
+    while hi - lo > tol:
+        mid = 0.5 * (lo + hi)
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
 SETTLE = 1.5e-9  # Q must sit at the right rail this long after the last input edge (a late
                  # settle counts as a fail: conservative; 3 ns gave the same values)
 CHECK_POINTS = 200  # per pass/fail run: PWL breakpoints resolve the race, 1500 gave the same values
 
 
-def job_constraint(job):
-    """setup/hold (D rise/fall) vs the closing GATE edge, or GATE min pulse width; s.
+def edge_outcome(job, new, ds, gs, off) -> str:
+    """D goes to `new` with 20-80 % slew ds, its 50 % point `off` after the 50 % point of the
+    closing GATE edge (slew gs), from a latch primed at D = !new: Q ends at "new", keeps
+    "old" without ever crossing VDD/2, or neither ("x": a glitch, or not settled SETTLE
+    after the last edge)."""
+    vdd = CORNERS[job["corner"]].vdd
+    rd, rg = ds / 0.6, gs / 0.6
+    tg = max(0.3e-9 + rd / 2 - off, 0.3e-9) + rg / 2
+    td = tg + off - rd / 2
+    tend = max(tg + rg / 2, td + rd) + SETTLE
+    q, lo, hi = _latch_run(job, [(td, (1 if new else -1) * vdd, rd)],
+                           [(tg - rg / 2, -vdd, rg)], 1 - new, 1, tend)
+    if abs(q - new) < 0.1:
+        return "new"
+    # kept: only if Q never crossed VDD/2 on the way (a glitch through the logic threshold
+    # reaches the next gate: hold is violated even though the latch restores its value)
+    glitch = hi > 0.5 if new else lo < 0.5
+    return "old" if abs(q - (1 - new)) < 0.1 and not glitch else "x"
 
+
+def job_constraint(job):
+    """setup and hold of one D edge direction ('edge_r'/'edge_f') to the closing GATE edge,
+    or the GATE min pulse width ('mpw'); s.
+
+    A D edge at offset `off` from the closing GATE edge (50 % points) either is captured (Q
+    ends at the new value), or is cleanly not (Q keeps the old one and never crosses VDD/2),
+    or neither (edge_outcome). Setup is the smallest lead -off at which it is captured, hold
+    the smallest lag off at which it is cleanly not: two edges of one outcome function.
+    Every run is kept, so the hold search starts from the runs the setup search made and
+    only adds runs where the window between the two (glitch or late Q) is wider than the
+    tolerance.
     The DC operating point at t=0 (GATE=1, D=old) primes the latch, so a bench is only the
-    edges under test plus SETTLE: Q's final value decides pass/fail.
+    edges under test plus SETTLE.
     """
     _ensure_deck(job)
+    _trtol(7)          # ngspice default: what the checks were validated with
     vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], 3e-12
-    out = []
+    if kind == "mpw":
+        return {"mpw": _mpw(job, vdd, tol)}
+    new = 1 if kind.endswith("_r") else 0
+    setup, hold = [], []
     for ds, gs in job["points"]:
-        rd, rg = ds / 0.6, gs / 0.6
-        if kind != "mpw":
-            new = 1 if kind.endswith("_r") else 0
-            dv = (1 if new else -1) * vdd
-            want = new if kind.startswith("setup") else 1 - new
+        seen: dict = {}
 
-            def ok(x, rd=rd, rg=rg, new=new, dv=dv, want=want):
-                # x: setup = D edge before the GATE closing edge, hold = after it (50 % points)
-                off = -x if kind.startswith("setup") else x
-                tg = max(0.3e-9 + rd / 2 - off, 0.3e-9) + rg / 2
-                td = tg + off - rd / 2
-                tend = max(tg + rg / 2, td + rd) + SETTLE
-                q = _latch_run(job, [(td, dv, rd)], [(tg - rg / 2, -vdd, rg)], 1 - new, 1, tend)
-                return abs(q - want) < 0.1
+        def outcome(off, ds=ds, gs=gs, seen=seen):
+            key = round(off * 1e15)          # fs: bisection midpoints repeat exactly
+            if key not in seen:
+                seen[key] = edge_outcome(job, new, ds, gs, off)
+            return seen[key]
+
+        c, step = _predict(job["points"], setup, ds, gs, (0.27, 0.0))
+        setup.append(_search(lambda x: outcome(-x) == "new", c, step, tol))
+        # hold: free when the setup runs already bracket it (no glitch window), else
+        # searched from the hold points found so far (or from the setup edge)
+        olds = sorted(k * 1e-15 for k, v in seen.items() if v == "old")
+        nots = [k * 1e-15 for k, v in seen.items() if v != "old" and olds and k * 1e-15 < olds[0]]
+        if olds and nots and olds[0] - max(nots) <= tol:
+            hold.append(olds[0])
         else:
-            def ok(x, rg=rg):
-                # GATE low, latch holds !D; a high pulse of width x (50 %-50 %) must write D.
-                # Start closed with D flipped: DC point at GATE=1 primes Q = d0 first.
-                for new in (1, 0):
-                    d0, dv = 1 - new, (1 if new else -1) * vdd
-                    fast = SIDE_SLEW / 0.6
-                    t_up = 1.0e-9
-                    g_r = [(0.2e-9, -vdd, fast), (t_up, vdd, rg), (t_up + x, -vdd, rg)]
-                    tend = t_up + max(x, 0) + rg + SETTLE
-                    q = _latch_run(job, [(0.5e-9, dv, fast)], g_r, d0, 1, tend)
-                    if abs(q - new) >= 0.1:
-                        return False
-                return True
-        c, w = _predict(job["points"], out, ds, gs)
-        if c is None:
-            lo, hi = (-1e-9, 1e-9) if kind != "mpw" else (0.0, 1e-9)
-        else:
-            lo, hi = c - w, c + w
-        out.append(_bisect(ok, lo, hi, tol))
+            c, step = _predict(job["points"], hold, ds, gs, (0.0, 0.0))
+            if not hold:
+                c, step = (olds[0] if olds else -setup[-1]), 48e-12
+            hold.append(_search(lambda x: outcome(x) == "old", c, step, tol))
+    e = kind[-1]
+    return {f"setup_{e}": setup, f"hold_{e}": hold}
+
+
+def _mpw(job, vdd, tol):
+    """GATE min pulse width: closed, holding !D, a GATE high pulse of width x (50 %-50 %)
+    must write D, for D = 1 and then D = 0 in the same run (Q read after each pulse)."""
+    out = []
+    fast = SIDE_SLEW / 0.6
+    for _ds, gs in job["points"]:
+        rg = gs / 0.6
+
+        def ok(x, rg=rg):
+            # DC point at GATE=1, D=0 primes Q=0; close, D=1, pulse; D=0, pulse
+            t1 = 1.0e-9
+            t1_end = t1 + max(x, 0) + rg + SETTLE
+            t2 = t1_end + 0.3e-9
+            tend = t2 + max(x, 0) + rg + SETTLE
+            g_r = [(0.2e-9, -vdd, fast), (t1, vdd, rg), (t1 + x, -vdd, rg),
+                   (t2, vdd, rg), (t2 + x, -vdd, rg)]
+            d_r = [(0.5e-9, vdd, fast), (t1_end, -vdd, fast)]
+            o = _sim(job, {"D": 0.0, "GATE": vdd}, {"D": d_r, "GATE": g_r}, job["cl"], tend,
+                     points=CHECK_POINTS)
+            q1 = float(np.interp(t1_end - 1e-12, o["time"], o["q"])) / vdd
+            q2 = float(np.interp(tend - 1e-12, o["time"], o["q"])) / vdd
+            return q1 > 0.9 and q2 < 0.1
+        c, step = _predict(job["points"], out, _ds, gs, (0.0, 0.46))
+        out.append(_search(ok, max(c, 0.0), step, tol))
     return out
 
 
-def _predict(points, done, ds, gs):
-    """(centre, half width) of the first bracket for point (ds, gs) from the points found.
+def _predict(points, done, ds, gs, slope):
+    """(guess, first search step) for point (ds, gs) from the points found (s).
 
-    Across the kit's slew grid a check moves by up to ~0.2 x the change of the full ramps, and
-    the D and GATE slews act nearly additively, so a grid corner with its three neighbours
-    known is predicted as a + b - c within +-40 ps; otherwise the nearest point found, widened
-    by a quarter of the ramp change (a wrong guess only costs bracket expansions)."""
+    A grid corner with its three neighbours known is a + b - c (the D and GATE slews act
+    nearly additively: within ~50 ps on hrld_x1), a point with two found before it on its
+    row or column is extrapolated linearly, and otherwise the nearest point moves by
+    `slope` x the change of the full D and GATE ramps (hrld_x1: setup 0.27 x the D ramp,
+    min pulse width 0.46 x the GATE ramp) with a wider first step. The first point of all
+    starts from 0 (setup) or 0.2 ns (width)."""
     if not done:
-        return None, None
+        return (0.2e-9 if slope[1] else 0.0), 48e-12
     got = dict(zip(points, done))
-    d_prev = [d for d, g in got if d < ds and (d, gs) in got]
-    g_prev = [g for d, g in got if g < gs and (ds, g) in got]
-    if d_prev and g_prev:
-        d0, g0 = max(d_prev), max(g_prev)
-        if (d0, g0) in got:
-            return got[(d0, gs)] + got[(ds, g0)] - got[(d0, g0)], 0.04e-9
+    d_prev = sorted({d for d, g in got if d < ds and (d, gs) in got})
+    g_prev = sorted({g for d, g in got if g < gs and (ds, g) in got})
+    if d_prev and g_prev and (d_prev[-1], g_prev[-1]) in got:
+        d0, g0 = d_prev[-1], g_prev[-1]
+        return got[(d0, gs)] + got[(ds, g0)] - got[(d0, g0)], 12e-12
+    for prev, key in ((g_prev, lambda v: (ds, v)), (d_prev, lambda v: (v, gs))):
+        if len(prev) >= 2:
+            a, b = prev[-2], prev[-1]
+            x = gs if prev is g_prev else ds
+            ya, yb = got[key(a)], got[key(b)]
+            return yb + (yb - ya) * (x - b) / (b - a), 24e-12
     (d1, g1), v = min(got.items(), key=lambda kv: abs(kv[0][0] - ds) + abs(kv[0][1] - gs))
-    return v, 0.04e-9 + 0.25 * (abs(ds - d1) + abs(gs - g1)) / 0.6
+    return v + (slope[0] * (ds - d1) + slope[1] * (gs - g1)) / 0.6, 48e-12
 
 
-_JOBS = {"arc": job_arc, "static": job_static, "constraint": job_constraint}
+def job_edges(job):
+    """edge_outcome at each (new, ds, gs, off) of job["tries"] (the setup re-check)."""
+    _ensure_deck(job)
+    _trtol(7)          # ngspice default: what the checks were validated with
+    return [edge_outcome(job, *t) for t in job["tries"]]
+
+
+_JOBS = {"arc": job_arc, "static": job_static, "constraint": job_constraint, "edges": job_edges}
 
 
 def _run_job(job):
@@ -576,11 +693,11 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
             for si, sl in enumerate(grid["slew"]):
                 jobs.append({**base, "type": "arc", "arc": ai, "si": si, "slew": sl * 1e-9,
                              "loads": [x * 1e-12 for x in grid["load"]], "phases": a.phases,
-                             "related": a.related})
+                             "later": a.later, "related": a.related})
         if c.kind == "latch":
             cs = grid["cslew"]
             pts = [(d * 1e-9, g * 1e-9) for d in cs for g in cs]
-            for kind in ("setup_r", "setup_f", "hold_r", "hold_f"):
+            for kind in ("edge_r", "edge_f"):
                 jobs.append({**base, "type": "constraint", "kind": kind, "points": pts,
                              "cl": grid["load"][0] * 1e-12})
             jobs.append({**base, "type": "constraint", "kind": "mpw", "cl": grid["load"][0] * 1e-12,
@@ -616,7 +733,7 @@ def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=N
             elif j["type"] == "arc":
                 r["arcs"].setdefault(j["arc"], {})[j["si"]] = res
             else:
-                r["constraints"][j["kind"]] = res
+                r["constraints"].update(res)
             log(f"({n}/{len(futs)}) {j['cell']} {j['corner']} {j['type']} "
                 f"{j.get('kind', j.get('si', ''))} {dt:.1f} s cpu")
     return results, cpu
@@ -652,9 +769,9 @@ def add_arguments(p: argparse.ArgumentParser):
                    help="characterise build/cells/CELL/CELL.pex.spice (klayout-pex) of every cell")
     p.add_argument("--grid", type=int, default=0,
                    help="points per delay/power index (0 = the kit's full 7x7)")
-    p.add_argument("--cgrid", type=int, default=2,
-                   help="points per setup/hold/mpw index (default 2: the kit's first and last "
-                        "slews, what 20 min on 2 cores allows; 0 = the kit's full 4x4)")
+    p.add_argument("--cgrid", type=int, default=0,
+                   help="points per setup/hold/mpw index (0 = the kit's full 4x4, the default; "
+                        "2 = first and last slews only, a quick run)")
     p.add_argument("--jobs", "-j", type=int, default=os.cpu_count() or 2)
     p.add_argument("--out", default="lib", help="directory for the Liberty files")
     p.add_argument("--build", default="build")
@@ -750,10 +867,19 @@ def header_netlists(text: str) -> dict[str, str]:
             re.finditer(rf"^\s+{PREFIX}(\S+): (\S+)\s*$", head, re.M)}
 
 
+SETUP_MARGIN = 6e-12   # two bisection steps: the captured/not edge lies within 3 ps of a table setup
+
+
+def i2_load(t) -> float:
+    """the smallest load of an arc's tables, F (the latch timing checks drive that)."""
+    return float(t["cell_rise"][1][0]) * 1e-12
+
+
 def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells=None,
             tol: float = 0.10, pdk_root=None) -> list[str]:
     """Re-simulate one arc per cell (its first timing group, middle slew and load) and
-    return a message for every cell_rise/cell_fall that is off by more than tol."""
+    return a message for every cell_rise/cell_fall that is off by more than tol; for a
+    latch also its setup (D rising and falling, first grid point) from both sides."""
     text = Path(lib_path).read_text()
     tabs = liberty.timing_tables(liberty.read(lib_path))
     nets = header_netlists(text)
@@ -776,10 +902,30 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
                       "slew": i1[si] * 1e-9, "loads": [i2[li] * 1e-12],
                       "phases": c.arcs[ai].phases, "related": rel})
         picks.append((name, rel, t, si, li))
+        if c.kind == "latch":
+            # setup of D rising/falling at the first grid point: a D edge that leads the
+            # closing GATE edge by the table's setup is captured, SETUP_MARGIN less is not
+            st = next(a[3] for a in arcs if a[2] == "setup_falling")
+            tries = []
+            for key, new in (("rise_constraint", 1), ("fall_constraint", 0)):
+                i1, i2, v = st[key]
+                su = float(v[0][0]) * 1e-9
+                tries += [(new, i1[0] * 1e-9, i2[0] * 1e-9, -su),
+                          (new, i1[0] * 1e-9, i2[0] * 1e-9, -su + SETUP_MARGIN)]
+            jobs_.append({**jobs_[-1], "type": "edges", "tries": tries, "cl": float(i2_load(t))})
+            picks.append((name, "setup", st, None, None))
     bad = []
     with ProcessPoolExecutor(max_workers=jobs, mp_context=get_context("spawn"),
                              initializer=_worker_init, initargs=(str(build), pdk_root)) as ex:
         for (name, rel, t, si, li), (res, _) in zip(picks, ex.map(_run_job, jobs_)):
+            if rel == "setup":
+                for k, key in enumerate(("rise_constraint", "fall_constraint")):
+                    at, short = res[2 * k], res[2 * k + 1]
+                    if at != "new" or short == "new":
+                        bad.append(f"{name} D setup {key}[0][0] {float(t[key][2][0][0]):.4g} ns: "
+                                   f"D edge at that lead gives Q {at}, "
+                                   f"{SETUP_MARGIN * 1e12:.0f} ps later gives {short}")
+                continue
             for key, mark in (("cell_rise", "r"), ("cell_fall", "f")):
                 want = float(t[key][2][si][li])
                 got = res[0][mark][0] * 1e9

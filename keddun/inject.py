@@ -43,8 +43,12 @@ SUPPLIES = {"vdd", "vss", "vpwr", "vgnd", "gnd", "0"}
 # latches whose netlists are documented as recovering from every double-node upset
 DNU_RECOVERABLE = {"hrld", "hrldf"}
 
-# hold-mode stimulus (s): gate closes, D then turns to the other value, then the strike
-T_CLOSE, T_DATA, T_INJ, T_AFTER = 0.6e-9, 0.8e-9, 1.2e-9, 1.5e-9
+# hold-mode stimulus (s): gate closes, D then turns to the other value, then the strike.
+# D turns 0.55 ns after the GATE edge (hrld_x2's slowest glitch-free hold is 0.22 ns at
+# slow; at 0.2 ns its unbuffered Q still dipped to 0.37 V), and every watched node must sit
+# within SETTLED_FRAC of a rail when the strike comes (Sim.baseline checks it)
+T_CLOSE, T_DATA, T_INJ, T_AFTER = 0.6e-9, 1.2e-9, 1.8e-9, 1.5e-9
+SETTLED_FRAC = 0.05
 TOL_REL, TOL_ABS = 0.01, 0.1e-15
 INST = "x1"
 THREAD_VARS = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
@@ -147,32 +151,68 @@ def read_cell(path: Path, cell: str) -> netlist.Subckt:
 
 
 def storage_nodes(sub: netlist.Subckt) -> list[str]:
-    """Nets that hold state: drive a gate, are not supplies/inputs, and are not logic of inputs only.
+    """Nets that hold state, or are driven from state only; each drives a gate.
 
-    A net is input-derived when every transistor touching it by drain/source has an
-    input-derived gate AND connects it to an input-derived net (fixpoint from D, GATE,
-    supplies): clock inverters and D buffers fall out, while a node reached only through
-    clocked pass devices still counts, because its other side leads into the loop.
+    Nets joined through transistor channels (drain/source, not through a supply) form one
+    channel-connected group; a transistor's gate net drives its group. A group holds state
+    when it reaches itself again through the gate -> group graph; a group whose drivers are
+    all state groups counts too (TMR's voter node QB: a strike there reaches Q). Clock
+    inverters, D buffers and a clocked filter stage in front of the latch (hrldf's X1: fed
+    from D and the clock, rewritten every time the latch opens) fall out, and so do stack
+    nodes and an output that drives no gate. D, GATE and the supplies are never storage.
     """
-    derived = {"d", "gate"} | SUPPLIES
-    nets = {}
+    parent: dict[str, str] = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    rails = SUPPLIES
     for t in sub.mos:
-        for a, b in ((t.d, t.s), (t.s, t.d)):
-            nets.setdefault(a.lower(), []).append((t.g.lower(), b.lower()))
-    gates = {t.g.lower() for t in sub.mos}
-    changed = True
-    while changed:
-        changed = False
-        for n, edges in nets.items():
-            if n not in derived and all(g in derived and o in derived for g, o in edges):
-                derived.add(n)
-                changed = True
+        d, s_ = t.d.lower(), t.s.lower()
+        for n in (d, s_, t.g.lower()):
+            find(n)
+        if d not in rails and s_ not in rails:
+            parent[find(d)] = find(s_)
+    drives: dict[str, set] = {}
+    for t in sub.mos:
+        ch = [n for n in (t.d.lower(), t.s.lower()) if n not in rails]
+        if ch:
+            drives.setdefault(find(t.g.lower()), set()).add(find(ch[0]))
+
+    def on_loop(start):
+        seen, todo = set(), list(drives.get(start, ()))
+        while todo:
+            g = todo.pop()
+            if g == start:
+                return True
+            if g not in seen:
+                seen.add(g)
+                todo.extend(drives.get(g, ()))
+        return False
     names = {}
     for t in sub.mos:
         for n in (t.d, t.g, t.s):
             names.setdefault(n.lower(), n)
-    out = [names[n] for n in nets if n in gates and n not in derived]
-    # Q counts only when it feeds back into a gate (then it is in `out` already)
+    gates = {t.g.lower() for t in sub.mos}
+    state = {g for g in drives if on_loop(g)}
+    # groups driven only from state (TMR's voter node QB): a strike there corrupts Q too
+    driven_by: dict[str, set] = {}
+    for g, groups in drives.items():
+        for grp in groups:
+            driven_by.setdefault(grp, set()).add(g)
+    inputs = {find("d"), find("gate")}
+    grow = True
+    while grow:
+        grow = False
+        for grp, srcs in driven_by.items():
+            if grp not in state and grp not in inputs and srcs <= state:
+                state.add(grp)
+                grow = True
+    out = [names[n] for n in gates
+           if n not in rails and n not in ("d", "gate") and find(n) in state]
     return sorted(out, key=_natural)
 
 
@@ -281,6 +321,12 @@ class Sim:
         i = int((w["time"] <= T_INJ).sum()) - 1
         lv = {n: int(w[n][i] > self.vdd / 2) for n in self.watch}
         end = {n: int(w[n][-1] > self.vdd / 2) for n in self.watch}
+        off = {n: w[n][i] for n in self.watch
+               if SETTLED_FRAC * self.vdd < w[n][i] < (1 - SETTLED_FRAC) * self.vdd}
+        if off:
+            n, v = next(iter(off.items()))
+            raise KeddunError(f"stored {state}: {n} sits at {v:.3f} V when the strike comes "
+                              f"({T_INJ * 1e9:g} ns): the hold state has not settled")
         if lv != end or lv["q"] != state:
             raise KeddunError(f"latch does not hold a {state} with no strike "
                               f"(Q={w['q'][i]:.3f} V before, {w['q'][-1]:.3f} V at the end)")

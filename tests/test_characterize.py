@@ -54,6 +54,13 @@ def _check_shapes(path):
                 v = t[key][2] if key in t else None
                 if v is not None and np.any(np.diff(v, axis=1) < -0.01 * np.abs(v[:, 1:]) - 1e-4):
                     bad.append(f"{name} {rel}->{out} {key} not increasing with load")
+        # one D edge is either captured or not: setup + hold (the window in which it is
+        # neither, or Q is late) can be no less than minus one bisection step
+        tt = {a[2]: a[3] for a in arcs if a[2] in ("setup_falling", "hold_falling")}
+        for key in ("rise_constraint", "fall_constraint") if len(tt) == 2 else ():
+            win = tt["setup_falling"][key][2] + tt["hold_falling"][key][2]
+            if np.any(win < -0.004):
+                bad.append(f"{name} D {key}: setup + hold {win.min():.4g} ns < 0")
     return bad
 
 
@@ -80,6 +87,11 @@ def test_shape_check_catches_damage(tmp_path):
     bad = tmp_path / "bad.lib"
     bad.write_text(text[:k + 1] + row + text[e:])
     assert any("inv_1" in b for b in _check_shapes(bad))
+    # damage: hrld_x1's setup for D rising written with the wrong sign
+    i = text.index("setup_falling", text.index("cell (hrld_x1)"))
+    k = text.index('"', text.index("values", text.index("rise_constraint", i)))
+    bad.write_text(text[:k + 1] + "-" + text[k + 1:])
+    assert any("hrld_x1 D rise_constraint: setup + hold" in b for b in _check_shapes(bad))
 
 
 @needs_sta
@@ -127,6 +139,23 @@ def test_resimulation_catches_halved_delay(tmp_path):
     bad.write_text(_halve_checked_delay(LIBS["typ"].read_text(), "inv_1"))
     msgs = C.recheck(bad, "typ", ROOT, tmp_path / "build", jobs=2, cells={"inv_1", "buf_2"})
     assert len(msgs) == 1 and msgs[0].startswith("inv_1 A->cell_rise")
+
+
+def _shift_setup(text, cell, key, dt):
+    """add dt ns to the first value of the cell's setup_falling `key` table."""
+    i = text.index("setup_falling", text.index(f"cell ({cell})"))
+    k = text.index('"', text.index("values", text.index(key, i)))
+    e = text.index(",", k)
+    return text[:k + 1] + f"{float(text[k + 1:e]) + dt:.6g}" + text[e:]
+
+
+@pytest.mark.parametrize("key,dt", [("rise_constraint", 0.03), ("fall_constraint", -0.03)])
+def test_resimulation_catches_wrong_setup(tmp_path, key, dt):
+    # damage: a setup 30 ps too long (D captured with less lead) or too short (not captured)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(_shift_setup(LIBS["typ"].read_text(), "hrld_x1", key, dt))
+    msgs = C.recheck(bad, "typ", ROOT, tmp_path / "build", jobs=2, cells={"hrld_x1"})
+    assert len(msgs) == 1 and msgs[0].startswith(f"hrld_x1 D setup {key}")
 
 
 def _run(tmp_path, *extra):

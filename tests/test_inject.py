@@ -22,6 +22,19 @@ def test_storage_nodes_of_hrld():
     assert inject.storage_nodes(sub) == ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "Q"]
 
 
+def test_storage_nodes_follow_the_loops():
+    # hrldf: the SET filter's X1 (fed from D and the clock only) is not storage; the ring is
+    sub = inject.read_cell(ROOT / "cells" / "hrldf.sp", "hrldf_x1")
+    assert inject.storage_nodes(sub) == ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "Q"]
+    # TMR: the voter node QB is driven from the three latches only, so a strike there counts
+    sub = inject.read_cell(ROOT / "cells" / "tmr.sp", "tmr_x1")
+    assert inject.storage_nodes(sub) == ["B1", "B2", "B3", "QB", "S1", "S2", "S3"]
+    # damage: the small latch with its feedback stack removed holds nothing
+    cut = inject.netlist.parse_text("\n".join(
+        ln for ln in Path(LATCH).read_text().splitlines() if not ln.startswith(("MN5", "MP5"))))
+    assert inject.storage_nodes(cut.get("inject_latch")) == []
+
+
 def test_bisect_finds_threshold_and_none():
     calls = []
 
@@ -38,6 +51,31 @@ def test_bisect_finds_threshold_and_none():
 def test_bisect_rejects_nonmonotone_guess():
     # a probe that never trips reports None, not qmax: 'none up to Qmax' is a result
     assert inject.bisect(lambda q: {"x": False}, 50e-15, ["x"]) == {"x": None}
+
+
+class _FakeSession:
+    """Stands in for spice.Session: every transient returns Q (and node m) as given."""
+    def __init__(self, q_at_strike):
+        self.q = q_at_strike
+
+    def cmd(self, text):
+        pass
+
+    def tran(self, step, stop, vectors):
+        import numpy as np
+        t = np.linspace(0, inject.T_INJ + inject.T_AFTER, 200)
+        q = np.where(t < inject.T_INJ - 0.1e-9, 1.2, self.q)
+        q[-1] = 1.2
+        return {"time": t, "q": q, "m": np.full_like(t, 1.2)}
+
+
+def test_baseline_wants_a_settled_hold_state():
+    # intact: Q at the rail when the strike comes
+    assert inject.Sim(_FakeSession(1.2), ["m"], 1.2, 5e-12, 50e-12).baseline(1)["q"] == 1
+    # damage: Q still at 0.9 V (a D change through a closing latch, hrld_x2 at slow with D
+    # turning 0.2 ns after GATE) -- the strike would land on a node that is not there yet
+    with pytest.raises(inject.KeddunError, match="q sits at 0.900 V.*not settled"):
+        inject.Sim(_FakeSession(0.9), ["m"], 1.2, 5e-12, 50e-12).baseline(1)
 
 
 def test_small_latch_end_to_end(tmp_path, capsys):
