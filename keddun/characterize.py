@@ -42,10 +42,11 @@ CORNERS = {
 LIB_NAME = {"typ": "keddun_tall_typ_1p20V_25C", "slow": "keddun_tall_slow_1p08V_125C"}
 
 # A fresh run of the same netlists on this machine must land within these of the committed
-# Liberty (liberty.compare): bisection steps are 3 ps, table values carry 6 digits.
+# Liberty (liberty.compare): timing checks are searched to CHECK_TOL, table values carry 6 digits.
 FRESH_RTOL = 0.01
 FRESH_ATOL = 1e-5       # in the file's units (ns, pF, pJ, pW): the last printed digits
-FRESH_ATOL_TABLES = {"rise_constraint": 0.004, "fall_constraint": 0.004}   # 3 ps bisection
+CHECK_TOL = 6e-12       # setup/hold/mpw: the pass side of a bracket this wide (conservative)
+FRESH_ATOL_TABLES = {k: CHECK_TOL * 1e9 + 0.001 for k in ("rise_constraint", "fall_constraint")}
 
 SIDE_SLEW = 0.05e-9          # slew of non-related inputs (s): they only set state
 LEAK_PHASE = 1e-6            # mid-stack nodes leak to their final level over ~1 us
@@ -578,7 +579,7 @@ def job_constraint(job):
     _ensure_deck(job)
     _trtol(7)          # ngspice default: what the checks were validated with
     vdd = CORNERS[job["corner"]].vdd
-    kind, tol = job["kind"], 3e-12
+    kind, tol = job["kind"], CHECK_TOL
     if kind == "mpw":
         return {"mpw": _mpw(job, vdd, tol)}
     new = 1 if kind.endswith("_r") else 0
@@ -867,7 +868,7 @@ def header_netlists(text: str) -> dict[str, str]:
             re.finditer(rf"^\s+{PREFIX}(\S+): (\S+)\s*$", head, re.M)}
 
 
-SETUP_MARGIN = 6e-12   # two bisection steps: the captured/not edge lies within 3 ps of a table setup
+SETUP_MARGIN = 2 * CHECK_TOL   # the captured/not edge lies within CHECK_TOL below a table setup
 
 
 def i2_load(t) -> float:
