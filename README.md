@@ -16,7 +16,11 @@ make test
 ```
 
 `make` creates `.venv` (Python 3.11: keddun, klayout, lclayout 0.0.18, pytest) and `.venv-kpex`
-(Python 3.12: klayout-pex), then builds the library and its reports. `make test` runs the test
+(Python 3.12: klayout-pex), then builds the library: the tech file, the Verilog, every cell's
+layout through the kit's DRC and LVS, the merged LEF, every logic cell's klayout-pex
+extraction, and the switch-level report. The long studies have their own targets:
+`make -j4 inject` (charge injection on every latch and dlhq_1, ~45 min on 6 cores),
+`make lib` (Liberty, both corners), `make table`, `make doc`, `make block`. `make test` runs the test
 suite (it installs first if needed); CI (`.ci/run`) runs exactly this command. Both keep
 `PDK_ROOT` as the machine sets it and force `PDK=ihp-sg13g2` (the machine's default kit is
 sky130A, with which the kit's ngspice `.spiceinit` cannot find `psp103.osdi`).
@@ -79,6 +83,11 @@ VSS`; latches `D GATE Q VDD VSS` (transparent while GATE=1, clock inverters insi
 
 Known limits, measured: `hrld` Q is the paper's storage node itself (no output buffer), and a
 write needs an inv_2/buf_2-class driver on D (from an inv_1 the internal ring does not flip);
+a D change soon after GATE falls moves Q before the ring restores it, so the Liberty hold is
+the glitch-free one (Q must not cross VDD/2), which is larger than the final-value hold (see
+Liberty below); the X2 latches keep the X1 clock inverters for twice the transmission gates,
+so their internal clock is slower and their hold longer (hrld_x2 slow: Q dipped to 0.37 V with
+D changing 0.2 ns after GATE);
 `hrldf` has its own strong input stage and works from an inv_1. `rfc` is a reconstruction from
 the HRLD paper's description (the RFC paper is not among our seeds).
 
@@ -117,9 +126,16 @@ output every period.
   array of all of them in a normal and a mirrored row is DRC clean. HRLD is laid out in
   partitioned pieces joined over the cell on Metal3/Metal4: hrld_x1 30.24 x 5.04 um, hrld_x2
   40.80, hrldf_x1 41.28, hrldf_x2 54.24 um.
-- `report/inject.md` (extracted netlists, tau 5/50 ps): hrld_x1 recovers all 28 pairs at typ and
-  slow; smallest flip charge 10.3 / 7.6 fC, node Qcrit 14.5 / 11.1 fC, pair Qcrit 11.7 / 8.8 fC,
-  closest storage-node pair 1.44 um apart. sg13g2_dlhq_1: flip 6.9 / 5.1 fC, Qcrit 8.1 / 6.4 fC.
+- `report/inject.md` (`make inject`: every latch X1 and X2 and sg13g2_dlhq_1, extracted
+  netlists, tau 5/50 ps, full bisection at typ and slow): hrld and hrldf (X1 and X2) recover
+  all 28 storage-node pairs at both corners; pair Qcrit typ / slow hrld_x1 11.7 / 8.9 fC,
+  hrld_x2 16.8 / 13.4, hrldf_x1 11.8 / 9.0, hrldf_x2 16.8 / 12.8 fC, closest storage-node
+  pair 1.44 um (hrld_x1). RFC recovers 13/15 pairs (pair Qcrit 8.7 / 6.3 fC), TMR 3/21 (6.3 /
+  4.6 fC: a struck latch keeps its flipped value, the voter only masks it), DICE 0/6 at typ
+  (5.8 / 4.3 fC); dlhq_1: node
+  Qcrit 8.1 / 6.4 fC, its pair 6.4 / 4.9 fC. The strike comes once the hold state has settled
+  (checked): with D turning 0.2 ns after GATE, as before, hrld_x2's Q was still recovering at
+  slow and its Qcrit read 4.3 fC instead of 19.1 fC.
 - `report/compare.md` (typ, extracted): hrld_x1 D->Q 41 ps, 152 um2, 6.7 uW at 100 MHz, against
   dlhq_1 161 ps, 31 um2, 2.6 uW. hrld's Q is the storage node itself (no output buffer), which is
   why it is fast and why the block puts a buf_2 after each latch.
@@ -131,16 +147,22 @@ output every period.
   Metal2 wire free to the cell edge; the pin's Metal1 grows to reach it, or the cell gets an
   empty site: dice_x1 is 10.08 um wide for it), and `flow.via_access` checks the same on the LEFs.
 - Liberty (`lib/`, `make lib`) is characterised on the klayout-pex netlists of all 23 logic
-  cells (7x7 delay/transition/power on the kit's index values, pin caps, leakage per state,
-  setup/hold on the kit's first and last slews (2x2) and 2 min-pulse-width points, bisected to
-  3 ps): 19.5 min wall (38.5 CPU-min) for both corners on 2 cores, measured with the machine's
-  other cores busy; the run on the final layouts took 43 CPU-min (7.9 min on 6 workers), which
-  is about 21.5 min on 2 cores: at the 20 min goal, not clearly under it. hrldf_x1/x2 take a
-  third of it. The time step is the larger of 1/100 of a phase's settling window and 1/300
-  of the input ramp; against runs with 10x finer steps the delays agree within 2 %,
-  transitions within 8 % and internal energies within 8 % (hrld_x1, inv_1, maj3_x1). A full
-  4x4 setup/hold grid costs about 3x the constraint time (another ~8 min on 2 cores) and is
-  left out of the default (`--cgrid 0` gives it).
+  cells: 7x7 delay/transition/power on the kit's index values, pin caps, leakage per state,
+  and for the latches setup and hold of D to the closing GATE edge on the kit's full 4x4
+  constraint grid and GATE min pulse width at its 4 slews, each searched to 6 ps (the table
+  gives the passing side). Both corners take 16.3 min wall (32 CPU-min) on 2 pinned cores,
+  measured with the machine's other six cores busy laying out cells; the same run on 8 workers
+  takes 4.2 min. Hold is the smallest lag of a D change that leaves Q on its old value
+  without crossing VDD/2 on the way: hrld's Q is its storage node, and a D change just after
+  GATE falls moves it before the ring restores it (the final-value hold for hrld_x1 typ at the
+  fastest slews was -66 ps, the glitch-free one is +33 ps). Setup and hold of one D edge come
+  from one pass/fail function whose runs are shared, each searched outward from a guess made
+  from the points already found. Arcs use ngspice trtol=1 and a time step of the larger of
+  1/40 of a phase's settling window and 1/300 of the input ramp; against runs with 10x finer
+  steps the delays agree within 2 %, transitions within 3 % and internal energies within 2 %
+  (hrld_x1, hrldf_x1; inv_1's rise energy, a 2 fJ remainder of 432 fJ load energy, within
+  0.8 fJ). `keddun lib --cgrid 2` gives a quick 2x2 grid; between its corners a bilinear
+  interpolation is off by up to 57 ps on hrld_x1, which is why the default is the full grid.
 
 ## Sign-off (`make test`, what CI runs)
 

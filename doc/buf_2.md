@@ -23,7 +23,7 @@ Layout: [`build/cells/buf_2/buf_2.png`](../build/cells/buf_2/buf_2.png) (built, 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 83.3 ps, cell_fall 85.6 ps, rise_transition 26.9 ps, fall_transition 27.4 ps |
-| slow | A -> Y | combinational | cell_rise 124.8 ps, cell_fall 125.2 ps, rise_transition 42.1 ps, fall_transition 43.7 ps |
+| typ | A -> Y | combinational | cell_rise 83.0 ps, cell_fall 85.3 ps, rise_transition 27.0 ps, fall_transition 27.6 ps |
+| slow | A -> Y | combinational | cell_rise 124.3 ps, cell_fall 124.9 ps, rise_transition 43.1 ps, fall_transition 44.4 ps |
 
 Leakage (mean over states): typ 119.0 pW, slow 641.6 pW

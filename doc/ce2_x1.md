@@ -24,9 +24,9 @@ Layout: [`build/cells/ce2_x1/ce2_x1.png`](../build/cells/ce2_x1/ce2_x1.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 68.5 ps, cell_fall 67.9 ps, rise_transition 63.1 ps, fall_transition 58.0 ps |
-| typ | B -> Y | combinational | cell_rise 72.2 ps, cell_fall 74.4 ps, rise_transition 63.5 ps, fall_transition 57.7 ps |
-| slow | A -> Y | combinational | cell_rise 101.7 ps, cell_fall 103.9 ps, rise_transition 95.2 ps, fall_transition 93.8 ps |
-| slow | B -> Y | combinational | cell_rise 105.0 ps, cell_fall 111.7 ps, rise_transition 95.3 ps, fall_transition 93.7 ps |
+| typ | A -> Y | combinational | cell_rise 68.6 ps, cell_fall 68.0 ps, rise_transition 63.9 ps, fall_transition 58.6 ps |
+| typ | B -> Y | combinational | cell_rise 72.2 ps, cell_fall 74.4 ps, rise_transition 64.3 ps, fall_transition 58.3 ps |
+| slow | A -> Y | combinational | cell_rise 101.9 ps, cell_fall 103.9 ps, rise_transition 96.1 ps, fall_transition 94.6 ps |
+| slow | B -> Y | combinational | cell_rise 104.9 ps, cell_fall 111.4 ps, rise_transition 95.9 ps, fall_transition 94.5 ps |
 
 Leakage (mean over states): typ 33.3 pW, slow 163.8 pW

@@ -24,9 +24,9 @@ Layout: [`build/cells/ce2_x2/ce2_x2.png`](../build/cells/ce2_x2/ce2_x2.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 46.9 ps, cell_fall 48.2 ps, rise_transition 40.1 ps, fall_transition 35.7 ps |
-| typ | B -> Y | combinational | cell_rise 51.8 ps, cell_fall 54.7 ps, rise_transition 38.3 ps, fall_transition 34.6 ps |
-| slow | A -> Y | combinational | cell_rise 68.3 ps, cell_fall 71.7 ps, rise_transition 58.1 ps, fall_transition 55.6 ps |
-| slow | B -> Y | combinational | cell_rise 73.5 ps, cell_fall 79.5 ps, rise_transition 56.2 ps, fall_transition 54.6 ps |
+| typ | A -> Y | combinational | cell_rise 46.8 ps, cell_fall 48.1 ps, rise_transition 40.7 ps, fall_transition 36.0 ps |
+| typ | B -> Y | combinational | cell_rise 51.8 ps, cell_fall 54.8 ps, rise_transition 38.8 ps, fall_transition 35.0 ps |
+| slow | A -> Y | combinational | cell_rise 68.4 ps, cell_fall 71.6 ps, rise_transition 59.1 ps, fall_transition 56.4 ps |
+| slow | B -> Y | combinational | cell_rise 73.6 ps, cell_fall 79.5 ps, rise_transition 56.9 ps, fall_transition 55.2 ps |
 
 Leakage (mean over states): typ 77.4 pW, slow 305.0 pW

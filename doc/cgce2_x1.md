@@ -26,9 +26,9 @@ Layout: [`build/cells/cgce2_x1/cgce2_x1.png`](../build/cells/cgce2_x1/cgce2_x1.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 115.4 ps, cell_fall 107.4 ps, rise_transition 101.1 ps, fall_transition 94.6 ps |
-| typ | B -> Y | combinational | cell_rise 120.2 ps, cell_fall 116.5 ps, rise_transition 101.1 ps, fall_transition 94.5 ps |
-| slow | A -> Y | combinational | cell_rise 174.3 ps, cell_fall 171.6 ps, rise_transition 156.0 ps, fall_transition 157.3 ps |
-| slow | B -> Y | combinational | cell_rise 179.8 ps, cell_fall 184.2 ps, rise_transition 156.0 ps, fall_transition 157.5 ps |
+| typ | A -> Y | combinational | cell_rise 115.6 ps, cell_fall 107.6 ps, rise_transition 101.6 ps, fall_transition 95.4 ps |
+| typ | B -> Y | combinational | cell_rise 120.2 ps, cell_fall 116.6 ps, rise_transition 102.0 ps, fall_transition 95.4 ps |
+| slow | A -> Y | combinational | cell_rise 174.6 ps, cell_fall 171.7 ps, rise_transition 156.9 ps, fall_transition 158.2 ps |
+| slow | B -> Y | combinational | cell_rise 180.0 ps, cell_fall 184.1 ps, rise_transition 157.1 ps, fall_transition 158.3 ps |
 
 Leakage (mean over states): typ 50.5 pW, slow 214.0 pW

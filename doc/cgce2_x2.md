@@ -26,9 +26,9 @@ Layout: [`build/cells/cgce2_x2/cgce2_x2.png`](../build/cells/cgce2_x2/cgce2_x2.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 92.4 ps, cell_fall 87.2 ps, rise_transition 67.7 ps, fall_transition 61.8 ps |
-| typ | B -> Y | combinational | cell_rise 98.8 ps, cell_fall 95.7 ps, rise_transition 67.5 ps, fall_transition 61.8 ps |
-| slow | A -> Y | combinational | cell_rise 137.8 ps, cell_fall 135.7 ps, rise_transition 103.3 ps, fall_transition 101.8 ps |
-| slow | B -> Y | combinational | cell_rise 145.5 ps, cell_fall 147.4 ps, rise_transition 103.3 ps, fall_transition 101.9 ps |
+| typ | A -> Y | combinational | cell_rise 92.5 ps, cell_fall 87.2 ps, rise_transition 68.5 ps, fall_transition 62.4 ps |
+| typ | B -> Y | combinational | cell_rise 98.8 ps, cell_fall 95.6 ps, rise_transition 68.5 ps, fall_transition 62.5 ps |
+| slow | A -> Y | combinational | cell_rise 137.9 ps, cell_fall 135.4 ps, rise_transition 104.1 ps, fall_transition 102.7 ps |
+| slow | B -> Y | combinational | cell_rise 145.3 ps, cell_fall 147.0 ps, rise_transition 104.0 ps, fall_transition 102.7 ps |
 
 Leakage (mean over states): typ 105.3 pW, slow 417.1 pW

@@ -24,16 +24,16 @@ Layout: [`build/cells/hrldf_x2/hrldf_x2.png`](../build/cells/hrldf_x2/hrldf_x2.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 474.8 ps, cell_fall 494.3 ps, rise_transition 445.0 ps, fall_transition 361.1 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 815.3 ps, cell_fall 718.4 ps, rise_transition 444.8 ps, fall_transition 357.7 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -662.8 ps, fall_constraint -454.4 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 666.7 ps, fall_constraint 456.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 1013.5 ps |
-| slow | D -> Q | combinational | cell_rise 773.8 ps, cell_fall 810.7 ps, rise_transition 630.9 ps, fall_transition 592.1 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 1330.3 ps, cell_fall 1179.1 ps, rise_transition 632.4 ps, fall_transition 588.7 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -1075.4 ps, fall_constraint -771.0 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 1100.8 ps, fall_constraint 786.5 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 1556.2 ps |
+| typ | D -> Q | combinational | cell_rise 475.9 ps, cell_fall 495.5 ps, rise_transition 442.2 ps, fall_transition 359.9 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 816.0 ps, cell_fall 719.4 ps, rise_transition 443.5 ps, fall_transition 357.0 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -377.4 ps, fall_constraint -214.2 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 671.5 ps, fall_constraint 460.3 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 1008.1 ps |
+| slow | D -> Q | combinational | cell_rise 775.6 ps, cell_fall 813.7 ps, rise_transition 628.7 ps, fall_transition 591.1 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 1333.3 ps, cell_fall 1182.2 ps, rise_transition 630.2 ps, fall_transition 587.4 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -630.5 ps, fall_constraint -353.4 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 1105.0 ps, fall_constraint 791.5 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 1546.2 ps |
 
 Leakage (mean over states): typ 527.2 pW, slow 2792.6 pW
 
@@ -41,5 +41,5 @@ Leakage (mean over states): typ 527.2 pW, slow 2792.6 pW
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant yes, DNU recoverable yes
 
-- typ: `keddun inject hrldf_x2` not run
-- slow: `keddun inject hrldf_x2` not run
+- typ (hrldf_x2.pex.spice): smallest flip 10.2 fC, node Qcrit 23.0 fC, pair Qcrit 16.8 fC, pairs recovered at 1.2x flip 28/28, closest pair 2.00 um
+- slow (hrldf_x2.pex.spice): smallest flip 7.6 fC, node Qcrit 16.7 fC, pair Qcrit 12.8 fC, pairs recovered at 1.2x flip 28/28, closest pair 2.00 um

@@ -23,7 +23,7 @@ Layout: [`build/cells/inv_1/inv_1.png`](../build/cells/inv_1/inv_1.png) (built, 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 41.9 ps, cell_fall 44.6 ps, rise_transition 37.4 ps, fall_transition 35.7 ps |
-| slow | A -> Y | combinational | cell_rise 59.2 ps, cell_fall 65.2 ps, rise_transition 53.6 ps, fall_transition 54.9 ps |
+| typ | A -> Y | combinational | cell_rise 41.8 ps, cell_fall 44.6 ps, rise_transition 38.0 ps, fall_transition 36.0 ps |
+| slow | A -> Y | combinational | cell_rise 59.1 ps, cell_fall 65.1 ps, rise_transition 54.3 ps, fall_transition 55.5 ps |
 
 Leakage (mean over states): typ 44.4 pW, slow 240.5 pW

@@ -23,7 +23,7 @@ Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (built, 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 30.6 ps, cell_fall 33.2 ps, rise_transition 24.4 ps, fall_transition 23.0 ps |
-| slow | A -> Y | combinational | cell_rise 42.4 ps, cell_fall 46.8 ps, rise_transition 32.8 ps, fall_transition 33.2 ps |
+| typ | A -> Y | combinational | cell_rise 30.5 ps, cell_fall 33.2 ps, rise_transition 24.6 ps, fall_transition 23.2 ps |
+| slow | A -> Y | combinational | cell_rise 42.3 ps, cell_fall 46.7 ps, rise_transition 33.3 ps, fall_transition 33.7 ps |
 
 Leakage (mean over states): typ 88.8 pW, slow 480.9 pW

@@ -25,11 +25,11 @@ Layout: [`build/cells/maj3_x2/maj3_x2.png`](../build/cells/maj3_x2/maj3_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 119.6 ps, cell_fall 119.8 ps, rise_transition 32.7 ps, fall_transition 32.8 ps |
-| typ | B -> Y | combinational | cell_rise 121.6 ps, cell_fall 115.6 ps, rise_transition 32.7 ps, fall_transition 34.6 ps |
-| typ | C -> Y | combinational | cell_rise 111.6 ps, cell_fall 112.3 ps, rise_transition 31.9 ps, fall_transition 35.3 ps |
-| slow | A -> Y | combinational | cell_rise 188.0 ps, cell_fall 181.7 ps, rise_transition 51.5 ps, fall_transition 52.4 ps |
-| slow | B -> Y | combinational | cell_rise 190.0 ps, cell_fall 174.9 ps, rise_transition 51.6 ps, fall_transition 55.5 ps |
-| slow | C -> Y | combinational | cell_rise 173.1 ps, cell_fall 169.6 ps, rise_transition 50.3 ps, fall_transition 56.6 ps |
+| typ | A -> Y | combinational | cell_rise 119.7 ps, cell_fall 119.8 ps, rise_transition 33.1 ps, fall_transition 33.3 ps |
+| typ | B -> Y | combinational | cell_rise 121.3 ps, cell_fall 115.6 ps, rise_transition 33.1 ps, fall_transition 35.2 ps |
+| typ | C -> Y | combinational | cell_rise 111.2 ps, cell_fall 112.0 ps, rise_transition 32.3 ps, fall_transition 35.8 ps |
+| slow | A -> Y | combinational | cell_rise 187.9 ps, cell_fall 181.6 ps, rise_transition 52.6 ps, fall_transition 53.4 ps |
+| slow | B -> Y | combinational | cell_rise 189.6 ps, cell_fall 174.7 ps, rise_transition 52.7 ps, fall_transition 56.6 ps |
+| slow | C -> Y | combinational | cell_rise 172.6 ps, cell_fall 169.2 ps, rise_transition 51.6 ps, fall_transition 57.3 ps |
 
 Leakage (mean over states): typ 230.1 pW, slow 989.8 pW

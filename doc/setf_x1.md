@@ -25,7 +25,7 @@ Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 164.3 ps, cell_fall 166.5 ps, rise_transition 75.6 ps, fall_transition 70.5 ps |
-| slow | A -> Y | combinational | cell_rise 261.3 ps, cell_fall 261.9 ps, rise_transition 117.7 ps, fall_transition 115.9 ps |
+| typ | A -> Y | combinational | cell_rise 164.4 ps, cell_fall 166.7 ps, rise_transition 76.8 ps, fall_transition 71.4 ps |
+| slow | A -> Y | combinational | cell_rise 261.4 ps, cell_fall 262.0 ps, rise_transition 118.9 ps, fall_transition 116.7 ps |
 
 Leakage (mean over states): typ 46.8 pW, slow 267.8 pW

@@ -25,7 +25,7 @@ Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 173.6 ps, cell_fall 180.9 ps, rise_transition 54.2 ps, fall_transition 52.4 ps |
-| slow | A -> Y | combinational | cell_rise 278.9 ps, cell_fall 280.2 ps, rise_transition 84.2 ps, fall_transition 84.3 ps |
+| typ | A -> Y | combinational | cell_rise 173.6 ps, cell_fall 180.6 ps, rise_transition 55.4 ps, fall_transition 53.5 ps |
+| slow | A -> Y | combinational | cell_rise 278.8 ps, cell_fall 279.8 ps, rise_transition 85.4 ps, fall_transition 85.4 ps |
 
 Leakage (mean over states): typ 85.0 pW, slow 462.4 pW

@@ -24,16 +24,16 @@ Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 119.2 ps, cell_fall 118.9 ps, rise_transition 35.2 ps, fall_transition 34.9 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 206.4 ps, cell_fall 250.6 ps, rise_transition 35.0 ps, fall_transition 34.8 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -23.6 ps, fall_constraint 35.6 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 25.6 ps, fall_constraint -33.7 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 139.6 ps |
-| slow | D -> Q | combinational | cell_rise 183.3 ps, cell_fall 183.7 ps, rise_transition 54.2 ps, fall_transition 57.1 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 324.2 ps, cell_fall 397.5 ps, rise_transition 54.1 ps, fall_transition 57.2 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -41.4 ps, fall_constraint 47.5 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 43.3 ps, fall_constraint -45.5 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 210.0 ps |
+| typ | D -> Q | combinational | cell_rise 118.9 ps, cell_fall 118.6 ps, rise_transition 35.4 ps, fall_transition 35.0 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 206.3 ps, cell_fall 250.7 ps, rise_transition 35.3 ps, fall_transition 35.1 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -23.1 ps, fall_constraint 34.1 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 32.3 ps, fall_constraint -27.9 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 138.8 ps |
+| slow | D -> Q | combinational | cell_rise 183.0 ps, cell_fall 183.7 ps, rise_transition 55.1 ps, fall_transition 58.1 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 324.1 ps, cell_fall 397.8 ps, rise_transition 55.0 ps, fall_transition 58.4 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -40.6 ps, fall_constraint 50.2 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 46.9 ps, fall_constraint -38.4 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 208.0 ps |
 
 Leakage (mean over states): typ 505.7 pW, slow 2808.2 pW
 
@@ -41,5 +41,5 @@ Leakage (mean over states): typ 505.7 pW, slow 2808.2 pW
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable no, DNU tolerant no, DNU recoverable no
 
-- typ (tmr_x1.pex.spice): smallest flip 9.4 fC, node Qcrit none up to 100 fC, pair Qcrit none up to 100 fC, pairs recovered at 1.2x flip 3/21, closest pair 0.68 um
-- slow (tmr_x1.pex.spice): smallest flip 6.2 fC, node Qcrit none up to 100 fC, pair Qcrit none up to 100 fC, pairs recovered at 1.2x flip 3/21, closest pair 0.68 um
+- typ (tmr_x1.pex.spice): smallest flip 9.6 fC, node Qcrit 12.0 fC, pair Qcrit 6.2 fC, pairs recovered at 1.2x flip 3/21, closest pair 0.68 um
+- slow (tmr_x1.pex.spice): smallest flip 6.3 fC, node Qcrit 9.3 fC, pair Qcrit 4.6 fC, pairs recovered at 1.2x flip 3/21, closest pair 0.68 um

@@ -24,16 +24,16 @@ Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 115.9 ps, cell_fall 115.3 ps, rise_transition 24.1 ps, fall_transition 24.0 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 199.5 ps, cell_fall 241.2 ps, rise_transition 24.0 ps, fall_transition 24.1 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -21.5 ps, fall_constraint 35.4 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 23.5 ps, fall_constraint -33.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 133.8 ps |
-| slow | D -> Q | combinational | cell_rise 177.7 ps, cell_fall 176.1 ps, rise_transition 36.8 ps, fall_transition 38.5 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 312.5 ps, cell_fall 379.9 ps, rise_transition 36.8 ps, fall_transition 38.5 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -37.2 ps, fall_constraint 49.1 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 39.2 ps, fall_constraint -47.2 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 202.2 ps |
+| typ | D -> Q | combinational | cell_rise 115.6 ps, cell_fall 115.0 ps, rise_transition 24.0 ps, fall_transition 23.8 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 199.4 ps, cell_fall 241.3 ps, rise_transition 23.9 ps, fall_transition 23.9 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -25.9 ps, fall_constraint 33.9 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 31.7 ps, fall_constraint -27.9 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 135.6 ps |
+| slow | D -> Q | combinational | cell_rise 177.3 ps, cell_fall 176.0 ps, rise_transition 37.6 ps, fall_transition 39.1 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 312.4 ps, cell_fall 380.2 ps, rise_transition 37.6 ps, fall_transition 39.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -43.4 ps, fall_constraint 44.0 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 46.3 ps, fall_constraint -38.2 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 201.8 ps |
 
 Leakage (mean over states): typ 548.2 pW, slow 3048.7 pW
 
@@ -41,5 +41,5 @@ Leakage (mean over states): typ 548.2 pW, slow 3048.7 pW
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable no, DNU tolerant no, DNU recoverable no
 
-- typ: `keddun inject tmr_x2` not run
-- slow: `keddun inject tmr_x2` not run
+- typ (tmr_x2.pex.spice): smallest flip 9.5 fC, node Qcrit 12.8 fC, pair Qcrit 6.5 fC, pairs recovered at 1.2x flip 3/21, closest pair 0.68 um
+- slow (tmr_x2.pex.spice): smallest flip 6.3 fC, node Qcrit 9.3 fC, pair Qcrit 4.8 fC, pairs recovered at 1.2x flip 3/21, closest pair 0.68 um
