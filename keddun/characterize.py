@@ -485,6 +485,17 @@ def _latch_run(job, d_ramps, g_ramps, d0, g0, tend):
     return float(np.interp(tend - 1e-12, o["time"], q)), float(q.min()), float(q.max())
 
 
+def _narrow(passes, lo, hi, tol):
+    """bisect a bracket (fails at lo, passes at hi) to tol; the passing side."""
+    while hi - lo > tol:
+        mid = 0.5 * (lo + hi)
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
 def _bisect(passes, lo, hi, tol):
     """smallest x in [lo, hi] with passes(x), given passes is monotone (fails below)."""
     for _ in range(8):
@@ -497,13 +508,7 @@ def _bisect(passes, lo, hi, tol):
             break
     else:
         raise KeddunError("bisection could not bracket the pass/fail edge")
-    while hi - lo > tol:
-        mid = 0.5 * (lo + hi)
-        if passes(mid):
-            hi = mid
-        else:
-            lo = mid
-    return hi
+    return _narrow(passes, lo, hi, tol)
 
 
 def _search(passes, c, step, tol):
@@ -528,13 +533,7 @@ def _search(passes, c, step, tol):
             hi = lo + step
         else:
             raise KeddunError("search found no passing point above the guess")
-    while hi - lo > tol:
-        mid = 0.5 * (lo + hi)
-        if passes(mid):
-            hi = mid
-        else:
-            lo = mid
-    return hi
+    return _narrow(passes, lo, hi, tol)
 
 
 SETTLE = 1.5e-9  # Q must sit at the right rail this long after the last input edge (a late

@@ -161,14 +161,7 @@ def storage_nodes(sub: netlist.Subckt) -> list[str]:
     from D and the clock, rewritten every time the latch opens) fall out, and so do stack
     nodes and an output that drives no gate. D, GATE and the supplies are never storage.
     """
-    parent: dict[str, str] = {}
-
-    def find(a):
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
+    parent, find = netlist.union_find()
     rails = SUPPLIES
     for t in sub.mos:
         d, s_ = t.d.lower(), t.s.lower()

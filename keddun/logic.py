@@ -45,7 +45,7 @@ import numpy as np
 
 from . import KeddunError
 from .kit import atomic_write
-from .netlist import Library, parse_file
+from .netlist import Library, parse_file, union_find
 
 X = 2
 KN_OVER_KP = 2.0          # measured, see module doc
@@ -195,14 +195,7 @@ class Network:
         return tuple(res.get(n, state[n]) for n in g.nodes)
 
     def _resolve(self, on, free, fixed, state):
-        parent = {}
-
-        def find(a):
-            parent.setdefault(a, a)
-            while parent[a] != a:
-                parent[a] = parent[parent[a]]
-                a = parent[a]
-            return a
+        parent, find = union_find()
         for n in free:
             find(n)
         for i in on:

@@ -225,3 +225,17 @@ def subckt_block(path, cell: str) -> str:
         raise KeddunError(f"{path}: no subckt {cell}")
     return m.group(0)
 
+
+def union_find():
+    """(parent, find) of an empty union-find over hashable names: join a and b with
+    parent[find(a)] = find(b). Channel-connected groups (inject) and conducting groups
+    (logic) are both built on it."""
+    parent: dict = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    return parent, find

@@ -19,7 +19,7 @@ make test
 (Python 3.12: klayout-pex), then builds the library: the tech file, the Verilog, every cell's
 layout through the kit's DRC and LVS, the merged LEF, every logic cell's klayout-pex
 extraction, and the switch-level report. The long studies have their own targets:
-`make -j4 inject` (charge injection on every latch and dlhq_1, ~45 min on 6 cores),
+`make -j4 inject` (charge injection on every latch and dlhq_1, 132 CPU-min, ~20 min on 8 cores),
 `make lib` (Liberty, both corners), `make table`, `make doc`, `make block`. `make test` runs the test
 suite (it installs first if needed); CI (`.ci/run`) runs exactly this command. Both keep
 `PDK_ROOT` as the machine sets it and force `PDK=ihp-sg13g2` (the machine's default kit is
