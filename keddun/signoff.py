@@ -141,10 +141,10 @@ def main(argv=None) -> int:
     stage("4 ngspice vs Verilog", lambda: run("equiv", [PY, "-m", "pytest", "-q", "-n", str(a.jobs),
                                                          "-p", "no:cacheprovider", "tests/test_equiv.py"]))
     stage("5 OpenROAD block + DRC/LVS", lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]))
-    # the typ corner is regenerated whole (~11 min on 2 cores); slow is re-simulated one arc per
-    # cell in stage 6's tests: both corners would put CI near 45 min on 2 cores
-    stage("6 Liberty typ regenerated = lib/", lambda: run("lib_fresh", [
-        PY, "-m", "keddun.characterize", "--extracted", "--corner", "typ", "--jobs", str(a.jobs),
+    # both corners regenerated whole on the fresh extraction (16 min on 2 cores) and compared
+    # with the committed files; stage 6's tests re-simulate one arc and one setup per cell
+    stage("6 Liberty typ + slow regenerated = lib/", lambda: run("lib_fresh", [
+        PY, "-m", "keddun.characterize", "--extracted", "--jobs", str(a.jobs),
         "--out", "build/lib_fresh", "--compare", "lib"]))
     stage("6 Liberty checks + re-sim", lambda: run("lib", [PY, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                                                         "tests/test_characterize.py"]))

@@ -117,7 +117,7 @@ def test_opensta_check_catches_damage(tmp_path):
 
 @pytest.mark.parametrize("corner", list(C.CORNERS))
 def test_resimulation_matches_tables(tmp_path, corner):
-    # typ is also regenerated whole in sign-off stage 6; slow relies on this one-arc check
+    # sign-off stage 6 also regenerates both corners whole and compares them with lib/
     assert C.recheck(LIBS[corner], corner, ROOT, tmp_path / "build", jobs=2) == []
 
 
