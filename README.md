@@ -150,9 +150,9 @@ output every period.
   cells: 7x7 delay/transition/power on the kit's index values, pin caps, leakage per state,
   and for the latches setup and hold of D to the closing GATE edge on the kit's full 4x4
   constraint grid and GATE min pulse width at its 4 slews, each searched to 6 ps (the table
-  gives the passing side). Both corners take 16.3 min wall (32 CPU-min) on 2 pinned cores,
-  measured with the machine's other six cores busy laying out cells; the same run on 8 workers
-  takes 4.2 min. Hold is the smallest lag of a D change that leaves Q on its old value
+  gives the passing side). Both corners take 16.3 min wall (32 CPU-min) on 2 pinned cores
+  with the machine's other six cores busy laying out cells, and 17.4 min inside the 2-core CI
+  run (stage 6); on 8 workers 4.2 min. Hold is the smallest lag of a D change that leaves Q on its old value
   without crossing VDD/2 on the way: hrld's Q is its storage node, and a D change just after
   GATE falls moves it before the ring restores it (the final-value hold for hrld_x1 typ at the
   fastest slews was -66 ps, the glitch-free one is +33 ps). Setup and hold of one D edge come
@@ -169,36 +169,33 @@ output every period.
 `python -m keddun.signoff` runs every stage even after a failure and ends with one table:
 rebuild every cell from source; kit DRC per cell and on the abutment array; kit LVS per cell;
 klayout-pex extraction of every logic cell; ngspice (extracted) against the Verilog model at typ
-and slow; the OpenROAD block with its DRC/LVS/STA/simulation; Liberty checks with a one-arc
-re-simulation per cell; a KLayout XOR of Activ/GatPoly/Metal1 against every kit cell;
-`keddun logic --all` against the paper's Table 1; `keddun inject hrld_x1` pair check at typ and
-slow; then the pytest suite, where every check has its damaged copy (spacing cut below a rule,
-a node's only contact removed, swapped inputs, a LEF pin moved, a Liberty delay halved, HRLD
-with the I1 feed to CE2 cut, TMR with a voter input tied to VDD, a kit cell renamed as ours).
+and slow; the OpenROAD block with its DRC/LVS/STA/simulation; both Liberty corners regenerated
+whole and compared with `lib/`; Liberty checks with a re-simulation of one arc and one setup
+per cell; a KLayout XOR of Activ/GatPoly/Metal1 against every kit cell; `keddun logic --all`
+against the paper's Table 1; `keddun inject hrld_x1` pair check at typ and slow; then the
+pytest suite, where every check has its damaged copy (spacing cut below a rule, a node's only
+contact removed, swapped inputs, a LEF pin moved, a Liberty delay halved, a setup 30 ps off, a
+setup with its sign flipped, an unsettled hold state before a strike, HRLD with the I1 feed to
+CE2 cut, TMR with a voter input tied to VDD, a kit cell renamed as ours).
 
-Measured on a fresh clone of this session's main (`bash .ci/run`, 8 cores, `-j 8`): 20 min 34 s
-wall, 88 CPU-min, including set-up; that run regenerated both Liberty corners (the typ-only
-stage 6 saves ~22 CPU-min), so on 2 cores expect about 35-40 min. Stage times on 8 cores:
+Measured on a fresh clone of this session's main, `taskset -c 0,1 bash .ci/run` (2 cores,
+`-j 2`): 43 min 14 s wall including set-up, 78 CPU-min, all 14 stages PASS. On 8 cores the same
+suite (then with typ only in stage 6) took 14 min 43 s. Stage times on 2 cores:
 
 | stage | time |
 | --- | --- |
-| 1 rebuild all 27 cells (layout + kit DRC + kit LVS) | 201 s |
-| 1 merged LEF equals lef/keddun_tall.lef | 0 s |
-| 2 kit DRC of the abutment array (normal + mirrored rows) | 26 s |
-| 4 klayout-pex extraction of 23 logic cells | 59 s |
-| 4 ngspice (extracted) vs Verilog, typ and slow | 24 s |
-| 5 OpenROAD shiftreg16 + kit DRC/LVS + STA + Icarus | 294 s |
-| 6 Liberty regenerated (both corners in that run) and compared with lib/ | 358 s |
-| 6 Liberty checks + one-arc re-simulation per cell | 13 s |
+| 1 rebuild all 27 cells (layout + kit DRC + kit LVS) | 472 s |
+| 2 kit DRC of the abutment array (normal + mirrored rows) | 29 s |
+| 4 klayout-pex extraction of 23 logic cells | 206 s |
+| 4 ngspice (extracted) vs Verilog, typ and slow | 79 s |
+| 5 OpenROAD shiftreg16 + kit DRC/LVS + STA + Icarus | 322 s |
+| 6 Liberty typ + slow regenerated, compared with lib/ (0 differences) | 1044 s |
+| 6 Liberty checks + re-simulation of one arc and one setup per cell | 29 s |
 | 7-8 XOR, logic, inject hrld_x1 (28 pairs, typ + slow) | 111 s |
-| 9 pytest with every damaged copy (202 passed, 3 skipped) | 103 s |
+| 9 pytest with every damaged copy (209 passed, 3 skipped) | 254 s |
 
-In that run stage 6 stopped on a NameError after writing both files (fixed since; the fresh
-files matched lib/ with 0 differences at typ and slow when compared by hand).
-
-CI regenerates the typ Liberty whole from the freshly extracted netlists (`keddun lib --extracted
---corner typ --compare lib`; the slow corner too would put CI near 45 min on 2 cores, so slow
-is re-simulated one arc per cell) and compares it with `lib/`: everything but numbers exactly, numbers within
-1 % + 1e-5 (4 ps more for bisected setup/hold/mpw); ngspice is deterministic, so this catches
-any change of a cell, an extraction or a bench. The merged cell LEF `lef/keddun_tall.lef` is
-compared exactly with a merge of the freshly built cells.
+The Liberty comparison: everything but numbers exactly, numbers within 1 % + 1e-5 (7 ps more
+for the setup/hold/mpw tables, searched to 6 ps); ngspice is deterministic (a 2-worker and an
+8-worker run agree exactly), so this catches any change of a cell, an extraction or a bench.
+The merged cell LEF `lef/keddun_tall.lef` is compared exactly with a merge of the freshly
+built cells.
