@@ -936,16 +936,9 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
 
 
 def main(argv=None) -> int:
-    """`python -m keddun.characterize` until cli.py maps a `lib` subcommand here."""
-    ap = argparse.ArgumentParser(prog="keddun lib", description=__doc__.splitlines()[0])
-    add_arguments(ap)
-    args = ap.parse_args(argv)
-    try:
-        return run(args)
-    except KeddunError as e:
-        print(f"keddun lib: error: {e}", file=sys.stderr)
-        return 2
-
+    """`python -m keddun.characterize ...` = `keddun lib ...` (one parser, one error path)."""
+    from . import cli
+    return cli.main(["lib", *(sys.argv[1:] if argv is None else argv)])
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -17,7 +17,6 @@ run_lvs.py gives the verdict (both must match the schematic, on the same set of 
 """
 from __future__ import annotations
 
-import argparse
 import os
 import re
 import shutil
@@ -381,15 +380,9 @@ def run(a) -> int:
 
 
 def _main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m keddun.extract",
-                                 description="extract a cell with klayout-pex into an ngspice subckt")
-    add_arguments(ap)
-    try:
-        return run(ap.parse_args(argv))
-    except KeddunError as e:
-        print(f"keddun extract: error: {e}", file=sys.stderr)
-        return 2
-
+    """`python -m keddun.extract ...` = `keddun extract ...` (one parser, one error path)."""
+    from . import cli
+    return cli.main(["extract", *(sys.argv[1:] if argv is None else argv)])
 
 if __name__ == "__main__":
     sys.exit(_main())

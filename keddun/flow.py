@@ -8,7 +8,6 @@ gate-level simulation of the routed netlist, a PNG, and writes report/shiftreg16
 """
 from __future__ import annotations
 
-import argparse
 import re
 import shutil
 import subprocess
@@ -910,15 +909,9 @@ def run(args) -> int:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="keddun.flow", description=__doc__.splitlines()[0])
-    add_arguments(ap)
-    args = ap.parse_args(argv)
-    try:
-        return run(args)
-    except KeddunError as e:
-        print(f"keddun flow: error: {e}", file=sys.stderr)
-        return 2
-
+    """`python -m keddun.flow ...` = `keddun flow ...` (one parser, one error path)."""
+    from . import cli
+    return cli.main(["flow", *(sys.argv[1:] if argv is None else argv)])
 
 if __name__ == "__main__":
     sys.exit(main())
