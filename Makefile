@@ -7,7 +7,9 @@ PY := .venv/bin/python
 KEDDUN := $(PY) -m keddun
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup tech views logic cells extract inject table lib doc block equiv test clean
+VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+
+.PHONY: release unmet all setup tech views logic cells extract inject table lib doc block equiv test clean
 
 # every subckt of cells/*.sp (the schematic truth); the physical ones have nothing to extract
 CELLS := $(shell sed -n 's/^\.[sS][uU][bB][cC][kK][tT] \([^ ]*\).*/\1/p' cells/*.sp)
@@ -82,6 +84,12 @@ equiv: setup
 
 test: setup
 	$(PY) -m keddun.signoff -j $(JOBS)
+
+# the unmet-figures list (UNMET.md); release tags vVERSION only when it holds no row
+unmet: setup
+	$(PY) -m keddun.unmet
+release: setup
+	$(PY) -m keddun.unmet --release $(VERSION)
 
 clean:
 	rm -rf build
