@@ -6,16 +6,20 @@ export PYTHONHASHSEED := 0
 PY := .venv/bin/python
 KEDDUN := $(PY) -m keddun
 JOBS ?= $(shell nproc)
+MAKEFLAGS += --jobs=$(JOBS)
 
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: release unmet all setup tech views logic cells extract inject table lib doc block equiv test clean
+.PHONY: release unmet all setup tech views logic cells drc pictures extract inject table lib doc block equiv test clean
 
-# every subckt of cells/*.sp (the schematic truth); the physical ones have nothing to extract
-CELLS := $(shell sed -n 's/^\.[sS][uU][bB][cC][kK][tT] \([^ ]*\).*/\1/p' cells/*.sp)
-LOGIC := $(filter-out TAP FILL%,$(CELLS))
+# every subckt of cells/*.sp (the schematic truth), plus the physical cells (no devices, nothing to
+# extract), read from the one list that names them (keddun/catalog.py PHYSICAL)
+LOGIC := $(shell sed -n 's/^\.[sS][uU][bB][cC][kK][tT] \([^ ]*\).*/\1/p' cells/*.sp)
+PHYS := $(shell sed -n 's/^PHYSICAL = (\(.*\)).*/\1/p' keddun/catalog.py | tr -d '",')
+CELLS := $(LOGIC) $(PHYS)
 
-all: setup tech views logic cells extract
+# `make`: the library built from source (every view and check that signoff reads), and the pictures
+all: setup tech views logic cells extract pictures
 
 setup: .venv/.keddun-installed
 .venv/.keddun-installed: pyproject.toml scripts/setup.sh
@@ -30,17 +34,26 @@ views: setup
 logic: setup
 	$(KEDDUN) logic --all --json build/logic.json --report report/logic.md
 
-# one cell: layout + kit DRC + kit LVS (keddun cell exits 1 when either fails)
+# one cell: layout + kit LVS (exit 1 on a mismatch); the kit DRC checks every cell in one run below,
+# alone and abutted (the deck's start-up is 14 s, a cell's check a fraction of a second)
 build/cells/%/cell.ok: cells/*.sp keddun/layout.py keddun/lef.py | setup
-	$(KEDDUN) cell $*
+	$(KEDDUN) cell $* --no-drc
 	touch $@
+
+build/drc.ok: $(CELLS:%=build/cells/%/cell.ok) keddun/drc.py
+	$(PY) -m keddun.drc --out build/drc_lib
+	touch $@
+drc: build/drc.ok
+
+pictures: cells
+	$(PY) -m keddun.datasheet --pictures
 
 build/cells/%/pex.ok: build/cells/%/cell.ok
 	$(KEDDUN) extract build/cells/$*/$*.gds $* build/cells/$* \
 	  --schematic $$(grep -l "^\.subckt $* " cells/*.sp)
 	touch $@
 
-cells: $(CELLS:%=build/cells/%/cell.ok)
+cells: $(CELLS:%=build/cells/%/cell.ok) build/drc.ok
 	$(PY) -m keddun.views --lef lef/keddun_tall.lef
 extract: $(LOGIC:%=build/cells/%/pex.ok)
 
@@ -82,7 +95,9 @@ block: setup
 equiv: setup
 	$(PY) -m pytest -q -n $(JOBS) tests/test_equiv.py
 
-test: setup
+# sign-off reads what `make` built in this clone (from source, never a cache from elsewhere) and
+# checks it; `make test` alone on a fresh clone builds it first
+test: all
 	$(PY) -m keddun.signoff -j $(JOBS)
 
 # the unmet-figures list (UNMET.md); release tags vVERSION only when it holds no row

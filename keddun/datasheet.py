@@ -41,7 +41,10 @@ def layout_png(gds: Path, png: Path, width=800) -> Path | None:
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), width, int(width * 0.6))
+    box = view.cellview(0).layout().top_cell().dbbox()
+    # the picture takes the cell's own aspect (a 30 um latch is a strip, an inverter a column)
+    height = max(160, min(width, int(width * box.height() / max(box.width(), 1e-3) * 1.1)))
+    view.save_image(str(png), width, height)
     return png
 
 
@@ -143,9 +146,7 @@ def sheet(cell: str, build: Path, libs: dict, logic: dict) -> str:
           f"| {f'{size[0]:.2f} x {size[1]:.2f} um' if size else 'not built'} | "
           f"{f'{size[0] * size[1]:.2f} um2' if size else ''} | {devices} |", ""]
     png = build / "cells" / cell / f"{cell}.png"
-    gds = build / "cells" / cell / f"{cell}.gds"
-    if gds.exists() and layout_png(gds, png):
-        L += [f"Layout: [`{png}`](../{png}) (built, not committed)", ""]
+    L += [f"Layout: [`{png}`](../{png}) (`make` draws it; not committed)", ""]
     L += ["## Pins", "", "| pin | direction | capacitance (typ) |", "|---|---|---|", *pin_lines(cell, libs), ""]
     t = timing_lines(cell, libs)
     if t:
@@ -169,13 +170,31 @@ def sheet(cell: str, build: Path, libs: dict, logic: dict) -> str:
     return "\n".join(L)
 
 
+def pictures(cells: list[str], build: Path) -> int:
+    """The layout picture every datasheet links; a cell without a GDS is a one-line error."""
+    for k, c in enumerate(cells, 1):
+        gds = build / "cells" / c / f"{c}.gds"
+        if not gds.is_file():
+            print(f"keddun datasheet: error: {gds} missing: run make cells first", file=sys.stderr)
+            return 2
+        if layout_png(gds, gds.with_suffix(".png")) is None:
+            print("keddun datasheet: error: klayout.lay (the renderer) is not importable", file=sys.stderr)
+            return 2
+        print(f"picture {k}/{len(cells)} {c}", file=sys.stderr)
+    return 0
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(description="write doc/<cell>.md for every cell")
     ap.add_argument("--cells", help="comma list (default: all)")
     ap.add_argument("--out", default="doc")
     ap.add_argument("--build", default="build")
+    ap.add_argument("--pictures", action="store_true",
+                    help="only draw build/cells/<cell>/<cell>.png from each built GDS (what `make` runs)")
     a = ap.parse_args(argv)
+    if a.pictures:
+        return pictures(a.cells.split(",") if a.cells else all_cells("cells"), Path(a.build))
     from .liberty import read
     try:
         libs = {k: read(v) for k, v in LIBS.items() if Path(v).exists()}

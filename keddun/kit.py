@@ -4,6 +4,7 @@ The machine's default PDK is sky130A; the kit's ngspice .spiceinit and KLayout d
 only find their files with PDK=ihp-sg13g2, so every subprocess gets it from here.
 """
 import os
+import threading
 from pathlib import Path
 
 from . import KeddunError
@@ -45,7 +46,8 @@ def atomic_write(path: str | os.PathLike, text: str) -> None:
     """Write via temp file + rename so a failed run never leaves half a view behind."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    # pid and thread: threads of one process (the sizing bench's parallel decks) write the same file
+    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}.{threading.get_ident()}")
     try:
         tmp.write_text(text)
         os.replace(tmp, path)

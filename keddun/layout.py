@@ -1631,6 +1631,8 @@ def add_arguments(p):
     p.add_argument("--out", default="build/cells", help="output root (default build/cells)")
     p.add_argument("--pdk-root", help="override $PDK_ROOT")
     p.add_argument("--no-check", action="store_true", help="write GDS/LEF only, skip DRC and LVS")
+    p.add_argument("--no-drc", action="store_true",
+                   help="skip the kit DRC (make checks every cell in one run: python -m keddun.drc)")
 
 
 def run(args) -> int:
@@ -1651,9 +1653,13 @@ def run(args) -> int:
         print(f"{args.name}: no Via1 landing on input {', '.join(shut)}", file=sys.stderr)
     if args.no_check:
         return 1 if shut else 0
-    d = drc.run_drc(gds, args.name, out / "drc", args.pdk_root)
-    kit.atomic_write(out / "drc.txt", d.report())
-    print(f"{args.name}: DRC {d.count} errors ({d.seconds:.1f} s)", file=sys.stderr)
+    if args.no_drc:
+        d = drc.DrcResult(0)
+        (out / "drc.txt").unlink(missing_ok=True)     # a stale verdict must not outlive its layout
+    else:
+        d = drc.run_drc(gds, args.name, out / "drc", args.pdk_root)
+        kit.atomic_write(out / "drc.txt", d.report())
+        print(f"{args.name}: DRC {d.count} errors ({d.seconds:.1f} s)", file=sys.stderr)
     if spice is None:   # fillers: no devices, the kit LVS has nothing to compare
         kit.atomic_write(out / "lvs.txt", "LVS N/A (no devices)\n")
         return 0 if d.count == 0 and not shut else 1

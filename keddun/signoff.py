@@ -1,8 +1,10 @@
 """The user's whole check, stage by stage, with PASS/FAIL and time, ending in one summary table.
 
-Every stage runs even after an earlier one failed (a later stage that needs the earlier
-one's output fails on its own); the exit code is non-zero when any stage failed.
-Everything is rebuilt from source into build/ (no cached layout, LEF, Liberty or extraction).
+`make` builds the library from source into build/ of the same clone (layouts with their kit LVS,
+one kit DRC run over every cell alone and abutted, the merged LEF, the extractions); sign-off
+(`make test`, which runs `make` first) reads those verdicts and checks everything else against
+the committed views. Every stage runs even after an earlier one failed; the exit code is
+non-zero when any stage failed.
 """
 from __future__ import annotations
 
@@ -14,13 +16,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import klayout.db as kdb
-
 from . import KeddunError
 from .catalog import PHYSICAL, all_cells, netlist_cells
 
 PY = sys.executable
-HEIGHT = 5040  # dbu; one row of the template
 
 
 def sh(cmd, log: Path, env=None) -> bool:
@@ -30,21 +29,14 @@ def sh(cmd, log: Path, env=None) -> bool:
     return r.returncode == 0
 
 
-def build_cells(cells, jobs, logs: Path) -> tuple[bool, str]:
-    """keddun cell for every cell, in parallel; the per-cell DRC/LVS verdicts land in build/cells."""
-    def one(c):
-        return c, sh([PY, "-m", "keddun", "cell", c], logs / f"cell_{c}.log")
-    bad = []
-    with ThreadPoolExecutor(jobs) as ex:
-        for k, (c, ok) in enumerate(ex.map(one, cells), 1):
-            print(f"signoff: cell {k}/{len(cells)} {c}: {'ok' if ok else 'FAILED'}", file=sys.stderr)
-            if not ok:
-                bad.append(c)
-    return not bad, f"{len(cells) - len(bad)}/{len(cells)} built clean" + (f"; failed: {' '.join(bad)}" if bad else "")
+def verdicts_built(cells) -> tuple[bool, str]:
+    """Every cell laid out from cells/*.sp by make in this clone (build/cells/NAME/cell.ok)."""
+    miss = [c for c in cells if not Path(f"build/cells/{c}/cell.ok").exists()]
+    return not miss, f"{len(cells) - len(miss)}/{len(cells)} laid out" + (f"; missing: {' '.join(miss)}" if miss else "")
 
 
 def verdicts(cells, kind: str) -> tuple[bool, str]:
-    """Read each cell's drc.txt / lvs.txt written by keddun cell."""
+    """Read each cell's drc.txt (python -m keddun.drc) / lvs.txt (keddun cell)."""
     bad, n = [], 0
     for c in cells:
         f = Path("build/cells") / c / f"{kind}.txt"
@@ -55,31 +47,6 @@ def verdicts(cells, kind: str) -> tuple[bool, str]:
         if not ok:
             bad.append(f"{c} ({first[:40]})")
     return not bad, f"{n}/{len(cells)} clean" + (f"; {'; '.join(bad)}" if bad else "")
-
-
-def abutment(cells, out: Path) -> Path:
-    """Every cell side by side in a normal row and a mirrored row above it (VDD to VDD)."""
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("ABUT_ALL")
-    x = 0
-    for c in cells:
-        gds = Path("build/cells") / c / f"{c}.gds"
-        if not gds.exists():
-            raise KeddunError(f"no layout for {c}")
-        src = kdb.Layout()
-        src.read(str(gds))
-        ci = ly.create_cell(c)
-        ci.copy_tree(src.top_cell())
-        w = src.top_cell().bbox_per_layer(src.layer(189, 4)).width() if src.find_layer(189, 4) is not None else 0
-        if not w:
-            w = round(src.top_cell().bbox().width() / 480) * 480
-        top.insert(kdb.CellInstArray(ci.cell_index(), kdb.Trans(0, False, x, 0)))
-        top.insert(kdb.CellInstArray(ci.cell_index(), kdb.Trans(0, True, x, 2 * HEIGHT)))
-        x += w
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return out
 
 
 def main(argv=None) -> int:
@@ -110,34 +77,23 @@ def main(argv=None) -> int:
         return ok, f"log build/signoff/{name}.log"
 
     def drc_abut():
-        from .drc import run_drc
-        gds = abutment(cells, Path("build/signoff/abut_all.gds"))
-        r = run_drc(gds, "ABUT_ALL", Path("build/signoff/abut_drc"))
-        return r.count == 0, f"{len(cells)} cells x 2 rows (normal + mirrored): {r.count} DRC errors"
+        f = Path("build/drc_lib/abutment.txt")
+        first = f.read_text().splitlines()[0] if f.exists() else "missing: run make drc"
+        return first.startswith("DRC CLEAN"), f"{len(cells)} cells x 2 rows (normal + mirrored): {first[:60]}"
 
-    def extract_all():
-        src = netlist_cells("cells")
+    def extracted():
+        """make extract leaves one klayout-pex netlist per logic cell; none may be missing."""
+        miss = [c for c in logic_cells if not Path(f"build/cells/{c}/pex.ok").exists()]
+        return not miss, f"{len(logic_cells) - len(miss)}/{len(logic_cells)} extracted by make" + (
+            f"; missing: {' '.join(miss)}" if miss else "")
 
-        def one(c):
-            gds = Path("build/cells") / c / f"{c}.gds"
-            return c, sh([PY, "-m", "keddun", "extract", str(gds), c, str(gds.parent),
-                          "--schematic", str(src[c])], logs / f"extract_{c}.log")
-        bad = []
-        with ThreadPoolExecutor(a.jobs) as ex:
-            for k, (c, ok) in enumerate(ex.map(one, logic_cells), 1):
-                print(f"signoff: extract {k}/{len(logic_cells)} {c}: {'ok' if ok else 'FAILED'}", file=sys.stderr)
-                if not ok:
-                    bad.append(c)
-        return not bad, f"{len(logic_cells) - len(bad)}/{len(logic_cells)} cells extracted" + (
-            f"; failed: {' '.join(bad)}" if bad else "")
-
-    stage("1 rebuild cells", lambda: build_cells(cells, a.jobs, logs))
+    stage("1 cells built by make", lambda: verdicts_built(cells))
     stage("1 LEF = lef/keddun_tall.lef", lambda: run("lef", [PY, "-m", "keddun.views", "--check-lef",
                                                            "lef/keddun_tall.lef"]))
     stage("2 kit DRC per cell", lambda: verdicts(cells, "drc"))
     stage("2 kit DRC abutment", drc_abut)
     stage("3 kit LVS per cell", lambda: verdicts(cells, "lvs"))
-    stage("4 extraction (kpex CC)", extract_all)
+    stage("4 extraction (kpex CC)", extracted)
     stage("4 ngspice vs Verilog", lambda: run("equiv", [PY, "-m", "pytest", "-q", "-n", str(a.jobs),
                                                          "-p", "no:cacheprovider", "tests/test_equiv.py"]))
     stage("5 OpenROAD block + DRC/LVS", lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]))

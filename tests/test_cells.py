@@ -7,8 +7,6 @@ paper's section 3.1 rule, independently of bench/sizing/cellgen.py.
 """
 from __future__ import annotations
 
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -101,12 +99,10 @@ def drive_at(sub: netlist.Subckt, net: str) -> dict[str, float]:
     return out
 
 
-@pytest.mark.parametrize("topo", sorted(OUTPUT))
+@pytest.mark.parametrize("topo", sorted(set(OUTPUT) - {"buf"}))    # buf has one drive (buf_2)
 def test_x2_at_least_x1_at_output(topo):
     lib = netlist.parse_file(CELLS / f"{topo}.sp")
     names = ("inv_1", "inv_2") if topo == "inv" else (f"{topo}_x1", f"{topo}_x2")
-    if topo == "buf":
-        pytest.skip("buf has a single drive (buf_2)")
     w1, w2 = (drive_at(lib.flatten(n), OUTPUT[topo]) for n in names)
     assert w2["n"] >= w1["n"] and w2["p"] >= w1["p"], (w1, w2)
     assert w2["n"] + w2["p"] > w1["n"] + w1["p"], "X2 is not stronger at the output"
@@ -248,16 +244,9 @@ def test_cells_match_generator():
     assert p.returncode == 0, p.stdout + p.stderr
 
 
-needs_spice = pytest.mark.skipif(
-    not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-    reason="ngspice or PDK_ROOT missing")
-
-
-@needs_spice
 def test_sizing_bench_fast_checks():
     """inv/ce2/maj3/setf balance and the latch write/hold decks (~15 s on a quiet machine).
-    The SNU/DNU strike sweep (32 decks x 12 ns) is slow: run it with KEDDUN_SLOW=1 or
-    `python3 bench/sizing/run.py strike`."""
+    The SNU/DNU strike sweep (32 decks x 12 ns, ~30 CPU-s) is the next test."""
     sys.path.insert(0, str(ROOT / "bench" / "sizing"))
     import run as bench
     rows = bench.run(["tie", "inv", "ce2", "maj3", "setf", "hrld", "latches"])
@@ -265,8 +254,6 @@ def test_sizing_bench_fast_checks():
     assert not failed, failed
 
 
-@needs_spice
-@pytest.mark.skipif(not os.environ.get("KEDDUN_SLOW"), reason="slow: set KEDDUN_SLOW=1")
 def test_sizing_bench_strikes():
     sys.path.insert(0, str(ROOT / "bench" / "sizing"))
     import run as bench

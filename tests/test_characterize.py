@@ -17,7 +17,6 @@ from keddun import KeddunError, characterize as C, liberty
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 LIBS = {co: ROOT / "lib" / f"{C.LIB_NAME[co]}.lib" for co in C.CORNERS}
-needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not on PATH")
 
 
 def test_kit_grid_read_from_kit():
@@ -94,7 +93,6 @@ def test_shape_check_catches_damage(tmp_path):
     assert any("hrld_x1 D rise_constraint: setup + hold" in b for b in _check_shapes(bad))
 
 
-@needs_sta
 @pytest.mark.parametrize("corner", list(C.CORNERS))
 def test_opensta_reads_without_warnings(corner):
     out = liberty.sta_check([LIBS[corner]], CASES / "char_sta.tcl")
@@ -103,7 +101,6 @@ def test_opensta_reads_without_warnings(corner):
     assert "hrld_x1" in out.split("Startpoint")[-1]
 
 
-@needs_sta
 def test_opensta_check_catches_damage(tmp_path):
     text = LIBS["typ"].read_text()
     # damage: one table row loses its closing quote -> the file no longer parses

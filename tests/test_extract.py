@@ -1,7 +1,7 @@
 """keddun.extract: kpex netlist rewrite and its check; end to end on the kit's sg13g2_dlhq_1.
 
-The end-to-end tests need .venv-kpex (scripts/setup_kpex.sh, which CI runs first); they
-are skipped, with that reason, only when it is absent.
+The end-to-end tests need .venv-kpex (scripts/setup_kpex.sh, which `make` runs first); without
+it they fail.
 """
 import re
 from pathlib import Path
@@ -72,16 +72,6 @@ def test_rewrite_rejects_unknown_device():
 
 # ---------------------------------------------------------------- end to end on the kit cell
 
-def _have_kpex():
-    try:
-        kpex_exe()
-        return True
-    except KeddunError:
-        return False
-
-
-needs_kpex = pytest.mark.skipif(not _have_kpex(),
-                                reason=".venv-kpex absent (and no $KPEX): run scripts/setup_kpex.sh")
 
 
 def _ref():
@@ -96,7 +86,6 @@ def dlhq(tmp_path_factory):
     return extract(gds, CELL, out, "CC", cdl), out
 
 
-@needs_kpex
 def test_dlhq_extracted_netlist(dlhq):
     path, out = dlhq
     text = path.read_text()
@@ -113,7 +102,6 @@ def test_dlhq_extracted_netlist(dlhq):
     assert check_extracted(strip_coupling(text))
 
 
-@needs_kpex
 def test_dlhq_net_map(dlhq):
     _, out = dlhq
     _, cdl = _ref()
@@ -124,7 +112,6 @@ def test_dlhq_net_map(dlhq):
          "net9", "qint", "qint_b"])
 
 
-@needs_kpex
 def test_dlhq_delay_plausible(dlhq, tmp_path):
     path, _ = dlhq
     d = dq_delay(path.read_text(), CELL, tmp_path / "b")

@@ -1,7 +1,5 @@
 """Block flow checks: each one is run on a good input and on a damaged copy it must catch."""
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -11,9 +9,6 @@ from keddun import KeddunError, flow
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "build/cells"
 LATCH_PINS = {"D", "GATE", "Q"}
-
-pytestmark = pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not installed")
-
 
 def have(*names):
     return all((CELLS / n / f"{n}.lef").exists() and (CELLS / n / f"{n}.gds").exists() for n in names)
@@ -58,8 +53,6 @@ def test_cdl_follows_subckt_pin_order(tmp_path):
 # ---------------------------------------------------------------- simulation
 
 def test_sim_sees_the_shift_and_catches_overlapping_phases(tmp_path):
-    if shutil.which("iverilog") is None:
-        pytest.skip("iverilog not installed")
     b = flow.shiftreg(CATALOG)
     good = tmp_path / "good.v"
     good.write_text(flow.verilog(b))
@@ -81,7 +74,6 @@ def _macro(name):
     return (CELLS / name / f"{name}.lef").read_text(), CELLS / name / f"{name}.gds"
 
 
-@pytest.mark.skipif(not have("inv_1"), reason="inv_1 not built (keddun cell inv_1)")
 def test_pin_check_catches_a_moved_pin():
     text, gds = _macro("inv_1")
     assert flow.pin_check("inv_1", text, gds) == []
@@ -92,7 +84,6 @@ def test_pin_check_catches_a_moved_pin():
     assert any("inv_1/A" in p for p in flow.pin_check("inv_1", moved, gds))
 
 
-@pytest.mark.skipif(not have("inv_1"), reason="inv_1 not built")
 def test_lef_missing_the_rail_metal1_is_caught():
     """The Metal1 from a source contact down to the VSS rail must be in the LEF (it is part of
     the VSS pin): without it the router ran ck2_n through it."""
@@ -106,7 +97,6 @@ def test_lef_missing_the_rail_metal1_is_caught():
     assert any("drawn Metal1" in p and "not in the LEF" in p for p in bad), bad
 
 
-@pytest.mark.skipif(not have("inv_1"), reason="inv_1 not built")
 def test_output_metal2_listed_as_obs_is_caught():
     text, gds = _macro("inv_1")
     y = re.search(r"PIN Y\n(.*?)END Y", text, re.S).group(1)
@@ -118,7 +108,6 @@ def test_output_metal2_listed_as_obs_is_caught():
     assert any("inv_1/Y: Metal2 of the pin listed as OBS" in p for p in bad), bad
 
 
-@pytest.mark.skipif(not have("inv_1"), reason="inv_1 not built")
 def test_drawn_metal_missing_from_lef_is_caught(tmp_path):
     import klayout.db as db
     text, gds = _macro("inv_1")
@@ -131,7 +120,6 @@ def test_drawn_metal_missing_from_lef_is_caught(tmp_path):
     assert any("drawn Metal1 at (0.000 2.500 0.200 2.900)" in p for p in bad), bad
 
 
-@pytest.mark.skipif(not have("inv_1"), reason="inv_1 not built")
 def test_pin_without_via_landing_is_found():
     text, _ = _macro("inv_1")
     assert flow.via_access("inv_1", text) == []
@@ -143,7 +131,6 @@ def test_pin_without_via_landing_is_found():
     assert flow.via_access("inv_1", dmg) == ["inv_1/A"]
 
 
-@pytest.mark.skipif(not have("inv_1"), reason="inv_1 not built")
 def test_pin_with_boxed_in_via_is_found():
     """A landing whose Metal2 pad fits but no Metal2 wire can leave it (the router refused
     exactly that on ce2_x2/B): a Metal2 ring 0.5-0.6 um around the A pad."""
@@ -236,8 +223,6 @@ def _floorplan(tmp_path, site_lef):
     return e.value
 
 
-@pytest.mark.skipif(not have("inv_1", "setf_x1", "TAP", "FILL1", "FILL2", "FILL4"),
-                    reason="support cells not built")
 def test_wrong_site_size_fails_loudly(tmp_path):
     good = _floorplan(tmp_path / "g", ROOT / "tech/keddun_tall_site.lef")
     assert isinstance(good, flow.StopAfter), good
@@ -248,11 +233,18 @@ def test_wrong_site_size_fails_loudly(tmp_path):
     assert isinstance(bad, KeddunError)
     assert "does not fit site" in str(bad)
 
+# The whole block (route, kit DRC/LVS, STA, simulation) is sign-off stage 5, `keddun flow shiftreg16`,
+# which exits non-zero when flow.verdict lists anything; running it again here would double its time.
 
-# ---------------------------------------------------------------- the whole block (slow)
 
-@pytest.mark.skipif(os.environ.get("KEDDUN_FLOW") != "1", reason="whole block flow: set KEDDUN_FLOW=1")
-def test_block_signs_off(tmp_path):
-    res = flow.build("shiftreg16", tmp_path / "out", 10.0, 2, CELLS, ROOT / "tech/keddun_tall_site.lef",
-                     {"png"})
-    assert flow.verdict(res) == []
+def test_block_verdict_catches_each_damage():
+    good = {"drt_violations": 0, "drc": (0, ""), "lvs": ("match", 1.0, ""), "sim": {"mismatches": 0},
+            "sta": True, "or": {"wns_setup_typ": "2.5", "wns_setup_slow": "1.7",
+                                "wns_hold_typ": "1.1", "wns_hold_slow": "1.2"}}
+    assert flow.verdict(good) == []
+    damages = [("drc", (3, "")), ("lvs", ("mismatch", 1.0, "")), ("sim", {"mismatches": 2}),
+               ("drt_violations", 4)]
+    for key, val in damages:
+        assert flow.verdict({**good, key: val}), key
+    assert flow.verdict({**good, "or": {**good["or"], "wns_hold_slow": "-0.01"}})
+    assert flow.verdict({**good, "or": {k: v for k, v in good["or"].items() if k != "wns_hold_typ"}})

@@ -182,7 +182,6 @@ def test_extracted_netlist_picked_up_and_hint(tmp_path, capsys):
 RFC = ROOT / "build" / "cells" / "rfc_x1"
 
 
-@pytest.mark.skipif(not (RFC / "lvs" / "rfc_x1.lvsdb").is_file(), reason="rfc_x1 layout not built")
 def test_spacing_column_from_layout(tmp_path, capsys):
     from keddun import spacing
     argv = ["inject", "rfc_x1", "--schematic", "--check-only", "--pair-charge", "20f",

@@ -11,9 +11,6 @@ from keddun.lvs import run_lvs
 
 CASES = Path(__file__).parent / "cases"
 
-pytestmark = pytest.mark.skipif(not Path("/opt/pdk/ihp-sg13g2").exists() and
-                                not __import__("os").environ.get("PDK_ROOT"),
-                                reason="IHP SG13G2 kit not installed")
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,6 @@ import pytest
 from keddun import KeddunError
 from keddun.lclayout_engine import build, lclayout_netlist
 
-pytest.importorskip("lclayout")
 
 
 def test_inv_1_on_template(root, tmp_path):

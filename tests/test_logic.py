@@ -211,8 +211,6 @@ def test_all_catches_damaged_hrld(tmp_path, capsys):
 
 def _real(name):
     p = CELLS / f"{name}.sp"
-    if not p.exists():
-        pytest.skip(f"{p} not written yet")
     return p
 
 
@@ -252,8 +250,6 @@ def test_real_hrld_pairs_all_recover():
 def test_real_hrld_damage(capsys):
     _real("hrld")
     p = CASES / "hrld_cut_i1_ce2.sp"
-    if not p.exists():
-        pytest.skip(f"{p} not written yet")
     rc, out, _ = run_cli(capsys, "--netlist", str(p), "--cell", _latch_name(p, "hrld"),
                          "--expect", "yes,yes,yes,yes")
     assert rc == 1 and "DNU recoverable: No" in out and "DNU not recovered" in out
@@ -262,8 +258,6 @@ def test_real_hrld_damage(capsys):
 def test_real_tmr_damage(capsys):
     _real("tmr")
     p = CASES / "tmr_maj3_vdd.sp"
-    if not p.exists():
-        pytest.skip(f"{p} not written yet")
     rc, out, _ = run_cli(capsys, "--netlist", str(p), "--cell", _latch_name(p, "tmr"))
     assert rc == 0 and "SNU tolerant: No" in out
 

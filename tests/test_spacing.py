@@ -44,11 +44,8 @@ def test_sd_region_split_by_gate(tmp_path):
         spacing.sd_region(gds, "nope")
 
 
-needs_rfc = pytest.mark.skipif(not (RFC / "lvs" / "rfc_x1.lvsdb").is_file(),
-                               reason="rfc_x1 layout not built (python -m keddun cell rfc_x1)")
 
 
-@needs_rfc
 def test_rfc_spacing_real_cell():
     sp = spacing.node_spacing(RFC / "rfc_x1.gds", "rfc_x1", RFC / "lvs" / "rfc_x1.lvsdb", RFC_NODES)
     assert len(sp) == 15                      # every node has a contacted drain
@@ -59,7 +56,6 @@ def test_rfc_spacing_real_cell():
         spacing.node_spacing(RFC / "rfc_x1.gds", "rfc_x1", RFC / "lvs" / "rfc_x1.lvsdb", ["M1", "ZZ"])
 
 
-@needs_rfc
 def test_rfc_moved_activ_changes_spacing(tmp_path):
     """Damaged copy: the Activ strips carrying M1 moved 100 nm left (M1's drain ends them,
     next to M2's strip). M1-M2 must widen by that; M2-M3 (other strips) must not move."""
@@ -86,10 +82,6 @@ def test_rfc_moved_activ_changes_spacing(tmp_path):
 DICE = ROOT / "build" / "cells" / "dice_x1"
 
 
-@pytest.mark.skipif(not (sorted((DICE / "kpex").glob("*/dice_x1.lvsdb.gz")) and
-                         (DICE / "lvs" / "dice_x1.lvsdb").is_file() and
-                         (RFC / "lvs" / "rfc_x1.lvsdb").is_file()),
-                    reason="dice_x1 not extracted (keddun extract) or rfc_x1 not built")
 def test_names_by_devices_agrees_with_kpex_compare():
     from keddun import extract
     kpex_db = sorted((DICE / "kpex").glob("*/dice_x1.lvsdb.gz"))[0]
