@@ -16,14 +16,27 @@ make test
 ```
 
 `make` creates `.venv` (Python 3.11: keddun, klayout, lclayout 0.0.18, pytest) and `.venv-kpex`
-(Python 3.12: klayout-pex), then builds the library: the tech file, the Verilog, every cell's
-layout through the kit's DRC and LVS, the merged LEF, every logic cell's klayout-pex
-extraction, and the switch-level report. The long studies have their own targets:
-`make -j4 inject` (charge injection on every latch and dlhq_1, 132 CPU-min, ~20 min on 8 cores),
-`make lib` (Liberty, both corners), `make table`, `make doc`, `make block`. `make test` runs the test
-suite (it installs first if needed); CI (`.ci/run`) runs exactly this command. Both keep
-`PDK_ROOT` as the machine sets it and force `PDK=ihp-sg13g2` (the machine's default kit is
-sky130A, with which the kit's ngspice `.spiceinit` cannot find `psp103.osdi`).
+(Python 3.12: klayout-pex), then builds the library from source: the tech file, the Verilog, every
+cell's layout (27, TAP and FILL included) with its kit LVS, one kit DRC run over every cell placed
+apart and again abutted in a normal and a mirrored row, the merged LEF, every logic cell's
+klayout-pex extraction, the switch-level report, and a picture of every layout
+(`build/cells/NAME/NAME.png`, linked from its datasheet). `make test` runs `make` first (nothing
+is rebuilt that is up to date) and then the sign-off (`python -m keddun.signoff`), which checks
+what `make` built in this clone against the committed views and runs every other check. CI
+(`.ci/run`) runs exactly these two commands on a clean clone and then prints the unmet-figures
+list. Both keep `PDK_ROOT` as the machine sets it and force `PDK=ihp-sg13g2` (the machine's
+default kit is sky130A, with which the kit's ngspice `.spiceinit` cannot find `psp103.osdi`).
+`make` runs `nproc` jobs (`make JOBS=2` for fewer).
+
+The long studies have their own targets: `make -j4 inject` (charge injection on every latch and
+dlhq_1), `make lib` (Liberty, every corner), `make table`, `make doc`, `make block`.
+
+## Unmet figures and releases
+
+`UNMET.md` is the one list of figures that an open issue asks for and the library does not meet
+yet (what, goal, measured now, the command that measures it). CI prints it at the end of every
+run (`make unmet`); `make release` tags `v<version>` only when it holds no row, and otherwise
+refuses and names the rows that hold it.
 
 lctime (lclayout's characteriser) is not served by the package registry here, so every Liberty
 file comes from our own ngspice benches (`keddun/characterize.py`), not from lctime.
