@@ -37,10 +37,20 @@ class Corner:
     temp: float    # deg C
 
 
-# typ: nominal; slow: SS devices, -10 % supply, hot — the slowest, weakest-restoring case
+    @property
+    def stem(self) -> str:
+        """The kit's corner naming, as in sg13g2_stdcell_<stem>.lib: typ_1p20V_25C."""
+        t = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"{self.name}_{self.vdd:.2f}".replace(".", "p") + f"V_{t}C"
+
+
+# the kit's three Liberty corners for the 1.2 V core cells:
+# typ: nominal; slow: SS devices, -10 % supply, hot — the slowest, weakest-restoring case;
+# fast: FF devices, +10 % supply, cold — the hold-critical case
 CORNERS = {
     "typ": Corner("typ", "mos_tt", 1.2, 25.0),   # the kit's typ_1p20V_25C
     "slow": Corner("slow", "mos_ss", 1.08, 125.0),
+    "fast": Corner("fast", "mos_ff", 1.32, -40.0),
 }
 
 MOS_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
