@@ -27,6 +27,26 @@ class Family:
     doc: str = ""
 
 
+def _gate(ins: str, function: str, verilog: str, doc: str) -> Family:
+    return Family("comb", tuple(ins.split()), "Y", function, "", verilog, doc)
+
+
+GATES = {
+    "nand2": _gate("A B", "!(A&B)", "~(A&B)", "2-input NAND"),
+    "nand3": _gate("A B C", "!(A&B&C)", "~(A&B&C)", "3-input NAND"),
+    "nor2": _gate("A B", "!(A|B)", "~(A|B)", "2-input NOR"),
+    "nor3": _gate("A B C", "!(A|B|C)", "~(A|B|C)", "3-input NOR"),
+    "and2": _gate("A B", "A&B", "A&B", "2-input AND"),
+    "or2": _gate("A B", "A|B", "A|B", "2-input OR"),
+    "aoi21": _gate("A1 A2 B1", "!((A1&A2)|B1)", "~((A1&A2)|B1)", "AND-OR-invert 2-1"),
+    "oai21": _gate("A1 A2 B1", "!((A1|A2)&B1)", "~((A1|A2)&B1)", "OR-AND-invert 2-1"),
+    "aoi22": _gate("A1 A2 B1 B2", "!((A1&A2)|(B1&B2))", "~((A1&A2)|(B1&B2))", "AND-OR-invert 2-2"),
+    "xor2": _gate("A B", "A^B", "A^B", "2-input exclusive OR"),
+    "xnor2": _gate("A B", "!(A^B)", "~(A^B)", "2-input exclusive NOR"),
+    "mux2": _gate("A0 A1 S", "(A0&!S)|(A1&S)", "S ? A1 : A0", "2-to-1 multiplexer, Y = S ? A1 : A0"),
+    "clkbuf": _gate("A", "A", "A", "clock-tree buffer (balanced rise/fall)"),
+}
+
 FAMILIES = {
     "inv": Family("comb", ("A",), "Y", "!A", "", "~A", "inverter"),
     "buf": Family("comb", ("A",), "Y", "A", "", "A", "buffer"),
@@ -45,6 +65,9 @@ FAMILIES = {
     "dice": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "DICE latch"),
     "tmr": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "three latches + MAJ3 voter"),
     "hrldf": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "SET filter + HRLD latch"),
+    # logic gates for synthesis (issue 15): pins as the kit's cell of the same function
+    # (sg13g2_nand2_1 A B, sg13g2_a21oi_1 A1 A2 B1, sg13g2_mux2_1 A0 A1 S), output always Y
+    **GATES,
     "tap": Family("phys", (), None, doc="well tap (every cell has its own ring; for row ends)"),
     "fill": Family("phys", (), None, doc="filler"),
 }
@@ -73,6 +96,29 @@ def expected(fam: Family, vec: dict, prev: int | None) -> int | None:
     if not drives(fam, vec):
         return prev
     return 1 - vec["A"] if fam.verilog == "~A" else vec[fam.verilog]
+
+
+def sensitising(fam: Family, pin: str) -> list[tuple[dict, str]]:
+    """Every assignment of the other inputs under which `pin` alone moves the output of a
+    combinational family, each with its sense ('positive_unate': the output follows the pin,
+    'negative_unate': it follows the inverse)."""
+    others = [p for p in fam.inputs if p != pin]
+    out = []
+    for k in range(1 << len(others)):
+        side = {p: (k >> i) & 1 for i, p in enumerate(others)}
+        lo, hi = (expected(fam, {**side, pin: v}, None) for v in (0, 1))
+        if lo != hi:
+            out.append((side, "positive_unate" if hi else "negative_unate"))
+    return out
+
+
+def unateness(fam: Family, pin: str) -> str:
+    """Liberty timing_sense of pin -> output: one sense under every sensitising side, else
+    non_unate (xor2's A, mux2's S)."""
+    senses = {s for _, s in sensitising(fam, pin)}
+    if not senses:
+        raise KeddunError(f"{fam.doc}: output does not depend on {pin}")
+    return senses.pop() if len(senses) == 1 else "non_unate"
 
 
 def family_of(cell: str) -> Family:

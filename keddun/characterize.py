@@ -177,9 +177,26 @@ def cell_table() -> dict[str, Cell]:
                                note="SET filter, enabled while CLK=1 NCK=0; no enable arcs")
         for lt in ("hrld", "rfc", "dice", "tmr", "hrldf"):
             c[f"{lt}_{x}"] = _latch(f"{lt}_{x}")
+    # every other combinational cell of cells/*.sp (the issue 15 gates, inv_4, buf_4, clkbuf_4):
+    # arcs derived from its catalog function, leakage over every input state
+    for n in catalog.netlist_cells(_CELLS_DIR):
+        fam = catalog.family_of(n)
+        if n not in c and fam.kind == "comb":
+            c[n] = _cell(n, arcs=[_comb_arc(fam, p) for p in fam.inputs], leak=_gray(list(fam.inputs)))
     for n in catalog.PHYSICAL:
         c[n] = _cell(n)
     return c
+
+
+def _comb_arc(fam, pin) -> Arc:
+    """pin -> output, measured with the other inputs at the first sensitising assignment
+    (one where the output follows the pin, if there is one). A non-unate pin (xor2, mux2 S)
+    gets one arc measured there, marked non_unate so STA applies it to either input edge."""
+    sides = catalog.sensitising(fam, pin)
+    side, sense = next((s for s in sides if s[1] == "positive_unate"), sides[0])
+    arc = _unate(pin, sense, side)
+    arc.sense = catalog.unateness(fam, pin)
+    return arc
 
 
 # ---------------------------------------------------------------- kit grid

@@ -12,7 +12,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import KeddunError
-from .catalog import PHYSICAL, all_cells, family_of, ports
+from .catalog import PHYSICAL, all_cells, family_of, ports, unateness
 from .kit import atomic_write
 from .lef import macro_text
 
@@ -34,7 +34,9 @@ def _specify(cell: str, fam) -> list[str]:
     if fam.kind == "comb":
         neg = fam.function.startswith("!")
         for a in fam.inputs:
-            s.append(f"    ({a} {'-=>' if neg else '=>'} {out}) = (0.0, 0.0);")
+            # a non-unate path (xnor2) has no polarity, even when the function starts with '!'
+            pol = "-=>" if neg and unateness(fam, a) == "negative_unate" else "=>"
+            s.append(f"    ({a} {pol} {out}) = (0.0, 0.0);")
     elif fam.kind == "hold":
         data = [i for i in fam.inputs if i not in ("CLK", "NCK")]
         neg = fam.verilog.startswith("~")

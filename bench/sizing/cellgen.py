@@ -45,6 +45,8 @@ SIZES = {
     "setf_out": 4,           # hrldf: filter stage 2 = this many parallel inv-sized C2MOS legs
     "dice":  (0.30, 0.55),   # DICE node devices: weaker than the write TGs
     "lat":   (0.30, 0.55),   # TMR plain latch forward/feedback inverters
+    "gate_in": (0.26, 0.50), # first stage of and2/or2/xor2/xnor2/mux2: drives its output stage only
+    "clk_in": (0.50, 0.95),  # clkbuf_4 stage 1 = inv_1: fan-out 4 into the inv_4 stage
 }
 
 
@@ -460,6 +462,177 @@ def tmr_cells(voter_c="S3"):
     return out
 
 
+# ---------------------------------------------------------------- logic gates (issue 15)
+# Pin names are the kit's (libs.ref/sg13g2_stdcell/lib: sg13g2_nand2_1 A B, sg13g2_a21oi_1
+# A1 A2 B1, sg13g2_a22oi_1 A1 A2 B1 B2, sg13g2_mux2_1 A0 A1 S); the output is Y in every
+# cell (the kit calls a non-inverting output X; ours are all Y, as buf_2 and maj3 already are).
+# Sizing rule: one unit = a P/N 1.9 inverter (SIZES["inv"] for output stages, SIZES["gate_in"]
+# for the first stage of two-stage gates); a device in a k-high series stack is k units wide,
+# so the worst single path pulls as hard as the unit inverter in both directions. A device
+# wider than 1.0 um is written as equal parallel fingers (no finger above 1.0 um).
+FINGER_MAX = 1.0
+
+
+def wide(c, name, kind, d, g, s, w, mult=1):
+    """One logical device of total width w*mult, as the fewest equal fingers <= FINGER_MAX."""
+    total = w * mult
+    n = 1
+    while round(total / n / 0.005) * 0.005 > FINGER_MAX + 1e-9:
+        n += 1
+    c.m(name, kind, d, g, s, round(total / n / 0.005) * 0.005, n)
+
+
+def series(c, p, kind, top, gates, bottom, w, mult=1):
+    """gates[0] at `top` (the output side), gates[-1] at `bottom` (the rail side)."""
+    nets = [top] + [f"{kind}{p}_{k}" for k in range(1, len(gates))] + [bottom]
+    for k, g in enumerate(gates):
+        wide(c, f"{kind.upper()}{p}{g}", kind, nets[k], g, nets[k + 1], w, mult)
+
+
+def parallel(c, p, kind, top, gates, bottom, w, mult=1):
+    for g in gates:
+        wide(c, f"{kind.upper()}{p}{g}", kind, top, g, bottom, w, mult)
+
+
+def g_nand(c, p, ins, y, unit, mult=1):
+    wn, wp = unit
+    series(c, p, "n", y, ins, "VSS", wn * len(ins), mult)
+    parallel(c, p, "p", y, ins, "VDD", wp, mult)
+
+
+def g_nor(c, p, ins, y, unit, mult=1):
+    wn, wp = unit
+    parallel(c, p, "n", y, ins, "VSS", wn, mult)
+    series(c, p, "p", y, ins, "VDD", wp * len(ins), mult)
+
+
+def g_aoi(c, p, groups, y, unit, mult=1):
+    """Y = NOT OR of ANDs. groups: e.g. [("A1", "A2"), ("B1",)] (an AND group per stack).
+    Pull-up: one parallel bank per group, the banks in series (first bank at VDD)."""
+    wn, wp = unit
+    for k, grp in enumerate(groups):
+        series(c, f"{p}{k}", "n", y, list(grp), "VSS", wn * len(grp), mult)
+    nets = ["VDD"] + [f"p{p}_b{k}" for k in range(1, len(groups))] + [y]
+    for k, grp in enumerate(groups):
+        parallel(c, p, "p", nets[k + 1], list(grp), nets[k], wp * len(groups), mult)
+
+
+def g_oai(c, p, groups, y, unit, mult=1):
+    """Y = NOT AND of ORs, the dual of g_aoi: pull-down banks in series (last at VSS)."""
+    wn, wp = unit
+    for k, grp in enumerate(groups):
+        series(c, f"{p}{k}", "p", y, list(grp), "VDD", wp * len(grp), mult)
+    nets = [y] + [f"n{p}_b{k}" for k in range(1, len(groups))] + ["VSS"]
+    for k, grp in enumerate(groups):
+        parallel(c, p, "n", nets[k], list(grp), nets[k + 1], wn * len(groups), mult)
+
+
+GATE_WHY = ["sizing: unit = inv_1 (N {0} / P {1} um, P/N 1.9, bench/sizing/run.py inv: FO4",
+            "tplh/tphl 0.99); a device in a k-high stack is k units wide (worst path = one unit)."]
+STAGE1_WHY = ["first stage on SIZES gate_in (N {0} / P {1} um, P/N 1.92): it drives only the",
+              "output stage, and a 2-high P stack of it (1.0 um) stays one finger."]
+
+
+def _why(doc):
+    return doc + [t.format(*SIZES["inv"]) for t in GATE_WHY]
+
+
+def _s1():
+    return [t.format(*SIZES["gate_in"]) for t in STAGE1_WHY]
+
+
+def gate_cells():
+    """The combinational gates a synthesis tool maps onto (issue 15)."""
+    u, s1 = SIZES["inv"], SIZES["gate_in"]
+    out = []
+
+    def cell(name, ports, doc):
+        c = Cell(name, ports + ["Y", "VDD", "VSS"], doc)
+        out.append(c)
+        return c
+
+    for d in (1, 2):
+        c = cell(f"nand2_{d}", ["A", "B"], _why([
+            f"nand2_{d}: Y = NOT (A AND B). N stack A (at Y) - B, {2 * u[0]:g} um each; P parallel"
+            f" {u[1]:g} um.", *(["X2: every device doubled (parallel fingers)."] if d == 2 else [])]))
+        g_nand(c, "0", ["A", "B"], "Y", u, d)
+    c = cell("nand3_1", ["A", "B", "C"], _why([
+        f"nand3_1: Y = NOT (A AND B AND C). N stack A (at Y) - B - C, {3 * u[0]:g} um each (two",
+        f"fingers), P parallel {u[1]:g} um."]))
+    g_nand(c, "0", ["A", "B", "C"], "Y", u)
+    for d in (1, 2):
+        c = cell(f"nor2_{d}", ["A", "B"], _why([
+            f"nor2_{d}: Y = NOT (A OR B). N parallel {u[0]:g} um; P stack A (at Y) - B, {2 * u[1]:g} um",
+            "each (two fingers)." + (" X2: every device doubled." if d == 2 else "")]))
+        g_nor(c, "0", ["A", "B"], "Y", u, d)
+    c = cell("nor3_1", ["A", "B", "C"], _why([
+        f"nor3_1: Y = NOT (A OR B OR C). N parallel {u[0]:g} um; P stack A (at Y) - B - C,",
+        f"{3 * u[1]:g} um each (three fingers): the widest gate here, the price of a balanced 3-high P."]))
+    g_nor(c, "0", ["A", "B", "C"], "Y", u)
+    for base, fn, stage in (("and2", "AND", g_nand), ("or2", "OR", g_nor)):
+        for d in (1, 2):
+            c = cell(f"{base}_{d}", ["A", "B"], _why([
+                f"{base}_{d}: Y = A {fn} B. n{base[:-1]}2 stage -> YB, then an inverter"
+                + (" doubled (X2)." if d == 2 else " (inv_1 devices)."),
+                *_s1()]))
+            stage(c, "1", ["A", "B"], "YB", s1)
+            c.inv("O", "YB", "Y", *u, d)
+    c = cell("aoi21_1", ["A1", "A2", "B1"], _why([
+        "aoi21_1: Y = NOT ((A1 AND A2) OR B1) (kit sg13g2_a21oi_1 function and pins).",
+        f"N: A1 (at Y) - A2 stack {2 * u[0]:g} um, B1 {u[0]:g} um; P: A1 | A2 bank at VDD, B1 at Y,",
+        f"{2 * u[1]:g} um each (two fingers: every pull-up path is 2-high)."]))
+    g_aoi(c, "0", [("A1", "A2"), ("B1",)], "Y", u)
+    c = cell("oai21_1", ["A1", "A2", "B1"], _why([
+        "oai21_1: Y = NOT ((A1 OR A2) AND B1) (kit sg13g2_o21ai_1).",
+        f"P: A1 (at Y) - A2 stack {2 * u[1]:g} um (two fingers), B1 {u[1]:g} um; N: A1 | A2 bank",
+        f"at Y, B1 at VSS, {2 * u[0]:g} um each."]))
+    g_oai(c, "0", [("A1", "A2"), ("B1",)], "Y", u)
+    c = cell("aoi22_1", ["A1", "A2", "B1", "B2"], _why([
+        "aoi22_1: Y = NOT ((A1 AND A2) OR (B1 AND B2)) (kit sg13g2_a22oi_1).",
+        f"N: two 2-high stacks, {2 * u[0]:g} um each; P: A1 | A2 bank at VDD, B1 | B2 bank at Y,",
+        f"{2 * u[1]:g} um each (two fingers)."]))
+    g_aoi(c, "0", [("A1", "A2"), ("B1", "B2")], "Y", u)
+    c = cell("xor2_1", ["A", "B"], _why([
+        "xor2_1: Y = A XOR B, all static CMOS: NR = NOR(A, B), Y = NOT ((A AND B) OR NR)",
+        "(an AOI21 whose B1 input is NR: Y = 0 when both are 1 or both are 0).",
+        *_s1(), "AOI21 as aoi21_1."]))
+    g_nor(c, "1", ["A", "B"], "NR", s1)
+    g_aoi(c, "0", [("A", "B"), ("NR",)], "Y", u)
+    c = cell("xnor2_1", ["A", "B"], _why([
+        "xnor2_1: Y = NOT (A XOR B), the dual of xor2_1: ND = NAND(A, B),",
+        "Y = NOT ((A OR B) AND ND) (an OAI21 whose B1 input is ND).",
+        *_s1(), "OAI21 as oai21_1."]))
+    g_nand(c, "1", ["A", "B"], "ND", s1)
+    g_oai(c, "0", [("A", "B"), ("ND",)], "Y", u)
+    c = cell("mux2_1", ["A0", "A1", "S"], _why([
+        "mux2_1: Y = S ? A1 : A0 (kit sg13g2_mux2_1 pins). SB = NOT S; YB = AOI22(A0, SB; A1, S);",
+        "Y = NOT YB (inv_1 devices), so Y is driven by an inverter whatever the select.",
+        "SB inverter and AOI22 on SIZES gate_in: they drive only the next stage (small A0/A1/S",
+        "load). No mux2_2: a buf_2/buf_4 after it does the same and abc picks mux2 for area."]))
+    c.inv("S", "S", "SB", *s1)
+    g_aoi(c, "1", [("A0", "SB"), ("A1", "S")], "YB", s1)
+    c.inv("O", "YB", "Y", *u)
+    c = cell("inv_4", ["A"], _why(["inv_4: Y = NOT A, four inv_1 fingers in parallel."]))
+    c.inv("0", "A", "Y", *u, 4)
+    bn, bp = SIZES["buf_in"]
+    c = cell("buf_4", ["A"], _why([
+        f"buf_4: Y = A. stage 1 N {bn}/P {bp} (as buf_2's, net n1), stage 2 = inv_4 devices.",
+        "stage 1 kept small (input load 1.0 um of gate, fan-out 5.8): a data buffer is there",
+        "for its drive, and a light input keeps the net before it fast."]))
+    c.inv("1", "A", "n1", bn, bp)
+    c.inv("2", "n1", "Y", *u, 4)
+    cn, cp = SIZES["clk_in"]
+    c = cell("clkbuf_4", ["A"], _why([
+        f"clkbuf_4: Y = A, the clock-tree buffer. stage 1 N {cn}/P {cp} (net n1), stage 2 = inv_4.",
+        "What makes it a clock buffer (against buf_4): stage 1 at a quarter of stage 2",
+        "(fan-out 4, not 5.8) so the internal edge is as sharp as the output edge, and its P/N",
+        "set on the bench so the rise and fall delays of the whole buffer agree (duty cycle",
+        "kept through a tree of them): bench/sizing/run.py gates row 'clkbuf_4 tplh-tphl'."]))
+    c.inv("1", "A", "n1", cn, cp)
+    c.inv("2", "n1", "Y", *u, 4)
+    return out
+
+
 # ---------------------------------------------------------------- files
 FILES = {
     "inv.sp": ("Inverters", inv_cells),
@@ -474,6 +647,7 @@ FILES = {
     "rfc.sp": ("RFC-style latch", rfc_cells),
     "dice.sp": ("DICE latch", dice_cells),
     "tmr.sp": ("TMR latch", tmr_cells),
+    "gates.sp": ("Logic gates for synthesis (issue 15)", gate_cells),
 }
 
 HEADER = [
