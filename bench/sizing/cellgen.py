@@ -684,11 +684,24 @@ def damaged_tmr():
     return banner("damaged tmr", HEADER[:1]) + "\n" + c.text()
 
 
+def damaged_nand2():
+    """nand2_1 whose NMOS stack is a parallel pair (B's device from Y to VSS): a nor2's pull-down
+    under a nand2's pull-up, so A != B joins Y to both rails."""
+    c = next(g for g in gate_cells() if g.name == "nand2_1")
+    c.lines = [ln.replace("MN0B n0_1 B VSS", "MN0B Y B VSS").replace("MN0A Y A n0_1", "MN0A Y A VSS")
+               for ln in c.lines]
+    assert not any("n0_1" in ln for ln in c.lines)
+    c.doc = ["DAMAGED COPY (test case, not a cell): nand2_1 with its NMOS stack turned into a",
+             "parallel pair (the pull-down of a nor2); tests/test_gates.py must see a fight."]
+    return banner("damaged nand2", HEADER[:1]) + "\n" + c.text()
+
+
 def main(argv):
     check = "--check" in argv
     targets = {CELLS / f: render(f) for f in FILES}
     targets[ROOT / "tests/cases/hrld_cut_i1_ce2.sp"] = damaged_hrld()
     targets[ROOT / "tests/cases/tmr_maj3_vdd.sp"] = damaged_tmr()
+    targets[ROOT / "tests/cases/gates_nand2_pdn_parallel.sp"] = damaged_nand2()
     bad = 0
     for path, text in targets.items():
         if check:
