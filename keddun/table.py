@@ -1,4 +1,5 @@
-"""`keddun table`: every latch beside the kit's sg13g2_dlhq_1 -- delay, area, power, DAPP, Qcrit.
+"""`keddun table`: every latch beside the kit's sg13g2_dlhq_1 -- delay, area, power, DAPP, Qcrit;
+and every logic gate beside the kit's cell of the same function, from the two Liberty files.
 
 One bench for all (ours and the kit's): transparent D->Q delay (50 %->50 %, mean of rise
 and fall) at a stated input slew and load, and average supply power with GATE clocked at
@@ -226,6 +227,10 @@ def add_arguments(p):
     p.add_argument("--out", help="write markdown here (default: stdout)")
     p.add_argument("--json", help="also write the rows as JSON")
     p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes")
+    p.add_argument("--gates-lib", default="lib/keddun_tall_typ_1p20V_25C.lib",
+                   help="our typ Liberty for the logic-gate section (beside the kit's typ Liberty)")
+    p.add_argument("--gates-only", action="store_true",
+                   help="only the logic-gate section (no latch benches: it reads Liberty only)")
 
 
 def run(args) -> int:
@@ -237,8 +242,16 @@ def run(args) -> int:
     for c in cells or []:
         if c not in nc or family_of(c).kind != "latch":
             raise KeddunError(f"'{c}' is not a latch cell of {args.cells_dir}")
-    rs = rows(args.cells_dir, Path(args.build), corners, args.jobs, cells)
-    md = markdown(rs, corners)
+    gates_lib = Path(args.gates_lib)
+    if not gates_lib.exists():
+        raise KeddunError(f"{gates_lib} does not exist (make lib, or --gates-lib PATH)")
+    gates_md = gate_markdown(gate_rows(gates_lib.read_text(), kit_path(KIT_LIB["typ"]).read_text()),
+                             gates_lib.name)
+    if args.gates_only:
+        rs, md = [], "# Gate comparison\n\n" + gates_md
+    else:
+        rs = rows(args.cells_dir, Path(args.build), corners, args.jobs, cells)
+        md = markdown(rs, corners) + "\n" + gates_md
     if args.out:
         atomic_write(args.out, md)
     else:
@@ -246,3 +259,109 @@ def run(args) -> int:
     if args.json:
         atomic_write(args.json, json.dumps(rs, indent=1, default=str))
     return 0
+
+
+# ---------------------------------------------------------------- logic gates (issue 15)
+# Each gate beside the kit's cell of the same function, both read from Liberty (ours: our
+# ngspice benches on the extracted netlists; the kit's: its own typ file, never simulated here).
+# The kit has no clock buffer: clkbuf_4 stands beside sg13g2_buf_4.
+KIT_SAME = {
+    "nand2_1": "sg13g2_nand2_1", "nand2_2": "sg13g2_nand2_2", "nand3_1": "sg13g2_nand3_1",
+    "nor2_1": "sg13g2_nor2_1", "nor2_2": "sg13g2_nor2_2", "nor3_1": "sg13g2_nor3_1",
+    "and2_1": "sg13g2_and2_1", "and2_2": "sg13g2_and2_2", "or2_1": "sg13g2_or2_1",
+    "or2_2": "sg13g2_or2_2", "aoi21_1": "sg13g2_a21oi_1", "oai21_1": "sg13g2_o21ai_1",
+    "aoi22_1": "sg13g2_a22oi_1", "xor2_1": "sg13g2_xor2_1", "xnor2_1": "sg13g2_xnor2_1",
+    "mux2_1": "sg13g2_mux2_1", "inv_1": "sg13g2_inv_1", "inv_2": "sg13g2_inv_2",
+    "inv_4": "sg13g2_inv_4", "buf_2": "sg13g2_buf_2", "buf_4": "sg13g2_buf_4",
+    "clkbuf_4": "sg13g2_buf_4",
+}
+GATE_SLEW_NS = 0.0966     # the kit's second slew index (20-80 %): an edge from a loaded gate
+GATE_LOAD_FF = 10.0       # ~ three inv_1 inputs
+GATE_FREQ_MHZ = 100.0     # one output edge per 10 ns, rise and fall alternating
+
+
+def liberty_cells(text: str) -> dict[str, str]:
+    """cell name -> its group text, for a Liberty file (ours or the kit's)."""
+    heads = list(re.finditer(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)\s*\{", text, re.M))
+    return {m.group(1): text[m.end():(heads[i + 1].start() if i + 1 < len(heads) else len(text))]
+            for i, m in enumerate(heads)}
+
+
+def _table_at(group: str, slew: float, load: float) -> float:
+    """Bilinear value of one 2-D Liberty table (index_1 slew, index_2 load) at (slew, load)."""
+    i1 = [float(x) for x in re.search(r'index_1\s*\(\s*"([^"]+)"', group).group(1).split(",")]
+    i2 = [float(x) for x in re.search(r'index_2\s*\(\s*"([^"]+)"', group).group(1).split(",")]
+    body = re.search(r"values\s*\((.*?)\)\s*;", group, re.S).group(1)
+    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', body)]
+    at_load = [float(np.interp(load, i2, r)) for r in rows]
+    return float(np.interp(slew, i1, at_load))
+
+
+def gate_figures(body: str, slew=GATE_SLEW_NS, load=GATE_LOAD_FF * 1e-3) -> dict:
+    """Area (um2), delay (ns: mean of cell_rise and cell_fall of the slowest input pin), the
+    mean internal energy of an output edge (pJ), leakage (pW) and the function."""
+    out = {"area_um2": float(re.search(r"^\s*area\s*:\s*([\d.]+)", body, re.M).group(1)),
+           "leak_pw": float(re.search(r"cell_leakage_power\s*:\s*([\d.eE+-]+)", body).group(1))}
+    f = re.search(r'function\s*:\s*"([^"]+)"', body)
+    out["function"] = f.group(1) if f else None
+    delays = []
+    for tm in re.finditer(r"timing\s*\(\s*\)\s*\{(.*?)(?=timing\s*\(\s*\)\s*\{|internal_power|\Z)", body, re.S):
+        t = tm.group(1)
+        rf = [_table_at(g.group(1), slew, load) for k in ("cell_rise", "cell_fall")
+              for g in [re.search(k + r"\s*\([^)]*\)\s*\{(.*?)\}", t, re.S)] if g]
+        if len(rf) == 2:
+            delays.append(sum(rf) / 2)
+    energies = [_table_at(g.group(1), slew, load)
+                for g in re.finditer(r"(?:rise|fall)_power\s*\([^)]*\)\s*\{(.*?)\}", body, re.S)
+                if "index_2" in g.group(1)]
+    out["delay_ns"] = max(delays) if delays else None
+    out["energy_pj"] = float(np.mean(energies)) if energies else None
+    # the cell's own power at GATE_FREQ_MHZ output edges per second; the load's C V^2 is the
+    # same for both cells and left out
+    out["power_uw"] = (None if out["energy_pj"] is None else
+                       out["energy_pj"] * 1e-12 * GATE_FREQ_MHZ * 1e6 * 1e6 + out["leak_pw"] * 1e-6)
+    return out
+
+
+def gate_rows(ours_lib: str, kit_lib: str, cells=None) -> list[dict]:
+    ours, kit = liberty_cells(ours_lib), liberty_cells(kit_lib)
+    out = []
+    for c in cells or KIT_SAME:
+        k = KIT_SAME.get(c)
+        if k is None:
+            raise KeddunError(f"no kit cell of the same function known for '{c}'")
+        if k not in kit:
+            raise KeddunError(f"{k} not in the kit's Liberty")
+        out.append({"cell": c, "kit": k, "ours": gate_figures(ours[c]) if c in ours else None,
+                    "kit_fig": gate_figures(kit[k])})
+    return out
+
+
+def gate_markdown(rs: list[dict], lib_name: str) -> str:
+    def f(x, p):
+        return "n/a" if x is None else f"{x:.{p}f}"
+
+    def ratio(a, b):
+        return "n/a" if a is None or b in (None, 0) else f"{a / b:.2f}"
+    L = ["## Logic gates beside the kit's cell of the same function (typ)", "",
+         f"From Liberty, ours ({lib_name}, our ngspice benches on the extracted netlists) and the "
+         "kit's (sg13g2_stdcell_typ_1p20V_25C.lib, as shipped). Delay = mean of cell_rise and "
+         f"cell_fall of the slowest input pin at input slew {GATE_SLEW_NS:g} ns (20-80 %) and load "
+         f"{GATE_LOAD_FF:g} fF; power = the cell's own power with an output edge every "
+         f"{1e3 / GATE_FREQ_MHZ:g} ns (mean internal energy of all arcs at the same slew/load, plus "
+         "leakage; the load's C V^2 is the same for both and left out). Area: ours on the 5.04 um "
+         "guard-ringed row, the kit's on its 3.78 um row. x = ours / kit. The kit has no clock "
+         "buffer: clkbuf_4 stands beside sg13g2_buf_4.", "",
+         "| cell | kit cell | area um2 | kit | x | delay ps | kit | x | power uW | kit | x |",
+         "|" + "---|" * 11]
+    for r in rs:
+        o, k = r["ours"] or {}, r["kit_fig"]
+        if not o:
+            L.append(f"| {r['cell']} | {r['kit']} | not in our Liberty | | | | | | | | |")
+            continue
+        dl = lambda d: None if d.get("delay_ns") is None else d["delay_ns"] * 1e3
+        L.append(f"| {r['cell']} | {r['kit']} | {f(o['area_um2'], 2)} | {f(k['area_um2'], 2)} | "
+                 f"{ratio(o['area_um2'], k['area_um2'])} | {f(dl(o), 1)} | {f(dl(k), 1)} | "
+                 f"{ratio(dl(o), dl(k))} | {f(o['power_uw'], 3)} | {f(k['power_uw'], 3)} | "
+                 f"{ratio(o['power_uw'], k['power_uw'])} |")
+    return "\n".join(L) + "\n"

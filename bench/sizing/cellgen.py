@@ -45,7 +45,7 @@ SIZES = {
     "setf_out": 4,           # hrldf: filter stage 2 = this many parallel inv-sized C2MOS legs
     "dice":  (0.30, 0.55),   # DICE node devices: weaker than the write TGs
     "lat":   (0.30, 0.55),   # TMR plain latch forward/feedback inverters
-    "gate_in": (0.26, 0.50), # first stage of and2/or2/xor2/xnor2/mux2: drives its output stage only
+    "gate_in": (0.30, 0.57), # first stage of and2/or2/xor2/xnor2/mux2: drives its output stage only
     "clk_in": (0.50, 0.95),  # clkbuf_4 stage 1 = inv_1: fan-out 4 into the inv_4 stage
 }
 
@@ -471,6 +471,7 @@ def tmr_cells(voter_c="S3"):
 # so the worst single path pulls as hard as the unit inverter in both directions. A device
 # wider than 1.0 um is written as equal parallel fingers (no finger above 1.0 um).
 FINGER_MAX = 1.0
+AOI21_N = 0.95          # aoi21_1's NMOS stack (see its comment)
 
 
 def wide(c, name, kind, d, g, s, w, mult=1):
@@ -506,12 +507,14 @@ def g_nor(c, p, ins, y, unit, mult=1):
     series(c, p, "p", y, ins, "VDD", wp * len(ins), mult)
 
 
-def g_aoi(c, p, groups, y, unit, mult=1):
+def g_aoi(c, p, groups, y, unit, mult=1, n_stack=None):
     """Y = NOT OR of ANDs. groups: e.g. [("A1", "A2"), ("B1",)] (an AND group per stack).
-    Pull-up: one parallel bank per group, the banks in series (first bank at VDD)."""
+    Pull-up: one parallel bank per group, the banks in series (first bank at VDD).
+    n_stack overrides the width of the devices of a 2-high or taller NMOS stack."""
     wn, wp = unit
     for k, grp in enumerate(groups):
-        series(c, f"{p}{k}", "n", y, list(grp), "VSS", wn * len(grp), mult)
+        w = n_stack if n_stack and len(grp) > 1 else wn * len(grp)
+        series(c, f"{p}{k}", "n", y, list(grp), "VSS", w, mult)
     nets = ["VDD"] + [f"p{p}_b{k}" for k in range(1, len(groups))] + [y]
     for k, grp in enumerate(groups):
         parallel(c, p, "p", nets[k + 1], list(grp), nets[k], wp * len(groups), mult)
@@ -529,8 +532,8 @@ def g_oai(c, p, groups, y, unit, mult=1):
 
 GATE_WHY = ["sizing: unit = inv_1 (N {0} / P {1} um, P/N 1.9, bench/sizing/run.py inv: FO4",
             "tplh/tphl 0.99); a device in a k-high stack is k units wide (worst path = one unit)."]
-STAGE1_WHY = ["first stage on SIZES gate_in (N {0} / P {1} um, P/N 1.92): it drives only the",
-              "output stage, and a 2-high P stack of it (1.0 um) stays one finger."]
+STAGE1_WHY = ["first stage on SIZES gate_in (N {0} / P {1} um, P/N 1.9): it drives only the",
+              "output stage. N 0.30 is the narrowest Activ that holds a contact in our generator."]
 
 
 def _why(doc):
@@ -556,6 +559,11 @@ def gate_cells():
             f"nand2_{d}: Y = NOT (A AND B). N stack A (at Y) - B, {2 * u[0]:g} um each; P parallel"
             f" {u[1]:g} um.", *(["X2: every device doubled (parallel fingers)."] if d == 2 else [])]))
         g_nand(c, "0", ["A", "B"], "Y", u, d)
+        if d == 1:
+            # device lines in reverse: keddun/layout.py places columns in netlist order, and the
+            # N-first order jogs Y's Metal2 into a 55 nm notch (kit M2.b); reversed it is clean
+            c.doc.insert(1, "Devices listed P first (layout generator column order, see cellgen).")
+            c.lines.reverse()
     c = cell("nand3_1", ["A", "B", "C"], _why([
         f"nand3_1: Y = NOT (A AND B AND C). N stack A (at Y) - B - C, {3 * u[0]:g} um each (two",
         f"fingers), P parallel {u[1]:g} um."]))
@@ -579,9 +587,10 @@ def gate_cells():
             c.inv("O", "YB", "Y", *u, d)
     c = cell("aoi21_1", ["A1", "A2", "B1"], _why([
         "aoi21_1: Y = NOT ((A1 AND A2) OR B1) (kit sg13g2_a21oi_1 function and pins).",
-        f"N: A1 (at Y) - A2 stack {2 * u[0]:g} um, B1 {u[0]:g} um; P: A1 | A2 bank at VDD, B1 at Y,",
-        f"{2 * u[1]:g} um each (two fingers: every pull-up path is 2-high)."]))
-    g_aoi(c, "0", [("A1", "A2"), ("B1",)], "Y", u)
+        f"N: A1 (at Y) - A2 stack {AOI21_N:g} um, B1 {u[0]:g} um; P: A1 | A2 bank at VDD, B1 at Y,",
+        f"{2 * u[1]:g} um each (two fingers: every pull-up path is 2-high). The N stack is {AOI21_N:g}",
+        "(1.9 units), not 1.0: at 1.0 keddun/layout.py leaves a Metal1 notch (kit M1.b)."]))
+    g_aoi(c, "0", [("A1", "A2"), ("B1",)], "Y", u, n_stack=AOI21_N)
     c = cell("oai21_1", ["A1", "A2", "B1"], _why([
         "oai21_1: Y = NOT ((A1 OR A2) AND B1) (kit sg13g2_o21ai_1).",
         f"P: A1 (at Y) - A2 stack {2 * u[1]:g} um (two fingers), B1 {u[1]:g} um; N: A1 | A2 bank",
