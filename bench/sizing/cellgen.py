@@ -46,7 +46,8 @@ SIZES = {
     "dice":  (0.30, 0.55),   # DICE node devices: weaker than the write TGs
     "lat":   (0.30, 0.55),   # TMR plain latch forward/feedback inverters
     "gate_in": (0.30, 0.57), # first stage of and2/or2/xor2/xnor2/mux2: drives its output stage only
-    "clk_in": (0.50, 0.95),  # clkbuf_4 stage 1 = inv_1: fan-out 4 into the inv_4 stage
+    "clk_in": (0.50, 0.95),  # clkbuf_4 stage 1 = inv_1: fan-out 4 into the output stage
+    "clk_out": (0.50, 0.85), # clkbuf_4 output stage fingers (x4): P/N 1.7 for equal rise/fall delay
 }
 
 
@@ -631,14 +632,17 @@ def gate_cells():
     c.inv("1", "A", "n1", bn, bp)
     c.inv("2", "n1", "Y", *u, 4)
     cn, cp = SIZES["clk_in"]
+    on, op = SIZES["clk_out"]
     c = cell("clkbuf_4", ["A"], _why([
-        f"clkbuf_4: Y = A, the clock-tree buffer. stage 1 N {cn}/P {cp} (net n1), stage 2 = inv_4.",
-        "What makes it a clock buffer (against buf_4): stage 1 at a quarter of stage 2",
-        "(fan-out 4, not 5.8) so the internal edge is as sharp as the output edge, and its P/N",
-        "set on the bench so the rise and fall delays of the whole buffer agree (duty cycle",
-        "kept through a tree of them): bench/sizing/run.py gates row 'clkbuf_4 tplh-tphl'."]))
+        f"clkbuf_4: Y = A, the clock-tree buffer. stage 1 N {cn}/P {cp} (net n1), stage 2 four",
+        f"fingers of N {on}/P {op}. What makes it a clock buffer (against buf_4): equal rise and",
+        "fall delay through the whole buffer, so a tree of them keeps the duty cycle: the output",
+        f"stage's P/N is {op / on:.1f}, not 1.9 (bench/sizing/run.py gates, FO16, sweep of stage 1",
+        "0.40-0.50/0.95-1.0 and stage 2 P 0.85-0.95: |tplh-tphl|/delay 4.7 % with inv_1/inv_4",
+        "devices, 0.0 % with P 0.85; buf_4 5.8 %); and stage 1 at a quarter of stage 2 (fan-out",
+        "4, not buf_4's 5.8) so the internal edge is as sharp as the output edge."]))
     c.inv("1", "A", "n1", cn, cp)
-    c.inv("2", "n1", "Y", *u, 4)
+    c.inv("2", "n1", "Y", on, op, 4)
     return out
 
 

@@ -284,8 +284,55 @@ def check_latches_x2():
             + latch_checks("hrldf_x2", ["hrldf.sp"], HRLD_NODES, driver="inv_1"))
 
 
+# ---------------------------------------------------------------- logic gates (issue 15)
+GATE_CELLS = ["nand2_1", "nand2_2", "nand3_1", "nor2_1", "nor2_2", "nor3_1", "and2_1", "and2_2",
+              "or2_1", "or2_2", "aoi21_1", "oai21_1", "aoi22_1", "xor2_1", "xnor2_1", "mux2_1",
+              "inv_4", "buf_4", "clkbuf_4"]
+GATE_BALANCE = (0.75, 1.33)     # worst-pin tplh/tphl, as maj3's limit
+
+
+def gate_pin(cell, pin):
+    """One input pulsed, the others at its first sensitising assignment (catalog), FO4 of
+    inv_1 per unit of drive (a _2 cell drives FO8, _4 FO16). Returns (tplh, tphl) of Y in s."""
+    from keddun.catalog import family_of, sensitising
+    fam = family_of(cell)
+    side, sense = next((x for x in sensitising(fam, pin) if x[1] == "positive_unate"),
+                       sensitising(fam, pin)[0])
+    drive = int(cell.rsplit("_", 1)[1])
+    nodes = " ".join("a" if p == pin else f"s_{p.lower()}" for p in fam.inputs)
+    body = (SUPPLY + sim_text("inv.sp", "gates.sp") + "\n" + _pulse("a")
+            + "".join(f"\nVS_{p} s_{p.lower()} 0 {{vdd*{v}}}" for p, v in side.items())
+            + f"\nX0 {nodes} y vdd vss {cell}\n"
+            + "\n".join(f"XL{k} y l{k} vdd vss inv_1" for k in range(4 * drive)) + "\n.tran 1p 2n\n")
+    r = run_deck(f"gate_{cell}_{pin}", body, edges("y", inv=sense == "negative_unate"))
+    return r["t_out_rise"], r["t_out_fall"]
+
+
+def check_gates(workers=2):
+    """Every gate's FO4 delays (worst input pin) and rise/fall balance; clkbuf_4's skew."""
+    from keddun.catalog import family_of
+    jobs = [(c, p) for c in GATE_CELLS for p in family_of(c).inputs]
+    with ThreadPoolExecutor(workers) as ex:
+        res = dict(zip(jobs, ex.map(lambda j: gate_pin(*j), jobs)))
+    rows = []
+    for c in GATE_CELLS:
+        mine = [res[(c, p)] for p in family_of(c).inputs]
+        tr, tf = max(r for r, _ in mine), max(f for _, f in mine)
+        ratio = max(r / f for r, f in mine) if tr / tf >= 1 else min(r / f for r, f in mine)
+        lo, hi = GATE_BALANCE
+        rows += [(f"{c} FO4/drive worst tplh / tphl ps", tr * 1e12, None),
+                 (f"{c}                          tphl ps", tf * 1e12, None),
+                 (f"{c} worst-pin tplh/tphl (want {lo}..{hi})", ratio, lo <= ratio <= hi)]
+    ck, bf = res[("clkbuf_4", "A")], res[("buf_4", "A")]
+    skew = abs(ck[0] - ck[1]) / (sum(ck) / 2)
+    rows += [("clkbuf_4 |tplh-tphl| / delay (duty-cycle skew; want <= 0.02)", skew, skew <= 0.02),
+             ("buf_4 |tplh-tphl| / delay (reference)", abs(bf[0] - bf[1]) / (sum(bf) / 2), None)]
+    return rows
+
+
 CHECKS = {"tie": check_tie, "inv": check_inv, "ce2": check_ce2, "maj3": check_maj3, "setf": check_setf,
-          "hrld": check_hrld, "strike": check_hrld_strike, "latches": check_latches, "latches_x2": check_latches_x2}
+          "hrld": check_hrld, "strike": check_hrld_strike, "latches": check_latches, "latches_x2": check_latches_x2,
+          "gates": check_gates}
 
 
 def run(names=None):
