@@ -284,3 +284,28 @@ def test_unateness_by_hand():
     assert unateness(GATES["xor2"], "A") == "non_unate"
     assert unateness(GATES["mux2"], "A0") == "positive_unate"
     assert unateness(GATES["mux2"], "S") == "non_unate"
+
+
+# ---------------------------------------------------------------- sizing bench (bench/sizing/run.py gates)
+def _bench():
+    import sys
+    sys.path.insert(0, str(ROOT / "bench" / "sizing"))
+    import run as bench
+    return bench
+
+
+def test_sizing_bench_gates():
+    """FO4-per-drive rise/fall balance of every gate and clkbuf_4's duty-cycle skew (~1 min)."""
+    failed = [(label, value) for label, value, ok in _bench().check_gates() if ok is False]
+    assert not failed, failed
+
+
+def test_sizing_bench_catches_weak_pullup():
+    """nand2_1 with its PMOS at a third of their width: tplh/tphl leaves the balance window."""
+    bench = _bench()
+    weak = GATES_SP.read_text().replace("sg13_lv_pmos w=0.95u", "sg13_lv_pmos w=0.3u")
+    tr, tf = bench.gate_pin("nand2_1", "A", weak)
+    lo, hi = bench.GATE_BALANCE
+    assert not lo <= tr / tf <= hi, tr / tf
+    tr, tf = bench.gate_pin("nand2_1", "A")
+    assert lo <= tr / tf <= hi

@@ -291,20 +291,24 @@ GATE_CELLS = ["nand2_1", "nand2_2", "nand3_1", "nor2_1", "nor2_2", "nor3_1", "an
 GATE_BALANCE = (0.75, 1.33)     # worst-pin tplh/tphl, as maj3's limit
 
 
-def gate_pin(cell, pin):
+def gate_pin(cell, pin, gates_text=None):
     """One input pulsed, the others at its first sensitising assignment (catalog), FO4 of
-    inv_1 per unit of drive (a _2 cell drives FO8, _4 FO16). Returns (tplh, tphl) of Y in s."""
+    inv_1 per unit of drive (a _2 cell drives FO8, _4 FO16). Returns (tplh, tphl) of Y in s.
+    gates_text: another cells/gates.sp text (M lines), e.g. a damaged copy."""
     from keddun.catalog import family_of, sensitising
     fam = family_of(cell)
     side, sense = next((x for x in sensitising(fam, pin) if x[1] == "positive_unate"),
                        sensitising(fam, pin)[0])
     drive = int(cell.rsplit("_", 1)[1])
     nodes = " ".join("a" if p == pin else f"s_{p.lower()}" for p in fam.inputs)
-    body = (SUPPLY + sim_text("inv.sp", "gates.sp") + "\n" + _pulse("a")
+    gates = sim_text("gates.sp") if gates_text is None else "\n".join(
+        "X" + ln if ln[:1] in ("M", "m") else ln for ln in gates_text.splitlines())
+    body = (SUPPLY + sim_text("inv.sp") + "\n" + gates + "\n" + _pulse("a")
             + "".join(f"\nVS_{p} s_{p.lower()} 0 {{vdd*{v}}}" for p, v in side.items())
             + f"\nX0 {nodes} y vdd vss {cell}\n"
             + "\n".join(f"XL{k} y l{k} vdd vss inv_1" for k in range(4 * drive)) + "\n.tran 1p 2n\n")
-    r = run_deck(f"gate_{cell}_{pin}", body, edges("y", inv=sense == "negative_unate"))
+    tag = "" if gates_text is None else "_alt"
+    r = run_deck(f"gate_{cell}_{pin}{tag}", body, edges("y", inv=sense == "negative_unate"))
     return r["t_out_rise"], r["t_out_fall"]
 
 
