@@ -11,6 +11,7 @@ Typical corner, 1.2 V, 27 C. Input edges 30 ps. Loads: 4 x inv_1 (FO4) unless sa
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -322,10 +323,11 @@ def check_gates(workers=2):
     for c in GATE_CELLS:
         mine = [res[(c, p)] for p in family_of(c).inputs]
         tr, tf = max(r for r, _ in mine), max(f for _, f in mine)
-        ratio = max(r / f for r, f in mine) if tr / tf >= 1 else min(r / f for r, f in mine)
+        # the pin whose rise/fall is furthest from equal, either way
+        ratio = max((r / f for r, f in mine), key=lambda x: abs(math.log(x)))
         lo, hi = GATE_BALANCE
-        rows += [(f"{c} FO4/drive worst tplh / tphl ps", tr * 1e12, None),
-                 (f"{c}                          tphl ps", tf * 1e12, None),
+        rows += [(f"{c} FO4/drive tplh ps (slowest pin)", tr * 1e12, None),
+                 (f"{c} FO4/drive tphl ps (slowest pin)", tf * 1e12, None),
                  (f"{c} worst-pin tplh/tphl (want {lo}..{hi})", ratio, lo <= ratio <= hi)]
     ck, bf = res[("clkbuf_4", "A")], res[("buf_4", "A")]
     skew = abs(ck[0] - ck[1]) / (sum(ck) / 2)
