@@ -18,13 +18,17 @@ SUPPLIES = ("VDD", "VSS")
 
 @dataclass(frozen=True)
 class Family:
-    kind: str                       # comb | hold (output keeps its value) | latch | tie | phys
+    kind: str                       # comb | hold (output keeps its value) | latch | ff | tie | phys
     inputs: tuple[str, ...]
     output: str | None
     function: str = ""              # Liberty syntax, combinational part
     hold_when: str = ""             # Verilog condition under which the output is driven
     verilog: str = ""               # Verilog expression driven onto the output
     doc: str = ""
+    # flip-flops (kind "ff"): the Liberty ff group; next_state/clear are Liberty expressions
+    clocked_on: str = ""
+    next_state: str = ""
+    clear: str = ""
 
 
 FAMILIES = {
@@ -45,6 +49,9 @@ FAMILIES = {
     "dice": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "DICE latch"),
     "tmr": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "three latches + MAJ3 voter"),
     "hrldf": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "SET filter + HRLD latch"),
+    "dffr": Family("ff", ("D", "CLK", "RESET_B"), "Q", "", "", "D",
+                   "HRLD master-slave D flip-flop, positive edge, active-low async reset (Q=0)",
+                   clocked_on="CLK", next_state="D", clear="!RESET_B"),
     "tap": Family("phys", (), None, doc="well tap (every cell has its own ring; for row ends)"),
     "fill": Family("phys", (), None, doc="filler"),
 }
@@ -58,14 +65,32 @@ def _py(expr: str) -> str:
 
 
 def drives(fam: Family, vec: dict) -> bool:
-    """Does this input vector drive the output (rather than leave it holding)?"""
+    """Does this input vector drive the output (rather than leave it holding)? For a flop:
+    only the asynchronous clear does (a clock edge is an event, not a level)."""
     if fam.kind in ("comb", "tie", "phys"):
         return True
+    if fam.kind == "ff":
+        return bool(eval(_py(fam.clear), {}, dict(vec)))
     return bool(eval(_py(fam.hold_when), {}, dict(vec)))
 
 
-def expected(fam: Family, vec: dict, prev: int | None) -> int | None:
-    """The output the intent asks for after `vec`, given the previous output `prev`."""
+def expected_ff(fam: Family, vec: dict, prev: int | None, prev_vec: dict | None) -> int | None:
+    """A flop's Q after `vec` follows `prev_vec`: clear wins; a rising clocked_on edge (with
+    clear inactive) loads next_state as it was before the edge (one input changes at a time,
+    so D is not moving at the edge); otherwise Q holds."""
+    if eval(_py(fam.clear), {}, dict(vec)):
+        return 0
+    ck = fam.clocked_on
+    if prev_vec is not None and prev_vec[ck] == 0 and vec[ck] == 1:
+        return int(bool(eval(_py(fam.next_state), {}, dict(prev_vec))))
+    return prev
+
+
+def expected(fam: Family, vec: dict, prev: int | None, prev_vec: dict | None = None) -> int | None:
+    """The output the intent asks for after `vec`, given the previous output `prev` (and for
+    a flop the previous input vector `prev_vec`, to see a clock edge)."""
+    if fam.kind == "ff":
+        return expected_ff(fam, vec, prev, prev_vec)
     if fam.kind == "tie":
         return int(fam.function)
     if fam.kind == "comb":

@@ -51,7 +51,7 @@ def vectors(cell, cells_dir="cells", n=40, seed=None) -> list[dict[str, int]]:
         if free:
             p = rnd.choice(free)
             v[p] ^= 1
-            if p == "CLK":
+            if p == "CLK" and "NCK" in v:
                 v["NCK"] = 1 - v["CLK"]
         out.append(v)
     return out

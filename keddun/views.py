@@ -2,7 +2,8 @@
 the merged cell LEF (lef/keddun_tall.lef, like the kit's lef/sg13g2_stdcell.lef).
 
 Like libs.ref/sg13g2_stdcell/verilog, path delays are zero placeholders (SDF from our
-Liberty annotates real ones) and latches carry $setuphold / $width checks. Power pins
+Liberty annotates real ones); latches carry $setuphold / $width checks, flip-flops
+$setuphold, $recrem and $width. Power pins
 appear under `ifdef USE_POWER_PINS, as OpenROAD's power-aware netlists expect.
 The model uses the undelayed inputs: Icarus ignores timing checks, so delayed_* nets of
 $setuphold would stay undriven there.
@@ -49,7 +50,42 @@ def _specify(cell: str, fam) -> list[str]:
               "    $setuphold(negedge GATE, posedge D, 0.0, 0.0, notifier);",
               "    $setuphold(negedge GATE, negedge D, 0.0, 0.0, notifier);",
               "    $width(posedge GATE, 0.0, 0, notifier);"]
+    elif fam.kind == "ff":
+        s += _ff_specify(fam)
     return ["  specify", *s, "  endspecify"] if s else []
+
+
+def _ff_clear_pin(fam) -> tuple[str, str]:
+    """(pin, edge that asserts the clear) from the Liberty clear expression ("!RESET_B")."""
+    c = fam.clear.strip()
+    if c.startswith("!"):
+        return c[1:].strip(), "negedge"
+    return c, "posedge"
+
+
+def _ff_specify(fam) -> list[str]:
+    ck, out, d = fam.clocked_on, fam.output, fam.next_state
+    rst, assert_edge = _ff_clear_pin(fam)
+    release = "posedge" if assert_edge == "negedge" else "negedge"
+    return [f"    ({assert_edge} {rst} => ({out} +: 1'b0)) = (0.0, 0.0);",
+            f"    (posedge {ck} => ({out} +: {d})) = (0.0, 0.0);",
+            f"    $setuphold(posedge {ck}, posedge {d}, 0.0, 0.0, notifier);",
+            f"    $setuphold(posedge {ck}, negedge {d}, 0.0, 0.0, notifier);",
+            f"    $recrem({release} {rst}, posedge {ck}, 0.0, 0.0, notifier);",
+            f"    $width(posedge {ck}, 0.0, 0, notifier);",
+            f"    $width(negedge {ck}, 0.0, 0, notifier);",
+            f"    $width({assert_edge} {rst}, 0.0, 0, notifier);"]
+
+
+def _ff_body(fam) -> list[str]:
+    """always @(posedge CLK or negedge RESET_B): the clear wins, else the edge loads D."""
+    rst, assert_edge = _ff_clear_pin(fam)
+    q = f"{fam.output}_r"
+    return ["  reg notifier;", f"  reg {q};",
+            f"  always @(posedge {fam.clocked_on} or {assert_edge} {rst})",
+            f"    if ({fam.clear}) {q} <= 1'b0;",
+            f"    else {q} <= {fam.next_state};",
+            f"  assign {fam.output} = {q};"]
 
 
 def module(cell: str, cells_dir="cells") -> str:
@@ -73,6 +109,8 @@ def module(cell: str, cells_dir="cells") -> str:
         L.append(f"  reg {fam.output}_r;")
         L.append(f"  always @* if ({fam.hold_when}) {fam.output}_r = {fam.verilog};")
         L.append(f"  assign {fam.output} = {fam.output}_r;")
+    elif fam.kind == "ff":
+        L += _ff_body(fam)
     L += _specify(cell, fam)
     L += ["endmodule", "`endcelldefine", ""]
     return "\n".join(L)

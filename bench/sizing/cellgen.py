@@ -460,6 +460,136 @@ def tmr_cells(voter_c="S3"):
     return out
 
 
+# ---------------------------------------------------------------- flip-flops (issue 14)
+FF_PORTS = ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"]
+# widths in um, kept apart from SIZES so the flop's numbers move without touching a latch
+FF_SIZES = {
+    "nand_in": (0.50, 0.50),   # D/RESET_B NAND2 (N each of the 2-stack, P each): the D pin load
+    "drive":   (0.50, 0.95),   # x2 fingers: D driver into the master TGs, master->slave inverter
+    "clk":     (0.50, 0.95),   # x2 fingers: CLK -> CKB -> CKI (16 TG gates + 2 CG-CE clocks)
+    "rst_inv": (0.50, 0.95),   # RESET_B -> RST -> RBI: the pin sees one inverter
+    "rst_n":   0.50,           # reset NMOS on a node that resets to 0 (gate RST)
+    "rst_p":   (0.65, 2),      # reset PMOS on a node that resets to 1 (gate RBI): 2 x 0.65 um
+    "out":     (0.50, 0.95),   # output inverter SQ -> Q, x1 / x2 fingers
+}
+
+
+def ff_ring(c, pre, data, en, enb, reset_to):
+    """One HRLD latch of the flop: 4 TGs from `data` (conducting while en=1/enb=0), the ring
+    wired by hrld_table() exactly as hrld_x1 (element ELEM -> pre+ELEM, node N -> pre+N), and
+    one reset device on every one of its 8 storage nodes. reset_to = the value the latch's
+    own Q node (pre+'Q') takes under reset; every node is forced to the value it holds in that
+    state (even nodes = Q, odd nodes = NOT Q), so no element of the ring fights another when
+    RESET_B rises again."""
+    wn, wp = SIZES["sinv"]
+    cn, cp = SIZES["ce"]
+    gn, gp = SIZES["cgce"]
+    tn, tp = SIZES["tg"]
+    rn = FF_SIZES["rst_n"]
+    rp, rmult = FF_SIZES["rst_p"]
+    node = {n: pre + n for n in RING_OUT}
+    for k, n in ((1, "I2"), (2, "Q"), (3, "I4"), (4, "I6")):
+        c.tg(f"{pre}TG{k}", data, node[n], en, enb, tn, tp)
+    t = hrld_table()
+    for k, el in enumerate(RING):
+        a, b = (node[x] for x in t[el])
+        y = node[RING_OUT[k]]
+        if el.startswith("INV"):
+            c.sinv(pre + el, a, b, y, wn, wp)
+        elif el == "CE4":
+            c.cgce(pre + el, a, b, en, enb, y, gn, gp)
+        else:
+            c.ce(pre + el, a, b, y, cn, cp)
+    for k, n in enumerate(RING_OUT):
+        even = k % 2 == 1                       # I2 I4 I6 Q carry the latch's value
+        v = reset_to if even else 1 - reset_to
+        if v:
+            c.m(f"PR{node[n]}", "p", node[n], "RBI", "VDD", rp, rmult)
+        else:
+            c.m(f"NR{node[n]}", "n", node[n], "RST", "VSS", rn)
+    return node
+
+
+FF_WHY = """\
+Structure (106 devices X1, 108 X2):
+  CLK -> inv -> CKB -> inv -> CKI (one pair for both latches)
+  D, RESET_B -> NAND2 -> DN -> inv -> DM = D & RESET_B      (D pin: one NAND input)
+  master HRLD (nodes MI1..MI7, MQ): TGs DM -> MI2 MQ MI4 MI6 on while CLK=0 (en CKB,
+    enb CKI); CG-CE MCE4 drives MQ while CLK=1. Stores MQ = D.
+  MQ -> inv -> SD;  slave HRLD (SI1..SI7, SQ): TGs SD -> SI2 SQ SI4 SI6 on while CLK=1
+    (en CKI, enb CKB); SCE4 drives SQ while CLK=0. Stores SQ = NOT D.
+  SQ -> inv -> Q (output stage; Q is never a storage node). No Q_N: it would hang a
+    second load on the slave ring or need another buffer, and the brief allows it only
+    at no cost in robustness.
+  RESET_B -> inv -> RST -> inv -> RBI. Reset state (Q=0): master MI2 MI4 MI6 MQ = 0,
+    MI1 MI3 MI5 MI7 = 1; slave SI2 SI4 SI6 SQ = 1, SI1 SI3 SI5 SI7 = 0. Every one of the
+    16 storage nodes has its own reset device (NMOS gate RST to 0, PMOS gate RBI to 1),
+    so no ring is left half-reset to fight itself.
+Both rings are wired by the section 3.1 rule exactly as hrld_x1 (hrld_table(), table in
+cells/hrld.sp), with hrld_x1's ring and TG widths; only the clock phase differs.
+Why reset wins against CLK in either phase:
+  - the latch that is holding has its TGs off, so its reset devices only fight ring
+    elements: the strongest single driver of a node is a split inverter (N 0.30 / P 0.575)
+    or the 3-stack CG-CE (N 0.5 / P 1.0 -> ~0.17 / 0.33 effective). Reset NMOS 0.50 vs
+    split-inverter PMOS 0.575: K_N/K_P = 2 -> 1.74x... plus the node's other inputs flip
+    within one stage; reset PMOS 2 x 0.65 = 1.3 um vs split-inverter NMOS 0.30 (x2 = 0.6
+    PMOS-equivalent): 2.2x. CE1-3 (2-stack) lose by >= 3x.
+  - the latch that is transparent is written the reset value through its own TGs: the
+    master's data is DM = D & RESET_B (so its TGs never fight the reset devices), the
+    slave's data is NOT MQ, and MQ is itself being reset to 0 (the slave's TGs drive SD
+    = 1 = the slave's reset value as soon as MQ has fallen).
+  bench/sizing/run.py 'dffr': reset in both CLK phases, every storage node at its reset
+  value 1 ns after RESET_B falls; the damaged copy without MNRMI4 fails it.
+Sizes: D NAND2 N 2x0.50 stack / P 0.50 (D pin ~1.5 fF); DM driver and master->slave
+inverter are inv_2-class (2 x 0.50/0.95): hrld's drive rule (an inv_1 cannot flip the
+ring through 4 TGs against CE1-3). Clock inverters 2 x 0.50/0.95 each (each drives
+~8-10 um of TG/CG gates). Output inverter X1 0.50/0.95, X2 2 x 0.50/0.95."""
+
+
+def dffr_cells():
+    fn, fp = FF_SIZES["nand_in"]
+    dn, dp = FF_SIZES["drive"]
+    kn, kp = FF_SIZES["clk"]
+    rn, rp = FF_SIZES["rst_inv"]
+    on, op = FF_SIZES["out"]
+    out = []
+    for d in (1, 2):
+        c = Cell(f"dffr_x{d}", FF_PORTS, [
+            f"dffr_x{d}: positive-edge D flip-flop, active-low asynchronous reset (RESET_B=0 -> Q=0),",
+            "master-slave of two HRLD latches (seed 000). Ports as the kit's sg13g2_dfrbp_1 (no Q_N).",
+            ("X2: output inverter doubled; the rings are X1's (so X2's DNU ceiling is X1's)."
+             if d == 2 else "X1: output inverter 0.50/0.95."), ""] + FF_WHY.splitlines())
+        c.inv("CK1", "CLK", "CKB", kn, kp, 2)
+        c.inv("CK2", "CKB", "CKI", kn, kp, 2)
+        c.inv("RS1", "RESET_B", "RST", rn, rp)
+        c.inv("RS2", "RST", "RBI", rn, rp, 2)   # RBI: 8 reset PMOS + NAND, ~11 um of gate
+        # NAND2(D, RBI): D device at the output so its gate sees the least Miller charge
+        c.m("NDN1", "n", "DN", "D", "DN_n", fn)
+        c.m("NDN2", "n", "DN_n", "RBI", "VSS", fn)
+        c.m("PDN1", "p", "DN", "D", "VDD", fp)
+        c.m("PDN2", "p", "DN", "RBI", "VDD", fp)
+        c.inv("DM", "DN", "DM", dn, dp, 2)
+        ff_ring(c, "M", "DM", "CKB", "CKI", 0)
+        c.inv("SD", "MQ", "SD", dn, dp, 2)
+        ff_ring(c, "S", "SD", "CKI", "CKB", 1)
+        c.inv("Q", "SQ", "Q", on, op, d)
+        out.append(c)
+    return out
+
+
+def damaged_dffr():
+    """dffr_x1 without the reset device of master node MI4 (MNRMI4): the master ring is
+    then only partly forced while it holds (CLK=1) - a half-reset ring."""
+    c = dffr_cells()[0]
+    n = len(c.lines)
+    c.lines = [ln for ln in c.lines if not ln.startswith("MNRMI4 ")]
+    assert len(c.lines) == n - 1
+    c.doc = ["DAMAGED COPY (test case, not a cell): dffr_x1 with the reset NMOS of master node",
+             "MI4 (MNRMI4) removed. LVS against the intact dffr_x1 layout must fail (one device",
+             "fewer) and the reset simulation must fail (CLK=1: master holds, MI4 is not forced)."]
+    return banner("damaged dffr", HEADER[:1]) + "\n" + c.text()
+
+
 # ---------------------------------------------------------------- files
 FILES = {
     "inv.sp": ("Inverters", inv_cells),
@@ -474,6 +604,7 @@ FILES = {
     "rfc.sp": ("RFC-style latch", rfc_cells),
     "dice.sp": ("DICE latch", dice_cells),
     "tmr.sp": ("TMR latch", tmr_cells),
+    "dffr.sp": ("HRLD master-slave flip-flop with asynchronous reset", dffr_cells),
 }
 
 HEADER = [
@@ -515,6 +646,7 @@ def main(argv):
     targets = {CELLS / f: render(f) for f in FILES}
     targets[ROOT / "tests/cases/hrld_cut_i1_ce2.sp"] = damaged_hrld()
     targets[ROOT / "tests/cases/tmr_maj3_vdd.sp"] = damaged_tmr()
+    targets[ROOT / "tests/cases/dffr_no_reset_mi4.sp"] = damaged_dffr()
     bad = 0
     for path, text in targets.items():
         if check:

@@ -284,8 +284,145 @@ def check_latches_x2():
             + latch_checks("hrldf_x2", ["hrldf.sp"], HRLD_NODES, driver="inv_1"))
 
 
+# ---------------------------------------------------------------- flip-flop (dffr)
+# The flop's storage nodes, master then slave, and the value each holds in the reset state
+# (Q=0): master MQ = D = 0 (even nodes 0, odd 1), slave SQ = NOT D = 1 (even 1, odd 0).
+FF_RING = ("i1", "i2", "i3", "i4", "i5", "i6", "i7", "q")
+FF_NODES = tuple(f"{r}{n}" for r in "ms" for n in FF_RING)
+
+
+def ff_reset_value(node: str) -> int:
+    even = node[1:] == "q" or int(node[2]) % 2 == 0
+    return (0 if even else 1) if node[0] == "m" else (1 if even else 0)
+
+
+def ff_text(netlist: Path | None = None) -> str:
+    """inv.sp (drivers, loads) + the flop netlist (cells/dffr.sp or a damaged copy) as deck text."""
+    src = (netlist or ROOT / "cells" / "dffr.sp").read_text()
+    return sim_text("inv.sp") + "\n" + "\n".join(
+        "X" + ln if ln[:1] in ("M", "m") else ln for ln in src.splitlines())
+
+
+# every pin through an inv_1 (our weakest cell), so a fight on a pin would show
+FF_DRIVE = ("XDD dn d vdd vss inv_1\nXDC cn clk vdd vss inv_1\nXDR rn rb vdd vss inv_1\n")
+
+
+def check_dffr_write(cell="dffr_x1", period=1.0):
+    """Write at speed: CLK period `period` ns (50 %), D from inv_1 changes 0.25*period
+    before each rising edge and once more while CLK is high and once while it is low (a
+    glitch at Q there = a leaky master or slave). CLK->Q both edges, Q every cycle."""
+    T = period
+    # edges at 0.5T + kT (k = 1..6); driver inputs are inverted (inv_1 in front of each pin)
+    dseq = [1, 0, 1, 1, 0, 0]                     # D captured at edges 1..6
+    pts, t = ["0 {vdd}"], 0.0
+    for k, dv in enumerate(dseq, 1):
+        tchg = (0.5 + k) * T - 0.25 * T          # D settles before edge k
+        lvl = "0" if dv else "{vdd}"
+        pts += [f"{tchg - 0.03:.4g}n {pts[-1].split()[1]}", f"{tchg:.4g}n {lvl}"]
+    # D pulses against the held value in edge 4's high phase and edge 5's low phase
+    glitch = [((4.5 + 0.1) * T, (4.5 + 0.4) * T), ((5.0 + 0.05) * T, (5.0 + 0.2) * T)]
+    dpwl = " ".join(pts)
+    body = (SUPPLY + ff_text() + "\n"
+            f"Vcn cn 0 pulse({{vdd}} 0 {0.5 * T:.4g}n 30p 30p {0.5 * T - 0.03:.4g}n {T:.4g}n)\n"
+            "Vrn rn 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)\n"
+            f"Vdn dn0 0 pwl({dpwl})\n"
+            f"Vgl dn dn0 pwl(0 0 {glitch[0][0]:.4g}n 0 {glitch[0][0] + 0.03:.4g}n {{vdd}} "
+            f"{glitch[0][1]:.4g}n {{vdd}} {glitch[0][1] + 0.03:.4g}n 0)\n"
+            + FF_DRIVE + f"X0 d clk rb q vdd vss {cell}\n" + fo4("q") + "\n"
+            f".tran 1p {7.5 * T:.4g}n\n")
+    # D captured: 1,0,1,1,0,0 -> Q rises after edge 1, falls after 2, rises after 3, falls after 5
+    # (the first CLK edge, at 0.5T, captures the D=0 the walk starts with)
+    meas = [".meas tran clkq_rise trig v(clk) val={vdd/2} rise=2 targ v(q) val={vdd/2} rise=1",
+            ".meas tran clkq_fall trig v(clk) val={vdd/2} rise=3 targ v(q) val={vdd/2} fall=1"]
+    for k, dv in enumerate(dseq, 1):
+        meas.append(f".meas tran q{k} find v(q) at={(1.5 + k) * T - 0.05:.4g}n")
+    meas.append(f".meas tran q_min4 min v(q) from={(4.5 + 0.25) * T:.4g}n to={(5.5) * T:.4g}n")
+    r = run_deck(f"dffr_write_{cell}_{int(T * 1000)}ps", body, meas, strict=False)
+    g = lambda k: r.get(k, float("nan"))  # noqa: E731
+    wrong = [k for k, dv in enumerate(dseq, 1) if not abs(g(f"q{k}") - dv * VDD) < 0.1 * VDD]
+    return [(f"{cell} CLK->Q rise ps (pins from inv_1, FO4)", g("clkq_rise") * 1e12, "clkq_rise" in r),
+            (f"{cell} CLK->Q fall ps (pins from inv_1, FO4)", g("clkq_fall") * 1e12, "clkq_fall" in r),
+            (f"{cell} writes at {1 / T:.0f} GHz: cycles with Q wrong {' '.join(map(str, wrong))}",
+             len(wrong), not wrong),
+            (f"{cell} holds 1 vs D moving in both CLK phases: min Q V (want > 0.95)", g("q_min4"),
+             g("q_min4") > 0.95)]
+
+
+# "Reset forces every storage node": while RESET_B is low each node is held at its reset value
+# by its own reset device, stiff enough that RESET_TEST_UA pulled out of (or into) it moves it
+# less than RESET_TOL_V. Without a disturbance a node that lost its reset device still ends
+# right, carried by its ring (the other 7 nodes are forced, and one wrong node is an SNU the
+# ring repairs), only later; under the test current it is held by a 2-stack CE alone and moves.
+RESET_TEST_UA = 50.0
+RESET_TOL_V = 0.15
+
+
+def ff_reset_deck(cell, phase, netlist=None, tag=""):
+    """Store Q=1 (D=1, one CLK edge at 1 ns), then RESET_B low 2.5-3.5 ns with CLK held at
+    `phase` (1: master holds, slave transparent; 0: slave holds, master transparent with
+    D=1 wanting 1). Per storage node: value before, time from its reset gate (RST rising /
+    RBI falling) to 10 % / 90 %, value under the test current (2.9-3.4 ns), value after
+    RESET_B rose again."""
+    clk = ("pwl(0 {vdd} 1n {vdd} 1.03n 0)" if phase == 1 else
+           "pwl(0 {vdd} 1n {vdd} 1.03n 0 1.8n 0 1.83n {vdd})")
+    pull = []
+    for n in FF_NODES:
+        a, b = ("0", f"x0.{n}") if ff_reset_value(n) == 0 else (f"x0.{n}", "0")
+        pull.append(f"It_{n} {a} {b} pwl(0 0 2.9n 0 2.95n {RESET_TEST_UA:g}u 3.35n {RESET_TEST_UA:g}u 3.4n 0)")
+    body = (SUPPLY + ff_text(netlist) + "\n"
+            f"Vcn cn 0 {clk}\nVdn dn 0 0\n"
+            "Vrn rn 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 2.5n 0 2.53n {vdd} 3.5n {vdd} 3.53n 0)\n"
+            + FF_DRIVE + f"X0 d clk rb q vdd vss {cell}\n" + fo4("q") + "\n"
+            + "\n".join(pull) + "\n.tran 1p 5n\n")
+    meas = []
+    for n in FF_NODES:
+        v = ff_reset_value(n)
+        meas.append(f".meas tran pre_{n} find v(x0.{n}) at=2.45n")
+        # from the node's own reset gate (RBI falling for a pull-up, RST rising for a pull-down)
+        gate = "v(x0.rbi) val={vdd/2} td=2.4n fall=1" if v else "v(x0.rst) val={vdd/2} td=2.4n rise=1"
+        meas.append(f".meas tran t_{n} trig {gate} "
+                    f"targ v(x0.{n}) val={{vdd*{0.9 if v else 0.1}}} td=2.4n {'rise' if v else 'fall'}=1")
+        meas.append(f".meas tran held_{n} find v(x0.{n}) at=3.35n")
+        meas.append(f".meas tran end_{n} find v(x0.{n}) at=4.9n")
+    meas.append(".meas tran q_end find v(q) at=4.9n")
+    return run_deck(f"dffr_reset_{cell}_clk{phase}{tag}", body, meas, strict=False)
+
+
+def reset_verdict(r: dict, phase: int, cell="dffr_x1"):
+    """Rows: every node held its Q=1 value before; each is forced (within RESET_TOL_V of its
+    reset value under the test current); after RESET_B rose the latch that holds (both when
+    CLK=1: the slave copies the master) is still at the reset values and Q = 0. Reset time
+    per node from its reset gate is reported, not judged."""
+    nan = float("nan")
+    pre_bad = [n for n in FF_NODES if not abs(r.get(f"pre_{n}", -9) - (1 - ff_reset_value(n)) * VDD) < 0.1]
+    soft = [n for n in FF_NODES if not abs(r.get(f"held_{n}", -9) - ff_reset_value(n) * VDD) < RESET_TOL_V]
+    dev = max((abs(r.get(f"held_{n}", nan) - ff_reset_value(n) * VDD) for n in FF_NODES), default=nan)
+    after = FF_NODES if phase else FF_NODES[8:]   # CLK=0 after release: the master follows D=1
+    end_bad = [n for n in after if not abs(r.get(f"end_{n}", -9) - ff_reset_value(n) * VDD) < 0.1]
+    slowest = max(FF_NODES, key=lambda n: r.get(f"t_{n}", 1.0))
+    ph = "CLK=1 (master holds)" if phase else "CLK=0 (slave holds, D=1)"
+    return [(f"{cell} stored Q=1 before reset, nodes wrong: {' '.join(pre_bad)}", len(pre_bad), not pre_bad),
+            (f"{cell} reset {ph}: slowest node ps from its reset gate ({slowest})",
+             r.get(f"t_{slowest}", nan) * 1e12, None),
+            (f"{cell} reset {ph}: max |V - reset| under {RESET_TEST_UA:g} uA (want < {RESET_TOL_V}) "
+             f"{' '.join(soft)}", dev, not soft),
+            (f"{cell} reset {ph}: holding nodes off reset value after release {' '.join(end_bad)}",
+             len(end_bad), not end_bad),
+            (f"{cell} reset {ph}: Q V (want < 0.1)", r.get("q_end", nan), r.get("q_end", 9) < 0.1)]
+
+
+def check_dffr():
+    rows = []
+    for cell in ("dffr_x1", "dffr_x2"):
+        rows += check_dffr_write(cell, 1.0)
+        for phase in (1, 0):
+            rows += reset_verdict(ff_reset_deck(cell, phase), phase, cell)
+    return rows
+
+
 CHECKS = {"tie": check_tie, "inv": check_inv, "ce2": check_ce2, "maj3": check_maj3, "setf": check_setf,
-          "hrld": check_hrld, "strike": check_hrld_strike, "latches": check_latches, "latches_x2": check_latches_x2}
+          "hrld": check_hrld, "strike": check_hrld_strike, "latches": check_latches, "latches_x2": check_latches_x2,
+          "dffr": check_dffr}
 
 
 def run(names=None):
