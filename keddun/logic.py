@@ -1,4 +1,4 @@
-"""`keddun logic`: switch-level SNU/DNU upset enumeration on latch netlists (hold mode).
+"""`keddun logic`: switch-level SNU/DNU upset enumeration on latch and flip-flop netlists (hold mode).
 
 Model (built from the flattened transistor netlist, no gate-level description):
 - A MOS is a switch: NMOS on when its gate is 1, PMOS when 0; a gate at X gives a switch
@@ -30,6 +30,12 @@ node ends correct (Table 1 sense of Yan et al. 2022: a latch that outputs the ri
 keeps a node error is tolerant, not recoverable). A Q glitch during the strike is recorded,
 not held against tolerance: the paper counts HRLD DNU-tolerant although <I5,I7> drives CE4
 wrong while held. Every run also reports the long-strike (held until settled) verdicts.
+
+Flip-flops (pins D CLK RESET_B Q, RESET_B held at 1) are studied in both clock phases: CLK=1
+(the master holds, the slave is transparent and copies it) and CLK=0 (the slave holds, the
+master is transparent and follows D, turned over after the edge). The storage nodes are those
+of both rings, and every pair of them (within and across the rings) is struck in each phase;
+recovered = every ring node of both latches back to its value before the strike.
 """
 from __future__ import annotations
 
@@ -58,6 +64,9 @@ MAX_STEPS = 400
 
 SUPPLY_NAMES = {"vdd": 1, "vdd!": 1, "vpwr": 1, "vss": 0, "vss!": 0, "gnd": 0, "gnd!": 0, "vgnd": 0, "0": 0}
 LATCHES = ("hrld", "rfc", "dice", "tmr", "hrldf")
+FLOPS = ("dffr",)
+# pins a flop's study holds at a constant (inactive) level
+INACTIVE_PINS = {"reset_b": 1, "set_b": 1}
 
 # Yan et al., GLSVLSI'22, TABLE 1: (SNU tolerant, SNU recoverable, DNU tolerant, DNU recoverable)
 PAPER = {"hrld": (True, True, True, True), "rfc": (True, True, False, False)}
@@ -72,6 +81,9 @@ EXPECT = {
     "hrldf": ((True, True, True, True),
               "design intent: HRLD core holds the state; the SET filter is in the "
               "transparent path only, so hold-mode rows equal HRLD's"),
+    "dffr": ((True, True, True, True),
+             "design intent: in each clock phase the holding latch is an HRLD ring and the "
+             "transparent one is driven from it (CLK=1) or from D (CLK=0)"),
 }
 PROPS = ("SNU tolerant", "SNU recoverable", "DNU tolerant", "DNU recoverable")
 
@@ -81,6 +93,12 @@ def _yn(b):
 
 
 # ----------------------------------------------------------------- switch network
+
+def is_flop(ports) -> bool:
+    """Pins (lower case) of a flip-flop as the library builds them: CLK and RESET_B, no GATE.
+    Anything else is read as a latch (and must have a GATE pin)."""
+    return "gate" not in ports and "clk" in ports and "reset_b" in ports
+
 
 @dataclass
 class Group:
@@ -96,7 +114,10 @@ class Network:
         self.fight = fight
         self.path = path
         ports = {p.lower(): p for p in flat.ports}
-        for pin in ("d", "gate", "q"):
+        # a latch is clocked by GATE, a flip-flop by CLK (its reset held inactive)
+        self.flop = is_flop(ports)
+        clock = "clk" if self.flop else "gate"
+        for pin in ("d", clock, "q"):
             if pin not in ports:
                 raise KeddunError(f"{path}:{flat.line}: subckt {flat.name} has no {pin.upper()} pin "
                                   f"(ports: {' '.join(flat.ports)})")
@@ -113,11 +134,12 @@ class Network:
         self.names = [None] * len(nets)
         for n, i in nets.items():
             self.names[i] = n
-        self.d, self.gate, self.q = nets[ports["d"]], nets[ports["gate"]], nets[ports["q"]]
+        self.d, self.gate, self.q = nets[ports["d"]], nets[ports[clock]], nets[ports["q"]]
+        self.inactive = {nets[ports[p]]: v for p, v in INACTIVE_PINS.items() if p in ports}
         self.supply = {nets[n]: SUPPLY_NAMES[n.lower()] for n in nets if n.lower() in SUPPLY_NAMES}
         if 1 not in self.supply.values() or 0 not in self.supply.values():
             raise KeddunError(f"{path}:{flat.line}: subckt {flat.name} needs a VDD and a VSS net")
-        self.drivers = set(self.supply) | {self.d, self.gate}
+        self.drivers = set(self.supply) | {self.d, self.gate} | set(self.inactive)
         # transistor arrays
         self.fd = [nets[t.d] for t in flat.mos]
         self.fs = [nets[t.s] for t in flat.mos]
@@ -289,6 +311,8 @@ class Network:
         for n, v in self.supply.items():
             st[n] = v
         st[self.d], st[self.gate] = d, gate
+        for n, v in self.inactive.items():
+            st[n] = v
         return st
 
 
@@ -307,6 +331,25 @@ def hold_state(net: Network, v: int):
             st, ok2 = net.settle(st)
             if not (ok and ok2):
                 raise KeddunError(f"{net.path}: {net.name} does not settle while writing {w}")
+    return st
+
+
+def hold_state_ff(net: Network, v: int, clock: int):
+    """A flip-flop holding v with CLK at `clock`: write 1-v then v, each by D then a rising
+    CLK edge; end with CLK low for clock=0 (the slave holds, the master follows D) and D
+    turned over in either case, so a leaky holding latch would show."""
+    st = net.initial(0, 0)
+    st = [0 if x == X else x for x in st]
+    seq = []
+    for w in (1 - v, v):
+        seq += [(w, 0), (w, 1)]
+    seq += [(v, 1), (1 - v, 1)] if clock else [(v, 0), (1 - v, 0)]
+    for d, ck in seq:
+        st[net.d], st[net.gate] = d, ck
+        st, ok = net.settle(st, sequential=True)
+        st, ok2 = net.settle(st)
+        if not (ok and ok2):
+            raise KeddunError(f"{net.path}: {net.name} does not settle at D={d} CLK={ck} writing {v}")
     return st
 
 
@@ -396,11 +439,18 @@ def strike(net: Network, hold, nodes, storage, hold_steps=None):
             "wrong_after": wrong, "settled": settled}
 
 
-def analyse(lib: Library, cell: str, storage_names=None, hold_steps=1, fight="hold"):
+def analyse(lib: Library, cell: str, storage_names=None, hold_steps=1, fight="hold", clock=None):
+    """Every SNU and DNU of the storage nodes in hold mode, both stored values. For a
+    flip-flop `clock` is the CLK level of the hold (1: master holds, 0: slave holds)."""
     t0 = time.time()
     sub = lib.get(cell)
     net = Network(lib.flatten(cell), f"{lib.path}", fight)
-    holds = [hold_state(net, 0), hold_state(net, 1)]
+    if net.flop and clock not in (0, 1):
+        raise KeddunError(f"{lib.path}:{sub.line}: {cell} is a flip-flop: give the CLK level (0 or 1) of the hold")
+    if net.flop:
+        holds = [hold_state_ff(net, 0, clock), hold_state_ff(net, 1, clock)]
+    else:
+        holds = [hold_state(net, 0), hold_state(net, 1)]
     for v, h in enumerate(holds):
         if h[net.q] == X:
             raise KeddunError(f"{lib.path}:{sub.line}: {cell} holds no value at Q after writing {v}")
@@ -424,6 +474,9 @@ def analyse(lib: Library, cell: str, storage_names=None, hold_steps=1, fight="ho
             raise KeddunError(f"{lib.path}:{sub.line}: {cell} holds X on {', '.join(bad)} after writing {v}")
     res = {"cell": cell, "file": str(lib.path), "storage": [net.names[n] for n in storage],
            "transistors": len(net.fd), "snu": [], "dnu": []}
+    if net.flop:
+        res["clock"] = clock
+        res["label"] = f"{cell} CLK={clock}"
     for v, h in enumerate(holds):
         for n in storage:
             res["snu"].append({"value": v, **strike(net, h, [n], storage, hold_steps)})
@@ -464,7 +517,8 @@ def failing(res, kind, prop):
 
 def summary_text(res):
     s = res["summary"]
-    lines = [f"{res['cell']} ({res['file']}, {res['transistors']} transistors)",
+    lines = [f"{res.get('label', res['cell'])} ({res['file']}, {res['transistors']} transistors)"
+             + (f", {'master' if res['clock'] else 'slave'} holds" if "clock" in res else ""),
              f"  storage nodes: {' '.join(res['storage'])}",
              "  " + "  ".join(f"{p}: {_yn(s[p])}" for p in PROPS),
              f"  Q glitched while struck (then judged at the end): {sum(c['q_glitch'] for c in res['snu'])}"
@@ -527,6 +581,27 @@ def _find_cell(cells_dir: Path, name: str):
     return found
 
 
+def _clocks(lib, cell):
+    """The hold phases to study: (None,) for a latch, (1, 0) for a flip-flop."""
+    return (1, 0) if is_flop({p.lower() for p in lib.get(cell).ports}) else (None,)
+
+
+def ring_of(node: str, storage: list[str]) -> str:
+    """'M' or 'S' for a flop's master/slave ring node (by its name's first letter)."""
+    return node[:1].upper()
+
+
+def flop_pair_counts(res) -> dict[str, tuple[int, int]]:
+    """(recovered, total) DNU cases within the master, within the slave and across the rings."""
+    out = {}
+    for c in res["dnu"]:
+        a, b = (ring_of(n, res["storage"]) for n in c["nodes"])
+        key = {"MM": "master", "SS": "slave"}.get(a + b, "across")
+        r, t = out.get(key, (0, 0))
+        out[key] = (r + bool(c["recovered"]), t + 1)
+    return out
+
+
 def _steps(args):
     if args.strike_steps < -1:
         raise KeddunError("--strike-steps must be >= 0, or -1 for 'until settled'")
@@ -555,34 +630,38 @@ def run(args) -> int:
             raise KeddunError("--netlist needs --cell NAME")
         lib = parse_file(args.netlist)
         nodes = [s for s in (args.storage_nodes or "").split(",") if s.strip()]
-        res = analyse(lib, args.cell, nodes or None, _steps(args), args.fight)
-        results.append(res)
-        print(summary_text(res))
-        if args.expect:
-            ok, got = compare(res["summary"], _parse_expect(args.expect))
-            verdicts.append((res["cell"], got, _parse_expect(args.expect), "--expect", ok))
-            bad |= not ok
+        for clock in _clocks(lib, args.cell):
+            res = analyse(lib, args.cell, nodes or None, _steps(args), args.fight, clock)
+            results.append(res)
+            print(summary_text(res))
+            if args.expect:
+                ok, got = compare(res["summary"], _parse_expect(args.expect))
+                verdicts.append((res.get("label", res["cell"]), got, _parse_expect(args.expect), "--expect", ok))
+                bad |= not ok
     else:
         cells_dir = Path(args.cells_dir)
         if not cells_dir.is_dir():
             raise KeddunError(f"cells directory not found: {cells_dir}")
         jobs, missing = [], []
-        for name in LATCHES:
+        for name in LATCHES + FLOPS:
             got = _find_cell(cells_dir, name)
             if not got:
                 missing.append(name)
             jobs += [(name, lib, cell) for lib, cell in got]
         if not jobs:
             raise KeddunError(f"no latch subckts ({', '.join(f'{n}_x1' for n in LATCHES)}) in {cells_dir}")
-        for k, (name, lib, cell) in enumerate(jobs, 1):
-            print(f"[{k}/{len(jobs)}] {cell}", file=sys.stderr)
+        jobs = [(name, lib, cell, clock) for name, lib, cell in jobs for clock in
+                (((1, 0) if name in FLOPS else (None,)))]
+        for k, (name, lib, cell, clock) in enumerate(jobs, 1):
+            label = cell if clock is None else f"{cell} CLK={clock}"
+            print(f"[{k}/{len(jobs)}] {label}", file=sys.stderr)
             try:
-                res = analyse(lib, cell, None, _steps(args), args.fight)
+                res = analyse(lib, cell, None, _steps(args), args.fight, clock)
             except KeddunError as e:
-                print(f"ERROR {cell}: {e}")
-                verdicts.append((cell, None, PAPER.get(name, EXPECT.get(name, ((),))[0]),
+                print(f"ERROR {label}: {e}")
+                verdicts.append((label, None, PAPER.get(name, EXPECT.get(name, ((),))[0]),
                                  "paper Table 1" if name in PAPER else EXPECT[name][1].split(":")[0], False))
-                errors.append(f"{cell}: {e}")
+                errors.append(f"{label}: {e}")
                 bad = True
                 continue
             res["latch"] = name
@@ -593,7 +672,7 @@ def run(args) -> int:
             else:
                 exp, src = EXPECT[name][0], EXPECT[name][1].split(":")[0]
             ok, got = compare(res["summary"], exp)
-            verdicts.append((cell, got, exp, src, ok))
+            verdicts.append((label, got, exp, src, ok))
             bad |= not ok
         for m in missing:
             print(f"MISSING {m}: no {m}_x1/{m}_x2 subckt in {cells_dir}")
@@ -664,15 +743,32 @@ def report_md(results, verdicts, errors, dt, args):
         codes = []
         for steps, fight in ((steps, args.fight), (0, "hold"), (None, "hold"), (1, "x"), (None, "x")):
             try:
-                sm = analyse(lib, r["cell"], r["storage"], steps, fight)["summary"]
+                sm = analyse(lib, r["cell"], r["storage"], steps, fight, r.get("clock"))["summary"]
             except KeddunError:
                 # e.g. under fight x the write itself ends X: no verdict for that model
                 codes.append("no write")
                 continue
             codes.append("".join("Y" if sm[p] else "N" for p in PROPS))
-        out.append(f"| {r['cell']} | " + " | ".join(codes) + " |")
+        out.append(f"| {r.get('label', r['cell'])} | " + " | ".join(codes) + " |")
+    flops = [r for r in results if "clock" in r]
+    if flops:
+        out += ["", "## Flip-flops, both clock phases", "",
+                "CLK=1: the master ring holds, the slave is transparent (written from the master "
+                "through its TGs); CLK=0: the slave ring holds, the master is transparent and follows "
+                "D (turned over after the edge). RESET_B held at 1. Every node of both rings is a "
+                "storage node; every pair within and across the rings is struck, both stored values; "
+                "recovered = all 16 ring nodes back to their values.", "",
+                "| cell | holds | SNU rec | DNU tol | DNU rec | master pairs rec | slave pairs rec | "
+                "across pairs rec |", "|---|---|---|---|---|---|---|---|"]
+        for r in flops:
+            cnt = flop_pair_counts(r)
+            cols = [f"{cnt.get(k, (0, 0))[0]}/{cnt.get(k, (0, 0))[1]}" for k in ("master", "slave", "across")]
+            sm = r["summary"]
+            out.append(f"| {r['cell']} | {'master (CLK=1)' if r['clock'] else 'slave (CLK=0)'} | "
+                       f"{_yn(sm['SNU recoverable'])} | {_yn(sm['DNU tolerant'])} | "
+                       f"{_yn(sm['DNU recoverable'])} | " + " | ".join(cols) + " |")
     for r in results:
-        out += ["", f"## {r['cell']}", "", "```", summary_text(r), "```"]
+        out += ["", f"## {r.get('label', r['cell'])}", "", "```", summary_text(r), "```"]
         if r["cell"].startswith("hrld_"):
             out += ["", "All 28 hold-mode DNU pairs:", "", pair_table(r)]
     out += ["", f"Run time: {dt:.2f} s", ""]

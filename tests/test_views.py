@@ -27,7 +27,12 @@ def check(tmp_path, models, cell, cells_dir):
     rnd = random.Random(cell)
     # start from a state that drives the output, then random vectors
     vectors = [{p: rnd.randint(0, 1) for p in ins} for _ in range(48)]
-    if fam.kind in ("hold", "latch"):
+    if fam.kind == "ff":
+        # one input at a time: D never moves with the clock edge (that would be a setup
+        # violation, decided by the simulator's event order rather than by the model)
+        from keddun.equiv import vectors as walk
+        vectors = walk(cell, cells_dir, 48)
+    if fam.kind in ("hold", "latch", "ff"):
         # open with a vector that drives the output, so the model leaves X at once
         import itertools
         for bits in itertools.product((0, 1), repeat=len(ins)):
@@ -36,9 +41,10 @@ def check(tmp_path, models, cell, cells_dir):
                 vectors.insert(0, v)
                 break
     got = verilog_outputs(cell, vectors, cells_dir, models)
-    want, prev = [], None
+    want, prev, pv = [], None, None
     for v in vectors:
-        prev = expected(fam, v, prev)
+        prev = expected(fam, v, prev, pv)     # a flop also needs the vector before (an edge)
+        pv = v
         want.append(str(prev))
     return got == want, (got, want)
 

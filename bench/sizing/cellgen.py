@@ -465,7 +465,7 @@ FF_PORTS = ["D", "CLK", "RESET_B", "Q", "VDD", "VSS"]
 # widths in um, kept apart from SIZES so the flop's numbers move without touching a latch
 FF_SIZES = {
     "nand_in": (0.50, 0.50),   # D/RESET_B NAND2 (N each of the 2-stack, P each): the D pin load
-    "drive":   (0.50, 0.95),   # x2 fingers: D driver into the master TGs, master->slave inverter
+    "drive":   (0.50, 0.95),   # x FF_DRIVE_FINGERS: D driver into the master TGs, master->slave inverter
     "clk":     (0.50, 0.95),   # x2 fingers: CLK -> CKB -> CKI (16 TG gates + 2 CG-CE clocks)
     "rst_inv": (0.50, 0.95),   # RESET_B -> RST -> RBI: the pin sees one inverter
     "rst_n":   0.50,           # reset NMOS on a node that resets to 0 (gate RST)
@@ -473,14 +473,32 @@ FF_SIZES = {
     "out":     (0.50, 0.95),   # output inverter SQ -> Q, x1 / x2 fingers
 }
 
+# Which ring nodes carry their own reset device. Even nodes (I2 I4 I6 Q: TG + CE outputs)
+# always. Odd nodes (I1 I3 I5 I7: split-inverter outputs) only when FF_RESET_ODD: HRLD's
+# split inverters take BOTH gates from even nodes (hrld_table: INV1 <- Q, I6; INV2 <- I2, Q;
+# INV3 <- I4, I2; INV4 <- I6, I4), so once the even nodes are forced each odd node is driven
+# to its reset value by an inverter whose two inputs are forced - no fight, no node carried
+# around the ring. The 8 odd-node devices (2 x 0.65 um PMOS each in the master) put one more
+# net (RBIM / RST) into the ring's layout pieces: 12 nets over the densest piece against the
+# template's 11 over-the-cell Metal4 tracks, and keddun/layout.py stops ("Metal4 tracks
+# exhausted"; the best of 20 x 20000 piece orders searched offline also needs 12). Without
+# them it needs 11 and routes. True = the 16-device reset, for a generator with more tracks.
+FF_RESET_ODD = False
 
-def ff_ring(c, pre, data, en, enb, reset_to):
-    """One HRLD latch of the flop: 4 TGs from `data` (conducting while en=1/enb=0), the ring
-    wired by hrld_table() exactly as hrld_x1 (element ELEM -> pre+ELEM, node N -> pre+N), and
-    one reset device on every one of its 8 storage nodes. reset_to = the value the latch's
-    own Q node (pre+'Q') takes under reset; every node is forced to the value it holds in that
-    state (even nodes = Q, odd nodes = NOT Q), so no element of the ring fights another when
-    RESET_B rises again."""
+# inv_4-class: the DM/SD driver with its 4 TGs must pull a node that CE1-3 still drive the
+# old way below VDD/3 (switch-level write in keddun/logic.py: with 2 fingers DM sits at
+# 0.28 VDD and MI2 at 0.38 VDD - no write; with 4, MI2 at ~0.27 VDD)
+FF_DRIVE_FINGERS = 4
+
+
+def ff_ring(pre, data, en, enb, reset_to, rbi):
+    """One HRLD latch of the flop as device blocks, one per storage node (node -> M lines):
+    an even node (I2 I4 I6 Q) = its TG from `data` (conducting while en=1/enb=0) + the CE
+    that drives it + its reset device; an odd node = its split inverter + its reset device.
+    The ring is wired by hrld_table() exactly as hrld_x1 (element E -> pre+E, node N ->
+    pre+N). reset_to = the value the latch's own Q node (pre+'Q') takes under reset; every
+    node is forced to the value it holds in that state (even nodes = Q, odd nodes = NOT Q),
+    so no element of the ring fights another when RESET_B rises again."""
     wn, wp = SIZES["sinv"]
     cn, cp = SIZES["ce"]
     gn, gp = SIZES["cgce"]
@@ -488,62 +506,83 @@ def ff_ring(c, pre, data, en, enb, reset_to):
     rn = FF_SIZES["rst_n"]
     rp, rmult = FF_SIZES["rst_p"]
     node = {n: pre + n for n in RING_OUT}
-    for k, n in ((1, "I2"), (2, "Q"), (3, "I4"), (4, "I6")):
-        c.tg(f"{pre}TG{k}", data, node[n], en, enb, tn, tp)
+    tg_of = {"I2": 1, "Q": 2, "I4": 3, "I6": 4}
     t = hrld_table()
+    blocks = {}
     for k, el in enumerate(RING):
+        out = RING_OUT[k]
+        c = Cell("", [], [])
         a, b = (node[x] for x in t[el])
-        y = node[RING_OUT[k]]
+        y = node[out]
+        if out in tg_of:
+            c.tg(f"{pre}TG{tg_of[out]}", data, y, en, enb, tn, tp)
         if el.startswith("INV"):
             c.sinv(pre + el, a, b, y, wn, wp)
         elif el == "CE4":
             c.cgce(pre + el, a, b, en, enb, y, gn, gp)
         else:
             c.ce(pre + el, a, b, y, cn, cp)
-    for k, n in enumerate(RING_OUT):
-        even = k % 2 == 1                       # I2 I4 I6 Q carry the latch's value
-        v = reset_to if even else 1 - reset_to
-        if v:
-            c.m(f"PR{node[n]}", "p", node[n], "RBI", "VDD", rp, rmult)
+        v = reset_to if out in tg_of else 1 - reset_to
+        if out not in tg_of and not FF_RESET_ODD:
+            pass
+        elif v:
+            c.m(f"PR{y}", "p", y, rbi, "VDD", rp, rmult)
         else:
-            c.m(f"NR{node[n]}", "n", node[n], "RST", "VSS", rn)
-    return node
+            c.m(f"NR{y}", "n", y, "RST", "VSS", rn)
+        blocks[out] = c.lines
+    return blocks
+
+
+# Device order in the subckt = left-to-right start order of keddun/layout.py's pieces (its
+# groups are sorted by device index, and its piece-order search only accepts orders that are
+# no worse). From the natural order that search ended at 12 nets over one cut - one more than
+# the template's 11 over-the-cell Metal4 tracks ("Metal4 tracks exhausted"); this order
+# (found by a longer search over the same pieces, see the report of issue 14) has 11.
+# Master: odd-node blocks, then the TG/CE blocks; the clock buffer between the rings; the
+# slave mirrored.
+FF_ORDER_M = ("I1", "I5", "I7", "I3", "I2", "I6", "I4", "Q")
+FF_ORDER_S = ("I5", "I7", "Q", "I6", "I4", "I2", "I3", "I1")
 
 
 FF_WHY = """\
-Structure (106 devices X1, 108 X2):
-  CLK -> inv -> CKB -> inv -> CKI (one pair for both latches)
-  D, RESET_B -> NAND2 -> DN -> inv -> DM = D & RESET_B      (D pin: one NAND input)
+Structure (118 devices X1, 120 X2):
+  CLK -> inv -> CKB -> inv -> CKI (one pair for both latches, 2 x 0.50/0.95 each)
+  D, RBIM -> NAND2 -> DN -> inv_4-class -> DM = D & RESET_B   (D pin: one NAND input)
   master HRLD (nodes MI1..MI7, MQ): TGs DM -> MI2 MQ MI4 MI6 on while CLK=0 (en CKB,
     enb CKI); CG-CE MCE4 drives MQ while CLK=1. Stores MQ = D.
-  MQ -> inv -> SD;  slave HRLD (SI1..SI7, SQ): TGs SD -> SI2 SQ SI4 SI6 on while CLK=1
-    (en CKI, enb CKB); SCE4 drives SQ while CLK=0. Stores SQ = NOT D.
+  MQ -> inv_4-class -> SD; slave HRLD (SI1..SI7, SQ): TGs SD -> SI2 SQ SI4 SI6 on while
+    CLK=1 (en CKI, enb CKB); SCE4 drives SQ while CLK=0. Stores SQ = NOT D.
   SQ -> inv -> Q (output stage; Q is never a storage node). No Q_N: it would hang a
     second load on the slave ring or need another buffer, and the brief allows it only
     at no cost in robustness.
-  RESET_B -> inv -> RST -> inv -> RBI. Reset state (Q=0): master MI2 MI4 MI6 MQ = 0,
-    MI1 MI3 MI5 MI7 = 1; slave SI2 SI4 SI6 SQ = 1, SI1 SI3 SI5 SI7 = 0. Every one of the
-    16 storage nodes has its own reset device (NMOS gate RST to 0, PMOS gate RBI to 1),
-    so no ring is left half-reset to fight itself.
+  RESET_B -> inv (x2) -> RST -> inv -> RBIM (master, NAND) and -> inv -> RBIS (slave).
 Both rings are wired by the section 3.1 rule exactly as hrld_x1 (hrld_table(), table in
 cells/hrld.sp), with hrld_x1's ring and TG widths; only the clock phase differs.
+Reset state (Q=0): master MI2 MI4 MI6 MQ = 0, MI1 MI3 MI5 MI7 = 1; slave SI2 SI4 SI6 SQ
+= 1, SI1 SI3 SI5 SI7 = 0. Every even node (the 8 TG nodes) has its own reset device:
+master NMOS 0.50 um gate RST, slave PMOS 2 x 0.65 um gate RBIS. Every odd node is the
+output of a split inverter whose BOTH gates are even nodes (INV1 <- Q,I6; INV2 <- I2,Q;
+INV3 <- I4,I2; INV4 <- I6,I4), so it is driven to its reset value by an element with
+both inputs forced: the whole ring is at the reset state, nothing fights, nothing is
+carried around the ring. (Own devices on the odd nodes too, FF_RESET_ODD, need one
+more over-the-cell track than keddun/layout.py has; see FF_RESET_ODD.)
 Why reset wins against CLK in either phase:
-  - the latch that is holding has its TGs off, so its reset devices only fight ring
-    elements: the strongest single driver of a node is a split inverter (N 0.30 / P 0.575)
-    or the 3-stack CG-CE (N 0.5 / P 1.0 -> ~0.17 / 0.33 effective). Reset NMOS 0.50 vs
-    split-inverter PMOS 0.575: K_N/K_P = 2 -> 1.74x... plus the node's other inputs flip
-    within one stage; reset PMOS 2 x 0.65 = 1.3 um vs split-inverter NMOS 0.30 (x2 = 0.6
-    PMOS-equivalent): 2.2x. CE1-3 (2-stack) lose by >= 3x.
-  - the latch that is transparent is written the reset value through its own TGs: the
-    master's data is DM = D & RESET_B (so its TGs never fight the reset devices), the
-    slave's data is NOT MQ, and MQ is itself being reset to 0 (the slave's TGs drive SD
-    = 1 = the slave's reset value as soon as MQ has fallen).
-  bench/sizing/run.py 'dffr': reset in both CLK phases, every storage node at its reset
-  value 1 ns after RESET_B falls; the damaged copy without MNRMI4 fails it.
-Sizes: D NAND2 N 2x0.50 stack / P 0.50 (D pin ~1.5 fF); DM driver and master->slave
-inverter are inv_2-class (2 x 0.50/0.95): hrld's drive rule (an inv_1 cannot flip the
-ring through 4 TGs against CE1-3). Clock inverters 2 x 0.50/0.95 each (each drives
-~8-10 um of TG/CG gates). Output inverter X1 0.50/0.95, X2 2 x 0.50/0.95."""
+  - the holding latch has its TGs off, so a reset device only fights the CE that drives
+    its node: CE1-3 are 2-stacks of N 0.30 / P 0.60 (~0.15 / 0.30 um alone), CE4 a
+    3-stack of N 0.50 / P 1.00 (~0.17 / 0.33): reset NMOS 0.50 (= 1.0 um PMOS-equivalent,
+    K_N/K_P = 2) wins >= 3x, reset PMOS 1.30 um against 0.3-0.33 um NMOS-equivalent x2
+    wins >= 1.9x;
+  - the transparent latch is written the reset value through its own TGs: the master's
+    data is DM = D & RESET_B (its TGs never fight the reset devices), the slave's is
+    NOT MQ, and MQ is itself being reset to 0.
+  bench/sizing/run.py 'dffr': reset in both CLK phases, D=1, pins from inv_1: every
+  storage node at its reset value; 50 uA pulled on each even node moves none of the 16
+  by more than 0.06 V (limit 0.15); the damaged copy without MNRMI4 gives way by 0.43 V
+  (CLK=1). Reset reaches the slowest node 0.23 ns after RESET_B.
+Sizes: D NAND2 N 2 x 0.50 stack / P 0.50 (the D pin load). DM driver and master->slave
+inverter are 4 x 0.50/0.95 (inv_4-class): see FF_DRIVE_FINGERS. Output inverter X1
+0.50/0.95, X2 2 x 0.50/0.95. bench 'dffr' (typ, pins from inv_1, FO4): writes at 1 GHz,
+CLK->Q 217 / 226 ps rise / fall (X2 210 / 225)."""
 
 
 def dffr_cells():
@@ -559,19 +598,26 @@ def dffr_cells():
             "master-slave of two HRLD latches (seed 000). Ports as the kit's sg13g2_dfrbp_1 (no Q_N).",
             ("X2: output inverter doubled; the rings are X1's (so X2's DNU ceiling is X1's)."
              if d == 2 else "X1: output inverter 0.50/0.95."), ""] + FF_WHY.splitlines())
+        # NAND2(D, RBIM): D device at the output so its gate sees the least Miller charge
+        c.inv("DM", "DN", "DM", dn, dp, FF_DRIVE_FINGERS)
+        c.m("NDN1", "n", "DN", "D", "DN_n", fn)
+        c.m("NDN2", "n", "DN_n", "RBIM", "VSS", fn)
+        c.m("PDN1", "p", "DN", "D", "VDD", fp)
+        c.m("PDN2", "p", "DN", "RBIM", "VDD", fp)
+        # one RBI inverter per ring (RBIM, RBIS) from the shared RST: a net used by both
+        # rings runs over the whole cell on its own Metal4 track
+        c.inv("RSM", "RST", "RBIM", rn, rp)
+        master = ff_ring("M", "DM", "CKB", "CKI", 0, "RBIM")
+        for n in FF_ORDER_M:
+            c.lines += master[n]
         c.inv("CK1", "CLK", "CKB", kn, kp, 2)
         c.inv("CK2", "CKB", "CKI", kn, kp, 2)
-        c.inv("RS1", "RESET_B", "RST", rn, rp)
-        c.inv("RS2", "RST", "RBI", rn, rp, 2)   # RBI: 8 reset PMOS + NAND, ~11 um of gate
-        # NAND2(D, RBI): D device at the output so its gate sees the least Miller charge
-        c.m("NDN1", "n", "DN", "D", "DN_n", fn)
-        c.m("NDN2", "n", "DN_n", "RBI", "VSS", fn)
-        c.m("PDN1", "p", "DN", "D", "VDD", fp)
-        c.m("PDN2", "p", "DN", "RBI", "VDD", fp)
-        c.inv("DM", "DN", "DM", dn, dp, 2)
-        ff_ring(c, "M", "DM", "CKB", "CKI", 0)
-        c.inv("SD", "MQ", "SD", dn, dp, 2)
-        ff_ring(c, "S", "SD", "CKI", "CKB", 1)
+        c.inv("SD", "MQ", "SD", dn, dp, FF_DRIVE_FINGERS)
+        c.inv("RSS", "RST", "RBIS", rn, rp)
+        slave = ff_ring("S", "SD", "CKI", "CKB", 1, "RBIS")
+        for n in FF_ORDER_S:
+            c.lines += slave[n]
+        c.inv("RS1", "RESET_B", "RST", rn, rp, 2)   # RST: 8 reset NMOS + 2 inverters
         c.inv("Q", "SQ", "Q", on, op, d)
         out.append(c)
     return out

@@ -289,6 +289,9 @@ def check_latches_x2():
 # (Q=0): master MQ = D = 0 (even nodes 0, odd 1), slave SQ = NOT D = 1 (even 1, odd 0).
 FF_RING = ("i1", "i2", "i3", "i4", "i5", "i6", "i7", "q")
 FF_NODES = tuple(f"{r}{n}" for r in "ms" for n in FF_RING)
+# nodes with their own reset device (cellgen FF_RESET_ODD=False: the even nodes, i.e. the TG
+# nodes; the odd nodes are driven by split inverters whose two gates are even nodes)
+FF_FORCED = tuple(n for n in FF_NODES if n[1:] == "q" or int(n[2]) % 2 == 0)
 
 
 def ff_reset_value(node: str) -> int:
@@ -348,11 +351,13 @@ def check_dffr_write(cell="dffr_x1", period=1.0):
              g("q_min4") > 0.95)]
 
 
-# "Reset forces every storage node": while RESET_B is low each node is held at its reset value
-# by its own reset device, stiff enough that RESET_TEST_UA pulled out of (or into) it moves it
-# less than RESET_TOL_V. Without a disturbance a node that lost its reset device still ends
-# right, carried by its ring (the other 7 nodes are forced, and one wrong node is an SNU the
-# ring repairs), only later; under the test current it is held by a 2-stack CE alone and moves.
+# "Reset forces every storage node": while RESET_B is low each even (TG) node is held at its
+# reset value by its own reset device, stiff enough that RESET_TEST_UA pulled out of (or into)
+# it moves it less than RESET_TOL_V, and every odd node (split inverter, both gates on forced
+# nodes) stays at its reset value meanwhile. Without a disturbance a node that lost its reset
+# device still ends right, carried by its ring (the rest is forced, and one wrong node is an
+# SNU the ring repairs), only later; under the test current it is held by a 2-stack CE alone
+# and gives way.
 RESET_TEST_UA = 50.0
 RESET_TOL_V = 0.15
 
@@ -362,11 +367,11 @@ def ff_reset_deck(cell, phase, netlist=None, tag=""):
     `phase` (1: master holds, slave transparent; 0: slave holds, master transparent with
     D=1 wanting 1). Per storage node: value before, time from its reset gate (RST rising /
     RBI falling) to 10 % / 90 %, value under the test current (2.9-3.4 ns), value after
-    RESET_B rose again."""
+    RESET_B rose again. Per node: time from RESET_B to 10 % / 90 % of the reset value."""
     clk = ("pwl(0 {vdd} 1n {vdd} 1.03n 0)" if phase == 1 else
            "pwl(0 {vdd} 1n {vdd} 1.03n 0 1.8n 0 1.83n {vdd})")
     pull = []
-    for n in FF_NODES:
+    for n in FF_FORCED:
         a, b = ("0", f"x0.{n}") if ff_reset_value(n) == 0 else (f"x0.{n}", "0")
         pull.append(f"It_{n} {a} {b} pwl(0 0 2.9n 0 2.95n {RESET_TEST_UA:g}u 3.35n {RESET_TEST_UA:g}u 3.4n 0)")
     body = (SUPPLY + ff_text(netlist) + "\n"
@@ -378,9 +383,7 @@ def ff_reset_deck(cell, phase, netlist=None, tag=""):
     for n in FF_NODES:
         v = ff_reset_value(n)
         meas.append(f".meas tran pre_{n} find v(x0.{n}) at=2.45n")
-        # from the node's own reset gate (RBI falling for a pull-up, RST rising for a pull-down)
-        gate = "v(x0.rbi) val={vdd/2} td=2.4n fall=1" if v else "v(x0.rst) val={vdd/2} td=2.4n rise=1"
-        meas.append(f".meas tran t_{n} trig {gate} "
+        meas.append(f".meas tran t_{n} trig v(rb) val={{vdd/2}} td=2.4n fall=1 "
                     f"targ v(x0.{n}) val={{vdd*{0.9 if v else 0.1}}} td=2.4n {'rise' if v else 'fall'}=1")
         meas.append(f".meas tran held_{n} find v(x0.{n}) at=3.35n")
         meas.append(f".meas tran end_{n} find v(x0.{n}) at=4.9n")
@@ -389,10 +392,10 @@ def ff_reset_deck(cell, phase, netlist=None, tag=""):
 
 
 def reset_verdict(r: dict, phase: int, cell="dffr_x1"):
-    """Rows: every node held its Q=1 value before; each is forced (within RESET_TOL_V of its
-    reset value under the test current); after RESET_B rose the latch that holds (both when
+    """Rows: every node held its Q=1 value before; every node within RESET_TOL_V of its reset
+    value while the test current pulls on each forced node; after RESET_B rose the latch that holds (both when
     CLK=1: the slave copies the master) is still at the reset values and Q = 0. Reset time
-    per node from its reset gate is reported, not judged."""
+    per node from RESET_B is reported, not judged."""
     nan = float("nan")
     pre_bad = [n for n in FF_NODES if not abs(r.get(f"pre_{n}", -9) - (1 - ff_reset_value(n)) * VDD) < 0.1]
     soft = [n for n in FF_NODES if not abs(r.get(f"held_{n}", -9) - ff_reset_value(n) * VDD) < RESET_TOL_V]
@@ -402,7 +405,7 @@ def reset_verdict(r: dict, phase: int, cell="dffr_x1"):
     slowest = max(FF_NODES, key=lambda n: r.get(f"t_{n}", 1.0))
     ph = "CLK=1 (master holds)" if phase else "CLK=0 (slave holds, D=1)"
     return [(f"{cell} stored Q=1 before reset, nodes wrong: {' '.join(pre_bad)}", len(pre_bad), not pre_bad),
-            (f"{cell} reset {ph}: slowest node ps from its reset gate ({slowest})",
+            (f"{cell} reset {ph}: slowest node ps from RESET_B ({slowest})",
              r.get(f"t_{slowest}", nan) * 1e12, None),
             (f"{cell} reset {ph}: max |V - reset| under {RESET_TEST_UA:g} uA (want < {RESET_TOL_V}) "
              f"{' '.join(soft)}", dev, not soft),
