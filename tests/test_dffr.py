@@ -127,8 +127,8 @@ def test_ports_devices_rings_reset(name):
 @pytest.mark.parametrize("name", ["dffr_x1", "dffr_x2"])
 def test_clock_phases_and_stages(name):
     """Master TGs conduct while CLK=0 (NMOS gate CKB), slave TGs while CLK=1 (NMOS gate CKI);
-    one clock pair CLK -> CKB -> CKI; D and CLK each see one small stage; Q is driven by an
-    inverter from SQ, not by a ring node."""
+    one clock pair CLK -> CKB -> CKI for both latches; D sees one small stage; Q is driven by
+    an inverter from SQ, not by a ring node."""
     s = sub(name=name)
     for pre, (data, (on, onb), _) in RINGS.items():
         tgs = [m for m in s.mos if data in (m.d, m.s)

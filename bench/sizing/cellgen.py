@@ -610,8 +610,12 @@ def dffr_cells():
         master = ff_ring("M", "DM", "CKB", "CKI", 0, "RBIM")
         for n in FF_ORDER_M:
             c.lines += master[n]
-        c.inv("CK1", "CLK", "CKB", kn, kp, 2)
-        c.inv("CK2", "CKB", "CKI", kn, kp, 2)
+        # CLK -> CKB (x3) -> CKI (x4): CKB and CKI each run over the whole cell on Metal4
+        # (~30 fF of wire and coupling on the extracted dffr_x1 besides ~13 / 7 um of
+        # gates); with 2 x 2 fingers CKB fell in ~170 ps there. A third, x1 stage in front
+        # (CLK pin 2.9 instead of 8.7 fF) did not route in 10 min of keddun/layout.py.
+        c.inv("CK1", "CLK", "CKB", kn, kp, 3)
+        c.inv("CK2", "CKB", "CKI", kn, kp, 4)
         c.inv("SD", "MQ", "SD", dn, dp, FF_DRIVE_FINGERS)
         c.inv("RSS", "RST", "RBIS", rn, rp)
         slave = ff_ring("S", "SD", "CKI", "CKB", 1, "RBIS")

@@ -306,11 +306,27 @@ def ff_text(netlist: Path | None = None) -> str:
         "X" + ln if ln[:1] in ("M", "m") else ln for ln in src.splitlines())
 
 
+FF_NETS = {"D": "d", "CLK": "clk", "RESET_B": "rb", "Q": "q", "Q_N": "qn", "VDD": "vdd", "VSS": "vss"}
+
+
+def ff_inst(cell: str, netlist: Path | None = None) -> str:
+    """X0 of the flop, connected by pin name (an extracted subckt lists its ports in another
+    order than cells/dffr.sp)."""
+    text = (netlist or ROOT / "cells" / "dffr.sp").read_text()
+    m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise RuntimeError(f"{netlist}: no subckt {cell}")
+    return f"X0 {' '.join(FF_NETS[p] for p in m.group(1).split() if '=' not in p)} {cell}\n"
+
+
 # every pin through an inv_1 (our weakest cell), so a fight on a pin would show
 FF_DRIVE = ("XDD dn d vdd vss inv_1\nXDC cn clk vdd vss inv_1\nXDR rn rb vdd vss inv_1\n")
 
 
-def check_dffr_write(cell="dffr_x1", period=1.0):
+KIT_FF = "sg13g2_dfrbp_1"
+
+
+def check_dffr_write(cell="dffr_x1", period=1.0, netlist=None, tag=""):
     """Write at speed: CLK period `period` ns (50 %), D from inv_1 changes 0.25*period
     before each rising edge and once more while CLK is high and once while it is low (a
     glitch at Q there = a leaky master or slave). CLK->Q both edges, Q every cycle."""
@@ -325,13 +341,20 @@ def check_dffr_write(cell="dffr_x1", period=1.0):
     # D pulses against the held value in edge 4's high phase and edge 5's low phase
     glitch = [((4.5 + 0.1) * T, (4.5 + 0.4) * T), ((5.0 + 0.05) * T, (5.0 + 0.2) * T)]
     dpwl = " ".join(pts)
-    body = (SUPPLY + ff_text() + "\n"
+    # the kit's flop (Q Q_N CLK D RESET_B VDD VSS) on the same bench, as the reference
+    if cell == KIT_FF and netlist is None:
+        inst, cells = f"X0 q qn clk d rb vdd vss {KIT_FF}\n", ff_text() + "\n" + kit_cell(KIT_FF)
+    elif cell == KIT_FF:           # its extracted netlist (keddun extract of the kit GDS)
+        inst, cells = ff_inst(cell, netlist), ff_text() + "\n" + netlist.read_text()
+    else:
+        inst, cells = ff_inst(cell, netlist), ff_text(netlist)
+    body = (SUPPLY + cells + "\n"
             f"Vcn cn 0 pulse({{vdd}} 0 {0.5 * T:.4g}n 30p 30p {0.5 * T - 0.03:.4g}n {T:.4g}n)\n"
             "Vrn rn 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)\n"
             f"Vdn dn0 0 pwl({dpwl})\n"
             f"Vgl dn dn0 pwl(0 0 {glitch[0][0]:.4g}n 0 {glitch[0][0] + 0.03:.4g}n {{vdd}} "
             f"{glitch[0][1]:.4g}n {{vdd}} {glitch[0][1] + 0.03:.4g}n 0)\n"
-            + FF_DRIVE + f"X0 d clk rb q vdd vss {cell}\n" + fo4("q") + "\n"
+            + FF_DRIVE + inst + fo4("q") + "\n"
             f".tran 1p {7.5 * T:.4g}n\n")
     # D captured: 1,0,1,1,0,0 -> Q rises after edge 1, falls after 2, rises after 3, falls after 5
     # (the first CLK edge, at 0.5T, captures the D=0 the walk starts with)
@@ -340,12 +363,12 @@ def check_dffr_write(cell="dffr_x1", period=1.0):
     for k, dv in enumerate(dseq, 1):
         meas.append(f".meas tran q{k} find v(q) at={(1.5 + k) * T - 0.05:.4g}n")
     meas.append(f".meas tran q_min4 min v(q) from={(4.5 + 0.25) * T:.4g}n to={(5.5) * T:.4g}n")
-    r = run_deck(f"dffr_write_{cell}_{int(T * 1000)}ps", body, meas, strict=False)
+    r = run_deck(f"dffr_write_{cell}_{int(T * 1000)}ps{tag}", body, meas, strict=False)
     g = lambda k: r.get(k, float("nan"))  # noqa: E731
     wrong = [k for k, dv in enumerate(dseq, 1) if not abs(g(f"q{k}") - dv * VDD) < 0.1 * VDD]
     return [(f"{cell} CLK->Q rise ps (pins from inv_1, FO4)", g("clkq_rise") * 1e12, "clkq_rise" in r),
             (f"{cell} CLK->Q fall ps (pins from inv_1, FO4)", g("clkq_fall") * 1e12, "clkq_fall" in r),
-            (f"{cell} writes at {1 / T:.0f} GHz: cycles with Q wrong {' '.join(map(str, wrong))}",
+            (f"{cell} writes at {1000 / T:.0f} MHz: cycles with Q wrong {' '.join(map(str, wrong))}",
              len(wrong), not wrong),
             (f"{cell} holds 1 vs D moving in both CLK phases: min Q V (want > 0.95)", g("q_min4"),
              g("q_min4") > 0.95)]
@@ -377,7 +400,7 @@ def ff_reset_deck(cell, phase, netlist=None, tag=""):
     body = (SUPPLY + ff_text(netlist) + "\n"
             f"Vcn cn 0 {clk}\nVdn dn 0 0\n"
             "Vrn rn 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 2.5n 0 2.53n {vdd} 3.5n {vdd} 3.53n 0)\n"
-            + FF_DRIVE + f"X0 d clk rb q vdd vss {cell}\n" + fo4("q") + "\n"
+            + FF_DRIVE + ff_inst(cell, netlist) + fo4("q") + "\n"
             + "\n".join(pull) + "\n.tran 1p 5n\n")
     meas = []
     for n in FF_NODES:
@@ -415,7 +438,8 @@ def reset_verdict(r: dict, phase: int, cell="dffr_x1"):
 
 
 def check_dffr():
-    rows = []
+    ref = check_dffr_write(KIT_FF, 1.0)
+    rows = [(label.replace(KIT_FF, f"kit {KIT_FF}") + " (reference)", v, None) for label, v, _ in ref[:2]]
     for cell in ("dffr_x1", "dffr_x2"):
         rows += check_dffr_write(cell, 1.0)
         for phase in (1, 0):

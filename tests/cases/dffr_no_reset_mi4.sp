@@ -60,12 +60,18 @@ MNMCE4A MCE4_n1 MI7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MNRMQ MQ RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MNCK1_a CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MNCK1_b CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MNCK1_c CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MPCK1_a CKB CLK VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
 MPCK1_b CKB CLK VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MPCK1_c CKB CLK VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
 MNCK2_a CKI CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MNCK2_b CKI CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MNCK2_c CKI CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MNCK2_d CKI CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MPCK2_a CKI CKB VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
 MPCK2_b CKI CKB VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MPCK2_c CKI CKB VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MPCK2_d CKI CKB VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
 MNSD_a SD MQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MNSD_b SD MQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MNSD_c SD MQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
