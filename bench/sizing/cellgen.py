@@ -545,8 +545,8 @@ FF_ORDER_S = ("I5", "I7", "Q", "I6", "I4", "I2", "I3", "I1")
 
 
 FF_WHY = """\
-Structure (118 devices X1, 120 X2):
-  CLK -> inv -> CKB -> inv -> CKI (one pair for both latches, 2 x 0.50/0.95 each)
+Structure (124 devices X1, 126 X2):
+  CLK -> inv (3 x 0.50/0.95) -> CKB -> inv (4 x 0.50/0.95) -> CKI (one pair for both)
   D, RBIM -> NAND2 -> DN -> inv_4-class -> DM = D & RESET_B   (D pin: one NAND input)
   master HRLD (nodes MI1..MI7, MQ): TGs DM -> MI2 MQ MI4 MI6 on while CLK=0 (en CKB,
     enb CKI); CG-CE MCE4 drives MQ while CLK=1. Stores MQ = D.
@@ -579,10 +579,14 @@ Why reset wins against CLK in either phase:
   storage node at its reset value; 50 uA pulled on each even node moves none of the 16
   by more than 0.06 V (limit 0.15); the damaged copy without MNRMI4 gives way by 0.43 V
   (CLK=1). Reset reaches the slowest node 0.23 ns after RESET_B.
-Sizes: D NAND2 N 2 x 0.50 stack / P 0.50 (the D pin load). DM driver and master->slave
-inverter are 4 x 0.50/0.95 (inv_4-class): see FF_DRIVE_FINGERS. Output inverter X1
-0.50/0.95, X2 2 x 0.50/0.95. bench 'dffr' (typ, pins from inv_1, FO4): writes at 1 GHz,
-CLK->Q 217 / 226 ps rise / fall (X2 210 / 225)."""
+Sizes: D NAND2 N 2 x 0.50 stack / P 0.50 (D pin 2.05 fF; kit dfrbp_1 1.55 fF). DM
+driver and master->slave inverter are 4 x 0.50/0.95 (inv_4-class): see FF_DRIVE_FINGERS.
+Clock inverters: see the comment at CK1/CK2 (CLK pin 5.8 fF with x2, ~8.7 with x3).
+Output inverter X1 0.50/0.95, X2 2 x 0.50/0.95. bench 'dffr' (typ, every pin from inv_1,
+FO4, D 0.45 ns before the edge): writes at 1 GHz, CLK->Q 207 / 212 ps rise / fall (X2
+200 / 209; the kit's sg13g2_dfrbp_1 on the same bench 212 / 187). On the extracted
+dffr_x1 (95.52 um long: CKB/CKI/DM/SD wires over the whole cell) 384 / 417 ps against
+the extracted dfrbp_1's 185 / 174."""
 
 
 def dffr_cells():

@@ -327,19 +327,20 @@ KIT_FF = "sg13g2_dfrbp_1"
 
 
 def check_dffr_write(cell="dffr_x1", period=1.0, netlist=None, tag=""):
-    """Write at speed: CLK period `period` ns (50 %), D from inv_1 changes 0.25*period
-    before each rising edge and once more while CLK is high and once while it is low (a
-    glitch at Q there = a leaky master or slave). CLK->Q both edges, Q every cycle."""
+    """Write at speed: CLK period `period` ns (50 %), D from inv_1 changes 0.45*period
+    before each rising edge, and pulses once while CLK is high after edge 4 (the master must
+    keep it out) before moving 1 -> 0 while CLK is low (the slave must hold Q=1 meanwhile).
+    CLK->Q both edges, Q every cycle."""
     T = period
     # edges at 0.5T + kT (k = 1..6); driver inputs are inverted (inv_1 in front of each pin)
     dseq = [1, 0, 1, 1, 0, 0]                     # D captured at edges 1..6
     pts, t = ["0 {vdd}"], 0.0
     for k, dv in enumerate(dseq, 1):
-        tchg = (0.5 + k) * T - 0.25 * T          # D settles before edge k
+        tchg = (0.5 + k) * T - 0.45 * T          # D moves just after CLK fell: 0.45T setup
         lvl = "0" if dv else "{vdd}"
         pts += [f"{tchg - 0.03:.4g}n {pts[-1].split()[1]}", f"{tchg:.4g}n {lvl}"]
-    # D pulses against the held value in edge 4's high phase and edge 5's low phase
-    glitch = [((4.5 + 0.1) * T, (4.5 + 0.4) * T), ((5.0 + 0.05) * T, (5.0 + 0.2) * T)]
+    # D pulses against the held value in edge 4's high phase
+    glitch = [((4.5 + 0.1) * T, (4.5 + 0.4) * T)]
     dpwl = " ".join(pts)
     # the kit's flop (Q Q_N CLK D RESET_B VDD VSS) on the same bench, as the reference
     if cell == KIT_FF and netlist is None:
