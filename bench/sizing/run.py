@@ -42,14 +42,18 @@ def kit_cell(name: str) -> str:
     return m.group(0)
 
 
-def run_deck(name: str, body: str, meas: list[str], strict=True, timeout=60) -> dict[str, float]:
+def run_deck(name: str, body: str, meas: list[str], strict=True, timeout=60,
+             corner=("mos_tt", 27, VDD)) -> dict[str, float]:
+    """corner = (cornerMOSlv.lib section, temperature C, supply V); the default is the
+    bench's typical corner."""
     from keddun.spice import spiceinit_text
     init = spiceinit_text()
     if not (BUILD / ".spiceinit").exists() or (BUILD / ".spiceinit").read_text() != init:
         kit.atomic_write(BUILD / ".spiceinit", init)   # parallel decks share it
     deck = BUILD / f"{name}.sp"
-    deck.write_text(f"* sizing bench: {name}\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
-                     f".param vdd={VDD}\n{body}\n" + "\n".join(meas) + "\n.end\n")
+    lib, temp, vdd = corner
+    deck.write_text(f"* sizing bench: {name}\n.lib cornerMOSlv.lib {lib}\n.temp {temp:g}\n"
+                     f".param vdd={vdd:g}\n{body}\n" + "\n".join(meas) + "\n.end\n")
     env = dict(kit.tool_env(), OMP_NUM_THREADS="1")   # decks run in parallel threads
     try:
         p = subprocess.run(["ngspice", "-b", deck.name], cwd=BUILD, env=env,
@@ -326,7 +330,11 @@ FF_DRIVE = ("XDD dn d vdd vss inv_1\nXDC cn clk vdd vss inv_1\nXDR rn rb vdd vss
 KIT_FF = "sg13g2_dfrbp_1"
 
 
-def check_dffr_write(cell="dffr_x1", period=1.0, netlist=None, tag=""):
+# the kit's slow Liberty corner (keddun.spice.CORNERS["slow"])
+SLOW = ("mos_ss", 125, 1.08)
+
+
+def check_dffr_write(cell="dffr_x1", period=1.0, netlist=None, tag="", corner=None):
     """Write at speed: CLK period `period` ns (50 %), D from inv_1 changes 0.45*period
     before each rising edge, and pulses once while CLK is high after edge 4 (the master must
     keep it out) before moving 1 -> 0 while CLK is low (the slave must hold Q=1 meanwhile).
@@ -364,15 +372,18 @@ def check_dffr_write(cell="dffr_x1", period=1.0, netlist=None, tag=""):
     for k, dv in enumerate(dseq, 1):
         meas.append(f".meas tran q{k} find v(q) at={(1.5 + k) * T - 0.05:.4g}n")
     meas.append(f".meas tran q_min4 min v(q) from={(4.5 + 0.25) * T:.4g}n to={(5.5) * T:.4g}n")
-    r = run_deck(f"dffr_write_{cell}_{int(T * 1000)}ps{tag}", body, meas, strict=False)
+    corner = corner or ("mos_tt", 27, VDD)
+    vdd = corner[2]
+    r = run_deck(f"dffr_write_{cell}_{int(T * 1000)}ps{tag}", body, meas, strict=False,
+                 timeout=180, corner=corner)
     g = lambda k: r.get(k, float("nan"))  # noqa: E731
-    wrong = [k for k, dv in enumerate(dseq, 1) if not abs(g(f"q{k}") - dv * VDD) < 0.1 * VDD]
+    wrong = [k for k, dv in enumerate(dseq, 1) if not abs(g(f"q{k}") - dv * vdd) < 0.1 * vdd]
     return [(f"{cell} CLK->Q rise ps (pins from inv_1, FO4)", g("clkq_rise") * 1e12, "clkq_rise" in r),
             (f"{cell} CLK->Q fall ps (pins from inv_1, FO4)", g("clkq_fall") * 1e12, "clkq_fall" in r),
             (f"{cell} writes at {1000 / T:.0f} MHz: cycles with Q wrong {' '.join(map(str, wrong))}",
              len(wrong), not wrong),
-            (f"{cell} holds 1 vs D moving in both CLK phases: min Q V (want > 0.95)", g("q_min4"),
-             g("q_min4") > 0.95)]
+            (f"{cell} holds 1 vs D moving in both CLK phases: min Q V (want > {0.8 * vdd:.2f})",
+             g("q_min4"), g("q_min4") > 0.8 * vdd)]
 
 
 # "Reset forces every storage node": while RESET_B is low each even (TG) node is held at its
