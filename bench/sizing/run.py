@@ -449,6 +449,41 @@ def reset_verdict(r: dict, phase: int, cell="dffr_x1"):
             (f"{cell} reset {ph}: Q V (want < 0.1)", r.get("q_end", nan), r.get("q_end", 9) < 0.1)]
 
 
+def ff_set_deck(net, charge_fc, clk, netlist=None, tag=""):
+    """Q=1 stored (D=1, edge at 1 ns, D back to 0 at 1.5 ns), CLK held at `clk`, one
+    double-exponential strike (tau 5 ps / 50 ps, as keddun inject) on `net` at 3 ns, pulling
+    it away from its resting value; Q at 7.9 ns."""
+    ck = ("pwl(0 {vdd} 1n {vdd} 1.03n 0)" if clk == 1 else
+          "pwl(0 {vdd} 1n {vdd} 1.03n 0 1.8n 0 1.83n {vdd})")
+    i0 = charge_fc * 1e-15 / 45e-12                 # Q = I0 (tau_f - tau_r)
+    rest_hi = {"rst": 0}.get(net, 1)               # RST rests at 0, RBIx and MI2 (Q=1) at 1
+    a, b = (f"x0.{net}", "0") if rest_hi else ("0", f"x0.{net}")
+    body = (SUPPLY + ff_text(netlist) + "\n" + f"Vcn cn 0 {ck}\n"
+            "Vdn dn 0 pwl(0 0 1.5n 0 1.53n {vdd})\nVrn rn 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0)\n"
+            + FF_DRIVE + ff_inst("dffr_x1", netlist) + fo4("q") + "\n"
+            f"Is {a} {b} exp(0 {i0:.4g} 3n 5p 3n 50p)\n.tran 1p 8n\n")
+    r = run_deck(f"dffr_set_{net}_{clk}_{charge_fc:g}{tag}", body,
+                 [".meas tran qend find v(q) at=7.9n"], strict=False, timeout=300)
+    return r.get("qend", -1.0) > VDD / 2
+
+
+def check_dffr_set(netlist=None):
+    """Charge on the reset nets that upsets a stored 1 (bisection to 0.5 fC, up to 64 fC):
+    RST (master reset NMOS, CLK=1: master holds) and RBIS (slave reset PMOS, CLK=0: slave
+    holds); a ring node (MI2) beside them. Information, not a limit."""
+    rows = []
+    for net, clk in (("rst", 1), ("rbis", 0), ("mi2", 1)):
+        lo, hi = 0.0, 64.0
+        if ff_set_deck(net, hi, clk, netlist):
+            rows.append((f"dffr_x1 charge on {net.upper()} (CLK={clk}) that upsets Q=1: > fC", hi, None))
+            continue
+        for _ in range(7):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if ff_set_deck(net, mid, clk, netlist) else (lo, mid)
+        rows.append((f"dffr_x1 charge on {net.upper()} (CLK={clk}) that upsets Q=1: fC", hi, None))
+    return rows
+
+
 def check_dffr():
     ref = check_dffr_write(KIT_FF, 1.0)
     rows = [(label.replace(KIT_FF, f"kit {KIT_FF}") + " (reference)", v, None) for label, v, _ in ref[:2]]
@@ -461,7 +496,7 @@ def check_dffr():
 
 CHECKS = {"tie": check_tie, "inv": check_inv, "ce2": check_ce2, "maj3": check_maj3, "setf": check_setf,
           "hrld": check_hrld, "strike": check_hrld_strike, "latches": check_latches, "latches_x2": check_latches_x2,
-          "dffr": check_dffr}
+          "dffr": check_dffr, "dffr_set": check_dffr_set}
 
 
 def run(names=None):
