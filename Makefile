@@ -10,7 +10,7 @@ MAKEFLAGS += --jobs=$(JOBS)
 
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: release unmet all setup tech views logic cells drc pictures extract inject table lib doc block equiv test clean
+.PHONY: release unmet all setup tech views logic cells drc pictures extract inject table lib doc block gcd equiv test clean
 
 # every subckt of cells/*.sp (the schematic truth), plus the physical cells (no devices, nothing to
 # extract), read from the one list that names them (keddun/catalog.py PHYSICAL)
@@ -91,6 +91,11 @@ table: setup
 
 block: setup
 	$(KEDDUN) flow shiftreg16
+
+# gcd (ORFS designs/src/gcd) synthesised onto our cells, proved equal to the RTL, placed and routed on
+# our platform and signed off, beside the same gcd through the kit's ORFS platform: report/gcd.md
+gcd: cells
+	$(PY) -m keddun.gcd --threads 2
 
 equiv: setup
 	$(PY) -m pytest -q -n $(JOBS) tests/test_equiv.py
