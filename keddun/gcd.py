@@ -51,7 +51,9 @@ def block_from_json(netlist_json: Path, top: str) -> flow.Block:
     b = flow.Block(top, ins, outs)
     used = set()
     for cname, c in sorted(mod["cells"].items()):
-        inst = re.sub(r"\W", "_", cname.lstrip("\\$")).strip("_") or "u"
+        inst = re.sub(r"\W", "_", cname.lstrip("\\$")).strip("_")
+        if not re.match(r"[A-Za-z]", inst):
+            inst = "u" + inst                       # a Verilog/SPICE name starts with a letter
         while inst in used:
             inst += "_"
         used.add(inst)
@@ -215,17 +217,23 @@ def kit_side(args, res: dict) -> None:
             f"WORK_HOME={out}", f"NUM_CORES={args.threads}"]
     t0 = time.time()
     log("[kit 1] ORFS make (synthesis .. final GDS) on ihp-sg13g2")
-    if not (args.kit_reuse and (out / "results/ihp-sg13g2/gcd/base/6_final.gds").exists()):
-        rtl.run(make, out / "make.log", timeout=3600)
-        rtl.run(make + [str(out / "results/ihp-sg13g2/gcd/base/6_final.cdl")], out / "make_cdl.log")
-    res["kit_seconds"] = time.time() - t0
     base = out / "results/ihp-sg13g2/gcd/base"
+    if not (args.kit_reuse and (base / "6_final.gds").exists()):
+        rtl.run(make, out / "make.log", timeout=3600)
+    res["kit_seconds"] = time.time() - t0
+    if args.kit_reuse:
+        # the time of the run that made the reused result, from ORFS's own stage log
+        m = re.findall(r"^Total\s+(\d+)", (out / "make.log").read_text(), re.M)
+        res["kit_seconds"] = float(m[-1]) if m else None
     gds, odb = base / "6_final.gds", base / "6_final.odb"
     rep = out / "reports/ihp-sg13g2/gcd/base"
-    fin = (rep / "6_finish.rpt").read_text() if (rep / "6_finish.rpt").exists() else ""
+    fin = out / "logs/ihp-sg13g2/gcd/base/6_report.log"
+    fin = fin.read_text() if fin.exists() else ""
     res["kit_util"] = re.findall(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", fin)[-1:] or [("?", "?")]
     syn = (rep / "synth_stat.txt").read_text() if (rep / "synth_stat.txt").exists() else ""
-    res["kit_synth_cells"] = re.search(r"^\s+(\d+)\s+\S+\s+cells\s*$", syn, re.M)
+    # hierarchical synthesis (the kit config's OPENROAD_HIERARCHICAL): the last total is the top's
+    tot = re.findall(r"^\s+(\d+)\s+\S+\s+cells\s*$", syn, re.M)
+    res["kit_synth_cells"] = int(tot[-1]) if tot else None
     res["kit_final_cells"] = kit_cells(base / "6_final.v")
     sdc_file = fh / "designs/ihp-sg13g2/gcd/constraint.sdc"
     res["kit_period"] = float(re.search(r"set clk_period ([\d.]+)", sdc_file.read_text()).group(1))
@@ -236,8 +244,11 @@ def kit_side(args, res: dict) -> None:
     res["kit_sta"] = sta(odb, sdc_file, libs, sdir, propagated=True, threads=args.threads)
     log("[kit 3] kit DRC and LVS on ORFS's final GDS")
     res["kit_drc"] = flow.run_drc(gds, TOP, out / "drc", args.threads)
+    env = kit.tool_env()
+    env.update(KD_ODB=str(odb), KD_MASTERS=str(kit.kit_path(KIT_CDL)), KD_CDL=str(out / "gcd_final.cdl"))
+    flow.openroad(env, ROOT / "flow/gcd/kit_cdl.tcl", out / "kit_cdl.log", 1)
     cdl = out / "gcd_concat.cdl"
-    kit.atomic_write(cdl, (base / "6_final.cdl").read_text() + "\n" + kit.kit_path(KIT_CDL).read_text())
+    kit.atomic_write(cdl, (out / "gcd_final.cdl").read_text() + "\n" + kit.kit_path(KIT_CDL).read_text())
     res["kit_lvs"] = flow.run_lvs(gds, cdl, TOP, out / "lvs")
 
 
@@ -331,7 +342,7 @@ def report(res: dict, path: Path, cmd: str) -> str:
     ku = res.get("kit_util", [("?", "?")])[0]
     rows = [
         ("cells after synthesis (logic + flops)", sum(s.cells.values()) if s else None,
-         res["kit_synth_cells"].group(1) if res.get("kit_synth_cells") else None),
+         res.get("kit_synth_cells")),
         ("cells placed (logic, no fill/tap/decap)", ours_cells, kit_logic or None),
         ("standard-cell area, um^2", res.get("util", ("?",))[0], ku[0]),
         ("utilisation, %", res.get("util", (None, "?"))[1], ku[1]),
@@ -395,7 +406,7 @@ def report(res: dict, path: Path, cmd: str) -> str:
     if res.get("kit_drc"):
         L.append(f"- kit DRC on ORFS's 6_final.gds: {_drc(res['kit_drc'])}")
     if res.get("kit_lvs"):
-        L.append(f"- kit LVS on ORFS's 6_final.gds vs its 6_final.cdl + the kit's sg13g2_stdcell.cdl: {res['kit_lvs'][0].upper()}")
+        L.append(f"- kit LVS on ORFS's 6_final.gds vs its CDL written with decaps and fillers (flow/gcd/kit_cdl.tcl) + the kit's sg13g2_stdcell.cdl: {res['kit_lvs'][0].upper()}")
     L.append("")
     text = "\n".join(L)
     kit.atomic_write(path, text)

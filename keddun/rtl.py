@@ -144,7 +144,9 @@ def standin_liberty(real_lib: Path) -> str:
         raise KeddunError(f"{real_lib}: no cell {', '.join(missing)} for the stand-in library")
     head = text[:text.index(cells[STANDIN_REAL[0]])]
     area = {c: float(re.search(r"area\s*:\s*([\d.]+)", cells[c]).group(1)) for c in cells if "area" in cells[c]}
-    body = [cells[c] for c in STANDIN_REAL]
+    # the latch is not for abc (a latch group, which abc skips): it is here so the expansion
+    # below knows its pin directions
+    body = [cells[c] for c in STANDIN_REAL + (STANDIN_LATCH,)]
     gate_area = area["maj3_x1"] + area["tielo"] / 8          # one tie shared by several gates
     for name, fn in STANDIN_GATES.items():
         body.append(f"  cell ({name}) {{\n    area : {gate_area:.4f};\n"
@@ -369,7 +371,7 @@ def simulate(rtl: Path, top: str, netlist: Path, models: str, out: Path, cycles:
         conn_r.append(f".{n}({n if d == 'input' else 'r_' + n})")
         sig = n if d == "input" else "g_" + n
         if split and w > 1:
-            conn_g += [f".{n}__{i}_({sig}[{i}])" for i in range(w)]
+            conn_g += [f".{n}_{i}_({sig}[{i}])" for i in range(w)]
         else:
             conn_g.append(f".{n}({sig})")
     inputs = [(n, w) for n, d, w in ports if d == "input" and n != clock]

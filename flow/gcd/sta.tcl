@@ -22,7 +22,7 @@ foreach c $corners {
         report_checks -scenes $c -path_delay $d -format full_clock_expanded -digits 4 \
             > [file join $out sta_${c}_${d}.rpt]
     }
-    report_power -scenes $c > [file join $out power_${c}.rpt]
+    report_power -scene $c > [file join $out power_${c}.rpt]
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators > [file join $out sta_drv.rpt]
 puts "KD done 1"
