@@ -47,8 +47,11 @@ def gcd_rtl() -> Path:
 
 def run(cmd: list[str], log: Path, env=None, cwd=None, timeout=1800) -> str:
     """Run a tool, keep its whole output in `log`, return it; a non-zero exit is a KeddunError."""
-    p = subprocess.run(cmd, capture_output=True, text=True, env=env or kit.tool_env(), cwd=cwd,
-                       timeout=timeout)
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, env=env or kit.tool_env(), cwd=cwd,
+                           timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise KeddunError(f"{Path(cmd[0]).name} did not finish in {timeout} s (log dir {log.parent})") from None
     text = p.stdout + p.stderr
     kit.atomic_write(log, text)
     if p.returncode != 0:
@@ -125,7 +128,7 @@ def mapping(lib_text: str) -> Mapping:
 # master latch open while CLK=0 and a slave open while CLK=1, each latch's Q (its storage node)
 # buffered. Only for running the pipeline before the gates and the dffr exist.
 STANDIN_REAL = ("inv_1", "inv_2", "buf_2", "maj3_x1", "tiehi", "tielo")
-STANDIN_LATCH = "dice_x1"
+STANDIN_LATCH = "rfc_x1"   # dice_x1/x2, setf_x2: Metal2 0.055 um from the cell bottom, M2.b when two stack across a rail
 STANDIN_GATES = {"standin_and2": "(A&B)", "standin_or2": "(A|B)"}
 
 
@@ -172,8 +175,9 @@ def standin_models() -> str:
     return "\n".join(v) + "\n"
 
 
-def expand_map() -> str:
-    """yosys techmap file: each stand-in as the real cells that do its job."""
+def expand_map(link: str = "buf_2") -> str:
+    """yosys techmap file: each stand-in as the real cells that do its job (`link`, the cell
+    between master and slave, is for the tests' damaged copy: inv_1 stores the complement)."""
     g = []
     for name, fn in STANDIN_GATES.items():
         tie, pin = ("tielo", "L_LO") if "&" in fn else ("tiehi", "L_HI")
@@ -184,7 +188,7 @@ def expand_map() -> str:
              "  wire ckn, m, mb, s;\n"
              "  inv_1 _TECHMAP_REPLACE_.ckinv (.A(CLK), .Y(ckn));\n"
              f"  {STANDIN_LATCH} _TECHMAP_REPLACE_.master (.D(D), .GATE(ckn), .Q(m));\n"
-             "  buf_2 _TECHMAP_REPLACE_.mbuf (.A(m), .Y(mb));\n"
+             f"  {link} _TECHMAP_REPLACE_.mbuf (.A(m), .Y(mb));\n"
              f"  {STANDIN_LATCH} _TECHMAP_REPLACE_ (.D(mb), .GATE(CLK), .Q(s));\n"
              "  buf_2 _TECHMAP_REPLACE_.sbuf (.A(s), .Y(Q));\nendmodule")
     return "\n".join(g) + "\n"
@@ -241,11 +245,11 @@ def foreign_cells(netlist_json: Path, lib_text: str, top: str) -> list[str]:
                    if c["type"] not in ours or c["type"].startswith(KIT_PREFIX)})
 
 
-def expand_standins(netlist_v: Path, lib: Path, top: str, out: Path) -> Path:
+def expand_standins(netlist_v: Path, lib: Path, top: str, out: Path, link: str = "buf_2") -> Path:
     """The stand-in netlist with every stand-in replaced by real cells, ports split to bits
     (`req_msg_3`) for the block flow; written to out/TOP_pnr.v and .json."""
     mp = out / "standin_expand.v"
-    kit.atomic_write(mp, expand_map())
+    kit.atomic_write(mp, expand_map(link))
     ys = out / "expand.ys"
     kit.atomic_write(ys, "\n".join([
         f"read_liberty -lib {lib}", f"read_verilog {netlist_v}", f"hierarchy -top {top}",
@@ -399,7 +403,8 @@ def simulate(rtl: Path, top: str, netlist: Path, models: str, out: Path, cycles:
     exe = (out / "sim.vvp").resolve()
     run(["iverilog", "-g2012", "-o", str(exe), str(out / "tb.v"), str(out / "rtl_ref.v"), str(out / "models.v"),
          str(netlist)], out / "iverilog.log")
-    text = run(["vvp", "-n", str(exe)], out / "sim.log", cwd=out)
+    # a netlist with a zero-delay loop never finishes: that is a failed simulation, not a hang
+    text = run(["vvp", "-n", str(exe)], out / "sim.log", cwd=out, timeout=120)
     m = re.search(r"DONE cycles (\d+) mismatches (\d+) results (\d+)", text)
     if not m:
         raise KeddunError(f"simulation did not finish; see {out / 'sim.log'}")

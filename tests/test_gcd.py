@@ -126,3 +126,20 @@ def test_verdict_lists_every_failure():
     v = " | ".join(gcd.verdict(bad))
     for part in ("NOT equivalent", "LVS mismatch", "hold slack at", "< 60", "corner(s) fast"):
         assert part in v, v
+
+
+def test_standin_expansion_is_real_cells_and_simulates(tmp_path):
+    """The stand-in netlist for place and route: only real cells, ports split, still gcd;
+    damage: an inverter instead of the buffer between master and slave must mismatch."""
+    lib = tmp_path / "standin.lib"
+    lib.write_text(rtl.standin_liberty(TYP))
+    s = rtl.synthesize(rtl.gcd_rtl(), "gcd", lib, tmp_path / "syn")
+    real = set(rtl.lib_cells(TYP.read_text()))
+    for link in ("buf_2", "inv_1"):
+        out = tmp_path / link
+        out.mkdir()
+        b = gcd.block_from_json(rtl.expand_standins(s.netlist, lib, "gcd", out, link=link), "gcd")
+        assert {c for _, c, _ in b.insts} <= real
+        assert "req_msg_31_" in b.inputs and "resp_msg_0_" in b.outputs
+        r = rtl.simulate(rtl.gcd_rtl(), "gcd", out / "gcd_pnr.v", rtl.MODELS.read_text(), out / "sim", cycles=600)
+        assert (r["mismatches"] > 0) == (link == "inv_1"), r
