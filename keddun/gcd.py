@@ -127,7 +127,7 @@ def keddun_side(args, res: dict) -> None:
     lib, corners, standin = libraries(args)
     res.update(lib=str(lib), standin=standin, corners=sorted(corners, key=CORNERS.index), period=args.period)
     lib_text = lib.read_text()
-    t0 = time.time()
+    t0 = res["t0"] = time.time()
     log(f"[keddun 1] yosys: gcd onto {lib.name}")
     s = rtl.synthesize(rtl.gcd_rtl(), TOP, lib, out / "synth")
     res["synth"] = s
@@ -144,6 +144,7 @@ def keddun_side(args, res: dict) -> None:
     log(f"[keddun 3] openroad on our platform ({len(b.insts)} cells)")
     place_route(b, out, args, res)
     res["seconds"] = time.time() - t0
+    res["t_signoff"] = res["seconds"] - res["t_route"]
 
 
 def place_route(b: flow.Block, out: Path, args, res: dict) -> None:
@@ -179,6 +180,7 @@ def place_route(b: flow.Block, out: Path, args, res: dict) -> None:
                KD_SDC=str(out / f"{TOP}.sdc"), KD_OUT=str(out), KD_STOP_AFTER="")
     m = flow.openroad(env, ROOT / "flow/platform/flow.tcl", out / "openroad.log", args.threads)
     res["or"] = m
+    res["t_route"] = time.time() - res["t0"]
     drt = (out / "drt.rpt").read_text() if (out / "drt.rpt").exists() else ""
     res["drt_violations"] = len(re.findall(r"violation type", drt, re.I))
     res["util"] = flow.utilisation(m["log"])
@@ -194,6 +196,7 @@ def place_route(b: flow.Block, out: Path, args, res: dict) -> None:
                     [("VSS", ox + 0.24, oy), ("VDD", ox + 0.24, oy + flow.ROW_H)])
     log("[keddun 5] kit DRC, kit LVS, routed-netlist simulation")
     res["drc"] = flow.run_drc(gds, TOP, out / "drc", args.threads)
+    res["first_drc"] = first_violations(out / "drc")
     res["lvs"] = flow.run_lvs(gds, out / f"{TOP}.cdl", TOP, out / "lvs")
     models = rtl.models_for(Path(res["lib"]).read_text()) if not res["standin"] else rtl.MODELS.read_text()
     res["sim_routed"] = rtl.simulate(rtl.gcd_rtl(), TOP, out / f"{TOP}.v", models, out / "sim_routed")
@@ -219,8 +222,14 @@ def kit_side(args, res: dict) -> None:
     log("[kit 1] ORFS make (synthesis .. final GDS) on ihp-sg13g2")
     base = out / "results/ihp-sg13g2/gcd/base"
     if not (args.kit_reuse and (base / "6_final.gds").exists()):
-        rtl.run(make, out / "make.log", timeout=3600)
+        # ORFS's Makefile run serially as its README does: under our `make -j` (MAKEFLAGS
+        # inherited) it stopped on "No rule to make target 2_1_floorplan.sdc"
+        env = kit.tool_env()
+        for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+            env.pop(k, None)
+        rtl.run(make, out / "make.log", env=env, timeout=3600)
     res["kit_seconds"] = time.time() - t0
+    t1 = time.time()
     if args.kit_reuse:
         # the time of the run that made the reused result, from ORFS's own stage log
         m = re.findall(r"^Total\s+(\d+)", (out / "make.log").read_text(), re.M)
@@ -250,6 +259,19 @@ def kit_side(args, res: dict) -> None:
     cdl = out / "gcd_concat.cdl"
     kit.atomic_write(cdl, (out / "gcd_final.cdl").read_text() + "\n" + kit.kit_path(KIT_CDL).read_text())
     res["kit_lvs"] = flow.run_lvs(gds, cdl, TOP, out / "lvs")
+    res["kit_first_drc"] = first_violations(out / "drc")
+    res["kit_t_signoff"] = time.time() - t1
+
+
+def first_violations(rundir: Path) -> dict[str, str]:
+    """rule -> where its first violation lies (the lyrdb's first value), to find it in the GDS."""
+    from .drc import read_lyrdb
+    out: dict[str, str] = {}
+    for d in sorted(Path(rundir).glob("*.lyrdb")):
+        for rule, vals in read_lyrdb(d).items():
+            if vals and rule not in out:
+                out[rule] = str(vals[0])[:120]
+    return out
 
 
 def kit_cells(netlist: Path) -> dict[str, int]:
@@ -350,21 +372,30 @@ def report(res: dict, path: Path, cmd: str) -> str:
         ("worst setup slack (all corners), ns", _f(worst(st, "setup", CORNERS)), _f(worst(kst, "setup", CORNERS))),
         ("worst hold slack (all corners), ns", _f(worst(st, "hold", CORNERS)), _f(worst(kst, "hold", CORNERS))),
         ("min period met (period - worst setup slack), ns",
+         "n/a: the stand-in flop's latches borrow time" if res.get("standin") else
          _f(P - worst(st, "setup", CORNERS)) if P and worst(st, "setup", CORNERS) is not None else None,
          _f(KP - worst(kst, "setup", CORNERS)) if KP and worst(kst, "setup", CORNERS) is not None else None),
         ("total power typ at own period, mW", _f(st.get("power_typ") and st["power_typ"] * 1e3),
          _f(kst.get("power_typ") and kst["power_typ"] * 1e3)),
-        ("flow time (synthesis .. route, sign-off), s", _f(res.get("seconds"), "{:.0f}"), _f(res.get("kit_seconds"), "{:.0f}")),
+        ("energy per clock cycle typ (power x period), pJ", _f(st.get("power_typ") and P and st["power_typ"] * P * 1e3, "{:.2f}"),
+         _f(kst.get("power_typ") and KP and kst["power_typ"] * KP * 1e3, "{:.2f}")),
+        ("flow time, RTL to routed design, s", _f(res.get("t_route"), "{:.0f}"), _f(res.get("kit_seconds"), "{:.0f}")),
+        ("sign-off time (STA, GDS, kit DRC + LVS; ours also proofs and simulations), s",
+         _f(res.get("t_signoff"), "{:.0f}"), _f(res.get("kit_t_signoff"), "{:.0f}")),
         ("kit DRC (--no_density, extra rules)", _drc(res.get("drc")), _drc(res.get("kit_drc"))),
         ("kit LVS", res["lvs"][0].upper() if res.get("lvs") else None,
          res["kit_lvs"][0].upper() if res.get("kit_lvs") else None),
     ]
     for name, a, k in rows:
         ratio = _ratio(a, k) if not isinstance(a, str) or re.fullmatch(r"-?[\d.]+", a or "") else "-"
+        if "slack" in name:
+            ratio = "-"                         # a ratio of slacks means nothing
         L.append(f"| {name} | {a if a is not None else '?'} | {k if k is not None else '?'} | {ratio} |")
-    L += ["", "Flow time: Keddun = synthesis, both equivalence proofs, two simulations, OpenROAD, STA, GDS, "
-          "kit DRC and LVS; kit = ORFS `make` (synthesis .. final GDS and CDL). Both with "
-          f"{res.get('threads', '?')} threads on a shared machine.", ""]
+    L += ["", "Flow time to the routed design: ours = yosys, both equivalence proofs, the synthesised-netlist "
+          "simulation and OpenROAD (floorplan .. detailed route); the kit's = ORFS `make` (yosys .. final GDS, "
+          "with its resizer, clock tree and fill). Both with "
+          f"{res.get('threads', '?')} threads on a shared, loaded machine: the times move by tens of percent from run to run.",
+          "Power: OpenSTA's default activity at each side's own clock period, so the energy per cycle is the comparable figure.", ""]
     L += ["## STA per corner", "", "Same script for both (flow/gcd/sta.tcl): OpenSTA in OpenROAD on the routed "
           "database, placement-estimated Metal3 RC; our clock is ideal (our platform flow builds no clock tree), "
           "the kit's propagated through ORFS's tree.", "",
@@ -395,7 +426,9 @@ def report(res: dict, path: Path, cmd: str) -> str:
               f"wire {res['wire']} um; DRT violations {res['drt_violations']}; openroad {m['seconds']:.0f} s",
               "- power grid: flow/platform/flow.tcl as it is on this branch (Metal1 follow-pins to a Metal4/Metal5 ring)"]
     if res.get("drc"):
-        L.append(f"- kit DRC on the merged GDS: {_drc(res['drc'])} ({res['drc'][2]:.0f} s)")
+        L.append(f"- kit DRC on the merged GDS: {_drc(res['drc'])} ({res['drc'][2]:.0f} s)"
+                 + ("; first of each rule: " + "; ".join(f"{k} {v}" for k, v in res.get("first_drc", {}).items())
+                    if res.get("first_drc") else ""))
     if res.get("lvs"):
         L.append(f"- kit LVS (deep) merged GDS vs block CDL from cells/*.sp: {res['lvs'][0].upper()} ({res['lvs'][1]:.0f} s)")
     if b:
@@ -404,7 +437,9 @@ def report(res: dict, path: Path, cmd: str) -> str:
     if res.get("kit_final_cells"):
         L.append("- final netlist: " + ", ".join(f"{c} {n}" for c, n in sorted(res["kit_final_cells"].items())))
     if res.get("kit_drc"):
-        L.append(f"- kit DRC on ORFS's 6_final.gds: {_drc(res['kit_drc'])}")
+        L.append(f"- kit DRC on ORFS's 6_final.gds: {_drc(res['kit_drc'])}"
+                 + ("; first of each rule: " + "; ".join(f"{k} {v}" for k, v in res.get("kit_first_drc", {}).items())
+                    if res.get("kit_first_drc") else ""))
     if res.get("kit_lvs"):
         L.append(f"- kit LVS on ORFS's 6_final.gds vs its CDL written with decaps and fillers (flow/gcd/kit_cdl.tcl) + the kit's sg13g2_stdcell.cdl: {res['kit_lvs'][0].upper()}")
     L.append("")
