@@ -41,8 +41,8 @@ def damaged(lib, tmp_path_factory):
 def test_synthesis_uses_only_liberty_cells(lib, good):
     text = lib[0].read_text()
     assert rtl.foreign_cells(good.json, text, "gcd") == []
-    flop = rtl.mapping(text).flop
-    assert good.cells.get(flop, 0) == 34             # 2 state + 16 a + 16 b registers
+    flops = [c for c, g in rtl.lib_cells(text).items() if re.search(r"\bff\s*\(", g)]
+    assert sum(good.cells.get(f, 0) for f in flops) == 34       # 2 state + 16 a + 16 b registers
     assert sum(good.cells.values()) > 100
 
 
@@ -143,3 +143,11 @@ def test_standin_expansion_is_real_cells_and_simulates(tmp_path):
         assert "req_msg_31_" in b.inputs and "resp_msg_0_" in b.outputs
         r = rtl.simulate(rtl.gcd_rtl(), "gcd", out / "gcd_pnr.v", rtl.MODELS.read_text(), out / "sim", cycles=600)
         assert (r["mismatches"] > 0) == (link == "inv_1"), r
+
+
+def test_kit_cells_counts_masters(tmp_path):
+    v = tmp_path / "6_final.v"
+    v.write_text("module gcd (a);\n  sg13g2_nand2_1 _1_ (.A(a));\n  sg13g2_nand2_1 _2_ (.A(a));\n"
+                 "  sg13g2_dfrbpq_1 r (.D(a));\n  keddun_like x (.A(a));\nendmodule\n")
+    assert gcd.kit_cells(v) == {"sg13g2_nand2_1": 2, "sg13g2_dfrbpq_1": 1}
+    assert gcd.kit_cells(tmp_path / "missing.v") == {}
