@@ -9,7 +9,7 @@ from . import KeddunError, __version__
 # subcommand -> (module, one-line help)
 STAGES = {
     "tech": ("tech", "write the lclayout tech file, LEF SITE and tracks from the kit's DRC deck"),
-    "cell": ("layout", "lay out one cell from cells/*.sp, run the kit's DRC and LVS, write LEF"),
+    "cell": ("gen.cli", "lay out one cell from cells/*.sp, run the kit's DRC and LVS, write LEF"),
     "logic": ("logic", "switch-level SNU/DNU flip enumeration on latch netlists"),
     "lib": ("characterize", "characterise cells with ngspice and write Liberty (typ, slow)"),
     "extract": ("extract", "parasitic extraction of a cell with klayout-pex into an ngspice subckt"),

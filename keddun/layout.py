@@ -1635,20 +1635,22 @@ def add_arguments(p):
                    help="skip the kit DRC (make checks every cell in one run: python -m keddun.drc)")
 
 
-def run(args) -> int:
+def run(args, make_cell=None, unreachable=None) -> int:
+    """make_cell / unreachable: the generator and its pin-access check (keddun.gen.cli passes the
+    small-cell generator's; default this module's)."""
     from . import drc, lef, lvs
     R = Rules(load_rules(args.pdk_root))
     out = Path(args.out) / args.name
     out.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    b, spice = make(args.name, Path(args.netlist) if args.netlist else None, R)
+    b, spice = (make_cell or make)(args.name, Path(args.netlist) if args.netlist else None, R)
     gds = out / f"{args.name}.gds"
     b.cell.write(gds)
     kit.atomic_write(out / f"{args.name}.lef", lef.lef_text(b, args.name, R))
     print(f"{args.name}: {b.width / 1000:.2f} x {HEIGHT / 1000:.2f} um, layout {time.time() - t0:.1f} s",
           file=sys.stderr)
     # the block router needs a Via1 landing on every Metal1-only input (see _landing)
-    shut = open_inputs(b, R)
+    shut = (unreachable or open_inputs)(b, R)
     if shut:
         print(f"{args.name}: no Via1 landing on input {', '.join(shut)}", file=sys.stderr)
     if args.no_check:

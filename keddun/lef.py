@@ -73,7 +73,7 @@ def net_metal(built) -> tuple[dict[str, dict[str, list]], dict[str, list]]:
 def lef_text(built, name: str, R=None) -> str:
     from .layout import HEIGHT, POWER, SITE
     out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-           f"SITE {SITE_NAME}", "  CLASS CORE ;", "  SYMMETRY X Y ;",
+           f"SITE {SITE_NAME}", "  CLASS CORE ;", "  SYMMETRY Y ;",      # as the kit's CoreSite
            f"  SIZE {_um(SITE)} BY {_um(HEIGHT)} ;", f"END {SITE_NAME}", "",
            f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", "  FOREIGN %s 0 0 ;" % name,
            f"  SIZE {_um(built.width)} BY {_um(HEIGHT)} ;", "  SYMMETRY X Y ;",
@@ -83,6 +83,12 @@ def lef_text(built, name: str, R=None) -> str:
         use = "POWER" if net == "VDD" else "GROUND" if net == "VSS" else "SIGNAL"
         dirn = built.direction.get(net, "INOUT")
         out += [f"  PIN {net}", f"    DIRECTION {dirn} ;", f"    USE {use} ;"]
+        # antenna areas measured on the layout (keddun.gen.antenna); the kit's wording
+        ant = getattr(built, "antenna", {}).get(net)
+        if ant and ant[0] == "ANTENNAGATEAREA":
+            out += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {ant[1]:.4f} LAYER Metal1 ;"]
+        elif ant:
+            out.append(f"    ANTENNADIFFAREA {ant[1]:.4f} LAYER Metal1 ;")
         if net in POWER:
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")

@@ -1,0 +1,220 @@
+"""Build one small cell: place, fix the device geometry on the grid, route, draw, add pin access."""
+from __future__ import annotations
+
+import klayout.db as db
+
+from .. import KeddunError
+from ..layout import HEIGHT, POWER, SITE, Built, Cell, RoutingError
+from ..netlist import Mos
+from . import antenna, draw, pins, place, route
+from .route import M1, PO, Grid
+from .rules import G, Template, template
+
+SPREADS = (0, 1, 2)    # extra nodes between columns when a placement does not route
+
+
+def _row_frames(T: Template, P: place.Placement):
+    """Row y frames: NMOS bottom-aligned, PMOS top-aligned, each moved (at most a few nodes) so
+    that every contacted diffusion has a grid node for its Cont column."""
+    R = T.R
+    end = R.cnt // 2 + R.cnt_act
+
+    def widths(row):
+        out = []
+        for d in P.diffs:
+            if d.row == row and d.contacted:
+                out.append(min(w for w in d.w if w))
+        return out
+
+    def fits(y0, y1):
+        lo, hi = y0 + end, y1 - end
+        return -(-lo // G) * G <= hi
+
+    nw = widths("n")
+    base = T.n_y0
+    while nw and not all(fits(base, base + w) for w in nw):
+        base += 5
+    pw = widths("p")
+    top = T.p_y1
+    while pw and not all(fits(top - w, top) for w in pw):
+        top -= 5
+    for c in P.cols:
+        if c.n and base + c.n.w > T.n_ymax:
+            raise KeddunError(f"NMOS {c.n.name} W={c.n.w} nm does not fit the row")
+        if c.p and top - c.p.w < T.p_ymin:
+            raise KeddunError(f"PMOS {c.p.name} W={c.p.w} nm does not fit the row")
+    return {"n": lambda w: (base, base + w), "p": lambda w: (top - w, top)}
+
+
+def _cont_nodes(y0, y1, R, row):
+    end = R.cnt // 2 + R.cnt_act
+    js = [j for j in range(0, HEIGHT // G + 1) if y0 + end <= j * G <= y1 - end]
+    a, b = js[0::2], js[1::2]
+    if row == "p":
+        a, b = js[::-1][0::2], js[::-1][1::2]
+    return sorted(a if len(a) >= len(b) else b)
+
+
+def _fixed(T: Template, P: place.Placement, rows, W):
+    """Activ of rings and devices, gate poly, diffusion contacts, pre-occupied nodes, terminals."""
+    R = T.R
+    probe = Cell("probe")
+    draw.rails_and_rings(probe, T, W)
+    draw.devices(probe, T, P, rows)
+    activ = _boxes(probe, "Activ")
+    ny = HEIGHT // G + 1        # the top node row overlaps the VDD rail
+    fixed = {"m1": [("VSS", (0, -T.rail_half, W, T.rail_half)),
+                    ("VDD", (0, HEIGHT - T.rail_half, W, HEIGHT + T.rail_half))],
+             "poly": [], "conts": [], "pre": [], "terms": {}}
+    for d in P.diffs:
+        if not d.contacted:
+            continue
+        ws = [w for w in d.w if w]
+        y0, y1 = rows[d.row](min(ws))
+        js = _cont_nodes(y0, y1, R, d.row)
+        if not js:
+            raise KeddunError(f"no contact room in {d.row} diffusion {d.net}")
+        for j in js:
+            fixed["conts"].append((d.x * G - R.cnt // 2, j * G - R.cnt // 2,
+                                   d.x * G + R.cnt // 2, j * G + R.cnt // 2))
+        lo, hi = js[0] - 1, js[-1] + 1
+        if d.net == "VSS":
+            lo = 0
+        if d.net == "VDD":
+            hi = ny - 1
+        nodes = {(M1, (d.x, j)) for j in range(lo, hi + 1)}
+        fixed["pre"] += [(d.net, s) for s in nodes]
+        if d.net not in POWER:
+            fixed["terms"].setdefault(d.net, []).append(nodes)
+    for c in P.cols:
+        for row in ("n", "p"):
+            dv = getattr(c, row)
+            if dv is None:
+                continue
+            y0, y1 = rows[row](dv.w)
+            x = c.x * G
+            if row == "n":
+                jt = -(-(y1 + R.gat_end) // G)
+                box = (x - R.gat_l // 2, y0 - R.gat_end, x + R.gat_l // 2, jt * G + R.gat_l // 2)
+            else:
+                jt = (y0 - R.gat_end) // G
+                box = (x - R.gat_l // 2, jt * G - R.gat_l // 2, x + R.gat_l // 2, y1 + R.gat_end)
+            fixed["poly"].append((dv.g, box))
+            fixed["pre"].append((dv.g, (PO, (c.x, jt))))
+            if dv.g in POWER:
+                raise KeddunError(f"{dv.name}: gate on a rail ({dv.g}) is not drawn by this generator")
+            fixed["terms"].setdefault(dv.g, []).append({(PO, (c.x, jt))})
+    return activ, fixed, ny
+
+
+def _boxes(c: Cell, layer):
+    reg = db.Region(c.top.shapes(c.li[layer])).merged()
+    out = []
+    for poly in reg.each():
+        for tz in poly.decompose_trapezoids():
+            b = tz.bbox()
+            out.append((b.left, b.bottom, b.right, b.top))
+    return out
+
+
+def _self_check(c: Cell, R) -> list[str]:
+    """Metal1 and GatPoly width/space/notch/area on the drawn cell (the kit DRC signs off; this
+    only rejects a routing early so that the next net order is tried)."""
+    bad = []
+    for layer, w, sp, area in (("Metal1", R.m1_w, R.m1_sp, R.m1_area),
+                               ("GatPoly", R.gat_l, R.gat_sp, R.raw["Gat_e"])):
+        reg = db.Region(c.top.shapes(c.li[layer])).merged()
+        if not reg.space_check(sp).is_empty() or not reg.notch_check(sp).is_empty():
+            bad.append(f"{layer} space")
+        if not reg.width_check(w).is_empty():
+            bad.append(f"{layer} width")
+        for p in reg.each():
+            if p.area() < area * 1e6 - 1:
+                bad.append(f"{layer} area {p.area() / 1e6:.3f}")
+    return bad
+
+
+def _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err):
+    """Route with the given pin bars; the first net order that draws clean wins."""
+    R = T.R
+    m1 = fixed["m1"] + [(n, bx) for n, bx in sorted(bars.items())]
+    base = Grid(W // G + 1, ny, R, W, m1, fixed["poly"], activ, fixed["conts"])
+    base.prepare()
+    terms = {n: list(t) for n, t in fixed["terms"].items()}
+    for n, bx in bars.items():
+        t = pins.bar_terminal(base, n, bx)
+        if not t:
+            return None, "pin bar unreachable"
+        terms.setdefault(n, []).append(t)
+
+    def fresh():
+        g = Grid(base.nx, base.ny, R, W, base.m1_fixed, base.po_fixed, base.activ, base.conts)
+        g._m1_block, g._po_block, g._via_block = base._m1_block, base._po_block, base._via_block
+        for net, (layer, n) in fixed["pre"]:
+            g.take(layer, n, net)
+        return g
+
+    for g in route.route_all(fresh, terms, set(ports), tries=12):
+        c = Cell(name)
+        draw.rails_and_rings(c, T, W)
+        draw.devices(c, T, P, rows)
+        draw.cut_psd_hole(c, T, W)
+        for bx in fixed["conts"]:
+            c.box("Cont", *bx)
+        draw.grid_shapes(c, g, fixed["poly"])
+        for bx in bars.values():
+            c.box("Metal1", *bx)
+        bad = _self_check(c, R)
+        if bad:
+            err = ", ".join(sorted(set(bad)))
+            continue
+        c.merge()
+        b = Built(c, W)
+        pins.label(c, b, g, ports, bars, T)
+        b.direction = {p: ("INPUT" if p in inputs else "OUTPUT") for p in ports if p not in POWER}
+        b.access = {n: pins.access_points(bx) for n, bx in bars.items()}
+        b.placement = P
+        b.generator = "gen"
+        outputs = {p for p in ports if p not in POWER and p not in inputs}
+        b.antenna = antenna.areas(b, inputs, outputs)
+        return b, err
+    return None, err or "no routing"
+
+
+def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
+    T = template(R)
+    ns, ps = place.devices(mos, R)
+    cols = place.order(place.pair(ns, ps), set(ports))
+    inputs = {t.g for t in mos} & set(ports)
+    err = "no placement"
+    for spread in SPREADS:
+        for extra in (0, 1, 2):
+            P = place.place([place.Column(c.g, c.n, c.p) for c in cols], T, set(ports), spread)
+            W = P.width + extra * SITE
+            P.width = W
+            rows = _row_frames(T, P)
+            activ, fixed, ny = _fixed(T, P, rows, W)
+
+            base = Grid(W // G + 1, ny, R, W, fixed["m1"], fixed["poly"], activ, fixed["conts"])
+            for bars in pins.plans(base, fixed["terms"], fixed["pre"], ports):
+                b, err = _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err)
+                if b is not None:
+                    return b
+    raise RoutingError(f"{name}: the small-cell generator found no clean routing ({err})")
+
+
+def build_filler(name: str, sites: int, R) -> Built:
+    """TAP / FILLn: rails and tap rings (with Cont under each rail in every site), no devices."""
+    T = template(R)
+    W = sites * SITE
+    c = Cell(name)
+    draw.rails_and_rings(c, T, W, devices=False)
+    c.merge()
+    b = Built(c, W)
+    b.generator = "gen"
+    for net, y in (("VSS", 0), ("VDD", HEIGHT)):
+        bx = (0, y - T.rail_half, W, y + T.rail_half)
+        c.box("Metal1.pin", *bx)
+        c.text("Metal1.text", net, W // 2, y)
+        b.pins[net] = [bx]
+    return b

@@ -1,0 +1,140 @@
+"""Checks the kit DRC does not make, read from a drawn layout (a layout.Built or a GDS file).
+
+- metal_above: drawn metal/via layers above the one a cell may use (small cells: Metal1 only);
+- rail_keepout: any metal or via above Metal1 within 0.50 um of a rail's centre line (so a power
+  strap's via stack can land anywhere on a rail) -- this one applies to every cell;
+- access: signal pins with fewer than two on-grid Via1 access points inside their Metal1;
+- rings: the ntap ring around the PMOS and the ptap ring around the NMOS are closed;
+- antenna: every signal pin of a LEF macro carries its antenna entry.
+"""
+from __future__ import annotations
+
+import re
+
+import klayout.db as db
+
+from ..layout import HEIGHT, L, POWER
+from .pins import PITCH_X, PITCH_Y
+
+ABOVE_M1 = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+            "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+# layers klayout.layout.L does not list (GDS numbers of the kit's layers_def.drc)
+EXTRA = {"Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+         "TopVia2": (133, 0), "TopMetal2": (134, 0)}
+KEEPOUT = 500      # nm from a rail's centre line (issue 16)
+
+
+def _layer(top, name):
+    ly = top.layout()
+    ln, dt = L.get(name) or EXTRA[name]
+    li = ly.find_layer(ln, dt)
+    return None if li is None else db.Region(top.begin_shapes_rec(li)).merged()
+
+
+def top_of(x):
+    """A layout.Built, a layout.Cell or a GDS path -> its top cell."""
+    if hasattr(x, "cell"):
+        return x.cell.top
+    if hasattr(x, "top"):
+        return x.top
+    ly = db.Layout()
+    ly.read(str(x))
+    return ly.top_cell()
+
+
+def metal_above(x, highest: str = "Metal1") -> list[str]:
+    """Layers above `highest` that carry shapes."""
+    top = top_of(x)
+    order = ("Metal1",) + ABOVE_M1
+    banned = order[order.index(highest) + 1:]
+    return [n for n in banned if (r := _layer(top, n)) is not None and not r.is_empty()]
+
+
+def rail_keepout(x) -> list[str]:
+    """'LAYER at y=...' for every shape above Metal1 closer than KEEPOUT to y=0 or y=HEIGHT."""
+    top = top_of(x)
+    bb = top.bbox()
+    out = []
+    for n in ABOVE_M1:
+        r = _layer(top, n)
+        if r is None or r.is_empty():
+            continue
+        for y in (0, HEIGHT):
+            band = db.Region(db.Box(bb.left - 1, y - KEEPOUT + 1, bb.right + 1, y + KEEPOUT - 1))
+            hit = r & band
+            if not hit.is_empty():
+                b = hit.bbox()
+                out.append(f"{n} {b.top - y if b.top < y else b.bottom - y:+d} nm from the rail at "
+                           f"y={y / 1000:.2f} um (x {b.left / 1000:.2f}..{b.right / 1000:.2f})")
+    return out
+
+
+def access(built, R) -> dict[str, int]:
+    """Signal pin -> number of track crossings (x = k * 0.48, y = k * 0.42 um) where a Via1 with
+    its Metal1 enclosures (0.21 x 0.29 um, either way) lies inside the pin's drawn Metal1."""
+    from ..lef import net_metal
+    pins, _ = net_metal(built)
+    a = R.v1 // 2 + R.v1_m1
+    e = R.v1 // 2 + R.v1_m1_end
+    out = {}
+    for net, lay in pins.items():
+        if net in POWER:
+            continue
+        reg = db.Region([db.Box(*b) for b in lay["Metal1"]]).merged()
+        bb = reg.bbox()
+        n = 0
+        for x in range(-(-bb.left // PITCH_X) * PITCH_X, bb.right + 1, PITCH_X):
+            for y in range(-(-bb.bottom // PITCH_Y) * PITCH_Y, bb.top + 1, PITCH_Y):
+                for wx, wy in ((a, e), (e, a)):
+                    if (db.Region(db.Box(x - wx, y - wy, x + wx, y + wy)) - reg).is_empty():
+                        n += 1
+                        break
+        out[net] = n
+    return out
+
+
+def short_access(built, R) -> list[str]:
+    """Signal pins with fewer than two access points (the `keddun cell` pin check)."""
+    return sorted(p for p, n in access(built, R).items() if n < 2)
+
+
+def rings(x) -> list[str]:
+    """Problems with the tap rings: a device Activ not inside a hole of its well's tap ring, or
+    (a cell of two sites or more) a ring without a hole."""
+    top = top_of(x)
+    act, psd, nw = (_layer(top, n) for n in ("Activ", "pSD", "NWell"))
+    gate = _layer(top, "GatPoly") & act
+    psd = psd if psd is not None else db.Region()
+    nw = nw if nw is not None else db.Region()
+    dev = act.interacting(gate)
+    taps = act - dev
+    out = []
+    for kind, ring, devs in (("ntap", (taps & nw) - psd, dev & nw),
+                             ("ptap", (taps & psd) - nw, dev - nw)):
+        holes = db.Region()
+        for p in ring.each():
+            for h in range(p.holes()):
+                holes.insert(db.Polygon(list(p.each_point_hole(h))))
+        loose = devs - holes
+        if not loose.is_empty():
+            b = loose.bbox()
+            out.append(f"{kind} ring open: device Activ at x {b.left / 1000:.2f}..{b.right / 1000:.2f}"
+                       f" y {b.bottom / 1000:.2f}..{b.top / 1000:.2f} um is not enclosed")
+        if devs.is_empty() and top.bbox().width() >= 2 * PITCH_X and holes.is_empty():
+            out.append(f"{kind} ring open: no closed ring")
+    return out
+
+
+def antenna_missing(lef_text: str, name: str, inputs, outputs) -> list[str]:
+    """Signal pins of MACRO name without ANTENNAGATEAREA (inputs) / ANTENNADIFFAREA (outputs)."""
+    m = re.search(rf"^MACRO {re.escape(name)}\b(.*?)^END {re.escape(name)}\b", lef_text, re.S | re.M)
+    if not m:
+        return [f"no MACRO {name}"]
+    body = m.group(1)
+    out = []
+    for pins, key in ((inputs, "ANTENNAGATEAREA"), (outputs, "ANTENNADIFFAREA")):
+        for p in pins:
+            pm = re.search(rf"^  PIN {re.escape(p)}\n(.*?)^  END {re.escape(p)}\n", body, re.S | re.M)
+            if not pm or not re.search(rf"{key} [0-9.]+ LAYER Metal1 ;", pm.group(1)):
+                out.append(f"{p}: no {key}")
+    return out

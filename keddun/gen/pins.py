@@ -1,0 +1,122 @@
+"""Pin access: every signal pin gets Metal1 where a Via1 fits on the block's routing grid.
+
+An access point is a crossing of a Metal2 track (x = k * 0.48 um) and a Metal1 track
+(y = k * 0.42 um) where a Via1 with the kit's Metal1 enclosures (V1.c on two sides, V1.c1 on the
+other two: 0.21 x 0.29 um, either way round) lies inside the pin's Metal1. The routed wires are
+0.16 um wide, so every signal pin gets a bar 0.21 um wide on one Metal2 track, long enough for two
+such crossings, placed before routing (as fixed Metal1 of its net, which keeps the other nets'
+wires M1.b away) and then reached by the router like any other terminal.
+"""
+from __future__ import annotations
+
+import itertools
+
+import klayout.db as db
+
+from ..layout import HEIGHT, POWER
+from .route import M1, Grid, node_box, rect_dist
+from .rules import G
+
+PITCH_X, PITCH_Y = 480, 420     # the block's Metal2 / Metal1 track pitches (tech/keddun_tall_tracks.tcl)
+
+
+def via_box(R, x, y, vertical: bool):
+    a = R.v1 // 2 + R.v1_m1
+    b = R.v1 // 2 + R.v1_m1_end
+    return (x - a, y - b, x + a, y + b) if vertical else (x - b, y - a, x + b, y + a)
+
+
+def net_boxes(g: Grid, net: str, half: int):
+    """Node squares and bars of one net on Metal1 (as grid_shapes draws them)."""
+    occ = g.occ[M1]
+    out = []
+    for (i, j), n in occ.items():
+        if n != net:
+            continue
+        x, y = i * G, j * G
+        out.append((x - half, y - half, x + half, y + half))
+        if occ.get((i + 1, j)) == net:
+            out.append((x - half, y - half, x + G + half, y + half))
+        if occ.get((i, j + 1)) == net:
+            out.append((x - half, y - half, x + half, y + G + half))
+        if all(occ.get(m) == net for m in ((i + 1, j), (i, j + 1), (i + 1, j + 1))):
+            out.append((x - half, y - half, x + G + half, y + G + half))
+    return out
+
+
+def _overlap(a, b) -> bool:
+    return min(a[2], b[2]) - max(a[0], b[0]) > 0 and min(a[3], b[3]) - max(a[1], b[1]) > 0
+
+
+def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12):
+    """Pin bars chosen before routing: for every signal port one Metal1 bar on a Metal2 track
+    (x = k * 0.48 um), 0.21 um wide (Via1 + V1.c), spanning two Metal1 tracks with the V1.c1 end
+    caps: two access points in one rectangle. Yields {net: bar box} in order of preference:
+    the track nearest the net's own terminals, the middle of the cell (where only the gate and
+    output wires cross between the halves) first."""
+    R = g.R
+    half = R.m1_w // 2
+    sig = [p for p in ports if p not in POWER]
+    a = R.v1 // 2 + R.v1_m1
+    b = R.v1 // 2 + R.v1_m1_end
+    fixed = [(n, node) for n, (layer, node) in pre if layer == M1]
+    opts = {}
+    for net in sig:
+        xs = [nd[1][0] * G for t in terms.get(net, []) for nd in t]
+        nat = sum(xs) / len(xs) if xs else g.width / 2
+        cand = []
+        for k in range(1, g.width // PITCH_X + 1):
+            px = k * PITCH_X
+            if px - a < R.edge_m1 or px + a > g.width - R.edge_m1:
+                continue
+            for m in (5, 4, 6, 3, 7):
+                box = (px - a, m * PITCH_Y - b, px + a, (m + 1) * PITCH_Y + b)
+                if any(rect_dist(box, node_box(nd, half)) < R.m1_sp
+                       for n, nd in fixed if n != net):
+                    continue
+                cand.append((abs(px - nat) + 60 * abs(m - 5), box))
+        opts[net] = [bx for _, bx in sorted(cand)][:4]
+    seen = 0
+    for combo in itertools.product(*(range(len(opts[n])) for n in sig)):
+        boxes = {n: opts[n][k] for n, k in zip(sig, combo)}
+        if any(rect_dist(boxes[x], boxes[y]) < R.m1_sp for x, y in itertools.combinations(sig, 2)):
+            continue
+        yield boxes
+        seen += 1
+        if seen >= limit:
+            return
+
+
+def bar_terminal(g: Grid, net: str, box) -> set:
+    """Grid nodes of `net` whose Metal1 square overlaps the bar (the router must reach one)."""
+    half = g.R.m1_w // 2
+    out = set()
+    for i in range(g.nx):
+        for j in range(g.ny):
+            if _overlap(node_box((i, j), half), box) and not (g._m1_block[(i, j)] - {net}):
+                out.add((M1, (i, j)))
+    return out
+
+
+def access_points(box) -> list:
+    """The (x, y) track crossings inside a bar."""
+    x = (box[0] + box[2]) // 2
+    return [(x, y) for y in range(0, HEIGHT + 1, PITCH_Y) if box[1] < y < box[3]]
+
+
+def label(c, b, g: Grid, ports: list, got: dict, T):
+    """Metal1 pin shapes and labels: the patches of each signal pin, the rails for VDD/VSS."""
+    W = b.width
+    for net, y in (("VSS", 0), ("VDD", HEIGHT)):
+        bx = (0, y - T.rail_half, W, y + T.rail_half)
+        c.box("Metal1.pin", *bx)
+        c.text("Metal1.text", net, W // 2, y)
+        b.pins[net] = [bx]
+    for net, B in sorted(got.items()):
+        c.box("Metal1.pin", *B)
+        b.pins.setdefault(net, []).append(B)
+    for net in b.pins:
+        if net in POWER:
+            continue
+        B = b.pins[net][0]
+        c.text("Metal1.text", net, (B[0] + B[2]) // 2, (B[1] + B[3]) // 2)

@@ -1,0 +1,230 @@
+"""Placement: P and N rows with shared gate columns, ordered for diffusion sharing.
+
+Devices are paired into gate columns (the NMOS and PMOS driven by the same net share one column,
+as in the kit's cells). The column order is searched exhaustively (all permutations up to
+MAX_PERM columns); for each order the orientation of every device (which diffusion faces left) is
+chosen by dynamic programming per row, so the search is exact for Euler-trail sharing: the cost
+is the cell width the order needs, then the number of diffusion breaks.
+
+All x positions are in routing-grid nodes (rules.G = 0.17 um): a contacted shared diffusion is two
+nodes from each gate (Cont to gate >= Cnt.f, Metal1 strip two Metal1 pitches from the next
+column's), an uncontacted one puts the gates two nodes apart (GatPoly space Gat.b), a break
+is seven nodes (Cont, Activ end, Act.b, Activ, Cont).
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+
+from .. import KeddunError
+from ..layout import POWER
+from ..netlist import Mos
+from .rules import G, Template, up
+
+MAX_PERM = 8          # columns searched exhaustively (8! = 40320 orders)
+STEP_CONTACT = 4      # nodes gate -> gate across a contacted shared diffusion
+STEP_SERIES = 2       # nodes gate -> gate across an uncontacted one
+STEP_BREAK = 7        # nodes gate -> gate across a diffusion break
+
+
+@dataclass
+class Dev:
+    name: str
+    kind: str        # 'n' | 'p'
+    g: str
+    l: str           # left diffusion net
+    r: str           # right diffusion net
+    w: int           # nm
+
+    def flipped(self) -> "Dev":
+        return Dev(self.name, self.kind, self.g, self.r, self.l, self.w)
+
+
+@dataclass
+class Column:
+    g: str
+    n: Dev | None = None
+    p: Dev | None = None
+    x: int = 0       # gate centre, grid nodes
+
+
+@dataclass
+class Diff:
+    """A diffusion region of one row: a contact column (or an uncontacted series node)."""
+    row: str
+    net: str
+    x: int                      # grid node of its contact column (or the midpoint if none)
+    contacted: bool
+    w: tuple[int, int]          # the Activ widths on its left and right (0 = row end)
+
+
+@dataclass
+class Placement:
+    cols: list[Column]
+    diffs: list[Diff] = field(default_factory=list)
+    width: int = 0              # nm, a multiple of the site
+    breaks: int = 0
+
+
+def devices(mos: list[Mos], R) -> tuple[list[Dev], list[Dev]]:
+    ns, ps = [], []
+    for t in mos:
+        lch = round(t.l * 1e9)
+        if lch != R.gat_l:
+            raise KeddunError(f"{t.name}: L={lch} nm; the generator draws only L={R.gat_l} nm")
+        w = round(t.w * 1e9)
+        if w % 5:
+            raise KeddunError(f"{t.name}: W={w} nm is off the 5 nm grid")
+        for k in range(t.ng * t.m):
+            d = Dev(f"{t.name}.{k}", t.kind, t.g, t.s, t.d, w)
+            (ns if t.kind == "n" else ps).append(d)
+    return ns, ps
+
+
+def pair(ns: list[Dev], ps: list[Dev]) -> list[Column]:
+    """One column per NMOS, with a PMOS of the same gate net when there is one left."""
+    cols, pool = [], list(ps)
+    for n in ns:
+        mate = next((p for p in pool if p.g == n.g), None)
+        if mate:
+            pool.remove(mate)
+        cols.append(Column(n.g, n, mate))
+    # the gates cross between the halves on Metal1, so an NMOS and a PMOS on different gate nets
+    # may share an x column too; pair the leftovers that touch a common diffusion net first
+    lone = [c for c in cols if c.p is None]
+    for c in lone:
+        if not pool:
+            break
+        mate = max(pool, key=lambda p: len({p.l, p.r} & {c.n.l, c.n.r} - set(POWER)))
+        pool.remove(mate)
+        c.p = mate
+    return cols + [Column(p.g, None, p) for p in pool]
+
+
+def _needs_contact(net: str, count: dict) -> bool:
+    """A diffusion net needs a contact unless it is an internal series node seen exactly twice."""
+    return net in POWER or count.get(net, 0) != 2
+
+
+def _row_dp(devs: list[Dev | None], count: dict, ports: set) -> tuple[int, list]:
+    """Orient every device of one row (None = empty slot) to minimise the gaps; returns
+    (total gap in nodes, oriented devices). Gap between slots k-1 and k: see STEP_*."""
+    INF = 10 ** 9
+    # state: orientation of the last device; value (cost, choice list)
+    states = {None: (0, [])}
+    for d in devs:
+        new = {}
+        for prev, (c, ch) in states.items():
+            opts = [None] if d is None else ([d] if d.l == d.r else [d, d.flipped()])
+            for o in opts:
+                step = 0
+                if ch and ch[-1] is not None and o is not None:
+                    a = ch[-1]
+                    if a.r == o.l:
+                        step = STEP_CONTACT if _contacted(a, o, count, ports) else STEP_SERIES
+                    else:
+                        step = STEP_BREAK
+                elif ch and o is not None:
+                    step = STEP_BREAK
+                key = None if o is None else (o.l, o.r)
+                cand = (c + step, ch + [o])
+                if key not in new or cand[0] < new[key][0]:
+                    new[key] = cand
+        states = new
+    best = min(states.values(), key=lambda v: v[0]) if states else (INF, [])
+    return best
+
+
+def net_count(cols: list[Column]) -> dict[str, int]:
+    """Terminals per net (a gate counts twice: a gate net is never a bare series node)."""
+    count: dict[str, int] = {}
+    for c in cols:
+        for d in (c.n, c.p):
+            if d:
+                for net in (d.l, d.r):
+                    count[net] = count.get(net, 0) + 1
+                count[d.g] = count.get(d.g, 0) + 2
+    return count
+
+
+def _spread(devs: list, count: dict) -> int:
+    """Routing burden of a row: every extra contact region of a signal net must be joined
+    across the wires in between (Metal1 cannot cross Metal1)."""
+    seen: dict[str, int] = {}
+    for k, d in enumerate(devs):
+        if d is None:
+            continue
+        for net in (d.l, d.r):
+            if net not in POWER and _needs_contact(net, count):
+                seen.setdefault(net, set()).add((k, net == d.r))
+    return sum(len(v) - 1 for v in seen.values())
+
+
+def order(cols: list[Column], ports: set) -> list[Column]:
+    count = net_count(cols)
+    best = None
+    n = len(cols)
+    perms = itertools.permutations(range(n)) if n <= MAX_PERM else [tuple(range(n))]
+    for perm in perms:
+        seq = [cols[i] for i in perm]
+        if n > 1 and perm[0] > perm[-1]:
+            continue                       # a mirror image costs the same
+        cn, on = _row_dp([c.n for c in seq], count, ports)
+        cp, op = _row_dp([c.p for c in seq], count, ports)
+        key = (max(cn, cp), _spread(on, count) + _spread(op, count), cn + cp)
+        if best is None or key < best[0]:
+            best = (key, [Column(c.g, a, b) for c, a, b in zip(seq, on, op)])
+    return best[1]
+
+
+def _contacted(a: Dev, b: Dev, count: dict, ports: set) -> bool:
+    """Shared diffusion between a and b needs a contact column (and so 4 nodes)."""
+    return _needs_contact(a.r, count) or a.w != b.w or a.r in ports
+
+
+def place(cols: list[Column], T: Template, ports: set, spread: int = 0) -> Placement:
+    """Gate x positions (grid nodes) and the diffusion regions; spread adds nodes between columns
+    (a retry when the routing does not fit)."""
+    count = net_count(cols)
+    R = T.R
+    # first gate: the row's end contact 2 nodes left of it, its Activ 150 nm beyond the contact
+    end = R.cnt // 2 + R.cnt_act
+    first = -(-(T.act_in + end) // G) + 2
+    last: dict = {"n": None, "p": None}        # row -> (x, dev, column index)
+    diffs, breaks, x = [], 0, first
+    for k, c in enumerate(cols):
+        if k:
+            x = cols[k - 1].x + STEP_SERIES + spread
+            for row in ("n", "p"):
+                d, prev = getattr(c, row), last[row]
+                if d is None or prev is None:
+                    continue
+                px, pd, pk = prev
+                if pk == k - 1 and pd.r == d.l:
+                    s = STEP_CONTACT if _contacted(pd, d, count, ports) else STEP_SERIES
+                else:
+                    s = STEP_BREAK
+                x = max(x, px + s + spread)
+        c.x = x
+        for row in ("n", "p"):
+            d, prev = getattr(c, row), last[row]
+            if d is None:
+                continue
+            if prev is not None and prev[2] == k - 1 and prev[1].r == d.l:
+                pd = prev[1]
+                diffs.append(Diff(row, d.l, (prev[0] + x) // 2, _contacted(pd, d, count, ports),
+                                  (pd.w, d.w)))
+            else:
+                if prev is not None:
+                    diffs.append(Diff(row, prev[1].r, prev[0] + 2, True, (prev[1].w, 0)))
+                    breaks += 1
+                diffs.append(Diff(row, d.l, x - 2, True, (0, d.w)))
+            last[row] = (x, d, k)
+    for row in ("n", "p"):
+        if last[row]:
+            px, pd, _ = last[row]
+            diffs.append(Diff(row, pd.r, px + 2, True, (pd.w, 0)))
+    right = max(d.x for d in diffs) * G + end + T.act_in
+    from ..layout import SITE
+    width = -(-right // SITE) * SITE
+    return Placement(cols, diffs, width, breaks)
