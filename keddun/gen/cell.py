@@ -1,6 +1,8 @@
 """Build one small cell: place, fix the device geometry on the grid, route, draw, add pin access."""
 from __future__ import annotations
 
+import os
+
 import klayout.db as db
 
 from .. import KeddunError
@@ -11,6 +13,7 @@ from .route import M1, PO, Grid
 from .rules import G, Template, template
 
 SPREADS = (0, 1, 2)    # extra nodes between columns when a placement does not route
+ORDERS = 3             # column orders tried (best first)
 
 
 def _row_frames(T: Template, P: place.Placement):
@@ -65,7 +68,7 @@ def _fixed(T: Template, P: place.Placement, rows, W):
     ny = HEIGHT // G + 1        # the top node row overlaps the VDD rail
     fixed = {"m1": [("VSS", (0, -T.rail_half, W, T.rail_half)),
                     ("VDD", (0, HEIGHT - T.rail_half, W, HEIGHT + T.rail_half))],
-             "poly": [], "conts": [], "pre": [], "terms": {}}
+             "poly": [], "conts": [], "pre": [], "terms": {}, "gates": []}
     for d in P.diffs:
         if not d.contacted:
             continue
@@ -101,6 +104,7 @@ def _fixed(T: Template, P: place.Placement, rows, W):
                 box = (x - R.gat_l // 2, jt * G - R.gat_l // 2, x + R.gat_l // 2, y1 + R.gat_end)
             fixed["poly"].append((dv.g, box))
             fixed["pre"].append((dv.g, (PO, (c.x, jt))))
+            fixed["gates"].append((dv.g, (c.x, jt), 1 if row == "n" else -1))
             if dv.g in POWER:
                 raise KeddunError(f"{dv.name}: gate on a rail ({dv.g}) is not drawn by this generator")
             fixed["terms"].setdefault(dv.g, []).append({(PO, (c.x, jt))})
@@ -117,7 +121,7 @@ def _boxes(c: Cell, layer):
     return out
 
 
-def _self_check(c: Cell, R) -> list[str]:
+def _self_check(c: Cell, R, where: bool = False) -> list[str]:
     """Metal1 and GatPoly width/space/notch/area on the drawn cell (the kit DRC signs off; this
     only rejects a routing early so that the next net order is tried)."""
     bad = []
@@ -125,7 +129,8 @@ def _self_check(c: Cell, R) -> list[str]:
                                ("GatPoly", R.gat_l, R.gat_sp, R.raw["Gat_e"])):
         reg = db.Region(c.top.shapes(c.li[layer])).merged()
         if not reg.space_check(sp).is_empty() or not reg.notch_check(sp).is_empty():
-            bad.append(f"{layer} space")
+            bad.append(f"{layer} space" + (f" {list(reg.space_check(sp).each())[:2]} "
+                                           f"{list(reg.notch_check(sp).each())[:2]}" if where else ""))
         if not reg.width_check(w).is_empty():
             bad.append(f"{layer} width")
         for p in reg.each():
@@ -150,11 +155,12 @@ def _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err):
     def fresh():
         g = Grid(base.nx, base.ny, R, W, base.m1_fixed, base.po_fixed, base.activ, base.conts)
         g._m1_block, g._po_block, g._via_block = base._m1_block, base._po_block, base._via_block
+        g._m1_near = base._m1_near
         for net, (layer, n) in fixed["pre"]:
             g.take(layer, n, net)
         return g
 
-    for g in route.route_all(fresh, terms, set(ports), tries=12):
+    for g in route.route_all(fresh, terms, set(ports), fixed["gates"], tries=8):
         c = Cell(name)
         draw.rails_and_rings(c, T, W)
         draw.devices(c, T, P, rows)
@@ -165,6 +171,9 @@ def _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err):
         for bx in bars.values():
             c.box("Metal1", *bx)
         bad = _self_check(c, R)
+        if bad and os.environ.get("KEDDUN_GEN_DEBUG"):
+            c.write(f"{os.environ['KEDDUN_GEN_DEBUG']}/{name}_reject.gds")
+            print(name, bad, _self_check(c, R, where=True))
         if bad:
             err = ", ".join(sorted(set(bad)))
             continue
@@ -184,11 +193,11 @@ def _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err):
 def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
     T = template(R)
     ns, ps = place.devices(mos, R)
-    cols = place.order(place.pair(ns, ps), set(ports))
+    candidates = place.orders(place.pair(ns, ps), set(ports), ORDERS)
     inputs = {t.g for t in mos} & set(ports)
     err = "no placement"
-    for spread in SPREADS:
-        for extra in (0, 1, 2):
+    for spread, extra, cols in ((s, e, c) for s in SPREADS for e in (0, 1) for c in candidates):
+        if True:
             P = place.place([place.Column(c.g, c.n, c.p) for c in cols], T, set(ports), spread)
             W = P.width + extra * SITE
             P.width = W
@@ -196,7 +205,7 @@ def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
             activ, fixed, ny = _fixed(T, P, rows, W)
 
             base = Grid(W // G + 1, ny, R, W, fixed["m1"], fixed["poly"], activ, fixed["conts"])
-            for bars in pins.plans(base, fixed["terms"], fixed["pre"], ports):
+            for bars in pins.plans(base, fixed["terms"], fixed["pre"], ports, limit=6):
                 b, err = _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err)
                 if b is not None:
                     return b

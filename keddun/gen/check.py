@@ -120,7 +120,9 @@ def rings(x) -> list[str]:
             b = loose.bbox()
             out.append(f"{kind} ring open: device Activ at x {b.left / 1000:.2f}..{b.right / 1000:.2f}"
                        f" y {b.bottom / 1000:.2f}..{b.top / 1000:.2f} um is not enclosed")
-        if devs.is_empty() and top.bbox().width() >= 2 * PITCH_X and holes.is_empty():
+        bnd = _layer(top, "prBoundary")
+        width = (bnd.bbox() if bnd is not None and not bnd.is_empty() else top.bbox()).width()
+        if devs.is_empty() and width >= 2 * PITCH_X and holes.is_empty():
             out.append(f"{kind} ring open: no closed ring")
     return out
 

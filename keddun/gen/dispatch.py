@@ -2,6 +2,7 @@
 generator, bigger cells (the latches) still from keddun.layout until they move over."""
 from __future__ import annotations
 
+import sys
 from pathlib import Path
 
 from .. import KeddunError
@@ -30,7 +31,14 @@ def make(name: str, netlist: Path | None, R) -> tuple[layout.Built, str | None]:
     for p in layout.POWER:
         if p not in sub.ports:
             raise KeddunError(f"{name}: port {p} missing (cells use VDD/VSS)")
-    return build(name, sub.ports, sub.mos, R), layout._spice_for_lvs(sub)
+    try:
+        b = build(name, sub.ports, sub.mos, R)
+    except layout.RoutingError as e:
+        # not routed yet by the small-cell generator: the old generator's layout, said loudly
+        # (the Metal1-only and ring checks then name the cell)
+        print(f"keddun cell: {e}; falling back to keddun.layout", file=sys.stderr)
+        return layout.make(name, netlist, R)
+    return b, layout._spice_for_lvs(sub)
 
 
 def uses_gen(name: str, netlist: Path | None = None) -> bool:

@@ -93,7 +93,12 @@ def bar_terminal(g: Grid, net: str, box) -> set:
     out = set()
     for i in range(g.nx):
         for j in range(g.ny):
-            if _overlap(node_box((i, j), half), box) and not (g._m1_block[(i, j)] - {net}):
+            nb = node_box((i, j), half)
+            ox = min(nb[2], box[2]) - max(nb[0], box[0])
+            oy = min(nb[3], box[3]) - max(nb[1], box[1])
+            # a node that only grazes the bar would join it through a neck thinner than M1.a
+            if min(ox, oy) >= half and max(ox, oy) >= 2 * half and \
+                    not (g._m1_block[(i, j)] - {net}):
                 out.add((M1, (i, j)))
     return out
 

@@ -160,9 +160,28 @@ def _spread(devs: list, count: dict) -> int:
     return sum(len(v) - 1 for v in seen.values())
 
 
+def _span(ns: list, ps: list) -> float:
+    """Sum over signal nets of the x span of their gates and diffusions (in columns): every net
+    that spans other columns must cross their wires somewhere."""
+    pos: dict[str, list[float]] = {}
+    for row in (ns, ps):
+        for k, d in enumerate(row):
+            if d is None:
+                continue
+            pos.setdefault(d.g, []).append(k)
+            pos.setdefault(d.l, []).append(k - 0.5)
+            pos.setdefault(d.r, []).append(k + 0.5)
+    return sum(max(v) - min(v) for n, v in pos.items() if n not in POWER)
+
+
 def order(cols: list[Column], ports: set) -> list[Column]:
+    return orders(cols, ports, 1)[0]
+
+
+def orders(cols: list[Column], ports: set, k: int = 3) -> list[list[Column]]:
+    """The k best column orders (width, routing burden, net spans), best first."""
     count = net_count(cols)
-    best = None
+    ranked = []
     n = len(cols)
     perms = itertools.permutations(range(n)) if n <= MAX_PERM else [tuple(range(n))]
     for perm in perms:
@@ -171,10 +190,18 @@ def order(cols: list[Column], ports: set) -> list[Column]:
             continue                       # a mirror image costs the same
         cn, on = _row_dp([c.n for c in seq], count, ports)
         cp, op = _row_dp([c.p for c in seq], count, ports)
-        key = (max(cn, cp), _spread(on, count) + _spread(op, count), cn + cp)
-        if best is None or key < best[0]:
-            best = (key, [Column(c.g, a, b) for c, a, b in zip(seq, on, op)])
-    return best[1]
+        key = (max(cn, cp), _spread(on, count) + _spread(op, count), _span(on, op), cn + cp)
+        ranked.append((key, perm, [Column(c.g, a, b) for c, a, b in zip(seq, on, op)]))
+    ranked.sort(key=lambda t: (t[0], t[1]))
+    out, keys = [], set()
+    for key, _, seq in ranked:
+        if key in keys:
+            continue            # an order that scores the same routes much the same
+        keys.add(key)
+        out.append(seq)
+        if len(out) >= k:
+            break
+    return out
 
 
 def _contacted(a: Dev, b: Dev, count: dict, ports: set) -> bool:

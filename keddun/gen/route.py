@@ -12,7 +12,6 @@ Two same-net nodes touching only at a corner would leave a 10 nm notch: a step m
 from __future__ import annotations
 
 import heapq
-import itertools
 from dataclasses import dataclass, field
 
 from .rules import G
@@ -20,6 +19,8 @@ from .rules import G
 M1, PO = "Metal1", "GatPoly"
 COST = {M1: 1, PO: 3}
 VIA_COST = 6
+POWER_NETS = ("VDD", "VSS")
+ESCAPE_BUDGET = 3000    # via placements tried by escapes() before it gives up
 
 
 def rect_dist(a, b) -> float:
@@ -49,6 +50,7 @@ class Grid:
     _m1_block: dict = field(default_factory=dict)
     _po_block: dict = field(default_factory=dict)
     _via_block: dict = field(default_factory=dict)
+    _m1_near: dict = field(default_factory=dict)      # node -> own fixed Metal1 closer than M1.b
 
     def prepare(self):
         """Blocking sets from the fixed geometry (None in a set = blocked for every net)."""
@@ -62,8 +64,11 @@ class Grid:
                 if x - R.m1_w // 2 < R.edge_m1 or x + R.m1_w // 2 > self.width - R.edge_m1:
                     s.add(None)
                 for net, bx in self.m1_fixed:
-                    if rect_dist(b1, bx) < R.m1_sp:
+                    dd = rect_dist(b1, bx)
+                    if dd < R.m1_sp:
                         s.add(net)
+                    if 0 < dd < R.m1_sp:
+                        self._m1_near.setdefault(n, []).append((net, bx))
                 self._m1_block[n] = s
                 bp = node_box(n, R.gat_l // 2)
                 s = set()
@@ -86,8 +91,11 @@ class Grid:
                 if any(rect_dist(cb, c) < R.cnt_sp for c in self.conts):
                     s.add(None)
                 for net, bx in self.po_fixed:
-                    if rect_dist(pad, bx) < R.gat_sp:
+                    dd = rect_dist(pad, bx)
+                    if dd < R.gat_sp:
                         s.add(net)
+                    if 0 < dd < R.gat_sp and (bx[0] + bx[2]) // 2 != x:
+                        s.add("!" + net)    # the pad would leave a notch beside its own gate
                 self._via_block[n] = s
 
     def inside(self, n):
@@ -102,6 +110,20 @@ class Grid:
             return False
         occ = self.occ[layer]
         i, j = n
+        if layer == M1:
+            # beside its own pin bar a node leaves a notch, unless it continues a wire that
+            # overlaps the bar in line (the wire between fills the gap)
+            h = self.R.m1_w // 2
+            for fnet, bx in self._m1_near.get(n, ()):
+                if fnet != net:
+                    continue
+                if pred is None:
+                    return False
+                if rect_dist(node_box(pred, h), bx) == 0:
+                    continue
+                ahead = (2 * i - pred[0], 2 * j - pred[1])      # heading straight into the bar
+                if rect_dist(node_box(ahead, h), bx) > 0:
+                    return False
         for di in (-1, 0, 1):
             for dj in (-1, 0, 1):
                 o = occ.get((i + di, j + dj))
@@ -109,7 +131,8 @@ class Grid:
                     return False
         if layer == PO:
             for m, vn in self.vias.items():
-                if vn != net and max(abs(m[0] - i), abs(m[1] - j)) <= 2:
+                d = max(abs(m[0] - i), abs(m[1] - j))
+                if d <= 2 and (vn != net or _notch(m, (i, j))):
                     return False
         # a same-net node touching n only at a corner leaves a notch
         for di in (-1, 1):
@@ -129,7 +152,8 @@ class Grid:
             if m != n and max(abs(m[0] - i), abs(m[1] - j)) <= 2:
                 return False
         for m, o in self.occ[PO].items():
-            if o != net and max(abs(m[0] - i), abs(m[1] - j)) <= 2:
+            d = max(abs(m[0] - i), abs(m[1] - j))
+            if d <= 2 and (o != net or _notch(n, m)):
                 return False
         if not self.free(PO, n, net):
             return False
@@ -175,12 +199,16 @@ def _route_one(g: Grid, net: str, terms: list[set]) -> bool:
                 break
             layer, n = s
             steps = []
+            back = _recent(prev, s)
             for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                 m = (n[0] + dx, n[1] + dy)
+                if layer == PO and any(_notch(v, m) for v in back["via"]):
+                    continue
                 if (layer, m) in targets or g.free(layer, m, net, pred=n):
                     steps.append(((layer, m), COST[layer]))
             other = PO if layer == M1 else M1
-            if g.vias.get(n) == net or g.via_free(n, net):
+            if (g.vias.get(n) == net or g.via_free(n, net)) and \
+                    not any(_notch(n, p) for p in back["poly"]):
                 steps.append(((other, n), VIA_COST))
             for t, c in steps:
                 nd = d + c
@@ -205,16 +233,136 @@ def _route_one(g: Grid, net: str, terms: list[set]) -> bool:
     return True
 
 
+def fill_area(g: Grid) -> bool:
+    """Grow every Metal1 island below M1.d (a lone via's 3 nodes: 0.08 um^2) by a node at an end;
+    False if one cannot grow."""
+    need = g.R.m1_area * 1e6
+    occ = g.occ[M1]
+    seen = set()
+    for start in sorted(occ):
+        if start in seen:
+            continue
+        net, comp, todo = occ[start], set(), [start]
+        while todo:
+            n = todo.pop()
+            if n in comp or occ.get(n) != net:
+                continue
+            comp.add(n)
+            todo += [(n[0] + 1, n[1]), (n[0] - 1, n[1]), (n[0], n[1] + 1), (n[0], n[1] - 1)]
+        seen |= comp
+        if any(nn in POWER_NETS for nn in (net,)) or _area(comp, g.R) >= need:
+            continue
+        grown = False
+        for n in sorted(comp, key=lambda n: n[1]):
+            for m in ((n[0], n[1] + 1), (n[0], n[1] - 1)):
+                if m not in comp and g.free(M1, m, net, pred=n):
+                    g.take(M1, m, net)
+                    comp.add(m)
+                    grown = _area(comp, g.R) >= need
+                    break
+            if grown:
+                break
+        if not grown:
+            return False
+    return True
+
+
+def _area(comp: set, R) -> float:
+    """Area of a node set drawn as grid_shapes draws it (nodes + bars), close enough for a column."""
+    w = R.m1_w
+    a = len(comp) * w * w
+    a += sum(w * (G - w) for n in comp if (n[0] + 1, n[1]) in comp)
+    a += sum(w * (G - w) for n in comp if (n[0], n[1] + 1) in comp)
+    return a
+
+
+def _recent(prev: dict, s, depth: int = 6) -> dict:
+    """Vias and poly nodes on the last few steps of the path that reaches state s."""
+    out = {"via": [], "poly": []}
+    for _ in range(depth):
+        p = prev.get(s)
+        if p is None:
+            break
+        if p[1] == s[1] and p[0] != s[0]:
+            out["via"].append(s[1])
+        if s[0] == PO:
+            out["poly"].append(s[1])
+        s = p
+    return out
+
+
 def _owned(g: Grid, term: set, net: str) -> set:
     """The nodes of a reached terminal that the net already holds (a contact strip is held whole
     from the start; of a pin bar's nodes only the one the path ends on)."""
     return {s for s in term if g.occ[s[0]].get(s[1]) == net}
 
 
-def route_all(fresh, nets: dict[str, list[set]], ports: set, tries: int = 40):
+def _notch(v, m) -> bool:
+    """An own poly node two nodes from a pad (0.30 um) leaves a 0.125 um notch beside the pad,
+    unless it continues the pad's row or column (the wire between fills the gap)."""
+    dx, dy = abs(v[0] - m[0]), abs(v[1] - m[1])
+    return max(dx, dy) == 2 and dx != 0 and dy != 0
+
+
+def _escape_options(g: Grid, net: str, t, up: int):
+    """Via positions for one gate terminal t (node on the gate column just past the end cap), with
+    the GatPoly path to them: straight away from the Activ first, then sideways."""
+    x, y = t
+    out = []
+    for dy in range(0, 5):
+        for dx in (0, 1, -1, 2, -2, 3, -3):
+            v = (x + dx, y + up * dy)
+            path = [(x, y + up * k) for k in range(dy + 1)]
+            step = 1 if dx > 0 else -1
+            path += [(x + step * k, y + up * dy) for k in range(1, abs(dx) + 1)]
+            out.append((abs(dx) + dy, v, path))
+    out.sort(key=lambda o: (o[0], o[1]))
+    return [(v, path) for _, v, path in out]
+
+
+def escapes(g: Grid, gates: list, budget: list | None = None) -> bool:
+    """Give every gate terminal (net, node, up) its own poly contact before the nets are routed:
+    the contacts need the most room (pads 0.30 um), and a net routed first could wall a gate in.
+    Depth-first search over the few options of each gate, deterministic."""
+    if not gates:
+        return True
+    budget = [ESCAPE_BUDGET] if budget is None else budget
+    net, t, up = gates[0]
+    for v, path in _escape_options(g, net, t, up):
+        if not all(g.occ[PO].get(n) == net or g.free(PO, n, net) for n in path):
+            continue
+        budget[0] -= 1
+        if budget[0] < 0:
+            return False
+        saved = ({k: dict(d) for k, d in g.occ.items()}, dict(g.vias))
+        for n in path:
+            g.take(PO, n, net)
+        if g.via_free(v, net):
+            g.add_via(v, net)
+            if escapes(g, gates[1:], budget):
+                return True
+        g.occ, g.vias = saved
+    return False
+
+
+def route_all(fresh, nets: dict[str, list[set]], ports: set, gates: list = (), tries: int = 40):
     """Yield routed grids, one per net order that routes (deterministic order of orders)."""
     names = sorted(nets, key=lambda n: (-len(nets[n]), n not in ports, n))
-    for order in itertools.islice(itertools.permutations(names), tries):
+    g0 = fresh()
+    if not escapes(g0, list(gates)):
+        return
+    order, seen = list(names), set()
+    for _ in range(tries):
+        if tuple(order) in seen:
+            break
+        seen.add(tuple(order))
         g = fresh()
-        if all(_route_one(g, n, nets[n]) for n in order):
-            yield g
+        g.occ = {k: dict(d) for k, d in g0.occ.items()}
+        g.vias = dict(g0.vias)
+        failed = next((n for n in order if not _route_one(g, n, nets[n])), None)
+        if failed is None:
+            if fill_area(g):
+                yield g
+            failed = order[-1]
+        # rip up and start again with the net that failed first (it was walled in)
+        order = [failed] + [n for n in order if n != failed]

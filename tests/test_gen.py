@@ -1,0 +1,146 @@
+"""keddun.gen, the small-cell generator: kit DRC/LVS clean cells, and every check of
+keddun.gen.check with a damaged copy that it must catch."""
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from keddun import drc, layout, lef
+from keddun.gen import check, dispatch
+from keddun.gen.cell import build, build_filler
+from keddun.lvs import run_lvs
+from keddun.netlist import parse_file
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def R():
+    return layout.Rules(layout.load_rules())
+
+
+def _gen(name, R, path=None):
+    sub = parse_file(path or CASES / f"{name}.sp").flatten(name)
+    return build(name, sub.ports, sub.mos, R), layout._spice_for_lvs(sub)
+
+
+@pytest.fixture(scope="module")
+def cells(R):
+    out = {"inv_1": _gen("inv_1", R, Path("cells/inv.sp")), "gen_nand2": _gen("gen_nand2", R)}
+    out["FILL2"] = (build_filler("FILL2", 2, R), None)
+    out["TAP"] = (build_filler("TAP", 1, R), None)
+    return out
+
+
+def _copy(b):
+    """A fresh layout.Built whose cell is a copy of b's (damage goes to the copy only)."""
+    c = layout.Cell(b.cell.top.name)
+    c.top.copy_shapes(b.cell.top)
+    nb = layout.Built(c, b.width, pins=dict(b.pins), direction=dict(b.direction))
+    nb.generator = "gen"
+    return nb
+
+
+def test_kit_drc_alone_and_abutted_and_lvs(cells, tmp_path):
+    gds = {}
+    for n, (b, spice) in cells.items():
+        d = tmp_path / n
+        d.mkdir()
+        b.cell.write(d / f"{n}.gds")
+        gds[n] = d / f"{n}.gds"
+        if spice:
+            (d / f"{n}.sp").write_text(spice)
+            v = run_lvs(gds[n], d / f"{n}.sp", n, d / "lvs")
+            assert v.verdict == "match", (n, v.report())
+    res = drc.run_library(gds, tmp_path / "drc")
+    for n, r in res.items():
+        assert r.count == 0, (n, r.report())
+
+
+def test_metal1_only_and_damage(cells):
+    b = cells["inv_1"][0]
+    assert check.metal_above(b) == []
+    bad = _copy(b)
+    bad.cell.box("Metal2", 600, 2000, 800, 2600)
+    assert check.metal_above(bad) == ["Metal2"]
+
+
+def test_rail_keepout_and_damage(cells):
+    b = cells["inv_1"][0]
+    assert check.rail_keepout(b) == []
+    bad = _copy(b)
+    bad.cell.box("Metal2", 600, 300, 800, 900)        # 0.30 um from the VSS rail's centre line
+    hits = check.rail_keepout(bad)
+    assert len(hits) == 1 and hits[0].startswith("Metal2")
+    bad2 = _copy(b)
+    bad2.cell.box("Metal2", 600, 3000, 800, 4600)     # 0.44 um below VDD's centre line
+    assert check.rail_keepout(bad2)
+
+
+def test_two_access_points_and_damage(cells, R):
+    for name in ("inv_1", "gen_nand2"):
+        b = cells[name][0]
+        n = check.access(b, R)
+        assert set(n) == {p for p in b.direction}, n
+        assert min(n.values()) >= 2, (name, n)
+    # damage: cut the input's pin bar down to a plain wire width; it keeps no Via1 point
+    b = cells["inv_1"][0]
+    bad = _copy(b)
+    bar = next(bx for bx in b.pins["A"])
+    li = bad.cell.li["Metal1"]
+    reg = db.Region(bad.cell.top.shapes(li))
+    x0, y0, x1, y1 = bar
+    reg -= db.Region(db.Box(x0, y0, x0 + (x1 - x0) // 2 - 40, y1))
+    reg -= db.Region(db.Box(x0 + (x1 - x0) // 2 + 40, y0, x1, y1))
+    bad.cell.top.shapes(li).clear()
+    bad.cell.top.shapes(li).insert(reg)
+    assert "A" in check.short_access(bad, R)
+
+
+def test_lef_antenna_and_damage(cells, R):
+    b = cells["gen_nand2"][0]
+    text = lef.lef_text(b, "gen_nand2", R)
+    assert check.antenna_missing(text, "gen_nand2", ["A", "B"], ["Y"]) == []
+    assert "SYMMETRY Y ;" in text
+    # gate area of A: one NMOS 0.5 + one PMOS 0.8 um wide, L = 0.13 um
+    assert b.antenna["A"] == ("ANTENNAGATEAREA", pytest.approx((0.5 + 0.8) * 0.13, abs=1e-4))
+    assert b.antenna["Y"][0] == "ANTENNADIFFAREA" and b.antenna["Y"][1] > 0
+    cut = "\n".join(l for l in text.splitlines() if "ANTENNAGATEAREA" not in l or "PIN B" in l)
+    assert check.antenna_missing(cut, "gen_nand2", ["A", "B"], ["Y"]) == ["A: no ANTENNAGATEAREA",
+                                                                          "B: no ANTENNAGATEAREA"]
+
+
+@pytest.mark.parametrize("bar", ["ntap_mid", "ptap_mid", "ntap_side", "ptap_side"])
+def test_rings_closed_and_one_bar_cut(cells, R, bar):
+    from keddun.gen.rules import template
+    T = template(R)
+    b = cells["inv_1"][0]
+    assert check.rings(b) == []
+    assert check.rings(cells["FILL2"][0]) == []
+    bad = _copy(b)
+    x = b.width // 2
+    cut = {"ntap_mid": (x - 100, T.n_mid_bar[0] - 10, x + 100, T.n_mid_bar[1] + 10),
+           "ptap_mid": (x - 100, T.p_mid_bar[0] - 10, x + 100, T.p_mid_bar[1] + 10),
+           "ntap_side": (T.bar_in - 10, 3800, T.bar_in + T.bar_w + 10, 4000),
+           "ptap_side": (T.bar_in - 10, 800, T.bar_in + T.bar_w + 10, 1000)}[bar]
+    li = bad.cell.li["Activ"]
+    reg = db.Region(bad.cell.top.shapes(li)) - db.Region(db.Box(*cut))
+    bad.cell.top.shapes(li).clear()
+    bad.cell.top.shapes(li).insert(reg)
+    got = check.rings(bad)
+    assert got and got[0].startswith(bar[:4]), got
+
+
+def test_dispatch_small_to_gen_big_to_layout():
+    assert dispatch.uses_gen("inv_1") and dispatch.uses_gen("TAP")
+    assert dispatch.uses_gen("cgce2_x2")                # 12 devices
+    assert not dispatch.uses_gen("maj3_x2")             # 14 devices
+    assert not dispatch.uses_gen("hrld_x1")
+
+
+def test_bad_input_is_one_line_error(tmp_path, R):
+    from keddun import KeddunError
+    p = tmp_path / "bad.sp"
+    p.write_text(".subckt bad A Y VDD VSS\nMN1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.5u\n.ends bad\n")
+    with pytest.raises(KeddunError, match="L=500 nm"):
+        dispatch.make("bad", p, R)
