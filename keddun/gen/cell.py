@@ -205,7 +205,8 @@ def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
             activ, fixed, ny = _fixed(T, P, rows, W)
 
             base = Grid(W // G + 1, ny, R, W, fixed["m1"], fixed["poly"], activ, fixed["conts"])
-            for bars in pins.plans(base, fixed["terms"], fixed["pre"], ports, limit=6):
+            for bars in pins.plans(base, fixed["terms"], fixed["pre"], ports, limit=6,
+                                   gates=fixed["gates"]):
                 b, err = _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err)
                 if b is not None:
                     return b

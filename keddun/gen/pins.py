@@ -48,7 +48,7 @@ def _overlap(a, b) -> bool:
     return min(a[2], b[2]) - max(a[0], b[0]) > 0 and min(a[3], b[3]) - max(a[1], b[1]) > 0
 
 
-def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12):
+def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12, gates=()):
     """Pin bars chosen before routing: for every signal port one Metal1 bar on a Metal2 track
     (x = k * 0.48 um), 0.21 um wide (Via1 + V1.c), spanning two Metal1 tracks with the V1.c1 end
     caps: two access points in one rectangle. Yields {net: bar box} in order of preference:
@@ -60,6 +60,9 @@ def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12):
     a = R.v1 // 2 + R.v1_m1
     b = R.v1 // 2 + R.v1_m1_end
     fixed = [(n, node) for n, (layer, node) in pre if layer == M1]
+    # keep the bars off the gates' poly contacts: their Metal1 lands on the gate column just
+    # past the end cap
+    fixed += [(n, (t[0], t[1] + up * k)) for n, t, up in gates for k in range(1, 4)]
     opts = {}
     for net in sig:
         xs = [nd[1][0] * G for t in terms.get(net, []) for nd in t]
