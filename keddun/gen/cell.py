@@ -156,11 +156,13 @@ def _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err):
         g = Grid(base.nx, base.ny, R, W, base.m1_fixed, base.po_fixed, base.activ, base.conts)
         g._m1_block, g._po_block, g._via_block = base._m1_block, base._po_block, base._via_block
         g._m1_near = base._m1_near
-        for net, (layer, n) in fixed["pre"]:
-            g.take(layer, n, net)
+        occ, vias = fixed["esc"]
+        g.occ = {k: dict(d) for k, d in occ.items()}
+        g.vias = dict(vias)
         return g
 
-    for g in route.route_all(fresh, terms, set(ports), fixed["gates"], tries=8):
+    # a bar next to an escape's Metal1 of another net would break it: plans() keeps them apart
+    for g in route.route_all(fresh, terms, set(ports), (), tries=8):
         c = Cell(name)
         draw.rails_and_rings(c, T, W)
         draw.devices(c, T, P, rows)
@@ -187,7 +189,7 @@ def _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err):
         outputs = {p for p in ports if p not in POWER and p not in inputs}
         b.antenna = antenna.areas(b, inputs, outputs)
         return b, err
-    return None, err or "no routing"
+    return None, f"net {route.LAST_FAIL[0]} not routed" if route.LAST_FAIL[0] else (err or "no routing")
 
 
 def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
@@ -197,19 +199,31 @@ def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
     inputs = {t.g for t in mos} & set(ports)
     err = "no placement"
     for spread, extra, cols in ((s, e, c) for s in SPREADS for e in (0, 1) for c in candidates):
-        if True:
-            P = place.place([place.Column(c.g, c.n, c.p) for c in cols], T, set(ports), spread)
-            W = P.width + extra * SITE
-            P.width = W
-            rows = _row_frames(T, P)
-            activ, fixed, ny = _fixed(T, P, rows, W)
+        P = place.place([place.Column(c.g, c.n, c.p) for c in cols], T, set(ports), spread)
+        W = P.width + extra * SITE
+        P.width = W
+        rows = _row_frames(T, P)
+        activ, fixed, ny = _fixed(T, P, rows, W)
 
-            base = Grid(W // G + 1, ny, R, W, fixed["m1"], fixed["poly"], activ, fixed["conts"])
-            for bars in pins.plans(base, fixed["terms"], fixed["pre"], ports, limit=6,
-                                   gates=fixed["gates"]):
-                b, err = _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err)
-                if b is not None:
-                    return b
+        # the gates' poly contacts first, on a grid without pin bars: they need the most room;
+        # the bars then keep clear of them (as of every contact strip)
+        base = Grid(W // G + 1, ny, R, W, fixed["m1"], fixed["poly"], activ, fixed["conts"])
+        base.prepare()
+        for net, (layer, n) in fixed["pre"]:
+            base.take(layer, n, net)
+        if not route.escapes(base, list(fixed["gates"])):
+            err = "no room for the gates' poly contacts"
+            if os.environ.get("KEDDUN_GEN_DEBUG"):
+                print(name, "spread", spread, "extra", extra, err)
+            continue
+        fixed["esc"] = ({k: dict(d) for k, d in base.occ.items()}, dict(base.vias))
+        taken = [(net, (M1, n)) for n, net in base.occ[M1].items()]
+        for bars in pins.plans(base, fixed["terms"], taken, ports, limit=10):
+            b, err = _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err)
+            if os.environ.get("KEDDUN_GEN_DEBUG"):
+                print(name, "spread", spread, "extra", extra, "W", W, "bars", bars, err)
+            if b is not None:
+                return b
     raise RoutingError(f"{name}: the small-cell generator found no clean routing ({err})")
 
 

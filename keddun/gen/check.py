@@ -39,7 +39,11 @@ def top_of(x):
         return x.top
     ly = db.Layout()
     ly.read(str(x))
+    _READ[str(x)] = ly          # the Layout must outlive its top cell
     return ly.top_cell()
+
+
+_READ: dict = {}
 
 
 def metal_above(x, highest: str = "Metal1") -> list[str]:
@@ -102,10 +106,8 @@ def rings(x) -> list[str]:
     """Problems with the tap rings: a device Activ not inside a hole of its well's tap ring, or
     (a cell of two sites or more) a ring without a hole."""
     top = top_of(x)
-    act, psd, nw = (_layer(top, n) for n in ("Activ", "pSD", "NWell"))
-    gate = _layer(top, "GatPoly") & act
-    psd = psd if psd is not None else db.Region()
-    nw = nw if nw is not None else db.Region()
+    act, poly, psd, nw = (_layer(top, n) or db.Region() for n in ("Activ", "GatPoly", "pSD", "NWell"))
+    gate = poly & act
     dev = act.interacting(gate)
     taps = act - dev
     out = []
@@ -140,3 +142,52 @@ def antenna_missing(lef_text: str, name: str, inputs, outputs) -> list[str]:
             if not pm or not re.search(rf"{key} [0-9.]+ LAYER Metal1 ;", pm.group(1)):
                 out.append(f"{p}: no {key}")
     return out
+
+
+def main(argv=None) -> int:
+    """`python -m keddun.gen.check`: every built cell's checks in one table. Exit 1 when a cell of
+    the small-cell generator fails one (Metal1 only, rings, two access points, antenna entries)
+    or any cell has metal inside the rail keep-out and --strict is given."""
+    import argparse
+    import sys
+    from pathlib import Path
+
+    from .. import catalog, layout
+    from .dispatch import uses_gen
+    ap = argparse.ArgumentParser(prog="python -m keddun.gen.check", description=main.__doc__)
+    ap.add_argument("--cells-dir", default="build/cells")
+    ap.add_argument("--strict", action="store_true", help="a rail keep-out hit fails too")
+    a = ap.parse_args(argv)
+    R = layout.Rules(layout.load_rules())
+    bad = 0
+    for name in catalog.all_cells("cells"):
+        gds = Path(a.cells_dir) / name / f"{name}.gds"
+        lefp = gds.with_suffix(".lef")
+        if not gds.exists() or not lefp.exists():
+            print(f"{name}: not built", file=sys.stderr)
+            bad += 1
+            continue
+        probs = []
+        small = uses_gen(name)
+        above = metal_above(gds)
+        keep = rail_keepout(gds)
+        rng = rings(gds)
+        if small:
+            probs += [f"metal above Metal1: {','.join(above)}"] if above else []
+            probs += rng
+            text = lefp.read_text()
+            fam_in = [p for p in catalog.ports(name) if p not in POWER]
+            ins = [p for p in fam_in if re.search(rf"PIN {p}\n    DIRECTION INPUT", text)]
+            outs = [p for p in fam_in if p not in ins]
+            probs += antenna_missing(text, name, ins, outs) if fam_in else []
+        if a.strict:
+            probs += keep
+        print(f"{name:10s} {'gen' if small else 'old'}  above M1: {','.join(above) or '-':38s} "
+              f"rail keep-out: {len(keep)}  rings: {'closed' if not rng else 'open'}"
+              + (f"  FAIL: {'; '.join(probs)}" if probs else ""))
+        bad += bool(probs)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -78,7 +78,7 @@ def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12, gates=(
                        for n, nd in fixed if n != net):
                     continue
                 cand.append((abs(px - nat) + 60 * abs(m - 5), box))
-        opts[net] = [bx for _, bx in sorted(cand)][:4]
+        opts[net] = [bx for _, bx in sorted(cand)][:6]
     seen = 0
     for combo in itertools.product(*(range(len(opts[n])) for n in sig)):
         boxes = {n: opts[n][k] for n, k in zip(sig, combo)}

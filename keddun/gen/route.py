@@ -20,6 +20,7 @@ M1, PO = "Metal1", "GatPoly"
 COST = {M1: 1, PO: 3}
 VIA_COST = 6
 POWER_NETS = ("VDD", "VSS")
+LAST_FAIL = [""]         # the net the last routing attempt could not connect (for messages)
 ESCAPE_BUDGET = 3000    # via placements tried by escapes() before it gives up
 
 
@@ -121,8 +122,11 @@ class Grid:
                     return False
                 if rect_dist(node_box(pred, h), bx) == 0:
                     continue
-                ahead = (2 * i - pred[0], 2 * j - pred[1])      # heading straight into the bar
-                if rect_dist(node_box(ahead, h), bx) > 0:
+                nb = node_box(n, h)
+                in_x = min(nb[2], bx[2]) > max(nb[0], bx[0])     # above or below the bar
+                in_y = min(nb[3], bx[3]) > max(nb[1], bx[1])     # beside it
+                # a wire heading at the bar in line fills the gap; one running past it does not
+                if not ((in_x and pred[0] == i) or (in_y and pred[1] == j)):
                     return False
         for di in (-1, 0, 1):
             for dj in (-1, 0, 1):
@@ -360,6 +364,7 @@ def route_all(fresh, nets: dict[str, list[set]], ports: set, gates: list = (), t
         g.occ = {k: dict(d) for k, d in g0.occ.items()}
         g.vias = dict(g0.vias)
         failed = next((n for n in order if not _route_one(g, n, nets[n])), None)
+        LAST_FAIL[0] = failed or "Metal1 area"
         if failed is None:
             if fill_area(g):
                 yield g
