@@ -182,7 +182,7 @@ def main(argv=None) -> int:
             probs += antenna_missing(text, name, ins, outs) if fam_in else []
         if a.strict:
             probs += keep
-        print(f"{name:10s} {'gen' if small else 'old'}  above M1: {','.join(above) or '-':38s} "
+        print(f"{name:10s} {'<=12T' if small else '>12T '}  above M1: {','.join(above) or '-':38s} "
               f"rail keep-out: {len(keep)}  rings: {'closed' if not rng else 'open'}"
               + (f"  FAIL: {'; '.join(probs)}" if probs else ""))
         bad += bool(probs)
