@@ -65,8 +65,9 @@ def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12, gates=(
     fixed += [(n, (t[0], t[1] + up * k)) for n, t, up in gates for k in range(1, 4)]
     opts = {}
     for net in sig:
-        xs = [nd[1][0] * G for t in terms.get(net, []) for nd in t]
-        nat = sum(xs) / len(xs) if xs else g.width / 2
+        # next to one of the net's own terminals (a net whose terminals lie on both sides of
+        # others would have its bar walled in between them)
+        xs = [nd[1][0] * G for t in terms.get(net, []) for nd in t] or [g.width / 2]
         cand = []
         for k in range(1, g.width // PITCH_X + 1):
             px = k * PITCH_X
@@ -77,7 +78,7 @@ def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12, gates=(
                 if any(rect_dist(box, node_box(nd, half)) < R.m1_sp
                        for n, nd in fixed if n != net):
                     continue
-                cand.append((abs(px - nat) + 60 * abs(m - 5), box))
+                cand.append((min(abs(px - x) for x in xs) + 60 * abs(m - 5), box))
         opts[net] = [bx for _, bx in sorted(cand)][:6]
     seen = 0
     for combo in itertools.product(*(range(len(opts[n])) for n in sig)):
