@@ -11,37 +11,11 @@ from __future__ import annotations
 
 import itertools
 
-import klayout.db as db
-
 from ..layout import HEIGHT, POWER
 from .route import M1, Grid, node_box, rect_dist
 from .rules import G
 
 PITCH_X, PITCH_Y = 480, 420     # the block's Metal2 / Metal1 track pitches (tech/keddun_tall_tracks.tcl)
-
-
-def via_box(R, x, y, vertical: bool):
-    a = R.v1 // 2 + R.v1_m1
-    b = R.v1 // 2 + R.v1_m1_end
-    return (x - a, y - b, x + a, y + b) if vertical else (x - b, y - a, x + b, y + a)
-
-
-def net_boxes(g: Grid, net: str, half: int):
-    """Node squares and bars of one net on Metal1 (as grid_shapes draws them)."""
-    occ = g.occ[M1]
-    out = []
-    for (i, j), n in occ.items():
-        if n != net:
-            continue
-        x, y = i * G, j * G
-        out.append((x - half, y - half, x + half, y + half))
-        if occ.get((i + 1, j)) == net:
-            out.append((x - half, y - half, x + G + half, y + half))
-        if occ.get((i, j + 1)) == net:
-            out.append((x - half, y - half, x + half, y + G + half))
-        if all(occ.get(m) == net for m in ((i + 1, j), (i, j + 1), (i + 1, j + 1))):
-            out.append((x - half, y - half, x + G + half, y + G + half))
-    return out
 
 
 def _overlap(a, b) -> bool:
