@@ -261,6 +261,18 @@ def via_access(name: str, lef_text: str) -> list[str]:
             m2o = boxes(obs, "Metal2") + [bx for q, r in pins.items() if q != pin for bx in boxes(r, "Metal2")]
             vo = boxes(obs, "Via1")
             hv, hw = nm(0.19) // 2, nm(M2_WIDTH) // 2
+            # keddun.gen's pins: a Via1 with its Metal1 pad lies wholly inside the pin at a crossing
+            # of the block's own tracks (Metal2 x = k * 0.48, Metal1 y = k * 0.42 um), with a
+            # Metal2 escape to the cell's top or bottom edge
+            for x in range(0, width + 1, nm(0.48)):
+                for y in range(0, height + 1, nm(0.42)):
+                    if not ok and any((db.Region(db.Box(*cbox(x, y, m1x, m1y))) - own).is_empty()
+                                      and clear(cbox(x, y, m2x, m2y), m2o, M2_SPACE)
+                                      for (m1x, m1y), (m2x, m2y) in zip(V1_M1, V1_M2)) and \
+                            clear((x - hv, y - hv, x + hv, y + hv), vo, V1_SPACE) and \
+                            (clear((x - hw, y, x + hw, height), m2o, M2_SPACE)
+                             or clear((x - hw, 0, x + hw, y), m2o, M2_SPACE)):
+                        ok = True
             for x0, y0, x1, y1 in boxes(rects, "Metal1"):
                 if y1 - y0 != nm(PAD_H):
                     continue

@@ -74,6 +74,13 @@ def _macro(name):
     return (CELLS / name / f"{name}.lef").read_text(), CELLS / name / f"{name}.gds"
 
 
+def _pin_bbox(text, pin):
+    """Bounding box of every RECT of one pin (a pin is one pad, or a Metal1 bar and its wires)."""
+    body = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", text, re.S).group(1)
+    r = [[float(v) for v in m] for m in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", body)]
+    return min(b[0] for b in r), min(b[1] for b in r), max(b[2] for b in r), max(b[3] for b in r)
+
+
 def test_pin_check_catches_a_moved_pin():
     text, gds = _macro("inv_1")
     assert flow.pin_check("inv_1", text, gds) == []
@@ -98,14 +105,16 @@ def test_lef_missing_the_rail_metal1_is_caught():
 
 
 def test_output_metal2_listed_as_obs_is_caught():
-    text, gds = _macro("inv_1")
+    # a cell of the old generator (keddun.layout): its output carries a Metal2 strap; the
+    # small cells of keddun.gen draw Metal1 only
+    text, gds = _macro("maj3_x2")
     y = re.search(r"PIN Y\n(.*?)END Y", text, re.S).group(1)
     m2 = re.search(r"LAYER Metal2 ;\n(\s*RECT [^\n]*\n)", y)
     assert m2, "the output pin carries its Metal2 strap"
     dmg = text.replace(m2.group(0), "", 1)
-    dmg = dmg.replace("END inv_1", "  OBS\n    LAYER Metal2 ;\n" + m2.group(1) + "  END\nEND inv_1", 1)
-    bad = flow.pin_check("inv_1", dmg, gds)
-    assert any("inv_1/Y: Metal2 of the pin listed as OBS" in p for p in bad), bad
+    dmg = dmg.replace("END maj3_x2", "  OBS\n    LAYER Metal2 ;\n" + m2.group(1) + "  END\nEND maj3_x2", 1)
+    bad = flow.pin_check("maj3_x2", dmg, gds)
+    assert any("maj3_x2/Y: Metal2 of the pin listed as OBS" in p for p in bad), bad
 
 
 def test_drawn_metal_missing_from_lef_is_caught(tmp_path):
@@ -124,26 +133,24 @@ def test_pin_without_via_landing_is_found():
     text, _ = _macro("inv_1")
     assert flow.via_access("inv_1", text) == []
     # damaged: another net's Metal2 laid over the whole A pad
-    a = re.search(r"PIN A\n.*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", text, re.S)
-    x0, y0, x1, y1 = (float(v) for v in a.groups())
+    x0, y0, x1, y1 = _pin_bbox(text, "A")
     cover = f"  OBS\n    LAYER Metal2 ;\n      RECT {x0 - 0.3:.3f} {y0 - 0.3:.3f} {x1 + 0.3:.3f} {y1 + 0.3:.3f} ;\n  END\n"
     dmg = text.replace("END inv_1", cover + "END inv_1", 1)
-    assert flow.via_access("inv_1", dmg) == ["inv_1/A"]
+    assert "inv_1/A" in flow.via_access("inv_1", dmg)     # (Y's pin may sit under it too)
 
 
 def test_pin_with_boxed_in_via_is_found():
     """A landing whose Metal2 pad fits but no Metal2 wire can leave it (the router refused
     exactly that on ce2_x2/B): a Metal2 ring 0.5-0.6 um around the A pad."""
     text, _ = _macro("inv_1")
-    a = re.search(r"PIN A\n.*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", text, re.S)
-    x0, y0, x1, y1 = (float(v) for v in a.groups())
+    x0, y0, x1, y1 = _pin_bbox(text, "A")
     X0, Y0, X1, Y1 = x0 - 0.6, y0 - 0.5, x1 + 0.6, y1 + 0.5
     ring = [(X0 - 0.2, Y0 - 0.2, X1 + 0.2, Y0), (X0 - 0.2, Y1, X1 + 0.2, Y1 + 0.2),
             (X0 - 0.2, Y0, X0, Y1), (X1, Y0, X1 + 0.2, Y1)]
     cover = "  OBS\n    LAYER Metal2 ;\n" + "".join(
         f"      RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;\n" for a, b, c, d in ring) + "  END\n"
     dmg = text.replace("END inv_1", cover + "END inv_1", 1)
-    assert flow.via_access("inv_1", dmg) == ["inv_1/A"]
+    assert "inv_1/A" in flow.via_access("inv_1", dmg)     # (Y's pin may sit under it too)
 
 
 def test_only_signed_off_cells_are_used(tmp_path):

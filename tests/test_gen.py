@@ -144,3 +144,17 @@ def test_bad_input_is_one_line_error(tmp_path, R):
     p.write_text(".subckt bad A Y VDD VSS\nMN1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.5u\n.ends bad\n")
     with pytest.raises(KeddunError, match="L=500 nm"):
         dispatch.make("bad", p, R)
+
+
+def test_flow_accepts_gen_pins_and_catches_a_thin_one(cells, R):
+    """flow.via_access (the block's pre-check) takes a Via1 inside the pin at a track crossing;
+    damaged: pin A reduced to one 0.16 um wire, where no Via1 pad fits."""
+    import re
+
+    from keddun import flow
+    b = cells["inv_1"][0]
+    text = lef.lef_text(b, "inv_1", R)
+    assert flow.via_access("inv_1", text) == []
+    body = re.search(r"(  PIN A\n.*?LAYER Metal1 ;\n)(.*?)(    END\n)", text, re.S)
+    thin = text[:body.start(2)] + "      RECT 1.110 1.110 1.270 3.480 ;\n" + text[body.end(2):]
+    assert flow.via_access("inv_1", thin) == ["inv_1/A"]
