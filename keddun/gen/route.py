@@ -1,0 +1,373 @@
+"""Grid router on Metal1 and GatPoly (the only layers a small cell uses), with Cont as the via.
+
+Grid: nodes every rules.G = 0.17 um in x and y. A wire is a 0.16 um Metal1 (or 0.13 um GatPoly)
+square on each node it uses, with bars between 4-neighbours of the same net, so two nets two nodes
+apart keep exactly M1.b = 0.18 um (GatPoly: 0.21 >= Gat.b). Hence the one dynamic rule: no node
+within one node (8-neighbourhood) of another net's node on the same layer. A poly contact (pad
+0.30 um, Cnt.d) keeps other nets' poly three nodes away and carries Metal1 on its node and the two
+nodes above and below it (the Metal1 end cap over Cont, M1.c1, comes from the wire itself).
+Fixed geometry (rails, gate poly, Activ, diffusion contacts) blocks nodes by measured distance.
+Two same-net nodes touching only at a corner would leave a 10 nm notch: a step may not create one.
+"""
+from __future__ import annotations
+
+import heapq
+from dataclasses import dataclass, field
+
+from .rules import G
+
+M1, PO = "Metal1", "GatPoly"
+COST = {M1: 1, PO: 3}
+VIA_COST = 6
+POWER_NETS = ("VDD", "VSS")
+LAST_FAIL = [""]         # the net the last routing attempt could not connect (for messages)
+ESCAPE_BUDGET = 3000    # via placements tried by escapes() before it gives up
+
+
+def rect_dist(a, b) -> float:
+    """Euclidean distance between two boxes (x0, y0, x1, y1); 0 if they touch or overlap."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def node_box(n, half):
+    x, y = n[0] * G, n[1] * G
+    return (x - half, y - half, x + half, y + half)
+
+
+@dataclass
+class Grid:
+    nx: int
+    ny: int
+    R: object
+    width: int
+    m1_fixed: list = field(default_factory=list)      # (net, box)
+    po_fixed: list = field(default_factory=list)      # (net, box) gate poly
+    activ: list = field(default_factory=list)         # box
+    conts: list = field(default_factory=list)         # box (diffusion contacts)
+    occ: dict = field(default_factory=lambda: {M1: {}, PO: {}})
+    vias: dict = field(default_factory=dict)          # node -> net
+    _m1_block: dict = field(default_factory=dict)
+    _po_block: dict = field(default_factory=dict)
+    _via_block: dict = field(default_factory=dict)
+    _m1_near: dict = field(default_factory=dict)      # node -> own fixed Metal1 closer than M1.b
+
+    def prepare(self):
+        """Blocking sets from the fixed geometry (None in a set = blocked for every net)."""
+        R = self.R
+        for i in range(self.nx):
+            for j in range(self.ny):
+                n = (i, j)
+                x = i * G
+                b1 = node_box(n, R.m1_w // 2)
+                s = set()
+                if x - R.m1_w // 2 < R.edge_m1 or x + R.m1_w // 2 > self.width - R.edge_m1:
+                    s.add(None)
+                for net, bx in self.m1_fixed:
+                    dd = rect_dist(b1, bx)
+                    if dd < R.m1_sp:
+                        s.add(net)
+                    if 0 < dd < R.m1_sp:
+                        self._m1_near.setdefault(n, []).append((net, bx))
+                self._m1_block[n] = s
+                bp = node_box(n, R.gat_l // 2)
+                s = set()
+                if x - R.gat_l // 2 < R.edge_poly or x + R.gat_l // 2 > self.width - R.edge_poly:
+                    s.add(None)
+                if any(rect_dist(bp, a) < R.gat_act for a in self.activ):
+                    s.add(None)
+                for net, bx in self.po_fixed:
+                    if rect_dist(bp, bx) < R.gat_sp:
+                        s.add(net)
+                self._po_block[n] = s
+                pad = node_box(n, R.pad // 2)
+                cb = node_box(n, R.cnt // 2)
+                s = set(self._po_block[n])
+                if x - R.pad // 2 < R.edge_poly or x + R.pad // 2 > self.width - R.edge_poly:
+                    s.add(None)
+                if any(rect_dist(cb, a) < R.pcnt_act or rect_dist(pad, a) < R.gat_act
+                       for a in self.activ):
+                    s.add(None)
+                if any(rect_dist(cb, c) < R.cnt_sp for c in self.conts):
+                    s.add(None)
+                for net, bx in self.po_fixed:
+                    dd = rect_dist(pad, bx)
+                    if dd < R.gat_sp:
+                        s.add(net)
+                    if 0 < dd < R.gat_sp and (bx[0] + bx[2]) // 2 != x:
+                        s.add("!" + net)    # the pad would leave a notch beside its own gate
+                self._via_block[n] = s
+
+    def inside(self, n):
+        return 0 <= n[0] < self.nx and 0 <= n[1] < self.ny
+
+    def free(self, layer, n, net, pred=None) -> bool:
+        """May `net` use node n on `layer` (reached from pred)?"""
+        if not self.inside(n):
+            return False
+        blk = (self._m1_block if layer == M1 else self._po_block)[n]
+        if blk - {net}:
+            return False
+        occ = self.occ[layer]
+        i, j = n
+        if layer == M1:
+            # beside its own pin bar a node leaves a notch, unless it continues a wire that
+            # overlaps the bar in line (the wire between fills the gap)
+            h = self.R.m1_w // 2
+            for fnet, bx in self._m1_near.get(n, ()):
+                if fnet != net:
+                    continue
+                if pred is None:
+                    return False
+                if rect_dist(node_box(pred, h), bx) == 0:
+                    continue
+                nb = node_box(n, h)
+                in_x = min(nb[2], bx[2]) > max(nb[0], bx[0])     # above or below the bar
+                in_y = min(nb[3], bx[3]) > max(nb[1], bx[1])     # beside it
+                # a wire heading at the bar in line fills the gap; one running past it does not
+                if not ((in_x and pred[0] == i) or (in_y and pred[1] == j)):
+                    return False
+        for di in (-1, 0, 1):
+            for dj in (-1, 0, 1):
+                o = occ.get((i + di, j + dj))
+                if o is not None and o != net:
+                    return False
+        if layer == PO:
+            for m, vn in self.vias.items():
+                d = max(abs(m[0] - i), abs(m[1] - j))
+                if d <= 2 and (vn != net or _notch(m, (i, j))):
+                    return False
+        # a same-net node touching n only at a corner leaves a notch
+        for di in (-1, 1):
+            for dj in (-1, 1):
+                m = (i + di, j + dj)
+                if occ.get(m) == net:
+                    c1, c2 = (i, j + dj), (i + di, j)
+                    if not (occ.get(c1) == net or occ.get(c2) == net or pred in (c1, c2)):
+                        return False
+        return True
+
+    def via_free(self, n, net) -> bool:
+        if not self.inside(n) or self._via_block[n] - {net}:
+            return False
+        i, j = n
+        for m in self.vias:      # pads 0.30 um: two vias closer than 3 nodes leave a notch
+            if m != n and max(abs(m[0] - i), abs(m[1] - j)) <= 2:
+                return False
+        for m, o in self.occ[PO].items():
+            d = max(abs(m[0] - i), abs(m[1] - j))
+            if d <= 2 and (o != net or _notch(n, m)):
+                return False
+        if not self.free(PO, n, net):
+            return False
+        return all(self.free(M1, (i, j + d), net) or self.occ[M1].get((i, j + d)) == net
+                   for d in (-1, 0, 1))
+
+    def take(self, layer, n, net):
+        self.occ[layer][n] = net
+
+    def add_via(self, n, net):
+        self.vias[n] = net
+        self.take(PO, n, net)
+        for d in (-1, 0, 1):
+            self.take(M1, (n[0], n[1] + d), net)
+
+
+def _route_one(g: Grid, net: str, terms: list[set]) -> bool:
+    """Connect the terminals (sets of (layer, node)) of one net: grow a tree by Dijkstra."""
+    tree = _owned(g, terms[0], net)
+    if not tree:
+        return False
+    todo = [set(t) for t in terms[1:]]
+    while todo:
+        targets = {}
+        for k, t in enumerate(todo):
+            for s in t:
+                targets[s] = k
+        if any(s in tree for s in targets):
+            k = next(targets[s] for s in targets if s in tree)
+            tree |= _owned(g, todo.pop(k), net)
+            continue
+        dist = {s: 0 for s in tree}
+        prev = {}
+        heap = [(0, s) for s in sorted(tree)]
+        heapq.heapify(heap)
+        hit = None
+        while heap:
+            d, s = heapq.heappop(heap)
+            if d > dist.get(s, 1e18):
+                continue
+            if s in targets:
+                hit = s
+                break
+            layer, n = s
+            steps = []
+            back = _recent(prev, s)
+            for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                m = (n[0] + dx, n[1] + dy)
+                if layer == PO and any(_notch(v, m) for v in back["via"]):
+                    continue
+                if (layer, m) in targets or g.free(layer, m, net, pred=n):
+                    steps.append(((layer, m), COST[layer]))
+            other = PO if layer == M1 else M1
+            if (g.vias.get(n) == net or g.via_free(n, net)) and \
+                    not any(_notch(n, p) for p in back["poly"]):
+                steps.append(((other, n), VIA_COST))
+            for t, c in steps:
+                nd = d + c
+                if nd < dist.get(t, 1e18):
+                    dist[t] = nd
+                    prev[t] = s
+                    heapq.heappush(heap, (nd, t))
+        if hit is None:
+            return False
+        k = targets[hit]
+        path = [hit]
+        while path[-1] not in tree:
+            path.append(prev[path[-1]])
+        for a, b in zip(path, path[1:]):
+            if a[1] == b[1] and a[0] != b[0]:
+                g.add_via(a[1], net)
+                tree |= {(PO, a[1])} | {(M1, (a[1][0], a[1][1] + d)) for d in (-1, 0, 1)}
+        for s in path:
+            g.take(s[0], s[1], net)
+            tree.add(s)
+        tree |= _owned(g, todo.pop(k), net)
+    return True
+
+
+def fill_area(g: Grid) -> bool:
+    """Grow every Metal1 island below M1.d (a lone via's 3 nodes: 0.08 um^2) by a node at an end;
+    False if one cannot grow."""
+    need = g.R.m1_area * 1e6
+    occ = g.occ[M1]
+    seen = set()
+    for start in sorted(occ):
+        if start in seen:
+            continue
+        net, comp, todo = occ[start], set(), [start]
+        while todo:
+            n = todo.pop()
+            if n in comp or occ.get(n) != net:
+                continue
+            comp.add(n)
+            todo += [(n[0] + 1, n[1]), (n[0] - 1, n[1]), (n[0], n[1] + 1), (n[0], n[1] - 1)]
+        seen |= comp
+        if any(nn in POWER_NETS for nn in (net,)) or _area(comp, g.R) >= need:
+            continue
+        grown = False
+        for n in sorted(comp, key=lambda n: n[1]):
+            for m in ((n[0], n[1] + 1), (n[0], n[1] - 1)):
+                if m not in comp and g.free(M1, m, net, pred=n):
+                    g.take(M1, m, net)
+                    comp.add(m)
+                    grown = _area(comp, g.R) >= need
+                    break
+            if grown:
+                break
+        if not grown:
+            return False
+    return True
+
+
+def _area(comp: set, R) -> float:
+    """Area of a node set drawn as grid_shapes draws it (nodes + bars), close enough for a column."""
+    w = R.m1_w
+    a = len(comp) * w * w
+    a += sum(w * (G - w) for n in comp if (n[0] + 1, n[1]) in comp)
+    a += sum(w * (G - w) for n in comp if (n[0], n[1] + 1) in comp)
+    return a
+
+
+def _recent(prev: dict, s, depth: int = 6) -> dict:
+    """Vias and poly nodes on the last few steps of the path that reaches state s."""
+    out = {"via": [], "poly": []}
+    for _ in range(depth):
+        p = prev.get(s)
+        if p is None:
+            break
+        if p[1] == s[1] and p[0] != s[0]:
+            out["via"].append(s[1])
+        if s[0] == PO:
+            out["poly"].append(s[1])
+        s = p
+    return out
+
+
+def _owned(g: Grid, term: set, net: str) -> set:
+    """The nodes of a reached terminal that the net already holds (a contact strip is held whole
+    from the start; of a pin bar's nodes only the one the path ends on)."""
+    return {s for s in term if g.occ[s[0]].get(s[1]) == net}
+
+
+def _notch(v, m) -> bool:
+    """An own poly node two nodes from a pad (0.30 um) leaves a 0.125 um notch beside the pad,
+    unless it continues the pad's row or column (the wire between fills the gap)."""
+    dx, dy = abs(v[0] - m[0]), abs(v[1] - m[1])
+    return max(dx, dy) == 2 and dx != 0 and dy != 0
+
+
+def _escape_options(g: Grid, net: str, t, up: int):
+    """Via positions for one gate terminal t (node on the gate column just past the end cap), with
+    the GatPoly path to them: straight away from the Activ first, then sideways."""
+    x, y = t
+    out = []
+    for dy in range(0, 5):
+        for dx in (0, 1, -1, 2, -2, 3, -3):
+            v = (x + dx, y + up * dy)
+            path = [(x, y + up * k) for k in range(dy + 1)]
+            step = 1 if dx > 0 else -1
+            path += [(x + step * k, y + up * dy) for k in range(1, abs(dx) + 1)]
+            out.append((abs(dx) + dy, v, path))
+    out.sort(key=lambda o: (o[0], o[1]))
+    return [(v, path) for _, v, path in out]
+
+
+def escapes(g: Grid, gates: list, budget: list | None = None) -> bool:
+    """Give every gate terminal (net, node, up) its own poly contact before the nets are routed:
+    the contacts need the most room (pads 0.30 um), and a net routed first could wall a gate in.
+    Depth-first search over the few options of each gate, deterministic."""
+    if not gates:
+        return True
+    budget = [ESCAPE_BUDGET] if budget is None else budget
+    net, t, up = gates[0]
+    for v, path in _escape_options(g, net, t, up):
+        if not all(g.occ[PO].get(n) == net or g.free(PO, n, net) for n in path):
+            continue
+        budget[0] -= 1
+        if budget[0] < 0:
+            return False
+        saved = ({k: dict(d) for k, d in g.occ.items()}, dict(g.vias))
+        for n in path:
+            g.take(PO, n, net)
+        if g.via_free(v, net):
+            g.add_via(v, net)
+            if escapes(g, gates[1:], budget):
+                return True
+        g.occ, g.vias = saved
+    return False
+
+
+def route_all(fresh, nets: dict[str, list[set]], ports: set, gates: list = (), tries: int = 40):
+    """Yield routed grids, one per net order that routes (deterministic order of orders)."""
+    names = sorted(nets, key=lambda n: (-len(nets[n]), n not in ports, n))
+    g0 = fresh()
+    if not escapes(g0, list(gates)):
+        return
+    order, seen = list(names), set()
+    for _ in range(tries):
+        if tuple(order) in seen:
+            break
+        seen.add(tuple(order))
+        g = fresh()
+        g.occ = {k: dict(d) for k, d in g0.occ.items()}
+        g.vias = dict(g0.vias)
+        failed = next((n for n in order if not _route_one(g, n, nets[n])), None)
+        LAST_FAIL[0] = failed or "Metal1 area"
+        if failed is None:
+            if fill_area(g):
+                yield g
+            failed = order[-1]
+        # rip up and start again with the net that failed first (it was walled in)
+        order = [failed] + [n for n in order if n != failed]
