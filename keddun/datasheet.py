@@ -4,7 +4,8 @@ Numbers are read, never typed: size from the cell's LEF, devices from cells/*.sp
 caps and leakage from our Liberty (typ and slow) at a stated slew and load, critical charge
 and node spacing from `keddun inject`, upset verdicts from `keddun logic`. A missing input
 shows as "not built" rather than a guess. The layout picture is written to
-build/cells/<cell>/<cell>.png (not committed) and linked.
+build/cells/<cell>/<cell>.png and the charge-ceiling plot to build/cells/<cell>/dnu_ceiling.png
+(from the committed data/dnu_ceiling.json), neither committed, both linked and drawn by `make`.
 """
 from __future__ import annotations
 
@@ -105,27 +106,46 @@ def pin_lines(cell: str, libs: dict) -> list[str]:
     return out
 
 
-def inject_lines(cell: str, build: Path) -> list[str]:
+def inject_lines(cell: str, build: Path, table: Path | None = None) -> list[str]:
+    """The radiation section: the all-pair DNU ceiling the library states (data/dnu_ceiling.json,
+    the one place sign-off checks it from) per corner, with its window, weakest pair, Q-only
+    ceiling and LET, the plot `make` draws from it, and the flip charges of a local study."""
+    from . import inject
+    stated = inject.load_table(table or inject.TABLE)["cells"].get(cell, {})
     out = []
-    for corner in ("typ", "slow"):
+    if stated:
+        png = build / "cells" / cell / "dnu_ceiling.png"
+        e0 = next(iter(stated.values()))
+        out += [f"All-pair DNU ceiling (`keddun inject {cell} --pairs all --corner all`, "
+                f"{e0['netlist']} netlist, strike tau {e0['tau_ps'][0]:g}/{e0['tau_ps'][1]:g} ps): the "
+                "largest charge per node at which every pair of storage nodes, struck together, "
+                "recovers for both stored values, every storage node back at its value "
+                f"{e0['window_ns']:g} ns after the strike. Checked by sign-off at this charge.", "",
+                "| corner | ceiling fC | weakest pair (case) | spacing um | Q-only fC | LET MeV cm2/mg "
+                + " / ".join(f"{d:g} um" for d in inject.DEPTHS_UM) + " | study |",
+                "|---|---|---|---|---|---|---|"]
+        for corner, e in stated.items():
+            q = e["ceiling_fc"]
+            top = e["fail_fc"] is None
+            lets = " / ".join(f"{q / (inject.FC_PER_UM_PER_LET * d):.2f}" for d in inject.DEPTHS_UM)
+            sp = "" if e.get("spacing_um") is None else f"{e['spacing_um']:.2f}"
+            out.append(f"| {corner} | {'>=' if top else ''}{q:.1f} | {'+'.join(e['pair'])} ({e['case']}) | "
+                       f"{sp} | {e['q_only_fc']:.1f} ({'+'.join(e['q_only_pair'])}) | {lets} | "
+                       f"{e['runs']} runs, {e['seconds'] / 60:.0f} min |")
+        out += ["", f"Charge ceiling per pair: [`{png}`](../{png}) (`make` draws it from "
+                "data/dnu_ceiling.json; not committed). " + inject.LET_NOTE + ".", ""]
+    else:
+        out += [f"No stated DNU ceiling: `keddun inject {cell} --pairs all --corner all --record` "
+                "has not been run on its extracted netlist.", ""]
+    for corner in ("typ", "slow", "fast"):
         f = build / "cells" / cell / f"inject_{corner}.json"
         if not f.exists():
-            out.append(f"- {corner}: `keddun inject {cell}` not run")
             continue
         d = json.loads(f.read_text())
-        flips = [n["flip_min"] for n in d["nodes"] if n.get("flip_min")]
-        crit = [n["crit_min"] for n in d["nodes"] if n.get("crit_min")]
-        pairs = d.get("pairs", [])
-        pc = [p["crit_min"] for p in pairs if p.get("crit_min")]
-        rec = sum(bool(p.get("recovered_all")) for p in pairs)
-        sp = [p.get("spacing_um") for p in pairs if p.get("spacing_um") is not None]
-        qmax = d.get("qmax", 0) * 1e15
-
-        def fc(v):
-            return f"{min(v) * 1e15:.1f} fC" if v else f"none up to {qmax:g} fC"
-        out.append(f"- {corner} ({Path(d.get('netlist', '?')).name}): smallest flip {fc(flips)}, "
-                   f"node Qcrit {fc(crit)}, pair Qcrit {fc(pc)}, pairs recovered at 1.2x flip "
-                   f"{rec}/{len(pairs)}" + (f", closest pair {min(sp):.2f} um" if sp else ""))
+        flips = [n["flip_min"] for n in d.get("nodes", []) if n.get("flip_min")]
+        if flips:
+            out.append(f"- {corner} ({Path(d.get('netlist', '?')).name}): smallest single-node flip "
+                       f"charge {min(flips) * 1e15:.1f} fC")
     return out
 
 
@@ -159,7 +179,7 @@ def sheet(cell: str, build: Path, libs: dict, logic: dict) -> str:
             leak.append(f"{corner} {float(lc['cell_leakage_power']):.1f} pW")
     if leak:
         L += [f"Leakage (mean over states): {', '.join(leak)}", ""]
-    if fam.kind == "latch":
+    if fam.kind in ("latch", "ff"):
         L += ["## Radiation", ""]
         r = logic.get(cell)
         if r:
@@ -181,6 +201,18 @@ def pictures(cells: list[str], build: Path) -> int:
             print("keddun datasheet: error: klayout.lay (the renderer) is not importable", file=sys.stderr)
             return 2
         print(f"picture {k}/{len(cells)} {c}", file=sys.stderr)
+    return ceiling_plots(cells, build)
+
+
+def ceiling_plots(cells: list[str], build: Path, table: Path | None = None) -> int:
+    """build/cells/<cell>/dnu_ceiling.png from the committed ceiling table: no simulation, so
+    `make` draws every datasheet's charge plot in a second."""
+    from . import inject
+    stated = inject.load_table(table or inject.TABLE)["cells"]
+    for c in cells:
+        if c in stated:
+            inject.plot_ceiling(c, stated[c], build / "cells" / c / "dnu_ceiling.png")
+            print(f"charge ceiling plot {c}", file=sys.stderr)
     return 0
 
 
@@ -194,7 +226,11 @@ def main(argv=None) -> int:
                     help="only draw build/cells/<cell>/<cell>.png from each built GDS (what `make` runs)")
     a = ap.parse_args(argv)
     if a.pictures:
-        return pictures(a.cells.split(",") if a.cells else all_cells("cells"), Path(a.build))
+        try:
+            return pictures(a.cells.split(",") if a.cells else all_cells("cells"), Path(a.build))
+        except KeddunError as e:
+            print(f"keddun datasheet: error: {e}", file=sys.stderr)
+            return 2
     from .liberty import read
     try:
         libs = {k: read(v) for k, v in LIBS.items() if Path(v).exists()}

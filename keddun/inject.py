@@ -12,18 +12,39 @@ rise of a few ps); the HRLD paper's own injections use the same order. Default Q
 far above 130 nm single-node flip charges (~7-15 fC here) and the ~20 fC that double-node
 recovery of a hardened latch is expected to hold.
 
-What is measured, in hold mode (GATE=0, D driven to the opposite value after closing), for
-both stored values:
-- flip charge of a node: the smallest charge that drives that node across VDD/2;
-- critical charge of a node: the smallest charge after which the latch ends wrong (any
-  storage node or Q on the wrong side of VDD/2 at the end) OR Q glitches past VDD/2;
-- per pair: recovery when both nodes get >= 1.2 x the larger flip charge of the two, and the
-  pair's upset charge (ends wrong) and critical charge (ends wrong or Q glitch).
-A node that stores 1 is discharged, one that stores 0 charged.
+What is measured, for both stored values, in every hold phase of the bench (a latch: GATE=0;
+a flip-flop: CLK=1, the master holds and the slave follows it, and CLK=0, the slave holds and
+the master follows D), with D turned to the opposite value once the cell holds:
+- flip charge of a node: the smallest charge that drives that node across VDD/2 (judged
+  FLIP_AFTER after the strike);
+- the recovery ceiling of a node and of every pair of storage nodes: the largest charge per
+  node (the same charge on both nodes of a pair, each struck with the polarity that upsets
+  its stored value: a 1 is discharged, a 0 charged) at which the cell RECOVERS, i.e. every
+  storage node and Q sits within SETTLED_FRAC x VDD of its no-strike rail at the end of the
+  recovery window (default 10 ns after the strike; the window is stated with every ceiling,
+  because a ceiling depends on it: hrld_x1's I2+I6 at 20 fC clears by itself at ~18.7 ns).
+  A node on the right side of VDD/2 but outside that band at the end is 'unsettled', which
+  is not recovered: a window too short for the cell to settle cannot pass as a recovery;
+- the Q-only ceiling: the largest charge at which Q never crosses VDD/2 after the strike;
+- the all-pair DNU ceiling = min over pairs, stored values and phases, with its weakest pair.
+Every ceiling is searched by an upward scan (CEIL_START, x CEIL_LADDER, up to the ceiling
+Qmax) and a bisection of the first failing step to 1 % or 0.1 fC; the reported ceiling is the
+last charge seen to recover (the first seen to fail is kept beside it).
+
+The sign-off check (`--check-only`) strikes every pair at an ABSOLUTE charge: the ceiling
+stated in the committed table data/dnu_ceiling.json (which the datasheet quotes), and once
+more the weakest pair at its stated first failing charge, so a stated ceiling that is too
+high (a pair no longer recovers) or too low (the weakest pair now recovers above it) fails.
+
+LET. A charge Q per node corresponds to LET = Q / (k x L), with k = 10.3 fC per um of track
+per MeV cm2/mg in silicon (3.6 eV per electron-hole pair, 2.32 g/cm3; the figure of P. E. Dodd
+and L. W. Massengill, "Basic mechanisms and modeling of single-event upset in digital
+microelectronics", IEEE Trans. Nucl. Sci. 50(3), 583-602, 2003: 1 pC/um ~ 97 MeV cm2/mg)
+and L the collection depth along the track, stated as 1 um and 2 um for 130 nm bulk.
 
 All injections of a corner run in ONE libngspice session (keddun.spice.Session) in a worker
 process: sources on every storage node are `alter`ed between transients, and Python drives the
-bisection. Corners run in parallel processes.
+searches. Corners run in parallel processes (--jobs).
 """
 from __future__ import annotations
 
@@ -36,9 +57,13 @@ import sys
 import time
 from pathlib import Path
 
-from . import KeddunError, kit, netlist, spice
+from . import KeddunError, catalog, kit, netlist, spice
 
-PINS = ["D", "GATE", "Q", "VDD", "VSS"]
+# pins each bench kind needs; any further input (a reset) is tied to its inactive level
+PINS = {"latch": ["D", "GATE", "Q", "VDD", "VSS"], "ff": ["D", "CLK", "Q", "VDD", "VSS"]}
+# hold phases per bench kind: a latch holds with GATE=0; a flip-flop holds in its master
+# while CLK=1 and in its slave while CLK=0, and a strike may come in either
+PHASES = {"latch": ("hold",), "ff": ("clk1", "clk0")}
 SUPPLIES = {"vdd", "vss", "vpwr", "vgnd", "gnd", "0"}
 # latches whose netlists are documented as recovering from every double-node upset
 DNU_RECOVERABLE = {"hrld", "hrldf"}
@@ -47,9 +72,21 @@ DNU_RECOVERABLE = {"hrld", "hrldf"}
 # D turns 0.55 ns after the GATE edge (hrld_x2's slowest glitch-free hold is 0.22 ns at
 # slow; at 0.2 ns its unbuffered Q still dipped to 0.37 V), and every watched node must sit
 # within SETTLED_FRAC of a rail when the strike comes (Sim.baseline checks it)
-T_CLOSE, T_DATA, T_INJ, T_AFTER = 0.6e-9, 1.2e-9, 1.8e-9, 1.5e-9
+# (flip-flop, phase clk0: CLK rises at T_CAPTURE so the slave takes the value, falls at T_CLOSE)
+T_CAPTURE, T_CLOSE, T_DATA, T_INJ = 0.2e-9, 0.6e-9, 1.2e-9, 1.8e-9
+# recovery window after the strike: issue 17 judges a recovery 10 ns after it
+WINDOW = 10e-9
+FLIP_AFTER = 1.5e-9     # a flip (crossing VDD/2) is over well within this after the strike
 SETTLED_FRAC = 0.05
 TOL_REL, TOL_ABS = 0.01, 0.1e-15
+# ceiling scan: from CEIL_START up by CEIL_LADDER to the ceiling Qmax (issue 17 saw pairs of
+# hrld_x1 recover up to 48 fC); a fail window narrower than one 25 % step can be missed
+CEIL_START, CEIL_LADDER, CEIL_QMAX = 4e-15, 1.25, 50e-15
+# charge per um of track per MeV cm2/mg in silicon (Dodd & Massengill 2003: 1 pC/um ~ 97
+# MeV cm2/mg; 3.6 eV per pair, 2.32 g/cm3) and the collection depths stated with every LET
+FC_PER_UM_PER_LET = 10.3
+DEPTHS_UM = (1.0, 2.0)
+TABLE = Path(__file__).resolve().parents[1] / "data" / "dnu_ceiling.json"
 INST = "x1"
 THREAD_VARS = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
 
@@ -61,21 +98,31 @@ def add_arguments(p):
     p.add_argument("--netlist", help="netlist file instead of cells/<name>.sp (e.g. an extracted .pex.sp)")
     p.add_argument("--cell", help="subckt in --netlist (default: NAME)")
     p.add_argument("--pairs", choices=["all", "none"], default="all", help="double-node pairs (default all)")
-    p.add_argument("--corner", choices=["typ", "slow", "all"], default="typ",
-                   help="typ: mos_tt 1.2 V 27 C; slow: mos_ss 1.08 V 125 C; all: both in parallel")
+    p.add_argument("--corner", choices=[*spice.CORNERS, "all"], default="typ",
+                   help="typ: mos_tt 1.2 V 25 C; slow: mos_ss 1.08 V 125 C; fast: mos_ff 1.32 V "
+                   "-40 C; all: every corner, in parallel processes (--jobs)")
+    p.add_argument("--jobs", type=int, default=None, help="corner processes at once (default: one per corner)")
+    p.add_argument("--window", default="10n", help="recovery window after the strike (default 10n)")
+    p.add_argument("--ceil-qmax", default="50f", help="largest charge per node of the ceiling search "
+                   "(default 50f)")
     p.add_argument("--tau-rise", default="5p", help="rise time constant (default 5p)")
     p.add_argument("--tau-fall", default="50p", help="fall time constant (default 50p)")
     p.add_argument("--qmax", default="100f", help="largest charge tried (default 100f)")
     p.add_argument("--nodes", help="comma list of storage nodes (default: found from the netlist)")
-    p.add_argument("--pair-charge", help="fixed charge per node for the pair check (default 1.2 x flip)")
-    p.add_argument("--flips", help="inject_<corner>.json of an earlier run: node flip charges for "
-                   "the pair check (1.2 x the larger flip of the pair)")
+    p.add_argument("--pair-charge", help="--check-only at this charge per node instead of the "
+                   "stated ceiling of the table")
+    p.add_argument("--no-singles", action="store_true",
+                   help="skip the single-node searches (flip charge, node ceilings): pairs only")
     p.add_argument("--check-only", action="store_true",
-                   help="only the pair recovery check: no critical-charge bisection (flip charges "
-                   "still bisected unless --pair-charge or --flips)")
+                   help="no search: strike every pair at the ceiling stated in --table (or "
+                   "--pair-charge), and the weakest pair at its stated first failing charge")
+    p.add_argument("--table", default=str(TABLE), help="stated ceilings (default data/dnu_ceiling.json)")
+    p.add_argument("--record", action="store_true",
+                   help="write this run's ceilings into --table (a full study on the extracted netlist)")
     dnu = p.add_mutually_exclusive_group()
     dnu.add_argument("--expect-dnu", dest="expect_dnu", action="store_true", default=None,
-                     help="fail (exit 1) unless every pair recovers (default: on for hrld, hrldf)")
+                     help="--check-only with --pair-charge: fail (exit 1) unless every pair recovers "
+                     "(default: on for hrld, hrldf; a check at the stated ceiling always fails on it)")
     dnu.add_argument("--no-expect-dnu", dest="expect_dnu", action="store_false")
     p.add_argument("--gds", help="layout GDS for the node-spacing column "
                    "(default build/cells/NAME/NAME.gds when present)")
@@ -143,11 +190,35 @@ def read_cell(path: Path, cell: str) -> netlist.Subckt:
                 line = "M" + line.lstrip()
         lines.append(line)
     sub = netlist.parse_text("\n".join(lines), path).flatten(cell)
+    need = PINS[bench_kind(sub)]
     have = {p.lower() for p in sub.ports}
-    missing = [p for p in PINS if p.lower() not in have]
+    missing = [p for p in need if p.lower() not in have]
     if missing:
-        raise KeddunError(f"{path}: {sub.name} lacks pins {', '.join(missing)} (need {' '.join(PINS)})")
+        raise KeddunError(f"{path}: {sub.name} lacks pins {', '.join(missing)} (need {' '.join(need)})")
     return sub
+
+
+def bench_kind(sub: netlist.Subckt) -> str:
+    """'latch' or 'ff': the catalog kind of the cell, else (a stand-in) read from its pins."""
+    try:
+        kind = catalog.family_of(sub.name).kind
+    except KeddunError:
+        kind = None
+    if kind in PHASES:
+        return kind
+    ports = {p.upper() for p in sub.ports}
+    return "ff" if "CLK" in ports and "GATE" not in ports else "latch"
+
+
+def input_pins(sub: netlist.Subckt) -> list[str]:
+    """Ports that are neither Q nor a supply: D, the clock and any reset/set."""
+    return [p for p in sub.ports if p.lower() not in SUPPLIES and p.upper() != "Q"]
+
+
+def inactive_level(pin: str) -> int:
+    """A reset/set the bench does not use, at its inactive level: active-low names end in _B/N."""
+    p = pin.upper()
+    return 1 if p.endswith(("_B", "_N", "B", "N")) else 0
 
 
 def storage_nodes(sub: netlist.Subckt) -> list[str]:
@@ -159,8 +230,10 @@ def storage_nodes(sub: netlist.Subckt) -> list[str]:
     all state groups counts too (TMR's voter node QB: a strike there reaches Q). Clock
     inverters, D buffers and a clocked filter stage in front of the latch (hrldf's X1: fed
     from D and the clock, rewritten every time the latch opens) fall out, and so do stack
-    nodes and an output that drives no gate. D, GATE and the supplies are never storage.
+    nodes and an output that drives no gate. Input pins (D, GATE/CLK, a reset) and the
+    supplies are never storage.
     """
+    pins = {p.lower() for p in input_pins(sub)}
     parent, find = netlist.union_find()
     rails = SUPPLIES
     for t in sub.mos:
@@ -196,7 +269,7 @@ def storage_nodes(sub: netlist.Subckt) -> list[str]:
     for g, groups in drives.items():
         for grp in groups:
             driven_by.setdefault(grp, set()).add(g)
-    inputs = {find("d"), find("gate")}
+    inputs = {find(p.lower()) for p in input_pins(sub)}
     grow = True
     while grow:
         grow = False
@@ -205,7 +278,7 @@ def storage_nodes(sub: netlist.Subckt) -> list[str]:
                 state.add(grp)
                 grow = True
     out = [names[n] for n in gates
-           if n not in rails and n not in ("d", "gate") and find(n) in state]
+           if n not in rails and n not in pins and find(n) in state]
     return sorted(out, key=_natural)
 
 
@@ -249,22 +322,39 @@ def node_spacing(gds, topcell, lvsdb, nodes) -> dict[tuple[str, str], float]:
 
 
 def write_deck(path: Path, cell_text: str, sub: netlist.Subckt, refs: list[str], c: spice.Corner,
-               tau_r: float, tau_f: float, pdk_root=None) -> None:
+               tau_r: float, tau_f: float, window: float = WINDOW, pdk_root=None) -> None:
     v = c.vdd
-    stop = T_INJ + T_AFTER
+    kind = bench_kind(sub)
+    stop = T_INJ + window
     ports = " ".join(p.lower() for p in sub.ports)
     src = "\n".join(f"Iinj{k} {r} 0 exp(0 0 {T_INJ:g} {tau_r:g} {T_INJ:g} {tau_f:g})"
                     for k, r in enumerate(refs))
-    deck = f"""* keddun inject: {sub.name} corner {c.name} ({c.lib}, {c.vdd} V, {c.temp:g} C)
+    ramp = 50e-12
+    if kind == "latch":
+        clock = (f"* hold: GATE closes at {T_CLOSE:g} s\n"
+                 f"Vgate gate 0 pwl(0 {v} {T_CLOSE:g} {v} {T_CLOSE + ramp:g} 0)")
+    else:
+        # phase selector kph (altered): v = clk1 (CLK rises at T_CLOSE: the master holds, the
+        # slave follows it), 0 = clk0 (CLK pulses high from T_CAPTURE to T_CLOSE: the slave
+        # takes the value and holds it, the master follows D)
+        clock = (f"Vkph kph 0 dc {v}\n"
+                 f"Vkc1 kc1 0 pwl(0 0 {T_CLOSE:g} 0 {T_CLOSE + ramp:g} {v})\n"
+                 f"Vkc0 kc0 0 pwl(0 0 {T_CAPTURE:g} 0 {T_CAPTURE + ramp:g} {v} {T_CLOSE:g} {v} "
+                 f"{T_CLOSE + ramp:g} 0)\n"
+                 f"Bkclk clk 0 V = (v(kph)*v(kc1) + ({v} - v(kph))*v(kc0))/{v}")
+    clk = "gate" if kind == "latch" else "clk"
+    ties = "\n".join(f"Vtie_{p.lower()} {p.lower()} 0 dc {v * inactive_level(p)}"
+                     for p in input_pins(sub) if p.lower() not in ("d", clk))
+    deck = f"""* keddun inject: {sub.name} ({kind}) corner {c.name} ({c.lib}, {c.vdd} V, {c.temp:g} C)
 {spice.model_lines(c, pdk_root)}
 {spice.deck_cell_text(cell_text)}
 Vdd vdd 0 {v}
 Vss vss 0 0
-* hold mode: GATE closes at {T_CLOSE:g} s; D = kd_s XOR step(T_DATA), so D turns to the
-* opposite of the stored value once the latch is closed
-Vgate gate 0 pwl(0 {v} {T_CLOSE:g} {v} {T_CLOSE + 50e-12:g} 0)
+{clock}
+{ties}
+* D = kd_s XOR step(T_DATA): D turns to the opposite of the stored value once the cell holds
 Vkds kd_s 0 dc {v}
-Vkdst kd_st 0 pwl(0 0 {T_DATA:g} 0 {T_DATA + 50e-12:g} {v})
+Vkdst kd_st 0 pwl(0 0 {T_DATA:g} 0 {T_DATA + ramp:g} {v})
 Bkdd d 0 V = v(kd_s) + v(kd_st) - 2*v(kd_s)*v(kd_st)/{v}
 {INST} {ports} {sub.name}
 {src}
@@ -274,66 +364,101 @@ Bkdd d 0 V = v(kd_s) + v(kd_st) - 2*v(kd_s)*v(kd_st)/{v}
     kit.atomic_write(path, deck)
 
 
-class Sim:
-    """Injections on a loaded deck: one transient per call, outcome judged against the baseline."""
+def case_key(phase: str, state: int) -> str:
+    """'hold/1': the phase the cell holds in and the stored value (JSON keys are strings)."""
+    return f"{phase}/{state}"
 
-    def __init__(self, sess: spice.Session, refs: list[str], vdd: float, tau_r: float, tau_f: float):
+
+class Sim:
+    """Injections on a loaded deck: one transient per call, outcome judged against the baseline.
+
+    A case is (phase, stored value): phase index into `phases` (the bench kind's PHASES)."""
+
+    def __init__(self, sess: spice.Session, refs: list[str], vdd: float, tau_r: float, tau_f: float,
+                 window: float = WINDOW, phases=("hold",)):
         self.s, self.refs, self.vdd = sess, refs, vdd
-        self.tau_r, self.tau_f = tau_r, tau_f
+        self.tau_r, self.tau_f, self.window = tau_r, tau_f, window
+        self.phases = tuple(phases)
         self.watch = sorted(set(refs) | {"q"})
         self.amp = [0.0] * len(refs)
-        self.state = 1
-        self.level: dict[int, dict[str, int]] = {}
+        self.state, self.phase = 1, 0
+        self.level: dict[str, dict[str, int]] = {}
         self.runs = 0
 
-    def _set(self, state: int, amps: list[float]) -> None:
+    def cases(self) -> list[str]:
+        return [case_key(p, s) for p in self.phases for s in (1, 0)]
+
+    def _set(self, case: str, amps: list[float]) -> None:
+        ph, st = case.split("/")
+        phase, state = self.phases.index(ph), int(st)
         if state != self.state:
             self.s.cmd(f"alter vkds dc = {self.vdd if state else 0}")
             self.state = state
+        if phase != self.phase:
+            self.s.cmd(f"alter vkph dc = {0 if phase else self.vdd}")
+            self.phase = phase
         for k, a in enumerate(amps):
             if a != self.amp[k]:
                 self.s.cmd(f"alter @iinj{k}[exp] = [ 0 {a:.6e} {T_INJ:g} {self.tau_r:g} "
                            f"{T_INJ:g} {self.tau_f:g} ]")
                 self.amp[k] = a
 
-    def _tran(self):
+    def _tran(self, stop: float):
         self.runs += 1
         # step = tau_rise (<= 5 ps): on the test latch 5 ps gives the same charges as 0.5 ps
         # to one bisection step, at a tenth of the time; 10 ps is off by ~2 %
         step = min(self.tau_r, 5e-12)
         try:
-            return self.s.tran(f"{step:g}", f"{T_INJ + T_AFTER:g}", self.watch)
+            return self.s.tran(f"{step:g}", f"{stop:g}", self.watch)
         except KeddunError:
             # a hard strike can stall the step control ("timestep too small"): one retry finer
             self.s.cmd("destroy all")
-            return self.s.tran(f"{step / 5:g}", f"{T_INJ + T_AFTER:g}", self.watch)
+            return self.s.tran(f"{step / 5:g}", f"{stop:g}", self.watch)
 
-    def baseline(self, state: int) -> dict[str, int]:
-        self._set(state, [0.0] * len(self.refs))
-        w = self._tran()
+    def _off(self, w, i, target=None) -> dict[str, float]:
+        """Watched nodes not within SETTLED_FRAC x VDD of a rail (of their target rail) at sample i."""
+        lo, hi = SETTLED_FRAC * self.vdd, (1 - SETTLED_FRAC) * self.vdd
+        out = {}
+        for n in self.watch:
+            x = w[n][i]
+            bad = (lo < x < hi) if target is None else (x < hi if target[n] else x > lo)
+            if bad:
+                out[n] = float(x)
+        return out
+
+    def baseline(self, case: str) -> dict[str, int]:
+        """No strike: every node settled at the strike and still there at the window's end."""
+        self._set(case, [0.0] * len(self.refs))
+        w = self._tran(T_INJ + self.window)
         i = int((w["time"] <= T_INJ).sum()) - 1
         lv = {n: int(w[n][i] > self.vdd / 2) for n in self.watch}
-        end = {n: int(w[n][-1] > self.vdd / 2) for n in self.watch}
-        off = {n: w[n][i] for n in self.watch
-               if SETTLED_FRAC * self.vdd < w[n][i] < (1 - SETTLED_FRAC) * self.vdd}
+        state = int(case.split("/")[1])
+        off = self._off(w, i)
         if off:
             n, v = next(iter(off.items()))
-            raise KeddunError(f"stored {state}: {n} sits at {v:.3f} V when the strike comes "
+            raise KeddunError(f"{case}: {n} sits at {v:.3f} V when the strike comes "
                               f"({T_INJ * 1e9:g} ns): the hold state has not settled")
-        if lv != end or lv["q"] != state:
-            raise KeddunError(f"latch does not hold a {state} with no strike "
-                              f"(Q={w['q'][i]:.3f} V before, {w['q'][-1]:.3f} V at the end)")
-        self.level[state] = lv
+        end = self._off(w, -1, lv)
+        if end or lv["q"] != state:
+            raise KeddunError(f"{case}: the cell does not hold a {state} with no strike "
+                              f"(Q={w['q'][i]:.3f} V before, {w['q'][-1]:.3f} V at the window's end)")
+        self.level[case] = lv
         return lv
 
-    def run(self, state: int, charges: dict[int, float]) -> dict:
-        lv = self.level[state]
+    def run(self, case: str, charges: dict[int, float], stop: float | None = None) -> dict:
+        """Strike nodes {index: charge}; verdicts at the end of the window (or of `stop`).
+
+        flip: every struck node crossed VDD/2; wrong: a node ends on the wrong side of VDD/2;
+        unsettled: a node ends on the right side but outside the settled band; fail = wrong
+        or unsettled (not recovered); qfail: Q crossed VDD/2 after the strike; crit = fail or
+        qfail."""
+        lv = self.level[case]
         amps = [0.0] * len(self.refs)
         for k, q in charges.items():
             sign = 1.0 if lv[self.refs[k]] else -1.0    # a 1 is discharged, a 0 charged
             amps[k] = sign * q / (self.tau_f - self.tau_r)
-        self._set(state, amps)
-        w = self._tran()
+        self._set(case, amps)
+        w = self._tran(stop or T_INJ + self.window)
         after = w["time"] >= T_INJ
         h = self.vdd / 2
 
@@ -341,30 +466,28 @@ class Sim:
             x = w[n][after]
             return bool(x.min() < h) if lv[n] else bool(x.max() > h)
         wrong = any(int(w[n][-1] > h) != lv[n] for n in self.watch)
-        glitch = crossed("q")
+        unsettled = not wrong and bool(self._off(w, -1, lv))
+        qfail = crossed("q")
         return {"flip": all(crossed(self.refs[k]) for k in charges), "wrong": wrong,
-                "crit": wrong or glitch}
+                "unsettled": unsettled, "fail": wrong or unsettled, "qfail": qfail,
+                "crit": wrong or unsettled or qfail}
 
 
-LADDER = 1.5        # ratio of the upward scan
-Q_START = 1e-15     # first charge of the scan
+LADDER = 1.5        # ratio of the upward scan of the flip search
+Q_START = 1e-15     # first charge of that scan
 
 
-def bisect(probe, qmax: float, names: list[str], known=()) -> dict[str, float | None]:
-    """Smallest charge at which each criterion in `names` turns true.
+def _brackets(probe, qmax, names, known, start, ladder):
+    """[last charge not tripping, first tripping] per criterion (None: nothing up to qmax).
 
-    Upsets are not monotone in charge (a pair may upset at 30 fC and recover at 100 fC, seen
-    on HRLD), so a single probe at qmax is not trusted: the scan climbs from Q_START by
-    LADDER until every criterion has tripped or qmax is reached, then each first tripping
-    step is bisected (assumed monotone within one step) to 1 % or 0.1 fC, whichever is
-    looser. One probe answers every criterion, so the criteria share runs. Returns the
-    upper bracket, or None when nothing up to qmax trips it. `known` holds (q, result) pairs
-    already simulated; they are reused when the scan lands on them.
-    """
+    The scan climbs from `start` by `ladder` until every criterion has tripped or qmax is
+    reached, then each first tripping step is bisected (assumed monotone within one step) to
+    1 % or 0.1 fC, whichever is looser. One probe answers every criterion, so the criteria
+    share runs; `known` holds (q, result) pairs already simulated."""
     seen = {q: r for q, r in known}
     lo = {n: 0.0 for n in names}
     br: dict[str, list[float] | None] = {n: None for n in names}
-    q = min(Q_START, qmax)
+    q = min(start, qmax)
     while True:
         r = seen.get(q) or probe(q)
         for n in names:
@@ -375,7 +498,7 @@ def bisect(probe, qmax: float, names: list[str], known=()) -> dict[str, float | 
                     lo[n] = q
         if all(br[n] is not None for n in names) or q >= qmax:
             break
-        q = min(q * LADDER, qmax)
+        q = min(q * ladder, qmax)
 
     def width(n):
         a, b = br[n]
@@ -390,7 +513,98 @@ def bisect(probe, qmax: float, names: list[str], known=()) -> dict[str, float | 
         for m in names:
             if br[m] and br[m][0] < q < br[m][1]:
                 br[m][1 if r[m] else 0] = q
-    return {n: (br[n][1] if br[n] else None) for n in names}
+    return {n: (br[n] if br[n] else [lo[n], None]) for n in names}
+
+
+def bisect(probe, qmax: float, names: list[str], known=()) -> dict[str, float | None]:
+    """Smallest charge at which each criterion in `names` turns true (None: nothing up to qmax).
+
+    Upsets are not monotone in charge (a pair may upset at 30 fC and recover at 100 fC, seen
+    on HRLD), so a single probe at qmax is not trusted: see _brackets."""
+    return {n: b[1] for n, b in _brackets(probe, qmax, names, known, Q_START, LADDER).items()}
+
+
+def ceiling(probe, qmax: float, names: list[str]) -> dict[str, list]:
+    """[largest charge seen not to trip, smallest seen to trip or None] per criterion."""
+    return _brackets(probe, qmax, names, (), CEIL_START, CEIL_LADDER)
+
+
+def _low(d: dict):
+    """(value, key) of the smallest non-None value, or (None, None)."""
+    v = [(x, k) for k, x in d.items() if x is not None]
+    return min(v) if v else (None, None)
+
+
+def _study(sim: Sim, nodes: list[str], pairs, cqmax: float, qmax: float, tick,
+           singles: bool = True) -> tuple[list, list]:
+    """Flip charge and recovery ceilings of every node (unless not `singles`), then every
+    pair's ceilings."""
+    cases = sim.cases()
+    res_nodes = []
+    for k, n in enumerate(nodes if singles else []):
+        row = {"node": n, "level": {c: sim.level[c][sim.refs[k]] for c in cases},
+               "flip": {}, "ceiling": {}, "fail_at": {}, "q_ceiling": {}, "crit": {}}
+        for c in cases:
+            row["flip"][c] = bisect(lambda q: sim.run(c, {k: q}, T_INJ + FLIP_AFTER), qmax, ["flip"])["flip"]
+            b = ceiling(lambda q: sim.run(c, {k: q}), cqmax, ["fail", "qfail"])
+            row["ceiling"][c], row["fail_at"][c] = b["fail"]
+            row["q_ceiling"][c] = b["qfail"][0]
+            row["crit"][c] = _low({0: b["fail"][1], 1: b["qfail"][1]})[0]
+        row["flip_min"] = _low(row["flip"])[0]
+        row["crit_min"] = _low(row["crit"])[0]
+        row["ceiling_min"], row["ceiling_case"] = _low(row["ceiling"])
+        tick(n)
+        res_nodes.append(row)
+    res_pairs = []
+    for a, b in pairs:
+        row = {"pair": [nodes[a], nodes[b]], "ceiling": {}, "fail_at": {}, "q_ceiling": {}}
+        for c in cases:
+            br = ceiling(lambda q: sim.run(c, {a: q, b: q}), cqmax, ["fail", "qfail"])
+            row["ceiling"][c], row["fail_at"][c] = br["fail"]
+            row["q_ceiling"][c] = br["qfail"][0]
+        row["ceiling_min"], row["ceiling_case"] = _low(row["ceiling"])
+        row["fail_min"] = row["fail_at"][row["ceiling_case"]]
+        row["q_ceiling_min"], row["q_ceiling_case"] = _low(row["q_ceiling"])
+        row["recovered_all"] = row["fail_min"] is None      # nothing failed up to the ceiling Qmax
+        tick(f"{nodes[a]}+{nodes[b]}")
+        res_pairs.append(row)
+    return res_nodes, res_pairs
+
+
+def ceiling_summary(pairs: list[dict], cqmax: float) -> dict | None:
+    """The all-pair DNU ceiling (min over pairs, stored values, phases), its weakest pair, and
+    the Q-only ceiling beside it."""
+    if not pairs or "ceiling_min" not in pairs[0]:
+        return None
+    weak = min(pairs, key=lambda r: (r["ceiling_min"], r["fail_min"] is None))
+    qweak = min(pairs, key=lambda r: r["q_ceiling_min"])
+    return {"fc": weak["ceiling_min"] * 1e15, "fail_fc": None if weak["fail_min"] is None
+            else weak["fail_min"] * 1e15, "pair": weak["pair"], "case": weak["ceiling_case"],
+            "q_only_fc": qweak["q_ceiling_min"] * 1e15, "q_only_pair": qweak["pair"],
+            "q_only_case": qweak["q_ceiling_case"], "qmax_fc": cqmax * 1e15,
+            "failing_pairs": ["+".join(r["pair"]) for r in pairs if r["fail_min"] is not None]}
+
+
+def _check(sim: Sim, nodes: list[str], pairs, q: float, stated: dict | None, tick) -> tuple[list, dict]:
+    """Every pair at charge q, every case; then the stated weakest pair at its stated fail charge."""
+    res_pairs = []
+    for a, b in pairs:
+        row = {"pair": [nodes[a], nodes[b]], "q_check": q, "recovered": {}, "q_ok": {}, "unsettled": {}}
+        for c in sim.cases():
+            r = sim.run(c, {a: q, b: q})
+            row["recovered"][c] = not r["fail"]
+            row["unsettled"][c] = r["unsettled"]
+            row["q_ok"][c] = not r["qfail"]
+        row["recovered_all"] = all(row["recovered"].values())
+        tick(f"{nodes[a]}+{nodes[b]}")
+        res_pairs.append(row)
+    tight = None
+    if stated and stated.get("fail_fc"):
+        a, b = (nodes.index(n) for n in stated["pair"])
+        qf = stated["fail_fc"] * 1e-15
+        r = sim.run(stated["case"], {a: qf, b: qf})
+        tight = {"pair": stated["pair"], "case": stated["case"], "q": qf, "failed": r["fail"]}
+    return res_pairs, tight
 
 
 def run_corner(cfg: dict) -> dict:
@@ -399,22 +613,19 @@ def run_corner(cfg: dict) -> dict:
     t0 = time.time()
     wd = spice.run_dir(Path(cfg["build"]), f"inject-{cfg['cell']}-{c.name}", cfg.get("pdk_root"))
     sub = read_cell(Path(cfg["netlist"]), cfg["cell"])
+    kind = bench_kind(sub)
     nodes = cfg["nodes"]
     refs = [spice.node_ref(INST, n, sub.ports) for n in nodes]
     deck = wd / "inject.cir"
     write_deck(deck, Path(cfg["netlist"]).read_text(), sub, refs, c, cfg["tau_r"], cfg["tau_f"],
-               cfg.get("pdk_root"))
+               cfg["window"], cfg.get("pdk_root"))
     sess = spice.Session(wd, cfg.get("pdk_root"))
     sess.load(deck)
-    sim = Sim(sess, refs, c.vdd, cfg["tau_r"], cfg["tau_f"])
-    qmax = cfg["qmax"]
-    states = (1, 0)
-    levels = {s: sim.baseline(s) for s in states}
+    sim = Sim(sess, refs, c.vdd, cfg["tau_r"], cfg["tau_f"], cfg["window"], PHASES[kind])
+    for case in sim.cases():
+        sim.baseline(case)
     pairs = list(itertools.combinations(range(len(nodes)), 2)) if cfg["pairs"] == "all" else []
-    bisect_on = not cfg["check_only"]
-    # the pair check needs flip charges: measured here unless given (--flips) or fixed
-    snu = ["flip", "crit"] if bisect_on else [] if (cfg["pair_charge"] or cfg["flips"]) else ["flip"]
-    n_tasks = (len(nodes) if snu else 0) + len(pairs)
+    n_tasks = len(pairs) + (0 if cfg["check_only"] or not cfg["singles"] else len(nodes))
     done = 0
 
     def tick(what):
@@ -423,50 +634,21 @@ def run_corner(cfg: dict) -> dict:
         print(f"inject {cfg['cell']} {c.name}: {done}/{n_tasks} {what} "
               f"({sim.runs} runs, {time.time() - t0:.0f} s)", file=sys.stderr, flush=True)
 
-    res_nodes = []
-    for k, n in enumerate(nodes):
-        row = {"node": n, "level": {s: levels[s][refs[k]] for s in states}, "flip": {}, "crit": {}}
-        if snu:
-            for s in states:
-                b = bisect(lambda q: sim.run(s, {k: q}), qmax, snu)
-                for key in snu:
-                    row[key][s] = b[key]
-            tick(n)
-        res_nodes.append(row)
-
-    def worst(d):   # the weaker stored value decides; None = nothing up to qmax
-        v = [x for x in d.values() if x is not None]
-        return min(v) if v else None
-
-    def surely_flips(k):   # charge that flips the node in both states (qmax if none does)
-        v = list(res_nodes[k]["flip"].values()) if snu else cfg["flips"].get(nodes[k])
-        return qmax if not v or None in v else max(v)
-
-    res_pairs = []
-    for a, b in pairs:
-        if cfg["pair_charge"]:
-            qc = cfg["pair_charge"]
-        else:
-            qc = 1.2 * max(surely_flips(a), surely_flips(b))
-        row = {"pair": [nodes[a], nodes[b]], "q_check": qc, "recovered": {}, "upset": {}, "crit": {}}
-        for s in states:
-            r = sim.run(s, {a: qc, b: qc})
-            row["recovered"][s] = not r["wrong"]
-            if bisect_on:
-                bb = bisect(lambda q: sim.run(s, {a: q, b: q}), qmax, ["wrong", "crit"], [(qc, r)])
-                row["upset"][s], row["crit"][s] = bb["wrong"], bb["crit"]
-        tick(f"{nodes[a]}+{nodes[b]}")
-        res_pairs.append(row)
-
-    for row in res_nodes:
-        row["flip_min"], row["crit_min"] = worst(row["flip"]), worst(row["crit"])
-    for row in res_pairs:
-        row["upset_min"], row["crit_min"] = worst(row["upset"]), worst(row["crit"])
-        row["recovered_all"] = all(row["recovered"].values())
-    return {"cell": cfg["cell"], "corner": c.name, "model": c.lib, "vdd": c.vdd, "temp": c.temp,
-            "netlist": str(cfg["netlist"]), "tau_rise": cfg["tau_r"], "tau_fall": cfg["tau_f"],
-            "qmax": qmax, "nodes": res_nodes, "pairs": res_pairs, "runs": sim.runs,
-            "seconds": round(time.time() - t0, 1), "rundir": str(wd)}
+    out = {"cell": cfg["cell"], "kind": kind, "phases": list(PHASES[kind]), "corner": c.name,
+           "stem": c.stem, "model": c.lib, "vdd": c.vdd, "temp": c.temp, "netlist": str(cfg["netlist"]),
+           "tau_rise": cfg["tau_r"], "tau_fall": cfg["tau_f"], "window": cfg["window"],
+           "qmax": cfg["qmax"], "ceil_qmax": cfg["ceil_qmax"], "check_only": cfg["check_only"]}
+    if cfg["check_only"]:
+        stated = cfg.get("stated")
+        q = cfg["pair_charge"] or stated["ceiling_fc"] * 1e-15
+        res_pairs, tight = _check(sim, nodes, pairs, q, stated if not cfg["pair_charge"] else None, tick)
+        out.update(nodes=[], pairs=res_pairs, q_check=q, tight=tight, ceiling=None,
+                   charge_from="--pair-charge" if cfg["pair_charge"] else cfg["table"])
+    else:
+        res_nodes, res_pairs = _study(sim, nodes, pairs, cfg["ceil_qmax"], cfg["qmax"], tick, cfg["singles"])
+        out.update(nodes=res_nodes, pairs=res_pairs, ceiling=ceiling_summary(res_pairs, cfg["ceil_qmax"]))
+    out.update(runs=sim.runs, seconds=round(time.time() - t0, 1), rundir=str(wd))
+    return out
 
 
 def _in_worker(cfg):
@@ -486,107 +668,249 @@ def fc(q, ran=True):
     return "none" if q is None else f"{q * 1e15:.2f}"
 
 
+def let_text(q_fc: float) -> str:
+    """The LET that deposits q_fc per node along each stated collection depth."""
+    return ", ".join(f"{q_fc / (FC_PER_UM_PER_LET * d):.2f} MeV cm2/mg at {d:g} um"
+                     for d in DEPTHS_UM)
+
+
+LET_NOTE = (f"LET = Q / ({FC_PER_UM_PER_LET:g} fC/um per MeV cm2/mg x collection depth), silicon: "
+            "3.6 eV per pair, 2.32 g/cm3 (Dodd and Massengill, IEEE TNS 50(3) 583, 2003: "
+            "1 pC/um ~ 97 MeV cm2/mg); depth " + " or ".join(f"{d:g} um" for d in DEPTHS_UM) +
+            " assumed for 130 nm bulk; each node of a pair is taken to collect Q")
+
+
+def _ceil_fc(q, cqmax):
+    """A ceiling in fC; '>= Qmax' when nothing failed up to the search's top."""
+    return f">={cqmax * 1e15:g}" if q is not None and q >= cqmax * 0.999 else fc(q)
+
+
+def ceiling_line(res: dict) -> str:
+    """One sentence: the all-pair DNU ceiling with its window, weakest pair, Q-only and LET."""
+    ce = res.get("ceiling")
+    if not ce:
+        return ""
+    w = res["window"] * 1e9
+    q = ce["fc"]
+    top = "no pair failed up to the search's top" if ce["fail_fc"] is None else \
+        f"weakest pair {'+'.join(ce['pair'])} ({ce['case']}, fails at {ce['fail_fc']:.2f} fC)"
+    sp = ce.get("spacing_um")
+    return (f"All-pair DNU ceiling {q:.2f} fC per node, recovery judged {w:g} ns after the strike; "
+            f"{top}" + (f", {sp:.2f} um apart in the GDS" if sp is not None else "") +
+            f"; Q-only ceiling (Q never crosses VDD/2) {ce['q_only_fc']:.2f} fC "
+            f"({'+'.join(ce['q_only_pair'])}); LET {let_text(q)}.")
+
+
 def write_report(res: dict, out: Path, stem: str, spacing: dict) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
-    qmax = fc(res["qmax"])
-    md = [f"# Charge injection: {res['cell']} at {res['corner']}",
+    cq = res["ceil_qmax"]
+    md = [f"# Charge injection: {res['cell']} at {res['corner']} ({res.get('stem', '')})",
           "",
           f"Netlist ({res.get('netlist_kind', 'schematic')}) `{res['netlist']}`; "
           f"pair spacing from {('`' + res['layout'] + '`') if res.get('layout') else 'no layout'}; "
           f"{res['model']}, {res['vdd']} V, {res['temp']:g} C; "
           f"double-exponential current, tau_rise {res['tau_rise'] * 1e12:g} ps, "
-          f"tau_fall {res['tau_fall'] * 1e12:g} ps; charges in fC, searched up to {qmax} fC "
-          f"('none' = nothing up to that). Hold mode, stored 1 and stored 0. "
-          f"{res['runs']} transients in {res['seconds']} s.",
-          "",
-          "## Single nodes",
-          "",
-          "| node | flip (1) | flip (0) | crit (1) | crit (0) |",
-          "| --- | --- | --- | --- | --- |"]
-    for r in res["nodes"]:
-        f, c = r["flip"], r["crit"]
-        md.append(f"| {r['node']} | {fc(f.get(1), 1 in f)} | {fc(f.get(0), 0 in f)} | "
-                  f"{fc(c.get(1), 1 in c)} | {fc(c.get(0), 0 in c)} |")
-    if res["pairs"]:
-        md += ["", "## Pairs", "",
-               "Each node of the pair gets `q_check` (1.2 x the larger flip charge of the two unless "
-               "fixed); recovered = latch ends right for both stored values. upset = ends wrong; "
-               "crit = ends wrong or Q glitches past VDD/2 (min over stored values).", "",
-               "| pair | spacing um | q_check | recovered | upset | crit |",
-               "| --- | --- | --- | --- | --- | --- |"]
+          f"tau_fall {res['tau_fall'] * 1e12:g} ps; charges per node in fC. Bench {res['kind']}, "
+          f"cases phase/stored value ({', '.join(res['phases'])}). Recovered = every storage node "
+          f"and Q within {SETTLED_FRAC:.0%} of VDD of its no-strike rail {res['window'] * 1e9:g} ns "
+          f"after the strike. {res['runs']} transients in {res['seconds']} s on one core.", ""]
+    if res["check_only"]:
+        md += [f"Check only: every pair struck at {fc(res['q_check'])} fC per node "
+               f"(from {res['charge_from']}).", "",
+               "| pair | spacing um | recovered | unsettled | Q never crossed |",
+               "| --- | --- | --- | --- | --- |"]
         for r in res["pairs"]:
             sp = spacing.get(tuple(r["pair"]))
             md.append(f"| {'+'.join(r['pair'])} | {'' if sp is None else f'{sp:.2f}'} | "
-                      f"{fc(r['q_check'])} | {'yes' if r['recovered_all'] else 'NO'} | "
-                      f"{fc(r['upset_min'], bool(r['upset']))} | {fc(r['crit_min'], bool(r['crit']))} |")
+                      f"{'yes' if r['recovered_all'] else 'NO'} | "
+                      f"{', '.join(k for k, v in r['unsettled'].items() if v) or '-'} | "
+                      f"{'yes' if all(r['q_ok'].values()) else 'no'} |")
+        t = res.get("tight")
+        if t:
+            md += ["", f"Stated weakest pair {'+'.join(t['pair'])} ({t['case']}) at its stated first "
+                   f"failing charge {fc(t['q'])} fC: {'fails, as stated' if t['failed'] else 'RECOVERS'}."]
+    else:
+        md += [ceiling_line(res), "", LET_NOTE + ".", "", "## Single nodes", "",
+               "| node | flip fC (min) | ceiling fC | case | first fail fC | Q-only fC |",
+               "| --- | --- | --- | --- | --- | --- |"]
+        for r in res["nodes"]:
+            c = r["ceiling_case"]
+            md.append(f"| {r['node']} | {fc(r['flip_min'])} | {_ceil_fc(r['ceiling_min'], cq)} | {c} | "
+                      f"{fc(r['fail_at'][c])} | {_ceil_fc(_low(r['q_ceiling'])[0], cq)} |")
+        if res["pairs"]:
+            md += ["", "## Pairs", "",
+                   "Ceiling = largest charge per node (both nodes) seen to recover, min over cases; "
+                   f"first fail = smallest seen to fail ('none' up to {cq * 1e15:g} fC); Q-only = "
+                   "largest charge at which Q never crosses VDD/2.", "",
+                   "| pair | spacing um | ceiling fC | case | first fail fC | Q-only fC | per case |",
+                   "| --- | --- | --- | --- | --- | --- | --- |"]
+            for r in res["pairs"]:
+                sp = spacing.get(tuple(r["pair"]))
+                per = ", ".join(f"{k} {_ceil_fc(v, cq)}" for k, v in r["ceiling"].items())
+                md.append(f"| {'+'.join(r['pair'])} | {'' if sp is None else f'{sp:.2f}'} | "
+                          f"{_ceil_fc(r['ceiling_min'], cq)} | {r['ceiling_case']} | {fc(r['fail_min'])} | "
+                          f"{_ceil_fc(r['q_ceiling_min'], cq)} | {per} |")
     paths = [out / f"{stem}.md", out / f"{stem}.json"]
     kit.atomic_write(paths[0], "\n".join(md) + "\n")
     kit.atomic_write(paths[1], json.dumps(res, indent=1) + "\n")
-    if res["pairs"]:
-        paths.append(_plot(res, out / f"{stem}.png"))
+    if res["pairs"] and not res["check_only"]:
+        entry = table_entry(res)
+        paths.append(plot_ceiling(res["cell"], {res["corner"]: entry}, out / f"{stem}.png"))
     return paths
 
 
-def _plot(res: dict, path: Path) -> Path:
+def plot_ceiling(cell: str, entries: dict, path: Path) -> Path:
+    """Bar plot 'charge ceiling per pair': one bar per corner (hatched = nothing failed up to
+    the search's top), the Q-only ceiling as a dot, each corner's all-pair ceiling as a line."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    pairs = res["pairs"]
-    qmax = res["qmax"] * 1e15
-    x = range(len(pairs))
-
-    def vals(key):
-        return [qmax if r[key] is None else r[key] * 1e15 for r in pairs]
-    fig, ax = plt.subplots(figsize=(max(6, 0.35 * len(pairs) + 2), 4))
-    for off, key, label in ((-0.2, "upset_min", "upset (ends wrong)"),
-                            (0.2, "crit_min", "crit (wrong or Q glitch)")):
-        bars = ax.bar([i + off for i in x], vals(key), 0.4, label=label)
-        for bar, r in zip(bars, pairs):
-            if r[key] is None:      # nothing up to qmax: hatched, not a measured value
+    corners = list(entries)
+    names = list(next(iter(entries.values()))["pairs"])
+    width = 0.8 / len(corners)
+    fig, ax = plt.subplots(figsize=(max(6, 0.4 * len(names) + 2), 4.2))
+    for j, (corner, e) in enumerate(entries.items()):
+        x = [i - 0.4 + width * (j + 0.5) for i in range(len(names))]
+        vals = [e["pairs"][n]["ceiling_fc"] for n in names]
+        bars = ax.bar(x, vals, width, label=f"{corner}: ceiling {e['ceiling_fc']:.1f} fC")
+        col = bars[0].get_facecolor()
+        for bar, n in zip(bars, names):
+            if e["pairs"][n]["fail_fc"] is None:
                 bar.set_hatch("//")
                 bar.set_alpha(0.45)
-    ax.plot(list(x), [r["q_check"] * 1e15 for r in pairs], "k_", ms=12, label="check charge")
-    for i, r in enumerate(pairs):
-        if not r["recovered_all"]:
-            ax.plot(i, r["q_check"] * 1e15, "rx", ms=9)
-    ax.axhline(qmax, color="grey", lw=0.8, ls="--")
-    ax.set_xticks(list(x), ["+".join(r["pair"]) for r in pairs], rotation=90, fontsize=7)
+        ax.plot(x, [e["pairs"][n]["q_only_fc"] for n in names], ".", color="k", ms=4)
+        ax.axhline(e["ceiling_fc"], color=col, lw=0.8, ls="--")
+    ax.plot([], [], ".", color="k", label="Q-only ceiling")
+    w = next(iter(entries.values()))["window_ns"]
+    ax.set_xticks(range(len(names)), names, rotation=90, fontsize=7)
     ax.set_ylabel("charge per node (fC)")
-    ax.set_title(f"{res['cell']} {res['corner']}: pair critical charge (hatched = none up to Qmax)",
-                 fontsize=9)
+    ax.set_title(f"{cell}: charge ceiling per pair, recovery judged {w:g} ns after the strike "
+                 "(hatched = none failed up to the top)", fontsize=8)
     ax.legend(fontsize=7)
     fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=110)
     plt.close(fig)
     return path
 
 
 def summary(res: dict) -> str:
-    lines = [f"{res['cell']} {res['corner']} ({res['runs']} runs, {res['seconds']} s)",
-             f"  {'node':<10} {'flip fC':>8} {'crit fC':>8}"]
-    for r in res["nodes"]:
-        # --check-only bisects flips but not crit: '-' then, not 'none'
-        lines.append(f"  {r['node']:<10} {fc(r['flip_min'], bool(r['flip'])):>8} "
-                     f"{fc(r['crit_min'], bool(r['crit'])):>8}")
-    if res["pairs"]:
+    lines = [f"{res['cell']} {res['corner']} ({res['runs']} runs, {res['seconds']} s)"]
+    if res["check_only"]:
         bad = [r for r in res["pairs"] if not r["recovered_all"]]
-        ups = [r["upset_min"] for r in res["pairs"] if r["upset_min"] is not None]
-        lines.append(f"  pairs: {len(res['pairs']) - len(bad)}/{len(res['pairs'])} recovered"
-                     + (f"; not: {', '.join('+'.join(r['pair']) for r in bad)}" if bad else "")
-                     + (f"; lowest pair upset {fc(min(ups))} fC" if ups else ""))
+        lines.append(f"  check at {fc(res['q_check'])} fC per node: {len(res['pairs']) - len(bad)}/"
+                     f"{len(res['pairs'])} pairs recovered"
+                     + (f"; not: {', '.join('+'.join(r['pair']) for r in bad)}" if bad else ""))
+        t = res.get("tight")
+        if t:
+            lines.append(f"  stated weakest pair {'+'.join(t['pair'])} {t['case']} at {fc(t['q'])} fC: "
+                         + ("fails (as stated)" if t["failed"] else "RECOVERS: the stated ceiling is too low"))
+        return "\n".join(lines)
+    lines.append(f"  {'node':<10} {'flip fC':>8} {'ceiling':>8}")
+    for r in res["nodes"]:
+        lines.append(f"  {r['node']:<10} {fc(r['flip_min']):>8} {_ceil_fc(r['ceiling_min'], res['ceil_qmax']):>8}")
+    if res.get("ceiling"):
+        lines.append("  " + ceiling_line(res))
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- the stated ceilings
+
+
+def table_entry(res: dict) -> dict:
+    """What the committed table keeps of one full study: enough to check and to plot."""
+    ce = res["ceiling"]
+    cq = res["ceil_qmax"]
+    return {"ceiling_fc": round(ce["fc"], 3), "fail_fc": None if ce["fail_fc"] is None else round(ce["fail_fc"], 3),
+            "pair": ce["pair"], "case": ce["case"], "spacing_um": ce.get("spacing_um"),
+            "q_only_fc": round(ce["q_only_fc"], 3), "q_only_pair": ce["q_only_pair"],
+            "window_ns": res["window"] * 1e9, "tau_ps": [res["tau_rise"] * 1e12, res["tau_fall"] * 1e12],
+            "qmax_fc": cq * 1e15, "netlist": res.get("netlist_kind", "schematic"),
+            "runs": res["runs"], "seconds": res["seconds"],
+            "pairs": {"+".join(r["pair"]): {"ceiling_fc": round(r["ceiling_min"] * 1e15, 3),
+                                            "fail_fc": None if r["fail_min"] is None else round(r["fail_min"] * 1e15, 3),
+                                            "q_only_fc": round(r["q_ceiling_min"] * 1e15, 3)}
+                      for r in res["pairs"]}}
+
+
+def load_table(path) -> dict:
+    p = Path(path)
+    if not p.is_file():
+        return {"cells": {}}
+    try:
+        data = json.loads(p.read_text())
+        data["cells"]
+        return data
+    except (ValueError, KeyError, TypeError) as e:
+        raise KeddunError(f"{p}: not a ceiling table ({e})") from None
+
+
+def stated(path, cell: str, corner: str, window: float, tau: tuple[float, float]) -> dict:
+    """The ceiling the datasheet states for cell at corner; refused when it was measured with
+    another recovery window or strike (the check would then test a different claim)."""
+    e = load_table(path)["cells"].get(cell, {}).get(corner)
+    if not e:
+        raise KeddunError(f"{path}: no stated ceiling for {cell} at {corner}: run "
+                          f"keddun inject {cell} --corner {corner} --record (or give --pair-charge)")
+    if abs(e["window_ns"] - window * 1e9) > 1e-6 or \
+            any(abs(a - b * 1e12) > 1e-6 for a, b in zip(e["tau_ps"], tau)):
+        raise KeddunError(f"{path}: {cell} {corner} was stated for a {e['window_ns']:g} ns window and "
+                          f"tau {e['tau_ps'][0]:g}/{e['tau_ps'][1]:g} ps, not {window * 1e9:g} ns and "
+                          f"{tau[0] * 1e12:g}/{tau[1] * 1e12:g} ps")
+    return e
+
+
+def record(path, results: list[dict]) -> Path:
+    data = load_table(path)
+    data["about"] = ("All-pair DNU ceilings stated by the datasheets and checked by sign-off "
+                     "(keddun inject NAME --corner all --record writes them; --check-only reads them). "
+                     "fC per node; window_ns = recovery judged that long after the strike.")
+    for res in results:
+        data["cells"].setdefault(res["cell"], {})[res["corner"]] = table_entry(res)
+    data["cells"] = {k: dict(sorted(v.items())) for k, v in sorted(data["cells"].items())}
+    kit.atomic_write(Path(path), json.dumps(data, indent=1) + "\n")
+    return Path(path)
 
 
 # ---------------------------------------------------------------- stage
 
 
-def load_flips(path: str) -> dict[str, list]:
-    """node -> flip charges (per stored value) from an earlier inject_<corner>.json."""
+def _pick_netlist(args, build: Path) -> Path:
+    pex = build / "cells" / args.name / f"{args.name}.pex.spice"
+    if not (args.netlist or args.schematic) and pex.is_file():
+        return pex
+    path = find_netlist(args.name, args.netlist)
+    if not args.netlist and not args.schematic:
+        gds0 = build / "cells" / args.name / f"{args.name}.gds"
+        hint = (f"keddun extract {gds0} {args.name} {gds0.parent} --schematic "
+                f"{gds0.parent / (args.name + '.lvs.sp')}") if gds0.is_file() else "keddun cell, then keddun extract"
+        print(f"inject {args.name}: no extracted netlist ({pex}), using the schematic; "
+              f"to extract: {hint}", file=sys.stderr)
+    return path
+
+
+def _run_corners(cfgs: list[dict], jobs: int | None) -> list[dict]:
+    # libngspice is a process-wide singleton that chdirs: every corner gets its own process
+    ctx = multiprocessing.get_context("spawn")
+    # one thread per session: parallel single-threaded ngspice beats its own threads, and
+    # idle BLAS threads of numpy only burn CPU next to it (the children read this at start)
+    saved = {k: os.environ.get(k) for k in THREAD_VARS}
+    os.environ.update({k: "1" for k in THREAD_VARS})
     try:
-        data = json.loads(Path(path).read_text())
-        return {r["node"]: list(r["flip"].values()) for r in data["nodes"]}
-    except (OSError, ValueError, KeyError, TypeError) as e:
-        raise KeddunError(f"--flips {path}: not an inject report ({e})") from None
+        # a fresh process per corner (maxtasksperchild=1): a second session in a worker that
+        # already ran one fails to load its deck (libngspice keeps the first circuit's models)
+        with ctx.Pool(max(1, min(jobs or len(cfgs), len(cfgs))), maxtasksperchild=1) as pool:
+            results = pool.map(_in_worker, cfgs)
+    finally:
+        for k, v in saved.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
+    for r in results:
+        if "error" in r:
+            raise KeddunError(r["error"])
+    return results
 
 
 def run(args) -> int:
@@ -595,20 +919,11 @@ def run(args) -> int:
     if tau_f <= tau_r:
         raise KeddunError("--tau-fall must be longer than --tau-rise")
     qmax = _charge(args.qmax, "--qmax")
+    cqmax = _charge(args.ceil_qmax, "--ceil-qmax")
+    window = _charge(args.window, "--window")
     pair_q = _charge(args.pair_charge, "--pair-charge") if args.pair_charge else None
-    flips = load_flips(args.flips) if args.flips else {}
     build = Path(args.build).resolve()
-    pex = build / "cells" / args.name / f"{args.name}.pex.spice"
-    if args.netlist or args.schematic or not pex.is_file():
-        path = find_netlist(args.name, args.netlist)
-        if not args.netlist and not args.schematic:
-            gds0 = build / "cells" / args.name / f"{args.name}.gds"
-            hint = (f"keddun extract {gds0} {args.name} {gds0.parent} --schematic "
-                    f"{gds0.parent / (args.name + '.lvs.sp')}") if gds0.is_file() else "keddun cell, then keddun extract"
-            print(f"inject {args.name}: no extracted netlist ({pex}), using the schematic; "
-                  f"to extract: {hint}", file=sys.stderr)
-    else:
-        path = pex
+    path = _pick_netlist(args, build)
     cell = args.cell or args.name
     sub = read_cell(path, cell)
     flat = {n.lower(): n for t in sub.mos for n in (t.d, t.g, t.s)}
@@ -625,38 +940,30 @@ def run(args) -> int:
     kit.pdk_root()
     base = re.sub(r"_x\d+$", "", sub.name.lower())
     expect = args.expect_dnu if args.expect_dnu is not None else base in DNU_RECOVERABLE
-    corners = ["typ", "slow"] if args.corner == "all" else [args.corner]
+    corners = list(spice.CORNERS) if args.corner == "all" else [args.corner]
+    if args.check_only and args.pairs != "all":
+        raise KeddunError("--check-only checks pairs: use --pairs all")
+    if args.record and (args.check_only or args.nodes or args.pairs != "all"):
+        raise KeddunError("--record needs a full study of every pair (no --check-only, no --nodes)")
+    if args.record and ".pex." not in path.name:
+        raise KeddunError("--record states ceilings of the extracted netlist only (run make extract)")
+    stated_by = {}
+    if args.check_only and not pair_q:
+        for c in corners:
+            stated_by[c] = stated(args.table, sub.name, c, window, (tau_r, tau_f))
+            miss = [n for n in stated_by[c]["pair"] if n not in nodes]
+            if miss:
+                raise KeddunError(f"{args.table}: stated weakest pair {'+'.join(stated_by[c]['pair'])} "
+                                  f"is not among the storage nodes {', '.join(nodes)}")
     cfgs = [{"corner": c, "cell": sub.name, "netlist": str(path.resolve()), "nodes": nodes,
-             "pairs": args.pairs, "tau_r": tau_r, "tau_f": tau_f, "qmax": qmax,
-             "pair_charge": pair_q, "flips": flips, "check_only": args.check_only, "build": str(build)}
+             "pairs": args.pairs, "tau_r": tau_r, "tau_f": tau_f, "qmax": qmax, "ceil_qmax": cqmax,
+             "window": window, "pair_charge": pair_q, "stated": stated_by.get(c), "table": args.table,
+             "check_only": args.check_only, "singles": not args.no_singles, "build": str(build)}
             for c in corners]
-    missing = [n for n in nodes if flips and n not in flips]
-    if missing:
-        raise KeddunError(f"--flips {args.flips}: no flip charge for {', '.join(missing)}")
-    print(f"inject {sub.name}: storage nodes {', '.join(nodes)}; corners {', '.join(corners)}",
-          file=sys.stderr)
-    # libngspice is a process-wide singleton that chdirs: every corner gets its own process
-    ctx = multiprocessing.get_context("spawn")
-    # one thread per session: parallel single-threaded ngspice beats its own threads, and
-    # idle BLAS threads of numpy only burn CPU next to it (the children read this at start)
-    saved = {k: os.environ.get(k) for k in THREAD_VARS}
-    os.environ.update({k: "1" for k in THREAD_VARS})
-    try:
-        with ctx.Pool(len(cfgs)) as pool:
-            results = pool.map(_in_worker, cfgs)
-    finally:
-        for k, v in saved.items():
-            if v is None:
-                os.environ.pop(k, None)
-            else:
-                os.environ[k] = v
-    for r in results:
-        if "error" in r:
-            raise KeddunError(r["error"])
+    print(f"inject {sub.name} ({bench_kind(sub)}): storage nodes {', '.join(nodes)}; corners "
+          f"{', '.join(corners)}; recovery window {window * 1e9:g} ns", file=sys.stderr)
+    results = _run_corners(cfgs, args.jobs)
     out = Path(args.out) if args.out else build / "cells" / sub.name
-    # one report name whatever the netlist (keddun table reads inject_<corner>.json); the
-    # report says which netlist it used
-    stem = "inject"
     if args.gds:
         gds = Path(args.gds)
         if not gds.is_file():
@@ -673,14 +980,28 @@ def run(args) -> int:
         res["layout"] = str(gds) if spacing else None
         for r in res["pairs"]:
             r["spacing_um"] = spacing.get(tuple(r["pair"]))
-        files = write_report(res, out, f"{stem}_{res['corner']}", spacing)
+        if res.get("ceiling"):
+            res["ceiling"]["spacing_um"] = spacing.get(tuple(res["ceiling"]["pair"]))
+        # one report name whatever the netlist (keddun table reads inject_<corner>.json); the
+        # report says which netlist it used
+        files = write_report(res, out, f"inject_{res['corner']}", spacing)
         print(summary(res))
         print(f"  report: {files[0]}")
-        bad = [r for r in res["pairs"] if not r["recovered_all"]]
-        if expect and bad:
-            print(f"keddun inject: {sub.name} is documented DNU-recoverable but {len(bad)} pair(s) "
-                  f"did not recover at {res['corner']}", file=sys.stderr)
-            status = 1
+        if res["check_only"]:
+            bad = [r for r in res["pairs"] if not r["recovered_all"]]
+            t = res.get("tight")
+            if bad and (expect or not pair_q):
+                print(f"keddun inject: {sub.name} at {res['corner']}: {len(bad)} pair(s) did not recover at "
+                      f"{fc(res['q_check'])} fC per node ({'the stated ceiling' if not pair_q else '--pair-charge'}"
+                      f"{'; documented DNU-recoverable' if expect else ''})", file=sys.stderr)
+                status = 1
+            if t and not t["failed"]:
+                print(f"keddun inject: {sub.name} at {res['corner']}: the stated weakest pair "
+                      f"{'+'.join(t['pair'])} recovers at its stated failing charge {fc(t['q'])} fC: the "
+                      f"stated ceiling is too low, rerun with --record", file=sys.stderr)
+                status = 1
+    if args.record:
+        print(f"  recorded: {record(args.table, results)}")
     return status
 
 
@@ -690,33 +1011,39 @@ def run(args) -> int:
 def summary_rows(report: Path) -> dict:
     """The headline numbers of one inject_<corner>.json (charges in fC, spacing in um)."""
     res = json.loads(Path(report).read_text())
-
-    def low(vals):
-        v = [x for x in vals if x is not None]
-        return min(v) if v else None
-    pairs = res["pairs"]
-    sp = [(r.get("spacing_um"), "+".join(r["pair"])) for r in pairs if r.get("spacing_um") is not None]
-    return {"cell": res["cell"], "corner": res["corner"],
-            "netlist": res.get("netlist_kind", "extracted" if ".pex." in res["netlist"] else "schematic"),
-            "flip": low(r["flip_min"] for r in res["nodes"]),
-            "node_crit": low(r["crit_min"] for r in res["nodes"]),
-            "pair_crit": low(r["crit_min"] for r in pairs),
-            "recovered": f"{sum(r['recovered_all'] for r in pairs)}/{len(pairs)}",
-            "spacing": min(sp) if sp else None,
-            "searched": bool(res["nodes"] and res["nodes"][0]["crit"]),
-            "qmax": res["qmax"], "seconds": res["seconds"]}
+    ce = res.get("ceiling") or {}
+    flips = [r["flip_min"] for r in res["nodes"] if r.get("flip_min") is not None]
+    nceil = [r["ceiling_min"] for r in res["nodes"] if r.get("ceiling_min") is not None]
+    sp = [(r.get("spacing_um"), "+".join(r["pair"])) for r in res["pairs"] if r.get("spacing_um") is not None]
+    return {"cell": res["cell"], "corner": res["corner"], "kind": res.get("kind", "latch"),
+            "netlist": res.get("netlist_kind", "schematic"), "check_only": res.get("check_only", False),
+            "flip": min(flips) if flips else None, "node_ceiling": min(nceil) if nceil else None,
+            "ceiling": ce.get("fc"), "fail": ce.get("fail_fc"), "pair": ce.get("pair"),
+            "case": ce.get("case"), "pair_spacing": ce.get("spacing_um"), "q_only": ce.get("q_only_fc"),
+            "failing": ce.get("failing_pairs"), "pairs": len(res["pairs"]),
+            "window_ns": res.get("window", 0) * 1e9, "ceil_qmax": res.get("ceil_qmax", CEIL_QMAX),
+            "spacing": min(sp) if sp else None, "seconds": res["seconds"], "runs": res["runs"]}
 
 
 def summary_table(reports: list[Path]) -> str:
-    """Markdown table of summary_rows over reports (one row per cell and corner)."""
-    lines = ["| cell | corner | netlist | min flip fC | min node Qcrit fC | min pair Qcrit fC | "
-             "pairs recovered | closest pair um | run s |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    """Markdown table of summary_rows over full-study reports (one row per cell and corner)."""
+    lines = ["| cell | corner | netlist | min flip fC | min node ceiling fC | all-pair DNU ceiling fC "
+             "| weakest pair (case) | its spacing um | Q-only ceiling fC | LET at 1 / 2 um | pairs failing "
+             "below 50 fC | closest pair um | runs | time s |",
+             "|" + " --- |" * 14]
     for p in reports:
         r = summary_rows(p)
-        ran = r["searched"]
+        if r["check_only"] or r["ceiling"] is None:
+            continue
+        cq = r["ceil_qmax"]
+        psp = "-" if r["pair_spacing"] is None else f"{r['pair_spacing']:.2f}"
+        top = r["ceiling"] >= cq * 1e15 * 0.999
+        lets = "/".join(f"{r['ceiling'] / (FC_PER_UM_PER_LET * d):.2f}" for d in DEPTHS_UM)
         sp = "-" if r["spacing"] is None else f"{r['spacing'][0]:.2f} ({r['spacing'][1]})"
-        lines.append(f"| {r['cell']} | {r['corner']} | {r['netlist']} | {fc(r['flip'])} | "
-                     f"{fc(r['node_crit'], ran)} | {fc(r['pair_crit'], ran)} | {r['recovered']} | "
-                     f"{sp} | {r['seconds']} |")
+        lines.append(
+            f"| {r['cell']} | {r['corner']} | {r['netlist']} | {fc(r['flip'])} | "
+            f"{_ceil_fc(r['node_ceiling'], cq)} | {'>=' if top else ''}{r['ceiling']:.2f} | "
+            f"{'+'.join(r['pair'])} ({r['case']}) | "
+            f"{psp} | {r['q_only']:.2f} | "
+            f"{lets} | {len(r['failing'])}/{r['pairs']} | {sp} | {r['runs']} | {r['seconds']} |")
     return "\n".join(lines) + "\n"

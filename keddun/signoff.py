@@ -108,8 +108,11 @@ def main(argv=None) -> int:
                                                    *[str(p) for p in sorted(Path("build/cells").glob("*/*.gds"))
                                                      if p.stem == p.parent.name]]))
     stage("8 logic vs paper Table 1", lambda: run("logic", [PY, "-m", "keddun", "logic", "--all"]))
-    stage("8 inject hrld_x1 28 pairs", lambda: run("inject", [PY, "-m", "keddun", "inject", "hrld_x1",
-                                                            "--pairs", "all", "--corner", "all", "--check-only"]))
+    # every pair struck at the ABSOLUTE ceiling the datasheet states (data/dnu_ceiling.json),
+    # every corner, and the stated weakest pair at its stated failing charge: a fixed-charge check
+    stage("8 inject hrld_x1 28 pairs at the stated ceiling", lambda: run("inject", [
+        PY, "-m", "keddun", "inject", "hrld_x1", "--pairs", "all", "--corner", "all", "--check-only",
+        "--jobs", str(min(a.jobs, 3))]))
     stage("9 tests + damaged copies", lambda: run("pytest", [PY, "-m", "pytest", "-q", "-n", str(a.jobs),
                                                            "-p", "no:cacheprovider", "tests",
                                                            "--ignore=tests/test_equiv.py"]))

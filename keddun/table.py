@@ -117,19 +117,22 @@ def kit_cell(cdl: Path, cell: str):
     return lib
 
 
-def _qcrit(path: Path):
-    """Smallest critical charge over nodes and pairs (fC) and whether every pair recovered."""
-    if not path.exists():
-        return None, None
-    d = json.loads(path.read_text())
-    nodes, pairs = d.get("nodes", []), d.get("pairs", [])
-    if nodes and all(not n.get("crit") for n in nodes):
-        # a --check-only run measured flips and pair recovery, no critical charge
-        return "not searched", (all(p.get("recovered_all") for p in pairs) if pairs else None)
-    qs = [n.get("crit_min") for n in nodes] + [p.get("crit_min") for p in pairs]
-    qs = [q for q in qs if q]
-    rec = all(p.get("recovered_all") for p in d.get("pairs", [])) if d.get("pairs") else None
-    return (min(qs) * 1e15 if qs else f">{d.get('qmax', 0) * 1e15:g}"), rec
+def _qcrit(path: Path, cell: str, corner_name: str):
+    """Smallest single-node critical charge (fC) and the all-pair DNU ceiling text ("19.2 @10ns")
+    from the inject report, the ceiling falling back to the one data/dnu_ceiling.json states."""
+    from . import inject
+    d = json.loads(path.read_text()) if path.exists() else {}
+    qs = [n.get("crit_min") for n in d.get("nodes", []) if n.get("crit_min")]
+    q = min(qs) * 1e15 if qs else ("not searched" if d.get("nodes") or d.get("check_only") else None)
+    ce = d.get("ceiling")
+    if ce:
+        ceil = (ce["fc"], ce["fail_fc"], d["window"] * 1e9)
+    else:
+        e = inject.load_table(inject.TABLE)["cells"].get(cell, {}).get(corner_name)
+        ceil = (e["ceiling_fc"], e["fail_fc"], e["window_ns"]) if e else None
+    if ceil is None:
+        return q, None
+    return q, f"{'>=' if ceil[1] is None else ''}{ceil[0]:.1f} @{ceil[2]:g}ns"
 
 
 def rows(cells_dir="cells", build=Path("build"), corners=("typ",), jobs=None, cells=None):
@@ -165,10 +168,10 @@ def rows(cells_dir="cells", build=Path("build"), corners=("typ",), jobs=None, ce
             summ = {"error": str(e)}
         for k in corners:
             b = res[(name, k)]
-            q, rec = _qcrit(folder / f"inject_{k}.json")
+            q, ceil = _qcrit(folder / f"inject_{k}.json", name, k)
             out.append({"cell": name, "corner": k, "netlist": src, "area_um2": area, **b,
                         "dapp": b["delay_ps"] * (area or float("nan")) * b["power_uw"],
-                        "qcrit_fc": q, "pairs_recovered": rec, "logic": summ,
+                        "qcrit_fc": q, "dnu_ceiling": ceil, "logic": summ,
                         "kit_lib_delay_ps": kit_lib_delay(k) if name == REF else None})
     return out
 
@@ -182,12 +185,14 @@ def markdown(rs, corners) -> str:
          f"Bench: D ramp {SLEW_PS:g} ps (0-100 %), load {LOAD_FF:g} fF, delay = mean of D->Q rise and fall "
          f"while transparent; power = average supply power with GATE at {FREQ_MHZ:g} MHz and D changing "
          "every other cycle (activity 0.5); DAPP = delay x area x power. Ratios are to sg13g2_dlhq_1 "
-         "measured with the same bench. Qcrit = smallest critical charge of any node or pair "
-         "(`keddun inject`, tau 5/50 ps); `n/a` = inject not run for that cell/corner.", ""]
+         "measured with the same bench. Qcrit = smallest critical charge of one node (ends wrong or Q "
+         "crosses VDD/2); DNU ceiling = largest charge per node at which every pair of storage nodes "
+         "recovers, both stored values, judged the stated time after the strike (`keddun inject`, "
+         "tau 5/50 ps); `n/a` = inject not run for that cell/corner.", ""]
     for k in corners:
         ref = next(r for r in rs if r["cell"] == REF and r["corner"] == k)
         L += [f"## {k}", "",
-              "| cell | netlist | D->Q ps | x | area um2 | x | power uW | x | DAPP | x | Qcrit fC | pairs rec. "
+              "| cell | netlist | D->Q ps | x | area um2 | x | power uW | x | DAPP | x | Qcrit fC | DNU ceiling fC "
               "| SNU tol/rec | DNU tol/rec |", "|" + "---|" * 14]
         for r in (r for r in rs if r["corner"] == k):
             lg = r["logic"]
@@ -197,7 +202,7 @@ def markdown(rs, corners) -> str:
                 return "n/a" if not r[key] or not ref[key] or r[key] != r[key] else f"{r[key] / ref[key]:.2f}"
             L.append(f"| {r['cell']} | {r['netlist']} | {f(r['delay_ps'])} | {ratio('delay_ps')} | {f(r['area_um2'], 2)} | "
                      f"{ratio('area_um2')} | {f(r['power_uw'], 2)} | {ratio('power_uw')} | {f(r['dapp'], 0)} | "
-                     f"{ratio('dapp')} | {f(r['qcrit_fc'])} | {f(r['pairs_recovered'])} | "
+                     f"{ratio('dapp')} | {f(r['qcrit_fc'])} | {f(r['dnu_ceiling'])} | "
                      f"{yn('SNU tolerant', 'SNU recoverable')} | {yn('DNU tolerant', 'DNU recoverable')} |")
         L.append("")
         if ref["kit_lib_delay_ps"]:
