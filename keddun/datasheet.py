@@ -121,16 +121,21 @@ def inject_lines(cell: str, build: Path, table: Path | None = None) -> list[str]
                 "largest charge per node at which every pair of storage nodes, struck together, "
                 "recovers for both stored values, every storage node back at its value "
                 f"{e0['window_ns']:g} ns after the strike. Checked by sign-off at this charge.", "",
-                "| corner | ceiling fC | weakest pair (case) | spacing um | Q-only fC | LET MeV cm2/mg "
+                "| corner | ceiling fC | weakest pair (case) | spacing um | Q-only fC | Q glitch-free fC | LET MeV cm2/mg "
                 + " / ".join(f"{d:g} um" for d in inject.DEPTHS_UM) + " | study |",
-                "|---|---|---|---|---|---|---|"]
-        for corner, e in stated.items():
+                "|---|---|---|---|---|---|---|---|"]
+        for corner, e in sorted(stated.items(), key=lambda kv: ["typ", "slow", "fast"].index(kv[0])
+                                if kv[0] in ("typ", "slow", "fast") else 9):
             q = e["ceiling_fc"]
             top = e["fail_fc"] is None
+            weak = (f"none failed up to {e['qmax_fc']:g} fC" if top else f"{'+'.join(e['pair'])} ({e['case']})")
+            qo = f"{'>=' if e['q_only_fc'] >= e['qmax_fc'] else ''}{e['q_only_fc']:.1f}"
             lets = " / ".join(f"{q / (inject.FC_PER_UM_PER_LET * d):.2f}" for d in inject.DEPTHS_UM)
             sp = "" if e.get("spacing_um") is None else f"{e['spacing_um']:.2f}"
-            out.append(f"| {corner} | {'>=' if top else ''}{q:.1f} | {'+'.join(e['pair'])} ({e['case']}) | "
-                       f"{sp} | {e['q_only_fc']:.1f} ({'+'.join(e['q_only_pair'])}) | {lets} | "
+            sp = "" if top else sp
+            out.append(f"| {corner} | {'>=' if top else ''}{q:.1f} | {weak} | "
+                       f"{sp} | {qo} ({'+'.join(e['q_only_pair'])}) | "
+                       f"{e['q_glitch_fc']:.1f} ({'+'.join(e['q_glitch_pair'])}) | {lets} | "
                        f"{e['runs']} runs, {e['seconds'] / 60:.0f} min |")
         out += ["", f"Charge ceiling per pair: [`{png}`](../{png}) (`make` draws it from "
                 "data/dnu_ceiling.json; not committed). " + inject.LET_NOTE + ".", ""]

@@ -25,7 +25,9 @@ the master follows D), with D turned to the opposite value once the cell holds:
   because a ceiling depends on it: hrld_x1's I2+I6 at 20 fC clears by itself at ~18.7 ns).
   A node on the right side of VDD/2 but outside that band at the end is 'unsettled', which
   is not recovered: a window too short for the cell to settle cannot pass as a recovery;
-- the Q-only ceiling: the largest charge at which Q never crosses VDD/2 after the strike;
+- the Q-only ceiling: the largest charge at which Q alone is back at its value at the end of
+  the window (the other nodes not judged; issue 17's hrld_x1 figure 28.0 / 19.6 fC), and beside
+  it the largest charge at which Q never crosses VDD/2 after the strike (glitch-free);
 - the all-pair DNU ceiling = min over pairs, stored values and phases, with its weakest pair.
 Every ceiling is searched by an upward scan (CEIL_START, x CEIL_LADDER, up to the ceiling
 Qmax) and a bisection of the first failing step to 1 % or 0.1 fC; the reported ceiling is the
@@ -450,8 +452,8 @@ class Sim:
 
         flip: every struck node crossed VDD/2; wrong: a node ends on the wrong side of VDD/2;
         unsettled: a node ends on the right side but outside the settled band; fail = wrong
-        or unsettled (not recovered); qfail: Q crossed VDD/2 after the strike; crit = fail or
-        qfail."""
+        or unsettled (not recovered); qend: Q alone is not back at its rail at the end (the
+        other nodes not judged); qfail: Q crossed VDD/2 after the strike; crit = fail or qfail."""
         lv = self.level[case]
         amps = [0.0] * len(self.refs)
         for k, q in charges.items():
@@ -466,10 +468,12 @@ class Sim:
             x = w[n][after]
             return bool(x.min() < h) if lv[n] else bool(x.max() > h)
         wrong = any(int(w[n][-1] > h) != lv[n] for n in self.watch)
-        unsettled = not wrong and bool(self._off(w, -1, lv))
+        off = self._off(w, -1, lv)
+        unsettled = not wrong and bool(off)
         qfail = crossed("q")
         return {"flip": all(crossed(self.refs[k]) for k in charges), "wrong": wrong,
                 "unsettled": unsettled, "fail": wrong or unsettled, "qfail": qfail,
+                "qend": int(w["q"][-1] > h) != lv["q"] or "q" in off,
                 "crit": wrong or unsettled or qfail}
 
 
@@ -543,12 +547,13 @@ def _study(sim: Sim, nodes: list[str], pairs, cqmax: float, qmax: float, tick,
     res_nodes = []
     for k, n in enumerate(nodes if singles else []):
         row = {"node": n, "level": {c: sim.level[c][sim.refs[k]] for c in cases},
-               "flip": {}, "ceiling": {}, "fail_at": {}, "q_ceiling": {}, "crit": {}}
+               "flip": {}, "ceiling": {}, "fail_at": {}, "q_ceiling": {}, "q_end_ceiling": {}, "crit": {}}
         for c in cases:
             row["flip"][c] = bisect(lambda q: sim.run(c, {k: q}, T_INJ + FLIP_AFTER), qmax, ["flip"])["flip"]
-            b = ceiling(lambda q: sim.run(c, {k: q}), cqmax, ["fail", "qfail"])
+            b = ceiling(lambda q: sim.run(c, {k: q}), cqmax, ["fail", "qfail", "qend"])
             row["ceiling"][c], row["fail_at"][c] = b["fail"]
             row["q_ceiling"][c] = b["qfail"][0]
+            row["q_end_ceiling"][c] = b["qend"][0]
             row["crit"][c] = _low({0: b["fail"][1], 1: b["qfail"][1]})[0]
         row["flip_min"] = _low(row["flip"])[0]
         row["crit_min"] = _low(row["crit"])[0]
@@ -557,14 +562,16 @@ def _study(sim: Sim, nodes: list[str], pairs, cqmax: float, qmax: float, tick,
         res_nodes.append(row)
     res_pairs = []
     for a, b in pairs:
-        row = {"pair": [nodes[a], nodes[b]], "ceiling": {}, "fail_at": {}, "q_ceiling": {}}
+        row = {"pair": [nodes[a], nodes[b]], "ceiling": {}, "fail_at": {}, "q_ceiling": {}, "q_end_ceiling": {}}
         for c in cases:
-            br = ceiling(lambda q: sim.run(c, {a: q, b: q}), cqmax, ["fail", "qfail"])
+            br = ceiling(lambda q: sim.run(c, {a: q, b: q}), cqmax, ["fail", "qfail", "qend"])
             row["ceiling"][c], row["fail_at"][c] = br["fail"]
             row["q_ceiling"][c] = br["qfail"][0]
+            row["q_end_ceiling"][c] = br["qend"][0]
         row["ceiling_min"], row["ceiling_case"] = _low(row["ceiling"])
         row["fail_min"] = row["fail_at"][row["ceiling_case"]]
         row["q_ceiling_min"], row["q_ceiling_case"] = _low(row["q_ceiling"])
+        row["q_end_ceiling_min"], row["q_end_ceiling_case"] = _low(row["q_end_ceiling"])
         row["recovered_all"] = row["fail_min"] is None      # nothing failed up to the ceiling Qmax
         tick(f"{nodes[a]}+{nodes[b]}")
         res_pairs.append(row)
@@ -573,15 +580,19 @@ def _study(sim: Sim, nodes: list[str], pairs, cqmax: float, qmax: float, tick,
 
 def ceiling_summary(pairs: list[dict], cqmax: float) -> dict | None:
     """The all-pair DNU ceiling (min over pairs, stored values, phases), its weakest pair, and
-    the Q-only ceiling beside it."""
+    beside it the Q-only ceiling (Q back at its value at the window's end, the other nodes not
+    judged) and the glitch-free one (Q never crosses VDD/2)."""
     if not pairs or "ceiling_min" not in pairs[0]:
         return None
     weak = min(pairs, key=lambda r: (r["ceiling_min"], r["fail_min"] is None))
     qweak = min(pairs, key=lambda r: r["q_ceiling_min"])
+    eweak = min(pairs, key=lambda r: r["q_end_ceiling_min"])
     return {"fc": weak["ceiling_min"] * 1e15, "fail_fc": None if weak["fail_min"] is None
             else weak["fail_min"] * 1e15, "pair": weak["pair"], "case": weak["ceiling_case"],
-            "q_only_fc": qweak["q_ceiling_min"] * 1e15, "q_only_pair": qweak["pair"],
-            "q_only_case": qweak["q_ceiling_case"], "qmax_fc": cqmax * 1e15,
+            "q_only_fc": eweak["q_end_ceiling_min"] * 1e15, "q_only_pair": eweak["pair"],
+            "q_only_case": eweak["q_end_ceiling_case"],
+            "q_glitch_fc": qweak["q_ceiling_min"] * 1e15, "q_glitch_pair": qweak["pair"],
+            "q_glitch_case": qweak["q_ceiling_case"], "qmax_fc": cqmax * 1e15,
             "failing_pairs": ["+".join(r["pair"]) for r in pairs if r["fail_min"] is not None]}
 
 
@@ -697,8 +708,9 @@ def ceiling_line(res: dict) -> str:
     sp = ce.get("spacing_um")
     return (f"All-pair DNU ceiling {q:.2f} fC per node, recovery judged {w:g} ns after the strike; "
             f"{top}" + (f", {sp:.2f} um apart in the GDS" if sp is not None else "") +
-            f"; Q-only ceiling (Q never crosses VDD/2) {ce['q_only_fc']:.2f} fC "
-            f"({'+'.join(ce['q_only_pair'])}); LET {let_text(q)}.")
+            f"; Q-only ceiling (Q back at its value at the window's end) {ce['q_only_fc']:.2f} fC "
+            f"({'+'.join(ce['q_only_pair'])}); Q never crossing VDD/2 up to {ce['q_glitch_fc']:.2f} fC "
+            f"({'+'.join(ce['q_glitch_pair'])}); LET {let_text(q)}.")
 
 
 def write_report(res: dict, out: Path, stem: str, spacing: dict) -> list[Path]:
@@ -731,25 +743,27 @@ def write_report(res: dict, out: Path, stem: str, spacing: dict) -> list[Path]:
                    f"failing charge {fc(t['q'])} fC: {'fails, as stated' if t['failed'] else 'RECOVERS'}."]
     else:
         md += [ceiling_line(res), "", LET_NOTE + ".", "", "## Single nodes", "",
-               "| node | flip fC (min) | ceiling fC | case | first fail fC | Q-only fC |",
-               "| --- | --- | --- | --- | --- | --- |"]
+               "| node | flip fC (min) | ceiling fC | case | first fail fC | Q-only fC | Q glitch-free fC |",
+               "| --- | --- | --- | --- | --- | --- | --- |"]
         for r in res["nodes"]:
             c = r["ceiling_case"]
             md.append(f"| {r['node']} | {fc(r['flip_min'])} | {_ceil_fc(r['ceiling_min'], cq)} | {c} | "
-                      f"{fc(r['fail_at'][c])} | {_ceil_fc(_low(r['q_ceiling'])[0], cq)} |")
+                      f"{fc(r['fail_at'][c])} | {_ceil_fc(_low(r['q_end_ceiling'])[0], cq)} | "
+                      f"{_ceil_fc(_low(r['q_ceiling'])[0], cq)} |")
         if res["pairs"]:
             md += ["", "## Pairs", "",
                    "Ceiling = largest charge per node (both nodes) seen to recover, min over cases; "
                    f"first fail = smallest seen to fail ('none' up to {cq * 1e15:g} fC); Q-only = "
-                   "largest charge at which Q never crosses VDD/2.", "",
-                   "| pair | spacing um | ceiling fC | case | first fail fC | Q-only fC | per case |",
-                   "| --- | --- | --- | --- | --- | --- | --- |"]
+                   "largest charge at which Q alone is back at its value at the window's end; Q "
+                   "glitch-free = largest at which Q never crosses VDD/2.", "",
+                   "| pair | spacing um | ceiling fC | case | first fail fC | Q-only fC | Q glitch-free fC | per case |",
+                   "| --- | --- | --- | --- | --- | --- | --- | --- |"]
             for r in res["pairs"]:
                 sp = spacing.get(tuple(r["pair"]))
                 per = ", ".join(f"{k} {_ceil_fc(v, cq)}" for k, v in r["ceiling"].items())
                 md.append(f"| {'+'.join(r['pair'])} | {'' if sp is None else f'{sp:.2f}'} | "
                           f"{_ceil_fc(r['ceiling_min'], cq)} | {r['ceiling_case']} | {fc(r['fail_min'])} | "
-                          f"{_ceil_fc(r['q_ceiling_min'], cq)} | {per} |")
+                          f"{_ceil_fc(r['q_end_ceiling_min'], cq)} | {_ceil_fc(r['q_ceiling_min'], cq)} | {per} |")
     paths = [out / f"{stem}.md", out / f"{stem}.json"]
     kit.atomic_write(paths[0], "\n".join(md) + "\n")
     kit.atomic_write(paths[1], json.dumps(res, indent=1) + "\n")
@@ -765,6 +779,8 @@ def plot_ceiling(cell: str, entries: dict, path: Path) -> Path:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    order = list(spice.CORNERS)
+    entries = dict(sorted(entries.items(), key=lambda kv: order.index(kv[0]) if kv[0] in order else 99))
     corners = list(entries)
     names = list(next(iter(entries.values()))["pairs"])
     width = 0.8 / len(corners)
@@ -772,21 +788,24 @@ def plot_ceiling(cell: str, entries: dict, path: Path) -> Path:
     for j, (corner, e) in enumerate(entries.items()):
         x = [i - 0.4 + width * (j + 0.5) for i in range(len(names))]
         vals = [e["pairs"][n]["ceiling_fc"] for n in names]
-        bars = ax.bar(x, vals, width, label=f"{corner}: ceiling {e['ceiling_fc']:.1f} fC")
+        top = ">=" if e["fail_fc"] is None else ""
+        bars = ax.bar(x, vals, width, label=f"{corner}: ceiling {top}{e['ceiling_fc']:.1f} fC")
         col = bars[0].get_facecolor()
         for bar, n in zip(bars, names):
             if e["pairs"][n]["fail_fc"] is None:
                 bar.set_hatch("//")
                 bar.set_alpha(0.45)
         ax.plot(x, [e["pairs"][n]["q_only_fc"] for n in names], ".", color="k", ms=4)
+        ax.plot(x, [e["pairs"][n]["q_glitch_fc"] for n in names], "x", color="grey", ms=3)
         ax.axhline(e["ceiling_fc"], color=col, lw=0.8, ls="--")
-    ax.plot([], [], ".", color="k", label="Q-only ceiling")
+    ax.plot([], [], ".", color="k", label="Q-only ceiling (Q right at the end)")
+    ax.plot([], [], "x", color="grey", label="Q never crosses VDD/2")
     w = next(iter(entries.values()))["window_ns"]
     ax.set_xticks(range(len(names)), names, rotation=90, fontsize=7)
     ax.set_ylabel("charge per node (fC)")
     ax.set_title(f"{cell}: charge ceiling per pair, recovery judged {w:g} ns after the strike "
                  "(hatched = none failed up to the top)", fontsize=8)
-    ax.legend(fontsize=7)
+    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=110)
@@ -824,12 +843,14 @@ def table_entry(res: dict) -> dict:
     return {"ceiling_fc": round(ce["fc"], 3), "fail_fc": None if ce["fail_fc"] is None else round(ce["fail_fc"], 3),
             "pair": ce["pair"], "case": ce["case"], "spacing_um": ce.get("spacing_um"),
             "q_only_fc": round(ce["q_only_fc"], 3), "q_only_pair": ce["q_only_pair"],
+            "q_glitch_fc": round(ce["q_glitch_fc"], 3), "q_glitch_pair": ce["q_glitch_pair"],
             "window_ns": res["window"] * 1e9, "tau_ps": [res["tau_rise"] * 1e12, res["tau_fall"] * 1e12],
             "qmax_fc": cq * 1e15, "netlist": res.get("netlist_kind", "schematic"),
             "runs": res["runs"], "seconds": res["seconds"],
             "pairs": {"+".join(r["pair"]): {"ceiling_fc": round(r["ceiling_min"] * 1e15, 3),
                                             "fail_fc": None if r["fail_min"] is None else round(r["fail_min"] * 1e15, 3),
-                                            "q_only_fc": round(r["q_ceiling_min"] * 1e15, 3)}
+                                            "q_only_fc": round(r["q_end_ceiling_min"] * 1e15, 3),
+                                            "q_glitch_fc": round(r["q_ceiling_min"] * 1e15, 3)}
                       for r in res["pairs"]}}
 
 
@@ -983,8 +1004,10 @@ def run(args) -> int:
         if res.get("ceiling"):
             res["ceiling"]["spacing_um"] = spacing.get(tuple(res["ceiling"]["pair"]))
         # one report name whatever the netlist (keddun table reads inject_<corner>.json); the
-        # report says which netlist it used
-        files = write_report(res, out, f"inject_{res['corner']}", spacing)
+        # report says which netlist it used. A check writes inject_check_<corner>: sign-off's
+        # fixed-charge check never overwrites the study the datasheet and tables read
+        stem = f"inject_check_{res['corner']}" if res["check_only"] else f"inject_{res['corner']}"
+        files = write_report(res, out, stem, spacing)
         print(summary(res))
         print(f"  report: {files[0]}")
         if res["check_only"]:
@@ -1020,6 +1043,7 @@ def summary_rows(report: Path) -> dict:
             "flip": min(flips) if flips else None, "node_ceiling": min(nceil) if nceil else None,
             "ceiling": ce.get("fc"), "fail": ce.get("fail_fc"), "pair": ce.get("pair"),
             "case": ce.get("case"), "pair_spacing": ce.get("spacing_um"), "q_only": ce.get("q_only_fc"),
+            "q_glitch": ce.get("q_glitch_fc"),
             "failing": ce.get("failing_pairs"), "pairs": len(res["pairs"]),
             "window_ns": res.get("window", 0) * 1e9, "ceil_qmax": res.get("ceil_qmax", CEIL_QMAX),
             "spacing": min(sp) if sp else None, "seconds": res["seconds"], "runs": res["runs"]}
@@ -1028,9 +1052,9 @@ def summary_rows(report: Path) -> dict:
 def summary_table(reports: list[Path]) -> str:
     """Markdown table of summary_rows over full-study reports (one row per cell and corner)."""
     lines = ["| cell | corner | netlist | min flip fC | min node ceiling fC | all-pair DNU ceiling fC "
-             "| weakest pair (case) | its spacing um | Q-only ceiling fC | LET at 1 / 2 um | pairs failing "
-             "below 50 fC | closest pair um | runs | time s |",
-             "|" + " --- |" * 14]
+             "| weakest pair (case) | its spacing um | Q-only ceiling fC | Q glitch-free fC | LET at 1 / 2 um "
+             "| pairs failing below 50 fC | closest pair um | runs | time s |",
+             "|" + " --- |" * 15]
     for p in reports:
         r = summary_rows(p)
         if r["check_only"] or r["ceiling"] is None:
@@ -1044,6 +1068,6 @@ def summary_table(reports: list[Path]) -> str:
             f"| {r['cell']} | {r['corner']} | {r['netlist']} | {fc(r['flip'])} | "
             f"{_ceil_fc(r['node_ceiling'], cq)} | {'>=' if top else ''}{r['ceiling']:.2f} | "
             f"{'+'.join(r['pair'])} ({r['case']}) | "
-            f"{psp} | {r['q_only']:.2f} | "
+            f"{psp} | {r['q_only']:.2f} | {r['q_glitch']:.2f} | "
             f"{lets} | {len(r['failing'])}/{r['pairs']} | {sp} | {r['runs']} | {r['seconds']} |")
     return "\n".join(lines) + "\n"

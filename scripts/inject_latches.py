@@ -128,7 +128,10 @@ def main() -> int:
             "pairs, stored values and phases, with its weakest pair and that pair's distance in the GDS "
             "(closest source/drain diffusions, keddun.spacing). The window is part of the figure: "
             "a pair that is still wrong at 10 ns may clear later (hrld_x1's I2+I6 at 20 fC clears at "
-            "~18.7 ns, issue 17). Q-only ceiling: the largest charge at which Q never crosses VDD/2. "
+            "~18.7 ns, issue 17). Q-only ceiling: the largest charge at which Q alone is back at its "
+            "value at the window's end (the other nodes not judged); Q glitch-free: the largest at which "
+            "Q never crosses VDD/2. The ceilings the datasheets state and sign-off checks are the "
+            "committed data/dnu_ceiling.json (`--record`). "
             "Node ceiling: the same for one struck node. runs / time: transients and seconds of the "
             "whole study of that cell and corner on one core.", "",
             inject.LET_NOTE + ".", "",

@@ -180,7 +180,7 @@ def test_check_at_the_stated_ceiling(small_study, tmp_path, capsys):
     e = inject.table_entry(res)
     # intact: every pair recovers at the stated ceiling, the weakest pair fails at its stated fail
     assert _check(tmp_path, _table(tmp_path, res)) == 0
-    chk = json.loads((tmp_path / "chk" / "inject_typ.json").read_text())
+    chk = json.loads((tmp_path / "chk" / "inject_check_typ.json").read_text())
     assert chk["q_check"] == pytest.approx(e["ceiling_fc"] * 1e-15) and chk["tight"]["failed"]
     # damage: a stated ceiling above the real one -- the pair does not recover
     assert _check(tmp_path, _table(tmp_path, res, ceiling_fc=e["fail_fc"] * 1.2)) == 1
@@ -209,7 +209,7 @@ def test_every_corner(tmp_path):
     rc = cli.main(["inject", "inject_latch", "--netlist", LATCH, "--check-only", "--pair-charge", "1f",
                    "--corner", "all", "--jobs", "2", "--out", str(tmp_path), "--build", str(tmp_path / "b")])
     assert rc == 0
-    got = {c: json.loads((tmp_path / f"inject_{c}.json").read_text()) for c in ("typ", "slow", "fast")}
+    got = {c: json.loads((tmp_path / f"inject_check_{c}.json").read_text()) for c in ("typ", "slow", "fast")}
     assert [got[c]["vdd"] for c in ("typ", "slow", "fast")] == [1.2, 1.08, 1.32]
     assert got["fast"]["model"] == "mos_ff" and all(p["recovered_all"] for p in got["fast"]["pairs"])
 
@@ -220,7 +220,7 @@ def test_flip_flop_both_phases(tmp_path):
     argv = ["--netlist", FF, "--build", str(tmp_path / "b")]
     assert cli.main(["inject", "inject_ff", *argv, "--check-only", "--pair-charge", "1f",
                      "--out", str(tmp_path / "all")]) == 0
-    res = json.loads((tmp_path / "all" / "inject_typ.json").read_text())
+    res = json.loads((tmp_path / "all" / "inject_check_typ.json").read_text())
     assert res["kind"] == "ff" and res["phases"] == ["clk1", "clk0"]
     assert len(res["pairs"]) == 6 and all(len(p["recovered"]) == 4 and p["recovered_all"] for p in res["pairs"])
     # the master pair is upset (~5 fC) while the master holds (CLK=1) and recovers up to the top
@@ -259,7 +259,7 @@ def test_extracted_netlist_shape(tmp_path):
     rc = cli.main(["inject", "inject_latch", "--netlist", str(pex), "--check-only", "--pair-charge", "1f",
                    "--out", str(tmp_path), "--build", str(tmp_path / "b")])
     assert rc == 0
-    res = json.loads((tmp_path / "inject_typ.json").read_text())
+    res = json.loads((tmp_path / "inject_check_typ.json").read_text())
     assert res["netlist_kind"] == "extracted" and res["pairs"][0]["recovered_all"]
 
 
@@ -270,7 +270,7 @@ def test_extracted_netlist_picked_up_and_hint(tmp_path, capsys):
     (cell / "inject_latch.pex.spice").write_text((CASES / "inject_latch.pex.sp").read_text())
     argv = ["--check-only", "--pair-charge", "1f", "--build", str(tmp_path / "b")]
     assert cli.main(["inject", "inject_latch", *argv]) == 0
-    res = json.loads((cell / "inject_typ.json").read_text())
+    res = json.loads((cell / "inject_check_typ.json").read_text())
     assert res["netlist_kind"] == "extracted" and res["netlist"].endswith("inject_latch.pex.spice")
     assert "no extracted netlist" not in capsys.readouterr().err
     # damaged: no extraction -> the schematic, with a one-line hint, not a failure
@@ -278,7 +278,7 @@ def test_extracted_netlist_picked_up_and_hint(tmp_path, capsys):
     assert rc == 0
     err = capsys.readouterr().err
     assert "no extracted netlist" in err and "keddun" in err
-    assert json.loads((tmp_path / "h" / "inject_typ.json").read_text())["netlist_kind"] == "schematic"
+    assert json.loads((tmp_path / "h" / "inject_check_typ.json").read_text())["netlist_kind"] == "schematic"
 
 
 def test_stated_hrld_ceiling_and_the_cut_lowers_it(tmp_path):
@@ -302,7 +302,7 @@ def test_damaged_hrld_fails_the_stated_check(tmp_path, capsys):
     # the sign-off check itself (every pair at the stated typ ceiling) on the cut cell fails
     rc = cli.main(["inject", "hrld_x1", "--netlist", str(CASES / "hrld_cut_i1_ce2.sp"), "--check-only",
                    "--nodes", "I1,I2,I3,I4,I5,I6,I7,Q", "--out", str(tmp_path), "--build", str(tmp_path / "b")])
-    res = json.loads((tmp_path / "inject_typ.json").read_text())
+    res = json.loads((tmp_path / "inject_check_typ.json").read_text())
     assert rc == 1 and not all(p["recovered_all"] for p in res["pairs"])
     assert "did not recover" in capsys.readouterr().err
 
@@ -316,17 +316,17 @@ def test_spacing_column_from_layout(tmp_path, capsys):
             "--nodes", "M1,M2,N1", "--gds", str(RFC / "rfc_x1.gds"),
             "--out", str(tmp_path), "--build", str(tmp_path / "b")]
     assert cli.main(argv) in (0, 1)
-    res = json.loads((tmp_path / "inject_typ.json").read_text())
+    res = json.loads((tmp_path / "inject_check_typ.json").read_text())
     want = spacing.node_spacing(RFC / "rfc_x1.gds", "rfc_x1", RFC / "lvs" / "rfc_x1.lvsdb",
                                 ["M1", "M2", "N1"])
     assert {tuple(r["pair"]): r["spacing_um"] for r in res["pairs"]} == want
-    assert f"| M1+M2 | {want[('M1', 'M2')]:.2f} |" in (tmp_path / "inject_typ.md").read_text()
+    assert f"| M1+M2 | {want[('M1', 'M2')]:.2f} |" in (tmp_path / "inject_check_typ.md").read_text()
     # damaged: another cell's LVS database -> no column, said on stderr, charges still there
     dl = ROOT / "build" / "ref" / "sg13g2_dlhq_1" / "lvs" / "sg13g2_stdcell.lvsdb"
     if dl.is_file():
         capsys.readouterr()
         assert cli.main(argv + ["--lvsdb", str(dl)]) in (0, 1)
-        res = json.loads((tmp_path / "inject_typ.json").read_text())
+        res = json.loads((tmp_path / "inject_check_typ.json").read_text())
         assert all(r["spacing_um"] is None for r in res["pairs"])
         assert "no node spacing" in capsys.readouterr().err
 
