@@ -26,11 +26,24 @@ DRC_DECK = "libs.tech/klayout/tech/drc/run_drc.py"
 LVS_DECK = "libs.tech/klayout/tech/lvs/run_lvs.py"
 LIB_TYP = "lib/keddun_tall_typ_1p20V_25C.lib"
 LIB_SLOW = "lib/keddun_tall_slow_1p08V_125C.lib"
+LIB_FAST = "lib/keddun_tall_fast_1p32V_m40C.lib"     # hold corner: used when it exists
+# the kit-cell reference block (same structure, same OpenROAD steps): the kit's own views
+KIT_SC = "libs.ref/sg13g2_stdcell"
+KIT_CELL_LEF = KIT_SC + "/lef/sg13g2_stdcell.lef"
+KIT_LIBS = {c: f"{KIT_SC}/lib/sg13g2_stdcell_{s}.lib"
+            for c, s in (("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"), ("fast", "fast_1p32V_m40C"))}
+KIT_LATCH, KIT_BUF = "sg13g2_dlhq_1", "sg13g2_buf_2"
+# the kit platform's track file, read where ORFS keeps it (never copied)
+KIT_TRACKS = "platforms/ihp-sg13g2/make_tracks.tcl"
 PHYSICAL = ("TAP", "FILL1", "FILL2", "FILL4")
 # latch families in the order the stages cycle through them
 LATCHES = ("hrld", "rfc", "dice", "tmr", "hrldf")
 STAGES = 16
 ROW_H = 5.04
+# metal above Metal1 keeps this far (um) from a rail's centre line in every cell LEF, so the strap
+# PDN's via stacks may land anywhere on a rail (keddun.layout.RAIL_KEEPOUT, in nm, draws it)
+RAIL_KEEPOUT = 0.50
+UPPER_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 def log(msg: str) -> None:
@@ -288,6 +301,18 @@ def via_access(name: str, lef_text: str) -> list[str]:
     return bad
 
 
+def rail_keepout(name: str, lef_text: str, height: float = ROW_H) -> list[str]:
+    """Rectangles of a macro (pins and OBS) on a metal above Metal1 that reach within RAIL_KEEPOUT
+    of a rail's centre line (y = 0 and y = height): a strap PDN's via stack dropped there would
+    short or crowd the cell. Empty: every stack position on the rails is free."""
+    bad = []
+    for lay, (x0, y0, x1, y1) in _rects(lef_text.splitlines()):
+        if lay in UPPER_METALS and (y0 < RAIL_KEEPOUT - 1e-6 or y1 > height - RAIL_KEEPOUT + 1e-6):
+            bad.append(f"{name}: {lay} RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} within "
+                       f"{RAIL_KEEPOUT:.2f} um of a rail's centre")
+    return bad
+
+
 def merge_lef(cells: dict[str, tuple[Path, Path]], out: Path) -> None:
     """One LEF with every MACRO (the SITE comes from tech/keddun_tall_site.lef), each checked
     against its GDS; a LEF that does not tell the router the truth stops the flow."""
@@ -295,6 +320,7 @@ def merge_lef(cells: dict[str, tuple[Path, Path]], out: Path) -> None:
     for name, (lef, gds) in sorted(cells.items()):
         macro = macro_text(lef, name)
         problems += pin_check(name, macro, gds)
+        problems += rail_keepout(name, macro)
         body.append(macro)
     if problems:
         raise KeddunError("LEF vs GDS (rebuild the cell with `keddun cell NAME`): " + "; ".join(problems[:6])
@@ -457,6 +483,23 @@ def shiftreg(cells: list[str], stages: int = STAGES, excluded: dict | None = Non
     missing = sorted(set(cells) - set(b.used) - set(PHYSICAL))
     if missing:
         b.notes.append("cells with LEF not used: " + ", ".join(missing))
+    return b
+
+
+def kit_shiftreg(stages: int = STAGES) -> Block:
+    """shiftreg's 16-stage structure on the kit's cells: din, phi1 and phi2 through a buf_2 each,
+    stage i a sg13g2_dlhq_1 on phi1 (even) or phi2 (odd) whose Q drives a buf_2 that drives the
+    next stage and the port q<i>. The reference block for the OpenROAD run time."""
+    q = [f"q{i}" for i in range(stages)]
+    b = Block("shiftreg16_kit", ["din", "phi1", "phi2"], list(q))
+    for k in (1, 2):
+        b.add(f"clkbuf{k}", KIT_BUF, {"A": f"phi{k}", "X": f"ck{k}"})
+    b.add("dinbuf", KIT_BUF, {"A": "din", "X": "din_b"})
+    for i in range(stages):
+        b.stages.append(KIT_LATCH)
+        b.add(f"st{i:02d}", KIT_LATCH, {"D": "din_b" if i == 0 else q[i - 1], "GATE": f"ck{i % 2 + 1}", "Q": f"s{i}"})
+        b.add(f"qbuf{i:02d}", KIT_BUF, {"A": f"s{i}", "X": q[i]})
+        b.phase[q[i]] = ("phi1", "phi2")[i % 2]
     return b
 
 
@@ -709,50 +752,110 @@ def build(block: str, out: Path, period: float, threads: int, cells_dir: Path, s
             for pin, master in bad:
                 excluded[master] = f"router finds no access point on pin {pin} (cell LEF/layout)"
             log(f"  excluding {', '.join(sorted({m for _, m in bad}))}: no pin access; rerun")
+    if "kit" not in skip:
+        # the same OpenROAD steps on the kit's cells, in the same run: the time reference
+        res["kit"] = kit_block(out / "kit", period, threads)
     return _signoff(b, cells, out, threads, site_lef, res, m, skip, t_all)
 
 
-def _place_route(b, cells, out, period, threads, site_lef, res) -> dict:
-    pins = subckt_pins(ROOT / "cells")
-    kit.atomic_write(out / f"{b.name}_in.v", verilog(b))
-    kit.atomic_write(out / f"{b.name}.cdl", cdl(b, pins, ROOT / "cells"))
-    kit.atomic_write(out / f"{b.name}.sdc", sdc(b, period))
+def our_platform(b: Block, cells, out: Path, site_lef: Path, res: dict) -> dict:
+    """Environment of flow/platform for a block of our cells: the merged, checked cell LEF
+    (pins vs GDS, rail keep-out), Liberty per corner (fast only when it exists), our tracks."""
+    kit.atomic_write(out / f"{b.name}.cdl", cdl(b, subckt_pins(ROOT / "cells"), ROOT / "cells"))
     merge_lef(cells, out / "keddun_cells.lef")
-    typ, slow = Path(res.get("lib_typ") or ROOT / LIB_TYP), Path(res.get("lib_slow") or ROOT / LIB_SLOW)
-    res["sta"] = typ.exists() and slow.exists()
+    libs = {"typ": Path(res.get("lib_typ") or ROOT / LIB_TYP), "slow": Path(res.get("lib_slow") or ROOT / LIB_SLOW),
+            "fast": Path(res.get("lib_fast") or ROOT / LIB_FAST)}
+    res["sta"] = libs["typ"].exists() and libs["slow"].exists()
+    libs = {c: f for c, f in libs.items() if res["sta"] and f.exists()}
     if res["sta"]:   # Liberty cells carry the LEF macro names (characterize.PREFIX is "")
         lef_text = (out / "keddun_cells.lef").read_text()
-        for lib in (typ, slow):
+        for lib in libs.values():
             miss = liberty_macro_mismatch(lib.read_text(), lef_text)
             if miss:
                 raise KeddunError(f"{lib}: no Liberty cell for LEF macro(s) {', '.join(miss)}")
-        res["libs"] = (res.get("lib_typ") or LIB_TYP, res.get("lib_slow") or LIB_SLOW)
+        res["libs"] = tuple(_rel(f) for f in libs.values())
+    env = {f"KD_LIB_{c.upper()}": str(libs[c]) if c in libs else "" for c in ("typ", "slow", "fast")}
+    env.update(KD_PLATFORM=str(ROOT / "flow/platform"), KD_TECH_LEF=str(kit.kit_path(TECH_LEF)),
+               KD_SITE_LEF=str(site_lef), KD_CELL_LEF=str(out / "keddun_cells.lef"),
+               KD_TRACKS=str(ROOT / "tech/keddun_tall_tracks.tcl"),
+               KD_PIN_YS=" ".join(f"{y:.3f}" for y in pin_pad_ys(out / "keddun_cells.lef")))
+    return env
+
+
+def _rel(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def kit_platform() -> dict:
+    """Environment of flow/kitcells: the kit's tech and cell LEF, its Liberty (typ, slow, fast)
+    and the ORFS ihp-sg13g2 platform's track file, all read where they lie."""
+    import os
+    flow_home = os.environ.get("FLOW_HOME", "")
+    tracks = Path(flow_home) / KIT_TRACKS
+    if not flow_home or not tracks.exists():
+        raise KeddunError(f"kit-cell block: no ORFS platform tracks at $FLOW_HOME/{KIT_TRACKS} (set FLOW_HOME)")
+    env = {f"KD_LIB_{c.upper()}": str(kit.kit_path(f)) for c, f in KIT_LIBS.items()}
+    env.update(KD_PLATFORM=str(ROOT / "flow/kitcells"), KD_TECH_LEF=str(kit.kit_path(TECH_LEF)),
+               KD_CELL_LEF=str(kit.kit_path(KIT_CELL_LEF)), KD_TRACKS=str(tracks), KD_PIN_YS="")
+    return env
+
+
+def place_route(b: Block, out: Path, period: float, threads: int, platform: dict, res: dict,
+                config: Path | None = None) -> dict:
+    """A block netlist through flow/platform/flow.tcl in OpenROAD: floorplan, taps, pins, strap
+    PDN, placement, fill, global and detailed routing, OpenSTA at every corner the platform
+    reads. `platform` is the environment of a platform (our_platform / kit_platform), `config`
+    the block's Tcl settings (default flow/<b.name>/config.tcl). Writes <out>/<top>.def/.v/.odb
+    and the STA reports; returns the KD marks (wns_setup_<corner>, wns_hold_<corner>, seconds,
+    log, ...) and sets res["drt_violations"], res["unconstrained"], res["corners"]."""
+    out.mkdir(parents=True, exist_ok=True)
+    kit.atomic_write(out / f"{b.name}_in.v", verilog(b))
+    kit.atomic_write(out / f"{b.name}.sdc", sdc(b, period))
     env = kit.tool_env()
-    env["KD_PIN_YS"] = " ".join(f"{y:.3f}" for y in pin_pad_ys(out / "keddun_cells.lef"))
-    env.update(KD_PLATFORM=str(ROOT / "flow/platform"), KD_BLOCK_CONFIG=str(ROOT / f"flow/{b.name}/config.tcl"),
-               KD_TECH_LEF=str(kit.kit_path(TECH_LEF)), KD_SITE_LEF=str(site_lef),
-               KD_CELL_LEF=str(out / "keddun_cells.lef"), KD_LIB_TYP=str(typ) if res["sta"] else "",
-               KD_LIB_SLOW=str(slow) if res["sta"] else "", KD_VERILOG=str(out / f"{b.name}_in.v"),
-               KD_TOP=b.name, KD_TRACKS=str(ROOT / "tech/keddun_tall_tracks.tcl"),
-               KD_SDC=str(out / f"{b.name}.sdc"), KD_OUT=str(out), KD_STOP_AFTER=res.get("stop_after", ""))
-    log(f"[1/6] openroad: floorplan, place, route ({len(b.insts)} cells)")
+    env.update(platform)
+    env.update(KD_BLOCK_CONFIG=str(config or ROOT / f"flow/{b.name}/config.tcl"),
+               KD_VERILOG=str(out / f"{b.name}_in.v"), KD_TOP=b.name, KD_SDC=str(out / f"{b.name}.sdc"),
+               KD_OUT=str(out), KD_STOP_AFTER=res.get("stop_after", ""))
     m = openroad(env, ROOT / "flow/platform/flow.tcl", out / "openroad.log", threads)
-    res["or"] = m
-    if res["sta"]:
-        for c in ("typ", "slow"):
-            for d, key in (("max", "wns_setup_"), ("min", "wns_hold_")):
-                f = out / f"sta_{c}_{d}.rpt"
-                sl = re.findall(r"(-?[\d.]+)\s+slack\b", f.read_text()) if f.exists() else []
-                m[key + c] = min(sl, key=float) if sl else "none"
+    corners = [c for c in ("typ", "slow", "fast") if env.get(f"KD_LIB_{c.upper()}")] \
+        if env.get("KD_LIB_TYP") and env.get("KD_LIB_SLOW") else []
+    res["corners"] = corners
+    for c in corners:
+        for d, key in (("max", "wns_setup_"), ("min", "wns_hold_")):
+            f = out / f"sta_{c}_{d}.rpt"
+            sl = re.findall(r"(-?[\d.]+)\s+slack\b", f.read_text()) if f.exists() else []
+            m[key + c] = min(sl, key=float) if sl else "none"
+    if corners:
         cs = (out / "sta_check_setup.rpt")
         cs = cs.read_text() if cs.exists() else ""
         u = re.search(r"(\d+) unconstrained endpoint", cs)
         res["unconstrained"] = int(u.group(1)) if u else 0
     drt = (out / "drt.rpt").read_text() if (out / "drt.rpt").exists() else ""
     res["drt_violations"] = len(re.findall(r"violation type", drt, re.I))
+    return m
+
+
+def _place_route(b, cells, out, period, threads, site_lef, res) -> dict:
+    env = our_platform(b, cells, out, site_lef, res)
+    log(f"[1/7] openroad: floorplan, place, route ({len(b.insts)} cells)")
+    m = place_route(b, out, period, threads, env, res)
+    res["or"] = m
     if res.get("stop_after"):
         raise StopAfter(m)
     return m
+
+
+def kit_block(out: Path, period: float, threads: int) -> dict:
+    """The kit-cell reference: kit_shiftreg through the same OpenROAD steps (not signed off:
+    only its OpenROAD time and numbers are compared with ours)."""
+    b = kit_shiftreg()
+    sub: dict = {}
+    log(f"[2/7] openroad: the kit-cell reference block ({len(b.insts)} cells)")
+    m = place_route(b, out, period, threads, kit_platform(), sub)
+    return {"block": b, "or": m, **sub}
 
 
 def _signoff(b, cells, out, threads, site_lef, res, m, skip, t_all) -> dict:
@@ -762,22 +865,22 @@ def _signoff(b, cells, out, threads, site_lef, res, m, skip, t_all) -> dict:
     rows = int(m["rows"])
     # rails at core_y0 + k*5.04: k even VSS, odd VDD (row 0 is R0, rows alternate MX)
     labels = [("VSS", ox + 0.24, oy), ("VDD", ox + 0.24, oy + ROW_H)]
-    log("[2/6] KLayout stream-out")
+    log("[3/7] KLayout stream-out")
     gds = out / f"{b.name}.gds"
     def_to_gds(out / f"{b.name}.def", [kit.kit_path(TECH_LEF), site_lef, out / "keddun_cells.lef"],
                [g for _, g in cells.values()], kit.kit_path(MAP), gds, b.name, labels)
     res["rows"] = rows
     if "drc" not in skip:
-        log("[3/6] kit DRC (--no_density)")
+        log("[4/7] kit DRC (--no_density)")
         res["drc"] = run_drc(gds, b.name, out / "drc", threads)
     if "lvs" not in skip:
-        log("[4/6] kit LVS (deep)")
+        log("[5/7] kit LVS (deep)")
         res["lvs"] = run_lvs(gds, out / f"{b.name}.cdl", b.name, out / "lvs")
     if "sim" not in skip:
-        log("[5/6] Icarus gate-level simulation of the routed netlist")
+        log("[6/7] Icarus gate-level simulation of the routed netlist")
         res["sim"] = simulate(b, out / f"{b.name}.v", ROOT / "verilog/keddun_tall.v", out / "sim")
     if "png" not in skip:
-        log("[6/6] PNG")
+        log("[7/7] PNG")
         snapshot(gds, out / f"{b.name}.png", b.name)
     res["seconds"] = time.time() - t_all
     return res
@@ -813,11 +916,14 @@ def report(res: dict, path: Path, cmd: str) -> str:
           "- cell LEFs as written by `keddun cell` (keddun/lef.py: pins and OBS read back from the drawn metal), "
           "checked against each GDS before use (pin on its label, rail strips in VDD/VSS, output Metal2 in the pin, "
           "no drawn Metal1/Metal2 missing); no repair in the flow",
-          "- power: Metal1 follow-pins extended to a Metal4/Metal5 ring in the core margin; no straps over the rows "
-          "(pdngen's via stacks ignore cell OBS: Metal4 straps shorted DICE storage nodes, stacked Metal2 pads touched cell straps)",
+          f"- power (flow/platform/pdn.tcl, drawn as the kit platform's pdn.tcl draws it): Metal1 follow-pins on the rails, "
+          f"TopMetal1 straps (vertical) with via stacks Via1..TopVia1 down to every rail of their net they cross "
+          f"({m.get('rail_stacks', '?')} stacks on the rails), TopMetal2 straps, TopMetal1/TopMetal2 ring; every cell "
+          f"LEF keeps metal above Metal1 {RAIL_KEEPOUT:.2f} um from a rail's centre (checked before the run)",
           "- tracks: Metal2 every 0.24 um (pin pads lie off the 0.48 site grid), Metal1 tracks through the pin pad "
           "centres of both row orientations (a Via1 on a pin stays inside the 0.21 um pad: M1.b)",
-          "- fillers FILL1/2/4 carry ptap/ntap ties like TAP (LU.d1 without tap columns cutting rows of wide latches)", ""]
+          "- fillers FILL1/2/4 carry ptap/ntap ties like TAP (LU.d1 without tap columns cutting rows of wide latches)"]
+    L += kit_lines(res, m) + [""]
     L += ["## Sign-off", ""]
     if res.get("failed"):
         L += [f"- **FAILED**: {res['failed']}", ""]
@@ -832,11 +938,15 @@ def report(res: dict, path: Path, cmd: str) -> str:
         L.append(f"- Liberty: {', '.join(res.get('libs', ()))}")
         L.append(f"- OpenSTA, clock period {res['period']} ns (phi1 high 0-{0.4 * res['period']:g} ns, phi2 "
                  f"{0.5 * res['period']:g}-{0.9 * res['period']:g} ns), global-route parasitics:")
-        for c in ("typ", "slow"):
+        if "fast" not in res.get("corners", ()):
+            L.append(f"  - fast: not run, {LIB_FAST} does not exist yet (the flow reads it when it does)")
+        for c in res.get("corners", ("typ", "slow")):
             L.append(f"  - {c}: worst setup slack {m.get('wns_setup_' + c, '?')} ns, worst hold slack {m.get('wns_hold_' + c, '?')} ns")
         L.append(f"  - unconstrained endpoints: {res.get('unconstrained', '?')}")
     else:
         L.append("- STA: not run, lib/keddun_tall_{typ,slow}*.lib do not exist yet")
+    if res.get("rail_keepout"):
+        L.append(f"- rail keep-out: {res['rail_keepout']}")
     if "sim" in res:
         s = res["sim"]
         L.append(f"- Icarus gate-level sim of the routed netlist with verilog/keddun_tall.v: {s['cycles']} cycles, "
@@ -848,6 +958,30 @@ def report(res: dict, path: Path, cmd: str) -> str:
     return text
 
 
+def kit_lines(res: dict, m: dict) -> list[str]:
+    """The kit-cell reference block's lines: its OpenROAD numbers and the time ratio."""
+    k = res.get("kit")
+    if not k:
+        return ["- kit-cell reference block: not run"]
+    km, kb = k["or"], k["block"]
+    area, util = utilisation(km["log"])
+    ratio = m["seconds"] / km["seconds"] if km.get("seconds") else float("nan")
+    res["time_ratio"] = ratio
+    L = [f"- kit-cell reference block {kb.name} (the same 16 stages on {KIT_LATCH} + {KIT_BUF}, "
+         f"{len(kb.insts)} instances; flow/kitcells, the kit's LEF/Liberty and the ORFS platform's tracks; "
+         f"the same flow.tcl and PDN), same run: die {km['die_um'].replace(' ', ' x ')} um, {km['rows']} rows of CoreSite, "
+         f"utilisation {util}%, wire length {wire_length(km['log'])} um, DRT violations {k.get('drt_violations', '?')}"]
+    for c in k.get("corners", ()):
+        L.append(f"  - kit {c}: worst setup slack {km.get('wns_setup_' + c, '?')} ns, worst hold slack {km.get('wns_hold_' + c, '?')} ns")
+    stages = [s_ for s_ in ("floorplan", "pdn", "place", "groute", "droute", "sta")]
+    def st(mm):
+        return ", ".join(f"{s_} {float(mm['time_' + s_]):.1f}" for s_ in stages if 'time_' + s_ in mm)
+    L += [f"- OpenROAD time: ours {m['seconds']:.1f} s ({len(res['block'].insts)} logic instances) against the kit "
+          f"cells' {km['seconds']:.1f} s ({len(kb.insts)}): ratio {ratio:.2f}x (goal <= 2x)",
+          f"  - ours by stage (s): {st(m)}", f"  - kit by stage (s): {st(km)}"]
+    return L
+
+
 def add_arguments(p):
     p.add_argument("block", help="block to build (shiftreg16)")
     p.add_argument("--out", help="build directory (default build/flow/BLOCK)")
@@ -855,9 +989,10 @@ def add_arguments(p):
     p.add_argument("--threads", type=int, default=2)
     p.add_argument("--cells", default=str(ROOT / "build/cells"), help="cell views root (default build/cells)")
     p.add_argument("--site-lef", default=str(ROOT / "tech/keddun_tall_site.lef"))
-    p.add_argument("--skip", default="", help="comma list of drc,lvs,sim,png to leave out")
+    p.add_argument("--skip", default="", help="comma list of drc,lvs,sim,png,kit to leave out")
     p.add_argument("--lib-typ", help=f"typ Liberty (default {LIB_TYP})")
     p.add_argument("--lib-slow", help=f"slow Liberty (default {LIB_SLOW})")
+    p.add_argument("--lib-fast", help=f"fast Liberty, hold (default {LIB_FAST} when it exists)")
     p.add_argument("--keep-going", action="store_true",
                    help="sign off (DRC/LVS/sim) even when routing left violations; the verdict still fails")
     p.add_argument("--report", default=None, help="write the report here (default report/BLOCK.md)")
@@ -876,11 +1011,11 @@ def verdict(res: dict) -> list[str]:
     if res.get("unconstrained"):
         bad.append(f"{res['unconstrained']} unconstrained endpoints")
     if res.get("sta"):
-        for k in ("wns_setup_typ", "wns_setup_slow", "wns_hold_typ", "wns_hold_slow"):
-            try:
-                if float(res["or"].get(k, "nan")) < 0:  # "none" (no path) also lands in except
+        for k in [f"wns_{d}_{c}" for c in res.get("corners") or ("typ", "slow") for d in ("setup", "hold")]:
+            try:   # "none" (no path) and a missing report land in except
+                if float(res["or"][k]) < 0:
                     bad.append(f"{k} negative")
-            except ValueError:
+            except (KeyError, ValueError):
                 bad.append(f"{k} missing")
     return bad
 
@@ -889,7 +1024,8 @@ def run(args) -> int:
     out = Path(args.out or ROOT / "build/flow" / args.block)
     skip = {s for s in args.skip.split(",") if s}
     rep = Path(args.report or ROOT / "report" / f"{args.block}.md")
-    res: dict = {"keep_going": args.keep_going, "lib_typ": args.lib_typ, "lib_slow": args.lib_slow}
+    res: dict = {"keep_going": args.keep_going, "lib_typ": args.lib_typ, "lib_slow": args.lib_slow,
+                 "lib_fast": args.lib_fast}
     cmd = f"python -m keddun.flow {args.block}" + (" --keep-going" if args.keep_going else "")
     t0 = time.time()
     try:

@@ -46,6 +46,31 @@ HEIGHT = 5040     # template (keddun.tech.Template): 12 tracks x 0.42 um
 SITE = 480
 GRID = 5
 POWER = ("VDD", "VSS")
+# Rail keep-out: no metal above Metal1 within this distance (nm) of a rail's centre line (VSS at
+# y=0, VDD at y=HEIGHT). A block's strap PDN drops via stacks (Via1..TopVia1 with Metal2..Metal5
+# pads as tall as the 0.40 um rail) anywhere on a rail; a cell's Metal2 0.055-0.32 um from the
+# centre gave kit-DRC errors and a stack on a dice_x1 Metal2 shorted a storage node to VDD.
+RAIL_KEEPOUT = 500
+UPPER_METALS = ("Metal2", "Metal3", "Metal4")
+
+
+def in_keepout(layer: str, bx) -> bool:
+    """A box (x0, y0, x1, y1, nm) of a metal above Metal1 that reaches into a rail keep-out."""
+    return layer in UPPER_METALS and (bx[1] < RAIL_KEEPOUT or bx[3] > HEIGHT - RAIL_KEEPOUT)
+
+
+def keepout_violations(cell: "Cell") -> list[str]:
+    """Drawn Metal2..Metal4 of a finished cell inside a rail keep-out, read from its shapes."""
+    out = []
+    for lname in UPPER_METALS:
+        reg = db.Region(cell.top.begin_shapes_rec(cell.li[lname])).merged()
+        for poly in reg.each():
+            bb = poly.bbox()
+            if in_keepout(lname, (bb.left, bb.bottom, bb.right, bb.top)):
+                out.append(f"{cell.top.name}: {lname} at ({bb.left / 1000:.3f} {bb.bottom / 1000:.3f} "
+                           f"{bb.right / 1000:.3f} {bb.top / 1000:.3f}) within "
+                           f"{RAIL_KEEPOUT / 1000:.2f} um of a rail's centre")
+    return out
 
 
 def load_rules(pdk_root=None) -> dict[str, float]:
@@ -612,6 +637,12 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
             raise KeddunError(f"{name}: {rg.net} on the {rg.row.upper()}MOS row is not supported")
         # via at the channel end of the strip
         vy = ys[-1] if rg.row == "n" else ys[0]
+        # the via's Metal2 (and a Metal3 dogleg's Via2/Metal3) end caps stay out of the rail
+        # keep-out: a short strip grows towards the channel to carry the via
+        if rg.row == "n":
+            vy = max(vy, RAIL_KEEPOUT + R.v1 // 2 + max(R.v1_m2_end, R.v2_m3_end))
+        else:
+            vy = min(vy, HEIGHT - RAIL_KEEPOUT - (R.v1 - R.v1 // 2) - max(R.v1_m2_end, R.v2_m3_end))
         vy0 = vy - R.v1 // 2
         sy0 = min(sy0, vy0 - R.v1_m1_end)
         sy1 = max(sy1, vy0 + R.v1 + R.v1_m1_end)
@@ -725,9 +756,11 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
             minlen = _grid_up(area_ * 1e6 / width)
             if m1 - m0 < minlen:   # grow away from the channel, over the own strip
                 if kind == "n":
-                    m0 = m1 - minlen
-                else:
+                    m0 = max(m1 - minlen, RAIL_KEEPOUT)
                     m1 = m0 + minlen
+                else:
+                    m1 = min(m0 + minlen, HEIGHT - RAIL_KEEPOUT)
+                    m0 = m1 - minlen
             a, b_ = half(width)
             return (lname, (x - a, m0, x + b_, m1))
 
@@ -751,26 +784,40 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
                 a.append(("Via1", sq(x, y, R.v1, R.v1)))
             else:
                 a += climb(x, 2, k, (2,))
-            # (b) Metal2 pad on the strip via, Via2, Metal3 line to the track
+            # (b) Metal2 pad on the strip via, Via2, Metal3 line to the track. The pad (Metal2
+            # minimum area) reaches away from the channel as a line, but not into the rail
+            # keep-out: a pad that would is drawn square instead (0.38 um, as much area), or
+            # as the line pushed towards the channel
             m2pad = pad[2][1]
             if kind == "n":
                 p0 = vy + R.v1 - R.v1 // 2 + R.v1_m2_end - m2pad
+                clipped = p0 < RAIL_KEEPOUT
+                p0 = max(p0, RAIL_KEEPOUT)
             else:
                 p0 = vy - R.v1 // 2 - R.v1_m2_end
-            bb = [("Metal2", (x - R.m2_line // 2, p0, x + R.m2_line - R.m2_line // 2, p0 + m2pad)),
-                  ("Via2", sq(x, vy, R.v2, R.v2)),
+                clipped = p0 + m2pad > HEIGHT - RAIL_KEEPOUT
+                p0 = min(p0, HEIGHT - RAIL_KEEPOUT - m2pad)
+            side = _grid_up(max(R.m2_area * 1e6, 0) ** 0.5)
+            s0 = max(vy - R.v1 // 2 - R.v1_m2_end, RAIL_KEEPOUT) if kind == "n" else \
+                min(vy + R.v1 - R.v1 // 2 + R.v1_m2_end, HEIGHT - RAIL_KEEPOUT) - side
+            pads = [(x - R.m2_line // 2, p0, x + R.m2_line - R.m2_line // 2, p0 + m2pad),
+                    (x - side // 2, s0, x + side - side // 2, s0 + side)]
+            if clipped:
+                pads.reverse()
+            up = [("Via2", sq(x, vy, R.v2, R.v2)),
                   vline("Metal3", x, vy, kind, R.m3_line, R.v2_m3_end, R.v2, R.m3_area)]
             if k == 1:
-                bb += [("Via2", sq(x, y, R.v2, R.v2)), ("Metal2", sq(x, y, *pad[2])),
+                up += [("Via2", sq(x, y, R.v2, R.v2)), ("Metal2", sq(x, y, *pad[2])),
                        ("Via1", sq(x, y, R.v1, R.v1))]
             elif k == 2:
-                bb.append(("Via2", sq(x, y, R.v2, R.v2)))
+                up.append(("Via2", sq(x, y, R.v2, R.v2)))
             elif k == 4:
-                bb.append(("Via3", sq(x, y, R.v2, R.v2)))
+                up.append(("Via3", sq(x, y, R.v2, R.v2)))
+            bbs = [[("Metal2", pd)] + up for pd in pads]
             if leaf:
                 alts.append([a] if bridge is None else [a, bridge])
             else:
-                alts.append([a, bb] if bridge is None else [a, bridge, bb])
+                alts.append(([a] if bridge is None else [a, bridge]) + bbs)
         return track, alts
 
     shape_cache: dict = {}
@@ -844,6 +891,8 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
 
     def fits(n, shp):
         for layer, bx in shp:
+            if in_keepout(layer, bx):
+                return False
             sp = space[layer]
             x0, y0, x1, y1 = bx[0] - sp, bx[1] - sp, bx[2] + sp, bx[3] + sp
             via = layer.startswith("Via")
@@ -869,6 +918,11 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
         if n in ygrid:
             # a cell pin in a piece: on the template's horizontal routing grid (y = k*0.42 um)
             opts = [("Metal1", y) for y in range(-(-lo // M3_PITCH) * M3_PITCH, hi + 1, M3_PITCH)]
+        if leaf and n in ports:
+            # a shared net's over-the-cell stub (Via1+Via2, Metal3 up or down) starts on this
+            # track: its Via2's Metal3 end cap stays out of the rail keep-out
+            ecap = R.v2 // 2 + R.v2_m3_end
+            opts = [o for o in opts if RAIL_KEEPOUT + ecap <= o[1] <= HEIGHT - RAIL_KEEPOUT - ecap]
         xs_ = [t[1] for t in terms[n]]
         if max(xs_) - min(xs_) > W // 2:    # long nets first try the upper layers
             rank = {"Metal3": 0, "Metal4": 1, "Metal1": 2, "Metal2": 3}
@@ -1368,7 +1422,10 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
     exts: dict[str, list] = {}
     # Metal4 track assignment (left edge) over the hull of the net's pieces; hulls on one y may
     # touch: the wires inside keep edge_m2 from their piece's edges
-    ys = [k * M3_PITCH for k in range(1, HEIGHT // M3_PITCH)]
+    # out of the rail keep-out, with the Metal3 end cap below/above each track's Via3 out of it
+    # too: 10 tracks at the Metal4 minimum pitch (the template's y = k * 0.42 grid kept 9 of 11)
+    ecap = R.v2 // 2 + R.v2_m3_end
+    ys = list(range(RAIL_KEEPOUT + ecap, HEIGHT - RAIL_KEEPOUT - ecap + 1, R.m3_pitch))
     mid = HEIGHT // 2
     ys.sort(key=lambda y: (abs(y - mid), y))      # near the channels first: short stubs
     # a stub may move anywhere in its piece (Metal1 extension), so the hull spans the pieces
@@ -1395,6 +1452,8 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
              "Metal3": R.m2_sp, "Via3": R.v2_sp}
 
     def free(l_, bx, own=None):
+        if in_keepout(l_, bx):
+            return False
         sp = space[l_]
         probe = db.Region(db.Box(bx[0] - sp + 1, bx[1] - sp + 1, bx[2] + sp - 1, bx[3] + sp - 1))
         hit = obst[l_] & probe
@@ -1431,6 +1490,11 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
                     y1 = y0 + m3len
                 else:
                     y0 = y1 - m3len
+            # a line grown to its minimum area turns back from a rail keep-out
+            if y0 < RAIL_KEEPOUT:
+                y0, y1 = RAIL_KEEPOUT, y1 + RAIL_KEEPOUT - y0
+            if y1 > HEIGHT - RAIL_KEEPOUT:
+                y0, y1 = y0 - (y1 - HEIGHT + RAIL_KEEPOUT), HEIGHT - RAIL_KEEPOUT
             found = None
             for x_ in cands:
                 ext = None
@@ -1443,8 +1507,13 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
                 if not (free("Via1", v1) and free("Via2", v2) and free("Via3", v3)
                         and free("Metal3", m3)):
                     continue
+                # the pad centred on the vias, else reaching up or down from them (near a rail
+                # keep-out), else lying horizontally
+                cap = R.v1 // 2 + R.v1_m2_end
                 for m2 in ((x_ - R.m2_line // 2, yp - m2len // 2,
                             x_ + R.m2_line - R.m2_line // 2, yp + m2len - m2len // 2),
+                           (x_ - R.m2_line // 2, yp - cap, x_ + R.m2_line - R.m2_line // 2, yp - cap + m2len),
+                           (x_ - R.m2_line // 2, yp + cap - m2len, x_ + R.m2_line - R.m2_line // 2, yp + cap),
                            (x_ - m2len // 2, yp - R.m2_line // 2,
                             x_ + m2len - m2len // 2, yp + R.m2_line - R.m2_line // 2)):
                     if free("Metal2", m2):

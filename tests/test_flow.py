@@ -248,3 +248,110 @@ def test_block_verdict_catches_each_damage():
         assert flow.verdict({**good, key: val}), key
     assert flow.verdict({**good, "or": {**good["or"], "wns_hold_slow": "-0.01"}})
     assert flow.verdict({**good, "or": {k: v for k, v in good["or"].items() if k != "wns_hold_typ"}})
+
+
+# ---------------------------------------------------------------- rail keep-out and strap stacks
+
+def _obs_into_keepout(text):
+    """The LEF with its first Metal2 OBS rectangle moved down to 0.30 um above the VSS rail."""
+    obs = re.search(r"^  OBS\n(.*?)^  END", text, re.S | re.M).group(0)
+    m = re.search(r"LAYER Metal2 ;\n(\s*)RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", obs)
+    assert m, "the cell has Metal2 OBS"
+    x0, y0, x1, y1 = (float(v) for v in m.groups()[1:])
+    moved = f"LAYER Metal2 ;\n{m.group(1)}RECT {x0:.3f} 0.300 {x1:.3f} {0.3 + y1 - y0:.3f} ;"
+    return text.replace(obs, obs.replace(m.group(0), moved, 1), 1)
+
+
+def test_every_cell_lef_keeps_the_rail_keepout():
+    lefs = sorted(CELLS.glob("*/*.lef"))
+    assert len(lefs) >= 20, "build the cells first (make cells)"
+    for lef in lefs:
+        assert flow.rail_keepout(lef.stem, lef.read_text()) == [], lef.stem
+    # damaged: a Metal2 OBS rectangle of dice_x1 moved to 0.30 um above the VSS rail's centre
+    bad = flow.rail_keepout("dice_x1", _obs_into_keepout((CELLS / "dice_x1/dice_x1.lef").read_text()))
+    assert len(bad) == 1 and "Metal2" in bad[0], bad
+
+
+def test_merge_lef_refuses_a_cell_inside_the_rail_keepout(tmp_path):
+    """The flow stops before OpenROAD on a LEF with metal above Metal1 in a rail keep-out."""
+    import shutil
+    text = (CELLS / "dice_x1/dice_x1.lef").read_text()
+    shutil.copy(CELLS / "dice_x1/dice_x1.gds", tmp_path / "dice_x1.gds")
+    (tmp_path / "dice_x1.lef").write_text(text)
+    cells = {"dice_x1": (tmp_path / "dice_x1.lef", tmp_path / "dice_x1.gds")}
+    flow.merge_lef(cells, tmp_path / "ok.lef")
+    (tmp_path / "dice_x1.lef").write_text(_obs_into_keepout(text))
+    with pytest.raises(KeddunError, match="rail's centre"):
+        flow.merge_lef(cells, tmp_path / "bad.lef")
+
+
+# kit layers of a strap PDN's via stack (sg13g2.map)
+STACK = [("Metal2", (10, 0)), ("Via2", (29, 0)), ("Metal3", (30, 0)), ("Via3", (49, 0)),
+         ("Metal4", (50, 0)), ("Via4", (66, 0)), ("Metal5", (67, 0)), ("TopVia1", (125, 0))]
+
+
+def _stack(ly, top, x, y, via1=True):
+    """A via stack as pdngen drops it on a rail (nm): Via1 (on Metal1) .. TopVia1, 0.40 um pads
+    on Metal2..Metal4 (the rail's height), a 0.62 um Metal5 pad around the 0.42 um TopVia1."""
+    import klayout.db as db
+
+    def sq(lay, half):
+        top.shapes(ly.layer(*lay)).insert(db.Box(x - half, y - half, x + half, y + half))
+    if via1:
+        sq((19, 0), 95)
+    for name, lay in STACK:
+        half = {"Metal5": 310, "TopVia1": 210}.get(name, 95 if name.startswith("Via") else 200)
+        sq(lay, half)
+
+
+def _stack_block(tmp_path, name, stacks, straps):
+    """dice_x1 with VDD/VSS labels on its rails, via stacks and TopMetal1 straps (nm) over it;
+    returns (gds, cdl)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(CELLS / "dice_x1/dice_x1.gds"))
+    top = ly.create_cell(name)
+    top.insert(db.CellInstArray(ly.cell("dice_x1").cell_index(), db.Trans()))
+    for x, y, via1 in stacks:
+        _stack(ly, top, x, y, via1)
+    for x, y0, y1 in straps:
+        top.shapes(ly.layer(126, 0)).insert(db.Box(x - 820, y0, x + 820, y1))
+    for net, y in (("VSS", 0), ("VDD", 5040)):
+        top.shapes(ly.layer(8, 25)).insert(db.Text(net, db.Trans(240, y)))
+    gds = tmp_path / f"{name}.gds"
+    ly.write(str(gds))
+    pins = flow.subckt_pins(ROOT / "cells")["dice_x1"]
+    nets = [p if p in ("VDD", "VSS") else p.lower() for p in pins]
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(flow.subckt_text(ROOT / "cells", {"dice_x1"})
+                   + f".subckt {name} VDD VSS\nX0 {' '.join(nets)} dice_x1\n.ends {name}\n")
+    return gds, cdl
+
+
+def test_strap_stacks_on_the_rails_are_clean_and_a_stack_on_inner_metal2_is_caught(tmp_path):
+    """Stacks anywhere on the rails of a cell are kit-DRC clean and LVS match (the keep-out);
+    a stack dropped on the cell's inner Metal2 and strapped to VDD is caught by the kit's decks."""
+    import klayout.db as db
+    # good: three stacks on each rail, each under its own TopMetal1 strap piece
+    xs = (1000, 4600, 8200)
+    stacks = [(x, y, True) for x in xs for y in (0, 5040)]
+    straps = [(x, y - 900, y + 900) for x in xs for y in (0, 5040)]
+    (tmp_path / "g").mkdir()
+    gds, cdl = _stack_block(tmp_path / "g", "STK", stacks, straps)
+    n, by, _ = flow.run_drc(gds, "STK", tmp_path / "g/drc", 2)
+    assert n == 0, by
+    verdict, _, detail = flow.run_lvs(gds, cdl, "STK", tmp_path / "g/lvs")
+    assert verdict == "match", detail
+    # damaged: a stack on dice_x1's largest inner Metal2 shape, strapped up to a VDD rail stack
+    ly = db.Layout()
+    ly.read(str(CELLS / "dice_x1/dice_x1.gds"))
+    m2 = db.Region(ly.cell("dice_x1").begin_shapes_rec(ly.layer(10, 0))).merged()
+    big = max(m2.each(), key=lambda p: p.area()).bbox()
+    xd, yd = big.center().x, big.center().y
+    (tmp_path / "b").mkdir()
+    gds, cdl = _stack_block(tmp_path / "b", "STK", [(xd, 5040, True), (xd, yd, False)],
+                            [(xd, yd - 900, 5040 + 900)])
+    n, by, _ = flow.run_drc(gds, "STK", tmp_path / "b/drc", 2)
+    verdict, _, _ = flow.run_lvs(gds, cdl, "STK", tmp_path / "b/lvs")
+    assert verdict != "match" or n > 0, (verdict, by)
+    assert verdict == "mismatch"

@@ -1,7 +1,8 @@
 # Keddun block flow: floorplan -> taps -> pins -> power grid -> place -> fill -> route -> (STA).
 # Run by keddun/flow.py: openroad -exit flow/platform/flow.tcl with
 #   KD_PLATFORM (this directory), KD_BLOCK_CONFIG (flow/<block>/config.tcl), KD_VERILOG, KD_TOP,
-#   KD_TRACKS (tech/keddun_tall_tracks.tcl), KD_SDC, KD_OUT (result directory), plus platform.tcl's.
+#   KD_TRACKS (tech/keddun_tall_tracks.tcl, or the kit platform's make_tracks.tcl where it lies),
+#   KD_SDC, KD_OUT (result directory), plus platform.tcl's.
 # Milestones are printed as "KD <key> <value>" lines so the Python side reads numbers, not prose.
 
 source [file join $::env(KD_PLATFORM) platform.tcl]
@@ -70,35 +71,17 @@ kd_mark rows [llength $rows]
 kd_dt floorplan
 if {[kd_env KD_STOP_AFTER] eq "floorplan"} { kd_mark done 1; exit }
 
-# ---- well taps at row ends and every kd_tap_distance um (our cells carry their own ties too)
-tapcell -distance $kd_tap_distance -tapcell_master $::kd_tap -endcap_master $::kd_tap
+# ---- well taps at row ends and every kd_tap_distance um (our cells carry their own ties too;
+# the kit's cells need none: its platform has no tap cell)
+if {$::kd_tap ne ""} {
+    tapcell -distance $kd_tap_distance -tapcell_master $::kd_tap -endcap_master $::kd_tap
+}
 
 # ---- I/O pins on the die edge: horizontal pins on Metal3, vertical on Metal2
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.96
 
-# ---- power: the Verilog has no supply ports, so the nets are made here
-foreach {name type} {VDD POWER VSS GROUND} {
-    set n [$block findNet $name]
-    if {$n eq "NULL"} { set n [odb::dbNet_create $block $name] }
-    $n setSpecial
-    $n setSigType $type
-}
-add_global_connection -net VDD -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-global_connect
-set_voltage_domain -power VDD -ground VSS
-define_pdn_grid -name core
-# Metal1 follow-pins lie exactly on the cell rails (0.4 um wide, centred on the row edge),
-# extended to a Metal4/Metal5 ring in the core margin. No straps cross the rows: pdngen drops
-# its via stacks on the rails whatever the cells' OBS, and our cells bring Metal2 straps close
-# to the rails and route internal nets on Metal3/Metal4 (a Metal4 strap shorted DICE's storage
-# nodes, stacked Metal2 pads touched cell straps). At the ring the stacks meet no cell.
-add_pdn_ring -grid core -layers {Metal5 Metal4} -widths $kd_ring_width -spacings $kd_ring_space \
-    -core_offsets $kd_ring_offset
-add_pdn_stripe -grid core -layer Metal1 -width 0.40 -followpins -extend_to_core_ring
-add_pdn_connect -grid core -layers {Metal1 Metal4}
-add_pdn_connect -grid core -layers {Metal4 Metal5}
-pdngen
+# ---- power: follow-pins, TopMetal1/TopMetal2 straps with via stacks to the rails (pdn.tcl)
+source [file join [file dirname [info script]] pdn.tcl]
 kd_dt pdn
 
 # ---- placement
@@ -133,11 +116,12 @@ write_def [file join $out $top.def]
 write_verilog [file join $out $top.v]
 write_db [file join $out $top.odb]
 
-# ---- timing: OpenSTA inside OpenROAD, both corners (scenes typ, slow), global-route parasitics.
+# ---- timing: OpenSTA inside OpenROAD, every corner read (typ, slow; fast when its Liberty
+# exists), global-route parasitics.
 # Reports go to files; keddun/flow.py reads the slack lines.
 if {$::kd_libs} {
     check_setup -verbose -unconstrained_endpoints > [file join $out sta_check_setup.rpt]
-    foreach c {typ slow} {
+    foreach c $::kd_corners {
         foreach d {max min} {
             report_checks -scenes $c -path_delay $d -format full_clock_expanded -digits 4 \
                 > [file join $out sta_${c}_${d}.rpt]

@@ -1,14 +1,22 @@
 # shiftreg16: 16 latch stages on two non-overlapping phases (see keddun/flow.py for the netlist)
-set kd_util 30            ;# % of core area in cells before taps/fill: room for 16 tall latches + taps
+set kd_util 70            ;# % of core area in logic cells (issue 16: >= 70 % with the strap PDN)
 set kd_aspect 1.0
-set kd_core_space 5.04    ;# one row height of margin for the ring of pins and the straps' ends
+set kd_core_space 8.00    ;# margin for the TopMetal1/TopMetal2 power ring: 1.0 + 2.0 + 2.0 + 2.0 um
 set kd_tap_distance 40    ;# row-end TAPs; every filler is a tie too (LU.d1 6 um), cells carry their own
-set kd_density 0.6
+set kd_density 0.85        ;# global placement target: above the 70 % utilisation plus the padding sites
 set kd_drt_iters 64         ;# 20 left one Metal1 spacing fix undone next to inv_1 (A pad under Y pad)
 set kd_pad_sites 1         ;# free sites each side of a cell (pin access between neighbours)
 set kd_mirror 1           ;# optimize_mirroring after detailed placement
 set kd_drt_extra {}         ;# extra detailed_route options (via-in-pin limits leave our cells with no access at all)
 set kd_m2_half_tracks 1    ;# extra Metal2 tracks between the site grid ones (pin access)
-set kd_ring_width 1.20     ;# power ring in the 5.04 um core margin: 0.6 + 1.2 + 0.6 + 1.2 um
-set kd_ring_space 0.60
-set kd_ring_offset 0.60
+# power (flow/platform/pdn.tcl): a ring and straps as the kit platform draws them, the straps
+# denser than its 75.6 um pitch so that every row of a 60 um block takes stacks on both rails
+set kd_ring_width 2.00     ;# TopMetal2 minimum width (TM2.a); TopMetal1's is 1.64
+set kd_ring_space 2.00     ;# TM2.b
+set kd_ring_offset 1.00
+set kd_strap_width 2.20    ;# as the kit platform's TopMetal1/TopMetal2 straps
+set kd_strap_pitch 20.00
+set kd_strap_offset 6.00
+set kd_hstrap_width 2.20
+set kd_hstrap_pitch 20.00
+set kd_hstrap_offset 6.00
