@@ -1,10 +1,20 @@
 """Place and route a block of our cells with OpenROAD, then sign it off with the kit's tools.
 
 `python -m keddun.flow shiftreg16` writes the block's structural Verilog, CDL and SDC from the cells
-that exist (build/cells/NAME/NAME.lef + .gds), runs flow/platform/flow.tcl in openroad, streams
-the routed DEF to GDS with KLayout (our cell GDS as macro layouts), runs the kit's DRC and LVS on
-it, OpenSTA at typ and slow (inside the same openroad run, when lib/*.lib exist), an Icarus
-gate-level simulation of the routed netlist, a PNG, and writes report/shiftreg16.md.
+that exist (build/cells/NAME/NAME.lef + .gds), runs flow/platform/flow.tcl in openroad (strap PDN
+of flow/platform/pdn.tcl, OpenSTA at typ and slow, and fast when its Liberty exists), runs the
+same OpenROAD steps on a kit-cell block of the same structure (flow/kitcells) for the run-time
+reference, streams the routed DEF to GDS with KLayout (our cell GDS as macro layouts), runs the
+kit's DRC and LVS on it, an Icarus gate-level simulation of the routed netlist, a PNG, and writes
+report/shiftreg16.md.
+
+Reusable pieces for another block (a config + a netlist in, a signed-off GDS out):
+  b = Block(name, inputs, outputs); b.add(inst, cell, {pin: net}) ...   (or build insts from a
+      synthesised netlist); flow/<name>/config.tcl holds the floorplan/PDN/route settings
+  env = our_platform(b, cells, out, site_lef, res)     merged+checked LEF, Liberty, CDL, tracks
+  marks = place_route(b, out, period, threads, env, res[, config])        OpenROAD + STA
+  _signoff(b, cells, out, threads, site_lef, res, marks, skip, t0)        GDS, kit DRC/LVS, ...
+  verdict(res) -> list of failures (empty: signed off)
 """
 from __future__ import annotations
 
@@ -754,7 +764,10 @@ def build(block: str, out: Path, period: float, threads: int, cells_dir: Path, s
             log(f"  excluding {', '.join(sorted({m for _, m in bad}))}: no pin access; rerun")
     if "kit" not in skip:
         # the same OpenROAD steps on the kit's cells, in the same run: the time reference
-        res["kit"] = kit_block(out / "kit", period, threads)
+        try:
+            res["kit"] = kit_block(out / "kit", period, threads)
+        except KeddunError as e:      # the reference is a measurement, not our sign-off
+            res["kit_failed"] = str(e)
     return _signoff(b, cells, out, threads, site_lef, res, m, skip, t_all)
 
 
@@ -962,7 +975,7 @@ def kit_lines(res: dict, m: dict) -> list[str]:
     """The kit-cell reference block's lines: its OpenROAD numbers and the time ratio."""
     k = res.get("kit")
     if not k:
-        return ["- kit-cell reference block: not run"]
+        return [f"- kit-cell reference block: {'FAILED: ' + res['kit_failed'] if res.get('kit_failed') else 'not run'}"]
     km, kb = k["or"], k["block"]
     area, util = utilisation(km["log"])
     ratio = m["seconds"] / km["seconds"] if km.get("seconds") else float("nan")

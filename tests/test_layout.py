@@ -273,3 +273,24 @@ def test_hrld_lef_lists_over_the_cell_metal(hrld, rules):
         ly.read(str(hrld[1]))
         b.cell.top.shapes(b.cell.li["Metal4"]).insert(
             ly.cell("hrld_x1").shapes(ly.layer(*layout.L["Metal4"])))
+
+
+def test_no_metal_above_metal1_in_the_rail_keepout(hrld, inv, rules):
+    """A strap PDN's via stack may land anywhere on a rail: no Metal2..Metal4 within
+    RAIL_KEEPOUT of a rail's centre, in a whole cell (inv_1) and a partitioned one (hrld_x1,
+    Metal3/Metal4 over the cell). Damage: a Metal2 box 0.30 um above VSS, a Metal4 box 0.40 um
+    below VDD."""
+    for b in (inv[0], hrld[0]):
+        assert layout.keepout_violations(b.cell) == []
+    # damage on a copy of inv_1's metal (the fixture stays as built)
+    dmg = layout.Cell("inv_1_dmg")
+    for name in layout.UPPER_METALS + ("Metal1",):
+        dmg.top.shapes(dmg.li[name]).insert(inv[0].cell.top.shapes(inv[0].cell.li[name]))
+    assert layout.keepout_violations(dmg) == []
+    dmg.box("Metal2", 200, 300, 400, 1100)
+    bad = layout.keepout_violations(dmg)
+    assert len(bad) == 1 and "Metal2" in bad[0], bad
+    dmg.box("Metal4", 200, 4000, 1000, 4640)
+    assert len(layout.keepout_violations(dmg)) == 2
+    assert layout.in_keepout("Metal3", (0, 480, 100, 900))
+    assert not layout.in_keepout("Metal1", (0, 0, 100, 900))

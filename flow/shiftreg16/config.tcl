@@ -1,8 +1,10 @@
 # shiftreg16: 16 latch stages on two non-overlapping phases (see keddun/flow.py for the netlist)
 set kd_util 70            ;# % of core area in logic cells (issue 16: >= 70 % with the strap PDN)
-set kd_aspect 1.0
-set kd_core_space 8.00    ;# margin for the TopMetal1/TopMetal2 power ring: 1.0 + 2.0 + 2.0 + 2.0 um
-set kd_tap_distance 40    ;# row-end TAPs; every filler is a tie too (LU.d1 6 um), cells carry their own
+set kd_aspect 0.5          ;# rows twice as long as the core is tall: the 55 um hrldf_x2 plus its neighbours fit one row
+set kd_core_space 10.08   ;# two rows: the TopMetal1/TopMetal2 ring (1.0 + 2.0 + 2.0 + 2.0 um) fits, and the core origin
+                          ;# needs no snapping (an 8 um margin snapped up to 10.08 lost a row)
+set kd_tap_distance 200   ;# row-end TAPs only: every cell and filler carries its own ties (LU.d1), and a TAP
+                          ;# every 40 um left no gap for the 55 um hrldf_x2 in an 82 um row
 set kd_density 0.85        ;# global placement target: above the 70 % utilisation plus the padding sites
 set kd_drt_iters 64         ;# 20 left one Metal1 spacing fix undone next to inv_1 (A pad under Y pad)
 set kd_pad_sites 1         ;# free sites each side of a cell (pin access between neighbours)
