@@ -355,3 +355,55 @@ def test_strap_stacks_on_the_rails_are_clean_and_a_stack_on_inner_metal2_is_caug
     verdict, _, _ = flow.run_lvs(gds, cdl, "STK", tmp_path / "b/lvs")
     assert verdict != "match" or n > 0, (verdict, by)
     assert verdict == "mismatch"
+
+
+# ---------------------------------------------------------------- kit-cell reference, corners
+
+def test_kit_block_has_the_shiftreg_structure_on_kit_cells():
+    b = flow.kit_shiftreg()
+    assert b.used == sorted({flow.KIT_LATCH, flow.KIT_BUF})
+    ours = flow.shiftreg(CATALOG)
+    core = [i for i, _, _ in ours.insts if i.startswith(("st", "qbuf", "dinbuf", "clkbuf"))]
+    assert len(b.insts) == len(core) == 35
+    for i, cell, c in b.insts:
+        if i.startswith("st"):
+            k = int(i[2:4])
+            assert c["GATE"] == f"ck{k % 2 + 1}" and c["D"] == ("din_b" if k == 0 else f"q{k - 1}")
+    assert [b.phase[f"q{k}"] for k in range(4)] == ["phi1", "phi2", "phi1", "phi2"]
+    assert "create_clock -name phi2" in flow.sdc(b, 10.0)
+
+
+def test_kit_platform_needs_the_orfs_tracks(monkeypatch, tmp_path):
+    env = flow.kit_platform()
+    assert Path(env["KD_TRACKS"]).exists() and env["KD_LIB_FAST"].endswith("fast_1p32V_m40C.lib")
+    # damaged: FLOW_HOME without the ihp-sg13g2 platform -> one clear error
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(KeddunError, match="make_tracks.tcl"):
+        flow.kit_platform()
+
+
+def test_fast_liberty_is_read_only_when_it_exists(tmp_path):
+    """The hold corner joins the STA when lib/keddun_tall_fast_1p32V_m40C.lib exists (here a
+    stand-in copy of the typ file); a missing one leaves typ+slow alone."""
+    cells = flow.find_cells(CELLS)
+    b = flow.shiftreg(list(cells))
+    typ = ROOT / flow.LIB_TYP
+    fast = tmp_path / "fast.lib"
+    fast.write_text(typ.read_text())
+    res = {"lib_fast": str(fast)}
+    env = flow.our_platform(b, cells, tmp_path, ROOT / "tech/keddun_tall_site.lef", res)
+    assert env["KD_LIB_FAST"] == str(fast) and env["KD_LIB_TYP"] and env["KD_LIB_SLOW"]
+    res = {"lib_fast": str(tmp_path / "missing.lib")}
+    env = flow.our_platform(b, cells, tmp_path, ROOT / "tech/keddun_tall_site.lef", res)
+    assert env["KD_LIB_FAST"] == "" and env["KD_LIB_TYP"]
+
+
+def test_report_gives_both_openroad_times_and_their_ratio():
+    m = {"seconds": 90.0, "log": "", "time_droute": "80"}
+    km = {"seconds": 30.0, "log": "", "die_um": "1 1", "rows": "3", "time_droute": "20"}
+    res = {"block": flow.shiftreg(CATALOG), "kit": {"block": flow.kit_shiftreg(), "or": km, "corners": []}}
+    text = "\n".join(flow.kit_lines(res, m))
+    assert "ours 90.0 s" in text and "21.0" not in text and "ratio 3.00x" in text
+    assert res["time_ratio"] == pytest.approx(3.0)
+    # damaged: no kit run -> the report says so instead of a ratio
+    assert "not run" in flow.kit_lines({"block": res["block"]}, m)[0]

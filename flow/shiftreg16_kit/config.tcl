@@ -1,7 +1,7 @@
 # shiftreg16_kit: the shiftreg16 structure on the kit's sg13g2_dlhq_1 + sg13g2_buf_2 (keddun/flow.py
 # kit_shiftreg), through the same OpenROAD steps and PDN: the reference for the run time
 set kd_util 70            ;# % of core area in logic cells (issue 16: >= 70 % with the strap PDN)
-set kd_aspect 0.5          ;# as shiftreg16
+set kd_aspect 0.55         ;# 6 kit rows at 70 % (0.5 snapped to 5 rows: 82 %)
 set kd_core_space 11.34   ;# three kit rows (3.78 um): the ring fits, no snapping of the core origin
 set kd_tap_distance 40    ;# unused: the kit platform places no tap cell
 set kd_density 0.85        ;# global placement target: above the 70 % utilisation plus the padding sites
