@@ -571,10 +571,11 @@ class StopAfter(Exception):
 
 def openroad(env: dict, script: Path, logf: Path, threads: int) -> dict:
     t0 = time.time()
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(threads), "-exit", str(script)],
-                       env=env, capture_output=True, text=True)
-    text = p.stdout + p.stderr
-    kit.atomic_write(logf, text)
+    # the log is written as openroad runs (a long detailed route can be watched there)
+    with open(logf, "w") as f:
+        p = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(threads), "-exit", str(script)],
+                           env=env, stdout=f, stderr=subprocess.STDOUT, text=True)
+    text = logf.read_text()
     marks = {}
     for line in text.splitlines():
         if line.startswith("KD "):

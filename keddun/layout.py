@@ -508,17 +508,14 @@ def build(name: str, ports: list[str], mos: list[Mos], R: Rules, attempts: int =
     _build_once) is tried again with an empty site on its right, then on its left, then on
     both sides: room for a pin's Metal1 track to reach past the last Metal2 lines."""
     err = None
-    # first as drawn; then, when inputs' landings refused tracks, with one empty site (cheaper
-    # than folding: dice_x2 unfolded with a site on its left is 10.56 um, folded 15.36 um, since
-    # the rail keep-out took its Metal2 pads below the strip vias); then with wide devices folded
-    # into fingers (a taller channel); then the wider rooms
-    stages = [(None, (0, 0)), (None, PIN_ROOM[0]), (None, PIN_ROOM[1]), (FOLD, (0, 0)),
-              (None, PIN_ROOM[2])] + [(FOLD, e) for e in PIN_ROOM]
+    # first as drawn; then with wide devices folded into fingers (a taller channel)
+    plans = [(seed, None, 0) for seed in range(attempts)] + \
+            [(seed, FOLD, 0) for seed in range(attempts)]
     tried, landing = 0, False
-    for fold, extra in stages:
-        if extra != (0, 0) and (leaf or not landing):
-            continue
-        for seed in range(attempts):
+    for extra in ((0, 0),) + (() if leaf else PIN_ROOM):
+        if extra != (0, 0) and not landing:
+            break
+        for seed, fold, _ in plans:
             tried += 1
             try:
                 b = _build_once(name, ports, mos, R, seed, fold, leaf, ygrid, access, extra)
