@@ -116,7 +116,8 @@ def test_x2_check_catches_weaker_output():
 
 # ---------------------------------------------------------------- HRLD connection rule
 RING = ["INV1", "CE1", "INV2", "CE2", "INV3", "CE3", "INV4", "CE4"]
-RING_OUT = ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "Q"]
+# the paper's node Q is net QI in our cells (the pin Q is the output stage behind it)
+RING_OUT = ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "QI"]
 
 
 def expected_hrld_inputs() -> dict[str, set[str]]:
@@ -132,12 +133,12 @@ def expected_hrld_inputs() -> dict[str, set[str]]:
 def test_rule_reproduces_paper_example():
     exp = expected_hrld_inputs()
     assert "I1" in exp["CE1"] and "I1" in exp["CE2"]      # the paper's own example
-    assert exp["CE4"] == {"I7", "I5"} and exp["INV1"] == {"Q", "I6"}
+    assert exp["CE4"] == {"I7", "I5"} and exp["INV1"] == {"QI", "I6"}
 
 
 def hrld_connectivity(sub: netlist.Subckt) -> dict[str, dict]:
     """For each ring node, the gate nets of the devices that drive it, split P/N, leaving
-    out the TGs (gates CLK/NCK, source D) and the CE4 clock devices."""
+    out the TGs (gates CLK/NCK, source DI or DF: the input stage) and the CE4 clock devices."""
     got = {}
     for node in RING_OUT:
         g = {"p": set(), "n": set()}
@@ -151,8 +152,8 @@ def hrld_connectivity(sub: netlist.Subckt) -> dict[str, dict]:
                 if m.name in seen or net not in (m.d, m.s):
                     continue
                 other = m.s if m.d == net else m.d
-                if m.g in ("CLK", "NCK") or other in ("D", "DF"):
-                    if other not in ("D", "DF"):      # CE4's clock device: look through it
+                if m.g in ("CLK", "NCK") or other in ("DI", "DF"):
+                    if other not in ("DI", "DF"):     # CE4's clock device: look through it
                         seen.add(m.name)
                         frontier.append(other)
                     continue
@@ -191,17 +192,54 @@ def test_hrld_matches_connection_rule(name):
 
 def test_hrld_tgs_and_clocking():
     sub = netlist.parse_file(CELLS / "hrld.sp").flatten("hrld_x1")
-    tg_nodes = {m.d if m.s == "D" else m.s for m in sub.mos if "D" in (m.d, m.s)}
-    assert tg_nodes == {"I2", "I4", "I6", "Q"}
-    for m in sub.mos:
-        if "D" in (m.d, m.s):
-            assert m.g == ("CLK" if m.kind == "n" else "NCK")
-    # CE4 is the clock-gated one: CLK on a PMOS, NCK on an NMOS, both at Q
-    at_q = [m for m in sub.mos if "Q" in (m.d, m.s) and "D" not in (m.d, m.s)]
+    tgs = [m for m in sub.mos if "DI" in (m.d, m.s) and not {m.d, m.s} & {"VDD", "VSS"}]
+    assert {m.d if m.s == "DI" else m.s for m in tgs} == {"I2", "I4", "I6", "QI"}
+    for m in tgs:
+        assert m.g == ("CLK" if m.kind == "n" else "NCK")
+    # DI is the input stage's output: D -> IN1 -> DN -> IN2 -> DM -> IN3 -> DI (= NOT D)
+    assert {m.g for m in sub.mos if "DI" in (m.d, m.s) and m not in tgs} == {"DM"}
+    assert {m.d for m in sub.mos if m.g == "D"} == {"DN"}
+    # CE4 is the clock-gated one: CLK on a PMOS, NCK on an NMOS, both at QI
+    at_q = [m for m in sub.mos if "QI" in (m.d, m.s) and "DI" not in (m.d, m.s)]
     assert {(m.kind, m.g) for m in at_q if m.g in ("CLK", "NCK")} == {("p", "CLK"), ("n", "NCK")}
     # GATE -> NCK -> CLK
     assert {(m.g, m.d) for m in sub.mos if m.g == "GATE"} == {("GATE", "NCK")}
     assert {(m.g, m.d) for m in sub.mos if m.g == "NCK" and m.d == "CLK"}
+
+
+# ---------------------------------------------------------------- latch stages (issue 17)
+def stage_problems(sub: netlist.Subckt) -> list[str]:
+    """D must be one small gate load (gates only, <= 1.9 um of gate width: ~3 fF) and Q an
+    inverter output whose input is not Q itself and that no storage loop runs through."""
+    bad = []
+    on_d = [m for m in sub.mos if "D" in (m.d, m.s)]
+    if on_d:
+        bad.append(f"D is a drain/source of {' '.join(m.name for m in on_d)}")
+    gw = sum(m.total_w for m in sub.mos if m.g == "D") * 1e6
+    if gw > 1.9 + 1e-9:
+        bad.append(f"D gate width {gw:.2f} um > 1.9")
+    at_q = [m for m in sub.mos if "Q" in (m.d, m.s)]
+    gates = {m.g for m in at_q}
+    rails = {m.s if m.d == "Q" else m.d for m in at_q}
+    if len(gates) != 1 or rails != {"VDD", "VSS"} or {m.kind for m in at_q} != {"n", "p"}:
+        bad.append(f"Q is not an inverter output: {' '.join(sorted(m.name for m in at_q))}")
+    elif gates & {"Q"} or any(m.g == "Q" for m in sub.mos):
+        bad.append("Q feeds back into the cell")
+    return bad
+
+
+@pytest.mark.parametrize("name", [f"{n}_x{d}" for n in ("hrld", "hrldf", "rfc", "dice", "tmr")
+                                  for d in (1, 2)])
+def test_latch_input_and_output_stages(name):
+    sub = netlist.parse_file(CELLS / f"{name.split('_')[0]}.sp").flatten(name)
+    assert stage_problems(sub) == []
+
+
+def test_stage_check_catches_old_hrld():
+    # hrld_x1 before the stages: D drives the four write TGs, Q is the ring's node
+    sub = netlist.parse_file(CASES / "writecheck_hrld_old.sp").flatten("hrld_x1")
+    probs = " ".join(stage_problems(sub))
+    assert "D is a drain/source" in probs and "Q is not an inverter output" in probs
 
 
 def test_damaged_hrld_is_caught():
@@ -221,8 +259,8 @@ def tmr_problems(sub: netlist.Subckt) -> list[str]:
     if gates != {"S1", "S2", "S3"}:
         bad.append(f"voter gates {sorted(gates)} want S1 S2 S3")
     for i in (1, 2, 3):
-        if not any(m.g == "CLK" and m.s == "D" and m.d == f"S{i}" for m in sub.mos):
-            bad.append(f"S{i} not written from D")
+        if not any(m.g == "CLK" and m.s == "DI" and m.d == f"S{i}" for m in sub.mos):
+            bad.append(f"S{i} not written from DI (the input stage)")
     return bad
 
 

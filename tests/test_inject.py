@@ -19,13 +19,13 @@ def test_storage_nodes_of_small_latch():
 
 def test_storage_nodes_of_hrld():
     sub = inject.read_cell(ROOT / "cells" / "hrld.sp", "hrld_x1")
-    assert inject.storage_nodes(sub) == ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "Q"]
+    assert inject.storage_nodes(sub) == ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "QI"]
 
 
 def test_storage_nodes_follow_the_loops():
     # hrldf: the SET filter's X1 (fed from D and the clock only) is not storage; the ring is
     sub = inject.read_cell(ROOT / "cells" / "hrldf.sp", "hrldf_x1")
-    assert inject.storage_nodes(sub) == ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "Q"]
+    assert inject.storage_nodes(sub) == ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "QI"]
     # TMR: the voter node QB is driven from the three latches only, so a strike there counts
     sub = inject.read_cell(ROOT / "cells" / "tmr.sp", "tmr_x1")
     assert inject.storage_nodes(sub) == ["B1", "B2", "B3", "QB", "S1", "S2", "S3"]

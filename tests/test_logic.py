@@ -243,7 +243,7 @@ def test_real_strike_length_matters_for_rfc():
 def test_real_hrld_pairs_all_recover():
     p = _real("hrld")
     r = analyse(parse_file(p), "hrld_x1")
-    assert r["storage"] == ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "Q"]
+    assert r["storage"] == ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "QI"]  # QI: the paper's Q (pin Q is the output stage)
     assert len(r["dnu"]) == 56 and not failing(r, "dnu", "recovered")
 
 

@@ -45,6 +45,10 @@ SIZES = {
     "setf_out": 4,           # hrldf: filter stage 2 = this many parallel inv-sized C2MOS legs
     "dice":  (0.30, 0.55),   # DICE node devices: weaker than the write TGs
     "lat":   (0.30, 0.55),   # TMR plain latch forward/feedback inverters
+    "din":   (0.40, 0.75),   # latch input stage IN1: the only gate on D (<= 3 fF with wiring)
+    "dmid":  (0.50, 0.95),   # latch input stage IN2 (inverting stages only)
+    "ddrv":  (0.50, 0.95, 3),  # latch input stage IN3 (N, P, fingers): drives the write TGs
+    "qout":  (0.50, 0.95),   # latch output stage OUT (x2 fingers in X2)
 }
 
 
@@ -255,7 +259,8 @@ CLOCK_DOC = ("clock: GATE -> inv -> NCK -> inv -> CLK inside the cell; transpare
 # I1 I2 I3 I4 I5 I6 I7 Q. "the output of any inverter (or CE) ... is fed to one input of
 # the next CE (or inverter) and one input of the triply posterior CE (or inverter)".
 RING = ["INV1", "CE1", "INV2", "CE2", "INV3", "CE3", "INV4", "CE4"]
-RING_OUT = ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "Q"]
+# The paper's node Q is QI here: the pin Q is the output stage (OUT, fed from I7).
+RING_OUT = ["I1", "I2", "I3", "I4", "I5", "I6", "I7", "QI"]
 
 
 def hrld_table():
@@ -271,7 +276,8 @@ def hrld_table():
 HRLD_WHY = """\
 HRLD connection table (derived from the section 3.1 rule by bench/sizing/cellgen.py
 hrld_table(); tests/test_cells.py re-derives it and compares with the transistors).
-Ring <INV1, CE1, INV2, CE2, INV3, CE3, INV4, CE4> drives <I1, I2, I3, I4, I5, I6, I7, Q>.
+Ring <INV1, CE1, INV2, CE2, INV3, CE3, INV4, CE4> drives <I1, I2, I3, I4, I5, I6, I7, Q>;
+the paper's Q is net QI in this netlist (the pin Q is the output stage).
 Rule (3.1): "the output of any inverter (or CE) in the ordered and circulated list ... is
 fed to one input of the next CE (or inverter) and one input of the triply posterior CE
 (or inverter). For example, the output (I1) of INV1 is fed to one input (the first input)
@@ -279,14 +285,14 @@ of the next/adjacent CE (CE1) and one input (the second input) of ... CE2."
 So every element's FIRST input = output of the element before it, SECOND input = output of
 the element three before it.
   element  out  first input (from k-1)      second input (from k-3)
-  INV1     I1   Q  -> PMOS gate             I6 -> NMOS gate
+  INV1     I1   QI -> PMOS gate             I6 -> NMOS gate
   CE1      I2   I1 -> A (rail devices)      I7 -> B (devices at output)
-  INV2     I3   I2 -> PMOS gate             Q  -> NMOS gate
+  INV2     I3   I2 -> PMOS gate             QI -> NMOS gate
   CE2      I4   I3 -> A                     I1 -> B
   INV3     I5   I4 -> PMOS gate             I2 -> NMOS gate
   CE3      I6   I5 -> A                     I3 -> B
   INV4     I7   I6 -> PMOS gate             I4 -> NMOS gate
-  CE4 (CG) Q    I7 -> A                     I5 -> B      (+ CLK on PMOS, NCK on NMOS)
+  CE4 (CG) QI   I7 -> A                     I5 -> B      (+ CLK on PMOS, NCK on NMOS)
 Split-inverter PMOS/NMOS choice: the first input is the PMOS gate. Sentences that fix it
 (walk-throughs, stored I1=0: I2=I4=I6=Q=1, I1=I3=I5=I7=0):
   INV1 P=Q : <I1,I2> "Since Q=1, the PMOS in INV1 is still OFF"; N=I6: "the NMOS in INV1
@@ -310,18 +316,78 @@ CE input naming: A = the device pair at the rails, B = the pair at the output (F
 does not fix it; the logic is symmetric)."""
 
 
+def din_stage(c, invert=True):
+    """Input stage of a latch: the D pin sees one small gate (IN1); the last stage drives
+    the write TGs from net DI (it fights the storage nodes through them).
+    invert: D -> IN1 -> DN -> IN2 -> DM -> IN3 -> DI = NOT D (tapered 1 : 1.3 : 3.8), so
+    the TG-written node (HRLD/RFC QI, DICE X1) holds NOT D and one output inverter on it
+    gives Q = D. Otherwise D -> IN1 -> DN -> IN3 -> DI = D (TMR: its voter inverts)."""
+    n1, p1 = SIZES["din"]
+    n3, p3, m3 = SIZES["ddrv"]
+    c.inv("IN1", "D", "DN", n1, p1)
+    if invert:
+        n2, p2 = SIZES["dmid"]
+        c.inv("IN2", "DN", "DM", n2, p2)
+        c.inv("IN3", "DM", "DI", n3, p3, m3)
+    else:
+        c.inv("IN3", "DN", "DI", n3, p3, m3)
+
+
+def qout_stage(c, src, d):
+    """Output stage: Q = NOT src (src holds NOT D). X2 doubles it."""
+    on, op = SIZES["qout"]
+    c.inv("OUT", src, "Q", on, op, d)
+
+
+def stage_doc(src, d, invert=True):
+    n1, p1 = SIZES["din"]
+    n2, p2 = SIZES["dmid"]
+    n3, p3, m3 = SIZES["ddrv"]
+    on, op = SIZES["qout"]
+    x2 = " x2" if d == 2 else ""
+    mid = f"-> IN2 (N {n2}/P {p2}) -> DM " if invert else ""
+    return [f"stages: input D -> IN1 (N {n1}/P {p1}, the only gate on D) -> DN {mid}-> IN3",
+            f"  (N {n3}/P {p3} x{m3}) -> DI = {'NOT D' if invert else 'D'}; output {src} -> OUT "
+            f"(N {on}/P {op}{x2}) -> Q.",
+            "  Reasons (bench/sizing/run.py 'stages'): the storage nodes fight a write through",
+            "  the TGs, so the cell drives its own TGs from IN3 (the D pin stays one small gate,",
+            "  2.3 fF, and the write no longer depends on the user's driver: the old hrld_x1",
+            "  from an inv_1 on D needed 0.36-0.77 ns of GATE); Q is an inverter output, so its",
+            "  load and routing never hang on a storage node, and it drives no gate inside",
+            "  (a buffer's middle net would count as a node driven from state only)."]
+
+
+def hrld_core(c, data, tn, tp):
+    """TGs from `data` into I2/QI/I4/I6 and the 8-element ring wired by hrld_table()."""
+    wn, wp = SIZES["sinv"]
+    cn, cp = SIZES["ce"]
+    gn, gp = SIZES["cgce"]
+    t = hrld_table()
+    for k, node in ((1, "I2"), (2, "QI"), (3, "I4"), (4, "I6")):
+        c.tg(f"TG{k}", data, node, "CLK", "NCK", tn, tp)
+    for k, el in enumerate(RING):
+        a, b = t[el]
+        y = RING_OUT[k]
+        if el.startswith("INV"):
+            c.sinv(el, a, b, y, wn, wp)
+        elif el == "CE4":
+            c.cgce(el, a, b, "CLK", "NCK", y, gn, gp)
+        else:
+            c.ce(el, a, b, y, cn, cp)
+
+
 def hrld_cells():
     wn, wp = SIZES["sinv"]
     cn, cp = SIZES["ce"]
     gn, gp = SIZES["cgce"]
     tn, tp = SIZES["tg"]
-    t = hrld_table()
     out = []
     for d in (1, 2):
         doc = [f"hrld_x{d}: HRLD latch (seed 000, Fig. 2). {CLOCK_DOC}",
-               "TG1 D->I2, TG2 D->Q, TG3 D->I4, TG4 D->I6 (TG2 is the D-Q fast path).",
-               "Q is the paper's node Q itself (no output buffer): transparent drive = D via TG2,",
-               "hold drive = CE4. 34 transistors + 4 in the two clock inverters.",
+               "TG1 DI->I2, TG2 DI->QI, TG3 DI->I4, TG4 DI->I6 (DI = NOT D). QI is the paper's Q (renamed:",
+               "the pin Q is the output stage). Ring 34 transistors + 4 clock + 10 input + "
+               + ("4" if d == 2 else "2") + " output.",
+               *stage_doc("QI", d),
                f"sizing: split inverters N {wn}/P {wp}; CE1-3 stacks N {cn}/P {cp}; CE4 (CG, 3-high)",
                f"N {gn}/P {gp}; TGs N {tn}/P {tp}. Reasons (bench/sizing/run.py, tt, 1.2 V):",
                "- split inverter P/N set so that with its P and N both ON (the DNU fights of the",
@@ -329,54 +395,47 @@ def hrld_cells():
                "  level above the next CE's NMOS threshold, stored-1 recovery needs it below its",
                "  PMOS threshold (opposite wishes); 0.55 -> 0.57 V, 0.65 -> 0.71 V, so P 0.575.",
                "- CE1-3 are deliberately weak (0.30/0.60): while D is written they still drive the",
-               "  old value into I2/I4/I6 against the TGs until the ring releases them (Q -> INV2",
+               "  old value into I2/I4/I6 against the TGs until the ring releases them (QI -> INV2",
                "  -> CE2/CE3 -> I6 -> INV1 -> CE1). With 0.50/1.00 CEs a write from an inv_2",
-               "  driver took ~550 ps to settle; 0.30/0.60 takes ~300 ps. DRIVE RULE: D needs an",
-               "  inv_2/buf_2-class driver (from an inv_1, Q follows D=1 while transparent but the",
-               "  ring never flips and Q reverts at GATE fall; bench row 'D from inv_1'). hrldf",
-               "  has such a driver built in and works from an inv_1.",
+               "  driver took ~550 ps to settle; 0.30/0.60 takes ~300 ps. That inv_2 is now IN2.",
                "- CE4 = cgce2 devices (P/N 2.0, balanced with its clock devices on).",
+               "- OUT hangs on QI, the node TG2 writes directly (DI = NOT D, so QI = NOT D, Q = D).",
+               "  Tried: DI = D with OUT on I7 (Q waits for I4 and I6 to flip INV4: D->Q 349 ps)",
+               "  or on I3 (286/305 ps); here (bench 'hrld'), see the table in bench/sizing/README.",
                "- strike bench: SNU on all 8 nodes and the paper's 8 DNU pairs, 30 fC per node,",
-               "  both stored values, all recovered within 10.5 ns (slowest: <I4,Q> stored 0,",
-               "  ~10 ns, because the fights sit near VDD/2 - the price of serving both values).",
-               ("X2: CE4 and TG2 (the devices that drive Q) doubled." if d == 2 else
-                "X1: single finger everywhere."), ""] + HRLD_WHY.splitlines()
+               "  both stored values, all recovered within the 12 ns window (bench 'strike').",
+               ("X2: OUT doubled (the device that drives Q); ring, TGs and stages as X1." if d == 2 else
+                "X1: single finger everywhere except IN2."), ""] + HRLD_WHY.splitlines()
         c = Cell(f"hrld_x{d}", LATCH_PORTS, doc)
         c.clocks()
-        for k, node in ((1, "I2"), (2, "Q"), (3, "I4"), (4, "I6")):
-            c.tg(f"TG{k}", "D", node, "CLK", "NCK", tn, tp, d if node == "Q" else 1)
-        for k, el in enumerate(RING):
-            a, b = t[el]
-            y = RING_OUT[k]
-            if el.startswith("INV"):
-                c.sinv(el, a, b, y, wn, wp)
-            elif el == "CE4":
-                c.cgce(el, a, b, "CLK", "NCK", y, gn, gp, d)
-            else:
-                c.ce(el, a, b, y, cn, cp)
+        din_stage(c)
+        hrld_core(c, "DI", tn, tp)
+        qout_stage(c, "QI", d)
         out.append(c)
     return out
 
 
 def hrldf_cells():
+    sn, sp = SIZES["setf"]
+    on, op = SIZES["inv"]
+    tn, tp = SIZES["tg"]
     out = []
-    for h in hrld_cells():
-        d = int(h.name[-1])
-        sn, sp = SIZES["setf"]
-        on, op = SIZES["inv"]
+    for d in (1, 2):
         c = Cell(f"hrldf_x{d}", LATCH_PORTS, [
-            f"hrldf_x{d}: setf (seed 001 SET filter) in front of hrld_x{d}: D -> X1 -> DF, DF feeds",
-            "the four HRLD TGs. Filter stages are clocked by the latch's own CLK/NCK, so they",
+            f"hrldf_x{d}: setf (seed 001 SET filter) in front of the hrld_x{d} ring: D -> X1 -> DF, DF",
+            "feeds the four HRLD TGs. Filter stages are clocked by the latch's own CLK/NCK, so they",
             "drive DF only while the latch is transparent (and DF cannot disturb it in hold).",
-            f"filter stage 1 N {sn}/P {sp}, stage 2 N {on}/P {op} (drives 4 TGs). Device names",
-            "of the HRLD part are those of hrld_x{0} (same table, see cells/hrld.sp).".format(d)])
+            f"filter stage 1 N {sn}/P {sp} is the input stage (the only devices on D), stage 2",
+            f"N {on}/P {op} x{SIZES['setf_out']} legs drives the 4 TGs (it is IN2's job here).",
+            "Output stage as hrld: QI -> OUT1 -> QN -> OUT2 -> Q. Device names of the HRLD part are those of",
+            f"hrld_x{d} (same table, see cells/hrld.sp)."])
         c.clocks()
-        c.cinv("F1", "D", "X1", "CLK", "NCK", sn, sp)
+        n1, p1 = SIZES["din"]
+        c.inv("IN1", "D", "DN", n1, p1)
+        c.cinv("F1", "DN", "X1", "CLK", "NCK", sn, sp)
         c.cinv("F2", "X1", "DF", "CLK", "NCK", on, op, SIZES["setf_out"])
-        for line in h.lines[4:]:          # skip hrld's own clock inverters
-            toks = line.split()
-            toks[1:4] = ["DF" if x == "D" else x for x in toks[1:4]]
-            c.lines.append(" ".join(toks))
+        hrld_core(c, "DF", tn, tp)
+        qout_stage(c, "QI", d)
         out.append(c)
     return out
 
@@ -392,19 +451,22 @@ def rfc_cells():
             f"rfc_x{d}: RFC-style SNU-recoverable latch (three mutually feeding CEs). {CLOCK_DOC}",
             "The RFC paper (HRLD ref [9]) is not among our seeds; this is a reconstruction that",
             "matches HRLD section 2.2: SNU self-recoverable, a DNU on two CE outputs is kept.",
-            "TGs D->N1, D->N2, D->Q; inverters N1->M1, N2->M2, Q->M3;",
-            "CE1(M2,M3)->N1, CE2(M1,M3)->N2, CG-CE3(M1,M2)->Q (drives Q only in hold).",
+            "TGs DI->N1, DI->N2, DI->QI; inverters N1->M1, N2->M2, QI->M3;",
+            "CE1(M2,M3)->N1, CE2(M1,M3)->N2, CG-CE3(M1,M2)->QI (drives QI only in hold).",
+            *stage_doc("QI", d),
             f"sizing as HRLD: inverters N {wn}/P {wp}, CE N {cn}/P {cp}, CG-CE N {gn}/P {gp},",
-            f"TG N {tn}/P {tp}. X2: CG-CE3 and the D->Q TG doubled."])
+            f"TG N {tn}/P {tp}. X2: OUT doubled, the rest as X1."])
         c.clocks()
-        for node in ("N1", "N2", "Q"):
-            c.tg(f"TG{node}", "D", node, "CLK", "NCK", tn, tp, d if node == "Q" else 1)
+        din_stage(c)
+        for node in ("N1", "N2", "QI"):
+            c.tg(f"TG{node}", "DI", node, "CLK", "NCK", tn, tp)
         c.inv("I1", "N1", "M1", wn, wp)
         c.inv("I2", "N2", "M2", wn, wp)
-        c.inv("I3", "Q", "M3", wn, wp)
+        c.inv("I3", "QI", "M3", wn, wp)
         c.ce("CE1", "M2", "M3", "N1", cn, cp)
         c.ce("CE2", "M1", "M3", "N2", cn, cp)
-        c.cgce("CE3", "M1", "M2", "CLK", "NCK", "Q", gn, gp, d)
+        c.cgce("CE3", "M1", "M2", "CLK", "NCK", "QI", gn, gp)
+        qout_stage(c, "QI", d)
         out.append(c)
     return out
 
@@ -412,24 +474,28 @@ def rfc_cells():
 def dice_cells():
     dn, dp = SIZES["dice"]
     tn, tp = SIZES["tg"]
-    on, op = SIZES["inv"]
     out = []
     for d in (1, 2):
         c = Cell(f"dice_x{d}", LATCH_PORTS, [
             f"dice_x{d}: DICE latch. {CLOCK_DOC}",
-            "D -> inv -> DB. TGs D->X1, DB->X2, D->X3, DB->X4. Node Xi: PMOS gate X(i-1),",
-            "NMOS gate X(i+1) (cyclic), so X1=X3=D, X2=X4=NOT D. Output inverter X2 -> Q.",
+            "TGs DI->X1, DI->X3 (DI = NOT D from the input stage). Node Xi: PMOS gate X(i-1), NMOS",
+            "gate X(i+1) (cyclic), so X1=X3=NOT D, X2=X4=D. OUT on X1 (TG-written; on X2 Q waited",
+            "  for the weak DICE devices: D->Q 367-379 ps, bench 'latches').",
+            *stage_doc("X1", d),
+            "  Written through X1 and X3 only: they are both gates of X2 and of X4 (X2: P X1,",
+            "  N X3; X4: P X3, N X1), so X2/X4 follow. A second TG pair for X2/X4 would need a",
+            "  NOT-D net that drives no gate (else that stage net sits on a loop through the",
+            "  TGs and counts as storage): two more inverters for nothing.",
             f"sizing: DICE devices N {dn}/P {dp} are deliberately weaker than the TGs (N {tn}/P {tp})",
-            "so a write overpowers the always-on cell (bench: dice write); output inverter",
-            f"N {on}/P {op}" + (" doubled in X2." if d == 2 else ".")])
+            "so a write overpowers the always-on cell (bench: dice write). X2: OUT doubled."])
         c.clocks()
-        c.inv("IN", "D", "DB", on, op)
-        for k, src in ((1, "D"), (2, "DB"), (3, "D"), (4, "DB")):
-            c.tg(f"TG{k}", src, f"X{k}", "CLK", "NCK", tn, tp)
+        din_stage(c)
+        for k in (1, 3):
+            c.tg(f"TG{k}", "DI", f"X{k}", "CLK", "NCK", tn, tp)
         for k in range(1, 5):
             prv, nxt = (k + 2) % 4 + 1, k % 4 + 1
             c.sinv(f"X{k}", f"X{prv}", f"X{nxt}", f"X{k}", dn, dp)
-        c.inv("OUT", "X2", "Q", on, op, d)
+        qout_stage(c, "X1", d)
         out.append(c)
     return out
 
@@ -438,24 +504,24 @@ def tmr_cells(voter_c="S3"):
     ln, lp = SIZES["lat"]
     tn, tp = SIZES["tg"]
     mn, mp = SIZES["maj"]
-    on, op = SIZES["inv"]
     out = []
     for d in (1, 2):
         c = Cell(f"tmr_x{d}", LATCH_PORTS, [
             f"tmr_x{d}: three plain latches + maj3 voter. {CLOCK_DOC}",
-            "latch i: TG(CLK) D->Si, inv Si->Bi, inv Bi->Fi, TG(NCK) Fi->Si (hold loop).",
-            "voter = maj3 (mirror majority to QB, inverter to Q): Q = MAJ(S1, S2, S3).",
+            "latch i: TG(CLK) DI->Si, inv Si->Bi, inv Bi->Fi, TG(NCK) Fi->Si (hold loop).",
+            "voter = maj3 (mirror majority to QB, inverter OUT to Q): Q = MAJ(S1, S2, S3).",
+            *stage_doc("QB", d, invert=False),
             f"sizing: latch inverters N {ln}/P {lp} (weak keeper, TG N {tn}/P {tp} writes it),",
-            f"voter stacks N {mn}/P {mp}, output inverter N {on}/P {op}"
-            + (" doubled in X2." if d == 2 else ".")])
+            f"voter stacks N {mn}/P {mp}. X2: OUT doubled."])
         c.clocks()
+        din_stage(c, invert=False)
         for i in (1, 2, 3):
-            c.tg(f"TGD{i}", "D", f"S{i}", "CLK", "NCK", tn, tp)
+            c.tg(f"TGD{i}", "DI", f"S{i}", "CLK", "NCK", tn, tp)
             c.inv(f"L{i}F", f"S{i}", f"B{i}", ln, lp)
             c.inv(f"L{i}B", f"B{i}", f"F{i}", ln, lp)
             c.tg(f"TGH{i}", f"F{i}", f"S{i}", "NCK", "CLK", tn, tp)
         c.maj_inv("V", "S1", "S2", voter_c, "QB", mn, mp)
-        c.inv("VO", "QB", "Q", on, op, d)
+        qout_stage(c, "QB", d)
         out.append(c)
     return out
 

@@ -179,13 +179,13 @@ D_SRC = ("Vd dn 0 pwl(0 {vdd} 2.4n {vdd} 2.43n 0 3.3n 0 3.33n {vdd} 3.6n {vdd} 3
          "4.4n 0 4.43n {vdd} 5.5n {vdd} 5.53n 0)")
 
 
-def latch_body(cell, files, driver="inv_2", extra=""):
+def latch_body(cell, files, driver="inv_1", extra=""):
     return (SUPPLY + sim_text("inv.sp", *files) + "\n" + GATE_SRC + "\n" + D_SRC + "\n"
             f"XD dn d vdd vss {driver}\nX0 d gate q vdd vss {cell}\n" + LATCH_LOAD + "\n"
             + extra + "\n.tran 1p 6.2n\n")
 
 
-def latch_checks(cell, files, internal=(), driver="inv_2", prefix="x0."):
+def latch_checks(cell, files, internal=(), driver="inv_1", prefix="x0."):
     """D->Q (transparent) delays, hold of both values against D moving, internal nodes."""
     meas = [".meas tran dq_rise trig v(d) val={vdd/2} td=2.3n rise=1 targ v(q) val={vdd/2} td=2.3n rise=1",
             ".meas tran dq_fall trig v(d) val={vdd/2} td=4.3n fall=1 targ v(q) val={vdd/2} td=4.3n fall=1",
@@ -209,59 +209,59 @@ def latch_checks(cell, files, internal=(), driver="inv_2", prefix="x0."):
     return rows
 
 
-HRLD_NODES = ("i1", "i2", "i3", "i4", "i5", "i6", "i7")
+HRLD_NODES = ("i1", "i2", "i3", "i4", "i5", "i6", "i7", "qi")
 
 
 def check_hrld():
-    weak = latch_checks("hrld_x1", ["hrld.sp"], HRLD_NODES, driver="inv_1")
-    works = all(ok for _, _, ok in weak)
     return (latch_checks("hrld_x1", ["hrld.sp"], HRLD_NODES)
-            + latch_checks("hrld_x2", ["hrld.sp"], HRLD_NODES)
-            # drive rule, recorded not enforced: inv_1 is expected to be too weak for D
-            + [("hrld_x1 write works with D from inv_1 (info; 0 = no, needs inv_2)",
-                float(works), None)])
+            + latch_checks("hrld_x2", ["hrld.sp"], HRLD_NODES))
+
+
+def _stored_hi(n):
+    """Does ring node n hold 1 when the latch stores 1? (DI = D, so QI = D: the even
+    nodes I2 I4 I6 QI hold D, the odd ones NOT D; the pin Q = NOT I7 = D.)"""
+    return n in ("qi", "q") or int(n[1]) % 2 == 0
 
 
 def check_hrld_strike(cell="hrld_x1", cases=None, charge_ma=10, t_end=12.0, workers=None):
-    """SNU on every node and the paper's representative DNUs, both stored values, in hold.
-    Double-exponential current (0.1 ps / 3 ps like the paper), peak charge_ma mA, i.e.
+    """SNU on every ring node and the paper's representative DNUs, both stored values, in
+    hold. Double-exponential current (0.1 ps / 3 ps like the paper), peak charge_ma mA, i.e.
     ~3*charge_ma fC per node;
-    pass = every node back within 0.1 V of its value at the end."""
+    pass = every ring node and the pin Q back within 0.1 V of its value at the end."""
     rows = []
-    cases = cases or [(n,) for n in HRLD_NODES + ("q",)] + [
+    cases = cases or [(n,) for n in HRLD_NODES] + [
         ("i1", "i2"), ("i1", "i3"), ("i1", "i4"), ("i1", "i5"),
         ("i2", "i3"), ("i2", "i4"), ("i2", "i5"), ("i2", "i6")]
+    watch = HRLD_NODES + ("q",)
+
+    def probe(n):
+        return "q" if n == "q" else f"x0.{n}"
 
     def one(job):
         stored, case = job
         inj = []
         for k, n in enumerate(case):
-            node = "q" if n == "q" else f"x0.{n}"
-            # stored=1 (D=1): odd nodes 0, even nodes/Q 1. Flip = pull the other way.
-            hi = (n == "q") or int(n[1]) % 2 == 0
-            val = hi if stored else not hi
-            src, dst = (node, "0") if val else ("0", node)
+            val = _stored_hi(n) if stored else not _stored_hi(n)
+            src, dst = (probe(n), "0") if val else ("0", probe(n))   # flip = pull the other way
             inj.append(f"Ij{k} {src} {dst} exp(0 {charge_ma}m 1.5n 0.1p 1.5n 3p)")
         d = "{vdd}" if stored else "0"
         body = (SUPPLY + sim_text("inv.sp", cell.split("_")[0] + ".sp") + "\n"
                 "Vg gate 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)\n"
                 f"Vd d 0 {d}\nX0 d gate q vdd vss {cell}\n" + LATCH_LOAD + "\n"
                 + "\n".join(inj) + f"\n.tran 1p {t_end}n\n")
-        meas = [f".meas tran e_{n} avg v({'q' if n == 'q' else 'x0.' + n}) "
-                f"from={t_end - 0.2:g}n to={t_end:g}n"
-                for n in HRLD_NODES + ("q",)]
+        meas = [f".meas tran e_{n} avg v({probe(n)}) from={t_end - 0.2:g}n to={t_end:g}n"
+                for n in watch]
         r = run_deck(f"strike_{cell}_{stored}_{'_'.join(case)}", body, meas, strict=False,
                      timeout=300)
-        for n in HRLD_NODES + ("q",):
+        for n in watch:
             if f"e_{n}" not in r:
                 return "<" + ",".join(case) + ">(no result)"
-            hi = (n == "q") or int(n[1]) % 2 == 0
-            want = VDD if (hi if stored else not hi) else 0.0
+            want = VDD if (_stored_hi(n) if stored else not _stored_hi(n)) else 0.0
             if abs(r[f"e_{n}"] - want) > 0.1:
                 return "<" + ",".join(case) + ">"
         return None
 
-    with ThreadPoolExecutor(max_workers=workers or min(4, os.cpu_count() or 2)) as pool:
+    with ThreadPoolExecutor(max_workers=workers or min(2, os.cpu_count() or 2)) as pool:
         for stored in (1, 0):
             fails = [f for f in pool.map(one, [(stored, c) for c in cases]) if f]
             rows.append((f"{cell} stored {stored}, {charge_ma * 3} fC: "
@@ -284,8 +284,94 @@ def check_latches_x2():
             + latch_checks("hrldf_x2", ["hrldf.sp"], HRLD_NODES, driver="inv_1"))
 
 
+# ---------------------------------------------------------------- latch stages
+LATCH_FILES = {n: f"{n.split('_')[0]}.sp" for n in
+               ("hrld_x1", "hrld_x2", "rfc_x1", "dice_x1", "tmr_x1", "hrldf_x1")}
+
+
+def write_ok(cell, files, width_ps, driver, lead_ps=50.0):
+    """Closed and holding 0, D -> 1 `lead_ps` before one GATE pulse `width_ps` (50 %-50 %,
+    30 ps ramps); then D -> 0 as late before the same pulse. Both writes must leave Q at
+    the rail (within 10 %) 1.5 ns after the pulse. D comes from `driver` (a cell of ours,
+    inverting) or an ideal source; its edge lands inside the pulse, as at speed."""
+    w = width_ps * 1e-12
+    t1 = 1.0e-9
+    t1e = t1 + w + 1.5e-9
+    t2 = t1e + 0.3e-9
+    te = t2 + w + 1.5e-9
+    ps = lambda t: f"{t * 1e12:.3f}p"  # noqa: E731
+    g = (f"Vg gate 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.23n 0 {ps(t1 - 15e-12)} 0 {ps(t1 + 15e-12)} {{vdd}} "
+         f"{ps(t1 + w - 15e-12)} {{vdd}} {ps(t1 + w + 15e-12)} 0 {ps(t2 - 15e-12)} 0 "
+         f"{ps(t2 + 15e-12)} {{vdd}} {ps(t2 + w - 15e-12)} {{vdd}} {ps(t2 + w + 15e-12)} 0)")
+    # D written 1 then 0; an inverting driver gets the opposite input
+    lo, hi = ("{vdd}", "0") if driver else ("0", "{vdd}")
+    a1, a2 = t1 - lead_ps * 1e-12 - 15e-12, t2 - lead_ps * 1e-12 - 15e-12
+    d = (f"Vd {'dn' if driver else 'd'} 0 pwl(0 {lo} {ps(a1)} {lo} {ps(a1 + 30e-12)} {hi} "
+         f"{ps(a2)} {hi} {ps(a2 + 30e-12)} {lo})")
+    drv = f"XD dn d vdd vss {driver}\n" if driver else ""
+    body = (SUPPLY + sim_text("inv.sp", *files) + "\n" + g + "\n" + d + "\n" + drv
+            + f"X0 d gate q vdd vss {cell}\n" + LATCH_LOAD + f"\n.tran 1p {ps(te)}\n")
+    r = run_deck(f"wr_{cell}_{driver or 'ideal'}_{width_ps:.0f}", body,
+                 [f".meas tran q1 find v(q) at={ps(t1e - 1e-12)}", f".meas tran q2 find v(q) at={ps(te - 1e-12)}"],
+                 strict=False)
+    return r.get("q1", 0) > 0.9 * VDD and r.get("q2", VDD) < 0.1 * VDD
+
+
+def min_write_pulse(cell, files, driver, lo=40.0, hi=1000.0, tol=8.0):
+    """Shortest GATE pulse (ps) that writes both values (bisection; monotone assumed)."""
+    if not write_ok(cell, files, hi, driver):
+        return float("inf")
+    while hi - lo > tol:
+        mid = 0.5 * (lo + hi)
+        if write_ok(cell, files, mid, driver):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def d_pin_cap(cell, files):
+    """Charge drawn from an ideal D source over a full 0 -> VDD ramp and back, GATE=0
+    (hold) and GATE=1 (transparent): C = Q / VDD, the larger of rise and fall, fF."""
+    caps = []
+    for gate in ("0", "{vdd}"):
+        body = (SUPPLY + sim_text("inv.sp", *files) + f"\nVg gate 0 {gate}\n"
+                "Vd d 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)\n"
+                f"X0 d gate q vdd vss {cell}\n" + LATCH_LOAD + "\n.tran 1p 5n\n")
+        r = run_deck(f"dcap_{cell}_{'open' if gate != '0' else 'hold'}", body,
+                     [".meas tran qr integ i(vd) from=0.9n to=2.9n",
+                      ".meas tran qf integ i(vd) from=2.9n to=4.9n"])
+        caps += [abs(r["qr"]) / VDD * 1e15, abs(r["qf"]) / VDD * 1e15]
+    return max(caps)
+
+
+# shortest write pulse from an inv_1 that counts as "at speed" (ps, tt): the old hrld_x1's
+# Liberty mpw was 212 ps; hrldf's SET filter delays D by design (its widest filtered glitch)
+AT_SPEED = {"hrldf_x1": 700.0}
+
+
+def stage_rows(cell):
+    files = [LATCH_FILES[cell]]
+    weak = min_write_pulse(cell, files, "inv_1")
+    cap = d_pin_cap(cell, files)
+    bound = AT_SPEED.get(cell, 300.0)
+    rows = [(f"{cell} shortest GATE pulse writing 0->1, 1->0, D from inv_1 50 ps before, ps "
+             f"(want <= {bound:g})", weak, weak <= bound),
+            (f"{cell} D pin cap fF (want <= 3 on X1)", cap, cap <= 3.0 or cell.endswith("_x2"))]
+    if cell == "hrld_x1":
+        ideal = min_write_pulse(cell, files, None)
+        rows.insert(1, (f"{cell} same from an ideal D source, ps (reference)", ideal, None))
+    return rows
+
+
+def check_stages(cells=tuple(LATCH_FILES), workers=2):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return [row for rows in pool.map(stage_rows, cells) for row in rows]
+
+
 CHECKS = {"tie": check_tie, "inv": check_inv, "ce2": check_ce2, "maj3": check_maj3, "setf": check_setf,
-          "hrld": check_hrld, "strike": check_hrld_strike, "latches": check_latches, "latches_x2": check_latches_x2}
+          "hrld": check_hrld, "strike": check_hrld_strike, "latches": check_latches, "latches_x2": check_latches_x2,
+          "stages": check_stages}
 
 
 def run(names=None):

@@ -12,22 +12,32 @@ MNCK1 NCK GATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MPCK1 NCK GATE VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
 MNCK2 CLK NCK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MPCK2 CLK NCK VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
-MNTG1 I2 CLK D VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MPTG1 I2 NCK D VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
-MNTG2 Q CLK D VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MPTG2 Q NCK D VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
-MNTG3 I4 CLK D VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MPTG3 I4 NCK D VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
-MNTG4 I6 CLK D VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MPTG4 I6 NCK D VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
-MPINV1 I1 Q VDD VDD sg13_lv_pmos w=0.575u l=0.13u ng=1 m=1
+MNIN1 DN D VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MPIN1 DN D VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MNIN2 DM DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPIN2 DM DN VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MNIN3_a DI DM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MNIN3_b DI DM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MNIN3_c DI DM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPIN3_a DI DM VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MPIN3_b DI DM VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MPIN3_c DI DM VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MNTG1 I2 CLK DI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPTG1 I2 NCK DI VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MNTG2 QI CLK DI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPTG2 QI NCK DI VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MNTG3 I4 CLK DI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPTG3 I4 NCK DI VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MNTG4 I6 CLK DI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPTG4 I6 NCK DI VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
+MPINV1 I1 QI VDD VDD sg13_lv_pmos w=0.575u l=0.13u ng=1 m=1
 MNINV1 I1 I6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MPCE1A CE1_pm I1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 MPCE1B I2 I7 CE1_pm VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 MNCE1B I2 I7 CE1_nm VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MNCE1A CE1_nm I1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MPINV2 I3 I2 VDD VDD sg13_lv_pmos w=0.575u l=0.13u ng=1 m=1
-MNINV2 I3 Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MNINV2 I3 QI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MPCE2A CE2_pm I3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 MPCE2B I4 I1_CUT CE2_pm VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 MNCE2B I4 I1_CUT CE2_nm VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -42,8 +52,10 @@ MPINV4 I7 I6 VDD VDD sg13_lv_pmos w=0.575u l=0.13u ng=1 m=1
 MNINV4 I7 I4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MPCE4A CE4_p1 I7 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 MPCE4B CE4_p2 I5 CE4_p1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-MPCE4C Q CLK CE4_p2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-MNCE4C Q NCK CE4_n2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPCE4C QI CLK CE4_p2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+MNCE4C QI NCK CE4_n2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MNCE4B CE4_n2 I5 CE4_n1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MNCE4A CE4_n1 I7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MNOUT Q QI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPOUT Q QI VDD VDD sg13_lv_pmos w=0.95u l=0.13u ng=1 m=1
 .ends hrld_x1
