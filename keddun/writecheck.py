@@ -1,0 +1,479 @@
+"""`keddun writecheck`: does a latch write at its own Liberty figures when real cells drive it?
+
+A Liberty min_pulse_width and setup are only worth what the bench behind them drove the
+pins with. An ideal voltage source on D hides a write that a real driver cannot make
+(issue 17: the old hrld_x1 wrote from an ideal source in 0.17-0.21 ns of GATE, but from the
+kit's sg13g2_inv_1 needed 0.36-0.77 ns while its Liberty said 0.212 ns). This check drives
+D and GATE through a real cell and asks for the Liberty's own figures:
+
+- drivers: our inv_1 (cells/inv.sp), the kit's sg13g2_inv_1 (its CDL from
+  libs.ref/sg13g2_stdcell/cdl), or an ideal source (reference: what the Liberty was
+  characterised with); each driver output loaded with its Liberty max_capacitance (read
+  from the driver's Liberty: ours, or the kit's of the same corner; when a pin has none,
+  the largest load index of its delay table, and the report says so);
+- a calibration run (long writes) measures each driver's delay and the 20-80 % slews it
+  gives at the latch pins, and the value every storage node holds after a safe write;
+- the check run gives GATE one pulse of exactly the latch's Liberty min_pulse_width at
+  the pin (50 %-50 %, looked up at the GATE rise slew) and moves D so that its 50 % point
+  leads the closing GATE edge by the Liberty setup (looked up at the D slew and the GATE
+  fall slew), 0 -> 1 and then 1 -> 0;
+- pass: 1.5 ns + 1.5 slews after each closing edge, Q and every storage node sit within
+  10 % of VDD of the value they hold after the safe write.
+
+Storage nodes are keddun.inject.storage_nodes (nets on feedback loops that drive a gate).
+Looked-up figures are bilinear in the table and extrapolated linearly outside it, as STA
+tools do.
+
+    python -m keddun.writecheck [--cells hrld_x1,...] [--corners typ,slow,fast]
+                                [--drivers inv_1,sg13g2_inv_1] [--lib-dir lib] [--jobs 2]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import KeddunError, kit, netlist, spice
+
+LATCHES = ("hrld", "rfc", "dice", "tmr", "hrldf")
+DRIVERS = ("inv_1", "sg13g2_inv_1")
+KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{stem}.lib"
+LIB_NAME = "keddun_tall_{stem}.lib"
+RAMP = 50e-12          # driver input ramp (0-100 %), as in the issue's measurement
+IDEAL_SLEW = None      # ideal source: the first slew index of the latch's own table
+Q_LOAD = 10e-15        # on Q: about four inv_1 gates
+TOL = 0.1              # pass band, fraction of VDD
+SETTLE = 1.5e-9
+
+
+# ---------------------------------------------------------------- Liberty
+def cell_group(path: Path, cell: str):
+    """The cell's group of a Liberty file, parsed alone (the kit's files are 10+ MB: cut
+    the cell out by brace matching instead of parsing everything)."""
+    from . import liberty
+    text = Path(path).read_text()
+    m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
+    if not m:
+        raise KeddunError(f"{path}: no cell {cell}")
+    depth, i = 0, m.end() - 1
+    for i in range(m.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            break
+    lib = liberty_parse(f"library (cut) {{\n{text[m.start():i + 1]}\n}}\n", path)
+    return lib.get_groups("cell")[0]
+
+
+def liberty_parse(text: str, path):
+    try:
+        from liberty.parser import parse_liberty
+    except ImportError:
+        raise KeddunError("python package liberty-parser is not installed") from None
+    try:
+        return parse_liberty(text)
+    except Exception as e:
+        raise KeddunError(f"{path}: Liberty does not parse: {e}") from None
+
+
+def _table(tab):
+    i1 = np.ravel(tab.get_array("index_1")).astype(float)
+    i2 = np.ravel(tab.get_array("index_2")).astype(float) if tab.get_attributes("index_2") else None
+    v = np.array(tab.get_array("values"), dtype=float)
+    return i1, i2, v.reshape(len(i1), -1) if i2 is not None else v.ravel()
+
+
+def _lin(x, xs, ys):
+    """np.interp with linear extrapolation at both ends."""
+    if len(xs) == 1:
+        return float(ys[0])
+    if x <= xs[0]:
+        return float(ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0]))
+    if x >= xs[-1]:
+        return float(ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]))
+    return float(np.interp(x, xs, ys))
+
+
+def lookup(tab, x1, x2=None) -> float:
+    i1, i2, v = tab
+    if i2 is None:
+        return _lin(x1, i1, v)
+    col = [_lin(x2, i2, row) for row in v]
+    return _lin(x1, i1, np.array(col))
+
+
+def latch_figures(cell_grp) -> dict:
+    """{'mpw': table, 'setup_r': table, 'setup_f': table} (ns) of a latch's Liberty cell."""
+    out = {}
+    for pin in cell_grp.get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        for tg in pin.get_groups("timing"):
+            tt = str(tg["timing_type"]).strip('"')
+            tabs = {t.group_name: t for t in tg.groups}
+            if name == "GATE" and tt == "min_pulse_width" and "rise_constraint" in tabs:
+                out["mpw"] = _table(tabs["rise_constraint"])
+            if name == "D" and tt == "setup_falling":
+                out["setup_r"] = _table(tabs["rise_constraint"])
+                out["setup_f"] = _table(tabs["fall_constraint"])
+    missing = {"mpw", "setup_r", "setup_f"} - set(out)
+    if missing:
+        raise KeddunError(f"Liberty cell {cell_grp.args[0]}: no {', '.join(sorted(missing))}")
+    return out
+
+
+def max_cap(cell_grp, pin="Y") -> tuple[float, str]:
+    """(pF, where it came from) of a driver's output pin."""
+    for p in cell_grp.get_groups("pin"):
+        if str(p.args[0]).strip('"') != pin:
+            continue
+        if p.get_attributes("max_capacitance"):
+            return float(p["max_capacitance"]), "max_capacitance"
+        for tg in p.get_groups("timing"):
+            for t in tg.groups:
+                if t.get_attributes("index_2"):
+                    return float(np.ravel(t.get_array("index_2"))[-1]), "largest load index (no max_capacitance)"
+    raise KeddunError(f"Liberty cell {cell_grp.args[0]}: no pin {pin} with a load")
+
+
+# ---------------------------------------------------------------- netlists
+def subckt_text(path: Path, name: str) -> tuple[str, list[str]]:
+    text = Path(path).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends\b.*?$", text, re.S | re.M | re.I)
+    if not m:
+        raise KeddunError(f"{path}: no subckt {name}")
+    return m.group(0), m.group(1).split()
+
+
+def driver_text(driver: str, root: Path, pdk_root=None) -> tuple[str, str, str]:
+    """(subckt text, input port, output port) of a driver cell."""
+    if driver == "inv_1":
+        text, _ = subckt_text(root / "cells" / "inv.sp", "inv_1")
+        return text, "A", "Y"
+    if driver == "sg13g2_inv_1":
+        text, _ = subckt_text(kit.kit_path(KIT_CDL, pdk_root), "sg13g2_inv_1")
+        return text, "A", "Y"
+    raise KeddunError(f"unknown driver '{driver}' (have: ideal, {', '.join(DRIVERS)})")
+
+
+def _inst(name, ports, wiring):
+    return f"{name} {' '.join(wiring[p] for p in ports)}"
+
+
+# ---------------------------------------------------------------- one latch, corner, driver
+class Bench:
+    def __init__(self, job):
+        self.job = job
+        self.c = spice.corner(job["corner"])
+        self.vdd = self.c.vdd
+
+    def deck(self, src: dict[str, list[tuple[float, float]]], tstop, meas) -> str:
+        j = self.job
+        lines = [f"* keddun writecheck: {j['cell']} {j['corner']} {j['driver']}",
+                 spice.model_lines(self.c, j.get("pdk_root")).rstrip(),
+                 ".options reltol=1e-4 method=gear",
+                 spice.deck_cell_text(j["latch_text"]).rstrip(),
+                 f"VVDD VDD 0 {self.vdd}", "VVSS VSS 0 0"]
+        if j["driver"] != "ideal":
+            text, a, y = j["driver_text"]
+            lines.append(spice.deck_cell_text(text).rstrip())
+            dname, dports = text.split()[1], text.splitlines()[0].split()[2:]
+            for pin in ("D", "GATE"):
+                wiring = {a: f"in_{pin.lower()}", y: pin, "VDD": "VDD", "VSS": "VSS"}
+                lines.append(_inst(f"XDRV_{pin}", dports, wiring) + f" {dname}")
+                lines.append(f"CDRV_{pin} {pin} 0 {j['load_pf']}p")
+        for node, pts in src.items():
+            lines.append(f"V{node} {node} 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")")
+        lines.append(f"X1 {' '.join(j['ports'])} {j['subckt']}")
+        lines.append(f"CQ Q 0 {Q_LOAD}")
+        lines.append(f".tran {max(tstop / 4000, 1e-12):.3e} {tstop:.6e}")
+        lines += meas
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def run(self, tag, src, tstop, meas) -> dict[str, float]:
+        d = spice.run_dir(Path(self.job["build"]), f"wc-{self.job['cell']}-{tag}", self.job.get("pdk_root"))
+        log = spice.run_batch(self.deck(src, tstop, meas), d, pdk_root=self.job.get("pdk_root"))
+        res = {}
+        for line in log.splitlines():
+            m = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
+            if m:
+                res[m.group(1).lower()] = float(m.group(2))
+        return res
+
+    # a source node for each pin: the driver's input (inverting driver) or the pin itself
+    def pin_source(self, pin):
+        return pin if self.job["driver"] == "ideal" else f"in_{pin.lower()}"
+
+    def pin_level(self, pin, v):
+        """source level that puts `v` (0/1) on the pin."""
+        return (v if self.job["driver"] == "ideal" else 1 - v) * self.vdd
+
+    def pwl(self, pin, v0, edges, ramp):
+        """edges: [(t_start, new pin value)] -> PWL points of the source node."""
+        pts, cur = [(0.0, self.pin_level(pin, v0))], v0
+        for t, v in edges:
+            pts.append((t, self.pin_level(pin, cur)))
+            pts.append((t + ramp, self.pin_level(pin, v)))
+            cur = v
+        return pts
+
+    def probes(self):
+        """Q and every storage node (an old-style latch's storage node may be Q itself)."""
+        refs = [spice.node_ref("x1", n, self.job["ports"]) for n in self.job["storage"]]
+        return ["q"] + [r for r in refs if r != "q"]
+
+    def _edge_meas(self, pin, n_r, n_f, t_from):
+        """50 % times and 20-80 % slews of the n-th rise/fall of a pin after t_from."""
+        v = self.vdd
+        p = pin.lower()
+        return [f".meas tran {p}_t50r when v({p})={v / 2} rise={n_r} td={t_from}",
+                f".meas tran {p}_t50f when v({p})={v / 2} fall={n_f} td={t_from}",
+                f".meas tran {p}_sr trig v({p}) val={0.2 * v} rise={n_r} td={t_from} "
+                f"targ v({p}) val={0.8 * v} rise={n_r} td={t_from}",
+                f".meas tran {p}_sf trig v({p}) val={0.8 * v} fall={n_f} td={t_from} "
+                f"targ v({p}) val={0.2 * v} fall={n_f} td={t_from}"]
+
+    def calibrate(self):
+        """Long writes of 1 then 0 (GATE 6 ns wide, D settled 4 ns before): driver delays,
+        pin slews, and every probed node's value after each safe write (in hold)."""
+        ramp, ns = self.job["ramp"], 1e-9
+        g_edges = [(1 * ns, 0), (8 * ns, 1), (14 * ns, 0), (24 * ns, 1), (30 * ns, 0)]
+        d_edges = [(4 * ns, 1), (20 * ns, 0)]
+        src = {self.pin_source("GATE"): self.pwl("GATE", 1, g_edges, ramp),
+               self.pin_source("D"): self.pwl("D", 0, d_edges, ramp)}
+        # counted after td: GATE's first rise/fall = the 8/14 ns edges, D's = 4/20 ns
+        meas = self._edge_meas("GATE", 1, 1, 6 * ns) + self._edge_meas("D", 1, 1, 3.5 * ns)
+        for i, t in enumerate((19.5 * ns, 35.5 * ns)):
+            meas += [f".meas tran ref{i}_{k} find v({n}) at={t}" for k, n in enumerate(self.probes())]
+        r = self.run("cal", src, 36 * ns, meas)
+        need = ["gate_t50r", "gate_t50f", "gate_sr", "gate_sf", "d_t50r", "d_t50f", "d_sr", "d_sf"]
+        if any(k not in r for k in need):
+            raise KeddunError(f"{self.job['cell']} {self.job['corner']} {self.job['driver']}: "
+                              f"calibration run lacks {[k for k in need if k not in r]}")
+        half = ramp / 2
+        return {"delay": {"gate_r": r["gate_t50r"] - (8 * ns + half),
+                          "gate_f": r["gate_t50f"] - (14 * ns + half),
+                          "d_r": r["d_t50r"] - (4 * ns + half), "d_f": r["d_t50f"] - (20 * ns + half)},
+                "slew": {k: r[k] for k in ("gate_sr", "gate_sf", "d_sr", "d_sf")},
+                "ref": [[r.get(f"ref{i}_{k}") for k in range(len(self.probes()))] for i in (0, 1)]}
+
+    def timeline(self, cal, mpw, setup, adj):
+        """Source edges for one write of 1 and one of 0, and when to read. Pin targets:
+        GATE open for `mpw` (50 %-50 %), D's 50 % point `setup` before the close; source
+        times = pin times minus the driver's delay and half the ramp. adj per write: the
+        GATE close source's shift (from the previous run's width miss) and where that run
+        saw the close land against where it was meant to (D follows the real close; D is
+        placed open-loop from its calibrated delay, since a latch that fights D through its
+        TGs drags the D pin itself and its crossing says nothing about the driver)."""
+        ramp, dl, sl = self.job["ramp"], cal["delay"], cal["slew"]
+        ns, half = 1e-9, ramp / 2
+        slow = max(sl.values())
+        g_edges, d_edges, reads, closes = [(1 * ns, 0)], [], [], []
+        t = 1 * ns + dl["gate_f"] + 2 * slow + 0.5 * ns + max(dl.values())
+        for i, v in enumerate((1, 0)):
+            opened = t + max(setup[v] - mpw, 0.0) + 2 * slow
+            closed = opened + mpw
+            closes.append(closed)
+            g_open = opened - dl["gate_r"] - half
+            g_close = max(closed - dl["gate_f"] - half + adj[i][0], g_open + 1e-12)
+            d_start = closed + adj[i][1] - setup[v] - dl["d_r" if v else "d_f"] - half
+            g_edges += [(g_open, 1), (g_close, 0)]
+            d_edges.append((d_start, v))
+            read = max(g_close + dl["gate_f"] + half, d_start + ramp) + SETTLE + 1.5 * slow
+            reads.append(read)
+            t = read + 0.2 * ns
+        return g_edges, d_edges, reads, t, closes
+
+    def check(self, cal, figs, tol=2e-12, tries=6):
+        """One write of 1 then one of 0 at the Liberty's mpw and setup; the verdict. A slow
+        driver's pulse is not its input pulse shifted (a runt pulse crosses VDD/2 late and
+        early), so the pin's width and lead are measured and the sources moved until both
+        land within `tol`."""
+        ramp, sl = self.job["ramp"], cal["slew"]
+        ns = 1e-9
+        mpw = lookup(figs["mpw"], sl["gate_sr"] / ns) * ns
+        setup = {1: lookup(figs["setup_r"], sl["d_sr"] / ns, sl["gate_sf"] / ns) * ns,
+                 0: lookup(figs["setup_f"], sl["d_sf"] / ns, sl["gate_sf"] / ns) * ns}
+        names = self.probes()
+        adj = [[0.0, 0.0], [0.0, 0.0]]
+        hist = [[], []]
+        for it in range(tries):
+            g_edges, d_edges, reads, tend, closes = self.timeline(cal, mpw, setup, adj)
+            src = {self.pin_source("GATE"): self.pwl("GATE", 1, g_edges, ramp),
+                   self.pin_source("D"): self.pwl("D", 0, d_edges, ramp)}
+            meas = []
+            for i, tr in enumerate(reads):
+                meas += [f".meas tran got{i}_{k} find v({n}) at={tr}" for k, n in enumerate(names)]
+            h = self.vdd / 2
+            for i, v in enumerate((1, 0)):
+                # where the edges landed at the pins: GATE's i-th pulse, D's edge to its close
+                meas.append(f".meas tran width{i} trig v(gate) val={h} rise={i + 1} "
+                            f"targ v(gate) val={h} fall={i + 2}")
+                meas.append(f".meas tran lead{i} trig v(d) val={h} {'rise' if v else 'fall'}=1 "
+                            f"td={d_edges[i][0] - 0.5 * ns} targ v(gate) val={h} fall={i + 2}")
+                meas.append(f".meas tran close{i} when v(gate)={h} fall={i + 2}")
+            r = self.run("chk", src, tend, meas)
+            miss = []
+            for i, v in enumerate((1, 0)):
+                w, tc = r.get(f"width{i}"), r.get(f"close{i}")
+                if w is None or tc is None:   # a runt: never crossed VDD/2
+                    adj[i][0] += mpw
+                    miss.append(i)
+                    continue
+                step = 0.0
+                if abs(mpw - w) > tol:
+                    # secant on width(close shift): near a runt the width moves ~1.6x the shift
+                    hist[i].append((adj[i][0], w))
+                    (a0, w0), (a1, w1) = (hist[i][-2:] if len(hist[i]) > 1 else [(None, None)] * 2)
+                    slope = (w1 - w0) / (a1 - a0) if a0 is not None and a1 != a0 and w1 != w0 else 1.0
+                    step = (mpw - w) / min(max(slope, 0.2), 5.0)
+                    miss.append(i)
+                # the close lands at tc now and moves by `step` in the next run
+                adj[i][1] = tc + step - closes[i]
+                adj[i][0] += step
+            if not miss:
+                break
+        out = {"mpw_ns": mpw / ns, "setup_ns": {"rise": setup[1] / ns, "fall": setup[0] / ns},
+               "pin_width_ns": [r.get(f"width{i}", float("nan")) / ns for i in (0, 1)],
+               # D's 50 % crossing to the close as it landed (a fighting latch drags D: then
+               # this is not the driver's lead, which is placed open-loop at `setup`)
+               "pin_lead_ns": [r.get(f"lead{i}", float("nan")) / ns for i in (0, 1)],
+               "runs": it + 1, "landed": not miss, "writes": []}
+        for i, v in enumerate((1, 0)):
+            wrong = [] if i not in miss else [f"pin timing not reached in {tries} runs"]
+            for k, n in enumerate(names):
+                want, got = cal["ref"][i][k], r.get(f"got{i}_{k}")
+                if want is None or got is None or abs(got - want) > TOL * self.vdd:
+                    wrong.append(f"{n}={'?' if got is None else f'{got:.2f}'}V"
+                                 f"(want {'?' if want is None else f'{want:.2f}'})")
+            out["writes"].append({"to": v, "ok": not wrong, "wrong": wrong})
+        out["ok"] = all(w["ok"] for w in out["writes"])
+        return out
+
+
+def run_job(job) -> dict:
+    b = Bench(job)
+    cal = b.calibrate()
+    res = b.check(cal, job["figs"])
+    res.update({k: job[k] for k in ("cell", "corner", "driver", "load_pf", "load_from")})
+    res["slews_ns"] = {k: v * 1e9 for k, v in cal["slew"].items()}
+    res["driver_delay_ns"] = {k: v * 1e9 for k, v in cal["delay"].items()}
+    return res
+
+
+# ---------------------------------------------------------------- planning and CLI
+def latch_names(cells_dir: Path) -> list[str]:
+    out = []
+    for fam in LATCHES:
+        f = cells_dir / f"{fam}.sp"
+        if f.exists():
+            out += [n for n in netlist.parse_file(f).subckts if n.startswith(f"{fam}_x")]
+    return out
+
+
+def plan(args, root: Path) -> list[dict]:
+    from .inject import storage_nodes
+    corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+    for c in corners:
+        spice.corner(c)
+    drivers = [d.strip() for d in args.drivers.split(",") if d.strip()]
+    if args.netlist:
+        if not args.cells or "," in args.cells:
+            raise KeddunError("--netlist needs exactly one --cells NAME")
+        cells = [(args.cells, Path(args.netlist))]
+    else:
+        names = [n.strip() for n in args.cells.split(",")] if args.cells else latch_names(root / "cells")
+        cells = [(n, root / "cells" / f"{n.split('_')[0]}.sp") for n in names]
+    jobs = []
+    for corner in corners:
+        stem = spice.corner(corner).stem
+        lib = Path(args.lib) if args.lib else Path(args.lib_dir) / LIB_NAME.format(stem=stem)
+        if not lib.is_file():
+            raise KeddunError(f"no Liberty for corner {corner}: {lib} (make lib, or --lib-dir)")
+        for name, path in cells:
+            if not path.is_file():
+                raise KeddunError(f"netlist not found: {path}")
+            text, ports = subckt_text(path, name)
+            if [p.upper() for p in ports] != ["D", "GATE", "Q", "VDD", "VSS"]:
+                raise KeddunError(f"{path}: {name} ports {' '.join(ports)}, want D GATE Q VDD VSS")
+            figs = latch_figures(cell_group(lib, name))
+            storage = storage_nodes(netlist.parse_file(path).flatten(name))
+            for drv in drivers:
+                job = {"cell": name, "subckt": name, "corner": corner, "driver": drv,
+                       "latch_text": text, "ports": ports, "figs": figs, "storage": storage,
+                       "build": str(Path(args.build).resolve()), "ramp": RAMP, "lib": str(lib),
+                       "load_pf": 0.0, "load_from": "-"}
+                if drv != "ideal":
+                    job["driver_text"] = driver_text(drv, root)
+                    dlib = (lib if drv == "inv_1" else kit.kit_path(KIT_LIB.format(stem=stem)))
+                    job["load_pf"], job["load_from"] = max_cap(cell_group(dlib, drv))
+                jobs.append(job)
+    return jobs
+
+
+def add_arguments(p):
+    p.add_argument("--cells", help="comma list of latch subckts (default: every latch in cells/)")
+    p.add_argument("--netlist", help="a netlist holding the one cell in --cells (e.g. a damaged copy)")
+    p.add_argument("--corners", default="typ,slow,fast", help="comma list (default typ,slow,fast)")
+    p.add_argument("--drivers", default=",".join(DRIVERS),
+                   help=f"comma list of inv_1, sg13g2_inv_1, ideal (default {','.join(DRIVERS)})")
+    p.add_argument("--lib-dir", default="lib", help="where keddun_tall_<corner>.lib are (default lib)")
+    p.add_argument("--lib", help="one Liberty file for every corner given (instead of --lib-dir)")
+    p.add_argument("--build", default="build", help="scratch directory (default build)")
+    p.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs (default 2)")
+    p.add_argument("--json", help="write the results here")
+
+
+def run(args) -> int:
+    t0 = time.time()
+    root = Path.cwd()
+    jobs = plan(args, root)
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(run_job, jobs))
+    notes = sorted({f"{r['driver']} load {r['load_pf'] * 1000:.0f} fF: {r['load_from']}"
+                    for r in results if r["driver"] != "ideal"})
+    print("| cell | corner | driver | load fF | GATE slew r/f ns | D slew r/f ns | mpw ns | setup r/f ns "
+          "| at the pins: width / lead r, f ns | 0->1 | 1->0 |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for r in results:
+        s = r["slews_ns"]
+        w = " ".join(("ok" if x["ok"] else "FAIL") for x in r["writes"])
+        print(f"| {r['cell']} | {r['corner']} | {r['driver']} | {r['load_pf'] * 1000:.0f} | "
+              f"{s['gate_sr']:.3f}/{s['gate_sf']:.3f} | {s['d_sr']:.3f}/{s['d_sf']:.3f} | {r['mpw_ns']:.3f} | "
+              f"{r['setup_ns']['rise']:.3f}/{r['setup_ns']['fall']:.3f} | "
+              f"{r['pin_width_ns'][0]:.3f}, {r['pin_width_ns'][1]:.3f} / {r['pin_lead_ns'][0]:.3f}, "
+              f"{r['pin_lead_ns'][1]:.3f} | {' | '.join(w.split())} |")
+    bad = [r for r in results if not r["ok"]]
+    for r in bad:
+        for w in r["writes"]:
+            if not w["ok"]:
+                print(f"FAIL {r['cell']} {r['corner']} {r['driver']} write {1 - w['to']}->{w['to']}: "
+                      f"{' '.join(w['wrong'])}")
+    for n in notes:
+        print(f"note: {n}")
+    print(f"writecheck: {len(results)} runs, {len(bad)} failing, {time.time() - t0:.1f} s")
+    if args.json:
+        kit.atomic_write(args.json, json.dumps({"results": results, "notes": notes}, indent=1) + "\n")
+    return 1 if bad else 0
+
+
+def main(argv=None) -> int:
+    """`python -m keddun.writecheck ...`: its own parser, the CLI's one-line error path."""
+    ap = argparse.ArgumentParser(prog="python -m keddun.writecheck", description=__doc__.splitlines()[0])
+    add_arguments(ap)
+    args = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        return run(args)
+    except KeddunError as e:
+        print(f"keddun writecheck: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
