@@ -397,15 +397,15 @@ def hrld_cells():
                "- CE1-3 are deliberately weak (0.30/0.60): while D is written they still drive the",
                "  old value into I2/I4/I6 against the TGs until the ring releases them (QI -> INV2",
                "  -> CE2/CE3 -> I6 -> INV1 -> CE1). With 0.50/1.00 CEs a write from an inv_2",
-               "  driver took ~550 ps to settle; 0.30/0.60 takes ~300 ps. That inv_2 is now IN2.",
+               "  driver took ~550 ps to settle; 0.30/0.60 takes ~300 ps. That driver is now IN3.",
                "- CE4 = cgce2 devices (P/N 2.0, balanced with its clock devices on).",
                "- OUT hangs on QI, the node TG2 writes directly (DI = NOT D, so QI = NOT D, Q = D).",
                "  Tried: DI = D with OUT on I7 (Q waits for I4 and I6 to flip INV4: D->Q 349 ps)",
-               "  or on I3 (286/305 ps); here (bench 'hrld'), see the table in bench/sizing/README.",
+               "  or on I3 (286/305 ps); on QI 246/256 ps (bench 'hrld': D from inv_1, Q FO4).",
                "- strike bench: SNU on all 8 nodes and the paper's 8 DNU pairs, 30 fC per node,",
                "  both stored values, all recovered within the 12 ns window (bench 'strike').",
                ("X2: OUT doubled (the device that drives Q); ring, TGs and stages as X1." if d == 2 else
-                "X1: single finger everywhere except IN2."), ""] + HRLD_WHY.splitlines()
+                "X1: single finger everywhere except IN3."), ""] + HRLD_WHY.splitlines()
         c = Cell(f"hrld_x{d}", LATCH_PORTS, doc)
         c.clocks()
         din_stage(c)
@@ -422,13 +422,14 @@ def hrldf_cells():
     out = []
     for d in (1, 2):
         c = Cell(f"hrldf_x{d}", LATCH_PORTS, [
-            f"hrldf_x{d}: setf (seed 001 SET filter) in front of the hrld_x{d} ring: D -> X1 -> DF, DF",
-            "feeds the four HRLD TGs. Filter stages are clocked by the latch's own CLK/NCK, so they",
-            "drive DF only while the latch is transparent (and DF cannot disturb it in hold).",
-            f"filter stage 1 N {sn}/P {sp} is the input stage (the only devices on D), stage 2",
-            f"N {on}/P {op} x{SIZES['setf_out']} legs drives the 4 TGs (it is IN2's job here).",
-            "Output stage as hrld: QI -> OUT1 -> QN -> OUT2 -> Q. Device names of the HRLD part are those of",
-            f"hrld_x{d} (same table, see cells/hrld.sp)."])
+            f"hrldf_x{d}: setf (seed 001 SET filter) in front of the hrld_x{d} ring: D -> IN1 -> DN ->",
+            "F1 -> X1 -> F2 -> DF = NOT D; DF feeds the four HRLD TGs. Filter stages are clocked by",
+            "the latch's own CLK/NCK, so they drive DF only while the latch is transparent (and DF",
+            f"cannot disturb it in hold). IN1 (N {SIZES['din'][0]}/P {SIZES['din'][1]}) is the input stage "
+            "as in hrld (the only gate on D);",
+            f"filter stage 1 N {sn}/P {sp}, stage 2 N {on}/P {op} x{SIZES['setf_out']} legs drives the 4 TGs",
+            f"(IN3's job in hrld). Output stage as hrld: QI -> OUT (x{d}) -> Q. Device names of the HRLD",
+            f"part are those of hrld_x{d} (same table, see cells/hrld.sp)."])
         c.clocks()
         n1, p1 = SIZES["din"]
         c.inv("IN1", "D", "DN", n1, p1)
