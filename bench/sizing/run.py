@@ -218,9 +218,10 @@ def check_hrld():
 
 
 def _stored_hi(n):
-    """Does ring node n hold 1 when the latch stores 1? (DI = D, so QI = D: the even
-    nodes I2 I4 I6 QI hold D, the odd ones NOT D; the pin Q = NOT I7 = D.)"""
-    return n in ("qi", "q") or int(n[1]) % 2 == 0
+    """Does net n hold 1 when the latch stores 1? The input stage writes DI = NOT D, so
+    QI (the paper's Q) and the even nodes I2 I4 I6 hold NOT D, the odd ones D; the pin
+    Q = NOT QI = D."""
+    return n == "q" or (n != "qi" and int(n[1]) % 2 == 1)
 
 
 def check_hrld_strike(cell="hrld_x1", cases=None, charge_ma=10, t_end=12.0, workers=None):
