@@ -79,7 +79,7 @@ build/cells/%/inject.ok: build/cells/%/pex.ok keddun/inject.py
 inject: $(LATCHES:%=build/cells/%/inject.ok) build/ref/$(REF)/inject.ok
 	$(PY) scripts/inject_latches.py --table-only
 
-# Liberty on the klayout-pex netlists (typ + slow, 7x7 tables, 4x4 setup/hold)
+# Liberty on the klayout-pex netlists (typ, slow, fast: 7x7 tables, 4x4 setup/hold)
 lib: extract
 	$(PY) -m keddun.characterize --extracted --jobs $(JOBS) --out lib
 

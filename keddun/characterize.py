@@ -14,7 +14,6 @@ so the full 0-100 % ramp is slew / 0.6), delays 50 %-50 %, ns / pF / pJ / uA / p
 from __future__ import annotations
 
 import argparse
-import dataclasses
 import os
 import pickle
 import re
@@ -34,15 +33,15 @@ ROW_H = 5.04                 # um, our tall row
 SITE_W = 0.48                # um
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
-# the kit names its typ corner 25 C; keddun/spice.py's typ is 27 C, so temperature is set here
-CORNERS = {
-    "typ": dataclasses.replace(spice.CORNERS["typ"], temp=25.0),
-    "slow": dataclasses.replace(spice.CORNERS["slow"], temp=125.0),
-}
-LIB_NAME = {"typ": "keddun_tall_typ_1p20V_25C", "slow": "keddun_tall_slow_1p08V_125C"}
+# the kit's Liberty corners (keddun/spice.py: typ, slow, fast); the file and library names come
+# from Corner.stem, the kit's own naming (sg13g2_stdcell_<stem>.lib), so there is one copy of it
+CORNERS = dict(spice.CORNERS)
+LIB_NAME = {k: f"keddun_tall_{c.stem}" for k, c in CORNERS.items()}
 
 # A fresh run of the same netlists on this machine must land within these of the committed
 # Liberty (liberty.compare): timing checks are searched to CHECK_TOL, table values carry 6 digits.
+LIMIT_CORNER = "slow"   # the corner whose transition tables set every max_capacitance
+
 FRESH_RTOL = 0.01
 FRESH_ATOL = 1e-5       # in the file's units (ns, pF, pJ, pW): the last printed digits
 CHECK_TOL = 6e-12       # setup/hold/mpw: the pass side of a bracket this wide (conservative)
@@ -58,8 +57,8 @@ STATIC_POINTS = 2000   # leakage within 0.3 %, pin caps within 2.5 % of 20000 po
 class Arc:
     related: str
     sense: str                         # positive_unate / negative_unate / non_unate
-    ttype: str                         # combinational / rising_edge
-    phases: list                       # [(changes dict, mark)], mark in '', 'r', 'f', 'pr', 'pf'
+    ttype: str                         # combinational / rising_edge / clear
+    phases: list                       # [(changes dict, mark)], mark in '', 'r', 'f', 'pr', 'pf', 'w'
     when: str = ""
     later: list | None = None          # phases for every load but the first (see job_arc)
 
@@ -67,7 +66,7 @@ class Arc:
 @dataclass
 class Cell:
     name: str                          # subckt
-    kind: str                          # comb / latch / tie / phys
+    kind: str                          # comb / latch / ff / tie / phys
     file: str = ""                     # cells/*.sp
     inputs: list = field(default_factory=list)
     output: str = ""
@@ -125,7 +124,7 @@ def _cell(name, **kw) -> Cell:
         if f is None:
             raise KeddunError(f"no .subckt {name} in {_CELLS_DIR}/*.sp")
     base = dict(kind=kind, file=f or "", inputs=list(fam.inputs), output=fam.output or "",
-                function={"latch": "IQ"}.get(fam.kind, fam.function or None))
+                function={"latch": "IQ", "ff": "IQ"}.get(fam.kind, fam.function or None))
     return Cell(name, **{**base, **kw})
 
 
@@ -148,7 +147,38 @@ def _latch(name):
     return _cell(name, arcs=[d_arc, g_arc], leak=leak)
 
 
-def cell_table() -> dict[str, Cell]:
+# flip-flop pins by role (the kit's sg13g2_dfrbp_1 naming, which catalog's "ff" family uses)
+FF_D, FF_CLK, FF_RB = "D", "CLK", "RESET_B"
+
+
+def _ff(name, **kw):
+    """A positive-edge D flip-flop with active-low asynchronous reset (catalog kind "ff").
+    Every bench starts from its DC point with RESET_B low (Q = 0, both latches reset), so no
+    run depends on an undetermined initial state."""
+    d, ck, rb = FF_D, FF_CLK, FF_RB
+    reset = {ck: 0, d: 0, rb: 0}
+    ck_arc = Arc(ck, "non_unate", "rising_edge",
+                 _ph(reset, {rb: 1}, ({ck: 1}, "pr"), ({ck: 0}, "pf"), {d: 1}, ({ck: 1}, "r"),
+                     {ck: 0}, {d: 0}, ({ck: 1}, "f")),
+                 # CLK's no-output-change energies ('pr', 'pf') from the first load only
+                 later=_ph(reset, {rb: 1}, {d: 1}, ({ck: 1}, "r"), {ck: 0}, {d: 0},
+                           ({ck: 1}, "f")))
+    # clear: Q = 1 clocked in (a 'w' phase: a full output window, nothing measured), then
+    # RESET_B falls; Q falls with it, so positive_unate (as the kit's dfrbp: clear, fall only)
+    clr = Arc(rb, "positive_unate", "clear",
+              _ph({ck: 0, d: 1, rb: 0}, {rb: 1}, ({ck: 1}, "w"), {ck: 0}, ({rb: 0}, "f")))
+    leak = _ph(reset, {rb: 1}, {ck: 1}, {d: 1}, {ck: 0}, {ck: 1}, {d: 0}, {ck: 0}, {rb: 0})
+    try:
+        return _cell(name, arcs=[ck_arc, clr], leak=leak, **kw)
+    except KeddunError:
+        # a test netlist given with --netlist before cells/ has the cell (see cell_table)
+        return Cell(name, "ff", inputs=[d, ck, rb], output="Q", function="IQ",
+                    arcs=[ck_arc, clr], leak=leak, **kw)
+
+
+def cell_table(extra=()) -> dict[str, Cell]:
+    """Every cell of the library; `extra` adds named cells of a sequential catalog family
+    (kind "ff") whose netlist comes from --netlist (a test netlist before cells/ has one)."""
     c = {}
     for n in ("inv_1", "inv_2"):
         c[n] = _cell(n, arcs=[_unate("A", "negative_unate")], leak=_gray(["A"]))
@@ -177,6 +207,14 @@ def cell_table() -> dict[str, Cell]:
                                note="SET filter, enabled while CLK=1 NCK=0; no enable arcs")
         for lt in ("hrld", "rfc", "dice", "tmr", "hrldf"):
             c[f"{lt}_{x}"] = _latch(f"{lt}_{x}")
+    _FILES.update({n: p.name for n, p in catalog.netlist_cells(_CELLS_DIR).items()})
+    for n in sorted(set(_FILES) | set(extra)):
+        try:
+            kind = catalog.family_of(n).kind
+        except KeddunError:
+            continue
+        if kind == "ff" and n not in c:
+            c[n] = _ff(n)
     for n in catalog.PHYSICAL:
         c[n] = _cell(n)
     return c
@@ -223,8 +261,9 @@ def subckt_ports(text: str, name: str) -> list[str]:
     raise KeddunError(f"no .subckt {name} in netlist")
 
 
-def cell_width(root: Path, cell: Cell) -> tuple[float, bool]:
-    """(width um, measured?) from build/cells/NAME/NAME.lef, else a device-count estimate."""
+def cell_width(root: Path, cell: Cell, netlist=None) -> tuple[float, bool]:
+    """(width um, measured?) from build/cells/NAME/NAME.lef, else a device-count estimate
+    (from cells/*.sp, or from `netlist` for a cell that is not there yet)."""
     lef = root / "build/cells" / cell.name / f"{cell.name}.lef"
     if lef.exists():
         sizes = re.findall(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.M)
@@ -234,7 +273,7 @@ def cell_width(root: Path, cell: Cell) -> tuple[float, bool]:
         n = {"TAP": 1, "FILL1": 1, "FILL2": 2, "FILL4": 4}[cell.name]
         return n * SITE_W, False
     # estimate: one gate column per P/N pair plus one contact column, on the site grid
-    text = (root / "cells" / cell.file).read_text()
+    text = (root / "cells" / cell.file if cell.file else root / netlist).read_text()
     body = re.search(rf"\.subckt\s+{cell.name}\b(.*?)\.ends", text, re.S | re.I).group(1)
     nm = len(re.findall(r"^\s*M", body, re.M))
     cols = (nm + 1) // 2 + 1
@@ -258,8 +297,8 @@ def phase_ramps(phases, vdd, T, related, slew, short=None):
     init = dict(phases[0][0])
     cur = dict(init)
     ramps = {p: [] for p in init}
-    def full(mark):     # only a measured output edge needs the load-sized window
-        return short is None or mark in ("r", "f")
+    def full(mark):     # only an output edge ('w': one that is not measured) needs the
+        return short is None or mark in ("r", "f", "w")    # load-sized window
     bounds = [0.0, T if full(phases[0][1]) else short]
     for ch, mark in phases[1:]:
         t0, longest = bounds[-1], 0.0
@@ -297,11 +336,18 @@ def _deck(job) -> str:
     text = Path(job["netlist"]).read_text()
     ports = subckt_ports(text, job["subckt"])
     lines = [f"* keddun characterisation bench: {job['subckt']} {c.name}",
-             spice.model_lines(c, _W.get("pdk_root")).rstrip(), ".options reltol=1e-4 method=gear",
+             spice.model_lines(c, _W.get("pdk_root")).rstrip(), f".options reltol={DECK_RELTOL:g} method=gear",
              spice.deck_cell_text(text).rstrip(),
              f"VVDD VDD 0 {c.vdd}", "VVSS VSS 0 0"]
+    driven = job.get("driven") or []
+    if driven:
+        lines.append(_driver_text(job["driver"]).rstrip())
     for p in job["inputs"]:
-        lines.append(f"V{p} {p} 0 PWL(0 0 1n 0)")
+        if p in driven:     # the pin is the output of a real inv_1 whose input is the source
+            lines.append(f"V{p} {p}_src 0 PWL(0 0 1n 0)")
+            lines.append(f"XDRV{p} {_driver_ports(job['driver'], p)} {DRIVER}")
+        else:
+            lines.append(f"V{p} {p} 0 PWL(0 0 1n 0)")
     lines.append(f"X1 {' '.join(ports)} {job['subckt']}")
     if job["output"]:
         lines.append(f"CL {job['output']} 0 1f")
@@ -309,8 +355,53 @@ def _deck(job) -> str:
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------- real drivers (issue 17)
+# The timing checks of a sequential cell (setup/hold/recovery/removal/mpw) are measured with
+# the data pin D driven by our inv_1 (extracted when characterising extracted netlists), not
+# by an ideal source: an ideal source on hrld's D hid a write failure (the ring drags D). The
+# driver's own input ramp is calibrated per corner, slew index and edge direction on the
+# cell's own deck (D toggling while the cell is transparent) so that the 20-80 % transition
+# AT THE PIN is the table's index, and every D edge is moved earlier by the driver's delay so
+# that the pin's 50 % point falls where the bench wants it. Where inv_1 on D cannot be as
+# fast as an index (hrld_x1: the ring holds D's rise to 1.3 ns), its fastest edge is used (a
+# step on its input): the table then holds what the cell does from inv_1, at a slower D.
+# Clock and reset pins stay ideal ramps: a pulse of a slow slew cannot be made by slowing a
+# driver's input (its ramps would overlap before the pin crosses), and those pins are single
+# gate loads that a clock buffer drives at the index slew.
+DRIVER = "kdrv_inv_1"
+DRIVER_CELL = "inv_1"
+CAL_TOL = 0.02          # the pin's transition within 2 % of the index (or inv_1's fastest)
+CAL_MIN_RAMP = 1e-12    # "a step" on the driver's input
+_DRIVER_CACHE: dict = {}
+
+
+def _driver_block(path) -> tuple[str, list[str]]:
+    if path not in _DRIVER_CACHE:
+        text = spice.deck_cell_text(Path(path).read_text())
+        m = re.search(rf"^\s*\.subckt\s+{DRIVER_CELL}\b.*?^\s*\.ends\b[^\n]*", text, re.S | re.M | re.I)
+        if not m:
+            raise KeddunError(f"driver: no .subckt {DRIVER_CELL} in {path}")
+        block = re.sub(rf"(\.subckt\s+){DRIVER_CELL}\b", rf"\g<1>{DRIVER}", m.group(0), 1, re.I)
+        block = re.sub(rf"(\.ends)\s+{DRIVER_CELL}\b", r"\1", block, 1, re.I)
+        _DRIVER_CACHE[path] = (block, subckt_ports(block, DRIVER))
+    return _DRIVER_CACHE[path]
+
+
+def _driver_text(path) -> str:
+    return _driver_block(path)[0]
+
+
+def _driver_ports(path, pin) -> str:
+    conn = {"A": f"{pin}_src", "Y": pin, "VDD": "VDD", "VSS": "VSS"}
+    ports = _driver_block(path)[1]
+    if set(p.upper() for p in ports) != set(conn):
+        raise KeddunError(f"driver {path}: {DRIVER_CELL} ports {ports}, want A Y VDD VSS")
+    return " ".join(conn[p.upper()] for p in ports)
+
+
 def _ensure_deck(job):
-    key = (job["netlist"], job["subckt"], job["corner"])
+    key = (job["netlist"], job["subckt"], job["corner"], tuple(job.get("driven") or ()),
+           job.get("driver"))
     if _W["key"] == key:
         return
     s = _W["sess"]
@@ -324,7 +415,125 @@ def _ensure_deck(job):
 
 
 def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
-    """One transient; returns time, output, VDD current and every input source current."""
+    """One transient; returns time, output, VDD current and every input source current.
+    Driven pins (job["driven"]): init/ramps describe the waveform wanted AT THE PIN and are
+    turned into the driver's input waveform (_through_drivers); times are the pin's."""
+    if not job.get("driven"):
+        return _sim_raw(job, init, ramps, cl, tstop, points, step)
+    init, ramps, lead = _through_drivers(job, init, ramps)
+    o = _sim_raw(job, init, ramps, cl, tstop + lead, points, step)
+    o["time"] = o["time"] - lead
+    return o
+
+
+def _through_drivers(job, init, ramps):
+    """(source init, source ramps, lead): each driven pin's ramp (start, dv, duration) becomes
+    an inverted driver-input ramp of the calibrated duration whose pin 50 % point lands at the
+    ramp's own 50 % point; every source moves `lead` later so that none starts before 50 ps."""
+    vdd = CORNERS[job["corner"]].vdd
+    init, out = dict(init), {p: list(r) for p, r in ramps.items()}
+    for p in job["driven"]:
+        init[p] = vdd - init.get(p, 0.0)
+        rr = []
+        for st, dv, d in ramps.get(p, []):
+            ramp, delay, _ = _calibrated(job, p, d * 0.6, dv > 0)
+            rr.append((st + d / 2 - delay - ramp / 2, -dv, ramp))
+        out[p] = rr
+    starts = [st for r in out.values() for st, _, _ in r]
+    lead = max(0.0, 0.05e-9 - min(starts)) if starts else 0.0
+    out = {p: [(st + lead, dv, d) for st, dv, d in r] for p, r in out.items()}
+    return init, out, lead
+
+
+def _calibrated(job, pin, slew, rising):
+    """(driver input ramp s, driver delay s, pin 20-80 % transition s) for an edge of `pin`
+    with the index `slew`, rising or falling at the pin, on this deck (cached per session)."""
+    k = (pin, round(slew * 1e15))
+    if k in job.get("cal", {}):              # from the cell's calibration job (plan)
+        return job["cal"][k][0 if rising else 1]
+    cache = _W.setdefault("cal", {})
+    key = (_W["key"], *k)
+    if key not in cache:
+        cache[key] = _calibrate(job, pin, slew)
+    return cache[key][0 if rising else 1]
+
+
+def job_calibrate(job):
+    """{(pin, slew fs): [(ramp, delay, transition) rising, falling]} for every driven pin at
+    every slew the cell's timing-check benches use (once per cell and corner)."""
+    _ensure_deck(job)
+    _check_tol(job)
+    return {(p, round(sl * 1e15)): _calibrate(job, p, sl)
+            for p in job["driven"] for sl in job["cal_slews"]}
+
+
+def _cal_run(job, pin, r_up, r_dn, slew):
+    """pin rises (driver input falls over r_up), settles, falls (r_dn): per direction the
+    pin's 20-80 % time and the delay from the driver input's 50 % to the pin's 50 %."""
+    vdd = CORNERS[job["corner"]].vdd
+    state = job["cal_state"][pin]
+    init = {p: (vdd - state.get(p, 0) * vdd) if p in job["driven"] else state.get(p, 0) * vdd
+            for p in job["inputs"]}
+    init[pin] = vdd
+    t1 = 0.2e-9
+    t2 = t1 + r_up + 1.5e-9 + 2 * r_up
+    tend = t2 + r_dn + 1.5e-9 + 2 * r_dn
+    step = max(1e-12, slew / 20)         # 20 steps across the transition being measured
+    o = _sim_raw(job, init, {pin: [(t1, -vdd, r_up), (t2, vdd, r_dn)]}, job["cl"], tend,
+                 step=step)
+    t, v = o["time"], o[pin.lower()]
+    res = []
+    for rising, a, b, ramp in ((True, t1, t2, r_up), (False, t2, tend, r_dn)):
+        levels = (0.2, 0.8) if rising else (0.8, 0.2)
+        ta, tb = (_cross(t, v, f * vdd, a, b, rising) for f in levels)
+        t50 = _cross(t, v, 0.5 * vdd, a, b, rising)
+        if None in (ta, tb, t50):
+            raise KeddunError(f"{job['subckt']} {job['corner']}: {DRIVER_CELL} driving {pin} "
+                              "does not swing the pin")
+        res.append((tb - ta, t50 - (a + ramp / 2)))
+    return res
+
+
+def _calibrate(job, pin, slew):
+    """[(ramp, delay, transition) rising, (...) falling]: the driver input ramp that gives
+    the pin a 20-80 % transition of `slew` (within CAL_TOL). transition(ramp) rises nearly
+    affinely, so a bracket (one ramp too fast, one too slow) is narrowed by secant steps that
+    stay inside it; CAL_MIN_RAMP (a step) when even that is slower than the index."""
+    ramps = [slew / 0.6, slew / 0.6]
+    lo, hi = [None, None], [None, None]       # (ramp, transition) below / above the index
+    done = [None, None]
+    for _ in range(16):
+        got = _cal_run(job, pin, *ramps, slew)
+        for k in (0, 1):
+            if done[k]:
+                continue
+            tr, delay = got[k]
+            r = ramps[k]
+            if abs(tr - slew) <= CAL_TOL * slew or (tr > slew and r <= CAL_MIN_RAMP):
+                done[k] = (r, delay, tr)
+                continue
+            if tr > slew:
+                hi[k] = (r, tr)
+            else:
+                lo[k] = (r, tr)
+            if lo[k] and hi[k]:
+                (r0, y0), (r1, y1) = lo[k], hi[k]
+                nxt = r0 + (slew - y0) * (r1 - r0) / (y1 - y0)
+                # keep clear of the bracket's ends (a secant that stalls on one end)
+                nxt = min(max(nxt, r0 + 0.05 * (r1 - r0)), r1 - 0.05 * (r1 - r0))
+            elif hi[k]:
+                nxt = CAL_MIN_RAMP          # can a step on the input be fast enough?
+            else:
+                nxt = min(r * max(slew / tr, 1.5), 20 * r)
+            ramps[k] = nxt
+        if all(done):
+            return done
+    raise KeddunError(f"{job['subckt']} {job['corner']}: no {DRIVER_CELL} input ramp gives "
+                      f"{pin} a {slew * 1e12:.0f} ps transition")
+
+
+def _sim_raw(job, init, ramps, cl, tstop, points=3000, step=None):
+    """One transient with the sources as given (a driven pin's source is its driver's input)."""
     s = _W["sess"]
     for p in job["inputs"]:
         pts = pwl(init.get(p, 0.0), ramps.get(p, []))
@@ -386,11 +595,22 @@ def _arc_step(T, slew):
     return max(STEP_MIN, (T - ramp) / STEPS_PER_PHASE, ramp / STEPS_PER_RAMP)
 
 
-def _trtol(v):
-    """ngspice's truncation-error factor for the next runs (kept per session)."""
-    if _W.get("trtol") != v:
+DECK_RELTOL = 1e-4     # arcs, leakage and pin caps
+CHECK_RELTOL = 1e-4    # the pass/fail runs of the timing checks (see README, Liberty speed)
+
+
+def _trtol(v, reltol=DECK_RELTOL):
+    """ngspice's truncation-error factor and relative tolerance for the next runs (kept
+    per session)."""
+    if _W.get("trtol") != (v, reltol):
         _W["sess"].cmd(f"option trtol={v}")
-        _W["trtol"] = v
+        _W["sess"].cmd(f"option reltol={reltol:g}")
+        _W["trtol"] = (v, reltol)
+
+
+def _check_tol(job):
+    """the options of a timing-check job (job["reltol"] overrides, for accuracy studies)."""
+    _trtol(7, job.get("reltol", CHECK_RELTOL))   # trtol 7: ngspice's default
 
 
 def job_arc(job):
@@ -412,7 +632,7 @@ def job_arc(job):
             t, v = o["time"], o[out.lower()]
             res, ok = {}, True
             for k, (_, mark) in enumerate(phases):
-                if not mark:
+                if not mark or mark == "w":
                     continue
                 t0, t1 = bounds[k], bounds[k + 1]
                 e = _energy(o, job["inputs"], vdd, t0, t1)
@@ -576,11 +796,16 @@ def job_constraint(job):
     edges under test plus SETTLE.
     """
     _ensure_deck(job)
-    _trtol(7)          # ngspice default: what the checks were validated with
+    _check_tol(job)
     vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], CHECK_TOL
     if kind == "mpw":
         return {"mpw": _mpw(job, vdd, tol)}
+    if kind.startswith("ffmpw_"):
+        return {kind[2:]: _ff_mpw(job, vdd, kind[6:], tol)}
+    # latch: D to the closing GATE edge; ff: D (ffd_*) or RESET_B release (ffrb_r: recovery
+    # = the "setup" edge, removal = the "hold" edge) to the rising CLK edge
+    outcome_of = ff_edge_outcome if kind.startswith("ff") else edge_outcome
     new = 1 if kind.endswith("_r") else 0
     setup, hold = [], []
     for ds, gs in job["points"]:
@@ -589,7 +814,7 @@ def job_constraint(job):
         def outcome(off, ds=ds, gs=gs, seen=seen):
             key = round(off * 1e15)          # fs: bisection midpoints repeat exactly
             if key not in seen:
-                seen[key] = edge_outcome(job, new, ds, gs, off)
+                seen[key] = outcome_of(job, new, ds, gs, off)
             return seen[key]
 
         c, step = _predict(job["points"], setup, ds, gs, (0.27, 0.0))
@@ -606,33 +831,143 @@ def job_constraint(job):
                 c, step = (olds[0] if olds else -setup[-1]), 48e-12
             hold.append(_search(lambda x: outcome(x) == "old", c, step, tol))
     e = kind[-1]
+    if kind == "ffrb_r":
+        return {"recovery_r": setup, "removal_r": hold}
     return {f"setup_{e}": setup, f"hold_{e}": hold}
 
 
-def _mpw(job, vdd, tol):
-    """GATE min pulse width: closed, holding !D, a GATE high pulse of width x (50 %-50 %)
-    must write D, for D = 1 and then D = 0 in the same run (Q read after each pulse)."""
+# --- flip-flop benches (pins FF_D, FF_CLK, FF_RB): every run starts from the DC point with
+# RESET_B low (Q = 0); a run that needs Q = 1 first clocks a 1 in with fast edges
+FF_T0 = 0.1e-9       # RESET_B released
+FF_CK = 0.4e-9       # priming CLK edge (rising), when Q = 1 is needed; falls 1 ns later
+FF_READY = 2.4e-9    # the edges under test start no earlier than this
+
+
+def _ff_run(job, init, ramps, tend, t_from):
+    """Q/VDD at tend and Q/VDD's extremes from t_from on."""
+    vdd = CORNERS[job["corner"]].vdd
+    o = _sim(job, {p: v * vdd for p, v in init.items()},
+             {p: [(s, dv * vdd, d) for s, dv, d in r] for p, r in ramps.items()}, job["cl"], tend,
+             points=CHECK_POINTS)
+    q = o[job["output"].lower()] / vdd
+    m = o["time"] >= t_from
+    return float(np.interp(tend - 1e-12, o["time"], q)), float(q[m].min()), float(q[m].max())
+
+
+def ff_edge_outcome(job, new, ps, cs, off) -> str:
+    """The constrained edge (job kind ffd_*: D to `new`; ffrb_r: RESET_B released with D = 1)
+    with 20-80 % slew ps, its 50 % point `off` after the 50 % point of the rising CLK edge
+    (slew cs). Q ends at the value the edge brings ("new": D's new value, or 1 clocked in
+    after the release), keeps the old one without crossing VDD/2 ("old"), or neither ("x")."""
+    fast = SIDE_SLEW / 0.6
+    rp, rc = ps / 0.6, cs / 0.6
+    t0 = FF_READY
+    tc = max(t0 + rp / 2 - off, t0) + rc / 2          # CLK 50 %
+    tp = tc + off - rp / 2                            # constrained edge starts
+    tend = max(tc + rc / 2, tp + rp) + SETTLE
+    ck = [(tc - rc / 2, 1, rc)]
+    if job["kind"] == "ffrb_r":
+        init = {FF_D: 1, FF_CLK: 0, FF_RB: 0}
+        ramps = {FF_RB: [(tp, 1, rp)], FF_CLK: ck}
+        q_new = 1
+    else:
+        init = {FF_D: 1 - new, FF_CLK: 0, FF_RB: 0}
+        ramps = {FF_RB: [(FF_T0, 1, fast)], FF_D: [(tp, 1 if new else -1, rp)],
+                 FF_CLK: ([(FF_CK, 1, fast), (FF_CK + 1e-9, -1, fast)] if new == 0 else []) + ck}
+        q_new = new
+    q, lo, hi = _ff_run(job, init, ramps, tend, t0)
+    if abs(q - q_new) < 0.1:
+        return "new"
+    glitch = hi > 0.5 if q_new else lo < 0.5
+    return "old" if abs(q - (1 - q_new)) < 0.1 and not glitch else "x"
+
+
+def _ff_mpw(job, vdd, which, tol):
+    """Min pulse width (50 %-50 %) of CLK high ('hi'), CLK low ('lo') or RESET_B low ('rb'),
+    per slew of the pulsed pin: two pulses in one run must each write (hi/lo: Q takes D = 1,
+    then D = 0; rb: Q = 1 is reset with CLK low, then again with CLK high)."""
     out = []
     fast = SIDE_SLEW / 0.6
-    for _ds, gs in job["points"]:
-        rg = gs / 0.6
+    ds = _d_settle(job)
+    for _ps, ps in job["points"]:
+        r = ps / 0.6
 
-        def ok(x, rg=rg):
-            # DC point at GATE=1, D=0 primes Q=0; close, D=1, pulse; D=0, pulse
-            t1 = 1.0e-9
-            t1_end = t1 + max(x, 0) + rg + SETTLE
-            t2 = t1_end + 0.3e-9
-            tend = t2 + max(x, 0) + rg + SETTLE
-            g_r = [(0.2e-9, -vdd, fast), (t1, vdd, rg), (t1 + x, -vdd, rg),
-                   (t2, vdd, rg), (t2 + x, -vdd, rg)]
-            d_r = [(0.5e-9, vdd, fast), (t1_end, -vdd, fast)]
-            o = _sim(job, {"D": 0.0, "GATE": vdd}, {"D": d_r, "GATE": g_r}, job["cl"], tend,
+        def ok(x, r=r):
+            x = max(x, 0.0)
+            t1 = FF_READY + ds
+            t1_end = t1 + x + r + SETTLE
+            t2 = t1_end + 1e-9 + ds
+            tend = t2 + x + r + SETTLE
+            init = {FF_D: 0, FF_CLK: 0, FF_RB: 0}
+            rb = [(FF_T0, 1, fast)]
+            if which == "hi":      # master written while CLK is low; the pulse moves it to Q
+                d = [(0.3e-9, 1, fast), (t1_end, -1, fast)]
+                ck = [(t1, 1, r), (t1 + x, -1, r), (t2, 1, r), (t2 + x, -1, r)]
+                want = (1, 0)
+            elif which == "lo":    # Q = 0 clocked in; D changes while CLK is high
+                d = [(FF_CK + 0.4e-9, 1, fast), (t1_end, -1, fast)]
+                ck = [(FF_CK, 1, fast), (t1, -1, r), (t1 + x, 1, r), (t2, -1, r), (t2 + x, 1, r)]
+                want = (1, 0)
+            else:                  # Q = 1 clocked in, reset with CLK low, clocked, reset high
+                init[FF_D] = 1
+                d = []
+                ck = [(FF_CK, 1, fast), (FF_CK + 1e-9, -1, fast), (t1_end, 1, fast)]
+                rb += [(t1, -1, r), (t1 + x, 1, r), (t2, -1, r), (t2 + x, 1, r)]
+                want = (0, 0)
+            o = _sim(job, {p: v * vdd for p, v in init.items()},
+                     {FF_D: [(s, dv * vdd, w) for s, dv, w in d],
+                      FF_CLK: [(s, dv * vdd, w) for s, dv, w in ck],
+                      FF_RB: [(s, dv * vdd, w) for s, dv, w in rb]}, job["cl"], tend,
                      points=CHECK_POINTS)
-            q1 = float(np.interp(t1_end - 1e-12, o["time"], o["q"])) / vdd
-            q2 = float(np.interp(tend - 1e-12, o["time"], o["q"])) / vdd
-            return q1 > 0.9 and q2 < 0.1
-        c, step = _predict(job["points"], out, _ds, gs, (0.0, 0.46))
+            q = o[job["output"].lower()] / vdd
+            q1 = float(np.interp(t1_end - 1e-12, o["time"], q))
+            q2 = float(np.interp(tend - 1e-12, o["time"], q))
+            if which == "rb":      # between the pulses the clock edge must bring Q back to 1
+                qm = float(np.interp(t2 - 1e-12, o["time"], q))
+                if qm < 0.9:
+                    return False
+            return abs(q1 - want[0]) < 0.1 and abs(q2 - want[1]) < 0.1
+        c, step = _predict(job["points"], out, _ps, ps, (0.0, 0.46))
         out.append(_search(ok, max(c, 0.0), step, tol))
+    return out
+
+
+def _d_settle(job) -> float:
+    """Extra time a bench leaves after a fast D edge before the edge under test: D's own
+    20-80 % time (x2 for the tails) when inv_1 drives it (the ring slows D; an ideal 50 ps
+    ramp is settled within the benches' fixed gaps)."""
+    if "D" not in (job.get("driven") or ()):
+        return 0.0
+    up, dn = (_calibrated(job, "D", SIDE_SLEW, r)[2] for r in (True, False))
+    return 2 * max(up, dn)
+
+
+def mpw_writes(job, gs, x) -> bool:
+    """Closed latch holding !D, a GATE high pulse of width x (50 %-50 %, GATE slew gs) must
+    write D, for D = 1 and then D = 0 in the same run (Q read after each pulse)."""
+    vdd = CORNERS[job["corner"]].vdd
+    fast, rg, ds = SIDE_SLEW / 0.6, gs / 0.6, _d_settle(job)
+    # DC point at GATE=1, D=0 primes Q=0; close, D=1, pulse; D=0, pulse
+    t1 = 1.0e-9 + ds
+    t1_end = t1 + max(x, 0) + rg + SETTLE
+    t2 = t1_end + 0.3e-9 + ds
+    tend = t2 + max(x, 0) + rg + SETTLE
+    g_r = [(0.2e-9, -vdd, fast), (t1, vdd, rg), (t1 + x, -vdd, rg),
+           (t2, vdd, rg), (t2 + x, -vdd, rg)]
+    d_r = [(0.5e-9, vdd, fast), (t1_end, -vdd, fast)]
+    o = _sim(job, {"D": 0.0, "GATE": vdd}, {"D": d_r, "GATE": g_r}, job["cl"], tend,
+             points=CHECK_POINTS)
+    q1 = float(np.interp(t1_end - 1e-12, o["time"], o["q"])) / vdd
+    q2 = float(np.interp(tend - 1e-12, o["time"], o["q"])) / vdd
+    return q1 > 0.9 and q2 < 0.1
+
+
+def _mpw(job, vdd, tol):
+    """GATE min pulse width per GATE slew (mpw_writes)."""
+    out = []
+    for _ds, gs in job["points"]:
+        c, step = _predict(job["points"], out, _ds, gs, (0.0, 0.46))
+        out.append(_search(lambda x, gs=gs: mpw_writes(job, gs, x), max(c, 0.0), step, tol))
     return out
 
 
@@ -666,11 +1001,20 @@ def _predict(points, done, ds, gs, slope):
 def job_edges(job):
     """edge_outcome at each (new, ds, gs, off) of job["tries"] (the setup re-check)."""
     _ensure_deck(job)
-    _trtol(7)          # ngspice default: what the checks were validated with
-    return [edge_outcome(job, *t) for t in job["tries"]]
+    _check_tol(job)
+    f = ff_edge_outcome if job.get("kind", "").startswith("ff") else edge_outcome
+    return [f(job, *t) for t in job["tries"]]
 
 
-_JOBS = {"arc": job_arc, "static": job_static, "constraint": job_constraint, "edges": job_edges}
+def job_mpw_at(job):
+    """mpw_writes at each (GATE slew, width) of job["tries"] (the min pulse width re-check)."""
+    _ensure_deck(job)
+    _check_tol(job)
+    return [mpw_writes(job, gs, x) for gs, x in job["tries"]]
+
+
+_JOBS = {"mpw_at": job_mpw_at, "arc": job_arc, "static": job_static, "constraint": job_constraint, "edges": job_edges,
+         "calibrate": job_calibrate}
 
 
 def _run_job(job):
@@ -680,7 +1024,15 @@ def _run_job(job):
 
 
 # ---------------------------------------------------------------- driver
-def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path) -> list[dict]:
+# the state of the other pins while a driven pin's edge is calibrated: the pin's heaviest
+# ordinary load (a latch's D while transparent, a flip-flop's D while the master is)
+CAL_STATE = {"latch": {"D": {"GATE": 1}}, "ff": {FF_D: {FF_CLK: 0, FF_RB: 1}}}
+
+
+def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path,
+         driver=None) -> list[dict]:
+    """Every job of one corner. driver: the inv_1 netlist that drives the inputs of the
+    sequential cells' timing-check benches (None: ideal sources, as before issue 17)."""
     jobs = []
     for c in cells:
         if c.kind == "phys":
@@ -688,6 +1040,13 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
         # absolute: the workers run ngspice sessions that change directory
         base = {"corner": corner, "subckt": c.name, "netlist": str(Path(netlists[c.name]).resolve()),
                 "inputs": c.inputs, "output": c.output, "cell": c.name}
+        checks = dict(base)
+        if driver and c.kind in CAL_STATE:
+            checks.update(driver=str(Path(driver).resolve()), driven=list(CAL_STATE[c.kind]),
+                          cal_state=CAL_STATE[c.kind])
+            slews = sorted({SIDE_SLEW, *[x * 1e-9 for x in grid["cslew"]]})
+            jobs.append({**checks, "type": "calibrate", "cal_slews": slews,
+                         "cl": grid["load"][0] * 1e-12})
         jobs.append({**base, "type": "static", "phases": c.leak, "cl": grid["load"][0] * 1e-12})
         for ai, a in enumerate(c.arcs):
             for si, sl in enumerate(grid["slew"]):
@@ -698,33 +1057,64 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
             cs = grid["cslew"]
             pts = [(d * 1e-9, g * 1e-9) for d in cs for g in cs]
             for kind in ("edge_r", "edge_f"):
-                jobs.append({**base, "type": "constraint", "kind": kind, "points": pts,
+                jobs.append({**checks, "type": "constraint", "kind": kind, "points": pts,
                              "cl": grid["load"][0] * 1e-12})
-            jobs.append({**base, "type": "constraint", "kind": "mpw", "cl": grid["load"][0] * 1e-12,
+            jobs.append({**checks, "type": "constraint", "kind": "mpw", "cl": grid["load"][0] * 1e-12,
                          "points": [(0.05e-9, g * 1e-9) for g in grid["mpw"]]})
+        if c.kind == "ff":
+            cs = grid["cslew"]
+            pts = [(d * 1e-9, g * 1e-9) for d in cs for g in cs]
+            for kind in ("ffd_r", "ffd_f", "ffrb_r"):
+                jobs.append({**checks, "type": "constraint", "kind": kind, "points": pts,
+                             "cl": grid["load"][0] * 1e-12})
+            for kind in ("ffmpw_hi", "ffmpw_lo", "ffmpw_rb"):
+                jobs.append({**checks, "type": "constraint", "kind": kind,
+                             "cl": grid["load"][0] * 1e-12,
+                             "points": [(0.05e-9, g * 1e-9) for g in grid["mpw"]]})
     return jobs
 
 
-def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=None, log=None):
+def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=None, log=None,
+                 driver=None):
     """Run every job; returns {corner: {cell: results}} and per-cell CPU seconds."""
     log = log or (lambda s: print(s, file=sys.stderr))
     all_jobs = []
     for corner in corners:
-        all_jobs += plan(cells, corner, grid, netlists, root)
-    # long jobs first so the pool does not end on one straggler
-    order = sorted(range(len(all_jobs)), key=lambda i: all_jobs[i]["type"] != "constraint")
+        all_jobs += plan(cells, corner, grid, netlists, root, driver)
     results: dict = {co: {} for co in corners}
     cpu: dict = {}
     ctx = get_context("spawn")
     with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx, initializer=_worker_init,
                              initargs=(str(build), pdk_root)) as ex:
+        # the drivers' calibrations first: every timing-check job of a cell and corner uses one
+        cal = {}
+        cal_jobs = [j for j in all_jobs if j["type"] == "calibrate"]
+        cal_futs = [(j, ex.submit(_run_job, j)) for j in cal_jobs]
+        for j, f in cal_futs:
+            try:
+                res, dt = f.result()
+            except Exception:       # fail now, not after every queued calibration
+                for _, g in cal_futs:
+                    g.cancel()
+                raise
+            cal[(j["cell"], j["corner"])] = res
+            cpu[j["cell"]] = cpu.get(j["cell"], 0.0) + dt
+            results[j["corner"]].setdefault(j["cell"], {"arcs": {}, "constraints": {}})["cal"] = res
+            log(f"{j['cell']} {j['corner']} calibrate {DRIVER_CELL} drivers {dt:.1f} s cpu")
+        all_jobs = [{**j, "cal": cal[(j["cell"], j["corner"])]} if j.get("driven") else j
+                    for j in all_jobs if j["type"] != "calibrate"]
+        # long jobs first so the pool does not end on one straggler
+        order = sorted(range(len(all_jobs)), key=lambda i: all_jobs[i]["type"] != "constraint")
         futs = [(all_jobs[i], ex.submit(_run_job, all_jobs[i])) for i in order]
         for n, (j, f) in enumerate(futs, 1):
             try:
                 res, dt = f.result()
-            except KeddunError:
-                raise
-            except Exception as e:   # a worker crash names the job it was on
+            except Exception as e:
+                for _, g in futs:    # fail now, not after every queued job
+                    g.cancel()
+                if isinstance(e, KeddunError):
+                    raise
+                # a worker crash names the job it was on
                 raise KeddunError(f"{j['cell']} {j['corner']} {j['type']}: {e}") from None
             cpu[j["cell"]] = cpu.get(j["cell"], 0.0) + dt
             r = results[j["corner"]].setdefault(j["cell"], {"arcs": {}, "constraints": {}})
@@ -779,23 +1169,27 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--compare", metavar="DIR",
                    help="after writing, compare each Liberty with the one of the same name in DIR "
                         "(e.g. the committed lib/): exit 1 on a difference beyond the stated noise")
+    p.add_argument("--ideal-inputs", action="store_true",
+                   help="drive the sequential cells' timing-check benches from ideal sources "
+                        "instead of through inv_1 (what the Liberty did before issue 17; "
+                        "for comparisons only)")
     p.add_argument("--rewrite", action="store_true",
                    help="only rewrite Liberty from build/lib/results.pkl of the last run")
 
 
 def run(args) -> int:
     root = Path.cwd()
-    table = cell_table()
-    names = args.cells or list(table)
-    unknown = [n for n in names if n not in table]
-    if unknown:
-        raise KeddunError(f"unknown cell(s): {', '.join(unknown)}")
     over = {}
     for item in args.netlist:
         if "=" not in item:
             raise KeddunError(f"--netlist wants CELL=PATH, got '{item}'")
         k, v = item.split("=", 1)
         over[k] = v
+    table = cell_table(extra=over)
+    names = args.cells or list(table)
+    unknown = [n for n in names if n not in table]
+    if unknown:
+        raise KeddunError(f"unknown cell(s): {', '.join(unknown)}")
     cells = [table[n] for n in names]
     grid = kit_grid(args.pdk_root)
     if args.grid or args.cgrid:
@@ -807,17 +1201,24 @@ def run(args) -> int:
     if args.rewrite:
         # writer-only rerun on the last simulation results (same cells, corners, grid)
         with open(saved, "rb") as f:
-            res, cpu, grid, netlists = pickle.load(f)
+            res, cpu, grid, netlists, driver = pickle.load(f)
     else:
+        seq = any(c.kind in CAL_STATE for c in cells)
+        driver = None if args.ideal_inputs or not seq else \
+            netlist_for(root, table[DRIVER_CELL], over, args.extracted, args.build)
         res, cpu = characterize(cells, args.corner, grid, netlists, root, Path(args.build),
-                                args.jobs, args.pdk_root)
+                                args.jobs, args.pdk_root, driver=driver)
         saved.parent.mkdir(parents=True, exist_ok=True)
         with open(saved, "wb") as f:
-            pickle.dump((res, cpu, grid, netlists), f)
+            pickle.dump((res, cpu, grid, netlists, driver), f)
     wall = time.time() - t0
+    # one max_capacitance per pin for every corner, from the corner that limits it most (slow)
+    # when this run has it (liberty.LIMIT_RULE)
+    ref = LIMIT_CORNER if LIMIT_CORNER in res else args.corner[0]
+    max_loads = {c.name: liberty.cell_max_load(c, res[ref].get(c.name), grid) for c in cells}
     for corner in args.corner:
         text = liberty.write_library(LIB_NAME[corner], CORNERS[corner], cells, res[corner], grid,
-                                     netlists, root, PREFIX)
+                                     netlists, root, PREFIX, max_loads, ref, driver)
         out = Path(args.out) / f"{LIB_NAME[corner]}.lib"
         kit.atomic_write(out, text)
         print(f"wrote {out}", file=sys.stderr)
@@ -860,6 +1261,11 @@ def _only_cells(text: str, names: list[str]) -> str:
 
 # ---------------------------------------------------------------- re-simulation check
 
+def w_ns(t) -> float:
+    """the first value of a min_pulse_width timing group's rise_constraint, ns."""
+    return float(np.ravel(t["rise_constraint"][2])[0])
+
+
 def header_netlists(text: str) -> dict[str, str]:
     """cell (without prefix) -> netlist path, from the Liberty header comment."""
     head = text.split("*/", 1)[0]
@@ -883,7 +1289,10 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
     text = Path(lib_path).read_text()
     tabs = liberty.timing_tables(liberty.read(lib_path))
     nets = header_netlists(text)
-    table = cell_table()
+    table = cell_table(extra=nets)
+    drv = re.search(rf"D driven by {DRIVER_CELL} = (\S+)", text.split("*/", 1)[0])
+    if drv:
+        drv = Path(drv.group(1)) if Path(drv.group(1)).is_absolute() else root / drv.group(1)
     jobs_, picks = [], []
     for name, arcs in tabs.items():
         sub = name.removeprefix(PREFIX)
@@ -902,22 +1311,43 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
                       "slew": i1[si] * 1e-9, "loads": [i2[li] * 1e-12],
                       "phases": c.arcs[ai].phases, "related": rel})
         picks.append((name, rel, t, si, li))
-        if c.kind == "latch":
+        if c.kind in ("latch", "ff"):
             # setup of D rising/falling at the first grid point: a D edge that leads the
-            # closing GATE edge by the table's setup is captured, SETUP_MARGIN less is not
-            st = next(a[3] for a in arcs if a[2] == "setup_falling")
+            # closing GATE edge (a flip-flop: the rising CLK edge) by the table's setup is
+            # captured, SETUP_MARGIN less is not
+            st = next(a[3] for a in arcs if a[2] in ("setup_falling", "setup_rising"))
             tries = []
             for key, new in (("rise_constraint", 1), ("fall_constraint", 0)):
                 i1, i2, v = st[key]
                 su = float(v[0][0]) * 1e-9
                 tries += [(new, i1[0] * 1e-9, i2[0] * 1e-9, -su),
                           (new, i1[0] * 1e-9, i2[0] * 1e-9, -su + SETUP_MARGIN)]
-            jobs_.append({**jobs_[-1], "type": "edges", "tries": tries, "cl": float(i2_load(t))})
+            jobs_.append({**jobs_[-1], "type": "edges", "tries": tries, "cl": float(i2_load(t)),
+                          "kind": "ffd" if c.kind == "ff" else ""})
+            if drv:     # the bench the table was measured with (the driver calibrated anew)
+                jobs_[-1].update(driver=str(drv), driven=list(CAL_STATE[c.kind]),
+                                 cal_state=CAL_STATE[c.kind])
             picks.append((name, "setup", st, None, None))
+        if c.kind == "latch":
+            # the first min pulse width: a GATE pulse that long writes, SETUP_MARGIN less does
+            # not (from inv_1 when the table was measured so: an ideal-source table fails here)
+            mp = next(a[3] for a in arcs if a[2] == "min_pulse_width")
+            i1, _, v = mp["rise_constraint"]
+            w0, gs = float(np.ravel(v)[0]) * 1e-9, float(i1[0]) * 1e-9
+            jobs_.append({**jobs_[-1], "type": "mpw_at",
+                          "tries": [(gs, w0), (gs, w0 - SETUP_MARGIN)]})
+            picks.append((name, "mpw", mp, None, None))
     bad = []
     with ProcessPoolExecutor(max_workers=jobs, mp_context=get_context("spawn"),
                              initializer=_worker_init, initargs=(str(build), pdk_root)) as ex:
         for (name, rel, t, si, li), (res, _) in zip(picks, ex.map(_run_job, jobs_)):
+            if rel == "mpw":
+                if not res[0] or res[1]:
+                    bad.append(f"{name} GATE min_pulse_width[0] {w_ns(t):.4g} ns: a pulse that "
+                               f"long {'writes' if res[0] else 'does not write'}, "
+                               f"{SETUP_MARGIN * 1e12:.0f} ps shorter "
+                               f"{'writes' if res[1] else 'does not'}")
+                continue
             if rel == "setup":
                 for k, key in enumerate(("rise_constraint", "fall_constraint")):
                     at, short = res[2 * k], res[2 * k + 1]

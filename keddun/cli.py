@@ -11,7 +11,7 @@ STAGES = {
     "tech": ("tech", "write the lclayout tech file, LEF SITE and tracks from the kit's DRC deck"),
     "cell": ("layout", "lay out one cell from cells/*.sp, run the kit's DRC and LVS, write LEF"),
     "logic": ("logic", "switch-level SNU/DNU flip enumeration on latch netlists"),
-    "lib": ("characterize", "characterise cells with ngspice and write Liberty (typ, slow)"),
+    "lib": ("characterize", "characterise cells with ngspice and write Liberty (typ, slow, fast)"),
     "extract": ("extract", "parasitic extraction of a cell with klayout-pex into an ngspice subckt"),
     "inject": ("inject", "double-exponential charge injection, critical charge per node and pair"),
     "flow": ("flow", "OpenROAD place and route of a block on our platform, with kit DRC/LVS sign-off"),

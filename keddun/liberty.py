@@ -6,6 +6,7 @@ shapes and group layout, so a flow that reads the kit's Liberty reads ours the s
 from __future__ import annotations
 
 import re
+import textwrap
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -68,6 +69,42 @@ def when_expr(state: dict, order: list[str]) -> str:
     return "&".join(p if state[p] else f"!{p}" for p in order if p in state)
 
 
+LIMIT_RULE = ("max_transition (every input pin, and default_max_transition) = the largest slew"
+              " index characterised; max_capacitance (every output pin) = the largest load at"
+              " which every rise/fall transition of every arc stays within max_transition in the"
+              " {ref} corner's tables (linear between load indices), at most the largest load"
+              " index; an input-slew row whose transition exceeds max_transition already at the"
+              " smallest load (a pass-gate output following its input ramp) cannot be helped by"
+              " the load and does not set it")
+
+
+def max_load(transitions, loads, max_tran) -> float:
+    """The largest load (same unit as `loads`) at which every [slew][load] transition table
+    in `transitions` stays within max_tran, linear between load indices, at most loads[-1].
+    Rows already above max_tran at the smallest load are skipped (see LIMIT_RULE)."""
+    best = float(loads[-1])
+    for tab in transitions:
+        for row in np.atleast_2d(np.asarray(tab, dtype=float)):
+            if row[0] > max_tran:
+                continue
+            over = np.nonzero(row > max_tran)[0]
+            if len(over):
+                k = over[0]
+                x0, x1, y0, y1 = loads[k - 1], loads[k], row[k - 1], row[k]
+                best = min(best, x0 + (max_tran - y0) * (x1 - x0) / (y1 - y0))
+    return best
+
+
+def cell_max_load(c, r, g) -> float | None:
+    """max_capacitance of a cell's output pin (pF) from its results r (s, F), or None for a
+    cell without output arcs (tie cells: a static output, no transition to bound)."""
+    if r is None or not c.arcs:
+        return None
+    tabs = [_grid_vals(ar, mark, 1, NS) for ar in (r["arcs"][ai] for ai in range(len(c.arcs)))
+            for mark in "rf" if mark in ar[min(ar)][0]]
+    return max_load(tabs, g["load"], g["slew"][-1])
+
+
 def _templates(w: _W, g: dict) -> dict:
     n, m, k = len(g["slew"]), len(g["load"]), len(g["cslew"])
     names = {"delay": f"TIMING_DELAY_{n}x{m}", "power": f"POWER_{n}x{m}",
@@ -102,7 +139,10 @@ def _templates(w: _W, g: dict) -> dict:
     return names
 
 
-def write_library(name, corner, cells, res, grid, netlists, root, prefix) -> str:
+def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_loads=None,
+                  limits_from="", driver=None) -> str:
+    """Liberty text of one corner. max_loads: {cell: max_capacitance pF} (cell_max_load of
+    the corner named limits_from); a cell missing from it gets the largest load index."""
     from .characterize import cell_width, ROW_H, STEPS_PER_PHASE, STEPS_PER_RAMP
     w = _W()
     root = Path(root)
@@ -127,15 +167,23 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix) -> str
                    " sources - C_load*VDD^2 (rising output), above static power;")
     w.lines.append(" it can be negative on a pass-gate output (charged from D). Leakage: 1 us"
                    " after each state is set, VDD and input sources.")
+    rule = LIMIT_RULE.format(ref=limits_from or corner.name)
+    w.lines += [" " + ln for ln in textwrap.wrap(rule + ".", 96)]
+    from .characterize import DRIVER_CELL
+    if driver:
+        w.lines += [" " + ln for ln in textwrap.wrap(
+            "Timing checks of the latches and flip-flops (setup/hold, recovery/removal, min pulse"
+            f" width): D is driven by {DRIVER_CELL} (the netlist below), its input ramp calibrated"
+            " so that D's 20-80 % transition at the pin is the table index (where inv_1 cannot be"
+            " that fast on the pin, its fastest edge: each cell's comment gives the transitions"
+            " reached); clock and reset pins are ideal ramps.", 96)]
+        w.lines.append(f"   D driven by {DRIVER_CELL} = {_rel(driver, root)}")
+    else:
+        w.lines.append(" Timing checks: every input an ideal ramp (--ideal-inputs).")
     w.lines.append(" Netlists used:")
     for c in cells:
         if c.name in netlists:
-            p = Path(netlists[c.name])
-            try:
-                p = p.resolve().relative_to(root.resolve())
-            except ValueError:
-                pass
-            w.lines.append(f"   {prefix}{c.name}: {p}")
+            w.lines.append(f"   {prefix}{c.name}: {_rel(netlists[c.name], root)}")
     w.lines.append("*/")
     w.open("library", name)
     for k, v, q in [("comment", "Keddun, characterised with ngspice on the kit's PSP models", True),
@@ -167,18 +215,51 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix) -> str
     w.attr("default_operating_conditions", name)
     t = _templates(w, grid)
     for c in cells:
-        width, measured = cell_width(root, c)
-        _cell(w, c, res.get(c.name), grid, t, prefix, width * ROW_H, measured)
+        width, measured = cell_width(root, c, netlists.get(c.name))
+        ml = (max_loads or {}).get(c.name)
+        _cell(w, c, res.get(c.name), grid, t, prefix, width * ROW_H, measured,
+              grid["load"][-1] if ml is None else ml)
     w.close()
     return "\n".join(w.lines) + "\n"
 
 
-def _cell(w, c, r, g, t, prefix, area, measured):
+def _rel(p, root) -> Path:
+    p = Path(p)
+    try:
+        return p.resolve().relative_to(Path(root).resolve())
+    except ValueError:
+        return p
+
+
+def _cal_comment(r, g) -> str | None:
+    """D's 20-80 % transitions (ns, rise/fall) reached from the driver per constraint index,
+    when one of them is not the index (inv_1 cannot drive the pin that fast)."""
+    cal = (r or {}).get("cal")
+    if not cal:
+        return None
+    parts, off = [], False
+    for x in g["cslew"]:
+        hit = [v for (p, fs), v in cal.items() if fs == round(x * 1e6)]
+        if not hit:
+            continue
+        (_, _, tr_r), (_, _, tr_f) = hit[0]
+        off |= max(abs(tr_r * NS - x), abs(tr_f * NS - x)) > 0.05 * x
+        parts.append(f"{x:g}: {tr_r * NS:.3g}/{tr_f * NS:.3g}")
+    if not off:
+        return None
+    return ("D transition at the pin from the driver (index: rise/fall ns; slower than the index"
+            " where the cell's own load holds D back): " + ", ".join(parts))
+
+
+def _cell(w, c, r, g, t, prefix, area, measured, max_cap):
     w.open("cell", prefix + c.name)
     if not measured:
         w.comment("area estimated from the device count: no build/cells LEF yet")
     if c.note:
         w.comment(c.note)
+    note = _cal_comment(r, g)
+    if note:
+        w.comment(note)
     w.attr("area", _f(area))
     # one footprint per function so x1/x2 swap in place (kit: "inv" for every inv_N)
     fp = {"TAP": "tap", "FILL1": "fill", "FILL2": "fill", "FILL4": "fill"}.get(
@@ -207,13 +288,20 @@ def _cell(w, c, r, g, t, prefix, area, measured):
             w.attr("value", _f(np.mean(v) * PW))
             w.attr("when", wh, True)
             w.close()
-    _output_pin(w, c, r, g, t)
+    _output_pin(w, c, r, g, t, max_cap)
     for p in c.inputs:
         _input_pin(w, c, p, r, g, t)
     if c.kind == "latch":
         w.open("latch", "IQ,IQN")
         w.attr("data_in", "D", True)
         w.attr("enable", "GATE", True)
+        w.close()
+    if c.kind == "ff":
+        from .characterize import FF_D, FF_CLK, FF_RB
+        w.open("ff", "IQ,IQN")
+        w.attr("clear", f"!{FF_RB}", True)
+        w.attr("clocked_on", FF_CLK, True)
+        w.attr("next_state", FF_D, True)
         w.close()
     w.close()
 
@@ -223,13 +311,15 @@ def _grid_vals(arc_res, mark, k, scale):
     return [[row[mark][k] * scale for row in arc_res[si]] for si in sorted(arc_res)]
 
 
-def _output_pin(w, c, r, g, t):
+def _output_pin(w, c, r, g, t, max_cap):
     w.open("pin", c.output)
     w.attr("direction", "output")
     if c.kind == "tie":
-        # as the kit's sg13g2_tiehi/tielo
+        # as the kit's sg13g2_tiehi/tielo; a static output: no transition to bound, so the
+        # largest load index characterised
         w.attr("driver_type", "open_drain" if c.function == "1" else "open_source")
         w.attr("function", c.function, True)
+        w.attr("max_capacitance", _f(g["load"][-1]))
         w.close()
         return
     if c.function:
@@ -237,9 +327,11 @@ def _output_pin(w, c, r, g, t):
     if c.three_state:
         w.attr("three_state", c.three_state, True)
     w.attr("min_capacitance", _f(g["load"][0]))
-    w.attr("max_capacitance", _f(g["load"][-1]))
+    w.attr("max_capacitance", _f(max_cap))
     for ai, a in enumerate(c.arcs):
         ar = r["arcs"][ai]
+        # the output edges this arc measures (a flip-flop's clear: only the falling one)
+        marks = [m for m in "rf" if m in ar[min(ar)][0]]
         w.open("timing")
         w.attr("related_pin", a.related, True)
         if a.ttype == "rising_edge":
@@ -248,20 +340,23 @@ def _output_pin(w, c, r, g, t):
         w.attr("timing_type", a.ttype)
         for key, mark, k in (("cell_rise", "r", 0), ("rise_transition", "r", 1),
                              ("cell_fall", "f", 0), ("fall_transition", "f", 1)):
-            w.table(key, t["delay"], g["slew"], g["load"], _grid_vals(ar, mark, k, NS))
+            if mark in marks:
+                w.table(key, t["delay"], g["slew"], g["load"], _grid_vals(ar, mark, k, NS))
         w.close()
         w.open("internal_power")
         w.attr("related_pin", a.related, True)
-        w.table("rise_power", t["power"], g["slew"], g["load"], _grid_vals(ar, "r", 2, PJ))
-        w.table("fall_power", t["power"], g["slew"], g["load"], _grid_vals(ar, "f", 2, PJ))
+        for key, mark in (("rise_power", "r"), ("fall_power", "f")):
+            if mark in marks:
+                w.table(key, t["power"], g["slew"], g["load"], _grid_vals(ar, mark, 2, PJ))
         w.close()
     w.close()
 
 
 def _input_pin(w, c, p, r, g, t):
+    from .characterize import FF_CLK
     w.open("pin", p)
     w.attr("direction", "input")
-    if c.kind == "latch" and p == "GATE":
+    if (c.kind == "latch" and p == "GATE") or (c.kind == "ff" and p == FF_CLK):
         w.attr("clock", "true")
     w.attr("max_transition", _f(g["slew"][-1]))
     rise, fall = r["static"]["caps"].get(p, (None, None))
@@ -283,6 +378,8 @@ def _input_pin(w, c, p, r, g, t):
                 v = np.array(r["constraints"][kind]).reshape(n, n) * NS   # [D slew][GATE slew]
                 w.table(key, t["constraint"], cs, cs, v)
             w.close()
+    if c.kind == "ff":
+        _ff_checks(w, c, p, r, g, t)
     if c.kind == "latch" and p == "GATE":
         w.open("timing")
         w.attr("related_pin", "GATE", True)
@@ -299,6 +396,47 @@ def _input_pin(w, c, p, r, g, t):
                     [float(np.mean(ar[si][0][mark])) * PJ for si in sorted(ar)])
         w.close()
     w.close()
+
+
+def _ff_checks(w, c, p, r, g, t):
+    """A flip-flop input pin's timing checks (tables [constrained slew][CLK slew], ns) and the
+    clock pin's no-output-change power."""
+    from .characterize import FF_D, FF_CLK, FF_RB
+    cs, n, k = g["cslew"], len(g["cslew"]), r["constraints"]
+
+    def grid(key):
+        return np.array(k[key]).reshape(n, n) * NS
+
+    def check(ttype, related, tables):
+        w.open("timing")
+        w.attr("related_pin", related, True)
+        w.attr("timing_type", ttype)
+        for key, vals in tables:
+            if np.ndim(vals) == 2:
+                w.table(key, t["constraint"], cs, cs, vals)
+            else:
+                w.table(key, t["mpw"], g["mpw"], None, vals)
+        w.close()
+
+    if p == FF_D:
+        check("hold_rising", FF_CLK, [("rise_constraint", grid("hold_r")),
+                                      ("fall_constraint", grid("hold_f"))])
+        check("setup_rising", FF_CLK, [("rise_constraint", grid("setup_r")),
+                                       ("fall_constraint", grid("setup_f"))])
+    elif p == FF_RB:
+        check("recovery_rising", FF_CLK, [("rise_constraint", grid("recovery_r"))])
+        check("removal_rising", FF_CLK, [("rise_constraint", grid("removal_r"))])
+        check("min_pulse_width", FF_RB, [("fall_constraint", [x * NS for x in k["mpw_rb"]])])
+    elif p == FF_CLK:
+        check("min_pulse_width", FF_CLK, [("rise_constraint", [x * NS for x in k["mpw_hi"]]),
+                                          ("fall_constraint", [x * NS for x in k["mpw_lo"]])])
+        gi = next(i for i, a in enumerate(c.arcs) if a.related == FF_CLK)
+        ar = r["arcs"][gi]
+        w.open("internal_power")
+        for key, mark in (("rise_power", "pr"), ("fall_power", "pf")):
+            w.table(key, t["passive"], g["slew"], None,
+                    [float(np.mean(ar[si][0][mark])) * PJ for si in sorted(ar)])
+        w.close()
 
 
 # ---------------------------------------------------------------- reading
@@ -415,3 +553,38 @@ def _context(lines: list[str], k: int) -> str:
     tab = next((re.match(r"\s*(\w+)", ln).group(1) for ln in reversed(lines[:k + 1])
                 if re.match(r"\s*\w+\s*\(", ln)), "")
     return " ".join(f"{g} {v}" for g, v in names.items() if v) + f" {tab}"
+
+
+# ---------------------------------------------------------------- pin limits
+def limit_problems(path, ref_path) -> list[str]:
+    """Every pin limit LIMIT_RULE promises, read back: default_max_transition and each input
+    pin's max_transition = the largest slew index, each output pin's max_capacitance = the
+    load that max_load() derives from the transition tables of ref_path (the limiting
+    corner's library), within the 6 printed digits. One message per problem."""
+    lib, ref = read(path), timing_tables(read(ref_path))
+    bad = []
+    tmpl = [g for g in lib.get_groups("lu_table_template") if str(g.args[0]).startswith("TIMING")]
+    if not tmpl:
+        return [f"{path}: no delay template"]
+    slews = np.ravel(tmpl[0].get_array("index_1"))
+    loads = np.ravel(tmpl[0].get_array("index_2"))
+    if lib["default_max_transition"] is None or \
+            abs(float(lib["default_max_transition"]) - slews[-1]) > 1e-6:
+        bad.append(f"library default_max_transition {lib['default_max_transition']}, "
+                   f"want {slews[-1]:g}")
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            where = f"{name} pin {pin.args[0]}"
+            if str(pin["direction"]) == "input":
+                v = pin["max_transition"]
+                if v is None or abs(float(v) - slews[-1]) > 1e-6:
+                    bad.append(f"{where} max_transition {v}, want {slews[-1]:g}")
+                continue
+            v = pin["max_capacitance"]
+            tabs = [t[k][2] for _o, _r, tt, t in ref.get(name, []) for k in
+                    ("rise_transition", "fall_transition") if k in t]
+            want = max_load(tabs, loads, slews[-1]) if tabs else loads[-1]
+            if v is None or abs(float(v) - want) > 1e-5 * want + 1e-6:
+                bad.append(f"{where} max_capacitance {v}, want {want:.6g}")
+    return bad

@@ -55,11 +55,13 @@ def _check_shapes(path):
                     bad.append(f"{name} {rel}->{out} {key} not increasing with load")
         # one D edge is either captured or not: setup + hold (the window in which it is
         # neither, or Q is late) can be no less than minus one bisection step
-        tt = {a[2]: a[3] for a in arcs if a[2] in ("setup_falling", "hold_falling")}
-        for key in ("rise_constraint", "fall_constraint") if len(tt) == 2 else ():
-            win = tt["setup_falling"][key][2] + tt["hold_falling"][key][2]
-            if np.any(win < -0.004):
-                bad.append(f"{name} D {key}: setup + hold {win.min():.4g} ns < 0")
+        # (a latch: to the closing GATE edge; a flip-flop: to the rising CLK edge)
+        for edge in ("falling", "rising"):
+            tt = {a[2]: a[3] for a in arcs if a[2] in (f"setup_{edge}", f"hold_{edge}")}
+            for key in ("rise_constraint", "fall_constraint") if len(tt) == 2 else ():
+                win = tt[f"setup_{edge}"][key][2] + tt[f"hold_{edge}"][key][2]
+                if np.any(win < -0.004):
+                    bad.append(f"{name} D {key}: setup + hold {win.min():.4g} ns < 0")
     return bad
 
 
@@ -99,6 +101,53 @@ def test_opensta_reads_without_warnings(corner):
     # every report met; the last one is the path through hrld_x1 (l1)
     assert "VIOLATED" not in out and out.count("slack (MET)") == 3
     assert "hrld_x1" in out.split("Startpoint")[-1]
+
+
+def test_max_load_rule():
+    loads = [0.001, 0.1, 0.3]
+    # crosses 2.5 halfway between 0.1 and 0.3; a row already above at the smallest load
+    # (pass-gate output following a slow input) is skipped; nothing crossing -> last index
+    assert liberty.max_load([[[0.1, 2.0, 3.0], [2.6, 2.7, 3.5]]], loads, 2.5) == pytest.approx(0.2)
+    assert liberty.max_load([[[0.1, 1.0, 2.0]]], loads, 2.5) == 0.3
+    assert liberty.max_load([[[0.1, 1.0, 2.0]], [[0.1, 3.0, 4.0]]], loads, 2.5) == \
+        pytest.approx(0.001 + 2.4 / 2.9 * 0.099)
+
+
+@pytest.mark.parametrize("corner", list(C.CORNERS))
+def test_pin_limits_follow_the_rule(corner):
+    text = LIBS[corner].read_text()
+    assert "max_capacitance (every output pin)" in text.split("*/")[0]
+    assert liberty.limit_problems(LIBS[corner], LIBS[C.LIMIT_CORNER]) == []
+
+
+def _drop_line(text, cell, pin, attr):
+    i = text.index(f"pin ({pin})", text.index(f"cell ({cell})"))
+    j = text.index(attr, i)
+    return text[:text.rindex("\n", 0, j) + 1] + text[text.index("\n", j) + 1:]
+
+
+def test_pin_limit_check_catches_damage(tmp_path):
+    text = LIBS["typ"].read_text()
+    bad = tmp_path / "bad.lib"
+    # damage 1: inv_1's output without max_capacitance
+    bad.write_text(_drop_line(text, "inv_1", "Y", "max_capacitance"))
+    msgs = liberty.limit_problems(bad, LIBS[C.LIMIT_CORNER])
+    assert len(msgs) == 1 and msgs[0].startswith("inv_1 pin Y max_capacitance None")
+    # damage 2: hrld_x1's D without max_transition
+    bad.write_text(_drop_line(text, "hrld_x1", "D", "max_transition"))
+    msgs = liberty.limit_problems(bad, LIBS[C.LIMIT_CORNER])
+    assert len(msgs) == 1 and msgs[0].startswith("hrld_x1 pin D max_transition None")
+    # damage 3: maj3_x1's max_capacitance beyond what its slow transitions allow
+    i = text.index("max_capacitance", text.index("cell (maj3_x1)"))
+    e = text.index(";", i)
+    bad.write_text(text[:i] + "max_capacitance : 0.5" + text[e:])
+    msgs = liberty.limit_problems(bad, LIBS[C.LIMIT_CORNER])
+    assert len(msgs) == 1 and msgs[0].startswith("maj3_x1 pin Y max_capacitance 0.5")
+    # damage 4: no library default_max_transition
+    i = text.index("  default_max_transition")
+    bad.write_text(text[:i] + text[text.index("\n", i) + 1:])
+    assert liberty.limit_problems(bad, LIBS[C.LIMIT_CORNER])[0].startswith(
+        "library default_max_transition None")
 
 
 def test_opensta_check_catches_damage(tmp_path):
@@ -153,6 +202,32 @@ def test_resimulation_catches_wrong_setup(tmp_path, key, dt):
     bad.write_text(_shift_setup(LIBS["typ"].read_text(), "hrld_x1", key, dt))
     msgs = C.recheck(bad, "typ", ROOT, tmp_path / "build", jobs=2, cells={"hrld_x1"})
     assert len(msgs) == 1 and msgs[0].startswith(f"hrld_x1 D setup {key}")
+
+
+def test_liberty_says_how_inputs_were_driven():
+    for co in C.CORNERS:
+        head = LIBS[co].read_text().split("*/")[0]
+        assert f"D driven by {C.DRIVER_CELL} = build/cells/inv_1/inv_1.pex.spice" in head
+
+
+# hrld_x1's first GATE min pulse width at typ as the Liberty had it before issue 17, from an
+# ideal source on D (lib/ at main 3cfd196): D driven by inv_1, a pulse this short must fail
+IDEAL_SOURCE_MPW = 0.212
+
+
+def test_resimulation_catches_an_ideal_source_mpw(tmp_path):
+    # damage (issue 17): hrld_x1's mpw as an ideal source on D measures it; the re-check
+    # drives D through inv_1, as the table claims, and the latch does not write
+    text = LIBS["typ"].read_text()
+    i = text.index("min_pulse_width", text.index("cell (hrld_x1)"))
+    k = text.index('"', text.index("values", i))
+    e = text.index(",", k)
+    assert float(text[k + 1:e]) > IDEAL_SOURCE_MPW + 0.1
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:k + 1] + f"{IDEAL_SOURCE_MPW:g}" + text[e:])
+    msgs = C.recheck(bad, "typ", ROOT, tmp_path / "build", jobs=2, cells={"hrld_x1"})
+    assert len(msgs) == 1 and msgs[0].startswith("hrld_x1 GATE min_pulse_width[0] 0.212 ns: "
+                                                 "a pulse that long does not write")
 
 
 def _run(tmp_path, *extra):
@@ -223,3 +298,116 @@ def test_compare_from_the_command_line(tmp_path):
     r = subprocess.run(args + ["--out", str(tmp_path / "b"), "--compare", str(tmp_path / "a")],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0 and "0 difference(s)" in r.stderr
+
+
+# ---------------------------------------------------------------- flip-flop Liberty
+# tests/cases/char_dffr.sp: our own static master-slave DFF with active-low reset, with the
+# pins of the library's dffr (D CLK RESET_B Q), standing in for cells/dffr.sp; the catalog
+# family is given here the way the flip-flop cells declare it (kind "ff")
+FF_NET = CASES / "char_dffr.sp"
+
+
+@pytest.fixture(scope="module")
+def ff_lib(tmp_path_factory):
+    from keddun import catalog
+    mp = pytest.MonkeyPatch()
+    if "dffr" not in catalog.FAMILIES:
+        mp.setitem(catalog.FAMILIES, "dffr", catalog.Family("ff", ("D", "CLK", "RESET_B"), "Q"))
+    d = tmp_path_factory.mktemp("ff")
+    rc = C.main(["--cells", "dffr_x1", "--netlist", f"dffr_x1={FF_NET}", "--corner", "typ",
+                 "--grid", "2", "--cgrid", "2", "--jobs", "2", "--out", str(d / "lib"),
+                 "--build", str(d / "build")])
+    assert rc == 0
+    yield d / "lib" / f"{C.LIB_NAME['typ']}.lib", d / "build"
+    mp.undo()
+
+
+def _ff_problems(path):
+    """the flip-flop groups STA needs, and each check pair's window (setup + hold, recovery +
+    removal: one edge is captured or not, so no less than minus one search step)."""
+    lib = liberty.read(path)
+    cell = lib.get_group("cell", "dffr_x1")
+    bad = []
+    ff = cell.get_groups("ff")
+    if not ff or str(ff[0]["clocked_on"]).strip('"') != "CLK" or \
+            str(ff[0]["clear"]).strip('"') != "!RESET_B" or \
+            str(ff[0]["next_state"]).strip('"') != "D":
+        bad.append("ff group")
+    arcs = liberty.timing_tables(lib)["dffr_x1"]
+    got = {(o, r, tt) for o, r, tt, _ in arcs}
+    for want in [("Q", "CLK", "rising_edge"), ("Q", "RESET_B", "clear"),
+                 ("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising"),
+                 ("RESET_B", "CLK", "recovery_rising"), ("RESET_B", "CLK", "removal_rising"),
+                 ("CLK", "CLK", "min_pulse_width"), ("RESET_B", "RESET_B", "min_pulse_width")]:
+        if want not in got:
+            bad.append(f"missing {want}")
+    tt = {(o, a[2]): a[3] for a in arcs for o in [a[0]]}
+    for pin, a, b, keys in (("D", "setup_rising", "hold_rising", ("rise_constraint", "fall_constraint")),
+                            ("RESET_B", "recovery_rising", "removal_rising", ("rise_constraint",))):
+        for key in keys if (pin, a) in tt and (pin, b) in tt else ():
+            win = tt[(pin, a)][key][2] + tt[(pin, b)][key][2]
+            if np.any(win < -0.004):
+                bad.append(f"{pin} {a} + {b} {key} {win.min():.4g} ns < 0")
+    clr = next((t for o, r, ty, t in arcs if ty == "clear"), {})
+    if "cell_fall" not in clr or "cell_rise" in clr:
+        bad.append("clear arc: cell_fall only")
+    return bad
+
+
+def test_ff_liberty_groups_and_windows(ff_lib, tmp_path):
+    path, _ = ff_lib
+    assert _ff_problems(path) == []
+    text = path.read_text()
+    # damage 1: the ff group loses its clear
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace('clear : "!RESET_B";', ""))
+    assert _ff_problems(bad) == ["ff group"]
+    # damage 2: removal written with the wrong sign where recovery + removal is ~0
+    i = text.index("removal_rising")
+    k = text.index('"', text.index("values", i))
+    e = text.index(",", k)
+    v = float(text[k + 1:e])
+    bad.write_text(text[:k + 1] + f"{-abs(v) - 0.05:.6g}" + text[e:])
+    assert any(m.startswith("RESET_B recovery_rising + removal_rising") for m in _ff_problems(bad))
+
+
+def test_ff_resimulation_and_damaged_setup(ff_lib, tmp_path):
+    path, build = ff_lib
+    from keddun import catalog
+    with pytest.MonkeyPatch.context() as mp:
+        if "dffr" not in catalog.FAMILIES:
+            mp.setitem(catalog.FAMILIES, "dffr",
+                       catalog.Family("ff", ("D", "CLK", "RESET_B"), "Q"))
+        assert C.recheck(path, "typ", ROOT, build, jobs=2) == []
+        text = path.read_text()
+        for key, dt in (("rise_constraint", 0.03), ("fall_constraint", -0.03)):
+            i = text.index("setup_rising")
+            k = text.index('"', text.index("values", text.index(key, i)))
+            e = text.index(",", k)
+            bad = tmp_path / f"bad_{key}.lib"
+            bad.write_text(text[:k + 1] + f"{float(text[k + 1:e]) + dt:.6g}" + text[e:])
+            msgs = C.recheck(bad, "typ", ROOT, build, jobs=2)
+            assert len(msgs) == 1 and msgs[0].startswith(f"dffr_x1 D setup {key}"), msgs
+
+
+def _ff_sta(path):
+    out = liberty.sta_check([path], CASES / "char_ff_sta.tcl")
+    return [w for w in ("library setup time", "library hold time", "library recovery time",
+                        "library removal time") if w not in out] + \
+        ([] if out.count("slack (MET)") == 4 and "VIOLATED" not in out else ["slacks"])
+
+
+def test_ff_opensta_times_every_check(ff_lib, tmp_path):
+    path, _ = ff_lib
+    assert _ff_sta(path) == []
+    # damage 1: without its ff group Q's function names an unknown port
+    text = path.read_text()
+    i = text.index("    ff (IQ,IQN) {")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:i] + text[text.index("}\n", i) + 2:])
+    with pytest.raises(KeddunError, match="unknown port IQ"):
+        _ff_sta(bad)
+    # damage 2: D's setup/hold tied to RESET_B instead of CLK: no register-to-register check
+    bad.write_text(text.replace('related_pin : "CLK";\n        timing_type : setup_rising',
+                                'related_pin : "RESET_B";\n        timing_type : setup_rising'))
+    assert bad.read_text() != text and "slacks" in _ff_sta(bad)
