@@ -360,11 +360,11 @@ def _deck(job) -> str:
 # the data pin D driven by our inv_1 (extracted when characterising extracted netlists), not
 # by an ideal source: an ideal source on hrld's D hid a write failure (the ring drags D). The
 # driver's own input ramp is calibrated per corner, slew index and edge direction on the
-# cell's own deck (D toggling while the cell is transparent) so that the 20-80 % transition
-# AT THE PIN is the table's index, and every D edge is moved earlier by the driver's delay so
-# that the pin's 50 % point falls where the bench wants it. Where inv_1 on D cannot be as
-# fast as an index (hrld_x1: the ring holds D's rise to 1.3 ns), its fastest edge is used (a
-# step on its input): the table then holds what the cell does from inv_1, at a slower D.
+# cell's own deck (D toggling while the cell is closed, CAL_STATE) so that the 20-80 %
+# transition AT THE PIN is the table's index, and every D edge is moved earlier by the
+# driver's delay so that the pin's 50 % point falls where the bench wants it. Where inv_1 on
+# D cannot be as fast as an index (the fastest, 18.6 ps), its fastest edge is used (a step on
+# its input) and the cell's Liberty comment gives the transitions reached.
 # Clock and reset pins stay ideal ramps: a pulse of a slow slew cannot be made by slowing a
 # driver's input (its ramps would overlap before the pin crosses), and those pins are single
 # gate loads that a clock buffer drives at the index slew.
@@ -1024,9 +1024,11 @@ def _run_job(job):
 
 
 # ---------------------------------------------------------------- driver
-# the state of the other pins while a driven pin's edge is calibrated: the pin's heaviest
-# ordinary load (a latch's D while transparent, a flip-flop's D while the master is)
-CAL_STATE = {"latch": {"D": {"GATE": 1}}, "ff": {FF_D: {FF_CLK: 0, FF_RB: 1}}}
+# the state of the other pins while D's driver is calibrated: the cell closed (a latch's GATE
+# low, a flip-flop's master closed), so D is the pin's own passive load. Open, the ring fights
+# the driver (hrld_x1 at slow holds D from ever crossing 80 % within the window); the benches
+# then show that fight at D as it is, from a driver that is what the index says on the pin.
+CAL_STATE = {"latch": {"D": {"GATE": 0}}, "ff": {FF_D: {FF_CLK: 1, FF_RB: 1}}}
 
 
 def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path,
