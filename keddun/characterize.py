@@ -372,6 +372,12 @@ DRIVER = "kdrv_inv_1"
 DRIVER_CELL = "inv_1"
 CAL_TOL = 0.02          # the pin's transition within 2 % of the index (or inv_1's fastest)
 CAL_MIN_RAMP = 1e-12    # "a step" on the driver's input
+# ...and never slower than the index's own ramp: inv_1 sharpens an edge, so a 2.5 ns D would
+# need a ~55 ns ramp on its input, a regime no real net has, in which the open ring's fight
+# moves D's 50 % point by tens of ns (dice_x1 fast: setup 27.6 ns, setup + hold -1.2 ns).
+# Where inv_1 from an input as slow as the index is still faster at D than the index (the
+# slow indices), the table holds that faster D, and the cell comment says so.
+CAL_MAX_RAMP = 1.0
 _DRIVER_CACHE: dict = {}
 
 
@@ -463,8 +469,20 @@ def job_calibrate(job):
     every slew the cell's timing-check benches use (once per cell and corner)."""
     _ensure_deck(job)
     _check_tol(job)
-    return {(p, round(sl * 1e15)): _calibrate(job, p, sl)
-            for p in job["driven"] for sl in job["cal_slews"]}
+    out = {}
+    for p in job["driven"]:
+        step = None       # the result of a step on the driver's input, once one was needed
+        for sl in sorted(job["cal_slews"], reverse=True):
+            if step and all(tr > sl for _, _, tr in step):
+                # inv_1's fastest edge is slower than a larger index already: the same edge
+                # (same runs, so not simulated again)
+                out[(p, round(sl * 1e15))] = step
+                continue
+            r = _calibrate(job, p, sl)
+            out[(p, round(sl * 1e15))] = r
+            if all(ramp <= CAL_MIN_RAMP for ramp, _, _ in r):
+                step = r
+    return out
 
 
 def _cal_run(job, pin, r_up, r_dn, slew):
@@ -500,6 +518,7 @@ def _calibrate(job, pin, slew):
     affinely, so a bracket (one ramp too fast, one too slow) is narrowed by secant steps that
     stay inside it; CAL_MIN_RAMP (a step) when even that is slower than the index."""
     ramps = [slew / 0.6, slew / 0.6]
+    cap = slew / 0.6 * CAL_MAX_RAMP
     lo, hi = [None, None], [None, None]       # (ramp, transition) below / above the index
     done = [None, None]
     for _ in range(16):
@@ -509,7 +528,8 @@ def _calibrate(job, pin, slew):
                 continue
             tr, delay = got[k]
             r = ramps[k]
-            if abs(tr - slew) <= CAL_TOL * slew or (tr > slew and r <= CAL_MIN_RAMP):
+            if abs(tr - slew) <= CAL_TOL * slew or (tr > slew and r <= CAL_MIN_RAMP) or \
+                    (tr < slew and r >= cap * (1 - 1e-9)):
                 done[k] = (r, delay, tr)
                 continue
             if tr > slew:
@@ -525,7 +545,7 @@ def _calibrate(job, pin, slew):
                 nxt = CAL_MIN_RAMP          # can a step on the input be fast enough?
             else:
                 nxt = min(r * max(slew / tr, 1.5), 20 * r)
-            ramps[k] = nxt
+            ramps[k] = min(nxt, cap)
         if all(done):
             return done
     raise KeddunError(f"{job['subckt']} {job['corner']}: no {DRIVER_CELL} input ramp gives "

@@ -73,19 +73,21 @@ LIMIT_RULE = ("max_transition (every input pin, and default_max_transition) = th
               " index characterised; max_capacitance (every output pin) = the largest load at"
               " which every rise/fall transition of every arc stays within max_transition in the"
               " {ref} corner's tables (linear between load indices), at most the largest load"
-              " index; an input-slew row whose transition exceeds max_transition already at the"
-              " smallest load (a pass-gate output following its input ramp) cannot be helped by"
-              " the load and does not set it")
+              " index; an input-slew row whose transition at the smallest load is already above"
+              " max_transition or at least 90 % of the input's own (the output follows its"
+              " input through a pass gate: the input sets it, not the load) does not set it")
+FOLLOWS = 0.9      # see LIMIT_RULE
 
 
-def max_load(transitions, loads, max_tran) -> float:
+def max_load(transitions, loads, max_tran, slews=None) -> float:
     """The largest load (same unit as `loads`) at which every [slew][load] transition table
     in `transitions` stays within max_tran, linear between load indices, at most loads[-1].
-    Rows already above max_tran at the smallest load are skipped (see LIMIT_RULE)."""
+    Rows the input sets rather than the load are skipped (LIMIT_RULE; slews: the row
+    index values, same unit)."""
     best = float(loads[-1])
     for tab in transitions:
-        for row in np.atleast_2d(np.asarray(tab, dtype=float)):
-            if row[0] > max_tran:
+        for i, row in enumerate(np.atleast_2d(np.asarray(tab, dtype=float))):
+            if row[0] > max_tran or (slews is not None and row[0] >= FOLLOWS * slews[i]):
                 continue
             over = np.nonzero(row > max_tran)[0]
             if len(over):
@@ -102,7 +104,7 @@ def cell_max_load(c, r, g) -> float | None:
         return None
     tabs = [_grid_vals(ar, mark, 1, NS) for ar in (r["arcs"][ai] for ai in range(len(c.arcs)))
             for mark in "rf" if mark in ar[min(ar)][0]]
-    return max_load(tabs, g["load"], g["slew"][-1])
+    return max_load(tabs, g["load"], g["slew"][-1], g["slew"])
 
 
 def _templates(w: _W, g: dict) -> dict:
@@ -174,12 +176,14 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
         w.lines += [" " + ln for ln in textwrap.wrap(
             "Timing checks of the latches and flip-flops (setup/hold, recovery/removal, min pulse"
             f" width): D is driven by {DRIVER_CELL} (the netlist below), its input ramp calibrated"
-            " so that D's 20-80 % transition at the pin is the table index (where inv_1 cannot be"
-            " that fast on the pin, its fastest edge: each cell's comment gives the transitions"
-            " reached); clock and reset pins are ideal ramps.", 96)]
+            " with the cell closed so that D's 20-80 % transition at the pin is the table index;"
+            " where inv_1 cannot be that fast on the pin its fastest edge is used, and its input"
+            " ramp is never slower than the index's own (each cell's comment gives the"
+            " transitions reached where they are not the index); clock and reset pins are ideal"
+            " ramps.", 96)]
         w.lines.append(f"   D driven by {DRIVER_CELL} = {_rel(driver, root)}")
     else:
-        w.lines.append(" Timing checks: every input an ideal ramp (--ideal-inputs).")
+        w.lines.append(" Timing checks (latches, flip-flops): every input an ideal ramp.")
     w.lines.append(" Netlists used:")
     for c in cells:
         if c.name in netlists:
@@ -247,8 +251,9 @@ def _cal_comment(r, g) -> str | None:
         parts.append(f"{x:g}: {tr_r * NS:.3g}/{tr_f * NS:.3g}")
     if not off:
         return None
-    return ("D transition at the pin from the driver (index: rise/fall ns; slower than the index"
-            " where the cell's own load holds D back): " + ", ".join(parts))
+    return ("D transition at the pin from the driver, index: rise/fall ns (slower than the index:"
+            " inv_1's fastest edge on this pin; faster: inv_1 from an input as slow as the"
+            " index): " + ", ".join(parts))
 
 
 def _cell(w, c, r, g, t, prefix, area, measured, max_cap):
@@ -584,7 +589,9 @@ def limit_problems(path, ref_path) -> list[str]:
             v = pin["max_capacitance"]
             tabs = [t[k][2] for _o, _r, tt, t in ref.get(name, []) for k in
                     ("rise_transition", "fall_transition") if k in t]
-            want = max_load(tabs, loads, slews[-1]) if tabs else loads[-1]
-            if v is None or abs(float(v) - want) > 1e-5 * want + 1e-6:
+            want = max_load(tabs, loads, slews[-1], slews) if tabs else loads[-1]
+            # the tables are printed to 6 digits; a crossing between two far load indices
+            # amplifies that (rfc_x1 on a 2-point grid: 0.08 %)
+            if v is None or abs(float(v) - want) > 1e-3 * want + 1e-6:
                 bad.append(f"{where} max_capacitance {v}, want {want:.6g}")
     return bad

@@ -111,6 +111,11 @@ def test_max_load_rule():
     assert liberty.max_load([[[0.1, 1.0, 2.0]]], loads, 2.5) == 0.3
     assert liberty.max_load([[[0.1, 1.0, 2.0]], [[0.1, 3.0, 4.0]]], loads, 2.5) == \
         pytest.approx(0.001 + 2.4 / 2.9 * 0.099)
+    # with the row indices: a row whose output follows a 2.4 ns input (2.3 ns at the smallest
+    # load, a pass gate) is the input's doing and does not set it; without them it would
+    rows = [[0.1, 1.0, 2.0], [2.3, 2.6, 3.0]]
+    assert liberty.max_load([rows], loads, 2.5, [0.02, 2.4]) == 0.3
+    assert liberty.max_load([rows], loads, 2.5) == pytest.approx(0.001 + 0.2 / 0.3 * 0.099)
 
 
 @pytest.mark.parametrize("corner", list(C.CORNERS))
