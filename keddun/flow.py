@@ -323,15 +323,15 @@ def via_access(name: str, lef_text: str) -> list[str]:
     return bad
 
 
-def rail_keepout(name: str, lef_text: str, height: float = ROW_H) -> list[str]:
+def rail_keepout(name: str, lef_text: str, height: float = ROW_H, keepout: float = RAIL_KEEPOUT) -> list[str]:
     """Rectangles of a macro (pins and OBS) on a metal above Metal1 that reach within RAIL_KEEPOUT
     of a rail's centre line (y = 0 and y = height): a strap PDN's via stack dropped there would
     short or crowd the cell. Empty: every stack position on the rails is free."""
     bad = []
     for lay, (x0, y0, x1, y1) in _rects(lef_text.splitlines()):
-        if lay in UPPER_METALS and (y0 < RAIL_KEEPOUT - 1e-6 or y1 > height - RAIL_KEEPOUT + 1e-6):
+        if lay in UPPER_METALS and (y0 < keepout - 1e-6 or y1 > height - keepout + 1e-6):
             bad.append(f"{name}: {lay} RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} within "
-                       f"{RAIL_KEEPOUT:.2f} um of a rail's centre")
+                       f"{keepout:.2f} um of a rail's centre")
     return bad
 
 

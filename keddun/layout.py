@@ -20,6 +20,7 @@ import json
 import os
 import sys
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -51,7 +52,23 @@ POWER = ("VDD", "VSS")
 # pads as tall as the 0.40 um rail) anywhere on a rail; a cell's Metal2 0.055-0.32 um from the
 # centre gave kit-DRC errors and a stack on a dice_x1 Metal2 shorted a storage node to VDD.
 RAIL_KEEPOUT = 500
+# A cell whose over-the-cell nets need more Metal4 tracks than fit outside that keep-out (10 at
+# the minimum pitch) is drawn again with this one (11 tracks): its metal then still clears a
+# vertically abutted cell's (M2.b/M3.b/M4.b across the shared rail), but a strap stack may not
+# land on its rails, and flow.merge_lef refuses it in a strap-PDN block (UNMET.md rail-keepout)
+RAIL_KEEPOUT_TIGHT = 250
 UPPER_METALS = ("Metal2", "Metal3", "Metal4")
+
+
+@contextmanager
+def keepout(nm: int):
+    """Draw with another rail keep-out (module-wide: every router function reads it)."""
+    global RAIL_KEEPOUT
+    old, RAIL_KEEPOUT = RAIL_KEEPOUT, nm
+    try:
+        yield
+    finally:
+        RAIL_KEEPOUT = old
 
 
 def in_keepout(layer: str, bx) -> bool:
@@ -1647,19 +1664,33 @@ def make(name: str, netlist: Path | None, R: Rules) -> tuple[Built, str | None]:
             raise KeddunError(f"{name}: port {p} missing (cells use VDD/VSS)")
     nets = {n for t in sub.mos for n in (t.d, t.g, t.s)} - set(POWER)
     if len(nets) > PART_NETS:
-        b = build_partitioned(name, sub.ports, sub.mos, R)
+        b = _partitioned_or_tight(name, sub, R)
     else:
         try:
             b = build(name, sub.ports, sub.mos, R)
         except RoutingError:
-            b = build_partitioned(name, sub.ports, sub.mos, R)
+            b = _partitioned_or_tight(name, sub, R)
     return b, _spice_for_lvs(sub)
 
 
+def _partitioned_or_tight(name, sub, R: Rules) -> Built:
+    try:
+        return build_partitioned(name, sub.ports, sub.mos, R)
+    except RoutingError as e:
+        if "Metal4 tracks exhausted" not in str(e):
+            raise
+    print(f"keddun cell: {name}: over-the-cell tracks exhausted outside the "
+          f"{RAIL_KEEPOUT / 1000:.2f} um rail keep-out; drawn with {RAIL_KEEPOUT_TIGHT / 1000:.2f} um",
+          file=sys.stderr)
+    with keepout(RAIL_KEEPOUT_TIGHT):
+        return build_partitioned(name, sub.ports, sub.mos, R)
+
+
 # above this many signal nets (internal series nodes included) one channel is not tried: the
-# flat cells that route (tmr 19, rfc 18) are below it, the HRLD latches (22, 28) above, and a
-# flat attempt that fails costs ~75 s before the partitioned layout starts
-PART_NETS = 20
+# latches with input/output stages that route flat (tmr 21, rfc 22 nets: 17.76 / 23.04 um flat
+# against 47.52 / 35.52 um in pieces) are at or below it, the HRLD latches (26, 30) and the
+# flip-flops (49) above, and a flat attempt that fails costs ~75 s before the pieces start
+PART_NETS = 22
 
 
 def _spice_for_lvs(sub) -> str:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from keddun import KeddunError, flow
+from keddun import KeddunError, flow, layout
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "build/cells"
@@ -269,11 +269,26 @@ def _obs_into_keepout(text):
     return text.replace(obs, obs.replace(m.group(0), moved, 1), 1)
 
 
+def _tight_keepout_cells() -> set[str]:
+    """Cells that UNMET.md's rail-keepout row names: drawn with layout.RAIL_KEEPOUT_TIGHT."""
+    from keddun import unmet
+    row = next((r for r in unmet.read(ROOT / "UNMET.md") if r.id == "rail-keepout"), None)
+    return set(re.findall(r"\b[a-z][a-z0-9]*_x\d\b", row.measured)) if row else set()
+
+
 def test_every_cell_lef_keeps_the_rail_keepout():
-    lefs = sorted(CELLS.glob("*/*.lef"))
+    lefs = sorted(p for p in CELLS.glob("*/*.lef") if p.stem == p.parent.name)
     assert len(lefs) >= 20, "build the cells first (make cells)"
+    tight = _tight_keepout_cells()
     for lef in lefs:
-        assert flow.rail_keepout(lef.stem, lef.read_text()) == [], lef.stem
+        text = lef.read_text()
+        if lef.stem in tight:
+            # an unmet figure, not a waiver: the cell must still clear the tight keep-out, and
+            # the row goes stale (this fails) the day the cell meets the full one
+            assert flow.rail_keepout(lef.stem, text, keepout=layout.RAIL_KEEPOUT_TIGHT / 1000) == [], lef.stem
+            assert flow.rail_keepout(lef.stem, text), f"{lef.stem} meets the keep-out: drop it from UNMET.md"
+        else:
+            assert flow.rail_keepout(lef.stem, text) == [], lef.stem
     # damaged: a Metal2 OBS rectangle of dice_x1 moved to 0.30 um above the VSS rail's centre
     bad = flow.rail_keepout("dice_x1", _obs_into_keepout((CELLS / "dice_x1/dice_x1.lef").read_text()))
     assert len(bad) == 1 and "Metal2" in bad[0], bad

@@ -30,3 +30,4 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | q-buffer | #17 | Q driven by an output stage, never a storage node | every latch | hrld Q is a storage node | `keddun logic --all` |
 | dnu-30fc | #17 | hrld_x1 all-pair DNU ceiling on its extracted netlist, both stored values | >= 30 fC typ, >= 20 fC slow | 19.2 fC typ / 16.0 fC slow (issue's measurement, weakest pair I2+I6) | `keddun inject hrld_x1 --pairs all --corner all` |
 | dnu-x2 | #17 | hrld_x2 DNU ceiling never below hrld_x1's | x2 >= x1 | 17.9 / 14.0 fC against 19.2 / 16.0 fC | `keddun inject hrld_x2 --pairs all --corner all` |
+| rail-keepout | #16 | no metal above Metal1 within 0.50 um of a rail's centre (strap via stacks land anywhere) | every cell | dffr_x1, dffr_x2 drawn with a 0.25 um keep-out (their pieces need 11 over-the-cell Metal4 tracks, 10 fit outside 0.50 um); flow.merge_lef refuses them under a strap PDN | `keddun cell dffr_x1` |
