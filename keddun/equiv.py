@@ -1,7 +1,7 @@
 """Circuit vs model: ngspice on a cell netlist and the Verilog model, same vectors, same answers.
 
 The user's check: "ngspice on a netlist with parasitics matches the Verilog model at a typical
-and a slow corner". A random walk flips one input per period (so a latch never sees D and
+and a slow corner"; the library's fast corner (spice.CORNERS) is checked the same way. A random walk flips one input per period (so a latch never sees D and
 GATE move together, which would be a race in both worlds), CLK/NCK move as a pair as they do
 in the latch. Each period the output is sampled just before the next change and read as 1
 above 0.8 VDD, 0 below 0.2 VDD, else X; X never matches.

@@ -12,8 +12,9 @@ import argparse
 import os
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from . import KeddunError
@@ -22,11 +23,17 @@ from .catalog import PHYSICAL, all_cells, netlist_cells
 PY = sys.executable
 
 
-def sh(cmd, log: Path, env=None) -> bool:
+def sh(cmd, log: Path, env=None) -> tuple[bool, float]:
+    """Run cmd with its output in log; (exit 0, CPU seconds user+sys of cmd and the children it
+    waited for). The CPU figure is the one to compare between runs on a loaded machine: wall time
+    also counts what other work took from our cores."""
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as f:
-        r = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env)
-    return r.returncode == 0
+        p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, env=env)
+        # wait4 gives this child's own rusage; RUSAGE_CHILDREN would mix the stages running beside it
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    return p.returncode == 0, ru.ru_utime + ru.ru_stime
 
 
 def verdicts_built(cells) -> tuple[bool, str]:
@@ -49,6 +56,37 @@ def verdicts(cells, kind: str) -> tuple[bool, str]:
     return not bad, f"{n}/{len(cells)} clean" + (f"; {'; '.join(bad)}" if bad else "")
 
 
+# Sign-off stages that take minutes, longest first: the scheduler starts them in this order so the
+# long ones never wait behind short ones (seconds measured on 2 cores, CI log of 16 Dec 2026).
+COST = {"6 Liberty every corner regenerated = lib/": 2526, "9 tests + damaged copies": 687,
+        "5 OpenROAD block + DRC/LVS": 559, "8 inject hrld_x1 28 pairs": 198, "4 ngspice vs Verilog": 178,
+        "6 Liberty checks + re-sim": 35}
+
+
+def schedule(stages, jobs: int, run_stage) -> None:
+    """Run stages [(name, fn, after)] at most `jobs` at a time, each once every stage named in its
+    `after` has finished (pass or fail: a failed stage never hides the verdict of another); among
+    the ready ones the costliest starts first. Many stages are one process on one core (KLayout,
+    the inject check, XOR, logic): beside a two-core stage they fill the core it leaves idle."""
+    names = {n for n, _, _ in stages}
+    pending = sorted(stages, key=lambda s: -COST.get(s[0], 0))
+    done, running = set(), {}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        while pending or running:
+            for st in list(pending):
+                if len(running) >= max(1, jobs):
+                    break
+                if all(d in done or d not in names for d in st[2]):
+                    pending.remove(st)
+                    running[ex.submit(run_stage, st[0], st[1])] = st[0]
+            if not running:
+                raise KeddunError(f"sign-off stages wait on each other: {[s[0] for s in pending]}")
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for fut in finished:
+                done.add(running.pop(fut))
+                fut.result()
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="sign-off: every stage of the user's check, one summary")
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
@@ -57,24 +95,26 @@ def main(argv=None) -> int:
     logs = Path("build/signoff")
     cells = all_cells("cells")
     logic_cells = [c for c in cells if c not in PHYSICAL]
-    results = []
+    results = {}
+    lock = threading.Lock()
 
-    def stage(name, fn):
-        if a.only and name not in a.only.split(","):
-            return
+    def run_stage(name, fn):
         t0 = time.time()
-        print(f"signoff: stage {name} ...", file=sys.stderr)
+        with lock:
+            print(f"signoff: stage {name} ...", file=sys.stderr, flush=True)
         try:
             ok, detail = fn()
-        except (KeddunError, OSError, subprocess.SubprocessError) as e:
-            ok, detail = False, f"error: {e}"
-        results.append((name, ok, time.time() - t0, detail))
-        print(f"signoff: stage {name}: {'PASS' if ok else 'FAIL'} ({time.time() - t0:.0f} s) {detail}",
-              file=sys.stderr)
+        except Exception as e:      # a stage that crashes is a FAIL in the table, never a lost row
+            ok, detail = False, f"error: {type(e).__name__}: {e}"
+        dt = time.time() - t0
+        with lock:
+            results[name] = (ok, dt, detail)
+            print(f"signoff: stage {name}: {'PASS' if ok else 'FAIL'} ({dt:.0f} s) {detail}",
+                  file=sys.stderr, flush=True)
 
     def run(name, cmd):
-        ok = sh(cmd, logs / f"{name}.log")
-        return ok, f"log build/signoff/{name}.log"
+        ok, cpu = sh(cmd, logs / f"{name}.log")
+        return ok, f"log build/signoff/{name}.log, cpu {cpu:.0f} s"
 
     def drc_abut():
         f = Path("build/drc_lib/abutment.txt")
@@ -87,39 +127,56 @@ def main(argv=None) -> int:
         return not miss, f"{len(logic_cells) - len(miss)}/{len(logic_cells)} extracted by make" + (
             f"; missing: {' '.join(miss)}" if miss else "")
 
-    stage("1 cells built by make", lambda: verdicts_built(cells))
-    stage("1 LEF = lef/keddun_tall.lef", lambda: run("lef", [PY, "-m", "keddun.views", "--check-lef",
-                                                           "lef/keddun_tall.lef"]))
-    stage("2 kit DRC per cell", lambda: verdicts(cells, "drc"))
-    stage("2 kit DRC abutment", drc_abut)
-    stage("3 kit LVS per cell", lambda: verdicts(cells, "lvs"))
-    stage("4 extraction (kpex CC)", extracted)
-    stage("4 ngspice vs Verilog", lambda: run("equiv", [PY, "-m", "pytest", "-q", "-n", str(a.jobs),
-                                                         "-p", "no:cacheprovider", "tests/test_equiv.py"]))
-    stage("5 OpenROAD block + DRC/LVS", lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]))
-    # both corners regenerated whole on the fresh extraction (16 min on 2 cores) and compared
-    # with the committed files; stage 6's tests re-simulate one arc and one setup per cell
-    stage("6 Liberty typ + slow regenerated = lib/", lambda: run("lib_fresh", [
-        PY, "-m", "keddun.characterize", "--extracted", "--jobs", str(a.jobs),
-        "--out", "build/lib_fresh", "--compare", "lib"]))
-    stage("6 Liberty checks + re-sim", lambda: run("lib", [PY, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                                                        "tests/test_characterize.py"]))
-    stage("7 XOR vs kit cells", lambda: run("xor", [PY, "-m", "keddun.xor",
-                                                   *[str(p) for p in sorted(Path("build/cells").glob("*/*.gds"))
-                                                     if p.stem == p.parent.name]]))
-    stage("8 logic vs paper Table 1", lambda: run("logic", [PY, "-m", "keddun", "logic", "--all"]))
-    stage("8 inject hrld_x1 28 pairs", lambda: run("inject", [PY, "-m", "keddun", "inject", "hrld_x1",
-                                                            "--pairs", "all", "--corner", "all", "--check-only"]))
-    stage("9 tests + damaged copies", lambda: run("pytest", [PY, "-m", "pytest", "-q", "-n", str(a.jobs),
-                                                           "-p", "no:cacheprovider", "tests",
-                                                           "--ignore=tests/test_equiv.py"]))
-    w = max(len(r[0]) for r in results) if results else 10
+    def xor():
+        """Every GDS that make laid out (one per cell of cells/*.sp and PHYSICAL) against the kit."""
+        gds = [Path(f"build/cells/{c}/{c}.gds") for c in cells]
+        miss = [str(g) for g in gds if not g.exists()]
+        if miss:
+            return False, f"missing: {' '.join(miss)}"
+        ok, detail = run("xor", [PY, "-m", "keddun.xor", *map(str, gds)])
+        return ok, f"{len(gds)} cells; {detail}"
+
+    pytest = [PY, "-m", "pytest", "-q", "-p", "no:cacheprovider"]
+    # (name, check, stages it must wait for): none reads another's output today, so all are free
+    stages = [
+        ("1 cells built by make", lambda: verdicts_built(cells), ()),
+        ("1 LEF = lef/keddun_tall.lef", lambda: run("lef", [PY, "-m", "keddun.views", "--check-lef",
+                                                          "lef/keddun_tall.lef"]), ()),
+        ("2 kit DRC per cell", lambda: verdicts(cells, "drc"), ()),
+        ("2 kit DRC abutment", drc_abut, ()),
+        ("3 kit LVS per cell", lambda: verdicts(cells, "lvs"), ()),
+        ("4 extraction (kpex CC)", extracted, ()),
+        ("4 ngspice vs Verilog", lambda: run("equiv", [*pytest, "-n", str(a.jobs), "tests/test_equiv.py"]), ()),
+        ("5 OpenROAD block + DRC/LVS", lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]), ()),
+        # every corner regenerated whole on the fresh extraction and compared with the committed
+        # files; stage 6's tests re-simulate one arc and one setup per cell
+        ("6 Liberty every corner regenerated = lib/", lambda: run("lib_fresh", [
+            PY, "-m", "keddun.characterize", "--extracted", "--jobs", str(a.jobs),
+            "--out", "build/lib_fresh", "--compare", "lib"]), ()),
+        ("6 Liberty checks + re-sim", lambda: run("lib", [*pytest, "tests/test_characterize.py"]), ()),
+        ("7 XOR vs kit cells", xor, ()),
+        ("8 logic vs paper Table 1", lambda: run("logic", [PY, "-m", "keddun", "logic", "--all"]), ()),
+        ("8 inject hrld_x1 28 pairs", lambda: run("inject", [PY, "-m", "keddun", "inject", "hrld_x1",
+                                                           "--pairs", "all", "--corner", "all", "--check-only"]), ()),
+        # the rest of tests/: test_equiv and test_characterize ran above as stages 4 and 6
+        ("9 tests + damaged copies", lambda: run("pytest", [*pytest, "-n", str(a.jobs), "tests",
+                                                          "--ignore=tests/test_equiv.py",
+                                                          "--ignore=tests/test_characterize.py"]), ()),
+    ]
+    if a.only:
+        want = a.only.split(",")
+        stages = [s for s in stages if s[0] in want]
+    t0 = time.time()
+    schedule(stages, a.jobs, run_stage)
+    rows = [(n, *results[n]) for n, _, _ in stages]
+    w = max(len(r[0]) for r in rows) if rows else 10
     print("\n| stage | verdict | time | detail |\n|---|---|---|---|")
-    for name, ok, dt, detail in results:
+    for name, ok, dt, detail in rows:
         print(f"| {name:<{w}} | {'PASS' if ok else 'FAIL'} | {dt:6.0f} s | {detail} |")
-    passed = sum(r[1] for r in results)
-    print(f"\nsignoff: {passed} passed, {len(results) - passed} failed")
-    return 0 if passed == len(results) else 1
+    passed = sum(r[1] for r in rows)
+    print(f"\nsignoff: {passed} passed, {len(rows) - passed} failed, {time.time() - t0:.0f} s wall "
+          f"with {a.jobs} stage(s) at a time")
+    return 0 if passed == len(rows) else 1
 
 
 if __name__ == "__main__":

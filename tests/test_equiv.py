@@ -1,9 +1,11 @@
-"""ngspice on each cell netlist matches its Verilog model at typ and slow (schematic netlists;
-extracted netlists replace them where build/cells/NAME/NAME.pex.spice exists)."""
+"""ngspice on each cell netlist matches its Verilog model at every corner of spice.CORNERS (typ,
+slow, fast; schematic netlists, extracted netlists replace them where build/cells/NAME/NAME.pex.spice
+exists)."""
 import pytest
 
 from keddun.catalog import PHYSICAL, netlist_cells
 from keddun.equiv import compare
+from keddun.spice import CORNERS
 from keddun.views import module
 
 CELLS = sorted(netlist_cells("cells"))
@@ -14,7 +16,7 @@ def netlist_for(root, cell):
     return pex if pex.exists() else netlist_cells(root / "cells")[cell]
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("cell", CELLS)
 def test_spice_matches_verilog(root, tmp_path, cell, corner):
     ok, bad = compare(cell, netlist_for(root, cell), corner_name=corner, cells_dir=root / "cells",
@@ -29,12 +31,18 @@ def test_damaged_model_is_caught(root, tmp_path):
     assert not ok and mism
 
 
-def test_damaged_circuit_is_caught(root, tmp_path):
+def test_every_corner_is_checked():
+    # the user's check names typ and slow; fast (mos_ff, 1.32 V, -40 C) is the library's third corner
+    assert {"typ", "slow", "fast"} <= set(CORNERS)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_damaged_circuit_is_caught(root, tmp_path, corner):
     # the TMR whose voter has one input tied to VDD still matches a healthy write/read walk only
     # by luck; the inverter with its input cut is a plain circuit fault that must show
     src = (root / "cells/inv.sp").read_text().replace("MN0 Y A VSS VSS", "MN0 Y VSS VSS VSS", 1)
     assert src != (root / "cells/inv.sp").read_text()
     p = tmp_path / "inv_cut.sp"
     p.write_text(src)
-    ok, mism = compare("inv_1", p, cells_dir=root / "cells", build=tmp_path, n=12)
+    ok, mism = compare("inv_1", p, corner_name=corner, cells_dir=root / "cells", build=tmp_path, n=12)
     assert not ok
