@@ -50,8 +50,11 @@ build/drc.ok: $(CELLS:%=build/cells/%/cell.ok) keddun/drc.py
 	touch $@
 drc: build/drc.ok
 
-pictures: cells
+# a stamp, not a phony: `make test` runs `make` again and the pictures of unchanged cells stand
+pictures: build/pictures.ok
+build/pictures.ok: $(CELLS:%=build/cells/%/cell.ok) keddun/datasheet.py
 	$(PY) -m keddun.datasheet --pictures
+	touch $@
 
 build/cells/%/pex.ok: build/cells/%/cell.ok
 	$(KEDDUN) extract build/cells/$*/$*.gds $* build/cells/$* \

@@ -183,20 +183,28 @@ def test_reset_simulation_catches_lost_reset_device():
 # ---------------------------------------------------------------- LVS of the damage
 @pytest.fixture(scope="module")
 def dffr_layout(tmp_path_factory):
+    """The dffr_x1 layout `make` built in this clone from cells/dffr.sp (build/cells/dffr_x1: GDS
+    and the CDL its kit LVS matched), laid out here only when it is missing or older than its
+    sources (the make rule's own prerequisites): laying it out again costs minutes on one core."""
+    built = ROOT / "build/cells/dffr_x1"
+    ok, gds, sp = built / "cell.ok", built / "dffr_x1.gds", built / "dffr_x1.lvs.sp"
+    sources = [*CELLS.glob("*.sp"), ROOT / "keddun/layout.py", ROOT / "keddun/lef.py"]
+    if all(f.exists() for f in (ok, gds, sp)) and ok.stat().st_mtime >= max(f.stat().st_mtime for f in sources):
+        return gds, sp.read_text()
     from keddun import layout
     rules = layout.Rules(layout.load_rules())
     d = tmp_path_factory.mktemp("dffr_x1")
     b, spice = layout.make("dffr_x1", CELLS / "dffr.sp", rules)
     gds = d / "dffr_x1.gds"
     b.cell.write(gds)
-    return b, gds, spice, d
+    return gds, spice
 
 
 def test_lost_reset_device_fails_lvs(dffr_layout, tmp_path):
     from keddun.layout import _spice_for_lvs
     from keddun.lvs import run_lvs
-    b, gds, spice, d = dffr_layout
-    good = d / "good.sp"
+    gds, spice = dffr_layout
+    good = tmp_path / "good.sp"
     good.write_text(spice)
     assert run_lvs(gds, good, "dffr_x1", tmp_path / "good").verdict == "match"
     bad = tmp_path / "bad.sp"
