@@ -57,9 +57,10 @@ def verdicts(cells, kind: str) -> tuple[bool, str]:
 
 
 # Sign-off stages that take minutes, longest first: the scheduler starts them in this order so the
-# long ones never wait behind short ones (seconds measured on 2 cores, CI log of 16 Dec 2026).
-COST = {"6 Liberty every corner regenerated = lib/": 2526, "9 tests + damaged copies": 687,
-        "5 OpenROAD block + DRC/LVS": 559, "8 inject hrld_x1 28 pairs": 198, "4 ngspice vs Verilog": 178,
+# long ones never wait behind short ones (wall seconds on 2 loaded cores, 16 Dec 2026: Liberty and
+# block from the CI log of the previous main, equiv (3 corners, 44 cells) and pytest on branch ci)
+COST = {"6 Liberty every corner regenerated = lib/": 2526, "5 OpenROAD block + DRC/LVS": 559,
+        "9 tests + damaged copies": 418, "4 ngspice vs Verilog": 260, "8 inject hrld_x1 28 pairs": 198,
         "6 Liberty checks + re-sim": 35}
 
 
