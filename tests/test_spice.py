@@ -10,8 +10,11 @@ def test_corners_pick_kit_sections():
     assert (slow.lib, slow.vdd, slow.temp) == ("mos_ss", 1.08, 125.0)
     text = spice.model_lines(slow)
     assert "cornerMOSlv.lib mos_ss" in text and ".temp 125" in text
+    fast = spice.corner("fast")
+    assert (fast.lib, fast.vdd, fast.temp) == ("mos_ff", 1.32, -40.0)
+    assert [c.stem for c in (typ, slow, fast)] == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
     with pytest.raises(KeddunError, match="unknown corner"):
-        spice.corner("fast")
+        spice.corner("ff")
 
 
 def test_mos_lines_become_subckt_calls():

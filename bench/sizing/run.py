@@ -338,6 +338,9 @@ def check_gates(workers=2):
     skew = abs(ck[0] - ck[1]) / (sum(ck) / 2)
     rows += [("clkbuf_4 |tplh-tphl| / delay (duty-cycle skew; want <= 0.02)", skew, skew <= 0.02),
              ("buf_4 |tplh-tphl| / delay (reference)", abs(bf[0] - bf[1]) / (sum(bf) / 2), None)]
+    return rows
+
+
 # ---------------------------------------------------------------- flip-flop (dffr)
 # The flop's storage nodes, master then slave, and the value each holds in the reset state
 # (Q=0): master MQ = D = 0 (even nodes 0, odd 1), slave SQ = NOT D = 1 (even 1, odd 0).
