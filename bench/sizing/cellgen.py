@@ -202,6 +202,21 @@ def ce2_cells():
     return out
 
 
+# cgce2 keeper on Y: (sense inverter N, P; feedback N, P; feedback NMOS stack height,
+# PMOS stack height). Same devices in X1 and X2 (see cgce2_cells).
+CGCE2_KEEPER = (0.3, 0.3, 0.3, 0.3, 5, 3)
+
+
+def keeper(c, p, y, sn, sp, fn, fp, hn, hp):
+    """Weak keeper on a dynamic node y: sense inverter y -> {p}_yb, feedback y <- {p}_yb
+    through hn NMOS / hp PMOS in series (a stack is the weak device at fixed L)."""
+    c.inv(f"{p}S", y, f"{p}_yb", sn, sp)
+    for kind, h, w, rail in (("n", hn, fn, "VSS"), ("p", hp, fp, "VDD")):
+        nodes = [y] + [f"{p}_{kind}{k}" for k in range(1, h)] + [rail]
+        for k in range(h):
+            c.m(f"{kind.upper()}{p}F{k + 1}", kind, nodes[k], f"{p}_yb", nodes[k + 1], w)
+
+
 def cgce2_cells():
     wn, wp = SIZES["cgce"]
     out = []
@@ -213,8 +228,18 @@ def cgce2_cells():
             + (", x2 parallel" if d == 2 else "") + ".",
             "sizing: same devices as ce2 (P/N 2.0, bench ce2: FO4 tplh/tphl 1.00 with the",
             "clock devices on; 0.70/1.00 gave 1.46). The paper widens only the CG CE's NMOS",
-            "(80 vs 40 nm), which in SG13G2 would unbalance it. X2 doubles every device."])
+            "(80 vs 40 nm), which in SG13G2 would unbalance it. X2 doubles every device.",
+            "keeper on Y (same in X1 and X2): sense inverter KS 0.30/0.30 Y -> K_yb, feedback",
+            "K_yb -> Y through 5 NMOS / 3 PMOS of 0.30 in series. Why: Y floats whenever the",
+            "CE is off or A != B; at fast (mos_ff 1.32 V -40 C) clock feedthrough and charge",
+            "sharing with G_n2/G_p2 moved the un-kept Y by 0.23 VDD (x1) / 0.24 VDD (x2)",
+            "(bench cgce2 hold; walk step 13 of cgce2_x2: 1.48 -> 1.05 V). Kept: <= 0.001 VDD.",
+            "Stacks, not L or width, make it weak (L fixed, 0.30 um = contacted Activ minimum):",
+            "at slow (mos_ss 1.08 V 125 C) FO4 x1 tphl/tplh 242/228 -> 331/342 ps, x2 177/161",
+            "-> 205/197 ps; x1 cost 3N/2P 1.56/1.91x, 4N/3P 1.37/1.63x, 5N/3P 1.37/1.50x",
+            "(bench cgce2, limit 1.6x)."])
         c.cgce("G", "A", "B", "CLK", "NCK", "Y", wn, wp, d)
+        keeper(c, "K", "Y", *CGCE2_KEEPER)
         out.append(c)
     return out
 

@@ -133,6 +133,73 @@ def check_ce2():
             ("cgce2_x1 tplh/tphl (want 0.8..1.25)", b, 0.8 <= b <= 1.25)]
 
 
+# cgce2 keeper: walk-like input sequences (2 ns per step, one input flipped per step, CLK/NCK
+# as a pair). Hold: bring Y to v, make A != B, disable, discharge (charge) the far stack node
+# by flipping B with A on, restore B, enable again: Y then shares charge with that node and
+# sees both clock edges, which is where the un-kept cgce2_x2 dropped to 1.05 V at fast.
+_HOLD_STEPS = {1: [(0, 0, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1), (1, 0, 1), (1, 0, 0)],
+               0: [(1, 1, 0), (0, 1, 0), (0, 1, 1), (0, 0, 1), (0, 1, 1), (0, 1, 0)]}
+CGCE2_HOLD_TOL = 0.1        # Y within 0.1 VDD of its rail at the end of every step
+CGCE2_SLOWDOWN = 1.6        # keeper may cost at most 60 % of the un-kept FO4 delay at slow (x1 rise 1.56)
+
+
+def _steps_pwl(node, vals, vdd, per=2e-9, edge=50e-12):
+    pts = [(0.0, vals[0] * vdd)]
+    for k in range(1, len(vals)):
+        if vals[k] != vals[k - 1]:
+            pts += [(k * per, vals[k - 1] * vdd), (k * per + edge, vals[k] * vdd)]
+    return f"V{node} {node} 0 PWL({' '.join(f'{t:.4g} {v:g}' for t, v in pts)})"
+
+
+def strip_keeper(text: str) -> str:
+    """cgce2 text without its keeper devices (M*K*): the un-kept reference."""
+    return "\n".join(l for l in text.splitlines() if not re.match(r"^XM[NP]K", l))
+
+
+def check_cgce2(text=None, tag=""):
+    """cgce2_x1/x2 keeper: holds Y at fast (5 fF, the equivalence walk's load) and costs at
+    most CGCE2_SLOWDOWN of the un-kept FO4 delay at slow (the C-element still wins)."""
+    text = text or sim_text("cgce2.sp")
+    rows = []
+    fast, slow = ("mos_ff", -40, 1.32), ("mos_ss", 125, 1.08)
+    for d in (1, 2):
+        cell = f"cgce2_x{d}"
+        body = [SUPPLY, text]
+        meas = []
+        for v, steps in _HOLD_STEPS.items():
+            a, b, ck = zip(*steps)
+            body += [_steps_pwl(f"a{v}", a, fast[2]), _steps_pwl(f"b{v}", b, fast[2]),
+                     _steps_pwl(f"c{v}", ck, fast[2]), _steps_pwl(f"n{v}", [1 - c for c in ck], fast[2]),
+                     f"X{v} a{v} b{v} c{v} n{v} y{v} vdd vss {cell}", f"C{v} y{v} 0 5f"]
+            meas += [f".meas tran h{v}_{k} find v(y{v}) at={(k + 1) * 2 - 0.05:g}n" for k in range(len(steps))]
+        body.append(f".tran 5p {len(_HOLD_STEPS[1]) * 2}n")
+        r = run_deck(f"cgce2_hold_{cell}{tag}", "\n".join(body), meas, corner=fast)
+        worst = max(max(abs(r[f"h{v}_{k}"] - v * fast[2]) for k in range(len(s)))
+                    for v, s in _HOLD_STEPS.items()) / fast[2]
+        rows.append((f"{cell} fast hold: worst |Y - rail| / VDD (want <= {CGCE2_HOLD_TOL})",
+                     worst, worst <= CGCE2_HOLD_TOL))
+        body = (SUPPLY + sim_text("inv.sp") + "\n" + text + "\n"
+                + strip_keeper(text).replace(f".subckt {cell} ", f".subckt {cell}_nk ").replace(
+                    f".ends {cell}", f".ends {cell}_nk") + "\n" + _pulse("a") + "\n"
+                f"Vclk clk 0 0\nVnck nck 0 {{vdd}}\nX1 a a clk nck y vdd vss {cell}\n"
+                f"X2 a a clk nck y2 vdd vss {cell}_nk\n" + fo4("y") + "\n" + fo4("y2")
+                + "\n.tran 1p 2n\n")
+        meas = edges("y") + [
+            ".meas tran g_out_fall trig v(a) val={vdd/2} rise=1 targ v(y2) val={vdd/2} fall=1",
+            ".meas tran g_out_rise trig v(a) val={vdd/2} fall=1 targ v(y2) val={vdd/2} rise=1"]
+        r = run_deck(f"cgce2_slow_{cell}{tag}", body, meas, strict=False, corner=slow)
+        for e in ("fall", "rise"):
+            t, t0 = r.get(f"t_out_{e}"), r.get(f"g_out_{e}")
+            ratio = t / t0 if t and t0 else math.inf
+            rows += [(f"{cell} slow FO4 t{'phl' if e == 'fall' else 'plh'} ps (keeper)",
+                      t * 1e12 if t else math.inf, None),
+                     (f"{cell} slow FO4 t{'phl' if e == 'fall' else 'plh'} ps (no keeper)",
+                      t0 * 1e12 if t0 else math.inf, None),
+                     (f"{cell} slow {e} delay keeper/no keeper (want <= {CGCE2_SLOWDOWN})",
+                      ratio, ratio <= CGCE2_SLOWDOWN)]
+    return rows
+
+
 def check_maj3():
     body = (SUPPLY + sim_text("inv.sp", "maj3.sp") + "\n" + _pulse("a") + "\n"
             "Vb b 0 {vdd}\nVc c 0 0\nX0 a b c y vdd vss maj3_x1\n" + fo4("y")
@@ -629,7 +696,7 @@ def check_stages(cells=tuple(LATCH_FILES), workers=2):
         return [row for rows in pool.map(stage_rows, cells) for row in rows]
 
 
-CHECKS = {"tie": check_tie, "inv": check_inv, "ce2": check_ce2, "maj3": check_maj3, "setf": check_setf,
+CHECKS = {"tie": check_tie, "inv": check_inv, "ce2": check_ce2, "cgce2": check_cgce2, "maj3": check_maj3, "setf": check_setf,
           "hrld": check_hrld, "strike": check_hrld_strike, "latches": check_latches, "latches_x2": check_latches_x2,
           "gates": check_gates,
           "dffr": check_dffr, "dffr_set": check_dffr_set,
