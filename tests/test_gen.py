@@ -133,7 +133,7 @@ def test_rings_closed_and_one_bar_cut(cells, R, bar):
 
 def test_dispatch_small_to_gen_big_to_layout():
     assert dispatch.uses_gen("inv_1") and dispatch.uses_gen("TAP")
-    assert dispatch.uses_gen("cgce2_x2")                # 12 devices
+    assert dispatch.uses_gen("maj3_x1")                 # 12 devices
     assert not dispatch.uses_gen("maj3_x2")             # 14 devices
     assert not dispatch.uses_gen("hrld_x1")
 
