@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from keddun import drc, layout, lef
+from keddun.gen import cell as gen_cell
 from keddun.gen import check, dispatch
 from keddun.gen.cell import build, build_filler
 from keddun.lvs import run_lvs
@@ -26,7 +27,8 @@ def _gen(name, R, path=None):
 
 @pytest.fixture(scope="module")
 def cells(R):
-    out = {"inv_1": _gen("inv_1", R, Path("cells/inv.sp")), "gen_nand2": _gen("gen_nand2", R)}
+    out = {"inv_1": _gen("inv_1", R, Path("cells/inv.sp")), "gen_nand2": _gen("gen_nand2", R),
+           "gen_nand2_wide": _gen("gen_nand2_wide", R)}
     out["FILL2"] = (build_filler("FILL2", 2, R), None)
     out["TAP"] = (build_filler("TAP", 1, R), None)
     return out
@@ -129,6 +131,25 @@ def test_rings_closed_and_one_bar_cut(cells, R, bar):
     bad.cell.top.shapes(li).insert(reg)
     got = check.rings(bad)
     assert got and got[0].startswith(bar[:4]), got
+
+
+def test_power_strip_trim():
+    # VSS strips lose their top contacts, VDD strips their bottom ones, one is always kept;
+    # signal strips keep every contact (they are a net's terminal, not a wall to open)
+    assert gen_cell._trim([3, 5, 7, 9], "VSS", 2) == [3, 5]
+    assert gen_cell._trim([20, 22, 24], "VDD", 2) == [24]
+    assert gen_cell._trim([4], "VSS", 2) == [4]
+    assert gen_cell._trim([3, 5, 7], "Y", 2) == [3, 5, 7]
+
+
+def test_wide_nand2_needs_the_trimmed_strips(cells, R, monkeypatch):
+    # routed (and kit DRC/LVS clean in the test above) with 7 sites; without the trimmed strips
+    # the same netlist does not route: the channel is what the trim adds
+    b, _ = cells["gen_nand2_wide"]
+    assert b.width == 7 * layout.SITE
+    monkeypatch.setattr(gen_cell, "TRIMS", (0,))
+    with pytest.raises(layout.RoutingError):
+        _gen("gen_nand2_wide", R)
 
 
 def test_dispatch_small_to_gen_big_to_layout():

@@ -13,6 +13,8 @@ from .route import M1, PO, Grid
 from .rules import G, Template, template
 
 SPREADS = (0, 1, 2)    # extra nodes between columns when a placement does not route
+TRIMS = (0, 2)         # innermost Conts dropped from every VDD/VSS strip when the full strips
+                       # do not route (they open a Metal1 channel over the row, see _trim)
 ORDERS = 3             # column orders tried (best first)
 
 
@@ -58,7 +60,17 @@ def _cont_nodes(y0, y1, R, row):
     return sorted(a if len(a) >= len(b) else b)
 
 
-def _fixed(T: Template, P: place.Placement, rows, W):
+def _trim(js: list, net: str, trim: int) -> list:
+    """A VDD/VSS strip without its `trim` innermost contacts (one kept): the strip then ends
+    short of the row's inner edge and leaves a Metal1 channel over the device for a net that
+    must pass the rail's contact (a wide device's full strip walls it in)."""
+    k = min(trim, len(js) - 1) if net in POWER else 0
+    if not k:
+        return js
+    return js[:-k] if net == "VSS" else js[k:]
+
+
+def _fixed(T: Template, P: place.Placement, rows, W, trim: int = 0):
     """Activ of rings and devices, gate poly, diffusion contacts, pre-occupied nodes, terminals."""
     R = T.R
     probe = Cell("probe")
@@ -77,6 +89,7 @@ def _fixed(T: Template, P: place.Placement, rows, W):
         js = _cont_nodes(y0, y1, R, d.row)
         if not js:
             raise KeddunError(f"no contact room in {d.row} diffusion {d.net}")
+        js = _trim(js, d.net, trim)
         for j in js:
             fixed["conts"].append((d.x * G - R.cnt // 2, j * G - R.cnt // 2,
                                    d.x * G + R.cnt // 2, j * G + R.cnt // 2))
@@ -198,12 +211,13 @@ def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
     candidates = place.orders(place.pair(ns, ps), set(ports), ORDERS)
     inputs = {t.g for t in mos} & set(ports)
     err = "no placement"
-    for spread, extra, cols in ((s, e, c) for s in SPREADS for e in (0, 1) for c in candidates):
+    tries = ((s, e, t, c) for s in SPREADS for e in (0, 1) for t in TRIMS for c in candidates)
+    for spread, extra, trim, cols in tries:
         P = place.place([place.Column(c.g, c.n, c.p) for c in cols], T, set(ports), spread)
         W = P.width + extra * SITE
         P.width = W
         rows = _row_frames(T, P)
-        activ, fixed, ny = _fixed(T, P, rows, W)
+        activ, fixed, ny = _fixed(T, P, rows, W, trim)
 
         # the gates' poly contacts first, on a grid without pin bars: they need the most room;
         # the bars then keep clear of them (as of every contact strip)
