@@ -8,7 +8,7 @@ from keddun import KeddunError, spacing
 
 ROOT = Path(__file__).parents[1]
 RFC = ROOT / "build" / "cells" / "rfc_x1"
-RFC_NODES = ["M1", "M2", "M3", "N1", "N2", "Q"]
+RFC_NODES = ["M1", "M2", "M3", "N1", "N2", "QI"]   # QI: the gate-written node (Q is the output stage)
 
 
 def _box(x1, y1, x2, y2):
@@ -56,27 +56,46 @@ def test_rfc_spacing_real_cell():
         spacing.node_spacing(RFC / "rfc_x1.gds", "rfc_x1", RFC / "lvs" / "rfc_x1.lvsdb", ["M1", "ZZ"])
 
 
-def test_rfc_moved_activ_changes_spacing(tmp_path):
-    """Damaged copy: the Activ strips carrying M1 moved 100 nm left (M1's drain ends them,
-    next to M2's strip). M1-M2 must widen by that; M2-M3 (other strips) must not move."""
-    lvsdb = RFC / "lvs" / "rfc_x1.lvsdb"
-    before = spacing.node_spacing(RFC / "rfc_x1.gds", "rfc_x1", lvsdb, RFC_NODES)
-    diff, _ = spacing.net_diffusion(RFC / "rfc_x1.gds", "rfc_x1", lvsdb, RFC_NODES)
-    m1 = diff["M1"]
+def _movable_pair(gds, lvsdb, diff):
+    """Two nodes a, b whose diffusions lie apart in x, a's on Activ polygons that carry no b:
+    moving those polygons away from b widens a-b by exactly the move."""
     ly = kdb.Layout()
-    ly.read(str(RFC / "rfc_x1.gds"))
+    ly.read(str(gds))
+    acts = [kdb.Region(sh.polygon) for sh in ly.top_cell().shapes(ly.find_layer(1, 0)).each()]
+    for a in RFC_NODES:
+        own = [r for r in acts if not r.interacting(diff[a]).is_empty()]
+        for b in RFC_NODES:
+            ba, bb = diff[a].bbox(), diff[b].bbox()
+            apart = ba.right < bb.left or bb.right < ba.left
+            if a != b and apart and own and all(r.interacting(diff[b]).is_empty() for r in own):
+                return a, b, (-100 if ba.right < bb.left else 100)
+    raise AssertionError("no node pair on separate Activ polygons: test needs another damage")
+
+
+def test_rfc_moved_activ_changes_spacing(tmp_path):
+    """Damaged copy: the Activ polygons carrying node a moved 100 nm away from node b's (the
+    generator shares diffusion, so a and b are chosen on separate polygons). a-b must widen by
+    that; a pair of two nodes that did not move must not change."""
+    gds, lvsdb = RFC / "rfc_x1.gds", RFC / "lvs" / "rfc_x1.lvsdb"
+    before = spacing.node_spacing(gds, "rfc_x1", lvsdb, RFC_NODES)
+    diff, _ = spacing.net_diffusion(gds, "rfc_x1", lvsdb, RFC_NODES)
+    a, b, away = _movable_pair(gds, lvsdb, diff)
+    ly = kdb.Layout()
+    ly.read(str(gds))
     top = ly.cell("rfc_x1")
-    moved = 0
-    for sh in top.shapes(ly.find_layer(1, 0)).each():
-        if not m1.interacting(kdb.Region(sh.polygon)).is_empty():
-            sh.transform(kdb.Trans(-100, 0))
-            moved += 1
-    assert moved >= 1, "M1's Activ is not a top-level shape; test needs another damage"
-    gds = tmp_path / "rfc_x1.gds"
-    ly.write(str(gds))
-    after = spacing.node_spacing(gds, "rfc_x1", lvsdb, RFC_NODES)
-    assert after[("M1", "M2")] == pytest.approx(before[("M1", "M2")] + 0.1, abs=0.002)
-    assert after[("M2", "M3")] == before[("M2", "M3")]
+    moved = [kdb.Region(sh.polygon) for sh in top.shapes(ly.find_layer(1, 0)).each()
+             if not diff[a].interacting(kdb.Region(sh.polygon)).is_empty()]
+    for sh in list(top.shapes(ly.find_layer(1, 0)).each()):
+        if not diff[a].interacting(kdb.Region(sh.polygon)).is_empty():
+            sh.transform(kdb.Trans(away, 0))
+    out = tmp_path / "rfc_x1.gds"
+    ly.write(str(out))
+    after = spacing.node_spacing(out, "rfc_x1", lvsdb, RFC_NODES)
+    key = tuple(sorted((a, b), key=RFC_NODES.index))
+    assert after[key] == pytest.approx(before[key] + 0.1, abs=0.002), (a, b)
+    still = [(c, d) for (c, d) in before
+             if all(diff[x].interacting(m).is_empty() for x in (c, d) for m in moved)]
+    assert still and all(after[p] == before[p] for p in still)
 
 
 DICE = ROOT / "build" / "cells" / "dice_x1"
