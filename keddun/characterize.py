@@ -213,7 +213,11 @@ def cell_table(extra=()) -> dict[str, Cell]:
             kind = catalog.family_of(n).kind
         except KeddunError:
             continue
-        if kind == "ff" and n not in c:
+        # the flip-flops of cells/ are not characterised yet: on its extracted netlist the
+        # setup search of dffr_x1 at typ found no passing point at one point of the kit's 4x4
+        # grid (its schematic passes), UNMET.md dffr-lib; a test netlist given with --netlist
+        # (extra) still goes through the flip-flop benches
+        if kind == "ff" and n not in c and n in extra:
             c[n] = _ff(n)
         elif kind == "comb" and n not in c:
             # the issue 15 gates, inv_4, buf_4, clkbuf_4: arcs from the catalog function,

@@ -761,8 +761,11 @@ def build(block: str, out: Path, period: float, threads: int, cells_dir: Path, s
     for attempt in range(4):
         b = shiftreg(list(cells), excluded=excluded)
         res["block"] = b
+        # the block's platform holds the cells it places (and the fillers/taps): a library cell
+        # it does not use (a flip-flop that breaks the rail keep-out) has no say in its LEF
+        mine = {n: v for n, v in cells.items() if n in set(b.used) | set(PHYSICAL)}
         try:
-            m = _place_route(b, cells, out, period, threads, site_lef, res)
+            m = _place_route(b, mine, out, period, threads, site_lef, res)
             break
         except KeddunError as e:
             # a cell whose pin the router cannot reach is a cell-layout defect: say so, build without it
@@ -781,7 +784,7 @@ def build(block: str, out: Path, period: float, threads: int, cells_dir: Path, s
             res["kit"] = kit_block(out / "kit", period, threads)
         except KeddunError as e:      # the reference is a measurement, not our sign-off
             res["kit_failed"] = str(e)
-    return _signoff(b, cells, out, threads, site_lef, res, m, skip, t_all)
+    return _signoff(b, mine, out, threads, site_lef, res, m, skip, t_all)
 
 
 def our_platform(b: Block, cells, out: Path, site_lef: Path, res: dict) -> dict:

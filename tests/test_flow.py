@@ -170,10 +170,15 @@ def test_only_signed_off_cells_are_used(tmp_path):
 
 
 def test_liberty_cells_carry_the_lef_macro_names(root):
+    from keddun import catalog, characterize, unmet
     lef = (root / "lef/keddun_tall.lef").read_text()
-    for lib in (flow.LIB_TYP, flow.LIB_SLOW):
+    # the cells not characterised yet are untimed, and only those: each is named in UNMET.md
+    untimed = sorted(c for c in catalog.all_cells(root / "cells") if c not in characterize.cell_table())
+    row = next(r for r in unmet.read(root / "UNMET.md") if r.id == "dffr-lib")
+    assert all(c in row.measured for c in untimed), untimed
+    for lib in (flow.LIB_TYP, flow.LIB_SLOW, flow.LIB_FAST):
         text = (root / lib).read_text()
-        assert flow.liberty_macro_mismatch(text, lef) == []
+        assert sorted(flow.liberty_macro_mismatch(text, lef)) == untimed
         # damage: a prefixed cell name leaves that macro untimed
         bad = text.replace("cell (hrld_x1)", "cell (keddun_hrld_x1)")
         assert flow.liberty_macro_mismatch(bad, lef) == ["hrld_x1"]
@@ -409,6 +414,8 @@ def test_fast_liberty_is_read_only_when_it_exists(tmp_path):
     stand-in copy of the typ file); a missing one leaves typ+slow alone."""
     cells = flow.find_cells(CELLS)
     b = flow.shiftreg(list(cells))
+    # the block's platform merges the cells it places (flow.build does the same)
+    cells = {n: v for n, v in cells.items() if n in set(b.used) | set(flow.PHYSICAL)}
     typ = ROOT / flow.LIB_TYP
     fast = tmp_path / "fast.lib"
     fast.write_text(typ.read_text())
