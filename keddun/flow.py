@@ -448,7 +448,7 @@ def shiftreg(cells: list[str], stages: int = STAGES, excluded: dict | None = Non
         b.phase[q[i]] = ("phi1", "phi2")[i % 2]
 
     if not standin:
-        b.notes.append(f"each latch Q (its storage node, no output buffer) drives only a {bufs[-1] if bufs else invs[-1] + ' pair'} "
+        b.notes.append(f"each latch Q (its output stage) drives only a {bufs[-1] if bufs else invs[-1] + ' pair'} "
                        "(qbufNN), which drives the next stage's D, the taps and the port; din enters through dinbuf")
     if standin:
         b.notes.append("NO LATCH CELL HAS A LAYOUT YET: the stages are setf (clocked SET filter, "

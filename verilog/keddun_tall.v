@@ -3,8 +3,110 @@
 `timescale 1ns / 1ps
 
 `celldefine
+// and2_1: 2-input AND
+module and2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = A&B;
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// and2_2: 2-input AND
+module and2_2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = A&B;
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// aoi21_1: AND-OR-invert 2-1
+module aoi21_1 (A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A1, A2, B1;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~((A1&A2)|B1);
+  specify
+    (A1 -=> Y) = (0.0, 0.0);
+    (A2 -=> Y) = (0.0, 0.0);
+    (B1 -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// aoi22_1: AND-OR-invert 2-2
+module aoi22_1 (A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A1, A2, B1, B2;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~((A1&A2)|(B1&B2));
+  specify
+    (A1 -=> Y) = (0.0, 0.0);
+    (A2 -=> Y) = (0.0, 0.0);
+    (B1 -=> Y) = (0.0, 0.0);
+    (B2 -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // buf_2: buffer
 module buf_2 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// buf_4: buffer
+module buf_4 (A, Y
 `ifdef USE_POWER_PINS
   , VDD, VSS
 `endif
@@ -107,6 +209,87 @@ module cgce2_x2 (A, B, CLK, NCK, Y
     (A -=> Y) = (0.0, 0.0);
     (B -=> Y) = (0.0, 0.0);
     (negedge CLK => (Y -: A)) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// clkbuf_4: clock-tree buffer (balanced rise/fall)
+module clkbuf_4 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = A;
+  specify
+    (A => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// dffr_x1: HRLD master-slave D flip-flop, positive edge, active-low async reset (Q=0)
+module dffr_x1 (D, CLK, RESET_B, Q
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input D, CLK, RESET_B;
+  output Q;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  reg notifier;
+  reg Q_r;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q_r <= 1'b0;
+    else Q_r <= D;
+  assign Q = Q_r;
+  specify
+    (negedge RESET_B => (Q +: 1'b0)) = (0.0, 0.0);
+    (posedge CLK => (Q +: D)) = (0.0, 0.0);
+    $setuphold(posedge CLK, posedge D, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0, 0.0, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.0, 0.0, notifier);
+    $width(posedge CLK, 0.0, 0, notifier);
+    $width(negedge CLK, 0.0, 0, notifier);
+    $width(negedge RESET_B, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// dffr_x2: HRLD master-slave D flip-flop, positive edge, active-low async reset (Q=0)
+module dffr_x2 (D, CLK, RESET_B, Q
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input D, CLK, RESET_B;
+  output Q;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  reg notifier;
+  reg Q_r;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q_r <= 1'b0;
+    else Q_r <= D;
+  assign Q = Q_r;
+  specify
+    (negedge RESET_B => (Q +: 1'b0)) = (0.0, 0.0);
+    (posedge CLK => (Q +: D)) = (0.0, 0.0);
+    $setuphold(posedge CLK, posedge D, 0.0, 0.0, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0, 0.0, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.0, 0.0, notifier);
+    $width(posedge CLK, 0.0, 0, notifier);
+    $width(negedge CLK, 0.0, 0, notifier);
+    $width(negedge RESET_B, 0.0, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -306,6 +489,25 @@ endmodule
 `endcelldefine
 
 `celldefine
+// inv_4: inverter
+module inv_4 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // maj3_x1: 3-input majority voter
 module maj3_x1 (A, B, C, Y
 `ifdef USE_POWER_PINS
@@ -343,6 +545,210 @@ module maj3_x2 (A, B, C, Y
     (A => Y) = (0.0, 0.0);
     (B => Y) = (0.0, 0.0);
     (C => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// mux2_1: 2-to-1 multiplexer, Y = S ? A1 : A0
+module mux2_1 (A0, A1, S, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A0, A1, S;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = S ? A1 : A0;
+  specify
+    (A0 => Y) = (0.0, 0.0);
+    (A1 => Y) = (0.0, 0.0);
+    (S => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// nand2_1: 2-input NAND
+module nand2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A -=> Y) = (0.0, 0.0);
+    (B -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// nand2_2: 2-input NAND
+module nand2_2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A -=> Y) = (0.0, 0.0);
+    (B -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// nand3_1: 3-input NAND
+module nand3_1 (A, B, C, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B, C;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A&B&C);
+  specify
+    (A -=> Y) = (0.0, 0.0);
+    (B -=> Y) = (0.0, 0.0);
+    (C -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// nor2_1: 2-input NOR
+module nor2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A -=> Y) = (0.0, 0.0);
+    (B -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// nor2_2: 2-input NOR
+module nor2_2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A -=> Y) = (0.0, 0.0);
+    (B -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// nor3_1: 3-input NOR
+module nor3_1 (A, B, C, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B, C;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A|B|C);
+  specify
+    (A -=> Y) = (0.0, 0.0);
+    (B -=> Y) = (0.0, 0.0);
+    (C -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// oai21_1: OR-AND-invert 2-1
+module oai21_1 (A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A1, A2, B1;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~((A1|A2)&B1);
+  specify
+    (A1 -=> Y) = (0.0, 0.0);
+    (A2 -=> Y) = (0.0, 0.0);
+    (B1 -=> Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// or2_1: 2-input OR
+module or2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = A|B;
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// or2_2: 2-input OR
+module or2_2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = A|B;
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine
@@ -521,6 +927,46 @@ module tmr_x2 (D, GATE, Q
     $setuphold(negedge GATE, posedge D, 0.0, 0.0, notifier);
     $setuphold(negedge GATE, negedge D, 0.0, 0.0, notifier);
     $width(posedge GATE, 0.0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// xnor2_1: 2-input exclusive NOR
+module xnor2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = ~(A^B);
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// xor2_1: 2-input exclusive OR
+module xor2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  assign Y = A^B;
+  specify
+    (A => Y) = (0.0, 0.0);
+    (B => Y) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine

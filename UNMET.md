@@ -18,7 +18,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | dffr-block | #14 | a signed-off block uses the flip-flops | routed, kit DRC/LVS | none: dffr breaks the rail keep-out (rail-keepout), so merge_lef refuses it under the strap PDN | `make gcd` |
 | gcd | #15 | ORFS gcd on Keddun gates + dffr: >= 60 % util, strap PDN, kit DRC/LVS, STA every corner, equivalence | signed off, report/gcd.md | stand-in cells (maj3 + latch flop, ring PDN): 63 %, DRT 0, kit DRC clean, LVS match, dsec/dprove equal, 0 mismatches; on the real cells blocked by dffr-block | `make gcd` |
 | gcd-ci | #15 | `make gcd` inside CI | in CI, <= 10 min on 2 cores | not in CI; 14 min 27 s on 2 cores (stand-in cells, kit ORFS side 267 s) | `time make JOBS=2 gcd` |
-| gen-fallback | #16 | every cell of <= 12 transistors on the diffusion-sharing generator keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna) | every such cell | 15 of 29 (and TAP/FILL); aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 fall back to keddun/layout.py | `make cells`, `python -m keddun.gen.check` |
+| gen-fallback | #16 | every cell of <= 12 transistors on the diffusion-sharing generator keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna) | every such cell | 14 of 27 (and TAP/FILL); aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 fall back to keddun/layout.py | `make cells`, `python -m keddun.gen.check` |
 | generator | #16 | latches and flip-flops on a diffusion-sharing generator (no partition-and-join, no Metal3 or above, >= 75 % of Metal2 tracks free) | every sequential cell | partitioned pieces joined on Metal3/Metal4 (hrld, hrldf, dffr); rfc, tmr, dice flat on keddun/layout.py with Metal2 | `make cells` |
 | width-hrld_x1 | #16 | hrld_x1 width | <= 16.32 um (stretch 15.36) | 43.68 um (input/output stages added, issue 17) | `keddun cell hrld_x1` |
 | width-hrld_x2 | #16 | hrld_x2 width | <= 20.16 um | 44.16 um | `keddun cell hrld_x2` |

@@ -7,7 +7,7 @@ filler.
 |---|---|---|
 | 0.48 x 5.04 um | 2.42 um2 | 0 |
 
-Layout: [`build/cells/FILL1/FILL1.png`](../build/cells/FILL1/FILL1.png) (built, not committed)
+Layout: [`build/cells/FILL1/FILL1.png`](../build/cells/FILL1/FILL1.png) (`make` draws it; not committed)
 
 ## Pins
 

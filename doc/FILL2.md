@@ -7,7 +7,7 @@ filler.
 |---|---|---|
 | 0.96 x 5.04 um | 4.84 um2 | 0 |
 
-Layout: [`build/cells/FILL2/FILL2.png`](../build/cells/FILL2/FILL2.png) (built, not committed)
+Layout: [`build/cells/FILL2/FILL2.png`](../build/cells/FILL2/FILL2.png) (`make` draws it; not committed)
 
 ## Pins
 

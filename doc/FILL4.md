@@ -7,7 +7,7 @@ filler.
 |---|---|---|
 | 1.92 x 5.04 um | 9.68 um2 | 0 |
 
-Layout: [`build/cells/FILL4/FILL4.png`](../build/cells/FILL4/FILL4.png) (built, not committed)
+Layout: [`build/cells/FILL4/FILL4.png`](../build/cells/FILL4/FILL4.png) (`make` draws it; not committed)
 
 ## Pins
 

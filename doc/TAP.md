@@ -7,7 +7,7 @@ well tap (every cell has its own ring; for row ends).
 |---|---|---|
 | 0.48 x 5.04 um | 2.42 um2 | 0 |
 
-Layout: [`build/cells/TAP/TAP.png`](../build/cells/TAP/TAP.png) (built, not committed)
+Layout: [`build/cells/TAP/TAP.png`](../build/cells/TAP/TAP.png) (`make` draws it; not committed)
 
 ## Pins
 

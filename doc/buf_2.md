@@ -6,15 +6,15 @@ Function: `Y = A`
 
 | size | area | transistors |
 |---|---|---|
-| 2.40 x 5.04 um | 12.10 um2 | 6 |
+| 3.84 x 5.04 um | 19.35 um2 | 6 |
 
-Layout: [`build/cells/buf_2/buf_2.png`](../build/cells/buf_2/buf_2.png) (built, not committed)
+Layout: [`build/cells/buf_2/buf_2.png`](../build/cells/buf_2/buf_2.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.32 fF |
+| A | input | 2.43 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -23,7 +23,7 @@ Layout: [`build/cells/buf_2/buf_2.png`](../build/cells/buf_2/buf_2.png) (built, 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 83.0 ps, cell_fall 85.3 ps, rise_transition 27.0 ps, fall_transition 27.6 ps |
-| slow | A -> Y | combinational | cell_rise 124.3 ps, cell_fall 124.9 ps, rise_transition 43.1 ps, fall_transition 44.4 ps |
+| typ | A -> Y | combinational | cell_rise 90.3 ps, cell_fall 93.1 ps, rise_transition 29.7 ps, fall_transition 30.3 ps |
+| slow | A -> Y | combinational | cell_rise 137.0 ps, cell_fall 137.6 ps, rise_transition 47.5 ps, fall_transition 49.0 ps |
 
 Leakage (mean over states): typ 119.0 pW, slow 641.6 pW

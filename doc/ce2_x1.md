@@ -6,16 +6,16 @@ Function: `Y = ~A` while `A == B`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 1.92 x 5.04 um | 9.68 um2 | 4 |
+| 2.88 x 5.04 um | 14.52 um2 | 4 |
 
-Layout: [`build/cells/ce2_x1/ce2_x1.png`](../build/cells/ce2_x1/ce2_x1.png) (built, not committed)
+Layout: [`build/cells/ce2_x1/ce2_x1.png`](../build/cells/ce2_x1/ce2_x1.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.00 fF |
-| B | input | 2.09 fF |
+| A | input | 2.22 fF |
+| B | input | 2.32 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,9 +24,9 @@ Layout: [`build/cells/ce2_x1/ce2_x1.png`](../build/cells/ce2_x1/ce2_x1.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 68.6 ps, cell_fall 68.0 ps, rise_transition 63.9 ps, fall_transition 58.6 ps |
-| typ | B -> Y | combinational | cell_rise 72.2 ps, cell_fall 74.4 ps, rise_transition 64.3 ps, fall_transition 58.3 ps |
-| slow | A -> Y | combinational | cell_rise 101.9 ps, cell_fall 103.9 ps, rise_transition 96.1 ps, fall_transition 94.6 ps |
-| slow | B -> Y | combinational | cell_rise 104.9 ps, cell_fall 111.4 ps, rise_transition 95.9 ps, fall_transition 94.5 ps |
+| typ | A -> Y | combinational | cell_rise 71.1 ps, cell_fall 70.4 ps, rise_transition 64.8 ps, fall_transition 59.6 ps |
+| typ | B -> Y | combinational | cell_rise 75.0 ps, cell_fall 77.3 ps, rise_transition 65.4 ps, fall_transition 59.3 ps |
+| slow | A -> Y | combinational | cell_rise 106.0 ps, cell_fall 108.0 ps, rise_transition 97.8 ps, fall_transition 96.7 ps |
+| slow | B -> Y | combinational | cell_rise 109.3 ps, cell_fall 116.3 ps, rise_transition 98.1 ps, fall_transition 96.4 ps |
 
-Leakage (mean over states): typ 33.3 pW, slow 163.8 pW
+Leakage (mean over states): typ 29.1 pW, slow 162.1 pW

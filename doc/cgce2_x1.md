@@ -6,16 +6,16 @@ Function: `Y = ~A` while `A == B && !CLK && NCK`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 2.88 x 5.04 um | 14.52 um2 | 6 |
+| 5.76 x 5.04 um | 29.03 um2 | 16 |
 
-Layout: [`build/cells/cgce2_x1/cgce2_x1.png`](../build/cells/cgce2_x1/cgce2_x1.png) (built, not committed)
+Layout: [`build/cells/cgce2_x1/cgce2_x1.png`](../build/cells/cgce2_x1/cgce2_x1.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.99 fF |
-| B | input | 2.00 fF |
+| A | input | 2.01 fF |
+| B | input | 2.02 fF |
 | CLK | input |  |
 | NCK | input |  |
 | Y | output |  |
@@ -26,9 +26,9 @@ Layout: [`build/cells/cgce2_x1/cgce2_x1.png`](../build/cells/cgce2_x1/cgce2_x1.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 115.6 ps, cell_fall 107.6 ps, rise_transition 101.6 ps, fall_transition 95.4 ps |
-| typ | B -> Y | combinational | cell_rise 120.2 ps, cell_fall 116.6 ps, rise_transition 102.0 ps, fall_transition 95.4 ps |
-| slow | A -> Y | combinational | cell_rise 174.6 ps, cell_fall 171.7 ps, rise_transition 156.9 ps, fall_transition 158.2 ps |
-| slow | B -> Y | combinational | cell_rise 180.0 ps, cell_fall 184.1 ps, rise_transition 157.1 ps, fall_transition 158.3 ps |
+| typ | A -> Y | combinational | cell_rise 174.2 ps, cell_fall 145.0 ps, rise_transition 208.1 ps, fall_transition 164.2 ps |
+| typ | B -> Y | combinational | cell_rise 177.5 ps, cell_fall 152.9 ps, rise_transition 208.5 ps, fall_transition 164.1 ps |
+| slow | A -> Y | combinational | cell_rise 258.9 ps, cell_fall 236.3 ps, rise_transition 310.8 ps, fall_transition 277.3 ps |
+| slow | B -> Y | combinational | cell_rise 263.0 ps, cell_fall 247.6 ps, rise_transition 311.1 ps, fall_transition 277.2 ps |
 
-Leakage (mean over states): typ 50.5 pW, slow 214.0 pW
+Leakage (mean over states): typ 129.9 pW, slow 427.8 pW

@@ -6,16 +6,16 @@ Function: `Y = ~A` while `A == B && !CLK && NCK`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 5.28 x 5.04 um | 26.61 um2 | 12 |
+| 9.12 x 5.04 um | 45.96 um2 | 22 |
 
-Layout: [`build/cells/cgce2_x2/cgce2_x2.png`](../build/cells/cgce2_x2/cgce2_x2.png) (built, not committed)
+Layout: [`build/cells/cgce2_x2/cgce2_x2.png`](../build/cells/cgce2_x2/cgce2_x2.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.82 fF |
-| B | input | 4.24 fF |
+| A | input | 3.90 fF |
+| B | input | 3.98 fF |
 | CLK | input |  |
 | NCK | input |  |
 | Y | output |  |
@@ -26,9 +26,9 @@ Layout: [`build/cells/cgce2_x2/cgce2_x2.png`](../build/cells/cgce2_x2/cgce2_x2.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 92.5 ps, cell_fall 87.2 ps, rise_transition 68.5 ps, fall_transition 62.4 ps |
-| typ | B -> Y | combinational | cell_rise 98.8 ps, cell_fall 95.6 ps, rise_transition 68.5 ps, fall_transition 62.5 ps |
-| slow | A -> Y | combinational | cell_rise 137.9 ps, cell_fall 135.4 ps, rise_transition 104.1 ps, fall_transition 102.7 ps |
-| slow | B -> Y | combinational | cell_rise 145.3 ps, cell_fall 147.0 ps, rise_transition 104.0 ps, fall_transition 102.7 ps |
+| typ | A -> Y | combinational | cell_rise 111.2 ps, cell_fall 100.7 ps, rise_transition 114.3 ps, fall_transition 93.0 ps |
+| typ | B -> Y | combinational | cell_rise 117.2 ps, cell_fall 108.1 ps, rise_transition 114.7 ps, fall_transition 92.8 ps |
+| slow | A -> Y | combinational | cell_rise 164.7 ps, cell_fall 158.5 ps, rise_transition 170.3 ps, fall_transition 153.6 ps |
+| slow | B -> Y | combinational | cell_rise 173.0 ps, cell_fall 169.5 ps, rise_transition 171.0 ps, fall_transition 153.8 ps |
 
-Leakage (mean over states): typ 105.3 pW, slow 417.1 pW
+Leakage (mean over states): typ 220.3 pW, slow 752.0 pW

@@ -6,16 +6,16 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 10.08 x 5.04 um | 50.80 um2 | 24 |
+| 27.36 x 5.04 um | 137.89 um2 | 28 |
 
-Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) (built, not committed)
+Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 5.34 fF |
-| GATE | input | 2.61 fF |
+| D | input | 2.19 fF |
+| GATE | input | 2.59 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,22 +24,22 @@ Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 127.2 ps, cell_fall 126.4 ps, rise_transition 38.5 ps, fall_transition 38.1 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 185.2 ps, cell_fall 195.6 ps, rise_transition 38.5 ps, fall_transition 38.4 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -29.3 ps, fall_constraint 16.2 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 32.5 ps, fall_constraint -10.2 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 115.0 ps |
-| slow | D -> Q | combinational | cell_rise 194.4 ps, cell_fall 192.7 ps, rise_transition 60.6 ps, fall_transition 63.1 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 290.8 ps, cell_fall 306.4 ps, rise_transition 60.5 ps, fall_transition 63.3 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -40.4 ps, fall_constraint 26.7 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 46.2 ps, fall_constraint -20.9 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 166.3 ps |
+| typ | D -> Q | combinational | cell_rise 403.3 ps, cell_fall 570.1 ps, rise_transition 93.5 ps, fall_transition 102.7 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 343.4 ps, cell_fall 511.6 ps, rise_transition 93.1 ps, fall_transition 103.1 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -307.9 ps, fall_constraint -499.9 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 349.8 ps, fall_constraint 542.0 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 479.0 ps |
+| slow | D -> Q | combinational | cell_rise 755.4 ps, cell_fall 853.1 ps, rise_transition 171.0 ps, fall_transition 166.7 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 658.0 ps, cell_fall 755.6 ps, rise_transition 170.6 ps, fall_transition 167.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -614.3 ps, fall_constraint -745.9 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 686.0 ps, fall_constraint 815.4 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 708.1 ps |
 
-Leakage (mean over states): typ 379.7 pW, slow 2409.0 pW
+Leakage (mean over states): typ 497.6 pW, slow 2862.1 pW
 
 ## Radiation
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant no, DNU recoverable no
 
-- typ (dice_x1.pex.spice): smallest flip 10.6 fC, node Qcrit 16.1 fC, pair Qcrit 5.8 fC, pairs recovered at 1.2x flip 0/6, closest pair 0.64 um
-- slow (dice_x1.pex.spice): smallest flip 7.2 fC, node Qcrit 12.4 fC, pair Qcrit 4.3 fC, pairs recovered at 1.2x flip 1/6, closest pair 0.64 um
+No stated DNU ceiling: `keddun inject dice_x1 --pairs all --corner all --record` has not been run on its extracted netlist.
+

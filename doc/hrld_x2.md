@@ -6,15 +6,15 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 40.80 x 5.04 um | 205.63 um2 | 46 |
+| 44.16 x 5.04 um | 222.57 um2 | 52 |
 
-Layout: [`build/cells/hrld_x2/hrld_x2.png`](../build/cells/hrld_x2/hrld_x2.png) (built, not committed)
+Layout: [`build/cells/hrld_x2/hrld_x2.png`](../build/cells/hrld_x2/hrld_x2.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 14.01 fF |
+| D | input | 2.18 fF |
 | GATE | input | 2.62 fF |
 | Q | output |  |
 | VDD | power |  |
@@ -24,22 +24,22 @@ Layout: [`build/cells/hrld_x2/hrld_x2.png`](../build/cells/hrld_x2/hrld_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 35.8 ps, cell_fall 35.8 ps, rise_transition 96.6 ps, fall_transition 86.8 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 223.7 ps, cell_fall 302.7 ps, rise_transition 94.1 ps, fall_transition 161.3 ps |
-| typ | GATE -> D | hold_falling | rise_constraint 74.3 ps, fall_constraint 135.9 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 85.4 ps, fall_constraint -81.9 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 296.5 ps |
-| slow | D -> Q | combinational | cell_rise 54.9 ps, cell_fall 53.1 ps, rise_transition 135.6 ps, fall_transition 123.5 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 359.2 ps, cell_fall 489.8 ps, rise_transition 152.0 ps, fall_transition 251.1 ps |
-| slow | GATE -> D | hold_falling | rise_constraint 92.6 ps, fall_constraint 212.0 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 139.4 ps, fall_constraint -121.2 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 469.7 ps |
+| typ | D -> Q | combinational | cell_rise 322.0 ps, cell_fall 324.0 ps, rise_transition 59.9 ps, fall_transition 65.5 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 318.7 ps, cell_fall 340.9 ps, rise_transition 57.8 ps, fall_transition 61.7 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -184.9 ps, fall_constraint -200.1 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 299.0 ps, fall_constraint 391.8 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 389.7 ps |
+| slow | D -> Q | combinational | cell_rise 526.4 ps, cell_fall 535.8 ps, rise_transition 100.4 ps, fall_transition 106.7 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 521.0 ps, cell_fall 542.7 ps, rise_transition 96.9 ps, fall_transition 101.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -326.3 ps, fall_constraint -335.3 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 530.0 ps, fall_constraint 638.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 608.0 ps |
 
-Leakage (mean over states): typ 534.8 pW, slow 2753.2 pW
+Leakage (mean over states): typ 743.5 pW, slow 3991.2 pW
 
 ## Radiation
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant yes, DNU recoverable yes
 
-- typ (hrld_x2.pex.spice): smallest flip 9.6 fC, node Qcrit 25.1 fC, pair Qcrit 16.8 fC, pairs recovered at 1.2x flip 28/28, closest pair 1.51 um
-- slow (hrld_x2.pex.spice): smallest flip 7.0 fC, node Qcrit 19.1 fC, pair Qcrit 13.3 fC, pairs recovered at 1.2x flip 28/28, closest pair 1.51 um
+No stated DNU ceiling: `keddun inject hrld_x2 --pairs all --corner all --record` has not been run on its extracted netlist.
+

@@ -6,16 +6,16 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 41.28 x 5.04 um | 208.05 um2 | 58 |
+| 45.60 x 5.04 um | 229.82 um2 | 62 |
 
-Layout: [`build/cells/hrldf_x1/hrldf_x1.png`](../build/cells/hrldf_x1/hrldf_x1.png) (built, not committed)
+Layout: [`build/cells/hrldf_x1/hrldf_x1.png`](../build/cells/hrldf_x1/hrldf_x1.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 1.67 fF |
-| GATE | input | 2.61 fF |
+| D | input | 2.20 fF |
+| GATE | input | 2.62 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,22 +24,22 @@ Layout: [`build/cells/hrldf_x1/hrldf_x1.png`](../build/cells/hrldf_x1/hrldf_x1.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 487.0 ps, cell_fall 499.9 ps, rise_transition 511.4 ps, fall_transition 358.3 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 753.8 ps, cell_fall 684.7 ps, rise_transition 511.3 ps, fall_transition 356.5 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -365.4 ps, fall_constraint -322.2 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 689.5 ps, fall_constraint 490.3 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 954.1 ps |
-| slow | D -> Q | combinational | cell_rise 792.0 ps, cell_fall 820.3 ps, rise_transition 729.3 ps, fall_transition 589.8 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 1228.3 ps, cell_fall 1124.5 ps, rise_transition 730.0 ps, fall_transition 587.5 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -606.5 ps, fall_constraint -533.7 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 1134.6 ps, fall_constraint 851.1 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 1533.8 ps |
+| typ | D -> Q | combinational | cell_rise 659.3 ps, cell_fall 645.8 ps, rise_transition 97.6 ps, fall_transition 107.8 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 821.7 ps, cell_fall 895.7 ps, rise_transition 97.7 ps, fall_transition 107.7 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -409.9 ps, fall_constraint -469.9 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 572.0 ps, fall_constraint 734.0 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 966.4 ps |
+| slow | D -> Q | combinational | cell_rise 1086.4 ps, cell_fall 1050.9 ps, rise_transition 161.6 ps, fall_transition 169.6 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 1358.0 ps, cell_fall 1464.7 ps, rise_transition 162.6 ps, fall_transition 170.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -695.3 ps, fall_constraint -788.3 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 998.4 ps, fall_constraint 1196.4 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 1576.2 ps |
 
-Leakage (mean over states): typ 441.4 pW, slow 2617.1 pW
+Leakage (mean over states): typ 521.9 pW, slow 3012.8 pW
 
 ## Radiation
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant yes, DNU recoverable yes
 
-- typ (hrldf_x1.pex.spice): smallest flip 11.7 fC, node Qcrit 14.3 fC, pair Qcrit 11.8 fC, pairs recovered at 1.2x flip 28/28, closest pair 2.00 um
-- slow (hrldf_x1.pex.spice): smallest flip 8.9 fC, node Qcrit 11.0 fC, pair Qcrit 9.0 fC, pairs recovered at 1.2x flip 28/28, closest pair 2.00 um
+No stated DNU ceiling: `keddun inject hrldf_x1 --pairs all --corner all --record` has not been run on its extracted netlist.
+

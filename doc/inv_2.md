@@ -6,15 +6,15 @@ Function: `Y = !A`
 
 | size | area | transistors |
 |---|---|---|
-| 1.92 x 5.04 um | 9.68 um2 | 4 |
+| 3.36 x 5.04 um | 16.93 um2 | 4 |
 
-Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (built, not committed)
+Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 4.87 fF |
+| A | input | 5.95 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -23,7 +23,7 @@ Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (built, 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 30.5 ps, cell_fall 33.2 ps, rise_transition 24.6 ps, fall_transition 23.2 ps |
-| slow | A -> Y | combinational | cell_rise 42.3 ps, cell_fall 46.7 ps, rise_transition 33.3 ps, fall_transition 33.7 ps |
+| typ | A -> Y | combinational | cell_rise 35.3 ps, cell_fall 38.0 ps, rise_transition 27.4 ps, fall_transition 25.8 ps |
+| slow | A -> Y | combinational | cell_rise 49.5 ps, cell_fall 54.5 ps, rise_transition 37.9 ps, fall_transition 38.4 ps |
 
-Leakage (mean over states): typ 88.8 pW, slow 480.9 pW
+Leakage (mean over states): typ 88.8 pW, slow 481.0 pW

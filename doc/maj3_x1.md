@@ -8,7 +8,7 @@ Function: `Y = (A&B)|(B&C)|(A&C)`
 |---|---|---|
 | 3.84 x 5.04 um | 19.35 um2 | 12 |
 
-Layout: [`build/cells/maj3_x1/maj3_x1.png`](../build/cells/maj3_x1/maj3_x1.png) (built, not committed)
+Layout: [`build/cells/maj3_x1/maj3_x1.png`](../build/cells/maj3_x1/maj3_x1.png) (`make` draws it; not committed)
 
 ## Pins
 

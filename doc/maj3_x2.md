@@ -8,7 +8,7 @@ Function: `Y = (A&B)|(B&C)|(A&C)`
 |---|---|---|
 | 4.32 x 5.04 um | 21.77 um2 | 14 |
 
-Layout: [`build/cells/maj3_x2/maj3_x2.png`](../build/cells/maj3_x2/maj3_x2.png) (built, not committed)
+Layout: [`build/cells/maj3_x2/maj3_x2.png`](../build/cells/maj3_x2/maj3_x2.png) (`make` draws it; not committed)
 
 ## Pins
 

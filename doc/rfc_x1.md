@@ -6,16 +6,16 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 14.88 x 5.04 um | 75.00 um2 | 30 |
+| 23.04 x 5.04 um | 116.12 um2 | 42 |
 
-Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (built, not committed)
+Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 5.72 fF |
-| GATE | input | 2.88 fF |
+| D | input | 2.35 fF |
+| GATE | input | 3.13 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,22 +24,22 @@ Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 33.0 ps, cell_fall 35.5 ps, rise_transition 83.9 ps, fall_transition 81.9 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 120.9 ps, cell_fall 143.8 ps, rise_transition 59.3 ps, fall_transition 70.5 ps |
-| typ | GATE -> D | hold_falling | rise_constraint 26.6 ps, fall_constraint 38.6 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 43.7 ps, fall_constraint -6.3 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 138.2 ps |
-| slow | D -> Q | combinational | cell_rise 49.7 ps, cell_fall 54.0 ps, rise_transition 109.2 ps, fall_transition 110.6 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 185.6 ps, cell_fall 224.3 ps, rise_transition 92.9 ps, fall_transition 112.5 ps |
-| slow | GATE -> D | hold_falling | rise_constraint 28.5 ps, fall_constraint 55.5 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 67.4 ps, fall_constraint -9.9 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 207.6 ps |
+| typ | D -> Q | combinational | cell_rise 237.3 ps, cell_fall 243.7 ps, rise_transition 50.4 ps, fall_transition 53.2 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 210.6 ps, cell_fall 202.1 ps, rise_transition 49.7 ps, fall_transition 52.3 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -118.9 ps, fall_constraint -157.9 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 155.2 ps, fall_constraint 203.0 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 181.3 ps |
+| slow | D -> Q | combinational | cell_rise 381.1 ps, cell_fall 387.7 ps, rise_transition 79.9 ps, fall_transition 85.5 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 337.1 ps, cell_fall 318.9 ps, rise_transition 78.9 ps, fall_transition 84.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -206.3 ps, fall_constraint -266.3 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 272.2 ps, fall_constraint 338.2 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 276.2 ps |
 
-Leakage (mean over states): typ 371.5 pW, slow 1878.2 pW
+Leakage (mean over states): typ 641.7 pW, slow 3208.5 pW
 
 ## Radiation
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant no, DNU recoverable no
 
-- typ (rfc_x1.pex.spice): smallest flip 9.0 fC, node Qcrit 10.0 fC, pair Qcrit 8.7 fC, pairs recovered at 1.2x flip 13/15, closest pair 0.21 um
-- slow (rfc_x1.pex.spice): smallest flip 6.6 fC, node Qcrit 7.4 fC, pair Qcrit 6.2 fC, pairs recovered at 1.2x flip 15/15, closest pair 0.21 um
+No stated DNU ceiling: `keddun inject rfc_x1 --pairs all --corner all --record` has not been run on its extracted netlist.
+

@@ -6,16 +6,16 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 19.20 x 5.04 um | 96.77 um2 | 38 |
+| 24.48 x 5.04 um | 123.38 um2 | 44 |
 
-Layout: [`build/cells/rfc_x2/rfc_x2.png`](../build/cells/rfc_x2/rfc_x2.png) (built, not committed)
+Layout: [`build/cells/rfc_x2/rfc_x2.png`](../build/cells/rfc_x2/rfc_x2.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 7.52 fF |
-| GATE | input | 3.11 fF |
+| D | input | 2.22 fF |
+| GATE | input | 2.94 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,22 +24,22 @@ Layout: [`build/cells/rfc_x2/rfc_x2.png`](../build/cells/rfc_x2/rfc_x2.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 23.6 ps, cell_fall 25.4 ps, rise_transition 70.7 ps, fall_transition 69.7 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 121.9 ps, cell_fall 153.7 ps, rise_transition 45.7 ps, fall_transition 66.8 ps |
-| typ | GATE -> D | hold_falling | rise_constraint 51.4 ps, fall_constraint 57.0 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 53.9 ps, fall_constraint -11.2 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 164.8 ps |
-| slow | D -> Q | combinational | cell_rise 34.5 ps, cell_fall 37.4 ps, rise_transition 88.7 ps, fall_transition 89.4 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 188.4 ps, cell_fall 241.2 ps, rise_transition 72.8 ps, fall_transition 106.0 ps |
-| slow | GATE -> D | hold_falling | rise_constraint 71.1 ps, fall_constraint 82.8 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 86.1 ps, fall_constraint -15.1 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 248.8 ps |
+| typ | D -> Q | combinational | cell_rise 234.1 ps, cell_fall 242.2 ps, rise_transition 45.2 ps, fall_transition 48.9 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 210.8 ps, cell_fall 207.6 ps, rise_transition 44.5 ps, fall_transition 48.3 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -110.3 ps, fall_constraint -166.9 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 173.0 ps, fall_constraint 224.0 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 203.8 ps |
+| slow | D -> Q | combinational | cell_rise 375.9 ps, cell_fall 381.5 ps, rise_transition 72.7 ps, fall_transition 77.9 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 338.3 ps, cell_fall 326.4 ps, rise_transition 71.7 ps, fall_transition 77.3 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -197.3 ps, fall_constraint -281.3 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 299.4 ps, fall_constraint 371.2 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 309.9 ps |
 
-Leakage (mean over states): typ 473.3 pW, slow 2287.3 pW
+Leakage (mean over states): typ 685.4 pW, slow 3441.0 pW
 
 ## Radiation
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant no, DNU recoverable no
 
-- typ (rfc_x2.pex.spice): smallest flip 9.8 fC, node Qcrit 18.3 fC, pair Qcrit 12.9 fC, pairs recovered at 1.2x flip 13/15, closest pair 0.64 um
-- slow (rfc_x2.pex.spice): smallest flip 7.3 fC, node Qcrit 13.3 fC, pair Qcrit 9.6 fC, pairs recovered at 1.2x flip 13/15, closest pair 0.64 um
+No stated DNU ceiling: `keddun inject rfc_x2 --pairs all --corner all --record` has not been run on its extracted netlist.
+

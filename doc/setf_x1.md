@@ -6,17 +6,17 @@ Function: `Y = A` while `CLK && !NCK`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 3.84 x 5.04 um | 19.35 um2 | 8 |
+| 5.28 x 5.04 um | 26.61 um2 | 8 |
 
-Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) (built, not committed)
+Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.51 fF |
-| CLK | input | 1.64 fF |
-| NCK | input | 2.18 fF |
+| A | input | 1.50 fF |
+| CLK | input | 1.58 fF |
+| NCK | input | 2.04 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,7 +25,7 @@ Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 164.4 ps, cell_fall 166.7 ps, rise_transition 76.8 ps, fall_transition 71.4 ps |
-| slow | A -> Y | combinational | cell_rise 261.4 ps, cell_fall 262.0 ps, rise_transition 118.9 ps, fall_transition 116.7 ps |
+| typ | A -> Y | combinational | cell_rise 173.1 ps, cell_fall 176.7 ps, rise_transition 81.6 ps, fall_transition 77.3 ps |
+| slow | A -> Y | combinational | cell_rise 276.2 ps, cell_fall 279.1 ps, rise_transition 126.6 ps, fall_transition 126.6 ps |
 
-Leakage (mean over states): typ 46.8 pW, slow 267.8 pW
+Leakage (mean over states): typ 57.0 pW, slow 277.4 pW

@@ -6,17 +6,17 @@ Function: `Y = A` while `CLK && !NCK`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 5.28 x 5.04 um | 26.61 um2 | 12 |
+| 7.20 x 5.04 um | 36.29 um2 | 12 |
 
-Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) (built, not committed)
+Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.51 fF |
-| CLK | input | 2.17 fF |
-| NCK | input | 3.68 fF |
+| A | input | 1.76 fF |
+| CLK | input | 2.32 fF |
+| NCK | input | 3.21 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,7 +25,7 @@ Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 173.6 ps, cell_fall 180.6 ps, rise_transition 55.4 ps, fall_transition 53.5 ps |
-| slow | A -> Y | combinational | cell_rise 278.8 ps, cell_fall 279.8 ps, rise_transition 85.4 ps, fall_transition 85.4 ps |
+| typ | A -> Y | combinational | cell_rise 185.9 ps, cell_fall 195.8 ps, rise_transition 54.2 ps, fall_transition 55.0 ps |
+| slow | A -> Y | combinational | cell_rise 301.8 ps, cell_fall 306.2 ps, rise_transition 84.6 ps, fall_transition 88.3 ps |
 
-Leakage (mean over states): typ 85.0 pW, slow 462.4 pW
+Leakage (mean over states): typ 72.6 pW, slow 422.5 pW

@@ -6,9 +6,9 @@ Function: `L_LO = 0`
 
 | size | area | transistors |
 |---|---|---|
-| 1.92 x 5.04 um | 9.68 um2 | 3 |
+| 3.36 x 5.04 um | 16.93 um2 | 3 |
 
-Layout: [`build/cells/tielo/tielo.png`](../build/cells/tielo/tielo.png) (built, not committed)
+Layout: [`build/cells/tielo/tielo.png`](../build/cells/tielo/tielo.png) (`make` draws it; not committed)
 
 ## Pins
 

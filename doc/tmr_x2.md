@@ -6,16 +6,16 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 14.88 x 5.04 um | 75.00 um2 | 42 |
+| 18.24 x 5.04 um | 91.93 um2 | 50 |
 
-Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (built, not committed)
+Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (`make` draws it; not committed)
 
 ## Pins
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 5.06 fF |
-| GATE | input | 2.63 fF |
+| D | input | 2.23 fF |
+| GATE | input | 2.55 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,22 +24,22 @@ Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (bui
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 115.6 ps, cell_fall 115.0 ps, rise_transition 24.0 ps, fall_transition 23.8 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 199.4 ps, cell_fall 241.3 ps, rise_transition 23.9 ps, fall_transition 23.9 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -25.9 ps, fall_constraint 33.9 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 31.7 ps, fall_constraint -27.9 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 135.6 ps |
-| slow | D -> Q | combinational | cell_rise 177.3 ps, cell_fall 176.0 ps, rise_transition 37.6 ps, fall_transition 39.1 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 312.4 ps, cell_fall 380.2 ps, rise_transition 37.6 ps, fall_transition 39.2 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -43.4 ps, fall_constraint 44.0 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 46.3 ps, fall_constraint -38.2 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 201.8 ps |
+| typ | D -> Q | combinational | cell_rise 253.8 ps, cell_fall 251.2 ps, rise_transition 27.0 ps, fall_transition 26.8 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 250.9 ps, cell_fall 282.1 ps, rise_transition 27.1 ps, fall_transition 26.7 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -131.2 ps, fall_constraint -70.9 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 134.2 ps, fall_constraint 74.0 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 155.8 ps |
+| slow | D -> Q | combinational | cell_rise 402.2 ps, cell_fall 395.1 ps, rise_transition 42.7 ps, fall_transition 43.6 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 396.3 ps, cell_fall 449.5 ps, rise_transition 42.5 ps, fall_transition 43.6 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -221.4 ps, fall_constraint -125.2 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 224.4 ps, fall_constraint 128.2 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 236.8 ps |
 
-Leakage (mean over states): typ 548.2 pW, slow 3048.7 pW
+Leakage (mean over states): typ 717.7 pW, slow 3957.5 pW
 
 ## Radiation
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable no, DNU tolerant no, DNU recoverable no
 
-- typ (tmr_x2.pex.spice): smallest flip 9.5 fC, node Qcrit 12.8 fC, pair Qcrit 6.5 fC, pairs recovered at 1.2x flip 3/21, closest pair 0.68 um
-- slow (tmr_x2.pex.spice): smallest flip 6.3 fC, node Qcrit 9.3 fC, pair Qcrit 4.8 fC, pairs recovered at 1.2x flip 3/21, closest pair 0.68 um
+No stated DNU ceiling: `keddun inject tmr_x2 --pairs all --corner all --record` has not been run on its extracted netlist.
+

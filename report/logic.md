@@ -18,12 +18,17 @@ Hold mode (GATE=0), both stored values (1-v written first, then v; D then turned
 | tmr_x2 | Yes (exp Yes) | No (exp No) | No (exp No) | No (exp No) | TMR voting (textbook) | MATCH |
 | hrldf_x1 | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | design intent | MATCH |
 | hrldf_x2 | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | design intent | MATCH |
+| dffr_x1 CLK=1 | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | design intent | MATCH |
+| dffr_x1 CLK=0 | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | design intent | MATCH |
+| dffr_x2 CLK=1 | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | design intent | MATCH |
+| dffr_x2 CLK=0 | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | Yes (exp Yes) | design intent | MATCH |
 
 Expectations not from the paper's Table 1:
 
 - dice: Calin, Nicolaidis, Velazco, IEEE TNS 43(6) 1996: DICE is SNU immune; DNU on a sensitive pair flips it (the reason HRLD/DeltaDICE exist)
 - tmr: TMR voting (textbook): one bad copy is outvoted at Q but the copy keeps its error until the next write; two bad copies win the vote
 - hrldf: design intent: HRLD core holds the state; the SET filter is in the transparent path only, so hold-mode rows equal HRLD's
+- dffr: design intent: in each clock phase the holding latch is an HRLD ring and the transparent one is driven from it (CLK=1) or from D (CLK=0)
 
 ## Model sensitivity
 
@@ -35,18 +40,33 @@ Y/N for SNU tol, SNU rec, DNU tol, DNU rec under other model choices (same netli
 | hrld_x2 | YYYY | YYYY | YYYY | YYNN | YYNN |
 | rfc_x1 | YYNN | YYYY | YYNN | YYNN | YYNN |
 | rfc_x2 | YYNN | YYYY | YYNN | YYNN | YYNN |
-| dice_x1 | YYNN | YYNN | YYNN | NNNN | NNNN |
-| dice_x2 | YYNN | YYNN | YYNN | NNNN | NNNN |
+| dice_x1 | YYNN | YYNN | YYNN | no write | no write |
+| dice_x2 | YYNN | YYNN | YYNN | no write | no write |
 | tmr_x1 | YNNN | YNNN | YNNN | YNNN | YNNN |
 | tmr_x2 | YNNN | YNNN | YNNN | YNNN | YNNN |
 | hrldf_x1 | YYYY | YYYY | YYYY | no write | no write |
 | hrldf_x2 | YYYY | YYYY | YYYY | no write | no write |
+| dffr_x1 CLK=1 | YYYY | YYYY | YYYY | YYNN | NNNN |
+| dffr_x1 CLK=0 | YYYY | YYYY | YYYY | YYNN | YNNN |
+| dffr_x2 CLK=1 | YYYY | YYYY | YYYY | YYNN | NNNN |
+| dffr_x2 CLK=0 | YYYY | YYYY | YYYY | YYNN | YNNN |
+
+## Flip-flops, both clock phases
+
+CLK=1: the master ring holds, the slave is transparent (written from the master through its TGs); CLK=0: the slave ring holds, the master is transparent and follows D (turned over after the edge). RESET_B held at 1. Every node of both rings is a storage node; every pair within and across the rings is struck, both stored values; recovered = all 16 ring nodes back to their values.
+
+| cell | holds | SNU rec | DNU tol | DNU rec | master pairs rec | slave pairs rec | across pairs rec |
+|---|---|---|---|---|---|---|---|
+| dffr_x1 | master (CLK=1) | Yes | Yes | Yes | 56/56 | 56/56 | 128/128 |
+| dffr_x1 | slave (CLK=0) | Yes | Yes | Yes | 56/56 | 56/56 | 128/128 |
+| dffr_x2 | master (CLK=1) | Yes | Yes | Yes | 56/56 | 56/56 | 128/128 |
+| dffr_x2 | slave (CLK=0) | Yes | Yes | Yes | 56/56 | 56/56 | 128/128 |
 
 ## hrld_x1
 
 ```
-hrld_x1 (cells/hrld.sp, 38 transistors)
-  storage nodes: I1 I2 I3 I4 I5 I6 I7 Q
+hrld_x1 (cells/hrld.sp, 50 transistors)
+  storage nodes: I1 I2 I3 I4 I5 I6 I7 QI
   SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
   Q glitched while struck (then judged at the end): 2/16 SNU, 16/56 DNU
   long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
@@ -62,34 +82,34 @@ All 28 hold-mode DNU pairs:
 | <I1,I5> | Yes | Yes | Yes | Yes | - |
 | <I1,I6> | Yes | Yes | Yes | Yes | - |
 | <I1,I7> | Yes | Yes | Yes | Yes | - |
-| <I1,Q> | Yes | Yes | Yes | Yes | - |
+| <I1,QI> | Yes | Yes | Yes | Yes | - |
 | <I2,I3> | Yes | Yes | Yes | Yes | - |
 | <I2,I4> | Yes | Yes | Yes | Yes | - |
 | <I2,I5> | Yes | Yes | Yes | Yes | - |
 | <I2,I6> | Yes | Yes | Yes | Yes | - |
 | <I2,I7> | Yes | Yes | Yes | Yes | - |
-| <I2,Q> | Yes | Yes | Yes | Yes | - |
+| <I2,QI> | Yes | Yes | Yes | Yes | - |
 | <I3,I4> | Yes | Yes | Yes | Yes | - |
 | <I3,I5> | Yes | Yes | Yes | Yes | - |
 | <I3,I6> | Yes | Yes | Yes | Yes | - |
 | <I3,I7> | Yes | Yes | Yes | Yes | - |
-| <I3,Q> | Yes | Yes | Yes | Yes | - |
+| <I3,QI> | Yes | Yes | Yes | Yes | - |
 | <I4,I5> | Yes | Yes | Yes | Yes | - |
 | <I4,I6> | Yes | Yes | Yes | Yes | - |
 | <I4,I7> | Yes | Yes | Yes | Yes | - |
-| <I4,Q> | Yes | Yes | Yes | Yes | - |
+| <I4,QI> | Yes | Yes | Yes | Yes | - |
 | <I5,I6> | Yes | Yes | Yes | Yes | - |
 | <I5,I7> | Yes | Yes | Yes | Yes | - |
-| <I5,Q> | Yes | Yes | Yes | Yes | - |
+| <I5,QI> | Yes | Yes | Yes | Yes | - |
 | <I6,I7> | Yes | Yes | Yes | Yes | - |
-| <I6,Q> | Yes | Yes | Yes | Yes | - |
-| <I7,Q> | Yes | Yes | Yes | Yes | - |
+| <I6,QI> | Yes | Yes | Yes | Yes | - |
+| <I7,QI> | Yes | Yes | Yes | Yes | - |
 
 ## hrld_x2
 
 ```
-hrld_x2 (cells/hrld.sp, 46 transistors)
-  storage nodes: I1 I2 I3 I4 I5 I6 I7 Q
+hrld_x2 (cells/hrld.sp, 52 transistors)
+  storage nodes: I1 I2 I3 I4 I5 I6 I7 QI
   SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
   Q glitched while struck (then judged at the end): 2/16 SNU, 16/56 DNU
   long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
@@ -105,63 +125,63 @@ All 28 hold-mode DNU pairs:
 | <I1,I5> | Yes | Yes | Yes | Yes | - |
 | <I1,I6> | Yes | Yes | Yes | Yes | - |
 | <I1,I7> | Yes | Yes | Yes | Yes | - |
-| <I1,Q> | Yes | Yes | Yes | Yes | - |
+| <I1,QI> | Yes | Yes | Yes | Yes | - |
 | <I2,I3> | Yes | Yes | Yes | Yes | - |
 | <I2,I4> | Yes | Yes | Yes | Yes | - |
 | <I2,I5> | Yes | Yes | Yes | Yes | - |
 | <I2,I6> | Yes | Yes | Yes | Yes | - |
 | <I2,I7> | Yes | Yes | Yes | Yes | - |
-| <I2,Q> | Yes | Yes | Yes | Yes | - |
+| <I2,QI> | Yes | Yes | Yes | Yes | - |
 | <I3,I4> | Yes | Yes | Yes | Yes | - |
 | <I3,I5> | Yes | Yes | Yes | Yes | - |
 | <I3,I6> | Yes | Yes | Yes | Yes | - |
 | <I3,I7> | Yes | Yes | Yes | Yes | - |
-| <I3,Q> | Yes | Yes | Yes | Yes | - |
+| <I3,QI> | Yes | Yes | Yes | Yes | - |
 | <I4,I5> | Yes | Yes | Yes | Yes | - |
 | <I4,I6> | Yes | Yes | Yes | Yes | - |
 | <I4,I7> | Yes | Yes | Yes | Yes | - |
-| <I4,Q> | Yes | Yes | Yes | Yes | - |
+| <I4,QI> | Yes | Yes | Yes | Yes | - |
 | <I5,I6> | Yes | Yes | Yes | Yes | - |
 | <I5,I7> | Yes | Yes | Yes | Yes | - |
-| <I5,Q> | Yes | Yes | Yes | Yes | - |
+| <I5,QI> | Yes | Yes | Yes | Yes | - |
 | <I6,I7> | Yes | Yes | Yes | Yes | - |
-| <I6,Q> | Yes | Yes | Yes | Yes | - |
-| <I7,Q> | Yes | Yes | Yes | Yes | - |
+| <I6,QI> | Yes | Yes | Yes | Yes | - |
+| <I7,QI> | Yes | Yes | Yes | Yes | - |
 
 ## rfc_x1
 
 ```
-rfc_x1 (cells/rfc.sp, 30 transistors)
-  storage nodes: M1 M2 M3 N1 N2 Q
+rfc_x1 (cells/rfc.sp, 42 transistors)
+  storage nodes: M1 M2 M3 N1 N2 QI
   SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: No  DNU recoverable: No
   Q glitched while struck (then judged at the end): 2/12 SNU, 22/30 DNU
-  DNU not tolerant (18): <M1,N2>@0 <M1,Q>@0 <M2,N1>@0 <M2,Q>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,Q>@0 <N2,Q>@0 <M1,N2>@1 <M1,Q>@1 <M2,N1>@1 <M2,Q>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,Q>@1 <N2,Q>@1
-  DNU not recovered (18): <M1,N2>@0 <M1,Q>@0 <M2,N1>@0 <M2,Q>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,Q>@0 <N2,Q>@0 <M1,N2>@1 <M1,Q>@1 <M2,N1>@1 <M2,Q>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,Q>@1 <N2,Q>@1
+  DNU not tolerant (18): <M1,N2>@0 <M1,QI>@0 <M2,N1>@0 <M2,QI>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,QI>@0 <N2,QI>@0 <M1,N2>@1 <M1,QI>@1 <M2,N1>@1 <M2,QI>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,QI>@1 <N2,QI>@1
+  DNU not recovered (18): <M1,N2>@0 <M1,QI>@0 <M2,N1>@0 <M2,QI>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,QI>@0 <N2,QI>@0 <M1,N2>@1 <M1,QI>@1 <M2,N1>@1 <M2,QI>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,QI>@1 <N2,QI>@1
   long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: No  DNU recoverable: No
-    DNU not recovered (24): <M1,M2>@0 <M1,M3>@0 <M1,N2>@0 <M1,Q>@0 <M2,M3>@0 <M2,N1>@0 <M2,Q>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,Q>@0 <N2,Q>@0 <M1,M2>@1 <M1,M3>@1 <M1,N2>@1 <M1,Q>@1 <M2,M3>@1 <M2,N1>@1 <M2,Q>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,Q>@1 <N2,Q>@1
+    DNU not recovered (24): <M1,M2>@0 <M1,M3>@0 <M1,N2>@0 <M1,QI>@0 <M2,M3>@0 <M2,N1>@0 <M2,QI>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,QI>@0 <N2,QI>@0 <M1,M2>@1 <M1,M3>@1 <M1,N2>@1 <M1,QI>@1 <M2,M3>@1 <M2,N1>@1 <M2,QI>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,QI>@1 <N2,QI>@1
 ```
 
 ## rfc_x2
 
 ```
-rfc_x2 (cells/rfc.sp, 38 transistors)
-  storage nodes: M1 M2 M3 N1 N2 Q
+rfc_x2 (cells/rfc.sp, 44 transistors)
+  storage nodes: M1 M2 M3 N1 N2 QI
   SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: No  DNU recoverable: No
   Q glitched while struck (then judged at the end): 2/12 SNU, 22/30 DNU
-  DNU not tolerant (18): <M1,N2>@0 <M1,Q>@0 <M2,N1>@0 <M2,Q>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,Q>@0 <N2,Q>@0 <M1,N2>@1 <M1,Q>@1 <M2,N1>@1 <M2,Q>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,Q>@1 <N2,Q>@1
-  DNU not recovered (18): <M1,N2>@0 <M1,Q>@0 <M2,N1>@0 <M2,Q>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,Q>@0 <N2,Q>@0 <M1,N2>@1 <M1,Q>@1 <M2,N1>@1 <M2,Q>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,Q>@1 <N2,Q>@1
+  DNU not tolerant (18): <M1,N2>@0 <M1,QI>@0 <M2,N1>@0 <M2,QI>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,QI>@0 <N2,QI>@0 <M1,N2>@1 <M1,QI>@1 <M2,N1>@1 <M2,QI>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,QI>@1 <N2,QI>@1
+  DNU not recovered (18): <M1,N2>@0 <M1,QI>@0 <M2,N1>@0 <M2,QI>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,QI>@0 <N2,QI>@0 <M1,N2>@1 <M1,QI>@1 <M2,N1>@1 <M2,QI>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,QI>@1 <N2,QI>@1
   long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: No  DNU recoverable: No
-    DNU not recovered (24): <M1,M2>@0 <M1,M3>@0 <M1,N2>@0 <M1,Q>@0 <M2,M3>@0 <M2,N1>@0 <M2,Q>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,Q>@0 <N2,Q>@0 <M1,M2>@1 <M1,M3>@1 <M1,N2>@1 <M1,Q>@1 <M2,M3>@1 <M2,N1>@1 <M2,Q>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,Q>@1 <N2,Q>@1
+    DNU not recovered (24): <M1,M2>@0 <M1,M3>@0 <M1,N2>@0 <M1,QI>@0 <M2,M3>@0 <M2,N1>@0 <M2,QI>@0 <M3,N1>@0 <M3,N2>@0 <N1,N2>@0 <N1,QI>@0 <N2,QI>@0 <M1,M2>@1 <M1,M3>@1 <M1,N2>@1 <M1,QI>@1 <M2,M3>@1 <M2,N1>@1 <M2,QI>@1 <M3,N1>@1 <M3,N2>@1 <N1,N2>@1 <N1,QI>@1 <N2,QI>@1
 ```
 
 ## dice_x1
 
 ```
-dice_x1 (cells/dice.sp, 24 transistors)
+dice_x1 (cells/dice.sp, 28 transistors)
   storage nodes: X1 X2 X3 X4
   SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: No  DNU recoverable: No
   Q glitched while struck (then judged at the end): 2/8 SNU, 8/12 DNU
-  DNU not tolerant (8): <X1,X2>@0 <X1,X3>@0 <X2,X3>@0 <X2,X4>@0 <X1,X2>@1 <X1,X3>@1 <X2,X3>@1 <X2,X4>@1
+  DNU not tolerant (8): <X1,X2>@0 <X1,X3>@0 <X1,X4>@0 <X2,X4>@0 <X1,X2>@1 <X1,X3>@1 <X1,X4>@1 <X2,X4>@1
   DNU not recovered (12): <X1,X2>@0 <X1,X3>@0 <X1,X4>@0 <X2,X3>@0 <X2,X4>@0 <X3,X4>@0 <X1,X2>@1 <X1,X3>@1 <X1,X4>@1 <X2,X3>@1 <X2,X4>@1 <X3,X4>@1
   long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: No  DNU recoverable: No
     DNU not recovered (12): <X1,X2>@0 <X1,X3>@0 <X1,X4>@0 <X2,X3>@0 <X2,X4>@0 <X3,X4>@0 <X1,X2>@1 <X1,X3>@1 <X1,X4>@1 <X2,X3>@1 <X2,X4>@1 <X3,X4>@1
@@ -170,11 +190,11 @@ dice_x1 (cells/dice.sp, 24 transistors)
 ## dice_x2
 
 ```
-dice_x2 (cells/dice.sp, 26 transistors)
+dice_x2 (cells/dice.sp, 30 transistors)
   storage nodes: X1 X2 X3 X4
   SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: No  DNU recoverable: No
   Q glitched while struck (then judged at the end): 2/8 SNU, 8/12 DNU
-  DNU not tolerant (8): <X1,X2>@0 <X1,X3>@0 <X2,X3>@0 <X2,X4>@0 <X1,X2>@1 <X1,X3>@1 <X2,X3>@1 <X2,X4>@1
+  DNU not tolerant (8): <X1,X2>@0 <X1,X3>@0 <X1,X4>@0 <X2,X4>@0 <X1,X2>@1 <X1,X3>@1 <X1,X4>@1 <X2,X4>@1
   DNU not recovered (12): <X1,X2>@0 <X1,X3>@0 <X1,X4>@0 <X2,X3>@0 <X2,X4>@0 <X3,X4>@0 <X1,X2>@1 <X1,X3>@1 <X1,X4>@1 <X2,X3>@1 <X2,X4>@1 <X3,X4>@1
   long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: No  DNU recoverable: No
     DNU not recovered (12): <X1,X2>@0 <X1,X3>@0 <X1,X4>@0 <X2,X3>@0 <X2,X4>@0 <X3,X4>@0 <X1,X2>@1 <X1,X3>@1 <X1,X4>@1 <X2,X3>@1 <X2,X4>@1 <X3,X4>@1
@@ -183,7 +203,7 @@ dice_x2 (cells/dice.sp, 26 transistors)
 ## tmr_x1
 
 ```
-tmr_x1 (cells/tmr.sp, 40 transistors)
+tmr_x1 (cells/tmr.sp, 48 transistors)
   storage nodes: B1 B2 B3 S1 S2 S3
   SNU tolerant: Yes  SNU recoverable: No  DNU tolerant: No  DNU recoverable: No
   Q glitched while struck (then judged at the end): 0/12 SNU, 24/30 DNU
@@ -197,7 +217,7 @@ tmr_x1 (cells/tmr.sp, 40 transistors)
 ## tmr_x2
 
 ```
-tmr_x2 (cells/tmr.sp, 42 transistors)
+tmr_x2 (cells/tmr.sp, 50 transistors)
   storage nodes: B1 B2 B3 S1 S2 S3
   SNU tolerant: Yes  SNU recoverable: No  DNU tolerant: No  DNU recoverable: No
   Q glitched while struck (then judged at the end): 0/12 SNU, 24/30 DNU
@@ -211,8 +231,8 @@ tmr_x2 (cells/tmr.sp, 42 transistors)
 ## hrldf_x1
 
 ```
-hrldf_x1 (cells/hrldf.sp, 58 transistors)
-  storage nodes: I1 I2 I3 I4 I5 I6 I7 Q
+hrldf_x1 (cells/hrldf.sp, 62 transistors)
+  storage nodes: I1 I2 I3 I4 I5 I6 I7 QI
   SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
   Q glitched while struck (then judged at the end): 2/16 SNU, 16/56 DNU
   long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
@@ -221,11 +241,51 @@ hrldf_x1 (cells/hrldf.sp, 58 transistors)
 ## hrldf_x2
 
 ```
-hrldf_x2 (cells/hrldf.sp, 66 transistors)
-  storage nodes: I1 I2 I3 I4 I5 I6 I7 Q
+hrldf_x2 (cells/hrldf.sp, 64 transistors)
+  storage nodes: I1 I2 I3 I4 I5 I6 I7 QI
   SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
   Q glitched while struck (then judged at the end): 2/16 SNU, 16/56 DNU
   long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
 ```
 
-Run time: 0.18 s
+## dffr_x1 CLK=1
+
+```
+dffr_x1 CLK=1 (cells/dffr.sp, 124 transistors), master holds
+  storage nodes: MI1 MI2 MI3 MI4 MI5 MI6 MI7 MQ SI1 SI2 SI3 SI4 SI5 SI6 SI7 SQ
+  SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
+  Q glitched while struck (then judged at the end): 4/32 SNU, 60/240 DNU
+  long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
+```
+
+## dffr_x1 CLK=0
+
+```
+dffr_x1 CLK=0 (cells/dffr.sp, 124 transistors), slave holds
+  storage nodes: MI1 MI2 MI3 MI4 MI5 MI6 MI7 MQ SI1 SI2 SI3 SI4 SI5 SI6 SI7 SQ
+  SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
+  Q glitched while struck (then judged at the end): 2/32 SNU, 32/240 DNU
+  long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
+```
+
+## dffr_x2 CLK=1
+
+```
+dffr_x2 CLK=1 (cells/dffr.sp, 126 transistors), master holds
+  storage nodes: MI1 MI2 MI3 MI4 MI5 MI6 MI7 MQ SI1 SI2 SI3 SI4 SI5 SI6 SI7 SQ
+  SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
+  Q glitched while struck (then judged at the end): 4/32 SNU, 60/240 DNU
+  long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
+```
+
+## dffr_x2 CLK=0
+
+```
+dffr_x2 CLK=0 (cells/dffr.sp, 126 transistors), slave holds
+  storage nodes: MI1 MI2 MI3 MI4 MI5 MI6 MI7 MQ SI1 SI2 SI3 SI4 SI5 SI6 SI7 SQ
+  SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
+  Q glitched while struck (then judged at the end): 2/32 SNU, 32/240 DNU
+  long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
+```
+
+Run time: 0.81 s

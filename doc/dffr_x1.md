@@ -1,0 +1,28 @@
+# dffr_x1
+
+HRLD master-slave D flip-flop, positive edge, active-low async reset (Q=0).
+
+
+| size | area | transistors |
+|---|---|---|
+| 95.52 x 5.04 um | 481.42 um2 | 124 |
+
+Layout: [`build/cells/dffr_x1/dffr_x1.png`](../build/cells/dffr_x1/dffr_x1.png) (`make` draws it; not committed)
+
+## Pins
+
+| pin | direction | capacitance (typ) |
+|---|---|---|
+| D |  |  |
+| CLK |  |  |
+| RESET_B |  |  |
+| Q |  |  |
+| VDD | power |  |
+| VSS | ground |  |
+
+## Radiation
+
+Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant yes, DNU recoverable yes
+
+No stated DNU ceiling: `keddun inject dffr_x1 --pairs all --corner all --record` has not been run on its extracted netlist.
+
