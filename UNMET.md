@@ -12,7 +12,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | dffr-area | #14 | dffr_x1 area against sg13g2_dfrbp_1 (52.62 um2) | <= 3.5x (stretch 3x) | 481.4 um2 = 9.15x (95.52 um wide: partitioned layout) | `keddun cell dffr_x1` |
 | dffr-clkq | #14 | dffr_x1 CLK->Q against sg13g2_dfrbp_1, typ and slow, extracted | <= 1.5x | typ 2.08/2.40x, slow 2.09/2.27x (rise/fall, sizing bench from inv_1; schematic 0.98/1.13x: the 95 um wires) | `python3 bench/sizing/run.py dffr` |
 | dffr-compare | #14 | dffr_x1 beside sg13g2_dfrbp_1 in report/compare.md (area, CLK->Q, setup, hold, power, leakage, Qcrit) | a table | CLK->Q and area in the sizing bench only | `keddun table` |
-| dffr-lib | #14 | Liberty of dffr_x1/x2 at every corner (ff group, clear, setup/hold, recovery/removal, mpw) | characterised from the extracted netlists | not in lib/: on the extracted dffr_x1 the typ setup search found no passing point at one point of the kit's 4x4 grid (its schematic passes every point); so the flops are untimed, and Yosys maps onto dffr only with the hand-written test Liberty (tests/test_dffr.py) | `keddun lib --extracted --cells dffr_x1 --corner typ` |
+| dffr-lib | #14 | Liberty of dffr_x1/x2 at every corner (ff group, clear, setup/hold, recovery/removal, mpw) | characterised from the extracted netlists | dffr_x1, dffr_x2 not in lib/: on the extracted dffr_x1 the typ setup search found no passing point at one point of the kit's 4x4 grid (its schematic passes every point); so the flops are untimed, and Yosys maps onto dffr only with the hand-written test Liberty (tests/test_dffr.py) | `keddun lib --extracted --cells dffr_x1 --corner typ` |
 | dffr-reset16 | #14 | a reset device on every storage node of both rings | 16 of 16 | 8 (the TG nodes; the split-inverter nodes follow, no fight); 16 needs 12 over-the-cell tracks | `keddun cell dffr_x1` with cellgen FF_RESET_ODD = True |
 | dffr-drive | #14 | Liberty of dffr with D, CLK and RESET_B driven through a real cell | all three | D through inv_1; CLK and RESET_B ideal ramps | `make lib` |
 | dffr-block | #14 | a signed-off block uses the flip-flops | routed, kit DRC/LVS | none: dffr breaks the rail keep-out (rail-keepout), so merge_lef refuses it under the strap PDN | `make gcd` |
