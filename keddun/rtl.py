@@ -144,7 +144,8 @@ def standin_liberty(real_lib: Path) -> str:
     missing = [c for c in STANDIN_REAL + (STANDIN_LATCH,) if c not in cells]
     if missing:
         raise KeddunError(f"{real_lib}: no cell {', '.join(missing)} for the stand-in library")
-    head = text[:text.index(cells[STANDIN_REAL[0]])]
+    # the library header ends where its first cell begins (the cells come in any order)
+    head = text[:re.search(r"^\s*cell\s*\(", text, re.M).start()]
     area = {c: float(re.search(r"area\s*:\s*([\d.]+)", cells[c]).group(1)) for c in cells if "area" in cells[c]}
     # the latch is not for abc (a latch group, which abc skips): it is here so the expansion
     # below knows its pin directions

@@ -181,7 +181,7 @@ def test_liberty_cells_carry_the_lef_macro_names(root):
         assert sorted(flow.liberty_macro_mismatch(text, lef)) == untimed
         # damage: a prefixed cell name leaves that macro untimed
         bad = text.replace("cell (hrld_x1)", "cell (keddun_hrld_x1)")
-        assert flow.liberty_macro_mismatch(bad, lef) == ["hrld_x1"]
+        assert sorted(flow.liberty_macro_mismatch(bad, lef)) == sorted(untimed + ["hrld_x1"])
 
 
 # ---------------------------------------------------------------- physical cells

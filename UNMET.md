@@ -33,8 +33,8 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | ring | #16 | closed ntap1/ptap1 rings whose side bars merge with the neighbour's; TAP/FILL1 closed | every cell | keddun/gen cells closed (side bars 0.185 um inside the edge, not merged); TAP/FILL1 ptap rail bar only; keddun/layout.py cells: tap strips under the rails | `python -m keddun.gen.check` |
 | site-sym | #16 | SITE SYMMETRY Y in tech/keddun_tall_site.lef, as the kit's | Y | X Y (the cell LEFs say Y) | `keddun tech` |
 | shiftreg-time | #16 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 18.1x (238.9 s vs 13.2 s; 27x on another run), nearly all detailed routing | `make block` |
-| write-inv1 | #17 | every sequential cell writes at its Liberty mpw and setup from inv_1 and sg13g2_inv_1 at max_capacitance, every corner | all latches and flip-flops | WRITECHECK | `python -m keddun.writecheck` |
-| dnu-30fc | #17 | hrld_x1 all-pair DNU ceiling, extracted, both stored values, 10 ns window | >= 30 fC typ, >= 20 fC slow | DNU_X1 | `keddun inject hrld_x1 --pairs all --corner all` |
+| write-inv1 | #17 | every sequential cell writes at its Liberty mpw and setup from inv_1 and sg13g2_inv_1 at max_capacitance, every corner | all latches and flip-flops | none of 60 cases (10 latches x 3 corners x 2 drivers, D and GATE loaded with 300 fF): every latch fails 0->1 at its own Liberty setup (36 cases only that, 24 also 1->0); at 300 fF D's transition is 1.4 ns and the Liberty setup_rise interpolates to about 0 (hrld_x1 typ -0.051 ns) between the 0.5 and 2.5 ns indices, whose 2.5 ns column was measured with inv_1's fastest edge (0.45 ns): optimistic for slow D edges | `python -m keddun.writecheck` |
+| dnu-30fc | #17 | hrld_x1 all-pair DNU ceiling, extracted, both stored values, 10 ns window | >= 30 fC typ, >= 20 fC slow | 24.21 fC typ / 18.95 fC slow / >= 50 fC fast (weakest I2+I6, 5.78 um; Q-only 29.43 / 24.03 fC; was 19.07 / 15.97 fC before the input/output stages) | `keddun inject hrld_x1 --pairs all --corner all` |
 | dnu-x2 | #17 | hrld_x2 DNU ceiling never below hrld_x1's | x2 >= x1 | not measured on the cells with stages | `keddun inject hrld_x2 --pairs all --corner all` |
 | dnu-table | #17 | all-pair DNU ceiling stated in data/dnu_ceiling.json for every latch and flip-flop | every sequential cell | hrld_x1 only | `python3 scripts/inject_latches.py --record` |
 | mpw-setup | #17 | a write at min_pulse_width with D at its setup, fastest slew | writes | hrld_x1 typ 1->0 failed from an ideal source (mpw 0.155 ns, setup 0.204 ns, schematic Liberty) | `python -m keddun.writecheck --cells hrld_x1 --drivers ideal --corners typ` |
