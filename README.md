@@ -19,7 +19,7 @@ make test
 
 `make` creates `.venv` (Python 3.11: keddun, klayout, lclayout 0.0.18, pytest) and `.venv-kpex`
 (Python 3.12: klayout-pex), then builds the library from source: the tech file, the Verilog, every
-cell's layout (49, TAP and FILL included, the long layouts first) with its kit LVS, one kit DRC run
+cell's layout (48, TAP and FILL included, the long layouts first) with its kit LVS, one kit DRC run
 over every cell placed apart and again abutted in a normal and a mirrored row, the merged LEF,
 every logic cell's klayout-pex extraction, the switch-level report, a picture of every layout
 (`build/cells/NAME/NAME.png`) and of every stated DNU ceiling (`build/cells/NAME/dnu_ceiling.png`),
@@ -186,7 +186,7 @@ window and 1/300 of the input ramp (within 2-3 % of runs with 10x finer steps).
 
 ## Results (measured, see `report/`)
 
-- Layout: all 49 cells clean in the kit's DRC (`--no_density`, extra rules on) and LVS, and an
+- Layout: all 48 cells clean in the kit's DRC (`--no_density`, extra rules on) and LVS, and an
   array of all of them placed apart and abutted in a normal and a mirrored row is DRC clean
   (one kit run, 51 s). Widths: hrld_x1 43.68, hrld_x2 44.16, hrldf_x1 45.60, hrldf_x2 46.08,
   rfc_x1 23.04, rfc_x2 24.48, tmr_x1 17.76, tmr_x2 18.24, dice_x1 27.36, dice_x2 27.84,
