@@ -237,3 +237,14 @@ for the setup/hold/mpw tables, searched to 6 ps); ngspice is deterministic, so t
 change of a cell, an extraction or a bench. The merged cell LEF `lef/keddun_tall.lef` is
 compared exactly with a merge of the freshly built cells.
 
+Measured on a fresh clone of this session's main (`git clone` + `bash .ci/run`, 8 cores shared
+with other work for the first half): `make` 24 min 15 s (5021 CPU-s), `make test` 20 min 36 s,
+both 44 min 51 s and 14688 CPU-s (245 CPU-min, so over 2 hours on 2 cores: `UNMET.md` ci-time).
+Sign-off stages (wall with 8 at a time / CPU): ngspice vs Verilog at 3 corners 322 s / 474 s,
+OpenROAD blocks 593 s / 348 s, Liberty regeneration of 46 cells x 3 corners 1212 s / 5525 s,
+Liberty checks 622 s / 381 s, inject check at the stated ceiling 377 s / 307 s, pytest 1111 s /
+2605 s. That run failed two stages, both mended after it and re-checked against its own output:
+the committed Liberty listed the cells in another order than a regeneration (now the same order;
+numbers within tolerance of the CI clone's fresh files), and a stale Liberty header cut in the gcd
+stand-in library (6 tests). The longest layouts are dice_x1/x2 (13-15 min each on the loaded
+machine: 32 flat attempts fail before the partitioned build).

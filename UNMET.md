@@ -7,7 +7,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 
 | id | issue | what | goal | measured now | command |
 |---|---|---|---|---|---|
-| ci-time | #13 | both README commands on 2 cores (`taskset -c 0,1`) | <= 30 min (bound 60) | CI_TIME | `taskset -c 0,1 bash .ci/run` on a fresh clone |
+| ci-time | #13 | both README commands on 2 cores (`taskset -c 0,1`) | <= 30 min (bound 60) | 8 cores (shared): make 24 min 15 s, make test 20 min 36 s, 245 CPU-min in all, i.e. over 2 h on 2 cores (Liberty regeneration 92 CPU-min, make 84 CPU-min, pytest 43 CPU-min) | `taskset -c 0,1 bash .ci/run` on a fresh clone |
 | dffr-dnu | #14 | dffr_x1 all-pair DNU ceiling, both clock phases, extracted | as hrld_x1's | not measured (switch level: 240 pairs x 2 values recover in both phases; the inject bench holds either phase) | `keddun inject dffr_x1 --pairs all --corner all` |
 | dffr-area | #14 | dffr_x1 area against sg13g2_dfrbp_1 (52.62 um2) | <= 3.5x (stretch 3x) | 481.4 um2 = 9.15x (95.52 um wide: partitioned layout) | `keddun cell dffr_x1` |
 | dffr-clkq | #14 | dffr_x1 CLK->Q against sg13g2_dfrbp_1, typ and slow, extracted | <= 1.5x | typ 2.08/2.40x, slow 2.09/2.27x (rise/fall, sizing bench from inv_1; schematic 0.98/1.13x: the 95 um wires) | `python3 bench/sizing/run.py dffr` |
