@@ -17,6 +17,17 @@ from . import KeddunError
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
 
+def _clock_power(w, c, r, t, g, clock: str) -> None:
+    """internal_power of a clock pin toggling with Q unchanged ('pr'/'pf' phases of the arc
+    related to `clock`), per input slew: a latch's GATE, a flip-flop's CLK."""
+    ar = r["arcs"][next(i for i, a in enumerate(c.arcs) if a.related == clock)]
+    w.open("internal_power")
+    for key, mark in (("rise_power", "pr"), ("fall_power", "pf")):
+        w.table(key, t["passive"], g["slew"], None,
+                [float(np.mean(ar[si][0][mark])) * PJ for si in sorted(ar)])
+    w.close()
+
+
 def _f(x: float) -> str:
     return f"{x:.6g}"
 
@@ -393,13 +404,7 @@ def _input_pin(w, c, p, r, g, t):
                 [x * NS for x in r["constraints"]["mpw"]])
         w.close()
         # clock toggling with Q unchanged: the cell's clock power (from the GATE arc bench)
-        gi = next(i for i, a in enumerate(c.arcs) if a.related == "GATE")
-        ar = r["arcs"][gi]
-        w.open("internal_power")
-        for key, mark in (("rise_power", "pr"), ("fall_power", "pf")):
-            w.table(key, t["passive"], g["slew"], None,
-                    [float(np.mean(ar[si][0][mark])) * PJ for si in sorted(ar)])
-        w.close()
+        _clock_power(w, c, r, t, g, "GATE")
     w.close()
 
 
@@ -435,13 +440,7 @@ def _ff_checks(w, c, p, r, g, t):
     elif p == FF_CLK:
         check("min_pulse_width", FF_CLK, [("rise_constraint", [x * NS for x in k["mpw_hi"]]),
                                           ("fall_constraint", [x * NS for x in k["mpw_lo"]])])
-        gi = next(i for i, a in enumerate(c.arcs) if a.related == FF_CLK)
-        ar = r["arcs"][gi]
-        w.open("internal_power")
-        for key, mark in (("rise_power", "pr"), ("fall_power", "pf")):
-            w.table(key, t["passive"], g["slew"], None,
-                    [float(np.mean(ar[si][0][mark])) * PJ for si in sorted(ar)])
-        w.close()
+        _clock_power(w, c, r, t, g, FF_CLK)
 
 
 # ---------------------------------------------------------------- reading

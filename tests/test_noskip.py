@@ -7,8 +7,8 @@ from pathlib import Path
 
 def test_a_skipped_test_fails_the_run(tmp_path):
     shutil.copy(Path(__file__).with_name("conftest.py"), tmp_path / "conftest.py")
-    (tmp_path / "test_s.py").write_text("import pytest\n\ndef test_s():\n    pytest.skip('tool absent')\n\n"
-                                        "@pytest.mark.skipif(True, reason='x')\ndef test_m():\n    pass\n")
+    # the damaged copy: one test that skips itself, one skipped by a marker (tests/cases, not collected)
+    shutil.copy(Path(__file__).with_name("cases") / "noskip_damaged.py.txt", tmp_path / "test_s.py")
     r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path)],
                        capture_output=True, text=True, cwd=tmp_path)
     assert r.returncode == 1, r.stdout
