@@ -227,7 +227,7 @@ def kit_side(args, res: dict) -> None:
         env = kit.tool_env()
         for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
             env.pop(k, None)
-        rtl.run(make, out / "make.log", env=env, timeout=3600)
+        rtl.run(make, out / "make.log", env=env, cpu_limit=3600)
     res["kit_seconds"] = time.time() - t0
     t1 = time.time()
     if args.kit_reuse:

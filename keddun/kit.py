@@ -4,6 +4,9 @@ The machine's default PDK is sky130A; the kit's ngspice .spiceinit and KLayout d
 only find their files with PDK=ihp-sg13g2, so every subprocess gets it from here.
 """
 import os
+import resource
+import signal
+import subprocess
 import threading
 from pathlib import Path
 
@@ -54,3 +57,38 @@ def atomic_write(path: str | os.PathLike, text: str) -> None:
     finally:
         if tmp.exists():
             tmp.unlink()
+
+
+# Safety limit of one tool run, in CPU seconds of the tool itself (RLIMIT_CPU, set on the child
+# after it starts: thread-safe, unlike preexec_fn): a loaded or slower machine stretches a run's
+# wall time, never its CPU time, so a slow run is never cut short; a run that loops for ever is
+# stopped and named. The longest single simulator deck of the harness (bench/sizing's dffr_x1 write,
+# 124 transistors at 1 GHz) measured 22 CPU-s; the default is 20x 60 CPU-s. A run that hangs
+# without using CPU meets the wall-clock backstop, SAFETY_WALL_PER_CPU times its CPU limit.
+SAFETY_CPU_S = 1200
+SAFETY_WALL_PER_CPU = 30
+
+
+def run_tool(cmd: list[str], name: str, cpu_limit: float = SAFETY_CPU_S, cwd=None, env=None,
+             input_text: str | None = None) -> subprocess.CompletedProcess:
+    """Run a tool to its end and return the CompletedProcess (text stdout/stderr). A run past its
+    safety limit raises a KeddunError naming it; it never returns an empty or partial result."""
+    s = max(1, int(cpu_limit))
+    wall = cpu_limit * SAFETY_WALL_PER_CPU
+    p = subprocess.Popen(cmd, cwd=cwd, env=env, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                         stdin=subprocess.PIPE if input_text is not None else subprocess.DEVNULL)
+    try:
+        resource.prlimit(p.pid, resource.RLIMIT_CPU, (s, s + 5))
+    except ProcessLookupError:      # already gone: nothing left to limit
+        pass
+    try:
+        out, err = p.communicate(input_text, timeout=wall)
+    except subprocess.TimeoutExpired:
+        p.kill()
+        p.communicate()
+        raise KeddunError(f"{name}: {Path(cmd[0]).name} hung: no result after {wall:.0f} s wall"
+                          f"{f' (run directory {cwd})' if cwd else ''}") from None
+    if p.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise KeddunError(f"{name}: {Path(cmd[0]).name} stopped at its safety limit of {s} CPU-s "
+                          f"(a hung run{f'; run directory {cwd}' if cwd else ''})")
+    return subprocess.CompletedProcess(cmd, p.returncode, out, err)

@@ -10,11 +10,10 @@ PolygonWithProperties.
 from __future__ import annotations
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from . import KeddunError
+from . import KeddunError, kit
 from .netlist import parse_file
 
 SHIM = """
@@ -43,17 +42,14 @@ def lclayout_netlist(netlist: Path, cell: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def build(cell: str, netlist: Path, outdir: Path, tech: Path, timeout: float = 120) -> Path:
+def build(cell: str, netlist: Path, outdir: Path, tech: Path, cpu_limit: float = 600) -> Path:
     outdir.mkdir(parents=True, exist_ok=True)
     src = outdir / f"{cell}.lclayout.sp"
     src.write_text(lclayout_netlist(netlist, cell))
     env = dict(os.environ, PYTHONHASHSEED="0")   # lclayout output depends on set order
-    try:
-        r = subprocess.run([sys.executable, "-c", SHIM, "--cell", cell, "--netlist", str(src),
-                            "--tech", str(tech), "--output-dir", str(outdir)],
-                           capture_output=True, text=True, env=env, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise KeddunError(f"lclayout did not finish {cell} within {timeout:.0f} s") from None
+    # a safety limit in lclayout's own CPU-s (inv_1 takes ~1 s), never a wall-clock cut
+    r = kit.run_tool([sys.executable, "-c", SHIM, "--cell", cell, "--netlist", str(src), "--tech", str(tech),
+                      "--output-dir", str(outdir)], f"lclayout {cell}", cpu_limit, env=env)
     gds = outdir / f"{cell}.gds"
     if r.returncode != 0 or not gds.exists():
         last = (r.stderr.strip().splitlines() or ["no output"])[-1]

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import KeddunError
+from . import KeddunError, kit
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
@@ -479,11 +479,10 @@ def timing_tables(lib) -> dict:
     return out
 
 
-def sta_check(libs, tcl: Path, timeout: float = 120) -> str:
+def sta_check(libs, tcl: Path, cpu_limit: float = 600) -> str:
     """Run OpenSTA (`sta -no_init -exit`) reading `libs` then the script `tcl`; return
     its output, or raise on any Warning/Error line (OpenSTA exits 0 on both)."""
     import shutil
-    import subprocess
     import tempfile
     if not shutil.which("sta"):
         raise KeddunError("OpenSTA (sta) not found on PATH")
@@ -492,8 +491,7 @@ def sta_check(libs, tcl: Path, timeout: float = 120) -> str:
     with tempfile.NamedTemporaryFile("w", suffix=".tcl", dir=tcl.parent, delete=False) as f:
         f.write(body)
     try:
-        p = subprocess.run(["sta", "-no_init", "-exit", f.name], capture_output=True, text=True,
-                           timeout=timeout)
+        p = kit.run_tool(["sta", "-no_init", "-exit", f.name], "OpenSTA", cpu_limit)
     finally:
         Path(f.name).unlink()
     out = p.stdout + p.stderr

@@ -44,13 +44,11 @@ def gcd_rtl() -> Path:
     return p
 
 
-def run(cmd: list[str], log: Path, env=None, cwd=None, timeout=1800) -> str:
-    """Run a tool, keep its whole output in `log`, return it; a non-zero exit is a KeddunError."""
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True, env=env or kit.tool_env(), cwd=cwd,
-                           timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise KeddunError(f"{Path(cmd[0]).name} did not finish in {timeout} s (log dir {log.parent})") from None
+def run(cmd: list[str], log: Path, env=None, cwd=None, cpu_limit: float = 1800) -> str:
+    """Run a tool, keep its whole output in `log`, return it; a non-zero exit is a KeddunError, and so
+    is a run past its safety limit in its own CPU-s (kit.run_tool: never a wall-clock cut)."""
+    p = kit.run_tool(cmd, f"{Path(cmd[0]).name} (log dir {log.parent})", cpu_limit, cwd=cwd,
+                     env=env or kit.tool_env())
     text = p.stdout + p.stderr
     kit.atomic_write(log, text)
     if p.returncode != 0:
@@ -404,7 +402,7 @@ def simulate(rtl: Path, top: str, netlist: Path, models: str, out: Path, cycles:
     run(["iverilog", "-g2012", "-o", str(exe), str(out / "tb.v"), str(out / "rtl_ref.v"), str(out / "models.v"),
          str(netlist)], out / "iverilog.log")
     # a netlist with a zero-delay loop never finishes: that is a failed simulation, not a hang
-    text = run(["vvp", "-n", str(exe)], out / "sim.log", cwd=out, timeout=120)
+    text = run(["vvp", "-n", str(exe)], out / "sim.log", cwd=out, cpu_limit=120)
     m = re.search(r"DONE cycles (\d+) mismatches (\d+) results (\d+)", text)
     if not m:
         raise KeddunError(f"simulation did not finish; see {out / 'sim.log'}")

@@ -4,9 +4,9 @@ one of ours. Damage: a netlist holding a kit cell or an unmapped Yosys gate is f
 from __future__ import annotations
 
 import json
-import subprocess
 from pathlib import Path
 
+from keddun import kit
 from keddun.catalog import all_cells
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,8 +29,8 @@ def synthesise(rtl: Path, top: str, liberty: Path, out: Path) -> tuple[dict, str
         f"write_json {out}",
     ]) + "\n"
     (out.parent / "map.ys").write_text(script)
-    p = subprocess.run(["yosys", "-q", "-l", str(out.parent / "yosys.log"), str(out.parent / "map.ys")],
-                       capture_output=True, text=True, timeout=600)
+    p = kit.run_tool(["yosys", "-q", "-l", str(out.parent / "yosys.log"), str(out.parent / "map.ys")],
+                     "yosys map", 600)
     log = (out.parent / "yosys.log").read_text() if (out.parent / "yosys.log").exists() else ""
     assert p.returncode == 0, (p.stdout + p.stderr)[-2000:]
     return cell_counts(json.loads(out.read_text()), top), log

@@ -14,7 +14,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -43,11 +42,13 @@ def kit_cell(name: str) -> str:
     return m.group(0)
 
 
-def run_deck(name: str, body: str, meas: list[str], strict=True, timeout=60,
-             corner=("mos_tt", 27, VDD)) -> dict[str, float]:
+def run_deck(name: str, body: str, meas: list[str], strict=True, corner=("mos_tt", 27, VDD),
+             cpu_limit: float | None = None) -> dict[str, float]:
     """corner = (cornerMOSlv.lib section, temperature C, supply V); the default is the
-    bench's typical corner."""
-    from keddun.spice import spiceinit_text
+    bench's typical corner. strict=False lets a .meas that finds no crossing be absent from the
+    result (a node that never switched); a run that does not finish is always an error
+    (kit.run_tool: a safety limit in the simulator's own CPU-s, never a wall-clock cut)."""
+    from keddun.spice import batch, spiceinit_text
     init = spiceinit_text()
     if not (BUILD / ".spiceinit").exists() or (BUILD / ".spiceinit").read_text() != init:
         kit.atomic_write(BUILD / ".spiceinit", init)   # parallel decks share it
@@ -56,13 +57,7 @@ def run_deck(name: str, body: str, meas: list[str], strict=True, timeout=60,
     deck.write_text(f"* sizing bench: {name}\n.lib cornerMOSlv.lib {lib}\n.temp {temp:g}\n"
                      f".param vdd={vdd:g}\n{body}\n" + "\n".join(meas) + "\n.end\n")
     env = dict(kit.tool_env(), OMP_NUM_THREADS="1")   # decks run in parallel threads
-    try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=BUILD, env=env,
-                           capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        if strict:
-            raise RuntimeError(f"{name}: ngspice did not finish in {timeout} s") from None
-        return {}
+    p = batch(["ngspice", "-b", deck.name], BUILD, env, f"sizing bench {name}", cpu_limit)
     res = {}
     for line in p.stdout.splitlines():
         m = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
@@ -324,8 +319,7 @@ def check_hrld_strike(cell="hrld_x1", cases=None, charge_ma=10, t_end=12.0, work
                 + "\n".join(inj) + f"\n.tran 1p {t_end}n\n")
         meas = [f".meas tran e_{n} avg v({probe(n)}) from={t_end - 0.2:g}n to={t_end:g}n"
                 for n in watch]
-        r = run_deck(f"strike_{cell}_{stored}_{'_'.join(case)}", body, meas, strict=False,
-                     timeout=300)
+        r = run_deck(f"strike_{cell}_{stored}_{'_'.join(case)}", body, meas, strict=False)
         for n in watch:
             if f"e_{n}" not in r:
                 return "<" + ",".join(case) + ">(no result)"
@@ -495,7 +489,7 @@ def check_dffr_write(cell="dffr_x1", period=1.0, netlist=None, tag="", corner=No
     corner = corner or ("mos_tt", 27, VDD)
     vdd = corner[2]
     r = run_deck(f"dffr_write_{cell}_{int(T * 1000)}ps{tag}", body, meas, strict=False,
-                 timeout=180, corner=corner)
+                 corner=corner)
     g = lambda k: r.get(k, float("nan"))  # noqa: E731
     wrong = [k for k, dv in enumerate(dseq, 1) if not abs(g(f"q{k}") - dv * vdd) < 0.1 * vdd]
     return [(f"{cell} CLK->Q rise ps (pins from inv_1, FO4)", g("clkq_rise") * 1e12, "clkq_rise" in r),
@@ -583,7 +577,7 @@ def ff_set_deck(net, charge_fc, clk, netlist=None, tag=""):
             + FF_DRIVE + ff_inst("dffr_x1", netlist) + fo4("q") + "\n"
             f"Is {a} {b} exp(0 {i0:.4g} 3n 5p 3n 50p)\n.tran 1p 8n\n")
     r = run_deck(f"dffr_set_{net}_{clk}_{charge_fc:g}{tag}", body,
-                 [".meas tran qend find v(q) at=7.9n"], strict=False, timeout=300)
+                 [".meas tran qend find v(q) at=7.9n"], strict=False)
     return r.get("qend", -1.0) > VDD / 2
 
 
