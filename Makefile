@@ -7,6 +7,9 @@ PY := .venv/bin/python
 KEDDUN := $(PY) -m keddun
 JOBS ?= $(shell nproc)
 MAKEFLAGS += --jobs=$(JOBS)
+# every recipe's user, sys and wall seconds and its target, one line each in build/cpu.tsv, for
+# CI's budget table (python -m keddun.budget)
+TIME = mkdir -p build; /usr/bin/time -a -o build/cpu.tsv -f "%U\t%S\t%e\t$@"
 
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
@@ -29,41 +32,41 @@ all: setup tech views logic cells extract pictures
 
 setup: .venv/.keddun-installed
 .venv/.keddun-installed: pyproject.toml scripts/setup.sh
-	scripts/setup.sh
+	$(TIME) scripts/setup.sh
 
 tech: setup
-	$(KEDDUN) tech --height-tracks 12 --out tech/sg13g2_tall.py
+	$(TIME) $(KEDDUN) tech --height-tracks 12 --out tech/sg13g2_tall.py
 
 views: setup
-	$(PY) -m keddun.views --out verilog/keddun_tall.v
+	$(TIME) $(PY) -m keddun.views --out verilog/keddun_tall.v
 
 logic: setup
-	$(KEDDUN) logic --all --json build/logic.json --report report/logic.md
+	$(TIME) $(KEDDUN) logic --all --json build/logic.json --report report/logic.md
 
 # one cell: layout + kit LVS (exit 1 on a mismatch); the kit DRC checks every cell in one run below,
 # alone and abutted (the deck's start-up is 14 s, a cell's check a fraction of a second)
 build/cells/%/cell.ok: cells/*.sp keddun/layout.py keddun/lef.py $(wildcard keddun/gen/*.py) | setup
-	$(KEDDUN) cell $* --no-drc
+	$(TIME) $(KEDDUN) cell $* --no-drc
 	touch $@
 
 build/drc.ok: $(CELLS:%=build/cells/%/cell.ok) keddun/drc.py
-	$(PY) -m keddun.drc --out build/drc_lib
+	$(TIME) $(PY) -m keddun.drc --out build/drc_lib
 	touch $@
 drc: build/drc.ok
 
 # a stamp, not a phony: `make test` runs `make` again and the pictures of unchanged cells stand
 pictures: build/pictures.ok
 build/pictures.ok: $(CELLS:%=build/cells/%/cell.ok) keddun/datasheet.py
-	$(PY) -m keddun.datasheet --pictures
+	$(TIME) $(PY) -m keddun.datasheet --pictures
 	touch $@
 
 build/cells/%/pex.ok: build/cells/%/cell.ok
-	$(KEDDUN) extract build/cells/$*/$*.gds $* build/cells/$* \
+	$(TIME) $(KEDDUN) extract build/cells/$*/$*.gds $* build/cells/$* \
 	  --schematic $$(grep -l "^\.subckt $* " cells/*.sp)
 	touch $@
 
 cells: $(CELLS:%=build/cells/%/cell.ok) build/drc.ok
-	$(PY) -m keddun.views --lef lef/keddun_tall.lef
+	$(TIME) $(PY) -m keddun.views --lef lef/keddun_tall.lef
 extract: $(LOGIC:%=build/cells/%/pex.ok)
 
 # Charge injection (typ + slow, every node and pair, Qcrit by bisection) on every extracted

@@ -21,6 +21,9 @@ from . import KeddunError
 from .catalog import PHYSICAL, all_cells, netlist_cells
 
 PY = sys.executable
+# CPU seconds of the children a stage ran, per stage thread (stages run side by side, so the
+# process-wide RUSAGE_CHILDREN would mix them): for the budget table (keddun.budget)
+_STAGE = threading.local()
 
 
 def sh(cmd, log: Path, env=None) -> tuple[bool, float]:
@@ -33,7 +36,9 @@ def sh(cmd, log: Path, env=None) -> tuple[bool, float]:
         # wait4 gives this child's own rusage; RUSAGE_CHILDREN would mix the stages running beside it
         _, status, ru = os.wait4(p.pid, 0)
         p.returncode = os.waitstatus_to_exitcode(status)
-    return p.returncode == 0, ru.ru_utime + ru.ru_stime
+    cpu = ru.ru_utime + ru.ru_stime
+    _STAGE.cpu = getattr(_STAGE, "cpu", 0.0) + cpu
+    return p.returncode == 0, cpu
 
 
 def verdicts_built(cells) -> tuple[bool, str]:
@@ -96,11 +101,12 @@ def main(argv=None) -> int:
     logs = Path("build/signoff")
     cells = all_cells("cells")
     logic_cells = [c for c in cells if c not in PHYSICAL]
-    results = {}
+    results, cpus = {}, {}
     lock = threading.Lock()
 
     def run_stage(name, fn):
         t0 = time.time()
+        _STAGE.cpu = 0.0
         with lock:
             print(f"signoff: stage {name} ...", file=sys.stderr, flush=True)
         try:
@@ -110,6 +116,7 @@ def main(argv=None) -> int:
         dt = time.time() - t0
         with lock:
             results[name] = (ok, dt, detail)
+            cpus[name] = _STAGE.cpu
             print(f"signoff: stage {name}: {'PASS' if ok else 'FAIL'} ({dt:.0f} s) {detail}",
                   file=sys.stderr, flush=True)
 
@@ -178,6 +185,11 @@ def main(argv=None) -> int:
     for name, ok, dt, detail in rows:
         print(f"| {name:<{w}} | {'PASS' if ok else 'FAIL'} | {dt:6.0f} s | {detail} |")
     passed = sum(r[1] for r in rows)
+    logs.mkdir(parents=True, exist_ok=True)
+    with open(logs / "stages.tsv", "w") as f:     # CI's budget table reads it (keddun.budget)
+        f.write("stage\tverdict\twall_s\tcpu_s\n")
+        for name, ok, dt, _ in rows:
+            f.write(f"{name}\t{'PASS' if ok else 'FAIL'}\t{dt:.1f}\t{cpus.get(name, 0.0):.1f}\n")
     print(f"\nsignoff: {passed} passed, {len(rows) - passed} failed, {time.time() - t0:.0f} s wall "
           f"with {a.jobs} stage(s) at a time")
     return 0 if passed == len(rows) else 1

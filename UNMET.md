@@ -1,40 +1,71 @@
 # Unmet figures
 
-One row per figure that an open issue asks for and the library does not meet yet: what, the goal,
-what it measures now, and the command that measures it. CI prints this list at the end of every
+One row per figure that an open issue asks for and the library does not meet yet, and one row per
+cell, view, check or damaged copy that an open issue asks for and that is not built yet: what, the
+goal, what it measures (or holds) now, and the command that measures it. Each row names the smallest
+open issue that asks for it (the rows of the umbrella issues 13-17 now belong to issues 20-32), so the
+list is empty only when everything asked for is built. CI prints this list at the end of every
 run (`python -m keddun.unmet`); `make release` tags a version only when it holds no row.
 A figure leaves the list in the commit that meets it, with the measurement in that commit's report.
 
 | id | issue | what | goal | measured now | command |
 |---|---|---|---|---|---|
-| ci-time | #13 | both README commands on 2 cores (`taskset -c 0,1`) | <= 30 min (bound 60) | 8 cores (shared): make 24 min 15 s, make test 20 min 36 s, 245 CPU-min in all, i.e. over 2 h on 2 cores (Liberty regeneration 92 CPU-min, make 84 CPU-min, pytest 43 CPU-min) | `taskset -c 0,1 bash .ci/run` on a fresh clone |
-| dffr-dnu | #14 | dffr_x1 all-pair DNU ceiling, both clock phases, extracted | as hrld_x1's | not measured (switch level: 240 pairs x 2 values recover in both phases; the inject bench holds either phase) | `keddun inject dffr_x1 --pairs all --corner all` |
-| dffr-area | #14 | dffr_x1 area against sg13g2_dfrbp_1 (52.62 um2) | <= 3.5x (stretch 3x) | 481.4 um2 = 9.15x (95.52 um wide: partitioned layout) | `keddun cell dffr_x1` |
-| dffr-clkq | #14 | dffr_x1 CLK->Q against sg13g2_dfrbp_1, typ and slow, extracted | <= 1.5x | typ 2.08/2.40x, slow 2.09/2.27x (rise/fall, sizing bench from inv_1; schematic 0.98/1.13x: the 95 um wires) | `python3 bench/sizing/run.py dffr` |
-| dffr-compare | #14 | dffr_x1 beside sg13g2_dfrbp_1 in report/compare.md (area, CLK->Q, setup, hold, power, leakage, Qcrit) | a table | CLK->Q and area in the sizing bench only | `keddun table` |
-| dffr-lib | #14 | Liberty of dffr_x1/x2 at every corner (ff group, clear, setup/hold, recovery/removal, mpw) | characterised from the extracted netlists | dffr_x1, dffr_x2 not in lib/: on the extracted dffr_x1 the typ setup search found no passing point at one point of the kit's 4x4 grid (its schematic passes every point); so the flops are untimed, and Yosys maps onto dffr only with the hand-written test Liberty (tests/test_dffr.py) | `keddun lib --extracted --cells dffr_x1 --corner typ` |
-| dffr-reset16 | #14 | a reset device on every storage node of both rings | 16 of 16 | 8 (the TG nodes; the split-inverter nodes follow, no fight); 16 needs 12 over-the-cell tracks | `keddun cell dffr_x1` with cellgen FF_RESET_ODD = True |
-| dffr-drive | #14 | Liberty of dffr with D, CLK and RESET_B driven through a real cell | all three | D through inv_1; CLK and RESET_B ideal ramps | `make lib` |
-| dffr-block | #14 | a signed-off block uses the flip-flops | routed, kit DRC/LVS | none: dffr breaks the rail keep-out (rail-keepout), so merge_lef refuses it under the strap PDN | `make gcd` |
-| gcd | #15 | ORFS gcd on Keddun gates + dffr: >= 60 % util, strap PDN, kit DRC/LVS, STA every corner, equivalence | signed off, report/gcd.md | stand-in cells (maj3 + latch flop, ring PDN): 63 %, DRT 0, kit DRC clean, LVS match, dsec/dprove equal, 0 mismatches; on the real cells blocked by dffr-block | `make gcd` |
-| gcd-ci | #15 | `make gcd` inside CI | in CI, <= 10 min on 2 cores | not in CI; 14 min 27 s on 2 cores (stand-in cells, kit ORFS side 267 s) | `time make JOBS=2 gcd` |
-| gen-fallback | #16 | every cell of <= 12 transistors on the diffusion-sharing generator keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna) | every such cell | 14 of 27 (and TAP/FILL); aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 fall back to keddun/layout.py | `make cells`, `python -m keddun.gen.check` |
-| generator | #16 | latches and flip-flops on a diffusion-sharing generator (no partition-and-join, no Metal3 or above, >= 75 % of Metal2 tracks free) | every sequential cell | partitioned pieces joined on Metal3/Metal4 (hrld, hrldf, dffr); rfc, tmr, dice flat on keddun/layout.py with Metal2 | `make cells` |
-| width-hrld_x1 | #16 | hrld_x1 width | <= 16.32 um (stretch 15.36) | 43.68 um (input/output stages added, issue 17) | `keddun cell hrld_x1` |
-| width-hrld_x2 | #16 | hrld_x2 width | <= 20.16 um | 44.16 um | `keddun cell hrld_x2` |
-| width-hrldf_x1 | #16 | hrldf_x1 width | <= 23.52 um | 45.60 um | `keddun cell hrldf_x1` |
-| width-hrldf_x2 | #16 | hrldf_x2 width | <= 26.88 um | 46.08 um | `keddun cell hrldf_x2` |
-| width-rfc_x1 | #16 | rfc_x1 width | <= 12.96 um | 23.04 um | `keddun cell rfc_x1` |
-| width-other | #16 | other cells no wider than before plus the ring side bars (2-3 sites) | every cell | dice_x1 10.08 -> 27.36 um, dice_x2 10.08 -> 27.84 um, tmr_x1 14.88 -> 17.76 um (stages); cgce2_x1 2.88 -> 5.76 um (keeper); inv_4 and clkbuf_4 +5/+4 sites on keddun/gen | `make cells` |
-| prefix | #16 | every cell named keddun_NAME in GDS, LEF, Liberty, Verilog, CDL | all cells | none carry it | `make cells` |
-| rail-keepout | #16 | no metal above Metal1 within 0.50 um of a rail's centre (strap via stacks land anywhere) | every cell | dffr_x1, dffr_x2 drawn with a 0.25 um keep-out (their pieces need 11 over-the-cell Metal4 tracks, 10 fit outside 0.50 um); flow.merge_lef refuses them under a strap PDN | `keddun cell dffr_x1` |
-| pin-access | #16 | each signal pin >= 2 access points on the routing grid inside the pin | every cell | keddun/gen cells only | `python -m keddun.gen.check` |
-| antenna | #16 | ANTENNAGATEAREA / ANTENNADIFFAREA on every signal pin | every cell | keddun/gen cells only | `make cells` |
-| ring | #16 | closed ntap1/ptap1 rings whose side bars merge with the neighbour's; TAP/FILL1 closed | every cell | keddun/gen cells closed (side bars 0.185 um inside the edge, not merged); TAP/FILL1 ptap rail bar only; keddun/layout.py cells: tap strips under the rails | `python -m keddun.gen.check` |
-| site-sym | #16 | SITE SYMMETRY Y in tech/keddun_tall_site.lef, as the kit's | Y | X Y (the cell LEFs say Y) | `keddun tech` |
-| shiftreg-time | #16 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 18.1x (238.9 s vs 13.2 s; 27x on another run), nearly all detailed routing | `make block` |
-| write-inv1 | #17 | every sequential cell writes at its Liberty mpw and setup from inv_1 and sg13g2_inv_1 at max_capacitance, every corner | all latches and flip-flops | none of 60 cases (10 latches x 3 corners x 2 drivers, D and GATE loaded with 300 fF): every latch fails 0->1 at its own Liberty setup (36 cases only that, 24 also 1->0); at 300 fF D's transition is 1.4 ns and the Liberty setup_rise interpolates to about 0 (hrld_x1 typ -0.051 ns) between the 0.5 and 2.5 ns indices, whose 2.5 ns column was measured with inv_1's fastest edge (0.45 ns): optimistic for slow D edges | `python -m keddun.writecheck` |
-| dnu-30fc | #17 | hrld_x1 all-pair DNU ceiling, extracted, both stored values, 10 ns window | >= 30 fC typ, >= 20 fC slow | 24.21 fC typ / 18.95 fC slow / >= 50 fC fast (weakest I2+I6, 5.78 um; Q-only 29.43 / 24.03 fC; was 19.07 / 15.97 fC before the input/output stages) | `keddun inject hrld_x1 --pairs all --corner all` |
-| dnu-x2 | #17 | hrld_x2 DNU ceiling never below hrld_x1's | x2 >= x1 | not measured on the cells with stages | `keddun inject hrld_x2 --pairs all --corner all` |
-| dnu-table | #17 | all-pair DNU ceiling stated in data/dnu_ceiling.json for every latch and flip-flop | every sequential cell | hrld_x1 only | `python3 scripts/inject_latches.py --record` |
-| mpw-setup | #17 | a write at min_pulse_width with D at its setup, fastest slew | writes | hrld_x1 typ 1->0 failed from an ideal source (mpw 0.155 ns, setup 0.204 ns, schematic Liberty) | `python -m keddun.writecheck --cells hrld_x1 --drivers ideal --corners typ` |
+| ci-time | #20 | both README commands on a fresh clone on 2 cores (`taskset -c 0,1`), empty HOME | <= 60 min wall and <= 100 CPU-min | 98 min 20 s wall, 194 CPU-min (issue 20's run of f3a017b); this issue's run: see README, CI budget | `taskset -c 0,1 bash .ci/run` |
+| lib-slew-index | #21 | setup/hold/recovery/removal tables measured at the pin slew they are indexed by (D's 20-80 % transition at the pin = the index) | every constraint row | rows above the first index hold the value at the transition inv_1 reached (0.108 / 0.197 / 0.321 ns at typ) filed under 0.516 / 1.263 / 2.507 ns | `keddun lib --extracted --cells hrld_x1 --corner typ` |
+| mpw-setup | #21 | setup measured with GATE at the cell's min_pulse_width, mpw with D at setup: a write meeting both Liberty checks writes | every latch and flop, every corner | each measured with the other relaxed; hrld_x1 typ 1->0 fails from an ideal source (mpw 0.155 ns, setup 0.204 ns) | `python -m keddun.writecheck --cells hrld_x1 --drivers ideal --corners typ` |
+| write-inv1 | #21 | every sequential cell writes at its Liberty mpw and setup from inv_1 and sg13g2_inv_1 at max_capacitance, every corner; a 0.9x setup or mpw copy fails | 60/60 latch cases (+ flops) | 0 of 60 (every latch fails 0->1 at its own Liberty setup; D's 1.4 ns edge at 300 fF interpolates to a ~0 setup) | `python -m keddun.writecheck` |
+| mpw-slow-hrld | #21 | hrld_x1 slow min_pulse_width true to a re-simulation | within the search resolution | 22 ps optimistic (0.522 ns needed, 0.500 stated) | `python -m keddun.writecheck --cells hrld_x1 --corners slow` |
+| comb-when | #21 | multi-input cells: when-conditioned arcs per sensitising state plus a default holding the slowest (or one arc holding the slowest), the choice in the README | mux2, aoi21, oai21, aoi22, xor2, xnor2, maj3, ce2, cgce2 and every multi-input cell | one arc per pin, no when: mux2_1 S 1.31x / 1.30x slower than its table with A0=1 A1=0; aoi21_1 B1 1.29x / 1.24x | `keddun lib --extracted --cells mux2_1 aoi21_1 --corner typ` |
+| resim-every-kind | #21 | independent re-simulation of one entry of every table kind (delay, transition, power, setup, hold, mpw, pin cap; recovery/removal for flops) per cell and corner above the first index, with damaged copies (a setup row shifted one index down; an arc in the fast side-input state) | every cell and corner | one arc, one setup and one mpw per cell at typ (tests/test_characterize.py); no damaged copy of either kind | `pytest tests/test_characterize.py` |
+| gen-router | #22 | keddun/gen routes with negotiated congestion (PathFinder rip-up and reroute with history costs, bounded by count, deterministic) on GatPoly and Metal1, Metal2 at a high cost | built | gen's router routes nets in order and, when one fails, starts again with that net first (no history costs, no Metal2) | `python -m keddun.gen.check` |
+| gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna), the fall-back path removed | every such cell | 14 of 27 (and TAP/FILL); aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 drawn by keddun/layout.py | `make cells && python -m keddun.gen.check` |
+| ring | #22 | closed ntap1/ptap1 rings whose side bars sit flush with the cell edge and merge with the neighbour's; TAP/FILL closed the same way; ring cost per cell in sites in the README | every cell | keddun/gen cells closed (side bars 0.185 um inside the edge, not merged); TAP/FILL1 ptap rail bar only; keddun/layout.py cells: tap strips under the rails | `python -m keddun.gen.check` |
+| pin-access | #22 | each signal pin >= 2 access points on the routing grid inside the pin | every cell | keddun/gen cells only (the 13 fall-back cells and every cell of keddun/layout.py: 0 on-grid points on most pins) | `python -m keddun.gen.check` |
+| antenna | #22 | ANTENNAGATEAREA / ANTENNADIFFAREA on every signal pin | every cell | keddun/gen cells only | `make cells` |
+| um-per-t | #22 | um per transistor of every cell in the README beside the kit cell of the same function | a table | not written | `python -m keddun.gen.check` |
+| gen-damage | #22 | damaged copy: a side bar moved 0.1 um in from the edge (the abutted pair's ring no longer merges), beside the Metal2 and one-access-point copies | each caught | Metal2 on inv_1 and a pin with one access point caught (tests/test_gen.py); the moved side bar not built (bars sit 0.185 um inside the edge today) | `pytest tests/test_gen.py` |
+| gen-place30 | #23 | placement past 8 columns (exhaustive when small, CP-SAT or Euler trails above) and every cell of <= 30 transistors on keddun/gen: mux2_1, xor2_1, cgce2_x1/x2, maj3_x2, dice_x1/x2 | every such cell, Metal2 on >= 75 % free tracks, nothing above Metal2, rings, pins, antenna | drawn by keddun/layout.py (Metal2 and Metal3, dice Metal4; 20-69 % of Metal2 tracks free; no ring, no antenna) | `make cells && python -m keddun.gen.check` |
+| width-dice | #23 | dice_x1 / dice_x2 width | <= 12.96 / 13.44 um (0.45 um per transistor) | 27.36 / 27.84 um (24 Activ islands for 28 transistors) | `keddun cell dice_x1` |
+| width-other | #23 | every other cell no wider than before plus the ring side bars | every cell | dice_x1 10.08 -> 27.36 um, dice_x2 10.08 -> 27.84 um, tmr_x1 14.88 -> 17.76 um (stages); cgce2_x1 2.88 -> 5.76 um (keeper); inv_4 and clkbuf_4 +5/+4 sites on keddun/gen | `make cells` |
+| metal-damage | #23 | damaged copies: Metal2 over more than 25 % of a cell's tracks; Metal3 in a cell | each caught | not built | `pytest tests/test_gen.py` |
+| prefix | #24 | every cell named keddun_NAME in GDS, LEF, Liberty, Verilog, CDL, datasheet title; one name map; short names accepted by the CLI | all cells | none carry it | `make cells` |
+| site-sym | #24 | SITE SYMMETRY Y in tech/keddun_tall_site.lef, as the kit's | Y | X Y (the cell LEFs say Y) | `keddun tech` |
+| sta-two-libs | #24 | OpenSTA reads our Liberty together with the kit's sg13g2_stdcell Liberty with no name clash or warning (a test); damaged copies: an unprefixed cell in one view, two views disagreeing on a name, a kit cell renamed with our prefix (XOR) | a test | not built (inv_1, nand2_1, buf_2 clash) | `pytest tests/test_views.py` |
+| dffr-lib | #25 | Liberty of dffr_x1/x2 at every corner (ff group, clear, setup/hold, recovery/removal, mpw) from the extracted netlists | characterised | dffr_x1, dffr_x2 not in lib/: on the extracted dffr_x1 the typ setup search found no passing point at one point of the kit's 4x4 grid (its schematic passes); the flops are untimed, and Yosys maps onto dffr only with the hand-written test Liberty (tests/test_dffr.py) | `keddun lib --extracted --cells dffr_x1 --corner typ` |
+| dffr-drive | #25 | Liberty of dffr with D, CLK and RESET_B as the table claims (D through a real cell or an ideal ramp of the index slew at the pin) | all three | D through inv_1; CLK and RESET_B ideal ramps; not characterised | `make lib` |
+| dffr-resim | #25 | each new flop entry type compared with an independent ngspice run (CLK->Q, clear, setup, hold, recovery, removal, mpw per cell), each with a damaged Liberty copy caught | every entry type | not built | `pytest tests/test_characterize.py` |
+| dffr-yosys | #25 | Yosys maps $_DFF_PN0_ and $_DFF_P_ onto dffr from the real Liberty (no internal cell left) and OpenSTA times every register of a small RTL | a test on lib/ | only with the hand-written test Liberty | `pytest tests/test_dffr.py` |
+| dffr-compare | #25 | dffr_x1/x2 beside sg13g2_dfrbp_1 in report/compare.md (area, CLK->Q, setup, hold, power, leakage) at typ and slow; datasheets | a table | CLK->Q and area in the sizing bench only | `keddun table` |
+| gen-rfc-tmr | #26 | rfc_x1/x2 and tmr_x1/x2 on keddun/gen in one row: nothing above Metal2, >= 75 % of Metal2 tracks free, 0.50 um keep-out, merging rings, 2 access points and antenna on every pin, <= 60 CPU-s | 4 cells | flat on keddun/layout.py: rfc_x1 Metal3 over the cell, 11 of 49 Metal2 tracks free, 56 gates for 42 transistors, D and GATE with 0 on-grid access points, no ring | `keddun cell rfc_x1` |
+| width-rfc_x1 | #26 | rfc_x1 width | <= 18.72 um (0.45 um per transistor) | 23.04 um | `keddun cell rfc_x1` |
+| width-tmr_x1 | #26 | tmr_x1 width on keddun/gen | <= 21.60 um (0.45 um per transistor) | 17.76 um on keddun/layout.py (not on gen) | `keddun cell tmr_x1` |
+| pairs-apart-rfc-tmr | #26 | the storage-node pairs that fail first in rfc's and tmr's injection study placed apart, spacing reported | placed and reported | not studied on the cells with stages | `keddun inject rfc_x1 --pairs all --corner typ` |
+| gen-hrld | #27 | hrld_x1/x2 and hrldf_x1/x2 on keddun/gen (no partition-and-join): nothing above Metal2, >= 75 % Metal2 tracks free, keep-out, rings, 2 access points and antenna on every pin, <= 60 CPU-s | 4 cells | partitioned pieces joined on Metal3/Metal4 (15-24 % of Metal2 tracks free, 0 antenna entries, D and GATE with 0-1 usable access points, no ring) | `keddun cell hrld_x1` |
+| width-hrld_x1 | #27 | hrld_x1 width | <= 22.56 um (0.45 um per transistor; stretch 0.40) | 43.68 um (input/output stages added, issue 17) | `keddun cell hrld_x1` |
+| width-hrld_x2 | #27 | hrld_x2 width | <= 23.40 um (0.45 um per transistor) | 44.16 um | `keddun cell hrld_x2` |
+| width-hrldf_x1 | #27 | hrldf_x1 width | <= 27.84 um (0.45 um per transistor) | 45.60 um | `keddun cell hrldf_x1` |
+| width-hrldf_x2 | #27 | hrldf_x2 width | <= 28.80 um (0.45 um per transistor) | 46.08 um | `keddun cell hrldf_x2` |
+| plain-grid | #27 | the block flow on the template's grid alone (Metal1 0.42 um, Metal2 0.48 um): the half-pitch Metal2 grid and per-pin Metal1 tracks removed; shiftreg16 >= 75 % under the strap PDN, kit DRC/LVS, STA every corner | built | the flow adds a 0.24 um Metal2 grid and per-pin Metal1 tracks | `make block` |
+| shiftreg-time | #27 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 6.65x (72.9 s vs 11.0 s, report/shiftreg16.md; 18.1x on another run), nearly all detailed routing | `make block` |
+| pairs-apart-hrld | #27 | hrld's DNU-weak pairs (I2+I6, I4+QI) placed apart, spacing beside each pair, the ceiling re-measured | placed and reported | I2+I6 5.78 um apart on the partitioned layout | `keddun inject hrld_x1 --pairs all --corner all` |
+| dnu-table | #28 | Qcrit, all-pair DNU ceiling (10 ns window, 0.25 fC, up to 64 fC), Q-only ceiling, permanent-upset charge (100 ns) and Q-wrong time at 48 fC for every latch (X1, X2), both flops (each clock phase) and dlhq_1, typ and slow, in data/dnu_ceiling.json | every sequential cell | hrld_x1 only (10 ns ceiling and Q-only; no permanent-upset charge, no Q-wrong time) | `python3 scripts/inject_latches.py --record` |
+| dffr-dnu | #28 | dffr_x1 all-pair DNU ceiling, both clock phases, extracted | as hrld_x1's | not measured (switch level: 240 pairs x 2 values recover in both phases; the inject bench holds either phase) | `keddun inject dffr_x1 --pairs all --corner all` |
+| dnu-ranked | #28 | report/compare.md: one table per corner with delay, area, power, DAPP, Qcrit, DNU ceiling, weakest pair and spacing beside dlhq_1 / dfrbp_1, and the ranked answer for 10, 20 and 30 fC | written | Qcrit and DNU columns n/a except hrld_x1; no ranked answer | `keddun table` |
+| inject-cost | #28 | one latch, one corner, every node and pair | <= 8 CPU-min (same window, pulse and resolution) | about 35 CPU-min (hrld_x1, 832 transients) | `keddun inject hrld_x1 --pairs all --corner typ` |
+| inject-signoff | #28 | sign-off: every other cell's stated weakest pair struck just under its stated ceiling (recovers) and just over its fail charge (does not) | every cell in data/dnu_ceiling.json | hrld_x1 only | `make test` |
+| generator | #29 | every cell on keddun/gen; keddun/layout.py and its partition-and-join code deleted; Cell, POWER, RoutingError live in gen | layout.py gone | partitioned pieces joined on Metal3/Metal4 (hrld, hrldf, dffr); rfc, tmr, dice flat on keddun/layout.py with Metal2 | `make cells` |
+| rail-keepout | #29 | no metal above Metal1 within 0.50 um of a rail's centre (strap via stacks land anywhere) | every cell | dffr_x1, dffr_x2 drawn with a 0.25 um keep-out (their pieces need 11 over-the-cell Metal4 tracks, 10 fit outside 0.50 um); flow.merge_lef refuses them under a strap PDN | `keddun cell dffr_x1` |
+| dffr-area | #29 | dffr_x1 area against sg13g2_dfrbp_1 (52.62 um2), one row on gen | <= 5x (stretch 4x); width <= 55.68 um (0.45 um per transistor) | 481.4 um2 = 9.15x (95.52 um wide: partitioned layout) | `keddun cell dffr_x1` |
+| dffr-clkq | #29 | dffr_x1 CLK->Q against sg13g2_dfrbp_1, typ and slow, extracted | <= 1.5x | typ 2.08/2.40x, slow 2.09/2.27x (rise/fall, sizing bench from inv_1; schematic 0.98/1.13x: the 95 um wires) | `python3 bench/sizing/run.py dffr` |
+| dffr-reset16 | #29 | a reset device on every storage node of both rings, or the measured reason it is not needed | 16 of 16 or the study | 8 (the TG nodes; the split-inverter nodes follow, no fight); 16 needs 12 over-the-cell tracks | `keddun cell dffr_x1 with cellgen FF_RESET_ODD = True` |
+| gcd | #30 | ORFS gcd on Keddun gates + dffr only: >= 60 % util, strap PDN, plain grid, kit DRC/LVS, STA every corner, equivalence, beside the kit's gcd | signed off, report/gcd.md | stand-in cells (maj3 + latch flop, ring PDN): 63 %, DRT 0, kit DRC clean, LVS match, dsec/dprove equal, 0 mismatches; on the real cells blocked by dffr-lib and rail-keepout | `make gcd` |
+| gcd-ci | #30 | `make gcd` inside CI | in CI, <= 10 min on 2 cores | not in CI; 14 min 27 s on 2 cores (stand-in cells, kit ORFS side 267 s) | `time make JOBS=2 gcd` |
+| dffr-block | #30 | a signed-off block uses the flip-flops under the strap PDN | routed, kit DRC/LVS | none: dffr breaks the rail keep-out (rail-keepout), so merge_lef refuses it under the strap PDN | `make gcd` |
+| gcd-sdc-test | #30 | a test compares the block's SDC (period, I/O delays, derates), limits (max_transition, max_capacitance, max_fanout) and corner/RC pairs with the README, each with a copy just past its value; damaged copies: a kit cell swapped in; a halved clock period reported as a violation | a test | not built | `pytest tests/test_gcd.py` |
+| dnu-30fc | #31 | hrld_x1 all-pair DNU ceiling, extracted, both stored values, 10 ns window | >= 30 fC typ, >= 20 fC slow | 24.21 fC typ / 18.95 fC slow / >= 50 fC fast (weakest I2+I6, 5.78 um; Q-only 29.43 / 24.03 fC; was 19.07 / 15.97 fC before the input/output stages) | `keddun inject hrld_x1 --pairs all --corner all` |
+| dnu-x2 | #31 | hrld_x2 DNU ceiling never below hrld_x1's, every corner | x2 >= x1 | not measured on the cells with stages (an independent bench: 24.19 / 18.94 fC, no stronger) | `keddun inject hrld_x2 --pairs all --corner all` |
+| dnu-study | #31 | a sizing and layout study in bench/sizing of why I2+I6 and I4+QI recover slowly (which device fights which, which capacitance and restoring current set the recovery time) | written, with figures | not written | `python3 bench/sizing/run.py hrld` |
+| qnul-cell | #32 | qnul_x1 (the second seed's QNU-tolerant latch) in cells/qnul.sp with the stages and its sizing reasons; on keddun/gen, kit DRC/LVS alone and abutted, extracted, Liberty every corner, Verilog, datasheet | a signed-off cell | not built | `keddun cell qnul_x1` |
+| qnul-logic | #32 | keddun logic: the document's claims (cases 1a, 1b, 1c, 2; both stored values) pair by pair beside its statements | every case | not built | `keddun logic --all` |
+| qnul-inject | #32 | keddun inject qnul_x1: Qcrit, 10 ns ceiling, permanent-upset charge, Q-wrong time, GDS spacing per pair; 3- and 4-node upsets on the node sets the document names | typ and slow | not built | `keddun inject qnul_x1 --pairs all --corner typ,slow` |
+| qnul-compare | #32 | qnul_x1 beside hrld_x1 and dlhq_1 in every column of report/compare.md and in the ranked answer | written | not built | `keddun table` |
