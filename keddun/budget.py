@@ -98,13 +98,29 @@ def table(stages: list[Stage], total_wall: float, total_cpu: float) -> str:
     return "\n".join(rows) + "\n"
 
 
+def record(stages: Path, out: Path) -> int:
+    """The sign-off's scheduling costs from a measured run, costliest first."""
+    if not stages.exists():
+        print(f"budget: {stages} missing (run the sign-off first)", file=sys.stderr)
+        return 2
+    rows = sorted(((s.name.removeprefix("sign-off: "), s.cpu) for s in signoff_stages(stages)), key=lambda r: -r[1])
+    out.write_text(f"# CPU-s of each sign-off stage as measured ({stages}); python -m keddun.budget --record\n"
+                   + "".join(f"{n}\t{c:.0f}\n" for n, c in rows))
+    print(f"budget: wrote {out} ({len(rows)} stages)")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m keddun.budget", description=__doc__.splitlines()[0])
     ap.add_argument("--build", default="build")
     ap.add_argument("--cores", type=int, default=0, help="cores of the run (default: this machine's)")
+    ap.add_argument("--record", metavar="FILE", help="write each sign-off stage's measured CPU-s to FILE "
+                    "(data/signoff_cost.tsv: the sign-off starts the costliest first) and stop")
     a = ap.parse_args(argv)
     import os
     b = Path(a.build)
+    if a.record:
+        return record(b / "signoff" / "stages.tsv", Path(a.record))
     cores = a.cores or len(os.sched_getaffinity(0))
     if not (b / "ci.tsv").exists():
         print(f"budget: {b / 'ci.tsv'} missing (written by .ci/run): no figure to report", file=sys.stderr)

@@ -61,12 +61,24 @@ def verdicts(cells, kind: str) -> tuple[bool, str]:
     return not bad, f"{n}/{len(cells)} clean" + (f"; {'; '.join(bad)}" if bad else "")
 
 
-# Sign-off stages that take minutes, longest first: the scheduler starts them in this order so the
-# long ones never wait behind short ones (wall seconds on 2 loaded cores, 16 Dec 2026: Liberty and
-# block from the CI log of the previous main, equiv (3 corners, 44 cells) and pytest on branch ci)
-COST = {"6 Liberty every corner regenerated = lib/": 2526, "5 OpenROAD block + DRC/LVS": 559,
-        "9 tests + damaged copies": 418, "4 ngspice vs Verilog": 260, "8 inject hrld_x1 28 pairs at the stated ceiling": 600,
-        "6 Liberty checks + re-sim": 35}
+# Sign-off stages, costliest first: the scheduler starts them in this order so the long ones never
+# wait behind short ones. The CPU-s of each stage as last measured, written by
+# `python -m keddun.budget --record` from a run's build/signoff/stages.tsv (never typed by hand).
+COST_FILE = Path(__file__).resolve().parent.parent / "data" / "signoff_cost.tsv"
+
+
+def stage_costs(path: Path = COST_FILE) -> dict[str, float]:
+    if not path.exists():
+        return {}
+    out = {}
+    for line in path.read_text().splitlines():
+        f = line.split("\t")
+        if len(f) == 2 and not line.startswith("#"):
+            out[f[0]] = float(f[1])
+    return out
+
+
+COST = stage_costs()
 
 
 def schedule(stages, jobs: int, run_stage) -> None:

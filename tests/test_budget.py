@@ -70,3 +70,23 @@ def test_ci_time_row_names_issue_20_and_a_measured_figure():
     if budget.ROW in rows:
         r = rows[budget.ROW]
         assert r.issue == "#20" and "min" in r.measured and "CPU" in r.measured, r
+
+
+def test_record_writes_the_signoff_costs_costliest_first(tmp_path):
+    from keddun import signoff
+    b = _made_up_run(tmp_path, 2000, 3000, 1500, 1500)
+    out = tmp_path / "cost.tsv"
+    assert budget.main(["--build", str(b), "--record", str(out)]) == 0
+    cost = signoff.stage_costs(out)
+    assert list(cost) == ["6 Liberty every corner regenerated = lib/", "9 tests + damaged copies"]
+    assert cost["6 Liberty every corner regenerated = lib/"] == 2100
+
+
+def test_committed_costs_name_real_stages(root):
+    """data/signoff_cost.tsv (what the scheduler orders by) names only stages the sign-off has, costliest
+    first, as --record writes it."""
+    from keddun import signoff
+    src = (root / "keddun/signoff.py").read_text()
+    cost = signoff.stage_costs()
+    assert cost and all(f'"{n}"' in src for n in cost), cost
+    assert list(cost.values()) == sorted(cost.values(), reverse=True)
