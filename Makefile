@@ -18,12 +18,12 @@ VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 # every subckt of cells/*.sp (the schematic truth), plus the physical cells (no devices, nothing to
 # extract), read from the one list that names them (keddun/catalog.py PHYSICAL)
 SUBCKTS := $(shell sed -n 's/^\.[sS][uU][bB][cC][kK][tT] \([^ ]*\).*/\1/p' cells/*.sp)
-# make -j starts prerequisites in list order: the cells whose layout + LVS take minutes go first,
-# so that the last one to start is short and the cores do not sit idle behind one long job
-# (layout s on 2 loaded cores, 16 Dec: rfc_x2 162, cgce2_x2 68, dice_x1 66, hrldf_x2 53, tmr_x2 51, rfc_x1 48,
-# dffr 40 each, hrld_x2 35, hrldf_x1 33, hrld_x1 22, tmr_x1 22, dice_x2 13; the gates < 6)
-LONG := rfc_x2 cgce2_x2 dice_x1 hrldf_x2 tmr_x2 rfc_x1 dffr_x1 dffr_x2 hrld_x2 hrldf_x1 hrld_x1 tmr_x1 dice_x2 xnor2_1
-LOGIC := $(foreach c,$(LONG),$(filter $(c),$(SUBCKTS))) $(filter-out $(LONG),$(SUBCKTS))
+# make -j starts prerequisites in list order: the cells in descending measured CPU-s of layout + LVS
+# (data/cell_order.mk, written by scripts/order_cells.py from a build's build/cells/*/layout.cpu and
+# lvs.cpu), so that the last ones to start are short and the cores do not sit idle behind one long
+# job; a subckt the file does not list yet goes last
+include data/cell_order.mk
+LOGIC := $(filter $(SUBCKTS),$(CELL_ORDER)) $(filter-out $(CELL_ORDER),$(SUBCKTS))
 PHYS := $(shell sed -n 's/^PHYSICAL = (\(.*\)).*/\1/p' keddun/catalog.py | tr -d '",')
 CELLS := $(LOGIC) $(PHYS)
 

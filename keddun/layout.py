@@ -5,7 +5,8 @@ template itself): height 5.04 um, width a multiple of the 0.48 um site, Metal1 r
 VDD at y=H (centred on the boundary so abutted/mirrored rows share them), a continuous ptap ring
 under VSS and ntap ring under VDD in every cell, NWell and pSD edges at mid-height.
 
-Cells with more than PART_NETS signal nets are built in pieces routed over the cell
+Cells that one channel cannot hold (path(): more than PART_NETS signal nets, or vertical
+constraint cycles that need more than DOGLEGS doglegs) are built in pieces routed over the cell
 (build_partitioned, below). Cell structure, bottom to top:
   ptap ring | NMOS row (Activ bottom-aligned) | routing channel | PMOS row (top-aligned) | ntap ring
 Devices are paired into gate columns (one NMOS + one PMOS on the same gate net share a poly column),
@@ -16,8 +17,11 @@ All geometry is integer nm on the 5 nm grid; output is deterministic (no GDS tim
 """
 from __future__ import annotations
 
+import bisect
+import itertools
 import json
 import os
+import resource
 import sys
 import time
 from contextlib import contextmanager
@@ -511,6 +515,7 @@ class Built:
     direction: dict = field(default_factory=dict)   # port -> LEF DIRECTION
     tracks: dict = field(default_factory=dict)      # net -> (layer, box) of its channel track
     landing: dict = field(default_factory=dict)     # input -> (Via1, M1 pad, M2 pad, M2 wire) kept free
+    path: str = ""              # how it was laid out: gen, flat or partitioned (see path())
 
 
 class RoutingError(KeddunError):
@@ -1139,10 +1144,22 @@ def _landing(net, track, W, R: Rules, placed, taken, hint=None):
     def box(x, wx, wy):
         return (x - wx // 2, y - wy // 2, x + wx - wx // 2, y + wy - wy // 2)
 
+    # the shapes of each layer in x bins: a probe looks only at the bins its spacing reaches
+    # (nothing is placed while the positions are tried)
+    BIN = 1000
+    bins: dict = {}
+    for layer in sp:
+        bl = bins[layer] = {}
+        for src in (placed.get(layer, ()), taken[layer]):
+            for item in src:
+                for k in range(item[1][0] // BIN, item[1][2] // BIN + 1):
+                    bl.setdefault(k, []).append(item)
+
     def clear(layer, bx, own_ok):
         s = sp[layer]
-        for src in (placed.get(layer, ()), taken[layer]):
-            for pn, pb in src:
+        bl = bins[layer]
+        for k in range((bx[0] - s) // BIN, (bx[2] + s) // BIN + 1):
+            for pn, pb in bl.get(k, ()):
                 if own_ok and pn == net:
                     continue
                 dx = max(0, pb[0] - bx[2], bx[0] - pb[2])
@@ -1319,8 +1336,10 @@ M3_PITCH = 420      # template horizontal track pitch
 
 def build_partitioned(name: str, ports: list[str], mos: list[Mos], R: Rules) -> Built:
     """Pieces of at most 16 and of at most 8 devices, four piece orders each: the narrowest
-    routed result wins (ties: the first tried), so the output stays deterministic."""
-    best, err, cache = None, None, {}
+    routed result wins (ties: the first tried), so the output stays deterministic. The same
+    pieces in the same order assemble to the same cell: such a repeat is not assembled again
+    (the latches' pieces are all under 8 devices, so both limits give the same pieces)."""
+    best, err, cache, done = None, None, {}, set()
     for limit in (PART_LIMIT, PART_LIMIT // 2):
         try:
             pieces, groups, pnets, shared = _build_pieces(name, ports, mos, R,
@@ -1328,8 +1347,15 @@ def build_partitioned(name: str, ports: list[str], mos: list[Mos], R: Rules) -> 
         except RoutingError as e:
             err = e
             continue
+        gkey = tuple(map(tuple, groups))
+        if gkey in done:
+            continue            # the pieces decide the orders too
+        done.add(gkey)
         for seed in range(4):
             order = _order_pieces([p.width for p in pieces], pnets, shared, seed)
+            if (gkey, tuple(order)) in done:
+                continue
+            done.add((gkey, tuple(order)))
             try:
                 b = _pad_and_assemble(name, ports, pieces, order, shared, R)
             except RoutingError as e:
@@ -1399,6 +1425,114 @@ class _StubError(RoutingError):
         self.pieces = pieces
 
 
+class _Near:
+    """One layer's obstacles for _assemble's spacing probes. A probe's answer is the one of
+    `region & probe (- own)` on the whole layer, but only the shapes whose bounding boxes reach
+    into the probe take part: the others cannot add area inside it (a cell has thousands of
+    shapes, a probe touches a few; _assemble asks millions of probes)."""
+    BIN = 2000      # nm of x per bucket
+
+    def __init__(self, region: "db.Region"):
+        self.bins: dict[int, list] = {}
+        for p in region.each():
+            self.add(p)
+
+    def add(self, poly: "db.Polygon"):
+        bb = poly.bbox()
+        item = ((bb.left, bb.bottom, bb.right, bb.top), poly, poly.is_box())
+        for k in range(bb.left // self.BIN, bb.right // self.BIN + 1):
+            self.bins.setdefault(k, []).append(item)
+
+    def clear(self, pb, own=None) -> bool:
+        """No obstacle area inside box pb (x0, y0, x1, y1), own's area excepted."""
+        hits, seen = [], set()
+        for k in range(pb[0] // self.BIN, pb[2] // self.BIN + 1):
+            for item in self.bins.get(k, ()):
+                b = item[0]
+                if b[0] >= pb[2] or b[2] <= pb[0] or b[1] >= pb[3] or b[3] <= pb[1] or id(item) in seen:
+                    continue
+                if own is None and item[2]:
+                    return False        # a box overlapping the probe: area inside it
+                seen.add(id(item))
+                hits.append(item[1])
+        if not hits:
+            return True
+        hit = db.Region(hits) & db.Region(db.Box(*pb))
+        if own is not None:
+            hit -= own
+        return hit.is_empty()
+
+    def along(self, pb, xlo, xhi) -> tuple[list, list]:
+        """clear() of box pb moved right by x, for integer x in [xlo, xhi]: the closed x
+        intervals where a box obstacle overlaps it, and (x interval, polygon, pb) for each
+        other obstacle, to be tested exactly where its bounding box overlaps (_Along)."""
+        spans, polys, seen = [], [], set()
+        for k in range((xlo + pb[0]) // self.BIN, (xhi + pb[2]) // self.BIN + 1):
+            for item in self.bins.get(k, ()):
+                b = item[0]
+                if b[1] >= pb[3] or b[3] <= pb[1] or id(item) in seen:
+                    continue
+                seen.add(id(item))
+                # overlap in x: b.left < x + pb.right and b.right > x + pb.left
+                s, e = b[0] - pb[2] + 1, b[2] - pb[0] - 1
+                if s > xhi or e < xlo:
+                    continue
+                if item[2]:
+                    spans.append((s, e))
+                else:
+                    polys.append((s, e, item[1], pb))
+        return spans, polys
+
+
+class _Along:
+    """Several probes moved along x together (a via stack, a pad): x passes when none is
+    blocked. The box obstacles' intervals are merged once; a polygon is tested exactly."""
+
+    def __init__(self, parts):
+        spans = sorted(sp for part, _ in parts for sp in part)
+        self.polys = [p for _, ps in parts for p in ps]
+        self.starts, self.ends = _merged(spans)
+        self.pstarts, self.pends = _merged(sorted(p[:2] for p in self.polys))
+
+    def ok(self, x) -> bool:
+        i = bisect.bisect_right(self.starts, x) - 1
+        if i >= 0 and x <= self.ends[i]:
+            return False
+        i = bisect.bisect_right(self.pstarts, x) - 1
+        if i < 0 or x > self.pends[i]:
+            return True
+        for s, e, poly, pb in self.polys:
+            if s <= x <= e and not (db.Region(poly) & db.Region(
+                    db.Box(pb[0] + x, pb[1], pb[2] + x, pb[3]))).is_empty():
+                return False
+        return True
+
+
+def _merged(spans: list) -> tuple[list, list]:
+    """Sorted closed integer intervals -> (starts, ends) of their union."""
+    starts, ends = [], []
+    for s, e in spans:
+        if ends and s <= ends[-1] + 1:
+            ends[-1] = max(ends[-1], e)
+        else:
+            starts.append(s)
+            ends.append(e)
+    return starts, ends
+
+
+def _outward(xs: list, c0: int):
+    """xs (ascending) by distance from c0, the smaller x first on a tie."""
+    i = bisect.bisect_left(xs, c0)
+    a, b = i - 1, i
+    while a >= 0 or b < len(xs):
+        if b >= len(xs) or (a >= 0 and c0 - xs[a] <= xs[b] - c0):
+            yield xs[a]
+            a -= 1
+        else:
+            yield xs[b]
+            b += 1
+
+
 def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
     x, off, wid = 0, {}, {}
     for k in order:
@@ -1416,8 +1550,7 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
         for lname, li in src.li.items():
             if lname in skip:
                 continue
-            for sh in src.top.shapes(li).each():
-                cell.top.shapes(cell.li[lname]).insert(sh.polygon.moved(off[k], 0))
+            cell.top.shapes(cell.li[lname]).insert(src.top.shapes(li), db.Trans(db.Vector(off[k], 0)))
     template(cell, R, W)
     b = Built(cell, W, folded=any(p.folded for p in pieces))
     for k in order:
@@ -1465,6 +1598,7 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
     for l_ in ("Via2", "Metal3", "Via3"):
         obst[l_] = db.Region()
     obst["Metal1"].merge()
+    near = {l_: _Near(r) for l_, r in obst.items()}
     space = {"Metal1": R.m1_sp, "Metal2": R.m2_sp, "Via1": R.v1_sp, "Via2": R.v2_sp,
              "Metal3": R.m2_sp, "Via3": R.v2_sp}
 
@@ -1472,11 +1606,21 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
         if in_keepout(l_, bx):
             return False
         sp = space[l_]
-        probe = db.Region(db.Box(bx[0] - sp + 1, bx[1] - sp + 1, bx[2] + sp - 1, bx[3] + sp - 1))
-        hit = obst[l_] & probe
-        if own is not None:
-            hit -= own
-        return hit.is_empty()
+        pb = (bx[0] - sp + 1, bx[1] - sp + 1, bx[2] + sp - 1, bx[3] + sp - 1)
+        return near[l_].clear(pb, own)
+
+    def along(shapes):
+        """free() of every (layer, box) moved right by x, as one test of x, for the stub
+        candidates of one piece (the obstacles do not change while they are tried)."""
+        parts = []
+        for l_, bx in shapes:
+            if in_keepout(l_, bx):       # only y decides it
+                parts.append(([(plo, phi)], []))
+                continue
+            sp = space[l_]
+            parts.append(near[l_].along((bx[0] - sp + 1, bx[1] - sp + 1, bx[2] + sp - 1,
+                                         bx[3] + sp - 1), plo, phi))
+        return _Along(parts)
 
     def sq(x_, y_, w_):
         return (x_ - w_ // 2, y_ - w_ // 2, x_ + w_ - w_ // 2, y_ + w_ - w_ // 2)
@@ -1495,9 +1639,11 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
             # other nets' Metal1), anywhere in the piece
             own = obst["Metal1"].interacting(db.Region(db.Box(*tb)))
             plo, phi = off[k] + R.edge_m1 + e, off[k] + wid[k] - R.edge_m1 - e
-            cands = list(range(_grid_up(plo), phi + 1, 2 * GRID))
+            grid = list(range(_grid_up(plo), phi + 1, 2 * GRID))
             c0 = (lo + hi) // 2
-            cands.sort(key=lambda x_: (not lo <= x_ <= hi, abs(x_ - c0), x_))
+            # on the track first, then beside it; the nearest to the track's centre first
+            cands = itertools.chain(_outward([x_ for x_ in grid if lo <= x_ <= hi], c0),
+                                    _outward([x_ for x_ in grid if not lo <= x_ <= hi], c0))
             # Via1+Via2 stacked on a Metal2 pad (vertical or horizontal), then a vertical
             # Metal3 line to the net's Metal4 track
             y0 = min(yp, yt) - R.v2 // 2 - R.v2_m3_end
@@ -1512,29 +1658,50 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
                 y0, y1 = RAIL_KEEPOUT, y1 + RAIL_KEEPOUT - y0
             if y1 > HEIGHT - RAIL_KEEPOUT:
                 y0, y1 = y0 - (y1 - HEIGHT + RAIL_KEEPOUT), HEIGHT - RAIL_KEEPOUT
+            # the stack's shapes at x = 0; every candidate is the same stack moved along x
+            v1, v2, v3 = sq(0, yp, R.v1), sq(0, yp, R.v2), sq(0, yt, R.v2)
+            m3 = (-(R.m3_line // 2), y0, R.m3_line - R.m3_line // 2, y1)
+            # the pad centred on the vias, else reaching up or down from them (near a rail
+            # keep-out), else lying horizontally
+            cap = R.v1 // 2 + R.v1_m2_end
+            m2s = ((-(R.m2_line // 2), yp - m2len // 2, R.m2_line - R.m2_line // 2, yp + m2len - m2len // 2),
+                   (-(R.m2_line // 2), yp - cap, R.m2_line - R.m2_line // 2, yp - cap + m2len),
+                   (-(R.m2_line // 2), yp + cap - m2len, R.m2_line - R.m2_line // 2, yp + cap),
+                   (-(m2len // 2), yp - R.m2_line // 2, m2len - m2len // 2, yp + R.m2_line - R.m2_line // 2))
+            stack = along([("Via1", v1), ("Via2", v2), ("Via3", v3), ("Metal3", m3)])
+            pads = [along([("Metal2", bx)]) for bx in m2s]
+            # a Metal1 extension only grows as the stub moves away from the track: one that is
+            # blocked stays blocked further out, one that is free is free nearer in
+            side = {-1: [None, None], 1: [None, None]}     # side -> [blocked x, free x]
+
+            def ext_free(x_, ext):
+                d = -1 if x_ < lo else 1
+                grows = x_ + e <= tb[2] if d < 0 else x_ - e >= tb[0]
+                bl, fr = side[d]
+                if grows and bl is not None and (x_ - bl) * d >= 0:
+                    return False
+                if grows and fr is not None and (fr - x_) * d >= 0:
+                    return True
+                ok = free("Metal1", ext, own)
+                if grows:
+                    if not ok and (bl is None or (x_ - bl) * d < 0):
+                        side[d][0] = x_
+                    if ok and (fr is None or (fr - x_) * d < 0):
+                        side[d][1] = x_
+                return ok
+
             found = None
             for x_ in cands:
+                if not stack.ok(x_):
+                    continue
                 ext = None
                 if not lo <= x_ <= hi:
                     ext = (min(tb[0], x_ - e), tb[1], max(tb[2], x_ + e), tb[3])
-                    if not free("Metal1", ext, own):
+                    if not ext_free(x_, ext):
                         continue
-                v1, v2, v3 = sq(x_, yp, R.v1), sq(x_, yp, R.v2), sq(x_, yt, R.v2)
-                m3 = (x_ - R.m3_line // 2, y0, x_ + R.m3_line - R.m3_line // 2, y1)
-                if not (free("Via1", v1) and free("Via2", v2) and free("Via3", v3)
-                        and free("Metal3", m3)):
-                    continue
-                # the pad centred on the vias, else reaching up or down from them (near a rail
-                # keep-out), else lying horizontally
-                cap = R.v1 // 2 + R.v1_m2_end
-                for m2 in ((x_ - R.m2_line // 2, yp - m2len // 2,
-                            x_ + R.m2_line - R.m2_line // 2, yp + m2len - m2len // 2),
-                           (x_ - R.m2_line // 2, yp - cap, x_ + R.m2_line - R.m2_line // 2, yp - cap + m2len),
-                           (x_ - R.m2_line // 2, yp + cap - m2len, x_ + R.m2_line - R.m2_line // 2, yp + cap),
-                           (x_ - m2len // 2, yp - R.m2_line // 2,
-                            x_ + m2len - m2len // 2, yp + R.m2_line - R.m2_line // 2)):
-                    if free("Metal2", m2):
-                        found = (x_, ext, v1, v2, v3, m2, m3)
+                for m2, f in zip(m2s, pads):
+                    if f.ok(x_):
+                        found = (x_, ext) + tuple(mv(bx, x_) for bx in (v1, v2, v3, m2, m3))
                         break
                 if found:
                     break
@@ -1547,6 +1714,7 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
                 if bx is None:
                     continue
                 obst[l_].insert(db.Box(*bx))
+                near[l_].add(db.Polygon(db.Box(*bx)))
                 cell.box(l_, *bx)
                 if l_.startswith("Metal"):
                     if l_ == "Metal1":
@@ -1662,15 +1830,23 @@ def make(name: str, netlist: Path | None, R: Rules) -> tuple[Built, str | None]:
     for p in POWER:
         if p not in sub.ports:
             raise KeddunError(f"{name}: port {p} missing (cells use VDD/VSS)")
-    nets = {n for t in sub.mos for n in (t.d, t.g, t.s)} - set(POWER)
-    if len(nets) > PART_NETS:
+    b = build_path(name, sub, R, path(sub))
+    return b, _spice_for_lvs(sub)
+
+
+def build_path(name, sub, R: Rules, how: str) -> Built:
+    """Lay the cell out the way path() chose; a channel that does not route is an error that
+    names the rule, never a silent second try in pieces."""
+    if how == "partitioned":
         b = _partitioned_or_tight(name, sub, R)
     else:
         try:
             b = build(name, sub.ports, sub.mos, R)
-        except RoutingError:
-            b = _partitioned_or_tight(name, sub, R)
-    return b, _spice_for_lvs(sub)
+        except RoutingError as e:
+            raise RoutingError(f"{e}; the netlist rule (layout.path: {_why(sub)}) chose one "
+                               f"channel for {name}") from e
+    b.path = how
+    return b
 
 
 def _partitioned_or_tight(name, sub, R: Rules) -> Built:
@@ -1691,6 +1867,94 @@ def _partitioned_or_tight(name, sub, R: Rules) -> Built:
 # against 47.52 / 35.52 um in pieces) are at or below it, the HRLD latches (26, 30) and the
 # flip-flops (49) above, and a flat attempt that fails costs ~75 s before the pieces start
 PART_NETS = 22
+# nets whose strips one channel lifts onto Metal3 doglegs (see path()): tmr (DI) and rfc (N1 or
+# QI) need one and route flat; dice needs two (its storage nodes face each other crosswise:
+# X1/X3 and X2/X4) and none of the 32 flat attempts build() makes ever routed it (issue 20:
+# 500-700 CPU-s before the pieces started); the HRLD latches and the flip-flops need two too
+DOGLEGS = 1
+
+
+def vertical_constraints(mos: list[Mos], ports) -> set[tuple[str, str]]:
+    """(upper, lower) net pairs of the one-channel layout, read from the netlist. Every gate
+    column pairs an NMOS and a PMOS on one gate net (_pair); whichever way the column is turned,
+    its PMOS diffusion on one side faces its NMOS diffusion on the same side, at the same x
+    (a shared diffusion sits half way between the gates in both rows, an unshared one at
+    the same contact offset). When both are contacted signal nets, the PMOS strip's line runs
+    down to its net's track and the NMOS strip's line up to its own at that x: on one layer the
+    PMOS net's track must lie above the NMOS net's."""
+    ns, ps = [], []
+    for t in mos:        # one Dev per finger, unfolded, as _devices (no geometry needed)
+        for k in range(t.ng * t.m):
+            (ns if t.kind == "n" else ps).append(Dev(f"{t.name}.{k}", t.kind, t.g, t.s, t.d, 0, 0))
+    use: dict[str, int] = {}
+    rows: dict[str, set] = {}
+    for d in ns + ps:
+        for n in (d.l, d.r):
+            use[n] = use.get(n, 0) + 1
+            rows.setdefault(n, set()).add(d.kind)
+    gates = {d.g for d in ns + ps}
+
+    def strip(n):       # as _build_once's needs_contact: a bare series node has no strip
+        return n not in POWER and (n in ports or n in gates or use[n] != 2 or len(rows[n]) > 1)
+
+    out = set()
+    for c in _pair(ns, ps):
+        if c.n and c.p:
+            for up, low in ((c.p.l, c.n.l), (c.p.r, c.n.r)):
+                if up != low and strip(up) and strip(low):
+                    out.add((up, low))
+    return out
+
+
+def dogleg_nets(edges: set[tuple[str, str]], limit: int = DOGLEGS + 1) -> int:
+    """How many nets must leave the Metal2 lines (climb to their track on Metal3 instead,
+    _build_once's dogleg) before the others' tracks can be stacked in one order: the size of
+    the smallest net set whose removal leaves the constraints without a cycle, counted up
+    to `limit` (past that the answer is `limit`)."""
+    def acyclic(es):
+        succ: dict[str, list] = {}
+        deg: dict[str, int] = {}
+        for a, b in es:
+            succ.setdefault(a, []).append(b)
+            deg[b] = deg.get(b, 0) + 1
+            deg.setdefault(a, 0)
+        todo = [n for n, k in deg.items() if k == 0]
+        seen = 0
+        while todo:
+            n = todo.pop()
+            seen += 1
+            for m in succ.get(n, ()):
+                deg[m] -= 1
+                if deg[m] == 0:
+                    todo.append(m)
+        return seen == len(deg)
+
+    nets = sorted({n for e in edges for n in e})
+    for k in range(limit):
+        for cut in itertools.combinations(nets, k):
+            if acyclic([e for e in edges if e[0] not in cut and e[1] not in cut]):
+                return k
+    return limit
+
+
+def _why(sub) -> str:
+    nets = {n for t in sub.mos for n in (t.d, t.g, t.s)} - set(POWER)
+    return (f"{len(nets)} signal nets (pieces above {PART_NETS}), "
+            f"{dogleg_nets(vertical_constraints(sub.mos, sub.ports))} dogleg nets "
+            f"(pieces above {DOGLEGS})")
+
+
+def path(sub) -> str:
+    """'flat' (one channel, build) or 'partitioned' (pieces, build_partitioned), from the
+    netlist alone: pieces when the cell has more signal nets than one channel holds
+    (PART_NETS) or when its vertical constraints (vertical_constraints) form cycles that only
+    more than DOGLEGS nets on Metal3 doglegs can break (dogleg_nets)."""
+    nets = {n for t in sub.mos for n in (t.d, t.g, t.s)} - set(POWER)
+    if len(nets) > PART_NETS:
+        return "partitioned"
+    if dogleg_nets(vertical_constraints(sub.mos, sub.ports)) > DOGLEGS:
+        return "partitioned"
+    return "flat"
 
 
 def _spice_for_lvs(sub) -> str:
@@ -1735,6 +1999,12 @@ def add_arguments(p):
                    help="skip the kit DRC (make checks every cell in one run: python -m keddun.drc)")
 
 
+def cpu_seconds(children: bool = False) -> float:
+    """User + system CPU seconds of this process (or of its finished children) so far."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN if children else resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime
+
+
 def run(args, make_cell=None, unreachable=None) -> int:
     """make_cell / unreachable: the generator and its pin-access check (keddun.gen.cli passes the
     small-cell generator's; default this module's)."""
@@ -1742,13 +2012,18 @@ def run(args, make_cell=None, unreachable=None) -> int:
     R = Rules(load_rules(args.pdk_root))
     out = Path(args.out) / args.name
     out.mkdir(parents=True, exist_ok=True)
-    t0 = time.time()
+    t0, c0 = time.time(), cpu_seconds()
     b, spice = (make_cell or make)(args.name, Path(args.netlist) if args.netlist else None, R)
     gds = out / f"{args.name}.gds"
     b.cell.write(gds)
     kit.atomic_write(out / f"{args.name}.lef", lef.lef_text(b, args.name, R))
-    print(f"{args.name}: {b.width / 1000:.2f} x {HEIGHT / 1000:.2f} um, layout {time.time() - t0:.1f} s",
-          file=sys.stderr)
+    # process CPU, not wall: the figure scripts/order_cells.py orders the Makefile by, the
+    # same on a loaded machine; the path says which generator the netlist rule chose
+    cpu = cpu_seconds() - c0
+    kit.atomic_write(out / "layout.cpu", f"{cpu:.1f}\n")
+    kit.atomic_write(out / "layout.path", f"{b.path}\n")
+    print(f"{args.name}: {b.width / 1000:.2f} x {HEIGHT / 1000:.2f} um ({b.path}), layout "
+          f"{cpu:.1f} CPU-s ({time.time() - t0:.1f} s wall)", file=sys.stderr)
     # the block router needs a Via1 landing on every Metal1-only input (see _landing)
     shut = (unreachable or open_inputs)(b, R)
     if shut:
@@ -1767,7 +2042,10 @@ def run(args, make_cell=None, unreachable=None) -> int:
         return 0 if d.count == 0 and not shut else 1
     sp = out / f"{args.name}.lvs.sp"
     kit.atomic_write(sp, spice)
+    c0 = cpu_seconds() + cpu_seconds(children=True)
     v = lvs.run_lvs(gds, sp, args.name, out / "lvs", args.pdk_root, combine=b.folded)
     kit.atomic_write(out / "lvs.txt", v.report())
-    print(f"{args.name}: LVS {v.verdict} ({v.seconds:.1f} s)", file=sys.stderr)
+    cpu = cpu_seconds() + cpu_seconds(children=True) - c0
+    kit.atomic_write(out / "lvs.cpu", f"{cpu:.1f}\n")
+    print(f"{args.name}: LVS {v.verdict} ({cpu:.1f} CPU-s, {v.seconds:.1f} s wall)", file=sys.stderr)
     return 0 if (d.count == 0 and v.ok and not shut) else 1

@@ -154,7 +154,8 @@ def test_wide_nand2_needs_the_trimmed_strips(cells, R, monkeypatch):
 
 def test_dispatch_small_to_gen_big_to_layout():
     assert dispatch.uses_gen("inv_1") and dispatch.uses_gen("TAP")
-    assert dispatch.uses_gen("maj3_x1")                 # 12 devices
+    assert dispatch.uses_gen("setf_x2")                 # 12 devices
+    assert not dispatch.uses_gen("maj3_x1")             # 12 devices, a crossing node (M_n2)
     assert not dispatch.uses_gen("maj3_x2")             # 14 devices
     assert not dispatch.uses_gen("hrld_x1")
 

@@ -1,0 +1,93 @@
+"""Which generator lays a cell out is a rule on its netlist (keddun.gen.dispatch.path,
+keddun.layout.path), decided before anything is drawn: no failing attempt first. Checked
+without laying out, against what make built (build/cells/NAME/layout.path and the drawn
+layers), and with damaged netlists the rule must read differently."""
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from keddun import catalog, layout
+from keddun.gen import check, dispatch
+from keddun.netlist import parse_file
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+BUILT = ROOT / "build" / "cells"            # built by make (make test runs make first)
+
+# what the rules say for the library today (any change to a cell or a rule shows up here)
+PARTITIONED = {"dice_x1", "dice_x2", "hrld_x1", "hrld_x2", "hrldf_x1", "hrldf_x2",
+               "dffr_x1", "dffr_x2"}
+GEN = {"and2_1", "and2_2", "buf_2", "buf_4", "ce2_x1", "clkbuf_4", "inv_1", "inv_2", "inv_4",
+       "nand2_1", "setf_x1", "setf_x2", "tiehi", "tielo"}
+
+
+def _sub(name, path=None):
+    return parse_file(path or layout.find_netlist(name, ROOT / "cells")).flatten(name)
+
+
+def test_every_cell_takes_the_path_its_netlist_gives():
+    for name in catalog.netlist_cells(ROOT / "cells"):
+        want = "gen" if name in GEN else "partitioned" if name in PARTITIONED else "flat"
+        assert dispatch.path(_sub(name)) == want, name
+
+
+def test_dice_goes_to_pieces_and_a_cut_ring_would_not():
+    """dice_x1: 12 signal nets (one channel holds 22) but two dogleg nets (X1/X3 and X2/X4
+    face each other crosswise); damaged: without the pair of devices gated by X1 one crossing
+    (X2 over X4) is gone, one dogleg net is left, and the rule sends it to one channel."""
+    sub = _sub("dice_x1")
+    assert layout.dogleg_nets(layout.vertical_constraints(sub.mos, sub.ports)) == 2
+    assert layout.path(sub) == "partitioned"
+    cut = dataclasses.replace(sub, mos=[t for t in sub.mos if t.name not in ("MPX2", "MNX4")])
+    assert layout.dogleg_nets(layout.vertical_constraints(cut.mos, cut.ports)) == 1
+    assert layout.path(cut) == "flat"
+    # tmr and rfc: one net (DI, N1/QI) breaks every cycle: they route in one channel
+    for name in ("tmr_x1", "rfc_x1"):
+        s = _sub(name)
+        assert layout.dogleg_nets(layout.vertical_constraints(s.mos, s.ports)) == 1, name
+
+
+def test_crossing_node_rule_reads_the_rows():
+    """nor2_1: node p0_1 has four terminals in the P row beside Y with two; damaged: with one
+    finger per device p0_1 is a plain series node and the cell goes to the small-cell generator.
+    A split node with no such neighbour (gen_split_a/b) goes there too, one beside Y (gen_split_c)
+    does not."""
+    sub = _sub("nor2_1")
+    assert dispatch.crossing_nodes(sub) == ["p0_1 (P row, beside Y)"]
+    thin = dataclasses.replace(sub, mos=[t for t in sub.mos if not t.name.endswith("_b")])
+    assert dispatch.crossing_nodes(thin) == [] and dispatch.path(thin) == "gen"
+    for case, want in (("gen_split_a", "gen"), ("gen_split_b", "gen"), ("gen_split_c", "flat")):
+        assert dispatch.path(_sub(case, CASES / f"{case}.sp")) == want, case
+
+
+@pytest.mark.parametrize("name", sorted(catalog.all_cells(ROOT / "cells")))
+def test_rule_and_build_agree(name):
+    """What make built took the path the rule gives, and the drawn layers say which generator
+    drew it: the small-cell generator's cells are Metal1 only, keddun.layout's carry Via1 and
+    Metal2 on every signal strip."""
+    d = BUILT / name
+    assert (d / "layout.path").exists(), f"{name}: not built by this branch's make"
+    got = (d / "layout.path").read_text().strip()
+    want = "gen" if name in catalog.PHYSICAL else dispatch.path(_sub(name))
+    assert got == want, name
+    above = check.metal_above(d / f"{name}.gds")
+    assert (above == []) == (got == "gen"), (name, above)
+    assert float((d / "layout.cpu").read_text()) >= 0
+
+
+def test_gen_refuses_a_cell_the_rule_keeps_from_it(R, monkeypatch):
+    """The other side of the rule: gen_split_c (a crossing node, 5 devices) does not route in
+    the small-cell generator; dispatch, told by a damaged rule that it does, raises naming the
+    rule instead of falling back to a second generator. As the rule says, keddun.layout draws it."""
+    sp = CASES / "gen_split_c.sp"
+    b, _ = dispatch.make("gen_split_c", sp, R)
+    assert b.path == "flat"
+    monkeypatch.setattr(dispatch, "crossing_nodes", lambda sub: [])
+    with pytest.raises(layout.RoutingError, match="netlist rule"):
+        dispatch.make("gen_split_c", sp, R)
+
+
+@pytest.fixture(scope="module")
+def R():
+    return layout.Rules(layout.load_rules())
