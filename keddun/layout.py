@@ -18,8 +18,10 @@ All geometry is integer nm on the 5 nm grid; output is deterministic (no GDS tim
 from __future__ import annotations
 
 import bisect
+import functools
 import itertools
 import json
+import math
 import os
 import resource
 import sys
@@ -530,9 +532,13 @@ def build(name: str, ports: list[str], mos: list[Mos], R: Rules, attempts: int =
     _build_once) is tried again with an empty site on its right, then on its left, then on
     both sides: room for a pin's Metal1 track to reach past the last Metal2 lines."""
     err = None
-    # first as drawn; then with wide devices folded into fingers (a taller channel)
+    # first as drawn; then with wide devices folded into fingers (a taller channel). A whole
+    # cell whose crossings folding removes is folded first (fold_first: rfc, whose 4 unfolded
+    # attempts never routed); the pieces of a partitioned cell keep the plain order
     plans = [(seed, None, 0) for seed in range(attempts)] + \
             [(seed, FOLD, 0) for seed in range(attempts)]
+    if not leaf and fold_first(mos, ports, R):
+        plans = plans[attempts:] + plans[:attempts]
     tried, landing = 0, False
     for extra in ((0, 0),) + (() if leaf else PIN_ROOM):
         if extra != (0, 0) and not landing:
@@ -907,9 +913,9 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
         dy = max(0, b_[1] - a[3], a[1] - b_[3])
         return dx * dx + dy * dy < sp * sp
 
-    placed: dict[str, list[tuple[str, tuple]]] = {}    # layer -> [(net, box)]
+    placed = _Placed()      # layer -> [(net, box)]
     for l_, net_, bx in fixed:
-        placed.setdefault(l_, []).append((net_, bx))
+        placed.put(l_, (net_, bx))
 
     def fits(n, shp):
         for layer, bx in shp:
@@ -918,7 +924,7 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
             sp = space[layer]
             x0, y0, x1, y1 = bx[0] - sp, bx[1] - sp, bx[2] + sp, bx[3] + sp
             via = layer.startswith("Via")
-            for pn, pb in placed.get(layer, ()):
+            for pn, pb in placed.near(layer, x0, y0, x1, y1):
                 if pb[0] >= x1 or pb[2] <= x0 or pb[1] >= y1 or pb[3] <= y0:
                     continue            # farther than the spacing in x or y
                 if pn == n and (not via or pb == bx):
@@ -1018,16 +1024,33 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
         old = shapes_of[n]
         shapes_of[n] = shp
         for l_, bx in shp:
-            placed.setdefault(l_, []).append((n, bx))
+            placed.put(l_, (n, bx))
         ok = landings_kept()
         pruned[0] = pruned[0] or not ok
         for l_, bx in reversed(shp):
-            placed[l_].pop()
+            placed.unput(l_)
         shapes_of[n] = old
         del assign[n]
         return ok
 
-    def solve():
+    def realize_after(n, layer, y, prev):
+        """realize(n, layer, y) now, from its answer before the last net's shapes were placed
+        (prev: those answers and the shapes): an answer none of whose shapes comes too close to
+        the new ones stands (fits() only refuses more with more shapes, so every choice refused
+        before is refused again and the ones taken still fit); anything else is realized anew."""
+        if prev is not None:
+            before, delta = prev
+            out = before.get((n, layer, y))
+            if out and not any(
+                    bb[0] < bx[2] and bx[0] < bb[2] and bb[1] < bx[3] and bx[1] < bb[3]
+                    and any(clash(bx, pb, space[l_]) for pb in delta[l_][1])
+                    for l_, bx in out if l_ in delta for bb in (delta[l_][0],)):
+                return out
+        return realize(n, layer, y)
+
+    prefs: dict = {}
+
+    def solve(prev=None):
         """Backtracking with most-constrained-net-first; deterministic tie-breaks."""
         left = [n for n in nets if n not in assign]
         if not left:
@@ -1035,11 +1058,13 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
         budget[0] -= 1
         if budget[0] < 0:
             return False
-        best = None
+        best, answers = None, {}
         for n in sorted(left, key=lambda n: (n not in ports, n)):
             cands = []
-            for layer, y in prefer(n):
-                shp = realize(n, layer, y)
+            if n not in prefs:
+                prefs[n] = prefer(n)
+            for layer, y in prefs[n]:
+                shp = answers[(n, layer, y)] = realize_after(n, layer, y, prev)
                 if shp is not None and keeps_landings(n, layer, y, shp):
                     cands.append((layer, y, shp))
             if best is None or len(cands) < len(best[1]):
@@ -1050,12 +1075,19 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
         for layer, y, shp in cands:
             assign[n] = (layer, y)
             for l_, bx in shp:
-                placed.setdefault(l_, []).append((n, bx))
+                placed.put(l_, (n, bx))
             shapes_of[n] = shp
-            if landings_kept() and solve():
+            # the new shapes by layer, each layer's with their box grown by its spacing
+            delta: dict = {}
+            for l_, bx in shp:
+                delta.setdefault(l_, []).append(bx)
+            delta = {l_: ((min(b[0] for b in bs) - space[l_], min(b[1] for b in bs) - space[l_],
+                           max(b[2] for b in bs) + space[l_], max(b[3] for b in bs) + space[l_]), bs)
+                     for l_, bs in delta.items()}
+            if landings_kept() and solve((answers, delta)):
                 return True
             for l_, bx in reversed(shp):
-                placed[l_].pop()
+                placed.unput(l_)
             del assign[n]
         return False
 
@@ -1118,6 +1150,62 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
 M2_TRACK = 240
 
 
+@functools.lru_cache(maxsize=4096)
+def _landing_order(x0: int, x1: int, W: int) -> tuple:
+    """The 0.24 um Metal2 track x a landing tries on a track from x0 to x1: on the track first,
+    the nearest to its centre first."""
+    c0 = (x0 + x1) // 2
+    return tuple(sorted(range(M2_TRACK, W, M2_TRACK),
+                        key=lambda x: (not x0 <= x <= x1, abs(x - c0), x)))
+
+
+class _Placed(dict):
+    """layer -> [(net, box)]: the shapes placed so far, put and taken back as a stack, with a
+    grid of BIN nm cells over them so that a spacing probe reads the shapes near it only (the
+    channel router probes hundreds of thousands of times per cell)."""
+    BIN = 1000
+
+    def __init__(self):
+        super().__init__()
+        self.grid: dict = {}
+
+    @classmethod
+    def of(cls, shapes: dict) -> "_Placed":
+        out = cls()
+        for layer, items in shapes.items():
+            for item in items:
+                out.put(layer, item)
+        return out
+
+    def _cells(self, bx):
+        B = self.BIN
+        return [(kx, ky) for kx in range(bx[0] // B, bx[2] // B + 1)
+                for ky in range(bx[1] // B, bx[3] // B + 1)]
+
+    def put(self, layer, item):
+        self.setdefault(layer, []).append(item)
+        g = self.grid.setdefault(layer, {})
+        for c in self._cells(item[1]):
+            g.setdefault(c, []).append(item)
+
+    def unput(self, layer):
+        """Take back the shape put last on the layer (it is the last in each of its cells)."""
+        item = self[layer].pop()
+        g = self.grid[layer]
+        for c in self._cells(item[1]):
+            g[c].pop()
+
+    def near(self, layer, x0, y0, x1, y1):
+        """The shapes in the cells the box (x0, y0, x1, y1) touches, some more than once."""
+        g = self.grid.get(layer)
+        if not g:
+            return
+        B = self.BIN
+        for kx in range(x0 // B, x1 // B + 1):
+            for ky in range(y0 // B, y1 // B + 1):
+                yield from g.get((kx, ky), ())
+
+
 def _landing(net, track, W, R: Rules, placed, taken, hint=None):
     """One Via1 position for the block router on the Metal1 track `track` (a box) of input `net`:
     centre on the track's y and on the 0.24 um Metal2 grid; either Via1 orientation (Metal1 and
@@ -1144,22 +1232,14 @@ def _landing(net, track, W, R: Rules, placed, taken, hint=None):
     def box(x, wx, wy):
         return (x - wx // 2, y - wy // 2, x + wx - wx // 2, y + wy - wy // 2)
 
-    # the shapes of each layer in x bins: a probe looks only at the bins its spacing reaches
-    # (nothing is placed while the positions are tried)
-    BIN = 1000
-    bins: dict = {}
-    for layer in sp:
-        bl = bins[layer] = {}
-        for src in (placed.get(layer, ()), taken[layer]):
-            for item in src:
-                for k in range(item[1][0] // BIN, item[1][2] // BIN + 1):
-                    bl.setdefault(k, []).append(item)
+    if not isinstance(placed, _Placed):
+        placed = _Placed.of(placed)
 
     def clear(layer, bx, own_ok):
         s = sp[layer]
-        bl = bins[layer]
-        for k in range((bx[0] - s) // BIN, (bx[2] + s) // BIN + 1):
-            for pn, pb in bl.get(k, ()):
+        # a shape closer than s reaches into the box grown by s: only those are read
+        for src in (placed.near(layer, bx[0] - s, bx[1] - s, bx[2] + s, bx[3] + s), taken[layer]):
+            for pn, pb in src:
                 if own_ok and pn == net:
                     continue
                 dx = max(0, pb[0] - bx[2], bx[0] - pb[2])
@@ -1190,14 +1270,50 @@ def _landing(net, track, W, R: Rules, placed, taken, hint=None):
             got = try_at(x, m1s, m2s)
             if got is not None:
                 return got
-    c0 = (track[0] + track[2]) // 2
-    xs = sorted(range(M2_TRACK, W, M2_TRACK),
-                key=lambda x: (not track[0] <= x <= track[2], abs(x - c0), x))
+    xs = _landing_order(track[0], track[2], W)
+    if not xs:
+        return None
+
+    def refused(layer, bx, own_ok):
+        """The x of xs where clear(layer, bx moved right by x, own_ok) is False, found at once:
+        a shape dy away refuses the x where the box's dx to it is at most t, t * t < s * s - dy * dy."""
+        s = sp[layer]
+        out = set()
+        y0, y1 = bx[1] - s, bx[3] + s
+        for src in (placed.get(layer, ()), taken[layer]):     # the whole width: every shape
+            for pn, pb in src:
+                if pb[1] >= y1 or pb[3] <= y0 or (own_ok and pn == net):
+                    continue
+                dy = max(0, pb[1] - bx[3], bx[1] - pb[3])
+                t = math.isqrt(s * s - dy * dy - 1)
+                k0 = max(1, -(-(pb[0] - bx[2] - t) // M2_TRACK))
+                k1 = (pb[2] - bx[0] + t) // M2_TRACK
+                out.update(range(k0 * M2_TRACK, k1 * M2_TRACK + 1, M2_TRACK))
+        return out
+
+    pads = [(refused("Metal1", box(0, *m1s), True) | refused("Metal2", box(0, *m2s), False))
+            for m1s, m2s in variants]
+    via_no = refused("Via1", box(0, v, v), False)
+    wires = [(refused("Metal2", (-(ew // 2), y0, ew - ew // 2, y1), False), y0, y1)
+             for y0, y1 in ((y, HEIGHT), (0, y))]
     for x in xs:
-        for m1s, m2s in variants:
-            got = try_at(x, m1s, m2s)
-            if got is not None:
-                return got
+        if x in via_no:
+            continue
+        for (m1s, m2s), no in zip(variants, pads):
+            if x in no:
+                continue
+            m1, m2 = box(x, *m1s), box(x, *m2s)
+            if m1[0] < R.edge_m1 or m1[2] > W - R.edge_m1 or m2[0] < R.edge_m2 or m2[2] > W - R.edge_m2:
+                continue
+            ext = None
+            if m1[0] < track[0] or m1[2] > track[2]:
+                ext = (min(track[0], m1[0]), track[1], max(track[2], m1[2]), track[3])
+                if not clear("Metal1", ext, True):
+                    continue
+            wire = next(((x - ew // 2, y0, x + ew - ew // 2, y1) for no_w, y0, y1 in wires
+                         if x not in no_w), None)
+            if wire is not None:
+                return ext, box(x, v, v), m1, m2, wire
     return None
 
 
@@ -1874,6 +1990,13 @@ PART_NETS = 22
 DOGLEGS = 1
 
 
+def fold_first(mos: list[Mos], ports, R: Rules) -> bool:
+    """Fold the wide devices before the first attempt when that leaves fewer nets needing a
+    dogleg (dogleg_nets): the fingers pair up in other gate columns, and a crossing may go
+    (rfc: N1 over QI and QI over N1 as drawn, none folded)."""
+    return _dogleg_nets_of(_devices(mos, R, FOLD), ports) < _dogleg_nets_of(_devices(mos, R), ports)
+
+
 def vertical_constraints(mos: list[Mos], ports) -> set[tuple[str, str]]:
     """(upper, lower) net pairs of the one-channel layout, read from the netlist. Every gate
     column pairs an NMOS and a PMOS on one gate net (_pair); whichever way the column is turned,
@@ -1886,6 +2009,14 @@ def vertical_constraints(mos: list[Mos], ports) -> set[tuple[str, str]]:
     for t in mos:        # one Dev per finger, unfolded, as _devices (no geometry needed)
         for k in range(t.ng * t.m):
             (ns if t.kind == "n" else ps).append(Dev(f"{t.name}.{k}", t.kind, t.g, t.s, t.d, 0, 0))
+    return _constraints(ns, ps, ports)
+
+
+def _dogleg_nets_of(devs, ports) -> int:
+    return dogleg_nets(_constraints(*devs, ports))
+
+
+def _constraints(ns: list[Dev], ps: list[Dev], ports) -> set[tuple[str, str]]:
     use: dict[str, int] = {}
     rows: dict[str, set] = {}
     for d in ns + ps:

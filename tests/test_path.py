@@ -48,6 +48,20 @@ def test_dice_goes_to_pieces_and_a_cut_ring_would_not():
         assert layout.dogleg_nets(layout.vertical_constraints(s.mos, s.ports)) == 1, name
 
 
+def test_rfc_is_folded_first(R):
+    """rfc: as drawn, N1 and QI cross (one dogleg net) and none of the 4 unfolded attempts ever
+    routed; folded, the fingers pair up in other columns and no net needs a dogleg, so the
+    folded attempt comes first. tmr (its crossing stays) and cgce2 (none) keep the plain order;
+    damaged: rfc with no device wide enough to fold keeps it too."""
+    sub = _sub("rfc_x1")
+    assert layout.fold_first(sub.mos, sub.ports, R)
+    for name in ("tmr_x1", "cgce2_x2"):
+        s = _sub(name)
+        assert not layout.fold_first(s.mos, s.ports, R), name
+    narrow = [dataclasses.replace(t, w=min(t.w, layout.FOLD[t.kind] * 1e-9)) for t in sub.mos]
+    assert not layout.fold_first(narrow, sub.ports, R)
+
+
 def test_crossing_node_rule_reads_the_rows():
     """nor2_1: node p0_1 has four terminals in the P row beside Y with two; damaged: with one
     finger per device p0_1 is a plain series node and the cell goes to the small-cell generator.

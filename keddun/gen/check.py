@@ -153,7 +153,7 @@ def main(argv=None) -> int:
     from pathlib import Path
 
     from .. import catalog, layout
-    from .dispatch import uses_gen
+    from .dispatch import small as small_cell
     ap = argparse.ArgumentParser(prog="python -m keddun.gen.check", description=main.__doc__)
     ap.add_argument("--cells-dir", default="build/cells")
     ap.add_argument("--strict", action="store_true", help="a rail keep-out hit fails too")
@@ -168,7 +168,7 @@ def main(argv=None) -> int:
             bad += 1
             continue
         probs = []
-        small = uses_gen(name)
+        small = small_cell(name)
         above = metal_above(gds)
         keep = rail_keepout(gds)
         rng = rings(gds)

@@ -82,6 +82,14 @@ def make(name: str, netlist: Path | None, R) -> tuple[layout.Built, str | None]:
 
 
 def uses_gen(name: str, netlist: Path | None = None) -> bool:
+    """Drawn by this generator (the netlist rule's choice)."""
     if name.upper() in FILLERS:
         return True
     return path(parse_file(netlist or layout.find_netlist(name)).flatten(name)) == "gen"
+
+
+def small(name: str, netlist: Path | None = None) -> bool:
+    """Of the size this generator is meant to draw (UNMET.md gen-fallback: all of them)."""
+    if name.upper() in FILLERS:
+        return True
+    return device_count(parse_file(netlist or layout.find_netlist(name)).flatten(name)) <= SMALL

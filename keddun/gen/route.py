@@ -56,15 +56,26 @@ class Grid:
     def prepare(self):
         """Blocking sets from the fixed geometry (None in a set = blocked for every net)."""
         R = self.R
+        # a shape farther in x than the largest spacing below from the widest box (the pad)
+        # blocks nothing in this column: each column looks at the shapes near it only
+        reach = max(R.m1_sp, R.gat_act, R.gat_sp, R.pcnt_act, R.cnt_sp)
+        half = max(R.pad // 2, R.m1_w // 2, R.gat_l // 2, R.cnt // 2)
         for i in range(self.nx):
+            x = i * G
+
+            def near(shapes, box=lambda t: t):
+                return [t for t in shapes
+                        if max(box(t)[0] - (x + half), (x - half) - box(t)[2], 0) < reach]
+            m1_fixed = near(self.m1_fixed, lambda t: t[1])
+            po_fixed = near(self.po_fixed, lambda t: t[1])
+            activ, conts = near(self.activ), near(self.conts)
             for j in range(self.ny):
                 n = (i, j)
-                x = i * G
                 b1 = node_box(n, R.m1_w // 2)
                 s = set()
                 if x - R.m1_w // 2 < R.edge_m1 or x + R.m1_w // 2 > self.width - R.edge_m1:
                     s.add(None)
-                for net, bx in self.m1_fixed:
+                for net, bx in m1_fixed:
                     dd = rect_dist(b1, bx)
                     if dd < R.m1_sp:
                         s.add(net)
@@ -75,9 +86,9 @@ class Grid:
                 s = set()
                 if x - R.gat_l // 2 < R.edge_poly or x + R.gat_l // 2 > self.width - R.edge_poly:
                     s.add(None)
-                if any(rect_dist(bp, a) < R.gat_act for a in self.activ):
+                if any(rect_dist(bp, a) < R.gat_act for a in activ):
                     s.add(None)
-                for net, bx in self.po_fixed:
+                for net, bx in po_fixed:
                     if rect_dist(bp, bx) < R.gat_sp:
                         s.add(net)
                 self._po_block[n] = s
@@ -87,11 +98,11 @@ class Grid:
                 if x - R.pad // 2 < R.edge_poly or x + R.pad // 2 > self.width - R.edge_poly:
                     s.add(None)
                 if any(rect_dist(cb, a) < R.pcnt_act or rect_dist(pad, a) < R.gat_act
-                       for a in self.activ):
+                       for a in activ):
                     s.add(None)
-                if any(rect_dist(cb, c) < R.cnt_sp for c in self.conts):
+                if any(rect_dist(cb, c) < R.cnt_sp for c in conts):
                     s.add(None)
-                for net, bx in self.po_fixed:
+                for net, bx in po_fixed:
                     dd = rect_dist(pad, bx)
                     if dd < R.gat_sp:
                         s.add(net)
@@ -102,12 +113,31 @@ class Grid:
     def inside(self, n):
         return 0 <= n[0] < self.nx and 0 <= n[1] < self.ny
 
-    def free(self, layer, n, net, pred=None) -> bool:
-        """May `net` use node n on `layer` (reached from pred)?"""
+    def others(self, layer, net) -> set:
+        """The nodes within one node (8-neighbourhood) of another net's node on `layer`, and on
+        GatPoly those a via's pad shuts (see free()): what free() refuses for those reasons,
+        found once for a search on an unchanging grid."""
+        out = set()
+        for (i, j), o in self.occ[layer].items():
+            if o != net:
+                out.update(((i - 1, j - 1), (i - 1, j), (i - 1, j + 1), (i, j - 1), (i, j),
+                            (i, j + 1), (i + 1, j - 1), (i + 1, j), (i + 1, j + 1)))
+        if layer == PO:
+            for m, vn in self.vias.items():
+                for di in range(-2, 3):
+                    for dj in range(-2, 3):
+                        k = (m[0] + di, m[1] + dj)
+                        if vn != net or _notch(m, k):
+                            out.add(k)
+        return out
+
+    def free(self, layer, n, net, pred=None, halo=None) -> bool:
+        """May `net` use node n on `layer` (reached from pred)? halo: others(layer, net) of
+        the grid as it is, if the caller has it."""
         if not self.inside(n):
             return False
         blk = (self._m1_block if layer == M1 else self._po_block)[n]
-        if blk - {net}:
+        if len(blk) > (net in blk):         # another net (or None) blocks it
             return False
         occ = self.occ[layer]
         i, j = n
@@ -128,12 +158,16 @@ class Grid:
                 # a wire heading at the bar in line fills the gap; one running past it does not
                 if not ((in_x and pred[0] == i) or (in_y and pred[1] == j)):
                     return False
-        for di in (-1, 0, 1):
-            for dj in (-1, 0, 1):
-                o = occ.get((i + di, j + dj))
-                if o is not None and o != net:
-                    return False
-        if layer == PO:
+        if halo is not None:
+            if n in halo:
+                return False
+        else:
+            for di in (-1, 0, 1):
+                for dj in (-1, 0, 1):
+                    o = occ.get((i + di, j + dj))
+                    if o is not None and o != net:
+                        return False
+        if layer == PO and halo is None:
             for m, vn in self.vias.items():
                 d = max(abs(m[0] - i), abs(m[1] - j))
                 if d <= 2 and (vn != net or _notch(m, (i, j))):
@@ -148,20 +182,28 @@ class Grid:
                         return False
         return True
 
-    def via_free(self, n, net) -> bool:
-        if not self.inside(n) or self._via_block[n] - {net}:
+    def via_free(self, n, net, halos=None) -> bool:
+        """halos: {layer: others(layer, net)} of the grid as it is, if the caller has them."""
+        if not self.inside(n):
+            return False
+        blk = self._via_block[n]
+        if len(blk) > (net in blk):
             return False
         i, j = n
         for m in self.vias:      # pads 0.30 um: two vias closer than 3 nodes leave a notch
             if m != n and max(abs(m[0] - i), abs(m[1] - j)) <= 2:
                 return False
-        for m, o in self.occ[PO].items():
-            d = max(abs(m[0] - i), abs(m[1] - j))
-            if d <= 2 and (o != net or _notch(n, m)):
-                return False
-        if not self.free(PO, n, net):
+        po = self.occ[PO]
+        for di in range(-2, 3):      # the poly nodes within two nodes of the pad
+            for dj in range(-2, 3):
+                m = (i + di, j + dj)
+                o = po.get(m)
+                if o is not None and (o != net or _notch(n, m)):
+                    return False
+        hp, hm = (halos[PO], halos[M1]) if halos else (None, None)
+        if not self.free(PO, n, net, halo=hp):
             return False
-        return all(self.free(M1, (i, j + d), net) or self.occ[M1].get((i, j + d)) == net
+        return all(self.free(M1, (i, j + d), net, halo=hm) or self.occ[M1].get((i, j + d)) == net
                    for d in (-1, 0, 1))
 
     def take(self, layer, n, net):
@@ -189,6 +231,8 @@ def _route_one(g: Grid, net: str, terms: list[set]) -> bool:
             k = next(targets[s] for s in targets if s in tree)
             tree |= _owned(g, todo.pop(k), net)
             continue
+        # the grid does not change while one connection is searched
+        halos = {M1: g.others(M1, net), PO: g.others(PO, net)}
         dist = {s: 0 for s in tree}
         prev = {}
         heap = [(0, s) for s in sorted(tree)]
@@ -208,10 +252,10 @@ def _route_one(g: Grid, net: str, terms: list[set]) -> bool:
                 m = (n[0] + dx, n[1] + dy)
                 if layer == PO and any(_notch(v, m) for v in back["via"]):
                     continue
-                if (layer, m) in targets or g.free(layer, m, net, pred=n):
+                if (layer, m) in targets or g.free(layer, m, net, pred=n, halo=halos[layer]):
                     steps.append(((layer, m), COST[layer]))
             other = PO if layer == M1 else M1
-            if (g.vias.get(n) == net or g.via_free(n, net)) and \
+            if (g.vias.get(n) == net or g.via_free(n, net, halos)) and \
                     not any(_notch(n, p) for p in back["poly"]):
                 steps.append(((other, n), VIA_COST))
             for t, c in steps:

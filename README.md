@@ -92,10 +92,18 @@ schematic for LVS is `cells/*.sp`, never derived from the layout.
   measured from the layout. It draws 14 of the 27 small cells (inv_1/2/4, buf_2/4, clkbuf_4,
   and2_1/2, nand2_1, tiehi, tielo, ce2_x1, setf_x1/x2) and TAP/FILL; the ring side bars cost 1.08 um (2-3 sites) per cell. `python -m keddun.gen.check`
   prints each cell's Metal1-only, ring, antenna and rail keep-out status.
-- `keddun/layout.py` draws the rest (the small cells gen cannot route yet fall back to it, and
-  say so on stderr): one routing channel for cells up to 22 signal nets (rfc and tmr with their
-  stages route flat: 23.04 / 17.76 um instead of 35.52 / 47.52 um in pieces), partitioned
-  pieces joined over the cell on Metal3/Metal4 above that (hrld, hrldf, dffr).
+- `keddun/layout.py` draws the rest: one routing channel for cells up to 22 signal nets (rfc and
+  tmr with their stages route flat: 23.04 / 17.76 um instead of 35.52 / 47.52 um in pieces),
+  partitioned pieces joined over the cell on Metal3/Metal4 above that or when more than one net
+  needs a Metal3 dogleg to break the channel's vertical-constraint cycles (hrld, hrldf, dffr,
+  dice). Which generator and which path is a rule on the netlist, decided before anything is
+  drawn (`keddun.gen.dispatch.path`, `keddun.layout.path`): the 13 small cells with a crossing
+  node (an internal node with more than two source/drain terminals in a row where another net
+  has two) go straight to `keddun/layout.py`; a chosen path that does not route is an error
+  naming the rule, never a second generator tried behind it. `keddun cell` prints each cell's
+  layout and LVS CPU-s and writes them (and the path) to `build/cells/NAME/layout.cpu`,
+  `lvs.cpu`, `layout.path`; `scripts/order_cells.py` turns them into `data/cell_order.mk`, the
+  longest-first order the Makefile starts the cells in.
 - Rail keep-out: no metal above Metal1 within 0.50 um of a rail's centre line, so a strap PDN's
   via stack can land anywhere on a rail. A partitioned cell whose nets need more over-the-cell
   Metal4 tracks than fit outside it (10; dffr_x1/x2 need 11) is drawn with 0.25 um, named in

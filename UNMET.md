@@ -18,7 +18,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | comb-when | #21 | multi-input cells: when-conditioned arcs per sensitising state plus a default holding the slowest (or one arc holding the slowest), the choice in the README | mux2, aoi21, oai21, aoi22, xor2, xnor2, maj3, ce2, cgce2 and every multi-input cell | one arc per pin, no when: mux2_1 S 1.31x / 1.30x slower than its table with A0=1 A1=0; aoi21_1 B1 1.29x / 1.24x | `keddun lib --extracted --cells mux2_1 aoi21_1 --corner typ` |
 | resim-every-kind | #21 | independent re-simulation of one entry of every table kind (delay, transition, power, setup, hold, mpw, pin cap; recovery/removal for flops) per cell and corner above the first index, with damaged copies (a setup row shifted one index down; an arc in the fast side-input state) | every cell and corner | one arc, one setup and one mpw per cell at typ (tests/test_characterize.py); no damaged copy of either kind | `pytest tests/test_characterize.py` |
 | gen-router | #22 | keddun/gen routes with negotiated congestion (PathFinder rip-up and reroute with history costs, bounded by count, deterministic) on GatPoly and Metal1, Metal2 at a high cost | built | gen's router routes nets in order and, when one fails, starts again with that net first (no history costs, no Metal2) | `python -m keddun.gen.check` |
-| gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna), the fall-back path removed | every such cell | 14 of 27 (and TAP/FILL); aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 drawn by keddun/layout.py | `make cells && python -m keddun.gen.check` |
+| gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna), the fall-back path removed | every such cell | 14 of 27 (and TAP/FILL); aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 (a crossing node: keddun.gen.dispatch.crossing_nodes) sent to keddun/layout.py by the netlist rule; no fall-back path | `make cells && python -m keddun.gen.check` |
 | ring | #22 | closed ntap1/ptap1 rings whose side bars sit flush with the cell edge and merge with the neighbour's; TAP/FILL closed the same way; ring cost per cell in sites in the README | every cell | keddun/gen cells closed (side bars 0.185 um inside the edge, not merged); TAP/FILL1 ptap rail bar only; keddun/layout.py cells: tap strips under the rails | `python -m keddun.gen.check` |
 | pin-access | #22 | each signal pin >= 2 access points on the routing grid inside the pin | every cell | keddun/gen cells only (the 13 fall-back cells and every cell of keddun/layout.py: 0 on-grid points on most pins) | `python -m keddun.gen.check` |
 | antenna | #22 | ANTENNAGATEAREA / ANTENNADIFFAREA on every signal pin | every cell | keddun/gen cells only | `make cells` |
