@@ -420,6 +420,22 @@ def _optimize(cols: list[Column], R: Rules, needs_contact, iters: int = 6000,
     return best
 
 
+# the anneal's answers in this process: a partitioned cell lays the same piece out again (its
+# second piece size, its second rail keep-out), and the anneal depends on nothing else
+_PLACEMENTS: dict = {}
+
+
+def _placement(cols: list[Column], R: Rules, needs_contact, seed: int, ports) -> list[Column]:
+    """_optimize(cols, ...) for these columns, ports (needs_contact reads nothing else) and
+    seed, annealed once per process; a fresh copy each time (the caller moves the columns)."""
+    dev = lambda d: None if d is None else (d.name, d.kind, d.g, d.l, d.r, d.w, d.lch)
+    key = (tuple((c.g, dev(c.n), dev(c.p)) for c in cols), tuple(ports), seed,
+           tuple(sorted((k, v) for k, v in vars(R).items() if isinstance(v, int))))
+    if key not in _PLACEMENTS:
+        _PLACEMENTS[key] = _optimize(cols, R, needs_contact, seed=seed)
+    return [Column(c.g, c.n, c.p, c.x) for c in _PLACEMENTS[key]]
+
+
 # ---------------------------------------------------------------- geometry
 
 class Cell:
@@ -595,7 +611,7 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
             return True
         return use.get(net, 0) != 2 or any(net in (d.l, d.r) for d in (ps if row == "n" else ns))
 
-    cols = _optimize(cols, R, needs_contact, seed=seed)
+    cols = _placement(cols, R, needs_contact, seed, ports)
     right = _place(cols, R, needs_contact)
     W = max(SITE, -(-right // SITE) * SITE)
     # centre the devices in the cell
@@ -1291,8 +1307,38 @@ def _landing(net, track, W, R: Rules, placed, taken, hint=None):
                 out.update(range(k0 * M2_TRACK, k1 * M2_TRACK + 1, M2_TRACK))
         return out
 
+    def ext_limits(a0, a1):
+        """A Metal1 pad from x + a0 to x + a1 sticking out of the track on one side only grows
+        the track that way as x moves out: (the largest x refused on the left, the smallest
+        refused on the right), None where nothing refuses."""
+        s, left, right = sp["Metal1"], None, None
+        for src in (placed.get("Metal1", ()), taken["Metal1"]):
+            for pn, pb in src:
+                if pn == net or pb[1] >= track[3] + s or pb[3] <= track[1] - s:
+                    continue
+                dy = max(0, pb[1] - track[3], track[1] - pb[3])
+                t = math.isqrt(s * s - dy * dy - 1)
+                if pb[0] - track[2] <= t:
+                    left = max(left, pb[2] - a0 + t) if left is not None else pb[2] - a0 + t
+                if track[0] - pb[2] <= t:
+                    right = min(right, pb[0] - a1 - t) if right is not None else pb[0] - a1 - t
+        return left, right
+
+    def ext_refused(x, m1, m1s, limits):
+        ext = (min(track[0], m1[0]), track[1], max(track[2], m1[2]), track[3])
+        if m1[0] < track[0] and m1[2] > track[2]:
+            return ext, not clear("Metal1", ext, True)
+        if m1s not in limits:
+            b0 = box(0, *m1s)
+            limits[m1s] = ext_limits(b0[0], b0[2])
+        left, right = limits[m1s]
+        if m1[0] < track[0]:
+            return ext, left is not None and x <= left
+        return ext, right is not None and x >= right
+
     pads = [(refused("Metal1", box(0, *m1s), True) | refused("Metal2", box(0, *m2s), False))
             for m1s, m2s in variants]
+    limits: dict = {}
     via_no = refused("Via1", box(0, v, v), False)
     wires = [(refused("Metal2", (-(ew // 2), y0, ew - ew // 2, y1), False), y0, y1)
              for y0, y1 in ((y, HEIGHT), (0, y))]
@@ -1307,8 +1353,8 @@ def _landing(net, track, W, R: Rules, placed, taken, hint=None):
                 continue
             ext = None
             if m1[0] < track[0] or m1[2] > track[2]:
-                ext = (min(track[0], m1[0]), track[1], max(track[2], m1[2]), track[3])
-                if not clear("Metal1", ext, True):
+                ext, no_ext = ext_refused(x, m1, m1s, limits)
+                if no_ext:
                     continue
             wire = next(((x - ew // 2, y0, x + ew - ew // 2, y1) for no_w, y0, y1 in wires
                          if x not in no_w), None)
@@ -1415,20 +1461,30 @@ def _partition(mos: list[Mos], limit: int = PART_LIMIT) -> list[list[int]]:
 
 
 def _order_pieces(widths: list[int], pnets: list[set], shared: set, seed: int) -> list[int]:
-    """Order pieces to keep the overlap of shared-net spans (Metal4 tracks needed) low."""
+    """Order pieces to keep the overlap of shared-net spans (Metal4 tracks needed) low; each
+    question answered once per process (the tight rail keep-out asks the same again)."""
+    key = (tuple(widths), tuple(tuple(sorted(p)) for p in pnets), tuple(sorted(shared)), seed)
+    if key not in _ORDERS:
+        _ORDERS[key] = _anneal_pieces(widths, pnets, shared, seed)
+    return list(_ORDERS[key])
+
+
+_ORDERS: dict = {}
+
+
+def _anneal_pieces(widths: list[int], pnets: list[set], shared: set, seed: int) -> list[int]:
     import random
     n = len(widths)
+    members = [[k for k in range(n) if net in pnets[k]] for net in sorted(shared)]
 
     def cost(order):
-        x, pos = 0, {}
+        x, start, end = 0, [0] * n, [0] * n
         for k in order:
-            pos[k] = (x, x + widths[k])
+            start[k] = x
             x += widths[k]
-        spans = []
-        for net in shared:
-            ks = [pos[k] for k in order if net in pnets[k]]
-            spans.append((min(a for a, _ in ks), max(b for _, b in ks)))
-        dens = max(sum(1 for a, b in spans if a <= pos[k][0] < b) for k in order)
+            end[k] = x
+        spans = [(min(start[k] for k in m), max(end[k] for k in m)) for m in members]
+        dens = max(sum(1 for a, b in spans if a <= start[k] < b) for k in order)
         return dens * 10 ** 9 + sum(b - a for a, b in spans)
 
     rng = random.Random(n * 104729 + seed)
@@ -1610,10 +1666,24 @@ class _Along:
         self.starts, self.ends = _merged(spans)
         self.pstarts, self.pends = _merged(sorted(p[:2] for p in self.polys))
 
+    def unblocked(self, xs: list) -> list:
+        """The x of xs (ascending) that no box obstacle blocks, in one sweep."""
+        out, i, n = [], 0, len(self.starts)
+        for x in xs:
+            while i < n and self.ends[i] < x:
+                i += 1
+            if i == n or x < self.starts[i]:
+                out.append(x)
+        return out
+
     def ok(self, x) -> bool:
         i = bisect.bisect_right(self.starts, x) - 1
         if i >= 0 and x <= self.ends[i]:
             return False
+        return self.ok_polygons(x)
+
+    def ok_polygons(self, x) -> bool:
+        """No polygon obstacle (not a box) overlaps the probes at x."""
         i = bisect.bisect_right(self.pstarts, x) - 1
         if i < 0 or x > self.pends[i]:
             return True
@@ -1755,11 +1825,8 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
             # other nets' Metal1), anywhere in the piece
             own = obst["Metal1"].interacting(db.Region(db.Box(*tb)))
             plo, phi = off[k] + R.edge_m1 + e, off[k] + wid[k] - R.edge_m1 - e
-            grid = list(range(_grid_up(plo), phi + 1, 2 * GRID))
+            grid = range(_grid_up(plo), phi + 1, 2 * GRID)
             c0 = (lo + hi) // 2
-            # on the track first, then beside it; the nearest to the track's centre first
-            cands = itertools.chain(_outward([x_ for x_ in grid if lo <= x_ <= hi], c0),
-                                    _outward([x_ for x_ in grid if not lo <= x_ <= hi], c0))
             # Via1+Via2 stacked on a Metal2 pad (vertical or horizontal), then a vertical
             # Metal3 line to the net's Metal4 track
             y0 = min(yp, yt) - R.v2 // 2 - R.v2_m3_end
@@ -1786,6 +1853,11 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
                    (-(m2len // 2), yp - R.m2_line // 2, m2len - m2len // 2, yp + R.m2_line - R.m2_line // 2))
             stack = along([("Via1", v1), ("Via2", v2), ("Via3", v3), ("Metal3", m3)])
             pads = [along([("Metal2", bx)]) for bx in m2s]
+            # on the track first, then beside it; the nearest to the track's centre first; the
+            # x a box obstacle blocks for the via stack are left out at once
+            cands = itertools.chain(
+                _outward(stack.unblocked([x_ for x_ in grid if lo <= x_ <= hi]), c0),
+                _outward(stack.unblocked([x_ for x_ in grid if not lo <= x_ <= hi]), c0))
             # a Metal1 extension only grows as the stub moves away from the track: one that is
             # blocked stays blocked further out, one that is free is free nearer in
             side = {-1: [None, None], 1: [None, None]}     # side -> [blocked x, free x]
@@ -1808,7 +1880,7 @@ def _assemble(name, ports, pieces, order, pad, shared, R: Rules) -> Built:
 
             found = None
             for x_ in cands:
-                if not stack.ok(x_):
+                if not stack.ok_polygons(x_):
                     continue
                 ext = None
                 if not lo <= x_ <= hi:
