@@ -2008,6 +2008,7 @@ def make(name: str, netlist: Path | None, R: Rules) -> tuple[Built, str | None]:
     if name.upper() in FILLERS:
         sites, tap = FILLERS[name.upper()]
         b = build_filler(name, sites, R, tap)
+        b.path = "filler"
         return b, None
     if netlist is None:
         netlist = find_netlist(name)
