@@ -25,6 +25,7 @@ from .views import module
 PERIOD_NS = 2.0       # long against any cell delay here at the slow corner (< 0.5 ns)
 EDGE_PS = 50.0
 LOAD_FF = 5.0
+TRAN_STEP_PS = 50
 
 
 def _inputs(cell, cells_dir):
@@ -108,7 +109,11 @@ def spice_outputs(cell, vecs, netlist: Path, subckt: str | None = None, corner_n
             f"XDUT {' '.join(cell_ports)} {subckt}", f"CL {fam.output} 0 {LOAD_FF}f"]
     for p in ins:
         deck.append(f"V{p} {p} 0 PWL({_pwl([v[p] for v in vecs], c.vdd)})")
-    deck += [".control", f"tran 5p {len(vecs) * T:.4g}",
+    # print step 50 ps: ngspice caps its internal step at the print step, and truncation-error
+    # control already puts the points on the 50 ps edges. Against 5 ps, every sampled output of
+    # every cell at all 3 corners moved by at most 12 mV (ce2_x2 fast; the levels are read at
+    # 0.2 / 0.8 VDD) for 1/6 of the CPU (dffr_x1 typ 19.2 -> 3.0 CPU-s)
+    deck += [".control", f"tran {TRAN_STEP_PS}p {len(vecs) * T:.4g}",
              f"wrdata out.txt v({fam.output.lower()})", ".endc", ".end"]
     run_batch("\n".join(deck) + "\n", wd, pdk_root=pdk_root)
     data = np.loadtxt(wd / "out.txt")
