@@ -47,6 +47,8 @@ def verdict(wall_s: float, cpu_s: float, cores: int) -> tuple[bool, str]:
     if cpu_s > CPU_LIMIT_S:
         over.append(f"CPU {cpu_s / 60:.1f} CPU-min > {CPU_LIMIT_S / 60:.0f}")
     figs = f"wall {wall_s / 60:.1f} min, CPU {cpu_s / 60:.1f} CPU-min on {cores} core(s)"
+    if cores != 2:      # the wall limit is stated for 2 cores: say so beside a run on another count
+        figs += "; the limits are stated for 2 cores"
     if over:
         return False, f"budget: UNMET {ROW}: {'; '.join(over)} ({figs})"
     return True, (f"budget: met ({figs}; limits {WALL_LIMIT_S / 60:.0f} min, "

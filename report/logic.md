@@ -288,4 +288,4 @@ dffr_x2 CLK=0 (cells/dffr.sp, 126 transistors), slave holds
   long strike (held until settled): SNU tolerant: Yes  SNU recoverable: Yes  DNU tolerant: Yes  DNU recoverable: Yes
 ```
 
-Run time: 0.81 s
+Run time: 1.47 s
