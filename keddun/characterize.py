@@ -425,19 +425,65 @@ def _driver_ports(path, pin) -> str:
     return " ".join(conn[p.upper()] for p in ports)
 
 
-def _ensure_deck(job):
-    key = (job["netlist"], job["subckt"], job["corner"], tuple(job.get("driven") or ()),
-           job.get("driver"))
+def _deck_key(job) -> tuple:
+    return (job["netlist"], job["subckt"], job["corner"], tuple(job.get("driven") or ()),
+            job.get("driver"))
+
+
+def _ensure_deck(job, nodeset=None):
+    """the job's bench loaded in this worker's session; nodeset (state, [(node, V)]): the
+    same bench with .nodeset at the DC operating point of that input state (_op_nodeset)."""
+    key = _deck_key(job) + (nodeset and nodeset[0],)
     if _W["key"] == key:
         return
     s = _W["sess"]
     if _W["key"] is not None:
         s.cmd("remcirc")
+    text = _deck(job)
+    if nodeset:
+        pairs = [f"v({n})={v:.9g}" for n, v in nodeset[1]]
+        text = text.replace("\n.end\n", "".join(f"\n.nodeset {' '.join(pairs[i:i + 8])}"
+                                                 for i in range(0, len(pairs), 8)) + "\n.end\n")
     path = _W["dir"] / "bench.cir"
-    path.write_text(_deck(job))
+    path.write_text(text)
     s.load(path)
     _W["key"] = key
     _W["trtol"] = None      # a new circuit starts from its deck's options
+
+
+def _drop_deck():
+    if _W["key"] is not None:
+        _W["sess"].cmd("remcirc")
+        _W["key"] = None
+
+
+def _op_nodeset(job, start):
+    """Give the bench the DC operating point of the input state `start` (source V) as
+    .nodeset, once per job and state. The timing-check benches start every run from one DC
+    state whose operating point ngspice's direct Newton does not find on these decks: it
+    gives up after itl1 iterations and steps gmin from zero, about a fifth of a pass/fail run.
+    From a nodeset at the solution the direct Newton converges in a few steps to the same
+    point (node voltages within ~1e-9 V). The nodeset comes from that same gmin stepping from
+    zero on the plain bench (noopiter skips only the attempt that fails), so it depends on
+    the job alone, not on what the worker ran before."""
+    state = tuple(sorted((p, round(v, 9)) for p, v in start.items()))
+    if _W["key"] == _deck_key(job) + (state,):
+        return
+    _ensure_deck(job)
+    _check_tol(job)
+    s = _W["sess"]
+    for p, v in start.items():
+        s.cmd(f"alter @v{p.lower()}[pwl] = [ 0 {v:.9g} 1 {v:.9g} ]")
+    s.cmd("option noopiter")
+    mark = len(s.log)
+    s.cmd("op")
+    err = s.errors(mark)
+    if err:
+        raise KeddunError(f"{job['subckt']} {job['corner']}: operating point failed: {err}")
+    volts = [(n, float(s.vec(n)[0])) for n in s.vector_names() if "#" not in n]
+    s.cmd("destroy all")
+    _ensure_deck(job, (state, volts))
+    _check_tol(job)
 
 
 def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
@@ -575,6 +621,8 @@ def _calibrate(job, pin, slew):
 def _sim_raw(job, init, ramps, cl, tstop, points=3000, step=None):
     """One transient with the sources as given (a driven pin's source is its driver's input)."""
     s = _W["sess"]
+    if job.get("op_once"):
+        _op_nodeset(job, {p: init.get(p, 0.0) for p in job["inputs"]})
     for p in job["inputs"]:
         pts = pwl(init.get(p, 0.0), ramps.get(p, []))
         if pts[-1][0] < tstop:
@@ -745,55 +793,32 @@ def _latch_run(job, d_ramps, g_ramps, d0, g0, tend):
     return float(np.interp(tend - 1e-12, o["time"], q)), float(q.min()), float(q.max())
 
 
-def _narrow(passes, lo, hi, tol):
-    """bisect a bracket (fails at lo, passes at hi) to tol; the passing side."""
-    while hi - lo > tol:
-        mid = 0.5 * (lo + hi)
-        if passes(mid):
-            hi = mid
+def _search(passes, c, step, tol, lo=None, hi=None):
+    """the edge of a monotone passes(x) (fails below, passes above) as a bracket (lo, hi) no
+    wider than tol: hi, its passing end, is the result. lo / hi given: an x already known
+    to fail / pass. The first probe is just above the guess c of the edge (kept inside the
+    known bracket), then steps outward double until the outcome changes, then bisection:
+    an edge within tol / 2 of the guess costs 2 runs (with step = tol), one within `step`
+    2 plus log2(step / tol), and each doubling one more."""
+    def narrow_enough():
+        # tol x (1 + 1e-9): brackets built from sums of steps are tol plus rounding
+        return lo is not None and hi is not None and hi - lo <= tol * (1 + 1e-9)
+    x = c + tol / 2
+    for _ in range(40):
+        if narrow_enough():
+            return lo, hi
+        if lo is not None and hi is not None and not lo < x < hi:
+            x = 0.5 * (lo + hi)     # a step past a known end: bisect what is left
+        elif lo is not None and x <= lo:
+            x = lo + step
+        elif hi is not None and x >= hi:
+            x = hi - step
+        if passes(x):
+            hi, x = x, x - step
         else:
-            lo = mid
-    return hi
-
-
-def _bisect(passes, lo, hi, tol):
-    """smallest x in [lo, hi] with passes(x), given passes is monotone (fails below)."""
-    for _ in range(8):
-        w = hi - lo
-        if not passes(hi):
-            lo, hi = hi, hi + 2 * w
-        elif passes(lo):
-            lo, hi = lo - 2 * w, lo
-        else:
-            break
-    else:
-        raise KeddunError("bisection could not bracket the pass/fail edge")
-    return _narrow(passes, lo, hi, tol)
-
-
-def _search(passes, c, step, tol):
-    """smallest x with passes(x) (monotone: fails below, passes above), searched outward
-    from the guess c in steps that double until the outcome changes, then bisected to tol.
-    A guess within `step` costs 2 runs plus log2(step / tol); each doubling one more."""
-    if passes(c):
-        hi, lo = c, c - step
-        for _ in range(12):
-            if not passes(lo):
-                break
-            hi, step = lo, 2 * step
-            lo = hi - step
-        else:
-            raise KeddunError("search found no failing point below the guess")
-    else:
-        lo, hi = c, c + step
-        for _ in range(12):
-            if passes(hi):
-                break
-            lo, step = hi, 2 * step
-            hi = lo + step
-        else:
-            raise KeddunError("search found no passing point above the guess")
-    return _narrow(passes, lo, hi, tol)
+            lo, x = x, x + step
+        step *= 2
+    raise KeddunError("search found no pass/fail edge near the guess")
 
 
 SETTLE = 1.5e-9  # Q must sit at the right rail this long after the last input edge (a late
@@ -835,6 +860,8 @@ def job_constraint(job):
     The DC operating point at t=0 (GATE=1, D=old) primes the latch, so a bench is only the
     edges under test plus SETTLE.
     """
+    job = {**job, "op_once": True}      # every run starts from one DC state (_op_nodeset)
+    _drop_deck()                        # ...loaded anew: no state left from the last job
     _ensure_deck(job)
     _check_tol(job)
     vdd = CORNERS[job["corner"]].vdd
@@ -847,7 +874,7 @@ def job_constraint(job):
     # = the "setup" edge, removal = the "hold" edge) to the rising CLK edge
     outcome_of = ff_edge_outcome if kind.startswith("ff") else edge_outcome
     new = 1 if kind.endswith("_r") else 0
-    setup, hold = [], []
+    setup, hold, s_mid, w_mid = [], [], [], []
     for ds, gs in job["points"]:
         seen: dict = {}
 
@@ -857,19 +884,21 @@ def job_constraint(job):
                 seen[key] = outcome_of(job, new, ds, gs, off)
             return seen[key]
 
-        c, step = _predict(job["points"], setup, ds, gs, (0.27, 0.0))
-        setup.append(_search(lambda x: outcome(-x) == "new", c, step, tol))
-        # hold: free when the setup runs already bracket it (no glitch window), else
-        # searched from the hold points found so far (or from the setup edge)
-        olds = sorted(k * 1e-15 for k, v in seen.items() if v == "old")
-        nots = [k * 1e-15 for k, v in seen.items() if v != "old" and olds and k * 1e-15 < olds[0]]
-        if olds and nots and olds[0] - max(nots) <= tol:
-            hold.append(olds[0])
-        else:
-            c, step = _predict(job["points"], hold, ds, gs, (0.0, 0.0))
-            if not hold:
-                c, step = (olds[0] if olds else -setup[-1]), 48e-12
-            hold.append(_search(lambda x: outcome(x) == "old", c, step, tol))
+        c, step = _predict(job["points"], s_mid, ds, gs, "setup")
+        lo, hi = _search(lambda x: outcome(-x) == "new", c, step, tol)
+        setup.append(hi)
+        s_mid.append(0.5 * (lo + hi))
+        # hold: the setup runs bound it already (an offset that left Q "old" is at or above
+        # the hold edge, any other offset below that one is below it); the guess is the
+        # window setup + hold of the points found so far (it hardly moves with D's slew)
+        olds = [k * 1e-15 for k, v in seen.items() if v == "old"]
+        h_hi = min(olds) if olds else None
+        nots = [k * 1e-15 for k, v in seen.items() if v != "old" and (h_hi is None or k * 1e-15 < h_hi)]
+        h_lo = max(nots) if nots else None
+        c, step = _predict(job["points"], w_mid, ds, gs, "window")
+        lo, hi = _search(lambda x: outcome(x) == "old", c - s_mid[-1], step, tol, h_lo, h_hi)
+        hold.append(hi)
+        w_mid.append(s_mid[-1] + 0.5 * (lo + hi))
     e = kind[-1]
     if kind == "ffrb_r":
         return {"recovery_r": setup, "removal_r": hold}
@@ -926,7 +955,7 @@ def _ff_mpw(job, vdd, which, tol):
     """Min pulse width (50 %-50 %) of CLK high ('hi'), CLK low ('lo') or RESET_B low ('rb'),
     per slew of the pulsed pin: two pulses in one run must each write (hi/lo: Q takes D = 1,
     then D = 0; rb: Q = 1 is reset with CLK low, then again with CLK high)."""
-    out = []
+    out, mids = [], []
     fast = SIDE_SLEW / 0.6
     ds = _d_settle(job)
     for _ps, ps in job["points"]:
@@ -967,8 +996,10 @@ def _ff_mpw(job, vdd, which, tol):
                 if qm < 0.9:
                     return False
             return abs(q1 - want[0]) < 0.1 and abs(q2 - want[1]) < 0.1
-        c, step = _predict(job["points"], out, _ps, ps, (0.0, 0.46))
-        out.append(_search(ok, max(c, 0.0), step, tol))
+        c, step = _predict(job["points"], mids, _ps, ps, "width")
+        lo, hi = _search(ok, max(c, 0.0), step, tol)
+        out.append(hi)
+        mids.append(0.5 * (lo + hi))
     return out
 
 
@@ -1004,38 +1035,55 @@ def mpw_writes(job, gs, x) -> bool:
 
 def _mpw(job, vdd, tol):
     """GATE min pulse width per GATE slew (mpw_writes)."""
-    out = []
+    out, mids = [], []
     for _ds, gs in job["points"]:
-        c, step = _predict(job["points"], out, _ds, gs, (0.0, 0.46))
-        out.append(_search(lambda x, gs=gs: mpw_writes(job, gs, x), max(c, 0.0), step, tol))
+        c, step = _predict(job["points"], mids, _ds, gs, "width")
+        lo, hi = _search(lambda x, gs=gs: mpw_writes(job, gs, x), max(c, 0.0), step, tol)
+        out.append(hi)
+        mids.append(0.5 * (lo + hi))
     return out
 
 
-def _predict(points, done, ds, gs, slope):
-    """(guess, first search step) for point (ds, gs) from the points found (s).
+# Where a search starts when the grid gives less than a corner (from the committed tables of
+# the five latch families at three corners): the first point of a job, and how far an edge
+# moves per second of full D / GATE ramp from its one known neighbour
+_FIRST = {"setup": 0.2e-9, "window": 48e-12, "width": 0.3e-9}
+_SLOPE = {"setup": (0.04, -0.15), "window": (0.0, 0.0), "width": (0.0, 0.4)}
+
+
+def _predict(points, done, ds, gs, kind):
+    """(guess, first search step) for the edge of `kind` (setup, window = setup + hold, or
+    width) at point (ds, gs) from the edges found before it: done[i] is the middle of
+    points[i]'s final bracket (s).
 
     A grid corner with its three neighbours known is a + b - c (the D and GATE slews act
-    nearly additively: within ~50 ps on hrld_x1), a point with two found before it on its
-    row or column is extrapolated linearly, and otherwise the nearest point moves by
-    `slope` x the change of the full D and GATE ramps (hrld_x1: setup 0.27 x the D ramp,
-    min pulse width 0.46 x the GATE ramp) with a wider first step. The first point of all
-    starts from 0 (setup) or 0.2 ns (width)."""
+    nearly additively: half of those guesses land within 3 ps), searched from one search
+    step away. A point with two found before it on its row or column is extrapolated: setup
+    and window linearly in the grid index (they move by nearly equal steps per index of the
+    kit's grid), a width linearly in the GATE ramp but by no less than half of each extra
+    ramp (a slower pulse needs about that much more to reach full swing). Otherwise the
+    nearest point moves by _SLOPE x the change of the full ramps, with a wider first step."""
     if not done:
-        return (0.2e-9 if slope[1] else 0.0), 48e-12
+        return _FIRST[kind], 8 * CHECK_TOL
     got = dict(zip(points, done))
     d_prev = sorted({d for d, g in got if d < ds and (d, gs) in got})
     g_prev = sorted({g for d, g in got if g < gs and (ds, g) in got})
     if d_prev and g_prev and (d_prev[-1], g_prev[-1]) in got:
         d0, g0 = d_prev[-1], g_prev[-1]
-        return got[(d0, gs)] + got[(ds, g0)] - got[(d0, g0)], 12e-12
-    for prev, key in ((g_prev, lambda v: (ds, v)), (d_prev, lambda v: (v, gs))):
+        return got[(d0, gs)] + got[(ds, g0)] - got[(d0, g0)], CHECK_TOL
+    for prev, x, key in ((g_prev, gs, lambda v: (ds, v)), (d_prev, ds, lambda v: (v, gs))):
         if len(prev) >= 2:
             a, b = prev[-2], prev[-1]
-            x = gs if prev is g_prev else ds
             ya, yb = got[key(a)], got[key(b)]
-            return yb + (yb - ya) * (x - b) / (b - a), 24e-12
+            if kind == "width":
+                slope = max((yb - ya) / (b - a), 0.5 / 0.6)
+                return yb + slope * (x - b), 2 * CHECK_TOL
+            index = sorted({p[0] if prev is d_prev else p[1] for p in points})
+            ia, ib, ix = (index.index(v) for v in (a, b, x))
+            return yb + (yb - ya) * (ix - ib) / (ib - ia), 2 * CHECK_TOL
     (d1, g1), v = min(got.items(), key=lambda kv: abs(kv[0][0] - ds) + abs(kv[0][1] - gs))
-    return v + (slope[0] * (ds - d1) + slope[1] * (gs - g1)) / 0.6, 48e-12
+    sd, sg = _SLOPE[kind]
+    return v + (sd * (ds - d1) + sg * (gs - g1)) / 0.6, 4 * CHECK_TOL
 
 
 def job_edges(job):

@@ -531,8 +531,9 @@ def compare(committed: str, fresh: str, rtol: float, atol: float, atol_by_table=
     lines = sa.splitlines()
     table, tab_of = "", []
     for ln in lines:
+        # the table a number belongs to is the group around its index/values lines
         m = re.match(r"\s*(\w+)\s*\(", ln)
-        if m:
+        if m and m.group(1) not in ("values", "index_1", "index_2", "index_3"):
             table = m.group(1)
         tab_of.append(table)
     pos = [i for i, ln in enumerate(lines) for _ in range(ln.count("#"))]
@@ -554,8 +555,9 @@ def _context(lines: list[str], k: int) -> str:
             names[m.group(1)] = m.group(2)
             if m.group(1) == "cell":
                 names = {"cell": m.group(2)}
-    tab = next((re.match(r"\s*(\w+)", ln).group(1) for ln in reversed(lines[:k + 1])
-                if re.match(r"\s*\w+\s*\(", ln)), "")
+    tab = next((m.group(1) for ln in reversed(lines[:k + 1])
+                if (m := re.match(r"\s*(\w+)\s*\(", ln))
+                and m.group(1) not in ("values", "index_1", "index_2", "index_3")), "")
     return " ".join(f"{g} {v}" for g, v in names.items() if v) + f" {tab}"
 
 

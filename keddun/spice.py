@@ -185,6 +185,9 @@ class Session:
         self._cb_exit = _EXIT(self._on_exit)
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VecInfo)
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         if self._lib.ngSpice_Init(self._cb_print, self._cb_print, self._cb_exit, None, None, None,
                                   None) != 0:
             raise KeddunError("libngspice failed to initialise")
@@ -224,6 +227,15 @@ class Session:
         v = p.contents
         # the struct is static inside ngspice: copy before the next call overwrites it
         return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
+
+    def vector_names(self) -> list[str]:
+        """names of every vector of the current plot (ngspice's own list)."""
+        names = self._lib.ngSpice_AllVecs(self._lib.ngSpice_CurPlot())
+        out, i = [], 0
+        while names and names[i]:
+            out.append(names[i].decode())
+            i += 1
+        return out
 
     def tran(self, step: str, stop: str, vectors: list[str]) -> dict[str, np.ndarray]:
         """Run one transient and return the named vectors (plus 'time'), then drop the plot."""

@@ -283,6 +283,18 @@ def test_fresh_build_compare_catches_damage():
     bad = text[:i] + text[i:].replace("negative_unate", "positive_unate", 1)
     msgs = liberty.compare(text, bad, C.FRESH_RTOL, C.FRESH_ATOL, C.FRESH_ATOL_TABLES)
     assert msgs[0].startswith("structure differs")
+    # a searched setup (6 ps brackets) may move by less than the 7 ps its tables allow; a
+    # setup 12 ps off and a delay 5 ps off are differences
+    su = lambda dt: _shift_setup(text, "hrld_x1", "rise_constraint", dt)
+    assert liberty.compare(text, su(0.005), C.FRESH_RTOL, C.FRESH_ATOL, C.FRESH_ATOL_TABLES) == []
+    msgs = liberty.compare(text, su(0.012), C.FRESH_RTOL, C.FRESH_ATOL, C.FRESH_ATOL_TABLES)
+    assert len(msgs) == 1 and "rise_constraint" in msgs[0] and "hrld_x1" in msgs[0]
+    i = text.index("cell_rise", text.index("cell (hrld_x1)"))
+    k = text.index('"', text.index("values", i))
+    e = text.index(",", k)
+    bad = text[:k + 1] + f"{float(text[k + 1:e]) + 0.005:.6g}" + text[e:]
+    msgs = liberty.compare(text, bad, C.FRESH_RTOL, C.FRESH_ATOL, C.FRESH_ATOL_TABLES)
+    assert len(msgs) == 1 and "cell_rise" in msgs[0]
 
 
 def test_compare_with_committed_passes_fresh_and_catches_damage(tmp_path):

@@ -206,9 +206,11 @@ window and 1/300 of the input ramp (within 2-3 % of runs with 10x finer steps).
   clock; fast hold slack 1.31 ns), Icarus shifts a pattern through all 16 stages. OpenROAD
   72.9 s against 11.0 s for the kit-cell block of the same structure in the same run (6.65x).
 - Liberty (`lib/`, `make lib`): 46 cells (the flip-flops are not characterised yet, `UNMET.md`
-  dffr-lib) at typ, slow and fast on their klayout-pex netlists: 16.4 min wall on 6 workers,
-  94 CPU-min. hrld_x1 at typ, 50 ps / 5 fF: D->Q 328/336 ps, setup 284/380 ps, min pulse width
-  338 ps; D pin 2.19 fF (was 11.6 fF on the bare ring).
+  dffr-lib) at typ, slow and fast on their klayout-pex netlists: 24.3 min wall on 3 workers,
+  72.8 CPU-min (the same run before issue 20's search and operating-point changes: 31.5 min,
+  93.9 CPU-min; arcs 38.5 CPU-min, unchanged, setup/hold/mpw 49.2 -> 28.9 CPU-min). hrld_x1 at
+  typ, 50 ps / 5 fF: D->Q 328/336 ps, setup 283/379 ps, min pulse width 339 ps; D pin 2.19 fF
+  (was 11.6 fF on the bare ring).
 
 ## Sign-off (`make test`, what CI runs)
 

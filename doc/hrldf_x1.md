@@ -26,14 +26,14 @@ Layout: [`build/cells/hrldf_x1/hrldf_x1.png`](../build/cells/hrldf_x1/hrldf_x1.p
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 659.3 ps, cell_fall 645.8 ps, rise_transition 97.6 ps, fall_transition 107.8 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 821.7 ps, cell_fall 895.7 ps, rise_transition 97.7 ps, fall_transition 107.7 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -409.9 ps, fall_constraint -469.9 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 572.0 ps, fall_constraint 734.0 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 966.4 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -409.1 ps, fall_constraint -468.7 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 571.1 ps, fall_constraint 733.1 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 967.3 ps |
 | slow | D -> Q | combinational | cell_rise 1086.4 ps, cell_fall 1050.9 ps, rise_transition 161.6 ps, fall_transition 169.6 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 1358.0 ps, cell_fall 1464.7 ps, rise_transition 162.6 ps, fall_transition 170.2 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -695.3 ps, fall_constraint -788.3 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 998.4 ps, fall_constraint 1196.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 1576.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -697.1 ps, fall_constraint -787.1 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 1003.1 ps, fall_constraint 1201.1 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 1577.4 ps |
 
 Leakage (mean over states): typ 521.9 pW, slow 3012.8 pW
 

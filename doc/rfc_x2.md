@@ -26,14 +26,14 @@ Layout: [`build/cells/rfc_x2/rfc_x2.png`](../build/cells/rfc_x2/rfc_x2.png) (`ma
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 234.1 ps, cell_fall 242.2 ps, rise_transition 45.2 ps, fall_transition 48.9 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 210.8 ps, cell_fall 207.6 ps, rise_transition 44.5 ps, fall_transition 48.3 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -110.3 ps, fall_constraint -166.9 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 173.0 ps, fall_constraint 224.0 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 203.8 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -109.5 ps, fall_constraint -169.0 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 175.1 ps, fall_constraint 223.1 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 204.7 ps |
 | slow | D -> Q | combinational | cell_rise 375.9 ps, cell_fall 381.5 ps, rise_transition 72.7 ps, fall_transition 77.9 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 338.3 ps, cell_fall 326.4 ps, rise_transition 71.7 ps, fall_transition 77.3 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -197.3 ps, fall_constraint -281.3 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 299.4 ps, fall_constraint 371.2 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 309.9 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -193.5 ps, fall_constraint -277.5 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 301.5 ps, fall_constraint 373.1 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 310.8 ps |
 
 Leakage (mean over states): typ 685.4 pW, slow 3441.0 pW
 

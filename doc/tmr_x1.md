@@ -26,14 +26,14 @@ Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (`ma
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 242.8 ps, cell_fall 239.9 ps, rise_transition 37.0 ps, fall_transition 36.1 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 238.8 ps, cell_fall 273.3 ps, rise_transition 36.8 ps, fall_transition 36.1 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -131.3 ps, fall_constraint -68.1 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 140.2 ps, fall_constraint 74.0 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 158.8 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -133.1 ps, fall_constraint -67.1 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 145.1 ps, fall_constraint 73.1 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 159.7 ps |
 | slow | D -> Q | combinational | cell_rise 383.7 ps, cell_fall 378.3 ps, rise_transition 57.9 ps, fall_transition 60.2 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 375.2 ps, cell_fall 435.6 ps, rise_transition 57.6 ps, fall_transition 60.1 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -224.3 ps, fall_constraint -122.2 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 236.4 ps, fall_constraint 125.2 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 239.5 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -223.5 ps, fall_constraint -121.1 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 235.5 ps, fall_constraint 127.1 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 237.7 ps |
 
 Leakage (mean over states): typ 674.1 pW, slow 3717.1 pW
 

@@ -26,14 +26,14 @@ Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (`ma
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 253.8 ps, cell_fall 251.2 ps, rise_transition 27.0 ps, fall_transition 26.8 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 250.9 ps, cell_fall 282.1 ps, rise_transition 27.1 ps, fall_transition 26.7 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -131.2 ps, fall_constraint -70.9 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 134.2 ps, fall_constraint 74.0 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 155.8 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -127.5 ps, fall_constraint -67.1 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 133.5 ps, fall_constraint 73.1 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 154.1 ps |
 | slow | D -> Q | combinational | cell_rise 402.2 ps, cell_fall 395.1 ps, rise_transition 42.7 ps, fall_transition 43.6 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 396.3 ps, cell_fall 449.5 ps, rise_transition 42.5 ps, fall_transition 43.6 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -221.4 ps, fall_constraint -125.2 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 224.4 ps, fall_constraint 128.2 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 236.8 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -223.1 ps, fall_constraint -127.1 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 229.1 ps, fall_constraint 133.1 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 237.7 ps |
 
 Leakage (mean over states): typ 717.7 pW, slow 3957.5 pW
 
