@@ -156,7 +156,7 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
                   limits_from="", driver=None) -> str:
     """Liberty text of one corner. max_loads: {cell: max_capacitance pF} (cell_max_load of
     the corner named limits_from); a cell missing from it gets the largest load index."""
-    from .characterize import cell_width, ROW_H, STEPS_PER_PHASE, STEPS_PER_RAMP
+    from .characterize import cell_width, CHECK_TOL, ROW_H, STEPS_PER_PHASE, STEPS_PER_RAMP
     w = _W()
     root = Path(root)
     w.lines.append("/*")
@@ -171,8 +171,9 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
                    " sg13g2_stdcell Liberty;")
     w.lines.append(" a reduced index keeps the kit's first and last values and evenly spaced ones"
                    " between).")
-    w.lines.append(" Inputs are linear ramps (table slew = 20-80 % time). Setup/hold/mpw: bisection"
-                   " to 3 ps on Q's final value (pass = Q settled to the right rail).")
+    w.lines.append(" Inputs are linear ramps (table slew = 20-80 % time). Setup/hold/mpw: the passing"
+                   f" end of a {CHECK_TOL * 1e12:.0f} ps bracket on Q's final value (pass = Q settled"
+                   " to the right rail).")
     w.lines.append(f" Time step: the larger of 1/{STEPS_PER_PHASE} of a phase's settling window and"
                    f" 1/{STEPS_PER_RAMP} of the input ramp (against 10x finer steps on hrld_x1,"
                    " inv_1, maj3_x1: delay within 2 %, transition 8 %, energy 8 %).")
