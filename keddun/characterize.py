@@ -475,9 +475,9 @@ def _op_nodeset(job, start):
     for p, v in start.items():
         s.cmd(f"alter @v{p.lower()}[pwl] = [ 0 {v:.9g} 1 {v:.9g} ]")
     s.cmd("option noopiter")
-    s.log.clear()           # the session keeps only its last 400 lines: read this op's own
+    mark = s.lines          # this op's own messages (Session.errors reads from a line count)
     s.cmd("op")
-    err = s.errors()
+    err = s.errors(mark)
     if err:
         raise KeddunError(f"{job['subckt']} {job['corner']}: operating point failed: {err}")
     volts = [(n, float(s.vec(n)[0])) for n in s.vector_names() if "#" not in n]

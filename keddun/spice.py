@@ -169,6 +169,9 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
                          ctypes.c_void_p)
 
 
+LOG_KEEP = 400      # lines of ngspice output a Session keeps
+
+
 class Session:
     """One libngspice simulator, opened in `workdir` (which holds .spiceinit).
 
@@ -182,7 +185,8 @@ class Session:
             self._lib = ctypes.CDLL(libname)
         except OSError as e:
             raise KeddunError(f"cannot load {libname}: {e}") from None
-        self.log: list[str] = []
+        self.log: list[str] = []     # the last LOG_KEEP lines
+        self.lines = 0               # every line printed so far: marks count these, not the window
         self._exited = False
         # keep the callbacks referenced: ngspice calls them for the session's whole life
         self._cb_print = _PRINT(self._on_print)
@@ -201,7 +205,8 @@ class Session:
 
     def _on_print(self, s, _id, _user):
         self.log.append(s.decode(errors="replace"))
-        del self.log[:-400]
+        self.lines += 1
+        del self.log[:-LOG_KEEP]
         return 0
 
     def _on_exit(self, status, _unload, _quit, _id, _user):
@@ -209,16 +214,20 @@ class Session:
         return 0
 
     def errors(self, since: int = 0) -> str | None:
-        return first_error("\n".join(self.log[since:]))
+        """the first error among the lines printed since the mark `since` (a count of self.lines):
+        once the window is full a mark is still a position in the whole output, so a run's own
+        messages are read, never none (a window-length mark saw nothing after 400 lines)."""
+        first = since - (self.lines - len(self.log))
+        return first_error("\n".join(self.log[max(0, first):]))
 
     def cmd(self, text: str) -> None:
-        mark = len(self.log)
+        mark = self.lines
         self._lib.ngSpice_Command(text.encode())
         if self._exited:
             raise KeddunError(f"ngspice exited on '{text}': {self.errors(mark) or 'no message'}")
 
     def load(self, deck_path: Path) -> None:
-        mark = len(self.log)
+        mark = self.lines
         self.cmd(f"source {deck_path}")
         err = self.errors(mark)
         if err:
@@ -243,7 +252,7 @@ class Session:
 
     def tran(self, step: str, stop: str, vectors: list[str]) -> dict[str, np.ndarray]:
         """Run one transient and return the named vectors (plus 'time'), then drop the plot."""
-        mark = len(self.log)
+        mark = self.lines
         self.cmd(f"tran {step} {stop}")
         err = self.errors(mark)
         if err:

@@ -74,3 +74,28 @@ def test_first_error():
 def test_clean_names_of_extracted_netlists():
     out = spice.clean_names("X$1 \\$3 A VSS VSS sg13_lv_nmos w=1u l=0.13u $ [nmos]\nC1 \\$3 Y 1f\n")
     assert out == "X_1 kdn3 A VSS VSS sg13_lv_nmos w=1u l=0.13u\nC1 kdn3 Y 1f\n"
+
+
+SESSION_ERRORS = """
+import sys
+from pathlib import Path
+from keddun import KeddunError, spice
+d = spice.run_dir(Path(sys.argv[1]), "sess")
+s = spice.Session(d)
+for k in range(spice.LOG_KEEP + 50):     # fill the session's window of kept lines
+    s.cmd(f"echo line {k}")
+try:
+    s.tran("1p", "1n", [])                # no circuit loaded: ngspice says so and goes on
+except KeddunError as e:
+    print("caught:", e)
+"""
+
+
+def test_session_sees_errors_after_its_window_is_full(root, tmp_path):
+    # a mark taken as the window's length once it is full read no line at all: every later
+    # error of a long session (a characterisation worker runs thousands of transients) was missed
+    import subprocess
+    import sys
+    r = subprocess.run([sys.executable, "-c", SESSION_ERRORS, str(tmp_path)], cwd=root,
+                       capture_output=True, text=True)
+    assert "caught: ngspice transient failed" in r.stdout, r.stdout[-500:] + r.stderr[-500:]
