@@ -357,16 +357,20 @@ def _stack_block(tmp_path, name, stacks, straps):
 
 def test_strap_stacks_on_the_rails_are_clean_and_a_stack_on_inner_metal2_is_caught(tmp_path):
     """Stacks anywhere on the rails of a cell are kit-DRC clean and LVS match (the keep-out);
-    a stack dropped on the cell's inner Metal2 and strapped to VDD is caught by the kit's decks."""
+    a stack dropped on the cell's inner Metal2 and strapped to VDD is caught by the kit's decks.
+    The kit DRC runs as for a cell (keddun.drc: one KLayout run of the whole deck), not as the
+    block flow runs it (--mp: one KLayout per rule table, ~40 start-ups, 7x the CPU on a block this
+    small); both gave the same markers on the damaged block (17 Dec: 46, M2.b M3.b M4.b and off-grid)."""
     import klayout.db as db
+    from keddun import drc
     # good: three stacks on each rail, each under its own TopMetal1 strap piece
     xs = (1000, 4600, 8200)
     stacks = [(x, y, True) for x in xs for y in (0, 5040)]
     straps = [(x, y - 900, y + 900) for x in xs for y in (0, 5040)]
     (tmp_path / "g").mkdir()
     gds, cdl = _stack_block(tmp_path / "g", "STK", stacks, straps)
-    n, by, _ = flow.run_drc(gds, "STK", tmp_path / "g/drc", 2)
-    assert n == 0, by
+    r = drc.run_drc(gds, "STK", tmp_path / "g/drc")
+    assert r.count == 0, r.report()
     verdict, _, detail = flow.run_lvs(gds, cdl, "STK", tmp_path / "g/lvs")
     assert verdict == "match", detail
     # damaged: a stack on dice_x1's largest inner Metal2 shape, strapped up to a VDD rail stack
@@ -378,9 +382,9 @@ def test_strap_stacks_on_the_rails_are_clean_and_a_stack_on_inner_metal2_is_caug
     (tmp_path / "b").mkdir()
     gds, cdl = _stack_block(tmp_path / "b", "STK", [(xd, 5040, True), (xd, yd, False)],
                             [(xd, yd - 900, 5040 + 900)])
-    n, by, _ = flow.run_drc(gds, "STK", tmp_path / "b/drc", 2)
+    r = drc.run_drc(gds, "STK", tmp_path / "b/drc")
     verdict, _, _ = flow.run_lvs(gds, cdl, "STK", tmp_path / "b/lvs")
-    assert verdict != "match" or n > 0, (verdict, by)
+    assert verdict != "match" or r.count > 0, (verdict, r.report())
     assert verdict == "mismatch"
 
 
