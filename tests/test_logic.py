@@ -225,9 +225,11 @@ def test_real_all_matches_table_and_is_fast(tmp_path, capsys, monkeypatch):
     for n in REAL:
         _real(n)
     monkeypatch.chdir(ROOT)
-    t0 = time.time()
+    # fast in this process's own CPU seconds (about 1 measured), never in wall time: a loaded
+    # machine must not decide the verdict
+    t0 = time.process_time()
     rc, out, _ = run_cli(capsys, "--all", "--json", str(tmp_path / "o.json"))
-    assert time.time() - t0 < 10
+    assert time.process_time() - t0 < 10
     assert rc == 0, out
     assert "MISMATCH" not in out and "MISSING" not in out
 
