@@ -26,6 +26,8 @@ from keddun.equiv import compare, vectors
 from keddun.logic import analyse, flop_pair_counts
 from keddun.views import module
 
+from conftest import made_dir
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases"
@@ -182,22 +184,12 @@ def test_reset_simulation_catches_lost_reset_device():
 
 # ---------------------------------------------------------------- LVS of the damage
 @pytest.fixture(scope="module")
-def dffr_layout(tmp_path_factory):
+def dffr_layout():
     """The dffr_x1 layout `make` built in this clone from cells/dffr.sp (build/cells/dffr_x1: GDS
-    and the CDL its kit LVS matched), laid out here only when it is missing or older than its
-    sources (the make rule's own prerequisites): laying it out again costs minutes on one core."""
-    built = ROOT / "build/cells/dffr_x1"
-    ok, gds, sp = built / "cell.ok", built / "dffr_x1.gds", built / "dffr_x1.lvs.sp"
-    sources = [*CELLS.glob("*.sp"), ROOT / "keddun/layout.py", ROOT / "keddun/lef.py"]
-    if all(f.exists() for f in (ok, gds, sp)) and ok.stat().st_mtime >= max(f.stat().st_mtime for f in sources):
-        return gds, sp.read_text()
-    from keddun import layout
-    rules = layout.Rules(layout.load_rules())
-    d = tmp_path_factory.mktemp("dffr_x1")
-    b, spice = layout.make("dffr_x1", CELLS / "dffr.sp", rules)
-    gds = d / "dffr_x1.gds"
-    b.cell.write(gds)
-    return gds, spice
+    and the CDL its kit LVS matched); laying it out again costs minutes on one core, so a missing
+    or stale one fails naming `make` (conftest.made_dir)."""
+    d = made_dir("dffr_x1")
+    return d / "dffr_x1.gds", (d / "dffr_x1.lvs.sp").read_text()
 
 
 def test_lost_reset_device_fails_lvs(dffr_layout, tmp_path):

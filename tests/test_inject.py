@@ -8,6 +8,8 @@ import pytest
 
 from keddun import cli, datasheet, inject, table
 
+from conftest import made_dir
+
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parents[1]
 LATCH = str(CASES / "inject_latch.sp")
@@ -307,11 +309,9 @@ def test_damaged_hrld_fails_the_stated_check(tmp_path, capsys):
     assert "did not recover" in capsys.readouterr().err
 
 
-RFC = ROOT / "build" / "cells" / "rfc_x1"
-
-
 def test_spacing_column_from_layout(tmp_path, capsys):
     from keddun import spacing
+    RFC = made_dir("rfc_x1")
     argv = ["inject", "rfc_x1", "--schematic", "--check-only", "--pair-charge", "20f",
             "--nodes", "M1,M2,N1", "--gds", str(RFC / "rfc_x1.gds"),
             "--out", str(tmp_path), "--build", str(tmp_path / "b")]
@@ -320,15 +320,18 @@ def test_spacing_column_from_layout(tmp_path, capsys):
     want = spacing.node_spacing(RFC / "rfc_x1.gds", "rfc_x1", RFC / "lvs" / "rfc_x1.lvsdb",
                                 ["M1", "M2", "N1"])
     assert {tuple(r["pair"]): r["spacing_um"] for r in res["pairs"]} == want
+    verdicts = {tuple(r["pair"]): r["recovered"] for r in res["pairs"]}
     assert f"| M1+M2 | {want[('M1', 'M2')]:.2f} |" in (tmp_path / "inject_check_typ.md").read_text()
-    # damaged: another cell's LVS database -> no column, said on stderr, charges still there
-    dl = ROOT / "build" / "ref" / "sg13g2_dlhq_1" / "lvs" / "sg13g2_stdcell.lvsdb"
-    if dl.is_file():
-        capsys.readouterr()
-        assert cli.main(argv + ["--lvsdb", str(dl)]) in (0, 1)
-        res = json.loads((tmp_path / "inject_check_typ.json").read_text())
-        assert all(r["spacing_um"] is None for r in res["pairs"])
-        assert "no node spacing" in capsys.readouterr().err
+    # damaged: another cell's LVS database -> no column, said on stderr, charges still there.
+    # dice_x1's, which `make` always leaves (the kit dlhq_1's of `make inject` was read here only
+    # when it existed, so a plain make + sign-off never ran this damage)
+    other = made_dir("dice_x1") / "lvs" / "dice_x1.lvsdb"
+    capsys.readouterr()
+    assert cli.main(argv + ["--lvsdb", str(other)]) in (0, 1)
+    res = json.loads((tmp_path / "inject_check_typ.json").read_text())
+    assert all(r["spacing_um"] is None for r in res["pairs"])
+    assert {tuple(r["pair"]): r["recovered"] for r in res["pairs"]} == verdicts
+    assert "no node spacing" in capsys.readouterr().err
 
 
 def test_datasheet_radiation_section_and_plot(small_study, tmp_path, capsys):

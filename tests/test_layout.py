@@ -9,6 +9,8 @@ from keddun import layout, lef
 from keddun.drc import run_drc
 from keddun.lvs import run_lvs
 
+from conftest import made_built, made_dir
+
 CASES = Path(__file__).parent / "cases"
 
 
@@ -159,9 +161,15 @@ CELLS = Path(__file__).parent.parent / "cells"
 @pytest.mark.parametrize("name", ["ce2_x2", "cgce2_x2", "maj3_x1"])
 def test_gate_inputs_keep_a_via1_landing(rules, name):
     """Every Metal1-only input keeps a Via1 landing the block router takes (issue #7: these
-    three had none); damaged: another net's Metal2 over each input pin must be caught."""
+    three had none); damaged: another net's Metal2 over each input pin must be caught.
+    A cell that `make` lays out with this generator (more devices than keddun.gen takes: cgce2_x2,
+    two minutes of layout) is read from build/; the small ones are laid out here with it."""
     from keddun import flow
-    b, _ = layout.make(name, layout.find_netlist(name, CELLS), rules)
+    from keddun.gen import dispatch
+    if dispatch.uses_gen(name, layout.find_netlist(name, CELLS)):
+        b, _ = layout.make(name, layout.find_netlist(name, CELLS), rules)
+    else:
+        b = made_built(name)
     assert layout.open_inputs(b, rules) == []
     text = lef.lef_text(b, name, rules)
     assert flow.via_access(name, text) == []
@@ -199,14 +207,12 @@ def test_landing_is_refused_when_boxed_in_and_reached_by_extension(rules):
 
 
 @pytest.fixture(scope="module")
-def hrld(rules, tmp_path_factory):
-    d = tmp_path_factory.mktemp("hrld_x1")
-    b, spice = layout.make("hrld_x1", CELLS / "hrld.sp", rules)
-    gds = d / "hrld_x1.gds"
-    b.cell.write(gds)
-    sp = d / "hrld_x1.sp"
-    sp.write_text(spice)
-    return b, gds, sp, d
+def hrld():
+    """hrld_x1 as `make` laid it out from cells/hrld.sp (minutes of layout, not done again here):
+    (Built read back, GDS, the CDL its kit LVS matched, build/cells/hrld_x1)."""
+    b = made_built("hrld_x1")
+    d = made_dir("hrld_x1")
+    return b, d / "hrld_x1.gds", d / "hrld_x1.lvs.sp", d
 
 
 def test_partition_covers_every_device_once(rules):
@@ -231,8 +237,9 @@ def test_hrld_x1_partitioned_clean_and_abuts(hrld, rules, tmp_path):
     arr.write(agds)
     r = run_drc(agds, "ABUT", tmp_path / "drc")
     assert r.count == 0, r.report()
-    v = run_lvs(gds, sp, "hrld_x1", d / "lvs")
-    assert v.verdict == "match", v.report()
+    # the kit LVS `make` ran on this very GDS against this CDL (keddun cell writes lvs.txt)
+    verdict = (d / "lvs.txt").read_text()
+    assert verdict.startswith("LVS MATCH"), verdict
 
 
 def test_hrld_missing_via3_fails_lvs(hrld, tmp_path):
@@ -249,6 +256,7 @@ def test_hrld_missing_via3_fails_lvs(hrld, tmp_path):
 
 
 def test_hrld_layout_is_deterministic(hrld, rules, tmp_path):
+    """Laid out again here, in another process than make's: the same bytes as make's GDS."""
     b2, _ = layout.make("hrld_x1", CELLS / "hrld.sp", rules)
     p = tmp_path / "again.gds"
     b2.cell.write(p)

@@ -6,9 +6,18 @@ import pytest
 
 from keddun import KeddunError, spacing
 
+from conftest import made_dir
+
 ROOT = Path(__file__).parents[1]
 RFC = ROOT / "build" / "cells" / "rfc_x1"
 RFC_NODES = ["M1", "M2", "M3", "N1", "N2", "QI"]   # QI: the gate-written node (Q is the output stage)
+DICE = ROOT / "build" / "cells" / "dice_x1"
+
+
+@pytest.fixture(scope="module")
+def made():
+    """rfc_x1 and dice_x1 built by make in this clone: missing or stale is a failure naming make."""
+    return made_dir("rfc_x1"), made_dir("dice_x1")
 
 
 def _box(x1, y1, x2, y2):
@@ -46,7 +55,7 @@ def test_sd_region_split_by_gate(tmp_path):
 
 
 
-def test_rfc_spacing_real_cell():
+def test_rfc_spacing_real_cell(made):
     sp = spacing.node_spacing(RFC / "rfc_x1.gds", "rfc_x1", RFC / "lvs" / "rfc_x1.lvsdb", RFC_NODES)
     assert len(sp) == 15                      # every node has a contacted drain
     assert all(0 < v < 20 for v in sp.values())
@@ -72,7 +81,7 @@ def _movable_pair(gds, lvsdb, diff):
     raise AssertionError("no node pair on separate Activ polygons: test needs another damage")
 
 
-def test_rfc_moved_activ_changes_spacing(tmp_path):
+def test_rfc_moved_activ_changes_spacing(made, tmp_path):
     """Damaged copy: the Activ polygons carrying node a moved 100 nm away from node b's (the
     generator shares diffusion, so a and b are chosen on separate polygons). a-b must widen by
     that; a pair of two nodes that did not move must not change."""
@@ -98,10 +107,7 @@ def test_rfc_moved_activ_changes_spacing(tmp_path):
     assert still and all(after[p] == before[p] for p in still)
 
 
-DICE = ROOT / "build" / "cells" / "dice_x1"
-
-
-def test_names_by_devices_agrees_with_kpex_compare():
+def test_names_by_devices_agrees_with_kpex_compare(made):
     from keddun import extract
     kpex_db = sorted((DICE / "kpex").glob("*/dice_x1.lvsdb.gz"))[0]
     by_dev = spacing.names_by_devices(kpex_db, DICE / "lvs" / "dice_x1.lvsdb", "dice_x1")

@@ -4,6 +4,8 @@ import klayout.db as kdb
 from keddun.kit import kit_path
 from keddun.xor import KIT_GDS, equal_pairs
 
+from conftest import made_dir
+
 
 def kit_copy(tmp_path, name, trans):
     """A damaged input made at test time: a kit cell flattened, renamed and moved (never committed)."""
@@ -31,10 +33,7 @@ def test_mirrored_kit_cell_is_caught(tmp_path):
 
 
 def test_our_inverter_is_not_a_kit_cell(root, tmp_path):
+    made_dir("inv_1")       # every cell `make` laid out in this clone; none: a failure naming make
     gds = sorted((root / "build/cells").glob("*/*.gds"))
-    if not gds:
-        import subprocess
-        import sys
-        subprocess.run([sys.executable, "-m", "keddun", "cell", "inv_1", "--no-check"], cwd=root, check=True)
-        gds = sorted((root / "build/cells").glob("*/*.gds"))
+    assert any(g.stem == "inv_1" for g in gds)
     assert equal_pairs(gds, kit_path(KIT_GDS)) == []
