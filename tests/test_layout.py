@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from keddun import layout, lef
+from keddun import drc, layout, lef
 from keddun.drc import run_drc
 from keddun.lvs import run_lvs
 
@@ -35,10 +35,47 @@ def _layer(ly, name):
     return ly.layer(*layout.L[name])
 
 
-def test_inv_1_drc_clean_and_lvs_match(inv):
+# ---- one kit DRC run for every layout of this module
+# The deck costs ~20 CPU-s to start and a fraction of a second per small cell: the layouts the
+# tests below put to it (each one's own, the damaged ones too) go in one GDS, each flattened into
+# one cell and placed apart from the others, and each test reads the markers of its cell
+# (keddun.drc.attribute). Flat, because the deck reports a fault between two instances inside one
+# of them, in that instance's coordinates: an array's overlap would not be found under its name.
+def _apart(layouts: dict, out: Path) -> dict:
+    """One GDS holding every layout (name -> GDS file) flat in a row, GAP apart; name -> region."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("LAYOUT_TESTS")
+    regions, x = {}, 0
+    for name, path in layouts.items():
+        src = db.Layout()
+        src.read(str(path))
+        c = ly.create_cell(name)
+        c.copy_tree(src.top_cell())
+        c.flatten(True)
+        bb = c.bbox()
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(x - bb.left, 0)))
+        regions[name] = db.Box(x - drc.GAP // 2, bb.bottom - drc.GAP // 2,
+                               x + bb.width() + drc.GAP // 2, bb.top + drc.GAP // 2)
+        x += bb.width() + drc.GAP
+    ly.write(str(out))
+    return regions
+
+
+@pytest.fixture(scope="module")
+def drc_of(inv, hrld, rules, tmp_path_factory):
+    """name -> DrcResult of its own markers, for the layouts the tests below build."""
+    d = tmp_path_factory.mktemp("drc")
+    gds = {"inv_1": inv[1], "inv_1_m1b": _m1_stub(inv, rules, d), "ABUT": _inv_fill_rows(inv, rules, d),
+           "ABUT_overlap": _overlap(inv, d), "ABUT_hrld": _hrld_rows(hrld, d)}
+    regions = _apart(gds, d / "layouts.gds")
+    return drc.attribute(run_drc(d / "layouts.gds", "LAYOUT_TESTS", d / "run"), regions)
+
+
+def test_inv_1_drc_clean_and_lvs_match(inv, drc_of):
     b, gds, sp, d = inv
     assert b.width % layout.SITE == 0
-    r = run_drc(gds, "inv_1", d / "drc")
+    r = drc_of["inv_1"]
     assert r.count == 0, r.report()
     v = run_lvs(gds, sp, "inv_1", d / "lvs")
     assert v.verdict == "match", v.report()
@@ -65,9 +102,9 @@ def test_lef_has_site_pins_and_obs(inv, rules):
     assert "LAYER Metal1" in text
 
 
-def test_spacing_below_rule_fails_drc(inv, rules, tmp_path):
+def _m1_stub(inv, rules, d):
     """A Metal1 stub placed one grid step closer to the VSS rail than M1.b allows."""
-    b, gds, sp, d = inv
+    b, gds, sp, _ = inv
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell("inv_1")
@@ -76,9 +113,14 @@ def test_spacing_below_rule_fails_drc(inv, rules, tmp_path):
     # at the cell's left edge, clear of every strip; short enough not to be a wide-line case
     top.shapes(_layer(ly, "Metal1")).insert(db.Box(rules.edge_m1, y0, rules.edge_m1 + rules.m1_w,
                                                   y0 + 2 * rules.m1_w))
-    bad = tmp_path / "inv_1_bad.gds"
+    bad = d / "inv_1_bad.gds"
     ly.write(str(bad))
-    r = run_drc(bad, "inv_1", tmp_path / "drc")
+    return bad
+
+
+def test_spacing_below_rule_fails_drc(drc_of):
+    """The damaged copy of _m1_stub: a Metal1 stub one grid step inside M1.b of the VSS rail."""
+    r = drc_of["inv_1_m1b"]
     assert "M1.b" in r.by_rule, r.report()
 
 
@@ -123,27 +165,36 @@ def test_swapped_inputs_fail_lvs(rules, tmp_path):
     assert run_lvs(bad, sp, "aoi21", tmp_path / "bad").verdict == "mismatch"
 
 
-def test_abutted_rows_drc_clean(inv, rules, tmp_path):
-    """inv_1, fillers and a tap abutted in a normal and a mirrored row: rings, wells, implants
-    and rails merge without a single violation."""
+def _inv_fill_rows(inv, rules, d):
     parts = [inv[0]] + [layout.build_filler(n, layout.FILLERS[n][0], rules, layout.FILLERS[n][1])
                         for n in ("TAP", "FILL1", "FILL2", "FILL4")] + [inv[0]]
     arr = layout.abut_array(parts, rows=2)
-    gds = tmp_path / "abut.gds"
+    gds = d / "abut.gds"
     arr.write(gds)
-    r = run_drc(gds, "ABUT", tmp_path / "drc")
+    return gds
+
+
+def test_abutted_rows_drc_clean(drc_of):
+    """inv_1, fillers and a tap abutted in a normal and a mirrored row: rings, wells, implants
+    and rails merge without a single violation."""
+    r = drc_of["ABUT"]
     assert r.count == 0, r.report()
 
 
-def test_abutment_check_catches_overlap(inv, rules, tmp_path):
-    """The same array with one cell pushed a grid step into its neighbour is not clean."""
+def _overlap(inv, d):
+    """The same array with one cell pushed half a site into its neighbour."""
     parts = [inv[0], inv[0]]
     arr = layout.abut_array(parts, rows=1)
     inst = list(arr.top.each_inst())[1]
     inst.transform(db.Trans(-layout.SITE // 2, 0))
-    gds = tmp_path / "abut_bad.gds"
+    gds = d / "abut_bad.gds"
     arr.write(gds)
-    assert run_drc(gds, "ABUT", tmp_path / "drc").count > 0
+    return gds
+
+
+def test_abutment_check_catches_overlap(drc_of):
+    """The damaged copy of _overlap (one cell pushed into its neighbour) is not clean."""
+    assert drc_of["ABUT_overlap"].count > 0
 
 
 def test_cli_filler(tmp_path):
@@ -224,7 +275,14 @@ def test_partition_covers_every_device_once(rules):
     assert all(len(g) <= layout.PART_LIMIT for g in groups) and len(groups) > 1
 
 
-def test_hrld_x1_partitioned_clean_and_abuts(hrld, rules, tmp_path):
+def _hrld_rows(hrld, d):
+    arr = layout.abut_array([hrld[0], hrld[0]], rows=2)
+    gds = d / "abut_hrld.gds"
+    arr.write(gds)
+    return gds
+
+
+def test_hrld_x1_partitioned_clean_and_abuts(hrld, drc_of):
     """hrld_x1 (22 nets, beyond one channel) is laid out in pieces; the cell is LVS-matched
     and, abutted with itself in a normal and a mirrored row, kit-DRC clean."""
     b, gds, sp, d = hrld
@@ -232,10 +290,7 @@ def test_hrld_x1_partitioned_clean_and_abuts(hrld, rules, tmp_path):
     ly = db.Layout()
     ly.read(str(gds))
     assert ly.cell("hrld_x1").shapes(_layer(ly, "Metal4")).size() > 0   # routed over the cell
-    arr = layout.abut_array([b, b], rows=2)
-    agds = tmp_path / "abut_hrld.gds"
-    arr.write(agds)
-    r = run_drc(agds, "ABUT", tmp_path / "drc")
+    r = drc_of["ABUT_hrld"]
     assert r.count == 0, r.report()
     # the kit LVS `make` ran on this very GDS against this CDL (keddun cell writes lvs.txt)
     verdict = (d / "lvs.txt").read_text()
