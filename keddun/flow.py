@@ -631,13 +631,16 @@ def def_to_gds(defp: Path, lefs: list[Path], gds_files: list[Path], map_file: Pa
     ly.write(str(out))
 
 
-def run_drc(gds: Path, top: str, rundir: Path, threads: int) -> tuple[int, dict, float]:
+def run_drc(gds: Path, top: str, rundir: Path) -> tuple[int, dict, float]:
+    """The kit's DRC deck on a block's merged GDS in ONE KLayout run (as a cell's, keddun.drc):
+    the deck's --mp mode starts one KLayout per rule table (~40 start-ups) and took 7x the CPU for
+    the same markers (164 vs 22 CPU-s on tests/test_flow.py's strap-stack block, good and damaged)."""
     from .drc import read_lyrdb
     if rundir.exists():
         shutil.rmtree(rundir)
     rundir.mkdir(parents=True)
     cmd = [sys.executable, str(kit.kit_path(DRC_DECK)), f"--path={gds.resolve()}", f"--topcell={top}",
-           f"--run_dir={rundir.resolve()}", "--no_density", f"--mp={threads}"]
+           f"--run_dir={rundir.resolve()}", "--no_density"]
     t0 = time.time()
     p = subprocess.run(cmd, env=kit.tool_env(), cwd=rundir, capture_output=True, text=True)
     (rundir / "run_drc.out").write_text(p.stdout + p.stderr)
@@ -901,7 +904,7 @@ def _signoff(b, cells, out, threads, site_lef, res, m, skip, t_all) -> dict:
     res["rows"] = rows
     if "drc" not in skip:
         log("[4/7] kit DRC (--no_density)")
-        res["drc"] = run_drc(gds, b.name, out / "drc", threads)
+        res["drc"] = run_drc(gds, b.name, out / "drc")
     if "lvs" not in skip:
         log("[5/7] kit LVS (deep)")
         res["lvs"] = run_lvs(gds, out / f"{b.name}.cdl", b.name, out / "lvs")

@@ -195,7 +195,7 @@ def place_route(b: flow.Block, out: Path, args, res: dict) -> None:
                     [g for _, g in cells.values()], kit.kit_path(flow.MAP), gds, TOP,
                     [("VSS", ox + 0.24, oy), ("VDD", ox + 0.24, oy + flow.ROW_H)])
     log("[keddun 5] kit DRC, kit LVS, routed-netlist simulation")
-    res["drc"] = flow.run_drc(gds, TOP, out / "drc", args.threads)
+    res["drc"] = flow.run_drc(gds, TOP, out / "drc")
     res["first_drc"] = first_violations(out / "drc")
     res["lvs"] = flow.run_lvs(gds, out / f"{TOP}.cdl", TOP, out / "lvs")
     models = rtl.models_for(Path(res["lib"]).read_text()) if not res["standin"] else rtl.MODELS.read_text()
@@ -252,7 +252,7 @@ def kit_side(args, res: dict) -> None:
     sdir.mkdir(exist_ok=True)
     res["kit_sta"] = sta(odb, sdc_file, libs, sdir, propagated=True, threads=args.threads)
     log("[kit 3] kit DRC and LVS on ORFS's final GDS")
-    res["kit_drc"] = flow.run_drc(gds, TOP, out / "drc", args.threads)
+    res["kit_drc"] = flow.run_drc(gds, TOP, out / "drc")
     env = kit.tool_env()
     env.update(KD_ODB=str(odb), KD_MASTERS=str(kit.kit_path(KIT_CDL)), KD_CDL=str(out / "gcd_final.cdl"))
     flow.openroad(env, ROOT / "flow/gcd/kit_cdl.tcl", out / "kit_cdl.log", 1)
