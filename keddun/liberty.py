@@ -156,7 +156,7 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
                   limits_from="", driver=None) -> str:
     """Liberty text of one corner. max_loads: {cell: max_capacitance pF} (cell_max_load of
     the corner named limits_from); a cell missing from it gets the largest load index."""
-    from .characterize import cell_width, ROW_H, STEPS_PER_PHASE, STEPS_PER_RAMP
+    from .characterize import cell_width, CHECK_TOL, ROW_H, STEPS_PER_PHASE, STEPS_PER_RAMP
     w = _W()
     root = Path(root)
     w.lines.append("/*")
@@ -171,8 +171,9 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
                    " sg13g2_stdcell Liberty;")
     w.lines.append(" a reduced index keeps the kit's first and last values and evenly spaced ones"
                    " between).")
-    w.lines.append(" Inputs are linear ramps (table slew = 20-80 % time). Setup/hold/mpw: bisection"
-                   " to 3 ps on Q's final value (pass = Q settled to the right rail).")
+    w.lines.append(" Inputs are linear ramps (table slew = 20-80 % time). Setup/hold/mpw: the passing"
+                   f" end of a {CHECK_TOL * 1e12:.0f} ps bracket on Q's final value (pass = Q settled"
+                   " to the right rail).")
     w.lines.append(f" Time step: the larger of 1/{STEPS_PER_PHASE} of a phase's settling window and"
                    f" 1/{STEPS_PER_RAMP} of the input ramp (against 10x finer steps on hrld_x1,"
                    " inv_1, maj3_x1: delay within 2 %, transition 8 %, energy 8 %).")
@@ -529,8 +530,9 @@ def compare(committed: str, fresh: str, rtol: float, atol: float, atol_by_table=
     lines = sa.splitlines()
     table, tab_of = "", []
     for ln in lines:
+        # the table a number belongs to is the group around its index/values lines
         m = re.match(r"\s*(\w+)\s*\(", ln)
-        if m:
+        if m and m.group(1) not in ("values", "index_1", "index_2", "index_3"):
             table = m.group(1)
         tab_of.append(table)
     pos = [i for i, ln in enumerate(lines) for _ in range(ln.count("#"))]
@@ -552,8 +554,9 @@ def _context(lines: list[str], k: int) -> str:
             names[m.group(1)] = m.group(2)
             if m.group(1) == "cell":
                 names = {"cell": m.group(2)}
-    tab = next((re.match(r"\s*(\w+)", ln).group(1) for ln in reversed(lines[:k + 1])
-                if re.match(r"\s*\w+\s*\(", ln)), "")
+    tab = next((m.group(1) for ln in reversed(lines[:k + 1])
+                if (m := re.match(r"\s*(\w+)\s*\(", ln))
+                and m.group(1) not in ("values", "index_1", "index_2", "index_3")), "")
     return " ".join(f"{g} {v}" for g, v in names.items() if v) + f" {tab}"
 
 
