@@ -247,14 +247,38 @@ for the setup/hold/mpw tables, searched to 6 ps); ngspice is deterministic, so t
 change of a cell, an extraction or a bench. The merged cell LEF `lef/keddun_tall.lef` is
 compared exactly with a merge of the freshly built cells.
 
-Measured on a fresh clone of this session's main (`git clone` + `bash .ci/run`, 8 cores shared
-with other work for the first half): `make` 24 min 15 s (5021 CPU-s), `make test` 20 min 36 s,
-both 44 min 51 s and 14688 CPU-s (245 CPU-min, so over 2 hours on 2 cores: `UNMET.md` ci-time).
-Sign-off stages (wall with 8 at a time / CPU): ngspice vs Verilog at 3 corners 322 s / 474 s,
-OpenROAD blocks 593 s / 348 s, Liberty regeneration of 46 cells x 3 corners 1212 s / 5525 s,
-Liberty checks 622 s / 381 s, inject check at the stated ceiling 377 s / 307 s, pytest 1111 s /
-2605 s. That run failed two stages, both mended after it and re-checked against its own output:
-the committed Liberty listed the cells in another order than a regeneration (now the same order;
-numbers within tolerance of the CI clone's fresh files), and a stale Liberty header cut in the gcd
-stand-in library (6 tests). The longest layouts are dice_x1/x2 (13-15 min each on the loaded
-machine: 32 flat attempts fail before the partitioned build).
+### CI budget (issue 20: 60 min wall, 100 CPU-min on 2 cores)
+
+`.ci/run` installs a missing tool from Debian by package name (`apt-get update` once), runs the two
+commands, then prints the budget table (`python -m keddun.budget`: every Makefile recipe's CPU from
+`build/cpu.tsv`, every sign-off stage's from `build/signoff/stages.tsv`, each command's from
+`build/ci.tsv`) and the unmet list. A budget over either limit is printed as the unmet row `ci-time`,
+never used to skip or fail anything. The sign-off starts its stages costliest first from
+`data/signoff_cost.tsv` (`python -m keddun.budget --record`), `make` its cells longest first from
+`data/cell_order.mk` (`scripts/order_cells.py`), both from measured CPU-s. No wall-clock limit
+decides a result: every tool run (`kit.run_tool`: ngspice decks, the sizing bench, OpenSTA, Yosys,
+vvp, lclayout) has a safety limit in its own CPU-s (RLIMIT_CPU, 1200 CPU-s by default, 55x the
+longest measured deck) and a wall backstop 30x that for a run that hangs idle; a run past either is
+an error naming it, never an empty result.
+
+Fresh clone of 4c630ee, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (the machine's other 6 cores
+partly busy): green, `make` 15 min 52 s (29.7 CPU-min), `make test` 54 min 3 s (107.6 CPU-min), both
+**69 min 55 s and 137.3 CPU-min** (issue 20's run of f3a017b: 98 min 20 s, 194 CPU-min). Not yet
+within the budget: `UNMET.md` ci-time and char-3x.
+
+| stage | CPU-min now | before (issue 20) | what changed |
+|---|---:|---:|---|
+| sign-off 6: Liberty, 46 cells x 3 corners regenerated | 68.4 | 87 | setup/hold/mpw searched from the grid neighbours' edges, hold inside the setup runs' bracket, one DC operating point per job as .nodeset (1.70x); the 7x7 arcs unchanged (1.29x in all) |
+| sign-off 9: pytest + damaged copies (471 tests) | 23.2 | 36 | tests read what `make` built (`conftest.made_dir`, never a skip); the DRC damage copies share one kit run; the block DRC in one KLayout run |
+| make: klayout-pex extraction (44 cells) | 16.5 | in the 14 of make besides layout | unchanged |
+| make: layout + kit LVS (48 cells) | 10.7 | 48 | the path is a rule on the netlist (no failed attempts: dice 787 -> 19 CPU-s, or2_2 270 -> 0.3), wasted router work cut; every GDS and LEF byte-identical; longest cell 53 CPU-s with LVS |
+| sign-off 6: Liberty checks + re-sim | 5.9 | 5.7 | unchanged |
+| sign-off 8: inject hrld_x1 at the stated ceiling | 4.3 | 5.3 | unchanged |
+| sign-off 5: OpenROAD block + kit DRC/LVS/STA | 3.5 | 5.4 | the block's kit DRC in one KLayout run (the deck's --mp mode cost 7x for the same markers) |
+| sign-off 4: ngspice vs Verilog (132 walks) | 1.7 | 9 | print step 50 ps (every sampled output within 12 mV of the 5 ps run) |
+| make: set-up, tech, Verilog, logic, DRC, pictures | 2.9 | - | unchanged |
+
+Tests: 566 collected before, 639 now (no test function removed; stage 9 414 -> 471 passed, equiv 137,
+Liberty checks 31). Where the CPU still goes: the Liberty regeneration's arcs (about 36 CPU-min; 75 %
+of an arc run is PSP103 evaluation at the time points trtol=1 puts on the edges) and the
+extraction.

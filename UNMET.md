@@ -10,7 +10,8 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 
 | id | issue | what | goal | measured now | command |
 |---|---|---|---|---|---|
-| ci-time | #20 | both README commands on a fresh clone on 2 cores (`taskset -c 0,1`), empty HOME | <= 60 min wall and <= 100 CPU-min | 98 min 20 s wall, 194 CPU-min (issue 20's run of f3a017b); this issue's run: see README, CI budget | `taskset -c 0,1 bash .ci/run` |
+| ci-time | #20 | both README commands on a fresh clone on 2 cores (`taskset -c 0,1`), empty HOME | <= 60 min wall and <= 100 CPU-min | 69 min 55 s wall, 137.3 CPU-min (fresh clone of 4c630ee: make 15 min 52 s / 29.7 CPU-min, make test 54 min 3 s / 107.6 CPU-min; the Liberty regeneration alone 68.4 CPU-min and 53.5 min wall, pytest 23.2 CPU-min, extraction 16.5; was 98 min 20 s, 194 CPU-min) | `taskset -c 0,1 bash .ci/run` on a fresh clone, then `python -m keddun.budget` |
+| char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 1.29x on the same machine (5633 -> 4366 CPU-s, report/char_cpu.md); 68.4 CPU-min in the 2-core CI run. setup/hold/mpw 1.70x cheaper; the 7x7 arcs unchanged, now 52 % of the run (75 % of an arc run is PSP103 evaluation; every cheaper arc bench tried moved values beyond the 1 % tolerance or lost accuracy against 10x finer runs) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --compare lib` |
 | lib-slew-index | #21 | setup/hold/recovery/removal tables measured at the pin slew they are indexed by (D's 20-80 % transition at the pin = the index) | every constraint row | rows above the first index hold the value at the transition inv_1 reached (0.108 / 0.197 / 0.321 ns at typ) filed under 0.516 / 1.263 / 2.507 ns | `keddun lib --extracted --cells hrld_x1 --corner typ` |
 | mpw-setup | #21 | setup measured with GATE at the cell's min_pulse_width, mpw with D at setup: a write meeting both Liberty checks writes | every latch and flop, every corner | each measured with the other relaxed; hrld_x1 typ 1->0 fails from an ideal source (mpw 0.155 ns, setup 0.204 ns) | `python -m keddun.writecheck --cells hrld_x1 --drivers ideal --corners typ` |
 | write-inv1 | #21 | every sequential cell writes at its Liberty mpw and setup from inv_1 and sg13g2_inv_1 at max_capacitance, every corner; a 0.9x setup or mpw copy fails | 60/60 latch cases (+ flops) | 0 of 60 (every latch fails 0->1 at its own Liberty setup; D's 1.4 ns edge at 300 fF interpolates to a ~0 setup) | `python -m keddun.writecheck` |
