@@ -69,20 +69,22 @@ SAFETY_CPU_S = 1200
 SAFETY_WALL_PER_CPU = 30
 
 
-def run_tool(cmd: list[str], name: str, cpu_limit: float = SAFETY_CPU_S, cwd=None, env=None,
-             input_text: str | None = None) -> subprocess.CompletedProcess:
+def run_tool(cmd: list[str], name: str, cpu_limit: float | None = None, cwd=None,
+             env=None) -> subprocess.CompletedProcess:
     """Run a tool to its end and return the CompletedProcess (text stdout/stderr). A run past its
-    safety limit raises a KeddunError naming it; it never returns an empty or partial result."""
+    safety limit (cpu_limit, default SAFETY_CPU_S read at the call) raises a KeddunError naming
+    it; it never returns an empty or partial result."""
+    cpu_limit = cpu_limit or SAFETY_CPU_S
     s = max(1, int(cpu_limit))
     wall = cpu_limit * SAFETY_WALL_PER_CPU
     p = subprocess.Popen(cmd, cwd=cwd, env=env, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                         stdin=subprocess.PIPE if input_text is not None else subprocess.DEVNULL)
+                         stdin=subprocess.DEVNULL)
     try:
         resource.prlimit(p.pid, resource.RLIMIT_CPU, (s, s + 5))
     except ProcessLookupError:      # already gone: nothing left to limit
         pass
     try:
-        out, err = p.communicate(input_text, timeout=wall)
+        out, err = p.communicate(timeout=wall)
     except subprocess.TimeoutExpired:
         p.kill()
         p.communicate()

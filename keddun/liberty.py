@@ -513,6 +513,10 @@ def _skeleton(text: str) -> tuple[str, list[float]]:
     return _NUM.sub("#", body), nums
 
 
+# lines that hold a table's numbers, not its name: a number's table is the group around them
+_DATA_LINES = ("values", "index_1", "index_2", "index_3")
+
+
 def compare(committed: str, fresh: str, rtol: float, atol: float, atol_by_table=None) -> list[str]:
     """Differences between two Liberty texts: everything but numbers must match exactly
     (cells, pins, arcs, attributes, table shapes, in order), each number within
@@ -532,7 +536,7 @@ def compare(committed: str, fresh: str, rtol: float, atol: float, atol_by_table=
     for ln in lines:
         # the table a number belongs to is the group around its index/values lines
         m = re.match(r"\s*(\w+)\s*\(", ln)
-        if m and m.group(1) not in ("values", "index_1", "index_2", "index_3"):
+        if m and m.group(1) not in _DATA_LINES:
             table = m.group(1)
         tab_of.append(table)
     pos = [i for i, ln in enumerate(lines) for _ in range(ln.count("#"))]
@@ -556,7 +560,7 @@ def _context(lines: list[str], k: int) -> str:
                 names = {"cell": m.group(2)}
     tab = next((m.group(1) for ln in reversed(lines[:k + 1])
                 if (m := re.match(r"\s*(\w+)\s*\(", ln))
-                and m.group(1) not in ("values", "index_1", "index_2", "index_3")), "")
+                and m.group(1) not in _DATA_LINES), "")
     return " ".join(f"{g} {v}" for g, v in names.items() if v) + f" {tab}"
 
 

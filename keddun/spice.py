@@ -126,12 +126,6 @@ def run_dir(build: Path, tag: str, pdk_root=None) -> Path:
     return d
 
 
-def batch(cmd: list[str], cwd: Path, env: dict, name: str, cpu_limit: float | None = None):
-    """A simulator run to its end (kit.run_tool: a safety limit in its own CPU-s, never a
-    wall-clock cut, and an error naming the run past it)."""
-    return kit.run_tool(cmd, name, cpu_limit or kit.SAFETY_CPU_S, cwd=cwd, env=env)
-
-
 def run_batch(deck: str, workdir: Path, name: str = "deck.cir", cpu_limit: float | None = None,
               pdk_root=None) -> str:
     """Run `ngspice -b` on a deck in workdir; return its output, or raise with the first error."""
@@ -139,7 +133,8 @@ def run_batch(deck: str, workdir: Path, name: str = "deck.cir", cpu_limit: float
     (workdir / name).write_text(deck)
     if not shutil.which("ngspice"):
         raise KeddunError("ngspice not found on PATH")
-    p = batch(["ngspice", "-b", name], workdir, kit.tool_env(pdk_root), str(workdir / name), cpu_limit)
+    p = kit.run_tool(["ngspice", "-b", name], str(workdir / name), cpu_limit, cwd=workdir,
+                     env=kit.tool_env(pdk_root))
     log = p.stdout + p.stderr
     (workdir / (name + ".log")).write_text(log)
     err = first_error(log)

@@ -48,7 +48,7 @@ def run_deck(name: str, body: str, meas: list[str], strict=True, corner=("mos_tt
     bench's typical corner. strict=False lets a .meas that finds no crossing be absent from the
     result (a node that never switched); a run that does not finish is always an error
     (kit.run_tool: a safety limit in the simulator's own CPU-s, never a wall-clock cut)."""
-    from keddun.spice import batch, spiceinit_text
+    from keddun.spice import spiceinit_text
     init = spiceinit_text()
     if not (BUILD / ".spiceinit").exists() or (BUILD / ".spiceinit").read_text() != init:
         kit.atomic_write(BUILD / ".spiceinit", init)   # parallel decks share it
@@ -57,7 +57,7 @@ def run_deck(name: str, body: str, meas: list[str], strict=True, corner=("mos_tt
     deck.write_text(f"* sizing bench: {name}\n.lib cornerMOSlv.lib {lib}\n.temp {temp:g}\n"
                      f".param vdd={vdd:g}\n{body}\n" + "\n".join(meas) + "\n.end\n")
     env = dict(kit.tool_env(), OMP_NUM_THREADS="1")   # decks run in parallel threads
-    p = batch(["ngspice", "-b", deck.name], BUILD, env, f"sizing bench {name}", cpu_limit)
+    p = kit.run_tool(["ngspice", "-b", deck.name], f"sizing bench {name}", cpu_limit, cwd=BUILD, env=env)
     res = {}
     for line in p.stdout.splitlines():
         m = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
