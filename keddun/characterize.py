@@ -19,7 +19,8 @@ import pickle
 import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from collections import deque
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from multiprocessing import get_context
 from pathlib import Path
@@ -359,15 +360,8 @@ def _deck(job) -> str:
              spice.model_lines(c, _W.get("pdk_root")).rstrip(), f".options reltol={DECK_RELTOL:g} method=gear",
              spice.deck_cell_text(text).rstrip(),
              f"VVDD VDD 0 {c.vdd}", "VVSS VSS 0 0"]
-    driven = job.get("driven") or []
-    if driven:
-        lines.append(_driver_text(job["driver"]).rstrip())
     for p in job["inputs"]:
-        if p in driven:     # the pin is the output of a real inv_1 whose input is the source
-            lines.append(f"V{p} {p}_src 0 PWL(0 0 1n 0)")
-            lines.append(f"XDRV{p} {_driver_ports(job['driver'], p)} {DRIVER}")
-        else:
-            lines.append(f"V{p} {p} 0 PWL(0 0 1n 0)")
+        lines.append(f"V{p} {p} 0 PWL(0 0 1n 0)")
     lines.append(f"X1 {' '.join(ports)} {job['subckt']}")
     if job["output"]:
         lines.append(f"CL {job['output']} 0 1f")
@@ -375,59 +369,8 @@ def _deck(job) -> str:
     return "\n".join(lines) + "\n"
 
 
-# ---------------------------------------------------------------- real drivers (issue 17)
-# The timing checks of a sequential cell (setup/hold/recovery/removal/mpw) are measured with
-# the data pin D driven by our inv_1 (extracted when characterising extracted netlists), not
-# by an ideal source: an ideal source on hrld's D hid a write failure (the ring drags D). The
-# driver's own input ramp is calibrated per corner, slew index and edge direction on the
-# cell's own deck (D toggling while the cell is closed, CAL_STATE) so that the 20-80 %
-# transition AT THE PIN is the table's index, and every D edge is moved earlier by the
-# driver's delay so that the pin's 50 % point falls where the bench wants it. Where inv_1 on
-# D cannot be as fast as an index (the fastest, 18.6 ps), its fastest edge is used (a step on
-# its input) and the cell's Liberty comment gives the transitions reached.
-# Clock and reset pins stay ideal ramps: a pulse of a slow slew cannot be made by slowing a
-# driver's input (its ramps would overlap before the pin crosses), and those pins are single
-# gate loads that a clock buffer drives at the index slew.
-DRIVER = "kdrv_inv_1"
-DRIVER_CELL = "inv_1"
-CAL_TOL = 0.02          # the pin's transition within 2 % of the index (or inv_1's fastest)
-CAL_MIN_RAMP = 1e-12    # "a step" on the driver's input
-# ...and never slower than the index's own ramp: inv_1 sharpens an edge, so a 2.5 ns D would
-# need a ~55 ns ramp on its input, a regime no real net has, in which the open ring's fight
-# moves D's 50 % point by tens of ns (dice_x1 fast: setup 27.6 ns, setup + hold -1.2 ns).
-# Where inv_1 from an input as slow as the index is still faster at D than the index (the
-# slow indices), the table holds that faster D, and the cell comment says so.
-CAL_MAX_RAMP = 1.0
-_DRIVER_CACHE: dict = {}
-
-
-def _driver_block(path) -> tuple[str, list[str]]:
-    if path not in _DRIVER_CACHE:
-        text = spice.deck_cell_text(Path(path).read_text())
-        m = re.search(rf"^\s*\.subckt\s+{DRIVER_CELL}\b.*?^\s*\.ends\b[^\n]*", text, re.S | re.M | re.I)
-        if not m:
-            raise KeddunError(f"driver: no .subckt {DRIVER_CELL} in {path}")
-        block = re.sub(rf"(\.subckt\s+){DRIVER_CELL}\b", rf"\g<1>{DRIVER}", m.group(0), 1, re.I)
-        block = re.sub(rf"(\.ends)\s+{DRIVER_CELL}\b", r"\1", block, 1, re.I)
-        _DRIVER_CACHE[path] = (block, subckt_ports(block, DRIVER))
-    return _DRIVER_CACHE[path]
-
-
-def _driver_text(path) -> str:
-    return _driver_block(path)[0]
-
-
-def _driver_ports(path, pin) -> str:
-    conn = {"A": f"{pin}_src", "Y": pin, "VDD": "VDD", "VSS": "VSS"}
-    ports = _driver_block(path)[1]
-    if set(p.upper() for p in ports) != set(conn):
-        raise KeddunError(f"driver {path}: {DRIVER_CELL} ports {ports}, want A Y VDD VSS")
-    return " ".join(conn[p.upper()] for p in ports)
-
-
 def _deck_key(job) -> tuple:
-    return (job["netlist"], job["subckt"], job["corner"], tuple(job.get("driven") or ()),
-            job.get("driver"))
+    return (job["netlist"], job["subckt"], job["corner"])
 
 
 def _ensure_deck(job, nodeset=None):
@@ -487,139 +430,8 @@ def _op_nodeset(job, start):
 
 
 def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
-    """One transient; returns time, output, VDD current and every input source current.
-    Driven pins (job["driven"]): init/ramps describe the waveform wanted AT THE PIN and are
-    turned into the driver's input waveform (_through_drivers); times are the pin's."""
-    if not job.get("driven"):
-        return _sim_raw(job, init, ramps, cl, tstop, points, step)
-    init, ramps, lead = _through_drivers(job, init, ramps)
-    o = _sim_raw(job, init, ramps, cl, tstop + lead, points, step)
-    o["time"] = o["time"] - lead
-    return o
-
-
-def _through_drivers(job, init, ramps):
-    """(source init, source ramps, lead): each driven pin's ramp (start, dv, duration) becomes
-    an inverted driver-input ramp of the calibrated duration whose pin 50 % point lands at the
-    ramp's own 50 % point; every source moves `lead` later so that none starts before 50 ps."""
-    vdd = CORNERS[job["corner"]].vdd
-    init, out = dict(init), {p: list(r) for p, r in ramps.items()}
-    for p in job["driven"]:
-        init[p] = vdd - init.get(p, 0.0)
-        rr = []
-        for st, dv, d in ramps.get(p, []):
-            ramp, delay, _ = _calibrated(job, p, d * 0.6, dv > 0)
-            rr.append((st + d / 2 - delay - ramp / 2, -dv, ramp))
-        out[p] = rr
-    starts = [st for r in out.values() for st, _, _ in r]
-    lead = max(0.0, 0.05e-9 - min(starts)) if starts else 0.0
-    out = {p: [(st + lead, dv, d) for st, dv, d in r] for p, r in out.items()}
-    return init, out, lead
-
-
-def _calibrated(job, pin, slew, rising):
-    """(driver input ramp s, driver delay s, pin 20-80 % transition s) for an edge of `pin`
-    with the index `slew`, rising or falling at the pin, on this deck (cached per session)."""
-    k = (pin, round(slew * 1e15))
-    if k in job.get("cal", {}):              # from the cell's calibration job (plan)
-        return job["cal"][k][0 if rising else 1]
-    cache = _W.setdefault("cal", {})
-    key = (_W["key"], *k)
-    if key not in cache:
-        cache[key] = _calibrate(job, pin, slew)
-    return cache[key][0 if rising else 1]
-
-
-def job_calibrate(job):
-    """{(pin, slew fs): [(ramp, delay, transition) rising, falling]} for every driven pin at
-    every slew the cell's timing-check benches use (once per cell and corner)."""
-    _ensure_deck(job)
-    _check_tol(job)
-    out = {}
-    for p in job["driven"]:
-        step = None       # the result of a step on the driver's input, once one was needed
-        for sl in sorted(job["cal_slews"], reverse=True):
-            if step and all(tr > sl for _, _, tr in step):
-                # inv_1's fastest edge is slower than a larger index already: the same edge
-                # (same runs, so not simulated again)
-                out[(p, round(sl * 1e15))] = step
-                continue
-            r = _calibrate(job, p, sl)
-            out[(p, round(sl * 1e15))] = r
-            if all(ramp <= CAL_MIN_RAMP for ramp, _, _ in r):
-                step = r
-    return out
-
-
-def _cal_run(job, pin, r_up, r_dn, slew):
-    """pin rises (driver input falls over r_up), settles, falls (r_dn): per direction the
-    pin's 20-80 % time and the delay from the driver input's 50 % to the pin's 50 %."""
-    vdd = CORNERS[job["corner"]].vdd
-    state = job["cal_state"][pin]
-    init = {p: (vdd - state.get(p, 0) * vdd) if p in job["driven"] else state.get(p, 0) * vdd
-            for p in job["inputs"]}
-    init[pin] = vdd
-    t1 = 0.2e-9
-    t2 = t1 + r_up + 1.5e-9 + 2 * r_up
-    tend = t2 + r_dn + 1.5e-9 + 2 * r_dn
-    step = max(1e-12, slew / 20)         # 20 steps across the transition being measured
-    o = _sim_raw(job, init, {pin: [(t1, -vdd, r_up), (t2, vdd, r_dn)]}, job["cl"], tend,
-                 step=step)
-    t, v = o["time"], o[pin.lower()]
-    res = []
-    for rising, a, b, ramp in ((True, t1, t2, r_up), (False, t2, tend, r_dn)):
-        levels = (0.2, 0.8) if rising else (0.8, 0.2)
-        ta, tb = (_cross(t, v, f * vdd, a, b, rising) for f in levels)
-        t50 = _cross(t, v, 0.5 * vdd, a, b, rising)
-        if None in (ta, tb, t50):
-            raise KeddunError(f"{job['subckt']} {job['corner']}: {DRIVER_CELL} driving {pin} "
-                              "does not swing the pin")
-        res.append((tb - ta, t50 - (a + ramp / 2)))
-    return res
-
-
-def _calibrate(job, pin, slew):
-    """[(ramp, delay, transition) rising, (...) falling]: the driver input ramp that gives
-    the pin a 20-80 % transition of `slew` (within CAL_TOL). transition(ramp) rises nearly
-    affinely, so a bracket (one ramp too fast, one too slow) is narrowed by secant steps that
-    stay inside it; CAL_MIN_RAMP (a step) when even that is slower than the index."""
-    ramps = [slew / 0.6, slew / 0.6]
-    cap = slew / 0.6 * CAL_MAX_RAMP
-    lo, hi = [None, None], [None, None]       # (ramp, transition) below / above the index
-    done = [None, None]
-    for _ in range(16):
-        got = _cal_run(job, pin, *ramps, slew)
-        for k in (0, 1):
-            if done[k]:
-                continue
-            tr, delay = got[k]
-            r = ramps[k]
-            if abs(tr - slew) <= CAL_TOL * slew or (tr > slew and r <= CAL_MIN_RAMP) or \
-                    (tr < slew and r >= cap * (1 - 1e-9)):
-                done[k] = (r, delay, tr)
-                continue
-            if tr > slew:
-                hi[k] = (r, tr)
-            else:
-                lo[k] = (r, tr)
-            if lo[k] and hi[k]:
-                (r0, y0), (r1, y1) = lo[k], hi[k]
-                nxt = r0 + (slew - y0) * (r1 - r0) / (y1 - y0)
-                # keep clear of the bracket's ends (a secant that stalls on one end)
-                nxt = min(max(nxt, r0 + 0.05 * (r1 - r0)), r1 - 0.05 * (r1 - r0))
-            elif hi[k]:
-                nxt = CAL_MIN_RAMP          # can a step on the input be fast enough?
-            else:
-                nxt = min(r * max(slew / tr, 1.5), 20 * r)
-            ramps[k] = min(nxt, cap)
-        if all(done):
-            return done
-    raise KeddunError(f"{job['subckt']} {job['corner']}: no {DRIVER_CELL} input ramp gives "
-                      f"{pin} a {slew * 1e12:.0f} ps transition")
-
-
-def _sim_raw(job, init, ramps, cl, tstop, points=3000, step=None):
-    """One transient with the sources as given (a driven pin's source is its driver's input)."""
+    """One transient: every input an ideal source at its pin; returns time, output, VDD
+    current and every input source's voltage and current."""
     s = _W["sess"]
     if job.get("op_once"):
         _op_nodeset(job, {p: init.get(p, 0.0) for p in job["inputs"]})
@@ -784,11 +596,11 @@ def job_static(job):
 
 
 # --- latch timing checks: Q's value 5 ns after the GATE edge decides pass/fail
-def _latch_run(job, d_ramps, g_ramps, d0, g0, tend):
+def _latch_run(job, d_ramps, g_ramps, d0, g0, tend, step):
     """Q/VDD at tend, and Q/VDD's extremes over the run."""
     vdd = CORNERS[job["corner"]].vdd
     o = _sim(job, {"D": d0 * vdd, "GATE": g0 * vdd}, {"D": d_ramps, "GATE": g_ramps}, job["cl"],
-             tend, points=CHECK_POINTS)
+             tend, step=step)
     q = o["q"] / vdd
     return float(np.interp(tend - 1e-12, o["time"], q)), float(q.min()), float(q.max())
 
@@ -826,18 +638,45 @@ SETTLE = 1.5e-9  # Q must sit at the right rail this long after the last input e
 CHECK_POINTS = 200  # per pass/fail run: PWL breakpoints resolve the race, 1500 gave the same values
 
 
-def edge_outcome(job, new, ds, gs, off) -> str:
+def _check_step(rd, rg, off) -> float:
+    """The time step of a latch pass/fail run: 1/CHECK_POINTS of the open bench (D and one
+    closing GATE edge, edge_outcome) at that D ramp, GATE ramp and D offset, at least 10 ps.
+    A pulse bench takes the same step as the open bench of its edges, not one from its own
+    longer span: at a coarser step a marginal write at the setup edge came out 'x' in the
+    pulse bench and 'new' in the open one (hrld_x1 typ, 155 ps, 15 vs 10 ps)."""
+    tg = max(0.3e-9 + rd / 2 - off, 0.3e-9) + rg / 2
+    return max(10e-12, (max(tg + rg / 2, tg + off + rd / 2) + SETTLE) / CHECK_POINTS)
+
+
+PRE_CLOSE = 0.1e-9   # a pulse bench closes the latch (fast GATE fall) this early, then
+PRE_SETTLE = 0.3e-9  # leaves it this long before the first edge under test
+
+
+def edge_outcome(job, new, ds, gs, off, width=None) -> str:
     """D goes to `new` with 20-80 % slew ds, its 50 % point `off` after the 50 % point of the
     closing GATE edge (slew gs), from a latch primed at D = !new: Q ends at "new", keeps
     "old" without ever crossing VDD/2, or neither ("x": a glitch, or not settled SETTLE
-    after the last edge)."""
+    after the last edge).
+    width None: the latch is open from the start (the DC point at GATE = 1) and only closes;
+    the hold bench. width (s, 50 %-50 %): the latch is closed first and then opened by one
+    GATE pulse of that width, both edges of slew gs; the setup bench, so that the Liberty
+    setup is the lead a write needs when GATE is open for no longer than its own
+    min_pulse_width (a D edge late in a short pulse needs more lead than in a long one)."""
     vdd = CORNERS[job["corner"]].vdd
     rd, rg = ds / 0.6, gs / 0.6
-    tg = max(0.3e-9 + rd / 2 - off, 0.3e-9) + rg / 2
+    if width is None:
+        tg = max(0.3e-9 + rd / 2 - off, 0.3e-9) + rg / 2
+        g_ramps = [(tg - rg / 2, -vdd, rg)]
+    else:
+        fast = SIDE_SLEW / 0.6
+        ready = PRE_CLOSE + fast + PRE_SETTLE
+        # the close where neither the opening edge nor D's edge starts before `ready`
+        tg = ready + max(width + rg / 2, rd / 2 - off)
+        g_ramps = [(PRE_CLOSE, -vdd, fast), (tg - width - rg / 2, vdd, rg), (tg - rg / 2, -vdd, rg)]
     td = tg + off - rd / 2
     tend = max(tg + rg / 2, td + rd) + SETTLE
-    q, lo, hi = _latch_run(job, [(td, (1 if new else -1) * vdd, rd)],
-                           [(tg - rg / 2, -vdd, rg)], 1 - new, 1, tend)
+    q, lo, hi = _latch_run(job, [(td, (1 if new else -1) * vdd, rd)], g_ramps, 1 - new, 1, tend,
+                           _check_step(rd, rg, off))
     if abs(q - new) < 0.1:
         return "new"
     # kept: only if Q never crossed VDD/2 on the way (a glitch through the logic threshold
@@ -847,8 +686,18 @@ def edge_outcome(job, new, ds, gs, off) -> str:
 
 
 def job_constraint(job):
-    """setup and hold of one D edge direction ('edge_r'/'edge_f') to the closing GATE edge,
-    or the GATE min pulse width ('mpw'); s.
+    """One timing-check search job; values in s. Latch kinds, in the order characterize()
+    chains them per cell and corner (LATCH_STAGES):
+    - 'edge_r'/'edge_f' (stage "open"): setup and hold of one D edge direction to the
+      closing GATE edge of a latch open from the start. The hold is final; the setup
+      ('setup_open_*') only places D for the next stage.
+    - 'mpw' (needs both open setups): the GATE min pulse width per GATE slew, the widest
+      over every D slew of a pulse that writes 1 and then 0 with D's edge arriving at that
+      open setup (mpw_writes).
+    - 'edge_r'/'edge_f' with job["width"] (needs the mpw): the final setup, searched with
+      the latch opened by one GATE pulse of exactly its min pulse width, from the open
+      setup as the guess. So the Liberty's own setup and mpw together make a write: the mpw
+      writes with D at the open setup, and the setup is captured within that pulse.
 
     A D edge at offset `off` from the closing GATE edge (50 % points) either is captured (Q
     ends at the new value), or is cleanly not (Q keeps the old one and never crosses VDD/2),
@@ -857,8 +706,7 @@ def job_constraint(job):
     Every run is kept, so the hold search starts from the runs the setup search made and
     only adds runs where the window between the two (glitch or late Q) is wider than the
     tolerance.
-    The DC operating point at t=0 (GATE=1, D=old) primes the latch, so a bench is only the
-    edges under test plus SETTLE.
+    The DC operating point at t=0 (GATE=1, D=old) primes the latch.
     """
     job = {**job, "op_once": True}      # every run starts from one DC state (_op_nodeset)
     _drop_deck()                        # ...loaded anew: no state left from the last job
@@ -867,13 +715,15 @@ def job_constraint(job):
     vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], CHECK_TOL
     if kind == "mpw":
-        return {"mpw": _mpw(job, vdd, tol)}
+        return _mpw(job, tol)
     if kind.startswith("ffmpw_"):
         return {kind[2:]: _ff_mpw(job, vdd, kind[6:], tol)}
+    new = 1 if kind.endswith("_r") else 0
+    if "width" in job:
+        return {f"setup_{kind[-1]}": _pulse_setups(job, new, tol)}
     # latch: D to the closing GATE edge; ff: D (ffd_*) or RESET_B release (ffrb_r: recovery
     # = the "setup" edge, removal = the "hold" edge) to the rising CLK edge
     outcome_of = ff_edge_outcome if kind.startswith("ff") else edge_outcome
-    new = 1 if kind.endswith("_r") else 0
     setup, hold, s_mid, w_mid = [], [], [], []
     for ds, gs in job["points"]:
         seen: dict = {}
@@ -902,7 +752,22 @@ def job_constraint(job):
     e = kind[-1]
     if kind == "ffrb_r":
         return {"recovery_r": setup, "removal_r": hold}
-    return {f"setup_{e}": setup, f"hold_{e}": hold}
+    if kind.startswith("ff"):
+        return {f"setup_{e}": setup, f"hold_{e}": hold}
+    return {f"setup_open_{e}": setup, f"hold_{e}": hold}
+
+
+def _pulse_setups(job, new, tol):
+    """The final latch setups (job_constraint): per point, the smallest D lead captured
+    within one GATE pulse of job["width"][i] (the mpw at that point's GATE slew), searched
+    from job["guess"][i] (the open setup, within a few ps of the answer)."""
+    out = []
+    for i, (ds, gs) in enumerate(job["points"]):
+        w = job["width"][i]
+        lo, hi = _search(lambda x, ds=ds, gs=gs, w=w: edge_outcome(job, new, ds, gs, -x, w) == "new",
+                         job["guess"][i], tol, tol)
+        out.append(hi)
+    return out
 
 
 # --- flip-flop benches (pins FF_D, FF_CLK, FF_RB): every run starts from the DC point with
@@ -957,15 +822,14 @@ def _ff_mpw(job, vdd, which, tol):
     then D = 0; rb: Q = 1 is reset with CLK low, then again with CLK high)."""
     out, mids = [], []
     fast = SIDE_SLEW / 0.6
-    ds = _d_settle(job)
     for _ps, ps in job["points"]:
         r = ps / 0.6
 
         def ok(x, r=r):
             x = max(x, 0.0)
-            t1 = FF_READY + ds
+            t1 = FF_READY
             t1_end = t1 + x + r + SETTLE
-            t2 = t1_end + 1e-9 + ds
+            t2 = t1_end + 1e-9
             tend = t2 + x + r + SETTLE
             init = {FF_D: 0, FF_CLK: 0, FF_RB: 0}
             rb = [(FF_T0, 1, fast)]
@@ -1003,45 +867,55 @@ def _ff_mpw(job, vdd, which, tol):
     return out
 
 
-def _d_settle(job) -> float:
-    """Extra time a bench leaves after a fast D edge before the edge under test: D's own
-    20-80 % time (x2 for the tails) when inv_1 drives it (the ring slows D; an ideal 50 ps
-    ramp is settled within the benches' fixed gaps)."""
-    if "D" not in (job.get("driven") or ()):
-        return 0.0
-    up, dn = (_calibrated(job, "D", SIDE_SLEW, r)[2] for r in (True, False))
-    return 2 * max(up, dn)
-
-
-def mpw_writes(job, gs, x) -> bool:
-    """Closed latch holding !D, a GATE high pulse of width x (50 %-50 %, GATE slew gs) must
-    write D, for D = 1 and then D = 0 in the same run (Q read after each pulse)."""
+def mpw_writes(job, gs, x, lead) -> bool:
+    """A closed latch holding !D must be written by one GATE high pulse of width x (50 %-50 %,
+    both edges of slew gs): D = 1 and then D = 0 in the same run (Q read SETTLE after each
+    pulse). lead = (D slew, setup of D rising, setup of D falling): each D edge has its 50 %
+    point that long before its pulse's closing 50 % point, so the pulse is measured with D
+    arriving at setup (a D edge inside a short pulse needs more of it than a settled one).
+    Starts from the DC point at GATE = 1, D = 0 (Q = 0) and closes the latch first."""
     vdd = CORNERS[job["corner"]].vdd
-    fast, rg, ds = SIDE_SLEW / 0.6, gs / 0.6, _d_settle(job)
-    # DC point at GATE=1, D=0 primes Q=0; close, D=1, pulse; D=0, pulse
-    t1 = 1.0e-9 + ds
-    t1_end = t1 + max(x, 0) + rg + SETTLE
-    t2 = t1_end + 0.3e-9 + ds
-    tend = t2 + max(x, 0) + rg + SETTLE
-    g_r = [(0.2e-9, -vdd, fast), (t1, vdd, rg), (t1 + x, -vdd, rg),
-           (t2, vdd, rg), (t2 + x, -vdd, rg)]
-    d_r = [(0.5e-9, vdd, fast), (t1_end, -vdd, fast)]
-    o = _sim(job, {"D": 0.0, "GATE": vdd}, {"D": d_r, "GATE": g_r}, job["cl"], tend,
-             points=CHECK_POINTS)
-    q1 = float(np.interp(t1_end - 1e-12, o["time"], o["q"])) / vdd
-    q2 = float(np.interp(tend - 1e-12, o["time"], o["q"])) / vdd
+    ds, s_r, s_f = lead
+    fast, rg, rd, xw = SIDE_SLEW / 0.6, gs / 0.6, ds / 0.6, max(x, 0.0)
+    g_r, d_r, reads = [(PRE_CLOSE, -vdd, fast)], [], []
+    ready = PRE_CLOSE + fast + PRE_SETTLE
+    for dv, s in ((vdd, s_r), (-vdd, s_f)):
+        tc = ready + max(xw + rg / 2, s + rd / 2)        # this pulse's closing 50 % point
+        g_r += [(tc - xw - rg / 2, vdd, rg), (tc - rg / 2, -vdd, rg)]
+        d_r.append((tc - s - rd / 2, dv, rd))
+        reads.append(max(tc + rg / 2, tc - s + rd / 2) + SETTLE)
+        ready = reads[-1] + 0.1e-9
+    o = _sim(job, {"D": 0.0, "GATE": vdd}, {"D": d_r, "GATE": g_r}, job["cl"], reads[-1] + 1e-12,
+             step=min(_check_step(rd, rg, -s) for s in (s_r, s_f)))
+    q1, q2 = (float(np.interp(r - 1e-12, o["time"], o["q"])) / vdd for r in reads)
     return q1 > 0.9 and q2 < 0.1
 
 
-def _mpw(job, vdd, tol):
-    """GATE min pulse width per GATE slew (mpw_writes)."""
-    out, mids = [], []
-    for _ds, gs in job["points"]:
-        c, step = _predict(job["points"], mids, _ds, gs, "width")
-        lo, hi = _search(lambda x, gs=gs: mpw_writes(job, gs, x), max(c, 0.0), step, tol)
-        out.append(hi)
-        mids.append(0.5 * (lo + hi))
-    return out
+def _mpw(job, tol):
+    """GATE min pulse width per GATE slew (job["gates"]): the widest over the D slews of the
+    narrowest pulse that writes with D at the open setups job["lead"] (mpw_writes). Searched
+    along each GATE slew's row of D slews, where it hardly moves."""
+    pts, lead = job["points"], job["lead"]
+    d_slews = sorted({d for d, _ in pts})
+    by_pt: dict = {}
+    col0: list = []          # middles of the first D slew's brackets, per GATE slew so far
+    for gi, gs in enumerate(job["gates"]):
+        prev = None
+        for ds in d_slews:
+            i = pts.index((ds, gs))
+            if prev is not None:
+                c, step = prev, 2 * tol
+            else:
+                c, step = _predict([(d_slews[0], g) for g in job["gates"]], col0, d_slews[0], gs,
+                                   "width")
+            lo, hi = _search(lambda x, gs=gs, ld=(ds, lead["r"][i], lead["f"][i]):
+                             mpw_writes(job, gs, x, ld), max(c, 0.0), step, tol)
+            by_pt[i] = hi
+            prev = 0.5 * (lo + hi)
+            if ds == d_slews[0]:
+                col0.append(prev)
+    mpw = [max(by_pt[pts.index((d, g))] for d in d_slews) for g in job["gates"]]
+    return {"mpw": mpw, "mpw_by_point": [by_pt[i] for i in range(len(pts))]}
 
 
 # Where a search starts when the grid gives less than a corner (from the committed tables of
@@ -1087,7 +961,8 @@ def _predict(points, done, ds, gs, kind):
 
 
 def job_edges(job):
-    """edge_outcome at each (new, ds, gs, off) of job["tries"] (the setup re-check)."""
+    """edge_outcome at each (new, ds, gs, off[, GATE pulse width]) of job["tries"] (the
+    setup re-check)."""
     _ensure_deck(job)
     _check_tol(job)
     f = ff_edge_outcome if job.get("kind", "").startswith("ff") else edge_outcome
@@ -1095,14 +970,15 @@ def job_edges(job):
 
 
 def job_mpw_at(job):
-    """mpw_writes at each (GATE slew, width) of job["tries"] (the min pulse width re-check)."""
+    """mpw_writes at each (GATE slew, width, D lead) of job["tries"] (the min pulse width
+    re-check)."""
     _ensure_deck(job)
     _check_tol(job)
-    return [mpw_writes(job, gs, x) for gs, x in job["tries"]]
+    return [mpw_writes(job, gs, x, ld) for gs, x, ld in job["tries"]]
 
 
-_JOBS = {"mpw_at": job_mpw_at, "arc": job_arc, "static": job_static, "constraint": job_constraint, "edges": job_edges,
-         "calibrate": job_calibrate}
+_JOBS = {"mpw_at": job_mpw_at, "arc": job_arc, "static": job_static, "constraint": job_constraint,
+         "edges": job_edges}
 
 
 def _run_job(job):
@@ -1111,18 +987,12 @@ def _run_job(job):
     return res, time.process_time() - t0
 
 
-# ---------------------------------------------------------------- driver
-# the state of the other pins while D's driver is calibrated: the cell closed (a latch's GATE
-# low, a flip-flop's master closed), so D is the pin's own passive load. Open, the ring fights
-# the driver (hrld_x1 at slow holds D from ever crossing 80 % within the window); the benches
-# then show that fight at D as it is, from a driver that is what the index says on the pin.
-CAL_STATE = {"latch": {"D": {"GATE": 0}}, "ff": {FF_D: {FF_CLK: 1, FF_RB: 1}}}
-
-
-def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path,
-         driver=None) -> list[dict]:
-    """Every job of one corner. driver: the inv_1 netlist that drives the inputs of the
-    sequential cells' timing-check benches (None: ideal sources, as before issue 17)."""
+# ---------------------------------------------------------------- planning
+def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path) -> list[dict]:
+    """Every job of one corner that needs no other job's result (a latch's later timing-check
+    stages are chained on by follow_up). Every input is an ideal ramp at its pin (the
+    Liberty convention): every data, clock and reset pin of our sequential cells is a plain
+    gate input (tests/test_cells.py), so no driver fight is hidden by it."""
     jobs = []
     for c in cells:
         if c.kind == "phys":
@@ -1130,92 +1000,97 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path,
         # absolute: the workers run ngspice sessions that change directory
         base = {"corner": corner, "subckt": c.name, "netlist": str(Path(netlists[c.name]).resolve()),
                 "inputs": c.inputs, "output": c.output, "cell": c.name}
-        checks = dict(base)
-        if driver and c.kind in CAL_STATE:
-            checks.update(driver=str(Path(driver).resolve()), driven=list(CAL_STATE[c.kind]),
-                          cal_state=CAL_STATE[c.kind])
-            slews = sorted({SIDE_SLEW, *[x * 1e-9 for x in grid["cslew"]]})
-            jobs.append({**checks, "type": "calibrate", "cal_slews": slews,
-                         "cl": grid["load"][0] * 1e-12})
         jobs.append({**base, "type": "static", "phases": c.leak, "cl": grid["load"][0] * 1e-12})
         for ai, a in enumerate(c.arcs):
             for si, sl in enumerate(grid["slew"]):
                 jobs.append({**base, "type": "arc", "arc": ai, "si": si, "slew": sl * 1e-9,
                              "loads": [x * 1e-12 for x in grid["load"]], "phases": a.phases,
                              "later": a.later, "related": a.related})
+        cs = grid["cslew"]
+        pts = [(d * 1e-9, g * 1e-9) for d in cs for g in cs]
         if c.kind == "latch":
-            cs = grid["cslew"]
-            pts = [(d * 1e-9, g * 1e-9) for d in cs for g in cs]
+            if grid["mpw"] != cs:
+                raise KeddunError("the mpw index must be the setup table's GATE index: each "
+                                  "pulse width is measured with D at the setup of its GATE slew")
             for kind in ("edge_r", "edge_f"):
-                jobs.append({**checks, "type": "constraint", "kind": kind, "points": pts,
+                jobs.append({**base, "type": "constraint", "kind": kind, "points": pts,
+                             "gates": [g * 1e-9 for g in grid["mpw"]],
                              "cl": grid["load"][0] * 1e-12})
-            jobs.append({**checks, "type": "constraint", "kind": "mpw", "cl": grid["load"][0] * 1e-12,
-                         "points": [(0.05e-9, g * 1e-9) for g in grid["mpw"]]})
         if c.kind == "ff":
-            cs = grid["cslew"]
-            pts = [(d * 1e-9, g * 1e-9) for d in cs for g in cs]
             for kind in ("ffd_r", "ffd_f", "ffrb_r"):
-                jobs.append({**checks, "type": "constraint", "kind": kind, "points": pts,
+                jobs.append({**base, "type": "constraint", "kind": kind, "points": pts,
                              "cl": grid["load"][0] * 1e-12})
             for kind in ("ffmpw_hi", "ffmpw_lo", "ffmpw_rb"):
-                jobs.append({**checks, "type": "constraint", "kind": kind,
+                jobs.append({**base, "type": "constraint", "kind": kind,
                              "cl": grid["load"][0] * 1e-12,
                              "points": [(0.05e-9, g * 1e-9) for g in grid["mpw"]]})
     return jobs
 
 
-def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=None, log=None,
-                 driver=None):
-    """Run every job; returns {corner: {cell: results}} and per-cell CPU seconds."""
+FOLLOW_UPS = 3     # per latch and corner: the mpw, then the final setup of each D edge
+
+
+def follow_up(job, r) -> list[dict]:
+    """The latch timing-check jobs that `job`'s result makes possible (job_constraint's
+    stages); r: the cell's constraint results so far at that corner."""
+    if job["type"] != "constraint" or job["kind"] not in ("edge_r", "edge_f", "mpw"):
+        return []
+    base = {k: v for k, v in job.items() if k not in ("kind", "lead", "width", "guess")}
+    if job["kind"] == "mpw":
+        w = [r["mpw"][job["gates"].index(gs)] for _, gs in job["points"]]
+        return [{**base, "kind": k, "width": w, "guess": r[f"setup_open_{k[-1]}"]}
+                for k in ("edge_r", "edge_f")]
+    if "width" not in job and "setup_open_r" in r and "setup_open_f" in r:
+        return [{**base, "kind": "mpw", "lead": {"r": r["setup_open_r"], "f": r["setup_open_f"]}}]
+    return []
+
+
+def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=None, log=None):
+    """Run every job; returns {corner: {cell: results}} and per-cell CPU seconds. Each job's
+    result depends on its own inputs only (a timing-check job loads its bench anew), so the
+    tables do not depend on the number of workers or the order jobs finish in."""
     log = log or (lambda s: print(s, file=sys.stderr))
-    all_jobs = []
+    ready: deque = deque()
     for corner in corners:
-        all_jobs += plan(cells, corner, grid, netlists, root, driver)
+        ready += plan(cells, corner, grid, netlists, root)
+    # long jobs first so the pool does not end on one straggler
+    ready = deque(sorted(ready, key=lambda j: j["type"] != "constraint"))
+    total = len(ready) + FOLLOW_UPS * sum(c.kind == "latch" for c in cells) * len(corners)
     results: dict = {co: {} for co in corners}
     cpu: dict = {}
-    ctx = get_context("spawn")
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx, initializer=_worker_init,
+    n = 0
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=get_context("spawn"), initializer=_worker_init,
                              initargs=(str(build), pdk_root)) as ex:
-        # the drivers' calibrations first: every timing-check job of a cell and corner uses one
-        cal = {}
-        cal_jobs = [j for j in all_jobs if j["type"] == "calibrate"]
-        cal_futs = [(j, ex.submit(_run_job, j)) for j in cal_jobs]
-        for j, f in cal_futs:
-            try:
-                res, dt = f.result()
-            except Exception:       # fail now, not after every queued calibration
-                for _, g in cal_futs:
-                    g.cancel()
-                raise
-            cal[(j["cell"], j["corner"])] = res
-            cpu[j["cell"]] = cpu.get(j["cell"], 0.0) + dt
-            results[j["corner"]].setdefault(j["cell"], {"arcs": {}, "constraints": {}})["cal"] = res
-            log(f"{j['cell']} {j['corner']} calibrate {DRIVER_CELL} drivers {dt:.1f} s cpu")
-        all_jobs = [{**j, "cal": cal[(j["cell"], j["corner"])]} if j.get("driven") else j
-                    for j in all_jobs if j["type"] != "calibrate"]
-        # long jobs first so the pool does not end on one straggler
-        order = sorted(range(len(all_jobs)), key=lambda i: all_jobs[i]["type"] != "constraint")
-        futs = [(all_jobs[i], ex.submit(_run_job, all_jobs[i])) for i in order]
-        for n, (j, f) in enumerate(futs, 1):
-            try:
-                res, dt = f.result()
-            except Exception as e:
-                for _, g in futs:    # fail now, not after every queued job
-                    g.cancel()
-                if isinstance(e, KeddunError):
-                    raise
-                # a worker crash names the job it was on
-                raise KeddunError(f"{j['cell']} {j['corner']} {j['type']}: {e}") from None
-            cpu[j["cell"]] = cpu.get(j["cell"], 0.0) + dt
-            r = results[j["corner"]].setdefault(j["cell"], {"arcs": {}, "constraints": {}})
-            if j["type"] == "static":
-                r["static"] = res
-            elif j["type"] == "arc":
-                r["arcs"].setdefault(j["arc"], {})[j["si"]] = res
-            else:
-                r["constraints"].update(res)
-            log(f"({n}/{len(futs)}) {j['cell']} {j['corner']} {j['type']} "
-                f"{j.get('kind', j.get('si', ''))} {dt:.1f} s cpu")
+        pending: dict = {}
+        while ready or pending:
+            # a short queue in the pool, so a follow-up (queued at the front) starts next
+            while ready and len(pending) < 2 * jobs:
+                j = ready.popleft()
+                pending[ex.submit(_run_job, j)] = j
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for f in done:
+                j = pending.pop(f)
+                try:
+                    res, dt = f.result()
+                except Exception as e:
+                    for g in pending:    # fail now, not after every queued job
+                        g.cancel()
+                    if isinstance(e, KeddunError):
+                        raise
+                    # a worker crash names the job it was on
+                    raise KeddunError(f"{j['cell']} {j['corner']} {j['type']}: {e}") from None
+                n += 1
+                cpu[j["cell"]] = cpu.get(j["cell"], 0.0) + dt
+                r = results[j["corner"]].setdefault(j["cell"], {"arcs": {}, "constraints": {}})
+                if j["type"] == "static":
+                    r["static"] = res
+                elif j["type"] == "arc":
+                    r["arcs"].setdefault(j["arc"], {})[j["si"]] = res
+                else:
+                    r["constraints"].update(res)
+                    ready.extendleft(reversed(follow_up(j, r["constraints"])))
+                log(f"({n}/{total}) {j['cell']} {j['corner']} {j['type']} "
+                    f"{j.get('kind', j.get('si', ''))}{' pulse' if 'width' in j else ''} {dt:.1f} s cpu")
     return results, cpu
 
 
@@ -1259,10 +1134,6 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--compare", metavar="DIR",
                    help="after writing, compare each Liberty with the one of the same name in DIR "
                         "(e.g. the committed lib/): exit 1 on a difference beyond the stated noise")
-    p.add_argument("--ideal-inputs", action="store_true",
-                   help="drive the sequential cells' timing-check benches from ideal sources "
-                        "instead of through inv_1 (what the Liberty did before issue 17; "
-                        "for comparisons only)")
     p.add_argument("--rewrite", action="store_true",
                    help="only rewrite Liberty from build/lib/results.pkl of the last run")
 
@@ -1291,16 +1162,13 @@ def run(args) -> int:
     if args.rewrite:
         # writer-only rerun on the last simulation results (same cells, corners, grid)
         with open(saved, "rb") as f:
-            res, cpu, grid, netlists, driver = pickle.load(f)
+            res, cpu, grid, netlists = pickle.load(f)
     else:
-        seq = any(c.kind in CAL_STATE for c in cells)
-        driver = None if args.ideal_inputs or not seq else \
-            netlist_for(root, table[DRIVER_CELL], over, args.extracted, args.build)
         res, cpu = characterize(cells, args.corner, grid, netlists, root, Path(args.build),
-                                args.jobs, args.pdk_root, driver=driver)
+                                args.jobs, args.pdk_root)
         saved.parent.mkdir(parents=True, exist_ok=True)
         with open(saved, "wb") as f:
-            pickle.dump((res, cpu, grid, netlists, driver), f)
+            pickle.dump((res, cpu, grid, netlists), f)
     wall = time.time() - t0
     # one max_capacitance per pin for every corner, from the corner that limits it most (slow)
     # when this run has it (liberty.LIMIT_RULE)
@@ -1308,7 +1176,7 @@ def run(args) -> int:
     max_loads = {c.name: liberty.cell_max_load(c, res[ref].get(c.name), grid) for c in cells}
     for corner in args.corner:
         text = liberty.write_library(LIB_NAME[corner], CORNERS[corner], cells, res[corner], grid,
-                                     netlists, root, PREFIX, max_loads, ref, driver)
+                                     netlists, root, PREFIX, max_loads, ref)
         out = Path(args.out) / f"{LIB_NAME[corner]}.lib"
         kit.atomic_write(out, text)
         print(f"wrote {out}", file=sys.stderr)
@@ -1380,9 +1248,6 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
     tabs = liberty.timing_tables(liberty.read(lib_path))
     nets = header_netlists(text)
     table = cell_table(extra=nets)
-    drv = re.search(rf"D driven by {DRIVER_CELL} = (\S+)", text.split("*/", 1)[0])
-    if drv:
-        drv = Path(drv.group(1)) if Path(drv.group(1)).is_absolute() else root / drv.group(1)
     jobs_, picks = [], []
     for name, arcs in tabs.items():
         sub = name.removeprefix(PREFIX)
@@ -1404,39 +1269,47 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
         if c.kind in ("latch", "ff"):
             # setup of D rising/falling at the first grid point: a D edge that leads the
             # closing GATE edge (a flip-flop: the rising CLK edge) by the table's setup is
-            # captured, SETUP_MARGIN less is not
+            # captured, SETUP_MARGIN less is not; a latch's within one GATE pulse of its
+            # own min pulse width at that GATE slew (the bench the table claims)
             st = next(a[3] for a in arcs if a[2] in ("setup_falling", "setup_rising"))
-            tries = []
+            w0 = None
+            if c.kind == "latch":
+                mp = next(a[3] for a in arcs if a[2] == "min_pulse_width")
+                w0 = float(np.ravel(mp["rise_constraint"][2])[0]) * 1e-9
+            tries, leads = [], {}
             for key, new in (("rise_constraint", 1), ("fall_constraint", 0)):
                 i1, i2, v = st[key]
                 su = float(v[0][0]) * 1e-9
+                leads[new] = [float(row[0]) * 1e-9 for row in v]    # every D slew, first GATE slew
                 tries += [(new, i1[0] * 1e-9, i2[0] * 1e-9, -su),
                           (new, i1[0] * 1e-9, i2[0] * 1e-9, -su + SETUP_MARGIN)]
+            if w0 is not None:
+                tries = [(*tr, w0) for tr in tries]
             jobs_.append({**jobs_[-1], "type": "edges", "tries": tries, "cl": float(i2_load(t)),
                           "kind": "ffd" if c.kind == "ff" else ""})
-            if drv:     # the bench the table was measured with (the driver calibrated anew)
-                jobs_[-1].update(driver=str(drv), driven=list(CAL_STATE[c.kind]),
-                                 cal_state=CAL_STATE[c.kind])
             picks.append((name, "setup", st, None, None))
         if c.kind == "latch":
-            # the first min pulse width: a GATE pulse that long writes, SETUP_MARGIN less does
-            # not (from inv_1 when the table was measured so: an ideal-source table fails here)
-            mp = next(a[3] for a in arcs if a[2] == "min_pulse_width")
-            i1, _, v = mp["rise_constraint"]
-            w0, gs = float(np.ravel(v)[0]) * 1e-9, float(i1[0]) * 1e-9
+            # the first min pulse width: a GATE pulse that long writes with D at the table's
+            # setup for every D slew; SETUP_MARGIN shorter fails for at least one of them
+            i1 = mp["rise_constraint"][0]
+            gs = float(i1[0]) * 1e-9
+            d_sl = [float(x) * 1e-9 for x in st["rise_constraint"][0]]
+            lds = [(d, leads[1][k], leads[0][k]) for k, d in enumerate(d_sl)]
             jobs_.append({**jobs_[-1], "type": "mpw_at",
-                          "tries": [(gs, w0), (gs, w0 - SETUP_MARGIN)]})
+                          "tries": [(gs, w0, ld) for ld in lds] +
+                                   [(gs, w0 - SETUP_MARGIN, ld) for ld in lds]})
             picks.append((name, "mpw", mp, None, None))
     bad = []
     with ProcessPoolExecutor(max_workers=jobs, mp_context=get_context("spawn"),
                              initializer=_worker_init, initargs=(str(build), pdk_root)) as ex:
         for (name, rel, t, si, li), (res, _) in zip(picks, ex.map(_run_job, jobs_)):
             if rel == "mpw":
-                if not res[0] or res[1]:
+                at, short = res[:len(res) // 2], res[len(res) // 2:]
+                if not all(at) or all(short):
                     bad.append(f"{name} GATE min_pulse_width[0] {w_ns(t):.4g} ns: a pulse that "
-                               f"long {'writes' if res[0] else 'does not write'}, "
-                               f"{SETUP_MARGIN * 1e12:.0f} ps shorter "
-                               f"{'writes' if res[1] else 'does not'}")
+                               f"long {'writes' if all(at) else 'does not write'} with D at "
+                               f"setup, {SETUP_MARGIN * 1e12:.0f} ps shorter "
+                               f"{'writes' if all(short) else 'does not'}")
                 continue
             if rel == "setup":
                 for k, key in enumerate(("rise_constraint", "fall_constraint")):

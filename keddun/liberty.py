@@ -153,7 +153,7 @@ def _templates(w: _W, g: dict) -> dict:
 
 
 def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_loads=None,
-                  limits_from="", driver=None) -> str:
+                  limits_from="") -> str:
     """Liberty text of one corner. max_loads: {cell: max_capacitance pF} (cell_max_load of
     the corner named limits_from); a cell missing from it gets the largest load index."""
     from .characterize import cell_width, CHECK_TOL, ROW_H, STEPS_PER_PHASE, STEPS_PER_RAMP
@@ -183,19 +183,15 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
                    " after each state is set, VDD and input sources.")
     rule = LIMIT_RULE.format(ref=limits_from or corner.name)
     w.lines += [" " + ln for ln in textwrap.wrap(rule + ".", 96)]
-    from .characterize import DRIVER_CELL
-    if driver:
-        w.lines += [" " + ln for ln in textwrap.wrap(
-            "Timing checks of the latches and flip-flops (setup/hold, recovery/removal, min pulse"
-            f" width): D is driven by {DRIVER_CELL} (the netlist below), its input ramp calibrated"
-            " with the cell closed so that D's 20-80 % transition at the pin is the table index;"
-            " where inv_1 cannot be that fast on the pin its fastest edge is used, and its input"
-            " ramp is never slower than the index's own (each cell's comment gives the"
-            " transitions reached where they are not the index); clock and reset pins are ideal"
-            " ramps.", 96)]
-        w.lines.append(f"   D driven by {DRIVER_CELL} = {_rel(driver, root)}")
-    else:
-        w.lines.append(" Timing checks (latches, flip-flops): every input an ideal ramp.")
+    w.lines += [" " + ln for ln in textwrap.wrap(
+        "Timing checks (latches): every pin an ideal ramp whose 20-80 % time is the table"
+        " index (each data, clock and reset pin of these cells is a plain gate input, so no"
+        " driver fight is hidden). Hold: the latch open from the start, GATE closing, D"
+        " moving after it. min_pulse_width: the narrowest GATE pulse that writes 1 and then 0"
+        " with D's edge arriving at the setup of a latch that is open from the start, the"
+        " widest over every D slew of the index. Setup: the D lead to the closing GATE edge"
+        " that is captured within one GATE pulse of exactly that min_pulse_width (from a"
+        " closed latch): a write that meets both checks writes.", 96)]
     w.lines.append(" Netlists used:")
     for c in cells:
         if c.name in netlists:
@@ -247,36 +243,12 @@ def _rel(p, root) -> Path:
         return p
 
 
-def _cal_comment(r, g) -> str | None:
-    """D's 20-80 % transitions (ns, rise/fall) reached from the driver per constraint index,
-    when one of them is not the index (inv_1 cannot drive the pin that fast)."""
-    cal = (r or {}).get("cal")
-    if not cal:
-        return None
-    parts, off = [], False
-    for x in g["cslew"]:
-        hit = [v for (p, fs), v in cal.items() if fs == round(x * 1e6)]
-        if not hit:
-            continue
-        (_, _, tr_r), (_, _, tr_f) = hit[0]
-        off |= max(abs(tr_r * NS - x), abs(tr_f * NS - x)) > 0.05 * x
-        parts.append(f"{x:g}: {tr_r * NS:.3g}/{tr_f * NS:.3g}")
-    if not off:
-        return None
-    return ("D transition at the pin from the driver, index: rise/fall ns (slower than the index:"
-            " inv_1's fastest edge on this pin; faster: inv_1 from an input as slow as the"
-            " index): " + ", ".join(parts))
-
-
 def _cell(w, c, r, g, t, prefix, area, measured, max_cap):
     w.open("cell", prefix + c.name)
     if not measured:
         w.comment("area estimated from the device count: no build/cells LEF yet")
     if c.note:
         w.comment(c.note)
-    note = _cal_comment(r, g)
-    if note:
-        w.comment(note)
     w.attr("area", _f(area))
     # one footprint per function so x1/x2 swap in place (kit: "inv" for every inv_N)
     fp = {"TAP": "tap", "FILL1": "fill", "FILL2": "fill", "FILL4": "fill"}.get(

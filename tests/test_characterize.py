@@ -209,30 +209,29 @@ def test_resimulation_catches_wrong_setup(tmp_path, key, dt):
     assert len(msgs) == 1 and msgs[0].startswith(f"hrld_x1 D setup {key}")
 
 
-def test_liberty_says_how_inputs_were_driven():
+def test_liberty_says_how_timing_checks_were_measured():
+    # issue 21: ideal ramps of the index slew at the pins, and setup measured within a GATE
+    # pulse of the cell's own min_pulse_width (which is measured with D at setup)
     for co in C.CORNERS:
-        head = LIBS[co].read_text().split("*/")[0]
-        assert f"D driven by {C.DRIVER_CELL} = build/cells/inv_1/inv_1.pex.spice" in head
+        head = " ".join(LIBS[co].read_text().split("*/")[0].split())
+        assert "every pin an ideal ramp whose 20-80 % time is the table index" in head
+        assert "within one GATE pulse of exactly that min_pulse_width" in head
+        assert "driven by" not in head
 
 
-# hrld_x1's first GATE min pulse width at typ as the Liberty had it before issue 17, from an
-# ideal source on D (lib/ at main 3cfd196): D driven by inv_1, a pulse this short must fail
-IDEAL_SOURCE_MPW = 0.212
-
-
-def test_resimulation_catches_an_ideal_source_mpw(tmp_path):
-    # damage (issue 17): hrld_x1's mpw as an ideal source on D measures it; the re-check
-    # drives D through inv_1, as the table claims, and the latch does not write
+def test_resimulation_catches_a_short_mpw(tmp_path):
+    # damage: hrld_x1's first min pulse width 20 % short (as a pulse measured with D settled
+    # long before, not arriving at setup, comes out): with D at its setup it does not write
     text = LIBS["typ"].read_text()
     i = text.index("min_pulse_width", text.index("cell (hrld_x1)"))
     k = text.index('"', text.index("values", i))
     e = text.index(",", k)
-    assert float(text[k + 1:e]) > IDEAL_SOURCE_MPW + 0.1
+    w = float(text[k + 1:e])
     bad = tmp_path / "bad.lib"
-    bad.write_text(text[:k + 1] + f"{IDEAL_SOURCE_MPW:g}" + text[e:])
+    bad.write_text(text[:k + 1] + f"{0.8 * w:.6g}" + text[e:])
     msgs = C.recheck(bad, "typ", ROOT, tmp_path / "build", jobs=2, cells={"hrld_x1"})
-    assert len(msgs) == 1 and msgs[0].startswith("hrld_x1 GATE min_pulse_width[0] 0.212 ns: "
-                                                 "a pulse that long does not write")
+    assert len(msgs) == 1 and msgs[0].startswith(f"hrld_x1 GATE min_pulse_width[0] {0.8 * w:.4g} ns: "
+                                                 "a pulse that long does not write"), msgs
 
 
 def _run(tmp_path, *extra):

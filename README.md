@@ -183,9 +183,15 @@ seeds).
 
 Liberty: 7x7 delay/transition/power on the kit's index values, pin caps, leakage per state; for
 the latches setup and hold of D to the closing GATE edge on the kit's 4x4 constraint grid and
-GATE min pulse width at its 4 slews, each searched to 6 ps, with D driven by our inv_1 whose
-input ramp is calibrated so that D's transition at the pin is the index (or inv_1's fastest
-edge where the index is faster); GATE is an ideal ramp. max_transition on every input is the
+GATE min pulse width at its 4 slews, each searched to 6 ps. Every pin of a bench is an ideal
+ramp whose 20-80 % time is the table's index, so each entry is measured at the slew it is filed
+under (the Liberty convention; honest here because every D, GATE, CLK and RESET_B of our
+sequential cells is a plain gate input, which `tests/test_cells.py` checks; the drivers' fight
+with a real net is `keddun writecheck`'s). The three latch checks are measured so that a write
+meeting both Liberty checks writes (issue 21): hold with the latch open from the start and GATE
+closing; min_pulse_width as the narrowest GATE pulse that writes 1 and then 0 with D's edge
+arriving at that open-latch setup, the widest over the 4 D slews; setup as the D lead captured
+within one GATE pulse of exactly that min_pulse_width. max_transition on every input is the
 largest slew index (2.5074 ns); max_capacitance on every output is the largest load at which
 every transition stays within it at the slow corner (rule stated in each file's header). Hold
 is glitch-free: the smallest lag of a D change that leaves Q on its old value without crossing
