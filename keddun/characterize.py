@@ -193,10 +193,7 @@ def cell_table(extra=()) -> dict[str, Cell]:
         c[f"cgce2_{x}"] = _cell(f"cgce2_{x}", arcs=[_ce_arc("A", "B", en), _ce_arc("B", "A", en)],
                                 leak=_CE_LEAK(en), dont_use=True,
                                 note="clock-gated C-element, arcs with CLK=0 NCK=1 only")
-        c[f"maj3_{x}"] = _cell(f"maj3_{x}",
-                               arcs=[_unate("A", "positive_unate", {"B": 1, "C": 0}),
-                                     _unate("B", "positive_unate", {"A": 1, "C": 0}),
-                                     _unate("C", "positive_unate", {"A": 1, "B": 0})],
+        c[f"maj3_{x}"] = _cell(f"maj3_{x}", arcs=_comb_arcs(catalog.family_of(f"maj3_{x}")),
                                leak=_gray(["A", "B", "C"]))
         # Liberty has no "holds" for a combinational cell: the filter is a buffer whose
         # output floats (three_state) outside its enable, which is what STA needs of it
@@ -223,21 +220,29 @@ def cell_table(extra=()) -> dict[str, Cell]:
             # the issue 15 gates, inv_4, buf_4, clkbuf_4: arcs from the catalog function,
             # leakage over every input state
             fam = catalog.family_of(n)
-            c[n] = _cell(n, arcs=[_comb_arc(fam, p) for p in fam.inputs], leak=_gray(list(fam.inputs)))
+            c[n] = _cell(n, arcs=_comb_arcs(fam), leak=_gray(list(fam.inputs)))
     for n in catalog.PHYSICAL:
         c[n] = _cell(n)
     return c
 
 
-def _comb_arc(fam, pin) -> Arc:
-    """pin -> output, measured with the other inputs at the first sensitising assignment
-    (one where the output follows the pin, if there is one). A non-unate pin (xor2, mux2 S)
-    gets one arc measured there, marked non_unate so STA applies it to either input edge."""
-    sides = catalog.sensitising(fam, pin)
-    side, sense = next((s for s in sides if s[1] == "positive_unate"), sides[0])
-    arc = _unate(pin, sense, side)
-    arc.sense = catalog.unateness(fam, pin)
-    return arc
+def _comb_arcs(fam) -> list[Arc]:
+    """Every input -> output arc of a combinational family: one per sensitising assignment of
+    the other inputs (catalog.sensitising), each with that state's own sense. One state
+    measured alone stood for all of them before issue 21, and the state it picked was not the
+    slow one (mux2_1 S with A0=1 A1=0 1.3x slower than its table, aoi21_1 B1 1.29x, xor2_1
+    held the slow state, optimistic for min delay). A pin with one sensitising state keeps
+    one arc without `when`; with more, each arc carries its state as `when` (the kit's
+    sg13g2_mux2_1 S) and the Liberty writer adds the default arc holding the slowest."""
+    arcs = []
+    for pin in fam.inputs:
+        sides = catalog.sensitising(fam, pin)
+        for side, sense in sides:
+            arc = _unate(pin, sense, side)
+            if len(sides) > 1:
+                arc.when = liberty.when_expr(side, list(fam.inputs))
+            arcs.append(arc)
+    return arcs
 
 
 # ---------------------------------------------------------------- kit grid
@@ -1373,11 +1378,12 @@ def i2_load(t) -> float:
 
 def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells=None,
             tol: float = 0.10, pdk_root=None) -> list[str]:
-    """Re-simulate one arc per cell (its first timing group, middle slew and load) and
+    """Re-simulate one arc per cell (its first timing group measured as one bench: not a
+    default beside when arcs, which holds the max over them; middle slew and load) and
     return a message for every cell_rise/cell_fall that is off by more than tol; for a
     latch also its setup (D rising and falling, first grid point) from both sides."""
     text = Path(lib_path).read_text()
-    tabs = liberty.timing_tables(liberty.read(lib_path))
+    tabs = liberty.timing_tables(liberty.read(lib_path), with_when=True)
     nets = header_netlists(text)
     table = cell_table(extra=nets)
     drv = re.search(rf"D driven by {DRIVER_CELL} = (\S+)", text.split("*/", 1)[0])
@@ -1389,8 +1395,7 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
         if sub not in table or not arcs or (cells and sub not in cells):
             continue
         c = table[sub]
-        out, rel, _tt, t = arcs[0]
-        ai = next(i for i, a in enumerate(c.arcs) if a.related == rel)
+        ai, (out, rel, _tt, t, _wh) = _bench_arc(c, arcs)
         i1, i2, _ = t["cell_rise"]
         si, li = len(i1) // 2, len(i2) // 2
         net = Path(nets.get(sub, root / "cells" / c.file))
@@ -1453,6 +1458,20 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
                     bad.append(f"{name} {rel}->{key}[{si}][{li}]: table {want:.4g} ns, "
                                f"simulated {got:.4g} ns")
     return bad
+
+
+def _bench_arc(c: Cell, arcs: list) -> tuple[int, tuple]:
+    """(index into c.arcs, timing_tables entry with when) of the first timing group that one
+    Arc of the cell measured alone: same related pin and when (a default beside when arcs
+    has none). A Liberty written before the when arcs (one arc per pin) may match none: then
+    its first group, with the state that writer measured for it (the pin's first
+    positive_unate state, else its first: xnor2 A with B=1)."""
+    for e in arcs:
+        ai = next((i for i, a in enumerate(c.arcs) if (a.related, a.when) == (e[1], e[4])), None)
+        if ai is not None:
+            return ai, e
+    mine = [i for i, a in enumerate(c.arcs) if a.related == arcs[0][1]]
+    return next((i for i in mine if c.arcs[i].sense == "positive_unate"), mine[0]), arcs[0]
 
 
 def main(argv=None) -> int:

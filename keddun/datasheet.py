@@ -77,8 +77,14 @@ def timing_lines(cell: str, libs: dict) -> list[str]:
     from .liberty import timing_tables
     out = []
     for corner, lib in libs.items():
-        arcs = timing_tables(lib).get(PREFIX + cell, [])
-        for pin, rel, kind, tabs in arcs:
+        arcs = timing_tables(lib, with_when=True).get(PREFIX + cell, [])
+        for pin, rel, kind, tabs, wh in arcs:
+            # a pin with when arcs (one per side-input state) also has a default holding
+            # the slowest: the type column says which row is which
+            if wh:
+                kind = f"{kind} when {wh}"
+            elif any(a[1] == rel and a[2] == kind and a[4] for a in arcs):
+                kind = f"{kind} (default: slowest state)"
             vals = []
             for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                       "rise_constraint", "fall_constraint"):

@@ -345,27 +345,93 @@ def _output_pin(w, c, r, g, t, max_cap):
         w.attr("three_state", c.three_state, True)
     w.attr("min_capacitance", _f(g["load"][0]))
     w.attr("max_capacitance", _f(max_cap))
-    for ai, a in enumerate(c.arcs):
-        ar = r["arcs"][ai]
-        # the output edges this arc measures (a flip-flop's clear: only the falling one)
-        marks = [m for m in "rf" if m in ar[min(ar)][0]]
-        w.open("timing")
-        w.attr("related_pin", a.related, True)
-        if a.ttype == "rising_edge":
-            w.attr("sdf_edges", "start_edge")
-        w.attr("timing_sense", a.sense)
-        w.attr("timing_type", a.ttype)
-        for key, mark, k in (("cell_rise", "r", 0), ("rise_transition", "r", 1),
-                             ("cell_fall", "f", 0), ("fall_transition", "f", 1)):
-            if mark in marks:
-                w.table(key, t["delay"], g["slew"], g["load"], _grid_vals(ar, mark, k, NS))
-        w.close()
-        w.open("internal_power")
-        w.attr("related_pin", a.related, True)
-        for key, mark in (("rise_power", "r"), ("fall_power", "f")):
-            if mark in marks:
-                w.table(key, t["power"], g["slew"], g["load"], _grid_vals(ar, mark, 2, PJ))
-        w.close()
+    for idx in _by_related(c.arcs):
+        arcs = [c.arcs[ai] for ai in idx]
+        tabs = [_arc_tables(r["arcs"][ai]) for ai in idx]
+        if len(idx) == 1 and not arcs[0].when:
+            _timing_group(w, t, g, arcs[0], tabs[0], arcs[0].sense)
+            _power_group(w, t, g, arcs[0].related, tabs[0])
+            continue
+        # one arc per sensitising state (`when`), then the default the kit writes beside
+        # them: STA without the side pins' state (max delay, and max transition for the slew
+        # it propagates) reads the default, so it holds the slowest state at every entry;
+        # min-delay analysis also sees the when arcs, the fastest state among them
+        senses = {a.sense for a in arcs}
+        default = _slowest(tabs)
+        for a, tb in zip(arcs, tabs):
+            _timing_group(w, t, g, a, tb, a.sense, a.when)
+        _timing_group(w, t, g, arcs[0], default,
+                      senses.pop() if len(senses) == 1 else "non_unate", note=DEFAULT_NOTE)
+        for a, tb in zip(arcs, tabs):
+            _power_group(w, t, g, a.related, tb, a.when)
+        _power_group(w, t, g, arcs[0].related, default, note=DEFAULT_NOTE)
+    w.close()
+
+
+DEFAULT_NOTE = "default (no when): each entry the largest over the when groups of this pin above"
+_DELAY_KEYS = (("cell_rise", "r", 0), ("rise_transition", "r", 1),
+               ("cell_fall", "f", 0), ("fall_transition", "f", 1))
+_POWER_KEYS = (("rise_power", "r"), ("fall_power", "f"))
+
+
+def _slowest(tabs: list[dict]) -> dict:
+    """the default arc's tables beside a pin's when arcs: every entry (delay, transition,
+    energy) the largest over the states, so the default bounds each of them."""
+    return {k: np.max([tb[k] for tb in tabs], axis=0) for k in tabs[0]}
+
+
+def _by_related(arcs) -> list[list[int]]:
+    """arc indices grouped by related pin and timing type, in the order they first appear."""
+    groups: dict = {}
+    for ai, a in enumerate(arcs):
+        groups.setdefault((a.related, a.ttype), []).append(ai)
+    return list(groups.values())
+
+
+def _arc_tables(ar) -> dict:
+    """{Liberty table: [slew][load] values} of one measured arc, for the output edges it
+    measures (a flip-flop's clear: only the falling one); ns and pJ."""
+    marks = [m for m in "rf" if m in ar[min(ar)][0]]
+    out = {key: _grid_vals(ar, mark, k, NS) for key, mark, k in _DELAY_KEYS if mark in marks}
+    out.update({key: _grid_vals(ar, mark, 2, PJ) for key, mark in _POWER_KEYS if mark in marks})
+    return out
+
+
+def sdf_cond(when: str) -> str:
+    """the kit's sdf_cond for a when_expr conjunction: "A0&!A1" -> "A0 == 1'b1 && A1 == 1'b0"."""
+    return " && ".join(f"{p.lstrip('!')} == 1'b{0 if p.startswith('!') else 1}"
+                       for p in when.split("&"))
+
+
+def _timing_group(w, t, g, a, tabs, sense, when="", note=""):
+    w.open("timing")
+    if note:
+        w.comment(note)
+    w.attr("related_pin", a.related, True)
+    if when:
+        w.attr("sdf_cond", sdf_cond(when), True)
+    if a.ttype == "rising_edge":
+        w.attr("sdf_edges", "start_edge")
+    w.attr("timing_sense", sense)
+    w.attr("timing_type", a.ttype)
+    if when:
+        w.attr("when", when, True)
+    for key, _m, _k in _DELAY_KEYS:
+        if key in tabs:
+            w.table(key, t["delay"], g["slew"], g["load"], tabs[key])
+    w.close()
+
+
+def _power_group(w, t, g, related, tabs, when="", note=""):
+    w.open("internal_power")
+    if note:
+        w.comment(note)
+    w.attr("related_pin", related, True)
+    if when:
+        w.attr("when", when, True)
+    for key, _m in _POWER_KEYS:
+        if key in tabs:
+            w.table(key, t["power"], g["slew"], g["load"], tabs[key])
     w.close()
 
 
@@ -461,21 +527,34 @@ def _arr(attr_vals):
     return np.array([[float(x) for x in str(s).strip('"').split(",")] for s in attr_vals])
 
 
-def timing_tables(lib) -> dict:
-    """{cell: [(output pin, related pin, timing_type, {table: (idx1, idx2, values)})]}"""
+def _unquote(v) -> str:
+    return "" if v is None else str(v).strip('"')
+
+
+def _group_tables(tg) -> dict:
+    """{table: (idx1, idx2, values)} of one timing or internal_power group (an index that
+    only its template gives, as in the kit's files: None)."""
+    tabs = {}
+    for tab in tg.groups:
+        i1, i2 = (np.ravel(tab.get_array(k)) if tab.get_attributes(k) else None
+                  for k in ("index_1", "index_2"))
+        tabs[tab.group_name] = (i1, i2, tab.get_array("values"))
+    return tabs
+
+
+def timing_tables(lib, with_when: bool = False) -> dict:
+    """{cell: [(output pin, related pin, timing_type, {table: (idx1, idx2, values)})]}; with
+    with_when each entry has a 5th element, its `when` ("" for an arc without one: a pin's
+    only arc, or the default beside its when arcs). A pin with when arcs has several entries
+    of one related pin and timing type; the 4-tuples keep the callers that predate them."""
     out = {}
     for cell in lib.get_groups("cell"):
         arcs = []
         for pin in cell.get_groups("pin"):
             for tg in pin.get_groups("timing"):
-                tabs = {}
-                for tab in tg.groups:
-                    i1 = tab.get_array("index_1")
-                    i2 = tab.get_array("index_2") if tab.get_attributes("index_2") else None
-                    tabs[tab.group_name] = (np.ravel(i1), None if i2 is None else np.ravel(i2),
-                                            tab.get_array("values"))
-                arcs.append((str(pin.args[0]), str(tg["related_pin"]).strip('"'),
-                             str(tg["timing_type"]), tabs))
+                arc = (str(pin.args[0]), _unquote(tg["related_pin"]), str(tg["timing_type"]),
+                       _group_tables(tg))
+                arcs.append(arc + (_unquote(tg["when"]),) if with_when else arc)
         out[str(cell.args[0])] = arcs
     return out
 
@@ -550,7 +629,8 @@ def compare(committed: str, fresh: str, rtol: float, atol: float, atol_by_table=
 
 
 def _context(lines: list[str], k: int) -> str:
-    """'cell (x) pin (y) <group>' around line k of a skeleton, for a readable message."""
+    """'cell (x) pin (y) related_pin z when w <group>' around line k of a skeleton, for a
+    readable message (a pin's when arcs share one related pin: the when tells them apart)."""
     names = {}
     for ln in lines[:k + 1]:
         m = re.match(r"\s*(cell|pin|timing|internal_power|leakage_power)\s*\(([^)]*)\)", ln)
@@ -558,6 +638,11 @@ def _context(lines: list[str], k: int) -> str:
             names[m.group(1)] = m.group(2)
             if m.group(1) == "cell":
                 names = {"cell": m.group(2)}
+            for key in ("related_pin", "when"):     # a new group: not the last one's
+                names.pop(key, None)
+        m = re.match(r'\s*(related_pin|when)\s*:\s*"([^"]*)"', ln)
+        if m:
+            names[m.group(1)] = m.group(2)
     tab = next((m.group(1) for ln in reversed(lines[:k + 1])
                 if (m := re.match(r"\s*(\w+)\s*\(", ln))
                 and m.group(1) not in _DATA_LINES), "")
@@ -598,4 +683,136 @@ def limit_problems(path, ref_path) -> list[str]:
             # amplifies that (rfc_x1 on a 2-point grid: 0.08 %)
             if v is None or abs(float(v) - want) > 1e-3 * want + 1e-6:
                 bad.append(f"{where} max_capacitance {v}, want {want:.6g}")
+    return bad
+
+
+# ---------------------------------------------------------------- when arcs (issue 21)
+def _when_state(expr: str) -> dict | None:
+    """{pin: 0/1} of a conjunction of literals ("A0&!A1", the kit's "(A0 * !A1)"), else None."""
+    out = {}
+    for lit in re.split(r"[&*]", expr.replace("(", "").replace(")", "")):
+        lit = lit.strip()
+        m = re.fullmatch(r"(!?)(\w+)", lit)
+        if not m:
+            return None
+        out[m.group(2)] = 0 if m.group(1) else 1
+    return out
+
+
+def _default_problems(where, groups, keys, sense=False) -> list[str]:
+    """groups: [(when, group)] of one related pin (timing or internal_power). When any has a
+    `when`: exactly one default, every table of it the entry-wise max over the when groups
+    (the 6 printed digits of a max are the max of the printed digits: compared exactly), and
+    (timing) its timing_sense the when arcs' common one, else non_unate."""
+    whens = [(wh, tg) for wh, tg in groups if wh]
+    if not whens:
+        return []
+    bad = []
+    names = [wh for wh, _ in whens]
+    if len(set(names)) != len(names):
+        bad.append(f"{where}: a when written twice ({', '.join(names)})")
+    defaults = [tg for wh, tg in groups if not wh]
+    if len(defaults) != 1:
+        return bad + [f"{where}: {len(defaults)} default groups (no when) beside the when groups, want 1"]
+    d = _group_tables(defaults[0])
+    tabs = [_group_tables(tg) for _, tg in whens]
+    for key in keys:
+        if any(key not in tb for tb in tabs) or key not in d:
+            if any(key in tb for tb in tabs) or key in d:
+                bad.append(f"{where} {key}: not in every when group and the default")
+            continue
+        vals = [np.asarray(tb[key][2], dtype=float) for tb in tabs]
+        if len({v.shape for v in vals}) != 1:
+            bad.append(f"{where} {key}: the when groups' tables differ in shape")
+            continue
+        want = np.max(vals, axis=0)
+        got = np.asarray(d[key][2], dtype=float)
+        if got.shape != want.shape or np.any(got != want):
+            k = np.unravel_index(np.argmax(np.abs(got - want)), want.shape) \
+                if got.shape == want.shape else ()
+            bad.append(f"{where} {key}: default is not the largest over the when arcs"
+                       + (f" (at {list(map(int, k))}: {got[k]:g}, max {want[k]:g})" if k else ""))
+    if sense:
+        senses = {str(tg["timing_sense"]) for _, tg in whens}
+        want_s = senses.pop() if len(senses) == 1 else "non_unate"
+        if str(defaults[0]["timing_sense"]) != want_s:
+            bad.append(f"{where}: default timing_sense {defaults[0]['timing_sense']}, want {want_s}")
+    return bad
+
+
+def _state_problems(name, pin, timing) -> list[str]:
+    """A combinational catalog cell: per input pin the when arcs are exactly its sensitising
+    states, each with the state's own sense and sdf_cond; a one-state pin one arc, no when."""
+    from . import catalog
+    try:
+        fam = catalog.family_of(name)
+    except KeddunError:
+        return []
+    if fam.kind != "comb" or fam.output != pin:
+        return []
+    bad = []
+    for rel in fam.inputs:
+        states = catalog.sensitising(fam, rel)
+        arcs = [(wh, tg) for r, wh, tg in timing if r == rel]
+        whens = [(wh, tg) for wh, tg in arcs if wh]
+        where = f"{name} {rel}->{pin}"
+        if len(states) == 1:
+            if len(arcs) != 1 or whens:
+                bad.append(f"{where}: one sensitising state, want one arc without when, "
+                           f"got {len(arcs)} ({len(whens)} with when)")
+            continue
+        want = {tuple(sorted(s.items())): sense for s, sense in states}
+        got = {}
+        for wh, tg in whens:
+            st = _when_state(wh)
+            key = tuple(sorted(st.items())) if st is not None else wh
+            got[key] = str(tg["timing_sense"])
+            cond = _unquote(tg["sdf_cond"])
+            if st is None or set(st) != set(fam.inputs) - {rel}:
+                bad.append(f"{where}: when \"{wh}\" is not a state of the other inputs")
+            elif cond and cond != " && ".join(f"{p} == 1'b{v}" for p, v in _when_state(wh).items()):
+                bad.append(f"{where} when \"{wh}\": sdf_cond \"{cond}\" is another state")
+        for k in sorted(set(want) - set(got), key=str):
+            bad.append(f"{where}: no when arc for the sensitising state {dict(k)}")
+        for k in sorted(set(got) - set(want), key=str):
+            bad.append(f"{where}: when arc {k} is not a sensitising state")
+        bad += [f"{where} {dict(k)}: timing_sense {got[k]}, want {want[k]}"
+                for k in want if k in got and got[k] != want[k]]
+    return bad
+
+
+def when_problems(path) -> list[str]:
+    """The when-arc rule of issue 21, read back from a Liberty file: for every output pin and
+    related pin with `when` groups, one default timing group and one default internal_power
+    group holding the entry-wise max over the when groups (delay, transition, energy), the
+    default's timing_sense the common one or non_unate; for every combinational cell of the
+    catalog, one when arc per sensitising state of each multi-state pin with the state's own
+    sense (and a one-state pin one arc without when). One message per problem."""
+    bad = []
+    for cell in read(path).get_groups("cell"):
+        name = str(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            pn = str(pin.args[0])
+            timing = [(_unquote(tg["related_pin"]), _unquote(tg["when"]), tg)
+                      for tg in pin.get_groups("timing")]
+            power = [(_unquote(tg["related_pin"]), _unquote(tg["when"]), tg)
+                     for tg in pin.get_groups("internal_power")]
+            for rel in dict.fromkeys(r for r, _, _ in timing):
+                for tt in dict.fromkeys(str(tg["timing_type"]) for r, _, tg in timing if r == rel):
+                    bad += _default_problems(
+                        f"{name} {rel}->{pn} {tt}",
+                        [(wh, tg) for r, wh, tg in timing
+                         if r == rel and str(tg["timing_type"]) == tt],
+                        [k for k, _m, _k in _DELAY_KEYS], sense=True)
+            for rel in dict.fromkeys(r for r, _, _ in power):
+                bad += _default_problems(f"{name} {rel}->{pn} internal_power",
+                                         [(wh, tg) for r, wh, tg in power if r == rel],
+                                         [k for k, _m in _POWER_KEYS])
+            # the energy of a state sits beside its delay: the same when groups in both
+            for rel in dict.fromkeys(r for r, _, _ in timing + power):
+                tw, pw = ({wh for r, wh, _ in grp if r == rel and wh} for grp in (timing, power))
+                if tw != pw:
+                    bad.append(f"{name} {rel}->{pn}: internal_power whens {sorted(pw)}, "
+                               f"timing whens {sorted(tw)}")
+            bad += _state_problems(name, pn, timing)
     return bad

@@ -192,6 +192,23 @@ is glitch-free: the smallest lag of a D change that leaves Q on its old value wi
 VDD/2. Arcs use ngspice trtol=1 and a time step of the larger of 1/40 of a phase's settling
 window and 1/300 of the input ramp (within 2-3 % of runs with 10x finer steps).
 
+When arcs (issue 21): an input that moves the output under more than one state of the other
+inputs (every mux2 pin, aoi21/oai21 B1, aoi22, xor2, xnor2, maj3) has one timing and one
+internal_power group per such state, with `when` (and `sdf_cond`) and that state's own
+timing_sense, and beside them a default group without `when` whose every entry is the largest
+over the states (delay, transition and energy; timing_sense the common one, else non_unate), as
+the kit's sg13g2_mux2_1 has them for S. STA that does not know the side inputs (max delay, and
+the slew it passes on) reads the default, the slowest state; min-delay analysis also sees the
+when arcs, so hold is timed against the fastest state (OpenSTA on mux2_1: max delay from the
+default, min from the fastest when arc). max_capacitance covers every state's transitions. A
+pin with one such state keeps one arc; ce2, cgce2 and setf keep their arcs (the edge or the
+enable fixes the side state). Before, each pin had one arc measured at the first sensitising
+state, which for mux2_1 S was the fast one: at typ on the schematic netlist, 96.6 ps input and
+23.4 fF, S->Y is 249.8 / 258.9 ps (rise/fall) in the default (A0=1 A1=0) against 184.9 /
+193.4 ps in the fastest state (A0=0 A1=1), 1.35x / 1.34x. `liberty.when_problems` checks a
+file against this rule. Cost: 81 -> 106 measured arcs per corner (+25, each a full 7x7); the
+eight cells concerned took 49.6 -> 99.7 CPU-s at typ on their schematic netlists.
+
 ## Results (measured, see `report/`)
 
 - Layout: all 48 cells clean in the kit's DRC (`--no_density`, extra rules on) and LVS, and an
