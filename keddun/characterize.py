@@ -610,6 +610,11 @@ def _latch_run(job, d_ramps, g_ramps, d0, g0, tend, step):
     return float(np.interp(tend - 1e-12, o["time"], q)), float(q.min()), float(q.max())
 
 
+SEARCH_SPAN = 10e-9   # no timing-check edge or pulse width of these cells is 10 ns: a search
+                      # that goes that far has a bench that never passes (and each run would
+                      # grow with the width tried)
+
+
 def _search(passes, c, step, tol, lo=None, hi=None):
     """the edge of a monotone passes(x) (fails below, passes above) as a bracket (lo, hi) no
     wider than tol: hi, its passing end, is the result. lo / hi given: an x already known
@@ -630,12 +635,14 @@ def _search(passes, c, step, tol, lo=None, hi=None):
             x = lo + step
         elif hi is not None and x >= hi:
             x = hi - step
+        if abs(x) > SEARCH_SPAN:     # a bench that never passes (or never fails)
+            break
         if passes(x):
             hi, x = x, x - step
         else:
             lo, x = x, x + step
         step *= 2
-    raise KeddunError("search found no pass/fail edge near the guess")
+    raise KeddunError(f"search found no pass/fail edge within {SEARCH_SPAN * 1e9:g} ns")
 
 
 SETTLE = 1.5e-9  # Q must sit at the right rail this long after the last input edge (a late
@@ -722,9 +729,11 @@ def job_constraint(job):
     if kind == "mpw":
         return _mpw(job, tol)
     if kind.startswith("ffmpw_"):
-        return {kind[2:]: _ff_mpw(job, vdd, kind[6:], tol)}
+        return _ff_mpw(job, tol)
     new = 1 if kind.endswith("_r") else 0
     if "width" in job:
+        if kind == "ffrb_r":
+            return _pulse_recovery(job, tol)
         return {f"setup_{kind[-1]}": _pulse_setups(job, new, tol)}
     # latch: D to the closing GATE edge; ff: D (ffd_*) or RESET_B release (ffrb_r: recovery
     # = the "setup" edge, removal = the "hold" edge) to the rising CLK edge
@@ -756,20 +765,42 @@ def job_constraint(job):
         w_mid.append(s_mid[-1] + 0.5 * (lo + hi))
     e = kind[-1]
     if kind == "ffrb_r":
-        return {"recovery_r": setup, "removal_r": hold}
-    if kind.startswith("ff"):
-        return {f"setup_{e}": setup, f"hold_{e}": hold}
+        return {"recovery_open_r": setup, "removal_open_r": hold}
     return {f"setup_open_{e}": setup, f"hold_{e}": hold}
 
 
+def _pulse_recovery(job, tol):
+    """A flip-flop's final recovery and removal: both searched with RESET_B's low pulse of
+    its min pulse width job["width"][i] (reset from Q = 1) ending in the release, from the
+    open bench's edges. Removal too: after a pulse that short the reset holds against a
+    clock edge for less time than after a long one (the test flop kept 0 with the release
+    31 ps after the edge from a long reset, and captured the 1 at 40 ps after its mpw
+    pulse), so a removal from the open bench would not match this recovery."""
+    rec, rem = [], []
+    for i, (ps, cs) in enumerate(job["points"]):
+        seen: dict = {}
+        w = job["width"][i]
+
+        def outcome(off, ps=ps, cs=cs, w=w, seen=seen):
+            key = round(off * 1e15)
+            if key not in seen:
+                seen[key] = ff_edge_outcome(job, 1, ps, cs, off, w)
+            return seen[key]
+        rec.append(_search(lambda x: outcome(-x) == "new", job["guess"][i], tol, tol)[1])
+        rem.append(_search(lambda x: outcome(x) == "old", job["guess_hold"][i], tol, tol)[1])
+    return {"recovery_r": rec, "removal_r": rem}
+
+
 def _pulse_setups(job, new, tol):
-    """The final latch setups (job_constraint): per point, the smallest D lead captured
-    within one GATE pulse of job["width"][i] (the mpw at that point's GATE slew), searched
-    from job["guess"][i] (the open setup, within a few ps of the answer)."""
+    """The final setups (recovery) of job_constraint: per point, the smallest lead captured
+    within the pulse(s) job["width"][i] (a latch: the GATE mpw at that point's GATE slew; a
+    flip-flop: its CLK low and high mpw, or its RESET_B mpw), searched from job["guess"][i]
+    (the open bench's edge, within a few ps of the answer)."""
+    outcome_of = ff_edge_outcome if job["kind"].startswith("ff") else edge_outcome
     out = []
     for i, (ds, gs) in enumerate(job["points"]):
         w = job["width"][i]
-        lo, hi = _search(lambda x, ds=ds, gs=gs, w=w: edge_outcome(job, new, ds, gs, -x, w) == "new",
+        lo, hi = _search(lambda x, ds=ds, gs=gs, w=w: outcome_of(job, new, ds, gs, -x, w) == "new",
                          job["guess"][i], tol, tol)
         out.append(hi)
     return out
@@ -782,94 +813,176 @@ FF_CK = 0.4e-9       # priming CLK edge (rising), when Q = 1 is needed; falls 1 
 FF_READY = 2.4e-9    # the edges under test start no earlier than this
 
 
-def _ff_run(job, init, ramps, tend, t_from):
-    """Q/VDD at tend and Q/VDD's extremes from t_from on."""
+def _ff_wave(job, init, ramps, tend, step=None):
+    """time and Q/VDD of one flip-flop run."""
     vdd = CORNERS[job["corner"]].vdd
     o = _sim(job, {p: v * vdd for p, v in init.items()},
              {p: [(s, dv * vdd, d) for s, dv, d in r] for p, r in ramps.items()}, job["cl"], tend,
-             points=CHECK_POINTS)
-    q = o[job["output"].lower()] / vdd
-    m = o["time"] >= t_from
-    return float(np.interp(tend - 1e-12, o["time"], q)), float(q[m].min()), float(q[m].max())
+             points=CHECK_POINTS, step=step)
+    return o["time"], o[job["output"].lower()] / vdd
 
 
-def ff_edge_outcome(job, new, ps, cs, off) -> str:
+def _ff_run(job, init, ramps, tend, t_from, step=None):
+    """Q/VDD at tend and Q/VDD's extremes from t_from on."""
+    t, q = _ff_wave(job, init, ramps, tend, step)
+    m = t >= t_from
+    return float(np.interp(tend - 1e-12, t, q)), float(q[m].min()), float(q[m].max())
+
+
+def _ff_open_step(rp, rc, off) -> float:
+    """A flip-flop pulse bench's time step: that of the open bench of the same edges (see
+    _check_step; the open bench's own step is tstop / CHECK_POINTS)."""
+    tc = max(FF_READY + rp / 2 - off, FF_READY) + rc / 2
+    return max(10e-12, (max(tc + rc / 2, tc + off + rp / 2) + SETTLE) / CHECK_POINTS)
+
+
+def ff_edge_outcome(job, new, ps, cs, off, pulse=None) -> str:
     """The constrained edge (job kind ffd_*: D to `new`; ffrb_r: RESET_B released with D = 1)
     with 20-80 % slew ps, its 50 % point `off` after the 50 % point of the rising CLK edge
     (slew cs). Q ends at the value the edge brings ("new": D's new value, or 1 clocked in
-    after the release), keeps the old one without crossing VDD/2 ("old"), or neither ("x")."""
+    after the release), keeps the old one without crossing VDD/2 ("old"), or neither ("x").
+    pulse None: the open bench (D: the master open from long before; RESET_B: low from the
+    DC point). pulse given, the final setup and recovery benches: D's capture within a CLK
+    low pulse of `pulse` (the master open for the CLK low min pulse width, CLK high after
+    the edge as long as the run lasts: a high pulse of its min width after the edge plateaus
+    at mid-rail at the slow slews and passes a D that the open bench's hold rejects);
+    RESET_B's release ending a low pulse of `pulse` (its min pulse width) that first resets
+    a Q = 1, which must be seen at 0 before the clock brings the 1 back."""
     fast = SIDE_SLEW / 0.6
     rp, rc = ps / 0.6, cs / 0.6
     t0 = FF_READY
-    tc = max(t0 + rp / 2 - off, t0) + rc / 2          # CLK 50 %
+    w_lo = 0.0
+    if pulse is not None:
+        w_lo = pulse
+    # CLK 50 %: the constrained edge (RESET_B: its whole low pulse) and CLK's low pulse
+    # start no earlier than t0
+    rb_pulse = w_lo if job["kind"] == "ffrb_r" else 0.0
+    ck_pulse = w_lo + rc / 2 if pulse is not None and job["kind"] != "ffrb_r" else 0.0
+    tc = t0 + max(rp / 2 - off + rb_pulse, ck_pulse, 0.0) + rc / 2
     tp = tc + off - rp / 2                            # constrained edge starts
     tend = max(tc + rc / 2, tp + rp) + SETTLE
     ck = [(tc - rc / 2, 1, rc)]
+    prime = [(FF_CK, 1, fast), (FF_CK + 1e-9, -1, fast)]      # clocks a 1 in, master open
     if job["kind"] == "ffrb_r":
         init = {FF_D: 1, FF_CLK: 0, FF_RB: 0}
-        ramps = {FF_RB: [(tp, 1, rp)], FF_CLK: ck}
+        if pulse is None:
+            ramps = {FF_RB: [(tp, 1, rp)], FF_CLK: ck}
+        else:
+            ramps = {FF_RB: [(FF_T0, 1, fast), (tp - w_lo, -1, rp), (tp, 1, rp)],
+                     FF_CLK: prime + ck}
         q_new = 1
     else:
         init = {FF_D: 1 - new, FF_CLK: 0, FF_RB: 0}
-        ramps = {FF_RB: [(FF_T0, 1, fast)], FF_D: [(tp, 1 if new else -1, rp)],
-                 FF_CLK: ([(FF_CK, 1, fast), (FF_CK + 1e-9, -1, fast)] if new == 0 else []) + ck}
+        if pulse is None:
+            clk = ([(FF_CK, 1, fast), (FF_CK + 1e-9, -1, fast)] if new == 0 else []) + ck
+        else:   # CLK high (Q = old clocked in), low for w_lo (the master open), the edge
+            clk = [(FF_CK, 1, fast), (tc - w_lo - rc / 2, -1, rc), *ck]
+        ramps = {FF_RB: [(FF_T0, 1, fast)], FF_D: [(tp, 1 if new else -1, rp)], FF_CLK: clk}
         q_new = new
-    q, lo, hi = _ff_run(job, init, ramps, tend, t0)
+    step = None if pulse is None else _ff_open_step(rp, rc, off)
+    if job["kind"] == "ffrb_r" and pulse is not None:
+        # the pulse must first take Q = 1 to 0; from then on Q ends at 1 ("new": recovered)
+        # or stays at 0 without crossing VDD/2 ("old": the edge came before the release)
+        t, q = _ff_wave(job, init, ramps, tend, step)
+        down = np.nonzero((t >= t0) & (q < 0.1))[0]
+        if not len(down):
+            return "x"
+        q_end = float(np.interp(tend - 1e-12, t, q))
+        if abs(q_end - 1) < 0.1:
+            return "new"
+        return "old" if q_end < 0.1 and q[down[0]:].max() <= 0.5 else "x"
+    q, lo, hi = _ff_run(job, init, ramps, tend, t0, step)
     if abs(q - q_new) < 0.1:
         return "new"
     glitch = hi > 0.5 if q_new else lo < 0.5
     return "old" if abs(q - (1 - q_new)) < 0.1 and not glitch else "x"
 
 
-def _ff_mpw(job, vdd, which, tol):
-    """Min pulse width (50 %-50 %) of CLK high ('hi'), CLK low ('lo') or RESET_B low ('rb'),
-    per slew of the pulsed pin: two pulses in one run must each write (hi/lo: Q takes D = 1,
-    then D = 0; rb: Q = 1 is reset with CLK low, then again with CLK high)."""
-    out, mids = [], []
-    fast = SIDE_SLEW / 0.6
-    for _ps, ps in job["points"]:
-        r = ps / 0.6
+def ff_pulse_writes(job, which, ps, x, lead) -> bool:
+    """Two pulses of width x (50 %-50 %, slew ps) of CLK high ('hi'), CLK low ('lo') or
+    RESET_B low ('rb') must each do their job. lead = (slew of the other edge, its lead on
+    pulse 1's CLK edge, on pulse 2's): hi/lo: D's edge (to 1, then to 0) that long before
+    the rising CLK edge that starts the high pulse / ends the low pulse, so the pulse is
+    measured with D arriving at setup; rb: the release that long before the CLK edge that
+    clocks a 1 back in (the recovery), with CLK low and then high during the pulse."""
+    vdd = CORNERS[job["corner"]].vdd
+    fast, r, xw = SIDE_SLEW / 0.6, ps / 0.6, max(x, 0.0)
+    o_slew, l1, l2 = lead
+    ro = o_slew / 0.6
+    init = {FF_D: 0, FF_CLK: 0, FF_RB: 0}
+    rb, d, ck, reads = [(FF_T0, 1, fast)], [], [], []
+    ready = FF_READY
+    if which == "lo":
+        ck.append((FF_CK, 1, fast))              # Q = 0 clocked in; CLK high
+    if which == "rb":
+        init[FF_D] = 1
+        ck += [(FF_CK, 1, fast), (FF_CK + 1e-9, -1, fast)]    # Q = 1 clocked in, CLK low
+    for k, lead_k in enumerate((l1, l2)):
+        if which in ("hi", "lo"):
+            # the CLK edge at te: after the low pulse ('lo'), or starting the high one ('hi')
+            te = ready + max(lead_k + ro / 2, (xw if which == "lo" else 0.0) + r / 2) + r / 2
+            d.append((te - lead_k - ro / 2, 1 if k == 0 else -1, ro))
+            if which == "lo":
+                ck += [(te - xw - r / 2, -1, r), (te - r / 2, 1, r)]
+                end = te + r / 2
+            else:
+                ck += [(te - r / 2, 1, r), (te + xw - r / 2, -1, r)]
+                end = te + xw + r / 2
+            end = max(end, te - lead_k + ro / 2)
+        else:
+            # pulse k resets Q = 1: released `lead_k` before a CLK edge (pulse 1, CLK low) or
+            # with CLK high (pulse 2, after that edge brought Q back to 1)
+            tr = ready + xw + r + ro
+            rb += [(tr - xw - r / 2, -1, r), (tr - r / 2, 1, r)]
+            if k == 0:
+                te = tr + lead_k
+                ck.append((te - ro / 2, 1, ro))
+                end = max(te, tr) + ro / 2
+            else:
+                end = tr + r / 2
+        reads.append(end + SETTLE)
+        ready = reads[-1] + 0.1e-9
+    o = _sim(job, {p: v * vdd for p, v in init.items()},
+             {FF_D: [(s, dv * vdd, w) for s, dv, w in d],
+              FF_CLK: [(s, dv * vdd, w) for s, dv, w in ck],
+              FF_RB: [(s, dv * vdd, w) for s, dv, w in rb]}, job["cl"], reads[-1] + 1e-12,
+             step=min(_ff_open_step(ro, r, -lk) for lk in (l1, l2)))
+    q = o[job["output"].lower()] / vdd
+    q1, q2 = (float(np.interp(t - 1e-12, o["time"], q)) for t in reads)
+    if which == "rb":
+        # pulse 1 reset Q (seen low before the clock), the clock brought the 1 back, pulse 2
+        # reset it again
+        m = (o["time"] >= rb[1][0]) & (o["time"] <= reads[0] - SETTLE)
+        return float(q[m].min()) < 0.1 and q1 > 0.9 and q2 < 0.1
+    return q1 > 0.9 and q2 < 0.1
 
-        def ok(x, r=r):
-            x = max(x, 0.0)
-            t1 = FF_READY
-            t1_end = t1 + x + r + SETTLE
-            t2 = t1_end + 1e-9
-            tend = t2 + x + r + SETTLE
-            init = {FF_D: 0, FF_CLK: 0, FF_RB: 0}
-            rb = [(FF_T0, 1, fast)]
-            if which == "hi":      # master written while CLK is low; the pulse moves it to Q
-                d = [(0.3e-9, 1, fast), (t1_end, -1, fast)]
-                ck = [(t1, 1, r), (t1 + x, -1, r), (t2, 1, r), (t2 + x, -1, r)]
-                want = (1, 0)
-            elif which == "lo":    # Q = 0 clocked in; D changes while CLK is high
-                d = [(FF_CK + 0.4e-9, 1, fast), (t1_end, -1, fast)]
-                ck = [(FF_CK, 1, fast), (t1, -1, r), (t1 + x, 1, r), (t2, -1, r), (t2 + x, 1, r)]
-                want = (1, 0)
-            else:                  # Q = 1 clocked in, reset with CLK low, clocked, reset high
-                init[FF_D] = 1
-                d = []
-                ck = [(FF_CK, 1, fast), (FF_CK + 1e-9, -1, fast), (t1_end, 1, fast)]
-                rb += [(t1, -1, r), (t1 + x, 1, r), (t2, -1, r), (t2 + x, 1, r)]
-                want = (0, 0)
-            o = _sim(job, {p: v * vdd for p, v in init.items()},
-                     {FF_D: [(s, dv * vdd, w) for s, dv, w in d],
-                      FF_CLK: [(s, dv * vdd, w) for s, dv, w in ck],
-                      FF_RB: [(s, dv * vdd, w) for s, dv, w in rb]}, job["cl"], tend,
-                     points=CHECK_POINTS)
-            q = o[job["output"].lower()] / vdd
-            q1 = float(np.interp(t1_end - 1e-12, o["time"], q))
-            q2 = float(np.interp(tend - 1e-12, o["time"], q))
-            if which == "rb":      # between the pulses the clock edge must bring Q back to 1
-                qm = float(np.interp(t2 - 1e-12, o["time"], q))
-                if qm < 0.9:
-                    return False
-            return abs(q1 - want[0]) < 0.1 and abs(q2 - want[1]) < 0.1
-        c, step = _predict(job["points"], mids, _ps, ps, "width")
-        lo, hi = _search(ok, max(c, 0.0), step, tol)
-        out.append(hi)
-        mids.append(0.5 * (lo + hi))
-    return out
+
+def _ff_mpw(job, tol):
+    """CLK high/low or RESET_B low min pulse width per slew of the pulsed pin: the widest,
+    over the other edge's slews, of the narrowest pulse that works with that edge at its open
+    lead (ff_pulse_writes; lead job["lead"][i] for job["points"][i] = (other slew, pulsed
+    slew))."""
+    which = job["kind"][6:]
+    pts = job["points"]
+    others = sorted({o for o, _ in pts})
+    pulsed = sorted({s for _, s in pts})
+    by_pt: dict = {}
+    col0: list = []
+    for ps in pulsed:
+        prev = None
+        for os_ in others:
+            i = pts.index((os_, ps))
+            if prev is not None:
+                c, step = prev, 2 * tol
+            else:
+                c, step = _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
+            lo, hi = _search(lambda x, ps=ps, ld=(os_, *job["lead"][i]):
+                             ff_pulse_writes(job, which, ps, x, ld), max(c, 0.0), step, tol)
+            by_pt[i] = hi
+            prev = 0.5 * (lo + hi)
+            if os_ == others[0]:
+                col0.append(prev)
+    return {f"mpw_{which}": [max(by_pt[pts.index((o, s))] for o in others) for s in pulsed]}
 
 
 def mpw_writes(job, gs, x, lead) -> bool:
@@ -1013,10 +1126,10 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
                              "later": a.later, "related": a.related})
         cs = grid["cslew"]
         pts = [(d * 1e-9, g * 1e-9) for d in cs for g in cs]
+        if c.kind in ("latch", "ff") and grid["mpw"] != cs:
+            raise KeddunError("the mpw index must be the constraint tables' index: each pulse "
+                              "width is measured with the other edge at its setup/recovery")
         if c.kind == "latch":
-            if grid["mpw"] != cs:
-                raise KeddunError("the mpw index must be the setup table's GATE index: each "
-                                  "pulse width is measured with D at the setup of its GATE slew")
             for kind in ("edge_r", "edge_f"):
                 jobs.append({**base, "type": "constraint", "kind": kind, "points": pts,
                              "gates": [g * 1e-9 for g in grid["mpw"]],
@@ -1024,29 +1137,59 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
         if c.kind == "ff":
             for kind in ("ffd_r", "ffd_f", "ffrb_r"):
                 jobs.append({**base, "type": "constraint", "kind": kind, "points": pts,
+                             "gates": [g * 1e-9 for g in grid["mpw"]],
                              "cl": grid["load"][0] * 1e-12})
-            for kind in ("ffmpw_hi", "ffmpw_lo", "ffmpw_rb"):
-                jobs.append({**base, "type": "constraint", "kind": kind,
-                             "cl": grid["load"][0] * 1e-12,
-                             "points": [(0.05e-9, g * 1e-9) for g in grid["mpw"]]})
     return jobs
 
 
-FOLLOW_UPS = 3     # per latch and corner: the mpw, then the final setup of each D edge
+FOLLOW_UPS = {"latch": 3, "ff": 6}
+# The pulse widths are measured with the other edge at the open bench's edge plus one search
+# step: that edge is the pass end of a 6 ps bracket, and right at it the outcome follows the
+# time grid (rfc_x1 typ, D and GATE at 0.516 ns: D exactly at its open setup was captured in
+# the open bench and not within a 1 ns GATE pulse, so no width wrote); one step earlier it is
+# captured in both. The final setup is then searched within that pulse and lands within a
+# step of the open one.
+LEAD_MARGIN = CHECK_TOL   # per cell and corner: the mpw job(s), then the final setups
 
 
 def follow_up(job, r) -> list[dict]:
-    """The latch timing-check jobs that `job`'s result makes possible (job_constraint's
-    stages); r: the cell's constraint results so far at that corner."""
-    if job["type"] != "constraint" or job["kind"] not in ("edge_r", "edge_f", "mpw"):
+    """The timing-check jobs that `job`'s result makes possible (job_constraint's stages);
+    r: the cell's constraint results so far at that corner. Latch: both open setups -> the
+    GATE mpw -> the final setup of each D edge. Flip-flop: both open setups -> the CLK low
+    and high mpw -> the final setups; the open recovery -> the RESET_B mpw -> the final
+    recovery."""
+    if job["type"] != "constraint":
         return []
-    base = {k: v for k, v in job.items() if k not in ("kind", "lead", "width", "guess")}
-    if job["kind"] == "mpw":
-        w = [r["mpw"][job["gates"].index(gs)] for _, gs in job["points"]]
-        return [{**base, "kind": k, "width": w, "guess": r[f"setup_open_{k[-1]}"]}
+    kind = job["kind"]
+    base = {k: v for k, v in job.items()
+            if k not in ("kind", "lead", "width", "guess", "guess_hold", "points")}
+    pts = job["points"]
+    gates = job["gates"]
+    if "width" in job:
+        return []
+    if kind in ("edge_r", "edge_f") and "setup_open_r" in r and "setup_open_f" in r:
+        return [{**base, "kind": "mpw", "points": pts,
+                 "lead": {e: [x + LEAD_MARGIN for x in r[f"setup_open_{e}"]] for e in "rf"}}]
+    if kind == "mpw":
+        w = [r["mpw"][gates.index(g)] for _, g in pts]
+        return [{**base, "kind": k, "points": pts, "width": w, "guess": r[f"setup_open_{k[-1]}"]}
                 for k in ("edge_r", "edge_f")]
-    if "width" not in job and "setup_open_r" in r and "setup_open_f" in r:
-        return [{**base, "kind": "mpw", "lead": {"r": r["setup_open_r"], "f": r["setup_open_f"]}}]
+    if kind in ("ffd_r", "ffd_f") and "setup_open_r" in r and "setup_open_f" in r:
+        lead = [(a + LEAD_MARGIN, b + LEAD_MARGIN) for a, b in zip(r["setup_open_r"], r["setup_open_f"])]
+        return [{**base, "kind": k, "points": pts, "lead": lead} for k in ("ffmpw_lo", "ffmpw_hi")]
+    if kind == "ffrb_r":
+        # RESET_B slew is the pulsed one: points (CLK slew, RESET_B slew), one release per pulse
+        return [{**base, "kind": "ffmpw_rb", "points": [(c, p) for p, c in pts],
+                 "lead": [(x + LEAD_MARGIN, x + LEAD_MARGIN) for x in r["recovery_open_r"]]}]
+    if kind in ("ffmpw_lo", "ffmpw_hi") and "mpw_lo" in r and "mpw_hi" in r:
+        w = [r["mpw_lo"][gates.index(c)] for _, c in pts]
+        return [{**base, "kind": k, "points": pts, "width": w, "guess": r[f"setup_open_{k[-1]}"]}
+                for k in ("ffd_r", "ffd_f")]
+    if kind == "ffmpw_rb":
+        ffpts = [(p, c) for c, p in pts]
+        w = [r["mpw_rb"][gates.index(p)] for p, _ in ffpts]
+        return [{**base, "kind": "ffrb_r", "points": ffpts, "width": w,
+                 "guess": r["recovery_open_r"], "guess_hold": r["removal_open_r"]}]
     return []
 
 
@@ -1060,7 +1203,7 @@ def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=N
         ready += plan(cells, corner, grid, netlists, root)
     # long jobs first so the pool does not end on one straggler
     ready = deque(sorted(ready, key=lambda j: j["type"] != "constraint"))
-    total = len(ready) + FOLLOW_UPS * sum(c.kind == "latch" for c in cells) * len(corners)
+    total = len(ready) + sum(FOLLOW_UPS.get(c.kind, 0) for c in cells) * len(corners)
     results: dict = {co: {} for co in corners}
     cpu: dict = {}
     n = 0
@@ -1080,10 +1223,9 @@ def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=N
                 except Exception as e:
                     for g in pending:    # fail now, not after every queued job
                         g.cancel()
-                    if isinstance(e, KeddunError):
-                        raise
-                    # a worker crash names the job it was on
-                    raise KeddunError(f"{j['cell']} {j['corner']} {j['type']}: {e}") from None
+                    # a failed search or a worker crash names the job it was on
+                    raise KeddunError(f"{j['cell']} {j['corner']} {j['type']} {j.get('kind', '')}"
+                                      f"{' pulse' if 'width' in j else ''}: {e}") from None
                 n += 1
                 cpu[j["cell"]] = cpu.get(j["cell"], 0.0) + dt
                 r = results[j["corner"]].setdefault(j["cell"], {"arcs": {}, "constraints": {}})
@@ -1277,10 +1419,11 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
             # captured, SETUP_MARGIN less is not; a latch's within one GATE pulse of its
             # own min pulse width at that GATE slew (the bench the table claims)
             st = next(a[3] for a in arcs if a[2] in ("setup_falling", "setup_rising"))
-            w0 = None
-            if c.kind == "latch":
-                mp = next(a[3] for a in arcs if a[2] == "min_pulse_width")
-                w0 = float(np.ravel(mp["rise_constraint"][2])[0]) * 1e-9
+            # the pulse the table's setup was measured within: a latch's GATE high, a
+            # flip-flop's CLK low min pulse width, at the first slew
+            mp = next(a[3] for a in arcs if a[2] == "min_pulse_width"
+                      and a[1] == ("GATE" if c.kind == "latch" else FF_CLK))
+            w0 = float(np.ravel(mp["rise_constraint" if c.kind == "latch" else "fall_constraint"][2])[0]) * 1e-9
             tries, leads = [], {}
             for key, new in (("rise_constraint", 1), ("fall_constraint", 0)):
                 i1, i2, v = st[key]
@@ -1288,8 +1431,7 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
                 leads[new] = [float(row[0]) * 1e-9 for row in v]    # every D slew, first GATE slew
                 tries += [(new, i1[0] * 1e-9, i2[0] * 1e-9, -su),
                           (new, i1[0] * 1e-9, i2[0] * 1e-9, -su + SETUP_MARGIN)]
-            if w0 is not None:
-                tries = [(*tr, w0) for tr in tries]
+            tries = [(*tr, w0) for tr in tries]
             jobs_.append({**jobs_[-1], "type": "edges", "tries": tries, "cl": float(i2_load(t)),
                           "kind": "ffd" if c.kind == "ff" else ""})
             picks.append((name, "setup", st, None, None))
