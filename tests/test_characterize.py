@@ -427,3 +427,10 @@ def test_ff_opensta_times_every_check(ff_lib, tmp_path):
     bad.write_text(text.replace('related_pin : "CLK";\n        timing_type : setup_rising',
                                 'related_pin : "RESET_B";\n        timing_type : setup_rising'))
     assert bad.read_text() != text and "slacks" in _ff_sta(bad)
+
+
+@pytest.mark.parametrize("corner", list(C.CORNERS))
+def test_committed_liberty_when_arcs(corner):
+    # issue 21: every multi-state pin has a when arc per sensitising state and a default
+    # holding the max of them entry by entry (tests/test_when_arcs.py damages one)
+    assert liberty.when_problems(LIBS[corner]) == []
