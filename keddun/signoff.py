@@ -105,6 +105,13 @@ def schedule(stages, jobs: int, run_stage) -> None:
                 fut.result()
 
 
+def pick(stages, only: str) -> list:
+    """The stages --only names: each whole stage name that is an item of the comma list. A name
+    may hold commas itself ("6 writecheck every latch, both drivers, ..."), so it is matched
+    whole, never split."""
+    return [s for s in stages if f",{s[0]}," in f",{only},"]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="sign-off: every stage of the user's check, one summary")
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
@@ -174,6 +181,11 @@ def main(argv=None) -> int:
             PY, "-m", "keddun.characterize", "--extracted", "--jobs", str(a.jobs),
             "--out", "build/lib_fresh", "--compare", "lib"]), ()),
         ("6 Liberty checks + re-sim", lambda: run("lib", [*pytest, "tests/test_characterize.py"]), ()),
+        # each latch written at exactly its Liberty setup and mpw (at the pins) from our inv_1 and the
+        # kit's sg13g2_inv_1 at their max_capacitance, every corner; and the 0.9x setup / 0.9x mpw
+        # copies, of which each cell and corner must fail one (else the check is vacuous)
+        ("6 writecheck every latch, both drivers, every corner (+0.9x copies)", lambda: run("writecheck", [
+            PY, "-m", "keddun.writecheck", "--tight", "--jobs", str(a.jobs)]), ()),
         ("7 XOR vs kit cells", xor, ()),
         ("8 logic vs paper Table 1", lambda: run("logic", [PY, "-m", "keddun", "logic", "--all"]), ()),
         # every pair struck at the ABSOLUTE ceiling the datasheet states (data/dnu_ceiling.json),
@@ -187,8 +199,10 @@ def main(argv=None) -> int:
                                                           "--ignore=tests/test_characterize.py"]), ()),
     ]
     if a.only:
-        want = a.only.split(",")
-        stages = [s for s in stages if s[0] in want]
+        stages = pick(stages, a.only)
+        if not stages:
+            print(f"signoff: --only names no stage: {a.only}", file=sys.stderr)
+            return 2
     t0 = time.time()
     schedule(stages, a.jobs, run_stage)
     rows = [(n, *results[n]) for n, _, _ in stages]

@@ -16,9 +16,17 @@ D and GATE through a real cell and asks for the Liberty's own figures:
 - the check run gives GATE one pulse of exactly the latch's Liberty min_pulse_width at
   the pin (50 %-50 %, looked up at the GATE rise slew) and moves D so that its 50 % point
   leads the closing GATE edge by the Liberty setup (looked up at the D slew and the GATE
-  fall slew), 0 -> 1 and then 1 -> 0;
+  fall slew), 0 -> 1 and then 1 -> 0; both are measured at the pins and the sources moved
+  until width and lead land within 2 ps (a D pin that is a source/drain in the cell, which
+  the latch fights, is placed open-loop from its calibrated delay instead, and said so);
 - pass: 1.5 ns + 1.5 slews after each closing edge, Q and every storage node sit within
-  10 % of VDD of the value they hold after the safe write.
+  10 % of VDD of the value they hold after the safe write;
+- --scale-setup / --scale-mpw F scale the looked-up figures first (the setup's margin:
+  F x a positive setup, (2 - F) x a negative one, so F < 1 always gives D less time);
+- --tight (F = 0.9) also runs every case with F x setup and with F x mpw, and each cell and
+  corner must FAIL at least one of those copies with its timing landed at the pins (a
+  check the latch still passes with 10 % less than its Liberty asks, on every driver, shows
+  nothing): else it is reported vacuous and the run fails.
 
 Storage nodes are keddun.inject.storage_nodes (nets on feedback loops that drive a gate).
 Looked-up figures are bilinear in the table and extrapolated linearly outside it, as STA
@@ -26,6 +34,7 @@ tools do.
 
     python -m keddun.writecheck [--cells hrld_x1,...] [--corners typ,slow,fast]
                                 [--drivers inv_1,sg13g2_inv_1] [--lib-dir lib] [--jobs 2]
+                                [--scale-setup F] [--scale-mpw F] [--tight [F]]
 """
 from __future__ import annotations
 
@@ -51,6 +60,7 @@ IDEAL_SLEW = None      # ideal source: the first slew index of the latch's own t
 Q_LOAD = 10e-15        # on Q: about four inv_1 gates
 TOL = 0.1              # pass band, fraction of VDD
 SETTLE = 1.5e-9
+TIGHT = 0.9            # --tight: the copies' factor on the setup, then on the mpw
 
 
 # ---------------------------------------------------------------- Liberty
@@ -266,11 +276,11 @@ class Bench:
     def timeline(self, cal, mpw, setup, adj):
         """Source edges for one write of 1 and one of 0, and when to read. Pin targets:
         GATE open for `mpw` (50 %-50 %), D's 50 % point `setup` before the close; source
-        times = pin times minus the driver's delay and half the ramp. adj per write: the
-        GATE close source's shift (from the previous run's width miss) and where that run
-        saw the close land against where it was meant to (D follows the real close; D is
-        placed open-loop from its calibrated delay, since a latch that fights D through its
-        TGs drags the D pin itself and its crossing says nothing about the driver)."""
+        times = pin times minus the driver's delay and half the ramp. adj per write, from the
+        previous run: [0] the GATE close source's shift (from its width miss), [1] where that
+        run saw the close land against where it was meant to (D follows the real close),
+        [2] how much longer than calibrated D's driver took to reach 50 % at the pin (the
+        GATE edges couple into D through the input stage's Miller capacitance: a few ps)."""
         ramp, dl, sl = self.job["ramp"], cal["delay"], cal["slew"]
         ns, half = 1e-9, ramp / 2
         slow = max(sl.values())
@@ -282,7 +292,7 @@ class Bench:
             closes.append(closed)
             g_open = opened - dl["gate_r"] - half
             g_close = max(closed - dl["gate_f"] - half + adj[i][0], g_open + 1e-12)
-            d_start = closed + adj[i][1] - setup[v] - dl["d_r" if v else "d_f"] - half
+            d_start = closed + adj[i][1] - setup[v] - dl["d_r" if v else "d_f"] - adj[i][2] - half
             g_edges += [(g_open, 1), (g_close, 0)]
             d_edges.append((d_start, v))
             read = max(g_close + dl["gate_f"] + half, d_start + ramp) + SETTLE + 1.5 * slow
@@ -290,38 +300,51 @@ class Bench:
             t = read + 0.2 * ns
         return g_edges, d_edges, reads, t, closes
 
-    def check(self, cal, figs, tol=2e-12, tries=6):
-        """One write of 1 then one of 0 at the Liberty's mpw and setup; the verdict. A slow
-        driver's pulse is not its input pulse shifted (a runt pulse crosses VDD/2 late and
-        early), so the pin's width and lead are measured and the sources moved until both
-        land within `tol`."""
-        ramp, sl = self.job["ramp"], cal["slew"]
-        ns = 1e-9
+    def targets(self, cal, figs, scale):
+        """(mpw, {1: setup rise, 0: setup fall}) in s: the Liberty's figures looked up at the
+        slews calibration measured AT THE PINS (GATE rise for the mpw; D and GATE fall for the
+        setup), then scaled (scale = (setup factor, mpw factor); see `tighten`)."""
+        sl, ns = cal["slew"], 1e-9
         mpw = lookup(figs["mpw"], sl["gate_sr"] / ns) * ns
         setup = {1: lookup(figs["setup_r"], sl["d_sr"] / ns, sl["gate_sf"] / ns) * ns,
                  0: lookup(figs["setup_f"], sl["d_sf"] / ns, sl["gate_sf"] / ns) * ns}
-        names = self.probes()
-        adj = [[0.0, 0.0], [0.0, 0.0]]
+        return tighten(mpw, scale[1]), {v: tighten(x, scale[0]) for v, x in setup.items()}
+
+    def check_meas(self, names, reads, d_edges):
+        """Probe reads after each write, and where the edges landed at the pins: GATE's i-th
+        pulse width, its close, D's 50 % crossing and D's lead to the close."""
+        meas, h, ns = [], self.vdd / 2, 1e-9
+        for i, tr in enumerate(reads):
+            meas += [f".meas tran got{i}_{k} find v({n}) at={tr}" for k, n in enumerate(names)]
+        for i, v in enumerate((1, 0)):
+            edge = f"{'rise' if v else 'fall'}=1 td={d_edges[i][0] - 0.5 * ns}"
+            meas.append(f".meas tran width{i} trig v(gate) val={h} rise={i + 1} "
+                        f"targ v(gate) val={h} fall={i + 2}")
+            meas.append(f".meas tran lead{i} trig v(d) val={h} {edge} targ v(gate) val={h} fall={i + 2}")
+            meas.append(f".meas tran close{i} when v(gate)={h} fall={i + 2}")
+            meas.append(f".meas tran dx{i} when v(d)={h} {edge}")
+        return meas
+
+    def check(self, cal, figs, scale=(1.0, 1.0), start=None, tol=2e-12, tries=8):
+        """One write of 1 then one of 0 at the Liberty's mpw and setup (times `scale`); the
+        verdict. A slow driver's pulse is not its input pulse shifted (a runt pulse crosses
+        VDD/2 late and early), and the GATE edges pull on D, so the pin's width and lead are
+        measured and the sources moved until both land within `tol` of the targets. `start`:
+        the source shifts another check of this bench ended with (only where the search
+        begins: a scaled copy lands in fewer runs, on the same criterion)."""
+        ramp, dl, ns, half = self.job["ramp"], cal["delay"], 1e-9, self.job["ramp"] / 2
+        mpw, setup = self.targets(cal, figs, scale)
+        names, steer = self.probes(), self.job.get("d_gates_only", True)
+        adj = [list(a) for a in start] if start else [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
         hist = [[], []]
         for it in range(tries):
             g_edges, d_edges, reads, tend, closes = self.timeline(cal, mpw, setup, adj)
             src = {self.pin_source("GATE"): self.pwl("GATE", 1, g_edges, ramp),
                    self.pin_source("D"): self.pwl("D", 0, d_edges, ramp)}
-            meas = []
-            for i, tr in enumerate(reads):
-                meas += [f".meas tran got{i}_{k} find v({n}) at={tr}" for k, n in enumerate(names)]
-            h = self.vdd / 2
-            for i, v in enumerate((1, 0)):
-                # where the edges landed at the pins: GATE's i-th pulse, D's edge to its close
-                meas.append(f".meas tran width{i} trig v(gate) val={h} rise={i + 1} "
-                            f"targ v(gate) val={h} fall={i + 2}")
-                meas.append(f".meas tran lead{i} trig v(d) val={h} {'rise' if v else 'fall'}=1 "
-                            f"td={d_edges[i][0] - 0.5 * ns} targ v(gate) val={h} fall={i + 2}")
-                meas.append(f".meas tran close{i} when v(gate)={h} fall={i + 2}")
-            r = self.run("chk", src, tend, meas)
+            r = self.run("chk", src, tend, self.check_meas(names, reads, d_edges))
             miss = []
             for i, v in enumerate((1, 0)):
-                w, tc = r.get(f"width{i}"), r.get(f"close{i}")
+                w, tc, dx, lead = (r.get(f"{k}{i}") for k in ("width", "close", "dx", "lead"))
                 if w is None or tc is None:   # a runt: never crossed VDD/2
                     adj[i][0] += mpw
                     miss.append(i)
@@ -334,17 +357,25 @@ class Bench:
                     slope = (w1 - w0) / (a1 - a0) if a0 is not None and a1 != a0 and w1 != w0 else 1.0
                     step = (mpw - w) / min(max(slope, 0.2), 5.0)
                     miss.append(i)
+                # D's driver delay as this run saw it (a full edge: the next run's D edge,
+                # placed with it, lands where meant as long as the delay holds still). A D pin
+                # that is a source/drain in the cell is fought by the latch while GATE is open:
+                # its crossing is the fight's, not the driver's, and D stays placed open-loop
+                if steer and dx is not None:
+                    adj[i][2] = dx - d_edges[i][0] - half - dl["d_r" if v else "d_f"]
+                if steer and (lead is None or abs(lead - setup[v]) > tol):
+                    miss.append(i)
                 # the close lands at tc now and moves by `step` in the next run
                 adj[i][1] = tc + step - closes[i]
                 adj[i][0] += step
             if not miss:
                 break
-        out = {"mpw_ns": mpw / ns, "setup_ns": {"rise": setup[1] / ns, "fall": setup[0] / ns},
+        miss = sorted(set(miss))
+        out = {"scale": {"setup": scale[0], "mpw": scale[1]},
+               "mpw_ns": mpw / ns, "setup_ns": {"rise": setup[1] / ns, "fall": setup[0] / ns},
                "pin_width_ns": [r.get(f"width{i}", float("nan")) / ns for i in (0, 1)],
-               # D's 50 % crossing to the close as it landed (a fighting latch drags D: then
-               # this is not the driver's lead, which is placed open-loop at `setup`)
                "pin_lead_ns": [r.get(f"lead{i}", float("nan")) / ns for i in (0, 1)],
-               "runs": it + 1, "landed": not miss, "writes": []}
+               "runs": it + 1, "landed": not miss, "lead_steered": steer, "writes": [], "adj": adj}
         for i, v in enumerate((1, 0)):
             wrong = [] if i not in miss else [f"pin timing not reached in {tries} runs"]
             for k, n in enumerate(names):
@@ -354,20 +385,79 @@ class Bench:
                                  f"(want {'?' if want is None else f'{want:.2f}'})")
             out["writes"].append({"to": v, "ok": not wrong, "wrong": wrong})
         out["ok"] = all(w["ok"] for w in out["writes"])
+        # a copy "fails" only as a cell: timing landed at the pins and a node ended wrong
+        out["cell_failed"] = out["landed"] and not out["ok"]
         return out
 
 
+def tighten(x: float, f: float) -> float:
+    """A Liberty figure with its margin scaled by f: x - (1 - f)|x|. For a positive figure that
+    is f*x; a negative setup (D may move after the close) at f < 1 becomes more negative, so
+    f < 1 always asks for less time than the Liberty does, never more (a plain 0.9*x of a
+    negative setup would give D more time and could never show the check is not vacuous)."""
+    return x - (1.0 - f) * abs(x)
+
+
+def copies(scale, tight) -> list[tuple[str, tuple[float, float]]]:
+    """(name, (setup factor, mpw factor)) of the runs a job makes: the write at `scale` and, in
+    tight mode, one copy with the setup and one with the mpw cut to `tight` x that."""
+    if tight is None:
+        return [("base", scale)]
+    return [("base", scale), (f"{tight:g}x setup", (scale[0] * tight, scale[1])),
+            (f"{tight:g}x mpw", (scale[0], scale[1] * tight))]
+
+
 def run_job(job) -> dict:
+    """One calibration, then the write at the job's scale and (tight mode) its copies; the
+    result is the base run's, with the copies under "copies"."""
     b = Bench(job)
     cal = b.calibrate()
-    res = b.check(cal, job["figs"])
+    runs = []
+    for name, sc in copies(job["scale"], job.get("tight")):
+        runs.append(dict(b.check(cal, job["figs"], sc, start=runs[0]["adj"] if runs else None), copy=name))
+    for r in runs:
+        del r["adj"]
+    res = runs[0]
+    res["copies"] = runs[1:]
     res.update({k: job[k] for k in ("cell", "corner", "driver", "load_pf", "load_from")})
     res["slews_ns"] = {k: v * 1e9 for k, v in cal["slew"].items()}
     res["driver_delay_ns"] = {k: v * 1e9 for k, v in cal["delay"].items()}
     return res
 
 
+def tight_verdicts(results) -> list[dict]:
+    """Per (cell, corner), in run order: the tight copies that failed as a cell (timing landed
+    at the pins, a node wrong), and `vacuous` when none did: a check that a latch passes
+    also with 10 % less setup or mpw than its Liberty states on every driver shows nothing.
+    A copy whose timing never landed neither shows nor refutes it: listed apart."""
+    out = {}
+    for r in results:
+        v = out.setdefault((r["cell"], r["corner"]), {"cell": r["cell"], "corner": r["corner"],
+                                                      "failed": [], "unlanded": [], "n": 0,
+                                                      "beside_pass": 0})
+        for c in r.get("copies", []):
+            v["n"] += 1
+            tag = f"{c['copy']} {r['driver']}"
+            if c["cell_failed"]:
+                bad = [f"{1 - w['to']}->{w['to']}" for w in c["writes"] if not w["ok"]]
+                # a copy failing where the full-figure write fails too shows the Liberty is
+                # optimistic there, not that it is tight: said beside it (the run fails anyway)
+                v["failed"].append(f"{tag} ({', '.join(bad)})" + ("" if r["ok"] else " [1.0x fails too]"))
+                v["beside_pass"] += r["ok"]
+            elif not c["landed"]:
+                v["unlanded"].append(tag)
+    for v in out.values():
+        v["vacuous"] = not v["failed"]
+    return list(out.values())
+
+
 # ---------------------------------------------------------------- planning and CLI
+def gates_only(sub, pin: str) -> bool:
+    """The pin is only MOS gates in the flat cell (no source, drain or bulk): what makes a ramp
+    at the pin, and the lead measured there, the driver's alone."""
+    return not any(pin in (m.d, m.s, m.b) for m in sub.mos)
+
+
 def latch_names(cells_dir: Path) -> list[str]:
     out = []
     for fam in LATCHES:
@@ -403,12 +493,15 @@ def plan(args, root: Path) -> list[dict]:
             if [p.upper() for p in ports] != ["D", "GATE", "Q", "VDD", "VSS"]:
                 raise KeddunError(f"{path}: {name} ports {' '.join(ports)}, want D GATE Q VDD VSS")
             figs = latch_figures(cell_group(lib, name))
-            storage = storage_nodes(netlist.parse_file(path).flatten(name))
+            flat = netlist.parse_file(path).flatten(name)
+            storage = storage_nodes(flat)
             for drv in drivers:
                 job = {"cell": name, "subckt": name, "corner": corner, "driver": drv,
                        "latch_text": text, "ports": ports, "figs": figs, "storage": storage,
                        "build": str(Path(args.build).resolve()), "ramp": RAMP, "lib": str(lib),
-                       "load_pf": 0.0, "load_from": "-"}
+                       "load_pf": 0.0, "load_from": "-", "tight": args.tight,
+                       "d_gates_only": gates_only(flat, "D"),
+                       "scale": (args.scale_setup, args.scale_mpw)}
                 if drv != "ideal":
                     job["driver_text"] = driver_text(drv, root)
                     dlib = (lib if drv == "inv_1" else kit.kit_path(KIT_LIB.format(stem=stem)))
@@ -428,6 +521,67 @@ def add_arguments(p):
     p.add_argument("--build", default="build", help="scratch directory (default build)")
     p.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs (default 2)")
     p.add_argument("--json", help="write the results here")
+    p.add_argument("--scale-setup", type=float, default=1.0, metavar="F",
+                   help="give each write the Liberty setup with its margin scaled by F: F x setup, "
+                        "or (2-F) x a negative one, so F < 1 is always tighter (default 1)")
+    p.add_argument("--scale-mpw", type=float, default=1.0, metavar="F",
+                   help="give each write F x the Liberty min_pulse_width (default 1)")
+    p.add_argument("--tight", type=float, nargs="?", const=TIGHT, default=None, metavar="F",
+                   help=f"also run every case with F x setup and with F x mpw (default F {TIGHT}); "
+                        "each cell and corner must fail at least one of them, else it is vacuous")
+
+
+def _row(r) -> str:
+    s = r["slews_ns"]
+    return (f"| {r['cell']} | {r['corner']} | {r['driver']} | {r['load_pf'] * 1000:.0f} | "
+            f"{s['gate_sr']:.3f}/{s['gate_sf']:.3f} | {s['d_sr']:.3f}/{s['d_sf']:.3f} | {r['mpw_ns']:.3f} | "
+            f"{r['setup_ns']['rise']:.3f}/{r['setup_ns']['fall']:.3f} | "
+            f"{r['pin_width_ns'][0]:.3f}, {r['pin_width_ns'][1]:.3f} / {r['pin_lead_ns'][0]:.3f}, "
+            f"{r['pin_lead_ns'][1]:.3f} | {' | '.join('ok' if w['ok'] else 'FAIL' for w in r['writes'])} |")
+
+
+def _fails(r, what) -> list[str]:
+    return [f"FAIL {r['cell']} {r['corner']} {r['driver']} {what}write {1 - w['to']}->{w['to']}: "
+            f"{' '.join(w['wrong'])}" for w in r["writes"] if not w["ok"]]
+
+
+def report(results, args) -> tuple[list[str], bool]:
+    """The report's lines (deterministic: no times) and whether the run passed."""
+    sc = (args.scale_setup, args.scale_mpw)
+    at = "1.0x" if sc == (1.0, 1.0) else f"setup x{sc[0]:g} mpw x{sc[1]:g}"
+    head = ("| cell | corner | driver | load fF | GATE slew r/f ns | D slew r/f ns | mpw ns | setup r/f ns "
+            "| at the pins: width / lead r, f ns | 0->1 | 1->0 |\n|---|---|---|---|---|---|---|---|---|---|---|")
+    lines = [f"writes at {at}:", head] + [_row(r) for r in results]
+    bad = [r for r in results if not r["ok"]]
+    for r in bad:
+        lines += _fails(r, "")
+    lines += sorted({f"note: {r['driver']} load {r['load_pf'] * 1000:.0f} fF: {r['load_from']}"
+                     for r in results if r["driver"] != "ideal"})
+    lines += sorted({f"note: {r['cell']}: D is a source/drain in the cell (the latch fights the driver): "
+                     "D placed open-loop from its calibrated delay, its lead at the pin not steered"
+                     for r in results if not r["lead_steered"]})
+    summary = f"writecheck: {len(results) - len(bad)}/{len(results)} write at {at}"
+    vac = []
+    if args.tight is not None:
+        cp = [dict(c, **{k: r[k] for k in ("cell", "corner", "driver", "load_pf", "slews_ns")})
+              for r in results for c in r["copies"]]
+        lines += ["", f"copies at {args.tight:g}x setup and at {args.tight:g}x mpw (each must fail "
+                  "somewhere for its cell and corner):", head.replace("| cell |", "| copy | cell |", 1)
+                  .replace("|---|", "|---|---|", 1)]
+        lines += [f"| {c['copy']} " + _row(c) for c in cp]
+        for c in cp:
+            lines += [f for f in _fails(c, f"{c['copy']} ") if c["cell_failed"]]
+        for v in tight_verdicts(results):
+            what = "; ".join(v["failed"]) if v["failed"] else f"VACUOUS: all {v['n']} copies write"
+            un = f" (timing not landed, counted as neither: {'; '.join(v['unlanded'])})" if v["unlanded"] else ""
+            lines.append(f"tight {v['cell']} {v['corner']}: {'fails at ' if v['failed'] else ''}{what}{un}")
+        vac = [f"{v['cell']} {v['corner']}" for v in tight_verdicts(results) if v["vacuous"]]
+        nf = len(tight_verdicts(results)) - len(vac)
+        beside = sum(v["beside_pass"] > 0 for v in tight_verdicts(results))
+        summary += (f"; {args.tight:g}x copies fail somewhere for {nf}/{nf + len(vac)} cell-corners "
+                    f"({beside} of them on a driver whose 1.0x write passes)"
+                    + (f", vacuous: {', '.join(vac)}" if vac else ""))
+    return lines + [summary], not bad and not vac
 
 
 def run(args) -> int:
@@ -436,31 +590,15 @@ def run(args) -> int:
     jobs = plan(args, root)
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = list(pool.map(run_job, jobs))
-    notes = sorted({f"{r['driver']} load {r['load_pf'] * 1000:.0f} fF: {r['load_from']}"
-                    for r in results if r["driver"] != "ideal"})
-    print("| cell | corner | driver | load fF | GATE slew r/f ns | D slew r/f ns | mpw ns | setup r/f ns "
-          "| at the pins: width / lead r, f ns | 0->1 | 1->0 |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
-    for r in results:
-        s = r["slews_ns"]
-        w = " ".join(("ok" if x["ok"] else "FAIL") for x in r["writes"])
-        print(f"| {r['cell']} | {r['corner']} | {r['driver']} | {r['load_pf'] * 1000:.0f} | "
-              f"{s['gate_sr']:.3f}/{s['gate_sf']:.3f} | {s['d_sr']:.3f}/{s['d_sf']:.3f} | {r['mpw_ns']:.3f} | "
-              f"{r['setup_ns']['rise']:.3f}/{r['setup_ns']['fall']:.3f} | "
-              f"{r['pin_width_ns'][0]:.3f}, {r['pin_width_ns'][1]:.3f} / {r['pin_lead_ns'][0]:.3f}, "
-              f"{r['pin_lead_ns'][1]:.3f} | {' | '.join(w.split())} |")
-    bad = [r for r in results if not r["ok"]]
-    for r in bad:
-        for w in r["writes"]:
-            if not w["ok"]:
-                print(f"FAIL {r['cell']} {r['corner']} {r['driver']} write {1 - w['to']}->{w['to']}: "
-                      f"{' '.join(w['wrong'])}")
-    for n in notes:
-        print(f"note: {n}")
-    print(f"writecheck: {len(results)} runs, {len(bad)} failing, {time.time() - t0:.1f} s")
+    lines, ok = report(results, args)
+    print("\n".join(lines))
+    # the time goes to stderr: stdout is the same on every run of the same inputs
+    print(f"writecheck: {len(jobs)} cases, {time.time() - t0:.1f} s", file=sys.stderr)
     if args.json:
-        kit.atomic_write(args.json, json.dumps({"results": results, "notes": notes}, indent=1) + "\n")
-    return 1 if bad else 0
+        kit.atomic_write(args.json, json.dumps({"results": results, "ok": ok,
+                                                "tight": tight_verdicts(results) if args.tight else None},
+                                               indent=1) + "\n")
+    return 0 if ok else 1
 
 
 def main(argv=None) -> int:

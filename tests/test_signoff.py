@@ -9,7 +9,7 @@ import time
 import pytest
 
 from keddun import KeddunError
-from keddun.signoff import schedule
+from keddun.signoff import pick, schedule
 
 
 def _runner(log):
@@ -51,6 +51,20 @@ def test_costliest_ready_stage_starts_first(monkeypatch):
 def test_stages_that_wait_on_each_other_are_refused():
     with pytest.raises(KeddunError, match="wait on each other"):
         schedule([("a", lambda: None, ("b",)), ("b", lambda: None, ("a",))], 2, lambda n, f: f())
+
+
+def test_only_picks_whole_names_with_commas_in_them():
+    st = [("1 a", None, ()), ("6 writecheck every latch, both drivers, every corner", None, ()), ("7 b", None, ())]
+    assert [n for n, _, _ in pick(st, "7 b,6 writecheck every latch, both drivers, every corner")] == \
+        ["6 writecheck every latch, both drivers, every corner", "7 b"]
+    # damaged: a piece of a name is no stage
+    assert pick(st, "both drivers") == [] and pick(st, "6 writecheck every latch") == []
+
+
+def test_only_naming_no_stage_is_an_error(root):
+    r = subprocess.run([sys.executable, "-m", "keddun.signoff", "-j", "1", "--only", "no such stage"],
+                       cwd=root, capture_output=True, text=True)
+    assert r.returncode == 2 and "names no stage" in r.stderr, r.stdout + r.stderr
 
 
 def test_xor_stage_fails_when_a_cell_was_not_laid_out(root, tmp_path):

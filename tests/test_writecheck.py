@@ -1,7 +1,9 @@
 """keddun.writecheck: a latch must write at its own Liberty mpw and setup when real cells drive
 D and GATE. The planted damage is the old hrld_x1 (D on the write TGs, Q = storage node) with
 the Liberty it was characterised with from an ideal source: from an ideal source it passes,
-from an inv_1 at its max_capacitance it must fail."""
+from an inv_1 at its max_capacitance it must fail. --tight (issue 21): on hrld_x1's own Liberty
+a 0.9x copy must fail, and on a copy of it with the setup and mpw margins doubled every 0.9x copy
+writes, so the check must call the cell vacuous and fail."""
 import json
 from pathlib import Path
 
@@ -15,6 +17,7 @@ CASES = ROOT / "tests" / "cases"
 OLD_SP = CASES / "writecheck_hrld_old.sp"
 OLD_LIB = CASES / "writecheck_hrld_old_typ.lib"
 NEW_LIB = CASES / "writecheck_hrld_x1_typ.lib"
+WIDE_LIB = CASES / "writecheck_hrld_x1_typ_2x.lib"    # NEW_LIB, setup and mpw margins x2
 
 
 def _run(tmp_path, monkeypatch, *argv):
@@ -74,6 +77,83 @@ def test_new_hrld_writes_from_both_inverters(tmp_path, monkeypatch, capsys):
     assert rc == 0, out
     assert all(r["ok"] and r["landed"] for r in data["results"])
     assert {r["driver"] for r in data["results"]} == {"inv_1", "sg13g2_inv_1"}
+
+
+# ---------------------------------------------------------------- --tight (issue 21)
+def test_tighten_cuts_the_margin_of_either_sign():
+    assert wc.tighten(0.5, 0.9) == pytest.approx(0.45)
+    # a negative setup (D may come after the close) gets more negative: less time for D, not more
+    assert wc.tighten(-0.1, 0.9) == pytest.approx(-0.11)
+    assert wc.tighten(-0.1, 2.0) == pytest.approx(0.0) and wc.tighten(0.3, 1.0) == 0.3
+
+
+def test_tight_verdicts_count_only_landed_failures():
+    w = lambda to, ok: {"to": to, "ok": ok, "wrong": []}
+    cp = lambda name, landed, ok: {"copy": name, "landed": landed, "cell_failed": landed and not ok,
+                                   "writes": [w(1, ok), w(0, True)]}
+    base = {"cell": "x_x1", "corner": "typ"}
+    # a copy that failed only because its timing never landed shows nothing: still vacuous
+    v = wc.tight_verdicts([dict(base, driver="inv_1", ok=True, copies=[cp("0.9x setup", False, False),
+                                                                      cp("0.9x mpw", True, True)])])
+    assert v[0]["vacuous"] and v[0]["unlanded"] == ["0.9x setup inv_1"]
+    v = wc.tight_verdicts([dict(base, driver="inv_1", ok=True, copies=[cp("0.9x mpw", True, False)])])
+    assert not v[0]["vacuous"] and v[0]["failed"] == ["0.9x mpw inv_1 (0->1)"] and v[0]["beside_pass"] == 1
+    # where the 1.0x write fails too the copy's failure is said to show nothing about tightness
+    v = wc.tight_verdicts([dict(base, driver="inv_1", ok=False, copies=[cp("0.9x mpw", True, False)])])
+    assert v[0]["failed"] == ["0.9x mpw inv_1 (0->1) [1.0x fails too]"] and v[0]["beside_pass"] == 0
+
+
+def test_tight_copy_of_hrld_liberty_fails(tmp_path, monkeypatch, capsys):
+    # hrld_x1's own (tight) Liberty: writes at 1.0x, and its 1->0 write fails at 0.9x setup
+    rc, data = _run(tmp_path, monkeypatch, "--cells", "hrld_x1", "--lib", str(NEW_LIB),
+                    "--corners", "typ", "--drivers", "inv_1", "--tight")
+    out = capsys.readouterr().out
+    assert rc == 0, out
+    r = data["results"][0]
+    assert r["ok"] and r["landed"]
+    by = {c["copy"]: c for c in r["copies"]}
+    assert set(by) == {"0.9x setup", "0.9x mpw"} and all(c["landed"] for c in by.values())
+    # the copies ask for 0.9x of the base figures, landed at the pins within 2 ps
+    assert by["0.9x mpw"]["mpw_ns"] == pytest.approx(0.9 * r["mpw_ns"])
+    assert by["0.9x setup"]["setup_ns"]["fall"] == pytest.approx(0.9 * r["setup_ns"]["fall"])
+    assert by["0.9x setup"]["pin_lead_ns"][1] == pytest.approx(by["0.9x setup"]["setup_ns"]["fall"], abs=0.002)
+    assert by["0.9x setup"]["cell_failed"] and not by["0.9x setup"]["writes"][1]["ok"]
+    assert data["tight"][0]["failed"][0] == "0.9x setup inv_1 (1->0)" and not data["tight"][0]["vacuous"]
+    assert "tight hrld_x1 typ: fails at 0.9x setup inv_1 (1->0)" in out
+    assert ("writecheck: 1/1 write at 1.0x; 0.9x copies fail somewhere for 1/1 cell-corners "
+            "(1 of them on a driver whose 1.0x write passes)") in out
+
+
+def test_tight_flags_a_vacuous_cell(tmp_path, monkeypatch, capsys):
+    # damaged: the Liberty claims twice the margin it needs, so its 0.9x copies still write
+    rc, data = _run(tmp_path, monkeypatch, "--cells", "hrld_x1", "--lib", str(WIDE_LIB),
+                    "--corners", "typ", "--drivers", "inv_1", "--tight")
+    out = capsys.readouterr().out
+    assert rc == 1, out
+    r = data["results"][0]
+    assert r["ok"] and all(c["ok"] and c["landed"] for c in r["copies"]) and len(r["copies"]) == 2
+    assert data["tight"][0]["vacuous"]
+    assert "tight hrld_x1 typ: VACUOUS: all 2 copies write" in out
+    assert out.rstrip().endswith("vacuous: hrld_x1 typ")
+
+
+def test_scale_options_scale_the_lookup(tmp_path, monkeypatch):
+    # planning only (no simulation): the factors reach every job, and the bench applies them
+    import argparse
+    ap = argparse.ArgumentParser()
+    wc.add_arguments(ap)
+    monkeypatch.chdir(ROOT)
+    a = ap.parse_args(["--cells", "hrld_x1", "--lib", str(NEW_LIB), "--corners", "typ",
+                       "--drivers", "inv_1", "--scale-setup", "0.8", "--scale-mpw", "1.5", "--tight"])
+    job = wc.plan(a, ROOT)[0]
+    assert job["scale"] == (0.8, 1.5) and job["tight"] == wc.TIGHT and job["d_gates_only"]
+    assert wc.copies(job["scale"], job["tight"]) == [
+        ("base", (0.8, 1.5)), ("0.9x setup", (0.8 * 0.9, 1.5)), ("0.9x mpw", (0.8, 1.5 * 0.9))]
+    cal = {"slew": {"gate_sr": 1e-9, "gate_sf": 1e-9, "d_sr": 1e-9, "d_sf": 1e-9}}
+    mpw, setup = wc.Bench(job).targets(cal, job["figs"], job["scale"])
+    assert mpw == pytest.approx(1.5 * wc.lookup(job["figs"]["mpw"], 1.0) * 1e-9)
+    raw = wc.lookup(job["figs"]["setup_f"], 1.0, 1.0) * 1e-9
+    assert setup[0] == pytest.approx(wc.tighten(raw, 0.8))
 
 
 # ---------------------------------------------------------------- bad input

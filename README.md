@@ -55,7 +55,7 @@ file comes from our own ngspice benches (`keddun/characterize.py`), not from lct
 | `keddun logic --all` | switch-level SNU/DNU table of every latch and flip-flop (both clock phases) beside the paper's Table 1 (`--json` for machine use) |
 | `keddun inject NAME --pairs all --corner all` | all-pair DNU ceiling per corner (largest charge per node at which every storage-node pair recovers, both stored values), weakest pair and its GDS spacing, report + PNG in `build/cells/NAME/`; `--record` states it in `data/dnu_ceiling.json` |
 | `keddun lib` | Liberty per corner (typ, slow, fast) from our ngspice benches |
-| `python -m keddun.writecheck` | every latch written at its own Liberty min pulse width and setup from our inv_1 and the kit's sg13g2_inv_1 at max_capacitance |
+| `python -m keddun.writecheck --tight` | every latch written at its own Liberty min pulse width and setup from our inv_1 and the kit's sg13g2_inv_1 at max_capacitance, and each cell and corner failing a 0.9x setup or 0.9x mpw copy (sign-off stage 6) |
 | `keddun table --corners typ,slow` | delay, area, power and DAPP of every latch beside `sg13g2_dlhq_1`; every gate beside the kit's |
 | `keddun flow shiftreg16` | the 16-stage block through OpenROAD with the strap PDN, kit DRC/LVS, STA, Icarus, and the kit-cell block of the same structure |
 | `make gcd` | ORFS's gcd synthesised onto our cells, placed, routed and checked beside the kit's ORFS run (`report/gcd.md`) |
@@ -156,8 +156,12 @@ seeds).
   IEEE TNS 50(3), 2003), for an assumed 1 um and 2 um collection depth.
 - `python -m keddun.writecheck`: each latch, D and GATE driven by our inv_1 and by the kit's
   sg13g2_inv_1 (from its CDL), each loaded with its Liberty max_capacitance; GATE pulse = the
-  latch's own Liberty min_pulse_width, D changing at its Liberty setup; Q and every storage node
-  must end written, 0->1 and 1->0, at every corner.
+  latch's own Liberty min_pulse_width, D changing at its Liberty setup (both landed at the pins
+  within 2 ps; the figures looked up at the slews measured at the pins); Q and every storage node
+  must end written, 0->1 and 1->0, at every corner. `--scale-setup F` / `--scale-mpw F` scale the
+  figures (F < 1 always less time: a negative setup goes to (2 - F) x); `--tight` also runs a 0.9x
+  setup and a 0.9x mpw copy of every case, and a cell and corner none of whose copies fails (with
+  its timing landed) is reported vacuous and fails the run. Sign-off stage 6 runs `--tight`.
 - `keddun table --corners typ,slow`: one bench for our latches and `sg13g2_dlhq_1`, and every
   gate beside the kit's cell of the same function from the two Liberty files.
 - `keddun flow shiftreg16` (`make block`): the 16-stage latch shift register in OpenROAD on our

@@ -14,7 +14,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 1.29x on the same machine (5633 -> 4366 CPU-s, report/char_cpu.md); 68.4 CPU-min in the 2-core CI run. setup/hold/mpw 1.70x cheaper; the 7x7 arcs unchanged, now 52 % of the run (75 % of an arc run is PSP103 evaluation; every cheaper arc bench tried moved values beyond the 1 % tolerance or lost accuracy against 10x finer runs) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --compare lib` |
 | lib-slew-index | #21 | setup/hold/recovery/removal tables measured at the pin slew they are indexed by (D's 20-80 % transition at the pin = the index) | every constraint row | rows above the first index hold the value at the transition inv_1 reached (0.108 / 0.197 / 0.321 ns at typ) filed under 0.516 / 1.263 / 2.507 ns | `keddun lib --extracted --cells hrld_x1 --corner typ` |
 | mpw-setup | #21 | setup measured with GATE at the cell's min_pulse_width, mpw with D at setup: a write meeting both Liberty checks writes | every latch and flop, every corner | each measured with the other relaxed; hrld_x1 typ 1->0 fails from an ideal source (mpw 0.155 ns, setup 0.204 ns) | `python -m keddun.writecheck --cells hrld_x1 --drivers ideal --corners typ` |
-| write-inv1 | #21 | every sequential cell writes at its Liberty mpw and setup from inv_1 and sg13g2_inv_1 at max_capacitance, every corner; a 0.9x setup or mpw copy fails | 60/60 latch cases (+ flops) | 0 of 60 (every latch fails 0->1 at its own Liberty setup; D's 1.4 ns edge at 300 fF interpolates to a ~0 setup) | `python -m keddun.writecheck` |
+| write-inv1 | #21 | every sequential cell writes at its Liberty mpw and setup from inv_1 and sg13g2_inv_1 at max_capacitance, every corner; a 0.9x setup or mpw copy fails | 60/60 latch cases (+ flops) | 2 of 60 on the committed lib/ (hrldf_x1, hrldf_x2 fast from sg13g2_inv_1); 58 fail 0->1 at their own Liberty setup (D's 1.4 ns edge at 300 fF interpolates to a ~0 setup), rfc and tmr 1->0 too (24); widths and leads landed at the pins within 2 ps in all 180 runs; every cell and corner fails a 0.9x copy (30/30, 2 beside a passing 1.0x write); flip-flops not in the check yet | `python -m keddun.writecheck --tight` (sign-off stage 6) |
 | mpw-slow-hrld | #21 | hrld_x1 slow min_pulse_width true to a re-simulation | within the search resolution | 22 ps optimistic (0.522 ns needed, 0.500 stated) | `python -m keddun.writecheck --cells hrld_x1 --corners slow` |
 | comb-when | #21 | multi-input cells: when-conditioned arcs per sensitising state plus a default holding the slowest (or one arc holding the slowest), the choice in the README | mux2, aoi21, oai21, aoi22, xor2, xnor2, maj3, ce2, cgce2 and every multi-input cell | one arc per pin, no when: mux2_1 S 1.31x / 1.30x slower than its table with A0=1 A1=0; aoi21_1 B1 1.29x / 1.24x | `keddun lib --extracted --cells mux2_1 aoi21_1 --corner typ` |
 | resim-every-kind | #21 | independent re-simulation of one entry of every table kind (delay, transition, power, setup, hold, mpw, pin cap; recovery/removal for flops) per cell and corner above the first index, with damaged copies (a setup row shifted one index down; an arc in the fast side-input state) | every cell and corner | one arc, one setup and one mpw per cell at typ (tests/test_characterize.py); no damaged copy of either kind | `pytest tests/test_characterize.py` |
