@@ -958,31 +958,13 @@ def ff_pulse_writes(job, which, ps, x, lead) -> bool:
 
 
 def _ff_mpw(job, tol):
-    """CLK high/low or RESET_B low min pulse width per slew of the pulsed pin: the widest,
-    over the other edge's slews, of the narrowest pulse that works with that edge at its open
-    lead (ff_pulse_writes; lead job["lead"][i] for job["points"][i] = (other slew, pulsed
-    slew))."""
-    which = job["kind"][6:]
-    pts = job["points"]
-    others = sorted({o for o, _ in pts})
+    """CLK high/low or RESET_B low min pulse width per slew of the pulsed pin: a pulse that
+    works with the other edge at its open lead (ff_pulse_writes; job["lead"][i] for
+    job["points"][i] = (other slew, pulsed slew)) at every other slew, _widest_pulse."""
+    which, pts = job["kind"][6:], job["points"]
     pulsed = sorted({s for _, s in pts})
-    by_pt: dict = {}
-    col0: list = []
-    for ps in pulsed:
-        prev = None
-        for os_ in others:
-            i = pts.index((os_, ps))
-            if prev is not None:
-                c, step = prev, 2 * tol
-            else:
-                c, step = _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
-            lo, hi = _search(lambda x, ps=ps, ld=(os_, *job["lead"][i]):
-                             ff_pulse_writes(job, which, ps, x, ld), max(c, 0.0), step, tol)
-            by_pt[i] = hi
-            prev = 0.5 * (lo + hi)
-            if os_ == others[0]:
-                col0.append(prev)
-    return {f"mpw_{which}": [max(by_pt[pts.index((o, s))] for o in others) for s in pulsed]}
+    return {f"mpw_{which}": _widest_pulse(pts, pulsed, lambda i, ps, x: ff_pulse_writes(
+        job, which, ps, x, (pts[i][0], *job["lead"][i])), tol)}
 
 
 def mpw_writes(job, gs, x, lead) -> bool:
@@ -1010,30 +992,33 @@ def mpw_writes(job, gs, x, lead) -> bool:
 
 
 def _mpw(job, tol):
-    """GATE min pulse width per GATE slew (job["gates"]): the widest over the D slews of the
-    narrowest pulse that writes with D at the open setups job["lead"] (mpw_writes). Searched
-    along each GATE slew's row of D slews, where it hardly moves."""
+    """GATE min pulse width per GATE slew (job["gates"]): a pulse that writes with D at the
+    open setups job["lead"] of every D slew (mpw_writes), _widest_pulse."""
     pts, lead = job["points"], job["lead"]
-    d_slews = sorted({d for d, _ in pts})
-    by_pt: dict = {}
-    col0: list = []          # middles of the first D slew's brackets, per GATE slew so far
-    for gi, gs in enumerate(job["gates"]):
-        prev = None
-        for ds in d_slews:
-            i = pts.index((ds, gs))
-            if prev is not None:
-                c, step = prev, 2 * tol
-            else:
-                c, step = _predict([(d_slews[0], g) for g in job["gates"]], col0, d_slews[0], gs,
-                                   "width")
-            lo, hi = _search(lambda x, gs=gs, ld=(ds, lead["r"][i], lead["f"][i]):
-                             mpw_writes(job, gs, x, ld), max(c, 0.0), step, tol)
-            by_pt[i] = hi
-            prev = 0.5 * (lo + hi)
-            if ds == d_slews[0]:
-                col0.append(prev)
-    mpw = [max(by_pt[pts.index((d, g))] for d in d_slews) for g in job["gates"]]
-    return {"mpw": mpw, "mpw_by_point": [by_pt[i] for i in range(len(pts))]}
+    return {"mpw": _widest_pulse(pts, job["gates"], lambda i, gs, x: mpw_writes(
+        job, gs, x, (pts[i][0], lead["r"][i], lead["f"][i])), tol)}
+
+
+def _widest_pulse(pts, pulsed, works, tol):
+    """Per pulsed slew, the narrowest width x at which works(i, slew, x) holds for every
+    point i = (other edge's slew, that slew) of pts: searched at the first other slew, then
+    one run at that width for each other slew, searched upward from it only where that run
+    fails (the widths of the D slews of one GATE slew lie within 12 ps of each other on every
+    latch, so this costs a quarter of four searches). The result works at every other slew
+    and is tight for the one that set it."""
+    others = sorted({o for o, _ in pts})
+    out, col0 = [], []
+    for ps in pulsed:
+        i0 = pts.index((others[0], ps))
+        c, step = _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
+        lo, w = _search(lambda x: works(i0, ps, x), max(c, 0.0), step, tol)
+        col0.append(0.5 * (lo + w))
+        for o in others[1:]:
+            i = pts.index((o, ps))
+            if not works(i, ps, w):
+                w = _search(lambda x, i=i: works(i, ps, x), w, 2 * tol, tol, lo=w)[1]
+        out.append(w)
+    return out
 
 
 # Where a search starts when the grid gives less than a corner (from the committed tables of
