@@ -23,10 +23,10 @@ D and GATE through a real cell and asks for the Liberty's own figures:
   10 % of VDD of the value they hold after the safe write;
 - --scale-setup / --scale-mpw F scale the looked-up figures first (the setup's margin:
   F x a positive setup, (2 - F) x a negative one, so F < 1 always gives D less time);
-- --tight (F = 0.9) also runs every case with F x setup and with F x mpw, and each cell and
-  corner must FAIL at least one of those copies with its timing landed at the pins (a
-  check the latch still passes with 10 % less than its Liberty asks, on every driver, shows
-  nothing): else it is reported vacuous and the run fails.
+- --tight (F = 0.9) also runs a copy of every case, with F x setup (from inv_1) or F x mpw
+  (from sg13g2_inv_1), and each cell and corner must FAIL at least one of its copies with
+  its timing landed at the pins (a check the latch still passes with 10 % less than its
+  Liberty asks shows nothing): else it is reported vacuous and the run fails.
 
 Storage nodes are keddun.inject.storage_nodes (nets on feedback loops that drive a gate).
 Looked-up figures are bilinear in the table and extrapolated linearly outside it, as STA
@@ -398,13 +398,20 @@ def tighten(x: float, f: float) -> float:
     return x - (1.0 - f) * abs(x)
 
 
-def copies(scale, tight) -> list[tuple[str, tuple[float, float]]]:
+# --tight: which copy each driver's case gets (the issue asks for "a copy at 0.9x setup or 0.9x
+# mpw" per case): our inv_1 the setup copy, the kit's sg13g2_inv_1 the mpw copy, so every cell
+# and corner has one of each; an ideal source (a reference run) both
+TIGHT_COPY = {"inv_1": ("setup",), "sg13g2_inv_1": ("mpw",)}
+
+
+def copies(scale, tight, driver="ideal") -> list[tuple[str, tuple[float, float]]]:
     """(name, (setup factor, mpw factor)) of the runs a job makes: the write at `scale` and, in
-    tight mode, one copy with the setup and one with the mpw cut to `tight` x that."""
+    tight mode, the driver's copies (TIGHT_COPY) with the setup or the mpw cut to `tight` x."""
     if tight is None:
         return [("base", scale)]
-    return [("base", scale), (f"{tight:g}x setup", (scale[0] * tight, scale[1])),
-            (f"{tight:g}x mpw", (scale[0], scale[1] * tight))]
+    cut = {"setup": (scale[0] * tight, scale[1]), "mpw": (scale[0], scale[1] * tight)}
+    return [("base", scale)] + [(f"{tight:g}x {k}", cut[k])
+                                for k in TIGHT_COPY.get(driver, ("setup", "mpw"))]
 
 
 def run_job(job) -> dict:
@@ -413,7 +420,7 @@ def run_job(job) -> dict:
     b = Bench(job)
     cal = b.calibrate()
     runs = []
-    for name, sc in copies(job["scale"], job.get("tight")):
+    for name, sc in copies(job["scale"], job.get("tight"), job["driver"]):
         runs.append(dict(b.check(cal, job["figs"], sc, start=runs[0]["adj"] if runs else None), copy=name))
     for r in runs:
         del r["adj"]
@@ -565,14 +572,14 @@ def report(results, args) -> tuple[list[str], bool]:
     if args.tight is not None:
         cp = [dict(c, **{k: r[k] for k in ("cell", "corner", "driver", "load_pf", "slews_ns")})
               for r in results for c in r["copies"]]
-        lines += ["", f"copies at {args.tight:g}x setup and at {args.tight:g}x mpw (each must fail "
-                  "somewhere for its cell and corner):", head.replace("| cell |", "| copy | cell |", 1)
+        lines += ["", f"copies at {args.tight:g}x setup (inv_1) and at {args.tight:g}x mpw (sg13g2_inv_1; "
+                  "one of them must fail for each cell and corner):", head.replace("| cell |", "| copy | cell |", 1)
                   .replace("|---|", "|---|---|", 1)]
         lines += [f"| {c['copy']} " + _row(c) for c in cp]
         for c in cp:
             lines += [f for f in _fails(c, f"{c['copy']} ") if c["cell_failed"]]
         for v in tight_verdicts(results):
-            what = "; ".join(v["failed"]) if v["failed"] else f"VACUOUS: all {v['n']} copies write"
+            what = "; ".join(v["failed"]) if v["failed"] else f"VACUOUS: every copy writes ({v['n']})"
             un = f" (timing not landed, counted as neither: {'; '.join(v['unlanded'])})" if v["unlanded"] else ""
             lines.append(f"tight {v['cell']} {v['corner']}: {'fails at ' if v['failed'] else ''}{what}{un}")
         vac = [f"{v['cell']} {v['corner']}" for v in tight_verdicts(results) if v["vacuous"]]

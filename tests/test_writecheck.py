@@ -112,9 +112,10 @@ def test_tight_copy_of_hrld_liberty_fails(tmp_path, monkeypatch, capsys):
     r = data["results"][0]
     assert r["ok"] and r["landed"]
     by = {c["copy"]: c for c in r["copies"]}
-    assert set(by) == {"0.9x setup", "0.9x mpw"} and all(c["landed"] for c in by.values())
-    # the copies ask for 0.9x of the base figures, landed at the pins within 2 ps
-    assert by["0.9x mpw"]["mpw_ns"] == pytest.approx(0.9 * r["mpw_ns"])
+    # inv_1's case gets the setup copy (wc.TIGHT_COPY), asking for 0.9x of the base setup,
+    # landed at the pins within 2 ps
+    assert set(by) == {"0.9x setup"} and all(c["landed"] for c in by.values())
+    assert by["0.9x setup"]["mpw_ns"] == pytest.approx(r["mpw_ns"])
     assert by["0.9x setup"]["setup_ns"]["fall"] == pytest.approx(0.9 * r["setup_ns"]["fall"])
     assert by["0.9x setup"]["pin_lead_ns"][1] == pytest.approx(by["0.9x setup"]["setup_ns"]["fall"], abs=0.002)
     assert by["0.9x setup"]["cell_failed"] and not by["0.9x setup"]["writes"][1]["ok"]
@@ -131,9 +132,9 @@ def test_tight_flags_a_vacuous_cell(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert rc == 1, out
     r = data["results"][0]
-    assert r["ok"] and all(c["ok"] and c["landed"] for c in r["copies"]) and len(r["copies"]) == 2
+    assert r["ok"] and all(c["ok"] and c["landed"] for c in r["copies"]) and len(r["copies"]) == 1
     assert data["tight"][0]["vacuous"]
-    assert "tight hrld_x1 typ: VACUOUS: all 2 copies write" in out
+    assert "tight hrld_x1 typ: VACUOUS: every copy writes (1)" in out
     assert out.rstrip().endswith("vacuous: hrld_x1 typ")
 
 
@@ -149,6 +150,9 @@ def test_scale_options_scale_the_lookup(tmp_path, monkeypatch):
     assert job["scale"] == (0.8, 1.5) and job["tight"] == wc.TIGHT and job["d_gates_only"]
     assert wc.copies(job["scale"], job["tight"]) == [
         ("base", (0.8, 1.5)), ("0.9x setup", (0.8 * 0.9, 1.5)), ("0.9x mpw", (0.8, 1.5 * 0.9))]
+    # one copy per real driver, so a cell and corner gets one of each kind
+    assert [n for n, _ in wc.copies(job["scale"], job["tight"], "inv_1")] == ["base", "0.9x setup"]
+    assert [n for n, _ in wc.copies(job["scale"], job["tight"], "sg13g2_inv_1")] == ["base", "0.9x mpw"]
     cal = {"slew": {"gate_sr": 1e-9, "gate_sf": 1e-9, "d_sr": 1e-9, "d_sf": 1e-9}}
     mpw, setup = wc.Bench(job).targets(cal, job["figs"], job["scale"])
     assert mpw == pytest.approx(1.5 * wc.lookup(job["figs"]["mpw"], 1.0) * 1e-9)
