@@ -698,18 +698,20 @@ def edge_outcome(job, new, ds, gs, off, width=None) -> str:
 
 
 def job_constraint(job):
-    """One timing-check search job; values in s. Latch kinds, in the order characterize()
-    chains them per cell and corner (LATCH_STAGES):
-    - 'edge_r'/'edge_f' (stage "open"): setup and hold of one D edge direction to the
-      closing GATE edge of a latch open from the start. The hold is final; the setup
-      ('setup_open_*') only places D for the next stage.
-    - 'mpw' (needs both open setups): the GATE min pulse width per GATE slew, the widest
-      over every D slew of a pulse that writes 1 and then 0 with D's edge arriving at that
-      open setup (mpw_writes).
-    - 'edge_r'/'edge_f' with job["width"] (needs the mpw): the final setup, searched with
-      the latch opened by one GATE pulse of exactly its min pulse width, from the open
-      setup as the guess. So the Liberty's own setup and mpw together make a write: the mpw
-      writes with D at the open setup, and the setup is captured within that pulse.
+    """One timing-check search job; values in s. Stages (job["stage"], chained per cell and
+    corner by follow_up; see the Liberty header and README for what each table holds):
+    - "open": setup and hold of one D edge ('edge_r'/'edge_f'; a flip-flop's 'ffd_*', or the
+      RESET_B release 'ffrb_r': recovery/removal) to the closing GATE (rising CLK) edge of a
+      cell open from the start. The hold is final; the setup places D for the next stages.
+    - "first": a min pulse width ('mpw'; 'ffmpw_lo'/'ffmpw_rb') with the other edge one
+      search step before its open setup (mpw_writes, ff_pulse_writes; the widest over the
+      other edge's slews, _widest_pulse).
+    - "pulse": the setup searched within one pulse of that first width (a latch's GATE high,
+      a flip-flop's CLK low, its RESET_B low for recovery and removal); the table holds the
+      larger of it and the open one, so it holds for any pulse from the mpw to always open.
+    - "final": the min pulse width again, with the other edge at that final setup (from
+      the first width as the guess): the table's mpw. So the Liberty's own setup and mpw
+      together make a write, and each is tight at the other.
 
     A D edge at offset `off` from the closing GATE edge (50 % points) either is captured (Q
     ends at the new value), or is cleanly not (Q keeps the old one and never crosses VDD/2),
@@ -726,15 +728,18 @@ def job_constraint(job):
     _check_tol(job)
     vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], CHECK_TOL
-    if kind == "mpw":
-        return _mpw(job, tol)
-    if kind.startswith("ffmpw_"):
-        return _ff_mpw(job, tol)
+    stage = job.get("stage", "open")
+    if kind in ("mpw",) or kind.startswith("ffmpw_"):
+        key = "mpw" if kind == "mpw" else f"mpw_{kind[6:]}"
+        w = (_mpw if kind == "mpw" else _ff_mpw)(job, tol)
+        return {key if stage == "final" else f"{key}_first": w}
     new = 1 if kind.endswith("_r") else 0
-    if "width" in job:
+    if stage == "pulse":
         if kind == "ffrb_r":
             return _pulse_recovery(job, tol)
-        return {f"setup_{kind[-1]}": _pulse_setups(job, new, tol)}
+        got = _pulse_setups(job, new, tol)
+        return {f"setup_pulse_{kind[-1]}": got,
+                f"setup_{kind[-1]}": [max(a, b) for a, b in zip(got, job["guess"])]}
     # latch: D to the closing GATE edge; ff: D (ffd_*) or RESET_B release (ffrb_r: recovery
     # = the "setup" edge, removal = the "hold" edge) to the rising CLK edge
     outcome_of = ff_edge_outcome if kind.startswith("ff") else edge_outcome
@@ -788,7 +793,10 @@ def _pulse_recovery(job, tol):
             return seen[key]
         rec.append(_search(lambda x: outcome(-x) == "new", job["guess"][i], tol, tol)[1])
         rem.append(_search(lambda x: outcome(x) == "old", job["guess_hold"][i], tol, tol)[1])
-    return {"recovery_r": rec, "removal_r": rem}
+    # the tables hold for any reset from the mpw pulse to one held from the start
+    return {"recovery_pulse_r": rec, "removal_pulse_r": rem,
+            "recovery_r": [max(a, b) for a, b in zip(rec, job["guess"])],
+            "removal_r": [max(a, b) for a, b in zip(rem, job["guess_hold"])]}
 
 
 def _pulse_setups(job, new, tol):
@@ -959,12 +967,12 @@ def ff_pulse_writes(job, which, ps, x, lead) -> bool:
 
 def _ff_mpw(job, tol):
     """CLK high/low or RESET_B low min pulse width per slew of the pulsed pin: a pulse that
-    works with the other edge at its open lead (ff_pulse_writes; job["lead"][i] for
+    works with the other edge at its lead (ff_pulse_writes; job["lead"][i] for
     job["points"][i] = (other slew, pulsed slew)) at every other slew, _widest_pulse."""
     which, pts = job["kind"][6:], job["points"]
     pulsed = sorted({s for _, s in pts})
-    return {f"mpw_{which}": _widest_pulse(pts, pulsed, lambda i, ps, x: ff_pulse_writes(
-        job, which, ps, x, (pts[i][0], *job["lead"][i])), tol)}
+    return _widest_pulse(pts, pulsed, lambda i, ps, x: ff_pulse_writes(
+        job, which, ps, x, (pts[i][0], *job["lead"][i])), tol, job.get("guess"))
 
 
 def mpw_writes(job, gs, x, lead) -> bool:
@@ -993,13 +1001,13 @@ def mpw_writes(job, gs, x, lead) -> bool:
 
 def _mpw(job, tol):
     """GATE min pulse width per GATE slew (job["gates"]): a pulse that writes with D at the
-    open setups job["lead"] of every D slew (mpw_writes), _widest_pulse."""
+    leads job["lead"] of every D slew (mpw_writes), _widest_pulse."""
     pts, lead = job["points"], job["lead"]
-    return {"mpw": _widest_pulse(pts, job["gates"], lambda i, gs, x: mpw_writes(
-        job, gs, x, (pts[i][0], lead["r"][i], lead["f"][i])), tol)}
+    return _widest_pulse(pts, job["gates"], lambda i, gs, x: mpw_writes(
+        job, gs, x, (pts[i][0], lead["r"][i], lead["f"][i])), tol, job.get("guess"))
 
 
-def _widest_pulse(pts, pulsed, works, tol):
+def _widest_pulse(pts, pulsed, works, tol, guess=None):
     """Per pulsed slew, the narrowest width x at which works(i, slew, x) holds for every
     point i = (other edge's slew, that slew) of pts: searched at the first other slew, then
     one run at that width for each other slew, searched upward from it only where that run
@@ -1008,9 +1016,12 @@ def _widest_pulse(pts, pulsed, works, tol):
     and is tight for the one that set it."""
     others = sorted({o for o, _ in pts})
     out, col0 = [], []
-    for ps in pulsed:
+    for k, ps in enumerate(pulsed):
         i0 = pts.index((others[0], ps))
-        c, step = _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
+        if guess:       # the final stage: within a few steps of the first width
+            c, step = guess[k], 2 * tol
+        else:
+            c, step = _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
         lo, w = _search(lambda x: works(i0, ps, x), max(c, 0.0), step, tol)
         col0.append(0.5 * (lo + w))
         for o in others[1:]:
@@ -1127,7 +1138,7 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
     return jobs
 
 
-FOLLOW_UPS = {"latch": 3, "ff": 6}
+FOLLOW_UPS = {"latch": 4, "ff": 8}   # per cell and corner, the jobs follow_up adds
 # The pulse widths are measured with the other edge at the open bench's edge plus one search
 # step: that edge is the pass end of a 6 ps bracket, and right at it the outcome follows the
 # time grid (rfc_x1 typ, D and GATE at 0.516 ns: D exactly at its open setup was captured in
@@ -1139,42 +1150,55 @@ LEAD_MARGIN = CHECK_TOL   # per cell and corner: the mpw job(s), then the final 
 
 def follow_up(job, r) -> list[dict]:
     """The timing-check jobs that `job`'s result makes possible (job_constraint's stages);
-    r: the cell's constraint results so far at that corner. Latch: both open setups -> the
-    GATE mpw -> the final setup of each D edge. Flip-flop: both open setups -> the CLK low
-    and high mpw -> the final setups; the open recovery -> the RESET_B mpw -> the final
-    recovery."""
+    r: the cell's constraint results so far at that corner.
+    Latch: both open setups -> first GATE mpw -> both pulse setups -> final GATE mpw.
+    Flip-flop: both open setups -> first CLK low mpw -> both pulse setups -> final CLK low
+    and high mpw; open recovery -> first RESET_B mpw -> pulse recovery -> final RESET_B mpw."""
     if job["type"] != "constraint":
         return []
-    kind = job["kind"]
+    kind, stage, pts, gates = job["kind"], job.get("stage", "open"), job["points"], job["gates"]
     base = {k: v for k, v in job.items()
-            if k not in ("kind", "lead", "width", "guess", "guess_hold", "points")}
-    pts = job["points"]
-    gates = job["gates"]
-    if "width" in job:
-        return []
-    if kind in ("edge_r", "edge_f") and "setup_open_r" in r and "setup_open_f" in r:
-        return [{**base, "kind": "mpw", "points": pts,
-                 "lead": {e: [x + LEAD_MARGIN for x in r[f"setup_open_{e}"]] for e in "rf"}}]
-    if kind == "mpw":
-        w = [r["mpw"][gates.index(g)] for _, g in pts]
-        return [{**base, "kind": k, "points": pts, "width": w, "guess": r[f"setup_open_{k[-1]}"]}
-                for k in ("edge_r", "edge_f")]
-    if kind in ("ffd_r", "ffd_f") and "setup_open_r" in r and "setup_open_f" in r:
-        lead = [(a + LEAD_MARGIN, b + LEAD_MARGIN) for a, b in zip(r["setup_open_r"], r["setup_open_f"])]
-        return [{**base, "kind": k, "points": pts, "lead": lead} for k in ("ffmpw_lo", "ffmpw_hi")]
-    if kind == "ffrb_r":
-        # RESET_B slew is the pulsed one: points (CLK slew, RESET_B slew), one release per pulse
-        return [{**base, "kind": "ffmpw_rb", "points": [(c, p) for p, c in pts],
-                 "lead": [(x + LEAD_MARGIN, x + LEAD_MARGIN) for x in r["recovery_open_r"]]}]
-    if kind in ("ffmpw_lo", "ffmpw_hi") and "mpw_lo" in r and "mpw_hi" in r:
-        w = [r["mpw_lo"][gates.index(c)] for _, c in pts]
-        return [{**base, "kind": k, "points": pts, "width": w, "guess": r[f"setup_open_{k[-1]}"]}
-                for k in ("ffd_r", "ffd_f")]
-    if kind == "ffmpw_rb":
+            if k not in ("kind", "stage", "lead", "width", "guess", "guess_hold", "points")}
+
+    def both(key):
+        return f"{key}_r" in r and f"{key}_f" in r
+
+    def per_point(widths, col):       # a width per pulsed slew -> per point of pts
+        return [widths[gates.index(p[col])] for p in pts]
+    if kind in ("edge_r", "edge_f"):
+        if stage == "open" and both("setup_open"):
+            return [{**base, "kind": "mpw", "stage": "first", "points": pts,
+                     "lead": {e: [x + LEAD_MARGIN for x in r[f"setup_open_{e}"]] for e in "rf"}}]
+        if stage == "pulse" and both("setup_pulse"):
+            return [{**base, "kind": "mpw", "stage": "final", "points": pts, "guess": r["mpw_first"],
+                     "lead": {e: r[f"setup_{e}"] for e in "rf"}}]
+    if kind == "mpw" and stage == "first":
+        return [{**base, "kind": k, "stage": "pulse", "points": pts, "width": per_point(r["mpw_first"], 1),
+                 "guess": r[f"setup_open_{k[-1]}"]} for k in ("edge_r", "edge_f")]
+    if kind in ("ffd_r", "ffd_f"):
+        if stage == "open" and both("setup_open"):
+            lead = [(a + LEAD_MARGIN, b + LEAD_MARGIN) for a, b in zip(r["setup_open_r"], r["setup_open_f"])]
+            return [{**base, "kind": "ffmpw_lo", "stage": "first", "points": pts, "lead": lead}]
+        if stage == "pulse" and both("setup_pulse"):
+            lead = list(zip(r["setup_r"], r["setup_f"]))
+            return [{**base, "kind": "ffmpw_lo", "stage": "final", "points": pts, "lead": lead,
+                     "guess": r["mpw_lo_first"]},
+                    {**base, "kind": "ffmpw_hi", "stage": "final", "points": pts, "lead": lead}]
+    if kind == "ffmpw_lo" and stage == "first":
+        return [{**base, "kind": k, "stage": "pulse", "points": pts, "width": per_point(r["mpw_lo_first"], 1),
+                 "guess": r[f"setup_open_{k[-1]}"]} for k in ("ffd_r", "ffd_f")]
+    # RESET_B: its slew is the pulsed one, so its mpw jobs take points (CLK slew, RESET_B slew)
+    if kind == "ffrb_r" and stage == "open":
+        return [{**base, "kind": "ffmpw_rb", "stage": "first", "points": [(c, p) for p, c in pts],
+                 "lead": [(x + LEAD_MARGIN,) * 2 for x in r["recovery_open_r"]]}]
+    if kind == "ffmpw_rb" and stage == "first":
         ffpts = [(p, c) for c, p in pts]
-        w = [r["mpw_rb"][gates.index(p)] for p, _ in ffpts]
-        return [{**base, "kind": "ffrb_r", "points": ffpts, "width": w,
+        return [{**base, "kind": "ffrb_r", "stage": "pulse", "points": ffpts,
+                 "width": [r["mpw_rb_first"][gates.index(p)] for p, _ in ffpts],
                  "guess": r["recovery_open_r"], "guess_hold": r["removal_open_r"]}]
+    if kind == "ffrb_r" and stage == "pulse":
+        return [{**base, "kind": "ffmpw_rb", "stage": "final", "points": [(c, p) for p, c in pts],
+                 "lead": [(x,) * 2 for x in r["recovery_r"]], "guess": r["mpw_rb_first"]}]
     return []
 
 
@@ -1209,8 +1233,8 @@ def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=N
                     for g in pending:    # fail now, not after every queued job
                         g.cancel()
                     # a failed search or a worker crash names the job it was on
-                    raise KeddunError(f"{j['cell']} {j['corner']} {j['type']} {j.get('kind', '')}"
-                                      f"{' pulse' if 'width' in j else ''}: {e}") from None
+                    raise KeddunError(f"{j['cell']} {j['corner']} {j['type']} {j.get('kind', '')} "
+                                      f"{j.get('stage', '')}: {e}") from None
                 n += 1
                 cpu[j["cell"]] = cpu.get(j["cell"], 0.0) + dt
                 r = results[j["corner"]].setdefault(j["cell"], {"arcs": {}, "constraints": {}})
@@ -1222,7 +1246,7 @@ def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=N
                     r["constraints"].update(res)
                     ready.extendleft(reversed(follow_up(j, r["constraints"])))
                 log(f"({n}/{total}) {j['cell']} {j['corner']} {j['type']} "
-                    f"{j.get('kind', j.get('si', ''))}{' pulse' if 'width' in j else ''} {dt:.1f} s cpu")
+                    f"{j.get('kind', j.get('si', ''))} {j.get('stage', '')} {dt:.1f} s cpu")
     return results, cpu
 
 
@@ -1416,7 +1440,9 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
                 leads[new] = [float(row[0]) * 1e-9 for row in v]    # every D slew, first GATE slew
                 tries += [(new, i1[0] * 1e-9, i2[0] * 1e-9, -su),
                           (new, i1[0] * 1e-9, i2[0] * 1e-9, -su + SETUP_MARGIN)]
-            tries = [(*tr, w0) for tr in tries]
+            # within one pulse of the table's mpw, and in the open bench (the table holds for
+            # any pulse from the mpw to always open, so it must be tight in one of the two)
+            tries = [(*tr, w0) for tr in tries] + tries
             jobs_.append({**jobs_[-1], "type": "edges", "tries": tries, "cl": float(i2_load(t)),
                           "kind": "ffd" if c.kind == "ff" else ""})
             picks.append((name, "setup", st, None, None))
@@ -1445,11 +1471,12 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
                 continue
             if rel == "setup":
                 for k, key in enumerate(("rise_constraint", "fall_constraint")):
-                    at, short = res[2 * k], res[2 * k + 1]
-                    if at != "new" or short == "new":
+                    (at, short), (at_o, short_o) = res[2 * k:2 * k + 2], res[4 + 2 * k:6 + 2 * k]
+                    if at != "new" or at_o != "new" or (short == "new" and short_o == "new"):
                         bad.append(f"{name} D setup {key}[0][0] {float(t[key][2][0][0]):.4g} ns: "
-                                   f"D edge at that lead gives Q {at}, "
-                                   f"{SETUP_MARGIN * 1e12:.0f} ps later gives {short}")
+                                   f"D edge at that lead gives Q {at} within the mpw pulse, "
+                                   f"{at_o} in the open cell; {SETUP_MARGIN * 1e12:.0f} ps later "
+                                   f"{short} / {short_o}")
                 continue
             for key, mark in (("cell_rise", "r"), ("cell_fall", "f")):
                 want = float(t[key][2][si][li])
