@@ -56,6 +56,7 @@ file comes from our own ngspice benches (`keddun/characterize.py`), not from lct
 | `keddun inject NAME --pairs all --corner all` | all-pair DNU ceiling per corner (largest charge per node at which every storage-node pair recovers, both stored values), weakest pair and its GDS spacing, report + PNG in `build/cells/NAME/`; `--record` states it in `data/dnu_ceiling.json` |
 | `keddun lib` | Liberty per corner (typ, slow, fast) from our ngspice benches |
 | `python -m keddun.writecheck` | every latch written at its own Liberty min pulse width and setup from our inv_1 and the kit's sg13g2_inv_1 at max_capacitance |
+| `python -m keddun.resim --lib-dir lib --corners typ,slow,fast` | one entry of every Liberty table kind (delay, transition, internal and clock power, pin capacitance, latch setup/hold/min pulse width) re-simulated per cell and corner with its own ngspice decks, one markdown row each; exit 1 on any entry off its tolerance (full library, 3 corners: 27 CPU-min) |
 | `keddun table --corners typ,slow` | delay, area, power and DAPP of every latch beside `sg13g2_dlhq_1`; every gate beside the kit's |
 | `keddun flow shiftreg16` | the 16-stage block through OpenROAD with the strap PDN, kit DRC/LVS, STA, Icarus, and the kit-cell block of the same structure |
 | `make gcd` | ORFS's gcd synthesised onto our cells, placed, routed and checked beside the kit's ORFS run (`report/gcd.md`) |
