@@ -50,7 +50,7 @@ FRESH_ATOL_TABLES = {k: CHECK_TOL * 1e9 + 0.001 for k in ("rise_constraint", "fa
 
 SIDE_SLEW = 0.05e-9          # slew of non-related inputs (s): they only set state
 LEAK_PHASE = 1e-6            # mid-stack nodes leak to their final level over ~1 us
-STATIC_POINTS = 2000   # leakage within 0.3 %, pin caps within 2.5 % of 20000 points (hrld_x1, maj3_x1)
+STATIC_POINTS = 2000   # leakage within 0.3 % of 20000 points (hrld_x1, maj3_x1)
 
 
 # ---------------------------------------------------------------- cell descriptions
@@ -137,7 +137,10 @@ def _latch(name):
     d_arc = Arc("D", "positive_unate", "combinational",
                 _ph({"GATE": 1, "D": 0}, ({"D": 1}, "r"), ({"D": 0}, "f")))
     g_arc = Arc("GATE", "non_unate", "rising_edge",
-                _ph({"GATE": 1, "D": 0}, ({"GATE": 0}, "pf"), {"D": 1}, ({"GATE": 1}, "r"),
+                # (the empty phase after the write of 1: its window ends once Q has settled,
+                # while the storage nodes still draw current for a while; the next energy's
+                # baseline is taken just before its edge, so it waits one state phase)
+                _ph({"GATE": 1, "D": 0}, ({"GATE": 0}, "pf"), {"D": 1}, ({"GATE": 1}, "r"), {},
                     ({"GATE": 0}, "pf"), ({"GATE": 1}, "pr"), {"GATE": 0}, {"D": 0},
                     ({"GATE": 1}, "f")),
                 # the Liberty takes GATE's no-output-change energies ('pf', 'pr') from the
@@ -448,7 +451,7 @@ def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
     if job["output"]:
         s.cmd(f"alter cl = {max(cl, 1e-18):.6e}")
     step = step or max(10e-12, tstop / points)
-    vecs = ([job["output"].lower()] if job["output"] else []) + ["vvdd#branch"] + \
+    vecs = ([job["output"].lower()] if job["output"] else []) + job.get("storage", []) + ["vvdd#branch"] + \
         [f"v{p.lower()}#branch" for p in job["inputs"]] + [p.lower() for p in job["inputs"]]
     o = s.tran(f"{step:.3e}", f"{tstop:.4e}", vecs)
     return o
@@ -513,9 +516,14 @@ def _trtol(v, reltol=DECK_RELTOL):
         _W["trtol"] = (v, reltol)
 
 
+CHECK_TRTOL = 1     # the pass/fail runs: at trtol 7 (ngspice's default) and their step a
+                    # glitch at dice_x1's typ hold edge was missed that 1 ps steps show, at
+                    # trtol 1 the same step agrees with 1 ps at about the same CPU
+
+
 def _check_tol(job):
     """the options of a timing-check job (job["reltol"] overrides, for accuracy studies)."""
-    _trtol(7, job.get("reltol", CHECK_RELTOL))   # trtol 7: ngspice's default
+    _trtol(CHECK_TRTOL, job.get("reltol", CHECK_RELTOL))
 
 
 def job_arc(job):
@@ -568,7 +576,8 @@ def job_arc(job):
 
 
 def job_static(job):
-    """Leakage per visited state and input pin capacitances from the leakage sequence."""
+    """Leakage per visited state (1 us after each is set) and input pin capacitances
+    (cap_phases, a run of its own at a fine step)."""
     _ensure_deck(job)
     _trtol(7)          # ngspice default: what the checks were validated with
     vdd = CORNERS[job["corner"]].vdd
@@ -588,26 +597,93 @@ def job_static(job):
         pw -= sum(np.interp(te, t, o[p.lower()]) * np.interp(te, t, o[f"v{p.lower()}#branch"])
                   for p in job["inputs"])
         states.append((st, float(pw)))
-    caps = {}
-    for p in job["inputs"]:
-        i = o[f"v{p.lower()}#branch"]
-        rise, fall = [], []
-        for s, dv, d in ramps.get(p, []):
-            m = (t >= s) & (t <= s + d + 1e-9)
-            q = -float(np.trapezoid(i[m], t[m]))
-            (rise if dv > 0 else fall).append(abs(q / dv))
-        caps[p] = (float(np.mean(rise)) if rise else None, float(np.mean(fall)) if fall else None)
-    return {"states": states, "caps": caps}
+    return {"states": states, "caps": _pin_caps(job, vdd) if job.get("cap_phases") else {}}
+
+
+CAP_PHASE = 1.2e-9   # pin caps: each ramp's phase (its 83 ps ramp and the 1 ns it is counted)
+CAP_STEP = 5e-12     # ...at this step (1 ps moved nor2_1's caps under 0.2 %)
+
+
+def cap_phases(c: Cell) -> list:
+    """The phase list whose marked ('c') ramps give a cell's pin capacitances: each input
+    rises and falls in every state of the other inputs (Gray order), so a pin's rise and fall
+    capacitance are means over the side states (nor2_1 A falls with 2.5 fF beside B = 1 and
+    4.1 fF beside B = 0, where Y follows it). A latch's D with the latch closed holding 0 and
+    then 1; its GATE with D = Q (no write)."""
+    if c.kind == "latch":
+        return _ph({"D": 0, "GATE": 1}, {"GATE": 0}, ({"D": 1}, "c"), ({"D": 0}, "c"), {"D": 1},
+                   {"GATE": 1}, {"GATE": 0}, ({"D": 0}, "c"), ({"D": 1}, "c"), {"GATE": 1},
+                   {"D": 0}, ({"GATE": 0}, "c"), ({"GATE": 1}, "c"), {"D": 1},
+                   ({"GATE": 0}, "c"), ({"GATE": 1}, "c"))
+    out, cur = [], None
+    for pin in c.inputs:
+        others = [p for p in c.inputs if p != pin]
+        for st, _ in _gray(others) if others else [({}, "")]:
+            side = {**(cur or {}), **st}
+            if cur is None:
+                out.append(({**side, pin: 0}, ""))
+            elif st or cur.get(pin) != 0:
+                out.append(({**st, pin: 0}, ""))
+            out += [({pin: 1}, "c"), ({pin: 0}, "c")]
+            cur = {**side, pin: 0}
+    return out
+
+
+def _pin_caps(job, vdd) -> dict:
+    """{pin: (rise F, fall F)}: the charge each marked ramp of job["cap_phases"] draws from
+    its source over the ramp and 1 ns after it, per volt, averaged per pin and direction."""
+    phases = job["cap_phases"]
+    init, ramps, bounds = phase_ramps(phases, vdd, CAP_PHASE, None, SIDE_SLEW)
+    o = _sim(job, init, ramps, job["cl"], bounds[-1], step=CAP_STEP)
+    t = o["time"]
+    got: dict = {}
+    for k, (ch, mark) in enumerate(phases):
+        if mark != "c":
+            continue
+        (p, v), = ch.items()
+        s, d = bounds[k], SIDE_SLEW / 0.6
+        m = (t >= s) & (t <= s + d + 1e-9)
+        q = -float(np.trapezoid(o[f"v{p.lower()}#branch"][m], t[m]))
+        got.setdefault(p, ([], []))[0 if v else 1].append(abs(q / vdd))
+    return {p: tuple(float(np.mean(x)) if x else None for x in rf) for p, rf in got.items()}
 
 
 # --- latch timing checks: Q's value 5 ns after the GATE edge decides pass/fail
 def _latch_run(job, d_ramps, g_ramps, d0, g0, tend, step):
-    """Q/VDD at tend, and Q/VDD's extremes over the run."""
+    """Q/VDD at tend, Q/VDD's extremes over the run, and every storage node (job["storage"])
+    in V at tend."""
     vdd = CORNERS[job["corner"]].vdd
     o = _sim(job, {"D": d0 * vdd, "GATE": g0 * vdd}, {"D": d_ramps, "GATE": g_ramps}, job["cl"],
              tend, step=step)
     q = o["q"] / vdd
-    return float(np.interp(tend - 1e-12, o["time"], q)), float(q.min()), float(q.max())
+    nodes = [float(np.interp(tend - 1e-12, o["time"], o[n])) for n in job.get("storage", [])]
+    return float(np.interp(tend - 1e-12, o["time"], q)), float(q.min()), float(q.max()), nodes
+
+
+NODE_TOL = 0.1      # a storage node counts as written within this fraction of VDD of its value
+                    # after a safe write (as keddun.writecheck and keddun.resim judge a write)
+
+
+def storage_refs(job) -> dict:
+    """{0: [V...], 1: [V...]}: every storage node (job["storage"]) after a safe write of D = 0
+    and of 1: the DC point with the latch open at that D, then GATE closing fast, read 1.5 ns
+    later. A write counts only when Q and every storage node reach these: a hardened latch
+    can show the new Q with one redundant node still holding the old value."""
+    if not job.get("storage"):
+        return {0: [], 1: []}
+    vdd = CORNERS[job["corner"]].vdd
+    fast = SIDE_SLEW / 0.6
+    refs = {}
+    for v in (0, 1):
+        o = _sim(job, {"D": v * vdd, "GATE": vdd}, {"GATE": [(0.1e-9, -vdd, fast)]}, job["cl"],
+                 1.6e-9, step=10e-12)
+        refs[v] = [float(np.interp(1.6e-9 - 1e-12, o["time"], o[n])) for n in job["storage"]]
+    return refs
+
+
+def _written(job, v, nodes) -> bool:
+    vdd = CORNERS[job["corner"]].vdd
+    return all(abs(a - b) <= NODE_TOL * vdd for a, b in zip(nodes, job["refs"][v]))
 
 
 SEARCH_SPAN = 10e-9   # no timing-check edge or pulse width of these cells is 10 ns: a search
@@ -687,10 +763,11 @@ def edge_outcome(job, new, ds, gs, off, width=None) -> str:
         g_ramps = [(PRE_CLOSE, -vdd, fast), (tg - width - rg / 2, vdd, rg), (tg - rg / 2, -vdd, rg)]
     td = tg + off - rd / 2
     tend = max(tg + rg / 2, td + rd) + SETTLE
-    q, lo, hi = _latch_run(job, [(td, (1 if new else -1) * vdd, rd)], g_ramps, 1 - new, 1, tend,
-                           _check_step(rd, rg, off))
+    q, lo, hi, nodes = _latch_run(job, [(td, (1 if new else -1) * vdd, rd)], g_ramps, 1 - new, 1,
+                                  tend, _check_step(rd, rg, off))
     if abs(q - new) < 0.1:
-        return "new"
+        # captured: Q and every storage node (a Q alone, with a node left behind, is "x")
+        return "new" if _written(job, new, nodes) else "x"
     # kept: only if Q never crossed VDD/2 on the way (a glitch through the logic threshold
     # reaches the next gate: hold is violated even though the latch restores its value)
     glitch = hi > 0.5 if new else lo < 0.5
@@ -706,12 +783,13 @@ def job_constraint(job):
     - "first": a min pulse width ('mpw'; 'ffmpw_lo'/'ffmpw_rb') with the other edge one
       search step before its open setup (mpw_writes, ff_pulse_writes; the widest over the
       other edge's slews, _widest_pulse).
-    - "pulse": the setup searched within one pulse of that first width (a latch's GATE high,
-      a flip-flop's CLK low, its RESET_B low for recovery and removal); the table holds the
-      larger of it and the open one, so it holds for any pulse from the mpw to always open.
-    - "final": the min pulse width again, with the other edge at that final setup (from
-      the first width as the guess): the table's mpw. So the Liberty's own setup and mpw
-      together make a write, and each is tight at the other.
+    - "pulse": the table's setup: the open one where it is also captured within one pulse
+      of that first width (a latch's GATE high, a flip-flop's CLK low; RESET_B low for
+      recovery and removal), else searched upward from it within the pulse: it holds for
+      any pulse from the mpw to always open, and is tight in one of the two.
+    - "final": the table's mpw: the first width, widened (searched upward) wherever it does
+      not write with the other edge at the table's setup. So the Liberty's own setup and
+      mpw together make a write.
 
     A D edge at offset `off` from the closing GATE edge (50 % points) either is captured (Q
     ends at the new value), or is cleanly not (Q keeps the old one and never crosses VDD/2),
@@ -726,6 +804,7 @@ def job_constraint(job):
     _drop_deck()                        # ...loaded anew: no state left from the last job
     _ensure_deck(job)
     _check_tol(job)
+    job["refs"] = storage_refs(job)
     vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], CHECK_TOL
     stage = job.get("stage", "open")
@@ -737,9 +816,7 @@ def job_constraint(job):
     if stage == "pulse":
         if kind == "ffrb_r":
             return _pulse_recovery(job, tol)
-        got = _pulse_setups(job, new, tol)
-        return {f"setup_pulse_{kind[-1]}": got,
-                f"setup_{kind[-1]}": [max(a, b) for a, b in zip(got, job["guess"])]}
+        return {f"setup_{kind[-1]}": _pulse_setups(job, new, tol)}
     # latch: D to the closing GATE edge; ff: D (ffd_*) or RESET_B release (ffrb_r: recovery
     # = the "setup" edge, removal = the "hold" edge) to the rising CLK edge
     outcome_of = ff_edge_outcome if kind.startswith("ff") else edge_outcome
@@ -775,12 +852,12 @@ def job_constraint(job):
 
 
 def _pulse_recovery(job, tol):
-    """A flip-flop's final recovery and removal: both searched with RESET_B's low pulse of
-    its min pulse width job["width"][i] (reset from Q = 1) ending in the release, from the
-    open bench's edges. Removal too: after a pulse that short the reset holds against a
-    clock edge for less time than after a long one (the test flop kept 0 with the release
-    31 ps after the edge from a long reset, and captured the 1 at 40 ps after its mpw
-    pulse), so a removal from the open bench would not match this recovery."""
+    """A flip-flop's table recovery and removal (the "pulse" stage): the open bench's, kept
+    where they also hold after RESET_B's low pulse of its min pulse width job["width"][i]
+    (reset from Q = 1) ending in the release, else searched upward from them in that bench.
+    Removal too: after a pulse that short the reset holds against a clock edge for less
+    time than after a long one (the test flop kept 0 with the release 31 ps after the edge
+    from a long reset, and captured the 1 at 40 ps after its mpw pulse)."""
     rec, rem = [], []
     for i, (ps, cs) in enumerate(job["points"]):
         seen: dict = {}
@@ -791,26 +868,24 @@ def _pulse_recovery(job, tol):
             if key not in seen:
                 seen[key] = ff_edge_outcome(job, 1, ps, cs, off, w)
             return seen[key]
-        rec.append(_search(lambda x: outcome(-x) == "new", job["guess"][i], tol, tol)[1])
-        rem.append(_search(lambda x: outcome(x) == "old", job["guess_hold"][i], tol, tol)[1])
-    # the tables hold for any reset from the mpw pulse to one held from the start
-    return {"recovery_pulse_r": rec, "removal_pulse_r": rem,
-            "recovery_r": [max(a, b) for a, b in zip(rec, job["guess"])],
-            "removal_r": [max(a, b) for a, b in zip(rem, job["guess_hold"])]}
+        for out, guess, ok in ((rec, job["guess"][i], lambda x: outcome(-x) == "new"),
+                               (rem, job["guess_hold"][i], lambda x: outcome(x) == "old")):
+            out.append(guess if ok(guess) else _search(ok, guess, tol, tol, lo=guess)[1])
+    return {"recovery_r": rec, "removal_r": rem}
 
 
 def _pulse_setups(job, new, tol):
-    """The final setups (recovery) of job_constraint: per point, the smallest lead captured
-    within the pulse(s) job["width"][i] (a latch: the GATE mpw at that point's GATE slew; a
-    flip-flop: its CLK low and high mpw, or its RESET_B mpw), searched from job["guess"][i]
-    (the open bench's edge, within a few ps of the answer)."""
+    """The table's setups (recovery) of job_constraint's "pulse" stage: per point, the open
+    setup job["guess"][i] where it is captured within the pulse(s) job["width"][i] too (a
+    latch: the GATE mpw at that point's GATE slew; a flip-flop: its CLK low mpw), else the
+    smallest lead captured within them, searched upward from it. So the table holds for any
+    pulse from the mpw to always open, and is tight in one of the two."""
     outcome_of = ff_edge_outcome if job["kind"].startswith("ff") else edge_outcome
     out = []
     for i, (ds, gs) in enumerate(job["points"]):
-        w = job["width"][i]
-        lo, hi = _search(lambda x, ds=ds, gs=gs, w=w: outcome_of(job, new, ds, gs, -x, w) == "new",
-                         job["guess"][i], tol, tol)
-        out.append(hi)
+        w, s0 = job["width"][i], job["guess"][i]
+        ok = lambda x, ds=ds, gs=gs, w=w: outcome_of(job, new, ds, gs, -x, w) == "new"
+        out.append(s0 if ok(s0) else _search(ok, s0, tol, tol, lo=s0)[1])
     return out
 
 
@@ -996,7 +1071,9 @@ def mpw_writes(job, gs, x, lead) -> bool:
     o = _sim(job, {"D": 0.0, "GATE": vdd}, {"D": d_r, "GATE": g_r}, job["cl"], reads[-1] + 1e-12,
              step=min(_check_step(rd, rg, -s) for s in (s_r, s_f)))
     q1, q2 = (float(np.interp(r - 1e-12, o["time"], o["q"])) / vdd for r in reads)
-    return q1 > 0.9 and q2 < 0.1
+    n1, n2 = ([float(np.interp(r - 1e-12, o["time"], o[n])) for n in job.get("storage", [])]
+              for r in reads)
+    return q1 > 0.9 and q2 < 0.1 and _written(job, 1, n1) and _written(job, 0, n2)
 
 
 def _mpw(job, tol):
@@ -1018,12 +1095,14 @@ def _widest_pulse(pts, pulsed, works, tol, guess=None):
     out, col0 = [], []
     for k, ps in enumerate(pulsed):
         i0 = pts.index((others[0], ps))
-        if guess:       # the final stage: within a few steps of the first width
-            c, step = guess[k], 2 * tol
+        if guess:       # the final stage: the first width, widened only where it fails
+            w = guess[k]
+            if not works(i0, ps, w):
+                w = _search(lambda x: works(i0, ps, x), w, 2 * tol, tol, lo=w)[1]
         else:
             c, step = _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
-        lo, w = _search(lambda x: works(i0, ps, x), max(c, 0.0), step, tol)
-        col0.append(0.5 * (lo + w))
+            lo, w = _search(lambda x: works(i0, ps, x), max(c, 0.0), step, tol)
+            col0.append(0.5 * (lo + w))
         for o in others[1:]:
             i = pts.index((o, ps))
             if not works(i, ps, w):
@@ -1080,6 +1159,7 @@ def job_edges(job):
     _ensure_deck(job)
     _check_tol(job)
     f = ff_edge_outcome if job.get("kind", "").startswith("ff") else edge_outcome
+    job = {**job, "refs": storage_refs(job)}
     return [f(job, *t) for t in job["tries"]]
 
 
@@ -1088,6 +1168,7 @@ def job_mpw_at(job):
     re-check)."""
     _ensure_deck(job)
     _check_tol(job)
+    job = {**job, "refs": storage_refs(job)}
     return [mpw_writes(job, gs, x, ld) for gs, x, ld in job["tries"]]
 
 
@@ -1114,7 +1195,8 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
         # absolute: the workers run ngspice sessions that change directory
         base = {"corner": corner, "subckt": c.name, "netlist": str(Path(netlists[c.name]).resolve()),
                 "inputs": c.inputs, "output": c.output, "cell": c.name}
-        jobs.append({**base, "type": "static", "phases": c.leak, "cl": grid["load"][0] * 1e-12})
+        jobs.append({**base, "type": "static", "phases": c.leak, "cap_phases": cap_phases(c),
+                     "cl": grid["load"][0] * 1e-12})
         for ai, a in enumerate(c.arcs):
             for si, sl in enumerate(grid["slew"]):
                 jobs.append({**base, "type": "arc", "arc": ai, "si": si, "slew": sl * 1e-9,
@@ -1126,9 +1208,10 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
             raise KeddunError("the mpw index must be the constraint tables' index: each pulse "
                               "width is measured with the other edge at its setup/recovery")
         if c.kind == "latch":
+            store = latch_storage(c, root, base["netlist"])
             for kind in ("edge_r", "edge_f"):
                 jobs.append({**base, "type": "constraint", "kind": kind, "points": pts,
-                             "gates": [g * 1e-9 for g in grid["mpw"]],
+                             "gates": [g * 1e-9 for g in grid["mpw"]], "storage": store,
                              "cl": grid["load"][0] * 1e-12})
         if c.kind == "ff":
             for kind in ("ffd_r", "ffd_f", "ffrb_r"):
@@ -1136,6 +1219,21 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
                              "gates": [g * 1e-9 for g in grid["mpw"]],
                              "cl": grid["load"][0] * 1e-12})
     return jobs
+
+
+def latch_storage(c: Cell, root: Path, net) -> list[str]:
+    """ngspice vector names of a latch's storage nodes (keddun.inject.storage_nodes of its
+    schematic), each of which must be in the netlist characterised (an extraction names
+    its nets after the schematic's; a node it lost would silently weaken the write check)."""
+    from .inject import storage_nodes
+    from . import netlist as nl
+    names = storage_nodes(nl.parse_file(Path(root) / "cells" / c.file).flatten(c.name))
+    text = Path(net).read_text()
+    lost = [n for n in names if not re.search(rf"(?<![\w$]){re.escape(n)}(?![\w$])", text, re.I)]
+    if lost:
+        raise KeddunError(f"{net}: no storage node {', '.join(lost)} of {c.name}")
+    ports = subckt_ports(text, c.name)
+    return [spice.node_ref("x1", n, ports) for n in names]
 
 
 FOLLOW_UPS = {"latch": 4, "ff": 8}   # per cell and corner, the jobs follow_up adds
@@ -1169,7 +1267,7 @@ def follow_up(job, r) -> list[dict]:
         if stage == "open" and both("setup_open"):
             return [{**base, "kind": "mpw", "stage": "first", "points": pts,
                      "lead": {e: [x + LEAD_MARGIN for x in r[f"setup_open_{e}"]] for e in "rf"}}]
-        if stage == "pulse" and both("setup_pulse"):
+        if stage == "pulse" and both("setup"):
             return [{**base, "kind": "mpw", "stage": "final", "points": pts, "guess": r["mpw_first"],
                      "lead": {e: r[f"setup_{e}"] for e in "rf"}}]
     if kind == "mpw" and stage == "first":
@@ -1179,7 +1277,7 @@ def follow_up(job, r) -> list[dict]:
         if stage == "open" and both("setup_open"):
             lead = [(a + LEAD_MARGIN, b + LEAD_MARGIN) for a, b in zip(r["setup_open_r"], r["setup_open_f"])]
             return [{**base, "kind": "ffmpw_lo", "stage": "first", "points": pts, "lead": lead}]
-        if stage == "pulse" and both("setup_pulse"):
+        if stage == "pulse" and both("setup"):
             lead = list(zip(r["setup_r"], r["setup_f"]))
             return [{**base, "kind": "ffmpw_lo", "stage": "final", "points": pts, "lead": lead,
                      "guess": r["mpw_lo_first"]},
@@ -1444,7 +1542,8 @@ def recheck(lib_path, corner: str, root: Path, build: Path, jobs: int = 2, cells
             # any pulse from the mpw to always open, so it must be tight in one of the two)
             tries = [(*tr, w0) for tr in tries] + tries
             jobs_.append({**jobs_[-1], "type": "edges", "tries": tries, "cl": float(i2_load(t)),
-                          "kind": "ffd" if c.kind == "ff" else ""})
+                          "kind": "ffd" if c.kind == "ff" else "",
+                          "storage": latch_storage(c, root, net) if c.kind == "latch" else []})
             picks.append((name, "setup", st, None, None))
         if c.kind == "latch":
             # the first min pulse width: a GATE pulse that long writes with D at the table's

@@ -206,7 +206,8 @@ def test_resimulation_catches_wrong_setup(tmp_path, key, dt):
     bad = tmp_path / "bad.lib"
     bad.write_text(_shift_setup(LIBS["typ"].read_text(), "hrld_x1", key, dt))
     msgs = C.recheck(bad, "typ", ROOT, tmp_path / "build", jobs=2, cells={"hrld_x1"})
-    assert len(msgs) == 1 and msgs[0].startswith(f"hrld_x1 D setup {key}")
+    # (the mpw re-check places D at the damaged setup too, so it may fail beside it)
+    assert any(m.startswith(f"hrld_x1 D setup {key}") for m in msgs), msgs
 
 
 def test_liberty_says_how_timing_checks_were_measured():
@@ -230,8 +231,9 @@ def test_resimulation_catches_a_short_mpw(tmp_path):
     bad = tmp_path / "bad.lib"
     bad.write_text(text[:k + 1] + f"{0.8 * w:.6g}" + text[e:])
     msgs = C.recheck(bad, "typ", ROOT, tmp_path / "build", jobs=2, cells={"hrld_x1"})
-    assert len(msgs) == 1 and msgs[0].startswith(f"hrld_x1 GATE min_pulse_width[0] {0.8 * w:.4g} ns: "
-                                                 "a pulse that long does not write"), msgs
+    # (the setup re-check opens GATE for the damaged mpw too, so it may fail beside it)
+    assert any(m.startswith(f"hrld_x1 GATE min_pulse_width[0] {0.8 * w:.4g} ns: "
+                            "a pulse that long does not write") for m in msgs), msgs
 
 
 def _run(tmp_path, *extra):
