@@ -35,9 +35,11 @@ Conventions (the Liberty's own, as its header states them):
   latch starts transparent (DC point at GATE = 1, D = old) and closes (GATE falls FAST), then
   one GATE pulse whose width (50 %-50 %) is the cell's own min_pulse_width at the GATE slew
   index_2[j], both edges of that slew; D's edge (slew index_1[i], to the new value) has its
-  50 % point `setup` before the closing GATE 50 % point. Pass: Q and every storage node at
-  their value after a safe write of the new value, SETTLE after the last edge. At the table
-  value it must pass; CHECK_STEP less it must fail.
+  50 % point `setup` before the closing GATE 50 % point; and the same D edge in a latch open
+  from the start (DC point at GATE = 1), only closing: the table holds for any pulse from the
+  mpw to always open. Pass: Q and every storage node at their value after a safe write of
+  the new value, SETTLE after the last edge. At the table value both must pass; CHECK_STEP
+  less at least one must fail (the table is tight at one end).
 - latch hold (hold_falling) at [i][j]: DC point at GATE = 1, D = old; GATE closes with slew
   index_2[j]; D moves to new (slew index_1[i]) with its 50 % point `hold` after the closing
   GATE 50 %. Pass: Q ends at old and never crosses VDD/2. At the table: pass; CHECK_STEP
@@ -663,7 +665,7 @@ def _at(ref: list[float], got: list[float], vdd: float) -> bool:
 
 
 def setup_run(b: Bench, new: int, ds: float, gs: float, width: float, setup: float, cl: float):
-    """The NEW setup convention (module docstring): closed latch holding !new, one GATE pulse
+    """The setup convention (module docstring), pulse end: closed latch holding !new, one GATE pulse
     of `width` (slew gs), D's edge (slew ds) 50 % `setup` before the closing 50 %. Returns
     [Q, storage nodes...] SETTLE after the last edge."""
     rd, rg, f = ds / 0.6, gs / 0.6, FAST / 0.6
@@ -676,6 +678,21 @@ def setup_run(b: Bench, new: int, ds: float, gs: float, width: float, setup: flo
     r = b.run(f"setup{new}", b.deck({"D": 1 - new, "GATE": 1}, {"D": d, "GATE": g}, cl, tend + 1e-12,
                                      _tmax(min(rd, rg), *STEPS["check"]), node_meas(b, "end", tend),
                                      f"setup new={new} ds={ds:.4g} gs={gs:.4g} w={width:.4g} su={setup:.4g}"))
+    return [r["end_q"]] + [r[f"end_n{i}"] for i in range(len(b.storage))]
+
+
+def open_setup_run(b: Bench, new: int, ds: float, gs: float, setup: float, cl: float):
+    """The other end of the setup convention: the latch open from the DC point (GATE = 1,
+    D = !new), GATE closes (slew gs), D's edge (slew ds) 50 % `setup` before GATE's 50 %.
+    Returns [Q, storage nodes...] SETTLE after the last edge."""
+    rd, rg = ds / 0.6, gs / 0.6
+    tg = max(REST + rg / 2, REST + rd / 2 + setup)
+    tend = max(tg + rg / 2, tg - setup + rd / 2) + SETTLE
+    r = b.run(f"open{new}", b.deck({"D": 1 - new, "GATE": 1},
+                                   {"D": [(tg - setup - rd / 2, 1 if new else -1, rd)],
+                                    "GATE": [(tg - rg / 2, -1, rg)]}, cl, tend + 1e-12,
+                                   _tmax(min(rd, rg), *STEPS["check"]), node_meas(b, "end", tend),
+                                   f"open setup new={new} ds={ds:.4g} gs={gs:.4g} su={setup:.4g}"))
     return [r["end_q"]] + [r[f"end_n{i}"] for i in range(len(b.storage))]
 
 
@@ -912,15 +929,22 @@ def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
             ds, gs, val = t.i1[i] * 1e-9, t.i2[j] * 1e-9, float(t.v[i][j]) * 1e-9
             ja, js = f"{name}{new}", f"{name}{new}-"
             if name == "setup":
+                # the table holds within one GATE pulse of the mpw and in a latch open from
+                # the start (any pulse between): it must pass in both, and the edge 12 ps
+                # later must fail in at least one (tight at one end)
                 w = lookup(mp, t.i2[j]) * 1e-9
                 jobs[ja] = lambda a=(new, ds, gs, w, val): setup_run(b, *a, cl)
                 jobs[js] = lambda a=(new, ds, gs, w, val - CHECK_STEP): setup_run(b, *a, cl)
-                where = f"D [{i}][{j}] ds {t.i1[i]:g} gs {t.i2[j]:g} pulse {w * 1e9:.4g}"
+                jobs[ja + "o"] = lambda a=(new, ds, gs, val): open_setup_run(b, *a, cl)
+                jobs[js + "o"] = lambda a=(new, ds, gs, val - CHECK_STEP): open_setup_run(b, *a, cl)
+                where = f"D [{i}][{j}] ds {t.i1[i]:g} gs {t.i2[j]:g} pulse {w * 1e9:.4g} / open"
+                pairs_ = [(ja, js), (ja + "o", js + "o")]
             else:
                 jobs[ja] = lambda a=(new, ds, gs, val): hold_run(b, *a, cl)
                 jobs[js] = lambda a=(new, ds, gs, val - CHECK_STEP): hold_run(b, *a, cl)
                 where = f"D [{i}][{j}] ds {t.i1[i]:g} gs {t.i2[j]:g}"
-            cases.append((f"{name} {key}", where, val, [(ja, js)], (name, new)))
+                pairs_ = [(ja, js)]
+            cases.append((f"{name} {key}", where, val, pairs_, (name, new)))
     if "mpw" in kinds:
         k = min(POINT[corner][1], len(mp.i1) - 1)       # the GATE slew index, as setup's j
         gs, w = mp.i1[k] * 1e-9, float(mp.v[k]) * 1e-9
@@ -954,7 +978,8 @@ def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
             short = [passed(how, res[s]) for _, s in pairs_]
             ok = all(at) and not all(short)
             n = len(pairs_)
-            of = (lambda k: f" ({k}/{n} D slews)") if n > 1 else (lambda k: "")
+            unit = "benches" if how[0] == "setup" else "D slews"
+            of = (lambda k: f" ({k}/{n} {unit})") if n > 1 else (lambda k: "")
             sim = (f"at table: {'pass' if all(at) else 'fail' + of(at.count(False))}; "
                    f"-{CHECK_STEP * 1e12:.0f} ps: {'pass' if all(short) else 'fail' + of(short.count(False))}")
             rows.append(Row(c.name, corner, key, where, f"{val * 1e9:.5g} ns", sim, "-", ok,

@@ -4,10 +4,10 @@ A small Liberty is characterised here (inv_1, mux2_1, hrld_x1, typ, 3x3 delay gr
 constraint grid, schematic netlists) and re-simulated; damaged copies of it must each be
 caught, and the same entry of the undamaged file must pass (so the catch is the damage's).
 
-Two groups of these state behaviour the characteriser does not have yet (see the report in
-the commit): the latch setup/hold/mpw tables under the new setup convention (ideal ramps, a
-GATE pulse of the cell's own min_pulse_width), and a default arc of a pin with several side
-states (mux2_1 A1, S) holding the max over them.
+The latch tables follow the Liberty's setup convention (ideal ramps; a setup that holds
+within one GATE pulse of the cell's own min_pulse_width and in a latch open from the start;
+the mpw measured with D at that setup), and a pin with several side states has when arcs
+and a default holding the max over them.
 """
 import fcntl
 import json
@@ -83,7 +83,13 @@ def _resim(monkeypatch, tmp, path, *argv):
     rc = R.main(["--lib", str(path), "--corners", "typ", "--build", str(tmp / "build"),
                  "--jobs", "2", "--json", str(js), *argv])
     rows = json.loads(js.read_text())["rows"] if js.exists() else []
-    return rc, {(r["cell"], r["kind"], r["where"].split()[0]): r for r in rows}
+    return rc, {(r["cell"], r["kind"], _pin(r["where"])): r for r in rows}
+
+
+def _pin(where):
+    """'S when A0&!A1 [2][1] ...' -> 'S when A0&!A1'; a default arc's 'S [2][1] ...' -> 'S'."""
+    w = where.split()
+    return f"{w[0]} when {w[2]}" if len(w) > 2 and w[1] == "when" else w[0]
 
 
 @pytest.fixture(scope="module")
@@ -162,17 +168,16 @@ def test_single_state_tables_of_the_good_file_pass(good):
 
 
 def test_default_arcs_of_the_good_file_are_the_max_over_side_states(good):
-    """mux2_1: A0, A1 and S each have two sensitising side states and no `when` arcs, so each
-    arc must hold the slower state's values. FAILS with today's characteriser (one state, the
-    first positive-unate one: A1 and S cell_fall hold the fast state's)."""
+    """mux2_1: A0, A1 and S each have two sensitising side states: a when arc per state
+    holds that state's values, and the default the slower state's."""
     bad = [(k, p, r["table"], r["sim"]) for (c, k, p), r in good.items()
            if c == "mux2_1" and "capacitance" not in k and not r["ok"]]
     assert bad == []
 
 
 def test_latch_checks_of_the_good_file_pass(good):
-    """hrld_x1 setup, hold and min_pulse_width under the new convention (ideal ramps, the GATE
-    pulse of the cell's own mpw). FAILS until the characteriser moves to that convention."""
+    """hrld_x1 setup, hold and min_pulse_width under the Liberty's convention (ideal ramps,
+    the setup within the GATE pulse of the cell's own mpw and open, the mpw with D at it)."""
     bad = [(k, r["sim"]) for (c, k, _), r in good.items()
            if c == "hrld_x1" and k.startswith(("setup", "hold", "min_pulse")) and not r["ok"]]
     assert bad == []
@@ -206,8 +211,8 @@ def test_rise_and_fall_swapped_are_caught(lib, good, tmp_path, monkeypatch):
 
 
 def test_a_setup_row_shifted_down_is_caught(lib, good, tmp_path, monkeypatch):
-    """row k holds row k-1's values (the mislabelling found in issue 21), both tables. The
-    undamaged rows must pass: FAILS until the characteriser has the new setup convention."""
+    """row k holds row k-1's values (the mislabelling found in issue 21), both tables; the
+    undamaged rows pass."""
     text = lib.read_text()
     for key in ("rise_constraint", "fall_constraint"):
         text = edit_table(text, "hrld_x1", "timing_type : setup_falling", key,
@@ -222,9 +227,9 @@ def test_a_setup_row_shifted_down_is_caught(lib, good, tmp_path, monkeypatch):
 
 
 def test_a_default_arc_with_the_fast_side_state_is_caught(lib, good, tmp_path, monkeypatch):
-    """mux2_1 S (side states !A0&A1 and A0&!A1): its delay tables at the point hold the faster
-    state's values. The undamaged arc must pass: FAILS with today's characteriser (its S arc
-    is already the fast state's for cell_fall)."""
+    """mux2_1 S (side states !A0&A1 and A0&!A1): its default arc's delay tables at the point
+    hold the faster state's values (a default of min instead of max); the undamaged one
+    passes."""
     i, j = R.POINT["typ"]
     text = lib.read_text()
     for key in ("cell_rise", "cell_fall"):
@@ -233,7 +238,8 @@ def test_a_default_arc_with_the_fast_side_state_is_caught(lib, good, tmp_path, m
         def put(v, fast=fast):
             v[i][j] = fast
             return v
-        text = edit_table(text, "mux2_1", 'related_pin : "S"', key, put)
+        # S is mux2_1's only non-unate pin: its default arc (the when arcs have a sense each)
+        text = edit_table(text, "mux2_1", "timing_sense : non_unate", key, put)
     rc, rows = _timed("fast side state", lambda: _resim(monkeypatch, tmp_path, _damaged(tmp_path, lib, text),
                                                         "--cells", "mux2_1", "--kinds", "delay"))
     assert rc == 1 and not rows[("mux2_1", "cell_fall", "S")]["ok"]
@@ -263,8 +269,8 @@ def test_a_power_table_with_its_sign_flipped_is_caught(lib, good, tmp_path, monk
 
 
 def test_a_min_pulse_width_20_percent_low_is_caught(lib, good, tmp_path, monkeypatch):
-    """The undamaged mpw must pass: FAILS until the characteriser has the new setup convention
-    (the pulse is checked with D at the table setup)."""
+    """hrld_x1's GATE mpw 20 % low (the pulse is checked with D at the table setup); the
+    undamaged one passes."""
     text = edit_table(lib.read_text(), "hrld_x1", "timing_type : min_pulse_width", "rise_constraint",
                       lambda v: 0.8 * v)
     rc, rows = _timed("mpw 20 % low", lambda: _resim(monkeypatch, tmp_path, _damaged(tmp_path, lib, text),
