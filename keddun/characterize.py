@@ -437,6 +437,10 @@ def _op_nodeset(job, start):
     _check_tol(job)
 
 
+ALTER_MAX = 1024    # ngspice's command line (shared library): a longer `alter` is cut silently
+                    # (measured: 1012 characters kept, 1037 cut to a vector of shifted pairs)
+
+
 def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
     """One transient: every input an ideal source at its pin; returns time, output, VDD
     current and every input source's voltage and current."""
@@ -447,7 +451,12 @@ def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
         pts = pwl(init.get(p, 0.0), ramps.get(p, []))
         if pts[-1][0] < tstop:
             pts.append((tstop, pts[-1][1]))
-        s.cmd(f"alter @v{p.lower()}[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + " ]")
+        # (levels rounded to 1 nV: a ramp's end is VDD plus rounding noise, 17 characters)
+        cmd = f"alter @v{p.lower()}[pwl] = [ " + " ".join(f"{t:.6e} {round(v, 9):.6g}" for t, v in pts) + " ]"
+        if len(cmd) >= ALTER_MAX:
+            raise KeddunError(f"{job['subckt']}: the PWL of {p} needs {len(cmd)} characters; ngspice "
+                              f"cuts a command at {ALTER_MAX} (a cut vector shifts time into voltage)")
+        s.cmd(cmd)
     if job["output"]:
         s.cmd(f"alter cl = {max(cl, 1e-18):.6e}")
     step = step or max(10e-12, tstop / points)
@@ -605,46 +614,43 @@ CAP_STEP = 5e-12     # ...at this step (1 ps moved nor2_1's caps under 0.2 %)
 
 
 def cap_phases(c: Cell) -> list:
-    """The phase list whose marked ('c') ramps give a cell's pin capacitances: each input
+    """Phase lists (one run each) whose marked ('c') ramps give a cell's pin capacitances: each input
     rises and falls in every state of the other inputs (Gray order), so a pin's rise and fall
     capacitance are means over the side states (nor2_1 A falls with 2.5 fF beside B = 1 and
     4.1 fF beside B = 0, where Y follows it). A latch's D with the latch closed holding 0 and
     then 1; its GATE with D = Q (no write)."""
     if c.kind == "latch":
-        return _ph({"D": 0, "GATE": 1}, {"GATE": 0}, ({"D": 1}, "c"), ({"D": 0}, "c"), {"D": 1},
-                   {"GATE": 1}, {"GATE": 0}, ({"D": 0}, "c"), ({"D": 1}, "c"), {"GATE": 1},
-                   {"D": 0}, ({"GATE": 0}, "c"), ({"GATE": 1}, "c"), {"D": 1},
-                   ({"GATE": 0}, "c"), ({"GATE": 1}, "c"))
-    out, cur = [], None
+        return [_ph({"D": 0, "GATE": 1}, {"GATE": 0}, ({"D": 1}, "c"), ({"D": 0}, "c"), {"D": 1},
+                    {"GATE": 1}, {"GATE": 0}, ({"D": 0}, "c"), ({"D": 1}, "c")),
+                _ph({"D": 0, "GATE": 1}, ({"GATE": 0}, "c"), ({"GATE": 1}, "c"), {"D": 1},
+                    ({"GATE": 0}, "c"), ({"GATE": 1}, "c"))]
+    out = []
     for pin in c.inputs:
+        seq = []
         others = [p for p in c.inputs if p != pin]
-        for st, _ in _gray(others) if others else [({}, "")]:
-            side = {**(cur or {}), **st}
-            if cur is None:
-                out.append(({**side, pin: 0}, ""))
-            elif st or cur.get(pin) != 0:
-                out.append(({**st, pin: 0}, ""))
-            out += [({pin: 1}, "c"), ({pin: 0}, "c")]
-            cur = {**side, pin: 0}
+        for k, (st, _) in enumerate(_gray(others) if others else [({}, "")]):
+            seq += [({**st, pin: 0}, "")] if k == 0 else [(st, "")]
+            seq += [({pin: 1}, "c"), ({pin: 0}, "c")]
+        out.append(seq)
     return out
 
 
 def _pin_caps(job, vdd) -> dict:
     """{pin: (rise F, fall F)}: the charge each marked ramp of job["cap_phases"] draws from
     its source over the ramp and 1 ns after it, per volt, averaged per pin and direction."""
-    phases = job["cap_phases"]
-    init, ramps, bounds = phase_ramps(phases, vdd, CAP_PHASE, None, SIDE_SLEW)
-    o = _sim(job, init, ramps, job["cl"], bounds[-1], step=CAP_STEP)
-    t = o["time"]
     got: dict = {}
-    for k, (ch, mark) in enumerate(phases):
-        if mark != "c":
-            continue
-        (p, v), = ch.items()
-        s, d = bounds[k], SIDE_SLEW / 0.6
-        m = (t >= s) & (t <= s + d + 1e-9)
-        q = -float(np.trapezoid(o[f"v{p.lower()}#branch"][m], t[m]))
-        got.setdefault(p, ([], []))[0 if v else 1].append(abs(q / vdd))
+    for phases in job["cap_phases"]:     # one run per pin: a PWL per run that ngspice takes whole
+        init, ramps, bounds = phase_ramps(phases, vdd, CAP_PHASE, None, SIDE_SLEW)
+        o = _sim(job, init, ramps, job["cl"], bounds[-1], step=CAP_STEP)
+        t = o["time"]
+        for k, (ch, mark) in enumerate(phases):
+            if mark != "c":
+                continue
+            (p, v), = ch.items()
+            s, d = bounds[k], SIDE_SLEW / 0.6
+            m = (t >= s) & (t <= s + d + 1e-9)
+            q = -float(np.trapezoid(o[f"v{p.lower()}#branch"][m], t[m]))
+            got.setdefault(p, ([], []))[0 if v else 1].append(abs(q / vdd))
     return {p: tuple(float(np.mean(x)) if x else None for x in rf) for p, rf in got.items()}
 
 
@@ -1485,7 +1491,8 @@ def header_netlists(text: str) -> dict[str, str]:
             re.finditer(rf"^\s+{PREFIX}(\S+): (\S+)\s*$", head, re.M)}
 
 
-SETUP_MARGIN = 2 * CHECK_TOL   # the captured/not edge lies within CHECK_TOL below a table setup
+# the captured/not edge lies within CHECK_TOL below a table check's value less its guard band
+SETUP_MARGIN = liberty.GUARD + 2 * CHECK_TOL
 
 
 def i2_load(t) -> float:

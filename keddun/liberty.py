@@ -15,6 +15,13 @@ import numpy as np
 from . import KeddunError, kit
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+# Every timing check (setup, hold, recovery, removal, min pulse width) is written as the pass
+# end of its searched bracket plus this guard band: the pass/fail edge of a race moves with
+# the time step (hrld_x1 and dice_x1 typ holds: up to 6 ps between the characteriser's step
+# and 1 ps steps) and between benches that place the same edges differently, so a table at
+# the bare edge fails a re-simulation that is as right as it. The header states it; the
+# re-simulations ask for a pass at the table and a fail GUARD + 12 ps tighter.
+GUARD = 10e-12
 
 
 def _clock_power(w, c, r, t, g, clock: str) -> None:
@@ -186,12 +193,16 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
     w.lines += [" " + ln for ln in textwrap.wrap(
         "Timing checks (latches): every pin an ideal ramp whose 20-80 % time is the table"
         " index (each data, clock and reset pin of these cells is a plain gate input, so no"
-        " driver fight is hidden). Hold: the latch open from the start, GATE closing, D"
-        " moving after it. min_pulse_width: the narrowest GATE pulse that writes 1 and then 0"
-        " with D's edge arriving at the setup of a latch that is open from the start, the"
-        " widest over every D slew of the index. Setup: the D lead to the closing GATE edge"
-        " that is captured within one GATE pulse of exactly that min_pulse_width (from a"
-        " closed latch): a write that meets both checks writes.", 96)]
+        " driver fight is hidden); a write counts when Q and every storage node reach their"
+        " safe-write values. Hold: the latch open from the start, GATE closing, D moving after"
+        " it (Q must not cross VDD/2). Setup: the D lead to the closing GATE edge captured both"
+        " in a latch open from the start and within one GATE pulse of the first min pulse"
+        " width below (from a closed latch), so it holds for any pulse from the mpw to always"
+        " open. min_pulse_width: the narrowest GATE pulse that writes 1 and then 0 with D's edge"
+        " one search step before the open setup, the widest over the D slews, then widened"
+        " wherever it does not write with D at the table's setup: a write that meets both"
+        " checks writes. Each timing check is the pass end of its"
+        f" {CHECK_TOL * 1e12:.0f} ps search bracket plus a {GUARD * 1e12:.0f} ps guard band.", 96)]
     w.lines.append(" Netlists used:")
     for c in cells:
         if c.name in netlists:
@@ -430,7 +441,7 @@ def _input_pin(w, c, p, r, g, t):
             w.attr("related_pin", "GATE", True)
             w.attr("timing_type", ttype)
             for key, kind in (("rise_constraint", f"{pre}_r"), ("fall_constraint", f"{pre}_f")):
-                v = np.array(r["constraints"][kind]).reshape(n, n) * NS   # [D slew][GATE slew]
+                v = (np.array(r["constraints"][kind]).reshape(n, n) + GUARD) * NS   # [D slew][GATE slew]
                 w.table(key, t["constraint"], cs, cs, v)
             w.close()
     if c.kind == "ff":
@@ -440,7 +451,7 @@ def _input_pin(w, c, p, r, g, t):
         w.attr("related_pin", "GATE", True)
         w.attr("timing_type", "min_pulse_width")
         w.table("rise_constraint", t["mpw"], g["mpw"], None,
-                [x * NS for x in r["constraints"]["mpw"]])
+                [(x + GUARD) * NS for x in r["constraints"]["mpw"]])
         w.close()
         # clock toggling with Q unchanged: the cell's clock power (from the GATE arc bench)
         _clock_power(w, c, r, t, g, "GATE")
@@ -454,7 +465,7 @@ def _ff_checks(w, c, p, r, g, t):
     cs, n, k = g["cslew"], len(g["cslew"]), r["constraints"]
 
     def grid(key):
-        return np.array(k[key]).reshape(n, n) * NS
+        return (np.array(k[key]).reshape(n, n) + GUARD) * NS
 
     def check(ttype, related, tables):
         w.open("timing")
@@ -475,10 +486,10 @@ def _ff_checks(w, c, p, r, g, t):
     elif p == FF_RB:
         check("recovery_rising", FF_CLK, [("rise_constraint", grid("recovery_r"))])
         check("removal_rising", FF_CLK, [("rise_constraint", grid("removal_r"))])
-        check("min_pulse_width", FF_RB, [("fall_constraint", [x * NS for x in k["mpw_rb"]])])
+        check("min_pulse_width", FF_RB, [("fall_constraint", [(x + GUARD) * NS for x in k["mpw_rb"]])])
     elif p == FF_CLK:
-        check("min_pulse_width", FF_CLK, [("rise_constraint", [x * NS for x in k["mpw_hi"]]),
-                                          ("fall_constraint", [x * NS for x in k["mpw_lo"]])])
+        check("min_pulse_width", FF_CLK, [("rise_constraint", [(x + GUARD) * NS for x in k["mpw_hi"]]),
+                                          ("fall_constraint", [(x + GUARD) * NS for x in k["mpw_lo"]])])
         _clock_power(w, c, r, t, g, FF_CLK)
 
 

@@ -38,16 +38,16 @@ Conventions (the Liberty's own, as its header states them):
   50 % point `setup` before the closing GATE 50 % point; and the same D edge in a latch open
   from the start (DC point at GATE = 1), only closing: the table holds for any pulse from the
   mpw to always open. Pass: Q and every storage node at their value after a safe write of
-  the new value, SETTLE after the last edge. At the table value both must pass; CHECK_STEP
-  less at least one must fail (the table is tight at one end).
+  the new value, SETTLE after the last edge. At the table value both must pass; GUARD (the
+  guard band the header states) + CHECK_STEP less at least one must fail (tight at one end).
 - latch hold (hold_falling) at [i][j]: DC point at GATE = 1, D = old; GATE closes with slew
   index_2[j]; D moves to new (slew index_1[i]) with its 50 % point `hold` after the closing
-  GATE 50 %. Pass: Q ends at old and never crosses VDD/2. At the table: pass; CHECK_STEP
-  less: fail.
+  GATE 50 %. Pass: Q ends at old and never crosses VDD/2. At the table: pass; GUARD +
+  CHECK_STEP less: fail.
 - latch min_pulse_width (GATE rise_constraint) at index k: the closed latch gets a pulse of
   the table width that writes 1 then 0, D's edges (each index_1 slew) arriving at the same
   corner's setup (rise then fall table, looked up at [i][k]): every D slew passes; a pulse
-  CHECK_STEP narrower: at least one D slew fails.
+  MPW_TIGHT x as wide: at least one D slew fails.
 - flip-flops (a cell with an ff group): not coded; such a cell is reported as a failure
   ("not re-simulated"), never passed silently.
 
@@ -85,7 +85,10 @@ from . import KeddunError, catalog, kit, spice
 # on energy still catches a factor of 2 and a sign
 TOL = {"delay": (0.05, 1e-12), "transition": (0.10, 2e-12), "power": (0.25, 0.2e-15),
        "cap": (0.10, 0.0)}
-CHECK_STEP = 12e-12      # a timing check CHECK_STEP tighter than its table value must fail
+CHECK_STEP = 12e-12      # a timing check its guard band + CHECK_STEP tighter than its table
+GUARD = 10e-12           # value must fail: the guard band the Liberty header states (checked)
+MPW_TIGHT = 0.9          # ...a min pulse width this fraction of it (widened where needed after
+                         # its search with D one step early, it is not tight to a few ps)
 SETTLE = 1.5e-9          # pass/fail read this long after the last edge
 POINT = {"typ": (2, 1), "slow": (1, 2), "fast": (2, 2)}   # [index_1][index_2], clamped
 CORNER_NO = {"typ": 0, "slow": 1, "fast": 2}               # which input's capacitance
@@ -193,7 +196,14 @@ def read_lib(path: Path) -> tuple[str, dict, dict]:
                                                      text, re.I):
         raise KeddunError(f"{path}: units are not 1ns / 1pf")
     attrs = {k: float(_s(lib[k])) for k in ("nom_voltage", "nom_temperature")}
-    return text.split("*/", 1)[0], {_s(g.args[0]): _cell(g) for g in lib.get_groups("cell")}, attrs
+    head = text.split("*/", 1)[0]
+    cells = {_s(g.args[0]): _cell(g) for g in lib.get_groups("cell")}
+    # the timing checks' fail side sits GUARD below the table: the file must say it holds that
+    g = re.search(r"plus\s+a\s+(\d+)\s+ps\s+guard\s+band", " ".join(head.split()))
+    if any(c.kind == "latch" for c in cells.values()) and (not g or abs(float(g.group(1)) * 1e-12 - GUARD) > 1e-15):
+        raise KeddunError(f"{path}: the header states no {GUARD * 1e12:.0f} ps guard band on its "
+                          "timing checks")
+    return head, cells, attrs
 
 
 def read_head(path: Path) -> str:
@@ -912,6 +922,10 @@ def _check_tables(c: LCell) -> tuple[dict, dict, Table]:
     return su, ho, mp
 
 
+def tight_label(name: str) -> str:
+    return f"{MPW_TIGHT:g}x" if name == "mpw" else f"-{(GUARD + CHECK_STEP) * 1e12:.0f} ps"
+
+
 def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
     """setup, hold and min pulse width of a latch at the corner's point (module docstring):
     each at its table value (must pass) and CHECK_STEP tighter (must fail); only the kinds
@@ -934,14 +948,14 @@ def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
                 # later must fail in at least one (tight at one end)
                 w = lookup(mp, t.i2[j]) * 1e-9
                 jobs[ja] = lambda a=(new, ds, gs, w, val): setup_run(b, *a, cl)
-                jobs[js] = lambda a=(new, ds, gs, w, val - CHECK_STEP): setup_run(b, *a, cl)
+                jobs[js] = lambda a=(new, ds, gs, w, val - GUARD - CHECK_STEP): setup_run(b, *a, cl)
                 jobs[ja + "o"] = lambda a=(new, ds, gs, val): open_setup_run(b, *a, cl)
-                jobs[js + "o"] = lambda a=(new, ds, gs, val - CHECK_STEP): open_setup_run(b, *a, cl)
+                jobs[js + "o"] = lambda a=(new, ds, gs, val - GUARD - CHECK_STEP): open_setup_run(b, *a, cl)
                 where = f"D [{i}][{j}] ds {t.i1[i]:g} gs {t.i2[j]:g} pulse {w * 1e9:.4g} / open"
                 pairs_ = [(ja, js), (ja + "o", js + "o")]
             else:
                 jobs[ja] = lambda a=(new, ds, gs, val): hold_run(b, *a, cl)
-                jobs[js] = lambda a=(new, ds, gs, val - CHECK_STEP): hold_run(b, *a, cl)
+                jobs[js] = lambda a=(new, ds, gs, val - GUARD - CHECK_STEP): hold_run(b, *a, cl)
                 where = f"D [{i}][{j}] ds {t.i1[i]:g} gs {t.i2[j]:g}"
                 pairs_ = [(ja, js)]
             cases.append((f"{name} {key}", where, val, pairs_, (name, new)))
@@ -952,7 +966,7 @@ def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
         for i, d in enumerate(su["rise_constraint"].i1):
             setups = {new: lookup(su[key], d, mp.i1[k]) * 1e-9
                       for key, new in (("rise_constraint", 1), ("fall_constraint", 0))}
-            for tag, width in (("", w), ("-", w - CHECK_STEP)):
+            for tag, width in (("", w), ("-", MPW_TIGHT * w)):
                 jobs[f"mpw{i}{tag}"] = lambda a=(d * 1e-9, gs, width, setups): mpw_run(b, *a, cl)
             pairs.append((f"mpw{i}", f"mpw{i}-"))
         cases.append(("min_pulse_width", f"GATE [{k}] gs {mp.i1[k]:g}, D slews "
@@ -981,7 +995,7 @@ def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
             unit = "benches" if how[0] == "setup" else "D slews"
             of = (lambda k: f" ({k}/{n} {unit})") if n > 1 else (lambda k: "")
             sim = (f"at table: {'pass' if all(at) else 'fail' + of(at.count(False))}; "
-                   f"-{CHECK_STEP * 1e12:.0f} ps: {'pass' if all(short) else 'fail' + of(short.count(False))}")
+                   f"{tight_label(how[0])}: {'pass' if all(short) else 'fail' + of(short.count(False))}")
             rows.append(Row(c.name, corner, key, where, f"{val * 1e9:.5g} ns", sim, "-", ok,
                             f"storage nodes {', '.join(b.storage) or '(none found)'}"
                             if how[0] != "hold" else "Q only"))

@@ -184,6 +184,10 @@ def main(argv=None) -> int:
         # each latch written at exactly its Liberty setup and mpw (at the pins) from our inv_1 and the
         # kit's sg13g2_inv_1 at their max_capacitance, every corner; and the 0.9x setup / 0.9x mpw
         # copies, of which each cell and corner must fail one (else the check is vacuous)
+        # one entry of every table kind per cell and corner from keddun.resim's own decks
+        ("6 Liberty re-simulated, every cell and corner", lambda: run("resim", [
+            PY, "-m", "keddun.resim", "--lib-dir", "lib", "--corners", "typ,slow,fast",
+            "--jobs", str(a.jobs)]), ()),
         ("6 writecheck every latch, both drivers, every corner (+0.9x copies)", lambda: run("writecheck", [
             PY, "-m", "keddun.writecheck", "--tight", "--jobs", str(a.jobs)]), ()),
         ("7 XOR vs kit cells", xor, ()),

@@ -49,6 +49,7 @@ from pathlib import Path
 import numpy as np
 
 from . import KeddunError, kit, netlist, spice
+from .characterize import header_netlists
 
 LATCHES = ("hrld", "rfc", "dice", "tmr", "hrldf")
 DRIVERS = ("inv_1", "sg13g2_inv_1")
@@ -160,10 +161,12 @@ def subckt_text(path: Path, name: str) -> tuple[str, list[str]]:
     return m.group(0), m.group(1).split()
 
 
-def driver_text(driver: str, root: Path, pdk_root=None) -> tuple[str, str, str]:
-    """(subckt text, input port, output port) of a driver cell."""
+def driver_text(driver: str, root: Path, netlist_path=None, pdk_root=None) -> tuple[str, str, str]:
+    """(subckt text, input port, output port) of a driver cell; our inv_1 from netlist_path
+    (the extracted one the Liberty names) when given, else its schematic."""
     if driver == "inv_1":
-        text, _ = subckt_text(root / "cells" / "inv.sp", "inv_1")
+        p = Path(netlist_path) if netlist_path else root / "cells" / "inv.sp"
+        text, _ = subckt_text(p if p.is_absolute() else root / p, "inv_1")
         return text, "A", "Y"
     if driver == "sg13g2_inv_1":
         text, _ = subckt_text(kit.kit_path(KIT_CDL, pdk_root), "sg13g2_inv_1")
@@ -493,12 +496,20 @@ def plan(args, root: Path) -> list[dict]:
         lib = Path(args.lib) if args.lib else Path(args.lib_dir) / LIB_NAME.format(stem=stem)
         if not lib.is_file():
             raise KeddunError(f"no Liberty for corner {corner}: {lib} (make lib, or --lib-dir)")
+        # the netlists the Liberty was characterised on (its header: the extracted ones in
+        # lib/), so the check asks the Liberty about the circuit it describes; storage nodes
+        # and the D pin's connections come from the schematic (the extraction keeps its names)
+        heads = {} if args.netlist else header_netlists(lib.read_text())
         for name, path in cells:
             if not path.is_file():
                 raise KeddunError(f"netlist not found: {path}")
-            text, ports = subckt_text(path, name)
-            if [p.upper() for p in ports] != ["D", "GATE", "Q", "VDD", "VSS"]:
-                raise KeddunError(f"{path}: {name} ports {' '.join(ports)}, want D GATE Q VDD VSS")
+            deck = Path(heads[name]) if name in heads else path
+            deck = deck if deck.is_absolute() else root / deck
+            if not deck.is_file():
+                raise KeddunError(f"netlist not found: {deck} (named by {lib}; make extract)")
+            text, ports = subckt_text(deck, name)
+            if sorted(p.upper() for p in ports) != ["D", "GATE", "Q", "VDD", "VSS"]:
+                raise KeddunError(f"{deck}: {name} ports {' '.join(ports)}, want D GATE Q VDD VSS")
             figs = latch_figures(cell_group(lib, name))
             flat = netlist.parse_file(path).flatten(name)
             storage = storage_nodes(flat)
@@ -509,8 +520,9 @@ def plan(args, root: Path) -> list[dict]:
                        "load_pf": 0.0, "load_from": "-", "tight": args.tight,
                        "d_gates_only": gates_only(flat, "D"),
                        "scale": (args.scale_setup, args.scale_mpw)}
+                job["netlist"] = str(deck)
                 if drv != "ideal":
-                    job["driver_text"] = driver_text(drv, root)
+                    job["driver_text"] = driver_text(drv, root, heads.get("inv_1"))
                     dlib = (lib if drv == "inv_1" else kit.kit_path(KIT_LIB.format(stem=stem)))
                     job["load_pf"], job["load_from"] = max_cap(cell_group(dlib, drv))
                 jobs.append(job)

@@ -166,12 +166,6 @@ def test_opensta_check_catches_damage(tmp_path):
         liberty.sta_check([bad], CASES / "char_sta.tcl")
 
 
-@pytest.mark.parametrize("corner", list(C.CORNERS))
-def test_resimulation_matches_tables(tmp_path, corner):
-    # sign-off stage 6 also regenerates both corners whole and compares them with lib/
-    assert C.recheck(LIBS[corner], corner, ROOT, tmp_path / "build", jobs=2) == []
-
-
 def _halve_checked_delay(text, cell):
     """halve cell_rise of the cell's first arc at the point recheck() re-simulates."""
     i = text.index(f"cell ({cell})")
@@ -216,7 +210,8 @@ def test_liberty_says_how_timing_checks_were_measured():
     for co in C.CORNERS:
         head = " ".join(LIBS[co].read_text().split("*/")[0].split())
         assert "every pin an ideal ramp whose 20-80 % time is the table index" in head
-        assert "within one GATE pulse of exactly that min_pulse_width" in head
+        assert "within one GATE pulse of the first min pulse width" in head
+        assert "plus a 10 ps guard band" in head
         assert "driven by" not in head
 
 
