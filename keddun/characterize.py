@@ -785,17 +785,13 @@ def job_constraint(job):
     corner by follow_up; see the Liberty header and README for what each table holds):
     - "open": setup and hold of one D edge ('edge_r'/'edge_f'; a flip-flop's 'ffd_*', or the
       RESET_B release 'ffrb_r': recovery/removal) to the closing GATE (rising CLK) edge of a
-      cell open from the start. The hold is final; the setup places D for the next stages.
-    - "first": a min pulse width ('mpw'; 'ffmpw_lo'/'ffmpw_rb') with the other edge one
-      search step before its open setup (mpw_writes, ff_pulse_writes; the widest over the
-      other edge's slews, _widest_pulse).
-    - "pulse": the table's setup: the open one where it is also captured within one pulse
-      of that first width (a latch's GATE high, a flip-flop's CLK low; RESET_B low for
-      recovery and removal), else searched upward from it within the pulse: it holds for
-      any pulse from the mpw to always open, and is tight in one of the two.
-    - "final": the table's mpw: the first width, widened (searched upward) wherever it does
-      not write with the other edge at the table's setup. So the Liberty's own setup and
-      mpw together make a write.
+      cell open from the start (for RESET_B: held in reset from the start). The hold and the
+      removal are the tables'; the setup plus one search step is the table's setup.
+    - "mpw": the min pulse width ('mpw'; 'ffmpw_lo'/'ffmpw_hi'/'ffmpw_rb') with the other
+      edge at exactly the table's setup (recovery) of every slew of it (mpw_writes,
+      ff_pulse_writes; the widest over them, _widest_pulse). So a write that meets both
+      Liberty checks writes: the setup is captured within a pulse of the mpw by construction,
+      and in a cell open for longer (the open bench's edge lies a step later).
 
     A D edge at offset `off` from the closing GATE edge (50 % points) either is captured (Q
     ends at the new value), or is cleanly not (Q keeps the old one and never crosses VDD/2),
@@ -813,16 +809,19 @@ def job_constraint(job):
     job["refs"] = storage_refs(job)
     vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], CHECK_TOL
-    stage = job.get("stage", "open")
-    if kind in ("mpw",) or kind.startswith("ffmpw_"):
-        key = "mpw" if kind == "mpw" else f"mpw_{kind[6:]}"
-        w = (_mpw if kind == "mpw" else _ff_mpw)(job, tol)
-        return {key if stage == "final" else f"{key}_first": w}
+    if kind == "mpw":
+        return {"mpw": _mpw(job, tol), "setup_r": job["lead"]["r"], "setup_f": job["lead"]["f"]}
+    if kind.startswith("ffmpw_"):
+        out = {f"mpw_{kind[6:]}": _ff_mpw(job, tol)}
+        if kind == "ffmpw_lo":
+            out.update(setup_r=[a for a, _ in job["lead"]], setup_f=[b for _, b in job["lead"]])
+        if kind == "ffmpw_rb":
+            # the lead list is per (CLK slew, RESET_B slew) point: back to the recovery order
+            pts = job["points"]
+            rec = {(p, c): a for (c, p), (a, _) in zip(pts, job["lead"])}
+            out["recovery_r"] = [rec[pc] for pc in sorted(rec, key=lambda pc: (pc[0], pc[1]))]
+        return out
     new = 1 if kind.endswith("_r") else 0
-    if stage == "pulse":
-        if kind == "ffrb_r":
-            return _pulse_recovery(job, tol)
-        return {f"setup_{kind[-1]}": _pulse_setups(job, new, tol)}
     # latch: D to the closing GATE edge; ff: D (ffd_*) or RESET_B release (ffrb_r: recovery
     # = the "setup" edge, removal = the "hold" edge) to the rising CLK edge
     outcome_of = ff_edge_outcome if kind.startswith("ff") else edge_outcome
@@ -853,46 +852,8 @@ def job_constraint(job):
         w_mid.append(s_mid[-1] + 0.5 * (lo + hi))
     e = kind[-1]
     if kind == "ffrb_r":
-        return {"recovery_open_r": setup, "removal_open_r": hold}
+        return {"recovery_open_r": setup, "removal_r": hold}
     return {f"setup_open_{e}": setup, f"hold_{e}": hold}
-
-
-def _pulse_recovery(job, tol):
-    """A flip-flop's table recovery and removal (the "pulse" stage): the open bench's, kept
-    where they also hold after RESET_B's low pulse of its min pulse width job["width"][i]
-    (reset from Q = 1) ending in the release, else searched upward from them in that bench.
-    Removal too: after a pulse that short the reset holds against a clock edge for less
-    time than after a long one (the test flop kept 0 with the release 31 ps after the edge
-    from a long reset, and captured the 1 at 40 ps after its mpw pulse)."""
-    rec, rem = [], []
-    for i, (ps, cs) in enumerate(job["points"]):
-        seen: dict = {}
-        w = job["width"][i]
-
-        def outcome(off, ps=ps, cs=cs, w=w, seen=seen):
-            key = round(off * 1e15)
-            if key not in seen:
-                seen[key] = ff_edge_outcome(job, 1, ps, cs, off, w)
-            return seen[key]
-        for out, guess, ok in ((rec, job["guess"][i], lambda x: outcome(-x) == "new"),
-                               (rem, job["guess_hold"][i], lambda x: outcome(x) == "old")):
-            out.append(guess if ok(guess) else _search(ok, guess, tol, tol, lo=guess)[1])
-    return {"recovery_r": rec, "removal_r": rem}
-
-
-def _pulse_setups(job, new, tol):
-    """The table's setups (recovery) of job_constraint's "pulse" stage: per point, the open
-    setup job["guess"][i] where it is captured within the pulse(s) job["width"][i] too (a
-    latch: the GATE mpw at that point's GATE slew; a flip-flop: its CLK low mpw), else the
-    smallest lead captured within them, searched upward from it. So the table holds for any
-    pulse from the mpw to always open, and is tight in one of the two."""
-    outcome_of = ff_edge_outcome if job["kind"].startswith("ff") else edge_outcome
-    out = []
-    for i, (ds, gs) in enumerate(job["points"]):
-        w, s0 = job["width"][i], job["guess"][i]
-        ok = lambda x, ds=ds, gs=gs, w=w: outcome_of(job, new, ds, gs, -x, w) == "new"
-        out.append(s0 if ok(s0) else _search(ok, s0, tol, tol, lo=s0)[1])
-    return out
 
 
 # --- flip-flop benches (pins FF_D, FF_CLK, FF_RB): every run starts from the DC point with
@@ -1053,7 +1014,7 @@ def _ff_mpw(job, tol):
     which, pts = job["kind"][6:], job["points"]
     pulsed = sorted({s for _, s in pts})
     return _widest_pulse(pts, pulsed, lambda i, ps, x: ff_pulse_writes(
-        job, which, ps, x, (pts[i][0], *job["lead"][i])), tol, job.get("guess"))
+        job, which, ps, x, (pts[i][0], *job["lead"][i])), tol)
 
 
 def mpw_writes(job, gs, x, lead) -> bool:
@@ -1087,10 +1048,10 @@ def _mpw(job, tol):
     leads job["lead"] of every D slew (mpw_writes), _widest_pulse."""
     pts, lead = job["points"], job["lead"]
     return _widest_pulse(pts, job["gates"], lambda i, gs, x: mpw_writes(
-        job, gs, x, (pts[i][0], lead["r"][i], lead["f"][i])), tol, job.get("guess"))
+        job, gs, x, (pts[i][0], lead["r"][i], lead["f"][i])), tol)
 
 
-def _widest_pulse(pts, pulsed, works, tol, guess=None):
+def _widest_pulse(pts, pulsed, works, tol):
     """Per pulsed slew, the narrowest width x at which works(i, slew, x) holds for every
     point i = (other edge's slew, that slew) of pts: searched at the first other slew, then
     one run at that width for each other slew, searched upward from it only where that run
@@ -1099,16 +1060,11 @@ def _widest_pulse(pts, pulsed, works, tol, guess=None):
     and is tight for the one that set it."""
     others = sorted({o for o, _ in pts})
     out, col0 = [], []
-    for k, ps in enumerate(pulsed):
+    for ps in pulsed:
         i0 = pts.index((others[0], ps))
-        if guess:       # the final stage: the first width, widened only where it fails
-            w = guess[k]
-            if not works(i0, ps, w):
-                w = _search(lambda x: works(i0, ps, x), w, 2 * tol, tol, lo=w)[1]
-        else:
-            c, step = _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
-            lo, w = _search(lambda x: works(i0, ps, x), max(c, 0.0), step, tol)
-            col0.append(0.5 * (lo + w))
+        c, step = _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
+        lo, w = _search(lambda x: works(i0, ps, x), max(c, 0.0), step, tol)
+        col0.append(0.5 * (lo + w))
         for o in others[1:]:
             i = pts.index((o, ps))
             if not works(i, ps, w):
@@ -1242,67 +1198,38 @@ def latch_storage(c: Cell, root: Path, net) -> list[str]:
     return [spice.node_ref("x1", n, ports) for n in names]
 
 
-FOLLOW_UPS = {"latch": 4, "ff": 8}   # per cell and corner, the jobs follow_up adds
-# The pulse widths are measured with the other edge at the open bench's edge plus one search
-# step: that edge is the pass end of a 6 ps bracket, and right at it the outcome follows the
-# time grid (rfc_x1 typ, D and GATE at 0.516 ns: D exactly at its open setup was captured in
-# the open bench and not within a 1 ns GATE pulse, so no width wrote); one step earlier it is
-# captured in both. The final setup is then searched within that pulse and lands within a
-# step of the open one.
+FOLLOW_UPS = {"latch": 1, "ff": 3}   # per cell and corner, the jobs follow_up adds
+# The table's setup (recovery) is the open bench's edge plus one search step, and the min
+# pulse width is measured with the other edge there: the open edge is the pass end of a 6 ps
+# bracket, and right at it the outcome follows the time grid (rfc_x1 typ, D and GATE at
+# 0.516 ns: D exactly at its open setup was captured in the open bench and not within a 1 ns
+# GATE pulse, so no width wrote); one step earlier it is captured in both.
 LEAD_MARGIN = CHECK_TOL   # per cell and corner: the mpw job(s), then the final setups
 
 
 def follow_up(job, r) -> list[dict]:
     """The timing-check jobs that `job`'s result makes possible (job_constraint's stages);
-    r: the cell's constraint results so far at that corner.
-    Latch: both open setups -> first GATE mpw -> both pulse setups -> final GATE mpw.
-    Flip-flop: both open setups -> first CLK low mpw -> both pulse setups -> final CLK low
-    and high mpw; open recovery -> first RESET_B mpw -> pulse recovery -> final RESET_B mpw."""
-    if job["type"] != "constraint":
+    r: the cell's constraint results so far at that corner. Latch: both open setups -> the
+    GATE mpw. Flip-flop: both open setups -> the CLK low and high mpw; the open recovery ->
+    the RESET_B mpw."""
+    if job["type"] != "constraint" or job.get("stage", "open") != "open":
         return []
-    kind, stage, pts, gates = job["kind"], job.get("stage", "open"), job["points"], job["gates"]
-    base = {k: v for k, v in job.items()
-            if k not in ("kind", "stage", "lead", "width", "guess", "guess_hold", "points")}
+    kind, pts = job["kind"], job["points"]
+    base = {k: v for k, v in job.items() if k not in ("kind", "stage", "lead", "points")}
 
-    def both(key):
-        return f"{key}_r" in r and f"{key}_f" in r
-
-    def per_point(widths, col):       # a width per pulsed slew -> per point of pts
-        return [widths[gates.index(p[col])] for p in pts]
-    if kind in ("edge_r", "edge_f"):
-        if stage == "open" and both("setup_open"):
-            return [{**base, "kind": "mpw", "stage": "first", "points": pts,
-                     "lead": {e: [x + LEAD_MARGIN for x in r[f"setup_open_{e}"]] for e in "rf"}}]
-        if stage == "pulse" and both("setup"):
-            return [{**base, "kind": "mpw", "stage": "final", "points": pts, "guess": r["mpw_first"],
-                     "lead": {e: r[f"setup_{e}"] for e in "rf"}}]
-    if kind == "mpw" and stage == "first":
-        return [{**base, "kind": k, "stage": "pulse", "points": pts, "width": per_point(r["mpw_first"], 1),
-                 "guess": r[f"setup_open_{k[-1]}"]} for k in ("edge_r", "edge_f")]
-    if kind in ("ffd_r", "ffd_f"):
-        if stage == "open" and both("setup_open"):
-            lead = [(a + LEAD_MARGIN, b + LEAD_MARGIN) for a, b in zip(r["setup_open_r"], r["setup_open_f"])]
-            return [{**base, "kind": "ffmpw_lo", "stage": "first", "points": pts, "lead": lead}]
-        if stage == "pulse" and both("setup"):
-            lead = list(zip(r["setup_r"], r["setup_f"]))
-            return [{**base, "kind": "ffmpw_lo", "stage": "final", "points": pts, "lead": lead,
-                     "guess": r["mpw_lo_first"]},
-                    {**base, "kind": "ffmpw_hi", "stage": "final", "points": pts, "lead": lead}]
-    if kind == "ffmpw_lo" and stage == "first":
-        return [{**base, "kind": k, "stage": "pulse", "points": pts, "width": per_point(r["mpw_lo_first"], 1),
-                 "guess": r[f"setup_open_{k[-1]}"]} for k in ("ffd_r", "ffd_f")]
-    # RESET_B: its slew is the pulsed one, so its mpw jobs take points (CLK slew, RESET_B slew)
-    if kind == "ffrb_r" and stage == "open":
-        return [{**base, "kind": "ffmpw_rb", "stage": "first", "points": [(c, p) for p, c in pts],
-                 "lead": [(x + LEAD_MARGIN,) * 2 for x in r["recovery_open_r"]]}]
-    if kind == "ffmpw_rb" and stage == "first":
-        ffpts = [(p, c) for c, p in pts]
-        return [{**base, "kind": "ffrb_r", "stage": "pulse", "points": ffpts,
-                 "width": [r["mpw_rb_first"][gates.index(p)] for p, _ in ffpts],
-                 "guess": r["recovery_open_r"], "guess_hold": r["removal_open_r"]}]
-    if kind == "ffrb_r" and stage == "pulse":
-        return [{**base, "kind": "ffmpw_rb", "stage": "final", "points": [(c, p) for p, c in pts],
-                 "lead": [(x,) * 2 for x in r["recovery_r"]], "guess": r["mpw_rb_first"]}]
+    def lead(key):       # the table's setup: the open edge one search step earlier
+        return [x + LEAD_MARGIN for x in r[key]]
+    if kind in ("edge_r", "edge_f") and "setup_open_r" in r and "setup_open_f" in r:
+        return [{**base, "kind": "mpw", "stage": "mpw", "points": pts,
+                 "lead": {e: lead(f"setup_open_{e}") for e in "rf"}}]
+    if kind in ("ffd_r", "ffd_f") and "setup_open_r" in r and "setup_open_f" in r:
+        ld = list(zip(lead("setup_open_r"), lead("setup_open_f")))
+        return [{**base, "kind": k, "stage": "mpw", "points": pts, "lead": ld}
+                for k in ("ffmpw_lo", "ffmpw_hi")]
+    if kind == "ffrb_r":
+        # RESET_B's slew is the pulsed one: its mpw job takes points (CLK slew, RESET_B slew)
+        return [{**base, "kind": "ffmpw_rb", "stage": "mpw", "points": [(c, p) for p, c in pts],
+                 "lead": [(x,) * 2 for x in lead("recovery_open_r")]}]
     return []
 
 

@@ -195,12 +195,10 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
         " index (each data, clock and reset pin of these cells is a plain gate input, so no"
         " driver fight is hidden); a write counts when Q and every storage node reach their"
         " safe-write values. Hold: the latch open from the start, GATE closing, D moving after"
-        " it (Q must not cross VDD/2). Setup: the D lead to the closing GATE edge captured both"
-        " in a latch open from the start and within one GATE pulse of the first min pulse"
-        " width below (from a closed latch), so it holds for any pulse from the mpw to always"
-        " open. min_pulse_width: the narrowest GATE pulse that writes 1 and then 0 with D's edge"
-        " one search step before the open setup, the widest over the D slews, then widened"
-        " wherever it does not write with D at the table's setup: a write that meets both"
+        " it (Q must not cross VDD/2). Setup: the D lead to the closing GATE edge that a latch"
+        " open from the start captures, plus one search step. min_pulse_width: the narrowest"
+        " GATE pulse that writes 1 and then 0 in a closed latch with D's edge arriving at exactly"
+        " that setup, the widest over the D slews of the index: so a write that meets both"
         " checks writes. Each timing check is the pass end of its"
         f" {CHECK_TOL * 1e12:.0f} ps search bracket plus a {GUARD * 1e12:.0f} ps guard band.", 96)]
     w.lines.append(" Netlists used:")

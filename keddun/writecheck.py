@@ -61,6 +61,9 @@ IDEAL_SLEW = None      # ideal source: the first slew index of the latch's own t
 Q_LOAD = 10e-15        # on Q: about four inv_1 gates
 TOL = 0.1              # pass band, fraction of VDD
 SETTLE = 1.5e-9
+STEP = 10e-12          # largest time step (ngspice's TMAX = the print step): the PWL corners and
+                       # its error control place the points of the race, as in keddun.resim's
+                       # pass/fail runs (10 ps there: edges within 2.2 ps of 10x finer runs)
 TIGHT = 0.9            # --tight: the copies' factor on the setup, then on the mpw
 
 
@@ -204,7 +207,7 @@ class Bench:
             lines.append(f"V{node} {node} 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")")
         lines.append(f"X1 {' '.join(j['ports'])} {j['subckt']}")
         lines.append(f"CQ Q 0 {Q_LOAD}")
-        lines.append(f".tran {max(tstop / 4000, 1e-12):.3e} {tstop:.6e}")
+        lines.append(f".tran {STEP:.3e} {tstop:.6e}")
         lines += meas
         lines.append(".end")
         return "\n".join(lines) + "\n"
