@@ -161,8 +161,18 @@ seeds).
   within 2 ps; the figures looked up at the slews measured at the pins); Q and every storage node
   must end written, 0->1 and 1->0, at every corner. `--scale-setup F` / `--scale-mpw F` scale the
   figures (F < 1 always less time: a negative setup goes to (2 - F) x); `--tight` also runs a 0.9x
-  setup and a 0.9x mpw copy of every case, and a cell and corner none of whose copies fails (with
-  its timing landed) is reported vacuous and fails the run. Sign-off stage 6 runs `--tight`.
+  copy of every case (inv_1: 0.9x setup, sg13g2_inv_1: 0.9x mpw), and a cell and corner none of
+  whose copies fails (with its timing landed) is reported vacuous and fails the run. The latch
+  is the netlist the Liberty was characterised on (its header: the extracted one in `lib/`), as
+  is our inv_1; sign-off stage 6 runs `--tight`.
+- `python -m keddun.resim --lib-dir lib --corners typ,slow,fast`: its own ngspice decks (not the
+  characteriser's benches) re-simulate one entry of every table kind per cell and corner above
+  the first index (typ [2][1], slow [1][2], fast [2][2]): every timing arc's delay (5 % + 1 ps)
+  and transition (10 % + 2 ps), a default arc against the slowest of its when states, internal
+  and clock power (25 % + 0.2 fJ), one input's pin capacitance against its range over the side
+  states (10 %), a latch's setup (passing within the mpw pulse and open, failing 22 ps tighter in
+  one), hold (passing, failing 22 ps tighter) and mpw (passing with D at setup for every D slew,
+  failing at 0.9x for one).
 - `keddun table --corners typ,slow`: one bench for our latches and `sg13g2_dlhq_1`, and every
   gate beside the kit's cell of the same function from the two Liberty files.
 - `keddun flow shiftreg16` (`make block`): the 16-stage latch shift register in OpenROAD on our
@@ -191,17 +201,28 @@ the latches setup and hold of D to the closing GATE edge on the kit's 4x4 constr
 GATE min pulse width at its 4 slews, each searched to 6 ps. Every pin of a bench is an ideal
 ramp whose 20-80 % time is the table's index, so each entry is measured at the slew it is filed
 under (the Liberty convention; honest here because every D, GATE, CLK and RESET_B of our
-sequential cells is a plain gate input, which `tests/test_cells.py` checks; the drivers' fight
-with a real net is `keddun writecheck`'s). The three latch checks are measured so that a write
-meeting both Liberty checks writes (issue 21): hold with the latch open from the start and GATE
-closing; min_pulse_width as the narrowest GATE pulse that writes 1 and then 0 with D's edge
-arriving at that open-latch setup, the widest over the 4 D slews; setup as the D lead captured
-within one GATE pulse of exactly that min_pulse_width. max_transition on every input is the
-largest slew index (2.5074 ns); max_capacitance on every output is the largest load at which
-every transition stays within it at the slow corner (rule stated in each file's header). Hold
-is glitch-free: the smallest lag of a D change that leaves Q on its old value without crossing
-VDD/2. Arcs use ngspice trtol=1 and a time step of the larger of 1/40 of a phase's settling
-window and 1/300 of the input ramp (within 2-3 % of runs with 10x finer steps).
+sequential cells is a plain gate input, which `tests/test_seq_inputs.py` checks; the drivers'
+fight with a real net is `keddun writecheck`'s). The latch checks are measured so that a write
+meeting both Liberty checks writes (issue 21), and a write counts only when Q and every storage
+node (`keddun.inject.storage_nodes`) reach their safe-write values: hold with the latch open from
+the start and GATE closing (Q must not cross VDD/2); setup as the D lead that a latch open from
+the start captures, plus one search step; min_pulse_width as the narrowest GATE pulse that
+writes 1 and then 0 in a closed latch with D's edge arriving at exactly that setup, the widest
+over the 4 D slews (searched at the first and checked with one run at each other, searched
+upward only where that fails). Every timing check is written as the pass end of its bracket
+plus a 10 ps guard band (`liberty.GUARD`): the edge of a race moves with the time step and with
+the bench (hrld_x1 and dice_x1 typ holds moved up to 6 ps between the characteriser's step and
+1 ps steps), so a table at the bare edge fails a re-simulation as right as it; the re-checks ask
+for a pass at the table and a fail 22 ps tighter (mpw 0.9x). Timing-check runs use trtol=1 (at
+the default 7 that hold glitch was missed). Pin caps are the mean over every state of the other
+inputs of a rise and fall ramp at 5 ps steps (nor2_1 A: 2.5 fF beside B = 1, 4.1 fF beside
+B = 0). max_transition on every input is the largest slew index (2.5074 ns); max_capacitance on
+every output is the largest load at which every transition stays within it at the slow corner
+(rule stated in each file's header). Arcs use ngspice trtol=1 and a time step of the larger of
+1/40 of a phase's settling window and 1/300 of the input ramp (within 2-3 % of runs with 10x
+finer steps). Flip-flops (not in `lib/` yet, UNMET `dffr-lib`) are benched alike: setup plus a
+step as the D lead to the rising CLK edge, the CLK low and high mpw with D there, recovery plus
+a step and the RESET_B mpw with the release there.
 
 When arcs (issue 21): an input that moves the output under more than one state of the other
 inputs (every mux2 pin, aoi21/oai21 B1, aoi22, xor2, xnor2, maj3) has one timing and one
@@ -256,22 +277,31 @@ time), and ends with one table: the cells `make` built (layout + kit LVS per cel
 run per cell and over the abutment array), the merged LEF against a fresh merge, the klayout-pex
 extraction of every logic cell; ngspice (extracted) against the Verilog model at typ, slow and
 fast; the OpenROAD block with its kit DRC/LVS/STA/simulation and the kit-cell block; every
-Liberty corner regenerated whole and compared with `lib/`; Liberty checks with a re-simulation of
-one arc, one setup and one mpw through inv_1 per cell; a KLayout XOR of every built GDS against
+Liberty corner regenerated whole and compared with `lib/`; the Liberty checks (shape, limits,
+OpenSTA, when arcs); `keddun.resim`, an independent re-simulation with its own decks of one entry
+of every table kind (delay, transition, internal and clock power, pin capacitance, setup, hold,
+mpw) per cell and corner above the first index; `keddun.writecheck --tight`, every latch written
+at exactly its Liberty setup and mpw from our inv_1 and the kit's sg13g2_inv_1 at every corner,
+with a 0.9x copy per case that must fail for each cell and corner; a KLayout XOR of every built GDS against
 every kit cell; `keddun logic --all` against the paper's Table 1; every hrld_x1 pair struck at
 the ceiling `data/dnu_ceiling.json` states, every corner, and its weakest pair at its stated
 failing charge; then the pytest suite, where every check has its damaged copy (spacing cut below
 a rule, a node's only contact removed, swapped inputs, a LEF pin moved, a Metal2 OBS moved into
 the rail keep-out, a via stack on a cell's inner Metal2, a guard-ring bar cut, a pin with one
-access point, a missing antenna entry, a Liberty delay halved, a setup 30 ps off, a setup with
+access point, a missing antenna entry, a Liberty delay halved, rise and fall swapped, a setup
+row shifted one index down, a default arc holding the fast side state, a pin cap doubled, a
+power table with its sign flipped, an mpw 20 % low, a setup 30 ps off, a setup with
 its sign flipped, a pin without max_capacitance, an unsettled hold state before a strike, a
 stated ceiling too high or too low, HRLD with the I1 feed to CE2 cut (its ceiling drops), TMR
 with a voter input tied to VDD, nand2 described as nor2, a flip-flop without one reset device,
 cgce2 without its keeper, the old hrld_x1 written from inv_1 at its ideal-source Liberty mpw, a
-kit cell renamed as ours).
+Liberty claiming twice its setup and mpw margin (its 0.9x copies still write: vacuous), a latch
+whose D touches a drain, a kit cell renamed as ours).
 
 The Liberty comparison: everything but numbers exactly, numbers within 1 % + 1e-5 (7 ps more
-for the setup/hold/mpw tables, searched to 6 ps); ngspice is deterministic, so this catches any
+for the setup/hold/mpw tables, searched to 6 ps); every job's result depends on its own inputs
+only (a timing-check job loads its bench anew), so not on the number of workers or the order
+jobs finish in, and ngspice is deterministic, so this catches any
 change of a cell, an extraction or a bench. The merged cell LEF `lef/keddun_tall.lef` is
 compared exactly with a merge of the freshly built cells.
 
