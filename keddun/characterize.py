@@ -729,17 +729,18 @@ def _search(passes, c, step, tol, lo=None, hi=None):
 
 SETTLE = 1.5e-9  # Q must sit at the right rail this long after the last input edge (a late
                  # settle counts as a fail: conservative; 3 ns gave the same values)
-CHECK_POINTS = 200  # per pass/fail run: PWL breakpoints resolve the race, 1500 gave the same values
+
+
+CHECK_STEP = 10e-12   # the largest time step of a pass/fail run
 
 
 def _check_step(rd, rg, off) -> float:
-    """The time step of a latch pass/fail run: 1/CHECK_POINTS of the open bench (D and one
-    closing GATE edge, edge_outcome) at that D ramp, GATE ramp and D offset, at least 10 ps.
-    A pulse bench takes the same step as the open bench of its edges, not one from its own
-    longer span: at a coarser step a marginal write at the setup edge came out 'x' in the
-    pulse bench and 'new' in the open one (hrld_x1 typ, 155 ps, 15 vs 10 ps)."""
-    tg = max(0.3e-9 + rd / 2 - off, 0.3e-9) + rg / 2
-    return max(10e-12, (max(tg + rg / 2, tg + off + rd / 2) + SETTLE) / CHECK_POINTS)
+    """The time step of a latch pass/fail run: CHECK_STEP, whatever the bench's span. A step
+    from the span (1/200 of it, 20 ps at the 1.263 ns slews) moved edges: hrldf_x1's typ fall
+    setup at D 1.263 / GATE 0.516 ns passed 6 ps earlier at 10 ps and at 2 ps steps than at
+    its 20 ps; hrld_x1's typ hold missed a glitch; a pulse bench at 15 ps wrote where the open
+    one at 10 ps did not (hrld_x1 typ, 155 ps)."""
+    return CHECK_STEP
 
 
 PRE_CLOSE = 0.1e-9   # a pulse bench closes the latch (fast GATE fall) this early, then
@@ -809,16 +810,19 @@ def job_constraint(job):
     job["refs"] = storage_refs(job)
     vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], CHECK_TOL
+    # the table's setup (recovery) is the lead less the Liberty's guard band (it adds it back)
+    g = liberty.GUARD
     if kind == "mpw":
-        return {"mpw": _mpw(job, tol), "setup_r": job["lead"]["r"], "setup_f": job["lead"]["f"]}
+        return {"mpw": _mpw(job, tol), "setup_r": [x - g for x in job["lead"]["r"]],
+                "setup_f": [x - g for x in job["lead"]["f"]]}
     if kind.startswith("ffmpw_"):
         out = {f"mpw_{kind[6:]}": _ff_mpw(job, tol)}
         if kind == "ffmpw_lo":
-            out.update(setup_r=[a for a, _ in job["lead"]], setup_f=[b for _, b in job["lead"]])
+            out.update(setup_r=[a - g for a, _ in job["lead"]], setup_f=[b - g for _, b in job["lead"]])
         if kind == "ffmpw_rb":
             # the lead list is per (CLK slew, RESET_B slew) point: back to the recovery order
             pts = job["points"]
-            rec = {(p, c): a for (c, p), (a, _) in zip(pts, job["lead"])}
+            rec = {(p, c): a - g for (c, p), (a, _) in zip(pts, job["lead"])}
             out["recovery_r"] = [rec[pc] for pc in sorted(rec, key=lambda pc: (pc[0], pc[1]))]
         return out
     new = 1 if kind.endswith("_r") else 0
@@ -868,7 +872,7 @@ def _ff_wave(job, init, ramps, tend, step=None):
     vdd = CORNERS[job["corner"]].vdd
     o = _sim(job, {p: v * vdd for p, v in init.items()},
              {p: [(s, dv * vdd, d) for s, dv, d in r] for p, r in ramps.items()}, job["cl"], tend,
-             points=CHECK_POINTS, step=step)
+             step=step or CHECK_STEP)
     return o["time"], o[job["output"].lower()] / vdd
 
 
@@ -880,10 +884,8 @@ def _ff_run(job, init, ramps, tend, t_from, step=None):
 
 
 def _ff_open_step(rp, rc, off) -> float:
-    """A flip-flop pulse bench's time step: that of the open bench of the same edges (see
-    _check_step; the open bench's own step is tstop / CHECK_POINTS)."""
-    tc = max(FF_READY + rp / 2 - off, FF_READY) + rc / 2
-    return max(10e-12, (max(tc + rc / 2, tc + off + rp / 2) + SETTLE) / CHECK_POINTS)
+    """A flip-flop run's time step (_check_step)."""
+    return CHECK_STEP
 
 
 def ff_edge_outcome(job, new, ps, cs, off, pulse=None) -> str:
@@ -929,7 +931,7 @@ def ff_edge_outcome(job, new, ps, cs, off, pulse=None) -> str:
             clk = [(FF_CK, 1, fast), (tc - w_lo - rc / 2, -1, rc), *ck]
         ramps = {FF_RB: [(FF_T0, 1, fast)], FF_D: [(tp, 1 if new else -1, rp)], FF_CLK: clk}
         q_new = new
-    step = None if pulse is None else _ff_open_step(rp, rc, off)
+    step = _ff_open_step(rp, rc, off)
     if job["kind"] == "ffrb_r" and pulse is not None:
         # the pulse must first take Q = 1 to 0; from then on Q ends at 1 ("new": recovered)
         # or stays at 0 without crossing VDD/2 ("old": the edge came before the release)
@@ -1217,8 +1219,8 @@ def follow_up(job, r) -> list[dict]:
     kind, pts = job["kind"], job["points"]
     base = {k: v for k, v in job.items() if k not in ("kind", "stage", "lead", "points")}
 
-    def lead(key):       # the table's setup: the open edge one search step earlier
-        return [x + LEAD_MARGIN for x in r[key]]
+    def lead(key):       # the table's setup as written: the open edge one search step
+        return [x + LEAD_MARGIN + liberty.GUARD for x in r[key]]     # earlier, plus the guard
     if kind in ("edge_r", "edge_f") and "setup_open_r" in r and "setup_open_f" in r:
         return [{**base, "kind": "mpw", "stage": "mpw", "points": pts,
                  "lead": {e: lead(f"setup_open_{e}") for e in "rf"}}]

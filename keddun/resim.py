@@ -796,9 +796,11 @@ ARC_KEYS = (("cell_rise", "r", "delay", "delay"), ("rise_transition", "r", "tran
             ("rise_power", "r", "energy", "power"), ("fall_power", "f", "energy", "power"))
 
 
-def arc_group(b: Bench, arc: Arc, corner: str, kinds=KINDS) -> Group:
+def arc_group(b: Bench, arc: Arc, corner: str, kinds=KINDS, whens=()) -> Group:
     """An arc's delay, transition and power tables at the corner's [slew][load] point: the max
-    over the arc's side states (one deck per state, both output edges where the state allows)."""
+    over the arc's side states (one deck per state, both output edges where the state allows).
+    whens: the `when` arcs of a default arc's pin, each judged against its own state's decks
+    of this group (the same runs: a default simulates every state it stands for)."""
     c = b.cell
     tabs = {k: t for k, t in arc.tables.items() if k in {a[0] for a in ARC_KEYS}}
     first = next(iter(tabs.values()))
@@ -832,6 +834,14 @@ def arc_group(b: Bench, arc: Arc, corner: str, kinds=KINDS) -> Group:
             row = compare(c.name, corner, kind, key, where, float(tabs[key].v[i][j]), best, note)
             row.states = {l: v / scale for l, v in got}
             rows.append(row)
+            for w in whens:
+                own = [v for l, v in got if parse_when(l) == parse_when(w.when)]
+                if key not in w.tables:
+                    continue
+                ww = where.replace(arc.related, f"{arc.related} when {w.when}", 1)
+                rows.append(compare(c.name, corner, kind, key, ww, float(w.tables[key].v[i][j]), own[0], "")
+                            if own else Row(c.name, corner, key, ww, "-", "no state", "-", False,
+                                            f"no deck of the default's states is {w.when}"))
         return rows
     return Group(c.name, corner, "arc " + tag, jobs, judge)
 
@@ -1055,7 +1065,12 @@ def plan(cells: dict, names: list[str], corner: str, nets: dict, root: Path, bui
             b.storage = storage_refs(c, root, path.read_text(), b.ports)
         try:
             if {"delay", "transition", "power"} & set(kinds):
-                groups += [arc_group(b, a, corner, kinds) for a in c.arcs]
+                for a in c.arcs:
+                    same = [d for d in c.arcs if d.related == a.related and d.ttype == a.ttype]
+                    if a.when and any(not d.when for d in same):
+                        continue      # judged in its default's group, from the same decks
+                    groups.append(arc_group(b, a, corner, kinds,
+                                            [] if a.when else [d for d in same if d.when]))
             more = [cap_group(b, corner) if "cap" in kinds else None,
                     clock_power_group(b, corner) if "clock_power" in kinds else None,
                     latch_group(b, corner, kinds) if c.kind == "latch" else None]
