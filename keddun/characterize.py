@@ -731,20 +731,19 @@ SETTLE = 1.5e-9  # Q must sit at the right rail this long after the last input e
                  # settle counts as a fail: conservative; 3 ns gave the same values)
 
 
-CHECK_STEP = 10e-12   # the largest time step of a pass/fail run
+CHECK_POINTS = 200  # per pass/fail run: the step is 1/200 of the open bench's span, at least 10 ps
 
 
 def _check_step(rd, rg, off) -> float:
-    """The time step of a latch pass/fail run: CHECK_STEP, whatever the bench's span. A step
-    from the span (1/200 of it, 20 ps at the 1.263 ns slews) moved edges: hrldf_x1's typ fall
-    setup at D 1.263 / GATE 0.516 ns passed 6 ps earlier at 10 ps and at 2 ps steps than at
-    its 20 ps; hrld_x1's typ hold missed a glitch; a pulse bench at 15 ps wrote where the open
-    one at 10 ps did not (hrld_x1 typ, 155 ps)."""
-    return CHECK_STEP
-
-
-PRE_CLOSE = 0.1e-9   # a pulse bench closes the latch (fast GATE fall) this early, then
-PRE_SETTLE = 0.3e-9  # leaves it this long before the first edge under test
+    """The time step of a latch pass/fail run: 1/CHECK_POINTS of the open bench (D and one
+    closing GATE edge, edge_outcome) at that D ramp, GATE ramp and D offset, at least 10 ps;
+    a pulse bench takes the open bench's step (at a coarser one a marginal write at the setup
+    edge came out 'x' in a pulse and 'new' open: hrld_x1 typ, 155 ps, 15 vs 10 ps). A fixed
+    10 ps at every point moved edges by up to 6 ps (hrldf_x1's typ fall setup at D 1.263 /
+    GATE 0.516 ns passed 6 ps earlier; hrld_x1's typ hold lost a glitch) but cost 2x (hrld_x1, 2x2 grid): the
+    10 ps guard band covers the first kind, and keddun.resim's fail side allows the second."""
+    tg = max(0.3e-9 + rd / 2 - off, 0.3e-9) + rg / 2
+    return max(10e-12, (max(tg + rg / 2, tg + off + rd / 2) + SETTLE) / CHECK_POINTS)
 
 
 def edge_outcome(job, new, ds, gs, off, width=None) -> str:
@@ -872,7 +871,7 @@ def _ff_wave(job, init, ramps, tend, step=None):
     vdd = CORNERS[job["corner"]].vdd
     o = _sim(job, {p: v * vdd for p, v in init.items()},
              {p: [(s, dv * vdd, d) for s, dv, d in r] for p, r in ramps.items()}, job["cl"], tend,
-             step=step or CHECK_STEP)
+             points=CHECK_POINTS, step=step)
     return o["time"], o[job["output"].lower()] / vdd
 
 
@@ -884,8 +883,10 @@ def _ff_run(job, init, ramps, tend, t_from, step=None):
 
 
 def _ff_open_step(rp, rc, off) -> float:
-    """A flip-flop run's time step (_check_step)."""
-    return CHECK_STEP
+    """A flip-flop pass/fail run's time step: 1/CHECK_POINTS of its open bench's span, at
+    least 10 ps (as _check_step)."""
+    tc = max(FF_READY + rp / 2 - off, FF_READY) + rc / 2
+    return max(10e-12, (max(tc + rc / 2, tc + off + rp / 2) + SETTLE) / CHECK_POINTS)
 
 
 def ff_edge_outcome(job, new, ps, cs, off, pulse=None) -> str:

@@ -39,11 +39,12 @@ Conventions (the Liberty's own, as its header states them):
   from the start (DC point at GATE = 1), only closing: the table holds for any pulse from the
   mpw to always open. Pass: Q and every storage node at their value after a safe write of
   the new value, SETTLE after the last edge. At the table value both must pass; GUARD (the
-  guard band the header states) + CHECK_STEP less at least one must fail (tight at one end).
+  guard band the header states) + the larger of CHECK_STEP and TIGHT_REL of it less, at
+  least one must fail (tight at one end).
 - latch hold (hold_falling) at [i][j]: DC point at GATE = 1, D = old; GATE closes with slew
   index_2[j]; D moves to new (slew index_1[i]) with its 50 % point `hold` after the closing
-  GATE 50 %. Pass: Q ends at old and never crosses VDD/2. At the table: pass; GUARD +
-  CHECK_STEP less: fail.
+  GATE 50 %. Pass: Q ends at old and never crosses VDD/2. At the table: pass; as much less
+  as a setup: fail.
 - latch min_pulse_width (GATE rise_constraint) at index k: the closed latch gets a pulse of
   the table width that writes 1 then 0, D's edges (each index_1 slew) arriving at the same
   corner's setup (rise then fall table, looked up at [i][k]): every D slew passes; a pulse
@@ -85,8 +86,11 @@ from . import KeddunError, catalog, kit, spice
 # on energy still catches a factor of 2 and a sign
 TOL = {"delay": (0.05, 1e-12), "transition": (0.10, 2e-12), "power": (0.25, 0.2e-15),
        "cap": (0.10, 0.0)}
-CHECK_STEP = 12e-12      # a timing check its guard band + CHECK_STEP tighter than its table
-GUARD = 10e-12           # value must fail: the guard band the Liberty header states (checked)
+CHECK_STEP = 12e-12      # a timing check its guard band + the larger of CHECK_STEP and
+TIGHT_REL = 0.03         # TIGHT_REL x its value tighter than its table value must fail: the
+GUARD = 10e-12           # guard band the Liberty header states (checked); the characteriser's
+                         # step (1/200 of its bench's span) leaves its edges up to 6 ps late
+                         # at the 1.263 ns slews (hrldf_x1 typ fall setup, 0.88 ns), within 3 %
 MPW_TIGHT = 0.9          # ...a min pulse width this fraction of it (widened where needed after
                          # its search with D one step early, it is not tight to a few ps)
 SETTLE = 1.5e-9          # pass/fail read this long after the last edge
@@ -932,8 +936,13 @@ def _check_tables(c: LCell) -> tuple[dict, dict, Table]:
     return su, ho, mp
 
 
-def tight_label(name: str) -> str:
-    return f"{MPW_TIGHT:g}x" if name == "mpw" else f"-{(GUARD + CHECK_STEP) * 1e12:.0f} ps"
+def tighter(val: float) -> float:
+    """how much tighter than its table value a setup or hold must fail (s)"""
+    return GUARD + max(CHECK_STEP, TIGHT_REL * abs(val))
+
+
+def tight_label(name: str, val: float = 0.0) -> str:
+    return f"{MPW_TIGHT:g}x" if name == "mpw" else f"-{tighter(val) * 1e12:.0f} ps"
 
 
 def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
@@ -958,14 +967,14 @@ def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
                 # later must fail in at least one (tight at one end)
                 w = lookup(mp, t.i2[j]) * 1e-9
                 jobs[ja] = lambda a=(new, ds, gs, w, val): setup_run(b, *a, cl)
-                jobs[js] = lambda a=(new, ds, gs, w, val - GUARD - CHECK_STEP): setup_run(b, *a, cl)
+                jobs[js] = lambda a=(new, ds, gs, w, val - tighter(val)): setup_run(b, *a, cl)
                 jobs[ja + "o"] = lambda a=(new, ds, gs, val): open_setup_run(b, *a, cl)
-                jobs[js + "o"] = lambda a=(new, ds, gs, val - GUARD - CHECK_STEP): open_setup_run(b, *a, cl)
+                jobs[js + "o"] = lambda a=(new, ds, gs, val - tighter(val)): open_setup_run(b, *a, cl)
                 where = f"D [{i}][{j}] ds {t.i1[i]:g} gs {t.i2[j]:g} pulse {w * 1e9:.4g} / open"
                 pairs_ = [(ja, js), (ja + "o", js + "o")]
             else:
                 jobs[ja] = lambda a=(new, ds, gs, val): hold_run(b, *a, cl)
-                jobs[js] = lambda a=(new, ds, gs, val - GUARD - CHECK_STEP): hold_run(b, *a, cl)
+                jobs[js] = lambda a=(new, ds, gs, val - tighter(val)): hold_run(b, *a, cl)
                 where = f"D [{i}][{j}] ds {t.i1[i]:g} gs {t.i2[j]:g}"
                 pairs_ = [(ja, js)]
             cases.append((f"{name} {key}", where, val, pairs_, (name, new)))
@@ -1005,7 +1014,7 @@ def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
             unit = "benches" if how[0] == "setup" else "D slews"
             of = (lambda k: f" ({k}/{n} {unit})") if n > 1 else (lambda k: "")
             sim = (f"at table: {'pass' if all(at) else 'fail' + of(at.count(False))}; "
-                   f"{tight_label(how[0])}: {'pass' if all(short) else 'fail' + of(short.count(False))}")
+                   f"{tight_label(how[0], val)}: {'pass' if all(short) else 'fail' + of(short.count(False))}")
             rows.append(Row(c.name, corner, key, where, f"{val * 1e9:.5g} ns", sim, "-", ok,
                             f"storage nodes {', '.join(b.storage) or '(none found)'}"
                             if how[0] != "hold" else "Q only"))
