@@ -746,6 +746,10 @@ def _check_step(rd, rg, off) -> float:
     return max(10e-12, (max(tg + rg / 2, tg + off + rd / 2) + SETTLE) / CHECK_POINTS)
 
 
+PRE_CLOSE = 0.1e-9   # a pulse bench closes the latch (fast GATE fall) this early, then
+PRE_SETTLE = 0.3e-9  # leaves it this long before the first edge under test
+
+
 def edge_outcome(job, new, ds, gs, off, width=None) -> str:
     """D goes to `new` with 20-80 % slew ds, its 50 % point `off` after the 50 % point of the
     closing GATE edge (slew gs), from a latch primed at D = !new: Q ends at "new", keeps

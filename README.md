@@ -170,9 +170,9 @@ seeds).
   the first index (typ [2][1], slow [1][2], fast [2][2]): every timing arc's delay (5 % + 1 ps)
   and transition (10 % + 2 ps), a default arc against the slowest of its when states, internal
   and clock power (25 % + 0.2 fJ), one input's pin capacitance against its range over the side
-  states (10 %), a latch's setup (passing within the mpw pulse and open, failing 22 ps tighter in
-  one), hold (passing, failing 22 ps tighter) and mpw (passing with D at setup for every D slew,
-  failing at 0.9x for one).
+  states (10 %), a latch's setup (passing within the mpw pulse and open, failing 10 ps + the
+  larger of 12 ps and 3 % tighter in one), hold (passing, failing as much tighter) and mpw
+  (passing with D at setup for every D slew, failing at 0.9x for one).
 - `keddun table --corners typ,slow`: one bench for our latches and `sg13g2_dlhq_1`, and every
   gate beside the kit's cell of the same function from the two Liberty files.
 - `keddun flow shiftreg16` (`make block`): the 16-stage latch shift register in OpenROAD on our
@@ -213,8 +213,10 @@ upward only where that fails). Every timing check is written as the pass end of 
 plus a 10 ps guard band (`liberty.GUARD`): the edge of a race moves with the time step and with
 the bench (hrld_x1 and dice_x1 typ holds moved up to 6 ps between the characteriser's step and
 1 ps steps), so a table at the bare edge fails a re-simulation as right as it; the re-checks ask
-for a pass at the table and a fail 22 ps tighter (mpw 0.9x). Timing-check runs use trtol=1 (at
-the default 7 that hold glitch was missed). Pin caps are the mean over every state of the other
+for a pass at the table and a fail the guard plus the larger of 12 ps and 3 % tighter (mpw:
+0.9x). Timing-check runs use trtol=1 (dice_x1's typ hold: at the default 7 a glitch was missed
+that trtol 1 sees at the same step) and a step of 1/200 of the bench's span, at least 10 ps (a
+fixed 10 ps doubled their CPU and moved edges by at most 6 ps). Pin caps are the mean over every state of the other
 inputs of a rise and fall ramp at 5 ps steps (nor2_1 A: 2.5 fF beside B = 1, 4.1 fF beside
 B = 0). max_transition on every input is the largest slew index (2.5074 ns); max_capacitance on
 every output is the largest load at which every transition stays within it at the slow corner
