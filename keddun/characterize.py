@@ -813,8 +813,9 @@ def job_constraint(job):
     job["refs"] = storage_refs(job)
     vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], CHECK_TOL
-    # the table's setup (recovery) is the lead less the Liberty's guard band (it adds it back)
-    g = liberty.GUARD
+    # the setup (recovery) kept is the open edge + a step: the lead less MPW_D_LEAD (the Liberty
+    # adds its guard band, larger than MPW_D_LEAD, so D in the mpw bench is later than its setup)
+    g = MPW_D_LEAD
     if kind == "mpw":
         return {"mpw": _mpw(job, tol), "setup_r": [x - g for x in job["lead"]["r"]],
                 "setup_f": [x - g for x in job["lead"]["f"]]}
@@ -1050,12 +1051,27 @@ def mpw_writes(job, gs, x, lead) -> bool:
     return q1 > 0.9 and q2 < 0.1 and _written(job, 1, n1) and _written(job, 0, n2)
 
 
+MPW_D_EARLIER = (10e-12, 20e-12)   # the mpw must also write with D this much earlier
+
+
 def _mpw(job, tol):
     """GATE min pulse width per GATE slew (job["gates"]): a pulse that writes with D at the
-    leads job["lead"] of every D slew (mpw_writes), _widest_pulse."""
+    leads job["lead"] of every D slew (mpw_writes), _widest_pulse; then widened (searched
+    upward) wherever it does not also write with D MPW_D_EARLIER earlier: a D edge earlier
+    than its setup must write too, and hrldf_x1/x2 at slow (D 0.516, GATE 1.263 ns) wrote
+    within their 2.09 ns pulse with D 1.317 ns before the close but not 1.327-1.357 ns."""
     pts, lead = job["points"], job["lead"]
-    return _widest_pulse(pts, job["gates"], lambda i, gs, x: mpw_writes(
-        job, gs, x, (pts[i][0], lead["r"][i], lead["f"][i])), tol)
+
+    def writes(i, gs, x, extra=0.0):
+        return mpw_writes(job, gs, x, (pts[i][0], lead["r"][i] + extra, lead["f"][i] + extra))
+    out = _widest_pulse(pts, job["gates"], writes, tol)
+    for k, gs in enumerate(job["gates"]):
+        for i in (i for i, (_, g) in enumerate(pts) if g == gs):
+            for extra in MPW_D_EARLIER:
+                if not writes(i, gs, out[k], extra):
+                    out[k] = _search(lambda x: writes(i, gs, x, extra), out[k], 2 * tol, tol,
+                                     lo=out[k])[1]
+    return out
 
 
 def _widest_pulse(pts, pulsed, works, tol):
@@ -1211,7 +1227,10 @@ FOLLOW_UPS = {"latch": 1, "ff": 3}   # per cell and corner, the jobs follow_up a
 # bracket, and right at it the outcome follows the time grid (rfc_x1 typ, D and GATE at
 # 0.516 ns: D exactly at its open setup was captured in the open bench and not within a 1 ns
 # GATE pulse, so no width wrote); one step earlier it is captured in both.
-LEAD_MARGIN = CHECK_TOL   # per cell and corner: the mpw job(s), then the final setups
+LEAD_MARGIN = CHECK_TOL
+MPW_D_LEAD = 10e-12   # ...and 10 ps more: D in the mpw bench arrives this much after the table's
+                      # setup less its guard band (liberty.GUARD, 20 ps), i.e. 10 ps LATER than
+                      # the table setup: an mpw that writes with D there writes with D at it   # per cell and corner: the mpw job(s), then the final setups
 
 
 def follow_up(job, r) -> list[dict]:
@@ -1224,8 +1243,8 @@ def follow_up(job, r) -> list[dict]:
     kind, pts = job["kind"], job["points"]
     base = {k: v for k, v in job.items() if k not in ("kind", "stage", "lead", "points")}
 
-    def lead(key):       # the table's setup as written: the open edge one search step
-        return [x + LEAD_MARGIN + liberty.GUARD for x in r[key]]     # earlier, plus the guard
+    def lead(key):       # where D arrives in the mpw bench: the open edge one search step
+        return [x + LEAD_MARGIN + MPW_D_LEAD for x in r[key]]     # earlier, plus MPW_D_LEAD
     if kind in ("edge_r", "edge_f") and "setup_open_r" in r and "setup_open_f" in r:
         return [{**base, "kind": "mpw", "stage": "mpw", "points": pts,
                  "lead": {e: lead(f"setup_open_{e}") for e in "rf"}}]

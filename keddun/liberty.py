@@ -18,10 +18,12 @@ NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 # Every timing check (setup, hold, recovery, removal, min pulse width) is written as the pass
 # end of its searched bracket plus this guard band: the pass/fail edge of a race moves with
 # the time step (hrld_x1 and dice_x1 typ holds: up to 6 ps between the characteriser's step
-# and 1 ps steps) and between benches that place the same edges differently, so a table at
-# the bare edge fails a re-simulation that is as right as it. The header states it; the
-# re-simulations ask for a pass at the table and a fail GUARD + 12 ps tighter.
-GUARD = 10e-12
+# and 1 ps steps) and between benches that place the same edges differently (hrldf_x1/x2 slow
+# fall setup at D 0.516 / GATE 1.263 ns: a table 10 ps over the edge failed keddun.resim's
+# pulse bench), so a table at the bare edge fails a re-simulation that is as right as it. The
+# header states it; the re-simulations ask for a pass at the table and a fail GUARD + 12 ps
+# (or 3 %) tighter.
+GUARD = 20e-12
 
 
 def _clock_power(w, c, r, t, g, clock: str) -> None:
@@ -197,7 +199,7 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
         " safe-write values. Hold: the latch open from the start, GATE closing, D moving after"
         " it (Q must not cross VDD/2). Setup: the D lead to the closing GATE edge that a latch"
         " open from the start captures, plus one search step. min_pulse_width: the narrowest"
-        " GATE pulse that writes 1 and then 0 in a closed latch with D's edge arriving at exactly"
+        " GATE pulse that writes 1 and then 0 in a closed latch with D's edge arriving 10 ps after"
         " that setup, the widest over the D slews of the index: so a write that meets both"
         " checks writes. Each timing check is the pass end of its"
         f" {CHECK_TOL * 1e12:.0f} ps search bracket plus a {GUARD * 1e12:.0f} ps guard band.", 96)]

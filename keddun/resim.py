@@ -48,7 +48,7 @@ Conventions (the Liberty's own, as its header states them):
 - latch min_pulse_width (GATE rise_constraint) at index k: the closed latch gets a pulse of
   the table width that writes 1 then 0, D's edges (each index_1 slew) arriving at the same
   corner's setup (rise then fall table, looked up at [i][k]): every D slew passes; a pulse
-  MPW_TIGHT x as wide: at least one D slew fails.
+  the narrower of MPW_TIGHT x as wide and GUARD + CHECK_STEP narrower: at least one D slew fails.
 - flip-flops (a cell with an ff group): not coded; such a cell is reported as a failure
   ("not re-simulated"), never passed silently.
 
@@ -88,7 +88,7 @@ TOL = {"delay": (0.05, 1e-12), "transition": (0.10, 2e-12), "power": (0.25, 0.2e
        "cap": (0.10, 0.0)}
 CHECK_STEP = 12e-12      # a timing check its guard band + the larger of CHECK_STEP and
 TIGHT_REL = 0.03         # TIGHT_REL x its value tighter than its table value must fail: the
-GUARD = 10e-12           # guard band the Liberty header states (checked); the characteriser's
+GUARD = 20e-12           # guard band the Liberty header states (checked); the characteriser's
                          # step (1/200 of its bench's span) leaves its edges up to 6 ps late
                          # at the 1.263 ns slews (hrldf_x1 typ fall setup, 0.88 ns), within 3 %
 MPW_TIGHT = 0.9          # ...a min pulse width this fraction of it (widened where needed after
@@ -942,7 +942,9 @@ def tighter(val: float) -> float:
 
 
 def tight_label(name: str, val: float = 0.0) -> str:
-    return f"{MPW_TIGHT:g}x" if name == "mpw" else f"-{tighter(val) * 1e12:.0f} ps"
+    if name == "mpw":
+        return f"-{max((1 - MPW_TIGHT) * val, GUARD + CHECK_STEP) * 1e12:.0f} ps"
+    return f"-{tighter(val) * 1e12:.0f} ps"
 
 
 def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
@@ -985,7 +987,9 @@ def latch_group(b: Bench, corner: str, kinds=KINDS) -> Group | None:
         for i, d in enumerate(su["rise_constraint"].i1):
             setups = {new: lookup(su[key], d, mp.i1[k]) * 1e-9
                       for key, new in (("rise_constraint", 1), ("fall_constraint", 0))}
-            for tag, width in (("", w), ("-", MPW_TIGHT * w)):
+            # (the narrower of 0.9x and the guard + 12 ps less: a small mpw's 0.9x is within
+            # its guard band)
+            for tag, width in (("", w), ("-", min(MPW_TIGHT * w, w - GUARD - CHECK_STEP))):
                 jobs[f"mpw{i}{tag}"] = lambda a=(d * 1e-9, gs, width, setups): mpw_run(b, *a, cl)
             pairs.append((f"mpw{i}", f"mpw{i}-"))
         cases.append(("min_pulse_width", f"GATE [{k}] gs {mp.i1[k]:g}, D slews "

@@ -14,8 +14,8 @@ Layout: [`build/cells/and2_1/and2_1.png`](../build/cells/and2_1/and2_1.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.17 fF |
-| B | input | 3.23 fF |
+| A | input | 2.25 fF |
+| B | input | 2.94 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,7 +14,7 @@ Layout: [`build/cells/buf_2/buf_2.png`](../build/cells/buf_2/buf_2.png) (`make` 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.43 fF |
+| A | input | 2.54 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

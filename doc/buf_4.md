@@ -14,7 +14,7 @@ Layout: [`build/cells/buf_4/buf_4.png`](../build/cells/buf_4/buf_4.png) (`make` 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.28 fF |
+| A | input | 2.37 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

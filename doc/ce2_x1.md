@@ -14,8 +14,8 @@ Layout: [`build/cells/ce2_x1/ce2_x1.png`](../build/cells/ce2_x1/ce2_x1.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.22 fF |
-| B | input | 2.32 fF |
+| A | input | 2.24 fF |
+| B | input | 2.16 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

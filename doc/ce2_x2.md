@@ -14,8 +14,8 @@ Layout: [`build/cells/ce2_x2/ce2_x2.png`](../build/cells/ce2_x2/ce2_x2.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.78 fF |
-| B | input | 3.98 fF |
+| A | input | 3.86 fF |
+| B | input | 3.78 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

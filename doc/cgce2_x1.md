@@ -14,10 +14,10 @@ Layout: [`build/cells/cgce2_x1/cgce2_x1.png`](../build/cells/cgce2_x1/cgce2_x1.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.01 fF |
-| B | input | 2.02 fF |
-| CLK | input |  |
-| NCK | input |  |
+| A | input | 1.98 fF |
+| B | input | 1.86 fF |
+| CLK | input | 1.24 fF |
+| NCK | input | 0.81 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,10 +14,10 @@ Layout: [`build/cells/cgce2_x2/cgce2_x2.png`](../build/cells/cgce2_x2/cgce2_x2.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.90 fF |
-| B | input | 3.98 fF |
-| CLK | input |  |
-| NCK | input |  |
+| A | input | 3.84 fF |
+| B | input | 3.61 fF |
+| CLK | input | 2.70 fF |
+| NCK | input | 1.95 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

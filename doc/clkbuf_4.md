@@ -14,7 +14,7 @@ Layout: [`build/cells/clkbuf_4/clkbuf_4.png`](../build/cells/clkbuf_4/clkbuf_4.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.96 fF |
+| A | input | 3.09 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,8 +14,8 @@ Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 2.19 fF |
-| GATE | input | 2.59 fF |
+| D | input | 2.31 fF |
+| GATE | input | 2.70 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,15 +25,15 @@ Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) 
 | corner | arc | type | values |
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 403.3 ps, cell_fall 570.1 ps, rise_transition 93.5 ps, fall_transition 102.7 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 343.4 ps, cell_fall 511.6 ps, rise_transition 93.1 ps, fall_transition 103.1 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -307.1 ps, fall_constraint -498.7 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 349.1 ps, fall_constraint 541.1 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 482.5 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 343.4 ps, cell_fall 511.9 ps, rise_transition 93.1 ps, fall_transition 102.7 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -298.3 ps, fall_constraint -488.8 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 365.9 ps, fall_constraint 562.4 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 516.8 ps |
 | slow | D -> Q | combinational | cell_rise 755.4 ps, cell_fall 853.1 ps, rise_transition 171.0 ps, fall_transition 166.7 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 658.0 ps, cell_fall 755.6 ps, rise_transition 170.6 ps, fall_transition 167.2 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -613.5 ps, fall_constraint -744.3 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 685.1 ps, fall_constraint 817.1 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 709.0 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 658.0 ps, cell_fall 755.9 ps, rise_transition 170.6 ps, fall_transition 167.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -600.9 ps, fall_constraint -731.0 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 698.6 ps, fall_constraint 829.4 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 761.0 ps |
 
 Leakage (mean over states): typ 497.6 pW, slow 2862.1 pW
 

@@ -14,8 +14,8 @@ Layout: [`build/cells/hrldf_x2/hrldf_x2.png`](../build/cells/hrldf_x2/hrldf_x2.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 2.20 fF |
-| GATE | input | 2.62 fF |
+| D | input | 2.30 fF |
+| GATE | input | 2.70 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,15 +25,15 @@ Layout: [`build/cells/hrldf_x2/hrldf_x2.png`](../build/cells/hrldf_x2/hrldf_x2.p
 | corner | arc | type | values |
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 646.9 ps, cell_fall 634.1 ps, rise_transition 81.5 ps, fall_transition 90.8 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 809.2 ps, cell_fall 884.0 ps, rise_transition 81.2 ps, fall_transition 91.0 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -415.1 ps, fall_constraint -480.7 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 583.1 ps, fall_constraint 762.7 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 997.0 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 809.2 ps, cell_fall 884.9 ps, rise_transition 81.2 ps, fall_transition 90.5 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -406.3 ps, fall_constraint -470.8 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 599.9 ps, fall_constraint 778.8 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 1253.8 ps |
 | slow | D -> Q | combinational | cell_rise 1063.9 ps, cell_fall 890.7 ps, rise_transition 135.7 ps, fall_transition 135.4 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 1336.3 ps, cell_fall 1443.5 ps, rise_transition 137.0 ps, fall_transition 141.7 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -709.1 ps, fall_constraint -799.5 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 1027.1 ps, fall_constraint 1237.1 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 1613.1 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 1336.3 ps, cell_fall 1444.1 ps, rise_transition 137.0 ps, fall_transition 141.2 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -690.9 ps, fall_constraint -785.8 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 1046.9 ps, fall_constraint 1255.4 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 2067.7 ps |
 
 Leakage (mean over states): typ 566.4 pW, slow 3253.9 pW
 

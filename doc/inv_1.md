@@ -14,7 +14,7 @@ Layout: [`build/cells/inv_1/inv_1.png`](../build/cells/inv_1/inv_1.png) (`make` 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.71 fF |
+| A | input | 2.84 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,7 +14,7 @@ Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (`make` 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 5.95 fF |
+| A | input | 6.22 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,7 +14,7 @@ Layout: [`build/cells/inv_4/inv_4.png`](../build/cells/inv_4/inv_4.png) (`make` 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 10.48 fF |
+| A | input | 10.79 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,8 +14,8 @@ Layout: [`build/cells/nand2_1/nand2_1.png`](../build/cells/nand2_1/nand2_1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.73 fF |
-| B | input | 3.23 fF |
+| A | input | 2.87 fF |
+| B | input | 2.93 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,8 +14,8 @@ Layout: [`build/cells/nand2_2/nand2_2.png`](../build/cells/nand2_2/nand2_2.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 5.32 fF |
-| B | input | 6.24 fF |
+| A | input | 5.57 fF |
+| B | input | 5.66 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

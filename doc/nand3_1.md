@@ -14,9 +14,9 @@ Layout: [`build/cells/nand3_1/nand3_1.png`](../build/cells/nand3_1/nand3_1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.32 fF |
+| A | input | 3.40 fF |
 | B | input | 3.72 fF |
-| C | input | 4.05 fF |
+| C | input | 3.93 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

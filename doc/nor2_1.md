@@ -14,8 +14,8 @@ Layout: [`build/cells/nor2_1/nor2_1.png`](../build/cells/nor2_1/nor2_1.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.08 fF |
-| B | input | 2.86 fF |
+| A | input | 3.32 fF |
+| B | input | 3.32 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

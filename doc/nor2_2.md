@@ -14,8 +14,8 @@ Layout: [`build/cells/nor2_2/nor2_2.png`](../build/cells/nor2_2/nor2_2.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 5.67 fF |
-| B | input | 5.40 fF |
+| A | input | 6.10 fF |
+| B | input | 6.31 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

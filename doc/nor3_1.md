@@ -14,9 +14,9 @@ Layout: [`build/cells/nor3_1/nor3_1.png`](../build/cells/nor3_1/nor3_1.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.60 fF |
-| B | input | 3.46 fF |
-| C | input | 3.88 fF |
+| A | input | 3.81 fF |
+| B | input | 4.00 fF |
+| C | input | 4.25 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,8 +14,8 @@ Layout: [`build/cells/or2_1/or2_1.png`](../build/cells/or2_1/or2_1.png) (`make` 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.32 fF |
-| B | input | 2.03 fF |
+| A | input | 2.47 fF |
+| B | input | 2.30 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,8 +14,8 @@ Layout: [`build/cells/or2_2/or2_2.png`](../build/cells/or2_2/or2_2.png) (`make` 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.33 fF |
-| B | input | 2.04 fF |
+| A | input | 2.47 fF |
+| B | input | 2.33 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,8 +14,8 @@ Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 2.35 fF |
-| GATE | input | 3.13 fF |
+| D | input | 2.48 fF |
+| GATE | input | 3.25 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -26,14 +26,14 @@ Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (`ma
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 237.3 ps, cell_fall 243.7 ps, rise_transition 50.4 ps, fall_transition 53.2 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 210.6 ps, cell_fall 202.1 ps, rise_transition 49.7 ps, fall_transition 52.3 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -115.4 ps, fall_constraint -157.1 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 157.1 ps, fall_constraint 205.1 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 182.2 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -105.5 ps, fall_constraint -152.4 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 173.5 ps, fall_constraint 226.4 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 210.6 ps |
 | slow | D -> Q | combinational | cell_rise 381.1 ps, cell_fall 387.7 ps, rise_transition 79.9 ps, fall_transition 85.5 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 337.1 ps, cell_fall 318.9 ps, rise_transition 78.9 ps, fall_transition 84.2 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -205.1 ps, fall_constraint -268.0 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 271.5 ps, fall_constraint 337.5 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 277.1 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -186.6 ps, fall_constraint -251.6 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 284.2 ps, fall_constraint 349.4 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 329.1 ps |
 
 Leakage (mean over states): typ 641.7 pW, slow 3208.5 pW
 

@@ -14,9 +14,9 @@ Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.50 fF |
-| CLK | input | 1.58 fF |
-| NCK | input | 2.04 fF |
+| A | input | 1.42 fF |
+| CLK | input | 1.52 fF |
+| NCK | input | 1.91 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

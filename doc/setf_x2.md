@@ -14,9 +14,9 @@ Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.76 fF |
+| A | input | 1.65 fF |
 | CLK | input | 2.32 fF |
-| NCK | input | 3.21 fF |
+| NCK | input | 2.85 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |

@@ -14,8 +14,8 @@ Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 2.25 fF |
-| GATE | input | 2.58 fF |
+| D | input | 2.34 fF |
+| GATE | input | 2.70 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,15 +25,15 @@ Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (`ma
 | corner | arc | type | values |
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 242.8 ps, cell_fall 239.9 ps, rise_transition 37.0 ps, fall_transition 36.1 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 238.8 ps, cell_fall 273.3 ps, rise_transition 36.8 ps, fall_transition 36.1 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -133.1 ps, fall_constraint -67.1 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 145.1 ps, fall_constraint 73.1 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 159.7 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 238.8 ps, cell_fall 273.3 ps, rise_transition 36.8 ps, fall_transition 36.2 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -125.8 ps, fall_constraint -59.0 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 163.8 ps, fall_constraint 97.0 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 283.1 ps |
 | slow | D -> Q | combinational | cell_rise 383.7 ps, cell_fall 378.3 ps, rise_transition 57.9 ps, fall_transition 60.2 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 375.2 ps, cell_fall 435.6 ps, rise_transition 57.6 ps, fall_transition 60.1 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -223.5 ps, fall_constraint -121.1 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 235.5 ps, fall_constraint 127.1 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 237.7 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 375.2 ps, cell_fall 435.7 ps, rise_transition 57.6 ps, fall_transition 60.1 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -206.8 ps, fall_constraint -109.3 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 250.4 ps, fall_constraint 147.3 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 453.3 ps |
 
 Leakage (mean over states): typ 674.1 pW, slow 3717.1 pW
 
