@@ -11,13 +11,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | id | issue | what | goal | measured now | command |
 |---|---|---|---|---|---|
 | ci-time | #20 | both README commands on a fresh clone on 2 cores (`taskset -c 0,1`), empty HOME | <= 60 min wall and <= 100 CPU-min | 69 min 55 s wall, 137.3 CPU-min (fresh clone of 4c630ee: make 15 min 52 s / 29.7 CPU-min, make test 54 min 3 s / 107.6 CPU-min; the Liberty regeneration alone 68.4 CPU-min and 53.5 min wall, pytest 23.2 CPU-min, extraction 16.5; was 98 min 20 s, 194 CPU-min) | `taskset -c 0,1 bash .ci/run` on a fresh clone, then `python -m keddun.budget` |
-| char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 1.29x on the same machine (5633 -> 4366 CPU-s, report/char_cpu.md); 68.4 CPU-min in the 2-core CI run. setup/hold/mpw 1.70x cheaper; the 7x7 arcs unchanged, now 52 % of the run (75 % of an arc run is PSP103 evaluation; every cheaper arc bench tried moved values beyond the 1 % tolerance or lost accuracy against 10x finer runs) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --compare lib` |
-| lib-slew-index | #21 | setup/hold/recovery/removal tables measured at the pin slew they are indexed by (D's 20-80 % transition at the pin = the index) | every constraint row | rows above the first index hold the value at the transition inv_1 reached (0.108 / 0.197 / 0.321 ns at typ) filed under 0.516 / 1.263 / 2.507 ns | `keddun lib --extracted --cells hrld_x1 --corner typ` |
-| mpw-setup | #21 | setup measured with GATE at the cell's min_pulse_width, mpw with D at setup: a write meeting both Liberty checks writes | every latch and flop, every corner | each measured with the other relaxed; hrld_x1 typ 1->0 fails from an ideal source (mpw 0.155 ns, setup 0.204 ns) | `python -m keddun.writecheck --cells hrld_x1 --drivers ideal --corners typ` |
-| write-inv1 | #21 | every sequential cell writes at its Liberty mpw and setup from inv_1 and sg13g2_inv_1 at max_capacitance, every corner; a 0.9x setup or mpw copy fails | 60/60 latch cases (+ flops) | 2 of 60 on the committed lib/ (hrldf_x1, hrldf_x2 fast from sg13g2_inv_1); 58 fail 0->1 at their own Liberty setup (D's 1.4 ns edge at 300 fF interpolates to a ~0 setup), rfc and tmr 1->0 too (24); widths and leads landed at the pins within 2 ps in all 180 runs; every cell and corner fails a 0.9x copy (30/30, 2 beside a passing 1.0x write); flip-flops not in the check yet | `python -m keddun.writecheck --tight` (sign-off stage 6) |
-| mpw-slow-hrld | #21 | hrld_x1 slow min_pulse_width true to a re-simulation | within the search resolution | 22 ps optimistic (0.522 ns needed, 0.500 stated) | `python -m keddun.writecheck --cells hrld_x1 --corners slow` |
-| comb-when | #21 | multi-input cells: when-conditioned arcs per sensitising state plus a default holding the slowest (or one arc holding the slowest), the choice in the README | mux2, aoi21, oai21, aoi22, xor2, xnor2, maj3, ce2, cgce2 and every multi-input cell | one arc per pin, no when: mux2_1 S 1.31x / 1.30x slower than its table with A0=1 A1=0; aoi21_1 B1 1.29x / 1.24x | `keddun lib --extracted --cells mux2_1 aoi21_1 --corner typ` |
-| resim-every-kind | #21 | independent re-simulation of one entry of every table kind (delay, transition, power, setup, hold, mpw, pin cap; recovery/removal for flops) per cell and corner above the first index, with damaged copies (a setup row shifted one index down; an arc in the fast side-input state) | every cell and corner | one arc, one setup and one mpw per cell at typ (tests/test_characterize.py); no damaged copy of either kind | `pytest tests/test_characterize.py` |
+| char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | issue 21's benches cost more: 7524 CPU-s on 8 workers, 950 s wall (arcs 3332 with 25 more when arcs, constraints 3793: open setup/hold, then the mpw with D at setup and 10/20 ps earlier; leakage/caps 398), was 4366 after issue 20 (1.29x under the 5633 before it); CPU time on this shared 8-core machine moves about 30 % with its load (the arcs took 2122-3332 CPU-s in three runs of the same benches). The 7x7 arcs: 75 % of an arc run is PSP103 evaluation; every cheaper arc bench tried moved values beyond the 1 % tolerance | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --compare lib` |
 | gen-router | #22 | keddun/gen routes with negotiated congestion (PathFinder rip-up and reroute with history costs, bounded by count, deterministic) on GatPoly and Metal1, Metal2 at a high cost | built | gen's router routes nets in order and, when one fails, starts again with that net first (no history costs, no Metal2) | `python -m keddun.gen.check` |
 | gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna), the fall-back path removed | every such cell | 14 of 27 (and TAP/FILL); aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 (a crossing node: keddun.gen.dispatch.crossing_nodes) sent to keddun/layout.py by the netlist rule; no fall-back path | `make cells && python -m keddun.gen.check` |
 | ring | #22 | closed ntap1/ptap1 rings whose side bars sit flush with the cell edge and merge with the neighbour's; TAP/FILL closed the same way; ring cost per cell in sites in the README | every cell | keddun/gen cells closed (side bars 0.185 um inside the edge, not merged); TAP/FILL1 ptap rail bar only; keddun/layout.py cells: tap strips under the rails | `python -m keddun.gen.check` |
@@ -33,8 +27,9 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | site-sym | #24 | SITE SYMMETRY Y in tech/keddun_tall_site.lef, as the kit's | Y | X Y (the cell LEFs say Y) | `keddun tech` |
 | sta-two-libs | #24 | OpenSTA reads our Liberty together with the kit's sg13g2_stdcell Liberty with no name clash or warning (a test); damaged copies: an unprefixed cell in one view, two views disagreeing on a name, a kit cell renamed with our prefix (XOR) | a test | not built (inv_1, nand2_1, buf_2 clash) | `pytest tests/test_views.py` |
 | dffr-lib | #25 | Liberty of dffr_x1/x2 at every corner (ff group, clear, setup/hold, recovery/removal, mpw) from the extracted netlists | characterised | dffr_x1, dffr_x2 not in lib/: on the extracted dffr_x1 the typ setup search found no passing point at one point of the kit's 4x4 grid (its schematic passes); the flops are untimed, and Yosys maps onto dffr only with the hand-written test Liberty (tests/test_dffr.py) | `keddun lib --extracted --cells dffr_x1 --corner typ` |
-| dffr-drive | #25 | Liberty of dffr with D, CLK and RESET_B as the table claims (D through a real cell or an ideal ramp of the index slew at the pin) | all three | D through inv_1; CLK and RESET_B ideal ramps; not characterised | `make lib` |
+| dffr-drive | #25 | Liberty of dffr with D, CLK and RESET_B as the table claims (D through a real cell or an ideal ramp of the index slew at the pin) | all three | the benches are built (D, CLK and RESET_B ideal ramps of the index slew at the pins, plain gate inputs; setup/recovery + a step and the CLK low/high and RESET_B mpw with the other edge there; tests/test_characterize.py ff tests on tests/cases/char_dffr.sp); dffr_x1/x2 not characterised (dffr-lib) | `make lib` |
 | dffr-resim | #25 | each new flop entry type compared with an independent ngspice run (CLK->Q, clear, setup, hold, recovery, removal, mpw per cell), each with a damaged Liberty copy caught | every entry type | not built | `pytest tests/test_characterize.py` |
+| dffr-writecheck | #25 | keddun.writecheck of dffr_x1/x2: written at exactly their Liberty setup and CLK mpw from inv_1 and sg13g2_inv_1 at every corner, with a 0.9x copy per case that must fail (issue 21 asks it of the flops too; it needs their Liberty) | every flop case | not built: no flop Liberty yet (dffr-lib); keddun.writecheck and keddun.resim have no CLK-edge bench | `python -m keddun.writecheck --tight` |
 | dffr-yosys | #25 | Yosys maps $_DFF_PN0_ and $_DFF_P_ onto dffr from the real Liberty (no internal cell left) and OpenSTA times every register of a small RTL | a test on lib/ | only with the hand-written test Liberty | `pytest tests/test_dffr.py` |
 | dffr-compare | #25 | dffr_x1/x2 beside sg13g2_dfrbp_1 in report/compare.md (area, CLK->Q, setup, hold, power, leakage) at typ and slow; datasheets | a table | CLK->Q and area in the sizing bench only | `keddun table` |
 | gen-rfc-tmr | #26 | rfc_x1/x2 and tmr_x1/x2 on keddun/gen in one row: nothing above Metal2, >= 75 % of Metal2 tracks free, 0.50 um keep-out, merging rings, 2 access points and antenna on every pin, <= 60 CPU-s | 4 cells | flat on keddun/layout.py: rfc_x1 Metal3 over the cell, 11 of 49 Metal2 tracks free, 56 gates for 42 transistors, D and GATE with 0 on-grid access points, no ring | `keddun cell rfc_x1` |

@@ -26,14 +26,14 @@ Layout: [`build/cells/dice_x2/dice_x2.png`](../build/cells/dice_x2/dice_x2.png) 
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 395.4 ps, cell_fall 569.3 ps, rise_transition 86.7 ps, fall_transition 98.5 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 335.6 ps, cell_fall 511.3 ps, rise_transition 86.5 ps, fall_transition 98.9 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -303.9 ps, fall_constraint -494.8 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 378.3 ps, fall_constraint 580.8 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 540.1 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -293.9 ps, fall_constraint -484.8 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 388.3 ps, fall_constraint 590.8 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 550.1 ps |
 | slow | D -> Q | combinational | cell_rise 740.6 ps, cell_fall 842.1 ps, rise_transition 165.2 ps, fall_transition 158.3 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 642.9 ps, cell_fall 745.9 ps, rise_transition 164.1 ps, fall_transition 158.8 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -606.6 ps, fall_constraint -731.4 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 722.9 ps, fall_constraint 859.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 796.4 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -596.6 ps, fall_constraint -721.4 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 732.9 ps, fall_constraint 869.4 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 806.4 ps |
 
 Leakage (mean over states): typ 542.0 pW, slow 3102.5 pW
 

@@ -26,14 +26,14 @@ Layout: [`build/cells/hrld_x1/hrld_x1.png`](../build/cells/hrld_x1/hrld_x1.png) 
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 328.4 ps, cell_fall 335.5 ps, rise_transition 73.0 ps, fall_transition 78.2 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 361.5 ps, cell_fall 292.2 ps, rise_transition 70.3 ps, fall_transition 71.4 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -106.3 ps, fall_constraint -212.8 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 311.9 ps, fall_constraint 400.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 377.6 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -96.3 ps, fall_constraint -202.8 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 321.9 ps, fall_constraint 410.4 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 387.6 ps |
 | slow | D -> Q | combinational | cell_rise 538.2 ps, cell_fall 552.0 ps, rise_transition 122.0 ps, fall_transition 128.3 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 590.5 ps, cell_fall 467.6 ps, rise_transition 116.3 ps, fall_transition 117.9 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -198.6 ps, fall_constraint -353.4 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 554.9 ps, fall_constraint 643.0 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 671.7 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -188.6 ps, fall_constraint -343.4 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 564.9 ps, fall_constraint 653.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 681.7 ps |
 
 Leakage (mean over states): typ 699.1 pW, slow 3750.7 pW
 

@@ -26,14 +26,14 @@ Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (`ma
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 242.8 ps, cell_fall 239.9 ps, rise_transition 37.0 ps, fall_transition 36.1 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 238.8 ps, cell_fall 273.3 ps, rise_transition 36.8 ps, fall_transition 36.2 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -125.8 ps, fall_constraint -59.0 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 163.8 ps, fall_constraint 97.0 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 283.1 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -115.8 ps, fall_constraint -49.0 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 173.8 ps, fall_constraint 107.0 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 293.1 ps |
 | slow | D -> Q | combinational | cell_rise 383.7 ps, cell_fall 378.3 ps, rise_transition 57.9 ps, fall_transition 60.2 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 375.2 ps, cell_fall 435.7 ps, rise_transition 57.6 ps, fall_transition 60.1 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -206.8 ps, fall_constraint -109.3 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 250.4 ps, fall_constraint 147.3 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 453.3 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -196.8 ps, fall_constraint -99.3 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 260.4 ps, fall_constraint 157.3 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 463.3 ps |
 
 Leakage (mean over states): typ 674.1 pW, slow 3717.1 pW
 
