@@ -24,7 +24,7 @@ D and GATE through a real cell and asks for the Liberty's own figures:
 - --scale-setup / --scale-mpw F scale the looked-up figures first (the setup's margin:
   F x a positive setup, (2 - F) x a negative one, so F < 1 always gives D less time);
 - --tight (F = 0.9) also runs a copy of every case, with F x setup (from inv_1) or F x mpw
-  (from sg13g2_inv_1), and each cell and corner must FAIL at least one of its copies with
+  (from sg13g2_inv_1), and each cell must FAIL at least one of its copies somewhere with
   its timing landed at the pins (a check the latch still passes with 10 % less than its
   Liberty asks shows nothing): else it is reported vacuous and the run fails.
 
@@ -439,18 +439,23 @@ def run_job(job) -> dict:
 
 
 def tight_verdicts(results) -> list[dict]:
-    """Per (cell, corner), in run order: the tight copies that failed as a cell (timing landed
-    at the pins, a node wrong), and `vacuous` when none did: a check that a latch passes
-    also with 10 % less setup or mpw than its Liberty states on every driver shows nothing.
+    """Per cell, in run order: the tight copies that failed as a cell (timing landed at the
+    pins, a node wrong), and `vacuous` when none did: a check that a latch passes also with
+    10 % less setup or mpw than its Liberty states at every corner and on every driver shows
+    nothing (issue 21: "each with a copy at 0.9x setup or 0.9x mpw that must fail somewhere";
+    per cell and corner the fast corner's small setups sit within the 20 ps guard band, and
+    an mpw that is the widest over the D slews has more than 10 % over one driver's D edge).
     A copy whose timing never landed neither shows nor refutes it: listed apart."""
     out = {}
     for r in results:
-        v = out.setdefault((r["cell"], r["corner"]), {"cell": r["cell"], "corner": r["corner"],
-                                                      "failed": [], "unlanded": [], "n": 0,
-                                                      "beside_pass": 0})
+        v = out.setdefault(r["cell"], {"cell": r["cell"], "corners": [], "failed": [],
+                                       "unlanded": [], "n": 0, "beside_pass": 0})
+        if r["corner"] not in v["corners"]:
+            v["corners"].append(r["corner"])
+        v["corner"] = ",".join(v["corners"])
         for c in r.get("copies", []):
             v["n"] += 1
-            tag = f"{c['copy']} {r['driver']}"
+            tag = f"{c['copy']} {r['corner']} {r['driver']}"
             if c["cell_failed"]:
                 bad = [f"{1 - w['to']}->{w['to']}" for w in c["writes"] if not w["ok"]]
                 # a copy failing where the full-figure write fails too shows the Liberty is
@@ -550,7 +555,7 @@ def add_arguments(p):
                    help="give each write F x the Liberty min_pulse_width (default 1)")
     p.add_argument("--tight", type=float, nargs="?", const=TIGHT, default=None, metavar="F",
                    help=f"also run every case with F x setup and with F x mpw (default F {TIGHT}); "
-                        "each cell and corner must fail at least one of them, else it is vacuous")
+                        "each cell must fail one of them at some corner, else it is vacuous")
 
 
 def _row(r) -> str:
@@ -588,7 +593,7 @@ def report(results, args) -> tuple[list[str], bool]:
         cp = [dict(c, **{k: r[k] for k in ("cell", "corner", "driver", "load_pf", "slews_ns")})
               for r in results for c in r["copies"]]
         lines += ["", f"copies at {args.tight:g}x setup (inv_1) and at {args.tight:g}x mpw (sg13g2_inv_1; "
-                  "one of them must fail for each cell and corner):", head.replace("| cell |", "| copy | cell |", 1)
+                  "one of them must fail somewhere for each cell):", head.replace("| cell |", "| copy | cell |", 1)
                   .replace("|---|", "|---|---|", 1)]
         lines += [f"| {c['copy']} " + _row(c) for c in cp]
         for c in cp:
@@ -600,7 +605,7 @@ def report(results, args) -> tuple[list[str], bool]:
         vac = [f"{v['cell']} {v['corner']}" for v in tight_verdicts(results) if v["vacuous"]]
         nf = len(tight_verdicts(results)) - len(vac)
         beside = sum(v["beside_pass"] > 0 for v in tight_verdicts(results))
-        summary += (f"; {args.tight:g}x copies fail somewhere for {nf}/{nf + len(vac)} cell-corners "
+        summary += (f"; {args.tight:g}x copies fail somewhere for {nf}/{nf + len(vac)} cells "
                     f"({beside} of them on a driver whose 1.0x write passes)"
                     + (f", vacuous: {', '.join(vac)}" if vac else ""))
     return lines + [summary], not bad and not vac

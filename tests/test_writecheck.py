@@ -95,12 +95,17 @@ def test_tight_verdicts_count_only_landed_failures():
     # a copy that failed only because its timing never landed shows nothing: still vacuous
     v = wc.tight_verdicts([dict(base, driver="inv_1", ok=True, copies=[cp("0.9x setup", False, False),
                                                                       cp("0.9x mpw", True, True)])])
-    assert v[0]["vacuous"] and v[0]["unlanded"] == ["0.9x setup inv_1"]
+    assert v[0]["vacuous"] and v[0]["unlanded"] == ["0.9x setup typ inv_1"]
     v = wc.tight_verdicts([dict(base, driver="inv_1", ok=True, copies=[cp("0.9x mpw", True, False)])])
-    assert not v[0]["vacuous"] and v[0]["failed"] == ["0.9x mpw inv_1 (0->1)"] and v[0]["beside_pass"] == 1
+    assert not v[0]["vacuous"] and v[0]["failed"] == ["0.9x mpw typ inv_1 (0->1)"] and v[0]["beside_pass"] == 1
     # where the 1.0x write fails too the copy's failure is said to show nothing about tightness
     v = wc.tight_verdicts([dict(base, driver="inv_1", ok=False, copies=[cp("0.9x mpw", True, False)])])
-    assert v[0]["failed"] == ["0.9x mpw inv_1 (0->1) [1.0x fails too]"] and v[0]["beside_pass"] == 0
+    assert v[0]["failed"] == ["0.9x mpw typ inv_1 (0->1) [1.0x fails too]"] and v[0]["beside_pass"] == 0
+    # one failing copy at any corner is enough for the cell (it "must fail somewhere")
+    v = wc.tight_verdicts([dict(base, driver="inv_1", ok=True, copies=[cp("0.9x setup", True, True)]),
+                           dict(base, corner="fast", driver="inv_1", ok=True,
+                                copies=[cp("0.9x setup", True, False)])])
+    assert len(v) == 1 and not v[0]["vacuous"] and v[0]["corner"] == "typ,fast"
 
 
 def test_tight_copy_of_hrld_liberty_fails(tmp_path, monkeypatch, capsys):
@@ -119,9 +124,9 @@ def test_tight_copy_of_hrld_liberty_fails(tmp_path, monkeypatch, capsys):
     assert by["0.9x setup"]["setup_ns"]["fall"] == pytest.approx(0.9 * r["setup_ns"]["fall"])
     assert by["0.9x setup"]["pin_lead_ns"][1] == pytest.approx(by["0.9x setup"]["setup_ns"]["fall"], abs=0.002)
     assert by["0.9x setup"]["cell_failed"] and not by["0.9x setup"]["writes"][1]["ok"]
-    assert data["tight"][0]["failed"][0] == "0.9x setup inv_1 (1->0)" and not data["tight"][0]["vacuous"]
-    assert "tight hrld_x1 typ: fails at 0.9x setup inv_1 (1->0)" in out
-    assert ("writecheck: 1/1 write at 1.0x; 0.9x copies fail somewhere for 1/1 cell-corners "
+    assert data["tight"][0]["failed"][0] == "0.9x setup typ inv_1 (1->0)" and not data["tight"][0]["vacuous"]
+    assert "tight hrld_x1 typ: fails at 0.9x setup typ inv_1 (1->0)" in out
+    assert ("writecheck: 1/1 write at 1.0x; 0.9x copies fail somewhere for 1/1 cells "
             "(1 of them on a driver whose 1.0x write passes)") in out
 
 

@@ -55,7 +55,7 @@ file comes from our own ngspice benches (`keddun/characterize.py`), not from lct
 | `keddun logic --all` | switch-level SNU/DNU table of every latch and flip-flop (both clock phases) beside the paper's Table 1 (`--json` for machine use) |
 | `keddun inject NAME --pairs all --corner all` | all-pair DNU ceiling per corner (largest charge per node at which every storage-node pair recovers, both stored values), weakest pair and its GDS spacing, report + PNG in `build/cells/NAME/`; `--record` states it in `data/dnu_ceiling.json` |
 | `keddun lib` | Liberty per corner (typ, slow, fast) from our ngspice benches |
-| `python -m keddun.writecheck --tight` | every latch written at its own Liberty min pulse width and setup from our inv_1 and the kit's sg13g2_inv_1 at max_capacitance, and each cell and corner failing a 0.9x setup or 0.9x mpw copy (sign-off stage 6) |
+| `python -m keddun.writecheck --tight` | every latch written at its own Liberty min pulse width and setup from our inv_1 and the kit's sg13g2_inv_1 at max_capacitance, and each cell failing a 0.9x setup or 0.9x mpw copy somewhere (sign-off stage 6) |
 | `python -m keddun.resim --lib-dir lib --corners typ,slow,fast` | one entry of every Liberty table kind (delay, transition, internal and clock power, pin capacitance, latch setup/hold/min pulse width) re-simulated per cell and corner with its own ngspice decks, one markdown row each; exit 1 on any entry off its tolerance (full library, 3 corners: 27 CPU-min) |
 | `keddun table --corners typ,slow` | delay, area, power and DAPP of every latch beside `sg13g2_dlhq_1`; every gate beside the kit's |
 | `keddun flow shiftreg16` | the 16-stage block through OpenROAD with the strap PDN, kit DRC/LVS, STA, Icarus, and the kit-cell block of the same structure |
@@ -161,7 +161,7 @@ seeds).
   within 2 ps; the figures looked up at the slews measured at the pins); Q and every storage node
   must end written, 0->1 and 1->0, at every corner. `--scale-setup F` / `--scale-mpw F` scale the
   figures (F < 1 always less time: a negative setup goes to (2 - F) x); `--tight` also runs a 0.9x
-  copy of every case (inv_1: 0.9x setup, sg13g2_inv_1: 0.9x mpw), and a cell and corner none of
+  copy of every case (inv_1: 0.9x setup, sg13g2_inv_1: 0.9x mpw), and a cell none of
   whose copies fails (with its timing landed) is reported vacuous and fails the run. The latch
   is the netlist the Liberty was characterised on (its header: the extracted one in `lib/`), as
   is our inv_1; sign-off stage 6 runs `--tight`.
@@ -284,7 +284,7 @@ OpenSTA, when arcs); `keddun.resim`, an independent re-simulation with its own d
 of every table kind (delay, transition, internal and clock power, pin capacitance, setup, hold,
 mpw) per cell and corner above the first index; `keddun.writecheck --tight`, every latch written
 at exactly its Liberty setup and mpw from our inv_1 and the kit's sg13g2_inv_1 at every corner,
-with a 0.9x copy per case that must fail for each cell and corner; a KLayout XOR of every built GDS against
+with a 0.9x copy per case of which one must fail somewhere for each cell; a KLayout XOR of every built GDS against
 every kit cell; `keddun logic --all` against the paper's Table 1; every hrld_x1 pair struck at
 the ceiling `data/dnu_ceiling.json` states, every corner, and its weakest pair at its stated
 failing charge; then the pytest suite, where every check has its damaged copy (spacing cut below
