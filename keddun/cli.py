@@ -49,3 +49,17 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def module_main(modname: str, argv=None) -> int:
+    """`python -m keddun.MODULE ...` for a module not under the keddun CLI: its own parser
+    (add_arguments), its run(), and the CLI's one-line error path (exit 2)."""
+    mod = importlib.import_module(f".{modname}", __package__)
+    ap = argparse.ArgumentParser(prog=f"python -m keddun.{modname}", description=mod.__doc__.splitlines()[0])
+    mod.add_arguments(ap)
+    args = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        return mod.run(args)
+    except KeddunError as e:
+        print(f"keddun {modname}: error: {e}", file=sys.stderr)
+        return 2

@@ -556,13 +556,7 @@ class Bench:
     def run(self, tag: str, deck: str) -> dict[str, float]:
         """ngspice -b in its own run directory; the .meas results by name."""
         d = spice.run_dir(self.build, f"rs-{self.cell.name}-{self.corner.name}-{tag}", self.pdk_root)
-        log = spice.run_batch(deck, d, pdk_root=self.pdk_root)
-        res = {}
-        for line in log.splitlines():
-            m = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
-            if m:
-                res[m.group(1).lower()] = float(m.group(2))
-        return res
+        return spice.meas_results(spice.run_batch(deck, d, pdk_root=self.pdk_root))
 
 
 # (per ramp, smallest, largest) of the runs without an output edge to time: see _tmax
@@ -1206,14 +1200,8 @@ def run(args) -> int:
 
 def main(argv=None) -> int:
     """`python -m keddun.resim ...`: its own parser, the CLI's one-line error path (exit 2)."""
-    ap = argparse.ArgumentParser(prog="python -m keddun.resim", description=__doc__.splitlines()[0])
-    add_arguments(ap)
-    args = ap.parse_args(sys.argv[1:] if argv is None else argv)
-    try:
-        return run(args)
-    except KeddunError as e:
-        print(f"keddun resim: error: {e}", file=sys.stderr)
-        return 2
+    from .cli import module_main
+    return module_main("resim", argv)
 
 
 if __name__ == "__main__":

@@ -126,6 +126,17 @@ def run_dir(build: Path, tag: str, pdk_root=None) -> Path:
     return d
 
 
+def meas_results(log: str) -> dict[str, float]:
+    """The `.meas` results of an ngspice batch log, by name (lower case); a measurement that
+    failed prints no number and is absent."""
+    res = {}
+    for line in log.splitlines():
+        m = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
+        if m:
+            res[m.group(1).lower()] = float(m.group(2))
+    return res
+
+
 def run_batch(deck: str, workdir: Path, name: str = "deck.cir", cpu_limit: float | None = None,
               pdk_root=None) -> str:
     """Run `ngspice -b` on a deck in workdir; return its output, or raise with the first error."""

@@ -214,13 +214,8 @@ class Bench:
 
     def run(self, tag, src, tstop, meas) -> dict[str, float]:
         d = spice.run_dir(Path(self.job["build"]), f"wc-{self.job['cell']}-{tag}", self.job.get("pdk_root"))
-        log = spice.run_batch(self.deck(src, tstop, meas), d, pdk_root=self.job.get("pdk_root"))
-        res = {}
-        for line in log.splitlines():
-            m = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
-            if m:
-                res[m.group(1).lower()] = float(m.group(2))
-        return res
+        return spice.meas_results(spice.run_batch(self.deck(src, tstop, meas), d,
+                                                  pdk_root=self.job.get("pdk_root")))
 
     # a source node for each pin: the driver's input (inverting driver) or the pin itself
     def pin_source(self, pin):
@@ -629,15 +624,9 @@ def run(args) -> int:
 
 
 def main(argv=None) -> int:
-    """`python -m keddun.writecheck ...`: its own parser, the CLI's one-line error path."""
-    ap = argparse.ArgumentParser(prog="python -m keddun.writecheck", description=__doc__.splitlines()[0])
-    add_arguments(ap)
-    args = ap.parse_args(sys.argv[1:] if argv is None else argv)
-    try:
-        return run(args)
-    except KeddunError as e:
-        print(f"keddun writecheck: error: {e}", file=sys.stderr)
-        return 2
+    """`python -m keddun.writecheck ...`: its own parser, the CLI's one-line error path (exit 2)."""
+    from .cli import module_main
+    return module_main("writecheck", argv)
 
 
 if __name__ == "__main__":
