@@ -1056,14 +1056,22 @@ MPW_D_EARLIER = (10e-12, 20e-12)   # the mpw must also write with D this much ea
 
 def _mpw(job, tol):
     """GATE min pulse width per GATE slew (job["gates"]): a pulse that writes with D at the
-    leads job["lead"] of every D slew (mpw_writes), _widest_pulse; then widened (searched
-    upward) wherever it does not also write with D MPW_D_EARLIER earlier: a D edge earlier
-    than its setup must write too, and hrldf_x1/x2 at slow (D 0.516, GATE 1.263 ns) wrote
-    within their 2.09 ns pulse with D 1.317 ns before the close but not 1.327-1.357 ns."""
+    leads job["lead"] of every D slew, both as 1-then-0 in one run (mpw_writes) and as a
+    single write of each value from a closed latch (edge_outcome's pulse bench: what a
+    re-simulation of the setup does), _widest_pulse; then widened (searched upward) wherever
+    it does not also write with D MPW_D_EARLIER earlier: a D edge earlier than its setup must
+    write too. hrldf_x1/x2 at slow (D 0.516, GATE 1.263 ns) wrote 1-then-0 within their
+    2.09 ns pulse with D 1.317 ns before the close, but not a single 0 at 1.327-1.357 ns."""
     pts, lead = job["points"], job["lead"]
+    # the single writes start from their own DC points, found by each run (op_once would load
+    # the bench anew with the other state's nodeset at every switch: 4x the CPU)
+    single = {**job, "op_once": False}
 
     def writes(i, gs, x, extra=0.0):
-        return mpw_writes(job, gs, x, (pts[i][0], lead["r"][i] + extra, lead["f"][i] + extra))
+        ds, lr, lf = pts[i][0], lead["r"][i] + extra, lead["f"][i] + extra
+        return (mpw_writes(job, gs, x, (ds, lr, lf))
+                and edge_outcome(single, 1, ds, gs, -lr, max(x, 0.0)) == "new"
+                and edge_outcome(single, 0, ds, gs, -lf, max(x, 0.0)) == "new")
     out = _widest_pulse(pts, job["gates"], writes, tol)
     for k, gs in enumerate(job["gates"]):
         for i in (i for i, (_, g) in enumerate(pts) if g == gs):

@@ -199,8 +199,9 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
         " safe-write values. Hold: the latch open from the start, GATE closing, D moving after"
         " it (Q must not cross VDD/2). Setup: the D lead to the closing GATE edge that a latch"
         " open from the start captures, plus one search step. min_pulse_width: the narrowest"
-        " GATE pulse that writes 1 and then 0 in a closed latch with D's edge arriving 10 ps after"
-        " that setup, the widest over the D slews of the index: so a write that meets both"
+        " GATE pulse that, in a closed latch, writes 1 and then 0 in one run and each value as a"
+        " single write, with D's edge arriving 10 ps after that setup and 10 and 20 ps earlier,"
+        " the widest over the D slews of the index: so a write that meets both"
         " checks writes. Each timing check is the pass end of its"
         f" {CHECK_TOL * 1e12:.0f} ps search bracket plus a {GUARD * 1e12:.0f} ps guard band.", 96)]
     w.lines.append(" Netlists used:")

@@ -210,7 +210,7 @@ def test_liberty_says_how_timing_checks_were_measured():
     for co in C.CORNERS:
         head = " ".join(LIBS[co].read_text().split("*/")[0].split())
         assert "every pin an ideal ramp whose 20-80 % time is the table index" in head
-        assert "with D's edge arriving 10 ps after that setup" in head
+        assert "with D's edge arriving 10 ps after that setup" in head and "single write" in head
         assert "plus a 20 ps guard band" in head
         assert "driven by" not in head
 

@@ -206,13 +206,15 @@ fight with a real net is `keddun writecheck`'s). The latch checks are measured s
 meeting both Liberty checks writes (issue 21), and a write counts only when Q and every storage
 node (`keddun.inject.storage_nodes`) reach their safe-write values: hold with the latch open from
 the start and GATE closing (Q must not cross VDD/2); setup as the D lead that a latch open from
-the start captures, plus one search step; min_pulse_width as the narrowest GATE pulse that
-writes 1 and then 0 in a closed latch with D's edge arriving at exactly that setup, the widest
-over the 4 D slews (searched at the first and checked with one run at each other, searched
-upward only where that fails). Every timing check is written as the pass end of its bracket
-plus a 10 ps guard band (`liberty.GUARD`): the edge of a race moves with the time step and with
-the bench (hrld_x1 and dice_x1 typ holds moved up to 6 ps between the characteriser's step and
-1 ps steps), so a table at the bare edge fails a re-simulation as right as it; the re-checks ask
+the start captures, plus one search step; min_pulse_width as the narrowest GATE pulse that, in
+a closed latch, writes 1 and then 0 in one run and 1 and 0 each as a single write, with D's edge
+10 ps after that setup, the widest over the 4 D slews (searched at the first and checked at each
+other, searched upward only where that fails), then widened wherever it fails with D 10 or 20 ps
+earlier (hrldf_x1/x2 slow wrote 1-then-0 but not a single 0 with D 1.327-1.357 ns before the
+close). Every timing check is written as the pass end of its bracket plus a 20 ps guard band
+(`liberty.GUARD`): the edge of a race moves with the time step and with the bench (hrld_x1 and
+dice_x1 typ holds moved up to 6 ps between the characteriser's step and 1 ps steps, hrldf's slow
+fall setup more between benches), so a table at the bare edge fails a re-simulation as right as it; the re-checks ask
 for a pass at the table and a fail the guard plus the larger of 12 ps and 3 % tighter (mpw:
 0.9x). Timing-check runs use trtol=1 (dice_x1's typ hold: at the default 7 a glitch was missed
 that trtol 1 sees at the same step) and a step of 1/200 of the bench's span, at least 10 ps (a

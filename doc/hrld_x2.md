@@ -33,7 +33,7 @@ Layout: [`build/cells/hrld_x2/hrld_x2.png`](../build/cells/hrld_x2/hrld_x2.png) 
 | slow | GATE -> Q | rising_edge | cell_rise 521.0 ps, cell_fall 542.7 ps, rise_transition 96.9 ps, fall_transition 101.2 ps |
 | slow | GATE -> D | hold_falling | rise_constraint -302.9 ps, fall_constraint -313.4 ps |
 | slow | GATE -> D | setup_falling | rise_constraint 582.9 ps, fall_constraint 677.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 729.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 731.8 ps |
 
 Leakage (mean over states): typ 743.5 pW, slow 3991.2 pW
 

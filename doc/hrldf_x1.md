@@ -28,12 +28,12 @@ Layout: [`build/cells/hrldf_x1/hrldf_x1.png`](../build/cells/hrldf_x1/hrldf_x1.p
 | typ | GATE -> Q | rising_edge | cell_rise 821.7 ps, cell_fall 896.3 ps, rise_transition 97.7 ps, fall_transition 107.5 ps |
 | typ | GATE -> D | hold_falling | rise_constraint -389.9 ps, fall_constraint -448.8 ps |
 | typ | GATE -> D | setup_falling | rise_constraint 597.9 ps, fall_constraint 764.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 1245.8 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 1248.6 ps |
 | slow | D -> Q | combinational | cell_rise 1086.4 ps, cell_fall 1050.9 ps, rise_transition 161.6 ps, fall_transition 169.6 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 1358.0 ps, cell_fall 1466.2 ps, rise_transition 162.6 ps, fall_transition 170.4 ps |
 | slow | GATE -> D | hold_falling | rise_constraint -668.9 ps, fall_constraint -763.4 ps |
 | slow | GATE -> D | setup_falling | rise_constraint 1026.9 ps, fall_constraint 1223.8 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 2044.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 2044.2 ps |
 
 Leakage (mean over states): typ 521.9 pW, slow 3012.8 pW
 

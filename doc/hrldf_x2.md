@@ -28,12 +28,12 @@ Layout: [`build/cells/hrldf_x2/hrldf_x2.png`](../build/cells/hrldf_x2/hrldf_x2.p
 | typ | GATE -> Q | rising_edge | cell_rise 809.2 ps, cell_fall 884.9 ps, rise_transition 81.2 ps, fall_transition 90.5 ps |
 | typ | GATE -> D | hold_falling | rise_constraint -396.3 ps, fall_constraint -460.8 ps |
 | typ | GATE -> D | setup_falling | rise_constraint 609.9 ps, fall_constraint 788.8 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 1263.8 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 1261.0 ps |
 | slow | D -> Q | combinational | cell_rise 1063.9 ps, cell_fall 890.7 ps, rise_transition 135.7 ps, fall_transition 135.4 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 1336.3 ps, cell_fall 1444.1 ps, rise_transition 137.0 ps, fall_transition 141.2 ps |
 | slow | GATE -> D | hold_falling | rise_constraint -680.9 ps, fall_constraint -775.8 ps |
 | slow | GATE -> D | setup_falling | rise_constraint 1056.9 ps, fall_constraint 1265.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 2077.7 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 2077.5 ps |
 
 Leakage (mean over states): typ 566.4 pW, slow 3253.9 pW
 

@@ -28,12 +28,12 @@ Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (`ma
 | typ | GATE -> Q | rising_edge | cell_rise 250.9 ps, cell_fall 282.1 ps, rise_transition 27.1 ps, fall_transition 26.7 ps |
 | typ | GATE -> D | hold_falling | rise_constraint -115.8 ps, fall_constraint -55.0 ps |
 | typ | GATE -> D | setup_falling | rise_constraint 180.2 ps, fall_constraint 112.7 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 314.5 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 337.0 ps |
 | slow | D -> Q | combinational | cell_rise 402.2 ps, cell_fall 395.1 ps, rise_transition 42.7 ps, fall_transition 43.6 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 396.3 ps, cell_fall 449.5 ps, rise_transition 42.5 ps, fall_transition 43.6 ps |
 | slow | GATE -> D | hold_falling | rise_constraint -196.4 ps, fall_constraint -105.3 ps |
 | slow | GATE -> D | setup_falling | rise_constraint 278.4 ps, fall_constraint 163.3 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 518.6 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 547.1 ps |
 
 Leakage (mean over states): typ 717.7 pW, slow 3957.5 pW
 

@@ -1,6 +1,6 @@
 # Independent re-simulation of lib/ (keddun.resim, issue 21)
 
-`python -m keddun.resim --lib-dir lib --corners typ,slow,fast --jobs 4` on the committed Liberty: 2820 entries, 2 failing, 1891 CPU-s. Grid points: typ [2][1], slow [1][2], fast [2][2].
+`python -m keddun.resim --lib-dir lib --corners typ,slow,fast --jobs 4` on the committed Liberty (the latch setup, hold and mpw rows from a run on the final mpw tables, 1084 CPU-s; the rest from the run before them, whose other tables are the same): 2820 entries, 0 failing, 1891 CPU-s. Grid points: typ [2][1], slow [1][2], fast [2][2].
 
 | kind | corner | entries | failing | table / re-simulated (min - max) |
 |---|---|---|---|---|
@@ -44,10 +44,5 @@
 | rise_transition | slow | 125 | 0 | 0.998 - 1.010 |
 | rise_transition | typ | 125 | 0 | 0.998 - 1.015 |
 | setup | fast | 20 | 0 | pass/fail |
-| setup | slow | 20 | 2 | pass/fail |
+| setup | slow | 20 | 0 | pass/fail |
 | setup | typ | 20 | 0 | pass/fail |
-
-Failing:
-
-- hrldf_x1 slow setup fall_constraint D [1][2] ds 0.51636 gs 1.263 pulse 2.111 / open: 1.3273 ns / at table: fail (1/2 benches); -60 ps: fail (2/2 benches)
-- hrldf_x2 slow setup fall_constraint D [1][2] ds 0.51636 gs 1.263 pulse 2.141 / open: 1.3513 ns / at table: fail (1/2 benches); -61 ps: fail (2/2 benches)
