@@ -194,9 +194,10 @@ def _shift_setup(text, cell, key, dt):
     return text[:k + 1] + f"{float(text[k + 1:e]) + dt:.6g}" + text[e:]
 
 
-@pytest.mark.parametrize("key,dt", [("rise_constraint", 0.03), ("fall_constraint", -0.03)])
+@pytest.mark.parametrize("key,dt", [("rise_constraint", 0.05), ("fall_constraint", -0.05)])
 def test_resimulation_catches_wrong_setup(tmp_path, key, dt):
-    # damage: a setup 30 ps too long (D captured with less lead) or too short (not captured)
+    # damage: a setup 50 ps too long (D captured with less lead: past the 20 ps guard band
+    # + 12 ps fail side) or too short (not captured)
     bad = tmp_path / "bad.lib"
     bad.write_text(_shift_setup(LIBS["typ"].read_text(), "hrld_x1", key, dt))
     msgs = C.recheck(bad, "typ", ROOT, tmp_path / "build", jobs=2, cells={"hrld_x1"})
@@ -393,7 +394,9 @@ def test_ff_resimulation_and_damaged_setup(ff_lib, tmp_path):
                        catalog.Family("ff", ("D", "CLK", "RESET_B"), "Q"))
         assert C.recheck(path, "typ", ROOT, build, jobs=2) == []
         text = path.read_text()
-        for key, dt in (("rise_constraint", 0.03), ("fall_constraint", -0.03)):
+        # 50 ps: past the recheck's fail side (the 20 ps guard band + 12 ps), so a table that
+        # much too long is caught as not tight, and that much too short as not captured
+        for key, dt in (("rise_constraint", 0.05), ("fall_constraint", -0.05)):
             i = text.index("setup_rising")
             k = text.index('"', text.index("values", text.index(key, i)))
             e = text.index(",", k)

@@ -294,7 +294,7 @@ a rule, a node's only contact removed, swapped inputs, a LEF pin moved, a Metal2
 the rail keep-out, a via stack on a cell's inner Metal2, a guard-ring bar cut, a pin with one
 access point, a missing antenna entry, a Liberty delay halved, rise and fall swapped, a setup
 row shifted one index down, a default arc holding the fast side state, a pin cap doubled, a
-power table with its sign flipped, an mpw 20 % low, a setup 30 ps off, a setup with
+power table with its sign flipped, an mpw 20 % low, a setup 50 ps off, a setup with
 its sign flipped, a pin without max_capacitance, an unsettled hold state before a strike, a
 stated ceiling too high or too low, HRLD with the I1 feed to CE2 cut (its ceiling drops), TMR
 with a voter input tied to VDD, nand2 described as nor2, a flip-flop without one reset device,
