@@ -267,11 +267,13 @@ eight cells concerned took 49.6 -> 99.7 CPU-s at typ on their schematic netlists
   clock; fast hold slack 1.31 ns), Icarus shifts a pattern through all 16 stages. OpenROAD
   72.9 s against 11.0 s for the kit-cell block of the same structure in the same run (6.65x).
 - Liberty (`lib/`, `make lib`): 46 cells (the flip-flops are not characterised yet, `UNMET.md`
-  dffr-lib) at typ, slow and fast on their klayout-pex netlists: 24.3 min wall on 3 workers,
-  72.8 CPU-min (the same run before issue 20's search and operating-point changes: 31.5 min,
-  93.9 CPU-min; arcs 38.5 CPU-min, unchanged, setup/hold/mpw 49.2 -> 28.9 CPU-min). hrld_x1 at
-  typ, 50 ps / 5 fF: D->Q 328/336 ps, setup 283/379 ps, min pulse width 339 ps; D pin 2.19 fF
-  (was 11.6 fF on the bare ring).
+  dffr-lib) at typ, slow and fast on their klayout-pex netlists with issue 21's benches: 950 s
+  wall on 8 workers, 7524 CPU-s before the single-write mpw check (about 1500 CPU-s more; was
+  4366 CPU-s on 3 workers after issue 20, with CPU time on this shared machine moving about
+  30 % with its load). hrld_x1 at typ, 50 ps / 5 fF: D->Q 328/336 ps; at the datasheet's point
+  setup 322/410 ps, hold -96/-203 ps, min pulse width 388 ps; D pin 2.31 fF (was 11.6 fF on the
+  bare ring). `keddun.resim`: 2820/2820 entries agree (`report/resim.md`); writecheck 60/60 at
+  the Liberty's own setup and mpw (`report/writecheck.md`).
 
 ## Sign-off (`make test`, what CI runs)
 
