@@ -811,7 +811,6 @@ def job_constraint(job):
     _ensure_deck(job)
     _check_tol(job)
     job["refs"] = storage_refs(job)
-    vdd = CORNERS[job["corner"]].vdd
     kind, tol = job["kind"], CHECK_TOL
     # the setup (recovery) kept is the open edge + a step: the lead less MPW_D_LEAD (the Liberty
     # adds its guard band, larger than MPW_D_LEAD, so D in the mpw bench is later than its setup)
@@ -900,7 +899,7 @@ def ff_edge_outcome(job, new, ps, cs, off, pulse=None) -> str:
     (slew cs). Q ends at the value the edge brings ("new": D's new value, or 1 clocked in
     after the release), keeps the old one without crossing VDD/2 ("old"), or neither ("x").
     pulse None: the open bench (D: the master open from long before; RESET_B: low from the
-    DC point). pulse given, the final setup and recovery benches: D's capture within a CLK
+    DC point). pulse given (the re-check, recheck, of a setup within its mpw): D's capture within a CLK
     low pulse of `pulse` (the master open for the CLK low min pulse width, CLK high after
     the edge as long as the run lasts: a high pulse of its min width after the edge plateaus
     at mid-rail at the slow slews and passes a D that the open bench's hold rejects);
