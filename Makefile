@@ -91,9 +91,11 @@ build/cells/%/inject.ok: build/cells/%/pex.ok keddun/inject.py
 inject: $(LATCHES:%=build/cells/%/inject.ok) build/ref/$(REF)/inject.ok
 	$(PY) scripts/inject_latches.py --table-only
 
-# Liberty on the klayout-pex netlists (typ, slow, fast: 7x7 tables, 4x4 setup/hold)
+# Liberty on the klayout-pex netlists (typ, slow, fast: 7x7 tables, 4x4 setup/hold); each latch
+# search starts at the table lib/ holds (an unmoved edge is bracketed in two runs; without lib/ the
+# searches start from the grid neighbours' edges)
 lib: extract
-	$(PY) -m keddun.characterize --extracted --jobs $(JOBS) --out lib
+	$(PY) -m keddun.characterize --extracted --jobs $(JOBS) --seed lib --out lib
 
 doc: setup
 	$(PY) -m keddun.datasheet --out doc

@@ -441,9 +441,10 @@ ALTER_MAX = 1024    # ngspice's command line (shared library): a longer `alter` 
                     # (measured: 1012 characters kept, 1037 cut to a vector of shifted pairs)
 
 
-def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
+def _sim(job, init, ramps, cl, tstop, points=3000, step=None, quiet=()):
     """One transient: every input an ideal source at its pin; returns time, output, VDD
-    current and every input source's voltage and current."""
+    current and every input source's voltage and current. quiet: intervals without an input
+    edge where the time step may grow past `step` (spice.Session.tran)."""
     s = _W["sess"]
     if job.get("op_once"):
         _op_nodeset(job, {p: init.get(p, 0.0) for p in job["inputs"]})
@@ -462,7 +463,7 @@ def _sim(job, init, ramps, cl, tstop, points=3000, step=None):
     step = step or max(10e-12, tstop / points)
     vecs = ([job["output"].lower()] if job["output"] else []) + job.get("storage", []) + ["vvdd#branch"] + \
         [f"v{p.lower()}#branch" for p in job["inputs"]] + [p.lower() for p in job["inputs"]]
-    o = s.tran(f"{step:.3e}", f"{tstop:.4e}", vecs)
+    o = s.tran(f"{step:.3e}", f"{tstop:.4e}", vecs, quiet)
     return o
 
 
@@ -655,12 +656,12 @@ def _pin_caps(job, vdd) -> dict:
 
 
 # --- latch timing checks: Q's value 5 ns after the GATE edge decides pass/fail
-def _latch_run(job, d_ramps, g_ramps, d0, g0, tend, step):
+def _latch_run(job, d_ramps, g_ramps, d0, g0, tend, step, quiet=()):
     """Q/VDD at tend, Q/VDD's extremes over the run, and every storage node (job["storage"])
     in V at tend."""
     vdd = CORNERS[job["corner"]].vdd
     o = _sim(job, {"D": d0 * vdd, "GATE": g0 * vdd}, {"D": d_ramps, "GATE": g_ramps}, job["cl"],
-             tend, step=step)
+             tend, step=step, quiet=quiet)
     q = o["q"] / vdd
     nodes = [float(np.interp(tend - 1e-12, o["time"], o[n])) for n in job.get("storage", [])]
     return float(np.interp(tend - 1e-12, o["time"], q)), float(q.min()), float(q.max()), nodes
@@ -729,6 +730,11 @@ def _search(passes, c, step, tol, lo=None, hi=None):
 
 SETTLE = 1.5e-9  # Q must sit at the right rail this long after the last input edge (a late
                  # settle counts as a fail: conservative; 3 ns gave the same values)
+QUIET_AFTER = 0.3e-9   # a pass/fail run keeps its fine step this long after its last input edge
+                       # ends; from there to the read no input moves and ngspice's error control
+                       # alone sets the step (spice.Session.tran): 1/5 of a run's points sat
+                       # there. Only after the edges: the same lift before them (a DC state)
+                       # moves the time points on the edges, and it moved inv_1's arc slews 1-2 %
 
 
 CHECK_POINTS = 200  # per pass/fail run: the step is 1/200 of the open bench's span, at least 10 ps
@@ -774,7 +780,8 @@ def edge_outcome(job, new, ds, gs, off, width=None) -> str:
     td = tg + off - rd / 2
     tend = max(tg + rg / 2, td + rd) + SETTLE
     q, lo, hi, nodes = _latch_run(job, [(td, (1 if new else -1) * vdd, rd)], g_ramps, 1 - new, 1,
-                                  tend, _check_step(rd, rg, off))
+                                  tend, _check_step(rd, rg, off),
+                                  [(tend - SETTLE + QUIET_AFTER, tend + 1e-9)])
     if abs(q - new) < 0.1:
         # captured: Q and every storage node (a Q alone, with a node left behind, is "x")
         return "new" if _written(job, new, nodes) else "x"
@@ -782,6 +789,21 @@ def edge_outcome(job, new, ds, gs, off, width=None) -> str:
     # reaches the next gate: hold is violated even though the latch restores its value)
     glitch = hi > 0.5 if new else lo < 0.5
     return "old" if abs(q - (1 - new)) < 0.1 and not glitch else "x"
+
+
+def _seeded(job, key, k):
+    """(guess, first step) that puts _search's first probe on the committed table's passing end
+    of point k (job["seed"][key], from `--seed DIR`) and its second one search step below it:
+    an edge that has not moved is bracketed in 2 runs (the neighbours' prediction, _predict,
+    takes about 4). None without a seed. A seed only says where to look first: the search walks
+    outward from it to wherever the outcome changes, so a table that is off (or a cell that
+    changed) still ends at the bench's own edge, and --compare reports the difference."""
+    vals = (job.get("seed") or {}).get(key)
+    if not vals or vals[k] is None:
+        return None
+    # (the file's 6 digits round the end by under 1 fs: a rerun lands on the same end, so a
+    # library seeded from itself does not drift)
+    return vals[k] - CHECK_TOL / 2, CHECK_TOL
 
 
 def job_constraint(job):
@@ -842,7 +864,8 @@ def job_constraint(job):
                 seen[key] = outcome_of(job, new, ds, gs, off)
             return seen[key]
 
-        c, step = _predict(job["points"], s_mid, ds, gs, "setup")
+        c, step = _seeded(job, f"setup_open_{kind[-1]}", len(setup)) or \
+            _predict(job["points"], s_mid, ds, gs, "setup")
         lo, hi = _search(lambda x: outcome(-x) == "new", c, step, tol)
         setup.append(hi)
         s_mid.append(0.5 * (lo + hi))
@@ -853,8 +876,10 @@ def job_constraint(job):
         h_hi = min(olds) if olds else None
         nots = [k * 1e-15 for k, v in seen.items() if v != "old" and (h_hi is None or k * 1e-15 < h_hi)]
         h_lo = max(nots) if nots else None
-        c, step = _predict(job["points"], w_mid, ds, gs, "window")
-        lo, hi = _search(lambda x: outcome(x) == "old", c - s_mid[-1], step, tol, h_lo, h_hi)
+        seeded = _seeded(job, f"hold_{kind[-1]}", len(hold))
+        c, step = seeded or _predict(job["points"], w_mid, ds, gs, "window")
+        lo, hi = _search(lambda x: outcome(x) == "old", c if seeded else c - s_mid[-1], step, tol,
+                         h_lo, h_hi)
         hold.append(hi)
         w_mid.append(s_mid[-1] + 0.5 * (lo + hi))
     e = kind[-1]
@@ -1034,16 +1059,19 @@ def mpw_writes(job, gs, x, lead) -> bool:
     vdd = CORNERS[job["corner"]].vdd
     ds, s_r, s_f = lead
     fast, rg, rd, xw = SIDE_SLEW / 0.6, gs / 0.6, ds / 0.6, max(x, 0.0)
-    g_r, d_r, reads = [(PRE_CLOSE, -vdd, fast)], [], []
+    g_r, d_r, reads, quiet = [(PRE_CLOSE, -vdd, fast)], [], [], []
     ready = PRE_CLOSE + fast + PRE_SETTLE
     for dv, s in ((vdd, s_r), (-vdd, s_f)):
         tc = ready + max(xw + rg / 2, s + rd / 2)        # this pulse's closing 50 % point
         g_r += [(tc - xw - rg / 2, vdd, rg), (tc - rg / 2, -vdd, rg)]
         d_r.append((tc - s - rd / 2, dv, rd))
+        if quiet:           # the settle after the first write ends where this write starts
+            quiet[-1] = (quiet[-1][0], min(g_r[-2][0], d_r[-1][0]) - 1e-12)
         reads.append(max(tc + rg / 2, tc - s + rd / 2) + SETTLE)
+        quiet.append((reads[-1] - SETTLE + QUIET_AFTER, reads[-1] + 1e-9))
         ready = reads[-1] + 0.1e-9
     o = _sim(job, {"D": 0.0, "GATE": vdd}, {"D": d_r, "GATE": g_r}, job["cl"], reads[-1] + 1e-12,
-             step=min(_check_step(rd, rg, -s) for s in (s_r, s_f)))
+             step=min(_check_step(rd, rg, -s) for s in (s_r, s_f)), quiet=quiet)
     q1, q2 = (float(np.interp(r - 1e-12, o["time"], o["q"])) / vdd for r in reads)
     n1, n2 = ([float(np.interp(r - 1e-12, o["time"], o[n])) for n in job.get("storage", [])]
               for r in reads)
@@ -1066,12 +1094,15 @@ def _mpw(job, tol):
     # the bench anew with the other state's nodeset at every switch: 4x the CPU)
     single = {**job, "op_once": False}
 
+    # The single write of 1 is the first write of mpw_writes' run: the same DC point (D = 0,
+    # GATE = 1), the same fast close, PRE_SETTLE, pulse and D edge at the same times, read at the
+    # same time with the same test (Q and every storage node), at a step no coarser; only the
+    # single write of 0, from the DC point of D = 1, needs a run of its own.
     def writes(i, gs, x, extra=0.0):
         ds, lr, lf = pts[i][0], lead["r"][i] + extra, lead["f"][i] + extra
         return (mpw_writes(job, gs, x, (ds, lr, lf))
-                and edge_outcome(single, 1, ds, gs, -lr, max(x, 0.0)) == "new"
                 and edge_outcome(single, 0, ds, gs, -lf, max(x, 0.0)) == "new")
-    out = _widest_pulse(pts, job["gates"], writes, tol)
+    out = _widest_pulse(pts, job["gates"], writes, tol, (job.get("seed") or {}).get("mpw"))
     for k, gs in enumerate(job["gates"]):
         for i in (i for i, (_, g) in enumerate(pts) if g == gs):
             for extra in MPW_D_EARLIER:
@@ -1081,18 +1112,20 @@ def _mpw(job, tol):
     return out
 
 
-def _widest_pulse(pts, pulsed, works, tol):
+def _widest_pulse(pts, pulsed, works, tol, seed=None):
     """Per pulsed slew, the narrowest width x at which works(i, slew, x) holds for every
     point i = (other edge's slew, that slew) of pts: searched at the first other slew, then
     one run at that width for each other slew, searched upward from it only where that run
     fails (the widths of the D slews of one GATE slew lie within 12 ps of each other on every
     latch, so this costs a quarter of four searches). The result works at every other slew
-    and is tight for the one that set it."""
+    and is tight for the one that set it. seed: the committed widths (per pulsed slew), where
+    the search at the first other slew starts (_seeded)."""
     others = sorted({o for o, _ in pts})
     out, col0 = [], []
     for ps in pulsed:
         i0 = pts.index((others[0], ps))
-        c, step = _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
+        c, step = _seeded({"seed": {"w": seed}}, "w", len(out)) or \
+            _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
         lo, w = _search(lambda x: works(i0, ps, x), max(c, 0.0), step, tol)
         col0.append(0.5 * (lo + w))
         for o in others[1:]:
@@ -1175,11 +1208,13 @@ def _run_job(job):
 
 
 # ---------------------------------------------------------------- planning
-def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path) -> list[dict]:
+def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path,
+         seeds: dict | None = None) -> list[dict]:
     """Every job of one corner that needs no other job's result (a latch's later timing-check
     stages are chained on by follow_up). Every input is an ideal ramp at its pin (the
     Liberty convention): every data, clock and reset pin of our sequential cells is a plain
-    gate input (tests/test_cells.py), so no driver fight is hidden by it."""
+    gate input (tests/test_cells.py), so no driver fight is hidden by it. seeds: {cell:
+    {result key: values}} where each latch's searches start (lib_seeds)."""
     jobs = []
     for c in cells:
         if c.kind == "phys":
@@ -1204,13 +1239,42 @@ def plan(cells: list[Cell], corner: str, grid: dict, netlists: dict, root: Path)
             for kind in ("edge_r", "edge_f"):
                 jobs.append({**base, "type": "constraint", "kind": kind, "points": pts,
                              "gates": [g * 1e-9 for g in grid["mpw"]], "storage": store,
-                             "cl": grid["load"][0] * 1e-12})
+                             "cl": grid["load"][0] * 1e-12, "seed": (seeds or {}).get(c.name)})
         if c.kind == "ff":
             for kind in ("ffd_r", "ffd_f", "ffrb_r"):
                 jobs.append({**base, "type": "constraint", "kind": kind, "points": pts,
                              "gates": [g * 1e-9 for g in grid["mpw"]],
                              "cl": grid["load"][0] * 1e-12})
     return jobs
+
+
+def lib_seeds(path: Path, cells: list[Cell], grid: dict) -> dict:
+    """{latch: {result key: [s]}} read back from a Liberty file this module wrote: the open setup
+    (table less the guard band and LEAD_MARGIN), the hold and the GATE mpw (less the guard band),
+    in the order of plan's points. A latch the file lacks, or whose tables are not on the
+    grid's indices, gets no seed (its searches start from the neighbours' prediction)."""
+    tabs = liberty.timing_tables(liberty.read(path))
+    n = len(grid["cslew"])
+    out = {}
+    for c in cells:
+        if c.kind != "latch" or c.name not in tabs:
+            continue
+        got = {}
+        for pin, rel, ttype, t in tabs[c.name]:
+            for key, (i1, i2, v) in t.items():
+                if list(np.ravel(i1)) != list(grid["cslew"]) or (
+                        i2 is not None and list(np.ravel(i2)) != list(grid["cslew"])):
+                    continue
+                vals = [x * 1e-9 - liberty.GUARD for x in np.ravel(v)]
+                e = "r" if key == "rise_constraint" else "f"
+                if (pin, ttype) == ("D", "setup_falling") and len(vals) == n * n:
+                    got[f"setup_open_{e}"] = [x - LEAD_MARGIN for x in vals]
+                elif (pin, ttype) == ("D", "hold_falling") and len(vals) == n * n:
+                    got[f"hold_{e}"] = vals
+                elif (pin, ttype) == ("GATE", "min_pulse_width") and len(vals) == n:
+                    got["mpw"] = vals
+        out[c.name] = got
+    return out
 
 
 def latch_storage(c: Cell, root: Path, net) -> list[str]:
@@ -1266,14 +1330,19 @@ def follow_up(job, r) -> list[dict]:
     return []
 
 
-def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=None, log=None):
+def characterize(cells, corners, grid, netlists, root, build, jobs=2, pdk_root=None, log=None,
+                 seed_dir=None):
     """Run every job; returns {corner: {cell: results}} and per-cell CPU seconds. Each job's
     result depends on its own inputs only (a timing-check job loads its bench anew), so the
-    tables do not depend on the number of workers or the order jobs finish in."""
+    tables do not depend on the number of workers or the order jobs finish in. seed_dir: a
+    directory of Liberty files (the committed lib/) whose latch checks are where the searches
+    start (lib_seeds); a corner whose file is missing there starts unseeded."""
     log = log or (lambda s: print(s, file=sys.stderr))
     ready: deque = deque()
     for corner in corners:
-        ready += plan(cells, corner, grid, netlists, root)
+        f = seed_dir and Path(seed_dir) / f"{LIB_NAME[corner]}.lib"
+        seeds = lib_seeds(f, cells, grid) if f and f.exists() else None
+        ready += plan(cells, corner, grid, netlists, root, seeds)
     # long jobs first so the pool does not end on one straggler
     ready = deque(sorted(ready, key=lambda j: j["type"] != "constraint"))
     total = len(ready) + sum(FOLLOW_UPS.get(c.kind, 0) for c in cells) * len(corners)
@@ -1354,6 +1423,10 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--compare", metavar="DIR",
                    help="after writing, compare each Liberty with the one of the same name in DIR "
                         "(e.g. the committed lib/): exit 1 on a difference beyond the stated noise")
+    p.add_argument("--seed", metavar="DIR",
+                   help="start each latch's setup/hold/mpw search at the table of the Liberty of "
+                        "the same name in DIR (e.g. the committed lib/): the same edges, found in "
+                        "about half the runs; a moved edge is still searched out")
     p.add_argument("--rewrite", action="store_true",
                    help="only rewrite Liberty from build/lib/results.pkl of the last run")
 
@@ -1385,7 +1458,7 @@ def run(args) -> int:
             res, cpu, grid, netlists = pickle.load(f)
     else:
         res, cpu = characterize(cells, args.corner, grid, netlists, root, Path(args.build),
-                                args.jobs, args.pdk_root)
+                                args.jobs, args.pdk_root, seed_dir=args.seed)
         saved.parent.mkdir(parents=True, exist_ok=True)
         with open(saved, "wb") as f:
             pickle.dump((res, cpu, grid, netlists), f)

@@ -176,10 +176,11 @@ def main(argv=None) -> int:
         ("4 ngspice vs Verilog", lambda: run("equiv", [*pytest, "-n", str(a.jobs), "tests/test_equiv.py"]), ()),
         ("5 OpenROAD block + DRC/LVS", lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]), ()),
         # every corner regenerated whole on the fresh extraction and compared with the committed
-        # files; stage 6's tests re-simulate one arc and one setup per cell
+        # files; each latch search starts at the committed table (--seed: an unmoved edge costs
+        # two runs, a moved one is searched out and reported); stage 6's tests re-simulate
         ("6 Liberty every corner regenerated = lib/", lambda: run("lib_fresh", [
             PY, "-m", "keddun.characterize", "--extracted", "--jobs", str(a.jobs),
-            "--out", "build/lib_fresh", "--compare", "lib"]), ()),
+            "--out", "build/lib_fresh", "--seed", "lib", "--compare", "lib"]), ()),
         ("6 Liberty checks + re-sim", lambda: run("lib", [*pytest, "tests/test_characterize.py"]), ()),
         # each latch written at exactly its Liberty setup and mpw (at the pins) from our inv_1 and the
         # kit's sg13g2_inv_1 at their max_capacitance, every corner; and the 0.9x setup / 0.9x mpw

@@ -256,10 +256,34 @@ class Session:
             i += 1
         return out
 
-    def tran(self, step: str, stop: str, vectors: list[str]) -> dict[str, np.ndarray]:
-        """Run one transient and return the named vectors (plus 'time'), then drop the plot."""
+    def tran(self, step: str, stop: str, vectors: list[str], quiet=()) -> dict[str, np.ndarray]:
+        """Run one transient and return the named vectors (plus 'time'), then drop the plot.
+
+        The largest time step is `step` (ngspice's tstep limit), except inside the `quiet`
+        intervals [(t0, t1)] (s), where no input moves and the circuit only settles: there it
+        is tstop/50 (`set nostepsizelimit`) and the truncation-error control alone sets it, so a
+        settled cell is not walked through at the step its edges need. ngspice's TRANinit
+        reads the limit again on every resume: the run stops on `stop when time > t` at each
+        interval's end points and resumes with the limit switched. An interval must end before
+        the next input edge starts (a PWL corner is a breakpoint, so the stop fires at the
+        latest there)."""
         mark = self.lines
-        self.cmd(f"tran {step} {stop}")
+        switches = [(t, lift) for a, b in sorted(quiet) for t, lift in ((a, True), (b, False))
+                    if t < float(stop)] if quiet else []
+        lift = bool(switches) and switches[0][0] <= 0
+        if lift:
+            switches.pop(0)
+        self._step_limit(lift)
+        self.cmd(f"tran {step} {stop}" if not switches else f"stop when time > {switches[0][0]:.6e}")
+        for k, (t, lift) in enumerate(switches):
+            if k == 0:
+                self.cmd(f"tran {step} {stop}")
+            self.cmd("delete all")
+            self._step_limit(lift)
+            if k + 1 < len(switches):
+                self.cmd(f"stop when time > {switches[k + 1][0]:.6e}")
+            self.cmd("resume")
+        self._step_limit(False)
         err = self.errors(mark)
         if err:
             raise KeddunError(f"ngspice transient failed: {err}")
@@ -268,6 +292,11 @@ class Session:
             out[n] = self.vec(n)
         self.cmd("destroy all")   # a plot per run would grow memory over a thousand runs
         return out
+
+    def _step_limit(self, lift: bool) -> None:
+        if lift != getattr(self, "_lifted", False):
+            self.cmd("set nostepsizelimit" if lift else "unset nostepsizelimit")
+            self._lifted = lift
 
 
 def is_mos_model(name: str) -> bool:

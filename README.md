@@ -228,6 +228,24 @@ finer steps). Flip-flops (not in `lib/` yet, UNMET `dffr-lib`) are benched alike
 step as the D lead to the rising CLK edge, the CLK low and high mpw with D there, recovery plus
 a step and the RESET_B mpw with the release there.
 
+Where the searches start (issue 20): `make lib` and the sign-off's regeneration pass `--seed lib`,
+so each latch setup, hold and mpw search probes first at the passing end of the committed
+bracket and then one search step (6 ps) below it; an edge that has not moved is bracketed again
+in those two runs (from the grid neighbours' prediction, the start without a seed, about four).
+A seed sets only the first probe: the search walks outward until the outcome changes, so a table
+that is off, or a cell or bench that changed, ends at the bench's own edge and the comparison
+reports it (`tests/test_char_seed.py`: a seed 50 ps early or late ends where the unseeded job
+does). The single write of 1 that the mpw must pass is the first write of its 1-then-0 run (same
+DC point, close, pulse, D edge, read time and test, at a step no coarser), so only the single
+write of 0 has a run of its own. A pass/fail run keeps its step until 0.3 ns after its last input
+edge; from there to the read (1.5 ns later) ngspice's error control alone sets the step
+(`spice.Session.tran`'s quiet intervals: the run stops, lifts the step limit and resumes); the
+same lift on the arcs' DC and state phases moved inv_1's slews 1-2 % and saved nothing on the
+latches, so the arcs keep their step everywhere. Whole library, 3 corners, on the extracted
+netlists: 7021 CPU-s (edges 1131, mpw 2077, arcs 3363, leakage and caps 435), 0 differences
+from the previous `lib/` (24 of the 120 mpw entries moved by 3-6 ps, at most one search step;
+`lib/` is that run).
+
 When arcs (issue 21): an input that moves the output under more than one state of the other
 inputs (every mux2 pin, aoi21/oai21 B1, aoi22, xor2, xnor2, maj3) has one timing and one
 internal_power group per such state, with `when` (and `sdf_cond`) and that state's own

@@ -85,3 +85,42 @@ Per cell (CPU-s, before / after):
 | inv_1 | 1.2 / 1.4 | 2.2 / 2.5 | 3.0 / 2.9 | 6 / 7 | 0.94 |
 | tielo | 0.5 / 0.8 | 0.8 / 0.7 | 0.9 / 0.8 | 2 / 2 | 0.96 |
 | tiehi | 0.5 / 0.8 | 0.6 / 0.6 | 0.7 / 0.8 | 2 / 2 | 0.82 |
+
+## Second round (issue 20, after issue 21's benches)
+
+Issue 21 made every latch check dearer (ideal ramps at the pins, every storage node read, the
+mpw passing a 1-then-0 write and a single write of each value, with D at its setup and 10/20 ps
+earlier): its whole-library run took 7524 CPU-s before the single writes and about 1500 more with
+them. Three cuts, none of which changes an index, threshold, criterion or the 6 ps resolution:
+
+- **Seeded searches** (`--seed lib`, in `make lib` and the sign-off): each setup, hold and mpw
+  search probes first at the committed bracket's passing end, then one step below it. An edge
+  that has not moved costs 2 runs; a moved one is searched out (tests/test_char_seed.py).
+- **The single write of 1 is not run twice**: it is the first write of the mpw's 1-then-0 run
+  (the same DC point, close, pulse, D edge, read time and test), so it is read from that run.
+- **Quiet settles**: 0.3 ns after a pass/fail run's last input edge the run stops, lifts
+  ngspice's step limit and resumes to its read 1.5 ns later.
+
+hrld_x1 at typ (extracted, one worker; pass/fail runs counted, CPU-s of the simulations):
+
+| job | before: runs / CPU-s | seeded + one write less: runs / CPU-s | + quiet settles: points per run |
+|---|---|---|---|
+| setup/hold, D rising (16 points) | 126 / 29.9 | 66 / 18.0 | 240 -> 196 |
+| setup/hold, D falling | 129 / 31.3 | 66 / 16.2 | 237 -> 190 |
+| GATE mpw (4 GATE slews) | 174 / 90.5 | 109 / 48.0 | 428 -> 373 |
+
+The quiet settles, A/B on the same 20 open-bench and 4 mpw runs, interleaved, six times: typ
+7.7 / 6.4 / 5.4 s -> 4.9 / 5.5 / 4.4 s, slow median 6.6 -> 5.5 s (CPU time on this machine
+moves by 20 % between identical runs); the same outcome in all 24 runs. `keddun lib --cells
+hrld_x1 --corner typ`: 197.6 -> 135.7 CPU-s.
+
+Tried and not kept: lifting the step limit in the arcs' DC and state phases as well. hrld_x1's
+arc runs took 4 % fewer points and no less CPU (the points that cost are on the measured edges),
+and inv_1's slews moved 1-2 % (the step history at the first edge changes).
+
+Whole library, 46 cells x typ/slow/fast, extracted, `--seed lib --compare lib`, 6 workers on a
+machine shared with two other jobs: **7021 CPU-s** (6943 user + 78 sys), 1727 s wall; per job
+kind (summed job CPU): setup/hold 1131, mpw 2077, arcs 3363, leakage and pin caps 435. 0
+differences at each corner from the committed `lib/`; 24 of the 120 mpw entries moved by 3-6 ps
+(at most one search step), and `lib/` is now that run. keddun.resim's latch checks on it (9
+latches whose tables moved x 3 corners: setup, hold, mpw): 135 entries, 0 failing.
