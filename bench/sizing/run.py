@@ -26,6 +26,73 @@ BUILD = ROOT / "build" / "sizing"
 VDD = 1.2
 
 
+# ---------------------------------------------------------------- largest internal time step
+# Every deck's TSTEP (print step) is 1 ps mostly, and without a TMAX ngspice never steps
+# further than min(TSTEP, span/50): 1 ps, i.e. 12,000 points over a 12 ns strike run, most of
+# them on flat holds. One constant per deck kind sets that largest step in ps (None: ngspice's
+# default); the truncation-error control and the PULSE/PWL corners (breakpoints) still put
+# small steps on every edge. Each value was chosen against runs at the default 1 ps: every
+# deck of the kind and its damaged copies at TMAX 2, 5 and 10 ps, on every figure the kind
+# reports and every verdict the tests read. The chosen TMAX changed no verdict; its largest
+# move is stated beside it with the margin it is compared with. 10 ps moved more (gate ratios
+# 0.0063, latch D->Q 0.9 ps, D pin cap -0.018 fF, the kit flop's CLK->Q 212/187 -> 213/188
+# ps) for a few CPU-s less, so most kinds take 5 ps; the strikes need 2 ps.
+TMAX_INV = None
+# inv_1 vs the kit's inv_1 (FO4, 2 ns), kept at 1 ps: tests/test_safety_limits.py starves
+# this deck (its ngspice stopped 85 % of the time) and asks that the run then last > 3 s of
+# wall, or the test shows nothing. At 5 ps it took 0.4 CPU-s and 1.3 s starved, and that
+# test failed its own premise; 1 ps takes 1.0 CPU-s (about 5 s starved). 5 ps saved 0.6 CPU-s.
+TMAX_FO4 = 5.0
+# ce2, cgce2 slow, maj3 (FO4 delays over 2 ns): delays move <= 0.27 ps (cgce2_x2 slow
+# rise, 381 ps), limited ratios <= 0.0007 against margins >= 0.095 (cgce2_x1 tplh/tphl 1.155
+# vs 1.25; cgce2_x1 slow keeper/no-keeper 1.503 vs 1.6); the strong-keeper copy still fails.
+TMAX_CGCE2_HOLD = 10.0
+# cgce2 fast hold walk (12 ns, 5 ps print step, so 5 ps was the default): Y at every step
+# moves <= 0.00075 V against the 0.1 VDD (0.132 V) limit; worst kept 0.0005 VDD unchanged,
+# the keeper-less copy 0.229 / 0.239 VDD unchanged (still fails both cells).
+TMAX_SETF = 5.0
+# setf glitch sweep: ymax moves <= 0.0017 V; the deciding width (100 ps, ymax 0.573 V) has
+# 0.027 V to the 0.6 V limit; widest filtered glitch 100 ps unchanged; delays <= 0.18 ps.
+TMAX_LATCH = 5.0
+# latch_checks (6.2 ns): D->Q moves <= 0.18 ps (dice_x2 rise; hrld_x1 246.03/255.69 ps, the
+# README's 246/256), hold levels <= 0.0003 V against margins >= 0.246 V (0.95 / 0.25 V),
+# internal hold nodes <= 5e-6 V against the 0.1 / 0.2 V limits.
+TMAX_STRIKE = 2.0
+# hrld strikes (12 ns, 0.1 ps / 3 ps EXP at 1.5 ns): the end averages move <= 2e-5 V against
+# the 0.1 V band (every node ends within 4e-5 V of its value, 32/32 cases recovered as at
+# 1 ps); the strike itself: peak excursions move <= 0.072 V, node voltages at 1.52-9 ns
+# <= 0.065 V, and the slowest case's (<I2,I6> stored 1) last crossing into the band
+# 6.241 -> 6.287 ns, 5.5 ns before the 11.8 ns window. 5 and 10 ps keep the verdicts but not
+# the strike: nodes 1.6-1.8 V off at 1.55-6 ns, <I2,I6> recovering ns earlier; not used.
+TMAX_GATE = 5.0
+# gate_pin (2 ns): delays move <= 0.14 ps, worst-pin ratios <= 0.0018 against the nearest
+# margin 0.017 (aoi21_1 0.767 vs 0.75), clkbuf_4 skew 0.0004 -> 0.0005 (limit 0.02), the
+# weak-pull-up copy 3.2951 -> 3.2955 (still out of 0.75..1.33).
+TMAX_DFFR_WRITE = 5.0
+# dffr write at 1 GHz: CLK->Q moves <= 0.10 ps (207/212, 200/209 and the kit's 212/187 ps
+# unchanged as printed), Q every cycle <= 2e-7 V against the 0.1 VDD band, the hold minimum
+# <= 2e-5 V against its 0.24 V margin (1.197 vs 0.96 V).
+TMAX_DFFR_RESET = 5.0
+# dffr reset, both CLK phases: node values under the 50 uA pull move <= 1e-6 V (worst 0.061 V
+# against 0.15 V; the copy without MNRMI4 0.429 V, still caught), before/after values and Q
+# <= 1e-6 V against 0.1 V; the reset times (reported, not judged) <= 0.31 ps.
+TMAX_DFFR_SET = None
+# dffr charge-on-reset-net bisection (information only, run by no test): not studied, kept.
+TMAX_WRITE = 10.0
+# write_ok (shortest GATE pulse bisection): every bisection, 6 cells from inv_1, hrld_x1 from
+# an ideal source and the old hrld_x1, ends on the same width (175, 190, 145, 257.5, 137.5,
+# 505, 167.5 ps, old: none up to 1000 ps), Q levels on the common decks <= 1e-6 V. (2 ps
+# stopped at TSTOP on "timestep too small" on 7 of its 15 decks: not used.)
+TMAX_DCAP = 5.0
+# d_pin_cap charge integrals: <= 0.004 fF (hrldf_x1 2.294 -> 2.290; hrld_x1 2.294 -> 2.295)
+# against 0.7 fF to the 3 fF limit; the old hrld_x1 49.18 -> 49.15 fF (still > 3).
+
+
+def tran(step: str, stop: str, tmax_ps: float | None) -> str:
+    """The .tran line: print step `step`, end `stop`, largest internal step tmax_ps (ps)."""
+    return f".tran {step} {stop}" + ("" if tmax_ps is None else f" 0 {tmax_ps:g}p")
+
+
 def sim_text(*files: str) -> str:
     """Cell files as ngspice text: 'M...' device lines become 'XM...' subckt calls."""
     out = []
@@ -90,7 +157,7 @@ def check_inv():
             + _pulse("a") + "\n"
             "X0 a y vdd vss inv_1\nXK y2 a vdd vss sg13g2_inv_1\n"
             + fo4("y") + "\n" + fo4("y2")
-            + "\n.tran 1p 2n\n")
+            + "\n" + tran("1p", "2n", TMAX_INV) + "\n")
     meas = edges("y") + [
         ".meas tran k_out_fall trig v(a) val={vdd/2} rise=1 targ v(y2) val={vdd/2} fall=1",
         ".meas tran k_out_rise trig v(a) val={vdd/2} fall=1 targ v(y2) val={vdd/2} rise=1"]
@@ -113,7 +180,7 @@ def check_ce2():
             "X0 a a y vdd vss ce2_x1\n"
             "Vclk clk 0 0\nVnck nck 0 {vdd}\nX1 a a clk nck y2 vdd vss cgce2_x1\n"
             + fo4("y") + "\n" + fo4("y2")
-            + "\n.tran 1p 2n\n")
+            + "\n" + tran("1p", "2n", TMAX_FO4) + "\n")
     meas = edges("y") + [
         ".meas tran g_out_fall trig v(a) val={vdd/2} rise=1 targ v(y2) val={vdd/2} fall=1",
         ".meas tran g_out_rise trig v(a) val={vdd/2} fall=1 targ v(y2) val={vdd/2} rise=1"]
@@ -167,7 +234,7 @@ def check_cgce2(text=None, tag=""):
                      _steps_pwl(f"c{v}", ck, fast[2]), _steps_pwl(f"n{v}", [1 - c for c in ck], fast[2]),
                      f"X{v} a{v} b{v} c{v} n{v} y{v} vdd vss {cell}", f"C{v} y{v} 0 5f"]
             meas += [f".meas tran h{v}_{k} find v(y{v}) at={(k + 1) * 2 - 0.05:g}n" for k in range(len(steps))]
-        body.append(f".tran 5p {len(_HOLD_STEPS[1]) * 2}n")
+        body.append(tran("5p", f"{len(_HOLD_STEPS[1]) * 2}n", TMAX_CGCE2_HOLD))
         r = run_deck(f"cgce2_hold_{cell}{tag}", "\n".join(body), meas, corner=fast)
         worst = max(max(abs(r[f"h{v}_{k}"] - v * fast[2]) for k in range(len(s)))
                     for v, s in _HOLD_STEPS.items()) / fast[2]
@@ -178,7 +245,7 @@ def check_cgce2(text=None, tag=""):
                     f".ends {cell}", f".ends {cell}_nk") + "\n" + _pulse("a") + "\n"
                 f"Vclk clk 0 0\nVnck nck 0 {{vdd}}\nX1 a a clk nck y vdd vss {cell}\n"
                 f"X2 a a clk nck y2 vdd vss {cell}_nk\n" + fo4("y") + "\n" + fo4("y2")
-                + "\n.tran 1p 2n\n")
+                + "\n" + tran("1p", "2n", TMAX_FO4) + "\n")
         meas = edges("y") + [
             ".meas tran g_out_fall trig v(a) val={vdd/2} rise=1 targ v(y2) val={vdd/2} fall=1",
             ".meas tran g_out_rise trig v(a) val={vdd/2} fall=1 targ v(y2) val={vdd/2} rise=1"]
@@ -198,7 +265,7 @@ def check_cgce2(text=None, tag=""):
 def check_maj3():
     body = (SUPPLY + sim_text("inv.sp", "maj3.sp") + "\n" + _pulse("a") + "\n"
             "Vb b 0 {vdd}\nVc c 0 0\nX0 a b c y vdd vss maj3_x1\n" + fo4("y")
-            + "\n.tran 1p 2n\n")
+            + "\n" + tran("1p", "2n", TMAX_FO4) + "\n")
     r = run_deck("maj3", body, edges("y", inv=False))
     a = r["t_out_rise"] / r["t_out_fall"]
     return [("maj3_x1 FO4 A->Y rise ps", r["t_out_rise"] * 1e12, None),
@@ -211,7 +278,7 @@ def check_setf():
     body = (SUPPLY + sim_text("inv.sp", "setf.sp") + "\n"
             "Vclk clk 0 {vdd}\nVnck nck 0 0\n"
             "Va a 0 pulse(0 {vdd} 200p 20p 20p {wg} 2n)\n"
-            "X0 a clk nck y vdd vss setf_x1\nCL y 0 8f\n.tran 1p 1n\n")
+            "X0 a clk nck y vdd vss setf_x1\nCL y 0 8f\n" + tran("1p", "1n", TMAX_SETF) + "\n")
     best = 0.0
     for wg in (20, 40, 60, 80, 100, 120, 150, 200):
         r = run_deck("setf", body.replace("{wg}", f"{wg}p"),
@@ -249,7 +316,7 @@ D_SRC = ("Vd dn 0 pwl(0 {vdd} 2.4n {vdd} 2.43n 0 3.3n 0 3.33n {vdd} 3.6n {vdd} 3
 def latch_body(cell, files, driver="inv_1", extra=""):
     return (SUPPLY + sim_text("inv.sp", *files) + "\n" + GATE_SRC + "\n" + D_SRC + "\n"
             f"XD dn d vdd vss {driver}\nX0 d gate q vdd vss {cell}\n" + LATCH_LOAD + "\n"
-            + extra + "\n.tran 1p 6.2n\n")
+            + extra + "\n" + tran("1p", "6.2n", TMAX_LATCH) + "\n")
 
 
 def latch_checks(cell, files, internal=(), driver="inv_1", prefix="x0."):
@@ -316,7 +383,7 @@ def check_hrld_strike(cell="hrld_x1", cases=None, charge_ma=10, t_end=12.0, work
         body = (SUPPLY + sim_text("inv.sp", cell.split("_")[0] + ".sp") + "\n"
                 "Vg gate 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)\n"
                 f"Vd d 0 {d}\nX0 d gate q vdd vss {cell}\n" + LATCH_LOAD + "\n"
-                + "\n".join(inj) + f"\n.tran 1p {t_end}n\n")
+                + "\n".join(inj) + "\n" + tran("1p", f"{t_end}n", TMAX_STRIKE) + "\n")
         meas = [f".meas tran e_{n} avg v({probe(n)}) from={t_end - 0.2:g}n to={t_end:g}n"
                 for n in watch]
         r = run_deck(f"strike_{cell}_{stored}_{'_'.join(case)}", body, meas, strict=False)
@@ -373,7 +440,8 @@ def gate_pin(cell, pin, gates_text=None):
     body = (SUPPLY + sim_text("inv.sp") + "\n" + gates + "\n" + _pulse("a")
             + "".join(f"\nVS_{p} s_{p.lower()} 0 {{vdd*{v}}}" for p, v in side.items())
             + f"\nX0 {nodes} y vdd vss {cell}\n"
-            + "\n".join(f"XL{k} y l{k} vdd vss inv_1" for k in range(4 * drive)) + "\n.tran 1p 2n\n")
+            + "\n".join(f"XL{k} y l{k} vdd vss inv_1" for k in range(4 * drive))
+            + "\n" + tran("1p", "2n", TMAX_GATE) + "\n")
     tag = "" if gates_text is None else "_alt"
     r = run_deck(f"gate_{cell}_{pin}{tag}", body, edges("y", inv=sense == "negative_unate"))
     return r["t_out_rise"], r["t_out_fall"]
@@ -478,7 +546,7 @@ def check_dffr_write(cell="dffr_x1", period=1.0, netlist=None, tag="", corner=No
             f"Vgl dn dn0 pwl(0 0 {glitch[0][0]:.4g}n 0 {glitch[0][0] + 0.03:.4g}n {{vdd}} "
             f"{glitch[0][1]:.4g}n {{vdd}} {glitch[0][1] + 0.03:.4g}n 0)\n"
             + FF_DRIVE + inst + fo4("q") + "\n"
-            f".tran 1p {7.5 * T:.4g}n\n")
+            + tran("1p", f"{7.5 * T:.4g}n", TMAX_DFFR_WRITE) + "\n")
     # D captured: 1,0,1,1,0,0 -> Q rises after edge 1, falls after 2, rises after 3, falls after 5
     # (the first CLK edge, at 0.5T, captures the D=0 the walk starts with)
     meas = [".meas tran clkq_rise trig v(clk) val={vdd/2} rise=2 targ v(q) val={vdd/2} rise=1",
@@ -527,7 +595,7 @@ def ff_reset_deck(cell, phase, netlist=None, tag=""):
             f"Vcn cn 0 {clk}\nVdn dn 0 0\n"
             "Vrn rn 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 2.5n 0 2.53n {vdd} 3.5n {vdd} 3.53n 0)\n"
             + FF_DRIVE + ff_inst(cell, netlist) + fo4("q") + "\n"
-            + "\n".join(pull) + "\n.tran 1p 5n\n")
+            + "\n".join(pull) + "\n" + tran("1p", "5n", TMAX_DFFR_RESET) + "\n")
     meas = []
     for n in FF_NODES:
         v = ff_reset_value(n)
@@ -575,7 +643,7 @@ def ff_set_deck(net, charge_fc, clk, netlist=None, tag=""):
     body = (SUPPLY + ff_text(netlist) + "\n" + f"Vcn cn 0 {ck}\n"
             "Vdn dn 0 pwl(0 0 1.5n 0 1.53n {vdd})\nVrn rn 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0)\n"
             + FF_DRIVE + ff_inst("dffr_x1", netlist) + fo4("q") + "\n"
-            f"Is {a} {b} exp(0 {i0:.4g} 3n 5p 3n 50p)\n.tran 1p 8n\n")
+            f"Is {a} {b} exp(0 {i0:.4g} 3n 5p 3n 50p)\n" + tran("1p", "8n", TMAX_DFFR_SET) + "\n")
     r = run_deck(f"dffr_set_{net}_{clk}_{charge_fc:g}{tag}", body,
                  [".meas tran qend find v(q) at=7.9n"], strict=False)
     return r.get("qend", -1.0) > VDD / 2
@@ -634,7 +702,7 @@ def write_ok(cell, files, width_ps, driver, lead_ps=50.0):
          f"{ps(a2)} {hi} {ps(a2 + 30e-12)} {lo})")
     drv = f"XD dn d vdd vss {driver}\n" if driver else ""
     body = (SUPPLY + sim_text("inv.sp", *files) + "\n" + g + "\n" + d + "\n" + drv
-            + f"X0 d gate q vdd vss {cell}\n" + LATCH_LOAD + f"\n.tran 1p {ps(te)}\n")
+            + f"X0 d gate q vdd vss {cell}\n" + LATCH_LOAD + "\n" + tran("1p", ps(te), TMAX_WRITE) + "\n")
     r = run_deck(f"wr_{cell}_{driver or 'ideal'}_{width_ps:.0f}", body,
                  [f".meas tran q1 find v(q) at={ps(t1e - 1e-12)}", f".meas tran q2 find v(q) at={ps(te - 1e-12)}"],
                  strict=False)
@@ -661,7 +729,7 @@ def d_pin_cap(cell, files):
     for gate in ("0", "{vdd}"):
         body = (SUPPLY + sim_text("inv.sp", *files) + f"\nVg gate 0 {gate}\n"
                 "Vd d 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)\n"
-                f"X0 d gate q vdd vss {cell}\n" + LATCH_LOAD + "\n.tran 1p 5n\n")
+                f"X0 d gate q vdd vss {cell}\n" + LATCH_LOAD + "\n" + tran("1p", "5n", TMAX_DCAP) + "\n")
         r = run_deck(f"dcap_{cell}_{'open' if gate != '0' else 'hold'}", body,
                      [".meas tran qr integ i(vd) from=0.9n to=2.9n",
                       ".meas tran qf integ i(vd) from=2.9n to=4.9n"])

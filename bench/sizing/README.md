@@ -115,6 +115,17 @@ hrld_x1 stored 0, 30 fC: 16 SNU/DNU cases, unrecovered                  0.000 ok
 (strike rows: 12 ns window, i.e. every node back within 0.1 V of its value 10.3-10.5 ns after the
 strike; with a 2.5 ns window <I2,I6> stored 0 and <I4,Q> both stored values were still recovering.)
 
+Time step: the table is from runs whose largest internal step was ngspice's default, the 1 ps
+print step. The decks now set one per kind (`TMAX_*` in run.py: 2 ps for the strikes, 10 ps for
+the write-pulse bisection and the cgce2 hold walk, 5 ps for the rest; `tie`, `inv` and `dffr_set`
+keep ngspice's default, `inv` because tests/test_safety_limits.py needs its deck to last), each
+chosen against 1 ps runs of every deck of its kind and of the damaged copies. No verdict moved;
+delays move by at most 0.31 ps (hrld_x1 D->Q 246.053/255.626 -> 246.028/255.694, ce2_x1
+88.542/90.095 -> 88.453/90.012), ratios by at most 0.002 (none of the table's in its printed
+digits), the D pin caps by at most 0.004 fF (2.294 -> 2.290-2.295), and the widest filtered
+glitch, the shortest write pulses and the strike rows not at all. Each constant's comment gives
+its moves.
+
 Sweeps that chose the numbers (FO4 tplh/tphl): inv 0.55/0.90 -> 1.11, 0.50/0.95 -> 0.99;
 ce2 0.55/0.90 -> 1.22, 0.50/1.00 -> 1.02; cgce2 0.70/1.00 -> 1.46, 0.50/1.00 -> 1.00.
 Split-inverter fight level (P and N both on): P 0.55 -> 0.57 V, 0.575 -> ~0.61 V, 0.65 -> 0.71 V
