@@ -18,7 +18,9 @@ D and GATE through a real cell and asks for the Liberty's own figures:
   leads the closing GATE edge by the Liberty setup (looked up at the D slew and the GATE
   fall slew), 0 -> 1 and then 1 -> 0; both are measured at the pins and the sources moved
   until width and lead land within 2 ps (a D pin that is a source/drain in the cell, which
-  the latch fights, is placed open-loop from its calibrated delay instead, and said so);
+  the latch fights, is placed open-loop from its calibrated delay instead, and said so); the
+  search starts where a deck of GATE's driver and load alone lands the width (Bench.gate_search:
+  only a starting point, the landing and the verdict are the full bench's);
 - pass: 1.5 ns + 1.5 slews after each closing edge, Q and every storage node sit within
   10 % of VDD of the value they hold after the safe write;
 - --scale-setup / --scale-mpw F scale the looked-up figures first (the setup's margin:
@@ -65,6 +67,7 @@ STEP = 10e-12          # largest time step (ngspice's TMAX = the print step): th
                        # its error control place the points of the race, as in keddun.resim's
                        # pass/fail runs (10 ps there: edges within 2.2 ps of 10x finer runs)
 TIGHT = 0.9            # --tight: the copies' factor on the setup, then on the mpw
+GATE_TRIES = 6         # runs of GATE's driver alone that pick where a check's search starts
 
 
 # ---------------------------------------------------------------- Liberty
@@ -188,33 +191,38 @@ class Bench:
         self.c = spice.corner(job["corner"])
         self.vdd = self.c.vdd
 
-    def deck(self, src: dict[str, list[tuple[float, float]]], tstop, meas) -> str:
+    def deck(self, src: dict[str, list[tuple[float, float]]], tstop, meas, gate_only=False) -> str:
+        """The bench: latch, drivers, loads. gate_only: GATE's driver and its load alone (no
+        latch, no D): the starting-point search of `gate_search`, never a verdict."""
         j = self.job
-        lines = [f"* keddun writecheck: {j['cell']} {j['corner']} {j['driver']}",
+        lines = [f"* keddun writecheck: {j['cell']} {j['corner']} {j['driver']}"
+                 + (" GATE driver alone" if gate_only else ""),
                  spice.model_lines(self.c, j.get("pdk_root")).rstrip(),
-                 ".options reltol=1e-4 method=gear",
-                 spice.deck_cell_text(j["latch_text"]).rstrip(),
-                 f"VVDD VDD 0 {self.vdd}", "VVSS VSS 0 0"]
+                 ".options reltol=1e-4 method=gear"]
+        if not gate_only:
+            lines.append(spice.deck_cell_text(j["latch_text"]).rstrip())
+        lines += [f"VVDD VDD 0 {self.vdd}", "VVSS VSS 0 0"]
         if j["driver"] != "ideal":
             text, a, y = j["driver_text"]
             lines.append(spice.deck_cell_text(text).rstrip())
             dname, dports = text.split()[1], text.splitlines()[0].split()[2:]
-            for pin in ("D", "GATE"):
+            for pin in (("GATE",) if gate_only else ("D", "GATE")):
                 wiring = {a: f"in_{pin.lower()}", y: pin, "VDD": "VDD", "VSS": "VSS"}
                 lines.append(_inst(f"XDRV_{pin}", dports, wiring) + f" {dname}")
                 lines.append(f"CDRV_{pin} {pin} 0 {j['load_pf']}p")
         for node, pts in src.items():
             lines.append(f"V{node} {node} 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")")
-        lines.append(f"X1 {' '.join(j['ports'])} {j['subckt']}")
-        lines.append(f"CQ Q 0 {Q_LOAD}")
+        if not gate_only:
+            lines.append(f"X1 {' '.join(j['ports'])} {j['subckt']}")
+            lines.append(f"CQ Q 0 {Q_LOAD}")
         lines.append(f".tran {STEP:.3e} {tstop:.6e}")
         lines += meas
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
-    def run(self, tag, src, tstop, meas) -> dict[str, float]:
+    def run(self, tag, src, tstop, meas, gate_only=False) -> dict[str, float]:
         d = spice.run_dir(Path(self.job["build"]), f"wc-{self.job['cell']}-{tag}", self.job.get("pdk_root"))
-        return spice.meas_results(spice.run_batch(self.deck(src, tstop, meas), d,
+        return spice.meas_results(spice.run_batch(self.deck(src, tstop, meas, gate_only), d,
                                                   pdk_root=self.job.get("pdk_root")))
 
     # a source node for each pin: the driver's input (inverting driver) or the pin itself
@@ -326,17 +334,90 @@ class Bench:
             meas.append(f".meas tran dx{i} when v(d)={h} {edge}")
         return meas
 
-    def check(self, cal, figs, scale=(1.0, 1.0), start=None, tol=2e-12, tries=8):
+    @staticmethod
+    def _width_step(hist, a, w, want, slope0):
+        """(source shift of the close, slope used) that moves a pulse of width `w` (close
+        source shifted by `a`) to `want`: a secant on width(close shift) over the last two
+        runs, else slope0; near a runt the width moves ~1.4-1.65x the shift."""
+        hist.append((a, w))
+        (a0, w0), (a1, w1) = (hist[-2:] if len(hist) > 1 else [(None, None)] * 2)
+        slope = (w1 - w0) / (a1 - a0) if a0 is not None and a1 != a0 and w1 != w0 else slope0
+        slope = min(max(slope, 0.2), 5.0)
+        return (want - w) / slope, slope
+
+    def gate_search(self, cal, mpw, setup, tol=0.5e-12, tries=GATE_TRIES):
+        """Where the check's search starts (never a verdict): the same timeline with GATE's
+        driver and its load alone (no latch, no D; a deck of two MOS, ~0.3 CPU-s, most of it
+        loading the models, against 2-5 s with the latch), its close source moved until the
+        pin's width is `mpw` within `tol`. Per write: ([close source shift, close landing -
+        intended, 0], slope of width over shift at the landing). Measured on the committed
+        lib/ (60 cases, 283 full base runs): the first full run missed the width by 0.1-0.6 ns
+        (a runt: the pin never reaches the rail before it falls), and the search took 3-4 full
+        runs to land the width and one more for the lead; from here the first full run misses
+        by the latch's own load on GATE and D's Miller shift, and the second lands."""
+        ramp = self.job["ramp"]
+        # first step's slope 1.5: the base lib's first steps saw 1.38-1.64 (runt pulses)
+        adj, hist, slope = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]], [[], []], [1.5, 1.5]
+        h = self.vdd / 2
+        for _ in range(tries):
+            g_edges, _d, _r, tend, closes = self.timeline(cal, mpw, setup, adj)
+            src = {self.pin_source("GATE"): self.pwl("GATE", 1, g_edges, ramp)}
+            meas = []
+            for i in (0, 1):
+                meas += [f".meas tran width{i} trig v(gate) val={h} rise={i + 1} "
+                         f"targ v(gate) val={h} fall={i + 2}",
+                         f".meas tran close{i} when v(gate)={h} fall={i + 2}"]
+            # read to the later of the second close's intent and its source edge + 2 slews
+            # (a width that overshoots closes late), not through the settle the check waits
+            stop = max(closes[1], g_edges[-1][0]) + 2 * max(cal["slew"].values()) + ramp
+            r = self.run("gate", src, min(tend, stop), meas, gate_only=True)
+            done = True
+            for i in (0, 1):
+                w, tc = r.get(f"width{i}"), r.get(f"close{i}")
+                if w is None or tc is None:
+                    adj[i][0] += mpw
+                    done = False
+                    continue
+                step, used = 0.0, slope[i]
+                if abs(mpw - w) > tol:
+                    step, used = self._width_step(hist[i], adj[i][0], w, mpw, slope[i])
+                    slope[i] = used
+                    done = False
+                adj[i][1] = tc + used * step - closes[i]
+                adj[i][0] += step
+            if done:
+                break
+        return adj, slope
+
+    def check(self, cal, figs, scale=(1.0, 1.0), start=None, tol=2e-12, tries=8, start_pre=None):
         """One write of 1 then one of 0 at the Liberty's mpw and setup (times `scale`); the
         verdict. A slow driver's pulse is not its input pulse shifted (a runt pulse crosses
         VDD/2 late and early), and the GATE edges pull on D, so the pin's width and lead are
         measured and the sources moved until both land within `tol` of the targets. `start`:
         the source shifts another check of this bench ended with (only where the search
-        begins: a scaled copy lands in fewer runs, on the same criterion)."""
+        begins: a scaled copy lands in fewer runs, on the same criterion). The search begins
+        where `gate_search` (GATE's driver alone) lands the width; a copy begins at `start`
+        moved by how far the GATE-alone landing moved between the two (start_pre: that of
+        the check `start` came from). The landing criterion (`tol`, `tries`) is the same."""
         ramp, dl, ns, half = self.job["ramp"], cal["delay"], 1e-9, self.job["ramp"] / 2
         mpw, setup = self.targets(cal, figs, scale)
         names, steer = self.probes(), self.job.get("d_gates_only", True)
-        adj = [list(a) for a in start] if start else [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
+        pre, slope = None, [1.0, 1.0]
+        if start and start_pre and start_pre["mpw"] == mpw:
+            # a setup copy: the same GATE pulse as the check it starts from (its landing is
+            # where this one's search begins, as before), so no GATE-alone search again
+            pre, slope = start_pre["adj"], list(start_pre["slope"])
+        elif self.job["driver"] != "ideal":    # an ideal source's pin is its source: no search
+            pre, slope = self.gate_search(cal, mpw, setup)
+        if start:
+            adj = [list(a) for a in start]
+            if pre and start_pre:
+                for i in (0, 1):
+                    adj[i][0] += pre[i][0] - start_pre["adj"][i][0]
+        elif pre:
+            adj = [list(a) for a in pre]
+        else:
+            adj = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
         hist = [[], []]
         for it in range(tries):
             g_edges, d_edges, reads, tend, closes = self.timeline(cal, mpw, setup, adj)
@@ -350,13 +431,11 @@ class Bench:
                     adj[i][0] += mpw
                     miss.append(i)
                     continue
-                step = 0.0
+                step, used = 0.0, slope[i]
                 if abs(mpw - w) > tol:
                     # secant on width(close shift): near a runt the width moves ~1.6x the shift
-                    hist[i].append((adj[i][0], w))
-                    (a0, w0), (a1, w1) = (hist[i][-2:] if len(hist[i]) > 1 else [(None, None)] * 2)
-                    slope = (w1 - w0) / (a1 - a0) if a0 is not None and a1 != a0 and w1 != w0 else 1.0
-                    step = (mpw - w) / min(max(slope, 0.2), 5.0)
+                    step, used = self._width_step(hist[i], adj[i][0], w, mpw, slope[i])
+                    slope[i] = used
                     miss.append(i)
                 # D's driver delay as this run saw it (a full edge: the next run's D edge,
                 # placed with it, lands where meant as long as the delay holds still). A D pin
@@ -366,8 +445,11 @@ class Bench:
                     adj[i][2] = dx - d_edges[i][0] - half - dl["d_r" if v else "d_f"]
                 if steer and (lead is None or abs(lead - setup[v]) > tol):
                     miss.append(i)
-                # the close lands at tc now and moves by `step` in the next run
-                adj[i][1] = tc + step - closes[i]
+                # the close lands at tc now and moves by the width it adds in the next run
+                # (slope x step: the open edge stays; D is placed for that close). It was
+                # `step`, which put D (slope - 1) x step off and cost a run per case to
+                # land the lead after the width had (27 + 3 of the 60 base checks)
+                adj[i][1] = tc + used * step - closes[i]
                 adj[i][0] += step
             if not miss:
                 break
@@ -376,7 +458,8 @@ class Bench:
                "mpw_ns": mpw / ns, "setup_ns": {"rise": setup[1] / ns, "fall": setup[0] / ns},
                "pin_width_ns": [r.get(f"width{i}", float("nan")) / ns for i in (0, 1)],
                "pin_lead_ns": [r.get(f"lead{i}", float("nan")) / ns for i in (0, 1)],
-               "runs": it + 1, "landed": not miss, "lead_steered": steer, "writes": [], "adj": adj}
+               "runs": it + 1, "landed": not miss, "lead_steered": steer, "writes": [], "adj": adj,
+               "pre": pre and {"adj": pre, "mpw": mpw, "slope": slope}}
         for i, v in enumerate((1, 0)):
             wrong = [] if i not in miss else [f"pin timing not reached in {tries} runs"]
             for k, n in enumerate(names):
@@ -422,9 +505,10 @@ def run_job(job) -> dict:
     cal = b.calibrate()
     runs = []
     for name, sc in copies(job["scale"], job.get("tight"), job["driver"]):
-        runs.append(dict(b.check(cal, job["figs"], sc, start=runs[0]["adj"] if runs else None), copy=name))
+        runs.append(dict(b.check(cal, job["figs"], sc, start=runs[0]["adj"] if runs else None,
+                                 start_pre=runs[0]["pre"] if runs else None), copy=name))
     for r in runs:
-        del r["adj"]
+        del r["adj"], r["pre"]
     res = runs[0]
     res["copies"] = runs[1:]
     res.update({k: job[k] for k in ("cell", "corner", "driver", "load_pf", "load_from")})
