@@ -27,3 +27,14 @@ def test_stage_checks_catch_the_old_hrld():
     files = [str(OLD_SP)]
     assert b.min_write_pulse("hrld_x1", files, "inv_1") > b.AT_SPEED.get("hrld_x1", 300.0)
     assert b.d_pin_cap("hrld_x1", files) > 3.0
+
+
+def test_a_write_run_that_stops_early_is_an_error_not_a_failed_write(monkeypatch):
+    # damage: the run ends before its reads (as ngspice's "timestep too small" ends one). Read
+    # as "not written", such a run made min_write_pulse infinite and passed the old hrld_x1's
+    # check above without simulating it
+    import pytest
+    b = _bench()
+    monkeypatch.setattr(b, "tran", lambda step, stop, tmax: f".tran {step} 0.5n")
+    with pytest.raises(RuntimeError, match="missing"):
+        b.write_ok("hrld_x1", ["inv.sp", "hrld.sp"], 300.0, "inv_1")

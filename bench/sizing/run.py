@@ -703,10 +703,11 @@ def write_ok(cell, files, width_ps, driver, lead_ps=50.0):
     drv = f"XD dn d vdd vss {driver}\n" if driver else ""
     body = (SUPPLY + sim_text("inv.sp", *files) + "\n" + g + "\n" + d + "\n" + drv
             + f"X0 d gate q vdd vss {cell}\n" + LATCH_LOAD + "\n" + tran("1p", ps(te), TMAX_WRITE) + "\n")
+    # strict: a run that stops before a read (ngspice's "timestep too small" ends it early) is an
+    # error, never "not written" (read as not written, a dead run passed the old hrld_x1's check)
     r = run_deck(f"wr_{cell}_{driver or 'ideal'}_{width_ps:.0f}", body,
-                 [f".meas tran q1 find v(q) at={ps(t1e - 1e-12)}", f".meas tran q2 find v(q) at={ps(te - 1e-12)}"],
-                 strict=False)
-    return r.get("q1", 0) > 0.9 * VDD and r.get("q2", VDD) < 0.1 * VDD
+                 [f".meas tran q1 find v(q) at={ps(t1e - 1e-12)}", f".meas tran q2 find v(q) at={ps(te - 1e-12)}"])
+    return r["q1"] > 0.9 * VDD and r["q2"] < 0.1 * VDD
 
 
 def min_write_pulse(cell, files, driver, lo=40.0, hi=1000.0, tol=8.0):
