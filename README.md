@@ -343,24 +343,34 @@ vvp, lclayout) has a safety limit in its own CPU-s (RLIMIT_CPU, 1200 CPU-s by de
 longest measured deck) and a wall backstop 30x that for a run that hangs idle; a run past either is
 an error naming it, never an empty result.
 
-Fresh clone of 4c630ee, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (the machine's other 6 cores
-partly busy): green, `make` 15 min 52 s (29.7 CPU-min), `make test` 54 min 3 s (107.6 CPU-min), both
-**69 min 55 s and 137.3 CPU-min** (issue 20's run of f3a017b: 98 min 20 s, 194 CPU-min). Not yet
-within the budget: `UNMET.md` ci-time and char-3x.
+Fresh clone of c533a2f (after issue 21's benches and this round of cuts), `HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`: green, `make` 18 min 19 s (33.5 CPU-min), `make test` 89 min 3 s
+(176.9 CPU-min), both **107 min 22 s and 210.4 CPU-min** (the Liberty regeneration 103.8 CPU-min and
+5315 s of wall, the straggler the other stages end before; 0 differences at each corner). The state
+before issue 21 measured 69 min 55 s and 137.3 CPU-min on 2 cores (fresh clone of 4c630ee), issue
+21's benches added about 60 CPU-min to the regeneration and two sign-off stages (resim, writecheck). On the machine's other 6 cores
+(`taskset -c 2-7`, at the same time): green, `make` 7 min 31 s, `make test` 34 min 36 s, both
+42 min 7 s and 238.2 CPU-min. Not within the budget (`UNMET.md` ci-time, char-3x), and it cannot
+be while the sign-off regenerates the whole Liberty: that stage alone took 111.2 CPU-min, of
+which the 7x7 arcs are 56 CPU-min at the accuracy they were validated at (a bench with a third
+of the points per input ramp and half per phase saved 0-24 % of their CPU and doubled inv_1's
+energy error against a 10x finer run, 24 -> 52 %), and the latch checks 53 CPU-min with every
+search already seeded (2 runs per edge).
 
-| stage | CPU-min now | before (issue 20) | what changed |
-|---|---:|---:|---|
-| sign-off 6: Liberty, 46 cells x 3 corners regenerated | 68.4 | 87 | setup/hold/mpw searched from the grid neighbours' edges, hold inside the setup runs' bracket, one DC operating point per job as .nodeset (1.70x); the 7x7 arcs unchanged (1.29x in all) |
-| sign-off 9: pytest + damaged copies (471 tests) | 23.2 | 36 | tests read what `make` built (`conftest.made_dir`, never a skip); the DRC damage copies share one kit run; the block DRC in one KLayout run |
-| make: klayout-pex extraction (44 cells) | 16.5 | in the 14 of make besides layout | unchanged |
-| make: layout + kit LVS (48 cells) | 10.7 | 48 | the path is a rule on the netlist (no failed attempts: dice 787 -> 19 CPU-s, or2_2 270 -> 0.3), wasted router work cut; every GDS and LEF byte-identical; longest cell 53 CPU-s with LVS |
-| sign-off 6: Liberty checks + re-sim | 5.9 | 5.7 | unchanged |
-| sign-off 8: inject hrld_x1 at the stated ceiling | 4.3 | 5.3 | unchanged |
-| sign-off 5: OpenROAD block + kit DRC/LVS/STA | 3.5 | 5.4 | the block's kit DRC in one KLayout run (the deck's --mp mode cost 7x for the same markers) |
-| sign-off 4: ngspice vs Verilog (132 walks) | 1.7 | 9 | print step 50 ps (every sampled output within 12 mV of the 5 ps run) |
-| make: set-up, tech, Verilog, logic, DRC, pictures | 2.9 | - | unchanged |
+| stage | CPU-min, 2 cores | 6 cores | issue 21's state (b6a47ff) | what changed |
+|---|---:|---:|---:|---|
+| sign-off 6: Liberty, 46 cells x 3 corners regenerated | 103.8 | 111.2 | about 150 (7524 CPU-s + about 1500 for the single-write mpw) | latch searches seeded from `lib/` (2 runs per unmoved edge), the mpw's single write of 1 read from its 1-then-0 run, quiet settles (report/char_cpu.md) |
+| sign-off 6: Liberty re-simulated (keddun.resim) | 28.5 | 31.1 | 28-32 | unchanged |
+| sign-off 9: pytest + damaged copies | 21.2 | 30.6 | 23.2 + issue 21's tests | the sizing bench's decks at a largest step of 2-10 ps instead of 1 ps (its tests 661 -> 266 CPU-s, every verdict the same); 12 tests more |
+| make: klayout-pex extraction (44 cells) | 19.5 | 19.8 | 16.5 | unchanged |
+| sign-off 6: writecheck, every latch, corner and driver, + 0.9x copies | 11.6 | 15.0 | 23 (1380 CPU-s) | each check's search starts where GATE's driver alone lands the width; D placed for the close the width step gives: 2 runs per check, 1 per copy, same 2 ps landing and verdicts |
+| make: layout + kit LVS (48 cells) | 10.8 | 11.1 | 10.7 | unchanged |
+| sign-off 8: inject hrld_x1 at the stated ceiling | 4.9 | 6.5 | 4.3 | unchanged |
+| sign-off 5: OpenROAD block + kit DRC/LVS/STA | 3.0 | 4.7 | 3.5 | unchanged |
+| sign-off 4: ngspice vs Verilog | 1.8 | 2.2 | 1.7 | unchanged |
+| sign-off 6: Liberty checks + re-check | 1.5 | 2.4 | 5.9 | unchanged |
+| make: set-up, tech, Verilog, logic, DRC, pictures | 3.6 | 3.5 | 2.9 | unchanged |
 
-Tests: 566 collected before, 639 now (no test function removed; stage 9 414 -> 471 passed, equiv 137,
-Liberty checks 31). Where the CPU still goes: the Liberty regeneration's arcs (about 36 CPU-min; 75 %
-of an arc run is PSP103 evaluation at the time points trtol=1 puts on the edges) and the
-extraction.
+Tests: 683 collected before, 695 now (no test removed: 11 in tests/test_char_seed.py, seeded searches
+and the quiet settles with their damaged seeds; 1 in tests/test_writecheck_bench.py, a write run
+cut short must be an error); 16 sign-off stages before and after.

@@ -10,8 +10,8 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 
 | id | issue | what | goal | measured now | command |
 |---|---|---|---|---|---|
-| ci-time | #20 | both README commands on a fresh clone on 2 cores (`taskset -c 0,1`), empty HOME | <= 60 min wall and <= 100 CPU-min | 69 min 55 s wall, 137.3 CPU-min (fresh clone of 4c630ee: make 15 min 52 s / 29.7 CPU-min, make test 54 min 3 s / 107.6 CPU-min; the Liberty regeneration alone 68.4 CPU-min and 53.5 min wall, pytest 23.2 CPU-min, extraction 16.5; was 98 min 20 s, 194 CPU-min) | `taskset -c 0,1 bash .ci/run` on a fresh clone, then `python -m keddun.budget` |
-| char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 7021 CPU-s = 117 CPU-min (`--seed lib`: setup/hold 1131, mpw 2077, arcs 3363, leakage/caps 435; 6 workers on a shared machine); was about 9000 CPU-s after issue 21's benches (7524 + about 1500 for the single-write mpw), 4366 before them. The 7x7 arcs alone (56 CPU-min) exceed the goal: 75 % of an arc run is PSP103 evaluation on the measured edges, and every cheaper arc bench tried moved values 1-2 % (report/char_cpu.md) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --seed lib --compare lib` |
+| ci-time | #20 | both README commands on a fresh clone on 2 cores (`taskset -c 0,1`), empty HOME | <= 60 min wall and <= 100 CPU-min | 107 min 22 s wall, 210.4 CPU-min (fresh clone of c533a2f: make 18 min 19 s / 33.5 CPU-min, make test 89 min 3 s / 176.9 CPU-min; the Liberty regeneration alone 103.8 CPU-min and 88.6 min wall, resim 28.5, pytest 21.2, extraction 19.5, writecheck 11.6; was 69 min 55 s / 137.3 CPU-min before issue 21's benches). The regeneration alone is over the CPU limit: its 7x7 arcs 56 CPU-min at their validated accuracy, its latch checks 53 with every search seeded | `taskset -c 0,1 bash .ci/run` on a fresh clone, then `python -m keddun.budget` |
+| char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 6226 CPU-s = 103.8 CPU-min in the 2-core CI run of c533a2f (7021 CPU-s on 6 workers of a shared machine, `--seed lib`: setup/hold 1131, mpw 2077, arcs 3363, leakage/caps 435); was about 9000 CPU-s after issue 21's benches (7524 + about 1500 for the single-write mpw), 4366 before them. The 7x7 arcs alone (56 CPU-min) exceed the goal: 75 % of an arc run is PSP103 evaluation on the measured edges, and every cheaper arc bench tried moved values 1-2 % (report/char_cpu.md) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --seed lib --compare lib` |
 | gen-router | #22 | keddun/gen routes with negotiated congestion (PathFinder rip-up and reroute with history costs, bounded by count, deterministic) on GatPoly and Metal1, Metal2 at a high cost | built | gen's router routes nets in order and, when one fails, starts again with that net first (no history costs, no Metal2) | `python -m keddun.gen.check` |
 | gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna), the fall-back path removed | every such cell | 14 of 27 (and TAP/FILL); aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 (a crossing node: keddun.gen.dispatch.crossing_nodes) sent to keddun/layout.py by the netlist rule; no fall-back path | `make cells && python -m keddun.gen.check` |
 | ring | #22 | closed ntap1/ptap1 rings whose side bars sit flush with the cell edge and merge with the neighbour's; TAP/FILL closed the same way; ring cost per cell in sites in the README | every cell | keddun/gen cells closed (side bars 0.185 um inside the edge, not merged); TAP/FILL1 ptap rail bar only; keddun/layout.py cells: tap strips under the rails | `python -m keddun.gen.check` |

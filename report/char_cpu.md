@@ -114,6 +114,14 @@ The quiet settles, A/B on the same 20 open-bench and 4 mpw runs, interleaved, si
 moves by 20 % between identical runs); the same outcome in all 24 runs. `keddun lib --cells
 hrld_x1 --corner typ`: 197.6 -> 135.7 CPU-s.
 
+Tried and not kept: coarser arc benches. hrld_x1, inv_1, nand2_1 and aoi22_1 at typ, slews
+0/3/6 x loads 0/3/6, against a 10x finer run (STEPS_PER_RAMP 3000, STEPS_PER_PHASE 400, 0.1 ps
+floor): the committed bench (300 / 40) took hrld_x1 10.2 CPU-s with delay 0.20 %, slew 4.2 %,
+energy 1.9 % off the fine run; 100 / 20 took 7.8 CPU-s with 0.23 / 6.1 / 3.2 %; on the gates it
+saved 0-30 % and doubled inv_1's energy error (24.4 -> 51.8 %; nand2_1 15.2 -> 33.9 %). The
+committed bench's internal energies of the small gates are themselves 15-24 % off the fine run
+(keddun.resim's power tolerance is 25 %).
+
 Tried and not kept: lifting the step limit in the arcs' DC and state phases as well. hrld_x1's
 arc runs took 4 % fewer points and no less CPU (the points that cost are on the measured edges),
 and inv_1's slews moved 1-2 % (the step history at the first edge changes).
