@@ -122,6 +122,11 @@ saved 0-30 % and doubled inv_1's energy error (24.4 -> 51.8 %; nand2_1 15.2 -> 3
 committed bench's internal energies of the small gates are themselves 15-24 % off the fine run
 (keddun.resim's power tolerance is 25 %).
 
+The same points, other tolerances: ngspice reltol 1e-3 instead of 1e-4 took hrld_x1 6.7 instead
+of 8.8 CPU-s and moved inv_1's delays 6.2 % (0.9 % now), nand2_1's 4.9 % (1.3 %) off the fine
+run; trtol 3 instead of 1 saved 0-8 % with 2-3x the delay and slew errors. The arcs are at their
+floor for the accuracy they were validated at.
+
 Tried and not kept: lifting the step limit in the arcs' DC and state phases as well. hrld_x1's
 arc runs took 4 % fewer points and no less CPU (the points that cost are on the measured edges),
 and inv_1's slews moved 1-2 % (the step history at the first edge changes).
