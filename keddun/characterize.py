@@ -791,14 +791,14 @@ def edge_outcome(job, new, ds, gs, off, width=None) -> str:
     return "old" if abs(q - (1 - new)) < 0.1 and not glitch else "x"
 
 
-def _seeded(job, key, k):
+def _seeded(vals, k):
     """(guess, first step) that puts _search's first probe on the committed table's passing end
-    of point k (job["seed"][key], from `--seed DIR`) and its second one search step below it:
+    of point k (vals: one result key's values of job["seed"], from `--seed DIR`) and its second
+    one search step below it:
     an edge that has not moved is bracketed in 2 runs (the neighbours' prediction, _predict,
     takes about 4). None without a seed. A seed only says where to look first: the search walks
     outward from it to wherever the outcome changes, so a table that is off (or a cell that
     changed) still ends at the bench's own edge, and --compare reports the difference."""
-    vals = (job.get("seed") or {}).get(key)
     if not vals or vals[k] is None:
         return None
     # (the file's 6 digits round the end by under 1 fs: a rerun lands on the same end, so a
@@ -855,6 +855,7 @@ def job_constraint(job):
     # = the "setup" edge, removal = the "hold" edge) to the rising CLK edge
     outcome_of = ff_edge_outcome if kind.startswith("ff") else edge_outcome
     setup, hold, s_mid, w_mid = [], [], [], []
+    seed = job.get("seed") or {}          # lib_seeds: where each point's searches start
     for ds, gs in job["points"]:
         seen: dict = {}
 
@@ -864,7 +865,7 @@ def job_constraint(job):
                 seen[key] = outcome_of(job, new, ds, gs, off)
             return seen[key]
 
-        c, step = _seeded(job, f"setup_open_{kind[-1]}", len(setup)) or \
+        c, step = _seeded(seed.get(f"setup_open_{kind[-1]}"), len(setup)) or \
             _predict(job["points"], s_mid, ds, gs, "setup")
         lo, hi = _search(lambda x: outcome(-x) == "new", c, step, tol)
         setup.append(hi)
@@ -876,7 +877,7 @@ def job_constraint(job):
         h_hi = min(olds) if olds else None
         nots = [k * 1e-15 for k, v in seen.items() if v != "old" and (h_hi is None or k * 1e-15 < h_hi)]
         h_lo = max(nots) if nots else None
-        seeded = _seeded(job, f"hold_{kind[-1]}", len(hold))
+        seeded = _seeded(seed.get(f"hold_{kind[-1]}"), len(hold))
         c, step = seeded or _predict(job["points"], w_mid, ds, gs, "window")
         lo, hi = _search(lambda x: outcome(x) == "old", c if seeded else c - s_mid[-1], step, tol,
                          h_lo, h_hi)
@@ -1124,7 +1125,7 @@ def _widest_pulse(pts, pulsed, works, tol, seed=None):
     out, col0 = [], []
     for ps in pulsed:
         i0 = pts.index((others[0], ps))
-        c, step = _seeded({"seed": {"w": seed}}, "w", len(out)) or \
+        c, step = _seeded(seed, len(out)) or \
             _predict([(others[0], s) for s in pulsed], col0, others[0], ps, "width")
         lo, w = _search(lambda x: works(i0, ps, x), max(c, 0.0), step, tol)
         col0.append(0.5 * (lo + w))

@@ -177,7 +177,7 @@ def main(argv=None) -> int:
         ("5 OpenROAD block + DRC/LVS", lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]), ()),
         # every corner regenerated whole on the fresh extraction and compared with the committed
         # files; each latch search starts at the committed table (--seed: an unmoved edge costs
-        # two runs, a moved one is searched out and reported); stage 6's tests re-simulate
+        # two runs, a moved one is searched out and reported)
         ("6 Liberty every corner regenerated = lib/", lambda: run("lib_fresh", [
             PY, "-m", "keddun.characterize", "--extracted", "--jobs", str(a.jobs),
             "--out", "build/lib_fresh", "--seed", "lib", "--compare", "lib"]), ()),

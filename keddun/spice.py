@@ -193,6 +193,7 @@ class Session:
             raise KeddunError(f"cannot load {libname}: {e}") from None
         self.log: list[str] = []     # the last LOG_KEEP lines
         self.lines = 0               # every line printed so far: marks count these, not the window
+        self._lifted = False         # `set nostepsizelimit` in force (Session.tran's quiet intervals)
         self._exited = False
         # keep the callbacks referenced: ngspice calls them for the session's whole life
         self._cb_print = _PRINT(self._on_print)
@@ -274,15 +275,14 @@ class Session:
         if lift:
             switches.pop(0)
         self._step_limit(lift)
-        self.cmd(f"tran {step} {stop}" if not switches else f"stop when time > {switches[0][0]:.6e}")
-        for k, (t, lift) in enumerate(switches):
-            if k == 0:
-                self.cmd(f"tran {step} {stop}")
+        go = f"tran {step} {stop}"
+        for t, lift in switches:      # run (or resume) to just past t, then switch the limit
+            self.cmd(f"stop when time > {t:.6e}")
+            self.cmd(go)
             self.cmd("delete all")
             self._step_limit(lift)
-            if k + 1 < len(switches):
-                self.cmd(f"stop when time > {switches[k + 1][0]:.6e}")
-            self.cmd("resume")
+            go = "resume"
+        self.cmd(go)
         self._step_limit(False)
         err = self.errors(mark)
         if err:
@@ -294,7 +294,7 @@ class Session:
         return out
 
     def _step_limit(self, lift: bool) -> None:
-        if lift != getattr(self, "_lifted", False):
+        if lift != self._lifted:
             self.cmd("set nostepsizelimit" if lift else "unset nostepsizelimit")
             self._lifted = lift
 

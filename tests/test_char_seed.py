@@ -34,8 +34,7 @@ def test_a_seed_only_sets_the_first_probe(off_ps):
     lo, hi = C._search(_counted(edge)[0], 0.2e-9, 8 * TOL, TOL)
     assert lo < edge <= hi and hi - lo <= TOL * (1 + 1e-9)
     passes, runs = _counted(edge)
-    job = {"seed": {"setup_open_r": [hi + off_ps * 1e-12]}}
-    c, step = C._seeded(job, "setup_open_r", 0)
+    c, step = C._seeded([hi + off_ps * 1e-12], 0)
     lo2, hi2 = C._search(passes, c, step, TOL)
     assert lo2 < edge <= hi2 and hi2 - lo2 <= TOL * (1 + 1e-9)   # the bench's own edge
     if off_ps == 0.0:
@@ -45,10 +44,9 @@ def test_a_seed_only_sets_the_first_probe(off_ps):
 
 
 def test_no_seed_no_guess():
-    assert C._seeded({}, "hold_r", 0) is None
-    assert C._seeded({"seed": {"hold_r": None}}, "hold_r", 0) is None
-    assert C._seeded({"seed": {"hold_r": [None, 1e-10]}}, "hold_r", 0) is None
-    assert C._seeded({"seed": {"hold_r": [None, 1e-10]}}, "hold_r", 1) == (1e-10 - TOL / 2, TOL)
+    assert C._seeded(None, 0) is None
+    assert C._seeded([None, 1e-10], 0) is None
+    assert C._seeded([None, 1e-10], 1) == (1e-10 - TOL / 2, TOL)
 
 
 def test_seeds_are_the_tables_less_the_guard_band(tmp_path):
