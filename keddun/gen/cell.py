@@ -10,12 +10,13 @@ from ..layout import HEIGHT, POWER, SITE, Built, Cell, RoutingError
 from ..netlist import Mos
 from . import antenna, draw, pins, place, route
 from .route import M1, PO, Grid
-from .rules import G, Template, template
+from .rules import G, HG, Template, template
 
 SPREADS = (0, 1, 2)    # extra nodes between columns when a placement does not route
-TRIMS = (0, 2)         # innermost Conts dropped from every VDD/VSS strip when the full strips
-                       # do not route (they open a Metal1 channel over the row, see _trim)
+TRIMS = ((0, 0), (2, 0), (0, 1), (2, 1))   # Conts dropped from the power and the signal strips
+                       # when the full strips do not route (channels over the row, see _trim)
 ORDERS = 3             # column orders tried (best first)
+PLANS = 4              # pin-bar plans tried per placement when the bars do not fit the wires
 
 
 def _row_frames(T: Template, P: place.Placement):
@@ -60,14 +61,21 @@ def _cont_nodes(y0, y1, R, row):
     return sorted(a if len(a) >= len(b) else b)
 
 
-def _trim(js: list, net: str, trim: int) -> list:
-    """A VDD/VSS strip without its `trim` innermost contacts (one kept): the strip then ends
-    short of the row's inner edge and leaves a Metal1 channel over the device for a net that
-    must pass the rail's contact (a wide device's full strip walls it in)."""
-    k = min(trim, len(js) - 1) if net in POWER else 0
+def _trim(js: list, net: str, trim, row: str = "n") -> list:
+    """A strip without some of its contacts (one always kept). trim = (power, signal):
+    a VDD/VSS strip drops its `power` innermost contacts, so that it ends short of the row's
+    inner edge and leaves a Metal1 channel over the device for a net that must pass the rail's
+    contact (a wide device's full strip walls it in); a signal strip drops its `signal`
+    contacts nearest the rail, which leaves a channel between the row and the rail for a net
+    that must pass it in the row (a series node split over two places of its row)."""
+    power, signal = (trim, 0) if isinstance(trim, int) else trim
+    if net in POWER:
+        k = min(power, len(js) - 1)
+        return (js[:-k] if net == "VSS" else js[k:]) if k else js
+    k = min(signal, len(js) - 1)
     if not k:
         return js
-    return js[:-k] if net == "VSS" else js[k:]
+    return js[k:] if row == "n" else js[:-k]
 
 
 def _fixed(T: Template, P: place.Placement, rows, W, trim: int = 0):
@@ -89,16 +97,17 @@ def _fixed(T: Template, P: place.Placement, rows, W, trim: int = 0):
         js = _cont_nodes(y0, y1, R, d.row)
         if not js:
             raise KeddunError(f"no contact room in {d.row} diffusion {d.net}")
-        js = _trim(js, d.net, trim)
+        js = _trim(js, d.net, trim, d.row)
+        i = d.x // 2           # contacts sit on even half-nodes: Metal1 column d.x / 2
         for j in js:
-            fixed["conts"].append((d.x * G - R.cnt // 2, j * G - R.cnt // 2,
-                                   d.x * G + R.cnt // 2, j * G + R.cnt // 2))
+            fixed["conts"].append((i * G - R.cnt // 2, j * G - R.cnt // 2,
+                                   i * G + R.cnt // 2, j * G + R.cnt // 2))
         lo, hi = js[0] - 1, js[-1] + 1
         if d.net == "VSS":
             lo = 0
         if d.net == "VDD":
             hi = ny - 1
-        nodes = {(M1, (d.x, j)) for j in range(lo, hi + 1)}
+        nodes = {(M1, (i, j)) for j in range(lo, hi + 1)}
         fixed["pre"] += [(d.net, s) for s in nodes]
         if d.net not in POWER:
             fixed["terms"].setdefault(d.net, []).append(nodes)
@@ -108,7 +117,8 @@ def _fixed(T: Template, P: place.Placement, rows, W, trim: int = 0):
             if dv is None:
                 continue
             y0, y1 = rows[row](dv.w)
-            x = c.x * G
+            x = c.x * HG
+            k = (c.x - 1) // 2     # gates sit on odd half-nodes: GatPoly column k (route.py)
             if row == "n":
                 jt = -(-(y1 + R.gat_end) // G)
                 box = (x - R.gat_l // 2, y0 - R.gat_end, x + R.gat_l // 2, jt * G + R.gat_l // 2)
@@ -116,11 +126,11 @@ def _fixed(T: Template, P: place.Placement, rows, W, trim: int = 0):
                 jt = (y0 - R.gat_end) // G
                 box = (x - R.gat_l // 2, jt * G - R.gat_l // 2, x + R.gat_l // 2, y1 + R.gat_end)
             fixed["poly"].append((dv.g, box))
-            fixed["pre"].append((dv.g, (PO, (c.x, jt))))
-            fixed["gates"].append((dv.g, (c.x, jt), 1 if row == "n" else -1))
+            fixed["pre"].append((dv.g, (PO, (k, jt))))
+            fixed["gates"].append((dv.g, (k, jt), 1 if row == "n" else -1))
             if dv.g in POWER:
                 raise KeddunError(f"{dv.name}: gate on a rail ({dv.g}) is not drawn by this generator")
-            fixed["terms"].setdefault(dv.g, []).append({(PO, (c.x, jt))})
+            fixed["terms"].setdefault(dv.g, []).append({(PO, (k, jt))})
     return activ, fixed, ny
 
 
@@ -152,12 +162,23 @@ def _self_check(c: Cell, R, where: bool = False) -> list[str]:
     return bad
 
 
-def _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err):
-    """Route with the given pin bars; the first net order that draws clean wins."""
+def _grid(T, W, ny, fixed, activ, bars, occ=None, vias=None):
+    """The routing grid of a placement: fixed shapes (rails, pin bars, gate poly, Activ,
+    contacts) prepared, and the given occupancy (default: the escapes and contact strips)."""
     R = T.R
     m1 = fixed["m1"] + [(n, bx) for n, bx in sorted(bars.items())]
-    base = Grid(W // G + 1, ny, R, W, m1, fixed["poly"], activ, fixed["conts"])
-    base.prepare()
+    g = Grid(W // G + 1, ny, R, W, m1, fixed["poly"], activ, fixed["conts"])
+    g.prepare()
+    o, v = fixed["esc"] if occ is None else (occ, vias)
+    g.occ = {k: dict(d) for k, d in o.items()}
+    g.vias = dict(v)
+    return g
+
+
+def _route(T, W, ny, fixed, activ, bars, ports):
+    """Negotiated routing of every net to its terminals and to the given pin bars: the grid,
+    or None and why."""
+    base = _grid(T, W, ny, fixed, activ, bars)
     terms = {n: list(t) for n, t in fixed["terms"].items()}
     for n, bx in bars.items():
         t = pins.bar_terminal(base, n, bx)
@@ -166,7 +187,7 @@ def _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err):
         terms.setdefault(n, []).append(t)
 
     def fresh():
-        g = Grid(base.nx, base.ny, R, W, base.m1_fixed, base.po_fixed, base.activ, base.conts)
+        g = Grid(base.nx, base.ny, T.R, W, base.m1_fixed, base.po_fixed, base.activ, base.conts)
         g._m1_block, g._po_block, g._via_block = base._m1_block, base._po_block, base._via_block
         g._m1_near = base._m1_near
         occ, vias = fixed["esc"]
@@ -174,35 +195,51 @@ def _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err):
         g.vias = dict(vias)
         return g
 
-    # a bar next to an escape's Metal1 of another net would break it: plans() keeps them apart
-    for g in route.route_all(fresh, terms, set(ports), (), tries=8):
-        c = Cell(name)
-        draw.rails_and_rings(c, T, W)
-        draw.devices(c, T, P, rows)
-        draw.cut_psd_hole(c, T, W)
-        for bx in fixed["conts"]:
-            c.box("Cont", *bx)
-        draw.grid_shapes(c, g, fixed["poly"])
-        for bx in bars.values():
-            c.box("Metal1", *bx)
-        bad = _self_check(c, R)
-        if bad and os.environ.get("KEDDUN_GEN_DEBUG"):
-            c.write(f"{os.environ['KEDDUN_GEN_DEBUG']}/{name}_reject.gds")
-            print(name, bad, _self_check(c, R, where=True))
-        if bad:
-            err = ", ".join(sorted(set(bad)))
-            continue
-        c.merge()
-        b = Built(c, W)
-        pins.label(c, b, g, ports, bars, T)
-        b.direction = {p: ("INPUT" if p in inputs else "OUTPUT") for p in ports if p not in POWER}
-        b.access = {n: pins.access_points(bx) for n, bx in bars.items()}
-        b.placement = P
-        b.generator = "gen"
-        outputs = {p for p in ports if p not in POWER and p not in inputs}
-        b.antenna = antenna.areas(b, inputs, outputs)
-        return b, err
-    return None, f"net {route.LAST_FAIL[0]} not routed" if route.LAST_FAIL[0] else (err or "no routing")
+    g = route.negotiate(fresh, terms, set(ports))
+    if g is None:
+        return None, f"net {route.LAST_FAIL[0]} not routed"
+    return g, ""
+
+
+def _draw(name, ports, inputs, T, P, rows, W, fixed, g, bars):
+    """The cell from a routed grid and its pin bars (Metal1 areas grown first), or None and
+    the self-check's complaint."""
+    R = T.R
+    if bars:
+        # the bars become fixed Metal1 of their nets, so that growing an island keeps off them
+        g = _grid(T, W, g.ny, fixed, g.activ, bars, g.occ, g.vias)
+    if not route.fill_area(g):
+        return None, "Metal1 area"
+    c = Cell(name)
+    draw.rails_and_rings(c, T, W)
+    draw.devices(c, T, P, rows)
+    draw.cut_psd_hole(c, T, W)
+    for bx in fixed["conts"]:
+        c.box("Cont", *bx)
+    draw.grid_shapes(c, g, fixed["poly"])
+    for bx in bars.values():
+        c.box("Metal1", *bx)
+    bad = _self_check(c, R)
+    if bad and os.environ.get("KEDDUN_GEN_DEBUG"):
+        c.write(f"{os.environ['KEDDUN_GEN_DEBUG']}/{name}_reject.gds")
+        print(name, bad, _self_check(c, R, where=True))
+    if bad:
+        return None, ", ".join(sorted(set(bad)))
+    c.merge()
+    b = Built(c, W)
+    pins.label(c, b, g, ports, bars, T)
+    b.direction = {p: ("INPUT" if p in inputs else "OUTPUT") for p in ports if p not in POWER}
+    b.access = {n: pins.access_points(bx) for n, bx in bars.items()}
+    b.placement = P
+    b.generator = "gen"
+    outputs = {p for p in ports if p not in POWER and p not in inputs}
+    b.antenna = antenna.areas(b, inputs, outputs)
+    return b, ""
+
+
+def _debug(name, spread, extra, trim, W, bars, err):
+    if os.environ.get("KEDDUN_GEN_DEBUG"):
+        print(name, "spread", spread, "extra", extra, "trim", trim, "W", W, "bars", bars, err)
 
 
 def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
@@ -225,19 +262,48 @@ def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
         base.prepare()
         for net, (layer, n) in fixed["pre"]:
             base.take(layer, n, net)
-        if not route.escapes(base, list(fixed["gates"])):
+        if os.environ.get("NOESC") == "1":
+            pass
+        elif not route.escapes(base, list(fixed["gates"])):
             err = "no room for the gates' poly contacts"
             if os.environ.get("KEDDUN_GEN_DEBUG"):
                 print(name, "spread", spread, "extra", extra, err)
             continue
         fixed["esc"] = ({k: dict(d) for k, d in base.occ.items()}, dict(base.vias))
+        sig = [p for p in ports if p not in POWER]
+        # first the wires alone, then pin bars laid over them where they fit; else bars chosen
+        # first (next to each net's terminals) and the wires routed to them
+        g, err = _route(T, W, ny, fixed, activ, {}, ports)
+        if g is not None:
+            bars = pins.fit(g, sig, W)
+            if len(bars) == len(sig):
+                b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g, bars)
+                if b is not None:
+                    return b
+            else:
+                err = "no pin bar over " + ", ".join(n for n in sig if n not in bars)
+            _debug(name, spread, extra, trim, W, {}, err)
+            # the bars that the fewest other wires are too close to, and everything routed
+            # again around them
+            bars = pins.fit(g, sig, W, relaxed=True)
+            if len(bars) == len(sig):
+                g2, err = _route(T, W, ny, fixed, activ, bars, ports)
+                if g2 is not None:
+                    b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g2, bars)
+                    if b is not None:
+                        return b
+                _debug(name, spread, extra, trim, W, bars, err)
+        else:
+            _debug(name, spread, extra, trim, W, {}, err)
+            continue            # pin bars only add obstacles: no plan routes what this did not
         taken = [(net, (M1, n)) for n, net in base.occ[M1].items()]
-        for bars in pins.plans(base, fixed["terms"], taken, ports, limit=10):
-            b, err = _try_bars(name, ports, inputs, T, P, rows, W, activ, fixed, ny, bars, err)
-            if os.environ.get("KEDDUN_GEN_DEBUG"):
-                print(name, "spread", spread, "extra", extra, "W", W, "bars", bars, err)
-            if b is not None:
-                return b
+        for bars in pins.plans(base, fixed["terms"], taken, ports, limit=PLANS):
+            g, err = _route(T, W, ny, fixed, activ, bars, ports)
+            if g is not None:
+                b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g, bars)
+                if b is not None:
+                    return b
+            _debug(name, spread, extra, trim, W, bars, err)
     raise RoutingError(f"{name}: the small-cell generator found no clean routing ({err})")
 
 

@@ -4,7 +4,7 @@ from __future__ import annotations
 from ..layout import SITE, Cell
 from .place import Placement
 from .route import M1, PO, Grid
-from .rules import G, Template
+from .rules import G, HG, Template
 
 
 def rails_and_rings(c: Cell, T: Template, W: int, devices: bool = True):
@@ -67,24 +67,25 @@ def devices(c: Cell, T: Template, P: Placement, rows: dict):
             right = min(dd.x for dd in diffs if dd.x > x)
             ld = next(dd for dd in diffs if dd.x == left)
             rd = next(dd for dd in diffs if dd.x == right)
-            xl = left * G - (end if ld.w[0] == 0 else 0)
-            xr = right * G + (end if rd.w[1] == 0 else 0)
+            xl = left * HG - (end if ld.w[0] == 0 else 0)
+            xr = right * HG + (end if rd.w[1] == 0 else 0)
             ya, yb = rows[row](d.w)
             c.box("Activ", xl, ya, xr, yb)
     if any(col.p for col in P.cols):
         xs = [d.x for d in P.diffs if d.row == "p"]
-        lo = max(min(xs) * G - end - R.psd_enc_p, T.pmos_psd_in)
-        hi = min(max(xs) * G + end + R.psd_enc_p, P.width - T.pmos_psd_in)
+        lo = max(min(xs) * HG - end - R.psd_enc_p, T.pmos_psd_in)
+        hi = min(max(xs) * HG + end + R.psd_enc_p, P.width - T.pmos_psd_in)
         c.box("pSD", lo, T.pmos_psd[0], hi, T.pmos_psd[1])
 
 
 def grid_shapes(c: Cell, g: Grid, fixed_poly: list):
-    """Wires from the routed grid: node squares, bars between same-net 4-neighbours, 2x2 fills."""
+    """Wires from the routed grid: node squares, bars between same-net 4-neighbours, 2x2 fills.
+    GatPoly nodes and the poly contacts sit half a pitch right of the Metal1 nodes."""
     R = g.R
-    for layer, half in ((M1, R.m1_w // 2), (PO, R.gat_l // 2)):
+    for layer, half, dx in ((M1, R.m1_w // 2, 0), (PO, R.gat_l // 2, HG)):
         occ = g.occ[layer]
         for (i, j), net in occ.items():
-            x, y = i * G, j * G
+            x, y = i * G + dx, j * G
             c.box(layer, x - half, y - half, x + half, y + half)
             if occ.get((i + 1, j)) == net:
                 c.box(layer, x - half, y - half, x + G + half, y + half)
@@ -93,7 +94,7 @@ def grid_shapes(c: Cell, g: Grid, fixed_poly: list):
             if all(occ.get(m) == net for m in ((i + 1, j), (i, j + 1), (i + 1, j + 1))):
                 c.box(layer, x - half, y - half, x + G + half, y + G + half)
     for n in g.vias:
-        x, y = n[0] * G, n[1] * G
+        x, y = n[0] * G + HG, n[1] * G
         c.cbox("GatPoly", x, y, R.pad, R.pad)
         c.cbox("Cont", x, y, R.cnt, R.cnt)
     for _, bx in fixed_poly:

@@ -65,6 +65,65 @@ def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12, gates=(
             return
 
 
+def fit(g: Grid, nets: list, width: int, relaxed: bool = False) -> dict:
+    """Pin bars laid over wires already routed (the router ran without bars): for each net in
+    turn, the first bar (same shape and tracks as plans()) that overlaps one of the net's Metal1
+    nodes squarely, keeps M1.b from every other net's Metal1 (nodes, fixed shapes, bars chosen
+    before) and leaves no notch against its own nodes. {net: box} for the nets it fits.
+    relaxed: for a net where none fits, the bar over its wires that the fewest other nets'
+    nodes come too close to (the wires are then routed again around it)."""
+    R = g.R
+    half = R.m1_w // 2
+    a = R.v1 // 2 + R.v1_m1
+    b = R.v1 // 2 + R.v1_m1_end
+    occ = g.occ[M1]
+    out: dict = {}
+    for net in nets:
+        own = [n for n, o in occ.items() if o == net]
+        if not own:
+            continue
+        xs = sorted({n[0] * G for n in own})
+        cand = []
+        for k in range(1, width // PITCH_X + 1):
+            px = k * PITCH_X
+            if px - a < R.edge_m1 or px + a > width - R.edge_m1 or \
+                    min(abs(px - x) for x in xs) > a + half:
+                continue
+            for m in range(1, HEIGHT // PITCH_Y - 1):
+                cand.append((abs(m - 5), k, (px - a, m * PITCH_Y - b, px + a, (m + 1) * PITCH_Y + b)))
+        best = None
+        for _, _, box in sorted(cand):
+            ok, touch = True, False
+            near = sum(rect_dist(box, node_box(n, half)) < R.m1_sp for n, o in occ.items()
+                       if o != net and o not in POWER)
+            for n, o in occ.items():
+                d = rect_dist(box, node_box(n, half))
+                if o != net:
+                    ok = d >= R.m1_sp or (relaxed and o not in POWER)
+                elif d == 0:
+                    nb = node_box(n, half)
+                    ox = min(nb[2], box[2]) - max(nb[0], box[0])
+                    oy = min(nb[3], box[3]) - max(nb[1], box[1])
+                    # a node that only grazes the bar joins it through a neck thinner than M1.a
+                    ok = min(ox, oy) >= half
+                    touch = touch or (ok and max(ox, oy) >= 2 * half)
+                else:
+                    ok = d >= R.m1_sp
+                if not ok:
+                    break
+            if ok and touch:
+                ok = all(rect_dist(box, bx) >= R.m1_sp for o, bx in g.m1_fixed if o != net) and \
+                    all(rect_dist(box, bx) >= R.m1_sp for bx in out.values())
+            if ok and touch and not near:
+                out[net] = box
+                break
+            if ok and touch and (best is None or near < best[0]):
+                best = (near, box)
+        if net not in out and best is not None and relaxed:
+            out[net] = best[1]
+    return out
+
+
 def bar_terminal(g: Grid, net: str, box) -> set:
     """Grid nodes of `net` whose Metal1 square overlaps the bar (the router must reach one)."""
     half = g.R.m1_w // 2

@@ -6,10 +6,11 @@ MAX_PERM columns); for each order the orientation of every device (which diffusi
 chosen by dynamic programming per row, so the search is exact for Euler-trail sharing: the cost
 is the cell width the order needs, then the number of diffusion breaks.
 
-All x positions are in routing-grid nodes (rules.G = 0.17 um): a contacted shared diffusion is two
-nodes from each gate (Cont to gate >= Cnt.f, Metal1 strip two Metal1 pitches from the next
-column's), an uncontacted one puts the gates two nodes apart (GatPoly space Gat.b), a break
-is seven nodes (Cont, Activ end, Act.b, Activ, Cont).
+All x positions are in half routing-grid nodes (rules.HG = 0.085 um): the diffusion contacts sit
+on the Metal1 grid (even half-nodes, Metal1 node x / 2), the gates half-way between (odd
+half-nodes, where the GatPoly grid lies, see route.py). A contacted shared diffusion puts the
+gates six half-nodes apart (Cont to gate Cnt.f on both sides: 0.51 um), an uncontacted one four
+(GatPoly space Gat.b: 0.34 um), a break twelve (Cont, Activ end, Act.b, Activ, Cont).
 """
 from __future__ import annotations
 
@@ -19,12 +20,13 @@ from dataclasses import dataclass, field
 from .. import KeddunError
 from ..layout import POWER
 from ..netlist import Mos
-from .rules import G, Template, up
+from .rules import HG, Template, up
 
 MAX_PERM = 8          # columns searched exhaustively (8! = 40320 orders)
-STEP_CONTACT = 4      # nodes gate -> gate across a contacted shared diffusion
-STEP_SERIES = 2       # nodes gate -> gate across an uncontacted one
-STEP_BREAK = 7        # nodes gate -> gate across a diffusion break
+STEP_CONTACT = 6      # half-nodes gate -> gate across a contacted shared diffusion
+STEP_SERIES = 4       # half-nodes gate -> gate across an uncontacted one
+STEP_BREAK = 12       # half-nodes gate -> gate across a diffusion break
+TO_CONT = 3           # half-nodes gate -> its end contact
 
 
 @dataclass
@@ -45,7 +47,7 @@ class Column:
     g: str
     n: Dev | None = None
     p: Dev | None = None
-    x: int = 0       # gate centre, grid nodes
+    x: int = 0       # gate centre, half-nodes (odd)
 
 
 @dataclass
@@ -53,7 +55,7 @@ class Diff:
     """A diffusion region of one row: a contact column (or an uncontacted series node)."""
     row: str
     net: str
-    x: int                      # grid node of its contact column (or the midpoint if none)
+    x: int                      # half-node of its contact column (even; the midpoint if none)
     contacted: bool
     w: tuple[int, int]          # the Activ widths on its left and right (0 = row end)
 
@@ -210,18 +212,20 @@ def _contacted(a: Dev, b: Dev, count: dict, ports: set) -> bool:
 
 
 def place(cols: list[Column], T: Template, ports: set, spread: int = 0) -> Placement:
-    """Gate x positions (grid nodes) and the diffusion regions; spread adds nodes between columns
-    (a retry when the routing does not fit)."""
+    """Gate x positions (half-nodes) and the diffusion regions; spread adds nodes (two
+    half-nodes each) between columns (a retry when the routing does not fit)."""
     count = net_count(cols)
     R = T.R
-    # first gate: the row's end contact 2 nodes left of it, its Activ 150 nm beyond the contact
+    # the row's end contact on an even half-node, its Activ 150 nm beyond the contact and
+    # act_in from the cell edge; the first gate TO_CONT half-nodes right of it
     end = R.cnt // 2 + R.cnt_act
-    first = -(-(T.act_in + end) // G) + 2
+    c0 = -(-(T.act_in + end) // HG)
+    first = c0 + c0 % 2 + TO_CONT
     last: dict = {"n": None, "p": None}        # row -> (x, dev, column index)
     diffs, breaks, x = [], 0, first
     for k, c in enumerate(cols):
         if k:
-            x = cols[k - 1].x + STEP_SERIES + spread
+            x = cols[k - 1].x + STEP_SERIES + 2 * spread
             for row in ("n", "p"):
                 d, prev = getattr(c, row), last[row]
                 if d is None or prev is None:
@@ -231,7 +235,7 @@ def place(cols: list[Column], T: Template, ports: set, spread: int = 0) -> Place
                     s = STEP_CONTACT if _contacted(pd, d, count, ports) else STEP_SERIES
                 else:
                     s = STEP_BREAK
-                x = max(x, px + s + spread)
+                x = max(x, px + s + 2 * spread)
         c.x = x
         for row in ("n", "p"):
             d, prev = getattr(c, row), last[row]
@@ -239,19 +243,20 @@ def place(cols: list[Column], T: Template, ports: set, spread: int = 0) -> Place
                 continue
             if prev is not None and prev[2] == k - 1 and prev[1].r == d.l:
                 pd = prev[1]
-                diffs.append(Diff(row, d.l, (prev[0] + x) // 2, _contacted(pd, d, count, ports),
-                                  (pd.w, d.w)))
+                con = _contacted(pd, d, count, ports)
+                mid = (prev[0] + x) // 2
+                diffs.append(Diff(row, d.l, mid + mid % 2 if con else mid, con, (pd.w, d.w)))
             else:
                 if prev is not None:
-                    diffs.append(Diff(row, prev[1].r, prev[0] + 2, True, (prev[1].w, 0)))
+                    diffs.append(Diff(row, prev[1].r, prev[0] + TO_CONT, True, (prev[1].w, 0)))
                     breaks += 1
-                diffs.append(Diff(row, d.l, x - 2, True, (0, d.w)))
+                diffs.append(Diff(row, d.l, x - TO_CONT, True, (0, d.w)))
             last[row] = (x, d, k)
     for row in ("n", "p"):
         if last[row]:
             px, pd, _ = last[row]
-            diffs.append(Diff(row, pd.r, px + 2, True, (pd.w, 0)))
-    right = max(d.x for d in diffs) * G + end + T.act_in
+            diffs.append(Diff(row, pd.r, px + TO_CONT, True, (pd.w, 0)))
+    right = max(d.x for d in diffs) * HG + end + T.act_in
     from ..layout import SITE
     width = -(-right // SITE) * SITE
     return Placement(cols, diffs, width, breaks)

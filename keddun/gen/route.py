@@ -14,7 +14,7 @@ from __future__ import annotations
 import heapq
 from dataclasses import dataclass, field
 
-from .rules import G
+from .rules import G, HG
 
 M1, PO = "Metal1", "GatPoly"
 COST = {M1: 1, PO: 3}
@@ -22,6 +22,9 @@ VIA_COST = 6
 POWER_NETS = ("VDD", "VSS")
 LAST_FAIL = [""]         # the net the last routing attempt could not connect (for messages)
 ESCAPE_BUDGET = 3000    # via placements tried by escapes() before it gives up
+ROUNDS = 16             # PathFinder rounds of rip-up and reroute (a count, never a clock)
+PRES_START, PRES_GROW = 0.5, 1.8   # price of one too-close state, and its growth per round
+HIST_STEP = 1.0         # history cost a state gains in each round that ends with it too close
 
 
 def rect_dist(a, b) -> float:
@@ -34,6 +37,18 @@ def rect_dist(a, b) -> float:
 def node_box(n, half):
     x, y = n[0] * G, n[1] * G
     return (x - half, y - half, x + half, y + half)
+
+
+def po_box(n, half):
+    """A box around GatPoly node n (half a pitch right of Metal1 node n)."""
+    x, y = n[0] * G + HG, n[1] * G
+    return (x - half, y - half, x + half, y + half)
+
+
+def via_m1(n) -> tuple:
+    """The Metal1 nodes of a poly contact on GatPoly node n: the pair left and right of it
+    (their wire covers the Cont with the M1.c1 end caps on both sides)."""
+    return ((n[0], n[1]), (n[0] + 1, n[1]))
 
 
 @dataclass
@@ -58,7 +73,7 @@ class Grid:
         R = self.R
         # a shape farther in x than the largest spacing below from the widest box (the pad)
         # blocks nothing in this column: each column looks at the shapes near it only
-        reach = max(R.m1_sp, R.gat_act, R.gat_sp, R.pcnt_act, R.cnt_sp)
+        reach = max(R.m1_sp, R.gat_act, R.gat_sp, R.pcnt_act, R.cnt_sp) + HG
         half = max(R.pad // 2, R.m1_w // 2, R.gat_l // 2, R.cnt // 2)
         for i in range(self.nx):
             x = i * G
@@ -82,9 +97,11 @@ class Grid:
                     if 0 < dd < R.m1_sp:
                         self._m1_near.setdefault(n, []).append((net, bx))
                 self._m1_block[n] = s
-                bp = node_box(n, R.gat_l // 2)
+                # GatPoly node i and a poly contact on it sit at x = i * G + HG
+                xp = x + HG
+                bp = po_box(n, R.gat_l // 2)
                 s = set()
-                if x - R.gat_l // 2 < R.edge_poly or x + R.gat_l // 2 > self.width - R.edge_poly:
+                if xp - R.gat_l // 2 < R.edge_poly or xp + R.gat_l // 2 > self.width - R.edge_poly:
                     s.add(None)
                 if any(rect_dist(bp, a) < R.gat_act for a in activ):
                     s.add(None)
@@ -92,10 +109,10 @@ class Grid:
                     if rect_dist(bp, bx) < R.gat_sp:
                         s.add(net)
                 self._po_block[n] = s
-                pad = node_box(n, R.pad // 2)
-                cb = node_box(n, R.cnt // 2)
+                pad = po_box(n, R.pad // 2)
+                cb = po_box(n, R.cnt // 2)
                 s = set(self._po_block[n])
-                if x - R.pad // 2 < R.edge_poly or x + R.pad // 2 > self.width - R.edge_poly:
+                if xp - R.pad // 2 < R.edge_poly or xp + R.pad // 2 > self.width - R.edge_poly:
                     s.add(None)
                 if any(rect_dist(cb, a) < R.pcnt_act or rect_dist(pad, a) < R.gat_act
                        for a in activ):
@@ -106,7 +123,7 @@ class Grid:
                     dd = rect_dist(pad, bx)
                     if dd < R.gat_sp:
                         s.add(net)
-                    if 0 < dd < R.gat_sp and (bx[0] + bx[2]) // 2 != x:
+                    if 0 < dd < R.gat_sp and (bx[0] + bx[2]) // 2 != xp:
                         s.add("!" + net)    # the pad would leave a notch beside its own gate
                 self._via_block[n] = s
 
@@ -203,8 +220,8 @@ class Grid:
         hp, hm = (halos[PO], halos[M1]) if halos else (None, None)
         if not self.free(PO, n, net, halo=hp):
             return False
-        return all(self.free(M1, (i, j + d), net, halo=hm) or self.occ[M1].get((i, j + d)) == net
-                   for d in (-1, 0, 1))
+        return all(self.free(M1, m, net, halo=hm) or self.occ[M1].get(m) == net
+                   for m in via_m1(n))
 
     def take(self, layer, n, net):
         self.occ[layer][n] = net
@@ -212,12 +229,14 @@ class Grid:
     def add_via(self, n, net):
         self.vias[n] = net
         self.take(PO, n, net)
-        for d in (-1, 0, 1):
-            self.take(M1, (n[0], n[1] + d), net)
+        for m in via_m1(n):
+            self.take(M1, m, net)
 
 
-def _route_one(g: Grid, net: str, terms: list[set]) -> bool:
-    """Connect the terminals (sets of (layer, node)) of one net: grow a tree by Dijkstra."""
+def _route_one(g: Grid, net: str, terms: list[set], cost=None) -> bool:
+    """Connect the terminals (sets of (layer, node)) of one net: grow a tree by Dijkstra.
+    cost: the negotiated extra cost of a state ((layer, node), or ('via', node)), see negotiate."""
+    extra = cost or (lambda s: 0)
     tree = _owned(g, terms[0], net)
     if not tree:
         return False
@@ -253,11 +272,17 @@ def _route_one(g: Grid, net: str, terms: list[set]) -> bool:
                 if layer == PO and any(_notch(v, m) for v in back["via"]):
                     continue
                 if (layer, m) in targets or g.free(layer, m, net, pred=n, halo=halos[layer]):
-                    steps.append(((layer, m), COST[layer]))
-            other = PO if layer == M1 else M1
-            if (g.vias.get(n) == net or g.via_free(n, net, halos)) and \
-                    not any(_notch(n, p) for p in back["poly"]):
-                steps.append(((other, n), VIA_COST))
+                    steps.append(((layer, m), COST[layer] + extra((layer, m))))
+            # a poly contact on GatPoly node v joins Metal1 nodes v and v + (1, 0)
+            if layer == M1:
+                hops = [((n[0] - 1, n[1]), (PO, (n[0] - 1, n[1]))), (n, (PO, n))]
+            else:
+                hops = [(n, (M1, n)), (n, (M1, (n[0] + 1, n[1])))]
+            for v, t in hops:
+                if g.vias.get(v) == net:
+                    steps.append((t, VIA_COST))
+                elif g.via_free(v, net, halos) and not any(_notch(v, p) for p in back["poly"]):
+                    steps.append((t, VIA_COST + extra(("via", v))))
             for t, c in steps:
                 nd = d + c
                 if nd < dist.get(t, 1e18):
@@ -271,14 +296,107 @@ def _route_one(g: Grid, net: str, terms: list[set]) -> bool:
         while path[-1] not in tree:
             path.append(prev[path[-1]])
         for a, b in zip(path, path[1:]):
-            if a[1] == b[1] and a[0] != b[0]:
-                g.add_via(a[1], net)
-                tree |= {(PO, a[1])} | {(M1, (a[1][0], a[1][1] + d)) for d in (-1, 0, 1)}
+            if a[0] != b[0]:
+                v = a[1] if a[0] == PO else b[1]
+                g.add_via(v, net)
+                tree |= {(PO, v)} | {(M1, m) for m in via_m1(v)}
         for s in path:
             g.take(s[0], s[1], net)
             tree.add(s)
         tree |= _owned(g, todo.pop(k), net)
     return True
+
+
+def _halo(nodes: set, vias: set) -> dict:
+    """The states one net's wires make too close for any other net: a Metal1 or GatPoly node
+    within one node (8-neighbourhood) of the net's node on its layer; a GatPoly node or a via
+    within two nodes of its poly-contact pad (0.30 um); a via within two nodes of its GatPoly,
+    or whose Metal1 (n, n +- 1) would come within one node of its Metal1. Keys (layer, node)
+    and ('via', node), values how many of the net's shapes make it so."""
+    out: dict = {}
+
+    def add(key):
+        out[key] = out.get(key, 0) + 1
+
+    for layer, (i, j) in nodes:
+        for di in (-1, 0, 1):
+            for dj in (-1, 0, 1):
+                add((layer, (i + di, j + dj)))
+        if layer == PO:
+            for di in range(-2, 3):
+                for dj in range(-2, 3):
+                    add(("via", (i + di, j + dj)))
+        else:                  # a via on v takes Metal1 v and v + (1, 0)
+            for di in range(-2, 2):
+                for dj in (-1, 0, 1):
+                    add(("via", (i + di, j + dj)))
+    for i, j in vias:
+        for di in range(-2, 3):
+            for dj in range(-2, 3):
+                add((PO, (i + di, j + dj)))
+                add(("via", (i + di, j + dj)))
+    return out
+
+
+def negotiate(fresh, nets: dict[str, list[set]], ports: set, rounds: int = ROUNDS):
+    """PathFinder (McMurchie and Ebeling): route every net on the fixed geometry alone, letting
+    nets come too close to each other at a price; after each round, every state where two nets
+    are too close gets a history cost, the price of closeness grows, and every net is ripped up
+    and routed again in the same order, until no two nets are too close or `rounds` is spent.
+    Returns the routed grid, or None (LAST_FAIL names the net that the fixed geometry walls in,
+    or the nets still too close). Deterministic: fixed net order, sorted heaps, no clock."""
+    names = sorted(nets, key=lambda n: (-len(nets[n]), n not in ports, n))
+    g0 = fresh()
+    hist: dict = {}
+    routes: dict = {}
+    halos: dict = {}           # net -> its _halo
+    total: dict = {}           # the sum of every routed net's _halo
+    pres = PRES_START
+
+    def account(halo, sign):
+        for k, v in halo.items():
+            total[k] = total.get(k, 0) + sign * v
+
+    bad: set = set()
+    for _ in range(rounds):
+        for net in names:
+            g = fresh()
+            own = halos.pop(net, {})
+            account(own, -1)
+
+            def cost(s):
+                return hist.get(s, 0) + pres * total.get(s, 0)
+            if not _route_one(g, net, nets[net], cost):
+                LAST_FAIL[0] = net          # walled in by the fixed geometry: no price helps
+                return None
+            nodes = {(layer, n) for layer in (M1, PO) for n, o in g.occ[layer].items()
+                     if o == net and g0.occ[layer].get(n) != net}
+            vias = {n for n, o in g.vias.items() if o == net and n not in g0.vias}
+            routes[net] = (nodes, vias)
+            halos[net] = _halo(nodes, vias)
+            account(halos[net], 1)
+        bad = set()
+        for net, (nodes, vias) in routes.items():
+            own = halos[net]
+            bad |= {s for s in nodes if total.get(s, 0) > own.get(s, 0)}
+            bad |= {("via", n) for n in vias if total.get(("via", n), 0) > own.get(("via", n), 0)}
+        if not bad:
+            g = fresh()
+            for net in names:
+                nodes, vias = routes[net]
+                for n in sorted(vias):
+                    g.add_via(n, net)
+                for layer, n in sorted(nodes):
+                    g.take(layer, n, net)
+            LAST_FAIL[0] = ""
+            return g
+        for s in bad:
+            hist[s] = hist.get(s, 0) + HIST_STEP
+        pres *= PRES_GROW
+    LAST_FAIL[0] = "congestion: " + ", ".join(
+        sorted(n for n, (nodes, vias) in routes.items()
+               if nodes & bad or {("via", v) for v in vias} & bad))
+    return None
 
 
 def fill_area(g: Grid) -> bool:
@@ -300,17 +418,18 @@ def fill_area(g: Grid) -> bool:
         seen |= comp
         if any(nn in POWER_NETS for nn in (net,)) or _area(comp, g.R) >= need:
             continue
-        grown = False
-        for n in sorted(comp, key=lambda n: n[1]):
-            for m in ((n[0], n[1] + 1), (n[0], n[1] - 1)):
-                if m not in comp and g.free(M1, m, net, pred=n):
-                    g.take(M1, m, net)
-                    comp.add(m)
-                    grown = _area(comp, g.R) >= need
-                    break
-            if grown:
+        for _ in range(4):     # a node at a time, up to four
+            m = next(((n, m) for n in sorted(comp, key=lambda n: (n[1], n[0]))
+                      for m in ((n[0], n[1] + 1), (n[0], n[1] - 1), (n[0] + 1, n[1]),
+                                (n[0] - 1, n[1]))
+                      if m not in comp and g.free(M1, m, net, pred=n)), None)
+            if m is None:
+                return False
+            g.take(M1, m[1], net)
+            comp.add(m[1])
+            if _area(comp, g.R) >= need:
                 break
-        if not grown:
+        else:
             return False
     return True
 
@@ -331,8 +450,8 @@ def _recent(prev: dict, s, depth: int = 6) -> dict:
         p = prev.get(s)
         if p is None:
             break
-        if p[1] == s[1] and p[0] != s[0]:
-            out["via"].append(s[1])
+        if p[0] != s[0]:
+            out["via"].append(s[1] if s[0] == PO else p[1])
         if s[0] == PO:
             out["poly"].append(s[1])
         s = p
@@ -391,27 +510,3 @@ def escapes(g: Grid, gates: list, budget: list | None = None) -> bool:
                 return True
         g.occ, g.vias = saved
     return False
-
-
-def route_all(fresh, nets: dict[str, list[set]], ports: set, gates: list = (), tries: int = 40):
-    """Yield routed grids, one per net order that routes (deterministic order of orders)."""
-    names = sorted(nets, key=lambda n: (-len(nets[n]), n not in ports, n))
-    g0 = fresh()
-    if not escapes(g0, list(gates)):
-        return
-    order, seen = list(names), set()
-    for _ in range(tries):
-        if tuple(order) in seen:
-            break
-        seen.add(tuple(order))
-        g = fresh()
-        g.occ = {k: dict(d) for k, d in g0.occ.items()}
-        g.vias = dict(g0.vias)
-        failed = next((n for n in order if not _route_one(g, n, nets[n])), None)
-        LAST_FAIL[0] = failed or "Metal1 area"
-        if failed is None:
-            if fill_area(g):
-                yield g
-            failed = order[-1]
-        # rip up and start again with the net that failed first (it was walled in)
-        order = [failed] + [n for n in order if n != failed]

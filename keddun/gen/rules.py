@@ -23,6 +23,7 @@ from dataclasses import dataclass
 from ..layout import GRID, HEIGHT, SITE, Rules
 
 G = 170           # routing grid pitch: Metal1 width + space (M1.a + M1.b = 0.34) is two pitches
+HG = G // 2       # the GatPoly grid lies half a pitch right of the Metal1 grid (see route.py)
 
 
 def up(n: float) -> int:
