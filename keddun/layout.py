@@ -3,7 +3,10 @@
 Template (all numbers derived from the kit's DRC deck values, nothing typed by hand except the
 template itself): height 5.04 um, width a multiple of the 0.48 um site, Metal1 rails VSS at y=0 and
 VDD at y=H (centred on the boundary so abutted/mirrored rows share them), a continuous ptap ring
-under VSS and ntap ring under VDD in every cell, NWell and pSD edges at mid-height.
+under VSS and ntap ring under VDD in every cell, NWell and pSD edges at mid-height. These cells
+draw no tap-ring side bars, but abut keddun.gen cells whose side bars straddle the shared edge:
+devices, poly pads and the PMOS pSD keep the edge column's distances (Rules.side_act, side_poly,
+side_psd), which clear such a bar and another cell of this module alike.
 
 Cells that one channel cannot hold (path(): more than PART_NETS signal nets, or vertical
 constraint cycles that need more than DOGLEGS doglegs) are built in pieces routed over the cell
@@ -179,6 +182,24 @@ class Rules:
         self.edge_m1 = _grid_up(self.m1_sp / 2)
         self.edge_m2 = _grid_up(self.m2_sp / 2)
         self.edge_poly = _grid_up(self.gat_sp / 2)
+        # --- the edge column every cell shares with its neighbour (issue 22). A keddun.gen cell
+        # draws its tap rings' side bars centred on its edges (an ntap bar in the top half under
+        # NWell, a ptap bar in pSD in the bottom half), so two abutted cells share one bar and
+        # every cell, gen or this module's, keeps its devices clear of a neighbour's bar:
+        self.bar_half = _grid_up(r["Act_a"] * 1000 / 2)          # side bar Activ: Act.a wide
+        # the ptap bar's pSD band, symmetric about the edge: pSD.a wide, pSD.c1 around the bar
+        self.band_half = max(_grid_up(r["pSD_a"] * 1000 / 2), self.bar_half + self.psd_enc_ptap)
+        # a PMOS pSD starts this far inside an edge: pSD.b from the neighbour's PMOS pSD (kept
+        # as far from its side), pSD.d1 from the ntap bar
+        self.side_psd = max(_grid_up(g("pSD_b") / 2), self.bar_half + self.psd_sp_ntap)
+        # device Activ this far inside an edge: Act.b from the bar, pSD.d from the ptap band
+        # (NMOS), pSD.c inside the PMOS pSD (PMOS)
+        self.side_act = max(self.bar_half + self.act_sp, self.band_half + g("pSD_d"),
+                            self.side_psd + self.psd_enc_p)
+        # a poly pad (GatPoly + Cont) this far inside an edge: Gat.d from the bar's Activ, and
+        # Cnt.e (its Cont to Activ) less the pad's Cnt.d enclosure; Gat.b / 2 to the neighbour's
+        self.side_poly = max(self.bar_half + self.gat_act,
+                             self.bar_half + self.pcnt_act - self.cnt_poly, self.edge_poly)
         self.ext_c = self.cnt_gat + self.cnt + self.cnt_act      # Activ beyond gate with contact
         self.pad = self.cnt + 2 * self.cnt_poly                  # poly pad square
         self.pitch_contacted = self.gat_l + 2 * self.cnt_gat + self.cnt
@@ -330,8 +351,15 @@ def _order(cols: list[Column]) -> list[Column]:
     return best[1] if best else []
 
 
-def _place(cols: list[Column], R: Rules, needs_contact) -> int:
-    """Set gate centres c.x left to right; return the right edge the cell must reach."""
+def _place(cols: list[Column], R: Rules, needs_contact, sides=(True, True)) -> int:
+    """Set gate centres c.x left to right; return the right edge the cell must reach.
+
+    sides (left, right): True where the edge is a cell edge, which a keddun.gen neighbour's
+    tap-ring side bar straddles: device Activ keeps R.side_act and poly pads R.side_poly from
+    it; False where it only meets another piece of the same cell (build_partitioned): Act.b / 2
+    and Gat.b / 2 then, as the piece beyond keeps the same."""
+    act = [R.side_act if s else R.edge_act for s in sides]
+    poly = [R.side_poly if s else R.edge_poly for s in sides]
     last = {"n": None, "p": None}     # row -> (x, dev)
     prev_x = None
     for c in cols:
@@ -341,7 +369,7 @@ def _place(cols: list[Column], R: Rules, needs_contact) -> int:
             if d is None:
                 continue
             if last[row] is None:
-                x = max(x, R.edge_act + R.ext_c + R.gat_l // 2)
+                x = max(x, act[0] + R.ext_c + R.gat_l // 2)
             else:
                 px, pd = last[row]
                 if pd.r == d.l:
@@ -351,7 +379,7 @@ def _place(cols: list[Column], R: Rules, needs_contact) -> int:
                 else:
                     need = R.gat_l + 2 * R.ext_c + R.act_sp
                 x = max(x, px + need)
-        x = _grid_up(max(x, R.edge_poly + R.pad // 2))
+        x = _grid_up(max(x, poly[0] + R.pad // 2))
         for row in ("n", "p"):
             if getattr(c, row):
                 last[row] = (x, getattr(c, row))
@@ -360,9 +388,9 @@ def _place(cols: list[Column], R: Rules, needs_contact) -> int:
     right = 0
     for row in ("n", "p"):
         if last[row]:
-            right = max(right, last[row][0] + R.gat_l // 2 + R.ext_c + R.edge_act)
+            right = max(right, last[row][0] + R.gat_l // 2 + R.ext_c + act[1])
     if cols:
-        right = max(right, cols[-1].x + R.pad // 2 + R.edge_poly)
+        right = max(right, cols[-1].x + R.pad // 2 + poly[1])
     return right
 
 
@@ -478,7 +506,8 @@ class Cell:
 
 
 def template(c: Cell, R: Rules, width: int, contacts: bool = True):
-    """Rails, tap rings, wells, implant, boundary: what every cell has."""
+    """Rails, tap strips under them, wells, implant, boundary: what every cell has. The PMOS pSD
+    stops R.side_psd inside the edges (see Rules.side_psd)."""
     W = width
     H = HEIGHT
     c.box("prBoundary", 0, 0, W, H)
@@ -488,15 +517,19 @@ def template(c: Cell, R: Rules, width: int, contacts: bool = True):
         if contacts:
             for k in range(W // SITE):
                 c.cbox("Cont", k * SITE + SITE // 2, y, R.cnt, R.cnt)
-    # ptap: pSD over the VSS ring (P+ Activ); ntap is Activ without pSD under NWell
-    ext = max(R.psd_enc_ptap, R.psd_enc_p - R.edge_act)
+    # ptap: pSD over the VSS ring (P+ Activ); ntap is Activ without pSD under NWell.
+    # The rail band reaches as far past the edge as a keddun.gen neighbour's ptap side band
+    # (R.band_half), so the two meet without a step.
+    ext = R.band_half
     # the ptap pSD must meet the minimum pSD area even in a one-site cell: widen it sideways,
     # over the neighbours' own ptap pSD band. Never downwards: below the rail sits a mirrored
     # row's NMOS, and its gates need pSD.j from exactly the band every cell draws.
     bot = R.psd_bot_top
     ext_b = max(ext, _grid_up((R.psd_area * 1e6 / (2 * bot) - W) / 2))
     c.box("pSD", -ext_b, -bot, W + ext_b, R.psd_bot_top)
-    c.box("pSD", -ext, R.mid, W + ext, R.psd_top)
+    # the PMOS pSD stops R.side_psd inside each edge (it no longer merges with the
+    # neighbour's: a gen neighbour's ntap side bar sits on the edge between them)
+    c.box("pSD", R.side_psd, R.mid, W - R.side_psd, R.psd_top)
     c.box("NWell", -R.nw_enc_tap, R.mid, W + R.nw_enc_tap, H + R.tap_half + R.nw_enc_tap)
 
 
@@ -541,7 +574,7 @@ class RoutingError(KeddunError):
 
 
 def build(name: str, ports: list[str], mos: list[Mos], R: Rules, attempts: int = 4,
-          leaf: bool = False, ygrid=(), access=None) -> Built:
+          leaf: bool = False, ygrid=(), access=None, sides=(True, True)) -> Built:
     """Lay out a cell; if the channel cannot be routed, try other placements (fixed seeds).
 
     A whole cell whose routing failed where inputs' Via1 landings refused track options (see
@@ -562,7 +595,8 @@ def build(name: str, ports: list[str], mos: list[Mos], R: Rules, attempts: int =
         for seed, fold, _ in plans:
             tried += 1
             try:
-                b = _build_once(name, ports, mos, R, seed, fold, leaf, ygrid, access, extra)
+                b = _build_once(name, ports, mos, R, seed, fold, leaf, ygrid, access, extra,
+                                sides)
                 b.folded = fold is not None and b.folded
                 return b
             except RoutingError as e:
@@ -581,8 +615,10 @@ FOLD = {"p": 600, "n": 400}
 
 def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int,
                 fold: dict | None = None, leaf: bool = False, ygrid=(), access=None,
-                extra: tuple[int, int] = (0, 0)) -> Built:
-    """leaf=True: a piece of a partitioned cell (see build_partitioned): channel tracks on
+                extra: tuple[int, int] = (0, 0), sides=(True, True)) -> Built:
+    """sides: which edges are cell edges (see _place).
+
+    leaf=True: a piece of a partitioned cell (see build_partitioned): channel tracks on
     Metal1 only and no Metal3 doglegs, so Metal3 above the piece stays free for the
     inter-piece routing.
 
@@ -612,7 +648,7 @@ def _build_once(name: str, ports: list[str], mos: list[Mos], R: Rules, seed: int
         return use.get(net, 0) != 2 or any(net in (d.l, d.r) for d in (ps if row == "n" else ns))
 
     cols = _placement(cols, R, needs_contact, seed, ports)
-    right = _place(cols, R, needs_contact)
+    right = _place(cols, R, needs_contact, sides)
     W = max(SITE, -(-right // SITE) * SITE)
     # centre the devices in the cell
     shift = (_snap((W - right) / 2) if cols else 0) + extra[0] * SITE
@@ -1529,7 +1565,8 @@ def build_partitioned(name: str, ports: list[str], mos: list[Mos], R: Rules) -> 
                 continue
             done.add((gkey, tuple(order)))
             try:
-                b = _pad_and_assemble(name, ports, pieces, order, shared, R)
+                ends = _with_ends(name, ports, mos, R, groups, order, cache)
+                b = _pad_and_assemble(name, ports, ends, order, shared, R)
             except RoutingError as e:
                 err = e
                 continue
@@ -1538,6 +1575,14 @@ def build_partitioned(name: str, ports: list[str], mos: list[Mos], R: Rules) -> 
     if best is None:
         raise err
     return best
+
+
+def _with_ends(name, ports, mos, R, groups, order, cache) -> list:
+    """The pieces for this order, the first and last laid out again with R.side_act /
+    R.side_poly on their outer edge (a cell edge), the inner ones as built."""
+    sides = {order[0]: (True, len(order) == 1), order[-1]: (len(order) == 1, True)}
+    pieces, *_ = _build_pieces(name, ports, mos, R, groups, cache, PART_SPLITS, sides)
+    return pieces
 
 
 def _pad_and_assemble(name, ports, pieces, order, shared, R) -> Built:
@@ -1559,9 +1604,13 @@ def _pad_and_assemble(name, ports, pieces, order, shared, R) -> Built:
 PART_SPLITS = 8
 
 
-def _build_pieces(name, ports, mos, R, groups, cache=None, splits=0):
+def _build_pieces(name, ports, mos, R, groups, cache=None, splits=0, sides=None):
     """Lay out every piece (leaf mode); a piece that cannot route makes all pieces of its size
-    split further. Pieces already built (or failed) are not laid out again."""
+    split further. Pieces already built (or failed) are not laid out again.
+
+    sides: piece index -> (left, right) cell edges (see _place); a piece not named keeps
+    Act.b / 2 from both its edges, which meet other pieces (the ends are drawn again for
+    their order: _with_ends)."""
     cache = {} if cache is None else cache
     pnets = [{n for i in g for n in (mos[i].d, mos[i].g, mos[i].s)} - set(POWER) for g in groups]
     uses: dict[str, int] = {}
@@ -1572,12 +1621,13 @@ def _build_pieces(name, ports, mos, R, groups, cache=None, splits=0):
     pieces = []
     for k, g in enumerate(groups):
         pp = sorted(n for n in pnets[k] if n in shared or n in ports) + list(POWER)
-        key = (tuple(g), tuple(pp))
+        sd = (sides or {}).get(k, (False, False))
+        key = (tuple(g), tuple(pp), sd)
         if key not in cache:
             try:
                 cache[key] = build(f"{name}_p{k}", pp, [mos[i] for i in g], R, attempts=2,
                                    leaf=True, ygrid=set(ports) - set(POWER),
-                                   access=[p for p in ports if p not in POWER][:-1])
+                                   access=[p for p in ports if p not in POWER][:-1], sides=sd)
             except RoutingError as e:
                 cache[key] = e
         if isinstance(cache[key], RoutingError):
