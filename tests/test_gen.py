@@ -34,6 +34,13 @@ def cells(R):
     return out
 
 
+@pytest.fixture(scope="module")
+def old(R):
+    """An inverter drawn by keddun/layout.py (no side bars): the neighbour a gen cell abuts in a
+    block next to every cell of more than 12 transistors."""
+    return layout.make("inv_1", CASES / "layout_inv_1.sp", R)
+
+
 def _copy(b):
     """A fresh layout.Built whose cell is a copy of b's (damage goes to the copy only)."""
     c = layout.Cell(b.cell.top.name)
@@ -43,16 +50,23 @@ def _copy(b):
     return nb
 
 
-def test_kit_drc_alone_and_abutted_and_lvs(cells, tmp_path):
+def test_kit_drc_alone_and_abutted_and_lvs(cells, old, tmp_path):
+    """Every cell alone, and abutted in the order below (a normal and a mirrored row): gen | gen,
+    gen | keddun/layout.py (both sides), layout.py | layout.py, gen | FILL2 | TAP."""
     gds = {}
-    for n, (b, spice) in cells.items():
+    order = ["inv_1", "old_a", "old_b", "gen_nand2", "old_c", "gen_nand2_wide", "FILL2", "TAP",
+             "inv_1_again"]
+    got = dict(cells, old_a=old, old_b=old, old_c=old, inv_1_again=cells["inv_1"])
+    for n in order:
+        b, spice = got[n]
         d = tmp_path / n
         d.mkdir()
         b.cell.write(d / f"{n}.gds")
         gds[n] = d / f"{n}.gds"
-        if spice:
+        if spice and n not in ("old_b", "old_c", "inv_1_again"):     # LVS once per layout
+            top = b.cell.top.name
             (d / f"{n}.sp").write_text(spice)
-            v = run_lvs(gds[n], d / f"{n}.sp", n, d / "lvs")
+            v = run_lvs(gds[n], d / f"{n}.sp", top, d / "lvs")
             assert v.verdict == "match", (n, v.report())
     res = drc.run_library(gds, tmp_path / "drc")
     for n, r in res.items():
@@ -119,6 +133,7 @@ def test_rings_closed_and_one_bar_cut(cells, R, bar):
     b = cells["inv_1"][0]
     assert check.rings(b) == []
     assert check.rings(cells["FILL2"][0]) == []
+    assert check.rings(cells["TAP"][0]) == []          # one site: closed too
     bad = _copy(b)
     x = b.width // 2
     cut = {"ntap_mid": (x - 100, T.n_mid_bar[0] - 10, x + 100, T.n_mid_bar[1] + 10),
@@ -143,10 +158,11 @@ def test_power_strip_trim():
 
 
 def test_wide_nand2_needs_the_trimmed_strips(cells, R, monkeypatch):
-    # routed (and kit DRC/LVS clean in the test above) with 7 sites; without the trimmed strips
-    # the same netlist does not route: the channel is what the trim adds
+    # routed (and kit DRC/LVS clean in the test above) with 5 sites (7 while the ring side bars
+    # sat 0.185 um inside the edges); without the trimmed strips the same netlist does not route:
+    # the channel is what the trim adds
     b, _ = cells["gen_nand2_wide"]
-    assert b.width == 7 * layout.SITE
+    assert b.width == 5 * layout.SITE
     monkeypatch.setattr(gen_cell, "TRIMS", (0,))
     with pytest.raises(layout.RoutingError):
         _gen("gen_nand2_wide", R)

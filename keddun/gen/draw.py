@@ -10,35 +10,33 @@ from .rules import G, Template
 def rails_and_rings(c: Cell, T: Template, W: int, devices: bool = True):
     """Rails, the ntap ring (PMOS half) and ptap ring (NMOS half), NWell, pSD, boundary.
 
-    devices=False (FILL1, TAP): a 1-site cell has no room for a pSD band 0.31 um wide kept
-    0.155 um from both edges, so its NMOS half keeps only the rail bar (see rules.py)."""
+    The side bars straddle the cell edges (rules.py): an abutted neighbour's bar lands on the
+    same place, so the two rings share it. devices=False (TAP, FILLn): the NMOS half's pSD stays
+    whole (no hole: nothing in it needs pSD.d), which closes the ring of a one-site cell too."""
     R, H = T.R, T.H
+    h = T.bar_half
     c.box("prBoundary", 0, 0, W, H)
     for y in (0, H):
-        c.box("Activ", 0, y - T.tap_half, W, y + T.tap_half)
+        c.box("Activ", -h, y - T.tap_half, W + h, y + T.tap_half)
         c.box("Metal1", 0, y - T.rail_half, W, y + T.rail_half)
         for k in range(W // SITE):
             c.cbox("Cont", k * SITE + SITE // 2, y, R.cnt, R.cnt)
-    b0, b1 = T.bar_in, T.bar_in + T.bar_w
     # ntap ring: rail bar (above), mid bar, side bars; NWell over the whole top half
     y0, y1 = T.n_mid_bar
-    c.box("Activ", b0, y0, W - b0, y1)
-    c.box("Activ", b0, y0, b1, H)
-    c.box("Activ", W - b1, y0, W - b0, H)
-    c.box("NWell", -R.nw_enc_tap, T.nwell[0], W + R.nw_enc_tap, T.nwell[1])
-    # ptap: the rail band of pSD as the old template (merges with any neighbour's)
-    # a one-site cell widens it sideways to the minimum pSD area (pSD.k), as layout.template
-    ext = max(T.psd_ext, -(-(R.psd_area * 1e6 / (2 * R.psd_bot_top) - W) // 10) * 5)
-    c.box("pSD", -ext, -R.psd_bot_top, W + ext, R.psd_bot_top)
-    if not devices and W < 2 * (T.band_in + T.band_w):
-        return
+    c.box("Activ", -h, y0, W + h, y1)
+    for x in (0, W):
+        c.box("Activ", x - h, y0, x + h, H)
+    c.box("NWell", -T.nw_side, T.nwell[0], W + T.nw_side, T.nwell[1])
+    # ptap ring: rail bar, mid bar, side bars, in pSD: the rail band (as wide as the side bands;
+    # the ring's pSD is one polygon, far above the minimum pSD area), the side and mid bands
+    c.box("pSD", -T.psd_ext, -R.psd_bot_top, W + T.psd_ext, R.psd_bot_top)
     y0, y1 = T.p_mid_bar
-    c.box("Activ", b0, y0, W - b0, y1)
-    c.box("Activ", b0, 0, b1, y1)
-    c.box("Activ", W - b1, 0, W - b0, y1)
-    s0, s1 = T.band_in, T.band_in + T.band_w
+    c.box("Activ", -h, y0, W + h, y1)
+    for x in (0, W):
+        c.box("Activ", x - h, 0, x + h, y1)
+    s0, s1 = T.band_half, T.band_half
     z0, z1 = T.p_mid_band
-    c.box("pSD", s0, 0, W - s0, z1)
+    c.box("pSD", -s0, 0, W + s0, z1)
     # the hole over the NMOS row is cut later (cut_psd_hole) when the cell has devices
     c._psd_band = (s0, s1, z0, z1)
 

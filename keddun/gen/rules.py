@@ -7,14 +7,27 @@ Vertical structure (y, bottom to top), one cell 12 x 0.42 um tall:
   VSS rail (Metal1 on track 0) over the ptap rail bar | NMOS row, bottom-aligned |
   ptap mid bar | --- NWell / pSD edge at mid-height --- | ntap mid bar |
   PMOS row, top-aligned | ntap rail bar under the VDD rail (track 12).
-Horizontally each half has a side bar near each cell edge, so every half has a closed tap ring.
+Horizontally each half has a side bar on each cell edge, so every half has a closed tap ring.
 
-Why the side bars sit 0.185 um inside the edge instead of on it: the old generator's cells keep
-their NMOS Activ 0.105 um from the cell edge (Act.b / 2). A ptap side bar needs pSD around it,
-and pSD must stay pSD.d = 0.18 um from a neighbour's NMOS Activ, so the pSD band starts at
->= 0.075 um inside our edge; two of our cells abutted must then keep their bands pSD.b = 0.31 um
-apart (or merge them), which sets the band 0.155 um inside each edge. Once every cell is drawn by
-this generator the bars can move onto the edge and merge with the neighbour's.
+The side bars sit ON the cell edge (issue 22): each bar's Activ is Act.a = 0.15 um wide and
+centred on the edge (0.075 um either side), its pSD band (ptap) pSD.a = 0.31 um wide and centred
+too, the NWell around the ntap bar NW.e = 0.24 um beyond it. A cell alone is clean; two abutted
+cells' bars, bands and wells coincide and merge into one shared bar, whichever way either cell is
+flipped. The rail and mid bars reach the bar's outer edge, so the merged rings of a row are one
+polygon with one hole per cell half.
+
+What a neighbour's edge column asks of the devices (keddun.layout.Rules, the numbers shared with
+keddun/layout.py, whose cells keep their devices as far in and draw no side bars):
+  NMOS Activ: pSD.d = 0.18 from the ptap band (0.155 inside the edge), Act.b from the bar:
+    0.335 um inside the edge (n_act_in);
+  PMOS pSD: pSD.b = 0.31 from the neighbour's PMOS pSD, kept as far in: 0.155 um (pSD.d1 from
+    the ntap bar asks only 0.105) (pmos_psd_in); PMOS Activ pSD.c = 0.18 inside it: 0.335 um;
+  poly pads: Gat.d and Cnt.e from the bar: 0.145 um (keddun.gen.route keeps them clear of the
+    drawn bars anyway).
+The ptap band's top corner meets a layout.py neighbour's PMOS pSD (from mid-height, 0.155 um in)
+corner to corner: pSD.b sets the band's top 0.31 um below mid-height, and with it the ptap mid
+bar (pSD.c1 inside it, NW.f from the NWell) and the NMOS row's top (pSD.j below the mid band).
+The old placement (bars 0.185 um inside, devices 0.645 um in) spent 0.65 um more per cell.
 """
 from __future__ import annotations
 
@@ -37,10 +50,11 @@ class Template:
     H: int
     rail_half: int        # Metal1 rails: 0.32 um, so Metal1 track 1 stays free (keddun.tech)
     tap_half: int         # rail bar Activ half height: one Cont + Cnt.c on both sides
-    psd_ext: int          # pSD beyond the cell edge at the rails (as the old template: merges)
-    band_in: int          # pSD side band starts this far inside the edge
-    band_w: int           # pSD band width (pSD.a)
-    bar_in: int           # side bar Activ starts this far inside the edge
+    psd_ext: int          # the VSS rail's pSD band reaches this far past the edge
+    bar_half: int         # side bar Activ half width, centred on the edge (Act.a / 2)
+    band_half: int        # ptap side band pSD half width, centred on the edge (pSD.a / 2)
+    nw_side: int          # NWell past the edge (around the ntap side bar: NW.e)
+    band_w: int           # pSD mid band height (pSD.a)
     bar_w: int            # side / mid bar Activ width (Act.a)
     p_mid_bar: tuple      # ptap mid bar Activ y0, y1
     p_mid_band: tuple     # its pSD band y0, y1
@@ -59,42 +73,44 @@ class Template:
     def act_in(self) -> int:
         return max(self.n_act_in, self.p_act_in)
 
+    @property
+    def bar_in(self) -> int:
+        """Where the left side bar's Activ starts, from the edge inwards (negative: outside)."""
+        return -self.bar_half
+
 
 def template(R: Rules) -> Template:
     H, mid = HEIGHT, HEIGHT // 2
     tap_half = R.cnt // 2 + R.cnt_act                       # Cnt.a / 2 + Cnt.c
     rail_half = 160                                          # keddun.tech.rail_width / 2
-    psd_ext = max(R.psd_enc_ptap, R.psd_enc_p - R.edge_act)  # as layout.template
-    # old neighbours keep NMOS Activ edge_act from the edge: our pSD >= pSD.d - edge_act inside;
-    # two of ours abutted: 2 * band_in >= pSD.b
-    band_in = max(up(R.raw["pSD_d"] * 1000) - R.edge_act, up(R.raw["pSD_b"] * 1000 / 2))
-    band_w = up(R.raw["pSD_a"] * 1000)
-    bar_in = band_in + R.psd_enc_ptap                        # pSD.c1 around the ptap bar
+    bar_half, band_half = R.bar_half, R.band_half            # Act.a / 2; pSD.a / 2 (>= pSD.c1)
+    psd_ext = band_half                                      # the rail band meets the side band
+    nw_side = bar_half + R.nw_enc_tap                        # NW.e around the ntap side bar
     bar_w = up(R.raw["Act_a"] * 1000)
-    # ptap mid bar: NW.f from the NWell edge; its pSD band must clear an old neighbour's PMOS
-    # pSD (which starts at mid-height, psd_ext into our cell) by pSD.b, corner to corner
-    dx = band_in - psd_ext
+    band_w = up(R.raw["pSD_a"] * 1000)
     sp = up(R.raw["pSD_b"] * 1000)
-    dy = up((max(sp * sp - dx * dx, 0)) ** 0.5)
-    band_top = min(mid - dy, mid)
+    # ptap mid band's top: pSD.b from a layout.py neighbour's PMOS pSD, which starts at mid-height
+    # R.side_psd past our edge while our band ends band_half past it (corner to corner)
+    dx = max(R.side_psd - band_half, 0)
+    band_top = mid - up((max(sp * sp - dx * dx, 0)) ** 0.5)
+    # ptap mid bar: NW.f from the NWell edge, pSD.c1 inside the band
     bar_top = min(mid - up(R.raw["NW_f"] * 1000), band_top - R.psd_enc_ptap)
     p_mid_bar = (bar_top - bar_w, bar_top)
     p_mid_band = (min(p_mid_bar[0] - R.psd_enc_ptap, band_top - band_w), band_top)
     n_mid_bar = (mid + R.nw_enc_tap, mid + R.nw_enc_tap + bar_w)      # NW.e
-    # device Activ: Act.b from the side bars; NMOS pSD.d from the band, PMOS inside its pSD
-    n_act_in = max(bar_in + bar_w + R.act_sp, band_in + band_w + up(R.raw["pSD_d"] * 1000))
-    # the PMOS pSD clears a neighbour's (old) PMOS pSD by pSD.b and our ntap bar by pSD.d1
-    pmos_psd_in = max(psd_ext + sp, bar_in + bar_w + R.psd_sp_ntap)
-    p_act_in = max(bar_in + bar_w + R.act_sp, pmos_psd_in + R.psd_enc_p)
+    # device Activ and PMOS pSD: the edge column's keep-outs (keddun.layout.Rules.side_*)
+    n_act_in = max(bar_half + R.act_sp, band_half + up(R.raw["pSD_d"] * 1000))
+    pmos_psd_in = R.side_psd
+    p_act_in = max(bar_half + R.act_sp, pmos_psd_in + R.psd_enc_p)
     pmos_psd = (n_mid_bar[1] + R.psd_sp_ntap, H - tap_half - R.psd_sp_ntap)
     n_y0 = R.psd_bot_top + R.psd_sp_ngate                   # pSD.j from the rail band
     n_ymax = p_mid_band[0] - R.psd_sp_ngate                  # pSD.j from the mid band
     p_y1 = pmos_psd[1] - R.psd_enc_pgate                     # pSD.i
     p_ymin = pmos_psd[0] + R.psd_enc_pgate
     nwell = (mid, H + tap_half + R.nw_enc_tap)
-    return Template(R, H, rail_half, tap_half, psd_ext, band_in, band_w, bar_in, bar_w, p_mid_bar,
-                    p_mid_band, n_mid_bar, n_act_in, p_act_in, pmos_psd_in, pmos_psd, n_y0, n_ymax,
-                    p_y1, p_ymin, nwell)
+    return Template(R, H, rail_half, tap_half, psd_ext, bar_half, band_half, nw_side, band_w,
+                    bar_w, p_mid_bar, p_mid_band, n_mid_bar, n_act_in, p_act_in, pmos_psd_in,
+                    pmos_psd, n_y0, n_ymax, p_y1, p_ymin, nwell)
 
 
 def sites_for(width: int) -> int:
