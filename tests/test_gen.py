@@ -148,6 +148,52 @@ def test_rings_closed_and_one_bar_cut(cells, R, bar):
     assert got and got[0].startswith(bar[:4]), got
 
 
+def test_rings_merge_abutted(cells, old):
+    """Abutted, two gen cells (or a gen cell and a filler / tap, either side) share one side bar:
+    each of the pair's rings is one polygon with one hole per cell. A keddun/layout.py cell draws
+    no side bars, so a pair with one has no closed ring to merge."""
+    b, fill, tap = cells["inv_1"][0], cells["FILL2"][0], cells["TAP"][0]
+    nand = cells["gen_nand2"][0]
+    for x, y in ((b, b), (b, nand), (nand, b), (b, fill), (fill, b), (b, tap), (tap, b), (tap, tap)):
+        assert check.rings_merge(x, y) == [], (x.cell.top.name, y.cell.top.name)
+    assert check.rings_merge(b, old[0])
+
+
+def _bar_moved_in(b, T, by=100):
+    """A copy of b whose left ntap side bar (between the mid bar and the rail bar) is drawn from
+    `by` inside the cell edge, Act.a wide, instead of centred on the edge."""
+    bad = _copy(b)
+    y0, y1 = T.n_mid_bar[1], T.H - T.tap_half
+    li = bad.cell.li["Activ"]
+    reg = db.Region(bad.cell.top.shapes(li)) - db.Region(db.Box(-T.bar_half, y0, T.bar_half, y1))
+    reg += db.Region(db.Box(by, y0, by + T.bar_w, y1))
+    bad.cell.top.shapes(li).clear()
+    bad.cell.top.shapes(li).insert(reg.merged())
+    bad.cell.top.name = "inv_bad"
+    return bad
+
+
+def test_bar_moved_in_does_not_merge_and_fails_drc(cells, R, tmp_path):
+    """Damaged copy: inv_1 with its left ntap side bar 0.1 um inside the edge. Abutted right of
+    an undamaged inv_1, the two bars stand 0.025 um apart: the pair's ntap ring gains a slot (not
+    one bar; rings_merge says so, the ptap ring still merges) and the kit DRC of the pair fails
+    Act.b."""
+    from keddun.gen.rules import template
+    T = template(R)
+    b = cells["inv_1"][0]
+    bad = _bar_moved_in(b, T)
+    got = check.rings_merge(b, bad)
+    assert got and all(g.startswith("ntap") for g in got), got
+    assert check.rings_merge(b, b) == []
+    gds = {}
+    for n, x in (("inv_1", b), ("inv_bad", bad)):
+        gds[n] = tmp_path / f"{n}.gds"
+        x.cell.write(gds[n])
+    res = drc.run_library(gds, tmp_path / "drc")       # alone, then inv_1 | inv_bad abutted
+    assert res["inv_1"].count == 0, res["inv_1"].report()
+    assert "Act.b" in res[drc.ABUT].by_rule, res[drc.ABUT].report()
+
+
 def test_power_strip_trim():
     # VSS strips lose their top contacts, VDD strips their bottom ones, one is always kept;
     # signal strips keep every contact (they are a net's terminal, not a wall to open)

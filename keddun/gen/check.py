@@ -5,6 +5,7 @@
   strap's via stack can land anywhere on a rail) -- this one applies to every cell;
 - access: signal pins with fewer than two on-grid Via1 access points inside their Metal1;
 - rings: the ntap ring around the PMOS and the ptap ring around the NMOS are closed;
+- rings_merge: two cells abutted share one side bar: each of the pair's rings is one polygon;
 - antenna: every signal pin of a LEF macro carries its antenna entry.
 """
 from __future__ import annotations
@@ -32,18 +33,20 @@ def _layer(top, name):
 
 
 def top_of(x):
-    """A layout.Built, a layout.Cell or a GDS path -> its top cell."""
+    """A layout.Built, a layout.Cell, a klayout Cell or a GDS path -> its top cell."""
+    if isinstance(x, db.Cell):
+        return x
     if hasattr(x, "cell"):
         return x.cell.top
     if hasattr(x, "top"):
         return x.top
     ly = db.Layout()
     ly.read(str(x))
-    _READ[str(x)] = ly          # the Layout must outlive its top cell
+    _READ.append(ly)            # the Layout must outlive its top cell
     return ly.top_cell()
 
 
-_READ: dict = {}
+_READ: list = []
 
 
 def metal_above(x, highest: str = "Metal1") -> list[str]:
@@ -102,30 +105,96 @@ def short_access(built, R) -> list[str]:
     return sorted(p for p, n in access(built, R).items() if n < 2)
 
 
-def rings(x) -> list[str]:
-    """Problems with the tap rings: a device Activ not inside a hole of its well's tap ring, or
-    (a cell of two sites or more) a ring without a hole."""
-    top = top_of(x)
+def _ring_parts(top) -> dict:
+    """kind -> (its tap ring Activ, merged; the device Activ it must enclose)."""
     act, poly, psd, nw = (_layer(top, n) or db.Region() for n in ("Activ", "GatPoly", "pSD", "NWell"))
     gate = poly & act
     dev = act.interacting(gate)
     taps = act - dev
+    return {"ntap": (((taps & nw) - psd).merged(), dev & nw),
+            "ptap": (((taps & psd) - nw).merged(), dev - nw)}
+
+
+def _holes(ring) -> list:
+    """The holes of a ring region, as polygons."""
     out = []
-    for kind, ring, devs in (("ntap", (taps & nw) - psd, dev & nw),
-                             ("ptap", (taps & psd) - nw, dev - nw)):
-        holes = db.Region()
-        for p in ring.each():
-            for h in range(p.holes()):
-                holes.insert(db.Polygon(list(p.each_point_hole(h))))
+    for p in ring.each():
+        for h in range(p.holes()):
+            out.append(db.Polygon(list(p.each_point_hole(h))))
+    return out
+
+
+def rings(x) -> list[str]:
+    """Problems with the tap rings: a device Activ not inside a hole of its well's tap ring, or
+    a ring without a hole (TAP and FILL1 included: their rings close too)."""
+    top = top_of(x)
+    out = []
+    for kind, (ring, devs) in _ring_parts(top).items():
+        holes = db.Region(_holes(ring))
         loose = devs - holes
         if not loose.is_empty():
             b = loose.bbox()
             out.append(f"{kind} ring open: device Activ at x {b.left / 1000:.2f}..{b.right / 1000:.2f}"
                        f" y {b.bottom / 1000:.2f}..{b.top / 1000:.2f} um is not enclosed")
-        bnd = _layer(top, "prBoundary")
-        width = (bnd.bbox() if bnd is not None and not bnd.is_empty() else top.bbox()).width()
-        if devs.is_empty() and width >= 2 * PITCH_X and holes.is_empty():
+        if devs.is_empty() and holes.is_empty():
             out.append(f"{kind} ring open: no closed ring")
+    return out
+
+
+def width(x) -> int:
+    """A cell's width (nm): its prBoundary, else its bounding box."""
+    top = top_of(x)
+    bnd = _layer(top, "prBoundary")
+    return (bnd.bbox() if bnd is not None and not bnd.is_empty() else top.bbox()).width()
+
+
+def pair(a, b):
+    """The top cell of a new layout holding a at x=0 and b abutted on its right (x = width(a))."""
+    ta, tb = top_of(a), top_of(b)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("PAIR")
+    wa = width(ta)
+    for k, (t, x) in enumerate(((ta, 0), (tb, wa))):
+        c = ly.create_cell(f"{t.name}_{k}")
+        c.copy_tree(t)
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
+    _READ.append(ly)            # the Layout must outlive its top cell
+    return top
+
+
+def rings_merge(a, b) -> list[str]:
+    """Problems with the tap rings of a and b abutted (a at x=0, b at x=width(a)); none when each
+    of the pair's two rings (ntap, ptap) is ONE polygon, closed around both cells' devices, whose
+    shared side bar is one bar: the pair's ring has exactly the holes of a's and b's rings alone
+    (a bar of each cell side by side adds a hole, or a notch, between them), and the ring covers
+    everything between a's last hole and b's first one."""
+    top = pair(a, b)
+    wa = width(a)
+    out = [f"pair: {p}" for p in rings(top)]
+    alone = [_ring_parts(top_of(x)) for x in (a, b)]
+    for kind, (ring, _) in _ring_parts(top).items():
+        n = ring.count()
+        if n != 1:
+            out.append(f"{kind} ring: {n} polygons, not one")
+            continue
+        holes = [h.bbox() for h in _holes(ring)]
+        want = sum(len(_holes(parts[kind][0])) for parts in alone)
+        if len(holes) != want:
+            out.append(f"{kind} ring: {len(holes)} holes where the two cells have {want}: the "
+                       f"side bars at x={wa / 1000:.3f} um are not one")
+            continue
+        ha = [h for h in holes if h.center().x < wa]
+        hb = [h for h in holes if h.center().x > wa]
+        if not ha or not hb:
+            out.append(f"{kind} ring: no hole on the {'left' if not ha else 'right'} of x={wa / 1000:.3f}")
+            continue
+        l, r = max(ha, key=lambda h: h.right), min(hb, key=lambda h: h.left)
+        y0, y1 = max(l.bottom, r.bottom), min(l.top, r.top)
+        gap = db.Region(db.Box(l.right, y0, r.left, y1)) - ring if y1 > y0 else None
+        if gap is None or not gap.is_empty():
+            out.append(f"{kind} ring: not one bar between x={l.right / 1000:.3f} and "
+                       f"{r.left / 1000:.3f} um (the shared edge x={wa / 1000:.3f})")
     return out
 
 
@@ -147,19 +216,23 @@ def antenna_missing(lef_text: str, name: str, inputs, outputs) -> list[str]:
 def main(argv=None) -> int:
     """`python -m keddun.gen.check`: every built cell's checks in one table. Exit 1 when a cell of
     the small-cell generator fails one (Metal1 only, rings, two access points, antenna entries)
-    or any cell has metal inside the rail keep-out and --strict is given."""
+    or any cell has metal inside the rail keep-out and --strict is given. "rings merge": for a
+    cell this generator draws, its rings merge abutted with itself and with FILL1 and TAP on
+    either side (rings_merge); "-" for the cells of keddun/layout.py, which draw no side bars."""
     import argparse
     import sys
     from pathlib import Path
 
     from .. import catalog, layout
     from .dispatch import small as small_cell
+    from .dispatch import uses_gen
     ap = argparse.ArgumentParser(prog="python -m keddun.gen.check", description=main.__doc__)
     ap.add_argument("--cells-dir", default="build/cells")
     ap.add_argument("--strict", action="store_true", help="a rail keep-out hit fails too")
     a = ap.parse_args(argv)
     R = layout.Rules(layout.load_rules())
     bad = 0
+    phys = {n: Path(a.cells_dir) / n / f"{n}.gds" for n in ("FILL1", "TAP")}
     for name in catalog.all_cells("cells"):
         gds = Path(a.cells_dir) / name / f"{name}.gds"
         lefp = gds.with_suffix(".lef")
@@ -172,6 +245,14 @@ def main(argv=None) -> int:
         above = metal_above(gds)
         keep = rail_keepout(gds)
         rng = rings(gds)
+        merge = "-"
+        if uses_gen(name):
+            pairs = [(gds, gds)] + [p for f in phys.values() for p in ((gds, f), (f, gds))]
+            mp = [f"{Path(x).stem}|{Path(y).stem}: {m}" for x, y in pairs
+                  for m in (rings_merge(x, y) if Path(y).exists() and Path(x).exists()
+                            else ["not built"])]
+            merge = "no" if mp else "yes"
+            probs += mp
         if small:
             probs += [f"metal above Metal1: {','.join(above)}"] if above else []
             probs += rng
@@ -183,7 +264,8 @@ def main(argv=None) -> int:
         if a.strict:
             probs += keep
         print(f"{name:10s} {'<=12T' if small else '>12T '}  above M1: {','.join(above) or '-':38s} "
-              f"rail keep-out: {len(keep)}  rings: {'closed' if not rng else 'open'}"
+              f"rail keep-out: {len(keep)}  rings: {'closed' if not rng else 'open':6s}  "
+              f"rings merge: {merge:3s}"
               + (f"  FAIL: {'; '.join(probs)}" if probs else ""))
         bad += bool(probs)
     return 1 if bad else 0
