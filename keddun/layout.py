@@ -528,8 +528,10 @@ def template(c: Cell, R: Rules, width: int, contacts: bool = True):
     ext_b = max(ext, _grid_up((R.psd_area * 1e6 / (2 * bot) - W) / 2))
     c.box("pSD", -ext_b, -bot, W + ext_b, R.psd_bot_top)
     # the PMOS pSD stops R.side_psd inside each edge (it no longer merges with the
-    # neighbour's: a gen neighbour's ntap side bar sits on the edge between them)
-    c.box("pSD", R.side_psd, R.mid, W - R.side_psd, R.psd_top)
+    # neighbour's: a gen neighbour's ntap side bar sits on the edge between them). A one-site
+    # filler has no room for pSD.a between the two keep-outs, and no PMOS: it draws none.
+    if W - 2 * R.side_psd >= _up(R.raw["pSD_a"]):
+        c.box("pSD", R.side_psd, R.mid, W - R.side_psd, R.psd_top)
     c.box("NWell", -R.nw_enc_tap, R.mid, W + R.nw_enc_tap, H + R.tap_half + R.nw_enc_tap)
 
 
