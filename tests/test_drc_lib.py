@@ -36,7 +36,8 @@ def test_a_fault_between_abutted_cells_lands_on_the_abutment(tmp_path):
     ly = kdb.Layout()
     ly.read(str(tmp_path / "l.gds"))
     y = box.bottom + drc.GAP // 2 + 2400
-    ly.top_cell().shapes(ly.layer(8, 0)).insert(kdb.Box(1440 - 25, y, 1440 + 25, y + 500))
+    x = drc._width(ly, ly.cell("a"))        # the boundary between the two abutted copies
+    ly.top_cell().shapes(ly.layer(8, 0)).insert(kdb.Box(x - 25, y, x + 25, y + 500))
     ly.write(str(tmp_path / "l.gds"))
     res = drc.attribute(drc.run_drc(tmp_path / "l.gds", "KEDDUN_LIB", tmp_path / "run"), regions)
     assert res[drc.ABUT].count >= 1 and res["a"].count == res["b"].count == 0
