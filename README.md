@@ -71,6 +71,13 @@ files; the `Makefile` chains them (`make tech`, `make logic`, ...), so any stage
 - Vertical tracks (gate columns, Metal2) at x = k x 0.48 um; cell widths are multiples of 0.48 um.
 - NWell and pSD edges at mid-height (2.52 um); the ntap ring under VDD and ptap ring under VSS
   of neighbouring cells merge on abutment.
+- Tap-ring side bars sit on the cell edge (`keddun/gen/rules.py`): Activ Act.a = 0.15 um wide
+  centred on the edge, its pSD band (ptap) pSD.a = 0.31 um wide centred too, so two abutted cells
+  share one bar. Ring cost per cell edge: devices keep 0.335 um from the edge (pSD.d from the
+  band, pSD.c inside a PMOS pSD kept pSD.b / 2 = 0.155 um in) instead of Act.b / 2 = 0.105 um
+  without a bar, i.e. 0.23 um per edge, 0.46 um per cell: at most 1 site (0.48 um), the same for
+  `keddun/gen` cells (which draw the bars) and `keddun/layout.py` cells (which keep clear of a
+  neighbour's and draw none). The bars 0.185 um inside each edge before cost 1.08 um (2-3 sites).
 - The kit's tech LEF pitches (Metal1/3/5 0.42 um horizontal, Metal2/4 0.48 um vertical) agree
   with the template; `keddun tech` stops if they ever do not.
 - A height that cannot hold a tap and one contacted device per half (below 1.94 um with the
@@ -88,13 +95,16 @@ schematic for LVS is `cells/*.sp`, never derived from the layout.
   transistors the way the kit's cells are drawn: P and N rows with diffusion sharing (every
   column order tried), shared gate columns crossing between the halves on Metal1, Metal1 only,
   a closed ntap1 ring around the PMOS and a closed ptap1 ring around the NMOS (rail bar,
-  mid-height bar, side bars 0.185 um inside each edge), a Metal1 pin bar per signal pin holding
+  mid-height bar, side bars on the cell edges, shared with an abutted neighbour's; TAP and FILL
+  closed the same way), a Metal1 pin bar per signal pin holding
   two Via1 access points on the routing grid, and ANTENNAGATEAREA/ANTENNADIFFAREA in the LEF
   measured from the layout. It draws 14 of the 27 small cells (inv_1/2/4, buf_2/4, clkbuf_4,
-  and2_1/2, nand2_1, tiehi, tielo, ce2_x1, setf_x1/x2) and TAP/FILL; the ring side bars cost 1.08 um (2-3 sites) per cell. `python -m keddun.gen.check`
-  prints each cell's Metal1-only, ring, antenna and rail keep-out status.
+  and2_1/2, nand2_1, tiehi, tielo, ce2_x1, setf_x1/x2) and TAP/FILL; the ring side bars cost
+  0.46 um (at most 1 site) per cell (Template, above). `python -m keddun.gen.check` prints each
+  cell's Metal1-only, ring, ring-merge (abutted with itself, FILL1 and TAP), antenna and rail
+  keep-out status.
 - `keddun/layout.py` draws the rest: one routing channel for cells up to 22 signal nets (rfc and
-  tmr with their stages route flat: 23.04 / 17.76 um instead of 35.52 / 47.52 um in pieces),
+  tmr with their stages route flat: 23.52 / 18.24 um instead of 35.52 / 47.52 um in pieces),
   partitioned pieces joined over the cell on Metal3/Metal4 above that or when more than one net
   needs a Metal3 dogleg to break the channel's vertical-constraint cycles (hrld, hrldf, dffr,
   dice). Which generator and which path is a rule on the netlist, decided before anything is
@@ -267,9 +277,9 @@ eight cells concerned took 49.6 -> 99.7 CPU-s at typ on their schematic netlists
 
 - Layout: all 48 cells clean in the kit's DRC (`--no_density`, extra rules on) and LVS, and an
   array of all of them placed apart and abutted in a normal and a mirrored row is DRC clean
-  (one kit run, 51 s). Widths: hrld_x1 43.68, hrld_x2 44.16, hrldf_x1 45.60, hrldf_x2 46.08,
-  rfc_x1 23.04, rfc_x2 24.48, tmr_x1 17.76, tmr_x2 18.24, dice_x1 27.36, dice_x2 27.84,
-  dffr_x1 95.52, dffr_x2 96.00 um (the goals of issue 16 are rows of `UNMET.md`).
+  (one kit run, 51 s). Widths: hrld_x1 43.20, hrld_x2 43.68, hrldf_x1 45.60, hrldf_x2 46.08,
+  rfc_x1 23.52, rfc_x2 24.96, tmr_x1 18.24, tmr_x2 18.72, dice_x1 27.36, dice_x2 27.84,
+  dffr_x1 95.04, dffr_x2 95.52 um (the goals of issue 16 are rows of `UNMET.md`).
 - DNU ceiling (`data/dnu_ceiling.json`, `report/inject.md`, hrld_x1 extracted, 10 ns window):
   24.21 fC typ / 18.95 fC slow / >= 50 fC fast, weakest pair I2+I6 5.78 um apart (only I2+I6
   and I4+QI fail below 50 fC); Q-only 29.43 / 24.03 / >= 50 fC; LET at a 1 um collection depth

@@ -14,7 +14,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 6226 CPU-s = 103.8 CPU-min in the 2-core CI run of c533a2f (7021 CPU-s on 6 workers of a shared machine, `--seed lib`: setup/hold 1131, mpw 2077, arcs 3363, leakage/caps 435); was about 9000 CPU-s after issue 21's benches (7524 + about 1500 for the single-write mpw), 4366 before them. The 7x7 arcs alone (56 CPU-min) exceed the goal: 75 % of an arc run is PSP103 evaluation on the measured edges, and every cheaper arc bench tried moved values 1-2 % (report/char_cpu.md) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --seed lib --compare lib` |
 | gen-router | #22 | keddun/gen routes with negotiated congestion (PathFinder rip-up and reroute with history costs, bounded by count, deterministic) on GatPoly and Metal1, Metal2 at a high cost | built | gen's router routes nets in order and, when one fails, starts again with that net first (no history costs, no Metal2) | `python -m keddun.gen.check` |
 | gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna), the fall-back path removed | every such cell | 14 of 27 (and TAP/FILL); aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 (a crossing node: keddun.gen.dispatch.crossing_nodes) sent to keddun/layout.py by the netlist rule; no fall-back path | `make cells && python -m keddun.gen.check` |
-| ring | #22 | closed ntap1/ptap1 rings whose side bars sit flush with the cell edge and merge with the neighbour's; TAP/FILL closed the same way; ring cost per cell in sites in the README | every cell | keddun/gen cells closed (side bars 0.185 um inside the edge, not merged); TAP/FILL1 ptap rail bar only; keddun/layout.py cells: tap strips under the rails | `python -m keddun.gen.check` |
+| ring | #22 | closed ntap1/ptap1 rings whose side bars sit flush with the cell edge and merge with the neighbour's; TAP/FILL closed the same way; ring cost per cell in sites in the README | every cell | the 14 keddun/gen cells and TAP/FILL1/2/4 closed, side bars centred on the edge, merging abutted with themselves, FILL1 and TAP (rings merge: yes, 18/18); the 30 keddun/layout.py cells keep clear of a neighbour's bars (devices 0.335 um from the edge) but draw none, only the tap strips under the rails, so they have no closed ring: aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 (gen-fallback), mux2_1 xor2_1 cgce2_x1 cgce2_x2 maj3_x2 dice_x1 dice_x2 (#23), rfc_x1 rfc_x2 tmr_x1 tmr_x2 (#26), hrld_x1 hrld_x2 hrldf_x1 hrldf_x2 (#27), dffr_x1 dffr_x2 (#29) | `python -m keddun.gen.check` |
 | pin-access | #22 | each signal pin >= 2 access points on the routing grid inside the pin | every cell | keddun/gen cells only (the 13 fall-back cells and every cell of keddun/layout.py: 0 on-grid points on most pins) | `python -m keddun.gen.check` |
 | antenna | #22 | ANTENNAGATEAREA / ANTENNADIFFAREA on every signal pin | every cell | keddun/gen cells only | `make cells` |
 | um-per-t | #22 | um per transistor of every cell in the README beside the kit cell of the same function | a table | not written | `python -m keddun.gen.check` |
