@@ -194,13 +194,16 @@ def test_bar_moved_in_does_not_merge_and_fails_drc(cells, R, tmp_path):
     assert "Act.b" in res[drc.ABUT].by_rule, res[drc.ABUT].report()
 
 
-def test_power_strip_trim():
-    # VSS strips lose their top contacts, VDD strips their bottom ones, one is always kept;
-    # signal strips keep every contact (they are a net's terminal, not a wall to open)
-    assert gen_cell._trim([3, 5, 7, 9], "VSS", 2) == [3, 5]
-    assert gen_cell._trim([20, 22, 24], "VDD", 2) == [24]
-    assert gen_cell._trim([4], "VSS", 2) == [4]
-    assert gen_cell._trim([3, 5, 7], "Y", 2) == [3, 5, 7]
+def test_strip_trim():
+    # (power, signal): VSS strips lose their top contacts, VDD strips their bottom ones; signal
+    # strips lose those nearest their rail (NMOS: the lowest, PMOS: the highest); one is always kept
+    assert gen_cell._trim([3, 5, 7, 9], "VSS", (2, 0)) == [3, 5]
+    assert gen_cell._trim([20, 22, 24], "VDD", (2, 0)) == [24]
+    assert gen_cell._trim([4], "VSS", (2, 1)) == [4]
+    assert gen_cell._trim([3, 5, 7], "Y", (2, 0)) == [3, 5, 7]
+    assert gen_cell._trim([3, 5, 7], "Y", (0, 1), "n") == [5, 7]
+    assert gen_cell._trim([20, 22, 24], "Y", (0, 1), "p") == [20, 22]
+    assert gen_cell._trim([20], "Y", (0, 1), "p") == [20]
 
 
 def test_wide_nand2_needs_the_trimmed_strips(cells, R, monkeypatch):
@@ -209,7 +212,7 @@ def test_wide_nand2_needs_the_trimmed_strips(cells, R, monkeypatch):
     # the channel is what the trim adds
     b, _ = cells["gen_nand2_wide"]
     assert b.width == 5 * layout.SITE
-    monkeypatch.setattr(gen_cell, "TRIMS", (0,))
+    monkeypatch.setattr(gen_cell, "TRIMS", ((0, 0),))
     with pytest.raises(layout.RoutingError):
         _gen("gen_nand2_wide", R)
 
@@ -217,7 +220,8 @@ def test_wide_nand2_needs_the_trimmed_strips(cells, R, monkeypatch):
 def test_dispatch_small_to_gen_big_to_layout():
     assert dispatch.uses_gen("inv_1") and dispatch.uses_gen("TAP")
     assert dispatch.uses_gen("setf_x2")                 # 12 devices
-    assert not dispatch.uses_gen("maj3_x1")             # 12 devices, a crossing node (M_n2)
+    assert dispatch.uses_gen("maj3_x1")                 # 12 devices, M_n2 split in its row
+    assert dispatch.uses_gen("nor2_1")                  # p0_1 split beside Y
     assert not dispatch.uses_gen("maj3_x2")             # 14 devices
     assert not dispatch.uses_gen("hrld_x1")
 

@@ -18,8 +18,11 @@ BUILT = ROOT / "build" / "cells"            # built by make (make test runs make
 # what the rules say for the library today (any change to a cell or a rule shows up here)
 PARTITIONED = {"dice_x1", "dice_x2", "hrld_x1", "hrld_x2", "hrldf_x1", "hrldf_x2",
                "dffr_x1", "dffr_x2"}
-GEN = {"and2_1", "and2_2", "buf_2", "buf_4", "ce2_x1", "clkbuf_4", "inv_1", "inv_2", "inv_4",
-       "nand2_1", "setf_x1", "setf_x2", "tiehi", "tielo"}
+# every cell of up to 12 transistors (issue 22: none falls back to keddun.layout)
+GEN = {"and2_1", "and2_2", "aoi21_1", "aoi22_1", "buf_2", "buf_4", "ce2_x1", "ce2_x2",
+       "clkbuf_4", "inv_1", "inv_2", "inv_4", "maj3_x1", "nand2_1", "nand2_2", "nand3_1",
+       "nor2_1", "nor2_2", "nor3_1", "oai21_1", "or2_1", "or2_2", "setf_x1", "setf_x2", "tiehi",
+       "tielo", "xnor2_1"}
 
 
 def _sub(name, path=None):
@@ -62,17 +65,17 @@ def test_rfc_is_folded_first(R):
     assert not layout.fold_first(narrow, sub.ports, R)
 
 
-def test_crossing_node_rule_reads_the_rows():
-    """nor2_1: node p0_1 has four terminals in the P row beside Y with two; damaged: with one
-    finger per device p0_1 is a plain series node and the cell goes to the small-cell generator.
-    A split node with no such neighbour (gen_split_a/b) goes there too, one beside Y (gen_split_c)
-    does not."""
-    sub = _sub("nor2_1")
-    assert dispatch.crossing_nodes(sub) == ["p0_1 (P row, beside Y)"]
-    thin = dataclasses.replace(sub, mos=[t for t in sub.mos if not t.name.endswith("_b")])
-    assert dispatch.crossing_nodes(thin) == [] and dispatch.path(thin) == "gen"
-    for case, want in (("gen_split_a", "gen"), ("gen_split_b", "gen"), ("gen_split_c", "flat")):
-        assert dispatch.path(_sub(case, CASES / f"{case}.sp")) == want, case
+def test_small_is_a_device_count_and_nothing_else():
+    """The rule reads the device count only: nor2_1 (p0_1 with four terminals in the P row, once
+    sent to keddun.layout) and gen_split_c (a node split beside Y) go to gen; damaged: a 13th
+    device sends a small cell to keddun.layout."""
+    assert dispatch.path(_sub("nor2_1")) == "gen"
+    for case in ("gen_split_a", "gen_split_b", "gen_split_c"):
+        assert dispatch.path(_sub(case, CASES / f"{case}.sp")) == "gen", case
+    sub = _sub("setf_x2")
+    assert dispatch.device_count(sub) == dispatch.SMALL and dispatch.path(sub) == "gen"
+    more = dataclasses.replace(sub, mos=sub.mos + [dataclasses.replace(sub.mos[0], name="MX")])
+    assert dispatch.path(more) != "gen"
 
 
 @pytest.mark.parametrize("name", sorted(catalog.all_cells(ROOT / "cells")))
@@ -90,15 +93,17 @@ def test_rule_and_build_agree(name):
     assert float((d / "layout.cpu").read_text()) >= 0
 
 
-def test_gen_refuses_a_cell_the_rule_keeps_from_it(R, monkeypatch):
-    """The other side of the rule: gen_split_c (a crossing node, 5 devices) does not route in
-    the small-cell generator; dispatch, told by a damaged rule that it does, raises naming the
-    rule instead of falling back to a second generator. As the rule says, keddun.layout draws it."""
+def test_gen_routes_a_split_node_and_never_falls_back(R, monkeypatch):
+    """gen_split_c (a node split beside Y, which the old rule sent to keddun.layout) routes on
+    gen, Metal1 only; damaged: with no negotiation round left gen cannot route it, and dispatch
+    raises instead of handing the cell to a second generator."""
+    from keddun.gen import route
     sp = CASES / "gen_split_c.sp"
     b, _ = dispatch.make("gen_split_c", sp, R)
-    assert b.path == "flat"
-    monkeypatch.setattr(dispatch, "crossing_nodes", lambda sub: [])
-    with pytest.raises(layout.RoutingError, match="netlist rule"):
+    assert b.path == "gen" and check.metal_above(b) == []
+    monkeypatch.setattr(route, "ROUNDS", 0)
+    monkeypatch.setattr(route.negotiate, "__defaults__", (0,))
+    with pytest.raises(layout.RoutingError, match="no other generator"):
         dispatch.make("gen_split_c", sp, R)
 
 

@@ -22,6 +22,19 @@ def _overlap(a, b) -> bool:
     return min(a[2], b[2]) - max(a[0], b[0]) > 0 and min(a[3], b[3]) - max(a[1], b[1]) > 0
 
 
+def _beside(box, node, own: bool, R) -> bool:
+    """May a bar and this Metal1 node coexist: another net's node keeps M1.b; an own node
+    either keeps M1.b too or overlaps the bar by at least half a wire both ways (a node that
+    only grazes the bar, or sits closer than M1.b, leaves a neck or a notch)."""
+    nb = node_box(node, R.m1_w // 2)
+    d = rect_dist(box, nb)
+    if not own or d > 0:
+        return d >= R.m1_sp
+    ox = min(nb[2], box[2]) - max(nb[0], box[0])
+    oy = min(nb[3], box[3]) - max(nb[1], box[1])
+    return min(ox, oy) >= R.m1_w // 2
+
+
 def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12, gates=()):
     """Pin bars chosen before routing: for every signal port one Metal1 bar on a Metal2 track
     (x = k * 0.48 um), 0.21 um wide (Via1 + V1.c), spanning two Metal1 tracks with the V1.c1 end
@@ -49,8 +62,7 @@ def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12, gates=(
                 continue
             for m in (5, 4, 6, 3, 7):
                 box = (px - a, m * PITCH_Y - b, px + a, (m + 1) * PITCH_Y + b)
-                if any(rect_dist(box, node_box(nd, half)) < R.m1_sp
-                       for n, nd in fixed if n != net):
+                if any(not _beside(box, nd, n == net, R) for n, nd in fixed):
                     continue
                 cand.append((min(abs(px - x) for x in xs) + 60 * abs(m - 5), box))
         opts[net] = [bx for _, bx in sorted(cand)][:6]

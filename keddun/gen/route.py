@@ -17,13 +17,15 @@ from dataclasses import dataclass, field
 from .rules import G, HG
 
 M1, PO = "Metal1", "GatPoly"
-COST = {M1: 1, PO: 3}
+COST = {M1: 1, PO: 1.5}
 VIA_COST = 6
 POWER_NETS = ("VDD", "VSS")
+DEBUG_ROUTES: dict = {}
 LAST_FAIL = [""]         # the net the last routing attempt could not connect (for messages)
 ESCAPE_BUDGET = 3000    # via placements tried by escapes() before it gives up
 ROUNDS = 16             # PathFinder rounds of rip-up and reroute (a count, never a clock)
 PRES_START, PRES_GROW = 0.5, 1.8   # price of one too-close state, and its growth per round
+STALL = 4               # rounds without fewer conflicts after which a negotiation gives up
 HIST_STEP = 1.0         # history cost a state gains in each round that ends with it too close
 
 
@@ -250,15 +252,24 @@ def _route_one(g: Grid, net: str, terms: list[set], cost=None) -> bool:
             k = next(targets[s] for s in targets if s in tree)
             tree |= _owned(g, todo.pop(k), net)
             continue
-        # the grid does not change while one connection is searched
+        # the grid does not change while one connection is searched: the halos and the
+        # poly-contact verdicts hold for the whole search; A* towards the targets' bounding
+        # box (every step costs at least 1, so the distance to it is a lower bound)
         halos = {M1: g.others(M1, net), PO: g.others(PO, net)}
+        vfree: dict = {}
+        tx = [s[1][0] for s in targets]
+        ty = [s[1][1] for s in targets]
+        x0, x1, y0, y1 = min(tx), max(tx), min(ty), max(ty)
+
+        def h(n):
+            return max(x0 - n[0], 0, n[0] - x1) + max(y0 - n[1], 0, n[1] - y1)
         dist = {s: 0 for s in tree}
         prev = {}
-        heap = [(0, s) for s in sorted(tree)]
+        heap = [(h(s[1]), 0, s) for s in sorted(tree)]
         heapq.heapify(heap)
         hit = None
         while heap:
-            d, s = heapq.heappop(heap)
+            _, d, s = heapq.heappop(heap)
             if d > dist.get(s, 1e18):
                 continue
             if s in targets:
@@ -266,7 +277,7 @@ def _route_one(g: Grid, net: str, terms: list[set], cost=None) -> bool:
                 break
             layer, n = s
             steps = []
-            back = _recent(prev, s)
+            back = _recent(prev, s) if layer == PO or g.vias else _NO_BACK
             for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                 m = (n[0] + dx, n[1] + dy)
                 if layer == PO and any(_notch(v, m) for v in back["via"]):
@@ -275,20 +286,24 @@ def _route_one(g: Grid, net: str, terms: list[set], cost=None) -> bool:
                     steps.append(((layer, m), COST[layer] + extra((layer, m))))
             # a poly contact on GatPoly node v joins Metal1 nodes v and v + (1, 0)
             if layer == M1:
-                hops = [((n[0] - 1, n[1]), (PO, (n[0] - 1, n[1]))), (n, (PO, n))]
+                hops = (((n[0] - 1, n[1]), (PO, (n[0] - 1, n[1]))), (n, (PO, n)))
             else:
-                hops = [(n, (M1, n)), (n, (M1, (n[0] + 1, n[1])))]
+                hops = ((n, (M1, n)), (n, (M1, (n[0] + 1, n[1]))))
             for v, t in hops:
                 if g.vias.get(v) == net:
                     steps.append((t, VIA_COST))
-                elif g.via_free(v, net, halos) and not any(_notch(v, p) for p in back["poly"]):
+                    continue
+                ok = vfree.get(v)
+                if ok is None:
+                    ok = vfree[v] = g.via_free(v, net, halos)
+                if ok and not any(_notch(v, p) for p in back["poly"]):
                     steps.append((t, VIA_COST + extra(("via", v))))
             for t, c in steps:
                 nd = d + c
                 if nd < dist.get(t, 1e18):
                     dist[t] = nd
                     prev[t] = s
-                    heapq.heappush(heap, (nd, t))
+                    heapq.heappush(heap, (nd + h(t[1]), nd, t))
         if hit is None:
             return False
         k = targets[hit]
@@ -358,6 +373,7 @@ def negotiate(fresh, nets: dict[str, list[set]], ports: set, rounds: int = ROUND
             total[k] = total.get(k, 0) + sign * v
 
     bad: set = set()
+    best, since = None, 0
     for _ in range(rounds):
         for net in names:
             g = fresh()
@@ -390,9 +406,18 @@ def negotiate(fresh, nets: dict[str, list[set]], ports: set, rounds: int = ROUND
                     g.take(layer, n, net)
             LAST_FAIL[0] = ""
             return g
+        # a placement that cannot be routed shows as conflicts that stop shrinking
+        if best is None or len(bad) < best:
+            best, since = len(bad), 0
+        else:
+            since += 1
+            if since >= STALL:
+                break
         for s in bad:
             hist[s] = hist.get(s, 0) + HIST_STEP
         pres *= PRES_GROW
+    DEBUG_ROUTES.clear()
+    DEBUG_ROUTES.update(routes=routes, bad=bad)
     LAST_FAIL[0] = "congestion: " + ", ".join(
         sorted(n for n, (nodes, vias) in routes.items()
                if nodes & bad or {("via", v) for v in vias} & bad))
@@ -441,6 +466,9 @@ def _area(comp: set, R) -> float:
     a += sum(w * (G - w) for n in comp if (n[0] + 1, n[1]) in comp)
     a += sum(w * (G - w) for n in comp if (n[0], n[1] + 1) in comp)
     return a
+
+
+_NO_BACK = {"via": (), "poly": ()}
 
 
 def _recent(prev: dict, s, depth: int = 6) -> dict:
