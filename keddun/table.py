@@ -280,6 +280,31 @@ KIT_SAME = {
     "inv_4": "sg13g2_inv_4", "buf_2": "sg13g2_buf_2", "buf_4": "sg13g2_buf_4",
     "clkbuf_4": "sg13g2_buf_4",
 }
+KIT_FF = "sg13g2_dfrbp_1"     # every flip-flop stands beside it, as every latch beside REF
+
+
+def kit_same(cell: str) -> str | None:
+    """The kit cell of the same function as our `cell`, or None when the kit has none: a gate's
+    KIT_SAME entry, REF for every latch, KIT_FF for every flip-flop, the kit's own tie cells
+    (sg13g2_tiehi/tielo) and fillers (FILLn: sg13g2_fill_n). None for ce2, cgce2, setf, maj3
+    (the kit has no C-element, SET filter or majority gate) and TAP (every kit cell ties its own
+    wells)."""
+    if cell in KIT_SAME:
+        return KIT_SAME[cell]
+    try:
+        kind = family_of(cell).kind
+    except KeddunError:
+        return None
+    if kind == "latch":
+        return REF
+    if kind == "ff":
+        return KIT_FF
+    if kind == "tie":
+        return f"sg13g2_{cell}"
+    m = re.fullmatch(r"FILL(\d+)", cell)
+    return f"sg13g2_fill_{m.group(1)}" if m else None
+
+
 GATE_SLEW_NS = 0.0966     # the kit's second slew index (20-80 %): an edge from a loaded gate
 GATE_LOAD_FF = 10.0       # ~ three inv_1 inputs
 GATE_FREQ_MHZ = 100.0     # one output edge per 10 ns, rise and fall alternating
