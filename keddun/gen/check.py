@@ -6,7 +6,12 @@
 - access: signal pins with fewer than two on-grid Via1 access points inside their Metal1;
 - rings: the ntap ring around the PMOS and the ptap ring around the NMOS are closed;
 - rings_merge: two cells abutted share one side bar: each of the pair's rings is one polygon;
-- antenna: every signal pin of a LEF macro carries its antenna entry.
+- antenna: every signal pin of a LEF macro carries its antenna entry;
+- um per transistor (issue 22): every cell's width over its transistor count (sum of ng x m over
+  its flattened netlist) beside the kit cell of the same function (keddun.table.kit_same), whose
+  width comes from the kit's LEF and whose count from the kit's CDL; `--readme README.md` writes
+  the table between the README's UMT_BEGIN/UMT_END markers from lef/keddun_tall.lef, `--check`
+  reports every row that differs instead.
 """
 from __future__ import annotations
 
@@ -14,7 +19,7 @@ import re
 
 import klayout.db as db
 
-from ..layout import HEIGHT, L, POWER
+from ..layout import HEIGHT, L, POWER, SITE
 from .pins import PITCH_X, PITCH_Y
 
 ABOVE_M1 = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
@@ -213,12 +218,149 @@ def antenna_missing(lef_text: str, name: str, inputs, outputs) -> list[str]:
     return out
 
 
+# ---------------------------------------------------------------- um per transistor (issue 22)
+LIB_LEF = "lef/keddun_tall.lef"
+UMT_BEGIN = "<!-- um-per-t begin -->"
+UMT_END = "<!-- um-per-t end -->"
+UMT_COLS = ("cell", "generator", "sites", "width um", "transistors", "um per T", "kit cell",
+            "kit width", "kit T", "kit um per T")
+
+
+def lef_widths(lef_text: str) -> dict[str, float]:
+    """MACRO name -> its SIZE width (um), for a LEF file (ours or the kit's)."""
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)\s*\n(.*?)^END \1\b", lef_text, re.S | re.M):
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(2), re.M)
+        if size:
+            out[m.group(1)] = float(size.group(1))
+    return out
+
+
+def transistors(name: str, cells_dir="cells") -> int:
+    """Sum of ng x m over the MOS of our cell's flattened netlist (0 for TAP and FILLn)."""
+    from ..catalog import PHYSICAL, netlist_cells
+    from ..netlist import parse_file
+    from .dispatch import device_count
+    if name in PHYSICAL:
+        return 0
+    return device_count(parse_file(netlist_cells(cells_dir)[name]).flatten(name))
+
+
+def generator(name: str, cells_dir="cells") -> str:
+    """Which generator keddun.gen.dispatch sends the cell to: 'gen' (keddun/gen), else
+    keddun/layout.py's 'flat' or 'partitioned'."""
+    from ..catalog import PHYSICAL, netlist_cells
+    from ..netlist import parse_file
+    from .dispatch import path
+    if name in PHYSICAL:
+        return "gen"
+    return path(parse_file(netlist_cells(cells_dir)[name]).flatten(name))
+
+
+_KIT: dict = {}
+
+
+def kit_figures(kit: str) -> tuple[float | None, int]:
+    """The kit cell's LEF width (um) and its transistor count (sum of ng x m in the kit's CDL,
+    read at run time, never copied)."""
+    from ..kit import kit_path
+    from ..table import KIT_CDL, KIT_LEF, kit_cell
+    from .dispatch import device_count
+    if "lef" not in _KIT:
+        _KIT["lef"] = lef_widths(kit_path(KIT_LEF).read_text())
+    if kit not in _KIT:
+        _KIT[kit] = device_count(kit_cell(kit_path(KIT_CDL), kit).flatten(kit))
+    return _KIT["lef"].get(kit), _KIT[kit]
+
+
+def _per(w, t) -> str:
+    return "-" if w is None or not t else f"{w / t:.2f}"
+
+
+def um_row(name: str, width_um: float | None, cells_dir="cells") -> dict:
+    """One cell's row: ours (width, sites, transistors, um per T) beside the kit cell of the
+    same function ('-' in every kit column when the kit has none), each value a string."""
+    from ..table import kit_same
+    t = transistors(name, cells_dir)
+    kit = kit_same(name)
+    kw, kt = kit_figures(kit) if kit else (None, 0)
+    w = "n/a" if width_um is None else f"{width_um:.2f}"
+    sites = "n/a" if width_um is None else f"{round(width_um * 1000) / SITE:g}"
+    return dict(zip(UMT_COLS, (
+        name, generator(name, cells_dir), sites, w, str(t), _per(width_um, t),
+        kit or "-", "-" if kw is None else f"{kw:.2f}", str(kt) if kit else "-", _per(kw, kt))))
+
+
+def um_rows(lef_text: str, cells_dir="cells") -> list[dict]:
+    """Every cell of the catalog, widths from our merged LEF (lef/keddun_tall.lef)."""
+    from ..catalog import all_cells
+    widths = lef_widths(lef_text)
+    return [um_row(n, widths.get(n), cells_dir) for n in all_cells(cells_dir)]
+
+
+def um_markdown(rows: list[dict]) -> str:
+    L = ["| " + " | ".join(UMT_COLS) + " |", "|" + "---|" * len(UMT_COLS)]
+    L += ["| " + " | ".join(r[c] for c in UMT_COLS) + " |" for r in rows]
+    return "\n".join(L) + "\n"
+
+
+def readme_section(readme: str) -> str:
+    """The text between the um-per-T markers (KeddunError when they are missing)."""
+    from .. import KeddunError
+    i, j = readme.find(UMT_BEGIN), readme.find(UMT_END)
+    if i < 0 or j < i:
+        raise KeddunError(f"README: no '{UMT_BEGIN}' ... '{UMT_END}' section")
+    return readme[i + len(UMT_BEGIN):j]
+
+
+def write_readme(readme: str, rows: list[dict]) -> str:
+    """The README with its um-per-T section replaced by the table of `rows`."""
+    readme_section(readme)
+    i, j = readme.find(UMT_BEGIN) + len(UMT_BEGIN), readme.find(UMT_END)
+    return readme[:i] + "\n" + um_markdown(rows) + readme[j:]
+
+
+def readme_rows(readme: str) -> tuple[list[str], dict[str, dict]]:
+    """The README table's header and its rows, cell -> {column: value}."""
+    lines = [ln.strip() for ln in readme_section(readme).splitlines() if ln.strip().startswith("|")]
+    split = lambda ln: [c.strip() for c in ln.strip("|").split("|")]
+    if not lines:
+        return [], {}
+    head = split(lines[0])
+    rows = {}
+    for ln in lines[2:]:
+        r = dict(zip(head, split(ln)))
+        rows[r.get("cell", "")] = r
+    return head, rows
+
+
+def readme_diff(readme: str, rows: list[dict]) -> list[str]:
+    """Every difference between the README's table and `rows` (what this command computes):
+    header, missing or extra cells, and each value that differs, 'cell: column README x, now y'."""
+    head, have = readme_rows(readme)
+    out = []
+    if head != list(UMT_COLS):
+        out.append(f"header: README {' | '.join(head)}, now {' | '.join(UMT_COLS)}")
+    want = {r["cell"]: r for r in rows}
+    for n, r in want.items():
+        if n not in have:
+            out.append(f"{n}: no README row")
+            continue
+        out += [f"{n}: {c} README {have[n].get(c)}, now {r[c]}" for c in UMT_COLS
+                if have[n].get(c) != r[c]]
+    out += [f"{n}: README row for a cell not in the library" for n in have if n not in want]
+    return out
+
+
 def main(argv=None) -> int:
     """`python -m keddun.gen.check`: every built cell's checks in one table. Exit 1 when a cell of
     the small-cell generator fails one (Metal1 only, rings, two access points, antenna entries)
     or any cell has metal inside the rail keep-out and --strict is given. "rings merge": for a
     cell this generator draws, its rings merge abutted with itself and with FILL1 and TAP on
-    either side (rings_merge); "-" for the cells of keddun/layout.py, which draw no side bars."""
+    either side (rings_merge); "-" for the cells of keddun/layout.py, which draw no side bars.
+    Each line ends with the cell's width (GDS), transistors and um per transistor beside the kit
+    cell of the same function's. --readme FILE: no GDS read; write FILE's um-per-T table from
+    --lef (lef/keddun_tall.lef), or with --check print every row that differs (exit 1 if any)."""
     import argparse
     import sys
     from pathlib import Path
@@ -229,7 +371,27 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m keddun.gen.check", description=main.__doc__)
     ap.add_argument("--cells-dir", default="build/cells")
     ap.add_argument("--strict", action="store_true", help="a rail keep-out hit fails too")
+    ap.add_argument("--readme", metavar="FILE", help="write FILE's um-per-T table from --lef")
+    ap.add_argument("--lef", default=LIB_LEF, help=f"widths for --readme (default {LIB_LEF})")
+    ap.add_argument("--check", action="store_true",
+                    help="with --readme: write nothing, print every row that differs, exit 1 if any")
     a = ap.parse_args(argv)
+    if a.readme:
+        from ..kit import atomic_write
+        rows = um_rows(Path(a.lef).read_text())
+        text = Path(a.readme).read_text()
+        if a.check:
+            diff = readme_diff(text, rows)
+            for d in diff:
+                print(d)
+            print(f"{a.readme}: um-per-T table {'differs from' if diff else 'equals'} {a.lef}"
+                  + (f" ({len(diff)} differences)" if diff else ""), file=sys.stderr)
+            return 1 if diff else 0
+        new = write_readme(text, rows)
+        if new != text:
+            atomic_write(a.readme, new)
+        print(um_markdown(rows), end="")
+        return 0
     R = layout.Rules(layout.load_rules())
     bad = 0
     phys = {n: Path(a.cells_dir) / n / f"{n}.gds" for n in ("FILL1", "TAP")}
@@ -263,9 +425,13 @@ def main(argv=None) -> int:
             probs += antenna_missing(text, name, ins, outs) if fam_in else []
         if a.strict:
             probs += keep
+        u = um_row(name, width(gds) / 1000)
         print(f"{name:10s} {'<=12T' if small else '>12T '}  above M1: {','.join(above) or '-':38s} "
               f"rail keep-out: {len(keep)}  rings: {'closed' if not rng else 'open':6s}  "
-              f"rings merge: {merge:3s}"
+              f"rings merge: {merge:3s}  {u['width um']:>6s} um {u['transistors']:>3s} T "
+              f"{u['um per T']:>5s} um/T  kit: "
+              + (f"{u['kit cell']} {u['kit width']} um {u['kit T']} T {u['kit um per T']} um/T"
+                 if u['kit cell'] != "-" else "-")
               + (f"  FAIL: {'; '.join(probs)}" if probs else ""))
         bad += bool(probs)
     return 1 if bad else 0
