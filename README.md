@@ -83,6 +83,73 @@ files; the `Makefile` chains them (`make tech`, `make logic`, ...), so any stage
 - A height that cannot hold a tap and one contacted device per half (below 1.94 um with the
   kit's rules, e.g. `--height-tracks 4`) is refused and nothing is written.
 
+### Width per transistor beside the kit
+
+Every cell's width over its transistor count, beside the kit cell of the same function
+(`keddun.table.kit_same`: the gate table's pairs, `sg13g2_dlhq_1` for every latch,
+`sg13g2_dfrbp_1` for every flip-flop, the kit's ties and fillers; "-" where the kit has none:
+ce2, cgce2, setf, maj3, TAP). Ours on the 5.04 um row with its ring (the ring cost above), the
+kit's on its 3.78 um row. Widths from `lef/keddun_tall.lef` (the kit's from its
+`lef/sg13g2_stdcell.lef`), sites of 0.48 um, transistors = the sum of ng x m over the flattened
+netlist (`cells/*.sp`; the kit's from its `cdl/sg13g2_stdcell.cdl`), generator =
+`keddun.gen.dispatch.path` (gen: `keddun/gen`; flat, partitioned: `keddun/layout.py`). The table
+is written, never edited: `python -m keddun.gen.check --readme README.md` rewrites it from the
+LEF, `--check` lists every row that differs, and `tests/test_um_per_t.py` holds it to the LEF.
+The widths move with the router (`UNMET.md` um-per-t).
+
+<!-- um-per-t begin -->
+| cell | generator | sites | width um | transistors | um per T | kit cell | kit width | kit T | kit um per T |
+|---|---|---|---|---|---|---|---|---|---|
+| and2_1 | gen | 7 | 3.36 | 6 | 0.56 | sg13g2_and2_1 | 2.40 | 6 | 0.40 |
+| and2_2 | gen | 8 | 3.84 | 8 | 0.48 | sg13g2_and2_2 | 2.88 | 8 | 0.36 |
+| aoi21_1 | flat | 9 | 4.32 | 9 | 0.48 | sg13g2_a21oi_1 | 2.40 | 6 | 0.40 |
+| aoi22_1 | flat | 11 | 5.28 | 12 | 0.44 | sg13g2_a22oi_1 | 2.88 | 8 | 0.36 |
+| buf_2 | gen | 7 | 3.36 | 6 | 0.56 | sg13g2_buf_2 | 2.40 | 6 | 0.40 |
+| buf_4 | gen | 10 | 4.80 | 10 | 0.48 | sg13g2_buf_4 | 3.84 | 11 | 0.35 |
+| ce2_x1 | gen | 6 | 2.88 | 4 | 0.72 | - | - | - | - |
+| ce2_x2 | flat | 7 | 3.36 | 8 | 0.42 | - | - | - | - |
+| cgce2_x1 | flat | 13 | 6.24 | 16 | 0.39 | - | - | - | - |
+| cgce2_x2 | flat | 20 | 9.60 | 22 | 0.44 | - | - | - | - |
+| clkbuf_4 | gen | 10 | 4.80 | 10 | 0.48 | sg13g2_buf_4 | 3.84 | 11 | 0.35 |
+| dffr_x1 | partitioned | 198 | 95.04 | 124 | 0.77 | sg13g2_dfrbp_1 | 13.92 | 34 | 0.41 |
+| dffr_x2 | partitioned | 199 | 95.52 | 126 | 0.76 | sg13g2_dfrbp_1 | 13.92 | 34 | 0.41 |
+| dice_x1 | partitioned | 57 | 27.36 | 28 | 0.98 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| dice_x2 | partitioned | 58 | 27.84 | 30 | 0.93 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| hrld_x1 | partitioned | 90 | 43.20 | 50 | 0.86 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| hrld_x2 | partitioned | 91 | 43.68 | 52 | 0.84 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| hrldf_x1 | partitioned | 95 | 45.60 | 62 | 0.74 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| hrldf_x2 | partitioned | 96 | 46.08 | 64 | 0.72 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| inv_1 | gen | 4 | 1.92 | 2 | 0.96 | sg13g2_inv_1 | 1.44 | 2 | 0.72 |
+| inv_2 | gen | 5 | 2.40 | 4 | 0.60 | sg13g2_inv_2 | 1.92 | 4 | 0.48 |
+| inv_4 | gen | 8 | 3.84 | 8 | 0.48 | sg13g2_inv_4 | 2.88 | 8 | 0.36 |
+| maj3_x1 | flat | 9 | 4.32 | 12 | 0.36 | - | - | - | - |
+| maj3_x2 | flat | 10 | 4.80 | 14 | 0.34 | - | - | - | - |
+| mux2_1 | flat | 15 | 7.20 | 16 | 0.45 | sg13g2_mux2_1 | 4.80 | 12 | 0.40 |
+| nand2_1 | gen | 5 | 2.40 | 4 | 0.60 | sg13g2_nand2_1 | 1.92 | 4 | 0.48 |
+| nand2_2 | flat | 8 | 3.84 | 8 | 0.48 | sg13g2_nand2_2 | 2.88 | 8 | 0.36 |
+| nand3_1 | flat | 10 | 4.80 | 9 | 0.53 | sg13g2_nand3_1 | 2.40 | 6 | 0.40 |
+| nor2_1 | flat | 7 | 3.36 | 6 | 0.56 | sg13g2_nor2_1 | 1.92 | 4 | 0.48 |
+| nor2_2 | flat | 11 | 5.28 | 10 | 0.53 | sg13g2_nor2_2 | 2.88 | 8 | 0.36 |
+| nor3_1 | flat | 12 | 5.76 | 12 | 0.48 | sg13g2_nor3_1 | 2.40 | 6 | 0.40 |
+| oai21_1 | flat | 8 | 3.84 | 8 | 0.48 | sg13g2_o21ai_1 | 2.40 | 6 | 0.40 |
+| or2_1 | flat | 9 | 4.32 | 8 | 0.54 | sg13g2_or2_1 | 2.40 | 6 | 0.40 |
+| or2_2 | flat | 10 | 4.80 | 10 | 0.48 | sg13g2_or2_2 | 2.88 | 8 | 0.36 |
+| rfc_x1 | flat | 49 | 23.52 | 42 | 0.56 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| rfc_x2 | flat | 52 | 24.96 | 44 | 0.57 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| setf_x1 | gen | 9 | 4.32 | 8 | 0.54 | - | - | - | - |
+| setf_x2 | gen | 12 | 5.76 | 12 | 0.48 | - | - | - | - |
+| tiehi | gen | 5 | 2.40 | 3 | 0.80 | sg13g2_tiehi | 1.92 | 4 | 0.48 |
+| tielo | gen | 5 | 2.40 | 3 | 0.80 | sg13g2_tielo | 1.92 | 4 | 0.48 |
+| tmr_x1 | flat | 38 | 18.24 | 48 | 0.38 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| tmr_x2 | flat | 39 | 18.72 | 50 | 0.37 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
+| xnor2_1 | flat | 11 | 5.28 | 12 | 0.44 | sg13g2_xnor2_1 | 3.84 | 10 | 0.38 |
+| xor2_1 | flat | 15 | 7.20 | 15 | 0.48 | sg13g2_xor2_1 | 3.84 | 10 | 0.38 |
+| TAP | gen | 1 | 0.48 | 0 | - | - | - | - | - |
+| FILL1 | gen | 1 | 0.48 | 0 | - | sg13g2_fill_1 | 0.48 | 0 | - |
+| FILL2 | gen | 2 | 0.96 | 0 | - | sg13g2_fill_2 | 0.96 | 0 | - |
+| FILL4 | gen | 4 | 1.92 | 0 | - | sg13g2_fill_4 | 1.92 | 0 | - |
+<!-- um-per-t end -->
+
 ## Layout
 
 Two generators of our own, both klayout.db, both reading every rule value from the same kit
