@@ -17,7 +17,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | ring | #22 | closed ntap1/ptap1 rings whose side bars sit flush with the cell edge and merge with the neighbour's; TAP/FILL closed the same way; ring cost per cell in sites in the README | every cell | the 14 keddun/gen cells and TAP/FILL1/2/4 closed, side bars centred on the edge, merging abutted with themselves, FILL1 and TAP (rings merge: yes, 18/18); the 30 keddun/layout.py cells keep clear of a neighbour's bars (devices 0.335 um from the edge) but draw none, only the tap strips under the rails, so they have no closed ring: aoi21_1 aoi22_1 ce2_x2 maj3_x1 nand2_2 nand3_1 nor2_1 nor2_2 nor3_1 oai21_1 or2_1 or2_2 xnor2_1 (gen-fallback), mux2_1 xor2_1 cgce2_x1 cgce2_x2 maj3_x2 dice_x1 dice_x2 (#23), rfc_x1 rfc_x2 tmr_x1 tmr_x2 (#26), hrld_x1 hrld_x2 hrldf_x1 hrldf_x2 (#27), dffr_x1 dffr_x2 (#29) | `python -m keddun.gen.check` |
 | pin-access | #22 | each signal pin >= 2 access points on the routing grid inside the pin | every cell | keddun/gen cells only (the 13 fall-back cells and every cell of keddun/layout.py: 0 on-grid points on most pins) | `python -m keddun.gen.check` |
 | antenna | #22 | ANTENNAGATEAREA / ANTENNADIFFAREA on every signal pin | every cell | keddun/gen cells only | `make cells` |
-| um-per-t | #22 | um per transistor of every cell in the README beside the kit cell of the same function | a table | not written | `python -m keddun.gen.check` |
+| um-per-t | #22 | um per transistor of every cell in the README beside the kit cell of the same function | a table | written from the widths of lef/keddun_tall.lef as committed (45e5160), which are not final while the router is reworked: README "Width per transistor beside the kit", held to the LEF by tests/test_um_per_t.py; of the 36 cells with a kit cell (fillers aside) um per T ours / kit median 1.33x (0.82x tmr_x2 .. 2.18x dice_x1; inv_1 0.96 / 0.72, nand2_1 0.60 / 0.48, hrld_x1 0.86 / dlhq_1 0.45, dffr_x1 0.77 / dfrbp_1 0.41) | `python -m keddun.gen.check --readme README.md` |
 | gen-damage | #22 | damaged copy: a side bar moved 0.1 um in from the edge (the abutted pair's ring no longer merges), beside the Metal2 and one-access-point copies | each caught | Metal2 on inv_1 and a pin with one access point caught (tests/test_gen.py); the moved side bar not built (bars sit 0.185 um inside the edge today) | `pytest tests/test_gen.py` |
 | gen-place30 | #23 | placement past 8 columns (exhaustive when small, CP-SAT or Euler trails above) and every cell of <= 30 transistors on keddun/gen: mux2_1, xor2_1, cgce2_x1/x2, maj3_x2, dice_x1/x2 | every such cell, Metal2 on >= 75 % free tracks, nothing above Metal2, rings, pins, antenna | drawn by keddun/layout.py (Metal2 and Metal3, dice Metal4; 20-69 % of Metal2 tracks free; no ring, no antenna) | `make cells && python -m keddun.gen.check` |
 | width-dice | #23 | dice_x1 / dice_x2 width | <= 12.96 / 13.44 um (0.45 um per transistor) | 27.36 / 27.84 um (24 Activ islands for 28 transistors) | `keddun cell dice_x1` |
