@@ -26,7 +26,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import KeddunError, kit
+from . import KeddunError, catalog, kit
 from .lef import macro_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -387,6 +387,46 @@ def family(cells, fam) -> list[str]:
     return sorted(c for c in cells if re.fullmatch(rf"{fam}(_x\d+|_\d+)", c))
 
 
+def _kind(cell: str) -> str | None:
+    """The catalog kind of a cell (comb, hold, latch, ff, tie, phys), None for a name it does not know."""
+    try:
+        return catalog.family_of(cell).kind
+    except KeddunError:
+        return None
+
+
+def logic_cells(cells) -> list[str]:
+    """The combinational cells of a cell list (catalog kind "comb": inv, buf, maj3 and the GATES
+    families): each one the block must place, route and simulate."""
+    return sorted(c for c in cells if _kind(c) == "comb")
+
+
+def unused_logic(b: Block, cells) -> list[str]:
+    """Combinational cells of `cells` that the block does not place."""
+    return sorted(set(logic_cells(cells)) - set(b.used))
+
+
+def gate_taps(gates: list[str], q: list[str], phase: dict) -> list[tuple[str, str, dict, str, str]]:
+    """One instance per cell of `gates` on the chain's taps: (inst, cell, pin->net, port, phase).
+
+    Gate j takes its inputs (the catalog's pins, in order) on consecutive same-phase taps, even
+    stages (phi1) for even j, odd stages (phi2) for odd j, starting 3*(j//2) slots along, so the
+    gates spread over all 16 stage outputs and every input of a gate sees a different bit of din
+    (stage 2m and 2m+1 hold din of m cycles ago). Its output is the port y_<cell>, on the taps' phase.
+    """
+    out = []
+    for j, c in enumerate(gates):
+        fam = catalog.family_of(c)
+        lane = [t for t in q if phase[t] == ("phi1", "phi2")[j % 2]]
+        if len(fam.inputs) > len(lane):
+            raise KeddunError(f"{c}: {len(fam.inputs)} inputs, only {len(lane)} same-phase taps")
+        taps = [lane[(3 * (j // 2) + m) % len(lane)] for m in range(len(fam.inputs))]
+        conns = dict(zip(fam.inputs, taps))
+        conns[fam.output] = f"y_{c}"
+        out.append((f"tap_{c}", c, conns, f"y_{c}", phase[taps[0]]))
+    return out
+
+
 def shiftreg(cells: list[str], stages: int = STAGES, excluded: dict | None = None) -> Block:
     """16 latch stages cycling through every latch cell, even stages on phi1, odd on phi2.
 
@@ -500,11 +540,27 @@ def shiftreg(cells: list[str], stages: int = STAGES, excluded: dict | None = Non
             out(f"y_seen_{tie}", "phi1")
     elif not maj and ties:
         b.notes.append(f"no maj3/ce2 cell: {', '.join(ties)} left out (nothing to tie)")
+    # every combinational cell not placed yet (the logic gates, the spare inverter/buffer sizes):
+    # one instance each on same-phase taps, its output a port the simulation checks against the
+    # catalog's function
+    gates = unused_logic(b, cells)
+    for inst, c, conns, port, ph in gate_taps(gates, q, b.phase):
+        b.add(inst, c, conns)
+        out(port, ph)
+    if gates:
+        b.notes.append(f"one instance of each logic cell on same-phase taps (tap_<cell> -> y_<cell>): {', '.join(gates)}")
+    left = unused_logic(b, cells)
+    if left:
+        raise KeddunError(f"shiftreg: combinational cells with LEF not placed: {', '.join(left)}")
     for c, why in sorted(excluded.items()):
         b.notes.append(f"{c} left out: {why}")
     missing = sorted(set(cells) - set(b.used) - set(PHYSICAL))
-    if missing:
-        b.notes.append("cells with LEF not used: " + ", ".join(missing))
+    flops = [c for c in missing if _kind(c) == "ff"]
+    if flops:
+        b.notes.append(f"cells with LEF not used: {', '.join(flops)} (flip-flops: no flop Liberty yet)")
+    other = [c for c in missing if c not in flops]
+    if other:
+        b.notes.append("cells with LEF not used: " + ", ".join(other))
     return b
 
 
