@@ -734,18 +734,97 @@ def run_lvs(gds: Path, netlist: Path, top: str, rundir: Path) -> tuple[str, floa
     return verdict, time.time() - t0, detail
 
 
+def predict(b: Block, pattern: list[int]) -> list[dict[str, int]]:
+    """The net values `simulate` should see after each cycle k (both phases low), from the shift
+    model and keddun.catalog alone: din = pattern[k]; a stage's output holds din of cycle
+    k - i//2 (before the bit arrives: unknown), and while phi1 is high the odd stages still hold
+    the previous cycle's bit; every tie and combinational cell follows from its inputs by
+    catalog.expected, a holding cell (ce2, cgce2, setf) takes catalog.expected where its inputs
+    drive it (at the end of the phi1 pulse, of the phi2 pulse or after both) and keeps its value
+    where they do not. A net missing from a cycle's dict is not predicted (an unknown input)."""
+    cells = [(cell, catalog.family_of(cell), c) for _, cell, c in b.insts
+             if _kind(cell) in ("comb", "tie", "hold")]
+    stage_out = []
+    for i, cell in enumerate(b.stages):
+        c = next(c for n, _, c in b.insts if n.startswith(f"st{i:02d}_"))
+        stage_out.append(c[catalog.family_of(cell).output])
+    held: dict[str, int] = {}
+    out = []
+    for k in range(len(pattern)):
+        for ph in ("phi1", "phi2", None):
+            known = {"din": pattern[k], "phi1": int(ph == "phi1"), "phi2": int(ph == "phi2")}
+            for i, net in enumerate(stage_out):
+                src = k - i // 2 - (1 if ph == "phi1" and i % 2 else 0)
+                if src >= 0:
+                    known[net] = pattern[src]
+            for _ in range(len(cells)):
+                grew = False
+                for cell, fam, c in cells:
+                    y = c[fam.output]
+                    if y in known:
+                        continue
+                    vec = {p: known[c[p]] for p in fam.inputs if c[p] in known}
+                    if fam.kind == "hold":
+                        try:
+                            drive = catalog.drives(fam, vec)
+                        except NameError:              # the condition reads an unknown input
+                            drive = None
+                        if drive is False:
+                            if y in held:
+                                known[y] = held[y]
+                                grew = True
+                            continue
+                        if drive is None or len(vec) < len(fam.inputs):
+                            held.pop(y, None)
+                            continue
+                    elif len(vec) < len(fam.inputs):
+                        continue
+                    known[y] = catalog.expected(fam, vec, None)
+                    if fam.kind == "hold":
+                        held[y] = known[y]
+                    grew = True
+                if not grew:
+                    break
+        out.append(known)
+    return out
+
+
+def unexercised(b: Block, preds: list[dict[str, int]]) -> list[str]:
+    """inst/pin of every combinational cell on an output port whose pin never decides the output
+    alone (the other inputs as predicted, that pin flipped) in a cycle where the port is predicted:
+    the simulation's check of that port would not see that input's wiring or logic."""
+    bad = []
+    for inst, cell, c in b.insts:
+        if _kind(cell) != "comb" or c[catalog.family_of(cell).output] not in b.outputs:
+            continue
+        fam = catalog.family_of(cell)
+        vecs = [{p: v[c[p]] for p in fam.inputs} for v in preds
+                if c[fam.output] in v and all(c[p] in v for p in fam.inputs)]
+        for pin in fam.inputs:
+            if not any(catalog.expected(fam, {**x, pin: 0}, None) != catalog.expected(fam, {**x, pin: 1}, None)
+                       for x in vecs):
+                bad.append(f"{inst}/{pin}")
+    return bad
+
+
 def simulate(b: Block, netlist: Path, models: Path, rundir: Path, cycles: int = 24) -> dict:
     """Icarus gate-level run of the routed netlist: a bit pattern pushed in on din, one phi1 pulse
-    then one phi2 pulse per cycle; after cycle k, stages 2j and 2j+1 hold din of cycle k-j."""
+    then one phi2 pulse per cycle; after cycle k, stages 2j and 2j+1 hold din of cycle k-j.
+    Every other output (the taps) is checked after each cycle against `predict`: the catalog's
+    function of the values the shift model puts on its inputs, wherever that predicts it."""
     rundir.mkdir(parents=True, exist_ok=True)
     pattern = [(0x5A3C >> (i % 16)) & 1 ^ (i // 16 & 1) for i in range(cycles)]
     qs = [f"q{i}" for i in range(STAGES)]
+    ys = [p for p in b.outputs if p not in qs]
     conns = ", ".join(f".{p}({p})" for p in b.inputs + b.outputs)
     tb = ["`timescale 1ns/1ps", "module tb;", "  reg din = 0, phi1 = 0, phi2 = 0;",
           f"  wire {', '.join(b.outputs)};", f"  {b.name} dut ({conns});", "  initial begin"]
+    fmt, args = "q %b" + (" y %b" if ys else ""), "{" + ", ".join(reversed(qs)) + "}"
+    if ys:
+        args += ", {" + ", ".join(ys) + "}"          # y bits in the order of ys
     for k, bit in enumerate(pattern):
         tb += [f"    din = {bit}; #1 phi1 = 1; #4 phi1 = 0; #1 phi2 = 1; #4 phi2 = 0; #1",
-               f'    $display("cycle {k} din {bit} q %b", {{{", ".join(reversed(qs))}}});']
+               f'    $display("cycle {k} din {bit} {fmt}", {args});']
     tb += ["    $finish;", "  end", "endmodule", ""]
     kit.atomic_write(rundir / "tb.v", "\n".join(tb))
     exe = rundir / "sim.vvp"
@@ -755,18 +834,30 @@ def simulate(b: Block, netlist: Path, models: Path, rundir: Path, cycles: int = 
         raise KeddunError(f"iverilog failed: {(p.stdout + p.stderr).strip().splitlines()[:3]}")
     p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=rundir)
     kit.atomic_write(rundir / "sim.log", p.stdout + p.stderr)
-    rows = re.findall(r"cycle (\d+) din (\d) q ([01xz]{%d})" % STAGES, p.stdout)
-    if len(rows) != cycles:
-        raise KeddunError(f"simulation printed {len(rows)}/{cycles} cycles; see {rundir}/sim.log")
+    found = re.findall(r"cycle (\d+) din (\d) q ([01xz]{%d})(?: y ([01xz]{%d}))?" % (STAGES, len(ys)), p.stdout)
+    if len(found) != cycles or any(len(y) != len(ys) for *_, y in found):
+        raise KeddunError(f"simulation printed {len(found)}/{cycles} cycles; see {rundir}/sim.log")
+    rows = [(k, d, q) for k, d, q, _ in found]
     bad = 0
-    for k, _, bits in rows:
+    checks = {p: 0 for p in ys}
+    wrong = {p: 0 for p in ys}
+    want_all = predict(b, pattern)
+    for k, _, bits, ybits in found:
         k = int(k)
         got = bits[::-1]                   # got[i] = q_i
         for i in range(STAGES):
             src = k - i // 2
             if src >= 0 and got[i] != str(pattern[src]):
                 bad += 1
-    return {"cycles": cycles, "mismatches": bad, "rows": rows, "pattern": pattern}
+        want = want_all[k]
+        for p, g in zip(ys, ybits):
+            if p in want:
+                checks[p] += 1
+                if g != str(want[p]):
+                    wrong[p] += 1
+    return {"cycles": cycles, "mismatches": bad + sum(wrong.values()), "shift_mismatches": bad,
+            "rows": rows, "pattern": pattern, "ports": ys, "yrows": [y for *_, y in found],
+            "checks": checks, "port_mismatches": wrong, "unexercised": unexercised(b, want_all)}
 
 
 def snapshot(gds: Path, png: Path, top: str) -> None:
@@ -1038,8 +1129,24 @@ def report(res: dict, path: Path, cmd: str) -> str:
     if "sim" in res:
         s = res["sim"]
         L.append(f"- Icarus gate-level sim of the routed netlist with verilog/keddun_tall.v: {s['cycles']} cycles, "
-                 f"{s['mismatches']} mismatches against the shift model")
-        L += ["", "```"] + [f"cycle {k:>2} din {d}  q15..q0 {q}" for k, d, q in s["rows"]] + ["```"]
+                 f"{s.get('shift_mismatches', s['mismatches'])} mismatches against the shift model")
+        ports, checks, wrong = s.get("ports", []), s.get("checks", {}), s.get("port_mismatches", {})
+        if ports:
+            L.append(f"  - the other {len(ports)} outputs against keddun.catalog's function of the shift model's "
+                     f"tap values (flow.predict; a holding cell where its inputs drive it): "
+                     f"{sum(checks.values())} checks, {sum(wrong.values())} mismatches")
+            L.append("  - checks (mismatches) per output: "
+                     + ", ".join(f"{p} {checks.get(p, 0)}" + (f" ({wrong[p]})" if wrong.get(p) else "") for p in ports))
+            if s.get("unexercised"):
+                L.append(f"  - inputs that never decide their output alone in the checked cycles: {', '.join(s['unexercised'])}")
+            never = [p for p in ports if not checks.get(p)]
+            if never:
+                L.append(f"  - never predicted, so not checked: {', '.join(never)}")
+        yrows = s.get("yrows") or [""] * len(s["rows"])
+        L += ["", "```"] + [f"cycle {k:>2} din {d}  q15..q0 {q}" + (f"  y {y}" if y else "")
+                            for (k, d, q), y in zip(s["rows"], yrows)] + ["```"]
+        if ports:
+            L.append(f"y bits, left to right: {', '.join(ports)}")
     L += ["", f"PNG: build/flow/{b.name}/{b.name}.png", ""]
     text = "\n".join(L)
     kit.atomic_write(path, text)
