@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from keddun import KeddunError, flow, layout
+from keddun import KeddunError, catalog, flow, layout
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "build/cells"
@@ -66,6 +66,127 @@ def test_sim_sees_the_shift_and_catches_overlapping_phases(tmp_path):
     bad.write_text(flow.verilog(b))
     r = flow.simulate(b, bad, ROOT / "verilog/keddun_tall.v", tmp_path / "b", cycles=20)
     assert r["mismatches"] > 0
+
+
+# ---------------------------------------------------------------- every logic cell in the block
+
+# every cell `make cells` lays out (one per .subckt of cells/*.sp) plus the physical ones: the
+# cell list shiftreg gets from build/cells on a complete build
+LIBRARY = catalog.all_cells(ROOT / "cells")
+PATTERN = [(0x5A3C >> (i % 16)) & 1 ^ (i // 16 & 1) for i in range(24)]     # flow.simulate's
+
+
+def _base(cell):
+    return re.sub(r"(_x?\d+|\d+)$", "", cell)
+
+
+def _gate_insts(b):
+    """cell -> (inst, pins) of the one-per-cell combinational taps (tap_<cell> -> y_<cell>)."""
+    return {cell: (inst, c) for inst, cell, c in b.insts
+            if inst == f"tap_{cell}" and catalog.family_of(cell).kind == "comb"}
+
+
+def test_shiftreg_places_every_combinational_cell_of_the_catalog():
+    b = flow.shiftreg(LIBRARY)
+    gates = [c for c in LIBRARY if _base(c) in catalog.GATES]
+    assert {"nand2_1", "aoi22_1", "mux2_1", "xnor2_1", "clkbuf_4"} <= set(gates)
+    comb = [c for c in LIBRARY if c not in flow.PHYSICAL and catalog.family_of(c).kind == "comb"]
+    assert set(gates) < set(comb) and "inv_2" in comb
+    assert set(comb) <= set(b.used), sorted(set(comb) - set(b.used))
+    assert flow.unused_logic(b, LIBRARY) == []
+    # only the flip-flops are left, with their reason
+    unused = [n for n in b.notes if n.startswith("cells with LEF not used")]
+    assert unused == ["cells with LEF not used: dffr_x1, dffr_x2 (flip-flops: no flop Liberty yet)"]
+    # each placed gate: the catalog's pins, inputs on distinct same-phase stage outputs, its own
+    # port on that phase (the SDC samples it on the other one)
+    placed = _gate_insts(b)
+    taps = set()
+    text = flow.sdc(b, 10.0)
+    for c in set(comb) - {"buf_2", "buf_4", "inv_1", "inv_4", "maj3_x1", "maj3_x2"}:
+        inst, conns = placed[c]
+        fam = catalog.family_of(c)
+        assert list(conns) == list(fam.inputs) + [fam.output]
+        ins = [conns[p] for p in fam.inputs]
+        assert len(set(ins)) == len(ins) and all(re.fullmatch(r"q\d+", n) for n in ins)
+        phases = {b.phase[n] for n in ins}
+        assert len(phases) == 1 and b.phase[f"y_{c}"] == phases.pop() and f"y_{c}" in b.outputs
+        other = "phi2" if b.phase[f"y_{c}"] == "phi1" else "phi1"
+        assert f"set_output_delay 1 -clock {other} [get_ports y_{c}]" in text
+        taps |= set(ins)
+    assert taps == {f"q{i}" for i in range(16)}
+    # pin names as in cells/*.sp: the block CDL writes every instance
+    cdl = flow.cdl(b, flow.subckt_pins(ROOT / "cells"), ROOT / "cells")
+    assert "Xtap_aoi22_1 " in cdl and "Xtap_mux2_1 " in cdl
+
+
+def test_shiftreg_places_only_the_logic_cells_it_is_given():
+    cells = CATALOG + ["nand2_1", "xor2_1"]
+    b = flow.shiftreg(cells)
+    assert set(b.used) == set(cells) - set(flow.PHYSICAL)
+    assert not any(n.startswith("cells with LEF not used") for n in b.notes)
+    # a cell left out by the flow (no pin access) is not asked for
+    b = flow.shiftreg(cells, excluded={"xor2_1": "router finds no access point on pin A"})
+    assert "xor2_1" not in b.used and "xor2_1 left out: router finds no access point on pin A" in b.notes
+
+
+def test_a_logic_cell_missing_from_the_block_is_caught(monkeypatch):
+    good = flow.shiftreg(LIBRARY)
+    # damaged block: nand2_1's instance removed
+    dmg = flow.shiftreg(LIBRARY)
+    dmg.insts[:] = [x for x in dmg.insts if x[1] != "nand2_1"]
+    assert flow.unused_logic(good, LIBRARY) == [] and flow.unused_logic(dmg, LIBRARY) == ["nand2_1"]
+    # damaged builder: the tap placer forgets one gate -> shiftreg refuses to return the block
+    real = flow.gate_taps
+    monkeypatch.setattr(flow, "gate_taps", lambda gates, q, ph: [t for t in real(gates, q, ph) if t[1] != "aoi21_1"])
+    with pytest.raises(KeddunError, match="not placed: aoi21_1"):
+        flow.shiftreg(LIBRARY)
+
+
+def test_prediction_exercises_every_gate_input_and_catches_a_constant_pattern():
+    b = flow.shiftreg(LIBRARY)
+    gates = {inst for inst, c in _gate_insts(b).values()}
+    preds = flow.predict(b, PATTERN)
+    # every new gate's output is predicted from the catalog in most cycles, and each of its
+    # inputs alone decides the output in some predicted cycle
+    for inst, c in _gate_insts(b).values():
+        assert sum(c["Y"] in v for v in preds) >= 16
+    assert not [x for x in flow.unexercised(b, preds) if x.split("/")[0] in gates]
+    # the predictions are the catalog's functions: nand2_1 on its taps, cycle by cycle
+    inst, c = _gate_insts(b)["nand2_1"]
+    for v in preds:
+        if c["A"] in v and c["B"] in v:
+            assert v[c["Y"]] == 1 - (v[c["A"]] & v[c["B"]])
+    # damaged: a constant din leaves the gates' inputs unexercised
+    dead = flow.unexercised(b, flow.predict(b, [0] * 24))
+    assert {"tap_nand2_1/A", "tap_aoi21_1/A1", "tap_mux2_1/S"} <= set(dead)
+
+
+def test_sim_checks_every_gate_output_and_catches_wrong_logic(tmp_path):
+    b = flow.shiftreg(LIBRARY)
+    models = ROOT / "verilog/keddun_tall.v"
+    good = tmp_path / "good.v"
+    good.write_text(flow.verilog(b))
+    r = flow.simulate(b, good, models, tmp_path / "g")
+    assert r["mismatches"] == 0, r["port_mismatches"]
+    assert r["ports"] == [p for p in b.outputs if not re.fullmatch(r"q\d+", p)]
+    assert all(r["checks"][p] > 0 for p in r["ports"]), r["checks"]
+    assert all(r["checks"][f"y_{c}"] >= 16 for c in _gate_insts(b) if f"y_{c}" in r["ports"])
+    # damaged netlists, one at a time: nand2_1 drawn as and2_1, xor2_1 as xnor2_1, mux2_1's data
+    # inputs swapped, aoi22_1's B2 moved to another tap; each shows on its own port only
+    damages = {"y_nand2_1": lambda i, c, x: ("and2_1", x) if c == "nand2_1" else None,
+               "y_xor2_1": lambda i, c, x: ("xnor2_1", x) if c == "xor2_1" else None,
+               "y_mux2_1": lambda i, c, x: (c, {**x, "A0": x["A1"], "A1": x["A0"]}) if c == "mux2_1" else None,
+               "y_aoi22_1": lambda i, c, x: (c, {**x, "B2": "q1" if x["B2"] != "q1" else "q3"}) if c == "aoi22_1" else None}
+    for port, hurt in damages.items():
+        d = flow.Block(b.name, b.inputs, b.outputs)
+        for inst, cell, conns in b.insts:
+            cell, conns = hurt(inst, cell, conns) or (cell, conns)
+            d.add(inst, cell, conns)
+        bad = tmp_path / f"{port}.v"
+        bad.write_text(flow.verilog(d))
+        r = flow.simulate(b, bad, models, tmp_path / port)
+        assert r["port_mismatches"][port] > 0, port
+        assert {p for p, n in r["port_mismatches"].items() if n} == {port}
 
 
 # ---------------------------------------------------------------- LEF vs GDS
