@@ -767,17 +767,14 @@ def predict(b: Block, pattern: list[int]) -> list[dict[str, int]]:
                     if fam.kind == "hold":
                         try:
                             drive = catalog.drives(fam, vec)
-                        except NameError:              # the condition reads an unknown input
-                            drive = None
-                        if drive is False:
+                        except NameError:              # the condition reads an input not known (yet)
+                            continue
+                        if not drive:
                             if y in held:
                                 known[y] = held[y]
                                 grew = True
                             continue
-                        if drive is None or len(vec) < len(fam.inputs):
-                            held.pop(y, None)
-                            continue
-                    elif len(vec) < len(fam.inputs):
+                    if len(vec) < len(fam.inputs):
                         continue
                     known[y] = catalog.expected(fam, vec, None)
                     if fam.kind == "hold":
@@ -785,6 +782,10 @@ def predict(b: Block, pattern: list[int]) -> list[dict[str, int]]:
                     grew = True
                 if not grew:
                     break
+            # a holding cell whose drive or value the settled nets do not fix: unknown from here on
+            for cell, fam, c in cells:
+                if fam.kind == "hold" and c[fam.output] not in known:
+                    held.pop(c[fam.output], None)
         out.append(known)
     return out
 

@@ -156,6 +156,9 @@ def test_prediction_exercises_every_gate_input_and_catches_a_constant_pattern():
     for v in preds:
         if c["A"] in v and c["B"] in v:
             assert v[c["Y"]] == 1 - (v[c["A"]] & v[c["B"]])
+    # the instance order does not matter (a holding cell's clock comes through a buffer)
+    rev = flow.Block(b.name, b.inputs, b.outputs, list(reversed(b.insts)), b.stages, b.phase)
+    assert flow.predict(rev, PATTERN) == preds
     # damaged: a constant din leaves the gates' inputs unexercised
     dead = flow.unexercised(b, flow.predict(b, [0] * 24))
     assert {"tap_nand2_1/A", "tap_aoi21_1/A1", "tap_mux2_1/S"} <= set(dead)
