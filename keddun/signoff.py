@@ -169,6 +169,10 @@ def main(argv=None) -> int:
         ("1 cells built by make", lambda: verdicts_built(cells), ()),
         ("1 LEF = lef/keddun_tall.lef", lambda: run("lef", [PY, "-m", "keddun.views", "--check-lef",
                                                           "lef/keddun_tall.lef"]), ()),
+        # every cell of <= 12 transistors drawn by keddun/gen: Metal1 only, rings closed and
+        # merging, two access points per pin, antenna on every pin, <= 60 CPU-s of layout
+        ("1 keddun.gen.check (small cells on gen)", lambda: run("gencheck", [
+            PY, "-m", "keddun.gen.check"]), ()),
         ("2 kit DRC per cell", lambda: verdicts(cells, "drc"), ()),
         ("2 kit DRC abutment", drc_abut, ()),
         ("3 kit LVS per cell", lambda: verdicts(cells, "lvs"), ()),

@@ -113,6 +113,47 @@ def test_two_access_points_and_damage(cells, R):
     assert "A" in check.short_access(bad, R)
 
 
+def test_access_read_from_the_lef_and_damage(cells, R):
+    """gen.check reads each pin's access points from the LEF as a router sees it; damaged: pin A
+    cut to one crossing's pad (one access point), and to a plain 0.16 um wire (none)."""
+    import re
+    b = cells["inv_1"][0]
+    text = lef.lef_text(b, "inv_1", R)
+    got = check.access_lef(text, "inv_1", R)
+    assert set(got) == {"A", "Y"} and min(got.values()) >= 2, got
+    (x0, y0, x1, y1), = [bx for bx in b.pins["A"]]
+    one = f"      RECT {x0 / 1000:.3f} {y0 / 1000:.3f} {x1 / 1000:.3f} {(y0 + 300) / 1000:.3f} ;\n"
+    thin = f"      RECT 1.110 1.110 1.270 3.480 ;\n"
+    body = re.search(r"(  PIN A\n.*?LAYER Metal1 ;\n)(.*?)(    END\n)", text, re.S)
+    for rect, want in ((one, 1), (thin, 0)):
+        bad = text[:body.start(2)] + rect + text[body.end(2):]
+        assert check.access_lef(bad, "inv_1", R)["A"] == want
+
+
+def test_router_negotiates_and_repeats_itself(R, monkeypatch):
+    """gen_split_c (n0_1 split beside Y in its N row): the negotiated router routes it in 6 sites;
+    damaged: with one round (every net routed once, nothing ripped up) the narrowest placement
+    that routes is 8 sites. Twice the same routing, shape for shape (fixed order, no clock)."""
+    from keddun.gen import route
+    a, _ = _gen("gen_split_c", R)
+    b, _ = _gen("gen_split_c", R)
+    assert a.width == 6 * layout.SITE
+    shapes = [sorted(str(p) for p in db.Region(x.cell.top.shapes(x.cell.li[layer])).each())
+              for x in (a, b) for layer in ("Metal1", "GatPoly", "Cont")]
+    assert shapes[:3] == shapes[3:]
+    monkeypatch.setattr(route, "ROUNDS", 1)
+    one, _ = _gen("gen_split_c", R)
+    assert one.width == 8 * layout.SITE
+
+
+def test_layout_cpu_gate_on_both_sides():
+    """No cell of this generator over 60 CPU-s of layout: just under passes, just over fails, an
+    unrecorded time fails."""
+    assert check.over_cpu(59.9) == [] and check.over_cpu(60.0) == []
+    assert check.over_cpu(60.1) and check.over_cpu(None)
+    assert check.over_cpu(30.1, limit=30) and check.over_cpu(29.9, limit=30) == []
+
+
 def test_lef_antenna_and_damage(cells, R):
     b = cells["gen_nand2"][0]
     text = lef.lef_text(b, "gen_nand2", R)
@@ -220,8 +261,8 @@ def test_wide_nand2_needs_the_trimmed_strips(cells, R, monkeypatch):
 def test_dispatch_small_to_gen_big_to_layout():
     assert dispatch.uses_gen("inv_1") and dispatch.uses_gen("TAP")
     assert dispatch.uses_gen("setf_x2")                 # 12 devices
-    assert dispatch.uses_gen("maj3_x1")                 # 12 devices, M_n2 split in its row
     assert dispatch.uses_gen("nor2_1")                  # p0_1 split beside Y
+    assert not dispatch.uses_gen("maj3_x1")             # 12 devices, named in NOT_YET
     assert not dispatch.uses_gen("maj3_x2")             # 14 devices
     assert not dispatch.uses_gen("hrld_x1")
 

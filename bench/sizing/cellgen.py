@@ -246,7 +246,8 @@ def cgce2_cells():
 
 def maj3_cells():
     wn, wp = SIZES["maj"]
-    on, op = SIZES["inv"]
+    wp = min(wp, P_ROW_MAX)
+    on, op = SIZES["inv"][0], min(SIZES["inv"][1], P_ROW_MAX)
     out = []
     for d in (1, 2):
         c = Cell(f"maj3_x{d}", ["A", "B", "C", "Y", "VDD", "VSS"], [
@@ -564,6 +565,12 @@ def tmr_cells(voter_c="S3"):
 # so the worst single path pulls as hard as the unit inverter in both directions. A device
 # wider than 1.0 um is written as equal parallel fingers (no finger above 1.0 um).
 FINGER_MAX = 1.0
+# keddun/gen puts a gate's poly contact between its device row and the ring's mid bar. Under a
+# PMOS row up to 0.94 um wide two rows of poly contacts fit there (routing grid 0.17 um, Cnt.e
+# 0.14 um from the Activ, Gat.d 0.07 um from the ntap mid bar), at 0.95 um one: with one row a
+# gate's contact walls the row's outputs in (measured: nor2_1 3.36 um wide with 0.94 um
+# fingers, 4.32 um with 0.95 um). The gates' P unit is capped there; 1 % off the unit inverter.
+P_ROW_MAX = 0.94
 AOI21_N = 0.95          # aoi21_1's NMOS stack (see its comment)
 
 
@@ -630,7 +637,8 @@ STAGE1_WHY = ["first stage on SIZES gate_in (N {0} / P {1} um, P/N 1.9): it driv
 
 
 def _why(doc):
-    return doc + [t.format(*SIZES["inv"]) for t in GATE_WHY]
+    return doc + [t.format(*SIZES["inv"]) for t in GATE_WHY] + [
+        f"The unit's P capped at {P_ROW_MAX:g} um (cellgen P_ROW_MAX: two poly-contact rows in keddun/gen)."]
 
 
 def _s1():
@@ -639,7 +647,7 @@ def _s1():
 
 def gate_cells():
     """The combinational gates a synthesis tool maps onto (issue 15)."""
-    u, s1 = SIZES["inv"], SIZES["gate_in"]
+    u, s1 = (SIZES["inv"][0], min(SIZES["inv"][1], P_ROW_MAX)), SIZES["gate_in"]
     out = []
 
     def cell(name, ports, doc):

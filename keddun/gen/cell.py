@@ -12,10 +12,10 @@ from . import antenna, draw, pins, place, route
 from .route import M1, PO, Grid
 from .rules import G, HG, Template, template
 
-SPREADS = (0, 1, 2)    # extra nodes between columns when a placement does not route
+SPREADS = (0, 1, 2, 3)  # extra nodes between columns when a placement does not route
 TRIMS = ((0, 0), (2, 0), (0, 1), (2, 1))   # Conts dropped from the power and the signal strips
                        # when the full strips do not route (channels over the row, see _trim)
-ORDERS = 3             # column orders tried (best first)
+ORDERS = 8             # column orders tried (best first; or2_1 routes in its 7th)
 PLANS = 4              # pin-bar plans tried per placement when the bars do not fit the wires
 
 
@@ -88,7 +88,7 @@ def _fixed(T: Template, P: place.Placement, rows, W, trim: int = 0):
     ny = HEIGHT // G + 1        # the top node row overlaps the VDD rail
     fixed = {"m1": [("VSS", (0, -T.rail_half, W, T.rail_half)),
                     ("VDD", (0, HEIGHT - T.rail_half, W, HEIGHT + T.rail_half))],
-             "poly": [], "conts": [], "pre": [], "terms": {}, "gates": []}
+             "poly": [], "conts": [], "pre": [], "terms": {}}
     for d in P.diffs:
         if not d.contacted:
             continue
@@ -127,7 +127,6 @@ def _fixed(T: Template, P: place.Placement, rows, W, trim: int = 0):
                 box = (x - R.gat_l // 2, jt * G - R.gat_l // 2, x + R.gat_l // 2, y1 + R.gat_end)
             fixed["poly"].append((dv.g, box))
             fixed["pre"].append((dv.g, (PO, (k, jt))))
-            fixed["gates"].append((dv.g, (k, jt), 1 if row == "n" else -1))
             if dv.g in POWER:
                 raise KeddunError(f"{dv.name}: gate on a rail ({dv.g}) is not drawn by this generator")
             fixed["terms"].setdefault(dv.g, []).append({(PO, (k, jt))})
@@ -164,12 +163,12 @@ def _self_check(c: Cell, R, where: bool = False) -> list[str]:
 
 def _grid(T, W, ny, fixed, activ, bars, occ=None, vias=None):
     """The routing grid of a placement: fixed shapes (rails, pin bars, gate poly, Activ,
-    contacts) prepared, and the given occupancy (default: the escapes and contact strips)."""
+    contacts) prepared, and the given occupancy (default: the contact strips alone)."""
     R = T.R
     m1 = fixed["m1"] + [(n, bx) for n, bx in sorted(bars.items())]
     g = Grid(W // G + 1, ny, R, W, m1, fixed["poly"], activ, fixed["conts"])
     g.prepare()
-    o, v = fixed["esc"] if occ is None else (occ, vias)
+    o, v = fixed["start"] if occ is None else (occ, vias)
     g.occ = {k: dict(d) for k, d in o.items()}
     g.vias = dict(v)
     return g
@@ -190,7 +189,7 @@ def _route(T, W, ny, fixed, activ, bars, ports):
         g = Grid(base.nx, base.ny, T.R, W, base.m1_fixed, base.po_fixed, base.activ, base.conts)
         g._m1_block, g._po_block, g._via_block = base._m1_block, base._po_block, base._via_block
         g._m1_near = base._m1_near
-        occ, vias = fixed["esc"]
+        occ, vias = fixed["start"]
         g.occ = {k: dict(d) for k, d in occ.items()}
         g.vias = dict(vias)
         return g
@@ -237,73 +236,74 @@ def _draw(name, ports, inputs, T, P, rows, W, fixed, g, bars):
     return b, ""
 
 
-def _debug(name, spread, extra, trim, W, bars, err):
+def _debug(name, spread, trim, W, bars, err):
     if os.environ.get("KEDDUN_GEN_DEBUG"):
-        print(name, "spread", spread, "extra", extra, "trim", trim, "W", W, "bars", bars, err)
+        print(name, "spread", spread, "trim", trim, "W", W, "bars", bars, err)
+
+
+def _attempt(name, ports, inputs, T, P, rows, W, activ, fixed, ny, base, trace):
+    """One placement routed: the wires alone with pin bars laid over them; else the bars the
+    fewest other wires come near, everything routed again around them; else bar plans chosen
+    before routing. The Built, or None and the last complaint."""
+    sig = [p for p in ports if p not in POWER]
+    g, err = _route(T, W, ny, fixed, activ, {}, ports)
+    if g is None:
+        trace({}, err)
+        return None, err        # pin bars only add obstacles: no plan routes what this did not
+    bars = pins.fit(g, sig, W)
+    if len(bars) == len(sig):
+        b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g, bars)
+        if b is not None:
+            return b, ""
+    else:
+        err = "no pin bar over " + ", ".join(n for n in sig if n not in bars)
+    trace({}, err)
+    bars = pins.fit(g, sig, W, relaxed=True)
+    if len(bars) == len(sig):
+        g2, err = _route(T, W, ny, fixed, activ, bars, ports)
+        if g2 is not None:
+            b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g2, bars)
+            if b is not None:
+                return b, ""
+        trace(bars, err)
+    taken = [(net, (M1, n)) for n, net in base.occ[M1].items()]
+    for bars in pins.plans(base, fixed["terms"], taken, ports, limit=PLANS):
+        g, err = _route(T, W, ny, fixed, activ, bars, ports)
+        if g is not None:
+            b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g, bars)
+            if b is not None:
+                return b, ""
+        trace(bars, err)
+    return None, err
 
 
 def build(name: str, ports: list[str], mos: list[Mos], R) -> Built:
+    """Placements in order of width (spreads, then column orders), each with the strip trims,
+    until one routes; the router places the gates' poly contacts itself (a contact placed
+    before routing, as route.escapes once did, walled nets in: measured, it never routed a
+    placement the negotiation could not)."""
     T = template(R)
     ns, ps = place.devices(mos, R)
     candidates = place.orders(place.pair(ns, ps), set(ports), ORDERS)
     inputs = {t.g for t in mos} & set(ports)
     err = "no placement"
-    tries = ((s, e, t, c) for s in SPREADS for e in (0, 1) for t in TRIMS for c in candidates)
-    for spread, extra, trim, cols in tries:
+    for spread, cols, trim in ((s, c, t) for s in SPREADS for c in candidates for t in TRIMS):
         P = place.place([place.Column(c.g, c.n, c.p) for c in cols], T, set(ports), spread)
-        W = P.width + extra * SITE
-        P.width = W
+        W = P.width
         rows = _row_frames(T, P)
         activ, fixed, ny = _fixed(T, P, rows, W, trim)
-
-        # the gates' poly contacts first, on a grid without pin bars: they need the most room;
-        # the bars then keep clear of them (as of every contact strip)
         base = Grid(W // G + 1, ny, R, W, fixed["m1"], fixed["poly"], activ, fixed["conts"])
         base.prepare()
         for net, (layer, n) in fixed["pre"]:
             base.take(layer, n, net)
-        if os.environ.get("NOESC") == "1":
-            pass
-        elif not route.escapes(base, list(fixed["gates"])):
-            err = "no room for the gates' poly contacts"
-            if os.environ.get("KEDDUN_GEN_DEBUG"):
-                print(name, "spread", spread, "extra", extra, err)
-            continue
-        fixed["esc"] = ({k: dict(d) for k, d in base.occ.items()}, dict(base.vias))
-        sig = [p for p in ports if p not in POWER]
-        # first the wires alone, then pin bars laid over them where they fit; else bars chosen
-        # first (next to each net's terminals) and the wires routed to them
-        g, err = _route(T, W, ny, fixed, activ, {}, ports)
-        if g is not None:
-            bars = pins.fit(g, sig, W)
-            if len(bars) == len(sig):
-                b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g, bars)
-                if b is not None:
-                    return b
-            else:
-                err = "no pin bar over " + ", ".join(n for n in sig if n not in bars)
-            _debug(name, spread, extra, trim, W, {}, err)
-            # the bars that the fewest other wires are too close to, and everything routed
-            # again around them
-            bars = pins.fit(g, sig, W, relaxed=True)
-            if len(bars) == len(sig):
-                g2, err = _route(T, W, ny, fixed, activ, bars, ports)
-                if g2 is not None:
-                    b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g2, bars)
-                    if b is not None:
-                        return b
-                _debug(name, spread, extra, trim, W, bars, err)
-        else:
-            _debug(name, spread, extra, trim, W, {}, err)
-            continue            # pin bars only add obstacles: no plan routes what this did not
-        taken = [(net, (M1, n)) for n, net in base.occ[M1].items()]
-        for bars in pins.plans(base, fixed["terms"], taken, ports, limit=PLANS):
-            g, err = _route(T, W, ny, fixed, activ, bars, ports)
-            if g is not None:
-                b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g, bars)
-                if b is not None:
-                    return b
-            _debug(name, spread, extra, trim, W, bars, err)
+        fixed["start"] = ({k: dict(d) for k, d in base.occ.items()}, dict(base.vias))
+
+        def trace(bars, why):
+            _debug(name, spread, trim, W, bars, why)
+        b, err = _attempt(name, ports, inputs, T, P, rows, W, activ, fixed, ny, base, trace)
+        if b is not None:
+            trace({}, f"routed (order {candidates.index(cols)})")
+            return b
     raise RoutingError(f"{name}: the small-cell generator found no clean routing ({err})")
 
 

@@ -86,23 +86,56 @@ def access(built, R) -> dict[str, int]:
     its Metal1 enclosures (0.21 x 0.29 um, either way) lies inside the pin's drawn Metal1."""
     from ..lef import net_metal
     pins, _ = net_metal(built)
-    a = R.v1 // 2 + R.v1_m1
-    e = R.v1 // 2 + R.v1_m1_end
     out = {}
     for net, lay in pins.items():
         if net in POWER:
             continue
-        reg = db.Region([db.Box(*b) for b in lay["Metal1"]]).merged()
-        bb = reg.bbox()
-        n = 0
-        for x in range(-(-bb.left // PITCH_X) * PITCH_X, bb.right + 1, PITCH_X):
-            for y in range(-(-bb.bottom // PITCH_Y) * PITCH_Y, bb.top + 1, PITCH_Y):
-                for wx, wy in ((a, e), (e, a)):
-                    if (db.Region(db.Box(x - wx, y - wy, x + wx, y + wy)) - reg).is_empty():
-                        n += 1
-                        break
-        out[net] = n
+        out[net] = _crossings(db.Region([db.Box(*b) for b in lay["Metal1"]]).merged(), R)
     return out
+
+
+def _crossings(reg, R) -> int:
+    """Track crossings (x = k * 0.48, y = k * 0.42 um) where a Via1 with its Metal1 enclosures
+    (0.21 x 0.29 um, either way round) lies inside the Metal1 region reg."""
+    a = R.v1 // 2 + R.v1_m1
+    e = R.v1 // 2 + R.v1_m1_end
+    bb = reg.bbox()
+    n = 0
+    for x in range(-(-bb.left // PITCH_X) * PITCH_X, bb.right + 1, PITCH_X):
+        for y in range(-(-bb.bottom // PITCH_Y) * PITCH_Y, bb.top + 1, PITCH_Y):
+            if any((db.Region(db.Box(x - wx, y - wy, x + wx, y + wy)) - reg).is_empty()
+                   for wx, wy in ((a, e), (e, a))):
+                n += 1
+    return n
+
+
+def access_lef(lef_text: str, name: str, R) -> dict[str, int]:
+    """Signal pin -> track crossings inside its LEF PORT rectangles on Metal1 (what a router
+    reads: the pin as the block sees it)."""
+    m = re.search(rf"^MACRO {re.escape(name)}\b(.*?)^END {re.escape(name)}\b", lef_text, re.S | re.M)
+    out = {}
+    for pm in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", m.group(1) if m else "", re.S | re.M):
+        if pm.group(1) in POWER:
+            continue
+        boxes = []
+        for lm in re.finditer(r"LAYER (\S+) ;\n((?:\s+RECT [^;]+;\n)+)", pm.group(2)):
+            if lm.group(1) == "Metal1":
+                for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", lm.group(2)):
+                    x0, y0, x1, y1 = (round(float(v) * 1000) for v in r)
+                    boxes.append(db.Box(x0, y0, x1, y1))
+        out[pm.group(1)] = _crossings(db.Region(boxes).merged(), R) if boxes else 0
+    return out
+
+
+LAYOUT_CPU_MAX = 60.0   # CPU-s of `keddun cell` layout for a cell of this generator (issue 22)
+
+
+def over_cpu(cpu: float | None, limit: float = LAYOUT_CPU_MAX) -> list[str]:
+    """The layout-time gate: a problem when a cell's layout took more than `limit` CPU-s (or
+    its time was never written)."""
+    if cpu is None:
+        return ["layout CPU-s not recorded"]
+    return [f"layout {cpu:.1f} CPU-s > {limit:g}"] if cpu > limit else []
 
 
 def short_access(built, R) -> list[str]:
@@ -415,10 +448,20 @@ def main(argv=None) -> int:
                             else ["not built"])]
             merge = "no" if mp else "yes"
             probs += mp
+        built = (Path(a.cells_dir) / name / "layout.path")
+        drawn = built.read_text().strip() if built.exists() else "?"
+        acc = "-"
         if small:
+            probs += [f"drawn by {drawn}, not gen"] if drawn != "gen" else []
             probs += [f"metal above Metal1: {','.join(above)}"] if above else []
             probs += rng
             text = lefp.read_text()
+            pins = access_lef(text, name, R)
+            acc = str(min(pins.values())) if pins else "-"
+            probs += [f"pin {p}: {n} access point(s)" for p, n in sorted(pins.items()) if n < 2]
+            cpuf = Path(a.cells_dir) / name / "layout.cpu"
+            if name.upper() not in ("TAP", "FILL1", "FILL2", "FILL4"):
+                probs += over_cpu(float(cpuf.read_text()) if cpuf.exists() else None)
             fam_in = [p for p in catalog.ports(name) if p not in POWER]
             ins = [p for p in fam_in if re.search(rf"PIN {p}\n    DIRECTION INPUT", text)]
             outs = [p for p in fam_in if p not in ins]
@@ -426,7 +469,8 @@ def main(argv=None) -> int:
         if a.strict:
             probs += keep
         u = um_row(name, width(gds) / 1000)
-        print(f"{name:10s} {'<=12T' if small else '>12T '}  above M1: {','.join(above) or '-':38s} "
+        print(f"{name:10s} {'<=12T' if small else '>12T '} {drawn:11s} access {acc:>2s}  "
+              f"above M1: {','.join(above) or '-':38s} "
               f"rail keep-out: {len(keep)}  rings: {'closed' if not rng else 'open':6s}  "
               f"rings merge: {merge:3s}  {u['width um']:>6s} um {u['transistors']:>3s} T "
               f"{u['um per T']:>5s} um/T  kit: "

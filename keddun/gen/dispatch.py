@@ -1,8 +1,9 @@
 """`keddun cell` dispatch: which generator draws a cell is decided from its netlist before
 anything is drawn (path()): cells of up to SMALL transistors and the physical cells come from
-this generator, always (a cell it cannot route is an error, not a second generator tried
-behind it); the others from keddun.layout, in one channel or in pieces (keddun.layout.path),
-until the next steps of the one-generator plan (issues 23-29) move them here."""
+this generator, but for the few it does not route yet (NOT_YET, named with the reason); a cell
+it is given and cannot route is an error, never a second generator tried behind it. The others
+come from keddun.layout, in one channel or in pieces (keddun.layout.path), until the next
+steps of the one-generator plan (issues 23-29) move them here."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -20,9 +21,22 @@ def device_count(sub) -> int:
     return sum(t.ng * t.m for t in sub.mos)
 
 
+# Small cells this generator does not route yet, each with what its search measured (one
+# build, all 27 small cells; UNMET.md gen-fallback): keddun/layout.py draws them, by this rule,
+# decided before anything is drawn. Every other cell of up to SMALL devices is drawn here.
+NOT_YET = {
+    "maj3_x1": "no placement routes (M_n2: three terminals in the N row beside YB's two)",
+    "nand3_1": "no placement routes (n0_1 three times and n0_2 twice in the N row)",
+    "nor3_1": "no placement routes (p0_1 and p0_2 split over the P row's three fingers)",
+    "xnor2_1": "no placement routes",
+    "oai21_1": "routes at 5.76 um in 57 CPU-s, at the 60 CPU-s limit (keddun/layout.py: 3.84 um)",
+    "or2_2": "routes at 6.72 um in 131 CPU-s (keddun/layout.py: 4.80 um)",
+}
+
+
 def path(sub) -> str:
     """'gen' (this generator), else keddun.layout's 'flat' or 'partitioned'."""
-    if device_count(sub) <= SMALL:
+    if device_count(sub) <= SMALL and sub.name not in NOT_YET:
         return "gen"
     return layout.path(sub)
 

@@ -35,7 +35,7 @@ def _beside(box, node, own: bool, R) -> bool:
     return min(ox, oy) >= R.m1_w // 2
 
 
-def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12, gates=()):
+def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12):
     """Pin bars chosen before routing: for every signal port one Metal1 bar on a Metal2 track
     (x = k * 0.48 um), 0.21 um wide (Via1 + V1.c), spanning two Metal1 tracks with the V1.c1 end
     caps: two access points in one rectangle. Yields {net: bar box} in order of preference:
@@ -47,9 +47,6 @@ def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12, gates=(
     a = R.v1 // 2 + R.v1_m1
     b = R.v1 // 2 + R.v1_m1_end
     fixed = [(n, node) for n, (layer, node) in pre if layer == M1]
-    # keep the bars off the gates' poly contacts: their Metal1 lands on the gate column just
-    # past the end cap
-    fixed += [(n, (t[0], t[1] + up * k)) for n, t, up in gates for k in range(1, 4)]
     opts = {}
     for net in sig:
         # next to one of the net's own terminals (a net whose terminals lie on both sides of

@@ -24,7 +24,8 @@ from .rules import HG, Template, up
 
 MAX_PERM = 8          # columns searched exhaustively (8! = 40320 orders)
 STEP_CONTACT = 6      # half-nodes gate -> gate across a contacted shared diffusion
-STEP_SERIES = 4       # half-nodes gate -> gate across an uncontacted one
+STEP_SERIES = 6       # half-nodes gate -> gate across an uncontacted one: room for both
+                      # gates' poly contacts side by side in their one row (pads 0.30 + Gat.b)
 STEP_BREAK = 12       # half-nodes gate -> gate across a diffusion break
 TO_CONT = 3           # half-nodes gate -> its end contact
 

@@ -1,13 +1,22 @@
-"""Grid router on Metal1 and GatPoly (the only layers a small cell uses), with Cont as the via.
+"""Grid router on Metal1 and GatPoly (the only layers a small cell uses), with Cont as the via,
+negotiating congestion (PathFinder).
 
-Grid: nodes every rules.G = 0.17 um in x and y. A wire is a 0.16 um Metal1 (or 0.13 um GatPoly)
-square on each node it uses, with bars between 4-neighbours of the same net, so two nets two nodes
-apart keep exactly M1.b = 0.18 um (GatPoly: 0.21 >= Gat.b). Hence the one dynamic rule: no node
-within one node (8-neighbourhood) of another net's node on the same layer. A poly contact (pad
-0.30 um, Cnt.d) keeps other nets' poly three nodes away and carries Metal1 on its node and the two
-nodes above and below it (the Metal1 end cap over Cont, M1.c1, comes from the wire itself).
-Fixed geometry (rails, gate poly, Activ, diffusion contacts) blocks nodes by measured distance.
-Two same-net nodes touching only at a corner would leave a 10 nm notch: a step may not create one.
+Grid: Metal1 nodes every rules.G = 0.17 um in x and y; GatPoly nodes on the same rows, half a
+pitch (rules.HG) to the right, where the placer puts the gates (between the contact columns, at
+the 0.51 um contacted pitch). A wire is a 0.16 um Metal1 (or 0.13 um GatPoly) square on each
+node it uses, with bars between 4-neighbours of the same net, so two nets two nodes apart keep
+exactly M1.b = 0.18 um (GatPoly: 0.21 >= Gat.b). Hence the one spacing rule between nets: no node
+within one node (8-neighbourhood) of another net's node on the same layer. A poly contact sits on
+a GatPoly node (pad 0.30 um, Cnt.d: other nets' poly and contacts keep three nodes away) and
+carries Metal1 on the two Metal1 nodes either side of it (their wire covers the Cont with the
+M1.c1 end caps). Fixed geometry (rails, gate poly, Activ, diffusion contacts, pin bars) blocks
+nodes by measured distance. Two same-net nodes touching only at a corner would leave a 10 nm
+notch: a step may not create one.
+
+Routing (negotiate): every net is routed on the fixed geometry alone by A*, and may come too
+close to other nets' wires at a price; after each round the states where two nets are too close
+gain a history cost, the price grows, and every net is ripped up and routed again, until no two
+nets are too close or the round count is spent. Metal2 is not offered here yet (UNMET gen-router).
 """
 from __future__ import annotations
 
@@ -20,13 +29,13 @@ M1, PO = "Metal1", "GatPoly"
 COST = {M1: 1, PO: 1.5}
 VIA_COST = 6
 POWER_NETS = ("VDD", "VSS")
-DEBUG_ROUTES: dict = {}
 LAST_FAIL = [""]         # the net the last routing attempt could not connect (for messages)
-ESCAPE_BUDGET = 3000    # via placements tried by escapes() before it gives up
 ROUNDS = 16             # PathFinder rounds of rip-up and reroute (a count, never a clock)
 PRES_START, PRES_GROW = 0.5, 1.8   # price of one too-close state, and its growth per round
 STALL = 4               # rounds without fewer conflicts after which a negotiation gives up
-HIST_STEP = 1.0         # history cost a state gains in each round that ends with it too close
+                        # (3 lost ce2_x2; measured)
+HIST_STEP = 3.0         # history cost a state gains in each round that ends with it too close
+                        # (1.0 routed ce2_x2 in no placement; measured)
 
 
 def rect_dist(a, b) -> float:
@@ -201,6 +210,23 @@ class Grid:
                         return False
         return True
 
+    def search_view(self, net, halos) -> dict:
+        """For one search of `net` on the grid as it is: per layer, the nodes free() would
+        refuse whatever the step (off the grid, blocked, inside another net's halo), and the
+        nodes whose verdict depends on the step (beside the net's own pin bar or diagonal to
+        one of its nodes), for which free() is asked; every other node is free."""
+        out = {}
+        for layer, blocks in ((M1, self._m1_block), (PO, self._po_block)):
+            shut = {n for n, blk in blocks.items() if len(blk) > (net in blk)} | halos[layer]
+            risky = set()
+            for (i, j), o in self.occ[layer].items():
+                if o == net:
+                    risky.update(((i - 1, j - 1), (i - 1, j + 1), (i + 1, j - 1), (i + 1, j + 1)))
+            if layer == M1:
+                risky.update(n for n, near in self._m1_near.items() if any(f == net for f, _ in near))
+            out[layer] = (shut, risky)
+        return out
+
     def via_free(self, n, net, halos=None) -> bool:
         """halos: {layer: others(layer, net)} of the grid as it is, if the caller has them."""
         if not self.inside(n):
@@ -256,6 +282,8 @@ def _route_one(g: Grid, net: str, terms: list[set], cost=None) -> bool:
         # poly-contact verdicts hold for the whole search; A* towards the targets' bounding
         # box (every step costs at least 1, so the distance to it is a lower bound)
         halos = {M1: g.others(M1, net), PO: g.others(PO, net)}
+        view = g.search_view(net, halos)
+        nx, ny = g.nx, g.ny
         vfree: dict = {}
         tx = [s[1][0] for s in targets]
         ty = [s[1][1] for s in targets]
@@ -278,11 +306,14 @@ def _route_one(g: Grid, net: str, terms: list[set], cost=None) -> bool:
             layer, n = s
             steps = []
             back = _recent(prev, s) if layer == PO or g.vias else _NO_BACK
+            shut, risky = view[layer]
             for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                 m = (n[0] + dx, n[1] + dy)
                 if layer == PO and any(_notch(v, m) for v in back["via"]):
                     continue
-                if (layer, m) in targets or g.free(layer, m, net, pred=n, halo=halos[layer]):
+                if (layer, m) in targets or (
+                        0 <= m[0] < nx and 0 <= m[1] < ny and m not in shut and
+                        (m not in risky or g.free(layer, m, net, pred=n, halo=halos[layer]))):
                     steps.append(((layer, m), COST[layer] + extra((layer, m))))
             # a poly contact on GatPoly node v joins Metal1 nodes v and v + (1, 0)
             if layer == M1:
@@ -353,13 +384,14 @@ def _halo(nodes: set, vias: set) -> dict:
     return out
 
 
-def negotiate(fresh, nets: dict[str, list[set]], ports: set, rounds: int = ROUNDS):
+def negotiate(fresh, nets: dict[str, list[set]], ports: set, rounds: int | None = None):
     """PathFinder (McMurchie and Ebeling): route every net on the fixed geometry alone, letting
     nets come too close to each other at a price; after each round, every state where two nets
     are too close gets a history cost, the price of closeness grows, and every net is ripped up
     and routed again in the same order, until no two nets are too close or `rounds` is spent.
     Returns the routed grid, or None (LAST_FAIL names the net that the fixed geometry walls in,
     or the nets still too close). Deterministic: fixed net order, sorted heaps, no clock."""
+    rounds = ROUNDS if rounds is None else rounds
     names = sorted(nets, key=lambda n: (-len(nets[n]), n not in ports, n))
     g0 = fresh()
     hist: dict = {}
@@ -416,8 +448,6 @@ def negotiate(fresh, nets: dict[str, list[set]], ports: set, rounds: int = ROUND
         for s in bad:
             hist[s] = hist.get(s, 0) + HIST_STEP
         pres *= PRES_GROW
-    DEBUG_ROUTES.clear()
-    DEBUG_ROUTES.update(routes=routes, bad=bad)
     LAST_FAIL[0] = "congestion: " + ", ".join(
         sorted(n for n, (nodes, vias) in routes.items()
                if nodes & bad or {("via", v) for v in vias} & bad))
@@ -497,44 +527,3 @@ def _notch(v, m) -> bool:
     unless it continues the pad's row or column (the wire between fills the gap)."""
     dx, dy = abs(v[0] - m[0]), abs(v[1] - m[1])
     return max(dx, dy) == 2 and dx != 0 and dy != 0
-
-
-def _escape_options(g: Grid, net: str, t, up: int):
-    """Via positions for one gate terminal t (node on the gate column just past the end cap), with
-    the GatPoly path to them: straight away from the Activ first, then sideways."""
-    x, y = t
-    out = []
-    for dy in range(0, 5):
-        for dx in (0, 1, -1, 2, -2, 3, -3):
-            v = (x + dx, y + up * dy)
-            path = [(x, y + up * k) for k in range(dy + 1)]
-            step = 1 if dx > 0 else -1
-            path += [(x + step * k, y + up * dy) for k in range(1, abs(dx) + 1)]
-            out.append((abs(dx) + dy, v, path))
-    out.sort(key=lambda o: (o[0], o[1]))
-    return [(v, path) for _, v, path in out]
-
-
-def escapes(g: Grid, gates: list, budget: list | None = None) -> bool:
-    """Give every gate terminal (net, node, up) its own poly contact before the nets are routed:
-    the contacts need the most room (pads 0.30 um), and a net routed first could wall a gate in.
-    Depth-first search over the few options of each gate, deterministic."""
-    if not gates:
-        return True
-    budget = [ESCAPE_BUDGET] if budget is None else budget
-    net, t, up = gates[0]
-    for v, path in _escape_options(g, net, t, up):
-        if not all(g.occ[PO].get(n) == net or g.free(PO, n, net) for n in path):
-            continue
-        budget[0] -= 1
-        if budget[0] < 0:
-            return False
-        saved = ({k: dict(d) for k, d in g.occ.items()}, dict(g.vias))
-        for n in path:
-            g.take(PO, n, net)
-        if g.via_free(v, net):
-            g.add_via(v, net)
-            if escapes(g, gates[1:], budget):
-                return True
-        g.occ, g.vias = saved
-    return False
