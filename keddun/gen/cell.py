@@ -12,7 +12,7 @@ from . import antenna, draw, pins, place, route
 from .route import M1, PO, Grid
 from .rules import G, HG, Template, template
 
-SPREADS = (0, 1, 2, 3)  # extra nodes between columns when a placement does not route
+SPREADS = (0, 1, 2, 3)  # extra grid nodes at every gate step when a placement does not route
 TRIMS = ((0, 0), (2, 0), (0, 1), (2, 1))   # Conts dropped from the power and the signal strips
                        # when the full strips do not route (channels over the row, see _trim)
 ORDERS = 8             # column orders tried (best first; or2_1 routes in its 7th)
@@ -78,7 +78,7 @@ def _trim(js: list, net: str, trim, row: str = "n") -> list:
     return js[k:] if row == "n" else js[:-k]
 
 
-def _fixed(T: Template, P: place.Placement, rows, W, trim: int = 0):
+def _fixed(T: Template, P: place.Placement, rows, W, trim=(0, 0)):
     """Activ of rings and devices, gate poly, diffusion contacts, pre-occupied nodes, terminals."""
     R = T.R
     probe = Cell("probe")
@@ -158,6 +158,16 @@ def _self_check(c: Cell, R, where: bool = False) -> list[str]:
         for p in reg.each():
             if p.area() < area * 1e6 - 1:
                 bad.append(f"{layer} area {p.area() / 1e6:.3f}")
+    # M1.e: Metal1 wider than M1.e_w (the rails) keeps M1.e from a line running beside it
+    # for more than M1.e_cr
+    m1 = db.Region(c.top.shapes(c.li["Metal1"])).merged()
+    half = round(R.raw["M1_e_w"] * 1000) // 2
+    wide = m1.sized(-half).sized(half)
+    if not wide.is_empty():
+        near = wide.separation_check(m1 - wide, R.m1_wide_sp, False, db.Metrics.Euclidian,
+                                     None, round(R.raw["M1_e_cr"] * 1000) + 1)
+        if not near.is_empty():
+            bad.append("Metal1 wide space (M1.e)")
     return bad
 
 

@@ -67,6 +67,14 @@ def devices(c: Cell, T: Template, P: Placement, rows: dict):
             rd = next(dd for dd in diffs if dd.x == right)
             xl = left * HG - (end if ld.w[0] == 0 else 0)
             xr = right * HG + (end if rd.w[1] == 0 else 0)
+            # a diffusion shared with a device of another width: the wider one's Activ reaches
+            # past the contact to Act.c beyond its gate (the contact sits 0.255 um from each
+            # gate, 0.19 um of Activ past the gate edge); Gat.d to the other gate still holds
+            gx, ext = x * HG, R.gat_l // 2 + R.act_ext
+            if ld.w[0] and ld.w[0] != d.w:
+                xl = min(xl, gx - ext)
+            if rd.w[1] and rd.w[1] != d.w:
+                xr = max(xr, gx + ext)
             ya, yb = rows[row](d.w)
             c.box("Activ", xl, ya, xr, yb)
     if any(col.p for col in P.cols):

@@ -159,26 +159,35 @@ deck as `keddun tech`. `keddun cell NAME` builds `build/cells/NAME/` (GDS, LEF, 
 schematic for LVS is `cells/*.sp`, never derived from the layout.
 
 - `keddun/gen/` (rules, place, route, pins, draw, antenna, check) draws cells of up to 12
-  transistors the way the kit's cells are drawn: P and N rows with diffusion sharing (every
-  column order tried), shared gate columns crossing between the halves on Metal1, Metal1 only,
-  a closed ntap1 ring around the PMOS and a closed ptap1 ring around the NMOS (rail bar,
-  mid-height bar, side bars on the cell edges, shared with an abutted neighbour's; TAP and FILL
-  closed the same way), a Metal1 pin bar per signal pin holding
-  two Via1 access points on the routing grid, and ANTENNAGATEAREA/ANTENNADIFFAREA in the LEF
-  measured from the layout. It draws 14 of the 27 small cells (inv_1/2/4, buf_2/4, clkbuf_4,
-  and2_1/2, nand2_1, tiehi, tielo, ce2_x1, setf_x1/x2) and TAP/FILL; the ring side bars cost
-  0.46 um (at most 1 site) per cell (Template, above). `python -m keddun.gen.check` prints each
-  cell's Metal1-only, ring, ring-merge (abutted with itself, FILL1 and TAP), antenna and rail
-  keep-out status.
+  transistors the way the kit's cells are drawn: P and N rows with diffusion sharing (column
+  orders ranked by width and routing burden, 8 tried), the contacts on the 0.17 um Metal1 grid and
+  the gates half a pitch between them on the GatPoly grid (0.51 um contacted pitch), shared gate
+  columns crossing between the halves on Metal1, Metal1 only, a closed ntap1 ring around the PMOS
+  and a closed ptap1 ring around the NMOS (rail bar, mid-height bar, side bars on the cell edges,
+  shared with an abutted neighbour's; TAP and FILL closed the same way), a Metal1 pin bar per
+  signal pin holding two Via1 access points on the routing grid, and ANTENNAGATEAREA /
+  ANTENNADIFFAREA in the LEF measured through every Metal1/Cont/GatPoly hop of the pin's net.
+  Its router (`keddun/gen/route.py`) negotiates congestion as PathFinder does: every net is
+  routed by A* on the fixed geometry alone and may come too close to another net's wires at a
+  price; after each round the states where two nets are too close gain a history cost, the price
+  grows, and every net is ripped up and routed again in the same order, at most 16 rounds and
+  stopping after 4 without fewer conflicts (counts, no clock). Pin bars are laid over the routed
+  wires where they fit, else the wires are routed again around the bars. It draws 21 of the 27
+  small cells and TAP/FILL; the ring side bars cost 0.46 um (at most 1 site) per cell (Template,
+  above). Six small cells stay on `keddun/layout.py` by name (`keddun.gen.dispatch.NOT_YET`, each
+  with its measured reason; UNMET.md gen-fallback): maj3_x1, nand3_1, nor3_1 and xnor2_1 route in
+  no placement, oai21_1 and or2_2 only 2-4 sites wider or over the 60 CPU-s layout budget. Metal2
+  is not offered to the router yet. `python -m keddun.gen.check` (a sign-off stage) prints each
+  cell's generator, pin access points, Metal1-only, ring, ring-merge (abutted with itself, FILL1
+  and TAP), antenna and rail keep-out status, and fails a small cell drawn elsewhere than gen or
+  over 60 CPU-s of layout.
 - `keddun/layout.py` draws the rest: one routing channel for cells up to 22 signal nets (rfc and
   tmr with their stages route flat: 23.52 / 18.24 um instead of 35.52 / 47.52 um in pieces),
   partitioned pieces joined over the cell on Metal3/Metal4 above that or when more than one net
   needs a Metal3 dogleg to break the channel's vertical-constraint cycles (hrld, hrldf, dffr,
   dice). Which generator and which path is a rule on the netlist, decided before anything is
-  drawn (`keddun.gen.dispatch.path`, `keddun.layout.path`): the 13 small cells with a crossing
-  node (an internal node with more than two source/drain terminals in a row where another net
-  has two) go straight to `keddun/layout.py`; a chosen path that does not route is an error
-  naming the rule, never a second generator tried behind it. `keddun cell` prints each cell's
+  drawn (`keddun.gen.dispatch.path`, `keddun.layout.path`): the device count and the named list
+  above; a chosen path that does not route is an error, never a second generator tried behind it. `keddun cell` prints each cell's
   layout and LVS CPU-s and writes them (and the path) to `build/cells/NAME/layout.cpu`,
   `lvs.cpu`, `layout.path`; `scripts/order_cells.py` turns them into `data/cell_order.mk`, the
   longest-first order the Makefile starts the cells in.
