@@ -260,7 +260,7 @@ def test_wide_nand2_needs_the_trimmed_strips(cells, R, monkeypatch):
 
 def test_dispatch_small_to_gen_big_to_layout():
     assert dispatch.uses_gen("inv_1") and dispatch.uses_gen("TAP")
-    assert dispatch.uses_gen("setf_x2")                 # 12 devices
+    assert dispatch.uses_gen("aoi22_1")                 # 12 devices
     assert dispatch.uses_gen("nor2_1")                  # p0_1 split beside Y
     assert not dispatch.uses_gen("maj3_x1")             # 12 devices, named in NOT_YET
     assert not dispatch.uses_gen("maj3_x2")             # 14 devices

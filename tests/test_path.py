@@ -72,11 +72,11 @@ def test_small_is_a_device_count_and_a_named_list():
     once sent to keddun.layout) and gen_split_c (a node split beside Y) go to gen; damaged: a
     13th device, or a name added to the list, sends a small cell to keddun.layout."""
     assert set(dispatch.NOT_YET) <= SMALL and all(dispatch.NOT_YET.values())
-    assert len(dispatch.NOT_YET) <= 6
+    assert len(dispatch.NOT_YET) <= 7
     assert dispatch.path(_sub("nor2_1")) == "gen"
     for case in ("gen_split_a", "gen_split_b", "gen_split_c"):
         assert dispatch.path(_sub(case, CASES / f"{case}.sp")) == "gen", case
-    sub = _sub("setf_x2")
+    sub = _sub("aoi22_1")
     assert dispatch.device_count(sub) == dispatch.SMALL and dispatch.path(sub) == "gen"
     more = dataclasses.replace(sub, mos=sub.mos + [dataclasses.replace(sub.mos[0], name="MX")])
     assert dispatch.path(more) != "gen"

@@ -31,6 +31,8 @@ NOT_YET = {
     "xnor2_1": "no placement routes",
     "oai21_1": "routes at 5.76 um in 57 CPU-s, at the 60 CPU-s limit (keddun/layout.py: 3.84 um)",
     "or2_2": "routes at 6.72 um in 131 CPU-s (keddun/layout.py: 4.80 um)",
+    "setf_x2": "routes at 6.72 um in 53-77 CPU-s, over the 60 CPU-s limit under make -j8 "
+               "(keddun/layout.py: 5.76 um in 0.6 CPU-s)",
 }
 
 

@@ -29,6 +29,7 @@ M1, PO = "Metal1", "GatPoly"
 COST = {M1: 1, PO: 1.5}
 VIA_COST = 6
 POWER_NETS = ("VDD", "VSS")
+_FIXED_SHUT: dict = {}   # (id of a block dict, layer, net) -> (the dict, its shut nodes)
 LAST_FAIL = [""]         # the net the last routing attempt could not connect (for messages)
 ROUNDS = 16             # PathFinder rounds of rip-up and reroute (a count, never a clock)
 PRES_START, PRES_GROW = 0.5, 1.8   # price of one too-close state, and its growth per round
@@ -214,17 +215,25 @@ class Grid:
         """For one search of `net` on the grid as it is: per layer, the nodes free() would
         refuse whatever the step (off the grid, blocked, inside another net's halo), and the
         nodes whose verdict depends on the step (beside the net's own pin bar or diagonal to
-        one of its nodes), for which free() is asked; every other node is free."""
+        one of its nodes), for which free() is asked; every other node is free. Per layer:
+        (blocked by the fixed geometry, inside another net's halo, risky)."""
         out = {}
         for layer, blocks in ((M1, self._m1_block), (PO, self._po_block)):
-            shut = {n for n, blk in blocks.items() if len(blk) > (net in blk)} | halos[layer]
+            # the fixed geometry's verdict per net, found once per placement (the block sets
+            # are shared by every grid of one placement, see keddun.gen.cell._route)
+            key = (id(blocks), layer, net)
+            if key not in _FIXED_SHUT:
+                if len(_FIXED_SHUT) > 512:
+                    _FIXED_SHUT.clear()
+                _FIXED_SHUT[key] = (blocks, {n for n, blk in blocks.items() if len(blk) > (net in blk)})
+            shut = _FIXED_SHUT[key][1]
             risky = set()
             for (i, j), o in self.occ[layer].items():
                 if o == net:
                     risky.update(((i - 1, j - 1), (i - 1, j + 1), (i + 1, j - 1), (i + 1, j + 1)))
             if layer == M1:
                 risky.update(n for n, near in self._m1_near.items() if any(f == net for f, _ in near))
-            out[layer] = (shut, risky)
+            out[layer] = (shut, halos[layer], risky)
         return out
 
     def via_free(self, n, net, halos=None) -> bool:
@@ -306,14 +315,14 @@ def _route_one(g: Grid, net: str, terms: list[set], cost=None) -> bool:
             layer, n = s
             steps = []
             back = _recent(prev, s) if layer == PO or g.vias else _NO_BACK
-            shut, risky = view[layer]
+            shut, halo, risky = view[layer]
             for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                 m = (n[0] + dx, n[1] + dy)
                 if layer == PO and any(_notch(v, m) for v in back["via"]):
                     continue
                 if (layer, m) in targets or (
-                        0 <= m[0] < nx and 0 <= m[1] < ny and m not in shut and
-                        (m not in risky or g.free(layer, m, net, pred=n, halo=halos[layer]))):
+                        0 <= m[0] < nx and 0 <= m[1] < ny and m not in shut and m not in halo
+                        and (m not in risky or g.free(layer, m, net, pred=n, halo=halo))):
                     steps.append(((layer, m), COST[layer] + extra((layer, m))))
             # a poly contact on GatPoly node v joins Metal1 nodes v and v + (1, 0)
             if layer == M1:

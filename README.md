@@ -172,11 +172,12 @@ schematic for LVS is `cells/*.sp`, never derived from the layout.
   price; after each round the states where two nets are too close gain a history cost, the price
   grows, and every net is ripped up and routed again in the same order, at most 16 rounds and
   stopping after 4 without fewer conflicts (counts, no clock). Pin bars are laid over the routed
-  wires where they fit, else the wires are routed again around the bars. It draws 21 of the 27
+  wires where they fit, else the wires are routed again around the bars. It draws 20 of the 27
   small cells and TAP/FILL; the ring side bars cost 0.46 um (at most 1 site) per cell (Template,
-  above). Six small cells stay on `keddun/layout.py` by name (`keddun.gen.dispatch.NOT_YET`, each
-  with its measured reason; UNMET.md gen-fallback): maj3_x1, nand3_1, nor3_1 and xnor2_1 route in
-  no placement, oai21_1 and or2_2 only 2-4 sites wider or over the 60 CPU-s layout budget. Metal2
+  above). Seven small cells stay on `keddun/layout.py` by name (`keddun.gen.dispatch.NOT_YET`,
+  each with its measured reason; UNMET.md gen-fallback): maj3_x1, nand3_1, nor3_1 and xnor2_1
+  route in no placement, oai21_1, or2_2 and setf_x2 only 1-4 sites wider than there or near or
+  over the 60 CPU-s layout budget. Metal2
   is not offered to the router yet. `python -m keddun.gen.check` (a sign-off stage) prints each
   cell's generator, pin access points, Metal1-only, ring, ring-merge (abutted with itself, FILL1
   and TAP), antenna and rail keep-out status, and fails a small cell drawn elsewhere than gen or

@@ -13,11 +13,12 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | ci-time | #20 | both README commands on a fresh clone on 2 cores (`taskset -c 0,1`), empty HOME | <= 60 min wall and <= 100 CPU-min | 107 min 22 s wall, 210.4 CPU-min (fresh clone of c533a2f: make 18 min 19 s / 33.5 CPU-min, make test 89 min 3 s / 176.9 CPU-min; the Liberty regeneration alone 103.8 CPU-min and 88.6 min wall, resim 28.5, pytest 21.2, extraction 19.5, writecheck 11.6; was 69 min 55 s / 137.3 CPU-min before issue 21's benches). The regeneration alone is over the CPU limit: its 7x7 arcs 56 CPU-min at their validated accuracy, its latch checks 53 with every search seeded | `taskset -c 0,1 bash .ci/run` on a fresh clone, then `python -m keddun.budget` |
 | char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 6226 CPU-s = 103.8 CPU-min in the 2-core CI run of c533a2f (7021 CPU-s on 6 workers of a shared machine, `--seed lib`: setup/hold 1131, mpw 2077, arcs 3363, leakage/caps 435); was about 9000 CPU-s after issue 21's benches (7524 + about 1500 for the single-write mpw), 4366 before them. The 7x7 arcs alone (56 CPU-min) exceed the goal: 75 % of an arc run is PSP103 evaluation on the measured edges, and every cheaper arc bench tried moved values 1-2 % (report/char_cpu.md) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --seed lib --compare lib` |
 | gen-router | #22 | Metal2 in keddun/gen's router (vertical, on the 0.48 um tracks, Via1 from the kit's via rules) at a high cost, for the bigger cells of the next steps | built | the negotiated-congestion router is built on GatPoly and Metal1 (keddun/gen/route.py negotiate: A*, history costs, at most 16 rounds, stops after 4 without fewer conflicts, fixed net order; tests/test_gen.py: gen_split_c in 6 sites negotiated, 8 with one round); Metal2 is not offered to it yet | `python -m keddun.gen.check` |
-| gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna) | every such cell | 21 of 27 (and TAP/FILL); the crossing-node rule and its fall-back are gone; 6 named in keddun.gen.dispatch.NOT_YET stay on keddun/layout.py: maj3_x1, nand3_1, nor3_1, xnor2_1 (no placement of gen's search routes: 8 column orders x 4 spreads x 4 strip trims), oai21_1 (5.76 um in 57 CPU-s on gen, at the 60 CPU-s limit; layout.py 3.84 um), or2_2 (6.72 um in 131 CPU-s on gen; layout.py 4.80 um) | `make cells && python -m keddun.gen.check` |
-| width-small | #22 | every cell of <= 12 transistors no wider than at the issue's start (7b3b03c) plus the ring side bars (1 site) where it had none | every such cell | aoi22_1 4.80 -> 6.72 um, ce2_x2 2.88 -> 4.80 um, or2_1 3.84 -> 4.80 um on keddun/gen (its one row of poly contacts between a row and its ring's mid bar walls outputs in: gen routes them only with 2-4 spreads); the other 18 gen small cells are as wide or narrower (inv_4 5.28 -> 3.36, setf_x2 7.20 -> 6.72 um), aoi21_1 nand2_2 nor2_1 nor2_2 and the NOT_YET cells one site wider (the ring) | `make cells` |
-| ring | #22 | closed ntap1/ptap1 rings whose side bars sit flush with the cell edge and merge with the neighbour's; TAP/FILL closed the same way; ring cost per cell in sites in the README | every cell | the 21 keddun/gen small cells and TAP/FILL1/2/4 closed, side bars centred on the edge, merging abutted with themselves, FILL1 and TAP (python -m keddun.gen.check: rings merge yes); the 23 keddun/layout.py cells keep clear of a neighbour's bars (devices 0.335 um from the edge) but draw none, only the tap strips under the rails, so they have no closed ring: maj3_x1 nand3_1 nor3_1 xnor2_1 oai21_1 or2_2 (gen-fallback), mux2_1 xor2_1 cgce2_x1 cgce2_x2 maj3_x2 dice_x1 dice_x2 (#23), rfc_x1 rfc_x2 tmr_x1 tmr_x2 (#26), hrld_x1 hrld_x2 hrldf_x1 hrldf_x2 (#27), dffr_x1 dffr_x2 (#29) | `python -m keddun.gen.check` |
-| pin-access | #22 | each signal pin >= 2 access points on the routing grid inside the pin | every cell | the 21 keddun/gen small cells: every pin >= 2 (python -m keddun.gen.check, from the LEF); not the 6 NOT_YET cells (maj3_x1 nand3_1 nor3_1 xnor2_1 oai21_1 or2_2) nor the other keddun/layout.py cells (0 on-grid points on most pins) | `python -m keddun.gen.check` |
-| antenna | #22 | ANTENNAGATEAREA / ANTENNADIFFAREA on every signal pin | every cell | the 21 keddun/gen small cells, measured through every Metal1/Cont/GatPoly hop and equal to the netlist's gate area (tests/test_antenna.py); not the 6 NOT_YET cells (maj3_x1 nand3_1 nor3_1 xnor2_1 oai21_1 or2_2) nor the other keddun/layout.py cells | `make cells` |
+| gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna) | every such cell | 20 of 27 (and TAP/FILL); the crossing-node rule and its fall-back are gone; 7 named in keddun.gen.dispatch.NOT_YET stay on keddun/layout.py: maj3_x1, nand3_1, nor3_1, xnor2_1 (no placement of gen's search routes: 8 column orders x 4 spreads x 4 strip trims), oai21_1 (5.76 um in 57 CPU-s on gen, at the 60 CPU-s limit; layout.py 3.84 um), or2_2 (6.72 um in 131 CPU-s on gen; layout.py 4.80 um), setf_x2 (6.72 um in 53-77 CPU-s on gen, over the limit under make -j8; layout.py 5.76 um; it was on gen at 7.20 um before) | `make cells && python -m keddun.gen.check` |
+| width-small | #22 | every cell of <= 12 transistors no wider than at the issue's start (7b3b03c) plus the ring side bars (1 site) where it had none | every such cell | aoi22_1 4.80 -> 6.72 um, ce2_x2 2.88 -> 4.80 um, or2_1 3.84 -> 4.80 um on keddun/gen (its one row of poly contacts between a row and its ring's mid bar walls outputs in: gen routes them only with 2-4 spreads); the other 17 gen small cells are as wide or narrower (inv_4 5.28 -> 3.36, buf_4 5.76 -> 3.84 um), aoi21_1 nand2_2 nor2_1 nor2_2 and the NOT_YET cells one site wider (the ring) | `make cells` |
+| layout-cpu | #22 | no cell over 60 CPU-s of layout (`keddun cell`, build/cells/NAME/layout.cpu) | every cell | every keddun/gen cell under it (python -m keddun.gen.check fails one over it); keddun/layout.py's partitioned cells over it under make -j8: hrldf_x2 113.5, hrldf_x1 86.3 CPU-s (hrld_x2 58.8, dffr_x1/x2 49): their end pieces are laid out again for the cell edges for every piece order tried (the ring keep-out); ranking the orders on the pieces as built and redrawing only the best one's ends was tried and left hrld_x1 unroutable | `make cells` |
+| ring | #22 | closed ntap1/ptap1 rings whose side bars sit flush with the cell edge and merge with the neighbour's; TAP/FILL closed the same way; ring cost per cell in sites in the README | every cell | the 20 keddun/gen small cells and TAP/FILL1/2/4 closed, side bars centred on the edge, merging abutted with themselves, FILL1 and TAP (python -m keddun.gen.check: rings merge yes); the 24 keddun/layout.py cells keep clear of a neighbour's bars (devices 0.335 um from the edge) but draw none, only the tap strips under the rails, so they have no closed ring: maj3_x1 nand3_1 nor3_1 xnor2_1 oai21_1 or2_2 setf_x2 (gen-fallback), mux2_1 xor2_1 cgce2_x1 cgce2_x2 maj3_x2 dice_x1 dice_x2 (#23), rfc_x1 rfc_x2 tmr_x1 tmr_x2 (#26), hrld_x1 hrld_x2 hrldf_x1 hrldf_x2 (#27), dffr_x1 dffr_x2 (#29) | `python -m keddun.gen.check` |
+| pin-access | #22 | each signal pin >= 2 access points on the routing grid inside the pin | every cell | the 20 keddun/gen small cells: every pin >= 2 (python -m keddun.gen.check, from the LEF); not the 7 NOT_YET cells (maj3_x1 nand3_1 nor3_1 xnor2_1 oai21_1 or2_2 setf_x2) nor the other keddun/layout.py cells (0 on-grid points on most pins) | `python -m keddun.gen.check` |
+| antenna | #22 | ANTENNAGATEAREA / ANTENNADIFFAREA on every signal pin | every cell | the 20 keddun/gen small cells, measured through every Metal1/Cont/GatPoly hop and equal to the netlist's gate area (tests/test_antenna.py); not the 7 NOT_YET cells (maj3_x1 nand3_1 nor3_1 xnor2_1 oai21_1 or2_2 setf_x2) nor the other keddun/layout.py cells | `make cells` |
 | gen-place30 | #23 | placement past 8 columns (exhaustive when small, CP-SAT or Euler trails above) and every cell of <= 30 transistors on keddun/gen: mux2_1, xor2_1, cgce2_x1/x2, maj3_x2, dice_x1/x2 | every such cell, Metal2 on >= 75 % free tracks, nothing above Metal2, rings, pins, antenna | drawn by keddun/layout.py (Metal2 and Metal3, dice Metal4; 20-69 % of Metal2 tracks free; no ring, no antenna) | `make cells && python -m keddun.gen.check` |
 | width-dice | #23 | dice_x1 / dice_x2 width | <= 12.96 / 13.44 um (0.45 um per transistor) | 27.36 / 27.84 um (24 Activ islands for 28 transistors) | `keddun cell dice_x1` |
 | width-other | #23 | every other cell no wider than before plus the ring side bars | every cell | dice_x1 10.08 -> 27.36 um, dice_x2 10.08 -> 27.84 um, tmr_x1 14.88 -> 17.76 um (stages); cgce2_x1 2.88 -> 5.76 um (keeper); inv_4 and clkbuf_4 +5/+4 sites on keddun/gen | `make cells` |
