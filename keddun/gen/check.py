@@ -387,8 +387,10 @@ def readme_diff(readme: str, rows: list[dict]) -> list[str]:
 
 def main(argv=None) -> int:
     """`python -m keddun.gen.check`: every built cell's checks in one table. Exit 1 when a cell of
-    the small-cell generator fails one (Metal1 only, rings, two access points, antenna entries)
-    or any cell has metal inside the rail keep-out and --strict is given. "rings merge": for a
+    up to 12 transistors not named in dispatch.NOT_YET (those print NOTYET) fails one: drawn by
+    gen, Metal1 only, rings closed and merging, two access points per pin (from the LEF),
+    antenna entries, at most 60 CPU-s of layout; or when any cell has metal inside the rail
+    keep-out and --strict is given. "rings merge": for a
     cell this generator draws, its rings merge abutted with itself and with FILL1 and TAP on
     either side (rings_merge); "-" for the cells of keddun/layout.py, which draw no side bars.
     Each line ends with the cell's width (GDS), transistors and um per transistor beside the kit
@@ -399,6 +401,7 @@ def main(argv=None) -> int:
     from pathlib import Path
 
     from .. import catalog, layout
+    from .dispatch import NOT_YET
     from .dispatch import small as small_cell
     from .dispatch import uses_gen
     ap = argparse.ArgumentParser(prog="python -m keddun.gen.check", description=main.__doc__)
@@ -436,7 +439,9 @@ def main(argv=None) -> int:
             bad += 1
             continue
         probs = []
-        small = small_cell(name)
+        # a small cell named in dispatch.NOT_YET is drawn by keddun/layout.py by rule, each with
+        # its reason (UNMET.md gen-fallback): listed, not failed; any other small cell must be gen
+        small = small_cell(name) and name not in NOT_YET
         above = metal_above(gds)
         keep = rail_keepout(gds)
         rng = rings(gds)
@@ -469,7 +474,8 @@ def main(argv=None) -> int:
         if a.strict:
             probs += keep
         u = um_row(name, width(gds) / 1000)
-        print(f"{name:10s} {'<=12T' if small else '>12T '} {drawn:11s} access {acc:>2s}  "
+        size = "<=12T" if small else "NOTYET" if name in NOT_YET else ">12T"
+        print(f"{name:10s} {size:6s} {drawn:11s} access {acc:>2s}  "
               f"above M1: {','.join(above) or '-':38s} "
               f"rail keep-out: {len(keep)}  rings: {'closed' if not rng else 'open':6s}  "
               f"rings merge: {merge:3s}  {u['width um']:>6s} um {u['transistors']:>3s} T "

@@ -102,15 +102,15 @@ The widths move with the router (`UNMET.md` um-per-t).
 |---|---|---|---|---|---|---|---|---|---|
 | and2_1 | gen | 7 | 3.36 | 6 | 0.56 | sg13g2_and2_1 | 2.40 | 6 | 0.40 |
 | and2_2 | gen | 8 | 3.84 | 8 | 0.48 | sg13g2_and2_2 | 2.88 | 8 | 0.36 |
-| aoi21_1 | flat | 9 | 4.32 | 9 | 0.48 | sg13g2_a21oi_1 | 2.40 | 6 | 0.40 |
-| aoi22_1 | flat | 11 | 5.28 | 12 | 0.44 | sg13g2_a22oi_1 | 2.88 | 8 | 0.36 |
-| buf_2 | gen | 7 | 3.36 | 6 | 0.56 | sg13g2_buf_2 | 2.40 | 6 | 0.40 |
-| buf_4 | gen | 10 | 4.80 | 10 | 0.48 | sg13g2_buf_4 | 3.84 | 11 | 0.35 |
-| ce2_x1 | gen | 6 | 2.88 | 4 | 0.72 | - | - | - | - |
-| ce2_x2 | flat | 7 | 3.36 | 8 | 0.42 | - | - | - | - |
+| aoi21_1 | gen | 9 | 4.32 | 9 | 0.48 | sg13g2_a21oi_1 | 2.40 | 6 | 0.40 |
+| aoi22_1 | gen | 14 | 6.72 | 12 | 0.56 | sg13g2_a22oi_1 | 2.88 | 8 | 0.36 |
+| buf_2 | gen | 6 | 2.88 | 6 | 0.48 | sg13g2_buf_2 | 2.40 | 6 | 0.40 |
+| buf_4 | gen | 8 | 3.84 | 10 | 0.38 | sg13g2_buf_4 | 3.84 | 11 | 0.35 |
+| ce2_x1 | gen | 5 | 2.40 | 4 | 0.60 | - | - | - | - |
+| ce2_x2 | gen | 10 | 4.80 | 8 | 0.60 | - | - | - | - |
 | cgce2_x1 | flat | 13 | 6.24 | 16 | 0.39 | - | - | - | - |
 | cgce2_x2 | flat | 20 | 9.60 | 22 | 0.44 | - | - | - | - |
-| clkbuf_4 | gen | 10 | 4.80 | 10 | 0.48 | sg13g2_buf_4 | 3.84 | 11 | 0.35 |
+| clkbuf_4 | gen | 8 | 3.84 | 10 | 0.38 | sg13g2_buf_4 | 3.84 | 11 | 0.35 |
 | dffr_x1 | partitioned | 198 | 95.04 | 124 | 0.77 | sg13g2_dfrbp_1 | 13.92 | 34 | 0.41 |
 | dffr_x2 | partitioned | 199 | 95.52 | 126 | 0.76 | sg13g2_dfrbp_1 | 13.92 | 34 | 0.41 |
 | dice_x1 | partitioned | 57 | 27.36 | 28 | 0.98 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
@@ -121,23 +121,23 @@ The widths move with the router (`UNMET.md` um-per-t).
 | hrldf_x2 | partitioned | 96 | 46.08 | 64 | 0.72 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
 | inv_1 | gen | 4 | 1.92 | 2 | 0.96 | sg13g2_inv_1 | 1.44 | 2 | 0.72 |
 | inv_2 | gen | 5 | 2.40 | 4 | 0.60 | sg13g2_inv_2 | 1.92 | 4 | 0.48 |
-| inv_4 | gen | 8 | 3.84 | 8 | 0.48 | sg13g2_inv_4 | 2.88 | 8 | 0.36 |
+| inv_4 | gen | 7 | 3.36 | 8 | 0.42 | sg13g2_inv_4 | 2.88 | 8 | 0.36 |
 | maj3_x1 | flat | 9 | 4.32 | 12 | 0.36 | - | - | - | - |
 | maj3_x2 | flat | 10 | 4.80 | 14 | 0.34 | - | - | - | - |
 | mux2_1 | flat | 15 | 7.20 | 16 | 0.45 | sg13g2_mux2_1 | 4.80 | 12 | 0.40 |
 | nand2_1 | gen | 5 | 2.40 | 4 | 0.60 | sg13g2_nand2_1 | 1.92 | 4 | 0.48 |
-| nand2_2 | flat | 8 | 3.84 | 8 | 0.48 | sg13g2_nand2_2 | 2.88 | 8 | 0.36 |
+| nand2_2 | gen | 8 | 3.84 | 8 | 0.48 | sg13g2_nand2_2 | 2.88 | 8 | 0.36 |
 | nand3_1 | flat | 10 | 4.80 | 9 | 0.53 | sg13g2_nand3_1 | 2.40 | 6 | 0.40 |
-| nor2_1 | flat | 7 | 3.36 | 6 | 0.56 | sg13g2_nor2_1 | 1.92 | 4 | 0.48 |
-| nor2_2 | flat | 11 | 5.28 | 10 | 0.53 | sg13g2_nor2_2 | 2.88 | 8 | 0.36 |
+| nor2_1 | gen | 7 | 3.36 | 6 | 0.56 | sg13g2_nor2_1 | 1.92 | 4 | 0.48 |
+| nor2_2 | gen | 11 | 5.28 | 10 | 0.53 | sg13g2_nor2_2 | 2.88 | 8 | 0.36 |
 | nor3_1 | flat | 12 | 5.76 | 12 | 0.48 | sg13g2_nor3_1 | 2.40 | 6 | 0.40 |
 | oai21_1 | flat | 8 | 3.84 | 8 | 0.48 | sg13g2_o21ai_1 | 2.40 | 6 | 0.40 |
-| or2_1 | flat | 9 | 4.32 | 8 | 0.54 | sg13g2_or2_1 | 2.40 | 6 | 0.40 |
+| or2_1 | gen | 10 | 4.80 | 8 | 0.60 | sg13g2_or2_1 | 2.40 | 6 | 0.40 |
 | or2_2 | flat | 10 | 4.80 | 10 | 0.48 | sg13g2_or2_2 | 2.88 | 8 | 0.36 |
 | rfc_x1 | flat | 49 | 23.52 | 42 | 0.56 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
 | rfc_x2 | flat | 52 | 24.96 | 44 | 0.57 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
-| setf_x1 | gen | 9 | 4.32 | 8 | 0.54 | - | - | - | - |
-| setf_x2 | gen | 12 | 5.76 | 12 | 0.48 | - | - | - | - |
+| setf_x1 | gen | 8 | 3.84 | 8 | 0.48 | - | - | - | - |
+| setf_x2 | flat | 12 | 5.76 | 12 | 0.48 | - | - | - | - |
 | tiehi | gen | 5 | 2.40 | 3 | 0.80 | sg13g2_tiehi | 1.92 | 4 | 0.48 |
 | tielo | gen | 5 | 2.40 | 3 | 0.80 | sg13g2_tielo | 1.92 | 4 | 0.48 |
 | tmr_x1 | flat | 38 | 18.24 | 48 | 0.38 | sg13g2_dlhq_1 | 8.16 | 18 | 0.45 |
@@ -217,10 +217,10 @@ latches `D GATE Q VDD VSS` (transparent while GATE=1, clock inverters inside); f
 | latches | hrld, rfc, dice, tmr, hrldf (X1, X2) | HRLD wired by the paper's section 3.1 rule (table in `cells/hrld.sp`); every latch has an input stage (D sees one 0.40/0.75 inverter) and an output stage (Q is an inverter on the gate-written node, never a storage node) |
 | flip-flops | dffr_x1, dffr_x2 | positive edge, active-low asynchronous reset: HRLD master (transparent CLK=0) and slave (CLK=1) wired as hrld, one clock pair, D through NAND(D, RESET_B) and an inv_4-class driver, Q from an output inverter; reset devices on the 8 TG nodes, the split-inverter nodes follow |
 
-Known limits, measured: the input/output stages made the latches wider (hrld_x1 43.68 um) and
+Known limits, measured: the input/output stages made the latches wider (hrld_x1 43.20 um) and
 their D->Q slower (hrld_x1 from an inv_1, FO4: 246/256 ps, was 85/77 ps from an inv_2 on the
 bare ring), the price of a D pin of 2.2 fF (was 11.6 fF) that any cell can write. dffr_x1 is
-95.52 um wide (9.15x sg13g2_dfrbp_1) and its extracted CLK->Q 384/417 ps typ against the kit
+95.04 um wide (9.10x sg13g2_dfrbp_1) and its extracted CLK->Q 384/417 ps typ against the kit
 cell's 185/174 ps on the same bench; it is not characterised yet (`UNMET.md` dffr-lib).
 `rfc` is a reconstruction from the HRLD paper's description (the RFC paper is not among our
 seeds).

@@ -21,7 +21,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | antenna | #22 | ANTENNAGATEAREA / ANTENNADIFFAREA on every signal pin | every cell | the 20 keddun/gen small cells, measured through every Metal1/Cont/GatPoly hop and equal to the netlist's gate area (tests/test_antenna.py); not the 7 NOT_YET cells (maj3_x1 nand3_1 nor3_1 xnor2_1 oai21_1 or2_2 setf_x2) nor the other keddun/layout.py cells | `make cells` |
 | gen-place30 | #23 | placement past 8 columns (exhaustive when small, CP-SAT or Euler trails above) and every cell of <= 30 transistors on keddun/gen: mux2_1, xor2_1, cgce2_x1/x2, maj3_x2, dice_x1/x2 | every such cell, Metal2 on >= 75 % free tracks, nothing above Metal2, rings, pins, antenna | drawn by keddun/layout.py (Metal2 and Metal3, dice Metal4; 20-69 % of Metal2 tracks free; no ring, no antenna) | `make cells && python -m keddun.gen.check` |
 | width-dice | #23 | dice_x1 / dice_x2 width | <= 12.96 / 13.44 um (0.45 um per transistor) | 27.36 / 27.84 um (24 Activ islands for 28 transistors) | `keddun cell dice_x1` |
-| width-other | #23 | every other cell no wider than before plus the ring side bars | every cell | dice_x1 10.08 -> 27.36 um, dice_x2 10.08 -> 27.84 um, tmr_x1 14.88 -> 17.76 um (stages); cgce2_x1 2.88 -> 5.76 um (keeper); inv_4 and clkbuf_4 +5/+4 sites on keddun/gen | `make cells` |
+| width-other | #23 | every other cell no wider than before plus the ring side bars | every cell | dice_x1 10.08 -> 27.36 um, dice_x2 10.08 -> 27.84 um, tmr_x1 14.88 -> 18.24 um (stages, ring keep-out); cgce2_x1 2.88 -> 6.24 um (keeper, ring keep-out) | `make cells` |
 | metal-damage | #23 | damaged copies: Metal2 over more than 25 % of a cell's tracks; Metal3 in a cell | each caught | not built | `pytest tests/test_gen.py` |
 | prefix | #24 | every cell named keddun_NAME in GDS, LEF, Liberty, Verilog, CDL, datasheet title; one name map; short names accepted by the CLI | all cells | none carry it | `make cells` |
 | site-sym | #24 | SITE SYMMETRY Y in tech/keddun_tall_site.lef, as the kit's | Y | X Y (the cell LEFs say Y) | `keddun tech` |
@@ -33,12 +33,12 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | dffr-yosys | #25 | Yosys maps $_DFF_PN0_ and $_DFF_P_ onto dffr from the real Liberty (no internal cell left) and OpenSTA times every register of a small RTL | a test on lib/ | only with the hand-written test Liberty | `pytest tests/test_dffr.py` |
 | dffr-compare | #25 | dffr_x1/x2 beside sg13g2_dfrbp_1 in report/compare.md (area, CLK->Q, setup, hold, power, leakage) at typ and slow; datasheets | a table | CLK->Q and area in the sizing bench only | `keddun table` |
 | gen-rfc-tmr | #26 | rfc_x1/x2 and tmr_x1/x2 on keddun/gen in one row: nothing above Metal2, >= 75 % of Metal2 tracks free, 0.50 um keep-out, merging rings, 2 access points and antenna on every pin, <= 60 CPU-s | 4 cells | flat on keddun/layout.py: rfc_x1 Metal3 over the cell, 11 of 49 Metal2 tracks free, 56 gates for 42 transistors, D and GATE with 0 on-grid access points, no ring | `keddun cell rfc_x1` |
-| width-rfc_x1 | #26 | rfc_x1 width | <= 18.72 um (0.45 um per transistor) | 23.04 um | `keddun cell rfc_x1` |
-| width-tmr_x1 | #26 | tmr_x1 width on keddun/gen | <= 21.60 um (0.45 um per transistor) | 17.76 um on keddun/layout.py (not on gen) | `keddun cell tmr_x1` |
+| width-rfc_x1 | #26 | rfc_x1 width | <= 18.72 um (0.45 um per transistor) | 23.52 um (23.04 before the ring keep-out, issue 22) | `keddun cell rfc_x1` |
+| width-tmr_x1 | #26 | tmr_x1 width on keddun/gen | <= 21.60 um (0.45 um per transistor) | 18.24 um on keddun/layout.py (not on gen; 17.76 before the ring keep-out) | `keddun cell tmr_x1` |
 | pairs-apart-rfc-tmr | #26 | the storage-node pairs that fail first in rfc's and tmr's injection study placed apart, spacing reported | placed and reported | not studied on the cells with stages | `keddun inject rfc_x1 --pairs all --corner typ` |
 | gen-hrld | #27 | hrld_x1/x2 and hrldf_x1/x2 on keddun/gen (no partition-and-join): nothing above Metal2, >= 75 % Metal2 tracks free, keep-out, rings, 2 access points and antenna on every pin, <= 60 CPU-s | 4 cells | partitioned pieces joined on Metal3/Metal4 (15-24 % of Metal2 tracks free, 0 antenna entries, D and GATE with 0-1 usable access points, no ring) | `keddun cell hrld_x1` |
-| width-hrld_x1 | #27 | hrld_x1 width | <= 22.56 um (0.45 um per transistor; stretch 0.40) | 43.68 um (input/output stages added, issue 17) | `keddun cell hrld_x1` |
-| width-hrld_x2 | #27 | hrld_x2 width | <= 23.40 um (0.45 um per transistor) | 44.16 um | `keddun cell hrld_x2` |
+| width-hrld_x1 | #27 | hrld_x1 width | <= 22.56 um (0.45 um per transistor; stretch 0.40) | 43.20 um (input/output stages added, issue 17) | `keddun cell hrld_x1` |
+| width-hrld_x2 | #27 | hrld_x2 width | <= 23.40 um (0.45 um per transistor) | 43.68 um | `keddun cell hrld_x2` |
 | width-hrldf_x1 | #27 | hrldf_x1 width | <= 27.84 um (0.45 um per transistor) | 45.60 um | `keddun cell hrldf_x1` |
 | width-hrldf_x2 | #27 | hrldf_x2 width | <= 28.80 um (0.45 um per transistor) | 46.08 um | `keddun cell hrldf_x2` |
 | plain-grid | #27 | the block flow on the template's grid alone (Metal1 0.42 um, Metal2 0.48 um): the half-pitch Metal2 grid and per-pin Metal1 tracks removed; shiftreg16 >= 75 % under the strap PDN, kit DRC/LVS, STA every corner | built | the flow adds a 0.24 um Metal2 grid and per-pin Metal1 tracks | `make block` |
@@ -51,7 +51,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | inject-signoff | #28 | sign-off: every other cell's stated weakest pair struck just under its stated ceiling (recovers) and just over its fail charge (does not) | every cell in data/dnu_ceiling.json | hrld_x1 only | `make test` |
 | generator | #29 | every cell on keddun/gen; keddun/layout.py and its partition-and-join code deleted; Cell, POWER, RoutingError live in gen | layout.py gone | partitioned pieces joined on Metal3/Metal4 (hrld, hrldf, dffr); rfc, tmr, dice flat on keddun/layout.py with Metal2 | `make cells` |
 | rail-keepout | #29 | no metal above Metal1 within 0.50 um of a rail's centre (strap via stacks land anywhere) | every cell | dffr_x1, dffr_x2 drawn with a 0.25 um keep-out (their pieces need 11 over-the-cell Metal4 tracks, 10 fit outside 0.50 um); flow.merge_lef refuses them under a strap PDN | `keddun cell dffr_x1` |
-| dffr-area | #29 | dffr_x1 area against sg13g2_dfrbp_1 (52.62 um2), one row on gen | <= 5x (stretch 4x); width <= 55.68 um (0.45 um per transistor) | 481.4 um2 = 9.15x (95.52 um wide: partitioned layout) | `keddun cell dffr_x1` |
+| dffr-area | #29 | dffr_x1 area against sg13g2_dfrbp_1 (52.62 um2), one row on gen | <= 5x (stretch 4x); width <= 55.68 um (0.45 um per transistor) | 479.0 um2 = 9.10x (95.04 um wide: partitioned layout) | `keddun cell dffr_x1` |
 | dffr-clkq | #29 | dffr_x1 CLK->Q against sg13g2_dfrbp_1, typ and slow, extracted | <= 1.5x | typ 2.08/2.40x, slow 2.09/2.27x (rise/fall, sizing bench from inv_1; schematic 0.98/1.13x: the 95 um wires) | `python3 bench/sizing/run.py dffr` |
 | dffr-reset16 | #29 | a reset device on every storage node of both rings, or the measured reason it is not needed | 16 of 16 or the study | 8 (the TG nodes; the split-inverter nodes follow, no fight); 16 needs 12 over-the-cell tracks | `keddun cell dffr_x1 with cellgen FF_RESET_ODD = True` |
 | gcd | #30 | ORFS gcd on Keddun gates + dffr only: >= 60 % util, strap PDN, plain grid, kit DRC/LVS, STA every corner, equivalence, beside the kit's gcd | signed off, report/gcd.md | stand-in cells (maj3 + latch flop, ring PDN): 63 %, DRT 0, kit DRC clean, LVS match, dsec/dprove equal, 0 mismatches; on the real cells blocked by dffr-lib and rail-keepout | `make gcd` |
