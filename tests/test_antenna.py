@@ -12,6 +12,7 @@ from keddun.gen import antenna
 from keddun.gen.cell import build
 from keddun.layout import POWER
 from keddun.netlist import parse_file
+from test_gen import _copy     # the same fresh copy of a built cell that damage goes to
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = {"inv_1": ROOT / "cells/inv.sp", "gen_nand2": ROOT / "tests/cases/gen_nand2.sp",
@@ -45,14 +46,6 @@ def _gen(name, R):
     if isinstance(_BUILT[name], Exception):
         raise _BUILT[name]
     return _BUILT[name]
-
-
-def _copy(b):
-    c = layout.Cell(b.cell.top.name)
-    c.top.copy_shapes(b.cell.top)
-    nb = layout.Built(c, b.width, pins=dict(b.pins), direction=dict(b.direction))
-    nb.generator = "gen"
-    return nb
 
 
 def _without(b, layer, poly):

@@ -268,22 +268,23 @@ def _attempt(name, ports, inputs, T, P, rows, W, activ, fixed, ny, base, trace):
     else:
         err = "no pin bar over " + ", ".join(n for n in sig if n not in bars)
     trace({}, err)
-    bars = pins.fit(g, sig, W, relaxed=True)
-    if len(bars) == len(sig):
-        g2, err = _route(T, W, ny, fixed, activ, bars, ports)
+
+    def around(bars):
+        """Everything routed again with the bars fixed, and drawn."""
+        g2, why = _route(T, W, ny, fixed, activ, bars, ports)
         if g2 is not None:
-            b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g2, bars)
-            if b is not None:
-                return b, ""
-        trace(bars, err)
+            b2, why = _draw(name, ports, inputs, T, P, rows, W, fixed, g2, bars)
+            if b2 is not None:
+                return b2, ""
+        trace(bars, why)
+        return None, why
+    bars = pins.fit(g, sig, W, relaxed=True)
+    plans = [bars] if len(bars) == len(sig) else []
     taken = [(net, (M1, n)) for n, net in base.occ[M1].items()]
-    for bars in pins.plans(base, fixed["terms"], taken, ports, limit=PLANS):
-        g, err = _route(T, W, ny, fixed, activ, bars, ports)
-        if g is not None:
-            b, err = _draw(name, ports, inputs, T, P, rows, W, fixed, g, bars)
-            if b is not None:
-                return b, ""
-        trace(bars, err)
+    for bars in plans + list(pins.plans(base, fixed["terms"], taken, ports, limit=PLANS)):
+        b, err = around(bars)
+        if b is not None:
+            return b, ""
     return None, err
 
 
