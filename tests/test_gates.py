@@ -303,7 +303,9 @@ def test_sizing_bench_gates():
 def test_sizing_bench_catches_weak_pullup():
     """nand2_1 with its PMOS at a third of their width: tplh/tphl leaves the balance window."""
     bench = _bench()
-    weak = GATES_SP.read_text().replace("sg13_lv_pmos w=0.95u", "sg13_lv_pmos w=0.3u")
+    text = GATES_SP.read_text()
+    weak = re.sub(r"sg13_lv_pmos w=[0-9.]+u", "sg13_lv_pmos w=0.3u", text)
+    assert weak != text                 # the damage took (it once matched no width: vacuous)
     tr, tf = bench.gate_pin("nand2_1", "A", weak)
     lo, hi = bench.GATE_BALANCE
     assert not lo <= tr / tf <= hi, tr / tf
