@@ -358,9 +358,9 @@ eight cells concerned took 49.6 -> 99.7 CPU-s at typ on their schematic netlists
   rfc_x1 23.52, rfc_x2 24.96, tmr_x1 18.24, tmr_x2 18.72, dice_x1 27.36, dice_x2 27.84,
   dffr_x1 95.04, dffr_x2 95.52 um (the goals of issue 16 are rows of `UNMET.md`).
 - DNU ceiling (`data/dnu_ceiling.json`, `report/inject.md`, hrld_x1 extracted, 10 ns window):
-  24.21 fC typ / 18.95 fC slow / >= 50 fC fast, weakest pair I2+I6 5.78 um apart (only I2+I6
-  and I4+QI fail below 50 fC); Q-only 29.43 / 24.03 / >= 50 fC; LET at a 1 um collection depth
-  2.35 / 1.84 MeV cm2/mg. Before the stages (issue 17) the same study read 19.07 / 15.97 fC.
+  21.61 fC typ / 17.64 fC slow / >= 50 fC fast, weakest pair I2+I6 3.38 um apart (only I2+I3 and I2+I6 and I4+QI
+  fail below 50 fC); Q-only 27.57 / 22.95 / >= 50 fC; LET at a 1 um collection depth
+  2.10 / 1.71 MeV cm2/mg (re-measured on the layout with the ring keep-out, issue 22; 24.21 / 18.95 fC before). Before the stages (issue 17) the same study read 19.07 / 15.97 fC.
   The other latches' studies have not been rerun on their new netlists.
 - `report/compare.md` (typ, extracted, D from an ideal 31 ps ramp, 5 fF): hrld_x1 D->Q 334 ps,
   220 um2, 12.4 uW at 100 MHz, against sg13g2_dlhq_1 169 ps, 31 um2, 2.4 uW; rfc_x1 234 ps,

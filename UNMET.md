@@ -43,7 +43,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | width-hrldf_x2 | #27 | hrldf_x2 width | <= 28.80 um (0.45 um per transistor) | 46.08 um | `keddun cell hrldf_x2` |
 | plain-grid | #27 | the block flow on the template's grid alone (Metal1 0.42 um, Metal2 0.48 um): the half-pitch Metal2 grid and per-pin Metal1 tracks removed; shiftreg16 >= 75 % under the strap PDN, kit DRC/LVS, STA every corner | built | the flow adds a 0.24 um Metal2 grid and per-pin Metal1 tracks | `make block` |
 | shiftreg-time | #27 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 6.65x (72.9 s vs 11.0 s, report/shiftreg16.md; 18.1x on another run), nearly all detailed routing | `make block` |
-| pairs-apart-hrld | #27 | hrld's DNU-weak pairs (I2+I6, I4+QI) placed apart, spacing beside each pair, the ceiling re-measured | placed and reported | I2+I6 5.78 um apart on the partitioned layout | `keddun inject hrld_x1 --pairs all --corner all` |
+| pairs-apart-hrld | #27 | hrld's DNU-weak pairs (I2+I6, I4+QI) placed apart, spacing beside each pair, the ceiling re-measured | placed and reported | I2+I6 3.38 um apart on the partitioned layout (5.78 before the ring keep-out moved its pieces) | `keddun inject hrld_x1 --pairs all --corner all` |
 | dnu-table | #28 | Qcrit, all-pair DNU ceiling (10 ns window, 0.25 fC, up to 64 fC), Q-only ceiling, permanent-upset charge (100 ns) and Q-wrong time at 48 fC for every latch (X1, X2), both flops (each clock phase) and dlhq_1, typ and slow, in data/dnu_ceiling.json | every sequential cell | hrld_x1 only (10 ns ceiling and Q-only; no permanent-upset charge, no Q-wrong time) | `python3 scripts/inject_latches.py --record` |
 | dffr-dnu | #28 | dffr_x1 all-pair DNU ceiling, both clock phases, extracted | as hrld_x1's | not measured (switch level: 240 pairs x 2 values recover in both phases; the inject bench holds either phase) | `keddun inject dffr_x1 --pairs all --corner all` |
 | dnu-ranked | #28 | report/compare.md: one table per corner with delay, area, power, DAPP, Qcrit, DNU ceiling, weakest pair and spacing beside dlhq_1 / dfrbp_1, and the ranked answer for 10, 20 and 30 fC | written | Qcrit and DNU columns n/a except hrld_x1; no ranked answer | `keddun table` |
@@ -58,7 +58,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | gcd-ci | #30 | `make gcd` inside CI | in CI, <= 10 min on 2 cores | not in CI; 14 min 27 s on 2 cores (stand-in cells, kit ORFS side 267 s) | `time make JOBS=2 gcd` |
 | dffr-block | #30 | a signed-off block uses the flip-flops under the strap PDN | routed, kit DRC/LVS | none: dffr breaks the rail keep-out (rail-keepout), so merge_lef refuses it under the strap PDN | `make gcd` |
 | gcd-sdc-test | #30 | a test compares the block's SDC (period, I/O delays, derates), limits (max_transition, max_capacitance, max_fanout) and corner/RC pairs with the README, each with a copy just past its value; damaged copies: a kit cell swapped in; a halved clock period reported as a violation | a test | not built | `pytest tests/test_gcd.py` |
-| dnu-30fc | #31 | hrld_x1 all-pair DNU ceiling, extracted, both stored values, 10 ns window | >= 30 fC typ, >= 20 fC slow | 24.21 fC typ / 18.95 fC slow / >= 50 fC fast (weakest I2+I6, 5.78 um; Q-only 29.43 / 24.03 fC; was 19.07 / 15.97 fC before the input/output stages) | `keddun inject hrld_x1 --pairs all --corner all` |
+| dnu-30fc | #31 | hrld_x1 all-pair DNU ceiling, extracted, both stored values, 10 ns window | >= 30 fC typ, >= 20 fC slow | 21.61 fC typ / 17.64 fC slow / >= 50 fC fast (weakest I2+I6, 3.38 um; Q-only 27.57 / 22.95 fC; 24.21 / 18.95 fC before the ring keep-out; was 19.07 / 15.97 fC before the input/output stages) | `keddun inject hrld_x1 --pairs all --corner all` |
 | dnu-x2 | #31 | hrld_x2 DNU ceiling never below hrld_x1's, every corner | x2 >= x1 | not measured on the cells with stages (an independent bench: 24.19 / 18.94 fC, no stronger) | `keddun inject hrld_x2 --pairs all --corner all` |
 | dnu-study | #31 | a sizing and layout study in bench/sizing of why I2+I6 and I4+QI recover slowly (which device fights which, which capacitance and restoring current set the recovery time) | written, with figures | not written | `python3 bench/sizing/run.py hrld` |
 | qnul-cell | #32 | qnul_x1 (the second seed's QNU-tolerant latch) in cells/qnul.sp with the stages and its sizing reasons; on keddun/gen, kit DRC/LVS alone and abutted, extracted, Liberty every corner, Verilog, datasheet | a signed-off cell | not built | `keddun cell qnul_x1` |

@@ -6,7 +6,7 @@ Function: `Y = A&B`
 
 | size | area | transistors |
 |---|---|---|
-| 3.84 x 5.04 um | 19.35 um2 | 6 |
+| 3.36 x 5.04 um | 16.93 um2 | 6 |
 
 Layout: [`build/cells/and2_1/and2_1.png`](../build/cells/and2_1/and2_1.png) (`make` draws it; not committed)
 
@@ -14,8 +14,8 @@ Layout: [`build/cells/and2_1/and2_1.png`](../build/cells/and2_1/and2_1.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.25 fF |
-| B | input | 2.94 fF |
+| A | input | 2.23 fF |
+| B | input | 2.01 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,9 +24,9 @@ Layout: [`build/cells/and2_1/and2_1.png`](../build/cells/and2_1/and2_1.png) (`ma
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 92.7 ps, cell_fall 100.9 ps, rise_transition 40.1 ps, fall_transition 40.4 ps |
-| typ | B -> Y | combinational | cell_rise 97.8 ps, cell_fall 108.1 ps, rise_transition 40.0 ps, fall_transition 41.1 ps |
-| slow | A -> Y | combinational | cell_rise 141.3 ps, cell_fall 152.3 ps, rise_transition 62.9 ps, fall_transition 66.6 ps |
-| slow | B -> Y | combinational | cell_rise 150.4 ps, cell_fall 163.3 ps, rise_transition 62.9 ps, fall_transition 67.4 ps |
+| typ | A -> Y | combinational | cell_rise 83.3 ps, cell_fall 90.1 ps, rise_transition 37.8 ps, fall_transition 37.3 ps |
+| typ | B -> Y | combinational | cell_rise 85.1 ps, cell_fall 94.2 ps, rise_transition 37.5 ps, fall_transition 38.0 ps |
+| slow | A -> Y | combinational | cell_rise 125.6 ps, cell_fall 134.8 ps, rise_transition 58.5 ps, fall_transition 61.5 ps |
+| slow | B -> Y | combinational | cell_rise 128.8 ps, cell_fall 140.3 ps, rise_transition 58.5 ps, fall_transition 62.5 ps |
 
-Leakage (mean over states): typ 102.5 pW, slow 496.7 pW
+Leakage (mean over states): typ 101.5 pW, slow 493.1 pW

@@ -6,7 +6,7 @@ Function: `Y = A&B`
 
 | size | area | transistors |
 |---|---|---|
-| 4.80 x 5.04 um | 24.19 um2 | 8 |
+| 3.84 x 5.04 um | 19.35 um2 | 8 |
 
 Layout: [`build/cells/and2_2/and2_2.png`](../build/cells/and2_2/and2_2.png) (`make` draws it; not committed)
 
@@ -14,8 +14,8 @@ Layout: [`build/cells/and2_2/and2_2.png`](../build/cells/and2_2/and2_2.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 2.25 fF |
-| B | input | 2.95 fF |
+| A | input | 1.94 fF |
+| B | input | 1.99 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,9 +24,9 @@ Layout: [`build/cells/and2_2/and2_2.png`](../build/cells/and2_2/and2_2.png) (`ma
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 92.7 ps, cell_fall 102.0 ps, rise_transition 30.2 ps, fall_transition 31.8 ps |
-| typ | B -> Y | combinational | cell_rise 97.8 ps, cell_fall 108.8 ps, rise_transition 30.0 ps, fall_transition 32.4 ps |
-| slow | A -> Y | combinational | cell_rise 141.4 ps, cell_fall 152.0 ps, rise_transition 48.0 ps, fall_transition 51.4 ps |
-| slow | B -> Y | combinational | cell_rise 150.5 ps, cell_fall 162.8 ps, rise_transition 48.0 ps, fall_transition 52.5 ps |
+| typ | A -> Y | combinational | cell_rise 86.6 ps, cell_fall 95.2 ps, rise_transition 29.6 ps, fall_transition 31.1 ps |
+| typ | B -> Y | combinational | cell_rise 89.9 ps, cell_fall 100.4 ps, rise_transition 29.7 ps, fall_transition 31.9 ps |
+| slow | A -> Y | combinational | cell_rise 130.9 ps, cell_fall 140.7 ps, rise_transition 47.1 ps, fall_transition 50.5 ps |
+| slow | B -> Y | combinational | cell_rise 136.7 ps, cell_fall 148.4 ps, rise_transition 47.1 ps, fall_transition 51.5 ps |
 
-Leakage (mean over states): typ 155.7 pW, slow 818.2 pW
+Leakage (mean over states): typ 154.4 pW, slow 811.5 pW

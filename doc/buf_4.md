@@ -6,7 +6,7 @@ Function: `Y = A`
 
 | size | area | transistors |
 |---|---|---|
-| 5.76 x 5.04 um | 29.03 um2 | 10 |
+| 3.84 x 5.04 um | 19.35 um2 | 10 |
 
 Layout: [`build/cells/buf_4/buf_4.png`](../build/cells/buf_4/buf_4.png) (`make` draws it; not committed)
 
@@ -23,7 +23,7 @@ Layout: [`build/cells/buf_4/buf_4.png`](../build/cells/buf_4/buf_4.png) (`make` 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 110.3 ps, cell_fall 114.4 ps, rise_transition 33.7 ps, fall_transition 34.7 ps |
-| slow | A -> Y | combinational | cell_rise 171.1 ps, cell_fall 170.4 ps, rise_transition 54.5 ps, fall_transition 55.1 ps |
+| typ | A -> Y | combinational | cell_rise 101.6 ps, cell_fall 105.1 ps, rise_transition 30.1 ps, fall_transition 31.1 ps |
+| slow | A -> Y | combinational | cell_rise 155.7 ps, cell_fall 154.6 ps, rise_transition 48.7 ps, fall_transition 49.0 ps |
 
-Leakage (mean over states): typ 207.8 pW, slow 1122.6 pW
+Leakage (mean over states): typ 206.6 pW, slow 1114.0 pW

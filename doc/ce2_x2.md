@@ -6,7 +6,7 @@ Function: `Y = ~A` while `A == B`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 2.88 x 5.04 um | 14.52 um2 | 8 |
+| 4.80 x 5.04 um | 24.19 um2 | 8 |
 
 Layout: [`build/cells/ce2_x2/ce2_x2.png`](../build/cells/ce2_x2/ce2_x2.png) (`make` draws it; not committed)
 
@@ -14,8 +14,8 @@ Layout: [`build/cells/ce2_x2/ce2_x2.png`](../build/cells/ce2_x2/ce2_x2.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.86 fF |
-| B | input | 3.78 fF |
+| A | input | 3.98 fF |
+| B | input | 4.09 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,9 +24,9 @@ Layout: [`build/cells/ce2_x2/ce2_x2.png`](../build/cells/ce2_x2/ce2_x2.png) (`ma
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 46.9 ps, cell_fall 48.2 ps, rise_transition 40.7 ps, fall_transition 35.9 ps |
-| typ | B -> Y | combinational | cell_rise 51.9 ps, cell_fall 54.7 ps, rise_transition 38.9 ps, fall_transition 34.8 ps |
-| slow | A -> Y | combinational | cell_rise 68.5 ps, cell_fall 71.7 ps, rise_transition 59.2 ps, fall_transition 56.2 ps |
-| slow | B -> Y | combinational | cell_rise 73.7 ps, cell_fall 79.5 ps, rise_transition 57.0 ps, fall_transition 55.1 ps |
+| typ | A -> Y | combinational | cell_rise 49.2 ps, cell_fall 49.9 ps, rise_transition 43.3 ps, fall_transition 37.9 ps |
+| typ | B -> Y | combinational | cell_rise 54.2 ps, cell_fall 56.8 ps, rise_transition 41.0 ps, fall_transition 36.8 ps |
+| slow | A -> Y | combinational | cell_rise 72.2 ps, cell_fall 74.9 ps, rise_transition 63.7 ps, fall_transition 60.1 ps |
+| slow | B -> Y | combinational | cell_rise 77.4 ps, cell_fall 83.1 ps, rise_transition 61.2 ps, fall_transition 58.8 ps |
 
-Leakage (mean over states): typ 77.5 pW, slow 304.9 pW
+Leakage (mean over states): typ 84.5 pW, slow 302.8 pW

@@ -6,7 +6,7 @@ Function: `Y = A`
 
 | size | area | transistors |
 |---|---|---|
-| 5.28 x 5.04 um | 26.61 um2 | 10 |
+| 3.84 x 5.04 um | 19.35 um2 | 10 |
 
 Layout: [`build/cells/clkbuf_4/clkbuf_4.png`](../build/cells/clkbuf_4/clkbuf_4.png) (`make` draws it; not committed)
 
@@ -14,7 +14,7 @@ Layout: [`build/cells/clkbuf_4/clkbuf_4.png`](../build/cells/clkbuf_4/clkbuf_4.p
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.09 fF |
+| A | input | 2.80 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -23,7 +23,7 @@ Layout: [`build/cells/clkbuf_4/clkbuf_4.png`](../build/cells/clkbuf_4/clkbuf_4.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 92.2 ps, cell_fall 92.0 ps, rise_transition 27.6 ps, fall_transition 27.4 ps |
-| slow | A -> Y | combinational | cell_rise 139.4 ps, cell_fall 135.1 ps, rise_transition 44.5 ps, fall_transition 44.0 ps |
+| typ | A -> Y | combinational | cell_rise 82.6 ps, cell_fall 82.3 ps, rise_transition 23.8 ps, fall_transition 23.5 ps |
+| slow | A -> Y | combinational | cell_rise 122.8 ps, cell_fall 119.0 ps, rise_transition 38.1 ps, fall_transition 37.5 ps |
 
-Leakage (mean over states): typ 210.2 pW, slow 1117.0 pW
+Leakage (mean over states): typ 210.2 pW, slow 1116.9 pW

@@ -5,7 +5,7 @@ HRLD master-slave D flip-flop, positive edge, active-low async reset (Q=0).
 
 | size | area | transistors |
 |---|---|---|
-| 95.52 x 5.04 um | 481.42 um2 | 124 |
+| 95.04 x 5.04 um | 479.00 um2 | 124 |
 
 Layout: [`build/cells/dffr_x1/dffr_x1.png`](../build/cells/dffr_x1/dffr_x1.png) (`make` draws it; not committed)
 

@@ -5,7 +5,7 @@ HRLD master-slave D flip-flop, positive edge, active-low async reset (Q=0).
 
 | size | area | transistors |
 |---|---|---|
-| 96.00 x 5.04 um | 483.84 um2 | 126 |
+| 95.52 x 5.04 um | 481.42 um2 | 126 |
 
 Layout: [`build/cells/dffr_x2/dffr_x2.png`](../build/cells/dffr_x2/dffr_x2.png) (`make` draws it; not committed)
 

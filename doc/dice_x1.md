@@ -15,7 +15,7 @@ Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) 
 | pin | direction | capacitance (typ) |
 |---|---|---|
 | D | input | 2.31 fF |
-| GATE | input | 2.70 fF |
+| GATE | input | 2.69 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,16 +24,16 @@ Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 403.3 ps, cell_fall 570.1 ps, rise_transition 93.5 ps, fall_transition 102.7 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 343.4 ps, cell_fall 511.9 ps, rise_transition 93.1 ps, fall_transition 102.7 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -288.3 ps, fall_constraint -478.8 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 375.9 ps, fall_constraint 572.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 526.8 ps |
-| slow | D -> Q | combinational | cell_rise 755.4 ps, cell_fall 853.1 ps, rise_transition 171.0 ps, fall_transition 166.7 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 658.0 ps, cell_fall 755.9 ps, rise_transition 170.6 ps, fall_transition 167.2 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -590.9 ps, fall_constraint -721.0 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 708.6 ps, fall_constraint 839.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 771.0 ps |
+| typ | D -> Q | combinational | cell_rise 398.3 ps, cell_fall 564.3 ps, rise_transition 91.6 ps, fall_transition 98.8 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 341.2 ps, cell_fall 504.1 ps, rise_transition 90.8 ps, fall_transition 99.9 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -282.3 ps, fall_constraint -473.1 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 370.3 ps, fall_constraint 561.1 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 520.8 ps |
+| slow | D -> Q | combinational | cell_rise 743.6 ps, cell_fall 844.4 ps, rise_transition 168.3 ps, fall_transition 161.7 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 649.3 ps, cell_fall 744.3 ps, rise_transition 166.5 ps, fall_transition 162.8 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -572.9 ps, fall_constraint -715.4 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 690.9 ps, fall_constraint 827.4 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 764.6 ps |
 
 Leakage (mean over states): typ 497.6 pW, slow 2862.1 pW
 

@@ -15,7 +15,7 @@ Layout: [`build/cells/dice_x2/dice_x2.png`](../build/cells/dice_x2/dice_x2.png) 
 | pin | direction | capacitance (typ) |
 |---|---|---|
 | D | input | 2.31 fF |
-| GATE | input | 2.70 fF |
+| GATE | input | 2.69 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,16 +24,16 @@ Layout: [`build/cells/dice_x2/dice_x2.png`](../build/cells/dice_x2/dice_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 395.4 ps, cell_fall 569.3 ps, rise_transition 86.7 ps, fall_transition 98.5 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 335.6 ps, cell_fall 511.3 ps, rise_transition 86.5 ps, fall_transition 98.9 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -293.9 ps, fall_constraint -484.8 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 388.3 ps, fall_constraint 590.8 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 550.1 ps |
-| slow | D -> Q | combinational | cell_rise 740.6 ps, cell_fall 842.1 ps, rise_transition 165.2 ps, fall_transition 158.3 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 642.9 ps, cell_fall 745.9 ps, rise_transition 164.1 ps, fall_transition 158.8 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -596.6 ps, fall_constraint -721.4 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 732.9 ps, fall_constraint 869.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 806.4 ps |
+| typ | D -> Q | combinational | cell_rise 391.6 ps, cell_fall 564.5 ps, rise_transition 85.1 ps, fall_transition 95.3 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 334.2 ps, cell_fall 505.6 ps, rise_transition 84.0 ps, fall_transition 96.1 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -282.7 ps, fall_constraint -484.8 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 382.3 ps, fall_constraint 584.8 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 538.5 ps |
+| slow | D -> Q | combinational | cell_rise 731.6 ps, cell_fall 835.8 ps, rise_transition 161.9 ps, fall_transition 153.1 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 636.3 ps, cell_fall 737.0 ps, rise_transition 160.4 ps, fall_transition 154.4 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -578.9 ps, fall_constraint -715.8 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 720.9 ps, fall_constraint 857.8 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 794.4 ps |
 
 Leakage (mean over states): typ 542.0 pW, slow 3102.5 pW
 

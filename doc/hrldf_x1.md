@@ -15,7 +15,7 @@ Layout: [`build/cells/hrldf_x1/hrldf_x1.png`](../build/cells/hrldf_x1/hrldf_x1.p
 | pin | direction | capacitance (typ) |
 |---|---|---|
 | D | input | 2.30 fF |
-| GATE | input | 2.70 fF |
+| GATE | input | 2.69 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/hrldf_x1/hrldf_x1.png`](../build/cells/hrldf_x1/hrldf_x1.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 659.3 ps, cell_fall 645.8 ps, rise_transition 97.6 ps, fall_transition 107.8 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 821.7 ps, cell_fall 896.3 ps, rise_transition 97.7 ps, fall_transition 107.5 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -389.9 ps, fall_constraint -448.8 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 597.9 ps, fall_constraint 764.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 1248.6 ps |
-| slow | D -> Q | combinational | cell_rise 1086.4 ps, cell_fall 1050.9 ps, rise_transition 161.6 ps, fall_transition 169.6 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 1358.0 ps, cell_fall 1466.2 ps, rise_transition 162.6 ps, fall_transition 170.4 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -668.9 ps, fall_constraint -763.4 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 1026.9 ps, fall_constraint 1223.8 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 2044.2 ps |
+| typ | D -> Q | combinational | cell_rise 641.6 ps, cell_fall 627.6 ps, rise_transition 90.8 ps, fall_transition 102.3 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 800.2 ps, cell_fall 875.0 ps, rise_transition 90.7 ps, fall_transition 102.7 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -383.5 ps, fall_constraint -448.4 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 573.5 ps, fall_constraint 740.4 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 1073.6 ps |
+| slow | D -> Q | combinational | cell_rise 1057.1 ps, cell_fall 977.0 ps, rise_transition 148.2 ps, fall_transition 160.4 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 1322.2 ps, cell_fall 1430.9 ps, rise_transition 148.9 ps, fall_transition 161.1 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -662.2 ps, fall_constraint -763.0 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 972.6 ps, fall_constraint 1193.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 1879.5 ps |
 
-Leakage (mean over states): typ 521.9 pW, slow 3012.8 pW
+Leakage (mean over states): typ 505.0 pW, slow 3038.7 pW
 
 ## Radiation
 

@@ -15,7 +15,7 @@ Layout: [`build/cells/hrldf_x2/hrldf_x2.png`](../build/cells/hrldf_x2/hrldf_x2.p
 | pin | direction | capacitance (typ) |
 |---|---|---|
 | D | input | 2.30 fF |
-| GATE | input | 2.70 fF |
+| GATE | input | 2.69 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/hrldf_x2/hrldf_x2.png`](../build/cells/hrldf_x2/hrldf_x2.p
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 646.9 ps, cell_fall 634.1 ps, rise_transition 81.5 ps, fall_transition 90.8 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 809.2 ps, cell_fall 884.9 ps, rise_transition 81.2 ps, fall_transition 90.5 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -396.3 ps, fall_constraint -460.8 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 609.9 ps, fall_constraint 788.8 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 1261.0 ps |
-| slow | D -> Q | combinational | cell_rise 1063.9 ps, cell_fall 890.7 ps, rise_transition 135.7 ps, fall_transition 135.4 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 1336.3 ps, cell_fall 1444.1 ps, rise_transition 137.0 ps, fall_transition 141.2 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -680.9 ps, fall_constraint -775.8 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 1056.9 ps, fall_constraint 1265.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 2077.5 ps |
+| typ | D -> Q | combinational | cell_rise 632.3 ps, cell_fall 617.8 ps, rise_transition 77.2 ps, fall_transition 87.9 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 791.2 ps, cell_fall 865.3 ps, rise_transition 77.5 ps, fall_transition 87.4 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -389.9 ps, fall_constraint -460.4 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 591.5 ps, fall_constraint 764.4 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 1032.5 ps |
+| slow | D -> Q | combinational | cell_rise 1040.6 ps, cell_fall 934.8 ps, rise_transition 127.7 ps, fall_transition 135.0 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 1306.1 ps, cell_fall 1413.1 ps, rise_transition 128.8 ps, fall_transition 137.0 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -674.6 ps, fall_constraint -775.0 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 1002.6 ps, fall_constraint 1229.0 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 1917.0 ps |
 
-Leakage (mean over states): typ 566.4 pW, slow 3253.9 pW
+Leakage (mean over states): typ 550.5 pW, slow 3280.8 pW
 
 ## Radiation
 

@@ -6,7 +6,7 @@ Function: `Y = !A`
 
 | size | area | transistors |
 |---|---|---|
-| 3.36 x 5.04 um | 16.93 um2 | 4 |
+| 2.40 x 5.04 um | 12.10 um2 | 4 |
 
 Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (`make` draws it; not committed)
 
@@ -14,7 +14,7 @@ Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (`make` 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 6.22 fF |
+| A | input | 5.36 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -23,7 +23,7 @@ Layout: [`build/cells/inv_2/inv_2.png`](../build/cells/inv_2/inv_2.png) (`make` 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 35.3 ps, cell_fall 38.0 ps, rise_transition 27.4 ps, fall_transition 25.8 ps |
-| slow | A -> Y | combinational | cell_rise 49.5 ps, cell_fall 54.5 ps, rise_transition 37.9 ps, fall_transition 38.4 ps |
+| typ | A -> Y | combinational | cell_rise 32.7 ps, cell_fall 35.5 ps, rise_transition 26.2 ps, fall_transition 24.8 ps |
+| slow | A -> Y | combinational | cell_rise 45.8 ps, cell_fall 50.4 ps, rise_transition 35.8 ps, fall_transition 36.2 ps |
 
 Leakage (mean over states): typ 88.8 pW, slow 481.0 pW

@@ -6,7 +6,7 @@ Function: `Y = !A`
 
 | size | area | transistors |
 |---|---|---|
-| 5.28 x 5.04 um | 26.61 um2 | 8 |
+| 3.36 x 5.04 um | 16.93 um2 | 8 |
 
 Layout: [`build/cells/inv_4/inv_4.png`](../build/cells/inv_4/inv_4.png) (`make` draws it; not committed)
 
@@ -14,7 +14,7 @@ Layout: [`build/cells/inv_4/inv_4.png`](../build/cells/inv_4/inv_4.png) (`make` 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 10.79 fF |
+| A | input | 9.41 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -23,7 +23,7 @@ Layout: [`build/cells/inv_4/inv_4.png`](../build/cells/inv_4/inv_4.png) (`make` 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 28.6 ps, cell_fall 31.2 ps, rise_transition 21.0 ps, fall_transition 19.7 ps |
-| slow | A -> Y | combinational | cell_rise 39.6 ps, cell_fall 43.7 ps, rise_transition 27.4 ps, fall_transition 27.5 ps |
+| typ | A -> Y | combinational | cell_rise 26.3 ps, cell_fall 28.8 ps, rise_transition 19.7 ps, fall_transition 18.4 ps |
+| slow | A -> Y | combinational | cell_rise 36.2 ps, cell_fall 39.8 ps, rise_transition 25.4 ps, fall_transition 25.2 ps |
 
-Leakage (mean over states): typ 177.5 pW, slow 962.0 pW
+Leakage (mean over states): typ 176.4 pW, slow 953.4 pW

@@ -6,7 +6,7 @@ Function: `Y = (A&B)|(B&C)|(A&C)`
 
 | size | area | transistors |
 |---|---|---|
-| 3.84 x 5.04 um | 19.35 um2 | 12 |
+| 4.32 x 5.04 um | 21.77 um2 | 12 |
 
 Layout: [`build/cells/maj3_x1/maj3_x1.png`](../build/cells/maj3_x1/maj3_x1.png) (`make` draws it; not committed)
 
@@ -14,9 +14,9 @@ Layout: [`build/cells/maj3_x1/maj3_x1.png`](../build/cells/maj3_x1/maj3_x1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 4.47 fF |
-| B | input | 4.57 fF |
-| C | input | 2.57 fF |
+| A | input | 4.39 fF |
+| B | input | 4.36 fF |
+| C | input | 2.47 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,23 +25,23 @@ Layout: [`build/cells/maj3_x1/maj3_x1.png`](../build/cells/maj3_x1/maj3_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational when B&!C | cell_rise 115.3 ps, cell_fall 114.7 ps, rise_transition 41.2 ps, fall_transition 40.7 ps |
-| typ | A -> Y | combinational when !B&C | cell_rise 113.9 ps, cell_fall 115.2 ps, rise_transition 40.4 ps, fall_transition 41.0 ps |
-| typ | A -> Y | combinational (default: slowest state) | cell_rise 115.3 ps, cell_fall 115.4 ps, rise_transition 41.2 ps, fall_transition 41.0 ps |
-| typ | B -> Y | combinational when A&!C | cell_rise 116.6 ps, cell_fall 111.4 ps, rise_transition 41.3 ps, fall_transition 42.7 ps |
-| typ | B -> Y | combinational when !A&C | cell_rise 109.2 ps, cell_fall 115.9 ps, rise_transition 41.2 ps, fall_transition 40.9 ps |
-| typ | B -> Y | combinational (default: slowest state) | cell_rise 116.6 ps, cell_fall 115.9 ps, rise_transition 41.3 ps, fall_transition 42.7 ps |
-| typ | C -> Y | combinational when A&!B | cell_rise 106.7 ps, cell_fall 107.8 ps, rise_transition 40.5 ps, fall_transition 43.2 ps |
-| typ | C -> Y | combinational when !A&B | cell_rise 102.1 ps, cell_fall 108.6 ps, rise_transition 42.4 ps, fall_transition 40.7 ps |
-| typ | C -> Y | combinational (default: slowest state) | cell_rise 106.7 ps, cell_fall 109.1 ps, rise_transition 42.4 ps, fall_transition 43.2 ps |
-| slow | A -> Y | combinational when B&!C | cell_rise 180.1 ps, cell_fall 175.3 ps, rise_transition 64.9 ps, fall_transition 66.7 ps |
-| slow | A -> Y | combinational when !B&C | cell_rise 177.0 ps, cell_fall 176.4 ps, rise_transition 63.9 ps, fall_transition 67.1 ps |
-| slow | A -> Y | combinational (default: slowest state) | cell_rise 180.1 ps, cell_fall 176.5 ps, rise_transition 64.9 ps, fall_transition 67.1 ps |
-| slow | B -> Y | combinational when A&!C | cell_rise 181.3 ps, cell_fall 170.0 ps, rise_transition 64.9 ps, fall_transition 69.9 ps |
-| slow | B -> Y | combinational when !A&C | cell_rise 168.9 ps, cell_fall 176.3 ps, rise_transition 65.3 ps, fall_transition 67.2 ps |
-| slow | B -> Y | combinational (default: slowest state) | cell_rise 181.3 ps, cell_fall 176.4 ps, rise_transition 65.4 ps, fall_transition 69.9 ps |
-| slow | C -> Y | combinational when A&!B | cell_rise 164.5 ps, cell_fall 164.5 ps, rise_transition 63.9 ps, fall_transition 70.7 ps |
-| slow | C -> Y | combinational when !A&B | cell_rise 157.0 ps, cell_fall 165.0 ps, rise_transition 66.9 ps, fall_transition 66.8 ps |
-| slow | C -> Y | combinational (default: slowest state) | cell_rise 164.5 ps, cell_fall 165.9 ps, rise_transition 66.9 ps, fall_transition 70.7 ps |
+| typ | A -> Y | combinational when B&!C | cell_rise 113.7 ps, cell_fall 117.2 ps, rise_transition 41.3 ps, fall_transition 41.2 ps |
+| typ | A -> Y | combinational when !B&C | cell_rise 113.0 ps, cell_fall 118.3 ps, rise_transition 40.5 ps, fall_transition 41.6 ps |
+| typ | A -> Y | combinational (default: slowest state) | cell_rise 113.9 ps, cell_fall 118.3 ps, rise_transition 41.3 ps, fall_transition 41.6 ps |
+| typ | B -> Y | combinational when A&!C | cell_rise 114.5 ps, cell_fall 113.2 ps, rise_transition 41.4 ps, fall_transition 43.3 ps |
+| typ | B -> Y | combinational when !A&C | cell_rise 108.3 ps, cell_fall 118.7 ps, rise_transition 41.4 ps, fall_transition 41.6 ps |
+| typ | B -> Y | combinational (default: slowest state) | cell_rise 114.5 ps, cell_fall 118.7 ps, rise_transition 41.5 ps, fall_transition 43.3 ps |
+| typ | C -> Y | combinational when A&!B | cell_rise 105.4 ps, cell_fall 109.9 ps, rise_transition 40.7 ps, fall_transition 43.9 ps |
+| typ | C -> Y | combinational when !A&B | cell_rise 101.3 ps, cell_fall 111.1 ps, rise_transition 42.6 ps, fall_transition 41.4 ps |
+| typ | C -> Y | combinational (default: slowest state) | cell_rise 105.4 ps, cell_fall 111.5 ps, rise_transition 42.6 ps, fall_transition 43.9 ps |
+| slow | A -> Y | combinational when B&!C | cell_rise 177.3 ps, cell_fall 179.3 ps, rise_transition 65.0 ps, fall_transition 67.6 ps |
+| slow | A -> Y | combinational when !B&C | cell_rise 175.2 ps, cell_fall 181.3 ps, rise_transition 64.1 ps, fall_transition 67.9 ps |
+| slow | A -> Y | combinational (default: slowest state) | cell_rise 177.3 ps, cell_fall 181.3 ps, rise_transition 65.0 ps, fall_transition 67.9 ps |
+| slow | B -> Y | combinational when A&!C | cell_rise 177.7 ps, cell_fall 172.9 ps, rise_transition 65.1 ps, fall_transition 70.9 ps |
+| slow | B -> Y | combinational when !A&C | cell_rise 167.5 ps, cell_fall 180.7 ps, rise_transition 65.5 ps, fall_transition 67.9 ps |
+| slow | B -> Y | combinational (default: slowest state) | cell_rise 177.7 ps, cell_fall 180.7 ps, rise_transition 65.7 ps, fall_transition 70.9 ps |
+| slow | C -> Y | combinational when A&!B | cell_rise 162.3 ps, cell_fall 167.8 ps, rise_transition 64.0 ps, fall_transition 71.7 ps |
+| slow | C -> Y | combinational when !A&B | cell_rise 155.7 ps, cell_fall 169.0 ps, rise_transition 67.2 ps, fall_transition 67.6 ps |
+| slow | C -> Y | combinational (default: slowest state) | cell_rise 162.3 ps, cell_fall 169.8 ps, rise_transition 67.2 ps, fall_transition 71.7 ps |
 
-Leakage (mean over states): typ 185.7 pW, slow 749.4 pW
+Leakage (mean over states): typ 179.9 pW, slow 720.9 pW

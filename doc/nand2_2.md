@@ -6,7 +6,7 @@ Function: `Y = !(A&B)`
 
 | size | area | transistors |
 |---|---|---|
-| 3.36 x 5.04 um | 16.93 um2 | 8 |
+| 3.84 x 5.04 um | 19.35 um2 | 8 |
 
 Layout: [`build/cells/nand2_2/nand2_2.png`](../build/cells/nand2_2/nand2_2.png) (`make` draws it; not committed)
 
@@ -14,8 +14,8 @@ Layout: [`build/cells/nand2_2/nand2_2.png`](../build/cells/nand2_2/nand2_2.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 5.57 fF |
-| B | input | 5.66 fF |
+| A | input | 5.34 fF |
+| B | input | 5.62 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,9 +24,9 @@ Layout: [`build/cells/nand2_2/nand2_2.png`](../build/cells/nand2_2/nand2_2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 36.7 ps, cell_fall 32.9 ps, rise_transition 28.5 ps, fall_transition 24.6 ps |
-| typ | B -> Y | combinational | cell_rise 43.8 ps, cell_fall 39.3 ps, rise_transition 32.5 ps, fall_transition 21.6 ps |
-| slow | A -> Y | combinational | cell_rise 50.9 ps, cell_fall 47.1 ps, rise_transition 39.8 ps, fall_transition 35.6 ps |
-| slow | B -> Y | combinational | cell_rise 60.1 ps, cell_fall 56.6 ps, rise_transition 45.2 ps, fall_transition 32.4 ps |
+| typ | A -> Y | combinational | cell_rise 38.9 ps, cell_fall 34.9 ps, rise_transition 30.1 ps, fall_transition 25.9 ps |
+| typ | B -> Y | combinational | cell_rise 45.8 ps, cell_fall 40.8 ps, rise_transition 34.3 ps, fall_transition 23.1 ps |
+| slow | A -> Y | combinational | cell_rise 54.2 ps, cell_fall 50.1 ps, rise_transition 42.7 ps, fall_transition 38.1 ps |
+| slow | B -> Y | combinational | cell_rise 63.3 ps, cell_fall 59.1 ps, rise_transition 48.3 ps, fall_transition 35.1 ps |
 
-Leakage (mean over states): typ 176.3 pW, slow 626.3 pW
+Leakage (mean over states): typ 174.9 pW, slow 621.5 pW

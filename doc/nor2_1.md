@@ -6,7 +6,7 @@ Function: `Y = !(A|B)`
 
 | size | area | transistors |
 |---|---|---|
-| 2.88 x 5.04 um | 14.52 um2 | 6 |
+| 3.36 x 5.04 um | 16.93 um2 | 6 |
 
 Layout: [`build/cells/nor2_1/nor2_1.png`](../build/cells/nor2_1/nor2_1.png) (`make` draws it; not committed)
 
@@ -14,8 +14,8 @@ Layout: [`build/cells/nor2_1/nor2_1.png`](../build/cells/nor2_1/nor2_1.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 3.32 fF |
-| B | input | 3.32 fF |
+| A | input | 3.17 fF |
+| B | input | 3.51 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,9 +24,9 @@ Layout: [`build/cells/nor2_1/nor2_1.png`](../build/cells/nor2_1/nor2_1.png) (`ma
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 46.2 ps, cell_fall 51.8 ps, rise_transition 43.2 ps, fall_transition 40.0 ps |
-| typ | B -> Y | combinational | cell_rise 51.3 ps, cell_fall 60.0 ps, rise_transition 40.9 ps, fall_transition 46.4 ps |
-| slow | A -> Y | combinational | cell_rise 67.6 ps, cell_fall 76.1 ps, rise_transition 62.9 ps, fall_transition 61.9 ps |
-| slow | B -> Y | combinational | cell_rise 75.0 ps, cell_fall 88.0 ps, rise_transition 60.6 ps, fall_transition 72.4 ps |
+| typ | A -> Y | combinational | cell_rise 46.5 ps, cell_fall 51.8 ps, rise_transition 43.6 ps, fall_transition 40.0 ps |
+| typ | B -> Y | combinational | cell_rise 52.5 ps, cell_fall 60.8 ps, rise_transition 41.2 ps, fall_transition 46.2 ps |
+| slow | A -> Y | combinational | cell_rise 67.9 ps, cell_fall 75.9 ps, rise_transition 63.6 ps, fall_transition 61.7 ps |
+| slow | B -> Y | combinational | cell_rise 76.7 ps, cell_fall 89.3 ps, rise_transition 61.0 ps, fall_transition 72.2 ps |
 
-Leakage (mean over states): typ 118.8 pW, slow 617.0 pW
+Leakage (mean over states): typ 119.9 pW, slow 611.3 pW

@@ -6,7 +6,7 @@ Function: `Y = !(A|B)`
 
 | size | area | transistors |
 |---|---|---|
-| 4.80 x 5.04 um | 24.19 um2 | 10 |
+| 5.28 x 5.04 um | 26.61 um2 | 10 |
 
 Layout: [`build/cells/nor2_2/nor2_2.png`](../build/cells/nor2_2/nor2_2.png) (`make` draws it; not committed)
 
@@ -14,8 +14,8 @@ Layout: [`build/cells/nor2_2/nor2_2.png`](../build/cells/nor2_2/nor2_2.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 6.10 fF |
-| B | input | 6.31 fF |
+| A | input | 6.19 fF |
+| B | input | 6.17 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,9 +24,9 @@ Layout: [`build/cells/nor2_2/nor2_2.png`](../build/cells/nor2_2/nor2_2.png) (`ma
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 35.8 ps, cell_fall 39.9 ps, rise_transition 30.5 ps, fall_transition 26.7 ps |
-| typ | B -> Y | combinational | cell_rise 41.1 ps, cell_fall 47.8 ps, rise_transition 28.2 ps, fall_transition 32.1 ps |
-| slow | A -> Y | combinational | cell_rise 51.6 ps, cell_fall 56.4 ps, rise_transition 43.3 ps, fall_transition 39.7 ps |
-| slow | B -> Y | combinational | cell_rise 59.4 ps, cell_fall 67.6 ps, rise_transition 40.8 ps, fall_transition 47.8 ps |
+| typ | A -> Y | combinational | cell_rise 35.9 ps, cell_fall 39.6 ps, rise_transition 30.3 ps, fall_transition 26.1 ps |
+| typ | B -> Y | combinational | cell_rise 41.1 ps, cell_fall 47.5 ps, rise_transition 28.1 ps, fall_transition 31.7 ps |
+| slow | A -> Y | combinational | cell_rise 51.8 ps, cell_fall 56.1 ps, rise_transition 43.2 ps, fall_transition 38.8 ps |
+| slow | B -> Y | combinational | cell_rise 59.4 ps, cell_fall 67.2 ps, rise_transition 40.5 ps, fall_transition 47.0 ps |
 
-Leakage (mean over states): typ 241.9 pW, slow 1254.5 pW
+Leakage (mean over states): typ 240.8 pW, slow 1241.9 pW

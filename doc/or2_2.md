@@ -6,7 +6,7 @@ Function: `Y = A|B`
 
 | size | area | transistors |
 |---|---|---|
-| 4.32 x 5.04 um | 21.77 um2 | 10 |
+| 4.80 x 5.04 um | 24.19 um2 | 10 |
 
 Layout: [`build/cells/or2_2/or2_2.png`](../build/cells/or2_2/or2_2.png) (`make` draws it; not committed)
 
@@ -24,9 +24,9 @@ Layout: [`build/cells/or2_2/or2_2.png`](../build/cells/or2_2/or2_2.png) (`make` 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 94.7 ps, cell_fall 94.7 ps, rise_transition 29.2 ps, fall_transition 29.6 ps |
-| typ | B -> Y | combinational | cell_rise 102.8 ps, cell_fall 97.8 ps, rise_transition 30.7 ps, fall_transition 29.6 ps |
-| slow | A -> Y | combinational | cell_rise 145.0 ps, cell_fall 142.1 ps, rise_transition 47.2 ps, fall_transition 48.1 ps |
-| slow | B -> Y | combinational | cell_rise 158.8 ps, cell_fall 147.6 ps, rise_transition 49.1 ps, fall_transition 48.1 ps |
+| typ | A -> Y | combinational | cell_rise 94.8 ps, cell_fall 94.5 ps, rise_transition 29.3 ps, fall_transition 29.6 ps |
+| typ | B -> Y | combinational | cell_rise 102.8 ps, cell_fall 97.6 ps, rise_transition 30.8 ps, fall_transition 29.5 ps |
+| slow | A -> Y | combinational | cell_rise 145.0 ps, cell_fall 141.8 ps, rise_transition 47.3 ps, fall_transition 47.8 ps |
+| slow | B -> Y | combinational | cell_rise 158.9 ps, cell_fall 147.3 ps, rise_transition 49.2 ps, fall_transition 48.0 ps |
 
-Leakage (mean over states): typ 145.5 pW, slow 680.7 pW
+Leakage (mean over states): typ 145.1 pW, slow 678.6 pW

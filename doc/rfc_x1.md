@@ -6,7 +6,7 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 23.04 x 5.04 um | 116.12 um2 | 42 |
+| 23.52 x 5.04 um | 118.54 um2 | 42 |
 
 Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (`make` draws it; not committed)
 
@@ -25,9 +25,9 @@ Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (`ma
 | corner | arc | type | values |
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 237.3 ps, cell_fall 243.7 ps, rise_transition 50.4 ps, fall_transition 53.2 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 210.6 ps, cell_fall 202.1 ps, rise_transition 49.7 ps, fall_transition 52.3 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 210.6 ps, cell_fall 202.1 ps, rise_transition 49.6 ps, fall_transition 52.3 ps |
 | typ | GATE -> D | hold_falling | rise_constraint -95.5 ps, fall_constraint -142.4 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 183.5 ps, fall_constraint 236.4 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 183.5 ps, fall_constraint 230.8 ps |
 | typ | GATE -> GATE | min_pulse_width | rise_constraint 223.8 ps |
 | slow | D -> Q | combinational | cell_rise 381.1 ps, cell_fall 387.7 ps, rise_transition 79.9 ps, fall_transition 85.5 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 337.1 ps, cell_fall 318.9 ps, rise_transition 78.9 ps, fall_transition 84.2 ps |

@@ -6,7 +6,7 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 24.48 x 5.04 um | 123.38 um2 | 44 |
+| 24.96 x 5.04 um | 125.80 um2 | 44 |
 
 Layout: [`build/cells/rfc_x2/rfc_x2.png`](../build/cells/rfc_x2/rfc_x2.png) (`make` draws it; not committed)
 
@@ -24,12 +24,12 @@ Layout: [`build/cells/rfc_x2/rfc_x2.png`](../build/cells/rfc_x2/rfc_x2.png) (`ma
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 234.1 ps, cell_fall 242.2 ps, rise_transition 45.2 ps, fall_transition 48.9 ps |
+| typ | D -> Q | combinational | cell_rise 234.1 ps, cell_fall 242.1 ps, rise_transition 45.2 ps, fall_transition 48.9 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 210.8 ps, cell_fall 207.6 ps, rise_transition 44.5 ps, fall_transition 48.3 ps |
 | typ | GATE -> D | hold_falling | rise_constraint -89.9 ps, fall_constraint -148.8 ps |
 | typ | GATE -> D | setup_falling | rise_constraint 201.5 ps, fall_constraint 254.8 ps |
 | typ | GATE -> GATE | min_pulse_width | rise_constraint 240.3 ps |
-| slow | D -> Q | combinational | cell_rise 375.9 ps, cell_fall 381.5 ps, rise_transition 72.7 ps, fall_transition 77.9 ps |
+| slow | D -> Q | combinational | cell_rise 375.9 ps, cell_fall 381.5 ps, rise_transition 72.7 ps, fall_transition 78.0 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 338.3 ps, cell_fall 326.4 ps, rise_transition 71.7 ps, fall_transition 77.3 ps |
 | slow | GATE -> D | hold_falling | rise_constraint -170.2 ps, fall_constraint -253.4 ps |
 | slow | GATE -> D | setup_falling | rise_constraint 324.2 ps, fall_constraint 395.4 ps |

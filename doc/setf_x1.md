@@ -6,7 +6,7 @@ Function: `Y = A` while `CLK && !NCK`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 5.28 x 5.04 um | 26.61 um2 | 8 |
+| 3.84 x 5.04 um | 19.35 um2 | 8 |
 
 Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) (`make` draws it; not committed)
 
@@ -14,9 +14,9 @@ Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.42 fF |
-| CLK | input | 1.52 fF |
-| NCK | input | 1.91 fF |
+| A | input | 1.56 fF |
+| CLK | input | 1.27 fF |
+| NCK | input | 1.73 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,7 +25,7 @@ Layout: [`build/cells/setf_x1/setf_x1.png`](../build/cells/setf_x1/setf_x1.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 173.1 ps, cell_fall 176.7 ps, rise_transition 81.6 ps, fall_transition 77.3 ps |
-| slow | A -> Y | combinational | cell_rise 276.2 ps, cell_fall 279.1 ps, rise_transition 126.6 ps, fall_transition 126.6 ps |
+| typ | A -> Y | combinational | cell_rise 160.5 ps, cell_fall 163.7 ps, rise_transition 74.5 ps, fall_transition 70.6 ps |
+| slow | A -> Y | combinational | cell_rise 254.3 ps, cell_fall 256.5 ps, rise_transition 115.4 ps, fall_transition 115.2 ps |
 
-Leakage (mean over states): typ 57.0 pW, slow 277.4 pW
+Leakage (mean over states): typ 50.9 pW, slow 270.2 pW

@@ -6,7 +6,7 @@ Function: `Y = A` while `CLK && !NCK`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 7.20 x 5.04 um | 36.29 um2 | 12 |
+| 5.76 x 5.04 um | 29.03 um2 | 12 |
 
 Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) (`make` draws it; not committed)
 
@@ -14,9 +14,9 @@ Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) 
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 1.65 fF |
-| CLK | input | 2.32 fF |
-| NCK | input | 2.85 fF |
+| A | input | 1.44 fF |
+| CLK | input | 2.08 fF |
+| NCK | input | 3.23 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -25,7 +25,7 @@ Layout: [`build/cells/setf_x2/setf_x2.png`](../build/cells/setf_x2/setf_x2.png) 
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational | cell_rise 185.9 ps, cell_fall 195.8 ps, rise_transition 54.2 ps, fall_transition 55.0 ps |
-| slow | A -> Y | combinational | cell_rise 301.8 ps, cell_fall 306.2 ps, rise_transition 84.6 ps, fall_transition 88.3 ps |
+| typ | A -> Y | combinational | cell_rise 179.5 ps, cell_fall 188.5 ps, rise_transition 56.6 ps, fall_transition 54.6 ps |
+| slow | A -> Y | combinational | cell_rise 289.0 ps, cell_fall 291.7 ps, rise_transition 87.5 ps, fall_transition 86.9 ps |
 
-Leakage (mean over states): typ 72.6 pW, slow 422.5 pW
+Leakage (mean over states): typ 86.4 pW, slow 460.1 pW

@@ -6,7 +6,7 @@ Function: `L_HI = 1`
 
 | size | area | transistors |
 |---|---|---|
-| 3.36 x 5.04 um | 16.93 um2 | 3 |
+| 2.40 x 5.04 um | 12.10 um2 | 3 |
 
 Layout: [`build/cells/tiehi/tiehi.png`](../build/cells/tiehi/tiehi.png) (`make` draws it; not committed)
 

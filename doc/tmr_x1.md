@@ -6,7 +6,7 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 17.76 x 5.04 um | 89.51 um2 | 48 |
+| 18.24 x 5.04 um | 91.93 um2 | 48 |
 
 Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (`make` draws it; not committed)
 
@@ -24,7 +24,7 @@ Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (`ma
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 242.8 ps, cell_fall 239.9 ps, rise_transition 37.0 ps, fall_transition 36.1 ps |
+| typ | D -> Q | combinational | cell_rise 242.8 ps, cell_fall 240.0 ps, rise_transition 36.9 ps, fall_transition 36.1 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 238.8 ps, cell_fall 273.3 ps, rise_transition 36.8 ps, fall_transition 36.2 ps |
 | typ | GATE -> D | hold_falling | rise_constraint -115.8 ps, fall_constraint -49.0 ps |
 | typ | GATE -> D | setup_falling | rise_constraint 173.8 ps, fall_constraint 107.0 ps |

@@ -6,7 +6,7 @@ Function: `Q = D` while `GATE`, else holds
 
 | size | area | transistors |
 |---|---|---|
-| 18.24 x 5.04 um | 91.93 um2 | 50 |
+| 18.72 x 5.04 um | 94.35 um2 | 50 |
 
 Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (`make` draws it; not committed)
 
@@ -14,8 +14,8 @@ Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| D | input | 2.32 fF |
-| GATE | input | 2.66 fF |
+| D | input | 2.37 fF |
+| GATE | input | 2.57 fF |
 | Q | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,18 +24,18 @@ Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (`ma
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | D -> Q | combinational | cell_rise 253.8 ps, cell_fall 251.2 ps, rise_transition 27.0 ps, fall_transition 26.8 ps |
-| typ | GATE -> Q | rising_edge | cell_rise 250.9 ps, cell_fall 282.1 ps, rise_transition 27.1 ps, fall_transition 26.7 ps |
+| typ | D -> Q | combinational | cell_rise 245.3 ps, cell_fall 240.2 ps, rise_transition 26.2 ps, fall_transition 25.7 ps |
+| typ | GATE -> Q | rising_edge | cell_rise 248.4 ps, cell_fall 264.8 ps, rise_transition 26.0 ps, fall_transition 25.7 ps |
 | typ | GATE -> D | hold_falling | rise_constraint -115.8 ps, fall_constraint -55.0 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 180.2 ps, fall_constraint 112.7 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 337.0 ps |
-| slow | D -> Q | combinational | cell_rise 402.2 ps, cell_fall 395.1 ps, rise_transition 42.7 ps, fall_transition 43.6 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 396.3 ps, cell_fall 449.5 ps, rise_transition 42.5 ps, fall_transition 43.6 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -196.4 ps, fall_constraint -105.3 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 278.4 ps, fall_constraint 163.3 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 547.1 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 173.8 ps, fall_constraint 113.0 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 266.5 ps |
+| slow | D -> Q | combinational | cell_rise 387.5 ps, cell_fall 377.1 ps, rise_transition 41.1 ps, fall_transition 42.1 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 390.9 ps, cell_fall 420.3 ps, rise_transition 41.1 ps, fall_transition 42.1 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -202.4 ps, fall_constraint -105.3 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 260.4 ps, fall_constraint 169.3 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 399.6 ps |
 
-Leakage (mean over states): typ 717.7 pW, slow 3957.5 pW
+Leakage (mean over states): typ 719.7 pW, slow 3957.9 pW
 
 ## Radiation
 

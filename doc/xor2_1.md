@@ -6,7 +6,7 @@ Function: `Y = A^B`
 
 | size | area | transistors |
 |---|---|---|
-| 6.72 x 5.04 um | 33.87 um2 | 15 |
+| 7.20 x 5.04 um | 36.29 um2 | 15 |
 
 Layout: [`build/cells/xor2_1/xor2_1.png`](../build/cells/xor2_1/xor2_1.png) (`make` draws it; not committed)
 
@@ -14,8 +14,8 @@ Layout: [`build/cells/xor2_1/xor2_1.png`](../build/cells/xor2_1/xor2_1.png) (`ma
 
 | pin | direction | capacitance (typ) |
 |---|---|---|
-| A | input | 6.53 fF |
-| B | input | 7.31 fF |
+| A | input | 6.51 fF |
+| B | input | 7.40 fF |
 | Y | output |  |
 | VDD | power |  |
 | VSS | ground |  |
@@ -24,17 +24,17 @@ Layout: [`build/cells/xor2_1/xor2_1.png`](../build/cells/xor2_1/xor2_1.png) (`ma
 
 | corner | arc | type | values |
 |---|---|---|---|
-| typ | A -> Y | combinational when !B | cell_rise 120.3 ps, cell_fall 120.0 ps, rise_transition 52.4 ps, fall_transition 49.4 ps |
-| typ | A -> Y | combinational when B | cell_rise 58.1 ps, cell_fall 56.5 ps, rise_transition 45.6 ps, fall_transition 45.4 ps |
-| typ | A -> Y | combinational (default: slowest state) | cell_rise 120.3 ps, cell_fall 120.0 ps, rise_transition 52.4 ps, fall_transition 51.2 ps |
-| typ | B -> Y | combinational when !A | cell_rise 127.5 ps, cell_fall 128.3 ps, rise_transition 49.8 ps, fall_transition 49.3 ps |
-| typ | B -> Y | combinational when A | cell_rise 63.5 ps, cell_fall 59.7 ps, rise_transition 49.7 ps, fall_transition 43.8 ps |
-| typ | B -> Y | combinational (default: slowest state) | cell_rise 127.5 ps, cell_fall 128.3 ps, rise_transition 51.6 ps, fall_transition 49.5 ps |
-| slow | A -> Y | combinational when !B | cell_rise 186.6 ps, cell_fall 184.1 ps, rise_transition 80.9 ps, fall_transition 80.3 ps |
-| slow | A -> Y | combinational when B | cell_rise 85.4 ps, cell_fall 82.9 ps, rise_transition 67.6 ps, fall_transition 69.0 ps |
-| slow | A -> Y | combinational (default: slowest state) | cell_rise 186.6 ps, cell_fall 184.1 ps, rise_transition 80.9 ps, fall_transition 80.3 ps |
-| slow | B -> Y | combinational when !A | cell_rise 199.9 ps, cell_fall 198.4 ps, rise_transition 77.6 ps, fall_transition 80.5 ps |
-| slow | B -> Y | combinational when A | cell_rise 92.7 ps, cell_fall 88.6 ps, rise_transition 74.2 ps, fall_transition 68.3 ps |
-| slow | B -> Y | combinational (default: slowest state) | cell_rise 199.9 ps, cell_fall 198.4 ps, rise_transition 78.6 ps, fall_transition 80.5 ps |
+| typ | A -> Y | combinational when !B | cell_rise 120.8 ps, cell_fall 120.0 ps, rise_transition 52.8 ps, fall_transition 49.4 ps |
+| typ | A -> Y | combinational when B | cell_rise 58.4 ps, cell_fall 56.4 ps, rise_transition 45.8 ps, fall_transition 45.3 ps |
+| typ | A -> Y | combinational (default: slowest state) | cell_rise 120.8 ps, cell_fall 120.0 ps, rise_transition 52.8 ps, fall_transition 51.2 ps |
+| typ | B -> Y | combinational when !A | cell_rise 128.3 ps, cell_fall 128.8 ps, rise_transition 50.1 ps, fall_transition 49.3 ps |
+| typ | B -> Y | combinational when A | cell_rise 63.7 ps, cell_fall 59.6 ps, rise_transition 50.0 ps, fall_transition 43.7 ps |
+| typ | B -> Y | combinational (default: slowest state) | cell_rise 128.3 ps, cell_fall 128.8 ps, rise_transition 51.9 ps, fall_transition 49.5 ps |
+| slow | A -> Y | combinational when !B | cell_rise 187.5 ps, cell_fall 184.3 ps, rise_transition 81.4 ps, fall_transition 80.5 ps |
+| slow | A -> Y | combinational when B | cell_rise 85.8 ps, cell_fall 82.6 ps, rise_transition 68.1 ps, fall_transition 68.9 ps |
+| slow | A -> Y | combinational (default: slowest state) | cell_rise 187.5 ps, cell_fall 184.3 ps, rise_transition 81.4 ps, fall_transition 80.5 ps |
+| slow | B -> Y | combinational when !A | cell_rise 201.4 ps, cell_fall 199.1 ps, rise_transition 78.3 ps, fall_transition 80.5 ps |
+| slow | B -> Y | combinational when A | cell_rise 92.9 ps, cell_fall 88.3 ps, rise_transition 74.7 ps, fall_transition 68.1 ps |
+| slow | B -> Y | combinational (default: slowest state) | cell_rise 201.4 ps, cell_fall 199.1 ps, rise_transition 79.3 ps, fall_transition 80.5 ps |
 
-Leakage (mean over states): typ 245.1 pW, slow 1135.2 pW
+Leakage (mean over states): typ 244.0 pW, slow 1128.5 pW

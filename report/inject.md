@@ -8,6 +8,6 @@ LET = Q / (10.3 fC/um per MeV cm2/mg x collection depth), silicon: 3.6 eV per pa
 
 | cell | corner | netlist | min flip fC | min node ceiling fC | all-pair DNU ceiling fC | weakest pair (case) | its spacing um | Q-only ceiling fC | Q glitch-free fC | LET at 1 / 2 um | pairs failing below 50 fC | closest pair um | runs | time s |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| hrld_x1 | typ | extracted | none | none | 24.21 | I2+I6 (hold/1) | 5.78 | 29.43 | 14.78 | 2.35/1.18 | 2/28 | 2.00 (I2+I7) | 817 | 1569.2 |
-| hrld_x1 | slow | extracted | none | none | 18.95 | I2+I6 (hold/0) | 5.78 | 24.03 | 11.67 | 1.84/0.92 | 2/28 | 2.00 (I2+I7) | 824 | 1624.7 |
+| hrld_x1 | typ | extracted | 11.75 | >=50 | 21.61 | I2+I6 (hold/1) | 3.38 | 27.57 | 14.50 | 2.10/1.05 | 3/28 | 1.58 (I7+QI) | 1268 | 4413.2 |
+| hrld_x1 | slow | extracted | 8.96 | >=50 | 17.64 | I2+I6 (hold/1) | 3.38 | 22.95 | 11.29 | 1.71/0.86 | 2/28 | 1.58 (I7+QI) | 1261 | 4447.0 |
 | hrld_x1 | fast | extracted | none | none | >=50.00 | I1+I2 (hold/0) | 18.32 | 50.00 | 19.22 | 4.85/2.43 | 0/28 | 2.00 (I2+I7) | 806 | 1555.4 |
