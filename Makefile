@@ -91,11 +91,20 @@ build/cells/%/inject.ok: build/cells/%/pex.ok keddun/inject.py
 inject: $(LATCHES:%=build/cells/%/inject.ok) build/ref/$(REF)/inject.ok
 	$(PY) scripts/inject_latches.py --table-only
 
-# Liberty on the klayout-pex netlists (typ, slow, fast: 7x7 tables, 4x4 setup/hold); each latch
-# search starts at the table lib/ holds (an unmoved edge is bracketed in two runs; without lib/ the
-# searches start from the grid neighbours' edges)
+# Liberty on the klayout-pex netlists (typ, slow, fast: 7x7 tables, 4x4 setup/hold) into
+# build/views/lib with its manifest (what each cell-corner was made from, the hash of its text:
+# keddun/manifest.py); `make views-commit` puts them in lib/. Each latch search starts at the table
+# lib/ holds (an unmoved edge is bracketed in two runs); every probe lies on an absolute 6 ps grid,
+# so the values do not depend on the seed: seeded or not, the same netlists give the same text.
 lib: extract
-	$(PY) -m keddun.characterize --extracted --jobs $(JOBS) --seed lib --out lib
+	$(PY) -m keddun.characterize --extracted --jobs $(JOBS) --seed lib --out build/views/lib
+	$(PY) -m keddun.manifest write build/views/lib
+
+# a release regenerates the whole library (make lib) and refuses on any difference from lib/, byte
+# for byte, manifest included; then tags only when UNMET.md holds no row
+release: lib
+	@diff -rq lib build/views/lib || { echo "release: refused: a fresh make lib differs from lib/ (above)"; exit 1; }
+	$(PY) -m keddun.unmet --release $(VERSION)
 
 doc: setup
 	$(PY) -m keddun.datasheet --out doc
@@ -122,8 +131,6 @@ test: all
 # the unmet-figures list (UNMET.md); release tags vVERSION only when it holds no row
 unmet: setup
 	$(PY) -m keddun.unmet
-release: setup
-	$(PY) -m keddun.unmet --release $(VERSION)
 
 clean:
 	rm -rf build

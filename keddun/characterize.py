@@ -14,6 +14,7 @@ so the full 0-100 % ramp is slew / 0.6), delays 50 %-50 %, ns / pF / pJ / uA / p
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import pickle
 import re
@@ -708,16 +709,29 @@ def _search(passes, c, step, tol, lo=None, hi=None):
     def narrow_enough():
         # tol x (1 + 1e-9): brackets built from sums of steps are tol plus rounding
         return lo is not None and hi is not None and hi - lo <= tol * (1 + 1e-9)
-    x = c + tol / 2
+
+    def on_grid(v):
+        return round(v / tol) * tol
+    # Every probe lies on the absolute grid k x tol, so the result is the smallest grid point
+    # that passes above one that fails wherever the search starts: a library regenerated from
+    # its own tables (--seed) lands on the same values, not a step away (before, a seeded
+    # GATE mpw of hrld_x1 went 0.713 -> 0.710 -> 0.713 ns on three runs, and CI's
+    # determinism sample could never equal the committed text). The first probe is the grid
+    # point nearest c + tol / 2 (ties up: the 1e-6 keeps a rounded c on its side).
+    x = math.floor(c / tol + 1 + 1e-6) * tol
+    lo = None if lo is None else on_grid(lo)
+    hi = None if hi is None else on_grid(hi)
+    step = max(on_grid(step), tol)      # so x +- step stays on the grid
     for _ in range(40):
         if narrow_enough():
             return lo, hi
+        x = on_grid(x)      # x +- step: the grid point itself, not a float a bit off it
         if lo is not None and hi is not None and not lo < x < hi:
-            x = 0.5 * (lo + hi)     # a step past a known end: bisect what is left
+            x = on_grid(0.5 * (lo + hi))     # a step past a known end: bisect what is left
         elif lo is not None and x <= lo:
-            x = lo + step
+            x = on_grid(lo + step)
         elif hi is not None and x >= hi:
-            x = hi - step
+            x = on_grid(hi - step)
         if abs(x) > SEARCH_SPAN:     # a bench that never passes (or never fails)
             break
         if passes(x):

@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import re
 import textwrap
-from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
@@ -171,8 +170,10 @@ def write_library(name, corner, cells, res, grid, netlists, root, prefix, max_lo
     w.lines.append("/*")
     w.lines.append(f" {name}: Keddun radiation-hardened latch library for IHP SG13G2, tall row"
                    f" ({ROW_H} um).")
-    w.lines.append(f" Written by `keddun lib` (keddun/characterize.py) with ngspice,"
-                   f" {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC.")
+    # no date: the same inputs must give the same text (manifest.tsv beside this file records
+    # what each cell was made from and the hash of its text; keddun/manifest.py)
+    w.lines.append(" Written by `keddun lib` (keddun/characterize.py) with ngspice; what each cell"
+                   " was made from: manifest.tsv beside this file.")
     w.lines.append(f" Corner: {corner.lib} {corner.vdd:g} V {corner.temp:g} C."
                    f" Grid: {len(grid['slew'])}x{len(grid['load'])} delay/power,"
                    f" {len(grid['cslew'])}x{len(grid['cslew'])} setup/hold,"

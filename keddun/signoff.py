@@ -179,12 +179,13 @@ def main(argv=None) -> int:
         ("4 extraction (kpex CC)", extracted, ()),
         ("4 ngspice vs Verilog", lambda: run("equiv", [*pytest, "-n", str(a.jobs), "tests/test_equiv.py"]), ()),
         ("5 OpenROAD block + DRC/LVS", lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]), ()),
-        # every corner regenerated whole on the fresh extraction and compared with the committed
-        # files; each latch search starts at the committed table (--seed: an unmoved edge costs
-        # two runs, a moved one is searched out and reported)
-        ("6 Liberty every corner regenerated = lib/", lambda: run("lib_fresh", [
-            PY, "-m", "keddun.characterize", "--extracted", "--jobs", str(a.jobs),
-            "--out", "build/lib_fresh", "--seed", "lib", "--compare", "lib"]), ()),
+        # the committed Liberty proved against this build (keddun/manifest.py): every cell-corner's
+        # fingerprint recomputed from the fresh extraction, a moved one regenerated and compared;
+        # every other committed cell text against its recorded hash; the determinism sample (one
+        # cell per family) regenerated at every corner on every run and compared with lib/
+        ("6 Liberty = lib/ (manifest; moved cells and the sample regenerated)", lambda: run(
+            "lib_manifest", [PY, "-m", "keddun.manifest", "check", "lib", "--jobs", str(a.jobs),
+                             "--out", "build/lib_check"]), ()),
         ("6 Liberty checks + re-sim", lambda: run("lib", [*pytest, "tests/test_characterize.py"]), ()),
         # each latch written at exactly its Liberty setup and mpw (at the pins) from our inv_1 and the
         # kit's sg13g2_inv_1 at their max_capacitance, every corner; and the 0.9x setup / 0.9x mpw

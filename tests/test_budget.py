@@ -35,7 +35,7 @@ def _made_up_run(tmp_path, make_cpu, test_cpu, make_wall, test_wall):
         f"{make_cpu * 0.1:.2f}\t0\t100\tbuild/drc.ok\n")
     (b / "signoff" / "stages.tsv").write_text(
         "stage\tverdict\twall_s\tcpu_s\n"
-        f"6 Liberty every corner regenerated = lib/\tPASS\t{test_wall}\t{test_cpu * 0.7}\n"
+        f"6 Liberty = lib/ (manifest; moved cells and the sample regenerated)\tPASS\t{test_wall}\t{test_cpu * 0.7}\n"
         f"9 tests + damaged copies\tPASS\t{test_wall * 0.5}\t{test_cpu * 0.3}\n")
     return b
 
@@ -78,8 +78,8 @@ def test_record_writes_the_signoff_costs_costliest_first(tmp_path):
     out = tmp_path / "cost.tsv"
     assert budget.main(["--build", str(b), "--record", str(out)]) == 0
     cost = signoff.stage_costs(out)
-    assert list(cost) == ["6 Liberty every corner regenerated = lib/", "9 tests + damaged copies"]
-    assert cost["6 Liberty every corner regenerated = lib/"] == 2100
+    assert list(cost) == ["6 Liberty = lib/ (manifest; moved cells and the sample regenerated)", "9 tests + damaged copies"]
+    assert cost["6 Liberty = lib/ (manifest; moved cells and the sample regenerated)"] == 2100
 
 
 def test_committed_costs_name_real_stages(root):

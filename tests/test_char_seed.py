@@ -37,10 +37,28 @@ def test_a_seed_only_sets_the_first_probe(off_ps):
     c, step = C._seeded([hi + off_ps * 1e-12], 0)
     lo2, hi2 = C._search(passes, c, step, TOL)
     assert lo2 < edge <= hi2 and hi2 - lo2 <= TOL * (1 + 1e-9)   # the bench's own edge
+    # every probe on the absolute 6 ps grid: the same end wherever the search starts
+    assert hi2 == hi and lo2 == lo
     if off_ps == 0.0:
-        assert hi2 == pytest.approx(hi, abs=1e-18) and len(runs) == 2
-    else:                       # walked out of a seed 50 ps off, to within a step of the edge
-        assert abs(hi2 - hi) < TOL * (1 + 1e-9)
+        assert len(runs) == 2
+
+
+def test_the_widest_pulse_seeded_from_its_own_result_is_a_fixed_point():
+    """The GATE mpw is searched at the first D slew, then widened where another D slew needs
+    more; seeded from its own (widened) result it must land on the same widths (it went
+    0.713 -> 0.710 -> 0.713 ns on hrld_x1 before the searches probed a fixed grid)."""
+    d1, d2, d3, g1, g2 = 0.05e-9, 0.2e-9, 0.6e-9, 0.1e-9, 0.5e-9     # slews, s
+    pts = [(d, g) for d in (d1, d2, d3) for g in (g1, g2)]
+    need = {(d1, g1): 0.3137e-9, (d2, g1): 0.3301e-9, (d3, g1): 0.322e-9,
+            (d1, g2): 0.5011e-9, (d2, g2): 0.4987e-9, (d3, g2): 0.5123e-9}
+
+    def works(i, ps, x):
+        return x >= need[pts[i]]
+    free = C._widest_pulse(pts, [g1, g2], works, TOL)
+    # the narrowest on the grid that works at every D slew
+    assert free == pytest.approx([0.336e-9, 0.516e-9], abs=1e-21)
+    for seed in (free, [w + 30e-12 for w in free], [w - 30e-12 for w in free]):
+        assert C._widest_pulse(pts, [g1, g2], works, TOL, seed) == free
 
 
 def test_no_seed_no_guess():
@@ -109,7 +127,7 @@ def test_a_latch_job_seeded_off_its_edges_ends_on_them(tmp_path, shift_ps):
     got = json.loads(r.stdout.strip().splitlines()[-1])
     for key in ("setup_open_r", "hold_r"):
         a, b = got["free"][key][0], got["seeded"][key][0]
-        assert abs(a - b) <= TOL * (1 + 1e-9), (key, a, b)
+        assert a == b, (key, a, b)          # the grid: the seed moves no value
     if shift_ps == 0.0:
         assert got["n_seeded"] < got["n_free"], got        # 2 runs a search at the edge
         assert got["seeded"]["setup_open_r"] == got["free"]["setup_open_r"]
