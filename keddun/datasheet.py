@@ -1,9 +1,12 @@
-"""One-page datasheet per cell, doc/<cell>.md, from the views and the study outputs.
+"""One-page datasheet per cell, doc/<cell>.md, from what `make` builds and committed data only.
 
-Numbers are read, never typed: size from the cell's LEF, devices from cells/*.sp, timing,
-caps and leakage from our Liberty (typ and slow) at a stated slew and load, critical charge
-and node spacing from `keddun inject`, upset verdicts from `keddun logic`. A missing input
-shows as "not built" rather than a guess. The layout picture is written to
+`make` writes them to build/views/doc/ (`make views-commit` copies them to doc/, the sign-off
+compares the two). Numbers are read, never typed: size from the cell's LEF, devices from
+cells/*.sp, timing, caps and leakage from our Liberty (typ and slow) at a stated slew and load,
+the DNU ceiling, its weakest pair and that pair's spacing from the committed
+data/dnu_ceiling.json (`keddun inject --record`), upset verdicts from `keddun logic`; never a
+study output that a clean clone's `make` does not make (build/cells/NAME/inject_*.json), so the
+same clone gives the same sheets. A missing input shows as "not built" rather than a guess. The layout picture is written to
 build/cells/<cell>/<cell>.png and the charge-ceiling plot to build/cells/<cell>/dnu_ceiling.png
 (from the committed data/dnu_ceiling.json), neither committed, both linked and drawn by `make`.
 """
@@ -115,7 +118,7 @@ def pin_lines(cell: str, libs: dict) -> list[str]:
 def inject_lines(cell: str, build: Path, table: Path | None = None) -> list[str]:
     """The radiation section: the all-pair DNU ceiling the library states (data/dnu_ceiling.json,
     the one place sign-off checks it from) per corner, with its window, weakest pair, Q-only
-    ceiling and LET, the plot `make` draws from it, and the flip charges of a local study."""
+    ceiling and LET, its study's run count, and the plot `make` draws from it."""
     from . import inject
     stated = inject.load_table(table or inject.TABLE)["cells"].get(cell, {})
     out = []
@@ -142,21 +145,14 @@ def inject_lines(cell: str, build: Path, table: Path | None = None) -> list[str]
             out.append(f"| {corner} | {'>=' if top else ''}{q:.1f} | {weak} | "
                        f"{sp} | {qo} ({'+'.join(e['q_only_pair'])}) | "
                        f"{e['q_glitch_fc']:.1f} ({'+'.join(e['q_glitch_pair'])}) | {lets} | "
-                       f"{e['runs']} runs, {e['seconds'] / 60:.0f} min |")
+                       f"{e['runs']} runs |")
         out += ["", f"Charge ceiling per pair: [`{png}`](../{png}) (`make` draws it from "
                 "data/dnu_ceiling.json; not committed). " + inject.LET_NOTE + ".", ""]
     else:
         out += [f"No stated DNU ceiling: `keddun inject {cell} --pairs all --corner all --record` "
                 "has not been run on its extracted netlist.", ""]
-    for corner in ("typ", "slow", "fast"):
-        f = build / "cells" / cell / f"inject_{corner}.json"
-        if not f.exists():
-            continue
-        d = json.loads(f.read_text())
-        flips = [n["flip_min"] for n in d.get("nodes", []) if n.get("flip_min")]
-        if flips:
-            out.append(f"- {corner} ({Path(d.get('netlist', '?')).name}): smallest single-node flip "
-                       f"charge {min(flips) * 1e15:.1f} fC")
+    out.append("Single-node flip charges: the injection study (`make inject`, report/inject.md), not "
+               "rerun by `make`.")
     return out
 
 
@@ -231,7 +227,7 @@ def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(description="write doc/<cell>.md for every cell")
     ap.add_argument("--cells", help="comma list (default: all)")
-    ap.add_argument("--out", default="doc")
+    ap.add_argument("--out", default="build/views/doc")
     ap.add_argument("--build", default="build")
     ap.add_argument("--pictures", action="store_true",
                     help="only draw build/cells/<cell>/<cell>.png from each built GDS (what `make` runs)")

@@ -6,7 +6,10 @@ of flow/platform/pdn.tcl, OpenSTA at typ and slow, and fast when its Liberty exi
 same OpenROAD steps on a kit-cell block of the same structure (flow/kitcells) for the run-time
 reference, streams the routed DEF to GDS with KLayout (our cell GDS as macro layouts), runs the
 kit's DRC and LVS on it, an Icarus gate-level simulation of the routed netlist, a PNG, and writes
-report/shiftreg16.md.
+build/views/report/shiftreg16.md (the committed report/shiftreg16.md is its copy, made by
+`make views-commit` and compared by the sign-off). The report holds what the same inputs give
+again; the run times (OpenROAD per stage, ours against the kit-cell block's, DRC, LVS, the whole
+flow) move from run to run and go to build/flow/BLOCK/times.tsv instead.
 
 Reusable pieces for another block (a config + a netlist in, a signed-off GDS out):
   b = Block(name, inputs, outputs); b.add(inst, cell, {pin: net}) ...   (or build insts from a
@@ -1092,7 +1095,8 @@ def report(res: dict, path: Path, cmd: str) -> str:
           f"- die: {m['die_um'].replace(' ', ' x ')} um; core {m['core_um'].replace(' ', ' x ')} um, {m['rows']} rows of keddun_tall (0.48 x 5.04)",
           f"- utilisation: {util}% (standard-cell area {area} um^2, fill excluded)",
           f"- wire length (detailed route): {wire_length(m['log'])} um; DRT violations: {res.get('drt_violations', '?')}",
-          f"- openroad run time: {m['seconds']:.1f} s ({res['threads']} threads); whole flow {res['seconds']:.1f} s",
+          f"- openroad: {res['threads']} threads; its run times, and the ratio to the kit-cell block's, are not "
+          f"in this report (they move from run to run): build/flow/{b.name}/times.tsv of the same command",
           "- cell LEFs as written by `keddun cell` (keddun/lef.py: pins and OBS read back from the drawn metal), "
           "checked against each GDS before use (pin on its label, rail strips in VDD/VSS, output Metal2 in the pin, "
           "no drawn Metal1/Metal2 missing); no repair in the flow",
@@ -1109,11 +1113,11 @@ def report(res: dict, path: Path, cmd: str) -> str:
         L += [f"- **FAILED**: {res['failed']}", ""]
     if "drc" in res:
         n, by, dt = res["drc"]
-        L.append(f"- kit DRC (run_drc.py --no_density, extra rules on): {'CLEAN' if n == 0 else 'FAIL'}, {n} violations ({dt:.0f} s)"
+        L.append(f"- kit DRC (run_drc.py --no_density, extra rules on): {'CLEAN' if n == 0 else 'FAIL'}, {n} violations"
                  + ("" if n == 0 else ": " + ", ".join(f"{k} {v}" for k, v in sorted(by.items()))))
     if "lvs" in res:
         v, dt, _ = res["lvs"]
-        L.append(f"- kit LVS (run_lvs.py --run_mode=deep, merged GDS vs block CDL): {v.upper()} ({dt:.0f} s)")
+        L.append(f"- kit LVS (run_lvs.py --run_mode=deep, merged GDS vs block CDL): {v.upper()}")
     if res.get("sta"):
         L.append(f"- Liberty: {', '.join(res.get('libs', ()))}")
         L.append(f"- OpenSTA, clock period {res['period']} ns (phi1 high 0-{0.4 * res['period']:g} ns, phi2 "
@@ -1155,27 +1159,45 @@ def report(res: dict, path: Path, cmd: str) -> str:
 
 
 def kit_lines(res: dict, m: dict) -> list[str]:
-    """The kit-cell reference block's lines: its OpenROAD numbers and the time ratio."""
+    """The kit-cell reference block's lines: its OpenROAD figures (its time: times())."""
     k = res.get("kit")
     if not k:
         return [f"- kit-cell reference block: {'FAILED: ' + res['kit_failed'] if res.get('kit_failed') else 'not run'}"]
     km, kb = k["or"], k["block"]
     area, util = utilisation(km["log"])
-    ratio = m["seconds"] / km["seconds"] if km.get("seconds") else float("nan")
-    res["time_ratio"] = ratio
     L = [f"- kit-cell reference block {kb.name} (the same 16 stages on {KIT_LATCH} + {KIT_BUF}, "
          f"{len(kb.insts)} instances; flow/kitcells, the kit's LEF/Liberty and the ORFS platform's tracks; "
          f"the same flow.tcl and PDN), same run: die {km['die_um'].replace(' ', ' x ')} um, {km['rows']} rows of CoreSite, "
          f"utilisation {util}%, wire length {wire_length(km['log'])} um, DRT violations {k.get('drt_violations', '?')}"]
     for c in k.get("corners", ()):
         L.append(f"  - kit {c}: worst setup slack {km.get('wns_setup_' + c, '?')} ns, worst hold slack {km.get('wns_hold_' + c, '?')} ns")
-    stages = [s_ for s_ in ("floorplan", "pdn", "place", "groute", "droute", "sta")]
-    def st(mm):
-        return ", ".join(f"{s_} {float(mm['time_' + s_]):.1f}" for s_ in stages if 'time_' + s_ in mm)
-    L += [f"- OpenROAD time: ours {m['seconds']:.1f} s ({len(res['block'].insts)} logic instances) against the kit "
-          f"cells' {km['seconds']:.1f} s ({len(kb.insts)}): ratio {ratio:.2f}x (goal <= 2x)",
-          f"  - ours by stage (s): {st(m)}", f"  - kit by stage (s): {st(km)}"]
     return L
+
+
+OR_STEPS = ("floorplan", "pdn", "place", "groute", "droute", "sta")
+
+
+def times(res: dict) -> list[tuple[str, float]]:
+    """Every wall time of the run (s), for build/flow/BLOCK/times.tsv: OpenROAD ours and the kit
+    cells' whole and by stage, their ratio (UNMET shiftreg-time), DRC, LVS, the whole flow."""
+    m, k = res.get("or") or {}, (res.get("kit") or {}).get("or") or {}
+    out = [("openroad ours", m.get("seconds")), ("openroad kit cells", k.get("seconds"))]
+    if m.get("seconds") and k.get("seconds"):
+        out.append(("ratio ours / kit cells", m["seconds"] / k["seconds"]))
+    out += [(f"openroad ours {s_}", float(m[f"time_{s_}"])) for s_ in OR_STEPS if f"time_{s_}" in m]
+    out += [(f"openroad kit cells {s_}", float(k[f"time_{s_}"])) for s_ in OR_STEPS if f"time_{s_}" in k]
+    out += [("kit DRC", res["drc"][2])] if "drc" in res else []
+    out += [("kit LVS", res["lvs"][1])] if "lvs" in res else []
+    out.append(("whole flow", res.get("seconds")))
+    return [(n, v) for n, v in out if v is not None]
+
+
+def write_times(res: dict, path: Path, cmd: str) -> None:
+    rows = times(res)
+    kit.atomic_write(path, f"# wall seconds of `{cmd}` (not a committed figure: they move from run to run)\n"
+                     + "".join(f"{n}\t{v:.2f}\n" for n, v in rows))
+    for n, v in rows:
+        print(f"time: {n} {v:.2f}" + ("x (goal <= 2x, UNMET shiftreg-time)" if n.startswith("ratio") else " s"))
 
 
 def add_arguments(p):
@@ -1191,7 +1213,7 @@ def add_arguments(p):
     p.add_argument("--lib-fast", help=f"fast Liberty, hold (default {LIB_FAST} when it exists)")
     p.add_argument("--keep-going", action="store_true",
                    help="sign off (DRC/LVS/sim) even when routing left violations; the verdict still fails")
-    p.add_argument("--report", default=None, help="write the report here (default report/BLOCK.md)")
+    p.add_argument("--report", default=None, help="write the report here (default build/views/report/BLOCK.md)")
 
 
 def verdict(res: dict) -> list[str]:
@@ -1217,9 +1239,10 @@ def verdict(res: dict) -> list[str]:
 
 
 def run(args) -> int:
-    out = Path(args.out or ROOT / "build/flow" / args.block)
+    # absolute: KLayout reads the LEF files of the stream-out relative to the DEF's folder
+    out = Path(args.out or ROOT / "build/flow" / args.block).resolve()
     skip = {s for s in args.skip.split(",") if s}
-    rep = Path(args.report or ROOT / "report" / f"{args.block}.md")
+    rep = Path(args.report or ROOT / "build/views/report" / f"{args.block}.md")
     res: dict = {"keep_going": args.keep_going, "lib_typ": args.lib_typ, "lib_slow": args.lib_slow,
                  "lib_fast": args.lib_fast}
     cmd = f"python -m keddun.flow {args.block}" + (" --keep-going" if args.keep_going else "")
@@ -1232,8 +1255,10 @@ def run(args) -> int:
         res.setdefault("seconds", time.time() - t0)
         if "block" in res:
             print(report(res, rep, cmd))
+            write_times(res, out / "times.tsv", cmd)
         raise
     print(report(res, rep, cmd))
+    write_times(res, out / "times.tsv", cmd)
     bad = verdict(res)
     if bad:
         raise KeddunError(f"{args.block}: " + "; ".join(bad))

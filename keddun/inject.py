@@ -1050,11 +1050,12 @@ def summary_rows(report: Path) -> dict:
 
 
 def summary_table(reports: list[Path]) -> str:
-    """Markdown table of summary_rows over full-study reports (one row per cell and corner)."""
+    """Markdown table of summary_rows over full-study reports (one row per cell and corner); no
+    time (report/inject.md is committed: the same reports give the same table)."""
     lines = ["| cell | corner | netlist | min flip fC | min node ceiling fC | all-pair DNU ceiling fC "
              "| weakest pair (case) | its spacing um | Q-only ceiling fC | Q glitch-free fC | LET at 1 / 2 um "
-             "| pairs failing below 50 fC | closest pair um | runs | time s |",
-             "|" + " --- |" * 15]
+             "| pairs failing below 50 fC | closest pair um | runs |",
+             "|" + " --- |" * 14]
     for p in reports:
         r = summary_rows(p)
         if r["check_only"] or r["ceiling"] is None:
@@ -1069,5 +1070,5 @@ def summary_table(reports: list[Path]) -> str:
             f"{_ceil_fc(r['node_ceiling'], cq)} | {'>=' if top else ''}{r['ceiling']:.2f} | "
             f"{'+'.join(r['pair'])} ({r['case']}) | "
             f"{psp} | {r['q_only']:.2f} | {r['q_glitch']:.2f} | "
-            f"{lets} | {len(r['failing'])}/{r['pairs']} | {sp} | {r['runs']} | {r['seconds']} |")
+            f"{lets} | {len(r['failing'])}/{r['pairs']} | {sp} | {r['runs']} |")
     return "\n".join(lines) + "\n"

@@ -6,7 +6,10 @@ and fall) at a stated input slew and load, and average supply power with GATE cl
 FREQ and D changing every other cycle (activity 0.5), on the extracted netlist where one
 exists (build/cells/NAME/NAME.pex.spice, build/ref/sg13g2_dlhq_1/...), else the schematic,
 and the table says which. DAPP = delay x area x power (the paper's Table 2 metric).
-Critical charge comes from `keddun inject` reports, recoverability from `keddun logic`.
+The DNU ceiling comes from the committed data/dnu_ceiling.json (`keddun inject --record`), never
+from a study output that `make` does not make, so a clean clone's `make` writes the same table
+(build/views/report/compare.md, committed as report/compare.md by `make views-commit`);
+recoverability from `keddun logic`.
 The paper's published ordering (seed 000, Table 2) is printed beside ours, compared, never gated.
 """
 from __future__ import annotations
@@ -118,22 +121,13 @@ def kit_cell(cdl: Path, cell: str):
     return lib
 
 
-def _qcrit(path: Path, cell: str, corner_name: str):
-    """Smallest single-node critical charge (fC) and the all-pair DNU ceiling text ("19.2 @10ns")
-    from the inject report, the ceiling falling back to the one data/dnu_ceiling.json states."""
+def _ceiling(cell: str, corner_name: str) -> str | None:
+    """The all-pair DNU ceiling data/dnu_ceiling.json states ("21.6 @10ns", ">=50.0 @10ns"), or None."""
     from . import inject
-    d = json.loads(path.read_text()) if path.exists() else {}
-    qs = [n.get("crit_min") for n in d.get("nodes", []) if n.get("crit_min")]
-    q = min(qs) * 1e15 if qs else ("not searched" if d.get("nodes") or d.get("check_only") else None)
-    ce = d.get("ceiling")
-    if ce:
-        ceil = (ce["fc"], ce["fail_fc"], d["window"] * 1e9)
-    else:
-        e = inject.load_table(inject.TABLE)["cells"].get(cell, {}).get(corner_name)
-        ceil = (e["ceiling_fc"], e["fail_fc"], e["window_ns"]) if e else None
-    if ceil is None:
-        return q, None
-    return q, f"{'>=' if ceil[1] is None else ''}{ceil[0]:.1f} @{ceil[2]:g}ns"
+    e = inject.load_table(inject.TABLE)["cells"].get(cell, {}).get(corner_name)
+    if not e:
+        return None
+    return f"{'>=' if e['fail_fc'] is None else ''}{e['ceiling_fc']:.1f} @{e['window_ns']:g}ns"
 
 
 def rows(cells_dir="cells", build=Path("build"), corners=("typ",), jobs=None, cells=None):
@@ -161,7 +155,7 @@ def rows(cells_dir="cells", build=Path("build"), corners=("typ",), jobs=None, ce
             print(f"table: bench {i}/{n} {w[0]} {w[3]}", file=sys.stderr)
             res[(w[0], w[3])] = r
     out = []
-    for name, text, ports, src, area, folder in entries:
+    for name, text, ports, src, area, _ in entries:
         lib = rlib if name == REF else parse_file(nc[name])
         try:
             summ = logic.analyse(lib, name)["summary"]
@@ -169,10 +163,9 @@ def rows(cells_dir="cells", build=Path("build"), corners=("typ",), jobs=None, ce
             summ = {"error": str(e)}
         for k in corners:
             b = res[(name, k)]
-            q, ceil = _qcrit(folder / f"inject_{k}.json", name, k)
             out.append({"cell": name, "corner": k, "netlist": src, "area_um2": area, **b,
                         "dapp": b["delay_ps"] * (area or float("nan")) * b["power_uw"],
-                        "qcrit_fc": q, "dnu_ceiling": ceil, "logic": summ,
+                        "dnu_ceiling": _ceiling(name, k), "logic": summ,
                         "kit_lib_delay_ps": kit_lib_delay(k) if name == REF else None})
     return out
 
@@ -186,15 +179,16 @@ def markdown(rs, corners) -> str:
          f"Bench: D ramp {SLEW_PS:g} ps (0-100 %), load {LOAD_FF:g} fF, delay = mean of D->Q rise and fall "
          f"while transparent; power = average supply power with GATE at {FREQ_MHZ:g} MHz and D changing "
          "every other cycle (activity 0.5); DAPP = delay x area x power. Ratios are to sg13g2_dlhq_1 "
-         "measured with the same bench. Qcrit = smallest critical charge of one node (ends wrong or Q "
-         "crosses VDD/2); DNU ceiling = largest charge per node at which every pair of storage nodes "
-         "recovers, both stored values, judged the stated time after the strike (`keddun inject`, "
-         "tau 5/50 ps); `n/a` = inject not run for that cell/corner.", ""]
+         "measured with the same bench. DNU ceiling = largest charge per node at which every pair of "
+         "storage nodes recovers, both stored values, judged the stated time after the strike (`keddun "
+         "inject`, tau 5/50 ps), as data/dnu_ceiling.json states it; `n/a` = no ceiling stated for that "
+         "cell and corner. The single-node critical charges are the injection study's (`make inject`, "
+         "report/inject.md), which `make` does not rerun, so they are not in this table.", ""]
     for k in corners:
         ref = next(r for r in rs if r["cell"] == REF and r["corner"] == k)
         L += [f"## {k}", "",
-              "| cell | netlist | D->Q ps | x | area um2 | x | power uW | x | DAPP | x | Qcrit fC | DNU ceiling fC "
-              "| SNU tol/rec | DNU tol/rec |", "|" + "---|" * 14]
+              "| cell | netlist | D->Q ps | x | area um2 | x | power uW | x | DAPP | x | DNU ceiling fC "
+              "| SNU tol/rec | DNU tol/rec |", "|" + "---|" * 13]
         for r in (r for r in rs if r["corner"] == k):
             lg = r["logic"]
             yn = (lambda a, b: f"{'Y' if lg.get(a) else 'N'}/{'Y' if lg.get(b) else 'N'}") if "error" not in lg else (lambda a, b: "err")
@@ -203,7 +197,7 @@ def markdown(rs, corners) -> str:
                 return "n/a" if not r[key] or not ref[key] or r[key] != r[key] else f"{r[key] / ref[key]:.2f}"
             L.append(f"| {r['cell']} | {r['netlist']} | {f(r['delay_ps'])} | {ratio('delay_ps')} | {f(r['area_um2'], 2)} | "
                      f"{ratio('area_um2')} | {f(r['power_uw'], 2)} | {ratio('power_uw')} | {f(r['dapp'], 0)} | "
-                     f"{ratio('dapp')} | {f(r['qcrit_fc'])} | {f(r['dnu_ceiling'])} | "
+                     f"{ratio('dapp')} | {f(r['dnu_ceiling'])} | "
                      f"{yn('SNU tolerant', 'SNU recoverable')} | {yn('DNU tolerant', 'DNU recoverable')} |")
         L.append("")
         if ref["kit_lib_delay_ps"]:

@@ -132,8 +132,8 @@ def main() -> int:
             "value at the window's end (the other nodes not judged); Q glitch-free: the largest at which "
             "Q never crosses VDD/2. The ceilings the datasheets state and sign-off checks are the "
             "committed data/dnu_ceiling.json (`--record`). "
-            "Node ceiling: the same for one struck node. runs / time: transients and seconds of the "
-            "whole study of that cell and corner on one core.", "",
+            "Node ceiling: the same for one struck node. runs: transients of the whole study of that "
+            "cell and corner (its run time is in the JSON report, not here).", "",
             inject.LET_NOTE + ".", "",
             inject.summary_table(reports)]
     if plots:

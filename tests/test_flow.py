@@ -555,12 +555,20 @@ def test_fast_liberty_is_read_only_when_it_exists(tmp_path):
     assert env["KD_LIB_FAST"] == "" and env["KD_LIB_TYP"]
 
 
-def test_report_gives_both_openroad_times_and_their_ratio():
+def test_times_give_both_openroad_times_and_their_ratio_and_the_report_none():
+    """The OpenROAD times move from run to run: they go to build/flow/BLOCK/times.tsv (flow.times),
+    never into the committed report, whose kit lines hold the kit block's figures only."""
     m = {"seconds": 90.0, "log": "", "time_droute": "80"}
     km = {"seconds": 30.0, "log": "", "die_um": "1 1", "rows": "3", "time_droute": "20"}
-    res = {"block": flow.shiftreg(CATALOG), "kit": {"block": flow.kit_shiftreg(), "or": km, "corners": []}}
+    res = {"block": flow.shiftreg(CATALOG), "or": m, "kit": {"block": flow.kit_shiftreg(), "or": km, "corners": []},
+           "drc": (0, {}, 12.0), "lvs": ("match", 7.0, ""), "seconds": 140.0}
+    t = dict(flow.times(res))
+    assert t["openroad ours"] == 90.0 and t["openroad kit cells"] == 30.0
+    assert t["ratio ours / kit cells"] == pytest.approx(3.0)
+    assert t["openroad ours droute"] == 80.0 and t["kit DRC"] == 12.0 and t["whole flow"] == 140.0
     text = "\n".join(flow.kit_lines(res, m))
-    assert "ours 90.0 s" in text and "21.0" not in text and "ratio 3.00x" in text
-    assert res["time_ratio"] == pytest.approx(3.0)
-    # damaged: no kit run -> the report says so instead of a ratio
-    assert "not run" in flow.kit_lines({"block": res["block"]}, m)[0]
+    assert "90.0" not in text and "30.0" not in text and "ratio" not in text, text
+    # damaged: no kit run -> no ratio, and the report says the reference was not run
+    del res["kit"]
+    assert "ratio ours / kit cells" not in dict(flow.times(res))
+    assert "not run" in flow.kit_lines(res, m)[0]
