@@ -13,7 +13,13 @@ TIME = mkdir -p build; /usr/bin/time -a -o build/cpu.tsv -f "%U\t%S\t%e\t$@"
 
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: release unmet all setup tech views logic cells drc pictures extract inject table lib doc block gcd equiv test clean
+.PHONY: release unmet all setup tracked tech views logic cells drc pictures extract inject table lib doc readme block gcd equiv test views-commit clean
+
+# Every generated view goes to build/views/, at the path it has in the repo (tech/, verilog/, lef/,
+# doc/, report/, README.md); `make` never writes a tracked file. The sign-off compares each
+# committed view with its build counterpart byte for byte (python -m keddun.views --check);
+# `make views-commit` copies them into place, the one way the committed views change.
+VIEWS := build/views
 
 # every subckt of cells/*.sp (the schematic truth), plus the physical cells (no devices, nothing to
 # extract), read from the one list that names them (keddun/catalog.py PHYSICAL)
@@ -27,21 +33,28 @@ LOGIC := $(filter $(SUBCKTS),$(CELL_ORDER)) $(filter-out $(CELL_ORDER),$(SUBCKTS
 PHYS := $(shell sed -n 's/^PHYSICAL = (\(.*\)).*/\1/p' keddun/catalog.py | tr -d '",')
 CELLS := $(LOGIC) $(PHYS)
 
-# `make`: the library built from source (every view and check that signoff reads), and the pictures
-all: setup tech views logic cells extract pictures
+# `make`: the library built from source (every view and check that signoff reads), and the pictures;
+# last, the check that none of it wrote into the clone
+all: tracked
+tracked: setup tech views logic cells extract pictures doc readme table
+	$(TIME) $(PY) -m keddun.views --tracked
 
+# git's view of the clone as make starts (build/tracked.json): every recipe below runs after it
+# (through setup), and `tracked` above and the sign-off's views check fail on any file that
+# differs from it at their end
 setup: .venv/.keddun-installed
+	$(TIME) $(PY) -m keddun.views --snapshot
 .venv/.keddun-installed: pyproject.toml scripts/setup.sh
 	$(TIME) scripts/setup.sh
 
 tech: setup
-	$(TIME) $(KEDDUN) tech --height-tracks 12 --out tech/sg13g2_tall.py
+	$(TIME) $(KEDDUN) tech --height-tracks 12 --out $(VIEWS)/tech/sg13g2_tall.py
 
 views: setup
-	$(TIME) $(PY) -m keddun.views --out verilog/keddun_tall.v
+	$(TIME) $(PY) -m keddun.views --out $(VIEWS)/verilog/keddun_tall.v
 
 logic: setup
-	$(TIME) $(KEDDUN) logic --all --json build/logic.json --report report/logic.md
+	$(TIME) $(KEDDUN) logic --all --json build/logic.json --report $(VIEWS)/report/logic.md
 
 # one cell: layout + kit LVS (exit 1 on a mismatch); the kit DRC checks every cell in one run below,
 # alone and abutted (the deck's start-up is 14 s, a cell's check a fraction of a second)
@@ -66,7 +79,7 @@ build/cells/%/pex.ok: build/cells/%/cell.ok
 	touch $@
 
 cells: $(CELLS:%=build/cells/%/cell.ok) build/drc.ok
-	$(TIME) $(PY) -m keddun.views --lef lef/keddun_tall.lef
+	$(TIME) $(PY) -m keddun.views --lef $(VIEWS)/lef/keddun_tall.lef
 extract: $(LOGIC:%=build/cells/%/pex.ok)
 
 # Charge injection (typ + slow, every node and pair, Qcrit by bisection) on every extracted
@@ -77,7 +90,7 @@ LATCHES := $(filter hrld_% hrldf_% rfc_% dice_% tmr_%,$(LOGIC))
 REF := sg13g2_dlhq_1
 KIT_SC := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 build/ref/$(REF)/pex.ok: | setup
-	$(KEDDUN) extract $(KIT_SC)/gds/sg13g2_stdcell.gds $(REF) build/ref/$(REF) \
+	$(TIME) $(KEDDUN) extract $(KIT_SC)/gds/sg13g2_stdcell.gds $(REF) build/ref/$(REF) \
 	  --schematic $(KIT_SC)/cdl/sg13g2_stdcell.cdl
 	touch $@
 build/ref/$(REF)/inject.ok: build/ref/$(REF)/pex.ok keddun/inject.py
@@ -97,12 +110,24 @@ inject: $(LATCHES:%=build/cells/%/inject.ok) build/ref/$(REF)/inject.ok
 lib: extract
 	$(PY) -m keddun.characterize --extracted --jobs $(JOBS) --seed lib --out lib
 
-doc: setup
-	$(PY) -m keddun.datasheet --out doc
+# the datasheets (doc/NAME.md) from the built LEFs, build/logic.json, lib/ and data/
+doc: cells logic
+	$(TIME) $(PY) -m keddun.datasheet --out $(VIEWS)/doc
 
-table: setup
-	$(KEDDUN) table --corners typ,slow --out report/compare.md --json build/compare.json
+# README.md with its generated sections (the um-per-T table) rewritten from the fresh LEF
+readme: cells
+	$(TIME) $(PY) -m keddun.views --readme $(VIEWS)/README.md
 
+# report/compare.md: every latch and the kit's sg13g2_dlhq_1 on the same bench, each extracted
+# (about 2 CPU-min of ngspice), the gates from the two typ Liberty files, DNU ceilings from
+# data/dnu_ceiling.json; rerun when any input or any module changes
+table: $(VIEWS)/report/compare.md
+$(VIEWS)/report/compare.md: $(LOGIC:%=build/cells/%/pex.ok) build/ref/$(REF)/pex.ok cells/*.sp \
+  lib/keddun_tall_typ_1p20V_25C.lib data/dnu_ceiling.json $(wildcard keddun/*.py) | setup
+	$(TIME) $(KEDDUN) table --corners typ,slow -j $(JOBS) --out $@ --json build/compare.json
+
+# report/shiftreg16.md into $(VIEWS)/report (the sign-off's block stage runs the same), run times
+# into build/flow/shiftreg16/times.tsv
 block: setup
 	$(KEDDUN) flow shiftreg16
 
@@ -118,6 +143,11 @@ equiv: setup
 # checks it; `make test` alone on a fresh clone builds it first
 test: all
 	$(PY) -m keddun.signoff -j $(JOBS)
+
+# the one way the committed views change: make, then build/views/** copied into place (a
+# sign-off report this build has not written keeps its committed copy and is named)
+views-commit: all
+	$(PY) -m keddun.views --commit
 
 # the unmet-figures list (UNMET.md); release tags vVERSION only when it holds no row
 unmet: setup

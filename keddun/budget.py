@@ -28,6 +28,10 @@ MAKE_STAGES = [
     (r"\.venv/\.keddun-installed", "make: set-up (venvs from the registry)"),
     (r"cells", "make: merged LEF"),
     (r"tech|views|logic", "make: tech, Verilog, switch level"),
+    (r"build/views/report/compare\.md", "make: report/compare.md (keddun table)"),
+    (r"build/ref/[^/]+/pex\.ok", "make: the kit's dlhq_1 extracted (for keddun table)"),
+    (r"doc|readme", "make: datasheets, README view"),
+    (r"setup|tracked", "make: snapshot of the clone and its check"),
 ]
 
 

@@ -1,10 +1,11 @@
 """The user's whole check, stage by stage, with PASS/FAIL and time, ending in one summary table.
 
 `make` builds the library from source into build/ of the same clone (layouts with their kit LVS,
-one kit DRC run over every cell alone and abutted, the merged LEF, the extractions); sign-off
-(`make test`, which runs `make` first) reads those verdicts and checks everything else against
-the committed views. Every stage runs even after an earlier one failed; the exit code is
-non-zero when any stage failed.
+one kit DRC run over every cell alone and abutted, the extractions, and every generated view under
+build/views/); sign-off (`make test`, which runs `make` first) reads those verdicts, runs every
+other check, writes its own reports under build/views/report/, and then compares every committed
+view with build/views byte for byte. Every stage runs even after an earlier one failed; the exit
+code is non-zero when any stage failed.
 """
 from __future__ import annotations
 
@@ -80,6 +81,13 @@ def stage_costs(path: Path = COST_FILE) -> dict[str, float]:
 
 COST = stage_costs()
 
+# the stages that write a report view under build/views (the views check waits for them)
+BLOCK = "5 OpenROAD block + DRC/LVS"
+RESIM = "6 Liberty re-simulated, every cell and corner"
+WRITECHECK = "6 writecheck every latch, both drivers, every corner (+0.9x copies)"
+WRITERS = {"report/shiftreg16.md": BLOCK, "report/resim.md": RESIM, "report/writecheck.md": WRITECHECK}
+VIEWS = "1 committed views = build/views, no repo file written"
+
 
 def schedule(stages, jobs: int, run_stage) -> None:
     """Run stages [(name, fn, after)] at most `jobs` at a time, each once every stage named in its
@@ -112,14 +120,109 @@ def pick(stages, only: str) -> list:
     return [s for s in stages if f",{s[0]}," in f",{only},"]
 
 
+def stage_list(jobs: int, run, cells: list[str]) -> list:
+    """(name, check, stages it must wait for) of every sign-off stage; run(name, cmd) runs one
+    command with its log in build/signoff/NAME.log and returns (passed, detail)."""
+    logic_cells = [c for c in cells if c not in PHYSICAL]
+
+    def drc_abut():
+        f = Path("build/drc_lib/abutment.txt")
+        first = f.read_text().splitlines()[0] if f.exists() else "missing: run make drc"
+        return first.startswith("DRC CLEAN"), f"{len(cells)} cells x 2 rows (normal + mirrored): {first[:60]}"
+
+    def extracted():
+        """make extract leaves one klayout-pex netlist per logic cell; none may be missing."""
+        miss = [c for c in logic_cells if not Path(f"build/cells/{c}/pex.ok").exists()]
+        return not miss, f"{len(logic_cells) - len(miss)}/{len(logic_cells)} extracted by make" + (
+            f"; missing: {' '.join(miss)}" if miss else "")
+
+    def xor():
+        """Every GDS that make laid out (one per cell of cells/*.sp and PHYSICAL) against the kit."""
+        gds = [Path(f"build/cells/{c}/{c}.gds") for c in cells]
+        miss = [str(g) for g in gds if not g.exists()]
+        if miss:
+            return False, f"missing: {' '.join(miss)}"
+        ok, detail = run("xor", [PY, "-m", "keddun.xor", *map(str, gds)])
+        return ok, f"{len(gds)} cells; {detail}"
+
+    def views():
+        """The views check; its table row names the first findings (all of them are in its log)."""
+        ok, detail = run("views", [PY, "-m", "keddun.views", "--check"])
+        log = Path("build/signoff/views.log")
+        heads = [l for l in (log.read_text().splitlines() if log.exists() else []) if l and not l.startswith(" ")]
+        return ok, detail + ("" if ok else "; " + "; ".join(h[:100] for h in heads[:3]))
+
+    j = str(jobs)
+    pytest = [PY, "-m", "pytest", "-q", "-p", "no:cacheprovider"]
+    # only the views check reads another stage's output: the reports the writers leave in build/views
+    return [
+        ("1 cells built by make", lambda: verdicts_built(cells), ()),
+        # every committed generated view (LEF, Verilog, tech, datasheets, README, reports) against
+        # what make and the writer stages wrote under build/views, byte for byte, and no file of
+        # the clone written since make started (build/tracked.json)
+        (VIEWS, views, tuple(WRITERS.values())),
+        # every cell of <= 12 transistors drawn by keddun/gen: Metal1 only, rings closed and
+        # merging, two access points per pin, antenna on every pin, <= 60 CPU-s of layout
+        ("1 keddun.gen.check (small cells on gen)", lambda: run("gencheck", [
+            PY, "-m", "keddun.gen.check"]), ()),
+        ("2 kit DRC per cell", lambda: verdicts(cells, "drc"), ()),
+        ("2 kit DRC abutment", drc_abut, ()),
+        ("3 kit LVS per cell", lambda: verdicts(cells, "lvs"), ()),
+        ("4 extraction (kpex CC)", extracted, ()),
+        ("4 ngspice vs Verilog", lambda: run("equiv", [*pytest, "-n", j, "tests/test_equiv.py"]), ()),
+        # report/shiftreg16.md into build/views/report (keddun.flow's default)
+        (BLOCK, lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]), ()),
+        # every corner regenerated whole on the fresh extraction and compared with the committed
+        # files; each latch search starts at the committed table (--seed: an unmoved edge costs
+        # two runs, a moved one is searched out and reported)
+        ("6 Liberty every corner regenerated = lib/", lambda: run("lib_fresh", [
+            PY, "-m", "keddun.characterize", "--extracted", "--jobs", j,
+            "--out", "build/lib_fresh", "--seed", "lib", "--compare", "lib"]), ()),
+        ("6 Liberty checks + re-sim", lambda: run("lib", [*pytest, "tests/test_characterize.py"]), ()),
+        # one entry of every table kind per cell and corner from keddun.resim's own decks
+        (RESIM, lambda: run("resim", [
+            PY, "-m", "keddun.resim", "--lib-dir", "lib", "--corners", "typ,slow,fast",
+            "--jobs", j, "--report", "build/views/report/resim.md"]), ()),
+        # each latch written at exactly its Liberty setup and mpw (at the pins) from our inv_1 and the
+        # kit's sg13g2_inv_1 at their max_capacitance, every corner; and the 0.9x setup / 0.9x mpw
+        # copies, of which each cell and corner must fail one (else the check is vacuous)
+        (WRITECHECK, lambda: run("writecheck", [
+            PY, "-m", "keddun.writecheck", "--tight", "--jobs", j,
+            "--report", "build/views/report/writecheck.md"]), ()),
+        ("7 XOR vs kit cells", xor, ()),
+        ("8 logic vs paper Table 1", lambda: run("logic", [PY, "-m", "keddun", "logic", "--all"]), ()),
+        # every pair struck at the ABSOLUTE ceiling the datasheet states (data/dnu_ceiling.json),
+        # every corner, and the stated weakest pair at its stated failing charge: a fixed-charge check
+        ("8 inject hrld_x1 28 pairs at the stated ceiling", lambda: run("inject", [
+            PY, "-m", "keddun", "inject", "hrld_x1", "--pairs", "all", "--corner", "all", "--check-only",
+            "--jobs", str(min(jobs, 3))]), ()),
+        # the rest of tests/: test_equiv and test_characterize ran above as stages 4 and 6
+        ("9 tests + damaged copies", lambda: run("pytest", [*pytest, "-n", j, "tests",
+                                                          "--ignore=tests/test_equiv.py",
+                                                          "--ignore=tests/test_characterize.py"]), ()),
+    ]
+
+
+def clear_reports(stages, views: Path = Path("build/views")) -> list[str]:
+    """Remove the report view of every writer stage among `stages` before any stage runs: the
+    stage writes it again, or, when it crashes, leaves it missing, a failure of the views check
+    naming it, never an earlier run's report compared in its place. (A writer that is not among
+    `stages`, with --only, leaves the report of its last run, which the views check compares.)"""
+    names = {n for n, _, _ in stages}
+    gone = []
+    for rel, stage in WRITERS.items():
+        if stage in names and (views / rel).exists():
+            (views / rel).unlink()
+            gone.append(rel)
+    return gone
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="sign-off: every stage of the user's check, one summary")
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--only", help="comma list of stages to run")
     a = ap.parse_args(argv)
     logs = Path("build/signoff")
-    cells = all_cells("cells")
-    logic_cells = [c for c in cells if c not in PHYSICAL]
     results, cpus = {}, {}
     lock = threading.Lock()
 
@@ -143,75 +246,14 @@ def main(argv=None) -> int:
         ok, cpu = sh(cmd, logs / f"{name}.log")
         return ok, f"log build/signoff/{name}.log, cpu {cpu:.0f} s"
 
-    def drc_abut():
-        f = Path("build/drc_lib/abutment.txt")
-        first = f.read_text().splitlines()[0] if f.exists() else "missing: run make drc"
-        return first.startswith("DRC CLEAN"), f"{len(cells)} cells x 2 rows (normal + mirrored): {first[:60]}"
-
-    def extracted():
-        """make extract leaves one klayout-pex netlist per logic cell; none may be missing."""
-        miss = [c for c in logic_cells if not Path(f"build/cells/{c}/pex.ok").exists()]
-        return not miss, f"{len(logic_cells) - len(miss)}/{len(logic_cells)} extracted by make" + (
-            f"; missing: {' '.join(miss)}" if miss else "")
-
-    def xor():
-        """Every GDS that make laid out (one per cell of cells/*.sp and PHYSICAL) against the kit."""
-        gds = [Path(f"build/cells/{c}/{c}.gds") for c in cells]
-        miss = [str(g) for g in gds if not g.exists()]
-        if miss:
-            return False, f"missing: {' '.join(miss)}"
-        ok, detail = run("xor", [PY, "-m", "keddun.xor", *map(str, gds)])
-        return ok, f"{len(gds)} cells; {detail}"
-
-    pytest = [PY, "-m", "pytest", "-q", "-p", "no:cacheprovider"]
-    # (name, check, stages it must wait for): none reads another's output today, so all are free
-    stages = [
-        ("1 cells built by make", lambda: verdicts_built(cells), ()),
-        ("1 LEF = lef/keddun_tall.lef", lambda: run("lef", [PY, "-m", "keddun.views", "--check-lef",
-                                                          "lef/keddun_tall.lef"]), ()),
-        # every cell of <= 12 transistors drawn by keddun/gen: Metal1 only, rings closed and
-        # merging, two access points per pin, antenna on every pin, <= 60 CPU-s of layout
-        ("1 keddun.gen.check (small cells on gen)", lambda: run("gencheck", [
-            PY, "-m", "keddun.gen.check"]), ()),
-        ("2 kit DRC per cell", lambda: verdicts(cells, "drc"), ()),
-        ("2 kit DRC abutment", drc_abut, ()),
-        ("3 kit LVS per cell", lambda: verdicts(cells, "lvs"), ()),
-        ("4 extraction (kpex CC)", extracted, ()),
-        ("4 ngspice vs Verilog", lambda: run("equiv", [*pytest, "-n", str(a.jobs), "tests/test_equiv.py"]), ()),
-        ("5 OpenROAD block + DRC/LVS", lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]), ()),
-        # every corner regenerated whole on the fresh extraction and compared with the committed
-        # files; each latch search starts at the committed table (--seed: an unmoved edge costs
-        # two runs, a moved one is searched out and reported)
-        ("6 Liberty every corner regenerated = lib/", lambda: run("lib_fresh", [
-            PY, "-m", "keddun.characterize", "--extracted", "--jobs", str(a.jobs),
-            "--out", "build/lib_fresh", "--seed", "lib", "--compare", "lib"]), ()),
-        ("6 Liberty checks + re-sim", lambda: run("lib", [*pytest, "tests/test_characterize.py"]), ()),
-        # each latch written at exactly its Liberty setup and mpw (at the pins) from our inv_1 and the
-        # kit's sg13g2_inv_1 at their max_capacitance, every corner; and the 0.9x setup / 0.9x mpw
-        # copies, of which each cell and corner must fail one (else the check is vacuous)
-        # one entry of every table kind per cell and corner from keddun.resim's own decks
-        ("6 Liberty re-simulated, every cell and corner", lambda: run("resim", [
-            PY, "-m", "keddun.resim", "--lib-dir", "lib", "--corners", "typ,slow,fast",
-            "--jobs", str(a.jobs)]), ()),
-        ("6 writecheck every latch, both drivers, every corner (+0.9x copies)", lambda: run("writecheck", [
-            PY, "-m", "keddun.writecheck", "--tight", "--jobs", str(a.jobs)]), ()),
-        ("7 XOR vs kit cells", xor, ()),
-        ("8 logic vs paper Table 1", lambda: run("logic", [PY, "-m", "keddun", "logic", "--all"]), ()),
-        # every pair struck at the ABSOLUTE ceiling the datasheet states (data/dnu_ceiling.json),
-        # every corner, and the stated weakest pair at its stated failing charge: a fixed-charge check
-        ("8 inject hrld_x1 28 pairs at the stated ceiling", lambda: run("inject", [
-            PY, "-m", "keddun", "inject", "hrld_x1", "--pairs", "all", "--corner", "all", "--check-only",
-            "--jobs", str(min(a.jobs, 3))]), ()),
-        # the rest of tests/: test_equiv and test_characterize ran above as stages 4 and 6
-        ("9 tests + damaged copies", lambda: run("pytest", [*pytest, "-n", str(a.jobs), "tests",
-                                                          "--ignore=tests/test_equiv.py",
-                                                          "--ignore=tests/test_characterize.py"]), ()),
-    ]
+    stages = stage_list(a.jobs, run, all_cells("cells"))
     if a.only:
         stages = pick(stages, a.only)
         if not stages:
             print(f"signoff: --only names no stage: {a.only}", file=sys.stderr)
             return 2
+    for rel in clear_reports(stages):
+        print(f"signoff: removed build/views/{rel} (its stage writes it again in this run)", file=sys.stderr)
     t0 = time.time()
     schedule(stages, a.jobs, run_stage)
     rows = [(n, *results[n]) for n, _, _ in stages]

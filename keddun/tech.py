@@ -342,7 +342,9 @@ def add_arguments(p):
     p.add_argument("--height-tracks", type=int, default=12, help="cell height in tracks (default 12)")
     p.add_argument("--track-pitch", type=float, default=0.42, help="horizontal track pitch, um")
     p.add_argument("--site-width", type=float, default=0.48, help="site width = vertical track pitch, um")
-    p.add_argument("--out", default="tech/sg13g2_tall.py", help="lclayout tech file to write")
+    p.add_argument("--out", default="build/views/tech/sg13g2_tall.py",
+                   help="lclayout tech file to write, the SITE LEF and tracks beside it (default under "
+                        "build/views, where `make` writes them; make views-commit copies them to tech/)")
     p.add_argument("--pdk-root", help="override $PDK_ROOT")
     p.add_argument("--deck", help="DRC deck folder (default: the kit's libs.tech/klayout/tech/drc)")
 

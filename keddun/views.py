@@ -1,5 +1,6 @@
-"""Verilog view (one behavioural model per cell with a specify block, in the kit's style) and
-the merged cell LEF (lef/keddun_tall.lef, like the kit's lef/sg13g2_stdcell.lef).
+"""Verilog view (one behavioural model per cell with a specify block, in the kit's style), the
+merged cell LEF (lef/keddun_tall.lef, like the kit's lef/sg13g2_stdcell.lef), and the views proof:
+every committed generated view against the one this clone's build wrote under build/views/.
 
 Like libs.ref/sg13g2_stdcell/verilog, path delays are zero placeholders (SDF from our
 Liberty annotates real ones); latches carry $setuphold / $width checks, flip-flops
@@ -10,6 +11,11 @@ $setuphold would stay undriven there.
 """
 from __future__ import annotations
 
+import difflib
+import hashlib
+import json
+import os
+import subprocess
 from pathlib import Path
 
 from . import KeddunError
@@ -122,7 +128,7 @@ def verilog(cells_dir="cells") -> str:
     return HEADER + "\n" + "\n".join(module(c, cells_dir) for c in all_cells(cells_dir))
 
 
-def write(out="verilog/keddun_tall.v", cells_dir="cells") -> Path:
+def write(out="build/views/verilog/keddun_tall.v", cells_dir="cells") -> Path:
     text = verilog(cells_dir)
     atomic_write(out, text)
     return Path(out)
@@ -149,35 +155,258 @@ def merged_lef(build_cells="build/cells", cells_dir="cells") -> str:
     return "\n".join(out) + "\nEND LIBRARY\n"
 
 
-def lef_differences(committed: Path, fresh: str) -> list[str]:
-    """LEF is exact (no simulator in it): the first differing line, or []."""
-    a, b = Path(committed).read_text().splitlines(), fresh.splitlines()
-    for k, (x, y) in enumerate(zip(a, b), 1):
-        if x != y:
-            return [f"{committed}:{k}: committed '{x.strip()}', fresh '{y.strip()}'"]
-    if len(a) != len(b):
-        return [f"{committed}: {len(a)} lines committed, {len(b)} fresh"]
-    return []
+# ---------------------------------------------------------------- the views proof (issue 37)
+# `make` writes every generated view under build/views/, at the path it has in the repo, and no
+# tracked file; three sign-off stages write their reports there too. `--check` compares each
+# committed view with its build counterpart byte for byte, so it never reads a file the same build
+# has just written over; `--commit` (make views-commit) copies them into place, the one way a
+# developer updates the committed views.
+VIEWS_DIR = Path("build/views")
+# git's view of the clone when `make` starts (`--snapshot`, the Makefile's setup): a file that
+# differs from it at the end was written by the build
+SNAPSHOT = Path("build/tracked.json")
+MADE = ("tech/sg13g2_tall.py", "tech/keddun_tall_site.lef", "tech/keddun_tall_tracks.tcl",
+        "verilog/keddun_tall.v", "lef/keddun_tall.lef", "report/logic.md", "report/compare.md",
+        "README.md")
+CAP = 8     # differing lines listed per file; every one is counted
+
+
+def readme_view(root: Path, views: Path, out: Path) -> None:
+    """README.md with its generated sections rewritten (the um-per-T table of keddun.gen.check,
+    from the LEF view under `views`) into `out`: the README view. Every other line is the
+    committed README's, so the views check compares only what a build can change."""
+    from .gen.check import um_rows, write_readme
+    lef = Path(root, views, "lef/keddun_tall.lef")
+    if not lef.is_file():
+        raise KeddunError(f"{lef} missing: the README's um-per-T table is read from it (make cells)")
+    text = Path(root, "README.md").read_text()
+    atomic_write(out, write_readme(text, um_rows(lef.read_text(), Path(root, "cells"))))
+
+
+def writers() -> dict[str, str]:
+    """Each generated view -> what writes it under build/views: `make`, or a sign-off stage."""
+    from .signoff import WRITERS
+    return {**{v: "make" for v in MADE}, **{v: f"sign-off stage '{s}'" for v, s in WRITERS.items()}}
+
+
+def view_list(root: Path, views: Path) -> list[str]:
+    """Every generated view, relative to the repo: the fixed ones, and a datasheet per cell of the
+    catalog plus any doc/*.md on either side (one without its counterpart is then missing)."""
+    docs = {f"doc/{c}.md" for c in all_cells(root / "cells")}
+    for d in (root / "doc", views / "doc"):
+        docs |= {f"doc/{p.name}" for p in d.glob("*.md")}
+    return [*writers(), *sorted(docs)]
+
+
+def _lines(p: Path) -> tuple[list[str] | None, str]:
+    """The file's lines (split on \\n only, so a \\r or a missing last newline shows), or None and
+    why it cannot be read."""
+    try:
+        data = p.read_bytes()
+    except FileNotFoundError:
+        return None, "missing"
+    except OSError as e:
+        return None, f"unreadable ({e.strerror or e})"
+    try:
+        return data.decode("utf-8").split("\n"), ""
+    except UnicodeDecodeError as e:
+        return None, f"unreadable (not UTF-8 at byte {e.start})"
+
+
+def _show(line: str | None) -> str:
+    if line is None:
+        return "(no line)"
+    return repr(line if len(line) <= 160 else line[:157] + "...")
+
+
+def file_diff(rel: str, committed: Path, fresh: Path, who: str = "make", cap: int = CAP) -> list[str]:
+    """[] when both files hold the same bytes; else the file's name, how many lines differ and the
+    first `cap` of them (committed line number, committed text, fresh text)."""
+    a, why_a = _lines(committed)
+    b, why_b = _lines(fresh)
+    if a is None or b is None:
+        out = [f"{rel}: committed file {why_a}"] if a is None else []
+        out += [f"{rel}: build view {fresh} {why_b} (written by {who})"] if b is None else []
+        return out
+    if a == b:
+        return []
+    rows = []
+    for tag, i1, i2, j1, j2 in difflib.SequenceMatcher(None, a, b, autojunk=False).get_opcodes():
+        if tag == "equal":
+            continue
+        for k in range(max(i2 - i1, j2 - j1)):
+            x = a[i1 + k] if i1 + k < i2 else None
+            y = b[j1 + k] if j1 + k < j2 else None
+            n, m = min(i1 + k, i2) + 1, min(j1 + k, j2) + 1
+            where = f"{rel}:{n}" + (f" (fresh line {m})" if m != n else "")
+            rows.append(f"  {where}: committed {_show(x)}, fresh {_show(y)}")
+    head = (f"{rel}: {len(rows)} line(s) differ from the build view {fresh} (written by {who})"
+            + (f"; the first {cap} listed" if len(rows) > cap else ""))
+    return [head, *rows[:cap]]
+
+
+def _git(root: Path, *args: str) -> bytes:
+    try:
+        p = subprocess.run(["git", "--no-optional-locks", *args], cwd=root, capture_output=True)
+    except FileNotFoundError:
+        raise KeddunError("git not found: the tracked-file check cannot run") from None
+    if p.returncode:
+        raise KeddunError(f"git {' '.join(args)} in {root}: {p.stderr.decode(errors='replace').strip()[:200]}")
+    return p.stdout
+
+
+def git_state(root: Path) -> dict:
+    """HEAD and every path git status names (modified, deleted or untracked, not ignored) with a
+    hash of what it holds now: two states differ exactly where something wrote into the clone."""
+    root = Path(root)
+    head = _git(root, "rev-parse", "HEAD").decode().strip()
+    fields = _git(root, "status", "--porcelain=v1", "-z", "--untracked-files=all").split(b"\0")
+    files, k = {}, 0
+    while k < len(fields):
+        f = fields[k].decode(errors="replace")
+        k += 1
+        if len(f) < 4:
+            continue
+        if f[0] in "RC":        # a rename names its source next: both paths count
+            files[fields[k].decode(errors="replace")] = "renamed"
+            k += 1
+        p = root / f[3:]
+        if p.is_symlink():
+            what = f"symlink {os.readlink(p)}"
+        elif p.is_file():
+            what = hashlib.sha256(p.read_bytes()).hexdigest()
+        else:
+            what = "deleted" if not p.exists() else "directory"
+        files[f[3:]] = f"{f[:2]} {what}"       # git's two status letters: '??' untracked
+    return {"head": head, "files": files}
+
+
+def snapshot(root: Path, out: Path) -> None:
+    atomic_write(Path(root, out), json.dumps(git_state(root), indent=1, sort_keys=True) + "\n")
+
+
+def tracked_changes(root: Path, snap: Path) -> list[str]:
+    """Every file of the clone that changed since the snapshot `make` took when it started: the
+    build wrote into the repo (a tracked file, or a new file git would show)."""
+    p = Path(root, snap)
+    try:
+        then = json.loads(p.read_text())
+        then["head"], then["files"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        return [f"{p}: no readable snapshot of the clone ({type(e).__name__}): run make, which "
+                "takes it when it starts"]
+    now = git_state(root)
+    if now["head"] != then["head"]:
+        return [f"HEAD moved from {then['head'][:12]} to {now['head'][:12]} since {p} was taken: run make again"]
+    old, new = then["files"], now["files"]
+    out = []
+    for f in sorted(set(old) | set(new)):
+        if old.get(f) != new.get(f):
+            what = ("is back to its committed state" if f not in new else "was deleted"
+                    if new[f].endswith(" deleted") else "appeared" if new[f].startswith("??") and f not in old
+                    else "was written")
+            out.append(f"{f}: {what} since make started ({p}): the build wrote into the repo")
+    return out
+
+
+def check(root: Path = Path("."), views: Path = VIEWS_DIR, snap: Path = SNAPSHOT, cap: int = CAP) -> list[str]:
+    """Every difference between the committed views and build/views, every build view this
+    module does not know, and every file of the clone the build wrote; [] when there is none."""
+    root = Path(root)
+    views = Path(root, views)
+    out = [] if views.is_dir() else [f"{views}: no build views (run make)"]
+    who = writers()
+    names = view_list(root, views)
+    for rel in names:
+        out += file_diff(rel, root / rel, views / rel, who.get(rel, "make (keddun.datasheet)"), cap)
+    known = set(names)
+    for p in sorted(views.rglob("*")) if views.is_dir() else []:
+        if p.is_file() and p.relative_to(views).as_posix() not in known:
+            out.append(f"{p}: not a view keddun.views knows (a stray file would be committed by "
+                       "make views-commit): remove it or name it in keddun.views")
+    return out + tracked_changes(root, snap)
+
+
+def commit(root: Path = Path("."), views: Path = VIEWS_DIR) -> list[str]:
+    """Copy every build view into place (make views-commit). Nothing is copied when a view `make`
+    writes is missing or a stray file lies in build/views; a sign-off report that this build has
+    not written (its stage did not run) keeps its committed copy and is named; a datasheet of a
+    cell no longer in the catalog is removed. Returns what it did, one line each."""
+    root = Path(root)
+    views = Path(root, views)
+    who = writers()
+    names = view_list(root, views)
+    known = set(names)
+    stray = [p for p in views.rglob("*") if p.is_file() and p.relative_to(views).as_posix() not in known]
+    lost = [r for r in names if not (views / r).is_file() and who.get(r, "make") == "make"
+            and not (r.startswith("doc/") and r[4:-3] not in all_cells(root / "cells"))]
+    if not views.is_dir() or stray or lost:
+        raise KeddunError("nothing copied: " + "; ".join(
+            [f"{views} missing (run make)"] * (not views.is_dir()) + [f"stray {p}" for p in stray]
+            + [f"{views / r} missing (run make)" for r in lost]))
+    done = []
+    for rel in names:
+        src, dst = views / rel, root / rel
+        if not src.is_file():
+            if rel.startswith("doc/"):
+                dst.unlink()
+                done.append(f"removed {rel} (no cell {rel[4:-3]} in the catalog)")
+            else:
+                done.append(f"kept {rel} as committed: not in {views} ({who[rel]} has not run in this build)")
+            continue
+        data = src.read_bytes()
+        if not dst.is_file() or dst.read_bytes() != data:
+            atomic_write(dst, data.decode("utf-8"))
+            done.append(f"wrote {rel}")
+    return done
 
 
 def main(argv=None) -> int:
     import argparse
     import sys
-    ap = argparse.ArgumentParser(description="write the Verilog view and the merged LEF")
-    ap.add_argument("--out", default="verilog/keddun_tall.v")
+    ap = argparse.ArgumentParser(prog="python -m keddun.views",
+                                 description="write the Verilog view or the merged LEF; check or commit the views")
+    do = ap.add_mutually_exclusive_group()
+    do.add_argument("--lef", metavar="FILE", help="write the merged cell LEF from build/cells")
+    do.add_argument("--check", action="store_true",
+                    help="compare every committed generated view with build/views byte for byte, and "
+                         "the clone with the snapshot make took; exit 1 on any difference")
+    do.add_argument("--tracked", action="store_true",
+                    help="only the second half of --check: exit 1 when the build wrote into the clone")
+    do.add_argument("--snapshot", action="store_true", help=f"record git's view of the clone in {SNAPSHOT}")
+    do.add_argument("--commit", action="store_true", help="copy build/views into place (make views-commit)")
+    do.add_argument("--readme", metavar="OUT", help="write README.md with its generated sections "
+                    "rewritten from the LEF view to OUT (make: build/views/README.md)")
+    ap.add_argument("--out", default=str(VIEWS_DIR / "verilog/keddun_tall.v"), help="Verilog view to write")
     ap.add_argument("--cells-dir", default="cells")
-    ap.add_argument("--lef", metavar="FILE", help="write the merged cell LEF from build/cells")
-    ap.add_argument("--check-lef", metavar="FILE",
-                    help="compare the merged LEF of build/cells with FILE; exit 1 if they differ")
     ap.add_argument("--build-cells", default="build/cells")
+    ap.add_argument("--root", default=".", help="the clone (default .)")
+    ap.add_argument("--views", default=str(VIEWS_DIR), help=f"build views, relative to --root (default {VIEWS_DIR})")
+    ap.add_argument("--lines", type=int, default=CAP, help=f"differing lines listed per file (default {CAP})")
     a = ap.parse_args(argv)
+    root = Path(a.root)
     try:
-        if a.check_lef:
-            bad = lef_differences(Path(a.check_lef), merged_lef(a.build_cells, a.cells_dir))
+        if a.check or a.tracked:
+            bad = check(root, Path(a.views), SNAPSHOT, a.lines) if a.check else tracked_changes(root, SNAPSHOT)
             for m in bad:
-                print(m, file=sys.stderr)
-            print(f"{a.check_lef}: {'differs from' if bad else 'equals'} a fresh merge")
+                print(m)
+            n = sum(not m.startswith("  ") for m in bad)
+            ok = ("every committed view equals its build view; " if a.check else "") + \
+                "no file of the clone written by the build"
+            print(f"keddun views: {f'FAIL: {n} finding(s) above' if bad else ok}", file=sys.stderr)
             return 1 if bad else 0
+        if a.snapshot:
+            snapshot(root, SNAPSHOT)
+            print(f"wrote {Path(root, SNAPSHOT)}")
+            return 0
+        if a.readme:
+            readme_view(root, Path(a.views), Path(a.readme))
+            print(f"wrote {a.readme}")
+            return 0
+        if a.commit:
+            for m in commit(root, Path(a.views)):
+                print(m)
+            return 0
         if a.lef:
             atomic_write(a.lef, merged_lef(a.build_cells, a.cells_dir))
             print(f"wrote {a.lef}")

@@ -1,6 +1,6 @@
 """Issue 22: the README's um-per-transistor table is what `python -m keddun.gen.check --readme`
 computes from the committed library LEF (lef/keddun_tall.lef, which the sign-off holds equal to a
-fresh build: `python -m keddun.views --check-lef`), and a damaged copy is reported row by row."""
+fresh build: `python -m keddun.views --check`), and a damaged copy is reported row by row."""
 import os
 import re
 import subprocess

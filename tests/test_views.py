@@ -11,7 +11,7 @@ from keddun.views import module, verilog
 
 def test_committed_verilog_is_fresh(root):
     assert (root / "verilog/keddun_tall.v").read_text() == verilog(root / "cells"), \
-        "verilog/keddun_tall.v is stale: rerun `make views`"
+        "verilog/keddun_tall.v is stale: rerun `make views-commit`"
 
 
 def test_every_cell_has_a_model(root):
@@ -70,7 +70,10 @@ def _fake_lef(name, x1="1.440"):
             f"    END\n  END A\nEND {name}\n\nEND LIBRARY\n")
 
 
-def test_merged_lef_equality_and_damage(tmp_path):
+def test_merged_lef_and_damage(tmp_path):
+    """The merge writes every cell's MACRO from build/cells; a fresh inv_2 one site wider than the
+    committed merge is a difference the views check names (tests/test_views_proof.py holds the
+    check itself); a cell never built is a one-line error and nothing written."""
     from keddun import views as V
     cells = tmp_path / "cells"
     cells.mkdir()
@@ -84,12 +87,14 @@ def test_merged_lef_equality_and_damage(tmp_path):
     assert V.main(["--lef", str(out), *args]) == 0
     text = out.read_text()
     assert text.count("\nMACRO ") == len(all_cells(cells)) and text.endswith("END LIBRARY\n")
-    assert V.main(["--check-lef", str(out), *args]) == 0
+    fresh = tmp_path / "fresh.lef"
+    assert V.main(["--lef", str(fresh), *args]) == 0
+    assert V.file_diff("lef/keddun_tall.lef", out, fresh) == []
     # damage: a fresh inv_2 one site wider than the committed file says
     (build / "inv_2" / "inv_2.lef").write_text(_fake_lef("inv_2", "1.920"))
-    msgs = V.lef_differences(out, V.merged_lef(build, cells))
-    assert len(msgs) == 1 and "1.920" in msgs[0]
-    assert V.main(["--check-lef", str(out), *args]) == 1
+    assert V.main(["--lef", str(fresh), *args]) == 0
+    msgs = V.file_diff("lef/keddun_tall.lef", out, fresh)
+    assert msgs[0].startswith("lef/keddun_tall.lef: 1 line(s) differ") and "1.920" in msgs[1], msgs
     # a cell never built: one-line error, exit 2, nothing written
     (build / "inv_1" / "inv_1.lef").unlink()
     assert V.main(["--lef", str(tmp_path / "new.lef"), *args]) == 2
