@@ -446,7 +446,7 @@ search already seeded (2 runs per edge).
 
 | stage | CPU-min, 2 cores | 6 cores | issue 21's state (b6a47ff) | what changed |
 |---|---:|---:|---:|---|
-| sign-off 6: Liberty, 46 cells x 3 corners regenerated | 103.8 | 111.2 | about 150 (7524 CPU-s + about 1500 for the single-write mpw) | latch searches seeded from `lib/` (2 runs per unmoved edge), the mpw's single write of 1 read from its 1-then-0 run, quiet settles (report/char_cpu.md) |
+| sign-off 6: Liberty, 46 cells x 3 corners regenerated | 103.8 | 111.2 | about 150 (7524 CPU-s + about 1500 for the single-write mpw) | latch searches seeded from `lib/` (2 runs per unmoved edge), the mpw's single write of 1 read from its 1-then-0 run, quiet settles (bench/char_cpu.md) |
 | sign-off 6: Liberty re-simulated (keddun.resim) | 28.5 | 31.1 | 28-32 | unchanged |
 | sign-off 9: pytest + damaged copies | 21.2 | 30.6 | 23.2 + issue 21's tests | the sizing bench's decks at a largest step of 2-10 ps instead of 1 ps (its tests 661 -> 266 CPU-s, every verdict the same); 12 tests more |
 | make: klayout-pex extraction (44 cells) | 19.5 | 19.8 | 16.5 | unchanged |
