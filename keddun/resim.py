@@ -1129,6 +1129,14 @@ def report(rows: list[Row]) -> str:
     return "\n".join(out + ([""] + notes if notes else [])) + "\n"
 
 
+def _number(text: str) -> float | None:
+    """A row's ratio as a number; None for the '-' of a pass/fail or unjudged entry."""
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
 def report_md(rows: list[Row], corners: list[str], cmd: str, decks: int) -> str:
     """The committed view (report/resim.md, through build/views): a summary row per table kind and
     corner, then every failing entry whole. Deterministic: no times (they go to stdout)."""
@@ -1144,7 +1152,7 @@ def report_md(rows: list[Row], corners: list[str], cmd: str, decks: int) -> str:
     for r in rows:
         groups.setdefault((r.kind, r.corner), []).append(r)
     for (kind, corner), rs in sorted(groups.items()):
-        ratios = [float(r.ratio) for r in rs if re.fullmatch(r"[-+0-9.eE]+", r.ratio)]
+        ratios = [x for x in map(_number, (r.ratio for r in rs)) if x is not None]
         span = f"{min(ratios):.3f} - {max(ratios):.3f}" if ratios else "pass/fail"
         L.append(f"| {kind} | {corner} | {len(rs)} | {sum(not r.ok for r in rs)} | {span} |")
     if bad:

@@ -354,12 +354,11 @@ def test_datasheet_radiation_section_and_plot(small_study, tmp_path, capsys):
         datasheet.ceiling_plots(["inject_latch"], tmp_path / "b", bad)
 
 
-def test_compare_table_reads_the_ceiling(small_study, tmp_path):
-    # keddun table's Qcrit and ceiling columns come from the inject report, with the window
-    q, ceil = table._qcrit(small_study[1] / "inject_typ.json", "inject_latch", "typ")
+def test_compare_table_reads_the_stated_ceiling(small_study, tmp_path, monkeypatch):
+    # keddun table's DNU column is the stated table's (data/dnu_ceiling.json), with its window,
+    # never a study's inject_typ.json (a clean clone's make has none, so the view would differ)
     res = small_study[2]
-    assert q == pytest.approx(min(n["crit_min"] for n in res["nodes"]) * 1e15)
-    assert ceil == f"{res['ceiling']['fc']:.1f} @10ns"
-    # no report: the ceiling the table states (hrld_x1 is stated), else nothing
-    assert table._qcrit(tmp_path / "none.json", "hrld_x1", "typ")[1].endswith("@10ns")
-    assert table._qcrit(tmp_path / "none.json", "inject_latch", "typ") == (None, None)
+    monkeypatch.setattr(inject, "TABLE", _table(tmp_path, res))
+    assert table._ceiling("inject_latch", "typ") == f"{res['ceiling']['fc']:.1f} @10ns"
+    # damaged: a cell the table does not state has no ceiling, whatever reports lie in build/
+    assert table._ceiling("inject_latch", "slow") is None and table._ceiling("hrld_x1", "typ") is None

@@ -333,3 +333,18 @@ def test_runt_pulse_width_is_the_edge_distance():
     t50 = [t for t, v in zip(np.linspace(0, 4e-9, 40001), np.interp(np.linspace(0, 4e-9, 40001),
                                                                     *zip(*pts))) if v >= 0.5]
     assert t50[-1] - t50[0] == pytest.approx(0.7e-9, abs=2e-13)
+
+
+def test_report_view_summarises_every_kind_and_lists_each_failure():
+    """report/resim.md (sign-off stage 6 writes it through build/views): one row per kind and
+    corner with the range of its numeric ratios ('-' rows, pass/fail checks, count but give no
+    ratio), every failing entry whole, and no time."""
+    rows = [R.Row("inv_1", "typ", "cell_rise", "A->Y [2][1]", "0.05 ns", "0.05 ns", "0.998", True),
+            R.Row("inv_1", "typ", "cell_rise", "A->Y [2][1]", "0.05 ns", "0.06 ns", "0.830", False, "off"),
+            R.Row("inv_1", "typ", "rise_capacitance", "A", "absent", "0.002 pF", "-", True, "not in the Liberty"),
+            R.Row("hrld_x1", "typ", "setup", "D [2][1]", "0.3 ns", "at table: pass", "-", True)]
+    md = R.report_md(rows, ["typ"], "python -m keddun.resim --lib-dir lib --corners typ", 3)
+    assert "| cell_rise | typ | 2 | 1 | 0.830 - 0.998 |" in md
+    assert "| rise_capacitance | typ | 1 | 0 | pass/fail |" in md and "| setup | typ | 1 | 0 | pass/fail |" in md
+    assert "4 entries, 1 failing, 3 decks" in md and "| inv_1 | typ | cell_rise | A->Y [2][1] | 0.05 ns | 0.06 ns | 0.830 | FAIL |" in md
+    assert not re.search(r"\d+(\.\d+)? (s|CPU-s|min) ", md), md

@@ -31,3 +31,23 @@ def test_unknown_cell_is_one_line_error(capsys):
 def test_unknown_corner(capsys):
     assert main(["table", "--corners", "hot"]) == 2
     assert "hot" in capsys.readouterr().err
+
+
+def test_dnu_ceiling_comes_from_committed_data_only(tmp_path, monkeypatch):
+    """report/compare.md is a view `make` writes in any clone: its DNU column is what
+    data/dnu_ceiling.json states, never a study's build/cells/NAME/inject_*.json (a damaged copy of
+    such a report, left where the old table read it, changes nothing), and no Qcrit column."""
+    import json
+    from keddun import inject, table
+    assert table._ceiling("hrld_x1", "typ") == "21.6 @10ns" and table._ceiling("hrld_x1", "fast") == ">=50.0 @10ns"
+    assert table._ceiling("rfc_x1", "typ") is None
+    stated = json.loads(inject.TABLE.read_text())
+    stated["cells"]["hrld_x1"]["typ"]["ceiling_fc"] = 12.0         # a damaged copy of the data
+    bad = tmp_path / "dnu_ceiling.json"
+    bad.write_text(json.dumps(stated))
+    monkeypatch.setattr(inject, "TABLE", bad)
+    assert table._ceiling("hrld_x1", "typ") == "12.0 @10ns"
+    row = {"cell": REF, "corner": "typ", "netlist": "extracted", "area_um2": 30.84, "delay_ps": 161.4,
+           "power_uw": 2.56, "dapp": 12734.0, "dnu_ceiling": None, "logic": {}, "kit_lib_delay_ps": None}
+    md = table.markdown([row], ["typ"])
+    assert "Qcrit" not in md.split("## typ")[1] and "| DNU ceiling fC |" in md
