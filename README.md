@@ -18,21 +18,25 @@ make test
 ```
 
 `make` creates `.venv` (Python 3.11: keddun, klayout, lclayout 0.0.18, pytest) and `.venv-kpex`
-(Python 3.12: klayout-pex), then builds the library from source: the tech file, the Verilog, every
-cell's layout (48, TAP and FILL included, the long layouts first) with its kit LVS, one kit DRC run
-over every cell placed apart and again abutted in a normal and a mirrored row, the merged LEF,
-every logic cell's klayout-pex extraction, the switch-level report, a picture of every layout
-(`build/cells/NAME/NAME.png`) and of every stated DNU ceiling (`build/cells/NAME/dnu_ceiling.png`),
-both linked from the datasheets. `make test` runs `make` first (nothing is rebuilt that is up to
-date) and then the sign-off (`python -m keddun.signoff`), which checks what `make` built in this
-clone against the committed views and runs every other check. CI (`.ci/run`) runs exactly these
+(Python 3.12: klayout-pex), then builds the library from source: every cell's layout (48, TAP and
+FILL included, the long layouts first) with its kit LVS, one kit DRC run over every cell placed
+apart and again abutted in a normal and a mirrored row, every logic cell's klayout-pex extraction
+and the kit's `sg13g2_dlhq_1`'s, a picture of every layout (`build/cells/NAME/NAME.png`) and of
+every stated DNU ceiling (`build/cells/NAME/dnu_ceiling.png`), both linked from the datasheets,
+and every generated view under `build/views/` (tech files, Verilog, merged LEF, datasheets,
+README, switch-level report, latch comparison: see Committed views, below); it writes no tracked
+file. `make test` runs `make` first (nothing is rebuilt that is up to date) and then the sign-off
+(`python -m keddun.signoff`), which runs every other check and compares every committed view with
+the one this clone's build wrote. CI (`.ci/run`) runs exactly these
 two commands on a clean clone and then prints the unmet-figures list. Both keep `PDK_ROOT` as the
 machine sets it and force `PDK=ihp-sg13g2` (the machine's default kit is sky130A, with which the
 kit's ngspice `.spiceinit` cannot find `psp103.osdi`). `make` runs `nproc` jobs (`make JOBS=2`
 for fewer).
 
 The long studies have their own targets: `make -j4 inject` (charge injection on every latch and
-dlhq_1), `make lib` (Liberty, every corner), `make table`, `make doc`, `make block`, `make gcd`.
+dlhq_1; writes `report/inject.md`, a study output that `make` does not rerun and the views check
+leaves out), `make lib` (Liberty, every corner), `make block`, `make gcd`. `make table` and
+`make doc` build one view each (both are part of `make`).
 
 ## Unmet figures and releases
 
@@ -50,15 +54,15 @@ file comes from our own ngspice benches (`keddun/characterize.py`), not from lct
 
 | command | writes |
 | --- | --- |
-| `keddun tech --height-tracks 12 --out tech/sg13g2_tall.py` | lclayout tech file with every rule read from the kit's DRC deck (each line names its rule), plus `tech/keddun_tall_site.lef` (SITE) and `tech/keddun_tall_tracks.tcl` (OpenROAD tracks) |
+| `keddun tech --height-tracks 12` | lclayout tech file with every rule read from the kit's DRC deck (each line names its rule), plus `keddun_tall_site.lef` (SITE) and `keddun_tall_tracks.tcl` (OpenROAD tracks) beside it, in `build/views/tech/` (`--out` elsewhere; committed in `tech/`) |
 | `keddun cell NAME` | `build/cells/NAME/`: GDS, LEF, kit DRC and LVS reports of one cell generated from `cells/*.sp` |
-| `keddun logic --all` | switch-level SNU/DNU table of every latch and flip-flop (both clock phases) beside the paper's Table 1 (`--json` for machine use) |
+| `keddun logic --all` | switch-level SNU/DNU table of every latch and flip-flop (both clock phases) beside the paper's Table 1 (`--json` for machine use, `--report` for the markdown) |
 | `keddun inject NAME --pairs all --corner all` | all-pair DNU ceiling per corner (largest charge per node at which every storage-node pair recovers, both stored values), weakest pair and its GDS spacing, report + PNG in `build/cells/NAME/`; `--record` states it in `data/dnu_ceiling.json` |
 | `keddun lib` | Liberty per corner (typ, slow, fast) from our ngspice benches |
-| `python -m keddun.writecheck --tight` | every latch written at its own Liberty min pulse width and setup from our inv_1 and the kit's sg13g2_inv_1 at max_capacitance, and each cell failing a 0.9x setup or 0.9x mpw copy somewhere (sign-off stage 6) |
-| `python -m keddun.resim --lib-dir lib --corners typ,slow,fast` | one entry of every Liberty table kind (delay, transition, internal and clock power, pin capacitance, latch setup/hold/min pulse width) re-simulated per cell and corner with its own ngspice decks, one markdown row each; exit 1 on any entry off its tolerance (full library, 3 corners: 27 CPU-min) |
-| `keddun table --corners typ,slow` | delay, area, power and DAPP of every latch beside `sg13g2_dlhq_1`; every gate beside the kit's |
-| `keddun flow shiftreg16` | the 16-stage block through OpenROAD with the strap PDN, kit DRC/LVS, STA, Icarus, and the kit-cell block of the same structure |
+| `python -m keddun.writecheck --tight` | every latch written at its own Liberty min pulse width and setup from our inv_1 and the kit's sg13g2_inv_1 at max_capacitance, and each cell failing a 0.9x setup or 0.9x mpw copy somewhere (sign-off stage 6; `--report` writes the markdown) |
+| `python -m keddun.resim --lib-dir lib --corners typ,slow,fast` | one entry of every Liberty table kind (delay, transition, internal and clock power, pin capacitance, latch setup/hold/min pulse width) re-simulated per cell and corner with its own ngspice decks, one markdown row each; exit 1 on any entry off its tolerance (full library, 3 corners: 27 CPU-min); `--report` writes a summary per kind and corner |
+| `keddun table --corners typ,slow` | delay, area, power and DAPP of every latch beside `sg13g2_dlhq_1` (both extracted, the same bench), the DNU ceilings `data/dnu_ceiling.json` states; every gate beside the kit's |
+| `keddun flow shiftreg16` | the 16-stage block through OpenROAD with the strap PDN, kit DRC/LVS, STA, Icarus, and the kit-cell block of the same structure; the report to `build/views/report/shiftreg16.md`, the run times to `build/flow/shiftreg16/times.tsv` |
 | `make gcd` | ORFS's gcd synthesised onto our cells, placed, routed and checked beside the kit's ORFS run (`report/gcd.md`) |
 
 Any subcommand that is not built yet says so and exits 2. Every stage reads files and writes
@@ -93,8 +97,10 @@ kit's on its 3.78 um row. Widths from `lef/keddun_tall.lef` (the kit's from its
 `lef/sg13g2_stdcell.lef`), sites of 0.48 um, transistors = the sum of ng x m over the flattened
 netlist (`cells/*.sp`; the kit's from its `cdl/sg13g2_stdcell.cdl`), generator =
 `keddun.gen.dispatch.path` (gen: `keddun/gen`; flat, partitioned: `keddun/layout.py`). The table
-is written, never edited: `python -m keddun.gen.check --readme README.md` rewrites it from the
-LEF, `--check` lists every row that differs, and `tests/test_um_per_t.py` holds it to the LEF.
+is written, never edited: `make` writes the README view `build/views/README.md`, this file with
+the table rewritten from the fresh merged LEF (`python -m keddun.views --readme`, with
+`keddun.gen.check`'s table); `python -m keddun.gen.check --readme README.md --check` lists every
+row that differs from the committed LEF, and `tests/test_um_per_t.py` holds it to that LEF.
 The widths move with the router (`UNMET.md` um-per-t).
 
 <!-- um-per-t begin -->
@@ -278,10 +284,51 @@ seeds).
 | --- | --- | --- |
 | CDL / schematic | `cells/*.sp` | written by us |
 | LEF | `build/cells/NAME/NAME.lef` | `keddun cell` |
-| LEF (all cells, one file) | `lef/keddun_tall.lef` | `make cells` (merge of `build/cells/NAME/NAME.lef`, checked equal to a fresh build) |
-| Verilog with specify | `verilog/keddun_tall.v` | `make views` (checked equal to a fresh build) |
+| LEF (all cells, one file) | `lef/keddun_tall.lef` | `make cells` (merge of `build/cells/NAME/NAME.lef`) |
+| Verilog with specify | `verilog/keddun_tall.v` | `make views` |
+| tech file, SITE, OpenROAD tracks | `tech/` | `make tech` |
 | Liberty typ / slow / fast | `lib/` | our ngspice benches on the extracted netlists (`make lib`, regenerated whole and compared in sign-off) |
 | datasheet | `doc/NAME.md` | `make doc` |
+| reports | `report/logic.md`, `report/compare.md` | `make logic`, `make table` |
+| sign-off reports | `report/resim.md`, `report/writecheck.md`, `report/shiftreg16.md` | sign-off stages 6, 6 and 5 (`keddun.resim`, `keddun.writecheck`, `keddun flow shiftreg16`) |
+| study output | `report/inject.md` | `make inject` (not rerun by `make` or the sign-off, left out of the views check) |
+
+Every row but the CDL, the per-cell LEF, the Liberty and the study output is a generated view
+held by the views proof below; the Liberty has its own (sign-off stage 6 regenerates it whole).
+
+### Committed views: the proof
+
+`make` writes every generated view under `build/views/`, at the path it has in the repo:
+`tech/sg13g2_tall.py`, `tech/keddun_tall_site.lef`, `tech/keddun_tall_tracks.tcl`,
+`verilog/keddun_tall.v`, `lef/keddun_tall.lef`, `doc/NAME.md` (one per cell),
+`report/logic.md`, `report/compare.md` and `README.md` (this file with its generated sections,
+the um-per-T table, rewritten). Three sign-off stages write theirs there too:
+`report/shiftreg16.md` (stage 5, the block), `report/resim.md` and `report/writecheck.md`
+(stage 6). `make` writes no tracked file: when it starts it records git's view of the clone in
+`build/tracked.json` (`python -m keddun.views --snapshot`), and its last step fails if any file
+of the clone, tracked or a new untracked one, differs from that record (`--tracked`). No
+generated report holds a wall time, a CPU time or a date, so the same clone gives the same bytes;
+run times go to `build/` (`build/cpu.tsv`, `build/signoff/stages.tsv`,
+`build/flow/shiftreg16/times.tsv`).
+
+The sign-off stage "1 committed views = build/views, no repo file written" runs after the three
+writer stages (`python -m keddun.views --check`). It compares every committed view with its
+build counterpart byte for byte, so it never reads a file the same build has just written, and
+names every file that differs, with how many lines differ and the first 8 of them (line number,
+committed text, fresh text); a view missing or unreadable on either side, a file in
+`build/views/` that is no view, and every file of the clone written since `make` started are
+failures too; exit 1. The sign-off removes a writer stage's report before the stage runs, so a
+writer that crashes leaves its view missing, never an earlier run's in its place (with `--only`
+and the writer left out, the report of its last run is compared).
+
+`make views-commit` is the one way the committed views change: it runs `make` and copies every
+view in `build/views/` into place (`python -m keddun.views --commit`); nothing is copied when a
+view `make` writes is missing, and a sign-off report this build has not written keeps its
+committed copy and is named. After a change that moves a view: `make`, `make test` (or the writer
+stages), `make views-commit`, commit. `tests/test_views_proof.py` damages a fixture clone
+(`tests/cases/views`) for each failure: a LEF pin moved one site, an aoi21_1 function with two
+inputs exchanged, dffr_x1's specify block with D and RESET_B exchanged, a stale figure in
+`report/compare.md`, a missing or unreadable build view, a tracked file written by the build.
 
 Liberty: 7x7 delay/transition/power on the kit's index values, pin caps, leakage per state; for
 the latches setup and hold of D to the closing GATE edge on the kit's 4x4 constraint grid and
@@ -362,15 +409,19 @@ eight cells concerned took 49.6 -> 99.7 CPU-s at typ on their schematic netlists
   fail below 50 fC); Q-only 27.57 / 22.95 / >= 50 fC; LET at a 1 um collection depth
   2.10 / 1.71 MeV cm2/mg (re-measured on the layout with the ring keep-out, issue 22; 24.21 / 18.95 fC before). Before the stages (issue 17) the same study read 19.07 / 15.97 fC.
   The other latches' studies have not been rerun on their new netlists.
-- `report/compare.md` (typ, extracted, D from an ideal 31 ps ramp, 5 fF): hrld_x1 D->Q 334 ps,
-  220 um2, 12.4 uW at 100 MHz, against sg13g2_dlhq_1 169 ps, 31 um2, 2.4 uW; rfc_x1 234 ps,
-  116 um2; tmr_x1 230 ps, 90 um2. The gates beside the kit's cell of the same function (from the
-  two Liberty files): area 1.56-2.93x, delay 0.69-1.24x, power 0.79-1.68x.
-- `report/shiftreg16.md` (`make block`): the 16-stage block with every latch and the standalone
-  cells at 77 % utilisation under the strap PDN (65 via stacks on the rails): 0 detailed-routing
-  violations, kit DRC clean, kit LVS match, STA met at typ, slow and fast (10 ns two-phase
-  clock; fast hold slack 1.31 ns), Icarus shifts a pattern through all 16 stages. OpenROAD
-  72.9 s against 11.0 s for the kit-cell block of the same structure in the same run (6.65x).
+- `report/compare.md` (`make`; typ, extracted, D from an ideal 31 ps ramp, 5 fF): hrld_x1 D->Q
+  333 ps, 218 um2, 12.2 uW at 100 MHz, against sg13g2_dlhq_1 (extracted from the kit's GDS, the
+  same bench) 161 ps, 31 um2, 2.6 uW; rfc_x1 234 ps, 119 um2; tmr_x1 230 ps, 92 um2. The gates
+  beside the kit's cell of the same function (from the two Liberty files): area 1.33-3.20x, delay
+  0.73-1.17x, power 0.67-1.91x.
+- `report/shiftreg16.md` (`make block`, sign-off stage 5): the 16-stage block with every latch
+  and the standalone cells at 72 % utilisation under the strap PDN (77 via stacks on the rails):
+  0 detailed-routing violations, kit DRC clean, kit LVS match, STA met at typ, slow and fast
+  (10 ns two-phase clock; fast hold slack 1.29 ns), Icarus shifts a pattern through all 16
+  stages. Four whole runs gave the same report byte for byte (once the run times left it), and
+  two more the same OpenROAD and STA figures. OpenROAD's time against the kit-cell block of the
+  same structure in the same run moves from run to run (8.00x-10.26x over those six, `UNMET.md`
+  shiftreg-time), so it is written to `build/flow/shiftreg16/times.tsv`, not to the report.
 - Liberty (`lib/`, `make lib`): 46 cells (the flip-flops are not characterised yet, `UNMET.md`
   dffr-lib) at typ, slow and fast on their klayout-pex netlists with issue 21's benches: 950 s
   wall on 8 workers, 7524 CPU-s before the single-write mpw check (about 1500 CPU-s more; was
@@ -385,8 +436,9 @@ eight cells concerned took 49.6 -> 99.7 CPU-s at typ on their schematic netlists
 `python -m keddun.signoff` runs every stage even after a failure, independent stages side by
 side (`-j` at a time, the costliest first; each still reports its own verdict, wall and CPU
 time), and ends with one table: the cells `make` built (layout + kit LVS per cell, one kit DRC
-run per cell and over the abutment array), the merged LEF against a fresh merge, the klayout-pex
-extraction of every logic cell; ngspice (extracted) against the Verilog model at typ, slow and
+run per cell and over the abutment array), every committed generated view against the one this
+build wrote under `build/views/` (Committed views, above), the klayout-pex extraction of every
+logic cell; ngspice (extracted) against the Verilog model at typ, slow and
 fast; the OpenROAD block with its kit DRC/LVS/STA/simulation and the kit-cell block; every
 Liberty corner regenerated whole and compared with `lib/`; the Liberty checks (shape, limits,
 OpenSTA, when arcs); `keddun.resim`, an independent re-simulation with its own decks of one entry
@@ -407,14 +459,14 @@ stated ceiling too high or too low, HRLD with the I1 feed to CE2 cut (its ceilin
 with a voter input tied to VDD, nand2 described as nor2, a flip-flop without one reset device,
 cgce2 without its keeper, the old hrld_x1 written from inv_1 at its ideal-source Liberty mpw, a
 Liberty claiming twice its setup and mpw margin (its 0.9x copies still write: vacuous), a latch
-whose D touches a drain, a kit cell renamed as ours).
+whose D touches a drain, a kit cell renamed as ours, and the views check's damaged clones).
 
 The Liberty comparison: everything but numbers exactly, numbers within 1 % + 1e-5 (7 ps more
 for the setup/hold/mpw tables, searched to 6 ps); every job's result depends on its own inputs
 only (a timing-check job loads its bench anew), so not on the number of workers or the order
 jobs finish in, and ngspice is deterministic, so this catches any
-change of a cell, an extraction or a bench. The merged cell LEF `lef/keddun_tall.lef` is
-compared exactly with a merge of the freshly built cells.
+change of a cell, an extraction or a bench. Every other committed view (the merged cell LEF
+among them) is compared byte for byte with the one the build wrote.
 
 ### CI budget (issue 20: 60 min wall, 100 CPU-min on 2 cores)
 
@@ -461,3 +513,11 @@ search already seeded (2 runs per edge).
 Tests: 683 collected before, 695 now (no test removed: 11 in tests/test_char_seed.py, seeded searches
 and the quiet settles with their damaged seeds; 1 in tests/test_writecheck_bench.py, a write run
 cut short must be an error); 16 sign-off stages before and after.
+
+Issue 37 (the views proof) added to `make`, measured on this 8-core shared machine, not yet in a
+CI run: `report/compare.md` (`keddun table`, 22 benches) 112-114 CPU-s (41 s wall with
+`JOBS=3`), the kit's `sg13g2_dlhq_1` extraction it reads 15 CPU-s (once; a stamp), the datasheets
+4.7-5.2, the README view 1.7-1.8, the snapshot of the clone and its check 0.4 together; tech,
+Verilog, LEF merge and switch-level report cost what they did. The sign-off lost the LEF stage
+(under 1 CPU-s) and gained the views check (the same order); the three writer stages cost what they
+did (`--report` adds no simulation).

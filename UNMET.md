@@ -42,11 +42,11 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | width-hrldf_x1 | #27 | hrldf_x1 width | <= 27.84 um (0.45 um per transistor) | 45.60 um | `keddun cell hrldf_x1` |
 | width-hrldf_x2 | #27 | hrldf_x2 width | <= 28.80 um (0.45 um per transistor) | 46.08 um | `keddun cell hrldf_x2` |
 | plain-grid | #27 | the block flow on the template's grid alone (Metal1 0.42 um, Metal2 0.48 um): the half-pitch Metal2 grid and per-pin Metal1 tracks removed; shiftreg16 >= 75 % under the strap PDN, kit DRC/LVS, STA every corner | built | the flow adds a 0.24 um Metal2 grid and per-pin Metal1 tracks | `make block` |
-| shiftreg-time | #27 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 6.65x (72.9 s vs 11.0 s, report/shiftreg16.md; 18.1x on another run), nearly all detailed routing | `make block` |
+| shiftreg-time | #27 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 8.00x-10.26x over six runs of `python -m keddun flow shiftreg16` on ed0b1be's library on an 8-core shared machine, 2 OpenROAD threads (ours 92.4-118.1 s, the kit cells' 10.2-12.8 s), nearly all detailed routing; a wall-time figure, so not in the committed report/shiftreg16.md: each run writes it to build/flow/shiftreg16/times.tsv | `make block`, then build/flow/shiftreg16/times.tsv |
 | pairs-apart-hrld | #27 | hrld's DNU-weak pairs (I2+I6, I4+QI) placed apart, spacing beside each pair, the ceiling re-measured | placed and reported | I2+I6 3.38 um apart on the partitioned layout (5.78 before the ring keep-out moved its pieces) | `keddun inject hrld_x1 --pairs all --corner all` |
 | dnu-table | #28 | Qcrit, all-pair DNU ceiling (10 ns window, 0.25 fC, up to 64 fC), Q-only ceiling, permanent-upset charge (100 ns) and Q-wrong time at 48 fC for every latch (X1, X2), both flops (each clock phase) and dlhq_1, typ and slow, in data/dnu_ceiling.json | every sequential cell | hrld_x1 only (10 ns ceiling and Q-only; no permanent-upset charge, no Q-wrong time) | `python3 scripts/inject_latches.py --record` |
 | dffr-dnu | #28 | dffr_x1 all-pair DNU ceiling, both clock phases, extracted | as hrld_x1's | not measured (switch level: 240 pairs x 2 values recover in both phases; the inject bench holds either phase) | `keddun inject dffr_x1 --pairs all --corner all` |
-| dnu-ranked | #28 | report/compare.md: one table per corner with delay, area, power, DAPP, Qcrit, DNU ceiling, weakest pair and spacing beside dlhq_1 / dfrbp_1, and the ranked answer for 10, 20 and 30 fC | written | Qcrit and DNU columns n/a except hrld_x1; no ranked answer | `keddun table` |
+| dnu-ranked | #28 | report/compare.md: one table per corner with delay, area, power, DAPP, Qcrit, DNU ceiling, weakest pair and spacing beside dlhq_1 / dfrbp_1, and the ranked answer for 10, 20 and 30 fC | written | no Qcrit column (the single-node charges are the injection study's, report/inject.md, not committed data that `make` can read); DNU ceiling from data/dnu_ceiling.json, n/a except hrld_x1; no weakest pair, spacing or ranked answer | `keddun table` |
 | inject-cost | #28 | one latch, one corner, every node and pair | <= 8 CPU-min (same window, pulse and resolution) | about 35 CPU-min (hrld_x1, 832 transients) | `keddun inject hrld_x1 --pairs all --corner typ` |
 | inject-signoff | #28 | sign-off: every other cell's stated weakest pair struck just under its stated ceiling (recovers) and just over its fail charge (does not) | every cell in data/dnu_ceiling.json | hrld_x1 only | `make test` |
 | generator | #29 | every cell on keddun/gen; keddun/layout.py and its partition-and-join code deleted; Cell, POWER, RoutingError live in gen | layout.py gone | partitioned pieces joined on Metal3/Metal4 (hrld, hrldf, dffr); rfc, tmr, dice flat on keddun/layout.py with Metal2 | `make cells` |

@@ -45,11 +45,10 @@ All-pair DNU ceiling (`keddun inject hrld_x1 --pairs all --corner all`, extracte
 
 | corner | ceiling fC | weakest pair (case) | spacing um | Q-only fC | Q glitch-free fC | LET MeV cm2/mg 1 um / 2 um | study |
 |---|---|---|---|---|---|---|---|
-| typ | 21.6 | I2+I6 (hold/1) | 3.38 | 27.6 (I4+QI) | 14.5 (I5+QI) | 2.10 / 1.05 | 1268 runs, 74 min |
-| slow | 17.6 | I2+I6 (hold/1) | 3.38 | 22.9 (I4+QI) | 11.3 (I5+QI) | 1.71 / 0.86 | 1261 runs, 74 min |
-| fast | >=50.0 | none failed up to 50 fC |  | >=50.0 (I1+I2) | 19.2 (I5+QI) | 4.85 / 2.43 | 806 runs, 26 min |
+| typ | 21.6 | I2+I6 (hold/1) | 3.38 | 27.6 (I4+QI) | 14.5 (I5+QI) | 2.10 / 1.05 | 1268 runs |
+| slow | 17.6 | I2+I6 (hold/1) | 3.38 | 22.9 (I4+QI) | 11.3 (I5+QI) | 1.71 / 0.86 | 1261 runs |
+| fast | >=50.0 | none failed up to 50 fC |  | >=50.0 (I1+I2) | 19.2 (I5+QI) | 4.85 / 2.43 | 806 runs |
 
 Charge ceiling per pair: [`build/cells/hrld_x1/dnu_ceiling.png`](../build/cells/hrld_x1/dnu_ceiling.png) (`make` draws it from data/dnu_ceiling.json; not committed). LET = Q / (10.3 fC/um per MeV cm2/mg x collection depth), silicon: 3.6 eV per pair, 2.32 g/cm3 (Dodd and Massengill, IEEE TNS 50(3) 583, 2003: 1 pC/um ~ 97 MeV cm2/mg); depth 1 um or 2 um assumed for 130 nm bulk; each node of a pair is taken to collect Q.
 
-- typ (hrld_x1.pex.spice): smallest single-node flip charge 11.7 fC
-- slow (hrld_x1.pex.spice): smallest single-node flip charge 9.0 fC
+Single-node flip charges: the injection study (`make inject`, report/inject.md), not rerun by `make`.

@@ -43,3 +43,4 @@ Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolera
 
 No stated DNU ceiling: `keddun inject hrld_x2 --pairs all --corner all --record` has not been run on its extracted netlist.
 
+Single-node flip charges: the injection study (`make inject`, report/inject.md), not rerun by `make`.
