@@ -11,7 +11,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | id | issue | what | goal | measured now | command |
 |---|---|---|---|---|---|
 | ci-time | #20 | both README commands on a fresh clone on 2 cores (`taskset -c 0,1`), empty HOME | <= 60 min wall and <= 100 CPU-min | 107 min 22 s wall, 210.4 CPU-min (fresh clone of c533a2f: make 18 min 19 s / 33.5 CPU-min, make test 89 min 3 s / 176.9 CPU-min; the Liberty regeneration alone 103.8 CPU-min and 88.6 min wall, resim 28.5, pytest 21.2, extraction 19.5, writecheck 11.6; was 69 min 55 s / 137.3 CPU-min before issue 21's benches). The regeneration alone is over the CPU limit: its 7x7 arcs 56 CPU-min at their validated accuracy, its latch checks 53 with every search seeded | `taskset -c 0,1 bash .ci/run` on a fresh clone, then `python -m keddun.budget` |
-| char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 6226 CPU-s = 103.8 CPU-min in the 2-core CI run of c533a2f (7021 CPU-s on 6 workers of a shared machine, `--seed lib`: setup/hold 1131, mpw 2077, arcs 3363, leakage/caps 435); was about 9000 CPU-s after issue 21's benches (7524 + about 1500 for the single-write mpw), 4366 before them. The 7x7 arcs alone (56 CPU-min) exceed the goal: 75 % of an arc run is PSP103 evaluation on the measured edges, and every cheaper arc bench tried moved values 1-2 % (report/char_cpu.md) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --seed lib --compare lib` |
+| char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 6226 CPU-s = 103.8 CPU-min in the 2-core CI run of c533a2f (7021 CPU-s on 6 workers of a shared machine, `--seed lib`: setup/hold 1131, mpw 2077, arcs 3363, leakage/caps 435); was about 9000 CPU-s after issue 21's benches (7524 + about 1500 for the single-write mpw), 4366 before them. The 7x7 arcs alone (56 CPU-min) exceed the goal: 75 % of an arc run is PSP103 evaluation on the measured edges, and every cheaper arc bench tried moved values 1-2 % (bench/char_cpu.md) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --seed lib --compare lib` |
 | gen-router | #22 | Metal2 in keddun/gen's router (vertical, on the 0.48 um tracks, Via1 from the kit's via rules) at a high cost, for the bigger cells of the next steps | built | the negotiated-congestion router is built on GatPoly and Metal1 (keddun/gen/route.py negotiate: A*, history costs, at most 16 rounds, stops after 4 without fewer conflicts, fixed net order; tests/test_gen.py: gen_split_c in 6 sites negotiated, 8 with one round); Metal2 is not offered to it yet | `python -m keddun.gen.check` |
 | gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna) | every such cell | 20 of 27 (and TAP/FILL); the crossing-node rule and its fall-back are gone; 7 named in keddun.gen.dispatch.NOT_YET stay on keddun/layout.py: maj3_x1, nand3_1, nor3_1, xnor2_1 (no placement of gen's search routes: 8 column orders x 4 spreads x 4 strip trims), oai21_1 (5.76 um in 57 CPU-s on gen, at the 60 CPU-s limit; layout.py 3.84 um), or2_2 (6.72 um in 131 CPU-s on gen; layout.py 4.80 um), setf_x2 (6.72 um in 53-77 CPU-s on gen, over the limit under make -j8; layout.py 5.76 um; it was on gen at 7.20 um before) | `make cells && python -m keddun.gen.check` |
 | width-small | #22 | every cell of <= 12 transistors no wider than at the issue's start (7b3b03c) plus the ring side bars (1 site) where it had none | every such cell | aoi22_1 4.80 -> 6.72 um, ce2_x2 2.88 -> 4.80 um, or2_1 3.84 -> 4.80 um on keddun/gen (its one row of poly contacts between a row and its ring's mid bar walls outputs in: gen routes them only with 2-4 spreads); the other 17 gen small cells are as wide or narrower (inv_4 5.28 -> 3.36, buf_4 5.76 -> 3.84 um), aoi21_1 nand2_2 nor2_1 nor2_2 and the NOT_YET cells one site wider (the ring) | `make cells` |
@@ -42,11 +42,11 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | width-hrldf_x1 | #27 | hrldf_x1 width | <= 27.84 um (0.45 um per transistor) | 45.60 um | `keddun cell hrldf_x1` |
 | width-hrldf_x2 | #27 | hrldf_x2 width | <= 28.80 um (0.45 um per transistor) | 46.08 um | `keddun cell hrldf_x2` |
 | plain-grid | #27 | the block flow on the template's grid alone (Metal1 0.42 um, Metal2 0.48 um): the half-pitch Metal2 grid and per-pin Metal1 tracks removed; shiftreg16 >= 75 % under the strap PDN, kit DRC/LVS, STA every corner | built | the flow adds a 0.24 um Metal2 grid and per-pin Metal1 tracks | `make block` |
-| shiftreg-time | #27 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 6.65x (72.9 s vs 11.0 s, report/shiftreg16.md; 18.1x on another run), nearly all detailed routing | `make block` |
+| shiftreg-time | #27 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 8.00x-10.26x over six runs of `python -m keddun flow shiftreg16` on ed0b1be's library on an 8-core shared machine, 2 OpenROAD threads (ours 92.4-118.1 s, the kit cells' 10.2-12.8 s), nearly all detailed routing; a wall-time figure, so not in the committed report/shiftreg16.md: each run writes it to build/flow/shiftreg16/times.tsv | `make block`, then build/flow/shiftreg16/times.tsv |
 | pairs-apart-hrld | #27 | hrld's DNU-weak pairs (I2+I6, I4+QI) placed apart, spacing beside each pair, the ceiling re-measured | placed and reported | I2+I6 3.38 um apart on the partitioned layout (5.78 before the ring keep-out moved its pieces) | `keddun inject hrld_x1 --pairs all --corner all` |
 | dnu-table | #28 | Qcrit, all-pair DNU ceiling (10 ns window, 0.25 fC, up to 64 fC), Q-only ceiling, permanent-upset charge (100 ns) and Q-wrong time at 48 fC for every latch (X1, X2), both flops (each clock phase) and dlhq_1, typ and slow, in data/dnu_ceiling.json | every sequential cell | hrld_x1 only (10 ns ceiling and Q-only; no permanent-upset charge, no Q-wrong time) | `python3 scripts/inject_latches.py --record` |
 | dffr-dnu | #28 | dffr_x1 all-pair DNU ceiling, both clock phases, extracted | as hrld_x1's | not measured (switch level: 240 pairs x 2 values recover in both phases; the inject bench holds either phase) | `keddun inject dffr_x1 --pairs all --corner all` |
-| dnu-ranked | #28 | report/compare.md: one table per corner with delay, area, power, DAPP, Qcrit, DNU ceiling, weakest pair and spacing beside dlhq_1 / dfrbp_1, and the ranked answer for 10, 20 and 30 fC | written | Qcrit and DNU columns n/a except hrld_x1; no ranked answer | `keddun table` |
+| dnu-ranked | #28 | report/compare.md: one table per corner with delay, area, power, DAPP, Qcrit, DNU ceiling, weakest pair and spacing beside dlhq_1 / dfrbp_1, and the ranked answer for 10, 20 and 30 fC | written | no Qcrit column (the single-node charges are the injection study's, report/inject.md, not committed data that `make` can read); DNU ceiling from data/dnu_ceiling.json, n/a except hrld_x1; no weakest pair, spacing or ranked answer | `keddun table` |
 | inject-cost | #28 | one latch, one corner, every node and pair | <= 8 CPU-min (same window, pulse and resolution) | about 35 CPU-min (hrld_x1, 832 transients) | `keddun inject hrld_x1 --pairs all --corner typ` |
 | inject-signoff | #28 | sign-off: every other cell's stated weakest pair struck just under its stated ceiling (recovers) and just over its fail charge (does not) | every cell in data/dnu_ceiling.json | hrld_x1 only | `make test` |
 | generator | #29 | every cell on keddun/gen; keddun/layout.py and its partition-and-join code deleted; Cell, POWER, RoutingError live in gen | layout.py gone | partitioned pieces joined on Metal3/Metal4 (hrld, hrldf, dffr); rfc, tmr, dice flat on keddun/layout.py with Metal2 | `make cells` |
