@@ -26,14 +26,14 @@ Layout: [`build/cells/dice_x1/dice_x1.png`](../build/cells/dice_x1/dice_x1.png) 
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 398.3 ps, cell_fall 564.3 ps, rise_transition 91.6 ps, fall_transition 98.8 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 341.2 ps, cell_fall 504.1 ps, rise_transition 90.8 ps, fall_transition 99.9 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -282.3 ps, fall_constraint -473.1 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 370.3 ps, fall_constraint 561.1 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 520.8 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -277.5 ps, fall_constraint -473.9 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 371.1 ps, fall_constraint 561.9 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 518.1 ps |
 | slow | D -> Q | combinational | cell_rise 743.6 ps, cell_fall 844.4 ps, rise_transition 168.3 ps, fall_transition 161.7 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 649.3 ps, cell_fall 744.3 ps, rise_transition 166.5 ps, fall_transition 162.8 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -572.9 ps, fall_constraint -715.4 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 690.9 ps, fall_constraint 827.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 764.6 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -568.1 ps, fall_constraint -710.6 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 692.1 ps, fall_constraint 828.6 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 761.8 ps |
 
 Leakage (mean over states): typ 497.6 pW, slow 2862.1 pW
 

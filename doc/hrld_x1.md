@@ -26,14 +26,14 @@ Layout: [`build/cells/hrld_x1/hrld_x1.png`](../build/cells/hrld_x1/hrld_x1.png) 
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 329.0 ps, cell_fall 335.4 ps, rise_transition 71.6 ps, fall_transition 79.2 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 330.6 ps, cell_fall 337.2 ps, rise_transition 69.7 ps, fall_transition 74.2 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -156.3 ps, fall_constraint -172.8 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 298.3 ps, fall_constraint 428.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 443.8 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -157.1 ps, fall_constraint -173.6 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 299.1 ps, fall_constraint 429.6 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 443.9 ps |
 | slow | D -> Q | combinational | cell_rise 538.3 ps, cell_fall 548.4 ps, rise_transition 118.4 ps, fall_transition 129.5 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 540.3 ps, cell_fall 539.3 ps, rise_transition 115.4 ps, fall_transition 122.5 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -290.6 ps, fall_constraint -301.4 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 516.6 ps, fall_constraint 689.0 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 723.3 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -291.7 ps, fall_constraint -302.2 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 517.7 ps, fall_constraint 690.2 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 721.0 ps |
 
 Leakage (mean over states): typ 691.8 pW, slow 3746.9 pW
 

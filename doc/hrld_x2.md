@@ -26,14 +26,14 @@ Layout: [`build/cells/hrld_x2/hrld_x2.png`](../build/cells/hrld_x2/hrld_x2.png) 
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 320.7 ps, cell_fall 323.7 ps, rise_transition 59.2 ps, fall_transition 65.6 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 321.1 ps, cell_fall 332.6 ps, rise_transition 57.5 ps, fall_transition 61.2 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -167.9 ps, fall_constraint -178.8 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 310.3 ps, fall_constraint 446.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 458.3 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -163.1 ps, fall_constraint -179.6 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 311.1 ps, fall_constraint 441.6 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 460.8 ps |
 | slow | D -> Q | combinational | cell_rise 523.6 ps, cell_fall 530.8 ps, rise_transition 98.7 ps, fall_transition 106.6 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 524.2 ps, cell_fall 529.4 ps, rise_transition 95.5 ps, fall_transition 99.7 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -296.9 ps, fall_constraint -313.0 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 540.6 ps, fall_constraint 713.0 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 744.5 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -297.7 ps, fall_constraint -308.2 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 541.7 ps, fall_constraint 714.2 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 749.5 ps |
 
 Leakage (mean over states): typ 738.1 pW, slow 3988.9 pW
 

@@ -26,14 +26,14 @@ Layout: [`build/cells/hrldf_x2/hrldf_x2.png`](../build/cells/hrldf_x2/hrldf_x2.p
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 632.3 ps, cell_fall 617.8 ps, rise_transition 77.2 ps, fall_transition 87.9 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 791.2 ps, cell_fall 865.3 ps, rise_transition 77.5 ps, fall_transition 87.4 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -389.9 ps, fall_constraint -460.4 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 591.5 ps, fall_constraint 764.4 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 1032.5 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -390.7 ps, fall_constraint -455.6 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 586.7 ps, fall_constraint 765.2 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 1133.8 ps |
 | slow | D -> Q | combinational | cell_rise 1040.6 ps, cell_fall 934.8 ps, rise_transition 127.7 ps, fall_transition 135.0 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 1306.1 ps, cell_fall 1413.1 ps, rise_transition 128.8 ps, fall_transition 137.0 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -674.6 ps, fall_constraint -775.0 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 1002.6 ps, fall_constraint 1229.0 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 1917.0 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -675.4 ps, fall_constraint -776.2 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 1003.4 ps, fall_constraint 1224.2 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 1946.3 ps |
 
 Leakage (mean over states): typ 550.5 pW, slow 3280.8 pW
 

@@ -26,14 +26,14 @@ Layout: [`build/cells/rfc_x1/rfc_x1.png`](../build/cells/rfc_x1/rfc_x1.png) (`ma
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 237.3 ps, cell_fall 243.7 ps, rise_transition 50.4 ps, fall_transition 53.2 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 210.6 ps, cell_fall 202.1 ps, rise_transition 49.6 ps, fall_transition 52.3 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -95.5 ps, fall_constraint -142.4 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 183.5 ps, fall_constraint 230.8 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 223.8 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -96.7 ps, fall_constraint -143.6 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 184.7 ps, fall_constraint 231.9 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 223.5 ps |
 | slow | D -> Q | combinational | cell_rise 381.1 ps, cell_fall 387.7 ps, rise_transition 79.9 ps, fall_transition 85.5 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 337.1 ps, cell_fall 318.9 ps, rise_transition 78.9 ps, fall_transition 84.2 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -176.6 ps, fall_constraint -241.6 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 294.2 ps, fall_constraint 359.4 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 341.9 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -177.4 ps, fall_constraint -242.2 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 295.0 ps, fall_constraint 360.6 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 342.0 ps |
 
 Leakage (mean over states): typ 641.7 pW, slow 3208.5 pW
 

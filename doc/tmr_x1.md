@@ -26,14 +26,14 @@ Layout: [`build/cells/tmr_x1/tmr_x1.png`](../build/cells/tmr_x1/tmr_x1.png) (`ma
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 242.8 ps, cell_fall 240.0 ps, rise_transition 36.9 ps, fall_transition 36.1 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 238.8 ps, cell_fall 273.3 ps, rise_transition 36.8 ps, fall_transition 36.2 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -115.8 ps, fall_constraint -49.0 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 173.8 ps, fall_constraint 107.0 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 293.1 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -117.0 ps, fall_constraint -49.8 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 175.0 ps, fall_constraint 107.8 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 298.4 ps |
 | slow | D -> Q | combinational | cell_rise 383.7 ps, cell_fall 378.3 ps, rise_transition 57.9 ps, fall_transition 60.2 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 375.2 ps, cell_fall 435.7 ps, rise_transition 57.6 ps, fall_transition 60.1 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -196.8 ps, fall_constraint -99.3 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 260.4 ps, fall_constraint 157.3 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 463.3 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -197.6 ps, fall_constraint -100.5 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 261.6 ps, fall_constraint 158.5 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 446.2 ps |
 
 Leakage (mean over states): typ 674.1 pW, slow 3717.1 pW
 

@@ -26,14 +26,14 @@ Layout: [`build/cells/tmr_x2/tmr_x2.png`](../build/cells/tmr_x2/tmr_x2.png) (`ma
 |---|---|---|---|
 | typ | D -> Q | combinational | cell_rise 245.3 ps, cell_fall 240.2 ps, rise_transition 26.2 ps, fall_transition 25.7 ps |
 | typ | GATE -> Q | rising_edge | cell_rise 248.4 ps, cell_fall 264.8 ps, rise_transition 26.0 ps, fall_transition 25.7 ps |
-| typ | GATE -> D | hold_falling | rise_constraint -115.8 ps, fall_constraint -55.0 ps |
-| typ | GATE -> D | setup_falling | rise_constraint 173.8 ps, fall_constraint 113.0 ps |
-| typ | GATE -> GATE | min_pulse_width | rise_constraint 266.5 ps |
+| typ | GATE -> D | hold_falling | rise_constraint -117.0 ps, fall_constraint -55.8 ps |
+| typ | GATE -> D | setup_falling | rise_constraint 175.0 ps, fall_constraint 113.8 ps |
+| typ | GATE -> GATE | min_pulse_width | rise_constraint 269.6 ps |
 | slow | D -> Q | combinational | cell_rise 387.5 ps, cell_fall 377.1 ps, rise_transition 41.1 ps, fall_transition 42.1 ps |
 | slow | GATE -> Q | rising_edge | cell_rise 390.9 ps, cell_fall 420.3 ps, rise_transition 41.1 ps, fall_transition 42.1 ps |
-| slow | GATE -> D | hold_falling | rise_constraint -202.4 ps, fall_constraint -105.3 ps |
-| slow | GATE -> D | setup_falling | rise_constraint 260.4 ps, fall_constraint 169.3 ps |
-| slow | GATE -> GATE | min_pulse_width | rise_constraint 399.6 ps |
+| slow | GATE -> D | hold_falling | rise_constraint -203.2 ps, fall_constraint -106.5 ps |
+| slow | GATE -> D | setup_falling | rise_constraint 261.2 ps, fall_constraint 170.5 ps |
+| slow | GATE -> GATE | min_pulse_width | rise_constraint 405.3 ps |
 
 Leakage (mean over states): typ 719.7 pW, slow 3957.9 pW
 
