@@ -2,9 +2,7 @@
 its own CPU seconds, far above any measured run, so a run that a loaded machine starves of CPU still
 ends with its result; a run that never ends fails with an error naming it, never an empty result."""
 import os
-import signal
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -21,57 +19,42 @@ def _bench():
     return bench
 
 
-def _children(name: str) -> list[int]:
-    """pids of this process's children running `name` (read from /proc)."""
-    out = []
-    for d in Path("/proc").iterdir():
-        if not d.name.isdigit():
-            continue
-        try:
-            stat = (d / "stat").read_text()
-        except OSError:
-            continue
-        comm, rest = stat[stat.index("(") + 1:stat.rindex(")")], stat[stat.rindex(")") + 2:].split()
-        if comm == name and int(rest[1]) == os.getpid():
-            out.append(int(d.name))
-    return out
+SLEEPS = """* a deck that waits longer than its CPU limit and uses no CPU meanwhile
+V1 a 0 1
+R1 a 0 1k
+.control
+shell sleep 3
+op
+print v(a)
+.endc
+.end
+"""
 
 
-class Starve(threading.Thread):
-    """Holds every ngspice child of this process stopped 85 % of the time (SIGSTOP/SIGCONT), as a
-    machine whose other jobs take most of the core would: the run's wall time grows, its CPU not."""
-
-    def __init__(self):
-        super().__init__(daemon=True)
-        self.done = threading.Event()
-
-    def run(self):
-        while not self.done.is_set():
-            pids = _children("ngspice")
-            for p in pids:
-                os.kill(p, signal.SIGSTOP)
-            time.sleep(0.17)
-            for p in pids:
-                os.kill(p, signal.SIGCONT)
-            time.sleep(0.03)
+def test_a_run_waiting_past_its_cpu_limit_in_seconds_still_passes(tmp_path):
+    """A run whose wall time passes its safety limit's number of seconds, without using the CPU
+    (here it sleeps 3 s by construction; on a loaded machine others take the core), returns its
+    result: the limit counts the tool's own CPU seconds. Nothing here reads the clock: the old
+    version asserted that a starved run took more than 3 s and failed on a quiet machine."""
+    deck = tmp_path / "sleeps.cir"
+    deck.write_text(SLEEPS)
+    r = kit.run_tool(["ngspice", "-b", str(deck)], "sleeping deck", cpu_limit=1, cwd=tmp_path)
+    assert r.returncode == 0 and "v(a) = 1.000000e+00" in r.stdout, r.stdout[-500:] + r.stderr[-500:]
 
 
-def test_starved_bench_run_still_passes(monkeypatch):
-    """The sizing bench's inv_1 check with its ngspice starved: it takes longer in wall time than
-    the safety limit's number of seconds, and still returns every figure (the old wall-clock
-    timeout returned an empty result here, which the dffr bench read as nan)."""
-    monkeypatch.setattr(kit, "SAFETY_CPU_S", 3)
+def test_the_sizing_bench_runs_its_decks_under_the_cpu_limit(monkeypatch):
+    """The sizing bench's inv_1 check sends each deck through kit.run_tool (so the test above
+    holds for it) and returns every figure."""
     bench = _bench()
-    st = Starve()
-    st.start()
-    t0 = time.time()
-    try:
-        rows = bench.check_inv()
-    finally:
-        st.done.set()
-        st.join()
-    wall = time.time() - t0
-    assert wall > 3, f"the starved run took {wall:.1f} s: not starved, the test shows nothing"
+    calls = []
+    real = kit.run_tool
+
+    def counted(cmd, name, *a, **k):
+        calls.append(name)
+        return real(cmd, name, *a, **k)
+    monkeypatch.setattr(kit, "run_tool", counted)
+    rows = bench.check_inv()
+    assert calls, "the bench ran no deck through kit.run_tool"
     assert len(rows) == 4 and all(ok is not False for _, _, ok in rows), rows
 
 

@@ -42,8 +42,9 @@ leaves out), `make lib` (Liberty, every corner), `make block`, `make gcd`. `make
 
 `UNMET.md` is the one list of figures that an open issue asks for and the library does not meet
 yet (what, goal, measured now, the command that measures it). CI prints it at the end of every
-run (`make unmet`); `make release` tags `v<version>` only when it holds no row, and otherwise
-refuses and names the rows that hold it. Two checks read it: a cell drawn with the tight rail
+run (`make unmet`); `make release` regenerates the whole Liberty (`make lib`) and refuses on any
+byte of difference from `lib/` (manifest included), then tags `v<version>` only when the list
+holds no row, and otherwise refuses and names the rows that hold it. Two checks read it: a cell drawn with the tight rail
 keep-out and a cell left out of the Liberty must each be named in its row (`rail-keepout`,
 `dffr-lib`), so neither can happen silently.
 
@@ -287,14 +288,14 @@ seeds).
 | LEF (all cells, one file) | `lef/keddun_tall.lef` | `make cells` (merge of `build/cells/NAME/NAME.lef`) |
 | Verilog with specify | `verilog/keddun_tall.v` | `make views` |
 | tech file, SITE, OpenROAD tracks | `tech/` | `make tech` |
-| Liberty typ / slow / fast | `lib/` | our ngspice benches on the extracted netlists (`make lib`, regenerated whole and compared in sign-off) |
+| Liberty typ / slow / fast + manifest | `lib/`, `lib/manifest.tsv` | our ngspice benches on the extracted netlists (`make lib` into `build/views/lib`, `make views-commit`; proved by its manifest in sign-off, below) |
 | datasheet | `doc/NAME.md` | `make doc` |
 | reports | `report/logic.md`, `report/compare.md` | `make logic`, `make table` |
 | sign-off reports | `report/resim.md`, `report/writecheck.md`, `report/shiftreg16.md` | sign-off stages 6, 6 and 5 (`keddun.resim`, `keddun.writecheck`, `keddun flow shiftreg16`) |
 | study output | `report/inject.md` | `make inject` (not rerun by `make` or the sign-off, left out of the views check) |
 
 Every row but the CDL, the per-cell LEF, the Liberty and the study output is a generated view
-held by the views proof below; the Liberty has its own (sign-off stage 6 regenerates it whole).
+held by the views proof below; the Liberty has its own, the manifest (below).
 
 ### Committed views: the proof
 
@@ -329,6 +330,59 @@ stages), `make views-commit`, commit. `tests/test_views_proof.py` damages a fixt
 (`tests/cases/views`) for each failure: a LEF pin moved one site, an aoi21_1 function with two
 inputs exchanged, dffr_x1's specify block with D and RESET_B exchanged, a stale figure in
 `report/compare.md`, a missing or unreadable build view, a tracked file written by the build.
+
+### The Liberty: proved by its manifest, regenerated where its inputs moved
+
+Regenerating every corner costs about 90 CPU-min (the sign-off did until issue 37), more than CI's
+whole budget once the flip-flops and more corners are in. So `lib/manifest.tsv` records, for each
+corner and cell, a fingerprint of everything its Liberty text was made from and a hash of that
+text (`keddun/manifest.py`; `python -m keddun.manifest write DIR` after `keddun lib`, which
+`make lib` chains). The fingerprint is a hash of five parts, each also in its own column so that a
+mismatch names what moved: the extracted netlist as built (canonical: the text the bench loads,
+comment and blank lines dropped, continuation lines joined, the `.subckt` ports sorted since the
+bench connects them by name and two extractions of one GDS list them in different orders, every
+value as ngspice reads it at the 6 digits klayout-pex writes); the cell (its bench description,
+catalog family, width from the LEF, and for a latch the storage nodes whose write is checked);
+the characteriser's code (`characterize.py`, `liberty.py`, `spice.py` as parsed code, so comments
+and docstrings do not count, and numpy's version); the kit (the MOS model files `cornerMOSlv.lib`
+includes, the OSDI models and the `.spiceinit` the benches load, the libngspice binary, the
+corners and the kit Liberty's index values); the corner. A `(library)` row per corner hashes the
+text outside the cell groups.
+
+Sign-off stage 6 (`python -m keddun.manifest check lib`), on every CI run:
+- recomputes every fingerprint from this clone's fresh layout and extraction; a row that differs
+  fails (the committed Liberty was not made from these inputs: run `make lib`), names the part
+  that moved, and that cell is regenerated at every corner and compared with the committed text;
+- checks every other committed cell group, and each corner's text outside them, against its
+  recorded hash: a hand edit fails;
+- regenerates the determinism sample, one cell per family (inv_1, mux2_1, hrld_x1, dice_x1;
+  dffr_x1 once the flip-flops are in `lib/`), at every corner whatever the fingerprints say, and
+  compares it with the committed text;
+- fails on a missing, garbled, duplicated or extra manifest row, a missing corner file, or a cell
+  missing from one corner.
+
+Why the same inputs give the same bytes: every job's result depends on its own inputs only, each
+ngspice runs one thread, the header carries no date, and every setup, hold and mpw search probes
+an absolute 6 ps grid, so its end is the smallest passing grid point whatever the search starts
+from (before issue 37 a seeded mpw search could end a step away: hrld_x1's slow mpw went 0.713 ->
+0.710 -> 0.713 ns on three runs, and the GATE mpw of hrldf_x1/x2 and tmr_x1 had ended on other
+edges, up to 108 ps off). Measured: the sample unseeded on 2 workers and seeded from the previous
+`lib/` on 5 gave byte-identical files, and hrldf_x1 and tmr_x1 at typ and slow gave the same mpw
+tables unseeded, seeded from the old and from the new `lib/`. A regenerated group is compared
+byte for byte; where it differs, value by value within one unit of the 6 printed digits
+(1e-5 relative, 1e-6 absolute) and one 6 ps grid step for a timing check, only what another CPU's
+last-bit arithmetic could move (on this machine the difference measured was none: 12/12
+sample cell-corners byte-identical).
+
+A characteriser change moves every fingerprint: the developer runs `make lib` (the whole library,
+`keddun lib --extracted --seed lib --jobs 5` at e577479: 5366 CPU-s, 19.7 min wall) and `make views-commit`, and the
+new `lib/` lands with its manifest; CI then only verifies. `make release` regenerates the whole
+library and refuses on any byte of difference. `tests/test_manifest.py` damages copies: a hold
+table doubled with its fingerprint unchanged, one digit changed, a header edit, a manifest row
+removed, garbled, cut short, listed twice or for a cell the library lacks, its header, the file
+missing, a cell missing from one corner, a corner file missing, an extracted netlist with its
+output capacitance x 20 (its fingerprint moves, inv_1 is regenerated and differs at every
+corner), and the tolerance on each side.
 
 Liberty: 7x7 delay/transition/power on the kit's index values, pin caps, leakage per state; for
 the latches setup and hold of D to the closing GATE edge on the kit's 4x4 constraint grid and
@@ -423,13 +477,13 @@ eight cells concerned took 49.6 -> 99.7 CPU-s at typ on their schematic netlists
   same structure in the same run moves from run to run (8.00x-10.26x over those six, `UNMET.md`
   shiftreg-time), so it is written to `build/flow/shiftreg16/times.tsv`, not to the report.
 - Liberty (`lib/`, `make lib`): 46 cells (the flip-flops are not characterised yet, `UNMET.md`
-  dffr-lib) at typ, slow and fast on their klayout-pex netlists with issue 21's benches: 950 s
-  wall on 8 workers, 7524 CPU-s before the single-write mpw check (about 1500 CPU-s more; was
-  4366 CPU-s on 3 workers after issue 20, with CPU time on this shared machine moving about
-  30 % with its load). hrld_x1 at typ, 50 ps / 5 fF: D->Q 328/336 ps; at the datasheet's point
-  setup 322/410 ps, hold -96/-203 ps, min pulse width 388 ps; D pin 2.31 fF (was 11.6 fF on the
-  bare ring). `keddun.resim`: 2820/2820 entries agree (`report/resim.md`); writecheck 60/60 at
-  the Liberty's own setup and mpw (`report/writecheck.md`).
+  dffr-lib) at typ, slow and fast on their klayout-pex netlists with issue 21's benches, every
+  timing check on the 6 ps grid (issue 37): `keddun lib --extracted --seed lib --jobs 5` at
+  e577479, 5366 CPU-s and 19.7 min wall on this shared 8-core machine. hrld_x1 at typ, 50 ps /
+  5 fF (`doc/hrld_x1.md`): D->Q 329/335 ps, setup 299/430 ps, hold -157/-174 ps, min pulse width
+  444 ps; D pin 2.31 fF (was 11.6 fF on the bare ring). `keddun.resim`: 2820/2820 entries agree
+  (`report/resim.md`); writecheck 60/60 at the Liberty's own setup and mpw
+  (`report/writecheck.md`), the sign-off's writer stages at f143c33.
 
 ## Sign-off (`make test`, what CI runs)
 
@@ -439,8 +493,9 @@ time), and ends with one table: the cells `make` built (layout + kit LVS per cel
 run per cell and over the abutment array), every committed generated view against the one this
 build wrote under `build/views/` (Committed views, above), the klayout-pex extraction of every
 logic cell; ngspice (extracted) against the Verilog model at typ, slow and
-fast; the OpenROAD block with its kit DRC/LVS/STA/simulation and the kit-cell block; every
-Liberty corner regenerated whole and compared with `lib/`; the Liberty checks (shape, limits,
+fast; the OpenROAD block with its kit DRC/LVS/STA/simulation and the kit-cell block; the
+Liberty proved by its manifest (every fingerprint and text hash, moved cells and the determinism
+sample regenerated at every corner: The Liberty, above); the Liberty checks (shape, limits,
 OpenSTA, when arcs); `keddun.resim`, an independent re-simulation with its own decks of one entry
 of every table kind (delay, transition, internal and clock power, pin capacitance, setup, hold,
 mpw) per cell and corner above the first index; `keddun.writecheck --tight`, every latch written
@@ -461,12 +516,11 @@ cgce2 without its keeper, the old hrld_x1 written from inv_1 at its ideal-source
 Liberty claiming twice its setup and mpw margin (its 0.9x copies still write: vacuous), a latch
 whose D touches a drain, a kit cell renamed as ours, and the views check's damaged clones).
 
-The Liberty comparison: everything but numbers exactly, numbers within 1 % + 1e-5 (7 ps more
-for the setup/hold/mpw tables, searched to 6 ps); every job's result depends on its own inputs
-only (a timing-check job loads its bench anew), so not on the number of workers or the order
-jobs finish in, and ngspice is deterministic, so this catches any
-change of a cell, an extraction or a bench. Every other committed view (the merged cell LEF
-among them) is compared byte for byte with the one the build wrote.
+Every committed view but the Liberty (the merged cell LEF among them) is compared byte for byte
+with the one the build wrote; the Liberty through its manifest. What only `make release` does:
+regenerate the whole Liberty and require every byte of it and of the manifest unchanged (about
+90 CPU-min, more than CI's whole budget: a characteriser change regenerates on the developer's
+machine and lands with its manifest, CI verifies).
 
 ### CI budget (issue 20: 60 min wall, 100 CPU-min on 2 cores)
 
