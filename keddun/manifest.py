@@ -83,6 +83,12 @@ def _number(tok: str) -> str:
     return f"{float(m.group(1)) * _SUFFIX.get(m.group(2) or '', 1.0):.6g}"
 
 
+def _token(tok: str) -> str:
+    """A token with its value (alone, or after `name=`) written as _number does."""
+    key, eq, val = tok.partition("=")
+    return f"{key}={_number(val)}" if eq else _number(tok)
+
+
 def canonical_netlist(text: str) -> str:
     """The text the benches load, in the canonical form described in the module docstring."""
     lines: list[str] = []
@@ -100,9 +106,7 @@ def canonical_netlist(text: str) -> str:
         if toks[0] == ".subckt":
             pins = sorted(t for t in toks[2:] if "=" not in t)
             toks = toks[:2] + pins + [t for t in toks[2:] if "=" in t]
-        toks = [f"{k}={_number(v)}" if "=" in t and (k := t.split("=", 1)[0]) and
-                (v := t.split("=", 1)[1]) else _number(t) for t in toks]
-        out.append(" ".join(toks))
+        out.append(" ".join(_token(t) for t in toks))
     return "\n".join(out) + "\n"
 
 
