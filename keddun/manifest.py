@@ -8,9 +8,9 @@ column so that a mismatch names what moved:
   dropped, continuation lines joined, blanks collapsed, the .subckt ports sorted (the bench
   connects them by name, and two extractions of one GDS list them in different orders), every
   number read as ngspice reads it and written with the 6 significant digits klayout-pex writes;
-- cell: the cell's bench description (characterize.Cell: pins, arcs, leakage states, function),
-  its catalog family, its width (the area written) and, for a latch, the storage nodes whose
-  write is checked;
+- cell: the cell's bench description (characterize.Cell: pins, arcs, leakage states, function,
+  the note written into its group), its catalog family but its doc line, its width (the area
+  written) and, for a latch, the storage nodes whose write is checked;
 - code: the characteriser's sources (keddun/characterize.py, liberty.py, spice.py) as parsed
   code (docstrings and comments do not count, every constant does) and numpy's version; what
   it reads through other modules is hashed as read (the storage nodes, the model files, the
@@ -38,7 +38,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 from . import KeddunError, catalog, characterize, kit, liberty, spice
@@ -178,7 +178,9 @@ def kit_part(pdk_root=None) -> str:
 
 
 def cell_part(c, root: Path, netlist) -> str:
-    fam = catalog.family_of(c.name)
+    # the family's doc line is documentation (Verilog comment, datasheet), never read by the
+    # characteriser: a reworded doc must not call for a new Liberty
+    fam = replace(catalog.family_of(c.name), doc="")
     width = characterize.cell_width(root, c, netlist)
     store = characterize.latch_storage(c, root, netlist) if c.kind == "latch" else []
     desc = repr({f.name: getattr(c, f.name) for f in fields(c)})
