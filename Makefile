@@ -73,7 +73,7 @@ build/pictures.ok: $(CELLS:%=build/cells/%/cell.ok) keddun/datasheet.py
 	$(TIME) $(PY) -m keddun.datasheet --pictures
 	touch $@
 
-build/cells/%/pex.ok: build/cells/%/cell.ok
+build/cells/%/pex.ok: build/cells/%/cell.ok keddun/extract.py
 	$(TIME) $(KEDDUN) extract build/cells/$*/$*.gds $* build/cells/$* \
 	  --schematic $$(grep -l "^\.subckt $* " cells/*.sp)
 	touch $@
@@ -89,7 +89,7 @@ extract: $(LOGIC:%=build/cells/%/pex.ok)
 LATCHES := $(filter hrld_% hrldf_% rfc_% dice_% tmr_%,$(LOGIC))
 REF := sg13g2_dlhq_1
 KIT_SC := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
-build/ref/$(REF)/pex.ok: | setup
+build/ref/$(REF)/pex.ok: keddun/extract.py | setup
 	$(TIME) $(KEDDUN) extract $(KIT_SC)/gds/sg13g2_stdcell.gds $(REF) build/ref/$(REF) \
 	  --schematic $(KIT_SC)/cdl/sg13g2_stdcell.cdl
 	touch $@

@@ -94,6 +94,15 @@ def net_map(lvsdb, topcell: str | None = None, schematic_names=()) -> dict[str, 
     return out
 
 
+def schematic_ports(schematic, topcell) -> list[str]:
+    """`topcell`'s ports in its schematic's .subckt line order ([] when it has no such line)."""
+    for line in Path(schematic).read_text(errors="replace").splitlines():
+        tok = line.split()
+        if len(tok) > 1 and tok[0].lower() == ".subckt" and tok[1].lower() == topcell.lower():
+            return [t for t in tok[2:] if "=" not in t]
+    return []
+
+
 def schematic_net_names(schematic, topcell) -> list[str]:
     """Every node name in `topcell`'s .subckt block, spelled as in the file."""
     names, inside = [], False
@@ -161,12 +170,19 @@ def _logical(text):
     return lines
 
 
-def rewrite(kpex_netlist: str, names: dict[str, str], source: str = "") -> str:
-    """kpex SPICE -> ngspice subckt in the kit's device form, schematic names, pre_layout=0."""
+def rewrite(kpex_netlist: str, names: dict[str, str], source: str = "", ports=()) -> str:
+    """kpex SPICE -> ngspice subckt in the kit's device form, schematic names, pre_layout=0.
+
+    The text is the same for the same layout whatever order kpex lists things in: two kpex
+    runs on one hrld_x1 GDS gave three orders of its devices and two of its ports in three
+    runs, and the order of a netlist's elements moves ngspice's results in their last digits.
+    So the ports follow `ports` (the schematic's order) where they are the same set, else
+    sorted; devices are sorted by what they are (nets, model, sizes) and numbered in that
+    order; couplings are summed per net pair and sorted."""
     out = [f"* extracted by klayout-pex (2.5D) {source}".rstrip(),
            "* rewritten by keddun.extract: schematic net names; devices say the layout overlap C is in the netlist"]
     caps: dict[tuple[str, str], float] = {}
-    body, ndev = [], 0
+    body, devs, res = [], [], []
     head = None
     from .netlist import spice_number
     for line in _logical(kpex_netlist):
@@ -175,7 +191,14 @@ def rewrite(kpex_netlist: str, names: dict[str, str], source: str = "") -> str:
         if key.startswith("*"):
             continue
         if key == ".subckt":
-            head = f".subckt {tok[1]} " + " ".join(_node(t, names) for t in tok[2:])
+            pins = [_node(t, names) for t in tok[2:]]
+            want = [p for p in ports if p.upper() in {q.upper() for q in pins}]
+            if len(want) == len(pins):
+                by = {q.upper(): q for q in pins}
+                pins = [by[p.upper()] for p in want]
+            else:
+                pins = sorted(pins)
+            head = f".subckt {tok[1]} " + " ".join(pins)
         elif key == ".ends":
             pass
         elif key.startswith("x"):
@@ -184,26 +207,26 @@ def rewrite(kpex_netlist: str, names: dict[str, str], source: str = "") -> str:
             *terms, model = nets
             if model.lower() not in MOS_LV or len(terms) != 4:
                 raise KeddunError(f"extracted device not handled: {line[:80]}")
-            ndev += 1
             p = {k.lower(): v for k, v in params.items()}
             p.setdefault("ng", "1")
             p.setdefault("m", "1")
             p["pre_layout"] = "0"
             order = ["w", "l", "ng", "m", "as", "ad", "ps", "pd"]
             keys = order + [k for k in p if k not in order]
-            body.append(f"XM{ndev} " + " ".join(_node(t, names) for t in terms) + f" {model.lower()} "
+            devs.append(" ".join(_node(t, names) for t in terms) + f" {model.lower()} "
                         + " ".join(f"{k}={p[k]}" for k in keys if k in p))
         elif key.startswith("c"):
             a, b = sorted((_node(tok[1], names), _node(tok[2], names)))
             if a != b:
                 caps[(a, b)] = caps.get((a, b), 0.0) + spice_number(tok[3])
         elif key.startswith("r"):
-            body.append(f"R{sum(1 for l in body if l.startswith('R')) + 1} "
-                        f"{_node(tok[1], names)} {_node(tok[2], names)} {tok[3]}")
+            res.append(f"{_node(tok[1], names)} {_node(tok[2], names)} {tok[3]}")
         else:
             raise KeddunError(f"extracted netlist line not understood: {line[:80]}")
-    if head is None or ndev == 0:
+    if head is None or not devs:
         raise KeddunError("kpex netlist has no .subckt or no devices")
+    body += [f"XM{i} {d}" for i, d in enumerate(sorted(devs), 1)]
+    body += [f"R{i} {r}" for i, r in enumerate(sorted(res), 1)]
     body += [f"C{i} {a} {b} {c:.6g}" for i, ((a, b), c) in enumerate(sorted(caps.items()), 1)]
     return "\n".join(out + [head] + body + [".ends", ""])
 
@@ -290,7 +313,8 @@ def extract(gds, topcell, outdir, mode="CC", schematic=None, verify_lvs=True) ->
             if kit_nets != {v.upper() for v in names.values()}:
                 raise KeddunError(f"kpex and kit LVS disagree on the nets of {topcell}")
     print(f"extract {topcell}: {nsteps}/{nsteps} rewrite for ngspice", file=sys.stderr)
-    text = rewrite(raw.read_text(), names, f"mode={mode} from {gds.name}:{topcell}")
+    text = rewrite(raw.read_text(), names, f"mode={mode} from {gds.name}:{topcell}",
+                   schematic_ports(schematic, topcell) if schematic else ())
     if note:
         text = text.replace("\n", f"\n* {note}\n", 1)
     bad = check_extracted(text)

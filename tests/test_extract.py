@@ -40,12 +40,12 @@ def strip_coupling(text, supplies=("VDD", "VSS")):
 # ---------------------------------------------------------------- rewrite, no kpex needed
 
 def test_rewrite_small_case():
-    text = rewrite((CASES / "kpex_inv_cc.spice").read_text(), {"$3": "mid"})
+    text = rewrite((CASES / "kpex_inv_cc.spice").read_text(), {"$3": "mid"}, ports=("A", "Y", "VDD", "VSS"))
     assert ".subckt inv2 A Y VDD VSS" in text
     dev = [l for l in text.splitlines() if l.startswith("XM")]
     assert len(dev) == 4
     assert all(" pre_layout=0" in l and " ng=1 m=1 " in l for l in dev)
-    assert dev[0].startswith("XM1 mid A VSS VSS sg13_lv_nmos w=5e-07 l=1.3e-07")
+    assert dev[3].startswith("XM4 mid A VSS VSS sg13_lv_nmos w=5e-07 l=1.3e-07")   # sorted
     assert "$" not in text.split("\n", 2)[2]          # no escaped layout names left
     caps = {tuple(l.split()[1:3]): float(l.split()[3]) for l in text.splitlines() if l[0] == "C"}
     assert caps[("VSS", "mid")] == pytest.approx(0.3e-15)   # parallel VSS+VSUBS caps summed
@@ -55,7 +55,25 @@ def test_rewrite_small_case():
 
 def test_rewrite_unmapped_net_gets_legal_name():
     text = rewrite((CASES / "kpex_inv_cc.spice").read_text(), {})
-    assert "XM3 Y n3 VSS VSS" in text
+    assert "XM2 Y n3 VSS VSS" in text
+
+
+def test_rewrite_is_the_same_whatever_order_kpex_lists_things_in():
+    """kpex listed one hrld_x1 GDS's devices in three orders and its ports in two over three
+    runs; the netlist the benches read must not follow it (element order moves ngspice's last
+    digits, and the Liberty manifest fingerprints the netlist)."""
+    lines = (CASES / "kpex_inv_cc.spice").read_text().splitlines()
+    base = rewrite("\n".join(lines), {"$3": "mid"}, ports=("A", "Y", "VDD", "VSS"))
+    head = next(i for i, l in enumerate(lines) if l.startswith(".SUBCKT"))
+    body = "\n".join(lines[head + 1:-1])
+    devs = body.split("\nCext_1")[0].replace("\n+", " +").split("\n")
+    caps = ["Cext_1" + body.split("\nCext_1")[1]]
+    shuffled = "\n".join([*lines[:head], ".SUBCKT inv2 VSS Y A VDD", *reversed(devs),
+                          *reversed(caps[0].split("\n")), ".ENDS inv2"]).replace(" +", "\n+")
+    assert rewrite(shuffled, {"$3": "mid"}, ports=("A", "Y", "VDD", "VSS")) == base
+    # without the schematic's order the ports are sorted, the same for either kpex order
+    assert rewrite(shuffled, {"$3": "mid"}) == rewrite("\n".join(lines), {"$3": "mid"})
+    assert ".subckt inv2 A VDD VSS Y" in rewrite(shuffled, {"$3": "mid"})
 
 
 def test_check_catches_damage_small_case():

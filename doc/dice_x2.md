@@ -30,7 +30,7 @@ Layout: [`build/cells/dice_x2/dice_x2.png`](../build/cells/dice_x2/dice_x2.png) 
 | typ | GATE -> D | setup_falling | rise_constraint 383.5 ps, fall_constraint 585.9 ps |
 | typ | GATE -> GATE | min_pulse_width | rise_constraint 541.4 ps |
 | slow | D -> Q | combinational | cell_rise 731.6 ps, cell_fall 835.8 ps, rise_transition 161.9 ps, fall_transition 153.1 ps |
-| slow | GATE -> Q | rising_edge | cell_rise 636.3 ps, cell_fall 737.0 ps, rise_transition 160.4 ps, fall_transition 154.4 ps |
+| slow | GATE -> Q | rising_edge | cell_rise 636.3 ps, cell_fall 737.0 ps, rise_transition 160.4 ps, fall_transition 154.3 ps |
 | slow | GATE -> D | hold_falling | rise_constraint -574.1 ps, fall_constraint -716.6 ps |
 | slow | GATE -> D | setup_falling | rise_constraint 721.7 ps, fall_constraint 858.6 ps |
 | slow | GATE -> GATE | min_pulse_width | rise_constraint 791.8 ps |
