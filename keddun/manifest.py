@@ -34,12 +34,13 @@ from __future__ import annotations
 import argparse
 import ast
 import hashlib
-import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
+
+import numpy
 
 from . import KeddunError, catalog, characterize, kit, liberty, spice
 
@@ -122,7 +123,6 @@ def code_part() -> str:
                     and isinstance(body[0].value, ast.Constant) and isinstance(body[0].value.value, str)):
                 node.body = body[1:] or [ast.Pass()]
         chunks.append(f"{mod}\n{ast.dump(tree, annotate_fields=False)}")
-    import numpy
     return _h(*chunks, f"numpy {numpy.__version__}")
 
 

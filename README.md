@@ -375,7 +375,7 @@ last-bit arithmetic could move (on this machine the difference measured was none
 sample cell-corners byte-identical).
 
 A characteriser change moves every fingerprint: the developer runs `make lib` (the whole library,
-`keddun lib --extracted --seed lib --jobs 5` at e577479: 5366 CPU-s, 19.7 min wall) and `make views-commit`, and the
+`make lib JOBS=6` at 6f38577: 4433 CPU-s, 12.4 min wall) and `make views-commit`, and the
 new `lib/` lands with its manifest; CI then only verifies. `make release` regenerates the whole
 library and refuses on any byte of difference. `tests/test_manifest.py` damages copies: a hold
 table doubled with its fingerprint unchanged, one digit changed, a header edit, a manifest row
@@ -478,12 +478,12 @@ eight cells concerned took 49.6 -> 99.7 CPU-s at typ on their schematic netlists
   shiftreg-time), so it is written to `build/flow/shiftreg16/times.tsv`, not to the report.
 - Liberty (`lib/`, `make lib`): 46 cells (the flip-flops are not characterised yet, `UNMET.md`
   dffr-lib) at typ, slow and fast on their klayout-pex netlists with issue 21's benches, every
-  timing check on the 6 ps grid (issue 37): `keddun lib --extracted --seed lib --jobs 5` at
-  e577479, 5366 CPU-s and 19.7 min wall on this shared 8-core machine. hrld_x1 at typ, 50 ps /
+  timing check on the 6 ps grid (issue 37): `make lib JOBS=6` at 6f38577 (on the
+  order-independent extraction), 4433 CPU-s and 12.4 min wall on this 8-core machine. hrld_x1 at typ, 50 ps /
   5 fF (`doc/hrld_x1.md`): D->Q 329/335 ps, setup 299/430 ps, hold -157/-174 ps, min pulse width
   444 ps; D pin 2.31 fF (was 11.6 fF on the bare ring). `keddun.resim`: 2820/2820 entries agree
   (`report/resim.md`); writecheck 60/60 at the Liberty's own setup and mpw
-  (`report/writecheck.md`), the sign-off's writer stages at f143c33.
+  (`report/writecheck.md`), the sign-off's writer stages at 6f38577.
 
 ## Sign-off (`make test`, what CI runs)
 
@@ -522,7 +522,7 @@ regenerate the whole Liberty and require every byte of it and of the manifest un
 90 CPU-min, more than CI's whole budget: a characteriser change regenerates on the developer's
 machine and lands with its manifest, CI verifies).
 
-### CI budget (issue 20: 60 min wall, 100 CPU-min on 2 cores)
+### CI budget (issues 20 and 37: 60 min wall, 100 CPU-min on 2 cores)
 
 `.ci/run` installs a missing tool from Debian by package name (`apt-get update` once), runs the two
 commands, then prints the budget table (`python -m keddun.budget`: every Makefile recipe's CPU from
@@ -536,42 +536,35 @@ vvp, lclayout) has a safety limit in its own CPU-s (RLIMIT_CPU, 1200 CPU-s by de
 longest measured deck) and a wall backstop 30x that for a run that hangs idle; a run past either is
 an error naming it, never an empty result.
 
-Fresh clone of c533a2f (after issue 21's benches and this round of cuts), `HOME=$(mktemp -d)
-taskset -c 0,1 bash .ci/run`: green, `make` 18 min 19 s (33.5 CPU-min), `make test` 89 min 3 s
-(176.9 CPU-min), both **107 min 22 s and 210.4 CPU-min** (the Liberty regeneration 103.8 CPU-min and
-5315 s of wall, the straggler the other stages end before; 0 differences at each corner). The state
-before issue 21 measured 69 min 55 s and 137.3 CPU-min on 2 cores (fresh clone of 4c630ee), issue
-21's benches added about 60 CPU-min to the regeneration and two sign-off stages (resim, writecheck). On the machine's other 6 cores
-(`taskset -c 2-7`, at the same time): green, `make` 7 min 31 s, `make test` 34 min 36 s, both
-42 min 7 s and 238.2 CPU-min. Not within the budget (`UNMET.md` ci-time, char-3x), and it cannot
-be while the sign-off regenerates the whole Liberty: that stage alone took 111.2 CPU-min, of
-which the 7x7 arcs are 56 CPU-min at the accuracy they were validated at (a bench with a third
-of the points per input ramp and half per phase saved 0-24 % of their CPU and doubled inv_1's
-energy error against a 10x finer run, 24 -> 52 %), and the latch checks 53 CPU-min with every
-search already seeded (2 runs per edge).
+Fresh clone of 6f38577, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on this 8-core machine
+(its other 6 cores lightly loaded): green, **43 min 45 s and 85.5 CPU-min**, `make` 12 min 17 s
+(23.6 CPU-min), `make test` 31 min 28 s (61.9 CPU-min); all 17 sign-off stages pass, the Liberty
+manifest stage with 0 of 46 x 3 fingerprints moved and its 12 sample cell-corners byte-identical
+to `lib/` (which was made on the machine's other cores with 6 workers). The stage table as
+`python -m keddun.budget` printed it:
 
-| stage | CPU-min, 2 cores | 6 cores | issue 21's state (b6a47ff) | what changed |
-|---|---:|---:|---:|---|
-| sign-off 6: Liberty, 46 cells x 3 corners regenerated | 103.8 | 111.2 | about 150 (7524 CPU-s + about 1500 for the single-write mpw) | latch searches seeded from `lib/` (2 runs per unmoved edge), the mpw's single write of 1 read from its 1-then-0 run, quiet settles (bench/char_cpu.md) |
-| sign-off 6: Liberty re-simulated (keddun.resim) | 28.5 | 31.1 | 28-32 | unchanged |
-| sign-off 9: pytest + damaged copies | 21.2 | 30.6 | 23.2 + issue 21's tests | the sizing bench's decks at a largest step of 2-10 ps instead of 1 ps (its tests 661 -> 266 CPU-s, every verdict the same); 12 tests more |
-| make: klayout-pex extraction (44 cells) | 19.5 | 19.8 | 16.5 | unchanged |
-| sign-off 6: writecheck, every latch, corner and driver, + 0.9x copies | 11.6 | 15.0 | 23 (1380 CPU-s) | each check's search starts where GATE's driver alone lands the width; D placed for the close the width step gives: 2 runs per check, 1 per copy, same 2 ps landing and verdicts |
-| make: layout + kit LVS (48 cells) | 10.8 | 11.1 | 10.7 | unchanged |
-| sign-off 8: inject hrld_x1 at the stated ceiling | 4.9 | 6.5 | 4.3 | unchanged |
-| sign-off 5: OpenROAD block + kit DRC/LVS/STA | 3.0 | 4.7 | 3.5 | unchanged |
-| sign-off 4: ngspice vs Verilog | 1.8 | 2.2 | 1.7 | unchanged |
-| sign-off 6: Liberty checks + re-check | 1.5 | 2.4 | 5.9 | unchanged |
-| make: set-up, tech, Verilog, logic, DRC, pictures | 3.6 | 3.5 | 2.9 | unchanged |
+| stage | CPU-min, 2 cores (6f38577) | before issue 37 (c533a2f, 2 cores) |
+|---|---:|---:|
+| sign-off 6: Liberty re-simulated (keddun.resim, every cell and corner) | 17.5 | 28.5 |
+| sign-off 9: pytest + damaged copies (763 tests) | 14.9 | 21.2 |
+| make: klayout-pex extraction (44 cells) | 11.8 | 19.5 |
+| sign-off 6: Liberty = lib/ (manifest; the sample, 4 cells x 3 corners, regenerated) | 9.6 | 103.8 (every cell and corner regenerated) |
+| sign-off 6: writecheck, every latch, corner and driver, + 0.9x copies | 8.8 | 11.6 |
+| make: layout + kit LVS (48 cells) | 7.8 | 10.8 |
+| sign-off 5: OpenROAD block + kit DRC/LVS/STA (writes report/shiftreg16.md) | 4.0 | 3.0 |
+| sign-off 8: inject hrld_x1 at the stated ceiling | 3.9 | 4.9 |
+| make: report/compare.md (keddun table, 22 benches) + the kit's dlhq_1 extraction | 1.9 | not in make |
+| sign-off 6: Liberty checks + re-check | 1.4 | 1.5 |
+| sign-off 4: ngspice vs Verilog | 1.2 | 1.8 |
+| make: set-up, tech, Verilog, logic, DRC, datasheets, README view, pictures, snapshot | 2.4 | 3.6 |
+| **both commands** | **85.5** (43 min 45 s) | 210.4 (107 min 22 s) |
 
-Tests: 683 collected before, 695 now (no test removed: 11 in tests/test_char_seed.py, seeded searches
-and the quiet settles with their damaged seeds; 1 in tests/test_writecheck_bench.py, a write run
-cut short must be an error); 16 sign-off stages before and after.
-
-Issue 37 (the views proof) added to `make`, measured on this 8-core shared machine, not yet in a
-CI run: `report/compare.md` (`keddun table`, 22 benches) 112-114 CPU-s (41 s wall with
-`JOBS=3`), the kit's `sg13g2_dlhq_1` extraction it reads 15 CPU-s (once; a stamp), the datasheets
-4.7-5.2, the README view 1.7-1.8, the snapshot of the clone and its check 0.4 together; tech,
-Verilog, LEF merge and switch-level report cost what they did. The sign-off lost the LEF stage
-(under 1 CPU-s) and gained the views check (the same order); the three writer stages cost what they
-did (`--report` adds no simulation).
+The run before issue 37's last fix (f143c33, the same machine and cores) took 50 min 22 s and
+98.8 CPU-min and was red: its fresh extraction listed hrld_x1's devices in another order, the
+manifest reported the moved netlist and regenerated the cell (its Liberty moved in the 4th-5th
+digit), and tests/test_manifest.py's damaged-netlist copy regenerated it again (the pytest stage
+took 1388 CPU-s there, 893 in the green run). The extraction is now written in one order (keddun/extract.py rewrite).
+The CPU figures of the other stages differ between the two runs by up to 10 %: the machine's
+other cores were busy in the first and not in the second. What CI no longer does, and why: the
+whole Liberty regeneration (about 74-90 CPU-min alone, 4433 CPU-s with `make lib JOBS=6` at
+6f38577) is `make lib` / `make release`'s (The Liberty, above).

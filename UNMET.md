@@ -10,8 +10,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 
 | id | issue | what | goal | measured now | command |
 |---|---|---|---|---|---|
-| ci-time | #20 | both README commands on a fresh clone on 2 cores (`taskset -c 0,1`), empty HOME | <= 60 min wall and <= 100 CPU-min | 107 min 22 s wall, 210.4 CPU-min (fresh clone of c533a2f: make 18 min 19 s / 33.5 CPU-min, make test 89 min 3 s / 176.9 CPU-min; the Liberty regeneration alone 103.8 CPU-min and 88.6 min wall, resim 28.5, pytest 21.2, extraction 19.5, writecheck 11.6; was 69 min 55 s / 137.3 CPU-min before issue 21's benches). The regeneration alone is over the CPU limit: its 7x7 arcs 56 CPU-min at their validated accuracy, its latch checks 53 with every search seeded | `taskset -c 0,1 bash .ci/run` on a fresh clone, then `python -m keddun.budget` |
-| char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 6226 CPU-s = 103.8 CPU-min in the 2-core CI run of c533a2f (7021 CPU-s on 6 workers of a shared machine, `--seed lib`: setup/hold 1131, mpw 2077, arcs 3363, leakage/caps 435); was about 9000 CPU-s after issue 21's benches (7524 + about 1500 for the single-write mpw), 4366 before them. The 7x7 arcs alone (56 CPU-min) exceed the goal: 75 % of an arc run is PSP103 evaluation on the measured edges, and every cheaper arc bench tried moved values 1-2 % (bench/char_cpu.md) | `python -m keddun.characterize --extracted --jobs 2 --out build/lib_fresh --seed lib --compare lib` |
+| char-3x | #20 | every Liberty corner regenerated (46 cells x typ, slow, fast, extracted), same indices, thresholds and 6 ps search | >= 3x cheaper than 87 CPU-min (<= 29 CPU-min) | 4433 CPU-s = 73.9 CPU-min (`make lib JOBS=6` at 6f38577 on this 8-core machine, seeded from lib/, every probe on the 6 ps grid; 5366 CPU-s on 5 workers at e577479 on the previous extraction). CI no longer regenerates it (issue 37: the manifest proves lib/, the sample of 4 cells x 3 corners costs 9.6 CPU-min); `make release` does. The 7x7 arcs alone exceed the goal: 75 % of an arc run is PSP103 evaluation on the measured edges, and every cheaper arc bench tried moved values 1-2 % (bench/char_cpu.md) | `make lib` |
 | gen-router | #22 | Metal2 in keddun/gen's router (vertical, on the 0.48 um tracks, Via1 from the kit's via rules) at a high cost, for the bigger cells of the next steps | built | the negotiated-congestion router is built on GatPoly and Metal1 (keddun/gen/route.py negotiate: A*, history costs, at most 16 rounds, stops after 4 without fewer conflicts, fixed net order; tests/test_gen.py: gen_split_c in 6 sites negotiated, 8 with one round); Metal2 is not offered to it yet | `python -m keddun.gen.check` |
 | gen-fallback | #22 | every cell of <= 12 transistors on keddun/gen (Metal1 only, closed rings, 2 on-grid access points, antenna) | every such cell | 20 of 27 (and TAP/FILL); the crossing-node rule and its fall-back are gone; 7 named in keddun.gen.dispatch.NOT_YET stay on keddun/layout.py: maj3_x1, nand3_1, nor3_1, xnor2_1 (no placement of gen's search routes: 8 column orders x 4 spreads x 4 strip trims), oai21_1 (5.76 um in 57 CPU-s on gen, at the 60 CPU-s limit; layout.py 3.84 um), or2_2 (6.72 um in 131 CPU-s on gen; layout.py 4.80 um), setf_x2 (6.72 um in 53-77 CPU-s on gen, over the limit under make -j8; layout.py 5.76 um; it was on gen at 7.20 um before) | `make cells && python -m keddun.gen.check` |
 | width-small | #22 | every cell of <= 12 transistors no wider than at the issue's start (7b3b03c) plus the ring side bars (1 site) where it had none | every such cell | aoi22_1 4.80 -> 6.72 um, ce2_x2 2.88 -> 4.80 um, or2_1 3.84 -> 4.80 um on keddun/gen (its one row of poly contacts between a row and its ring's mid bar walls outputs in: gen routes them only with 2-4 spreads); the other 17 gen small cells are as wide or narrower (inv_4 5.28 -> 3.36, buf_4 5.76 -> 3.84 um), aoi21_1 nand2_2 nor2_1 nor2_2 and the NOT_YET cells one site wider (the ring) | `make cells` |
@@ -56,6 +55,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | dffr-reset16 | #29 | a reset device on every storage node of both rings, or the measured reason it is not needed | 16 of 16 or the study | 8 (the TG nodes; the split-inverter nodes follow, no fight); 16 needs 12 over-the-cell tracks | `keddun cell dffr_x1 with cellgen FF_RESET_ODD = True` |
 | gcd | #30 | ORFS gcd on Keddun gates + dffr only: >= 60 % util, strap PDN, plain grid, kit DRC/LVS, STA every corner, equivalence, beside the kit's gcd | signed off, report/gcd.md | stand-in cells (maj3 + latch flop, ring PDN): 63 %, DRT 0, kit DRC clean, LVS match, dsec/dprove equal, 0 mismatches; on the real cells blocked by dffr-lib and rail-keepout | `make gcd` |
 | gcd-ci | #30 | `make gcd` inside CI | in CI, <= 10 min on 2 cores | not in CI; 14 min 27 s on 2 cores (stand-in cells, kit ORFS side 267 s) | `time make JOBS=2 gcd` |
+| gcd-report-view | #30 | `make gcd` writes its report as a view under build/views (like every other generated report), never into the clone | no tracked or new file in the clone after `make gcd` | keddun/gcd.py writes report/gcd.md into the repo (its --report default), so `make gcd` leaves a new file that `make`'s tracked-file check and the views check would name (found while building the views proof, issue 37; gcd is not in CI) | `make gcd && git status --porcelain` |
 | dffr-block | #30 | a signed-off block uses the flip-flops under the strap PDN | routed, kit DRC/LVS | none: dffr breaks the rail keep-out (rail-keepout), so merge_lef refuses it under the strap PDN | `make gcd` |
 | gcd-sdc-test | #30 | a test compares the block's SDC (period, I/O delays, derates), limits (max_transition, max_capacitance, max_fanout) and corner/RC pairs with the README, each with a copy just past its value; damaged copies: a kit cell swapped in; a halved clock period reported as a violation | a test | not built | `pytest tests/test_gcd.py` |
 | dnu-30fc | #31 | hrld_x1 all-pair DNU ceiling, extracted, both stored values, 10 ns window | >= 30 fC typ, >= 20 fC slow | 21.61 fC typ / 17.64 fC slow / >= 50 fC fast (weakest I2+I6, 3.38 um; Q-only 27.57 / 22.95 fC; 24.21 / 18.95 fC before the ring keep-out; was 19.07 / 15.97 fC before the input/output stages) | `keddun inject hrld_x1 --pairs all --corner all` |
