@@ -202,10 +202,10 @@ class Row:
         return "\t".join(getattr(self, k) for k in COLUMNS)
 
 
-def fingerprints(names, corners, root: Path, build: str = "build", pdk_root=None) -> dict:
-    """{(corner, cell): Row without its liberty hash} of every named cell, from this build."""
+def fingerprints(names, corners, root: Path, code: str, kit_h: str, build: str = "build") -> dict:
+    """{(corner, cell): Row without its liberty hash} of every named cell, from this build; code
+    and kit_h: code_part() and kit_part(), the same for every row."""
     table = characterize.cell_table()
-    code, kit_h = code_part(), kit_part(pdk_root)
     out = {}
     for n in names:
         c = table[n]
@@ -250,16 +250,17 @@ def library_fingerprint(code: str, kit_h: str, corner: str, names) -> str:
 
 def rows_for(lib_dir, root: Path, build="build", pdk_root=None) -> list[Row]:
     """The manifest of the Liberty files in lib_dir, from this build (every corner file there)."""
-    rows = []
-    corners = [co for co in characterize.CORNERS if lib_path(lib_dir, co).exists()]
-    if not corners:
+    texts = {co: split_library(lib_path(lib_dir, co).read_text())
+             for co in characterize.CORNERS if lib_path(lib_dir, co).exists()}
+    if not texts:
         raise KeddunError(f"{lib_dir}: no Liberty file of any corner")
-    for co in corners:
-        head, groups = split_library(lib_path(lib_dir, co).read_text())
-        fp = fingerprints(list(groups), [co], root, build, pdk_root)
-        any_row = next(iter(fp.values()))
-        rows.append(Row(co, LIBRARY, NONE, NONE, any_row.code, any_row.kit,
-                        library_fingerprint(any_row.code, any_row.kit, co, groups), _h(head)))
+    code, kit_h = code_part(), kit_part(pdk_root)
+    names = list(dict.fromkeys(n for _, groups in texts.values() for n in groups))
+    fp = fingerprints(names, list(texts), root, code, kit_h, build)
+    rows = []
+    for co, (head, groups) in texts.items():
+        rows.append(Row(co, LIBRARY, NONE, NONE, code, kit_h,
+                        library_fingerprint(code, kit_h, co, groups), _h(head)))
         for n, g in groups.items():
             r = fp[(co, n)]
             r.liberty = _h(g)
@@ -332,7 +333,8 @@ def verify(lib_dir, root: Path, build="build", pdk_root=None) -> tuple[list[str]
             texts[co] = split_library(f.read_text())
         except KeddunError as e:
             probs.append(f"{f}: {e}")
-    fresh = fingerprints(want, list(texts), root, build, pdk_root)
+    code, kit_h = code_part(), kit_part(pdk_root)
+    fresh = fingerprints(want, list(texts), root, code, kit_h, build)
     stale, notes = set(), []
     for co, (head, groups) in texts.items():
         if list(groups) != want:
@@ -342,12 +344,11 @@ def verify(lib_dir, root: Path, build="build", pdk_root=None) -> tuple[list[str]
                          + (f"; missing {' '.join(miss)}" if miss else "")
                          + (f"; not in the library {' '.join(extra)}" if extra else "")
                          + ("" if miss or extra else "; order differs"))
-        any_row = next(iter(fresh.values()))
         lib_row = rows.get((co, LIBRARY))
         if lib_row is None:
             probs.append(f"{co} {LIBRARY}: no manifest row")
         else:
-            if lib_row.fingerprint != library_fingerprint(any_row.code, any_row.kit, co, groups):
+            if lib_row.fingerprint != library_fingerprint(code, kit_h, co, groups):
                 probs.append(f"{co} {LIBRARY}: fingerprint differs from this build's (code, kit or "
                              f"cell list moved): run make lib")
             if lib_row.liberty != _h(head):
