@@ -170,6 +170,8 @@ def stage_list(jobs: int, run, cells: list[str]) -> list:
         ("3 kit LVS per cell", lambda: verdicts(cells, "lvs"), ()),
         ("4 extraction (kpex CC)", extracted, ()),
         ("4 ngspice vs Verilog", lambda: run("equiv", [*pytest, "-n", j, "tests/test_equiv.py"]), ()),
+        # the committed Verilog's specify blocks against lib/*.lib's timing arcs, both ways (no simulation)
+        ("4 Verilog specify = Liberty arcs", lambda: run("specify", [PY, "-m", "keddun.specify"]), ()),
         # report/shiftreg16.md into build/views/report (keddun.flow's default)
         (BLOCK, lambda: run("block", [PY, "-m", "keddun", "flow", "shiftreg16"]), ()),
         # the committed Liberty proved against this build (keddun/manifest.py): every cell-corner's

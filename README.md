@@ -493,7 +493,10 @@ time), and ends with one table: the cells `make` built (layout + kit LVS per cel
 run per cell and over the abutment array), every committed generated view against the one this
 build wrote under `build/views/` (Committed views, above), the klayout-pex extraction of every
 logic cell; ngspice (extracted) against the Verilog model at typ, slow and
-fast; the OpenROAD block with its kit DRC/LVS/STA/simulation and the kit-cell block; the
+fast; every specify path and timing check of the committed Verilog against the Liberty arcs of
+its cell (pins, edges, sense), both ways, at every corner (`python -m keddun.specify`; a cell that
+UNMET's `dffr-lib` leaves out of the Liberty is named as not checked); the OpenROAD block with its
+kit DRC/LVS/STA/simulation and the kit-cell block; the
 Liberty proved by its manifest (every fingerprint and text hash, moved cells and the determinism
 sample regenerated at every corner: The Liberty, above); the Liberty checks (shape, limits,
 OpenSTA, when arcs); `keddun.resim`, an independent re-simulation with its own decks of one entry
