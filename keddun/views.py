@@ -47,11 +47,11 @@ def _specify(cell: str, fam) -> list[str]:
     elif fam.kind == "hold":
         data = [i for i in fam.inputs if i not in ("CLK", "NCK")]
         neg = fam.verilog.startswith("~")
+        # data paths only: the Liberty of setf/cgce2 holds no CLK arc yet (characterised with the
+        # clock open; UNMET hold-clk-arc), and a specify path without its Liberty arc fails
+        # keddun.specify
         for a in data:
             s.append(f"    ({a} {'-=>' if neg else '=>'} {out}) = (0.0, 0.0);")
-        if "CLK" in fam.inputs:
-            edge = "posedge" if fam.hold_when.startswith("CLK") else "negedge"
-            s.append(f"    ({edge} CLK => ({out} {'-:' if neg else '+:'} {data[0]})) = (0.0, 0.0);")
     elif fam.kind == "latch":
         s += ["    (D => Q) = (0.0, 0.0);",
               "    (posedge GATE => (Q +: D)) = (0.0, 0.0);",

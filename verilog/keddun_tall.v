@@ -185,7 +185,6 @@ module cgce2_x1 (A, B, CLK, NCK, Y
   specify
     (A -=> Y) = (0.0, 0.0);
     (B -=> Y) = (0.0, 0.0);
-    (negedge CLK => (Y -: A)) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine
@@ -208,7 +207,6 @@ module cgce2_x2 (A, B, CLK, NCK, Y
   specify
     (A -=> Y) = (0.0, 0.0);
     (B -=> Y) = (0.0, 0.0);
-    (negedge CLK => (Y -: A)) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine
@@ -822,7 +820,6 @@ module setf_x1 (A, CLK, NCK, Y
   assign Y = Y_r;
   specify
     (A => Y) = (0.0, 0.0);
-    (posedge CLK => (Y +: A)) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine
@@ -844,7 +841,6 @@ module setf_x2 (A, CLK, NCK, Y
   assign Y = Y_r;
   specify
     (A => Y) = (0.0, 0.0);
-    (posedge CLK => (Y +: A)) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine
