@@ -37,6 +37,7 @@ import klayout.db as db
 
 from . import KeddunError
 from . import kit
+from .catalog import SUPPLIES, family_of
 from .netlist import Mos, parse_file
 
 # kit layers (libs.tech/klayout/tech/drc/rule_decks/layers_def.drc)
@@ -2213,6 +2214,23 @@ def path(sub) -> str:
     return "flat"
 
 
+def library_ports(name: str, netlist) -> list[str]:
+    """The cell's pins in the library's order (keddun.catalog: inputs, output, VDD VSS; the
+    order of the Verilog model and of every instance a netlister writes), after checking that
+    the netlist's `.subckt` line has that order: the kit LVS pairs pins by name, so a line in
+    another order would pass it while every positional instance connects the wrong nets."""
+    fam = family_of(name)
+    want = [*fam.inputs, *([fam.output] if fam.output else []), *SUPPLIES]
+    path = Path(netlist) if netlist else find_netlist(name)
+    if not path.exists():
+        raise KeddunError(f"netlist not found: {path}")
+    got = parse_file(path).get(name).ports
+    if got != want:
+        raise KeddunError(f"{name}: {path}: .subckt ports {' '.join(got)} are not in the "
+                          f"library's order {' '.join(want)} (inputs, output, VDD VSS)")
+    return want
+
+
 def _spice_for_lvs(sub) -> str:
     out = [f".SUBCKT {sub.name} {' '.join(sub.ports)}"]
     for t in sub.mos:
@@ -2265,6 +2283,8 @@ def run(args, make_cell=None, unreachable=None) -> int:
     """make_cell / unreachable: the generator and its pin-access check (keddun.gen.cli passes the
     small-cell generator's; default this module's)."""
     from . import drc, lef, lvs
+    # the pin order first: a netlist in another order is refused before anything is drawn
+    ports = None if args.name.upper() in FILLERS else library_ports(args.name, args.netlist)
     R = Rules(load_rules(args.pdk_root))
     out = Path(args.out) / args.name
     out.mkdir(parents=True, exist_ok=True)
@@ -2299,7 +2319,7 @@ def run(args, make_cell=None, unreachable=None) -> int:
     sp = out / f"{args.name}.lvs.sp"
     kit.atomic_write(sp, spice)
     c0 = cpu_seconds() + cpu_seconds(children=True)
-    v = lvs.run_lvs(gds, sp, args.name, out / "lvs", args.pdk_root, combine=b.folded)
+    v = lvs.run_lvs(gds, sp, args.name, out / "lvs", args.pdk_root, combine=b.folded, ports=ports)
     kit.atomic_write(out / "lvs.txt", v.report())
     cpu = cpu_seconds() + cpu_seconds(children=True) - c0
     kit.atomic_write(out / "lvs.cpu", f"{cpu:.1f}\n")
