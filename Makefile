@@ -58,7 +58,7 @@ logic: setup
 
 # one cell: layout + kit LVS (exit 1 on a mismatch); the kit DRC checks every cell in one run below,
 # alone and abutted (the deck's start-up is 14 s, a cell's check a fraction of a second)
-build/cells/%/cell.ok: cells/*.sp keddun/layout.py keddun/lef.py $(wildcard keddun/gen/*.py) | setup
+build/cells/%/cell.ok: cells/*.sp keddun/layout.py keddun/lef.py keddun/lvs.py $(wildcard keddun/gen/*.py) | setup
 	$(TIME) $(KEDDUN) cell $* --no-drc
 	touch $@
 

@@ -44,6 +44,7 @@ BUILT = ROOT / "build/cells"
 
 def _layout_sources():
     return [*(ROOT / "cells").glob("*.sp"), ROOT / "keddun/layout.py", ROOT / "keddun/lef.py",
+            ROOT / "keddun/lvs.py",
             *(ROOT / "keddun/gen").glob("*.py")]
 
 

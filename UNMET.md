@@ -25,6 +25,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | prefix | #24 | every cell named keddun_NAME in GDS, LEF, Liberty, Verilog, CDL, datasheet title; one name map; short names accepted by the CLI | all cells | none carry it | `make cells` |
 | site-sym | #24 | SITE SYMMETRY Y in tech/keddun_tall_site.lef, as the kit's | Y | X Y (the cell LEFs say Y) | `keddun tech` |
 | sta-two-libs | #24 | OpenSTA reads our Liberty together with the kit's sg13g2_stdcell Liberty with no name clash or warning (a test); damaged copies: an unprefixed cell in one view, two views disagreeing on a name, a kit cell renamed with our prefix (XOR) | a test | not built (inv_1, nand2_1, buf_2 clash) | `pytest tests/test_views.py` |
+| hold-clk-arc | #39 | setf_x1/x2 and cgce2_x1/x2: a Liberty CLK -> Y arc (the clock-gated stages pass A when CLK opens) and its specify path | characterised at every corner, specify path back | the characteriser times them with the clock open (no CLK arc: setf's Y a three_state, cgce2's arcs at CLK=0 NCK=1 only); keddun.specify (issue 38) found the Verilog's `(posedge CLK => (Y +: A))` / `(negedge CLK => (Y -: A))` without an arc, so the Verilog carries the data paths only until the Liberty has the arc | `keddun lib --cells setf_x1 --corner typ` |
 | dffr-lib | #25 | Liberty of dffr_x1/x2 at every corner (ff group, clear, setup/hold, recovery/removal, mpw) from the extracted netlists | characterised | dffr_x1, dffr_x2 not in lib/: on the extracted dffr_x1 the typ setup search found no passing point at one point of the kit's 4x4 grid (its schematic passes); the flops are untimed, and Yosys maps onto dffr only with the hand-written test Liberty (tests/test_dffr.py) | `keddun lib --extracted --cells dffr_x1 --corner typ` |
 | dffr-drive | #25 | Liberty of dffr with D, CLK and RESET_B as the table claims (D through a real cell or an ideal ramp of the index slew at the pin) | all three | the benches are built (D, CLK and RESET_B ideal ramps of the index slew at the pins, plain gate inputs; setup/recovery + a step and the CLK low/high and RESET_B mpw with the other edge there; tests/test_characterize.py ff tests on tests/cases/char_dffr.sp); dffr_x1/x2 not characterised (dffr-lib) | `make lib` |
 | dffr-resim | #25 | each new flop entry type compared with an independent ngspice run (CLK->Q, clear, setup, hold, recovery, removal, mpw per cell), each with a damaged Liberty copy caught | every entry type | not built | `pytest tests/test_characterize.py` |
