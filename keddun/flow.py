@@ -635,7 +635,7 @@ def sdc(b: Block, period: float) -> str:
 
 
 class StopAfter(Exception):
-    """Raised when a run was asked to stop early (tests): carries the openroad marks."""
+    """Raised when a run was asked to stop early (--stop-after): carries the openroad marks."""
 
 
 # ---------------------------------------------------------------- tools
@@ -1214,6 +1214,9 @@ def add_arguments(p):
     p.add_argument("--keep-going", action="store_true",
                    help="sign off (DRC/LVS/sim) even when routing left violations; the verdict still fails")
     p.add_argument("--report", default=None, help="write the report here (default build/views/report/BLOCK.md)")
+    p.add_argument("--stop-after", choices=("floorplan",),
+                   help="stop after the floorplan (the site and rows checked against the cells; no "
+                        "placement, route, sign-off or report)")
 
 
 def verdict(res: dict) -> list[str]:
@@ -1244,11 +1247,14 @@ def run(args) -> int:
     skip = {s for s in args.skip.split(",") if s}
     rep = Path(args.report or ROOT / "build/views/report" / f"{args.block}.md")
     res: dict = {"keep_going": args.keep_going, "lib_typ": args.lib_typ, "lib_slow": args.lib_slow,
-                 "lib_fast": args.lib_fast}
+                 "lib_fast": args.lib_fast, "stop_after": args.stop_after or ""}
     cmd = f"python -m keddun.flow {args.block}" + (" --keep-going" if args.keep_going else "")
     t0 = time.time()
     try:
         build(args.block, out, args.period, args.threads, Path(args.cells), Path(args.site_lef), skip, res)
+    except StopAfter:
+        print(f"{args.block}: stopped after the {args.stop_after} ({out / 'openroad.log'})")
+        return 0
     except KeddunError as e:
         # the report still says how far the block got and why it stopped
         res["failed"] = str(e)

@@ -173,9 +173,8 @@ def standin_models() -> str:
     return "\n".join(v) + "\n"
 
 
-def expand_map(link: str = "buf_2") -> str:
-    """yosys techmap file: each stand-in as the real cells that do its job (`link`, the cell
-    between master and slave, is for the tests' damaged copy: inv_1 stores the complement)."""
+def expand_map() -> str:
+    """yosys techmap file: each stand-in as the real cells that do its job."""
     g = []
     for name, fn in STANDIN_GATES.items():
         tie, pin = ("tielo", "L_LO") if "&" in fn else ("tiehi", "L_HI")
@@ -186,24 +185,10 @@ def expand_map(link: str = "buf_2") -> str:
              "  wire ckn, m, mb, s;\n"
              "  inv_1 _TECHMAP_REPLACE_.ckinv (.A(CLK), .Y(ckn));\n"
              f"  {STANDIN_LATCH} _TECHMAP_REPLACE_.master (.D(D), .GATE(ckn), .Q(m));\n"
-             f"  {link} _TECHMAP_REPLACE_.mbuf (.A(m), .Y(mb));\n"
+             "  buf_2 _TECHMAP_REPLACE_.mbuf (.A(m), .Y(mb));\n"
              f"  {STANDIN_LATCH} _TECHMAP_REPLACE_ (.D(mb), .GATE(CLK), .Q(s));\n"
              "  buf_2 _TECHMAP_REPLACE_.sbuf (.A(s), .Y(Q));\nendmodule")
     return "\n".join(g) + "\n"
-
-
-def swap_function(lib_text: str, cell: str) -> str:
-    """Planted damage: `cell`'s output function with & and | exchanged (nand2 described as nor2)."""
-    cells = lib_cells(lib_text)
-    if cell not in cells:
-        raise KeddunError(f"no cell {cell} in the Liberty to damage")
-    g = cells[cell]
-    out = [p for p, d in cell_pins(g).items() if d == "output"][0]
-    f = cell_function(g, out)
-    dual = f.translate(str.maketrans("&|", "|&"))
-    if dual == f:
-        raise KeddunError(f"{cell}: function {f} has no & or | to swap")
-    return lib_text.replace(g, g.replace(f'"{f}"', f'"{dual}"', 1))
 
 
 # ---------------------------------------------------------------- synthesis
@@ -243,11 +228,11 @@ def foreign_cells(netlist_json: Path, lib_text: str, top: str) -> list[str]:
                    if c["type"] not in ours or c["type"].startswith(KIT_PREFIX)})
 
 
-def expand_standins(netlist_v: Path, lib: Path, top: str, out: Path, link: str = "buf_2") -> Path:
+def expand_standins(netlist_v: Path, lib: Path, top: str, out: Path) -> Path:
     """The stand-in netlist with every stand-in replaced by real cells, ports split to bits
     (`req_msg_3`) for the block flow; written to out/TOP_pnr.v and .json."""
     mp = out / "standin_expand.v"
-    kit.atomic_write(mp, expand_map(link))
+    kit.atomic_write(mp, expand_map())
     ys = out / "expand.ys"
     kit.atomic_write(ys, "\n".join([
         f"read_liberty -lib {lib}", f"read_verilog {netlist_v}", f"hierarchy -top {top}",

@@ -351,23 +351,24 @@ def test_fillers_are_ties():
 
 # ---------------------------------------------------------------- site
 
-def _floorplan(tmp_path, site_lef):
-    res = {"stop_after": "floorplan"}
-    with pytest.raises((flow.StopAfter, KeddunError)) as e:
-        flow.build("shiftreg16", tmp_path / "out", 10.0, 1, CELLS, site_lef,
-                   {"drc", "lvs", "sim", "png"}, res)
-    return e.value
+def _floorplan(tmp_path, site_lef, capsys):
+    """`keddun flow shiftreg16 --stop-after floorplan` with `site_lef`: (exit code, stdout, stderr)."""
+    rc = flow.main(["shiftreg16", "--out", str(tmp_path / "out"), "--threads", "1", "--cells", str(CELLS),
+                    "--site-lef", str(site_lef), "--report", str(tmp_path / "shiftreg16.md"),
+                    "--stop-after", "floorplan"])
+    cap = capsys.readouterr()
+    return rc, cap.out, cap.err
 
 
-def test_wrong_site_size_fails_loudly(tmp_path):
-    good = _floorplan(tmp_path / "g", ROOT / "tech/keddun_tall_site.lef")
-    assert isinstance(good, flow.StopAfter), good
+def test_wrong_site_size_fails_loudly(tmp_path, capsys):
+    rc, out, err = _floorplan(tmp_path / "g", ROOT / "tech/keddun_tall_site.lef", capsys)
+    assert rc == 0 and "shiftreg16: stopped after the floorplan" in out, out + err
     bad_site = tmp_path / "bad_site.lef"
     bad_site.write_text((ROOT / "tech/keddun_tall_site.lef").read_text()
                         .replace("SIZE 0.480 BY 5.040", "SIZE 0.480 BY 3.780"))
-    bad = _floorplan(tmp_path / "b", bad_site)
-    assert isinstance(bad, KeddunError)
-    assert "does not fit site" in str(bad)
+    rc, out, err = _floorplan(tmp_path / "b", bad_site, capsys)
+    errors = [ln for ln in err.splitlines() if ln.startswith("keddun flow: error:")]
+    assert rc == 2 and len(errors) == 1 and "does not fit site" in errors[0], out + err
 
 # The whole block (route, kit DRC/LVS, STA, simulation) is sign-off stage 5, `keddun flow shiftreg16`,
 # which exits non-zero when flow.verdict lists anything; running it again here would double its time.

@@ -13,9 +13,32 @@ CASES = ROOT / "tests/cases"
 TYP = ROOT / "lib/keddun_tall_typ_1p20V_25C.lib"
 
 
+def planted_swap_function(lib_text: str, cell: str) -> str:
+    """Deliberate test bug (issue 15), made here and never in keddun/: a copy of a Liberty text in
+    which `cell`'s output function has & and | exchanged (nand2 described as nor2)."""
+    cells = rtl.lib_cells(lib_text)
+    if cell not in cells:
+        raise ValueError(f"no cell {cell} in the Liberty to damage")
+    g = cells[cell]
+    out = [p for p, d in rtl.cell_pins(g).items() if d == "output"][0]
+    f = rtl.cell_function(g, out)
+    dual = f.translate(str.maketrans("&|", "|&"))
+    if dual == f:
+        raise ValueError(f"{cell}: function {f} has no & or | to swap")
+    return lib_text.replace(g, g.replace(f'"{f}"', f'"{dual}"', 1))
+
+
+def planted_inverted_link(netlist_text: str) -> tuple[str, int]:
+    """Deliberate test bug, made here and never in keddun/: a copy of an expanded stand-in netlist
+    (rtl.expand_standins) in which the buf_2 between each stand-in flop's master and slave latch
+    (instance NAME.mbuf) is an inv_1, so every slave stores the complement. -> (text, instances
+    changed); buf_2 and inv_1 have the same pins (A, Y)."""
+    return re.subn(r"^(\s*)buf_2(\s+\\\S+\.mbuf\s)", r"\1inv_1\2", netlist_text, flags=re.M)
+
+
 @pytest.fixture(scope="module")
 def lib(tmp_path_factory):
-    """(Liberty path, the 2-input gate the planted damage swaps)."""
+    """(Liberty path, the 2-input gate planted_swap_function swaps)."""
     text = TYP.read_text()
     if re.search(r"\bff\s*\(", text) and "nand2_1" in rtl.lib_cells(text):
         return TYP, "nand2_1"
@@ -34,7 +57,7 @@ def damaged(lib, tmp_path_factory):
     """gcd synthesised on a Liberty whose 2-input gate claims the dual function (nand2 as nor2)."""
     d = tmp_path_factory.mktemp("bad")
     bad = d / "bad.lib"
-    bad.write_text(rtl.swap_function(lib[0].read_text(), lib[1]))
+    bad.write_text(planted_swap_function(lib[0].read_text(), lib[1]))
     return rtl.synthesize(rtl.gcd_rtl(), "gcd", bad, d)
 
 
@@ -78,12 +101,16 @@ def test_swapped_gate_function_fails_both(lib, damaged, tmp_path):
 
 
 def test_swap_function_changes_only_that_cell(lib):
+    """The planted bug itself: one line of the copy changes, and a cell it cannot damage is
+    refused (never a silent copy of the good Liberty)."""
     text = lib[0].read_text()
-    bad = rtl.swap_function(text, lib[1])
+    bad = planted_swap_function(text, lib[1])
     diff = [(a, b) for a, b in zip(text.splitlines(), bad.splitlines()) if a != b]
     assert len(diff) == 1 and "&" in diff[0][0] and "|" in diff[0][1]
-    with pytest.raises(KeddunError, match="no cell"):
-        rtl.swap_function(text, "nand9_1")
+    with pytest.raises(ValueError, match="no cell"):
+        planted_swap_function(text, "nand9_1")
+    with pytest.raises(ValueError, match=re.escape("has no & or | to swap")):
+        planted_swap_function(text, "inv_1")
 
 
 def test_library_without_flop_is_refused():
@@ -130,19 +157,28 @@ def test_verdict_lists_every_failure():
 
 def test_standin_expansion_is_real_cells_and_simulates(tmp_path):
     """The stand-in netlist for place and route: only real cells, ports split, still gcd;
-    damage: an inverter instead of the buffer between master and slave must mismatch."""
+    damage (planted_inverted_link): an inverter instead of the buffer between master and slave
+    in every one of the 34 flops must mismatch."""
     lib = tmp_path / "standin.lib"
     lib.write_text(rtl.standin_liberty(TYP))
     s = rtl.synthesize(rtl.gcd_rtl(), "gcd", lib, tmp_path / "syn")
     real = set(rtl.lib_cells(TYP.read_text()))
-    for link in ("buf_2", "inv_1"):
-        out = tmp_path / link
-        out.mkdir()
-        b = gcd.block_from_json(rtl.expand_standins(s.netlist, lib, "gcd", out, link=link), "gcd")
-        assert {c for _, c, _ in b.insts} <= real
-        assert "req_msg_31_" in b.inputs and "resp_msg_0_" in b.outputs
-        r = rtl.simulate(rtl.gcd_rtl(), "gcd", out / "gcd_pnr.v", rtl.MODELS.read_text(), out / "sim", cycles=600)
-        assert (r["mismatches"] > 0) == (link == "inv_1"), r
+    out = tmp_path / "expand"
+    out.mkdir()
+    b = gcd.block_from_json(rtl.expand_standins(s.netlist, lib, "gcd", out), "gcd")
+    assert {c for _, c, _ in b.insts} <= real
+    assert "req_msg_31_" in b.inputs and "resp_msg_0_" in b.outputs
+    links = [n for n, c, _ in b.insts if n.endswith("_mbuf")]   # NAME.mbuf, sanitised
+    assert len(links) == 34 and {c for n, c, _ in b.insts if n in links} == {"buf_2"}, links
+    good = out / "gcd_pnr.v"
+    bad_text, n = planted_inverted_link(good.read_text())
+    assert n == 34, n                   # every flop's link, none missed, nothing else touched
+    bad = tmp_path / "bad" / "gcd_pnr.v"
+    bad.parent.mkdir()
+    bad.write_text(bad_text)
+    for netlist, damaged in ((good, False), (bad, True)):
+        r = rtl.simulate(rtl.gcd_rtl(), "gcd", netlist, rtl.MODELS.read_text(), netlist.parent / "sim", cycles=600)
+        assert (r["mismatches"] > 0) == damaged, r
 
 
 def test_kit_cells_counts_masters(tmp_path):
