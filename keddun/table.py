@@ -174,7 +174,8 @@ def markdown(rs, corners) -> str:
     def f(x, p=1):
         if isinstance(x, bool):
             return "yes" if x else "NO"
-        return "n/a" if x is None else (x if isinstance(x, str) else f"{x:.{p}f}")
+        # no figure (None) or none computable (NaN: a DAPP without an area) prints n/a
+        return "n/a" if x is None or x != x else (x if isinstance(x, str) else f"{x:.{p}f}")
     L = ["# Latch comparison", "",
          f"Bench: D ramp {SLEW_PS:g} ps (0-100 %), load {LOAD_FF:g} fF, delay = mean of D->Q rise and fall "
          f"while transparent; power = average supply power with GATE at {FREQ_MHZ:g} MHz and D changing "
@@ -202,7 +203,7 @@ def markdown(rs, corners) -> str:
         L.append("")
         if ref["kit_lib_delay_ps"]:
             L.append(f"sg13g2_dlhq_1 in the kit's own Liberty ({k}, first slew index, {LOAD_FF:g} fF): "
-                     f"{ref['kit_lib_delay_ps']:.1f} ps against our bench's {ref['delay_ps']:.1f} ps.")
+                     f"{ref['kit_lib_delay_ps']:.1f} ps against our bench's {f(ref['delay_ps'])} ps.")
             L.append("")
         ours = {r["cell"].rsplit("_", 1)[0]: r for r in rs if r["corner"] == k and r["cell"].endswith("_x1")}
         L += ["Against the paper's Table 2 (seed 000, 22 nm): which of RFC and HRLD is smaller "

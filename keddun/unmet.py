@@ -74,7 +74,8 @@ def release(rows: list[Row], version: str, tag: bool = True) -> int:
         return 1
     if tag:
         subprocess.run(["git", "tag", "-a", f"v{version}", "-m", f"keddun {version}"], check=True)
-    print(f"release: tagged v{version}")
+    # a dry run says what it would do, never that it tagged
+    print(f"release: {'tagged' if tag else 'would tag'} v{version}")
     return 0
 
 

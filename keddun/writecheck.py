@@ -22,7 +22,7 @@ D and GATE through a real cell and asks for the Liberty's own figures:
   search starts where a deck of GATE's driver and load alone lands the width (Bench.gate_search:
   only a starting point, the landing and the verdict are the full bench's);
 - pass: 1.5 ns + 1.5 slews after each closing edge, Q and every storage node sit within
-  10 % of VDD of the value they hold after the safe write;
+  10 % of VDD of the value they hold after the safe write (10 % or more off fails: off_band);
 - --scale-setup / --scale-mpw F scale the looked-up figures first (the setup's margin:
   F x a positive setup, (2 - F) x a negative one, so F < 1 always gives D less time);
 - --tight (F = 0.9) also runs a copy of every case, with F x setup (from inv_1) or F x mpw
@@ -462,16 +462,21 @@ class Bench:
                "pre": pre and {"adj": pre, "mpw": mpw, "slope": slope}}
         for i, v in enumerate((1, 0)):
             wrong = [] if i not in miss else [f"pin timing not reached in {tries} runs"]
-            for k, n in enumerate(names):
-                want, got = cal["ref"][i][k], r.get(f"got{i}_{k}")
-                if want is None or got is None or abs(got - want) > TOL * self.vdd:
-                    wrong.append(f"{n}={'?' if got is None else f'{got:.2f}'}V"
-                                 f"(want {'?' if want is None else f'{want:.2f}'})")
+            wrong += off_band(names, cal["ref"][i], [r.get(f"got{i}_{k}") for k in range(len(names))],
+                              self.vdd)
             out["writes"].append({"to": v, "ok": not wrong, "wrong": wrong})
         out["ok"] = all(w["ok"] for w in out["writes"])
         # a copy "fails" only as a cell: timing landed at the pins and a node ended wrong
         out["cell_failed"] = out["landed"] and not out["ok"]
         return out
+
+
+def off_band(names, want, got, vdd: float) -> list[str]:
+    """The nodes of one write that did not land: a node TOL x VDD or more off the value it holds
+    after the safe write (or not measured at all, either side) is wrong; just inside is written."""
+    return [f"{n}={'?' if g is None else f'{g:.2f}'}V(want {'?' if w is None else f'{w:.2f}'})"
+            for n, w, g in zip(names, want, got, strict=True)
+            if w is None or g is None or abs(g - w) >= TOL * vdd]
 
 
 def tighten(x: float, f: float) -> float:

@@ -215,6 +215,43 @@ def test_pin_check_catches_a_moved_pin():
     assert any("inv_1/A" in p for p in flow.pin_check("inv_1", moved, gds))
 
 
+LABEL_LEF = """MACRO lbl
+  PIN A
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 0.000 1.000 0.400 ;
+    END
+  END A
+END lbl
+"""
+
+
+def _labelled(tmp_path, x, y):
+    """A one-pin cell: Metal1 0..1000 x 0..400 nm (the LEF pin's rectangle) and its label A
+    (8/25) at (x, y) nm."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("lbl")
+    c.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 400))
+    c.shapes(ly.layer(8, 25)).insert(db.Text("A", db.Trans(x, y)))
+    p = tmp_path / f"lbl_{x}_{y}.gds"
+    ly.write(str(p))
+    return p
+
+
+@pytest.mark.parametrize("x, y, on", [
+    (500, 200, True), (1000, 200, True),                 # inside, on the edge
+    (1001, 200, True), (-1, 200, True), (500, 401, True), (1001, 401, True),   # 1 nm off: the label box touches
+    (1002, 200, False), (-2, 200, False), (500, 402, False), (1001, 402, False)])  # 2 nm off: outside
+def test_pin_label_box_is_one_nm(tmp_path, x, y, on):
+    """pin_check finds a pin's label in a 1 nm box around the label point: a label up to 1 nm off
+    the pin's Metal1 (either side, either axis) still names it, 2 nm off does not. Kills the
+    mutants label box 1 -> 2 nm (2 nm off would pass) and 1 -> 0 nm (1 nm off would fail)."""
+    bad = flow.pin_check("lbl", LABEL_LEF, _labelled(tmp_path, x, y))
+    assert bad == ([] if on else ["lbl/A: LEF pin is not on the Metal1 labelled A in the GDS"]), bad
+
+
 def test_lef_missing_the_rail_metal1_is_caught():
     """The Metal1 from a source contact down to the VSS rail must be in the LEF (it is part of
     the VSS pin): without it the router ran ck2_n through it."""

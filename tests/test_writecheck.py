@@ -53,6 +53,37 @@ def test_kit_driver_netlist_and_load():
     assert 0.05 < cap < 1.0
 
 
+# ---------------------------------------------------------------- the pass band (no simulation)
+NODES = ["q", "x1.n1"]       # q written high, the storage node n1 written low
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08, 1.32])      # typ, slow, fast
+def test_pass_band_each_side_of_a_tenth_of_vdd(vdd):
+    """A node 0.1 VDD or more off its written value fails, just inside passes, for the node meant
+    high and the one meant low alike. Kills the mutants 0.1 -> 0.2 VDD band (0.15 and 0.1001 VDD
+    off would pass), 0.1 -> 0.05 VDD band (0.0999 VDD off would fail), >= -> > (a low node exactly
+    0.1 VDD up would pass) and a band checked on one node or one side only."""
+    want = [vdd, 0.0]
+    assert wc.off_band(NODES, want, [vdd - 0.0999 * vdd, 0.0999 * vdd], vdd) == []
+    assert wc.off_band(NODES, want, [vdd, 0.0], vdd) == []
+    for off in (0.1001, 0.15, 0.19):
+        # the node meant high sags, the node meant low does not move; and the other way round
+        assert [m.split("=")[0] for m in wc.off_band(NODES, want, [vdd - off * vdd, 0.0], vdd)] == ["q"], off
+        assert [m.split("=")[0] for m in wc.off_band(NODES, want, [vdd, off * vdd], vdd)] == ["x1.n1"], off
+        # overshoot past the written value counts the same
+        assert len(wc.off_band(NODES, want, [vdd + off * vdd, -off * vdd], vdd)) == 2, off
+    # exactly 0.1 VDD off (the low node: the difference is exactly 0.1 x VDD in floating point)
+    assert wc.off_band(NODES, want, [vdd, 0.1 * vdd], vdd) == [f"x1.n1={0.1 * vdd:.2f}V(want 0.00)"]
+
+
+def test_pass_band_unmeasured_node_fails():
+    """A node ngspice did not measure, on either side, is never a pass."""
+    assert wc.off_band(NODES, [1.2, 0.0], [None, 0.0], 1.2) == ["q=?V(want 1.20)"]
+    assert wc.off_band(NODES, [1.2, None], [1.2, 0.0], 1.2) == ["x1.n1=0.00V(want ?)"]
+    with pytest.raises(ValueError):       # a probe without its reference is a bench fault, not a pass
+        wc.off_band(NODES, [1.2], [1.2, 0.0], 1.2)
+
+
 # ---------------------------------------------------------------- the planted damage
 def test_old_hrld_passes_ideal_fails_from_inv_1(tmp_path, monkeypatch, capsys):
     rc, data = _run(tmp_path, monkeypatch, "--cells", "hrld_x1", "--netlist", str(OLD_SP),
