@@ -33,6 +33,14 @@ machine sets it and force `PDK=ihp-sg13g2` (the machine's default kit is sky130A
 kit's ngspice `.spiceinit` cannot find `psp103.osdi`). `make` runs `nproc` jobs (`make JOBS=2`
 for fewer).
 
+`make` installs the `keddun` command of the workflow below (`[project.scripts]` in
+`pyproject.toml`) into `.venv`; to call it by name, run this line in the repo root after `make`,
+once per shell (`tests/test_setup_path.py` runs it):
+
+```
+export PATH="$PWD/.venv/bin:$PATH"
+```
+
 The long studies have their own targets: `make -j4 inject` (charge injection on every latch and
 dlhq_1; writes `report/inject.md`, a study output that `make` does not rerun and the views check
 leaves out), `make lib` (Liberty, every corner), `make block`, `make gcd`. `make table` and
@@ -220,7 +228,7 @@ latches `D GATE Q VDD VSS` (transparent while GATE=1, clock inverters inside); f
 | --- | --- | --- |
 | support | inv_1, inv_2, inv_4, buf_2, buf_4, clkbuf_4, tiehi, tielo, TAP, FILL1/2/4 | inverters balanced at P/N 1.9; clkbuf_4's output stage P/N 1.7 for equal rise and fall (duty-cycle skew 0.0 % at FO16, buf_4 5.8 %) |
 | gates | nand2_1/2, nand3_1, nor2_1/2, nor3_1, and2_1/2, or2_1/2, aoi21_1, oai21_1, aoi22_1, xor2_1, xnor2_1, mux2_1 | the kit's pin names, output Y; a device in a k-high stack is k units wide; Yosys/abc maps RTL onto them only |
-| standalone | ce2, cgce2, maj3, setf (X1, X2) | C-elements of the HRLD paper Fig. 1 (cgce2 with a weak keeper on Y: without it Y drifted 0.24 VDD at the fast corner), SET filter of seed 001 |
+| standalone | ce2, cgce2, maj3, setf (X1, X2) | C-elements of the HRLD paper Fig. 1 (cgce2 with a weak keeper on Y: without it Y drifted 0.24 VDD at the fast corner), the SET filter of the QNU-tolerant latch paper (Proposed D-Latch, Fig. 2(a): two clock-gated inverters) |
 | latches | hrld, rfc, dice, tmr, hrldf (X1, X2) | HRLD wired by the paper's section 3.1 rule (table in `cells/hrld.sp`); every latch has an input stage (D sees one 0.40/0.75 inverter) and an output stage (Q is an inverter on the gate-written node, never a storage node) |
 | flip-flops | dffr_x1, dffr_x2 | positive edge, active-low asynchronous reset: HRLD master (transparent CLK=0) and slave (CLK=1) wired as hrld, one clock pair, D through NAND(D, RESET_B) and an inv_4-class driver, Q from an output inverter; reset devices on the 8 TG nodes, the split-inverter nodes follow |
 
