@@ -64,7 +64,7 @@ FAMILIES = {
                    "SET filter: Y = A while CLK=1/NCK=0, else Y holds"),
     "tiehi": Family("tie", (), "L_HI", "1", "", "1'b1", "tie-high"),
     "tielo": Family("tie", (), "L_LO", "0", "", "1'b0", "tie-low"),
-    "hrld": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "HRLD DNU-recoverable latch (seed 000)"),
+    "hrld": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "HRLD DNU-recoverable latch (the HRLD paper, Fig. 2)"),
     "rfc": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "RFC SNU-recoverable latch"),
     "dice": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "DICE latch"),
     "tmr": Family("latch", ("D", "GATE"), "Q", "", "GATE", "D", "three latches + MAJ3 voter"),

@@ -10,7 +10,7 @@ The DNU ceiling comes from the committed data/dnu_ceiling.json (`keddun inject -
 from a study output that `make` does not make, so a clean clone's `make` writes the same table
 (build/views/report/compare.md, committed as report/compare.md by `make views-commit`);
 recoverability from `keddun logic`.
-The paper's published ordering (seed 000, Table 2) is printed beside ours, compared, never gated.
+The published ordering (the HRLD paper, Table 2) is printed beside ours, compared, never gated.
 """
 from __future__ import annotations
 
@@ -37,7 +37,7 @@ KIT_LIB = {"typ": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SLEW_PS = 31.0      # 0-100 % ramp of D (~ the kit's first 20-80 % slew index, 18.6 ps)
 LOAD_FF = 5.0
 FREQ_MHZ = 100.0
-# Seed 000, Table 2 (22 nm, 0.8 V, HSPICE): the rows of latches we also build.
+# The HRLD paper, Table 2 (22 nm, 0.8 V, HSPICE): the rows of latches we also build.
 # delay ps, area 1e4 nm2, power uW, DAPP x1e2 -- orderings only are compared.
 PAPER_TABLE2 = {"rfc": {"delay_ps": 3.09, "area_um2": 4.64, "power_uw": 0.44, "dapp": 0.06},
                 "hrld": {"delay_ps": 2.50, "area_um2": 6.62, "power_uw": 2.75, "dapp": 0.46}}
@@ -206,7 +206,7 @@ def markdown(rs, corners) -> str:
                      f"{ref['kit_lib_delay_ps']:.1f} ps against our bench's {f(ref['delay_ps'])} ps.")
             L.append("")
         ours = {r["cell"].rsplit("_", 1)[0]: r for r in rs if r["corner"] == k and r["cell"].endswith("_x1")}
-        L += ["Against the paper's Table 2 (seed 000, 22 nm): which of RFC and HRLD is smaller "
+        L += ["Against the HRLD paper, Table 2 (22 nm): which of RFC and HRLD is smaller "
               "(compared, not gated).", "", "| metric | paper | ours (X1) | |", "|---|---|---|---|"]
         for key in ("delay_ps", "area_um2", "power_uw", "dapp"):
             pap = min(PAPER_TABLE2, key=lambda c: PAPER_TABLE2[c][key])

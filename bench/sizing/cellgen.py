@@ -266,7 +266,8 @@ def setf_cells():
     out = []
     for d in (1, 2):
         c = Cell(f"setf_x{d}", ["A", "CLK", "NCK", "Y", "VDD", "VSS"], [
-            f"setf_x{d}: SET filter of seed 001: two clock-gated inverters A -> X1 -> Y, both",
+            f"setf_x{d}: SET filter of the QNU-tolerant latch paper (Proposed D-Latch, Fig. 2(a)): two",
+            "clock-gated inverters A -> X1 -> Y, both",
             "enabled while CLK=1 / NCK=0 (latch transparent), Y = A. An input glitch shorter",
             "than the two stages' delay dies at X1/Y. Stage 1 small (N {} / P {} um) to make".format(wn, wp),
             f"the delay; stage 2 N {on} / P {op} um" + (" x2" if d == 2 else "")
@@ -412,7 +413,7 @@ def hrld_cells():
     tn, tp = SIZES["tg"]
     out = []
     for d in (1, 2):
-        doc = [f"hrld_x{d}: HRLD latch (seed 000, Fig. 2). {CLOCK_DOC}",
+        doc = [f"hrld_x{d}: HRLD latch (the HRLD paper, Fig. 2). {CLOCK_DOC}",
                "TG1 DI->I2, TG2 DI->QI, TG3 DI->I4, TG4 DI->I6 (DI = NOT D). QI is the paper's Q (renamed:",
                "the pin Q is the output stage). Ring 34 transistors + 4 clock + 10 input + "
                + ("4" if d == 2 else "2") + " output.",
@@ -451,7 +452,8 @@ def hrldf_cells():
     out = []
     for d in (1, 2):
         c = Cell(f"hrldf_x{d}", LATCH_PORTS, [
-            f"hrldf_x{d}: setf (seed 001 SET filter) in front of the hrld_x{d} ring: D -> IN1 -> DN ->",
+            f"hrldf_x{d}: setf (the SET filter of the QNU-tolerant latch paper, Fig. 2(a)) in front of the",
+            f"hrld_x{d} ring: D -> IN1 -> DN ->",
             "F1 -> X1 -> F2 -> DF = NOT D; DF feeds the four HRLD TGs. Filter stages are clocked by",
             "the latch's own CLK/NCK, so they drive DF only while the latch is transparent (and DF",
             f"cannot disturb it in hold). IN1 (N {SIZES['din'][0]}/P {SIZES['din'][1]}) is the input stage "
@@ -888,7 +890,8 @@ def dffr_cells():
     for d in (1, 2):
         c = Cell(f"dffr_x{d}", FF_PORTS, [
             f"dffr_x{d}: positive-edge D flip-flop, active-low asynchronous reset (RESET_B=0 -> Q=0),",
-            "master-slave of two HRLD latches (seed 000). Ports as the kit's sg13g2_dfrbp_1 (no Q_N).",
+            "master-slave of two HRLD latches (the HRLD paper, Fig. 2). Ports as the kit's sg13g2_dfrbp_1",
+            "(no Q_N).",
             ("X2: output inverter doubled; the rings are X1's (so X2's DNU ceiling is X1's)."
              if d == 2 else "X1: output inverter 0.50/0.95."), ""] + FF_WHY.splitlines())
         # NAND2(D, RBIM): D device at the output so its gate sees the least Miller charge
