@@ -347,7 +347,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-// hrld_x1: HRLD DNU-recoverable latch (seed 000)
+// hrld_x1: HRLD DNU-recoverable latch (the HRLD paper, Fig. 2)
 module hrld_x1 (D, GATE, Q
 `ifdef USE_POWER_PINS
   , VDD, VSS
@@ -373,7 +373,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-// hrld_x2: HRLD DNU-recoverable latch (seed 000)
+// hrld_x2: HRLD DNU-recoverable latch (the HRLD paper, Fig. 2)
 module hrld_x2 (D, GATE, Q
 `ifdef USE_POWER_PINS
   , VDD, VSS

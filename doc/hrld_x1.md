@@ -1,6 +1,6 @@
 # hrld_x1
 
-HRLD DNU-recoverable latch (seed 000).
+HRLD DNU-recoverable latch (the HRLD paper, Fig. 2).
 
 Function: `Q = D` while `GATE`, else holds
 

@@ -20,7 +20,7 @@ Bench: D ramp 31 ps (0-100 %), load 5 fF, delay = mean of D->Q rise and fall whi
 
 sg13g2_dlhq_1 in the kit's own Liberty (typ, first slew index, 5 fF): 177.4 ps against our bench's 161.4 ps.
 
-Against the paper's Table 2 (seed 000, 22 nm): which of RFC and HRLD is smaller (compared, not gated).
+Against the HRLD paper, Table 2 (22 nm): which of RFC and HRLD is smaller (compared, not gated).
 
 | metric | paper | ours (X1) | |
 |---|---|---|---|
@@ -47,7 +47,7 @@ Against the paper's Table 2 (seed 000, 22 nm): which of RFC and HRLD is smaller 
 
 sg13g2_dlhq_1 in the kit's own Liberty (slow, first slew index, 5 fF): 274.6 ps against our bench's 254.0 ps.
 
-Against the paper's Table 2 (seed 000, 22 nm): which of RFC and HRLD is smaller (compared, not gated).
+Against the HRLD paper, Table 2 (22 nm): which of RFC and HRLD is smaller (compared, not gated).
 
 | metric | paper | ours (X1) | |
 |---|---|---|---|
