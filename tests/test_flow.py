@@ -215,6 +215,43 @@ def test_pin_check_catches_a_moved_pin():
     assert any("inv_1/A" in p for p in flow.pin_check("inv_1", moved, gds))
 
 
+LABEL_LEF = """MACRO lbl
+  PIN A
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 0.000 1.000 0.400 ;
+    END
+  END A
+END lbl
+"""
+
+
+def _labelled(tmp_path, x, y):
+    """A one-pin cell: Metal1 0..1000 x 0..400 nm (the LEF pin's rectangle) and its label A
+    (8/25) at (x, y) nm."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("lbl")
+    c.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 400))
+    c.shapes(ly.layer(8, 25)).insert(db.Text("A", db.Trans(x, y)))
+    p = tmp_path / f"lbl_{x}_{y}.gds"
+    ly.write(str(p))
+    return p
+
+
+@pytest.mark.parametrize("x, y, on", [
+    (500, 200, True), (1000, 200, True),                 # inside, on the edge
+    (1001, 200, True), (-1, 200, True), (500, 401, True), (1001, 401, True),   # 1 nm off: the label box touches
+    (1002, 200, False), (-2, 200, False), (500, 402, False), (1001, 402, False)])  # 2 nm off: outside
+def test_pin_label_box_is_one_nm(tmp_path, x, y, on):
+    """pin_check finds a pin's label in a 1 nm box around the label point: a label up to 1 nm off
+    the pin's Metal1 (either side, either axis) still names it, 2 nm off does not. Kills the
+    mutants label box 1 -> 2 nm (2 nm off would pass) and 1 -> 0 nm (1 nm off would fail)."""
+    bad = flow.pin_check("lbl", LABEL_LEF, _labelled(tmp_path, x, y))
+    assert bad == ([] if on else ["lbl/A: LEF pin is not on the Metal1 labelled A in the GDS"]), bad
+
+
 def test_lef_missing_the_rail_metal1_is_caught():
     """The Metal1 from a source contact down to the VSS rail must be in the LEF (it is part of
     the VSS pin): without it the router ran ck2_n through it."""
@@ -351,23 +388,24 @@ def test_fillers_are_ties():
 
 # ---------------------------------------------------------------- site
 
-def _floorplan(tmp_path, site_lef):
-    res = {"stop_after": "floorplan"}
-    with pytest.raises((flow.StopAfter, KeddunError)) as e:
-        flow.build("shiftreg16", tmp_path / "out", 10.0, 1, CELLS, site_lef,
-                   {"drc", "lvs", "sim", "png"}, res)
-    return e.value
+def _floorplan(tmp_path, site_lef, capsys):
+    """`keddun flow shiftreg16 --stop-after floorplan` with `site_lef`: (exit code, stdout, stderr)."""
+    rc = flow.main(["shiftreg16", "--out", str(tmp_path / "out"), "--threads", "1", "--cells", str(CELLS),
+                    "--site-lef", str(site_lef), "--report", str(tmp_path / "shiftreg16.md"),
+                    "--stop-after", "floorplan"])
+    cap = capsys.readouterr()
+    return rc, cap.out, cap.err
 
 
-def test_wrong_site_size_fails_loudly(tmp_path):
-    good = _floorplan(tmp_path / "g", ROOT / "tech/keddun_tall_site.lef")
-    assert isinstance(good, flow.StopAfter), good
+def test_wrong_site_size_fails_loudly(tmp_path, capsys):
+    rc, out, err = _floorplan(tmp_path / "g", ROOT / "tech/keddun_tall_site.lef", capsys)
+    assert rc == 0 and "shiftreg16: stopped after the floorplan" in out, out + err
     bad_site = tmp_path / "bad_site.lef"
     bad_site.write_text((ROOT / "tech/keddun_tall_site.lef").read_text()
                         .replace("SIZE 0.480 BY 5.040", "SIZE 0.480 BY 3.780"))
-    bad = _floorplan(tmp_path / "b", bad_site)
-    assert isinstance(bad, KeddunError)
-    assert "does not fit site" in str(bad)
+    rc, out, err = _floorplan(tmp_path / "b", bad_site, capsys)
+    errors = [ln for ln in err.splitlines() if ln.startswith("keddun flow: error:")]
+    assert rc == 2 and len(errors) == 1 and "does not fit site" in errors[0], out + err
 
 # The whole block (route, kit DRC/LVS, STA, simulation) is sign-off stage 5, `keddun flow shiftreg16`,
 # which exits non-zero when flow.verdict lists anything; running it again here would double its time.
