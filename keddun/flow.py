@@ -326,10 +326,11 @@ def via_access(name: str, lef_text: str) -> list[str]:
     return bad
 
 
-def rail_keepout(name: str, lef_text: str, height: float = ROW_H, keepout: float = RAIL_KEEPOUT) -> list[str]:
+def rail_keepout(name: str, lef_text: str, height: float = ROW_H) -> list[str]:
     """Rectangles of a macro (pins and OBS) on a metal above Metal1 that reach within RAIL_KEEPOUT
     of a rail's centre line (y = 0 and y = height): a strap PDN's via stack dropped there would
     short or crowd the cell. Empty: every stack position on the rails is free."""
+    keepout = RAIL_KEEPOUT
     bad = []
     for lay, (x0, y0, x1, y1) in _rects(lef_text.splitlines()):
         if lay in UPPER_METALS and (y0 < keepout - 1e-6 or y1 > height - keepout + 1e-6):
@@ -811,11 +812,16 @@ def unexercised(b: Block, preds: list[dict[str, int]]) -> list[str]:
     return bad
 
 
-def simulate(b: Block, netlist: Path, models: Path, rundir: Path, cycles: int = 24) -> dict:
+# cycles of the gate-level run: 24 pushes every din bit through all 8 stages 3 times
+SIM_CYCLES = 24
+
+
+def simulate(b: Block, netlist: Path, models: Path, rundir: Path) -> dict:
     """Icarus gate-level run of the routed netlist: a bit pattern pushed in on din, one phi1 pulse
     then one phi2 pulse per cycle; after cycle k, stages 2j and 2j+1 hold din of cycle k-j.
     Every other output (the taps) is checked after each cycle against `predict`: the catalog's
     function of the values the shift model puts on its inputs, wherever that predicts it."""
+    cycles = SIM_CYCLES
     rundir.mkdir(parents=True, exist_ok=True)
     pattern = [(0x5A3C >> (i % 16)) & 1 ^ (i // 16 & 1) for i in range(cycles)]
     qs = [f"q{i}" for i in range(STAGES)]

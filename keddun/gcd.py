@@ -137,7 +137,7 @@ def keddun_side(args, res: dict) -> None:
     models = rtl.models_for(lib_text)
     log("[keddun 2] equivalence (dsec, dprove) and RTL simulation of the synthesised netlist")
     res["eq"] = rtl.equivalence(rtl.gcd_rtl(), TOP, s.netlist, models, out / "eq")
-    res["sim_synth"] = rtl.simulate(rtl.gcd_rtl(), TOP, s.netlist, models, out / "sim_synth")
+    res["sim_synth"] = rtl.simulate(rtl.gcd_rtl(), TOP, s.netlist, models, out / "sim_synth", args.cycles)
     pnr_json = (rtl.expand_standins if standin else rtl.split_ports)(s.netlist, lib, TOP, out / "synth")
     b = block_from_json(pnr_json, TOP)
     res["block"] = b
@@ -199,7 +199,7 @@ def place_route(b: flow.Block, out: Path, args, res: dict) -> None:
     res["first_drc"] = first_violations(out / "drc")
     res["lvs"] = flow.run_lvs(gds, out / f"{TOP}.cdl", TOP, out / "lvs")
     models = rtl.models_for(Path(res["lib"]).read_text()) if not res["standin"] else rtl.MODELS.read_text()
-    res["sim_routed"] = rtl.simulate(rtl.gcd_rtl(), TOP, out / f"{TOP}.v", models, out / "sim_routed")
+    res["sim_routed"] = rtl.simulate(rtl.gcd_rtl(), TOP, out / f"{TOP}.v", models, out / "sim_routed", args.cycles)
 
 
 # ---------------------------------------------------------------- kit side
@@ -461,6 +461,8 @@ def add_arguments(p):
     p.add_argument("--out", default=str(ROOT / "build/gcd/keddun"), help="Keddun-side build directory")
     p.add_argument("--period", type=float, default=10.0, help="our clock period in ns (default 10)")
     p.add_argument("--threads", type=int, default=2)
+    p.add_argument("--cycles", type=int, default=3000,
+                   help="cycles of each RTL-vs-netlist Icarus run (default 3000)")
     p.add_argument("--cells", default=str(ROOT / "build/cells"))
     for c in CORNERS:
         p.add_argument(f"--lib-{c}", help=f"{c} Liberty (default {LIB[c].relative_to(ROOT)})")

@@ -56,7 +56,7 @@ def test_sim_sees_the_shift_and_catches_overlapping_phases(tmp_path):
     b = flow.shiftreg(CATALOG)
     good = tmp_path / "good.v"
     good.write_text(flow.verilog(b))
-    r = flow.simulate(b, good, ROOT / "verilog/keddun_tall.v", tmp_path / "g", cycles=20)
+    r = flow.simulate(b, good, ROOT / "verilog/keddun_tall.v", tmp_path / "g")
     assert r["mismatches"] == 0
     # damaged: stage 5 on phi1 like its neighbours -> transparent together, the bit races through
     for inst, cell, c in b.insts:
@@ -64,7 +64,7 @@ def test_sim_sees_the_shift_and_catches_overlapping_phases(tmp_path):
             c["GATE"] = "ck1"
     bad = tmp_path / "bad.v"
     bad.write_text(flow.verilog(b))
-    r = flow.simulate(b, bad, ROOT / "verilog/keddun_tall.v", tmp_path / "b", cycles=20)
+    r = flow.simulate(b, bad, ROOT / "verilog/keddun_tall.v", tmp_path / "b")
     assert r["mismatches"] > 0
 
 
@@ -452,7 +452,9 @@ def test_every_cell_lef_keeps_the_rail_keepout():
         if lef.stem in tight:
             # an unmet figure, not a waiver: the cell must still clear the tight keep-out, and
             # the row goes stale (this fails) the day the cell meets the full one
-            assert flow.rail_keepout(lef.stem, text, keepout=layout.RAIL_KEEPOUT_TIGHT / 1000) == [], lef.stem
+            with pytest.MonkeyPatch.context() as mp:
+                mp.setattr(flow, "RAIL_KEEPOUT", layout.RAIL_KEEPOUT_TIGHT / 1000)
+                assert flow.rail_keepout(lef.stem, text) == [], lef.stem
             assert flow.rail_keepout(lef.stem, text), f"{lef.stem} meets the keep-out: drop it from UNMET.md"
         else:
             assert flow.rail_keepout(lef.stem, text) == [], lef.stem

@@ -18,10 +18,6 @@ from .rules import G
 PITCH_X, PITCH_Y = 480, 420     # the block's Metal2 / Metal1 track pitches (tech/keddun_tall_tracks.tcl)
 
 
-def _overlap(a, b) -> bool:
-    return min(a[2], b[2]) - max(a[0], b[0]) > 0 and min(a[3], b[3]) - max(a[1], b[1]) > 0
-
-
 def _beside(box, node, own: bool, R) -> bool:
     """May a bar and this Metal1 node coexist: another net's node keeps M1.b; an own node
     either keeps M1.b too or overlaps the bar by at least half a wire both ways (a node that
