@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -49,7 +48,7 @@ def run_drc(gds: Path, top: str, rundir: Path, pdk_root=None) -> DrcResult:
     cmd = [sys.executable, str(kit.kit_path(DECK, pdk_root)), f"--path={Path(gds).resolve()}",
            f"--topcell={top}", f"--run_dir={rundir.resolve()}", "--no_density"]
     t0 = time.time()
-    p = subprocess.run(cmd, env=kit.tool_env(pdk_root), cwd=rundir, capture_output=True, text=True)
+    p = kit.run_child(cmd, "kit DRC", cwd=rundir, env=kit.tool_env(pdk_root))
     dt = time.time() - t0
     (rundir / "run_drc.out").write_text(p.stdout + p.stderr)
     dbs = sorted(rundir.glob("*.lyrdb"))
@@ -156,19 +155,21 @@ def attribute(whole: DrcResult, regions: dict) -> dict:
 def main(argv=None) -> int:
     """`python -m keddun.drc`: the library check above; each cell's verdict lands in its drc.txt."""
     import argparse
-    from . import catalog
     ap = argparse.ArgumentParser(prog="python -m keddun.drc", description="kit DRC of every cell, one run")
     ap.add_argument("--cells-dir", default="build/cells")
     ap.add_argument("--cells", help="comma list (default: every cell of cells/*.sp and the physical ones)")
     ap.add_argument("--out", default="build/drc_lib")
     a = ap.parse_args(argv)
-    try:
-        names = a.cells.split(",") if a.cells else catalog.all_cells("cells")
-        gds = {n: Path(a.cells_dir) / n / f"{n}.gds" for n in names}
-        res = run_library(gds, Path(a.out))
-    except KeddunError as e:
-        print(f"keddun drc: error: {e}", file=sys.stderr)
-        return 2
+    from .cli import guarded
+    return guarded("keddun drc", lambda: _library(a))
+
+
+def _library(a) -> int:
+    from . import catalog
+    names = a.cells.split(",") if a.cells else catalog.all_cells("cells")
+    gds = {n: Path(a.cells_dir) / n / f"{n}.gds" for n in names}
+    kit.out_dir(Path(a.out).parent, "--out")
+    res = run_library(gds, Path(a.out))
     bad = 0
     for k, (n, r) in enumerate(res.items(), 1):
         target = Path(a.out) / "abutment.txt" if n == ABUT else Path(a.cells_dir) / n / "drc.txt"

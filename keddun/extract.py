@@ -20,13 +20,12 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from . import KeddunError
-from .kit import atomic_write, kit_path, tool_env
+from .kit import atomic_write, kit_path, run_child, tool_env
 
 REPO = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VDD", "VSS", "0", "GND", "VSUBS")
@@ -132,7 +131,7 @@ def kit_lvs(gds, topcell, schematic, rundir) -> Path:
            f"--run_dir={rundir.resolve()}"]
     for old in rundir.glob("*.lvsdb"):
         old.unlink()      # a stale report must not pass for this run's verdict
-    r = subprocess.run(cmd, env=tool_env(), capture_output=True, text=True)
+    r = run_child(cmd, "kit LVS", env=tool_env())
     dbs = sorted(rundir.glob("*.lvsdb"))
     if not dbs:
         tail = (r.stdout + r.stderr).strip().splitlines()[-3:]
@@ -281,7 +280,7 @@ def extract(gds, topcell, outdir, mode="CC", schematic=None, verify_lvs=True) ->
         old.unlink()
     nsteps = 3 if (schematic and verify_lvs) else 2
     print(f"extract {topcell}: 1/{nsteps} kpex 2.5D {mode}", file=sys.stderr)
-    r = subprocess.run(cmd, env=env, capture_output=True, text=True)
+    r = run_child(cmd, "kpex", env=env)
     found = sorted(run.glob(f"*/{topcell}_k25d_pex_netlist.spice"))
     if r.returncode != 0 or not found:
         tail = [l for l in (r.stdout + r.stderr).splitlines() if l.strip()][-3:]
@@ -366,8 +365,7 @@ Xdut {' '.join(conn[p] for p in ports)} {cell}
 .end
 """
     atomic_write(work / "bench.spice", deck)
-    r = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=work, env=tool_env(),
-                       capture_output=True, text=True)
+    r = run_child(["ngspice", "-b", "bench.spice"], f"D->Q bench of {cell}", cwd=work, env=tool_env())
     res = {}
     for k in ("tr", "tf"):
         m = re.search(rf"^{k}\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)

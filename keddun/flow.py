@@ -644,8 +644,8 @@ def openroad(env: dict, script: Path, logf: Path, threads: int) -> dict:
     t0 = time.time()
     # the log is written as openroad runs (a long detailed route can be watched there)
     with open(logf, "w") as f:
-        p = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(threads), "-exit", str(script)],
-                           env=env, stdout=f, stderr=subprocess.STDOUT, text=True)
+        p = kit.run_child(["openroad", "-no_init", "-no_splash", "-threads", str(threads), "-exit", str(script)],
+                          "openroad", env=env, stdout=f, stderr=subprocess.STDOUT)
     text = logf.read_text()
     marks = {}
     for line in text.splitlines():
@@ -701,7 +701,7 @@ def run_drc(gds: Path, top: str, rundir: Path) -> tuple[int, dict, float]:
     cmd = [sys.executable, str(kit.kit_path(DRC_DECK)), f"--path={gds.resolve()}", f"--topcell={top}",
            f"--run_dir={rundir.resolve()}", "--no_density"]
     t0 = time.time()
-    p = subprocess.run(cmd, env=kit.tool_env(), cwd=rundir, capture_output=True, text=True)
+    p = kit.run_child(cmd, "kit DRC", cwd=rundir, env=kit.tool_env())
     (rundir / "run_drc.out").write_text(p.stdout + p.stderr)
     dbs = sorted(rundir.glob("*.lyrdb"))
     if not dbs:
@@ -722,7 +722,7 @@ def run_lvs(gds: Path, netlist: Path, top: str, rundir: Path) -> tuple[str, floa
            f"--netlist={netlist.resolve()}", f"--topcell={top}", f"--run_dir={rundir.resolve()}",
            "--run_mode=deep"]
     t0 = time.time()
-    p = subprocess.run(cmd, env=kit.tool_env(), cwd=rundir, capture_output=True, text=True)
+    p = kit.run_child(cmd, "kit LVS", cwd=rundir, env=kit.tool_env())
     text = p.stdout + p.stderr
     (rundir / "run_lvs.out").write_text(text)
     for f in sorted(rundir.glob("*.log")):
@@ -832,11 +832,11 @@ def simulate(b: Block, netlist: Path, models: Path, rundir: Path, cycles: int = 
     tb += ["    $finish;", "  end", "endmodule", ""]
     kit.atomic_write(rundir / "tb.v", "\n".join(tb))
     exe = rundir / "sim.vvp"
-    p = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(rundir / "tb.v"), str(netlist), str(models)],
-                       capture_output=True, text=True)
+    p = kit.run_child(["iverilog", "-g2012", "-o", str(exe), str(rundir / "tb.v"), str(netlist), str(models)],
+                      "iverilog")
     if p.returncode != 0:
         raise KeddunError(f"iverilog failed: {(p.stdout + p.stderr).strip().splitlines()[:3]}")
-    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=rundir)
+    p = kit.run_child(["vvp", "-n", str(exe)], "vvp", cwd=rundir)
     kit.atomic_write(rundir / "sim.log", p.stdout + p.stderr)
     found = re.findall(r"cycle (\d+) din (\d) q ([01xz]{%d})(?: y ([01xz]{%d}))?" % (STAGES, len(ys)), p.stdout)
     if len(found) != cycles or any(len(y) != len(ys) for *_, y in found):
@@ -876,8 +876,7 @@ v.max_hier()
 v.zoom_fit()
 v.save_image({str(png)!r}, 1600, 1600)
 """)
-    p = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True,
-                       env=kit.tool_env())
+    p = kit.run_child(["klayout", "-zz", "-r", str(script)], "klayout snapshot", env=kit.tool_env())
     if p.returncode != 0 or not png.exists():
         raise KeddunError(f"klayout snapshot failed: {(p.stdout + p.stderr)[-300:]}")
 

@@ -281,7 +281,7 @@ def _devices(mos: list[Mos], R: Rules, fold: dict | None = None) -> tuple[list[D
         lim = (fold or {}).get(t.kind)
         if lim and w > lim:
             nf = -(-w // lim)
-            while (w // nf) % GRID or w % nf or w // nf < R.cnt + 2 * R.cnt_act:
+            while nf > 1 and ((w // nf) % GRID or w % nf or w // nf < R.cnt + 2 * R.cnt_act):
                 nf -= 1
         for k in range(t.ng * t.m * nf):
             d = Dev(f"{t.name}.{k}", t.kind, t.g, t.s, t.d, w // nf, lch)
@@ -2075,9 +2075,59 @@ def make(name: str, netlist: Path | None, R: Rules) -> tuple[Built, str | None]:
     return b, _spice_for_lvs(sub)
 
 
+# the most fingers (ng x m) one cell may ask for, per device and summed: twice the largest cell
+# of the library (dffr_x2, 126); every placement and routing search grows with the count
+MAX_FINGERS = 256
+
+
+def check_devices(sub, R: Rules, rows: dict[str, int]) -> None:
+    """Refuse, before anything is drawn, a device the generator cannot draw: one line naming the
+    cell, the device, its value and the limit. rows: the widest device (nm) each row ('n', 'p')
+    of the drawing generator's template holds; wider devices are not folded (build raises
+    before its folded attempts)."""
+    if not sub.mos:
+        raise KeddunError(f"{sub.name}: no devices (M lines) to lay out")
+    wmin = max(_up(R.raw["Act_a"]), R.cnt + 2 * R.cnt_act)
+    for t in sub.mos:
+        at = f"{sub.name}: {t.name}"
+        lch, w = round(t.l * 1e9), round(t.w * 1e9)
+        if lch != R.gat_l:
+            raise KeddunError(f"{at}: L={lch} nm; the generator draws only L={R.gat_l} nm (the kit's "
+                              f"Gat.a)")
+        if w < wmin:
+            raise KeddunError(f"{at}: W={w} nm is below {wmin} nm, the narrowest diffusion that holds "
+                              f"a contact (Cnt.a + 2 x Cnt.c; the kit's Act.a is {_up(R.raw['Act_a'])} nm)")
+        if w > rows[t.kind]:
+            raise KeddunError(f"{at}: W={w} nm is above {rows[t.kind]} nm, the widest {t.kind.upper()}MOS "
+                              f"the template's row holds (use fingers: ng= or m=)")
+        if w % GRID:
+            raise KeddunError(f"{at}: W={w} nm is off the {GRID} nm grid")
+    check_fingers(sub)
+
+
+def check_fingers(sub) -> None:
+    """At most MAX_FINGERS fingers per device and per cell (path() and the placers make one
+    object per finger: a count read before any of them runs)."""
+    total = 0
+    for t in sub.mos:
+        if t.ng * t.m > MAX_FINGERS:
+            raise KeddunError(f"{sub.name}: {t.name}: ng={t.ng} x m={t.m} fingers is above "
+                              f"{MAX_FINGERS}, the most one cell may have")
+        total += t.ng * t.m
+    if total > MAX_FINGERS:
+        raise KeddunError(f"{sub.name}: {total} fingers (ng x m summed) is above {MAX_FINGERS}, the "
+                          f"most one cell may have")
+
+
+def rows_of(R: Rules) -> dict[str, int]:
+    """The widest NMOS and PMOS (nm) this module's template rows hold."""
+    return {"n": R.n_ymax - R.n_y0, "p": R.p_y1 - R.p_ymin}
+
+
 def build_path(name, sub, R: Rules, how: str) -> Built:
     """Lay the cell out the way path() chose; a channel that does not route is an error that
     names the rule, never a silent second try in pieces."""
+    check_devices(sub, R, rows_of(R))
     if how == "partitioned":
         b = _partitioned_or_tight(name, sub, R)
     else:
@@ -2205,6 +2255,7 @@ def path(sub) -> str:
     netlist alone: pieces when the cell has more signal nets than one channel holds
     (PART_NETS) or when its vertical constraints (vertical_constraints) form cycles that only
     more than DOGLEGS nets on Metal3 doglegs can break (dogleg_nets)."""
+    check_fingers(sub)
     nets = {n for t in sub.mos for n in (t.d, t.g, t.s)} - set(POWER)
     if len(nets) > PART_NETS:
         return "partitioned"
@@ -2261,13 +2312,28 @@ def cpu_seconds(children: bool = False) -> float:
     return r.ru_utime + r.ru_stime
 
 
+def cell_outputs(name: str) -> tuple[str, ...]:
+    """What `keddun cell NAME` writes in OUT/NAME (a run that writes fewer removes the others)."""
+    return (f"{name}.gds", f"{name}.lef", "layout.cpu", "layout.path", "drc", "drc.txt",
+            f"{name}.lvs.sp", "lvs", "lvs.txt", "lvs.cpu")
+
+
 def run(args, make_cell=None, unreachable=None) -> int:
     """make_cell / unreachable: the generator and its pin-access check (keddun.gen.cli passes the
-    small-cell generator's; default this module's)."""
+    small-cell generator's; default this module's). The output folder is checked before the
+    layout starts; the run writes into a staging folder (kit.staged) whose files replace
+    OUT/NAME's only as the run ends: a failed or interrupted run leaves no GDS or LEF without its
+    verdict, and a refused netlist leaves nothing."""
+    if not args.name or "/" in args.name or args.name.startswith("."):
+        raise KeddunError(f"'{args.name}' is not a cell name")
+    root = kit.out_dir(args.out, "--out")
+    with kit.staged(root / args.name, cell_outputs(args.name)) as out:
+        return _run(args, out, make_cell, unreachable)
+
+
+def _run(args, out: Path, make_cell, unreachable) -> int:
     from . import drc, lef, lvs
     R = Rules(load_rules(args.pdk_root))
-    out = Path(args.out) / args.name
-    out.mkdir(parents=True, exist_ok=True)
     t0, c0 = time.time(), cpu_seconds()
     b, spice = (make_cell or make)(args.name, Path(args.netlist) if args.netlist else None, R)
     gds = out / f"{args.name}.gds"

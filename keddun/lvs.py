@@ -46,7 +46,7 @@ def run_lvs(gds: Path, netlist: Path, top: str, rundir: Path, pdk_root=None,
     if combine:
         cmd.append("--combine_devices")
     t0 = time.time()
-    p = subprocess.run(cmd, env=kit.tool_env(pdk_root), cwd=rundir, capture_output=True, text=True)
+    p = kit.run_child(cmd, "kit LVS", cwd=rundir, env=kit.tool_env(pdk_root))
     dt = time.time() - t0
     (rundir / "run_lvs.out").write_text(p.stdout + p.stderr)
     text = ""

@@ -6,6 +6,7 @@ with file and line, so a malformed netlist never gets half-understood.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -168,10 +169,14 @@ def parse_text(text: str, path: str | Path = "<netlist>") -> Library:
         elif head[0] == "m":
             if cur is None:
                 raise err(no, f"device {tok[0]} outside a .subckt")
+            if any(t.name.lower() == head for t in cur.mos) or any(x.name.lower() == head for x in cur.insts):
+                raise err(no, f"{tok[0]} named twice in {cur.name}")
             cur.mos.append(_parse_mos(tok, no, err))
         elif head[0] == "x":
             if cur is None:
                 raise err(no, f"instance {tok[0]} outside a .subckt")
+            if any(x.name.lower() == head for x in cur.insts):
+                raise err(no, f"{tok[0]} named twice in {cur.name}")
             nets = [t for t in tok[1:] if "=" not in t]
             if len(nets) < 2:
                 raise err(no, f"instance {tok[0]} names no subckt")
@@ -203,8 +208,18 @@ def _parse_mos(tok, no, err) -> Mos:
     for k in ("w", "l"):
         if k not in params:
             raise err(no, f"MOS {tok[0]}: missing {k}=")
+        if not math.isfinite(params[k]):
+            raise err(no, f"MOS {tok[0]}: {k}={params[k]} is not a finite size")
+    if "nf" in params:      # the kit's PSP cards count fingers in ng; nf would be dropped unread
+        raise err(no, f"MOS {tok[0]}: nf= is not a kit parameter (fingers are ng=)")
+    counts = {}
+    for k in ("ng", "m"):
+        v = params.get(k, 1)
+        if not math.isfinite(v) or v != int(v) or v < 1:
+            raise err(no, f"MOS {tok[0]}: {k}={v:g} is not a positive whole number")
+        counts[k] = int(v)
     return Mos(tok[0], kind, tok[1], tok[2], tok[3], tok[4], model, params["w"], params["l"],
-               int(params.get("ng", 1)), int(params.get("m", 1)), no)
+               counts["ng"], counts["m"], no)
 
 
 def parse_file(path: str | Path) -> Library:
@@ -213,6 +228,8 @@ def parse_file(path: str | Path) -> Library:
         text = path.read_text()
     except OSError as e:
         raise NetlistError(f"{path}: cannot read ({e.strerror})") from None
+    except UnicodeDecodeError as e:
+        raise NetlistError(f"{path}: not a text netlist (byte {e.start}: {e.reason})") from None
     return parse_text(text, path)
 
 

@@ -25,7 +25,7 @@ import numpy as np
 from . import KeddunError
 from . import logic
 from .catalog import family_of, netlist_cells
-from .kit import atomic_write, kit_path
+from .kit import atomic_write, kit_path, scratch
 from .netlist import parse_file, parse_text, subckt_block
 from .spice import corner, deck_cell_text, model_lines, run_batch, run_dir
 
@@ -147,13 +147,10 @@ def rows(cells_dir="cells", build=Path("build"), corners=("typ",), jobs=None, ce
     rports = rlib.get(REF).ports
     entries.append((REF, rtext, rports, "extracted" if rpex.exists() else "schematic",
                     _lef_area(kit_path(KIT_LEF), REF), build / "ref" / REF))
-    work = [(e[0], e[1], e[2], k, str(build)) for e in entries for k in corners]
-    n = len(work)
-    res = {}
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
-        for i, (w, r) in enumerate(zip(work, ex.map(_bench, work)), 1):
-            print(f"table: bench {i}/{n} {w[0]} {w[3]}", file=sys.stderr)
-            res[(w[0], w[3])] = r
+    # the benches' decks go to a folder of this run's own, removed when every bench has run
+    # (kept, and named, when one fails)
+    with scratch(build / "spice", "table") as tmp:
+        res = _benches([(e[0], e[1], e[2], k, str(tmp)) for e in entries for k in corners], jobs)
     out = []
     for name, text, ports, src, area, _ in entries:
         lib = rlib if name == REF else parse_file(nc[name])
@@ -168,6 +165,21 @@ def rows(cells_dir="cells", build=Path("build"), corners=("typ",), jobs=None, ce
                         "dnu_ceiling": _ceiling(name, k), "logic": summ,
                         "kit_lib_delay_ps": kit_lib_delay(k) if name == REF else None})
     return out
+
+
+def _benches(work: list, jobs) -> dict:
+    """(cell, corner) -> _bench's figures, the benches run in a process pool. A failure or an
+    interrupt cancels the benches not started and waits for the running ones (kit.on_signals
+    has their simulators killed on an interrupt) before the scratch folder is judged."""
+    res = {}
+    ex = ProcessPoolExecutor(max_workers=jobs)
+    try:
+        for i, (w, r) in enumerate(zip(work, ex.map(_bench, work)), 1):
+            print(f"table: bench {i}/{len(work)} {w[0]} {w[3]}", file=sys.stderr)
+            res[(w[0], w[3])] = r
+    finally:
+        ex.shutdown(wait=True, cancel_futures=True)
+    return res
 
 
 def markdown(rs, corners) -> str:

@@ -10,7 +10,7 @@ from ..layout import HEIGHT, POWER, SITE, Built, Cell, RoutingError
 from ..netlist import Mos
 from . import antenna, draw, pins, place, route
 from .route import M1, PO, Grid
-from .rules import G, HG, Template, template
+from .rules import G, GRID, HG, Template, template
 
 SPREADS = (0, 1, 2, 3)  # extra grid nodes at every gate step when a placement does not route
 TRIMS = ((0, 0), (2, 0), (0, 1), (2, 1))   # Conts dropped from the power and the signal strips
@@ -36,14 +36,20 @@ def _row_frames(T: Template, P: place.Placement):
         lo, hi = y0 + end, y1 - end
         return -(-lo // G) * G <= hi
 
+    def shift(ok, row):
+        """The first shift (nm, a multiple of 5 away from the row's edge) that gives every
+        contacted diffusion of the row its node: the nodes repeat every G, so G // GRID shifts
+        try every offset, and a row that none of them fits (a device narrower than a contact
+        needs) is refused, not searched for ever."""
+        for k in range(G // GRID):
+            if ok(k * GRID):
+                return k * GRID
+        raise KeddunError(f"{row} row: no Cont node fits its narrowest diffusion "
+                          f"({min(widths(row[0].lower()))} nm)")
     nw = widths("n")
-    base = T.n_y0
-    while nw and not all(fits(base, base + w) for w in nw):
-        base += 5
+    base = T.n_y0 + shift(lambda d: all(fits(T.n_y0 + d, T.n_y0 + d + w) for w in nw), "NMOS")
     pw = widths("p")
-    top = T.p_y1
-    while pw and not all(fits(top - w, top) for w in pw):
-        top -= 5
+    top = T.p_y1 - shift(lambda d: all(fits(T.p_y1 - d - w, T.p_y1 - d) for w in pw), "PMOS")
     for c in P.cols:
         if c.n and base + c.n.w > T.n_ymax:
             raise KeddunError(f"NMOS {c.n.name} W={c.n.w} nm does not fit the row")

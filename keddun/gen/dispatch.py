@@ -12,6 +12,7 @@ from .. import KeddunError
 from .. import layout
 from ..netlist import parse_file
 from .cell import build, build_filler
+from .rules import template
 
 SMALL = 12
 FILLERS = {"TAP": 1, "FILL1": 1, "FILL2": 2, "FILL4": 4}
@@ -58,6 +59,8 @@ def make(name: str, netlist: Path | None, R) -> tuple[layout.Built, str | None]:
     for p in layout.POWER:
         if p not in sub.ports:
             raise KeddunError(f"{name}: port {p} missing (cells use VDD/VSS)")
+    T = template(R)     # the widest devices its rows hold (no folding here)
+    layout.check_devices(sub, R, {"n": T.n_ymax - T.n_y0, "p": T.p_y1 - T.p_ymin})
     try:
         b = build(name, sub.ports, sub.mos, R)
     except layout.RoutingError as e:

@@ -35,6 +35,11 @@ def _beside(box, node, own: bool, R) -> bool:
     return min(ox, oy) >= R.m1_w // 2
 
 
+# combinations of bar options looked at per placement, a count whatever the port count: six
+# options each for six signal ports (the library's small cells have at most five: 7776)
+PLAN_COMBOS = 6 ** 6
+
+
 def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12):
     """Pin bars chosen before routing: for every signal port one Metal1 bar on a Metal2 track
     (x = k * 0.48 um), 0.21 um wide (Via1 + V1.c), spanning two Metal1 tracks with the V1.c1 end
@@ -64,7 +69,9 @@ def plans(g: Grid, terms: dict, pre: list, ports: list, limit: int = 12):
                 cand.append((min(abs(px - x) for x in xs) + 60 * abs(m - 5), box))
         opts[net] = [bx for _, bx in sorted(cand)][:6]
     seen = 0
-    for combo in itertools.product(*(range(len(opts[n])) for n in sig)):
+    for tried, combo in enumerate(itertools.product(*(range(len(opts[n])) for n in sig))):
+        if tried >= PLAN_COMBOS:
+            return
         boxes = {n: opts[n][k] for n, k in zip(sig, combo)}
         if any(rect_dist(boxes[x], boxes[y]) < R.m1_sp for x, y in itertools.combinations(sig, 2)):
             continue
