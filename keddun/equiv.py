@@ -11,6 +11,7 @@ from __future__ import annotations
 import itertools
 import random
 import re
+import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -117,6 +118,7 @@ def spice_outputs(cell, vecs, netlist: Path, subckt: str | None = None, corner_n
              f"wrdata out.txt v({fam.output.lower()})", ".endc", ".end"]
     run_batch("\n".join(deck) + "\n", wd, pdk_root=pdk_root)
     data = np.loadtxt(wd / "out.txt")
+    shutil.rmtree(wd)       # read: no scratch left behind (a failed run keeps it, run_batch names it)
     t, y = data[:, 0], data[:, 1]
     got = []
     for k in range(len(vecs)):

@@ -1203,22 +1203,24 @@ def run(args) -> int:
     odd = [k for k in kinds if k not in KINDS]
     if odd or not kinds:
         raise KeddunError(f"unknown kind(s) {', '.join(odd) or '(none)'} (have: {', '.join(KINDS)})")
-    groups, rows = [], []
-    for corner in corners:
-        path = lib_for(args, corner)
-        head, cells, attrs = read_lib(path)
-        co = spice.corner(corner)
-        if abs(attrs["nom_voltage"] - co.vdd) > 1e-6 or abs(attrs["nom_temperature"] - co.temp) > 1e-6:
-            raise KeddunError(f"{path} is for {attrs['nom_voltage']:g} V {attrs['nom_temperature']:g} C, "
-                              f"not the {corner} corner ({co.vdd:g} V {co.temp:g} C)")
-        unknown = [n for n in want if n not in cells]
-        if unknown:
-            raise KeddunError(f"unknown cell(s) in {path}: {', '.join(unknown)}")
-        g, r = plan(cells, want or list(cells), corner, header_netlists(head + "*/"), root, build,
-                    args.pdk_root, kinds)
-        groups += g
-        rows += r
-    rows += execute(groups, args.jobs)
+    # the decks in a folder of this run's own under build/spice: gone when the run ends well
+    with kit.scratch(build / "spice", "resim") as scratch:
+        groups, rows = [], []
+        for corner in corners:
+            path = lib_for(args, corner)
+            head, cells, attrs = read_lib(path)
+            co = spice.corner(corner)
+            if abs(attrs["nom_voltage"] - co.vdd) > 1e-6 or abs(attrs["nom_temperature"] - co.temp) > 1e-6:
+                raise KeddunError(f"{path} is for {attrs['nom_voltage']:g} V {attrs['nom_temperature']:g} C, "
+                                  f"not the {corner} corner ({co.vdd:g} V {co.temp:g} C)")
+            unknown = [n for n in want if n not in cells]
+            if unknown:
+                raise KeddunError(f"unknown cell(s) in {path}: {', '.join(unknown)}")
+            g, r = plan(cells, want or list(cells), corner, header_netlists(head + "*/"), root, scratch,
+                        args.pdk_root, kinds)
+            groups += g
+            rows += r
+        rows += execute(groups, args.jobs)
     notes = []
     for corner in corners:
         if re.search(r"D driven by \S+ = ", read_head(lib_for(args, corner))):

@@ -728,8 +728,12 @@ def run(args) -> int:
     t0 = time.time()
     root = Path.cwd()
     jobs = plan(args, root)
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = list(pool.map(run_job, jobs))
+    # every deck in a folder of this run's own, gone when it ends well (kept and named on a failure)
+    with kit.scratch(Path(args.build) / "spice", "writecheck") as tmp:
+        for job in jobs:
+            job["build"] = str(tmp)
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            results = list(pool.map(run_job, jobs))
     lines, ok = report(results, args)
     print("\n".join(lines))
     if args.report:

@@ -22,6 +22,7 @@ def test_spice_matches_verilog(root, tmp_path, cell, corner):
     ok, bad = compare(cell, netlist_for(root, cell), corner_name=corner, cells_dir=root / "cells",
                       build=tmp_path, n=24)
     assert ok, f"{cell} {corner}: period, inputs, spice, verilog: {bad[:3]}"
+    assert not list((tmp_path / "spice").glob("*")), "the deck folder is left behind"
 
 
 def test_damaged_model_is_caught(root, tmp_path):

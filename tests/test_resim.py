@@ -82,6 +82,9 @@ def _resim(monkeypatch, tmp, path, *argv):
     js = tmp / f"rows{time.monotonic_ns()}.json"
     rc = R.main(["--lib", str(path), "--corners", "typ", "--build", str(tmp / "build"),
                  "--jobs", "2", "--json", str(js), *argv])
+    # a run that ended (pass or fail, not an error) leaves no deck folder behind
+    left = list((tmp / "build/spice").glob("*")) if rc in (0, 1) else []
+    assert not left, f"resim left scratch: {left}"
     rows = json.loads(js.read_text())["rows"] if js.exists() else []
     return rc, {(r["cell"], r["kind"], _pin(r["where"])): r for r in rows}
 

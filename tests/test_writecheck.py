@@ -24,6 +24,9 @@ def _run(tmp_path, monkeypatch, *argv):
     monkeypatch.chdir(ROOT)
     js = tmp_path / "wc.json"
     rc = wc.main([*argv, "--build", str(tmp_path / "b"), "--json", str(js), "--jobs", "2"])
+    # a run that ended (pass or fail, not an error) leaves no deck folder behind
+    left = list((tmp_path / "b/spice").glob("*")) if rc in (0, 1) else []
+    assert not left, f"writecheck left scratch: {left}"
     return rc, (json.loads(js.read_text()) if js.exists() else None)
 
 
