@@ -12,13 +12,12 @@ import itertools
 import random
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from . import KeddunError
+from . import KeddunError, kit
 from .catalog import drives, family_of, ports
 from .spice import corner, deck_cell_text, model_lines, run_batch, run_dir
 from .views import module
@@ -74,11 +73,11 @@ def verilog_outputs(cell, vecs, cells_dir="cells", models: str | None = None) ->
     with tempfile.TemporaryDirectory() as d:
         (Path(d) / "m.v").write_text(models)
         (Path(d) / "tb.v").write_text("\n".join(tb) + "\n")
-        r = subprocess.run(["iverilog", "-g2012", "-o", f"{d}/a.out", f"{d}/m.v", f"{d}/tb.v"],
-                           capture_output=True, text=True)
+        # kit.run_child: an interrupt ends the tool's whole process group
+        r = kit.run_child(["iverilog", "-g2012", "-o", f"{d}/a.out", f"{d}/m.v", f"{d}/tb.v"], "iverilog")
         if r.returncode:
             raise KeddunError(f"iverilog failed on {cell}: {r.stderr.strip().splitlines()[0]}")
-        r = subprocess.run(["vvp", "-n", f"{d}/a.out"], capture_output=True, text=True)
+        r = kit.run_child(["vvp", "-n", f"{d}/a.out"], "vvp")
     return [s for s in r.stdout.split() if s in ("0", "1", "x", "z")]
 
 

@@ -499,11 +499,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m keddun.gcd", description=__doc__.splitlines()[0])
     add_arguments(ap)
     args = ap.parse_args(argv)
-    try:
-        return run(args)
-    except KeddunError as e:
-        print(f"keddun gcd: error: {e}", file=sys.stderr)
-        return 2
+    from .cli import guarded        # the CLI's one-line errors, and an interrupt ends every child
+    return guarded("keddun gcd", lambda: run(args))
 
 
 if __name__ == "__main__":
