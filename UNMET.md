@@ -26,6 +26,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | site-sym | #24 | SITE SYMMETRY Y in tech/keddun_tall_site.lef, as the kit's | Y | X Y (the cell LEFs say Y) | `keddun tech` |
 | sta-two-libs | #24 | OpenSTA reads our Liberty together with the kit's sg13g2_stdcell Liberty with no name clash or warning (a test); damaged copies: an unprefixed cell in one view, two views disagreeing on a name, a kit cell renamed with our prefix (XOR) | a test | not built (inv_1, nand2_1, buf_2 clash) | `pytest tests/test_views.py` |
 | hold-clk-arc | #39 | setf_x1/x2 and cgce2_x1/x2: a Liberty CLK -> Y arc (the clock-gated stages pass A when CLK opens) and its specify path | characterised at every corner, specify path back | the characteriser times them with the clock open (no CLK arc: setf's Y a three_state, cgce2's arcs at CLK=0 NCK=1 only); keddun.specify (issue 38) found the Verilog's `(posedge CLK => (Y +: A))` / `(negedge CLK => (Y -: A))` without an arc, so the Verilog carries the data paths only until the Liberty has the arc | `keddun lib --cells setf_x1 --corner typ` |
+| char-scratch | #39 | `keddun lib` leaves nothing half-written or behind: its per-worker deck folders under build/spice removed when it ends well, results.pkl written atomically, its pool cancelled on a failure | built | each worker leaves a folder in build/spice and results.pkl is written in place (found by issue 38's bad-input work); keddun/characterize.py is not edited outside a Liberty change: any edit of its code moves every manifest fingerprint and costs the whole `make lib` (74 CPU-min), so it waits for issue 39's regeneration | `make lib && ls build/spice` |
 | dffr-lib | #25 | Liberty of dffr_x1/x2 at every corner (ff group, clear, setup/hold, recovery/removal, mpw) from the extracted netlists | characterised | dffr_x1, dffr_x2 not in lib/: on the extracted dffr_x1 the typ setup search found no passing point at one point of the kit's 4x4 grid (its schematic passes); the flops are untimed, and Yosys maps onto dffr only with the hand-written test Liberty (tests/test_dffr.py) | `keddun lib --extracted --cells dffr_x1 --corner typ` |
 | dffr-drive | #25 | Liberty of dffr with D, CLK and RESET_B as the table claims (D through a real cell or an ideal ramp of the index slew at the pin) | all three | the benches are built (D, CLK and RESET_B ideal ramps of the index slew at the pins, plain gate inputs; setup/recovery + a step and the CLK low/high and RESET_B mpw with the other edge there; tests/test_characterize.py ff tests on tests/cases/char_dffr.sp); dffr_x1/x2 not characterised (dffr-lib) | `make lib` |
 | dffr-resim | #25 | each new flop entry type compared with an independent ngspice run (CLK->Q, clear, setup, hold, recovery, removal, mpw per cell), each with a damaged Liberty copy caught | every entry type | not built | `pytest tests/test_characterize.py` |
@@ -44,6 +45,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | plain-grid | #27 | the block flow on the template's grid alone (Metal1 0.42 um, Metal2 0.48 um): the half-pitch Metal2 grid and per-pin Metal1 tracks removed; shiftreg16 >= 75 % under the strap PDN, kit DRC/LVS, STA every corner | built | the flow adds a 0.24 um Metal2 grid and per-pin Metal1 tracks | `make block` |
 | shiftreg-time | #27 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 8.00x-10.26x over six runs of `python -m keddun flow shiftreg16` on ed0b1be's library on an 8-core shared machine, 2 OpenROAD threads (ours 92.4-118.1 s, the kit cells' 10.2-12.8 s), nearly all detailed routing; a wall-time figure, so not in the committed report/shiftreg16.md: each run writes it to build/flow/shiftreg16/times.tsv | `make block`, then build/flow/shiftreg16/times.tsv |
 | pairs-apart-hrld | #27 | hrld's DNU-weak pairs (I2+I6, I4+QI) placed apart, spacing beside each pair, the ceiling re-measured | placed and reported | I2+I6 3.38 um apart on the partitioned layout (5.78 before the ring keep-out moved its pieces) | `keddun inject hrld_x1 --pairs all --corner all` |
+| inject-scratch | #28 | `keddun inject` and `keddun flow` stage their outputs (an interrupted or failed run leaves no half-written report) and leave no deck folder behind after a run that ends | built | both check their output paths first and end every child on SIGINT/SIGTERM (issue 38), but inject leaves a deck folder per cell and corner in build/spice and neither stages its outputs | `keddun inject hrld_x1 --corner typ && ls build/spice` |
 | dnu-table | #28 | Qcrit, all-pair DNU ceiling (10 ns window, 0.25 fC, up to 64 fC), Q-only ceiling, permanent-upset charge (100 ns) and Q-wrong time at 48 fC for every latch (X1, X2), both flops (each clock phase) and dlhq_1, typ and slow, in data/dnu_ceiling.json | every sequential cell | hrld_x1 only (10 ns ceiling and Q-only; no permanent-upset charge, no Q-wrong time) | `python3 scripts/inject_latches.py --record` |
 | dffr-dnu | #28 | dffr_x1 all-pair DNU ceiling, both clock phases, extracted | as hrld_x1's | not measured (switch level: 240 pairs x 2 values recover in both phases; the inject bench holds either phase) | `keddun inject dffr_x1 --pairs all --corner all` |
 | dnu-ranked | #28 | report/compare.md: one table per corner with delay, area, power, DAPP, Qcrit, DNU ceiling, weakest pair and spacing beside dlhq_1 / dfrbp_1, and the ranked answer for 10, 20 and 30 fC | written | no Qcrit column (the single-node charges are the injection study's, report/inject.md, not committed data that `make` can read); DNU ceiling from data/dnu_ceiling.json, n/a except hrld_x1; no weakest pair, spacing or ranked answer | `keddun table` |
