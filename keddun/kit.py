@@ -53,18 +53,24 @@ def tool_env(override=None) -> dict:
 # ---------------------------------------------------------------- output paths
 
 def out_dir(path: str | os.PathLike, what: str = "--out") -> Path:
-    """An output folder that exists and takes files, made if missing: checked before a stage's
-    work so that a path it cannot write (a regular file on the way, a read-only folder) is a
-    one-line error naming it, never a traceback at the end of a long run. A probe file is
-    written and removed: permission bits alone do not say it (root ignores them)."""
+    """An output folder that takes files, checked before a stage's work so that a path it cannot
+    write (a regular file on the way, a read-only folder) is a one-line error naming it, never a
+    traceback at the end of a long run. Nothing is made here: the stage makes the folder as it
+    writes, so a run refused later leaves none. A probe file is written and removed in the
+    folder, or in the nearest one on the way that exists (where the stage will make it):
+    permission bits alone do not say it (root ignores them)."""
     p = Path(path)
+    near = p
+    while not near.exists() and near.parent != near:
+        near = near.parent
+    if near == p and not p.is_dir():
+        raise KeddunError(f"{what} {p}: not a folder (a file of that name exists)")
+    if not near.is_dir():
+        raise KeddunError(f"{what} {p}: cannot write there ({near} is a file, not a folder)")
     try:
-        p.mkdir(parents=True, exist_ok=True)
-        fd, probe = tempfile.mkstemp(prefix=".keddun-probe-", dir=p)
+        fd, probe = tempfile.mkstemp(prefix=".keddun-probe-", dir=near)
         os.close(fd)
         os.unlink(probe)
-    except FileExistsError:
-        raise KeddunError(f"{what} {p}: not a folder (a file of that name exists)") from None
     except OSError as e:
         raise KeddunError(f"{what} {p}: cannot write there ({e.strerror})") from None
     return p
@@ -111,6 +117,7 @@ def staged(final: str | os.PathLike, owned=()):
     (a deck's run directory is in it) and its one line says where."""
     final = Path(final)
     try:
+        final.parent.mkdir(parents=True, exist_ok=True)
         stage = Path(tempfile.mkdtemp(prefix=f".{final.name}.", suffix=".partial", dir=final.parent))
     except OSError as e:
         raise KeddunError(f"cannot write in {final.parent}: {e.strerror}") from None

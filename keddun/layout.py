@@ -2344,15 +2344,15 @@ def run(args, make_cell=None, unreachable=None) -> int:
     verdict, and a refused netlist leaves nothing."""
     if not args.name or "/" in args.name or args.name.startswith("."):
         raise KeddunError(f"'{args.name}' is not a cell name")
+    # the pin order first: a netlist in another order is refused before anything is drawn or made
+    ports = None if args.name.upper() in FILLERS else library_ports(args.name, args.netlist)
     root = kit.out_dir(args.out, "--out")
     with kit.staged(root / args.name, cell_outputs(args.name)) as out:
-        return _run(args, out, make_cell, unreachable)
+        return _run(args, out, ports, make_cell, unreachable)
 
 
-def _run(args, out: Path, make_cell, unreachable) -> int:
+def _run(args, out: Path, ports, make_cell, unreachable) -> int:
     from . import drc, lef, lvs
-    # the pin order first: a netlist in another order is refused before anything is drawn
-    ports = None if args.name.upper() in FILLERS else library_ports(args.name, args.netlist)
     R = Rules(load_rules(args.pdk_root))
     t0, c0 = time.time(), cpu_seconds()
     b, spice = (make_cell or make)(args.name, Path(args.netlist) if args.netlist else None, R)
