@@ -170,8 +170,25 @@ The widths move with the router (`UNMET.md` um-per-t).
 Two generators of our own, both klayout.db, both reading every rule value from the same kit
 deck as `keddun tech`. `keddun cell NAME` builds `build/cells/NAME/` (GDS, LEF, `drc.txt`,
 `lvs.txt`) and exits 1 when the kit's DRC (`run_drc.py --no_density`, extra rules on) or LVS
-(`run_lvs.py`, verdict read from its log: the runner exits 0 even on a mismatch) fails. The
-schematic for LVS is `cells/*.sp`, never derived from the layout.
+(`run_lvs.py`, verdict read from its log: the runner exits 0 even on a mismatch; a log with no
+verdict is LVS UNKNOWN, never a match) fails. The schematic for LVS is `cells/*.sp`, never derived
+from the layout. The kit deck pairs top-cell pins by name, so a `.subckt` line with two ports
+swapped would still match: the LVS netlist is the cell reached through a positional instance in
+the library's pin order (`keddun/catalog.py`: inputs, output, VDD, VSS, the LEF and Verilog
+order; `build/cells/NAME/lvs/NAME.pos.sp`), one deck run per cell, and `keddun cell` refuses a
+netlist in another order before anything is drawn. The deck sets no size tolerance of its own on
+`sg13_lv_nmos`/`sg13_lv_pmos`: KLayout's default, a relative 1e-6 on W and L, applies, and
+tests/test_lvs.py shows it from both sides (1.1x the tolerance fails, 0.9x passes, W and L).
+
+Bad input is one line and exit 2 before anything is drawn: a W, L, ng or m that the generators
+cannot draw (L other than 0.13 um, W off the 5 nm grid, below a contacted diffusion or above
+the row, ng/m not a positive whole number, more than 256 fingers in all), a garbled netlist, an
+output path that cannot be written (checked with a probe file before the work starts). Every
+tool (KLayout, kpex, ngspice batch runs, OpenROAD, Icarus) runs in a process group of its own:
+Ctrl-C or SIGTERM ends them all and a cell's outputs appear only as its run ends (a staging
+folder beside `build/cells/NAME`), so no GDS or LEF is left without its verdict; a run that ends
+leaves no deck folder in `build/spice` (`keddun table`, resim, writecheck, equiv; `keddun lib`
+and `keddun inject` still do: UNMET `char-scratch`, `inject-scratch`).
 
 - `keddun/gen/` (rules, place, route, pins, draw, antenna, check) draws cells of up to 12
   transistors the way the kit's cells are drawn: P and N rows with diffusion sharing (column
@@ -525,7 +542,13 @@ stated ceiling too high or too low, HRLD with the I1 feed to CE2 cut (its ceilin
 with a voter input tied to VDD, nand2 described as nor2, a flip-flop without one reset device,
 cgce2 without its keeper, the old hrld_x1 written from inv_1 at its ideal-source Liberty mpw, a
 Liberty claiming twice its setup and mpw margin (its 0.9x copies still write: vacuous), a latch
-whose D touches a drain, a kit cell renamed as ours, and the views check's damaged clones).
+whose D touches a drain, a kit cell renamed as ours, the views check's damaged clones, one
+device's W and one's L just past the LVS tolerance and two `.subckt` ports swapped (LVS alone
+fails each; a copy just inside the tolerance passes), a specify path from the wrong pin, a
+swapped clock edge, a missing `$setuphold` or `$width`, dffr_x1's D and RESET_B exchanged, a
+reference document cited by number, and each limit a mutation campaign found untested:
+writecheck's 0.1 VDD band, the 1 nm LEF pin-label box, liberty.compare's 20-message cap, a table
+row without figures, UNMET's exit codes).
 
 Every committed view but the Liberty (the merged cell LEF among them) is compared byte for byte
 with the one the build wrote; the Liberty through its manifest. What only `make release` does:
