@@ -8,15 +8,17 @@ the double-exponential of G. C. Messenger, "Collection of charge on junction nod
 ion tracks", IEEE Trans. Nucl. Sci. NS-29(6), 2024-2031, 1982. ngspice's `exp` source with
 td1 = td2 is exactly this shape. Default tau_r = 5 ps, tau_f = 50 ps: the rise/fall pair used
 for 130 nm-class bulk CMOS in SEU/SET studies (collection time constants of tens of ps and a
-rise of a few ps); the HRLD paper's own injections use the same order. Default Qmax = 100 fC,
-far above 130 nm single-node flip charges (~7-15 fC here) and the ~20 fC that double-node
+rise of a few ps); the HRLD paper's own injections use the same order. Default Qmax = 64 fC,
+far above 130 nm single-node flip charges (~5-15 fC here) and the ~20 fC that double-node
 recovery of a hardened latch is expected to hold.
 
 What is measured, for both stored values, in every hold phase of the bench (a latch: GATE=0;
 a flip-flop: CLK=1, the master holds and the slave follows it, and CLK=0, the slave holds and
 the master follows D), with D turned to the opposite value once the cell holds:
 - flip charge of a node: the smallest charge that drives that node across VDD/2 (judged
-  FLIP_AFTER after the strike);
+  FLIP_AFTER after the strike); its minimum over the storage nodes is the cell's Qcrit. Beside
+  it, the single-node upset: the smallest charge on one node that leaves the cell not recovered
+  at the window's end (none up to Qmax for a cell that tolerates every single-node upset);
 - the recovery ceiling of a node and of every pair of storage nodes: the largest charge per
   node (the same charge on both nodes of a pair, each struck with the polarity that upsets
   its stored value: a 1 is discharged, a 0 charged) at which the cell RECOVERS, i.e. every
@@ -28,15 +30,31 @@ the master follows D), with D turned to the opposite value once the cell holds:
 - the Q-only ceiling: the largest charge at which Q alone is back at its value at the end of
   the window (the other nodes not judged; issue 17's hrld_x1 figure 28.0 / 19.6 fC), and beside
   it the largest charge at which Q never crosses VDD/2 after the strike (glitch-free);
-- the all-pair DNU ceiling = min over pairs, stored values and phases, with its weakest pair.
+- the all-pair DNU ceiling = min over pairs, stored values and phases, with its weakest pair
+  (and for a flip-flop the same per phase), and the pairs failing at or below 10, 20, 30 fC;
+- the permanent-upset charge: the same search judged at the end of LONG_WINDOW (100 ns) after
+  the strike, above each pair's failing window ceiling (below it the cell is back already), so a
+  slow recovery and a permanent upset are told apart; and for the weakest pair (and the Q-only
+  weakest) struck with Q_WRONG_AT (48 fC) per node, how long Q sits on the wrong side of VDD/2.
 Every ceiling is searched by an upward scan (CEIL_START, x CEIL_LADDER, up to the ceiling
-Qmax) and a bisection of the first failing step to 1 % or 0.1 fC; the reported ceiling is the
-last charge seen to recover (the first seen to fail is kept beside it).
+Qmax) and a bisection of the first failing step to RESOLUTION (0.25 fC); the reported ceiling
+is the last charge seen to recover (the first seen to fail is kept beside it).
+
+Cost. A transient holds the 5 ps step limit only from GUARD before the strike until the cell
+has settled again (Sim._settling): the hold set-up before it and a settled cell after it are
+stepped by ngspice's truncation-error control alone, and a run that lingers between
+recovering and flipping keeps the limit to the end. On hrld_x1 extracted at typ a full study
+of every node and pair (1347 transients) takes 6.2 CPU-minutes instead of 23 (the 5 ps limit
+over every whole run, searched the same way to 64 fC); no pair ceiling of either stored value
+moved by more than 0.19 fC.
 
 The sign-off check (`--check-only`) strikes every pair at an ABSOLUTE charge: the ceiling
 stated in the committed table data/dnu_ceiling.json (which the datasheet quotes), and once
-more the weakest pair at its stated first failing charge, so a stated ceiling that is too
-high (a pair no longer recovers) or too low (the weakest pair now recovers above it) fails.
+more the weakest pair just over its stated first failing charge (by RESOLUTION), so a stated
+ceiling that is too high (a pair no longer recovers) or more than the resolution too low (the
+weakest pair now recovers above it) fails (issue 28: a stated figure that drifts by more than
+the resolution fails; a figure stated with the 1 % brackets before it, hrld_x1's slow I2+I6
+17.64 / 17.76 fC, measures 17.64 / 17.88 with the stepping of issue 28).
 
 LET. A charge Q per node corresponds to LET = Q / (k x L), with k = 10.3 fC per um of track
 per MeV cm2/mg in silicon (3.6 eV per electron-hole pair, 2.32 g/cm3; the figure of P. E. Dodd
@@ -55,9 +73,12 @@ import json
 import multiprocessing
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 from . import KeddunError, catalog, kit, netlist, spice
 
@@ -76,14 +97,44 @@ DNU_RECOVERABLE = {"hrld", "hrldf"}
 # within SETTLED_FRAC of a rail when the strike comes (Sim.baseline checks it)
 # (flip-flop, phase clk0: CLK rises at T_CAPTURE so the slave takes the value, falls at T_CLOSE)
 T_CAPTURE, T_CLOSE, T_DATA, T_INJ = 0.2e-9, 0.6e-9, 1.2e-9, 1.8e-9
-# recovery window after the strike: issue 17 judges a recovery 10 ns after it
+# recovery window after the strike: issue 17 judges a recovery 10 ns after it; the long window
+# tells a slow recovery from a permanent upset (issue 28)
 WINDOW = 10e-9
+LONG_WINDOW = 100e-9
 FLIP_AFTER = 1.5e-9     # a flip (crossing VDD/2) is over well within this after the strike
 SETTLED_FRAC = 0.05
-TOL_REL, TOL_ABS = 0.01, 0.1e-15
+# every search brackets its threshold to this (absolute: 0.25 fC at 5 fC and at 60 fC alike)
+RESOLUTION = 0.25e-15
 # ceiling scan: from CEIL_START up by CEIL_LADDER to the ceiling Qmax (issue 17 saw pairs of
 # hrld_x1 recover up to 48 fC); a fail window narrower than one 25 % step can be missed
-CEIL_START, CEIL_LADDER, CEIL_QMAX = 4e-15, 1.25, 50e-15
+CEIL_START, CEIL_LADDER, CEIL_QMAX = 4e-15, 1.25, 64e-15
+# the charge per node at which the weakest pair's Q-wrong time is measured (issue 28), and the
+# charges at which the failing pairs are listed
+Q_WRONG_AT = 48e-15
+FAIL_LIST_FC = (10, 20, 30)
+# time stepping (Sim._settling). Every transient holds the step limit (tau_rise, <= 5 ps), as
+# every transient did before issue 28, from GUARD before the strike until the cell has settled
+# (every watched node within SETTLED_FRAC of its rail, all right or all wrong: the latch holds a
+# value again), looked at SETTLE_CHECKS after the strike; before GUARD (the inputs are still)
+# and once settled, ngspice's truncation-error control alone sets the step. Time points are
+# forced at the strike's start and through its rise (STRIKE_MARKS x tau_rise): with the 5 ps
+# limit alone the strike started between two time points, which left hrld_x1's I4+I6
+# threshold 0.19 fC below the one with a 1 ps limit. A run that lingers between recovering and flipping
+# never settles and keeps the limit to the end: lifting it after a fixed 0.5 ns instead moved
+# hrld_x1's I2+I3 threshold by 1.5 fC.
+GUARD = 50e-12
+# when a run looks whether the cell has settled (s after the strike): often while most
+# recoveries end (1-3 ns), then seldom (each look is a stop and resume)
+SETTLE_CHECKS = tuple(x * 1e-9 for x in (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 5.0,
+                                         6.5, 8.0))
+# time points forced through the strike's rise, in units of tau_rise after its start
+STRIKE_MARKS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.4, 2.8, 3.2, 3.6, 4.0, 5.0, 6.0,
+                7.0, 8.0, 10.0, 12.0, 16.0, 20.0)
+# breakpoint spacing after the window: the long window's lifted step stays below it (on
+# hrld_x1 at 48 fC: Q's wrong time 10.72 ns against 10.74 ns with 5 ps steps throughout, at a
+# fifth of the time points; lifted without it, steps of up to 2 ns left I2+I6 struck with
+# 48 fC upset where 5 ps steps saw it back 31 ns after the strike)
+LONG_STEP = 0.2e-9
 # charge per um of track per MeV cm2/mg in silicon (Dodd & Massengill 2003: 1 pC/um ~ 97
 # MeV cm2/mg; 3.6 eV per pair, 2.32 g/cm3) and the collection depths stated with every LET
 FC_PER_UM_PER_LET = 10.3
@@ -100,16 +151,16 @@ def add_arguments(p):
     p.add_argument("--netlist", help="netlist file instead of cells/<name>.sp (e.g. an extracted .pex.sp)")
     p.add_argument("--cell", help="subckt in --netlist (default: NAME)")
     p.add_argument("--pairs", choices=["all", "none"], default="all", help="double-node pairs (default all)")
-    p.add_argument("--corner", choices=[*spice.CORNERS, "all"], default="typ",
+    p.add_argument("--corner", default="typ",
                    help="typ: mos_tt 1.2 V 25 C; slow: mos_ss 1.08 V 125 C; fast: mos_ff 1.32 V "
-                   "-40 C; all: every corner, in parallel processes (--jobs)")
+                   "-40 C; a comma list (typ,slow) or all: each corner in its own process (--jobs)")
     p.add_argument("--jobs", type=int, default=None, help="corner processes at once (default: one per corner)")
     p.add_argument("--window", default="10n", help="recovery window after the strike (default 10n)")
-    p.add_argument("--ceil-qmax", default="50f", help="largest charge per node of the ceiling search "
-                   "(default 50f)")
+    p.add_argument("--ceil-qmax", default="64f", help="largest charge per node of the ceiling and "
+                   "permanent-upset searches (default 64f)")
     p.add_argument("--tau-rise", default="5p", help="rise time constant (default 5p)")
     p.add_argument("--tau-fall", default="50p", help="fall time constant (default 50p)")
-    p.add_argument("--qmax", default="100f", help="largest charge tried (default 100f)")
+    p.add_argument("--qmax", default="64f", help="largest charge of the flip search (default 64f)")
     p.add_argument("--nodes", help="comma list of storage nodes (default: found from the netlist)")
     p.add_argument("--pair-charge", help="--check-only at this charge per node instead of the "
                    "stated ceiling of the table")
@@ -117,7 +168,7 @@ def add_arguments(p):
                    help="skip the single-node searches (flip charge, node ceilings): pairs only")
     p.add_argument("--check-only", action="store_true",
                    help="no search: strike every pair at the ceiling stated in --table (or "
-                   "--pair-charge), and the weakest pair at its stated first failing charge")
+                   "--pair-charge), and the weakest pair just over its stated first failing charge")
     p.add_argument("--table", default=str(TABLE), help="stated ceilings (default data/dnu_ceiling.json)")
     p.add_argument("--record", action="store_true",
                    help="write this run's ceilings into --table (a full study on the extracted netlist)")
@@ -133,6 +184,18 @@ def add_arguments(p):
                    help="use cells/<name>.sp even when an extracted netlist exists")
     p.add_argument("--out", help="report folder (default build/cells/NAME)")
     p.add_argument("--build", default="build", help="build folder for run directories (default build)")
+
+
+def corner_list(text: str) -> list[str]:
+    """'all' or a comma list of corner names, in the order given, each once."""
+    if text == "all":
+        return list(spice.CORNERS)
+    names = list(dict.fromkeys(n.strip() for n in text.split(",") if n.strip()))
+    bad = [n for n in names if n not in spice.CORNERS]
+    if bad or not names:
+        raise KeddunError(f"--corner: unknown corner '{','.join(bad) or text}' (have: "
+                          f"{', '.join(spice.CORNERS)}, all, or a comma list)")
+    return names
 
 
 def _charge(text: str, what: str) -> float:
@@ -347,6 +410,7 @@ def write_deck(path: Path, cell_text: str, sub: netlist.Subckt, refs: list[str],
     clk = "gate" if kind == "latch" else "clk"
     ties = "\n".join(f"Vtie_{p.lower()} {p.lower()} 0 dc {v * inactive_level(p)}"
                      for p in input_pins(sub) if p.lower() not in ("d", clk))
+    marks = "".join(f" {T_INJ + m * tau_r:.6e} 0" for m in STRIKE_MARKS)
     deck = f"""* keddun inject: {sub.name} ({kind}) corner {c.name} ({c.lib}, {c.vdd} V, {c.temp:g} C)
 {spice.model_lines(c, pdk_root)}
 {spice.deck_cell_text(cell_text)}
@@ -360,10 +424,21 @@ Vkdst kd_st 0 pwl(0 0 {T_DATA:g} 0 {T_DATA + ramp:g} {v})
 Bkdd d 0 V = v(kd_s) + v(kd_st) - 2*v(kd_s)*v(kd_st)/{v}
 {INST} {ports} {sub.name}
 {src}
+* no source: time points exactly at T_INJ - GUARD, at T_INJ and through the strike's rise (a
+* PWL corner is a breakpoint; the exp source sets none), and every LONG_STEP after the window,
+* which bounds the lifted step of the long window (Sim.quiet)
+Vkbrk kbrk 0 pwl(0 0 {T_INJ - GUARD:g} 0 {T_INJ:g} 0{marks}{_grid(T_INJ + window, T_INJ + LONG_WINDOW)})
 * stop {stop:g}
 .end
 """
     kit.atomic_write(path, deck)
+
+
+def _grid(t0: float, t1: float) -> str:
+    """PWL corners (value 0) every LONG_STEP from t0 to t1, as '+' continuation lines."""
+    n = int(round((t1 - t0) / LONG_STEP))
+    pts = [f"{t0 + k * LONG_STEP:.6e} 0" for k in range(n + 1)] if n > 0 else []
+    return "".join(("\n+ " if k % 8 == 0 else " ") + x for k, x in enumerate(pts))
 
 
 def case_key(phase: str, state: int) -> str:
@@ -405,17 +480,74 @@ class Sim:
                            f"{T_INJ:g} {self.tau_f:g} ]")
                 self.amp[k] = a
 
-    def _tran(self, stop: float):
+    def quiet(self, stop: float) -> list[tuple[float, float]]:
+        """Where the step limit is lifted when the cell's levels are not known (the no-strike
+        baseline; spice.Session.tran): the hold set-up before the strike, up to the breakpoint
+        at T_INJ - GUARD, and after the window, where the breakpoints every LONG_STEP bound
+        the step."""
+        q = [(0.0, T_INJ - GUARD - 1e-12)]
+        if stop > T_INJ + self.window * (1 + 1e-9):
+            q.append((T_INJ + self.window, stop))
+        return q
+
+    def _tran(self, stop: float, level: dict | None = None):
         self.runs += 1
-        # step = tau_rise (<= 5 ps): on the test latch 5 ps gives the same charges as 0.5 ps
-        # to one bisection step, at a tenth of the time; 10 ps is off by ~2 %
         step = min(self.tau_r, 5e-12)
         try:
-            return self.s.tran(f"{step:g}", f"{stop:g}", self.watch)
+            if level:
+                return self._settling(stop, step, level)
+            return self.s.tran(f"{step:g}", f"{stop:g}", self.watch, self.quiet(stop))
         except KeddunError:
-            # a hard strike can stall the step control ("timestep too small"): one retry finer
+            # a hard strike can stall the step control ("timestep too small"): once more with a
+            # finer limit held over the whole run
             self.s.cmd("destroy all")
             return self.s.tran(f"{step / 5:g}", f"{stop:g}", self.watch)
+
+    def _settling(self, stop: float, step: float, level: dict) -> dict:
+        """A transient that lifts the step limit once the cell has settled: at each of
+        SETTLE_CHECKS after the strike the watched nodes are read, and when each sits within
+        SETTLED_FRAC of a rail, all on their no-strike rails or all on the opposite ones (the
+        latch holding either value), the rest is stepped lifted: a settled latch only relaxes.
+        Until then it is the run with the limit held throughout (driven here through stop and
+        resume, as spice.Session.tran drives its quiet intervals; the limit is unset again on
+        the way out, so the Session's own bookkeeping of it stays true)."""
+        s, mark = self.s, self.s.lines
+        end = min(stop, T_INJ + self.window)
+        lo, hi = SETTLED_FRAC * self.vdd, (1 - SETTLED_FRAC) * self.vdd
+        try:
+            s.cmd("set nostepsizelimit")
+            s.cmd(f"stop when time > {T_INJ - GUARD - 1e-12:.6e}")
+            s.cmd(f"tran {step:g} {stop:g}")
+            s.cmd("delete all")
+            s.cmd("unset nostepsizelimit")
+            lift = False
+            for t in (T_INJ + d for d in SETTLE_CHECKS):
+                if lift or t >= end * (1 - 1e-9):
+                    break
+                s.cmd(f"stop when time > {t:.6e}")
+                s.cmd("resume")
+                s.cmd("delete all")
+                x = {n: s.vec(n)[-1] for n in self.watch}
+                right = [x[n] > hi if level[n] else x[n] < lo for n in self.watch]
+                wrong = [x[n] < lo if level[n] else x[n] > hi for n in self.watch]
+                lift = all(right) or all(wrong)
+            if not lift and stop > end * (1 + 1e-9):
+                # the long window: lifted after the window's end, bounded by the LONG_STEP marks
+                s.cmd(f"stop when time > {end:.6e}")
+                s.cmd("resume")
+                s.cmd("delete all")
+                lift = True
+            if lift:
+                s.cmd("set nostepsizelimit")
+            s.cmd("resume")
+        finally:
+            s.cmd("unset nostepsizelimit")
+        err = s.errors(mark)
+        if err:
+            raise KeddunError(f"ngspice transient failed: {err}")
+        out = {"time": s.vec("time"), **{n: s.vec(n) for n in self.watch}}
+        s.cmd("destroy all")
+        return out
 
     def _off(self, w, i, target=None) -> dict[str, float]:
         """Watched nodes not within SETTLED_FRAC x VDD of a rail (of their target rail) at sample i."""
@@ -429,9 +561,10 @@ class Sim:
         return out
 
     def baseline(self, case: str) -> dict[str, int]:
-        """No strike: every node settled at the strike and still there at the window's end."""
+        """No strike: every node settled at the strike and still there at the end of the long
+        window (a permanent upset is judged there)."""
         self._set(case, [0.0] * len(self.refs))
-        w = self._tran(T_INJ + self.window)
+        w = self._tran(T_INJ + max(self.window, LONG_WINDOW))
         i = int((w["time"] <= T_INJ).sum()) - 1
         lv = {n: int(w[n][i] > self.vdd / 2) for n in self.watch}
         state = int(case.split("/")[1])
@@ -443,7 +576,8 @@ class Sim:
         end = self._off(w, -1, lv)
         if end or lv["q"] != state:
             raise KeddunError(f"{case}: the cell does not hold a {state} with no strike "
-                              f"(Q={w['q'][i]:.3f} V before, {w['q'][-1]:.3f} V at the window's end)")
+                              f"(Q={w['q'][i]:.3f} V before, {w['q'][-1]:.3f} V at the end of the "
+                              f"{max(self.window, LONG_WINDOW) * 1e9:g} ns window)")
         self.level[case] = lv
         return lv
 
@@ -460,7 +594,7 @@ class Sim:
             sign = 1.0 if lv[self.refs[k]] else -1.0    # a 1 is discharged, a 0 charged
             amps[k] = sign * q / (self.tau_f - self.tau_r)
         self._set(case, amps)
-        w = self._tran(stop or T_INJ + self.window)
+        w = self._tran(stop or T_INJ + self.window, lv)
         after = w["time"] >= T_INJ
         h = self.vdd / 2
 
@@ -471,25 +605,52 @@ class Sim:
         off = self._off(w, -1, lv)
         unsettled = not wrong and bool(off)
         qfail = crossed("q")
+        q_wrong, q_back = wrong_time(w["time"], w["q"], h, lv["q"])
         return {"flip": all(crossed(self.refs[k]) for k in charges), "wrong": wrong,
                 "unsettled": unsettled, "fail": wrong or unsettled, "qfail": qfail,
                 "qend": int(w["q"][-1] > h) != lv["q"] or "q" in off,
-                "crit": wrong or unsettled or qfail}
+                "crit": wrong or unsettled or qfail, "q_wrong": q_wrong, "q_back": q_back}
+
+
+def wrong_time(t, x, h: float, level: int) -> tuple[float, float | None]:
+    """(time x spends on the wrong side of h after the strike, time after the strike at which it
+    is back for good: None when it ends wrong). Crossings are interpolated linearly between
+    time points, so a lifted step does not round the figure to the step."""
+    t, x = np.asarray(t), np.asarray(x)
+    keep = t >= T_INJ
+    t, d = t[keep], (x[keep] - h) * (1 if level else -1)     # d < 0: wrong side
+    if len(t) < 2:
+        return 0.0, 0.0
+    d0, d1, dt = d[:-1], d[1:], np.diff(t)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        # wrong part of a step that crosses: up to the crossing when it starts wrong, after it
+        # when it ends wrong (the crossing at d0 / (d0 - d1) of the step)
+        frac = np.where(d0 < 0, d0 / (d0 - d1), d1 / (d1 - d0))
+    part = np.where((d0 < 0) & (d1 < 0), 1.0, np.where((d0 < 0) != (d1 < 0), frac, 0.0))
+    wrong = float((part * dt).sum())
+    if d[-1] < 0:
+        return wrong, None
+    ups = np.nonzero((d0 < 0) & (d1 >= 0))[0]
+    if not len(ups):
+        return wrong, 0.0
+    i = ups[-1]
+    return wrong, float(t[i] + frac[i] * dt[i] - T_INJ)
 
 
 LADDER = 1.5        # ratio of the upward scan of the flip search
 Q_START = 1e-15     # first charge of that scan
 
 
-def _brackets(probe, qmax, names, known, start, ladder):
+def _brackets(probe, qmax, names, known, start, ladder, lo0=0.0):
     """[last charge not tripping, first tripping] per criterion (None: nothing up to qmax).
 
     The scan climbs from `start` by `ladder` until every criterion has tripped or qmax is
-    reached, then each first tripping step is bisected (assumed monotone within one step) to
-    1 % or 0.1 fC, whichever is looser. One probe answers every criterion, so the criteria
-    share runs; `known` holds (q, result) pairs already simulated."""
+    reached, then each first tripping step is bisected (assumed monotone within one step) until
+    it is RESOLUTION wide. One probe answers every criterion, so the criteria share runs;
+    `known` holds (q, result) pairs already simulated; `lo0` is a charge already known not to
+    trip (the scan then starts above it)."""
     seen = {q: r for q, r in known}
-    lo = {n: 0.0 for n in names}
+    lo = {n: lo0 for n in names}
     br: dict[str, list[float] | None] = {n: None for n in names}
     q = min(start, qmax)
     while True:
@@ -506,7 +667,7 @@ def _brackets(probe, qmax, names, known, start, ladder):
 
     def width(n):
         a, b = br[n]
-        return b - a - max(TOL_REL * b, TOL_ABS)
+        return b - a - RESOLUTION * (1 + 1e-9)
     while True:
         open_ = [n for n in names if br[n] and width(n) > 0]
         if not open_:
@@ -533,73 +694,170 @@ def ceiling(probe, qmax: float, names: list[str]) -> dict[str, list]:
     return _brackets(probe, qmax, names, (), CEIL_START, CEIL_LADDER)
 
 
+def permanent(probe_long, bracket: list, qmax: float) -> list:
+    """[largest charge seen back at the end of the long window, smallest seen not] from the
+    window's [ceiling, first fail]: the cell is back at the window's end up to its ceiling, so
+    it is there after the long window too; above, the scan climbs from the first fail."""
+    ceil, fail = bracket
+    if fail is None:
+        return [ceil, None]
+    return _brackets(probe_long, qmax, ["fail"], (), fail, CEIL_LADDER, lo0=ceil)["fail"]
+
+
 def _low(d: dict):
     """(value, key) of the smallest non-None value, or (None, None)."""
     v = [(x, k) for k, x in d.items() if x is not None]
     return min(v) if v else (None, None)
 
 
+def _node_row(sim: Sim, k: int, node: str, cqmax: float, qmax: float) -> dict:
+    """One node struck alone, every case: flip charge (the node crosses VDD/2 within
+    FLIP_AFTER) and recovery ceilings."""
+    cases = sim.cases()
+    row = {"node": node, "level": {c: sim.level[c][sim.refs[k]] for c in cases},
+           "flip": {}, "ceiling": {}, "fail_at": {}, "q_ceiling": {}, "q_end_ceiling": {}, "crit": {}}
+    for c in cases:
+        row["flip"][c] = bisect(lambda q: sim.run(c, {k: q}, T_INJ + FLIP_AFTER), qmax, ["flip"])["flip"]
+        b = ceiling(lambda q: sim.run(c, {k: q}), cqmax, ["fail", "qfail", "qend"])
+        row["ceiling"][c], row["fail_at"][c] = b["fail"]
+        row["q_ceiling"][c] = b["qfail"][0]
+        row["q_end_ceiling"][c] = b["qend"][0]
+        row["crit"][c] = _low({0: b["fail"][1], 1: b["qfail"][1]})[0]
+    row["flip_min"], row["flip_case"] = _low(row["flip"])
+    row["crit_min"] = _low(row["crit"])[0]
+    row["ceiling_min"], row["ceiling_case"] = _low(row["ceiling"])
+    row["fail_min"] = _low(row["fail_at"])[0]
+    return row
+
+
+def _pair_row(sim: Sim, a: int, b: int, names: list[str], cqmax: float) -> dict:
+    """A pair struck with the same charge on both nodes, every case: recovery ceilings at the
+    window, and above a failing window ceiling the long window's (permanent upset)."""
+    row = {"pair": names, "ceiling": {}, "fail_at": {}, "q_ceiling": {}, "q_end_ceiling": {},
+           "permanent": {}, "permanent_fail": {}}
+    for c in sim.cases():
+        br = ceiling(lambda q: sim.run(c, {a: q, b: q}), cqmax, ["fail", "qfail", "qend"])
+        row["ceiling"][c], row["fail_at"][c] = br["fail"]
+        row["q_ceiling"][c] = br["qfail"][0]
+        row["q_end_ceiling"][c] = br["qend"][0]
+        row["permanent"][c], row["permanent_fail"][c] = permanent(
+            lambda q: sim.run(c, {a: q, b: q}, T_INJ + LONG_WINDOW), br["fail"], cqmax)
+    return pair_minima(row)
+
+
+def pair_minima(row: dict) -> dict:
+    """A pair's figures over its cases: each the MIN over stored values and phases (the pair
+    recovers only up to its weakest case), with the case it comes from."""
+    row["ceiling_min"], row["ceiling_case"] = _low(row["ceiling"])
+    row["fail_min"] = row["fail_at"][row["ceiling_case"]]
+    row["q_ceiling_min"], row["q_ceiling_case"] = _low(row["q_ceiling"])
+    row["q_end_ceiling_min"], row["q_end_ceiling_case"] = _low(row["q_end_ceiling"])
+    row["permanent_min"], row["permanent_case"] = _low(row["permanent"])
+    row["recovered_all"] = row["fail_min"] is None      # nothing failed up to the ceiling Qmax
+    return row
+
+
 def _study(sim: Sim, nodes: list[str], pairs, cqmax: float, qmax: float, tick,
            singles: bool = True) -> tuple[list, list]:
     """Flip charge and recovery ceilings of every node (unless not `singles`), then every
     pair's ceilings."""
-    cases = sim.cases()
     res_nodes = []
     for k, n in enumerate(nodes if singles else []):
-        row = {"node": n, "level": {c: sim.level[c][sim.refs[k]] for c in cases},
-               "flip": {}, "ceiling": {}, "fail_at": {}, "q_ceiling": {}, "q_end_ceiling": {}, "crit": {}}
-        for c in cases:
-            row["flip"][c] = bisect(lambda q: sim.run(c, {k: q}, T_INJ + FLIP_AFTER), qmax, ["flip"])["flip"]
-            b = ceiling(lambda q: sim.run(c, {k: q}), cqmax, ["fail", "qfail", "qend"])
-            row["ceiling"][c], row["fail_at"][c] = b["fail"]
-            row["q_ceiling"][c] = b["qfail"][0]
-            row["q_end_ceiling"][c] = b["qend"][0]
-            row["crit"][c] = _low({0: b["fail"][1], 1: b["qfail"][1]})[0]
-        row["flip_min"] = _low(row["flip"])[0]
-        row["crit_min"] = _low(row["crit"])[0]
-        row["ceiling_min"], row["ceiling_case"] = _low(row["ceiling"])
-        tick(n)
-        res_nodes.append(row)
+        res_nodes.append(_node_row(sim, k, n, cqmax, qmax))
+        tick("node", k + 1, len(nodes), n)
     res_pairs = []
-    for a, b in pairs:
-        row = {"pair": [nodes[a], nodes[b]], "ceiling": {}, "fail_at": {}, "q_ceiling": {}, "q_end_ceiling": {}}
-        for c in cases:
-            br = ceiling(lambda q: sim.run(c, {a: q, b: q}), cqmax, ["fail", "qfail", "qend"])
-            row["ceiling"][c], row["fail_at"][c] = br["fail"]
-            row["q_ceiling"][c] = br["qfail"][0]
-            row["q_end_ceiling"][c] = br["qend"][0]
-        row["ceiling_min"], row["ceiling_case"] = _low(row["ceiling"])
-        row["fail_min"] = row["fail_at"][row["ceiling_case"]]
-        row["q_ceiling_min"], row["q_ceiling_case"] = _low(row["q_ceiling"])
-        row["q_end_ceiling_min"], row["q_end_ceiling_case"] = _low(row["q_end_ceiling"])
-        row["recovered_all"] = row["fail_min"] is None      # nothing failed up to the ceiling Qmax
-        tick(f"{nodes[a]}+{nodes[b]}")
-        res_pairs.append(row)
+    for j, (a, b) in enumerate(pairs):
+        res_pairs.append(_pair_row(sim, a, b, [nodes[a], nodes[b]], cqmax))
+        tick("pair", j + 1, len(pairs), f"{nodes[a]}+{nodes[b]}")
     return res_nodes, res_pairs
 
 
-def ceiling_summary(pairs: list[dict], cqmax: float) -> dict | None:
+def q_wrong(sim: Sim, nodes: list[str], ce: dict | None, q: float = Q_WRONG_AT) -> list[dict]:
+    """How long Q is wrong when the weakest pair (and the Q-only weakest, when another) is
+    struck with q per node, in every case, judged over the long window."""
+    if not ce:
+        return []
+    out = []
+    for pair in dict.fromkeys((tuple(ce["pair"]), tuple(ce["q_only_pair"]))):
+        a, b = (nodes.index(n) for n in pair)
+        for c in sim.cases():
+            r = sim.run(c, {a: q, b: q}, T_INJ + LONG_WINDOW)
+            out.append({"pair": list(pair), "case": c, "q_fc": q * 1e15,
+                        "wrong_ns": r["q_wrong"] * 1e9,
+                        "back_ns": None if r["q_back"] is None else r["q_back"] * 1e9,
+                        "recovered": not r["fail"]})
+    return out
+
+
+def node_summary(nodes: list[dict]) -> dict | None:
+    """The cell's single-node figures: Qcrit = the smallest charge that flips a storage node
+    (crosses VDD/2), with its node; SNU = the smallest charge on one node that leaves the cell
+    not recovered at the window (None: no node up to the search's top)."""
+    if not nodes:
+        return None
+    flip = _low({r["node"]: r["flip_min"] for r in nodes})
+    snu = _low({r["node"]: r["fail_min"] for r in nodes})
+    ceil = _low({r["node"]: r["ceiling_min"] for r in nodes})
+    return {"qcrit_fc": None if flip[0] is None else flip[0] * 1e15, "qcrit_node": flip[1],
+            "snu_fc": None if snu[0] is None else snu[0] * 1e15, "snu_node": snu[1],
+            "node_ceiling_fc": None if ceil[0] is None else ceil[0] * 1e15, "node_ceiling_node": ceil[1]}
+
+
+def _weakest(pairs: list[dict], key: str, cases=None) -> tuple:
+    """(value, pair row, case) of the smallest per-case figure `key` over pairs, restricted to
+    `cases`; a pair that never failed ranks after one at the same value that did."""
+    best = None
+    for r in pairs:
+        for c, v in r[key].items():
+            if v is None or (cases and c not in cases):
+                continue
+            never = r["fail_at"].get(c) is None if key == "ceiling" else False
+            k = (v, never)
+            if best is None or k < best[0]:
+                best = (k, r, c)
+    return (None, None, None) if best is None else (best[0][0], best[1], best[2])
+
+
+def _phase_summary(pairs: list[dict], cases: list[str]) -> dict:
+    v, r, c = _weakest(pairs, "ceiling", cases)
+    qv, qr, qc = _weakest(pairs, "q_end_ceiling", cases)
+    pv, pr, pc = _weakest(pairs, "permanent", cases)
+    fail = r["fail_at"][c]
+    pfail = pr["permanent_fail"][pc]
+    return {"fc": v * 1e15, "fail_fc": None if fail is None else fail * 1e15, "pair": r["pair"], "case": c,
+            "q_only_fc": qv * 1e15, "q_only_pair": qr["pair"], "q_only_case": qc,
+            "permanent_fc": pv * 1e15, "permanent_fail_fc": None if pfail is None else pfail * 1e15,
+            "permanent_pair": pr["pair"], "permanent_case": pc}
+
+
+def ceiling_summary(pairs: list[dict], cqmax: float, phases=None) -> dict | None:
     """The all-pair DNU ceiling (min over pairs, stored values, phases), its weakest pair, and
     beside it the Q-only ceiling (Q back at its value at the window's end, the other nodes not
-    judged) and the glitch-free one (Q never crosses VDD/2)."""
+    judged), the glitch-free one (Q never crosses VDD/2) and the permanent-upset charge (the
+    largest at which every pair is back at the end of the long window); the same per phase,
+    and the pairs that fail at or below each of FAIL_LIST_FC."""
     if not pairs or "ceiling_min" not in pairs[0]:
         return None
-    weak = min(pairs, key=lambda r: (r["ceiling_min"], r["fail_min"] is None))
+    all_cases = list(pairs[0]["ceiling"])
+    head = _phase_summary(pairs, all_cases)
     qweak = min(pairs, key=lambda r: r["q_ceiling_min"])
-    eweak = min(pairs, key=lambda r: r["q_end_ceiling_min"])
-    return {"fc": weak["ceiling_min"] * 1e15, "fail_fc": None if weak["fail_min"] is None
-            else weak["fail_min"] * 1e15, "pair": weak["pair"], "case": weak["ceiling_case"],
-            "q_only_fc": eweak["q_end_ceiling_min"] * 1e15, "q_only_pair": eweak["pair"],
-            "q_only_case": eweak["q_end_ceiling_case"],
-            "q_glitch_fc": qweak["q_ceiling_min"] * 1e15, "q_glitch_pair": qweak["pair"],
-            "q_glitch_case": qweak["q_ceiling_case"], "qmax_fc": cqmax * 1e15,
-            "failing_pairs": ["+".join(r["pair"]) for r in pairs if r["fail_min"] is not None]}
+    out = {**head, "q_glitch_fc": qweak["q_ceiling_min"] * 1e15, "q_glitch_pair": qweak["pair"],
+           "q_glitch_case": qweak["q_ceiling_case"], "qmax_fc": cqmax * 1e15,
+           "failing_pairs": ["+".join(r["pair"]) for r in pairs if r["fail_min"] is not None],
+           "failing_at": {str(x): ["+".join(r["pair"]) for r in pairs
+                                   if (f := _low(r["fail_at"])[0]) is not None and f <= x * 1e-15 * (1 + 1e-9)]
+                          for x in FAIL_LIST_FC}}
+    if phases and len(phases) > 1:
+        out["phases"] = {ph: _phase_summary(pairs, [c for c in all_cases if c.split("/")[0] == ph])
+                         for ph in phases}
+    return out
 
 
 def _check(sim: Sim, nodes: list[str], pairs, q: float, stated: dict | None, tick) -> tuple[list, dict]:
-    """Every pair at charge q, every case; then the stated weakest pair at its stated fail charge."""
+    """Every pair at charge q, every case; then the stated weakest pair RESOLUTION over its stated
+    fail charge (a stated figure may drift by the resolution of the search that stated it)."""
     res_pairs = []
-    for a, b in pairs:
+    for j, (a, b) in enumerate(pairs):
         row = {"pair": [nodes[a], nodes[b]], "q_check": q, "recovered": {}, "q_ok": {}, "unsettled": {}}
         for c in sim.cases():
             r = sim.run(c, {a: q, b: q})
@@ -607,12 +865,12 @@ def _check(sim: Sim, nodes: list[str], pairs, q: float, stated: dict | None, tic
             row["unsettled"][c] = r["unsettled"]
             row["q_ok"][c] = not r["qfail"]
         row["recovered_all"] = all(row["recovered"].values())
-        tick(f"{nodes[a]}+{nodes[b]}")
+        tick("pair", j + 1, len(pairs), f"{nodes[a]}+{nodes[b]}")
         res_pairs.append(row)
     tight = None
     if stated and stated.get("fail_fc"):
         a, b = (nodes.index(n) for n in stated["pair"])
-        qf = stated["fail_fc"] * 1e-15
+        qf = stated["fail_fc"] * 1e-15 + RESOLUTION
         r = sim.run(stated["case"], {a: qf, b: qf})
         tight = {"pair": stated["pair"], "case": stated["case"], "q": qf, "failed": r["fail"]}
     return res_pairs, tight
@@ -621,7 +879,7 @@ def _check(sim: Sim, nodes: list[str], pairs, q: float, stated: dict | None, tic
 def run_corner(cfg: dict) -> dict:
     """Worker: every injection of one corner in one ngspice session."""
     c = spice.corner(cfg["corner"])
-    t0 = time.time()
+    t0, cpu0 = time.time(), _cpu()
     wd = spice.run_dir(Path(cfg["build"]), f"inject-{cfg['cell']}-{c.name}", cfg.get("pdk_root"))
     sub = read_cell(Path(cfg["netlist"]), cfg["cell"])
     kind = bench_kind(sub)
@@ -636,18 +894,15 @@ def run_corner(cfg: dict) -> dict:
     for case in sim.cases():
         sim.baseline(case)
     pairs = list(itertools.combinations(range(len(nodes)), 2)) if cfg["pairs"] == "all" else []
-    n_tasks = len(pairs) + (0 if cfg["check_only"] or not cfg["singles"] else len(nodes))
-    done = 0
 
-    def tick(what):
-        nonlocal done
-        done += 1
-        print(f"inject {cfg['cell']} {c.name}: {done}/{n_tasks} {what} "
-              f"({sim.runs} runs, {time.time() - t0:.0f} s)", file=sys.stderr, flush=True)
+    def tick(what, k, n, name):
+        print(f"inject {cfg['cell']} {c.name}: {what} {k} of {n} {name} "
+              f"({sim.runs} runs, {_cpu() - cpu0:.0f} CPU-s)", file=sys.stderr, flush=True)
 
     out = {"cell": cfg["cell"], "kind": kind, "phases": list(PHASES[kind]), "corner": c.name,
            "stem": c.stem, "model": c.lib, "vdd": c.vdd, "temp": c.temp, "netlist": str(cfg["netlist"]),
            "tau_rise": cfg["tau_r"], "tau_fall": cfg["tau_f"], "window": cfg["window"],
+           "long_window": LONG_WINDOW, "resolution": RESOLUTION,
            "qmax": cfg["qmax"], "ceil_qmax": cfg["ceil_qmax"], "check_only": cfg["check_only"]}
     if cfg["check_only"]:
         stated = cfg.get("stated")
@@ -657,9 +912,19 @@ def run_corner(cfg: dict) -> dict:
                    charge_from="--pair-charge" if cfg["pair_charge"] else cfg["table"])
     else:
         res_nodes, res_pairs = _study(sim, nodes, pairs, cfg["ceil_qmax"], cfg["qmax"], tick, cfg["singles"])
-        out.update(nodes=res_nodes, pairs=res_pairs, ceiling=ceiling_summary(res_pairs, cfg["ceil_qmax"]))
-    out.update(runs=sim.runs, seconds=round(time.time() - t0, 1), rundir=str(wd))
+        ce = ceiling_summary(res_pairs, cfg["ceil_qmax"], PHASES[kind])
+        if ce:
+            ce["q_wrong"] = q_wrong(sim, nodes, ce)
+        out.update(nodes=res_nodes, pairs=res_pairs, ceiling=ce, single=node_summary(res_nodes))
+    out.update(runs=sim.runs, seconds=round(time.time() - t0, 1), cpu_s=round(_cpu() - cpu0, 1),
+               rundir=str(wd))
     return out
+
+
+def _cpu() -> float:
+    """CPU seconds of this process (libngspice runs inside it), user + system."""
+    r = resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime
 
 
 def _in_worker(cfg):
@@ -710,7 +975,48 @@ def ceiling_line(res: dict) -> str:
             f"{top}" + (f", {sp:.2f} um apart in the GDS" if sp is not None else "") +
             f"; Q-only ceiling (Q back at its value at the window's end) {ce['q_only_fc']:.2f} fC "
             f"({'+'.join(ce['q_only_pair'])}); Q never crossing VDD/2 up to {ce['q_glitch_fc']:.2f} fC "
-            f"({'+'.join(ce['q_glitch_pair'])}); LET {let_text(q)}.")
+            f"({'+'.join(ce['q_glitch_pair'])}); LET {let_text(q)}." + _long_text(res))
+
+
+def _long_text(res: dict) -> str:
+    """The permanent-upset charge and Q's wrong time (empty for a report without them)."""
+    ce = res["ceiling"]
+    if "permanent_fc" not in ce:
+        return ""
+    lw = res.get("long_window", LONG_WINDOW) * 1e9
+    pf = ce["permanent_fail_fc"]
+    out = (f" Permanent upset (not back {lw:g} ns after the strike): "
+           + (f"none up to {res['ceil_qmax'] * 1e15:g} fC" if pf is None else
+              f"from {pf:.2f} fC ({'+'.join(ce['permanent_pair'])}, {ce['permanent_case']}); back up to "
+              f"{ce['permanent_fc']:.2f} fC") + ".")
+    for w in ce.get("q_wrong", []):
+        back = (f"Q wrong for {w['wrong_ns']:.2f} ns, back for good {w['back_ns']:.2f} ns after the strike"
+                if w["back_ns"] is not None else f"Q still wrong at {lw:g} ns ({w['wrong_ns']:.2f} ns wrong)")
+        out += f" {'+'.join(w['pair'])} {w['case']} at {w['q_fc']:g} fC: {back}."
+    return out
+
+
+def single_line(res: dict) -> str:
+    """The cell's Qcrit (smallest charge that flips a storage node) and its single-node upset."""
+    one = res.get("single")
+    if not one:
+        return ""
+    top = res["ceil_qmax"] * 1e15
+    snu = (f"no single node up to {top:g} fC leaves it unrecovered" if one["snu_fc"] is None else
+           f"a strike on {one['snu_node']} alone leaves it unrecovered from {one['snu_fc']:.2f} fC")
+    q = one["qcrit_fc"]
+    return (f"Qcrit (smallest charge per strike that drives a storage node across VDD/2): "
+            + (f"{q:.2f} fC ({one['qcrit_node']})" if q is not None else f"none up to {res['qmax'] * 1e15:g} fC")
+            + f"; {snu}.")
+
+
+def failing_line(res: dict) -> str:
+    """Which pairs do not recover from every charge up to 10, 20 and 30 fC."""
+    fa = (res.get("ceiling") or {}).get("failing_at")
+    if not fa:
+        return ""
+    return "Pairs failing at or below " + "; ".join(
+        f"{x} fC: {', '.join(v) if v else 'none'}" for x, v in fa.items()) + "."
 
 
 def write_report(res: dict, out: Path, stem: str, spacing: dict) -> list[Path]:
@@ -725,7 +1031,7 @@ def write_report(res: dict, out: Path, stem: str, spacing: dict) -> list[Path]:
           f"tau_fall {res['tau_fall'] * 1e12:g} ps; charges per node in fC. Bench {res['kind']}, "
           f"cases phase/stored value ({', '.join(res['phases'])}). Recovered = every storage node "
           f"and Q within {SETTLED_FRAC:.0%} of VDD of its no-strike rail {res['window'] * 1e9:g} ns "
-          f"after the strike. {res['runs']} transients in {res['seconds']} s on one core.", ""]
+          f"after the strike. {res['runs']} transients, {res.get('cpu_s', res['seconds'])} CPU-s.", ""]
     if res["check_only"]:
         md += [f"Check only: every pair struck at {fc(res['q_check'])} fC per node "
                f"(from {res['charge_from']}).", "",
@@ -739,10 +1045,12 @@ def write_report(res: dict, out: Path, stem: str, spacing: dict) -> list[Path]:
                       f"{'yes' if all(r['q_ok'].values()) else 'no'} |")
         t = res.get("tight")
         if t:
-            md += ["", f"Stated weakest pair {'+'.join(t['pair'])} ({t['case']}) at its stated first "
-                   f"failing charge {fc(t['q'])} fC: {'fails, as stated' if t['failed'] else 'RECOVERS'}."]
+            md += ["", f"Stated weakest pair {'+'.join(t['pair'])} ({t['case']}) at {fc(t['q'])} fC, "
+                   f"{RESOLUTION * 1e15:g} fC over its stated first failing charge: "
+                   f"{'fails, as stated' if t['failed'] else 'RECOVERS'}."]
     else:
-        md += [ceiling_line(res), "", LET_NOTE + ".", "", "## Single nodes", "",
+        md += [ceiling_line(res), "", single_line(res), "", failing_line(res), "", LET_NOTE + ".", "",
+               "## Single nodes", "",
                "| node | flip fC (min) | ceiling fC | case | first fail fC | Q-only fC | Q glitch-free fC |",
                "| --- | --- | --- | --- | --- | --- | --- |"]
         for r in res["nodes"]:
@@ -756,14 +1064,16 @@ def write_report(res: dict, out: Path, stem: str, spacing: dict) -> list[Path]:
                    f"first fail = smallest seen to fail ('none' up to {cq * 1e15:g} fC); Q-only = "
                    "largest charge at which Q alone is back at its value at the window's end; Q "
                    "glitch-free = largest at which Q never crosses VDD/2.", "",
-                   "| pair | spacing um | ceiling fC | case | first fail fC | Q-only fC | Q glitch-free fC | per case |",
-                   "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+                   "| pair | spacing um | ceiling fC | case | first fail fC | Q-only fC | Q glitch-free fC "
+                   f"| back at {res.get('long_window', LONG_WINDOW) * 1e9:g} ns fC | per case |",
+                   "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
             for r in res["pairs"]:
                 sp = spacing.get(tuple(r["pair"]))
                 per = ", ".join(f"{k} {_ceil_fc(v, cq)}" for k, v in r["ceiling"].items())
                 md.append(f"| {'+'.join(r['pair'])} | {'' if sp is None else f'{sp:.2f}'} | "
                           f"{_ceil_fc(r['ceiling_min'], cq)} | {r['ceiling_case']} | {fc(r['fail_min'])} | "
-                          f"{_ceil_fc(r['q_end_ceiling_min'], cq)} | {_ceil_fc(r['q_ceiling_min'], cq)} | {per} |")
+                          f"{_ceil_fc(r['q_end_ceiling_min'], cq)} | {_ceil_fc(r['q_ceiling_min'], cq)} | "
+                          f"{_ceil_fc(r.get('permanent_min'), cq)} | {per} |")
     paths = [out / f"{stem}.md", out / f"{stem}.json"]
     kit.atomic_write(paths[0], "\n".join(md) + "\n")
     kit.atomic_write(paths[1], json.dumps(res, indent=1) + "\n")
@@ -814,7 +1124,7 @@ def plot_ceiling(cell: str, entries: dict, path: Path) -> Path:
 
 
 def summary(res: dict) -> str:
-    lines = [f"{res['cell']} {res['corner']} ({res['runs']} runs, {res['seconds']} s)"]
+    lines = [f"{res['cell']} {res['corner']} ({res['runs']} runs, {res.get('cpu_s')} CPU-s)"]
     if res["check_only"]:
         bad = [r for r in res["pairs"] if not r["recovered_all"]]
         lines.append(f"  check at {fc(res['q_check'])} fC per node: {len(res['pairs']) - len(bad)}/"
@@ -822,36 +1132,71 @@ def summary(res: dict) -> str:
                      + (f"; not: {', '.join('+'.join(r['pair']) for r in bad)}" if bad else ""))
         t = res.get("tight")
         if t:
-            lines.append(f"  stated weakest pair {'+'.join(t['pair'])} {t['case']} at {fc(t['q'])} fC: "
+            lines.append(f"  stated weakest pair {'+'.join(t['pair'])} {t['case']} at {fc(t['q'])} fC (stated fail "
+                         f"+ {RESOLUTION * 1e15:g}): "
                          + ("fails (as stated)" if t["failed"] else "RECOVERS: the stated ceiling is too low"))
         return "\n".join(lines)
     lines.append(f"  {'node':<10} {'flip fC':>8} {'ceiling':>8}")
     for r in res["nodes"]:
         lines.append(f"  {r['node']:<10} {fc(r['flip_min']):>8} {_ceil_fc(r['ceiling_min'], res['ceil_qmax']):>8}")
+    if res.get("single"):
+        lines.append("  " + single_line(res))
     if res.get("ceiling"):
-        lines.append("  " + ceiling_line(res))
+        lines += ["  " + ceiling_line(res), "  " + failing_line(res)]
     return "\n".join(lines)
 
 
 # ---------------------------------------------------------------- the stated ceilings
 
 
+def _r(q, scale=1e15):
+    """A charge (C) in fC, 3 decimals; None stays None."""
+    return None if q is None else round(q * scale, 3)
+
+
 def table_entry(res: dict) -> dict:
-    """What the committed table keeps of one full study: enough to check and to plot."""
+    """What the committed table keeps of one full study: enough to check, plot and rank.
+
+    The keys of the first table (ceiling_fc, fail_fc, pair, case, spacing_um, q_only_*, q_glitch_*,
+    window_ns, tau_ps, qmax_fc, netlist, runs, seconds, pairs.*.{ceiling,fail,q_only,q_glitch}_fc)
+    keep their meaning; the rest is issue 28's: single-node figures, the permanent-upset charge
+    over the long window, Q's wrong time at Q_WRONG_AT, the failing pairs at FAIL_LIST_FC, a
+    flip-flop's phases, and every pair's per-case brackets."""
     ce = res["ceiling"]
     cq = res["ceil_qmax"]
-    return {"ceiling_fc": round(ce["fc"], 3), "fail_fc": None if ce["fail_fc"] is None else round(ce["fail_fc"], 3),
-            "pair": ce["pair"], "case": ce["case"], "spacing_um": ce.get("spacing_um"),
-            "q_only_fc": round(ce["q_only_fc"], 3), "q_only_pair": ce["q_only_pair"],
-            "q_glitch_fc": round(ce["q_glitch_fc"], 3), "q_glitch_pair": ce["q_glitch_pair"],
-            "window_ns": res["window"] * 1e9, "tau_ps": [res["tau_rise"] * 1e12, res["tau_fall"] * 1e12],
-            "qmax_fc": cq * 1e15, "netlist": res.get("netlist_kind", "schematic"),
-            "runs": res["runs"], "seconds": res["seconds"],
-            "pairs": {"+".join(r["pair"]): {"ceiling_fc": round(r["ceiling_min"] * 1e15, 3),
-                                            "fail_fc": None if r["fail_min"] is None else round(r["fail_min"] * 1e15, 3),
-                                            "q_only_fc": round(r["q_end_ceiling_min"] * 1e15, 3),
-                                            "q_glitch_fc": round(r["q_ceiling_min"] * 1e15, 3)}
-                      for r in res["pairs"]}}
+    one = res.get("single") or {}
+    e = {"ceiling_fc": round(ce["fc"], 3), "fail_fc": None if ce["fail_fc"] is None else round(ce["fail_fc"], 3),
+         "pair": ce["pair"], "case": ce["case"], "spacing_um": ce.get("spacing_um"),
+         "q_only_fc": round(ce["q_only_fc"], 3), "q_only_pair": ce["q_only_pair"],
+         "q_glitch_fc": round(ce["q_glitch_fc"], 3), "q_glitch_pair": ce["q_glitch_pair"],
+         "window_ns": res["window"] * 1e9, "tau_ps": [res["tau_rise"] * 1e12, res["tau_fall"] * 1e12],
+         "qmax_fc": cq * 1e15, "netlist": res.get("netlist_kind", "schematic"),
+         "runs": res["runs"], "seconds": res["seconds"], "cpu_s": res.get("cpu_s"),
+         "resolution_fc": _r(res.get("resolution", RESOLUTION)),
+         "qcrit_fc": _r(one.get("qcrit_fc"), 1), "qcrit_node": one.get("qcrit_node"),
+         "snu_fc": _r(one.get("snu_fc"), 1), "snu_node": one.get("snu_node"),
+         "permanent_fc": round(ce["permanent_fc"], 3), "permanent_fail_fc": _r(ce["permanent_fail_fc"], 1),
+         "permanent_pair": ce["permanent_pair"], "permanent_case": ce["permanent_case"],
+         "long_window_ns": res.get("long_window", LONG_WINDOW) * 1e9,
+         "q_wrong": [{**w, "wrong_ns": round(w["wrong_ns"], 3),
+                      "back_ns": None if w["back_ns"] is None else round(w["back_ns"], 3)}
+                     for w in ce.get("q_wrong", [])],
+         "failing_at": ce.get("failing_at", {}),
+         "nodes": {r["node"]: {"flip_fc": _r(r["flip_min"]), "ceiling_fc": _r(r["ceiling_min"]),
+                               "fail_fc": _r(r.get("fail_min"))} for r in res["nodes"]},
+         "pairs": {"+".join(r["pair"]): {
+             "ceiling_fc": _r(r["ceiling_min"]), "fail_fc": _r(r["fail_min"]),
+             "q_only_fc": _r(r["q_end_ceiling_min"]), "q_glitch_fc": _r(r["q_ceiling_min"]),
+             "spacing_um": r.get("spacing_um"), "permanent_fc": _r(r.get("permanent_min")),
+             "cases": {c: {"ceiling_fc": _r(v), "fail_fc": _r(r["fail_at"][c]),
+                           "permanent_fc": _r(r.get("permanent", {}).get(c)),
+                           "permanent_fail_fc": _r(r.get("permanent_fail", {}).get(c))}
+                       for c, v in r["ceiling"].items()}}
+             for r in res["pairs"]}}
+    if ce.get("phases"):
+        e["phases"] = {ph: {k: (round(v, 3) if isinstance(v, float) else v) for k, v in x.items()}
+                       for ph, x in ce["phases"].items()}
+    return e
 
 
 def load_table(path) -> dict:
@@ -885,7 +1230,14 @@ def record(path, results: list[dict]) -> Path:
     data = load_table(path)
     data["about"] = ("All-pair DNU ceilings stated by the datasheets and checked by sign-off "
                      "(keddun inject NAME --corner all --record writes them; --check-only reads them). "
-                     "fC per node; window_ns = recovery judged that long after the strike.")
+                     "fC per node; window_ns = recovery judged that long after the strike. Since issue 28 "
+                     "also: qcrit_fc = smallest charge driving a storage node across VDD/2 (qcrit_node); "
+                     "snu_fc = smallest charge on one node leaving the cell unrecovered (null: none up to "
+                     "qmax_fc); permanent_fc = largest charge per node at which every pair is back "
+                     "long_window_ns after the strike (permanent_fail_fc the smallest not); q_wrong = how "
+                     "long Q is wrong when the weakest pairs are struck with q_fc; failing_at = pairs not "
+                     "recovering from every charge up to 10/20/30 fC; phases = a flip-flop's per clock "
+                     "phase; pairs.*.cases = per phase/stored value; resolution_fc = every bracket's width.")
     for res in results:
         data["cells"].setdefault(res["cell"], {})[res["corner"]] = table_entry(res)
     data["cells"] = {k: dict(sorted(v.items())) for k, v in sorted(data["cells"].items())}
@@ -961,11 +1313,12 @@ def run(args) -> int:
     kit.pdk_root()
     base = re.sub(r"_x\d+$", "", sub.name.lower())
     expect = args.expect_dnu if args.expect_dnu is not None else base in DNU_RECOVERABLE
-    corners = list(spice.CORNERS) if args.corner == "all" else [args.corner]
+    corners = corner_list(args.corner)
     if args.check_only and args.pairs != "all":
         raise KeddunError("--check-only checks pairs: use --pairs all")
-    if args.record and (args.check_only or args.nodes or args.pairs != "all"):
-        raise KeddunError("--record needs a full study of every pair (no --check-only, no --nodes)")
+    if args.record and (args.check_only or args.nodes or args.pairs != "all" or args.no_singles):
+        raise KeddunError("--record needs a full study of every node and pair (no --check-only, "
+                          "--nodes, --no-singles)")
     if args.record and ".pex." not in path.name:
         raise KeddunError("--record states ceilings of the extracted netlist only (run make extract)")
     stated_by = {}
@@ -1020,8 +1373,8 @@ def run(args) -> int:
                 status = 1
             if t and not t["failed"]:
                 print(f"keddun inject: {sub.name} at {res['corner']}: the stated weakest pair "
-                      f"{'+'.join(t['pair'])} recovers at its stated failing charge {fc(t['q'])} fC: the "
-                      f"stated ceiling is too low, rerun with --record", file=sys.stderr)
+                      f"{'+'.join(t['pair'])} recovers at {fc(t['q'])} fC, {RESOLUTION * 1e15:g} fC over its "
+                      f"stated failing charge: the stated ceiling is too low, rerun with --record", file=sys.stderr)
                 status = 1
     if args.record:
         print(f"  recorded: {record(args.table, results)}")
@@ -1032,30 +1385,46 @@ def run(args) -> int:
 
 
 def summary_rows(report: Path) -> dict:
-    """The headline numbers of one inject_<corner>.json (charges in fC, spacing in um)."""
+    """The headline numbers of one inject_<corner>.json (charges in fC, spacing in um). Reports
+    written before issue 28 lack the single-node upset, permanent-upset and Q-wrong figures:
+    those read None."""
     res = json.loads(Path(report).read_text())
     ce = res.get("ceiling") or {}
     flips = [r["flip_min"] for r in res["nodes"] if r.get("flip_min") is not None]
     nceil = [r["ceiling_min"] for r in res["nodes"] if r.get("ceiling_min") is not None]
     sp = [(r.get("spacing_um"), "+".join(r["pair"])) for r in res["pairs"] if r.get("spacing_um") is not None]
+    one = res.get("single") or {}
+    wrong = ce.get("q_wrong", [])
+    worst = max(wrong, key=lambda w: (w["back_ns"] is None, w["wrong_ns"])) if wrong else None
     return {"cell": res["cell"], "corner": res["corner"], "kind": res.get("kind", "latch"),
             "netlist": res.get("netlist_kind", "schematic"), "check_only": res.get("check_only", False),
             "flip": min(flips) if flips else None, "node_ceiling": min(nceil) if nceil else None,
-            "ceiling": ce.get("fc"), "fail": ce.get("fail_fc"), "pair": ce.get("pair"),
+            "snu": one.get("snu_fc"), "has_single": bool(one), "ceiling": ce.get("fc"), "fail": ce.get("fail_fc"), "pair": ce.get("pair"),
             "case": ce.get("case"), "pair_spacing": ce.get("spacing_um"), "q_only": ce.get("q_only_fc"),
-            "q_glitch": ce.get("q_glitch_fc"),
-            "failing": ce.get("failing_pairs"), "pairs": len(res["pairs"]),
+            "q_glitch": ce.get("q_glitch_fc"), "permanent": ce.get("permanent_fc"),
+            "permanent_fail": ce.get("permanent_fail_fc"), "q_wrong": worst,
+            "failing": ce.get("failing_pairs"), "failing_at": ce.get("failing_at"), "pairs": len(res["pairs"]),
             "window_ns": res.get("window", 0) * 1e9, "ceil_qmax": res.get("ceil_qmax", CEIL_QMAX),
+            "long_window_ns": res.get("long_window", LONG_WINDOW) * 1e9,
             "spacing": min(sp) if sp else None, "seconds": res["seconds"], "runs": res["runs"]}
+
+
+def _wrong_text(w: dict | None, long_ns: float) -> str:
+    if not w:
+        return "-"
+    t = f"{w['wrong_ns']:.1f}" if w["back_ns"] is not None else f">{long_ns:g} (stays)"
+    return f"{t} ({'+'.join(w['pair'])} {w['case']})"
 
 
 def summary_table(reports: list[Path]) -> str:
     """Markdown table of summary_rows over full-study reports (one row per cell and corner); no
     time (report/inject.md is committed: the same reports give the same table)."""
-    lines = ["| cell | corner | netlist | min flip fC | min node ceiling fC | all-pair DNU ceiling fC "
-             "| weakest pair (case) | its spacing um | Q-only ceiling fC | Q glitch-free fC | LET at 1 / 2 um "
-             "| pairs failing below 50 fC | closest pair um | runs |",
-             "|" + " --- |" * 14]
+    lines = ["| cell | corner | netlist | Qcrit (min flip) fC | single-node upset fC | all-pair DNU ceiling fC "
+             "| weakest pair (case) | its spacing um | Q-only ceiling fC | Q glitch-free fC | permanent upset "
+             "from fC | Q wrong ns at 48 fC (longest: weakest and Q-only weakest pair) | LET at 1 / 2 um "
+             "| pairs failing at 10 / 20 / 30 fC "
+             "| pairs failing up to the top | closest pair um | runs |",
+             "|" + " --- |" * 17]
     for p in reports:
         r = summary_rows(p)
         if r["check_only"] or r["ceiling"] is None:
@@ -1065,10 +1434,28 @@ def summary_table(reports: list[Path]) -> str:
         top = r["ceiling"] >= cq * 1e15 * 0.999
         lets = "/".join(f"{r['ceiling'] / (FC_PER_UM_PER_LET * d):.2f}" for d in DEPTHS_UM)
         sp = "-" if r["spacing"] is None else f"{r['spacing'][0]:.2f} ({r['spacing'][1]})"
+        snu = "-" if not r["has_single"] else (f">={cq * 1e15:g}" if r["snu"] is None else f"{r['snu']:.2f}")
+        perm = "-" if r["permanent"] is None else (f"none to {cq * 1e15:g}" if r["permanent_fail"] is None
+                                                   else f"{r['permanent_fail']:.2f}")
+        fa = "-" if not r["failing_at"] else " / ".join(str(len(v)) for v in r["failing_at"].values())
         lines.append(
-            f"| {r['cell']} | {r['corner']} | {r['netlist']} | {fc(r['flip'])} | "
-            f"{_ceil_fc(r['node_ceiling'], cq)} | {'>=' if top else ''}{r['ceiling']:.2f} | "
+            f"| {r['cell']} | {r['corner']} | {r['netlist']} | {fc(r['flip'])} | {snu} | "
+            f"{'>=' if top else ''}{r['ceiling']:.2f} | "
             f"{'+'.join(r['pair'])} ({r['case']}) | "
-            f"{psp} | {r['q_only']:.2f} | {r['q_glitch']:.2f} | "
-            f"{lets} | {len(r['failing'])}/{r['pairs']} | {sp} | {r['runs']} |")
+            f"{psp} | {r['q_only']:.2f} | {r['q_glitch']:.2f} | {perm} | "
+            f"{_wrong_text(r['q_wrong'], r['long_window_ns'])} | "
+            f"{lets} | {fa} | {len(r['failing'])}/{r['pairs']} | {sp} | {r['runs']} |")
     return "\n".join(lines) + "\n"
+
+
+def failing_list(reports: list[Path]) -> str:
+    """Per cell and corner, the pairs that do not recover from every charge up to each of
+    FAIL_LIST_FC (from the full-study reports that carry them)."""
+    lines = []
+    for p in reports:
+        r = summary_rows(p)
+        if r["check_only"] or not r["failing_at"]:
+            continue
+        lines.append(f"- {r['cell']} {r['corner']}: " + "; ".join(
+            f"{x} fC: {', '.join(v) if v else 'none'}" for x, v in r["failing_at"].items()))
+    return ("Pairs failing at or below 10, 20 and 30 fC per node:\n\n" + "\n".join(lines) + "\n") if lines else ""

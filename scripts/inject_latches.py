@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Extract every latch with an LVS-clean layout, run the all-pair DNU ceiling study at typ,
-slow and fast, and write report/inject.md from the reports (numbers are read from the JSON,
-never typed).
+"""Extract every latch and flip-flop with an LVS-clean layout, run the injection study (Qcrit,
+all-pair DNU ceiling, permanent upset, Q-wrong time; keddun.inject) at typ and slow (--corner),
+and write report/inject.md from the reports (numbers are read from the JSON, never typed).
 
     python3 scripts/inject_latches.py [CELL ...] [--table-only] [--force] [--record] [--jobs N]
+                                      [--corner typ,slow]
 
 --record also writes each cell's ceilings into data/dnu_ceiling.json (the committed table the
 datasheets quote and sign-off checks).
@@ -27,6 +28,8 @@ from keddun.kit import atomic_write, kit_path  # noqa: E402
 
 LATCHES = ["rfc_x1", "rfc_x2", "dice_x1", "dice_x2", "tmr_x1", "tmr_x2",
            "hrld_x1", "hrld_x2", "hrldf_x1", "hrldf_x2"]
+# flip-flops: the bench holds each clock phase (master holding, slave holding)
+FLOPS = ["dffr_x1", "dffr_x2"]
 REF = "sg13g2_dlhq_1"
 BUILD = ROOT / "build"
 
@@ -72,12 +75,13 @@ def extract_cell(cell: str, force: bool) -> Path:
     return pex
 
 
-def run_inject(argv: list[str], out: Path, inputs: list[Path], force: bool) -> None:
-    if not force and all(newer(out / f"inject_{c}.json", *inputs) for c in spice.CORNERS):
+def run_inject(argv: list[str], out: Path, inputs: list[Path], force: bool, corners: list[str]) -> None:
+    if not force and all(newer(out / f"inject_{c}.json", *inputs) for c in corners):
         return
     t0 = time.time()
-    r = subprocess.run([sys.executable, "-m", "keddun", "inject", *argv, "--corner", "all"], cwd=ROOT)
-    print(f"inject {argv[0]}: rc {r.returncode} in {time.time() - t0:.0f} s", file=sys.stderr)
+    r = subprocess.run([sys.executable, "-m", "keddun", "inject", *argv, "--corner", ",".join(corners)],
+                       cwd=ROOT)
+    print(f"inject {argv[0]}: rc {r.returncode} in {time.time() - t0:.0f} s (wall)", file=sys.stderr)
     if r.returncode not in (0, 1):     # 1 = ran, but a documented-DNU pair did not recover
         raise KeddunError(f"inject {argv[0]} failed (rc {r.returncode})")
 
@@ -89,9 +93,15 @@ def main() -> int:
     ap.add_argument("--force", action="store_true")
     ap.add_argument("--record", action="store_true", help="write the ceilings into data/dnu_ceiling.json")
     ap.add_argument("--jobs", type=int, default=2, help="corner processes per cell (default 2)")
+    ap.add_argument("--corner", default="typ,slow", help="corners, a comma list or all (default typ,slow)")
     a = ap.parse_args()
+    try:
+        corners = inject.corner_list(a.corner)
+    except KeddunError as e:
+        print(f"inject_latches: error: {e}", file=sys.stderr)
+        return 2
     extra = ["--jobs", str(a.jobs)] + (["--record"] if a.record else [])
-    cells = a.cells or [c for c in LATCHES if clean_layout(c)] + [REF]
+    cells = a.cells or [c for c in LATCHES + FLOPS if clean_layout(c)] + [REF]
     if not a.table_only:
         for cell in cells:
             try:
@@ -99,43 +109,51 @@ def main() -> int:
                     d = BUILD / "ref" / REF
                     pex = d / f"{REF}.pex.spice"
                     gds = kit_path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+                    # the kit LVS database of `make build/ref/...` (extract_lvs/), else lvs/
+                    dbs = [d / sub / "sg13g2_stdcell.lvsdb" for sub in ("extract_lvs", "lvs")]
+                    db = next((x for x in dbs if x.is_file()), dbs[0])
                     run_inject([REF, "--netlist", str(pex), "--cell", REF, "--gds", str(gds),
-                                "--lvsdb", str(d / "lvs" / "sg13g2_stdcell.lvsdb"), "--out", str(d),
-                                "--jobs", str(a.jobs)],
-                               d, [pex], a.force)
+                                "--lvsdb", str(db), "--out", str(d), *extra],
+                               d, [pex], a.force, corners)
                     continue
                 pex = extract_cell(cell, a.force)
-                run_inject([cell, *extra], BUILD / "cells" / cell, [pex], a.force)
+                run_inject([cell, *extra], BUILD / "cells" / cell, [pex], a.force, corners)
             except KeddunError as e:
                 print(f"{cell}: {e}", file=sys.stderr)
     reports, plots = [], []
-    for cell in LATCHES + [REF]:
+    for cell in LATCHES + FLOPS + [REF]:
         d = BUILD / ("ref" if cell == REF else "cells") / cell
         reports += [d / f"inject_{c}.json" for c in spice.CORNERS if (d / f"inject_{c}.json").is_file()]
         plots += [f"[{cell}]({d.relative_to(ROOT) / 'dnu_ceiling.png'})"] if (d / "dnu_ceiling.png").is_file() else []
-    w = inject.WINDOW * 1e9
-    text = ["# Charge injection on the extracted latches", "",
+    w, lw = inject.WINDOW * 1e9, inject.LONG_WINDOW * 1e9
+    text = ["# Charge injection on the extracted latches and flip-flops", "",
             "Generated by `make inject` (scripts/inject_latches.py) from build/cells/*/inject_<corner>.json "
             "(keddun.inject.summary_table); corners typ (mos_tt 1.2 V 25 C), slow (mos_ss 1.08 V 125 C), "
-            "fast (mos_ff 1.32 V -40 C). Hold mode (a flip-flop: both clock phases), both stored values, "
-            "double-exponential strike tau 5/50 ps on each struck node with the polarity that upsets "
-            "its stored value.", "",
-            f"All-pair DNU ceiling: for every pair of storage nodes, the largest charge per node (the same "
-            f"on both) at which the cell recovers (every storage node and Q within 5 % of VDD of its "
-            f"no-strike rail {w:g} ns after the strike), searched upward from "
-            f"{inject.CEIL_START * 1e15:g} fC in {inject.CEIL_LADDER:g}x steps to "
-            f"{inject.CEIL_QMAX * 1e15:g} fC and bisected to 1 % or 0.1 fC; the ceiling is the min over "
-            "pairs, stored values and phases, with its weakest pair and that pair's distance in the GDS "
-            "(closest source/drain diffusions, keddun.spacing). The window is part of the figure: "
-            "a pair that is still wrong at 10 ns may clear later (hrld_x1's I2+I6 at 20 fC clears at "
-            "~18.7 ns, issue 17). Q-only ceiling: the largest charge at which Q alone is back at its "
-            "value at the window's end (the other nodes not judged); Q glitch-free: the largest at which "
-            "Q never crosses VDD/2. The ceilings the datasheets state and sign-off checks are the "
-            "committed data/dnu_ceiling.json (`--record`). "
-            "Node ceiling: the same for one struck node. runs: transients of the whole study of that "
-            "cell and corner (its run time is in the JSON report, not here).", "",
+            "fast (mos_ff 1.32 V -40 C) where run. Hold mode (a flip-flop: both clock phases, master "
+            "holding and slave holding), both stored values, double-exponential strike tau 5/50 ps on "
+            "each struck node with the polarity that upsets its stored value.", "",
+            "Qcrit: the smallest charge that drives a storage node across VDD/2 (min over nodes); "
+            "single-node upset: the smallest charge on one node that leaves the cell not recovered at "
+            f"the window ('>=' the top: none). All-pair DNU ceiling: for every pair of storage nodes, the "
+            f"largest charge per node (the same on both) at which the cell recovers (every storage node "
+            f"and Q within 5 % of VDD of its no-strike rail {w:g} ns after the strike), searched upward "
+            f"from {inject.CEIL_START * 1e15:g} fC in {inject.CEIL_LADDER:g}x steps to "
+            f"{inject.CEIL_QMAX * 1e15:g} fC and bisected to {inject.RESOLUTION * 1e15:g} fC; the ceiling "
+            "is the min over pairs, stored values and phases, with its weakest pair and that pair's "
+            "distance in the GDS (closest source/drain diffusions, keddun.spacing). The window is part "
+            "of the figure: a pair still wrong at 10 ns may clear later, so the permanent-upset charge "
+            f"is searched apart: the smallest charge per node at which some pair is not back {lw:g} ns "
+            f"after the strike ('none to' the top: every pair clears by then). Q wrong: how long Q "
+            f"sits on the wrong side of VDD/2 when the weakest pair is struck with "
+            f"{inject.Q_WRONG_AT * 1e15:g} fC per node (worst stored value; '>{lw:g} (stays)': not back "
+            "by the end of the long window). Q-only ceiling: the largest charge at which Q alone is back "
+            "at its value at the window's end (the other nodes not judged); Q glitch-free: the largest "
+            "at which Q never crosses VDD/2. Pairs failing at 10 / 20 / 30 fC: how many pairs do not "
+            "recover from every charge up to that (named below). The ceilings the datasheets state and "
+            "sign-off checks are the committed data/dnu_ceiling.json (`--record`). runs: transients of "
+            "the whole study of that cell and corner (its CPU time is in the JSON report, not here).", "",
             inject.LET_NOTE + ".", "",
-            inject.summary_table(reports)]
+            inject.summary_table(reports), "", inject.failing_list(reports)]
     if plots:
         text += ["", "Charge ceiling per pair (drawn by `make` from data/dnu_ceiling.json): " + ", ".join(plots), ""]
     atomic_write(ROOT / "report" / "inject.md", "\n".join(text))

@@ -64,9 +64,9 @@ def test_bisect_finds_threshold_and_none():
     def probe(q):
         calls.append(q)
         return {"a": q >= 7.3e-15, "b": q >= 12e-15, "c": False}
-    r = inject.bisect(probe, 100e-15, ["a", "b", "c"])
-    assert 7.3e-15 <= r["a"] <= 7.3e-15 + 0.1e-15
-    assert 12e-15 <= r["b"] <= 12e-15 * 1.011
+    r = inject.bisect(probe, 64e-15, ["a", "b", "c"])
+    assert 7.3e-15 <= r["a"] <= 7.3e-15 + inject.RESOLUTION
+    assert 12e-15 <= r["b"] <= 12e-15 + inject.RESOLUTION
     assert r["c"] is None
     assert len(calls) < 30
 
@@ -77,10 +77,10 @@ def test_bisect_rejects_nonmonotone_guess():
 
 
 def test_ceiling_brackets():
-    # fails from 19.2 fC on: the ceiling is the last charge seen to recover, within 1 %
+    # fails from 19.2 fC on: the ceiling is the last charge seen to recover, within the resolution
     r = inject.ceiling(lambda q: {"fail": q >= 19.2e-15, "qfail": q >= 28e-15}, 50e-15, ["fail", "qfail"])
     lo, hi = r["fail"]
-    assert lo < 19.2e-15 <= hi and hi - lo <= 0.01 * hi + 1e-18
+    assert lo < 19.2e-15 <= hi and hi - lo <= inject.RESOLUTION * (1 + 1e-6)
     assert r["qfail"][0] < 28e-15 <= r["qfail"][1]
     # nothing fails up to the top: [top, None] ('>= 50 fC'), never a made-up failure
     assert inject.ceiling(lambda q: {"fail": False}, 50e-15, ["fail"]) == {"fail": [50e-15, None]}
@@ -89,16 +89,44 @@ def test_ceiling_brackets():
     assert lo < 20e-15 <= hi
 
 
-class _FakeSession:
+class _Driven:
+    """The part of spice.Session that Sim._settling drives (tran, stop when, resume, vec), over
+    the whole waveforms a subclass's tran() makes: a stop shows them up to the first time point
+    past it, as ngspice does."""
+    lines = 0
+    _w = _stop = _at = None
+
+    def errors(self, since=0):
+        return None
+
+    def cmd(self, text):
+        if text.startswith("stop when time >"):
+            self._stop = float(text.split(">")[1])
+        elif text.startswith("tran "):
+            self._w = self.tran(text.split()[1], text.split()[2], [])
+            self._at = self._stop if self._stop is not None else np.inf
+        elif text == "resume":
+            self._at = self._stop if self._stop is not None else np.inf
+        elif text == "delete all":
+            self._stop = None
+        else:
+            self.on_cmd(text)
+
+    def on_cmd(self, text):
+        pass
+
+    def vec(self, name):
+        k = int(np.searchsorted(self._w["time"], self._at, side="right"))
+        return self._w[name][:k + 1]
+
+
+class _FakeSession(_Driven):
     """Stands in for spice.Session: Q at `q_strike` around the strike, at `q_end` at the end of
     the transient, and node m at `m_end` at the end (all else at VDD)."""
     def __init__(self, q_strike=1.2, q_end=1.2, m_end=1.2):
         self.q, self.q_end, self.m_end = q_strike, q_end, m_end
 
-    def cmd(self, text):
-        pass
-
-    def tran(self, step, stop, vectors):
+    def tran(self, step, stop, vectors, quiet=()):
         t = np.linspace(0, float(stop), 400)
         q = np.where(t < inject.T_INJ - 0.1e-9, 1.2, self.q)
         q[-1] = self.q_end
@@ -154,8 +182,9 @@ def test_small_latch_end_to_end(small_study, capsys):
     pair = res["pairs"][0]
     assert pair["pair"] == ["M", "MB"] and not pair["recovered_all"]
     ce = res["ceiling"]
-    # the pair ceiling: recovers at it, fails just above it, and lies below M's own ceiling
-    assert ce["pair"] == ["M", "MB"] and ce["fc"] < ce["fail_fc"] <= ce["fc"] * 1.02 + 0.1
+    # the pair ceiling: recovers at it, fails within the resolution above it, and lies below M's
+    # own ceiling
+    assert ce["pair"] == ["M", "MB"] and ce["fc"] < ce["fail_fc"] <= ce["fc"] + inject.RESOLUTION * 1e15 + 1e-9
     assert ce["fc"] * 1e-15 <= nodes["M"]["ceiling_min"]
     assert res["window"] == inject.WINDOW == 10e-9
     md = (out / "inject_typ.md").read_text()
@@ -190,6 +219,15 @@ def test_check_at_the_stated_ceiling(small_study, tmp_path, capsys):
     # damage: a stated ceiling below the real one -- the weakest pair recovers at its 'fail'
     low = e["ceiling_fc"] * 0.8
     assert _check(tmp_path, _table(tmp_path, res, ceiling_fc=low * 0.99, fail_fc=low)) == 1
+    assert "stated ceiling is too low" in capsys.readouterr().err
+    # the tolerance is the resolution: the tight strike is RESOLUTION over the stated fail. Just
+    # inside: a fail stated at the measured ceiling (the real threshold lies at most the
+    # resolution above it) still fails there; just past: stated 0.05 fC more below, the weakest
+    # pair recovers at the strike and the check fails
+    r = inject.RESOLUTION * 1e15
+    assert _check(tmp_path, _table(tmp_path, res, fail_fc=e["ceiling_fc"])) == 0
+    assert _check(tmp_path, _table(tmp_path, res, ceiling_fc=e["ceiling_fc"] - r - 0.1,
+                                   fail_fc=e["ceiling_fc"] - r - 0.05)) == 1
     assert "stated ceiling is too low" in capsys.readouterr().err
     # damage: a ceiling stated for a 1.5 ns window is not checked against a 10 ns one
     assert _check(tmp_path, _table(tmp_path, res, window_ns=1.5)) == 2
@@ -362,3 +400,169 @@ def test_compare_table_reads_the_stated_ceiling(small_study, tmp_path, monkeypat
     assert table._ceiling("inject_latch", "typ") == f"{res['ceiling']['fc']:.1f} @10ns"
     # damaged: a cell the table does not state has no ceiling, whatever reports lie in build/
     assert table._ceiling("inject_latch", "slow") is None and table._ceiling("hrld_x1", "typ") is None
+
+
+# ---------------------------------------------------------------- issue 28: resolution, min, long window
+
+
+@pytest.mark.parametrize("thr_fc", [3.33, 13.37, 21.61, 47.91, 63.9])
+def test_bisection_lands_both_sides_of_a_known_threshold(thr_fc):
+    # a probe that fails from thr on: the ceiling recovers, the first fail fails, and the two are
+    # at most RESOLUTION (0.25 fC, absolute: 1 % would leave 0.6 fC at 60 fC) apart
+    thr = thr_fc * 1e-15
+    lo, hi = inject.ceiling(lambda q: {"fail": q >= thr}, 64e-15, ["fail"])["fail"]
+    assert lo < thr <= hi and hi - lo <= inject.RESOLUTION * (1 + 1e-6)
+    flip = inject.bisect(lambda q: {"flip": q >= thr}, 64e-15, ["flip"])["flip"]
+    assert thr <= flip <= thr + inject.RESOLUTION * (1 + 1e-6)
+    # nothing fails up to 64 fC: the ceiling is the top, with no failing charge
+    assert inject.ceiling(lambda q: {"fail": q > 64e-15}, 64e-15, ["fail"])["fail"] == [64e-15, None]
+
+
+def test_resolution_is_a_quarter_fc():
+    assert inject.RESOLUTION == 0.25e-15 and inject.CEIL_QMAX == 64e-15
+    assert inject.WINDOW == 10e-9 and inject.LONG_WINDOW == 100e-9 and inject.Q_WRONG_AT == 48e-15
+
+
+def _row(pair, ceil, fail, q_end=None, perm=None, perm_fail=None):
+    """A pair row as _pair_row leaves it, from per-case figures in fC (None = nothing failed)."""
+    f = 1e-15
+    cases = list(ceil)
+    row = {"pair": list(pair),
+           "ceiling": {c: ceil[c] * f for c in cases},
+           "fail_at": {c: None if fail[c] is None else fail[c] * f for c in cases},
+           "q_ceiling": {c: 64 * f for c in cases},
+           "q_end_ceiling": {c: (q_end or ceil)[c] * f for c in cases},
+           "permanent": {c: (perm or ceil)[c] * f for c in cases},
+           "permanent_fail": {c: None if (perm_fail or fail)[c] is None else (perm_fail or fail)[c] * f
+                              for c in cases}}
+    return inject.pair_minima(row)
+
+
+def _assert_min_over_pairs(mod):
+    """The all-pair ceiling, Q-only and permanent figures are MINIMA over pairs and cases, whatever
+    the order the pairs come in."""
+    weak = ("I2", "I6")
+    rows = lambda: [  # noqa: E731
+        _row(("I1", "I2"), {"hold/1": 30.0, "hold/0": 40.0}, {"hold/1": 30.25, "hold/0": 40.25},
+             q_end={"hold/1": 19.0, "hold/0": 45.0}, perm={"hold/1": 64.0, "hold/0": 64.0},
+             perm_fail={"hold/1": None, "hold/0": None}),
+        _row(weak, {"hold/1": 21.5, "hold/0": 64.0}, {"hold/1": 21.75, "hold/0": None},
+             q_end={"hold/1": 64.0, "hold/0": 64.0}, perm={"hold/1": 33.0, "hold/0": 64.0},
+             perm_fail={"hold/1": 33.25, "hold/0": None})]
+    for order in (rows(), rows()[::-1]):
+        for r in order:
+            mod.pair_minima(r)
+        ce = mod.ceiling_summary(order, 64e-15)
+        assert (ce["fc"], ce["pair"], ce["case"], ce["fail_fc"]) == (pytest.approx(21.5), list(weak), "hold/1",
+                                                                   pytest.approx(21.75))
+        assert (ce["q_only_fc"], ce["q_only_pair"]) == (pytest.approx(19.0), ["I1", "I2"])
+        assert (ce["permanent_fc"], ce["permanent_pair"]) == (pytest.approx(33.0), list(weak))
+        assert ce["failing_at"] == {"10": [], "20": [], "30": ["I2+I6"]}
+        pair = {tuple(r["pair"]): r for r in order}[weak]
+        assert pair["ceiling_min"] == pytest.approx(21.5e-15) and pair["ceiling_case"] == "hold/1"
+
+
+def test_all_pair_ceiling_is_the_min_over_pairs_and_cases():
+    _assert_min_over_pairs(inject)
+
+
+@pytest.mark.parametrize("good, bad", [
+    ("if best is None or k < best[0]:", "if best is None or k > best[0]:"),     # min over pairs
+    ("return min(v) if v else (None, None)", "return max(v) if v else (None, None)"),  # min over cases
+])
+def test_min_for_max_swapped_fails(tmp_path, good, bad):
+    # planted bug: a copy of keddun/inject.py with one min turned into a max must fail the check
+    import importlib.util
+    src = (ROOT / "keddun" / "inject.py").read_text()
+    assert src.count(good) == 1
+    path = tmp_path / "inject_planted.py"
+    path.write_text("# DELIBERATE TEST BUG (tests/test_inject.py): a min over pairs/cases turned into a max\n"
+                    + src.replace(good, bad))
+    spec = importlib.util.spec_from_file_location("keddun.inject_planted", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    with pytest.raises(AssertionError):
+        _assert_min_over_pairs(mod)
+
+
+class _RecoverySession(_Driven):
+    """Stands in for spice.Session with a known answer. Struck nodes m and n both with Q (the
+    smaller of the two charges), both and Q go wrong 0.1 ns after the strike when Q >= 2 fC and
+    come back Q x 0.5 ns/fC after the strike (10 ns at 20 fC), or never when Q >= 30 fC."""
+    def __init__(self):
+        self.amp, self.state = [0.0, 0.0], 1
+
+    def on_cmd(self, text):
+        if text.startswith("alter vkds"):
+            self.state = int(float(text.split("=")[1]) > 0)
+        elif text.startswith("alter @iinj"):
+            self.amp[int(text[len("alter @iinj")])] = float(text.split("[")[2].split()[1])
+
+    def tran(self, step, stop, vectors, quiet=()):
+        t = np.linspace(0, float(stop), 40001)
+        q_fc = min(abs(a) for a in self.amp) * 45e-12 * 1e15
+        good, bad = (1.2, 0.0) if self.state else (0.0, 1.2)
+        wrong = np.zeros_like(t, bool)
+        if q_fc >= 2:
+            back = np.inf if q_fc >= 30 else q_fc * 0.5e-9
+            wrong = (t >= inject.T_INJ + 0.1e-9) & (t < inject.T_INJ + back)
+        x = np.where(wrong, bad, good)
+        return {"time": t, "q": x, "m": x.copy(), "n": x.copy()}
+
+
+def test_permanent_upset_and_q_wrong_time_on_a_known_case():
+    sim = inject.Sim(_RecoverySession(), ["m", "n"], 1.2, 5e-12, 50e-12)
+    for c in sim.cases():
+        sim.baseline(c)
+    row = inject._pair_row(sim, 0, 1, ["M", "N"], 64e-15)
+    res = inject.RESOLUTION * (1 + 1e-6)
+    for c in sim.cases():
+        # back at the 10 ns window up to 20 fC; back at the 100 ns one up to 30 fC (permanent above)
+        lo, hi = row["ceiling"][c], row["fail_at"][c]
+        assert lo <= 20e-15 < hi and hi - lo <= res
+        lo, hi = row["permanent"][c], row["permanent_fail"][c]
+        assert lo < 30e-15 <= hi and hi - lo <= res
+    ce = inject.ceiling_summary([row], 64e-15)
+    assert ce["permanent_fail_fc"] == pytest.approx(30, abs=0.26) and ce["fc"] == pytest.approx(20, abs=0.26)
+    # 25 fC: wrong from 0.1 ns to 12.5 ns after the strike; 48 fC: never back
+    for w in inject.q_wrong(sim, ["M", "N"], ce, 25e-15):
+        assert w["wrong_ns"] == pytest.approx(12.4, abs=0.01) and w["back_ns"] == pytest.approx(12.5, abs=0.01)
+        assert w["recovered"] is True       # back at the long window's end
+    for w in inject.q_wrong(sim, ["M", "N"], ce):
+        assert w["q_fc"] == 48 and w["back_ns"] is None and w["recovered"] is False and w["wrong_ns"] == pytest.approx(99.9, abs=0.01)
+
+
+def test_small_latch_permanent_and_single_node(small_study):
+    # the plain latch never recovers once flipped: its permanent-upset charge is its window
+    # ceiling, and at 48 fC Q stays wrong to the end of the long window, in both stored values
+    res = small_study[2]
+    ce = res["ceiling"]
+    assert (ce["permanent_fc"], ce["permanent_fail_fc"]) == (ce["fc"], ce["fail_fc"])
+    assert len(ce["q_wrong"]) == 2 and all(w["back_ns"] is None and w["wrong_ns"] > 99 for w in ce["q_wrong"])
+    # Qcrit = the smallest flip charge over the storage nodes; a single node upsets it too
+    one = res["single"]
+    assert one["qcrit_fc"] == pytest.approx(min(r["flip_min"] for r in res["nodes"]) * 1e15)
+    assert one["snu_fc"] is not None and one["snu_fc"] >= one["node_ceiling_fc"]
+    e = inject.table_entry(res)
+    assert e["resolution_fc"] == 0.25 and e["long_window_ns"] == 100 and e["failing_at"]["10"] == ["M+MB"]
+    assert e["pairs"]["M+MB"]["cases"]["hold/1"]["ceiling_fc"] >= e["ceiling_fc"]
+    assert e["cpu_s"] > 0 and e["qcrit_node"] in ("M", "MB")
+
+
+@pytest.mark.parametrize("argv, msg", [
+    (["inject", "inject_latch", "--netlist", str(CASES / "no_such.sp")], "netlist not found"),
+    (["inject", "inject_latch", "--netlist", LATCH, "--corner", "typ,hot"], "unknown corner 'hot'"),
+    (["inject", "inject_latch", "--netlist", LATCH, "--record", "--no-singles"], "--record needs a full study"),
+])
+def test_bad_input_issue28_one_line_exit_2(argv, msg, capsys, tmp_path):
+    assert cli.main(argv + ["--build", str(tmp_path / "b"), "--out", str(tmp_path)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and msg in err[0]
+
+
+def test_progress_names_pair_k_of_n(tmp_path, capfd):
+    # one session per corner prints its progress as 'pair k of n' (the worker's own stderr)
+    assert cli.main(["inject", "inject_latch", "--netlist", LATCH, "--check-only", "--pair-charge", "1f",
+                     "--out", str(tmp_path), "--build", str(tmp_path / "b")]) == 0
+    err = capfd.readouterr().err
+    assert "inject inject_latch typ: pair 1 of 1 M+MB" in err and "CPU-s" in err
