@@ -43,10 +43,10 @@ is the last charge seen to recover (the first seen to fail is kept beside it).
 Cost. A transient holds the 5 ps step limit only from GUARD before the strike until the cell
 has settled again (Sim._settling): the hold set-up before it and a settled cell after it are
 stepped by ngspice's truncation-error control alone, and a run that lingers between
-recovering and flipping keeps the limit to the end. On hrld_x1 extracted at typ a full study
-of every node and pair (1347 transients) takes 6.2 CPU-minutes instead of 23 (the 5 ps limit
-over every whole run, searched the same way to 64 fC); no pair ceiling of either stored value
-moved by more than 0.19 fC.
+recovering and flipping keeps the limit to the end. On hrld_x1 extracted a full study of every
+node and pair takes 6.2 CPU-minutes at typ (1347 transients) instead of 23 (the 5 ps limit
+over every whole run, searched the same way to 64 fC), 7.3 at slow; no pair ceiling of either
+stored value moved by more than 0.19 fC at typ.
 
 The sign-off check (`--check-only`) strikes every pair at an ABSOLUTE charge: the ceiling
 stated in the committed table data/dnu_ceiling.json (which the datasheet quotes), and once

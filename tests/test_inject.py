@@ -566,3 +566,20 @@ def test_progress_names_pair_k_of_n(tmp_path, capfd):
                      "--out", str(tmp_path), "--build", str(tmp_path / "b")]) == 0
     err = capfd.readouterr().err
     assert "inject inject_latch typ: pair 1 of 1 M+MB" in err and "CPU-s" in err
+
+
+def test_summary_table_reads_new_and_old_reports(small_study, tmp_path):
+    # report/inject.md's table (scripts/inject_latches.py): the new figures from a new report, '-'
+    # from a report written before them (no single-node summary, permanent, Q-wrong or 10/20/30)
+    new = small_study[1] / "inject_typ.json"
+    res = json.loads(new.read_text())
+    old = dict(res, single=None, ceiling={k: v for k, v in res["ceiling"].items()
+                                          if k not in ("permanent_fc", "permanent_fail_fc", "q_wrong", "failing_at")})
+    (tmp_path / "old.json").write_text(json.dumps(old))
+    rows = inject.summary_table([new, tmp_path / "old.json"]).splitlines()[2:]
+    cells = [[c.strip() for c in r.split("|")[1:-1]] for r in rows]
+    assert cells[0][4] != "-" and cells[0][10] == f"{res['ceiling']['permanent_fail_fc']:.2f}"
+    assert cells[0][11].startswith(">100 (stays)") and cells[0][13] == "1 / 1 / 1"
+    assert cells[1][4] == cells[1][10] == cells[1][11] == cells[1][13] == "-"
+    assert cells[0][5] == cells[1][5] == f"{res['ceiling']['fc']:.2f}"
+    assert "M+MB" in inject.failing_list([new]) and inject.failing_list([tmp_path / "old.json"]) == ""
