@@ -89,8 +89,11 @@ extract: $(LOGIC:%=build/cells/%/pex.ok)
 LATCHES := $(filter hrld_% hrldf_% rfc_% dice_% tmr_%,$(LOGIC))
 REF := sg13g2_dlhq_1
 KIT_SC := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
-build/ref/$(REF)/pex.ok: keddun/extract.py | setup
-	$(TIME) $(KEDDUN) extract $(KIT_SC)/gds/sg13g2_stdcell.gds $(REF) build/ref/$(REF) \
+# the kit's reference cells, extracted from the kit GDS the same way as ours: dlhq_1 beside the
+# latches, dfrbp_1 beside the flip-flops (report/compare.md)
+REF_FF := sg13g2_dfrbp_1
+build/ref/%/pex.ok: keddun/extract.py | setup
+	$(TIME) $(KEDDUN) extract $(KIT_SC)/gds/sg13g2_stdcell.gds $* build/ref/$* \
 	  --schematic $(KIT_SC)/cdl/sg13g2_stdcell.cdl
 	touch $@
 build/ref/$(REF)/inject.ok: build/ref/$(REF)/pex.ok keddun/inject.py
@@ -127,11 +130,12 @@ doc: cells logic
 readme: cells
 	$(TIME) $(PY) -m keddun.views --readme $(VIEWS)/README.md
 
-# report/compare.md: every latch and the kit's sg13g2_dlhq_1 on the same bench, each extracted
-# (about 2 CPU-min of ngspice), the gates from the two typ Liberty files, DNU ceilings from
-# data/dnu_ceiling.json; rerun when any input or any module changes
+# report/compare.md: every latch beside the kit's sg13g2_dlhq_1 and every flip-flop beside sg13g2_dfrbp_1 on the
+# same benches, each extracted (about 2 CPU-min of ngspice), the gates from the two typ Liberty files,
+# Qcrit and DNU ceilings from data/dnu_ceiling.json; rerun when any input or any module changes
 table: $(VIEWS)/report/compare.md
-$(VIEWS)/report/compare.md: $(LOGIC:%=build/cells/%/pex.ok) build/ref/$(REF)/pex.ok cells/*.sp \
+$(VIEWS)/report/compare.md: $(LOGIC:%=build/cells/%/pex.ok) build/ref/$(REF)/pex.ok \
+  build/ref/$(REF_FF)/pex.ok cells/*.sp \
   lib/keddun_tall_typ_1p20V_25C.lib data/dnu_ceiling.json $(wildcard keddun/*.py) | setup
 	$(TIME) $(KEDDUN) table --corners typ,slow -j $(JOBS) --out $@ --json build/compare.json
 
