@@ -82,11 +82,16 @@ cells: $(CELLS:%=build/cells/%/cell.ok) build/drc.ok
 	$(TIME) $(PY) -m keddun.views --lef $(VIEWS)/lef/keddun_tall.lef
 extract: $(LOGIC:%=build/cells/%/pex.ok)
 
-# Charge injection (typ + slow, every node and pair, Qcrit by bisection) on every extracted
-# latch and on the kit's sg13g2_dlhq_1 extracted from the kit GDS; report/inject.md from the
-# JSON reports. Long (minutes per latch): `make -j4 inject`. rc 1 = ran, but a pair of a
-# documented DNU-recoverable latch did not recover: the report is kept and says so.
+# Charge injection (every node and pair, Qcrit by bisection) at the study's corners, typ and slow,
+# on every extracted latch, both flip-flops (each clock phase: master holding, slave holding) and
+# the kit's sg13g2_dlhq_1 extracted from the kit GDS; report/inject.md from the JSON reports.
+# Long: a latch takes minutes per corner (hrld_x1 6-7 CPU-min), a flip-flop hours (dffr_x1: 120
+# pairs x 4 cases, UNMET dffr-dnu): `make -j4 inject`. rc 1 = ran, but a pair of a documented
+# DNU-recoverable latch did not recover: the report is kept and says so. scripts/inject_latches.py
+# --record writes the figures into data/dnu_ceiling.json (what the datasheets and sign-off read).
+INJECT_CORNERS := typ,slow
 LATCHES := $(filter hrld_% hrldf_% rfc_% dice_% tmr_%,$(LOGIC))
+FLOPS := $(filter dffr_%,$(LOGIC))
 REF := sg13g2_dlhq_1
 KIT_SC := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 build/ref/$(REF)/pex.ok: keddun/extract.py | setup
@@ -94,14 +99,14 @@ build/ref/$(REF)/pex.ok: keddun/extract.py | setup
 	  --schematic $(KIT_SC)/cdl/sg13g2_stdcell.cdl
 	touch $@
 build/ref/$(REF)/inject.ok: build/ref/$(REF)/pex.ok keddun/inject.py
-	$(KEDDUN) inject $(REF) --netlist build/ref/$(REF)/$(REF).pex.spice --corner all \
+	$(KEDDUN) inject $(REF) --netlist build/ref/$(REF)/$(REF).pex.spice --corner $(INJECT_CORNERS) \
 	  --gds $(KIT_SC)/gds/sg13g2_stdcell.gds --lvsdb build/ref/$(REF)/extract_lvs/sg13g2_stdcell.lvsdb \
 	  --out build/ref/$(REF) || [ $$? -eq 1 ]
 	touch $@
 build/cells/%/inject.ok: build/cells/%/pex.ok keddun/inject.py
-	$(KEDDUN) inject $* --corner all || [ $$? -eq 1 ]
+	$(KEDDUN) inject $* --corner $(INJECT_CORNERS) || [ $$? -eq 1 ]
 	touch $@
-inject: $(LATCHES:%=build/cells/%/inject.ok) build/ref/$(REF)/inject.ok
+inject: $(LATCHES:%=build/cells/%/inject.ok) $(FLOPS:%=build/cells/%/inject.ok) build/ref/$(REF)/inject.ok
 	$(PY) scripts/inject_latches.py --table-only
 
 # Liberty on the klayout-pex netlists (typ, slow, fast: 7x7 tables, 4x4 setup/hold) into

@@ -48,13 +48,15 @@ node and pair takes 6.2 CPU-minutes at typ (1347 transients) instead of 23 (the 
 over every whole run, searched the same way to 64 fC), 7.3 at slow; no pair ceiling of either
 stored value moved by more than 0.19 fC at typ.
 
-The sign-off check (`--check-only`) strikes every pair at an ABSOLUTE charge: the ceiling
-stated in the committed table data/dnu_ceiling.json (which the datasheet quotes), and once
-more the weakest pair just over its stated first failing charge (by RESOLUTION), so a stated
-ceiling that is too high (a pair no longer recovers) or more than the resolution too low (the
-weakest pair now recovers above it) fails (issue 28: a stated figure that drifts by more than
-the resolution fails; a figure stated with the 1 % brackets before it, hrld_x1's slow I2+I6
-17.64 / 17.76 fC, measures 17.64 / 17.88 with the stepping of issue 28).
+The sign-off check (`--check-only`) strikes at ABSOLUTE charges read from the committed table
+data/dnu_ceiling.json (which the datasheet quotes): one cell's check strikes every pair at the
+stated ceiling; `keddun inject all --check-only` checks every cell of the table at every corner
+it states, the cells of --every-pair (sign-off: hrld_x1) with every pair at the ceiling too.
+Each cell-corner's stated weakest pair, in its stated case, is struck RESOLUTION under its
+stated ceiling (must recover) and RESOLUTION over its stated first failing charge (must not):
+a stated figure that drifts by more than the resolution fails, either way (issue 28; _bounds
+says why the resolution). A figure stated with the 1 % brackets before issue 28, hrld_x1's slow
+I2+I6 17.64 / 17.76 fC, measures 17.64 / 17.88 with the stepping of issue 28: inside.
 
 LET. A charge Q per node corresponds to LET = Q / (k x L), with k = 10.3 fC per um of track
 per MeV cm2/mg in silicon (3.6 eV per electron-hole pair, 2.32 g/cm3; the figure of P. E. Dodd
@@ -70,6 +72,7 @@ from __future__ import annotations
 
 import itertools
 import json
+import math
 import multiprocessing
 import os
 import re
@@ -147,7 +150,8 @@ THREAD_VARS = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
 
 
 def add_arguments(p):
-    p.add_argument("name", help="cell subckt, e.g. hrld_x1 (netlist cells/hrld.sp by default)")
+    p.add_argument("name", help="cell subckt, e.g. hrld_x1 (netlist cells/hrld.sp by default); "
+                   f"'{ALL}' with --check-only: every cell of --table on the netlist it was stated for")
     p.add_argument("--netlist", help="netlist file instead of cells/<name>.sp (e.g. an extracted .pex.sp)")
     p.add_argument("--cell", help="subckt in --netlist (default: NAME)")
     p.add_argument("--pairs", choices=["all", "none"], default="all", help="double-node pairs (default all)")
@@ -168,7 +172,11 @@ def add_arguments(p):
                    help="skip the single-node searches (flip charge, node ceilings): pairs only")
     p.add_argument("--check-only", action="store_true",
                    help="no search: strike every pair at the ceiling stated in --table (or "
-                   "--pair-charge), and the weakest pair just over its stated first failing charge")
+                   "--pair-charge), and the stated weakest pair the resolution under its stated "
+                   "ceiling and over its stated first failing charge")
+    p.add_argument("--every-pair", metavar="CELLS",
+                   help=f"with NAME {ALL}: these cells (comma list) get every pair struck at the stated "
+                   "ceiling too; the others their stated weakest pair only")
     p.add_argument("--table", default=str(TABLE), help="stated ceilings (default data/dnu_ceiling.json)")
     p.add_argument("--record", action="store_true",
                    help="write this run's ceilings into --table (a full study on the extracted netlist)")
@@ -854,8 +862,8 @@ def ceiling_summary(pairs: list[dict], cqmax: float, phases=None) -> dict | None
 
 
 def _check(sim: Sim, nodes: list[str], pairs, q: float, stated: dict | None, tick) -> tuple[list, dict]:
-    """Every pair at charge q, every case; then the stated weakest pair RESOLUTION over its stated
-    fail charge (a stated figure may drift by the resolution of the search that stated it)."""
+    """Every pair of `pairs` at charge q, every case; then, with stated figures, the stated weakest
+    pair just under its stated ceiling and just over its stated fail charge (_bounds)."""
     res_pairs = []
     for j, (a, b) in enumerate(pairs):
         row = {"pair": [nodes[a], nodes[b]], "q_check": q, "recovered": {}, "q_ok": {}, "unsettled": {}}
@@ -867,20 +875,43 @@ def _check(sim: Sim, nodes: list[str], pairs, q: float, stated: dict | None, tic
         row["recovered_all"] = all(row["recovered"].values())
         tick("pair", j + 1, len(pairs), f"{nodes[a]}+{nodes[b]}")
         res_pairs.append(row)
-    tight = None
-    if stated and stated.get("fail_fc"):
-        a, b = (nodes.index(n) for n in stated["pair"])
-        qf = stated["fail_fc"] * 1e-15 + RESOLUTION
-        r = sim.run(stated["case"], {a: qf, b: qf})
-        tight = {"pair": stated["pair"], "case": stated["case"], "q": qf, "failed": r["fail"]}
-    return res_pairs, tight
+    return res_pairs, (_bounds(sim, nodes, stated) if stated else None)
+
+
+def _bounds(sim: Sim, nodes: list[str], stated: dict) -> dict:
+    """The stated weakest pair, in its stated case, struck RESOLUTION under its stated ceiling
+    (it must recover) and RESOLUTION over its stated fail charge (it must not).
+
+    Why the resolution on both sides: the study brackets the pair's threshold T to RESOLUTION,
+    stated ceiling c < T <= stated fail f, f - c <= RESOLUTION. The two strikes pass exactly when
+    a fresh threshold T' lies in (c - RESOLUTION, f + RESOLUTION]: it may move past either stated
+    figure by up to the resolution (the ceiling down by it, the fail charge up by it) and no
+    more, on either side alike (issue 28: a stated figure that drifts by more than the
+    resolution fails). A strike at c itself would fail a threshold 0.01 fC under it, inside the
+    resolution; one at f a threshold 0.01 fC over it. (hrld_x1's every-pair strike at c is the
+    datasheet's own claim, 'every pair recovers up to c', struck as stated.) A fail stated as
+    null (nothing failed up to the search's top, c = the top) has no figure to be over: the
+    under strike alone, said so in the report."""
+    a, b = (nodes.index(n) for n in stated["pair"])
+    case = stated["case"]
+    qu = max(stated["ceiling_fc"] * 1e-15 - RESOLUTION, 0.0)
+    out = {"pair": stated["pair"], "case": case, "ceiling_fc": stated["ceiling_fc"],
+           "fail_fc": stated["fail_fc"], "under": {"q": qu, "recovered": not sim.run(case, {a: qu, b: qu})["fail"]},
+           "over": None}
+    if stated["fail_fc"] is not None:
+        qo = stated["fail_fc"] * 1e-15 + RESOLUTION
+        out["over"] = {"q": qo, "failed": sim.run(case, {a: qo, b: qo})["fail"]}
+    return out
 
 
 def run_corner(cfg: dict) -> dict:
     """Worker: every injection of one corner in one ngspice session."""
     c = spice.corner(cfg["corner"])
     t0, cpu0 = time.time(), _cpu()
-    wd = spice.run_dir(Path(cfg["build"]), f"inject-{cfg['cell']}-{c.name}", cfg.get("pdk_root"))
+    # this session's deck folder in the run's scratch folder (run(): gone when the run ends)
+    wd = Path(cfg["scratch"]) / f"{cfg['cell']}-{c.name}"
+    wd.mkdir()
+    (wd / ".spiceinit").write_text(spice.spiceinit_text(cfg.get("pdk_root")))
     sub = read_cell(Path(cfg["netlist"]), cfg["cell"])
     kind = bench_kind(sub)
     nodes = cfg["nodes"]
@@ -891,9 +922,11 @@ def run_corner(cfg: dict) -> dict:
     sess = spice.Session(wd, cfg.get("pdk_root"))
     sess.load(deck)
     sim = Sim(sess, refs, c.vdd, cfg["tau_r"], cfg["tau_f"], cfg["window"], PHASES[kind])
-    for case in sim.cases():
-        sim.baseline(case)
     pairs = list(itertools.combinations(range(len(nodes)), 2)) if cfg["pairs"] == "all" else []
+    stated = cfg.get("stated")
+    # a check of the stated weakest pair alone needs the no-strike levels of its case only
+    for case in [stated["case"]] if cfg["check_only"] and not pairs else sim.cases():
+        sim.baseline(case)
 
     def tick(what, k, n, name):
         print(f"inject {cfg['cell']} {c.name}: {what} {k} of {n} {name} "
@@ -905,10 +938,9 @@ def run_corner(cfg: dict) -> dict:
            "long_window": LONG_WINDOW, "resolution": RESOLUTION,
            "qmax": cfg["qmax"], "ceil_qmax": cfg["ceil_qmax"], "check_only": cfg["check_only"]}
     if cfg["check_only"]:
-        stated = cfg.get("stated")
         q = cfg["pair_charge"] or stated["ceiling_fc"] * 1e-15
-        res_pairs, tight = _check(sim, nodes, pairs, q, stated if not cfg["pair_charge"] else None, tick)
-        out.update(nodes=[], pairs=res_pairs, q_check=q, tight=tight, ceiling=None,
+        res_pairs, bounds = _check(sim, nodes, pairs, q, stated if not cfg["pair_charge"] else None, tick)
+        out.update(nodes=[], pairs=res_pairs, q_check=q, bounds=bounds, ceiling=None,
                    charge_from="--pair-charge" if cfg["pair_charge"] else cfg["table"])
     else:
         res_nodes, res_pairs = _study(sim, nodes, pairs, cfg["ceil_qmax"], cfg["qmax"], tick, cfg["singles"])
@@ -916,8 +948,7 @@ def run_corner(cfg: dict) -> dict:
         if ce:
             ce["q_wrong"] = q_wrong(sim, nodes, ce)
         out.update(nodes=res_nodes, pairs=res_pairs, ceiling=ce, single=node_summary(res_nodes))
-    out.update(runs=sim.runs, seconds=round(time.time() - t0, 1), cpu_s=round(_cpu() - cpu0, 1),
-               rundir=str(wd))
+    out.update(runs=sim.runs, seconds=round(time.time() - t0, 1), cpu_s=round(_cpu() - cpu0, 1))
     return out
 
 
@@ -1019,6 +1050,19 @@ def failing_line(res: dict) -> str:
         f"{x} fC: {', '.join(v) if v else 'none'}" for x, v in fa.items()) + "."
 
 
+def _bounds_lines(b: dict | None) -> list[str]:
+    """The stated weakest pair's two strikes (_bounds), one line each, and an empty line."""
+    if not b:
+        return []
+    p, r = f"{'+'.join(b['pair'])} ({b['case']})", RESOLUTION * 1e15
+    out = [f"Stated weakest pair {p} at {fc(b['under']['q'])} fC, {r:g} fC under its stated ceiling "
+           f"{b['ceiling_fc']:.2f} fC: {'recovers, as stated' if b['under']['recovered'] else 'does NOT recover'}."]
+    out.append(f"Stated weakest pair {p} at {fc(b['over']['q'])} fC, {r:g} fC over its stated first failing "
+               f"charge {b['fail_fc']:.2f} fC: {'fails, as stated' if b['over']['failed'] else 'RECOVERS'}."
+               if b["over"] else "No failing charge stated (none up to the search's top): nothing to strike over.")
+    return out + [""]
+
+
 def write_report(res: dict, out: Path, stem: str, spacing: dict) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     cq = res["ceil_qmax"]
@@ -1034,20 +1078,18 @@ def write_report(res: dict, out: Path, stem: str, spacing: dict) -> list[Path]:
           f"after the strike. {res['runs']} transients, {res.get('cpu_s', res['seconds'])} CPU-s.", ""]
     if res["check_only"]:
         md += [f"Check only: every pair struck at {fc(res['q_check'])} fC per node "
-               f"(from {res['charge_from']}).", "",
-               "| pair | spacing um | recovered | unsettled | Q never crossed |",
-               "| --- | --- | --- | --- | --- |"]
+               f"(from {res['charge_from']})." if res["pairs"] else
+               f"Check only: the stated weakest pair (from {res['charge_from']}).", ""]
+        md += _bounds_lines(res.get("bounds"))
+        if res["pairs"]:
+            md += ["| pair | spacing um | recovered | unsettled | Q never crossed |",
+                   "| --- | --- | --- | --- | --- |"]
         for r in res["pairs"]:
             sp = spacing.get(tuple(r["pair"]))
             md.append(f"| {'+'.join(r['pair'])} | {'' if sp is None else f'{sp:.2f}'} | "
                       f"{'yes' if r['recovered_all'] else 'NO'} | "
                       f"{', '.join(k for k, v in r['unsettled'].items() if v) or '-'} | "
                       f"{'yes' if all(r['q_ok'].values()) else 'no'} |")
-        t = res.get("tight")
-        if t:
-            md += ["", f"Stated weakest pair {'+'.join(t['pair'])} ({t['case']}) at {fc(t['q'])} fC, "
-                   f"{RESOLUTION * 1e15:g} fC over its stated first failing charge: "
-                   f"{'fails, as stated' if t['failed'] else 'RECOVERS'}."]
     else:
         md += [ceiling_line(res), "", single_line(res), "", failing_line(res), "", LET_NOTE + ".", "",
                "## Single nodes", "",
@@ -1118,23 +1160,27 @@ def plot_ceiling(cell: str, entries: dict, path: Path) -> Path:
     ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=110)
-    plt.close(fig)
+    # drawn beside it and renamed over it: an interrupted run never leaves half a picture
+    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    try:
+        fig.savefig(tmp, dpi=110, format="png")
+        os.replace(tmp, path)
+    finally:
+        plt.close(fig)
+        if tmp.exists():
+            tmp.unlink()
     return path
 
 
 def summary(res: dict) -> str:
     lines = [f"{res['cell']} {res['corner']} ({res['runs']} runs, {res.get('cpu_s')} CPU-s)"]
-    if res["check_only"]:
+    if res["check_only"] and res["pairs"]:
         bad = [r for r in res["pairs"] if not r["recovered_all"]]
         lines.append(f"  check at {fc(res['q_check'])} fC per node: {len(res['pairs']) - len(bad)}/"
                      f"{len(res['pairs'])} pairs recovered"
                      + (f"; not: {', '.join('+'.join(r['pair']) for r in bad)}" if bad else ""))
-        t = res.get("tight")
-        if t:
-            lines.append(f"  stated weakest pair {'+'.join(t['pair'])} {t['case']} at {fc(t['q'])} fC (stated fail "
-                         f"+ {RESOLUTION * 1e15:g}): "
-                         + ("fails (as stated)" if t["failed"] else "RECOVERS: the stated ceiling is too low"))
+    if res["check_only"]:
+        lines += ["  " + x for x in _bounds_lines(res.get("bounds")) if x]
         return "\n".join(lines)
     lines.append(f"  {'node':<10} {'flip fC':>8} {'ceiling':>8}")
     for r in res["nodes"]:
@@ -1200,30 +1246,73 @@ def table_entry(res: dict) -> dict:
 
 
 def load_table(path) -> dict:
+    """The stated table ({"cells": {cell: {corner: entry}}}); {"cells": {}} when there is no file
+    (a study records into it; a check refuses a missing file itself: _table_cells)."""
     p = Path(path)
     if not p.is_file():
         return {"cells": {}}
     try:
         data = json.loads(p.read_text())
-        data["cells"]
+        if not isinstance(data["cells"], dict) or \
+                not all(isinstance(v, dict) for v in data["cells"].values()):
+            raise TypeError("'cells' is not a table of cells by corner")
         return data
     except (ValueError, KeyError, TypeError) as e:
         raise KeddunError(f"{p}: not a ceiling table ({e})") from None
 
 
-def stated(path, cell: str, corner: str, window: float, tau: tuple[float, float]) -> dict:
-    """The ceiling the datasheet states for cell at corner; refused when it was measured with
-    another recovery window or strike (the check would then test a different claim)."""
-    e = load_table(path)["cells"].get(cell, {}).get(corner)
+def _table_cells(path) -> dict:
+    """The cells of a table a check reads: a missing file is an error, never an empty table."""
+    if not Path(path).is_file():
+        raise KeddunError(f"{path}: no such file (the stated ceilings a check reads)")
+    return load_table(path)["cells"]
+
+
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def _entry(cells: dict, cell: str, corner: str, window: float, tau: tuple[float, float]) -> dict:
+    """The figures stated for cell at corner, each there and of its kind: a corner without one is
+    refused (one line), never checked at a made-up charge; refused too when measured with another
+    recovery window or strike (the check would then test a different claim)."""
+    e = cells.get(cell, {}).get(corner)
     if not e:
-        raise KeddunError(f"{path}: no stated ceiling for {cell} at {corner}: run "
-                          f"keddun inject {cell} --corner {corner} --record (or give --pair-charge)")
+        raise KeddunError(f"no stated ceiling for {cell} at {corner}: run keddun inject {cell} "
+                          f"--corner {corner} --record (or give --pair-charge)")
+    bad = None
+    if not isinstance(e, dict):
+        bad = "not an entry"
+    elif not _number(e.get("ceiling_fc")) or e["ceiling_fc"] < 0:
+        bad = f"ceiling_fc {e.get('ceiling_fc', 'missing')!r}"
+    elif "fail_fc" not in e or not (e["fail_fc"] is None or _number(e["fail_fc"])
+                                    and e["fail_fc"] > e["ceiling_fc"]):
+        # null: nothing failed up to the search's top; else the first charge seen to fail
+        bad = f"fail_fc {e.get('fail_fc', 'missing')!r} (null or above ceiling_fc {e['ceiling_fc']!r})"
+    elif not (isinstance(e.get("pair"), list) and len(e["pair"]) == 2
+              and all(isinstance(n, str) for n in e["pair"])):
+        bad = f"pair {e.get('pair', 'missing')!r}"
+    elif not (isinstance(e.get("case"), str) and re.fullmatch(r"\w+/[01]", e["case"])):
+        bad = f"case {e.get('case', 'missing')!r}"
+    elif not _number(e.get("window_ns")) or not (isinstance(e.get("tau_ps"), list) and len(e["tau_ps"]) == 2
+                                                 and all(map(_number, e["tau_ps"]))):
+        bad = f"window_ns {e.get('window_ns', 'missing')!r} / tau_ps {e.get('tau_ps', 'missing')!r}"
+    if bad:
+        raise KeddunError(f"{cell} at {corner}: no usable stated figure: {bad}")
     if abs(e["window_ns"] - window * 1e9) > 1e-6 or \
             any(abs(a - b * 1e12) > 1e-6 for a, b in zip(e["tau_ps"], tau)):
-        raise KeddunError(f"{path}: {cell} {corner} was stated for a {e['window_ns']:g} ns window and "
+        raise KeddunError(f"{cell} {corner} was stated for a {e['window_ns']:g} ns window and "
                           f"tau {e['tau_ps'][0]:g}/{e['tau_ps'][1]:g} ps, not {window * 1e9:g} ns and "
                           f"{tau[0] * 1e12:g}/{tau[1] * 1e12:g} ps")
     return e
+
+
+def stated(path, cell: str, corner: str, window: float, tau: tuple[float, float]) -> dict:
+    """The figures the datasheet states for cell at corner (_entry), from the table at path."""
+    try:
+        return _entry(_table_cells(path), cell, corner, window, tau)
+    except KeddunError as e:
+        raise KeddunError(str(e) if str(e).startswith(str(path)) else f"{path}: {e}") from None
 
 
 def record(path, results: list[dict]) -> Path:
@@ -1247,11 +1336,18 @@ def record(path, results: list[dict]) -> Path:
 
 # ---------------------------------------------------------------- stage
 
+ALL = "all"     # NAME of the check of every cell in --table (with --check-only)
 
-def _pick_netlist(args, build: Path) -> Path:
+
+def _pick_netlist(args, build: Path, stated_kind: str | None = None) -> Path:
     pex = build / "cells" / args.name / f"{args.name}.pex.spice"
     if not (args.netlist or args.schematic) and pex.is_file():
         return pex
+    if stated_kind == "extracted" and not (args.netlist or args.schematic):
+        # the stated figures are the extracted netlist's: a check on the schematic in its place
+        # would test another claim and pass or fail for that reason
+        raise KeddunError(f"no extracted netlist {pex}: the stated ceilings are the extracted "
+                          f"netlist's (make extract)")
     path = find_netlist(args.name, args.netlist)
     if not args.netlist and not args.schematic:
         gds0 = build / "cells" / args.name / f"{args.name}.gds"
@@ -1262,41 +1358,42 @@ def _pick_netlist(args, build: Path) -> Path:
     return path
 
 
-def _run_corners(cfgs: list[dict], jobs: int | None) -> list[dict]:
-    # libngspice is a process-wide singleton that chdirs: every corner gets its own process
-    ctx = multiprocessing.get_context("spawn")
-    # one thread per session: parallel single-threaded ngspice beats its own threads, and
-    # idle BLAS threads of numpy only burn CPU next to it (the children read this at start)
-    saved = {k: os.environ.get(k) for k in THREAD_VARS}
-    os.environ.update({k: "1" for k in THREAD_VARS})
-    try:
-        # a fresh process per corner (maxtasksperchild=1): a second session in a worker that
-        # already ran one fails to load its deck (libngspice keeps the first circuit's models)
-        with ctx.Pool(max(1, min(jobs or len(cfgs), len(cfgs))), maxtasksperchild=1) as pool:
-            results = pool.map(_in_worker, cfgs)
-    finally:
-        for k, v in saved.items():
-            if v is None:
-                os.environ.pop(k, None)
-            else:
-                os.environ[k] = v
-    for r in results:
-        if "error" in r:
-            raise KeddunError(r["error"])
-    return results
+def stated_netlist(cell: str, kind: str, build: Path) -> Path:
+    """The netlist a table entry was measured on: 'extracted' = make's build/cells/NAME/NAME.pex.spice,
+    or build/ref/NAME/NAME.pex.spice for a kit cell (sg13g2_dlhq_1, extracted from the kit GDS);
+    'schematic' = cells/*.sp. Missing: an error, never another netlist in its place."""
+    if kind == "extracted":
+        where = [build / sub / cell / f"{cell}.pex.spice" for sub in ("cells", "ref")]
+        for p in where:
+            if p.is_file():
+                return p
+        raise KeddunError(f"no extracted netlist ({' or '.join(map(str, where))}): make extract")
+    if kind == "schematic":
+        return find_netlist(cell, None)
+    raise KeddunError(f"stated for netlist {kind!r}, neither 'extracted' nor 'schematic'")
 
 
-def run(args) -> int:
-    tau_r = _charge(args.tau_rise, "--tau-rise")
-    tau_f = _charge(args.tau_fall, "--tau-fall")
-    if tau_f <= tau_r:
-        raise KeddunError("--tau-fall must be longer than --tau-rise")
-    qmax = _charge(args.qmax, "--qmax")
-    cqmax = _charge(args.ceil_qmax, "--ceil-qmax")
-    window = _charge(args.window, "--window")
-    pair_q = _charge(args.pair_charge, "--pair-charge") if args.pair_charge else None
-    build = Path(args.build).resolve()
-    path = _pick_netlist(args, build)
+def _fits(e: dict, nodes: list[str], kind: str) -> None:
+    """The stated weakest pair is two storage nodes of the netlist, its case one of the bench's."""
+    miss = [n for n in e["pair"] if n not in nodes]
+    if miss:
+        raise KeddunError(f"stated weakest pair {'+'.join(e['pair'])} is not among the storage "
+                          f"nodes {', '.join(nodes)}")
+    cases = [case_key(p, s) for p in PHASES[kind] for s in (1, 0)]
+    if e["case"] not in cases:
+        raise KeddunError(f"stated case {e['case']} is not one of the {kind} bench's ({', '.join(cases)})")
+
+
+def _plan_one(args, build: Path, window: float, tau: tuple) -> dict:
+    """One cell: the netlist, storage nodes, corners and (for a check) the stated figures."""
+    corners = corner_list(args.corner)
+    check_stated = args.check_only and not args.pair_charge
+    kind0 = None
+    if check_stated:
+        # the kind of netlist the figures were stated for, looked up before the netlist is picked
+        kind0 = next((e.get("netlist") for e in _table_cells(args.table).get(args.cell or args.name, {}).values()
+                      if isinstance(e, dict)), None)
+    path = _pick_netlist(args, build, kind0)
     cell = args.cell or args.name
     sub = read_cell(path, cell)
     flat = {n.lower(): n for t in sub.mos for n in (t.d, t.g, t.s)}
@@ -1310,34 +1407,13 @@ def run(args) -> int:
         nodes = storage_nodes(sub)
     if len(nodes) < (2 if args.pairs == "all" else 1):
         raise KeddunError(f"{sub.name}: found storage nodes {nodes or 'none'}; give --nodes")
-    kit.pdk_root()
-    base = re.sub(r"_x\d+$", "", sub.name.lower())
-    expect = args.expect_dnu if args.expect_dnu is not None else base in DNU_RECOVERABLE
-    corners = corner_list(args.corner)
-    if args.check_only and args.pairs != "all":
-        raise KeddunError("--check-only checks pairs: use --pairs all")
-    if args.record and (args.check_only or args.nodes or args.pairs != "all" or args.no_singles):
-        raise KeddunError("--record needs a full study of every node and pair (no --check-only, "
-                          "--nodes, --no-singles)")
-    if args.record and ".pex." not in path.name:
-        raise KeddunError("--record states ceilings of the extracted netlist only (run make extract)")
     stated_by = {}
-    if args.check_only and not pair_q:
-        for c in corners:
-            stated_by[c] = stated(args.table, sub.name, c, window, (tau_r, tau_f))
-            miss = [n for n in stated_by[c]["pair"] if n not in nodes]
-            if miss:
-                raise KeddunError(f"{args.table}: stated weakest pair {'+'.join(stated_by[c]['pair'])} "
-                                  f"is not among the storage nodes {', '.join(nodes)}")
-    cfgs = [{"corner": c, "cell": sub.name, "netlist": str(path.resolve()), "nodes": nodes,
-             "pairs": args.pairs, "tau_r": tau_r, "tau_f": tau_f, "qmax": qmax, "ceil_qmax": cqmax,
-             "window": window, "pair_charge": pair_q, "stated": stated_by.get(c), "table": args.table,
-             "check_only": args.check_only, "singles": not args.no_singles, "build": str(build)}
-            for c in corners]
-    print(f"inject {sub.name} ({bench_kind(sub)}): storage nodes {', '.join(nodes)}; corners "
-          f"{', '.join(corners)}; recovery window {window * 1e9:g} ns", file=sys.stderr)
-    results = _run_corners(cfgs, args.jobs)
-    out = Path(args.out) if args.out else build / "cells" / sub.name
+    for c in corners if check_stated else ():
+        stated_by[c] = stated(args.table, sub.name, c, window, tau)
+        try:
+            _fits(stated_by[c], nodes, bench_kind(sub))
+        except KeddunError as e:
+            raise KeddunError(f"{args.table}: {sub.name} at {c}: {e}") from None
     if args.gds:
         gds = Path(args.gds)
         if not gds.is_file():
@@ -1347,35 +1423,196 @@ def run(args) -> int:
         gds, lvsdb = default_layout(sub.name, build)
         if args.lvsdb:
             lvsdb = Path(args.lvsdb)
-    spacing = node_spacing(gds, sub.name, lvsdb, nodes)
-    status = 0
-    for res in results:
-        res["netlist_kind"] = "extracted" if ".pex." in path.name else "schematic"
-        res["layout"] = str(gds) if spacing else None
-        for r in res["pairs"]:
-            r["spacing_um"] = spacing.get(tuple(r["pair"]))
-        if res.get("ceiling"):
-            res["ceiling"]["spacing_um"] = spacing.get(tuple(res["ceiling"]["pair"]))
-        # one report name whatever the netlist (keddun table reads inject_<corner>.json); the
-        # report says which netlist it used. A check writes inject_check_<corner>: sign-off's
-        # fixed-charge check never overwrites the study the datasheet and tables read
-        stem = f"inject_check_{res['corner']}" if res["check_only"] else f"inject_{res['corner']}"
-        files = write_report(res, out, stem, spacing)
-        print(summary(res))
-        print(f"  report: {files[0]}")
-        if res["check_only"]:
-            bad = [r for r in res["pairs"] if not r["recovered_all"]]
-            t = res.get("tight")
-            if bad and (expect or not pair_q):
-                print(f"keddun inject: {sub.name} at {res['corner']}: {len(bad)} pair(s) did not recover at "
-                      f"{fc(res['q_check'])} fC per node ({'the stated ceiling' if not pair_q else '--pair-charge'}"
-                      f"{'; documented DNU-recoverable' if expect else ''})", file=sys.stderr)
-                status = 1
-            if t and not t["failed"]:
-                print(f"keddun inject: {sub.name} at {res['corner']}: the stated weakest pair "
-                      f"{'+'.join(t['pair'])} recovers at {fc(t['q'])} fC, {RESOLUTION * 1e15:g} fC over its "
-                      f"stated failing charge: the stated ceiling is too low, rerun with --record", file=sys.stderr)
-                status = 1
+    return {"cell": sub.name, "sub": sub, "path": path, "nodes": nodes, "corners": corners,
+            "stated": stated_by, "every_pair": args.pairs == "all",
+            "out": Path(args.out) if args.out else build / "cells" / sub.name, "layout": (gds, lvsdb)}
+
+
+def _plan_all(args, build: Path, window: float, tau: tuple) -> list[dict]:
+    """Every cell of --table, each at every corner it states and at every corner of --corner
+    (a corner of --corner it does not state fails), on the netlist it was stated for. Every
+    cell-corner that cannot be checked (no netlist, no figure, a pair that is not two storage
+    nodes) is found before any simulation and named in one line."""
+    for opt in ("netlist", "cell", "nodes", "pair_charge", "gds", "lvsdb", "schematic", "record", "no_singles"):
+        if getattr(args, opt):
+            raise KeddunError(f"keddun inject {ALL} checks each cell of --table on the netlist it was "
+                              f"stated for: --{opt.replace('_', '-')} is for one cell")
+    if not args.check_only:
+        raise KeddunError(f"NAME '{ALL}' is the check of every cell of --table: add --check-only "
+                          "(a study runs one cell at a time: scripts/inject_latches.py runs them all)")
+    cells = _table_cells(args.table)
+    if not cells:
+        raise KeddunError(f"{args.table}: states no cell")
+    every = [c.strip() for c in (args.every_pair or "").split(",") if c.strip()]
+    odd = [c for c in every if c not in cells]
+    if odd:
+        raise KeddunError(f"--every-pair: {', '.join(odd)} not in {args.table}")
+    want, order = corner_list(args.corner), list(spice.CORNERS)
+    jobs, problems = [], []
+    for cell, entries in cells.items():
+        try:
+            corners = corner_list(",".join(dict.fromkeys([*want, *sorted(entries, key=lambda c: (
+                order.index(c) if c in order else len(order), c))])))
+        except KeddunError as e:
+            problems.append(f"{cell}: {e}")
+            continue
+        st = {}
+        for c in corners:
+            try:
+                st[c] = _entry(cells, cell, c, window, tau)
+            except KeddunError as e:
+                problems.append(str(e))
+        kinds = sorted({str(e.get("netlist")) for e in st.values()})
+        try:
+            if len(kinds) > 1:
+                raise KeddunError(f"corners stated on different netlists ({', '.join(kinds)})")
+            path = stated_netlist(cell, kinds[0] if kinds else "extracted", build)
+            sub = read_cell(path, cell)
+            nodes = storage_nodes(sub)
+        except KeddunError as e:
+            problems.append(f"{cell}: {e}")
+            continue
+        for c, e in list(st.items()):
+            try:
+                _fits(e, nodes, bench_kind(sub))
+            except KeddunError as x:
+                problems.append(f"{cell} at {c}: {x}")
+                del st[c]
+        out = Path(args.out) / cell if args.out else path.parent if ".pex." in path.name else build / "cells" / cell
+        jobs.append({"cell": cell, "sub": sub, "path": path, "nodes": nodes, "corners": list(st),
+                     "stated": st, "every_pair": cell in every, "out": out,
+                     "layout": default_layout(cell, build)})
+    if problems:
+        raise KeddunError(f"{args.table}: cannot check {len(problems)} cell-corner(s): " + "; ".join(problems))
+    return jobs
+
+
+def _run_corners(cfgs: list[dict], jobs: int | None) -> list[dict]:
+    # libngspice is a process-wide singleton that chdirs: every corner gets its own process
+    ctx = multiprocessing.get_context("spawn")
+    # one thread per session: parallel single-threaded ngspice beats its own threads, and
+    # idle BLAS threads of numpy only burn CPU next to it (the children read this at start)
+    saved = {k: os.environ.get(k) for k in THREAD_VARS}
+    os.environ.update({k: "1" for k in THREAD_VARS})
+    try:
+        # a fresh process per corner (maxtasksperchild=1): a second session in a worker that
+        # already ran one fails to load its deck (libngspice keeps the first circuit's models)
+        with ctx.Pool(max(1, min(jobs or len(cfgs), len(cfgs))), maxtasksperchild=1) as pool:
+            results = pool.map(_in_worker, cfgs, chunksize=1)
+    finally:
+        for k, v in saved.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
+    for r in results:
+        if "error" in r:
+            raise KeddunError(r["error"])
+    return results
+
+
+def verdicts(res: dict, expect: bool, pair_q) -> list[str]:
+    """The failure lines of one cell-corner's check (none: it passes)."""
+    out, where = [], f"keddun inject: {res['cell']} at {res['corner']}"
+    bad = [r for r in res["pairs"] if not r["recovered_all"]]
+    if bad and (expect or not pair_q):
+        out.append(f"{where}: {len(bad)} pair(s) did not recover at {fc(res['q_check'])} fC per node "
+                   f"({'the stated ceiling' if not pair_q else '--pair-charge'}"
+                   f"{'; documented DNU-recoverable' if expect else ''})")
+    b = res.get("bounds")
+    if b and not b["under"]["recovered"]:
+        out.append(f"{where}: the stated weakest pair {'+'.join(b['pair'])} ({b['case']}) does not recover "
+                   f"at {fc(b['under']['q'])} fC, {RESOLUTION * 1e15:g} fC under its stated ceiling "
+                   f"{b['ceiling_fc']:.2f} fC: the stated ceiling is too high, rerun the study with --record")
+    if b and b["over"] and not b["over"]["failed"]:
+        out.append(f"{where}: the stated weakest pair {'+'.join(b['pair'])} ({b['case']}) recovers at "
+                   f"{fc(b['over']['q'])} fC, {RESOLUTION * 1e15:g} fC over its stated failing charge "
+                   f"{b['fail_fc']:.2f} fC: the stated ceiling is too low, rerun the study with --record")
+    return out
+
+
+def _publish(job: dict, results: list[dict]) -> list[Path]:
+    """One cell's reports, every corner of the run, moved into its report folder together
+    (kit.staged): an interrupted or failed run leaves the last run's set, never half of one."""
+    gds, lvsdb = job["layout"]
+    # the spacing column of the pairs struck (a check of the weakest pair alone strikes none)
+    spacing = node_spacing(gds, job["cell"], lvsdb, job["nodes"]) if any(r["pairs"] for r in results) else {}
+    kind = "extracted" if ".pex." in job["path"].name else "schematic"
+    stems = {res["corner"]: f"inject_check_{res['corner']}" if res["check_only"] else f"inject_{res['corner']}"
+             for res in results}
+    owned = [f"{s}.{x}" for s in stems.values() for x in ("md", "json", "png")]
+    files = []
+    with kit.staged(job["out"], owned) as st:
+        for res in results:
+            res["netlist_kind"] = kind
+            res["layout"] = str(gds) if spacing else None
+            for r in res["pairs"]:
+                r["spacing_um"] = spacing.get(tuple(r["pair"]))
+            if res.get("ceiling"):
+                res["ceiling"]["spacing_um"] = spacing.get(tuple(res["ceiling"]["pair"]))
+            # one report name whatever the netlist (keddun table reads inject_<corner>.json); the
+            # report says which netlist it used. A check writes inject_check_<corner>: sign-off's
+            # fixed-charge check never overwrites the study the datasheet and tables read
+            files.append([job["out"] / p.name for p in write_report(res, st, stems[res["corner"]], spacing)])
+    return files
+
+
+def run(args) -> int:
+    tau_r = _charge(args.tau_rise, "--tau-rise")
+    tau_f = _charge(args.tau_fall, "--tau-fall")
+    if tau_f <= tau_r:
+        raise KeddunError("--tau-fall must be longer than --tau-rise")
+    qmax = _charge(args.qmax, "--qmax")
+    cqmax = _charge(args.ceil_qmax, "--ceil-qmax")
+    window = _charge(args.window, "--window")
+    pair_q = _charge(args.pair_charge, "--pair-charge") if args.pair_charge else None
+    build = Path(args.build).resolve()
+    if args.check_only and args.pairs != "all":
+        raise KeddunError("--check-only checks pairs: use --pairs all")
+    if args.record and (args.check_only or args.nodes or args.pairs != "all" or args.no_singles):
+        raise KeddunError("--record needs a full study of every node and pair (no --check-only, "
+                          "--nodes, --no-singles)")
+    if args.every_pair and args.name != ALL:
+        raise KeddunError(f"--every-pair is for keddun inject {ALL} (one cell's check strikes every pair)")
+    kit.pdk_root()
+    plans = _plan_all(args, build, window, (tau_r, tau_f)) if args.name == ALL else \
+        [_plan_one(args, build, window, (tau_r, tau_f))]
+    if args.record and ".pex." not in plans[0]["path"].name:
+        raise KeddunError("--record states ceilings of the extracted netlist only (run make extract)")
+    cfgs = []
+    for p in plans:
+        cfgs += [{"corner": c, "cell": p["cell"], "netlist": str(p["path"].resolve()), "nodes": p["nodes"],
+                  "pairs": "all" if p["every_pair"] else "none", "tau_r": tau_r, "tau_f": tau_f,
+                  "qmax": qmax, "ceil_qmax": cqmax, "window": window, "pair_charge": pair_q,
+                  "stated": p["stated"].get(c), "table": args.table, "check_only": args.check_only,
+                  "singles": not args.no_singles} for c in p["corners"]]
+        print(f"inject {p['cell']} ({bench_kind(p['sub'])}): storage nodes {', '.join(p['nodes'])}; corners "
+              f"{', '.join(p['corners'])}; recovery window {window * 1e9:g} ns", file=sys.stderr)
+    # the decks of every session in a folder of this run's own: gone when the run ends, kept and
+    # named on a failure (its decks and logs are the evidence)
+    with kit.scratch(build / "spice", "inject") as tmp:
+        for cfg in cfgs:
+            cfg["scratch"] = str(tmp)
+        results = _run_corners(cfgs, args.jobs)
+    status, failed = 0, []
+    for p in plans:
+        base = re.sub(r"_x\d+$", "", p["cell"].lower())
+        expect = args.expect_dnu if args.expect_dnu is not None else base in DNU_RECOVERABLE
+        mine = [r for r in results if r["cell"] == p["cell"]]
+        for res, files in zip(mine, _publish(p, mine)):
+            print(summary(res))
+            print(f"  report: {files[0]}")
+            if res["check_only"]:
+                bad = verdicts(res, expect, pair_q)
+                for line in bad:
+                    print(line, file=sys.stderr)
+                if bad:
+                    status = 1
+                    failed.append(f"{res['cell']} {res['corner']}")
+    if args.name == ALL:
+        n = len(results)
+        print(f"inject {ALL}: {n - len(failed)} of {n} cell-corners of {len(plans)} cells in {args.table} "
+              f"as stated" + (f"; FAIL: {', '.join(failed)}" if failed else ""))
     if args.record:
         print(f"  recorded: {record(args.table, results)}")
     return status

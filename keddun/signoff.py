@@ -194,11 +194,15 @@ def stage_list(jobs: int, run, cells: list[str]) -> list:
             "--report", "build/views/report/writecheck.md"]), ()),
         ("7 XOR vs kit cells", xor, ()),
         ("8 logic vs paper Table 1", lambda: run("logic", [PY, "-m", "keddun", "logic", "--all"]), ()),
-        # every pair struck at the ABSOLUTE ceiling the datasheet states (data/dnu_ceiling.json),
-        # every corner, and the stated weakest pair at its stated failing charge: a fixed-charge check
+        # fixed-charge checks of what data/dnu_ceiling.json (the datasheets' table) states, every
+        # cell it holds, on the extracted netlist make left (sg13g2_dlhq_1's in build/ref), at every
+        # corner it states and at typ and slow whether stated or not (a cell or corner that cannot
+        # be checked fails): each stated weakest pair the resolution under its stated ceiling
+        # (recovers) and over its stated fail charge (does not); hrld_x1's 28 pairs at its stated
+        # ceiling too. One ngspice session per cell and corner, `jobs` at a time
         ("8 inject hrld_x1 28 pairs at the stated ceiling", lambda: run("inject", [
-            PY, "-m", "keddun", "inject", "hrld_x1", "--pairs", "all", "--corner", "all", "--check-only",
-            "--jobs", str(min(jobs, 3))]), ()),
+            PY, "-m", "keddun", "inject", "all", "--check-only", "--corner", "typ,slow",
+            "--every-pair", "hrld_x1", "--jobs", j]), ()),
         # the rest of tests/: test_equiv and test_characterize ran above as stages 4 and 6
         ("9 tests + damaged copies", lambda: run("pytest", [*pytest, "-n", j, "tests",
                                                           "--ignore=tests/test_equiv.py",

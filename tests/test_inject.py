@@ -176,6 +176,10 @@ def small_study(tmp_path_factory):
 def test_small_latch_end_to_end(small_study, capsys):
     rc, out, res = small_study
     assert rc == 0
+    # a run that ends leaves no deck folder behind and no half-drawn picture beside its reports
+    assert list((out / "build" / "spice").iterdir()) == []
+    assert sorted(p.name for p in out.iterdir() if p.name != "build") == [
+        "inject_typ.json", "inject_typ.md", "inject_typ.png"]
     nodes = {r["node"]: r for r in res["nodes"]}
     # an unhardened latch: a few fC flip M
     assert 2e-15 < nodes["M"]["flip_min"] < 12e-15
@@ -209,23 +213,30 @@ def _check(tmp_path, table_path, *extra):
 def test_check_at_the_stated_ceiling(small_study, tmp_path, capsys):
     res = small_study[2]
     e = inject.table_entry(res)
-    # intact: every pair recovers at the stated ceiling, the weakest pair fails at its stated fail
+    # intact: every pair recovers at the stated ceiling; the weakest pair recovers the resolution
+    # under it and fails the resolution over its stated fail
     assert _check(tmp_path, _table(tmp_path, res)) == 0
     chk = json.loads((tmp_path / "chk" / "inject_check_typ.json").read_text())
-    assert chk["q_check"] == pytest.approx(e["ceiling_fc"] * 1e-15) and chk["tight"]["failed"]
+    b = chk["bounds"]
+    assert chk["q_check"] == pytest.approx(e["ceiling_fc"] * 1e-15) and b["under"]["recovered"] and b["over"]["failed"]
+    assert b["under"]["q"] == pytest.approx((e["ceiling_fc"] - 0.25) * 1e-15)
+    assert b["over"]["q"] == pytest.approx((e["fail_fc"] + 0.25) * 1e-15)
     # damage: a stated ceiling above the real one -- the pair does not recover
-    assert _check(tmp_path, _table(tmp_path, res, ceiling_fc=e["fail_fc"] * 1.2)) == 1
+    assert _check(tmp_path, _table(tmp_path, res, ceiling_fc=e["fail_fc"] * 1.2, fail_fc=e["fail_fc"] * 1.3)) == 1
     assert "did not recover" in capsys.readouterr().err
     # damage: a stated ceiling below the real one -- the weakest pair recovers at its 'fail'
+    # (a fail charge at or under the ceiling is no bracket: refused, one line)
+    assert _check(tmp_path, _table(tmp_path, res, fail_fc=e["ceiling_fc"])) == 2
+    assert "no usable stated figure: fail_fc" in capsys.readouterr().err
     low = e["ceiling_fc"] * 0.8
     assert _check(tmp_path, _table(tmp_path, res, ceiling_fc=low * 0.99, fail_fc=low)) == 1
     assert "stated ceiling is too low" in capsys.readouterr().err
-    # the tolerance is the resolution: the tight strike is RESOLUTION over the stated fail. Just
-    # inside: a fail stated at the measured ceiling (the real threshold lies at most the
-    # resolution above it) still fails there; just past: stated 0.05 fC more below, the weakest
+    # the tolerance is the resolution: the over strike is RESOLUTION over the stated fail. Just
+    # inside: a fail stated 0.01 fC over the measured ceiling (the real threshold lies at most the
+    # resolution above that) still fails there; just past: stated 0.05 fC more below, the weakest
     # pair recovers at the strike and the check fails
     r = inject.RESOLUTION * 1e15
-    assert _check(tmp_path, _table(tmp_path, res, fail_fc=e["ceiling_fc"])) == 0
+    assert _check(tmp_path, _table(tmp_path, res, ceiling_fc=e["ceiling_fc"] - 0.01, fail_fc=e["ceiling_fc"])) == 0
     assert _check(tmp_path, _table(tmp_path, res, ceiling_fc=e["ceiling_fc"] - r - 0.1,
                                    fail_fc=e["ceiling_fc"] - r - 0.05)) == 1
     assert "stated ceiling is too low" in capsys.readouterr().err
@@ -234,8 +245,13 @@ def test_check_at_the_stated_ceiling(small_study, tmp_path, capsys):
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and "1.5 ns window" in err[0]
     # no stated ceiling for the cell at all: one-line error naming the command
+    (tmp_path / "other.json").write_text(json.dumps({"cells": {"hrld_x1": {}}}))
+    assert _check(tmp_path, tmp_path / "other.json") == 2
+    assert "no stated ceiling for inject_latch at typ: run keddun inject" in capsys.readouterr().err
+    # no table at all: one line, never an empty table checked
     assert _check(tmp_path, tmp_path / "none.json") == 2
-    assert "no stated ceiling for inject_latch" in capsys.readouterr().err
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "none.json: no such file" in err[0]
 
 
 def test_expect_dnu_fails_on_plain_latch(tmp_path):
@@ -583,3 +599,219 @@ def test_summary_table_reads_new_and_old_reports(small_study, tmp_path):
     assert cells[1][4] == cells[1][10] == cells[1][11] == cells[1][13] == "-"
     assert cells[0][5] == cells[1][5] == f"{res['ceiling']['fc']:.2f}"
     assert "M+MB" in inject.failing_list([new]) and inject.failing_list([tmp_path / "old.json"]) == ""
+
+
+# ---------------------------------------------------------------- issue 28: the check of every stated cell
+
+
+@pytest.fixture(scope="module")
+def two_cells(tmp_path_factory):
+    """A build tree with two small extracted latches where make puts them: inject_latch under
+    cells/ and a renamed copy, inject_ref, under ref/ (where the kit's sg13g2_dlhq_1 goes), and
+    the table both are stated in at typ and slow, from one pair study of the first."""
+    root = tmp_path_factory.mktemp("two")
+    b = root / "b"
+    text = (CASES / "inject_latch.pex.sp").read_text()
+    for sub, name in (("cells", "inject_latch"), ("ref", "inject_ref")):
+        (b / sub / name).mkdir(parents=True)
+        (b / sub / name / f"{name}.pex.spice").write_text(text.replace("inject_latch", name))
+    assert cli.main(["inject", "inject_latch", "--no-singles", "--corner", "typ,slow", "--jobs", "2",
+                     "--out", str(root / "study"), "--build", str(b)]) == 0
+    res = [json.loads((root / "study" / f"inject_{c}.json").read_text()) for c in ("typ", "slow")]
+    assert all(r["netlist_kind"] == "extracted" for r in res)
+    table = root / "table.json"
+    inject.record(table, res + [dict(r, cell="inject_ref") for r in res])
+    return b, json.loads(table.read_text())
+
+
+def _stated_copy(tmp_path, data, cell=None, corner=None, **change):
+    """The two-cell table with one cell-corner's figures changed (a damaged copy)."""
+    data = json.loads(json.dumps(data))
+    if cell:
+        data["cells"][cell][corner].update(change)
+    t = tmp_path / "stated.json"
+    t.write_text(json.dumps(data))
+    return t
+
+
+def _check_all(b, table, out, *extra):
+    return cli.main(["inject", "all", "--check-only", "--corner", "typ,slow", "--table", str(table),
+                     "--out", str(out), "--build", str(b), "--jobs", "2", *extra])
+
+
+def _fail_lines(err):
+    return [ln for ln in err.splitlines() if ln.startswith("keddun inject: ")]
+
+
+def test_check_all_cells_as_stated(two_cells, tmp_path, capsys):
+    # intact: every cell at every corner it states, each its weakest pair just under its ceiling
+    # (recovers) and just over its fail charge (does not); each cell's reports in its own folder,
+    # and no deck folder left behind
+    b, data = two_cells
+    assert _check_all(b, _stated_copy(tmp_path, data), tmp_path / "out") == 0
+    assert "inject all: 4 of 4 cell-corners of 2 cells" in capsys.readouterr().out
+    for cell in ("inject_latch", "inject_ref"):
+        for c in ("typ", "slow"):
+            e = data["cells"][cell][c]
+            res = json.loads((tmp_path / "out" / cell / f"inject_check_{c}.json").read_text())
+            bd = res["bounds"]
+            assert res["pairs"] == [] and bd["pair"] == e["pair"] and bd["case"] == e["case"]
+            assert bd["under"]["q"] == pytest.approx((e["ceiling_fc"] - 0.25) * 1e-15) and bd["under"]["recovered"]
+            assert bd["over"]["q"] == pytest.approx((e["fail_fc"] + 0.25) * 1e-15) and bd["over"]["failed"]
+            assert res["runs"] == 3     # the stated case's no-strike run and the two strikes
+    assert list((b / "spice").iterdir()) == []
+    # --every-pair: that cell's every pair at the stated ceiling too, at every corner
+    assert _check_all(b, _stated_copy(tmp_path, data), tmp_path / "ev", "--every-pair", "inject_ref") == 0
+    for cell, n in (("inject_latch", 0), ("inject_ref", 1)):
+        res = json.loads((tmp_path / "ev" / cell / "inject_check_slow.json").read_text())
+        assert len(res["pairs"]) == n and all(p["recovered_all"] for p in res["pairs"])
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_check_all_one_ceiling_too_high(two_cells, tmp_path, capsys, past):
+    # one cell of many stated too high at one corner. The study's threshold T lies in (c, f].
+    # Just past: stated c' = f + 0.25 + 0.02, so the strike at c' - 0.25 lies over T: the pair does
+    # not recover and that cell-corner alone fails. Just inside: c' = c + 0.25 - 0.02 (a drift under
+    # the resolution), the strike at c - 0.02 lies under T: passes
+    b, data = two_cells
+    e = data["cells"]["inject_ref"]["slow"]
+    c2 = e["fail_fc"] + 0.27 if past else e["ceiling_fc"] + 0.23
+    t = _stated_copy(tmp_path, data, "inject_ref", "slow", ceiling_fc=c2, fail_fc=max(e["fail_fc"], c2 + 0.01))
+    assert _check_all(b, t, tmp_path / "out") == (1 if past else 0)
+    cap = capsys.readouterr()
+    bad = _fail_lines(cap.err)
+    if past:
+        assert len(bad) == 1 and "inject_ref at slow" in bad[0] and "does not recover" in bad[0] \
+            and "too high" in bad[0]
+        assert "3 of 4 cell-corners" in cap.out and "FAIL: inject_ref slow" in cap.out
+    else:
+        assert bad == [] and "4 of 4 cell-corners" in cap.out
+
+
+@pytest.mark.parametrize("past", [True, False])
+def test_check_all_one_fail_charge_too_low(two_cells, tmp_path, capsys, past):
+    # one cell of many with its fail charge stated too low at one corner (the pair now recovers
+    # above it). Just past: f' = c - 0.25 - 0.02, the strike at f' + 0.25 lies under T: the pair
+    # recovers and that cell-corner alone fails. Just inside: f' = f - 0.25 + 0.02, the strike at
+    # f + 0.02 lies over T: passes
+    b, data = two_cells
+    e = data["cells"]["inject_latch"]["typ"]
+    f2 = e["ceiling_fc"] - 0.27 if past else e["fail_fc"] - 0.23
+    t = _stated_copy(tmp_path, data, "inject_latch", "typ", fail_fc=f2, ceiling_fc=min(e["ceiling_fc"], f2 - 0.01))
+    assert _check_all(b, t, tmp_path / "out") == (1 if past else 0)
+    cap = capsys.readouterr()
+    bad = _fail_lines(cap.err)
+    if past:
+        assert len(bad) == 1 and "inject_latch at typ" in bad[0] and "recovers at" in bad[0] \
+            and "too low" in bad[0]
+        assert "3 of 4 cell-corners" in cap.out and "FAIL: inject_latch typ" in cap.out
+    else:
+        assert bad == [] and "4 of 4 cell-corners" in cap.out
+
+
+def _ghost(data):
+    d = json.loads(json.dumps(data))
+    d["cells"]["ghost_x1"] = d["cells"]["inject_latch"]
+    return d
+
+
+@pytest.mark.parametrize("damage, extra, msg", [
+    ("missing", [], "no such file"),
+    ("text", [], "not a ceiling table"),
+    ({"cells": []}, [], "not a ceiling table"),
+    ({"cells": {"inject_latch": [1]}}, [], "not a ceiling table"),
+    ({"cells": {}}, [], "states no cell"),
+    # a cell the table holds whose netlist is missing: never skipped, never another netlist
+    (_ghost, [], "ghost_x1: no extracted netlist"),
+    # a corner asked for that a cell does not state
+    (None, ["--corner", "typ,slow,fast"], "no stated ceiling for inject_latch at fast"),
+    # a stated corner without its figures, or with figures that cannot be struck
+    (("inject_ref", "slow", {"ceiling_fc": None}), [], "inject_ref at slow: no usable stated figure: ceiling_fc"),
+    (("inject_ref", "typ", {"fail_fc": "x"}), [], "inject_ref at typ: no usable stated figure: fail_fc"),
+    (("inject_latch", "slow", {"pair": ["M"]}), [], "inject_latch at slow: no usable stated figure: pair"),
+    (("inject_latch", "slow", {"pair": ["M", "ZZ"]}), [], "not among the storage nodes"),
+    (("inject_latch", "slow", {"case": "clk1/1"}), [], "not one of the latch bench's"),
+    (("inject_latch", "slow", {"window_ns": 1.5}), [], "1.5 ns window"),
+    (("inject_latch", "slow", {"netlist": "schematic"}), [], "different netlists"),
+    (None, ["--every-pair", "nope_x1"], "--every-pair: nope_x1 not in"),
+    (None, ["--netlist", LATCH], "--netlist is for one cell"),
+])
+def test_check_all_refuses_what_it_cannot_check(two_cells, tmp_path, capsys, damage, extra, msg):
+    # found before any simulation, in one line, exit 2; no report and no deck folder written
+    b, data = two_cells
+    t = tmp_path / "stated.json"
+    if damage == "text":
+        t.write_text('{"cells": {"inject_latch": ')
+    elif isinstance(damage, dict):
+        t.write_text(json.dumps(damage))
+    elif callable(damage):
+        t.write_text(json.dumps(damage(data)))
+    elif isinstance(damage, tuple):
+        _stated_copy(tmp_path, data, damage[0], damage[1], **damage[2])
+    elif damage is None:
+        _stated_copy(tmp_path, data)
+    before = sorted((b / "spice").iterdir()) if (b / "spice").exists() else []
+    assert _check_all(b, t, tmp_path / "out", *extra) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and msg in err[0], err
+    assert not (tmp_path / "out").exists()
+    assert (sorted((b / "spice").iterdir()) if (b / "spice").exists() else []) == before
+
+
+@pytest.mark.parametrize("argv, msg", [
+    (["inject", "all", "--table", "x.json"], "add --check-only"),
+    (["inject", "inject_latch", "--netlist", LATCH, "--check-only", "--every-pair", "inject_latch"],
+     "--every-pair is for keddun inject all"),
+])
+def test_check_all_bad_options(argv, msg, capsys, tmp_path):
+    assert cli.main(argv + ["--build", str(tmp_path / "b"), "--out", str(tmp_path / "o")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and msg in err[0]
+
+
+def test_single_check_refuses_the_schematic_for_extracted_figures(two_cells, tmp_path, capsys):
+    # figures stated for the extracted netlist, which is missing: the check refuses (one line)
+    # instead of striking the schematic in its place
+    b, data = two_cells
+    t = _stated_copy(tmp_path, {"cells": {"rfc_x1": {"typ": dict(data["cells"]["inject_latch"]["typ"],
+                                                                 pair=["M1", "M2"])}}})
+    assert cli.main(["inject", "rfc_x1", "--check-only", "--table", str(t), "--out", str(tmp_path / "o"),
+                     "--build", str(tmp_path / "nobuild")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "no extracted netlist" in err[0] and "stated ceilings are the extracted" in err[0]
+
+
+def test_failed_run_keeps_and_names_its_scratch(tmp_path, capsys):
+    # a deck ngspice refuses (an R line with one node, which the topology reader drops): one line
+    # naming the kept scratch folder, which holds the deck; no report written
+    bad = tmp_path / "bad.sp"
+    bad.write_text(Path(LATCH).read_text().replace("MP6 Q MB VDD VDD sg13_lv_pmos w=0.8u l=0.13u",
+                                                   "MP6 Q MB VDD VDD sg13_lv_pmos w=0.8u l=0.13u\nRbad M"))
+    assert cli.main(["inject", "inject_latch", "--netlist", str(bad), "--check-only", "--pair-charge", "1f",
+                     "--out", str(tmp_path / "o"), "--build", str(tmp_path / "b")]) == 2
+    err = [ln for ln in capsys.readouterr().err.splitlines() if ln.startswith("keddun inject: error")]
+    assert len(err) == 1 and "too few nodes" in err[0] and "scratch is kept in" in err[0]
+    kept = [p for p in (tmp_path / "b" / "spice").iterdir()]
+    assert len(kept) == 1 and str(kept[0]) in err[0] and (kept[0] / "inject_latch-typ" / "inject.cir").is_file()
+    assert not (tmp_path / "o").exists()
+
+
+def test_interrupted_publish_leaves_the_last_reports(tmp_path, monkeypatch, capsys):
+    # the reports of a run move into the report folder together: a run interrupted while writing
+    # them (SIGINT as its JSON is written) leaves the last run's reports whole and no partial folder
+    argv = ["inject", "inject_latch", "--netlist", LATCH, "--check-only", "--pair-charge", "1f",
+            "--out", str(tmp_path / "o"), "--build", str(tmp_path / "b")]
+    assert cli.main(argv) == 0
+    last = {p.name: p.read_bytes() for p in (tmp_path / "o").iterdir()}
+    assert sorted(last) == ["inject_check_typ.json", "inject_check_typ.md"]
+    real = inject.kit.atomic_write
+
+    def interrupted(path, text):
+        if str(path).endswith(".json"):
+            raise KeyboardInterrupt
+        real(path, text.replace("1.00 fC", "9.99 fC"))
+    monkeypatch.setattr(inject.kit, "atomic_write", interrupted)
+    assert cli.main(argv) == 130
+    assert {p.name: p.read_bytes() for p in (tmp_path / "o").iterdir()} == last
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["b", "o"]
+    assert list((tmp_path / "b" / "spice").iterdir()) == []
