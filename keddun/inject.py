@@ -1287,8 +1287,11 @@ def _entry(cells: dict, cell: str, corner: str, window: float, tau: tuple[float,
         bad = f"ceiling_fc {e.get('ceiling_fc', 'missing')!r}"
     elif "fail_fc" not in e or not (e["fail_fc"] is None or _number(e["fail_fc"])
                                     and e["fail_fc"] > e["ceiling_fc"]):
-        # null: nothing failed up to the search's top; else the first charge seen to fail
+        # the first charge seen to fail; null: nothing failed up to the search's top
         bad = f"fail_fc {e.get('fail_fc', 'missing')!r} (null or above ceiling_fc {e['ceiling_fc']!r})"
+    elif e["fail_fc"] is None and not (_number(e.get("qmax_fc")) and e["ceiling_fc"] >= e["qmax_fc"] - 1e-6):
+        # a null fail is a claim only at the top: under it, a fail charge nulled would go unstruck
+        bad = f"fail_fc null with ceiling_fc {e['ceiling_fc']!r} under the search's top qmax_fc {e.get('qmax_fc')!r}"
     elif not (isinstance(e.get("pair"), list) and len(e["pair"]) == 2
               and all(isinstance(n, str) for n in e["pair"])):
         bad = f"pair {e.get('pair', 'missing')!r}"

@@ -709,6 +709,19 @@ def test_check_all_one_fail_charge_too_low(two_cells, tmp_path, capsys, past):
         assert bad == [] and "4 of 4 cell-corners" in cap.out
 
 
+def test_check_all_nothing_failed_up_to_the_top(two_cells, tmp_path, capsys):
+    # 'nothing failed up to the top' (fail null, ceiling = qmax) stated for a latch that fails at a
+    # few fC: the strike just under the top does not recover, and that cell-corner fails
+    b, data = two_cells
+    top = data["cells"]["inject_ref"]["typ"]["qmax_fc"]
+    t = _stated_copy(tmp_path, data, "inject_ref", "typ", ceiling_fc=top, fail_fc=None)
+    assert _check_all(b, t, tmp_path / "out") == 1
+    cap = capsys.readouterr()
+    bad = _fail_lines(cap.err)
+    assert len(bad) == 1 and "inject_ref at typ" in bad[0] and "too high" in bad[0]
+    assert "nothing to strike over" in (tmp_path / "out" / "inject_ref" / "inject_check_typ.md").read_text()
+
+
 def _ghost(data):
     d = json.loads(json.dumps(data))
     d["cells"]["ghost_x1"] = d["cells"]["inject_latch"]
@@ -728,6 +741,8 @@ def _ghost(data):
     # a stated corner without its figures, or with figures that cannot be struck
     (("inject_ref", "slow", {"ceiling_fc": None}), [], "inject_ref at slow: no usable stated figure: ceiling_fc"),
     (("inject_ref", "typ", {"fail_fc": "x"}), [], "inject_ref at typ: no usable stated figure: fail_fc"),
+    # a fail charge nulled ('nothing failed') under the search's top would leave the over side unstruck
+    (("inject_ref", "typ", {"fail_fc": None}), [], "fail_fc null with ceiling_fc"),
     (("inject_latch", "slow", {"pair": ["M"]}), [], "inject_latch at slow: no usable stated figure: pair"),
     (("inject_latch", "slow", {"pair": ["M", "ZZ"]}), [], "not among the storage nodes"),
     (("inject_latch", "slow", {"case": "clk1/1"}), [], "not one of the latch bench's"),
