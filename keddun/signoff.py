@@ -200,7 +200,7 @@ def stage_list(jobs: int, run, cells: list[str]) -> list:
         # be checked fails): each stated weakest pair the resolution under its stated ceiling
         # (recovers) and over its stated fail charge (does not); hrld_x1's 28 pairs at its stated
         # ceiling too. One ngspice session per cell and corner, `jobs` at a time
-        ("8 inject hrld_x1 28 pairs at the stated ceiling", lambda: run("inject", [
+        ("8 inject every stated cell at its weakest pair (hrld_x1 every pair)", lambda: run("inject", [
             PY, "-m", "keddun", "inject", "all", "--check-only", "--corner", "typ,slow",
             "--every-pair", "hrld_x1", "--jobs", j]), ()),
         # the rest of tests/: test_equiv and test_characterize ran above as stages 4 and 6

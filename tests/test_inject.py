@@ -394,7 +394,7 @@ def test_datasheet_radiation_section_and_plot(small_study, tmp_path, capsys):
     t = _table(tmp_path, small_study[2])
     lines = "\n".join(datasheet.inject_lines("inject_latch", tmp_path / "b", t))
     e = inject.table_entry(small_study[2])
-    assert f"| typ | {e['ceiling_fc']:.1f} | M+MB (" in lines and "10 ns after the strike" in lines
+    assert f"| {e['ceiling_fc']:.2f} | M+MB (" in lines and "10 ns after the strike" in lines
     assert "dnu_ceiling.png" in lines and "MeV cm2/mg" in lines
     assert datasheet.ceiling_plots(["inject_latch", "inv_1"], tmp_path / "b", t) == 0
     assert (tmp_path / "b" / "cells" / "inject_latch" / "dnu_ceiling.png").stat().st_size > 0
@@ -413,9 +413,11 @@ def test_compare_table_reads_the_stated_ceiling(small_study, tmp_path, monkeypat
     # never a study's inject_typ.json (a clean clone's make has none, so the view would differ)
     res = small_study[2]
     monkeypatch.setattr(inject, "TABLE", _table(tmp_path, res))
-    assert table._ceiling("inject_latch", "typ") == f"{res['ceiling']['fc']:.1f} @10ns"
+    data = table.dnu_data()
+    assert table.dnu_cells(table.dnu_figures(data, "inject_latch", "typ"))[1] == f"{res['ceiling']['fc']:.2f}"
     # damaged: a cell the table does not state has no ceiling, whatever reports lie in build/
-    assert table._ceiling("inject_latch", "slow") is None and table._ceiling("hrld_x1", "typ") is None
+    assert table.dnu_figures(data, "inject_latch", "slow") == {"why": "not measured"}
+    assert table.dnu_figures(data, "hrld_x1", "typ") == {"why": "not measured"}
 
 
 # ---------------------------------------------------------------- issue 28: resolution, min, long window

@@ -41,8 +41,8 @@ once per shell (`tests/test_setup_path.py` runs it):
 export PATH="$PWD/.venv/bin:$PATH"
 ```
 
-The long studies have their own targets: `make -j4 inject` (charge injection on every latch and
-dlhq_1; writes `report/inject.md`, a study output that `make` does not rerun and the views check
+The long studies have their own targets: `make -j4 inject` (charge injection on every latch, the
+flip-flops and dlhq_1 at typ and slow; writes `report/inject.md`, a study output that `make` does not rerun and the views check
 leaves out), `make lib` (Liberty, every corner), `make block`, `make gcd`. `make table` and
 `make doc` build one view each (both are part of `make`).
 
@@ -66,11 +66,11 @@ file comes from our own ngspice benches (`keddun/characterize.py`), not from lct
 | `keddun tech --height-tracks 12` | lclayout tech file with every rule read from the kit's DRC deck (each line names its rule), plus `keddun_tall_site.lef` (SITE) and `keddun_tall_tracks.tcl` (OpenROAD tracks) beside it, in `build/views/tech/` (`--out` elsewhere; committed in `tech/`) |
 | `keddun cell NAME` | `build/cells/NAME/`: GDS, LEF, kit DRC and LVS reports of one cell generated from `cells/*.sp` |
 | `keddun logic --all` | switch-level SNU/DNU table of every latch and flip-flop (both clock phases) beside the paper's Table 1 (`--json` for machine use, `--report` for the markdown) |
-| `keddun inject NAME --pairs all --corner all` | all-pair DNU ceiling per corner (largest charge per node at which every storage-node pair recovers, both stored values), weakest pair and its GDS spacing, report + PNG in `build/cells/NAME/`; `--record` states it in `data/dnu_ceiling.json` |
+| `keddun inject NAME --corner typ,slow` | Qcrit (smallest single-node flip charge), all-pair DNU ceiling per corner (largest charge per node at which every storage-node pair recovers, both stored values, 0.25 fC), weakest pair and its GDS spacing, Q-only ceiling, permanent-upset charge (100 ns), Q's wrong time at 48 fC, pairs failing at 10/20/30 fC; report + PNG in `build/cells/NAME/`; `--record` states it in `data/dnu_ceiling.json`; `keddun inject all --check-only` strikes what that file states |
 | `keddun lib` | Liberty per corner (typ, slow, fast) from our ngspice benches |
 | `python -m keddun.writecheck --tight` | every latch written at its own Liberty min pulse width and setup from our inv_1 and the kit's sg13g2_inv_1 at max_capacitance, and each cell failing a 0.9x setup or 0.9x mpw copy somewhere (sign-off stage 6; `--report` writes the markdown) |
 | `python -m keddun.resim --lib-dir lib --corners typ,slow,fast` | one entry of every Liberty table kind (delay, transition, internal and clock power, pin capacitance, latch setup/hold/min pulse width) re-simulated per cell and corner with its own ngspice decks, one markdown row each; exit 1 on any entry off its tolerance (full library, 3 corners: 27 CPU-min); `--report` writes a summary per kind and corner |
-| `keddun table --corners typ,slow` | delay, area, power and DAPP of every latch beside `sg13g2_dlhq_1` (both extracted, the same bench), the DNU ceilings `data/dnu_ceiling.json` states; every gate beside the kit's |
+| `keddun table --corners typ,slow` | per corner: delay, area, power and DAPP of every latch beside `sg13g2_dlhq_1` and every flip-flop beside `sg13g2_dfrbp_1` (all extracted, the same benches), with Qcrit, DNU ceiling, weakest pair and spacing, Q-only and permanent-upset charge from `data/dnu_ceiling.json`; the ranked answer (smallest and fastest cell recovering from every DNU at 10, 20, 30 fC at typ and slow); every gate beside the kit's |
 | `keddun flow shiftreg16` | the 16-stage block through OpenROAD with the strap PDN, kit DRC/LVS, STA, Icarus, and the kit-cell block of the same structure; the report to `build/views/report/shiftreg16.md`, the run times to `build/flow/shiftreg16/times.tsv` |
 | `make gcd` | ORFS's gcd synthesised onto our cells, placed, routed and checked beside the kit's ORFS run (`report/gcd.md`) |
 
@@ -273,7 +273,14 @@ seeds).
   The all-pair ceiling is the minimum over pairs; beside it the Q-only ceiling (Q right at the
   end) and the Q-glitch-free one, the weakest pair's spacing in the GDS, and the LET: 10.3 fC
   per um of track per MeV cm2/mg in silicon (3.6 eV per pair, 2.32 g/cm3; Dodd and Massengill,
-  IEEE TNS 50(3), 2003), for an assumed 1 um and 2 um collection depth.
+  IEEE TNS 50(3), 2003), for an assumed 1 um and 2 um collection depth. Since issue 28 every
+  ceiling is bracketed to 0.25 fC up to 64 fC; each transient holds a 5 ps step from 50 ps before
+  the strike until every storage node and Q sits on a rail again (time points forced at the
+  strike's start and through its rise), and runs with the simulator's own step elsewhere: hrld_x1
+  typ costs 6.2 CPU-min (23.1 with 5 ps over every whole run), 54 of its 56 pair ceilings equal
+  to the old stepping's and 2 within 0.18 fC. Beside the 10 ns ceiling: Qcrit, the
+  permanent-upset charge (a pair not back 100 ns after the strike) and how long Q is wrong at
+  48 fC, so a slow recovery and a lasting flip are told apart.
 - `python -m keddun.writecheck`: each latch, D and GATE driven by our inv_1 and by the kit's
   sg13g2_inv_1 (from its CDL), each loaded with its Liberty max_capacitance; GATE pulse = the
   latch's own Liberty min_pulse_width, D changing at its Liberty setup (both landed at the pins
@@ -483,11 +490,14 @@ eight cells concerned took 49.6 -> 99.7 CPU-s at typ on their schematic netlists
   (one kit run, 51 s). Widths: hrld_x1 43.20, hrld_x2 43.68, hrldf_x1 45.60, hrldf_x2 46.08,
   rfc_x1 23.52, rfc_x2 24.96, tmr_x1 18.24, tmr_x2 18.72, dice_x1 27.36, dice_x2 27.84,
   dffr_x1 95.04, dffr_x2 95.52 um (the goals of issue 16 are rows of `UNMET.md`).
-- DNU ceiling (`data/dnu_ceiling.json`, `report/inject.md`, hrld_x1 extracted, 10 ns window):
-  21.61 fC typ / 17.64 fC slow / >= 50 fC fast, weakest pair I2+I6 3.38 um apart (only I2+I3 and I2+I6 and I4+QI
-  fail below 50 fC); Q-only 27.57 / 22.95 / >= 50 fC; LET at a 1 um collection depth
-  2.10 / 1.71 MeV cm2/mg (re-measured on the layout with the ring keep-out, issue 22; 24.21 / 18.95 fC before). Before the stages (issue 17) the same study read 19.07 / 15.97 fC.
-  The other latches' studies have not been rerun on their new netlists.
+- DNU ceiling (`data/dnu_ceiling.json`, `report/inject.md`, every latch and sg13g2_dlhq_1
+  extracted, 10 ns window, typ / slow; `keddun inject NAME --corner typ,slow --record` at
+  5e109a8, 132 CPU-min in all): hrld_x1 and hrld_x2 21.61 / 17.64 fC (I2+I6, 3.38 um; fast
+  53.11 / 52.21), hrldf_x1 29.80 / 18.36, hrldf_x2 32.60 / 18.36, rfc_x1 10.53 / 8.30, rfc_x2
+  12.40 / 10.07, dice_x1 and dice_x2 8.79 / 7.23, tmr_x1 6.09 / 4.50, tmr_x2 6.64 / 5.00, against
+  sg13g2_dlhq_1 6.25 / 4.75 fC. Qcrit 6.3-13.3 fC (dlhq_1 6.96 / 5.22). No cell recovers from
+  every DNU at 20 fC at slow; at 10 fC the smallest and fastest that does is rfc_x2
+  (report/compare.md, the ranked answer). The flip-flops are not measured (UNMET `dffr-dnu`).
 - `report/compare.md` (`make`; typ, extracted, D from an ideal 31 ps ramp, 5 fF): hrld_x1 D->Q
   333 ps, 218 um2, 12.2 uW at 100 MHz, against sg13g2_dlhq_1 (extracted from the kit's GDS, the
   same bench) 161 ps, 31 um2, 2.6 uW; rfc_x1 234 ps, 119 um2; tmr_x1 230 ps, 92 um2. The gates
@@ -529,9 +539,10 @@ of every table kind (delay, transition, internal and clock power, pin capacitanc
 mpw) per cell and corner above the first index; `keddun.writecheck --tight`, every latch written
 at exactly its Liberty setup and mpw from our inv_1 and the kit's sg13g2_inv_1 at every corner,
 with a 0.9x copy per case of which one must fail somewhere for each cell; a KLayout XOR of every built GDS against
-every kit cell; `keddun logic --all` against the paper's Table 1; every hrld_x1 pair struck at
-the ceiling `data/dnu_ceiling.json` states, every corner, and its weakest pair at its stated
-failing charge; then the pytest suite, where every check has its damaged copy (spacing cut below
+every kit cell; `keddun logic --all` against the paper's Table 1; every cell
+`data/dnu_ceiling.json` states, at every corner it states: its weakest pair struck 0.25 fC (the
+search's resolution) under its stated ceiling (must recover) and over its stated failing charge
+(must not), and every hrld_x1 pair at the stated ceiling; then the pytest suite, where every check has its damaged copy (spacing cut below
 a rule, a node's only contact removed, swapped inputs, a LEF pin moved, a Metal2 OBS moved into
 the rail keep-out, a via stack on a cell's inner Metal2, a guard-ring bar cut, a pin with one
 access point, a missing antenna entry, a Liberty delay halved, rise and fall swapped, a setup

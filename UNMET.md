@@ -36,7 +36,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | gen-rfc-tmr | #26 | rfc_x1/x2 and tmr_x1/x2 on keddun/gen in one row: nothing above Metal2, >= 75 % of Metal2 tracks free, 0.50 um keep-out, merging rings, 2 access points and antenna on every pin, <= 60 CPU-s | 4 cells | flat on keddun/layout.py: rfc_x1 Metal3 over the cell, 11 of 49 Metal2 tracks free, 56 gates for 42 transistors, D and GATE with 0 on-grid access points, no ring | `keddun cell rfc_x1` |
 | width-rfc_x1 | #26 | rfc_x1 width | <= 18.72 um (0.45 um per transistor) | 23.52 um (23.04 before the ring keep-out, issue 22) | `keddun cell rfc_x1` |
 | width-tmr_x1 | #26 | tmr_x1 width on keddun/gen | <= 21.60 um (0.45 um per transistor) | 18.24 um on keddun/layout.py (not on gen; 17.76 before the ring keep-out) | `keddun cell tmr_x1` |
-| pairs-apart-rfc-tmr | #26 | the storage-node pairs that fail first in rfc's and tmr's injection study placed apart, spacing reported | placed and reported | not studied on the cells with stages | `keddun inject rfc_x1 --pairs all --corner typ` |
+| pairs-apart-rfc-tmr | #26 | the storage-node pairs that fail first in rfc's and tmr's injection study placed apart, spacing reported | placed and reported | reported, not placed apart (issue 28's study, data/dnu_ceiling.json): rfc_x1/x2 weakest N1+N2 0.64 um apart (10.53 / 8.30 fC typ/slow on x1), tmr_x1 B3+S3 and tmr_x2 B2+S2 1.66 um apart (6.09 / 4.50 fC on x1) | `keddun inject rfc_x1 --pairs all --corner typ,slow` |
 | gen-hrld | #27 | hrld_x1/x2 and hrldf_x1/x2 on keddun/gen (no partition-and-join): nothing above Metal2, >= 75 % Metal2 tracks free, keep-out, rings, 2 access points and antenna on every pin, <= 60 CPU-s | 4 cells | partitioned pieces joined on Metal3/Metal4 (15-24 % of Metal2 tracks free, 0 antenna entries, D and GATE with 0-1 usable access points, no ring) | `keddun cell hrld_x1` |
 | width-hrld_x1 | #27 | hrld_x1 width | <= 22.56 um (0.45 um per transistor; stretch 0.40) | 43.20 um (input/output stages added, issue 17) | `keddun cell hrld_x1` |
 | width-hrld_x2 | #27 | hrld_x2 width | <= 23.40 um (0.45 um per transistor) | 43.68 um | `keddun cell hrld_x2` |
@@ -45,12 +45,9 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | plain-grid | #27 | the block flow on the template's grid alone (Metal1 0.42 um, Metal2 0.48 um): the half-pitch Metal2 grid and per-pin Metal1 tracks removed; shiftreg16 >= 75 % under the strap PDN, kit DRC/LVS, STA every corner | built | the flow adds a 0.24 um Metal2 grid and per-pin Metal1 tracks | `make block` |
 | shiftreg-time | #27 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 8.00x-10.26x over six runs of `python -m keddun flow shiftreg16` on ed0b1be's library on an 8-core shared machine, 2 OpenROAD threads (ours 92.4-118.1 s, the kit cells' 10.2-12.8 s), nearly all detailed routing; a wall-time figure, so not in the committed report/shiftreg16.md: each run writes it to build/flow/shiftreg16/times.tsv | `make block`, then build/flow/shiftreg16/times.tsv |
 | pairs-apart-hrld | #27 | hrld's DNU-weak pairs (I2+I6, I4+QI) placed apart, spacing beside each pair, the ceiling re-measured | placed and reported | I2+I6 3.38 um apart on the partitioned layout (5.78 before the ring keep-out moved its pieces) | `keddun inject hrld_x1 --pairs all --corner all` |
-| inject-scratch | #28 | `keddun inject` and `keddun flow` stage their outputs (an interrupted or failed run leaves no half-written report) and leave no deck folder behind after a run that ends | built | both check their output paths first and end every child on SIGINT/SIGTERM (issue 38), but inject leaves a deck folder per cell and corner in build/spice and neither stages its outputs | `keddun inject hrld_x1 --corner typ && ls build/spice` |
-| dnu-table | #28 | Qcrit, all-pair DNU ceiling (10 ns window, 0.25 fC, up to 64 fC), Q-only ceiling, permanent-upset charge (100 ns) and Q-wrong time at 48 fC for every latch (X1, X2), both flops (each clock phase) and dlhq_1, typ and slow, in data/dnu_ceiling.json | every sequential cell | hrld_x1 only (10 ns ceiling and Q-only; no permanent-upset charge, no Q-wrong time) | `python3 scripts/inject_latches.py --record` |
-| dffr-dnu | #28 | dffr_x1 all-pair DNU ceiling, both clock phases, extracted | as hrld_x1's | not measured (switch level: 240 pairs x 2 values recover in both phases; the inject bench holds either phase) | `keddun inject dffr_x1 --pairs all --corner all` |
-| dnu-ranked | #28 | report/compare.md: one table per corner with delay, area, power, DAPP, Qcrit, DNU ceiling, weakest pair and spacing beside dlhq_1 / dfrbp_1, and the ranked answer for 10, 20 and 30 fC | written | no Qcrit column (the single-node charges are the injection study's, report/inject.md, not committed data that `make` can read); DNU ceiling from data/dnu_ceiling.json, n/a except hrld_x1; no weakest pair, spacing or ranked answer | `keddun table` |
-| inject-cost | #28 | one latch, one corner, every node and pair | <= 8 CPU-min (same window, pulse and resolution) | about 35 CPU-min (hrld_x1, 832 transients) | `keddun inject hrld_x1 --pairs all --corner typ` |
-| inject-signoff | #28 | sign-off: every other cell's stated weakest pair struck just under its stated ceiling (recovers) and just over its fail charge (does not) | every cell in data/dnu_ceiling.json | hrld_x1 only | `make test` |
+| inject-scratch | #30 | `keddun flow` stages its outputs (an interrupted or failed run leaves no half-written report) | built | it checks its output paths first and ends every child on SIGINT/SIGTERM (issue 38), but writes its report and run folder in place; `keddun inject` stages its reports and removes its deck folders since issue 28 | `keddun flow shiftreg16` interrupted |
+| dffr-dnu | #28 | dffr_x1/x2 on the extracted netlists, each clock phase (master holding, slave holding), typ and slow: Qcrit, all-pair DNU ceiling, Q-only, permanent-upset charge, Q-wrong time at 48 fC, recorded in data/dnu_ceiling.json and in report/compare.md's flip-flop rows and ranked answer | measured | not measured: 16 storage nodes, 120 pairs x 2 phases x 2 stored values = 480 pair-cases; a 4-node subset on the schematic took 500 CPU-s (about 20 CPU-s a pair-case), so about 2.7 CPU-h per flop and corner in its one ngspice session, longer than this session had left after the latches (132 CPU-min for every latch and dlhq_1 at typ and slow); report/compare.md's flip-flop rows read n/a and none qualifies in the ranked answer (switch level: 240 pairs x 2 values recover in both phases) | `keddun inject dffr_x1 --corner typ,slow --record` |
+| inject-cost | #28 | one latch, one corner, every node and pair | <= 8 CPU-min (same window, pulse and resolution) | met for hrld_x1 (6.2 typ / 7.3 slow CPU-min, was 23.1 with the old stepping on the same search), hrld_x2, rfc_x1/x2, dice_x1/x2 (0.9-6.6 CPU-min a corner); not for hrldf_x1 (8.5), hrldf_x2 (8.9), tmr_x1 (11.6), tmr_x2 (11.9 CPU-min a corner, mean of typ and slow: more nodes and pairs, 7-8 nodes); `/usr/bin/time` of `keddun inject NAME --corner typ,slow --jobs 2` at 5e109a8 | `keddun inject tmr_x1 --pairs all --corner typ` |
 | generator | #29 | every cell on keddun/gen; keddun/layout.py and its partition-and-join code deleted; Cell, POWER, RoutingError live in gen | layout.py gone | partitioned pieces joined on Metal3/Metal4 (hrld, hrldf, dffr); rfc, tmr, dice flat on keddun/layout.py with Metal2 | `make cells` |
 | rail-keepout | #29 | no metal above Metal1 within 0.50 um of a rail's centre (strap via stacks land anywhere) | every cell | dffr_x1, dffr_x2 drawn with a 0.25 um keep-out (their pieces need 11 over-the-cell Metal4 tracks, 10 fit outside 0.50 um); flow.merge_lef refuses them under a strap PDN | `keddun cell dffr_x1` |
 | dffr-area | #29 | dffr_x1 area against sg13g2_dfrbp_1 (52.62 um2), one row on gen | <= 5x (stretch 4x); width <= 55.68 um (0.45 um per transistor) | 479.0 um2 = 9.10x (95.04 um wide: partitioned layout) | `keddun cell dffr_x1` |
@@ -61,8 +58,8 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | gcd-report-view | #30 | `make gcd` writes its report as a view under build/views (like every other generated report), never into the clone | no tracked or new file in the clone after `make gcd` | keddun/gcd.py writes report/gcd.md into the repo (its --report default), so `make gcd` leaves a new file that `make`'s tracked-file check and the views check would name (found while building the views proof, issue 37; gcd is not in CI) | `make gcd && git status --porcelain` |
 | dffr-block | #30 | a signed-off block uses the flip-flops under the strap PDN | routed, kit DRC/LVS | none: dffr breaks the rail keep-out (rail-keepout), so merge_lef refuses it under the strap PDN | `make gcd` |
 | gcd-sdc-test | #30 | a test compares the block's SDC (period, I/O delays, derates), limits (max_transition, max_capacitance, max_fanout) and corner/RC pairs with the README, each with a copy just past its value; damaged copies: a kit cell swapped in; a halved clock period reported as a violation | a test | not built | `pytest tests/test_gcd.py` |
-| dnu-30fc | #31 | hrld_x1 all-pair DNU ceiling, extracted, both stored values, 10 ns window | >= 30 fC typ, >= 20 fC slow | 21.61 fC typ / 17.64 fC slow / >= 50 fC fast (weakest I2+I6, 3.38 um; Q-only 27.57 / 22.95 fC; 24.21 / 18.95 fC before the ring keep-out; was 19.07 / 15.97 fC before the input/output stages) | `keddun inject hrld_x1 --pairs all --corner all` |
-| dnu-x2 | #31 | hrld_x2 DNU ceiling never below hrld_x1's, every corner | x2 >= x1 | not measured on the cells with stages (an independent bench: 24.19 / 18.94 fC, no stronger) | `keddun inject hrld_x2 --pairs all --corner all` |
+| dnu-30fc | #31 | hrld_x1 all-pair DNU ceiling, extracted, both stored values, 10 ns window | >= 30 fC typ, >= 20 fC slow | 21.61 fC typ / 17.64 fC slow / 53.11 fC fast (weakest I2+I6, 3.38 um; Q-only 27.57 / 23.10 fC; issue 28's stepping and 0.25 fC search; 24.21 / 18.95 fC before the ring keep-out; 19.07 / 15.97 fC before the input/output stages); hrldf_x2 reaches 32.60 fC at typ but 18.36 at slow | `keddun inject hrld_x1 --pairs all --corner typ,slow,fast` |
+| dnu-x2 | #31 | hrld_x2 DNU ceiling never below hrld_x1's, every corner | x2 >= x1 | typ and slow equal (21.61 / 17.64 fC, the same I2+I6); fast 52.21 fC (I4+I6) against hrld_x1's 53.11: 0.9 fC below; every other X2 at or above its X1 at typ and slow (dice equal, rfc, tmr, hrldf above) | `keddun inject hrld_x2 --pairs all --corner fast` |
 | dnu-study | #31 | a sizing and layout study in bench/sizing of why I2+I6 and I4+QI recover slowly (which device fights which, which capacitance and restoring current set the recovery time) | written, with figures | not written | `python3 bench/sizing/run.py hrld` |
 | qnul-cell | #32 | qnul_x1 (the second seed's QNU-tolerant latch) in cells/qnul.sp with the stages and its sizing reasons; on keddun/gen, kit DRC/LVS alone and abutted, extracted, Liberty every corner, Verilog, datasheet | a signed-off cell | not built | `keddun cell qnul_x1` |
 | qnul-logic | #32 | keddun logic: the document's claims (cases 1a, 1b, 1c, 2; both stored values) pair by pair beside its statements | every case | not built | `keddun logic --all` |

@@ -24,6 +24,5 @@ Layout: [`build/cells/dffr_x1/dffr_x1.png`](../build/cells/dffr_x1/dffr_x1.png) 
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant yes, DNU recoverable yes
 
-No stated DNU ceiling: `keddun inject dffr_x1 --pairs all --corner all --record` has not been run on its extracted netlist.
+No stated DNU ceiling: `keddun inject dffr_x1 --pairs all --corner typ,slow --record` has not been run on its extracted netlist; every radiation figure n/a.
 
-Single-node flip charges: the injection study (`make inject`, report/inject.md), not rerun by `make`.

@@ -41,6 +41,28 @@ Leakage (mean over states): typ 497.6 pW, slow 2862.1 pW
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant no, DNU recoverable no
 
-No stated DNU ceiling: `keddun inject dice_x1 --pairs all --corner all --record` has not been run on its extracted netlist.
+From data/dnu_ceiling.json (`keddun inject dice_x1 --pairs all --corner typ,slow --record`, extracted netlist, strike tau 5/50 ps, charges per node at 0.25 fC resolution). Qcrit = smallest charge that drives a storage node across VDD/2. DNU ceiling = largest charge per node at which every pair of storage nodes, struck together, recovers for both stored values, every storage node and Q back at its value 10 ns after the strike (checked by sign-off at this charge); Q-only = the same judged on Q alone; permanent upset = largest charge per node at which every pair is back 100 ns after the strike; Q glitch-free = largest charge per node at which Q never crosses VDD/2. '>=' = nothing failed up to the search's top.
 
-Single-node flip charges: the injection study (`make inject`, report/inject.md), not rerun by `make`.
+| corner | Qcrit fC (node) | DNU ceiling fC | weakest pair (case) | spacing um | Q-only fC | permanent upset fC | Q glitch-free fC | LET at ceiling MeV cm2/mg 1 um / 2 um | study |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 13.35 (X4) | 8.79 | X3+X4 (hold/1) | 2.53 | 8.79 | 8.79 | 8.30 | 0.85 / 0.43 | 409 runs |
+| slow | 9.26 (X4) | 7.23 | X3+X4 (hold/1) | 2.53 | 7.23 | 7.23 | 6.64 | 0.70 / 0.35 | 392 runs |
+
+Q struck through the weakest pair (and the Q-only weakest) with 48 fC per node, judged over 100 ns:
+
+| corner | pair | case | Q |
+|---|---|---|---|
+| typ | X3+X4 | hold/1 | still wrong 100 ns after the strike |
+| typ | X3+X4 | hold/0 | never wrong |
+| slow | X3+X4 | hold/1 | still wrong 100 ns after the strike |
+| slow | X3+X4 | hold/0 | never wrong |
+
+Pairs that do not recover from every charge up to each stated charge per node:
+
+| corner | 10 fC | 20 fC | 30 fC |
+|---|---|---|---|
+| typ | X1+X4, X2+X3, X3+X4 | X1+X2, X1+X4, X2+X3, X2+X4, X3+X4 | X1+X2, X1+X3, X1+X4, X2+X3, X2+X4, X3+X4 |
+| slow | X1+X2, X1+X4, X2+X3, X3+X4 | X1+X2, X1+X3, X1+X4, X2+X3, X2+X4, X3+X4 | X1+X2, X1+X3, X1+X4, X2+X3, X2+X4, X3+X4 |
+
+Charge ceiling per pair: [`build/cells/dice_x1/dnu_ceiling.png`](../build/cells/dice_x1/dnu_ceiling.png) (`make` draws it from data/dnu_ceiling.json; not committed). LET = Q / (10.3 fC/um per MeV cm2/mg x collection depth), silicon: 3.6 eV per pair, 2.32 g/cm3 (Dodd and Massengill, IEEE TNS 50(3) 583, 2003: 1 pC/um ~ 97 MeV cm2/mg); depth 1 um or 2 um assumed for 130 nm bulk; each node of a pair is taken to collect Q.
+

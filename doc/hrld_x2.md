@@ -41,6 +41,36 @@ Leakage (mean over states): typ 738.1 pW, slow 3988.9 pW
 
 Switch level (`keddun logic`): SNU tolerant yes, SNU recoverable yes, DNU tolerant yes, DNU recoverable yes
 
-No stated DNU ceiling: `keddun inject hrld_x2 --pairs all --corner all --record` has not been run on its extracted netlist.
+From data/dnu_ceiling.json (`keddun inject hrld_x2 --pairs all --corner typ,slow --record`, extracted netlist, strike tau 5/50 ps, charges per node at 0.25 fC resolution). Qcrit = smallest charge that drives a storage node across VDD/2. DNU ceiling = largest charge per node at which every pair of storage nodes, struck together, recovers for both stored values, every storage node and Q back at its value 10 ns after the strike (checked by sign-off at this charge); Q-only = the same judged on Q alone; permanent upset = largest charge per node at which every pair is back 100 ns after the strike; Q glitch-free = largest charge per node at which Q never crosses VDD/2. '>=' = nothing failed up to the search's top.
 
-Single-node flip charges: the injection study (`make inject`, report/inject.md), not rerun by `make`.
+| corner | Qcrit fC (node) | DNU ceiling fC | weakest pair (case) | spacing um | Q-only fC | permanent upset fC | Q glitch-free fC | LET at ceiling MeV cm2/mg 1 um / 2 um | study |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 11.75 (I2) | 21.61 | I2+I6 (hold/1) | 3.38 | 29.80 | 49.11 | 15.26 | 2.10 / 1.05 | 1377 runs |
+| slow | 9.02 (I2) | 17.64 | I2+I6 (hold/1) | 3.38 | 24.77 | >=64.00 | 11.90 | 1.71 / 0.86 | 1319 runs |
+| fast | 15.84 (I2) | 52.20 | I4+I6 (hold/1) | 7.70 | 52.20 | 52.20 | 19.82 | 5.07 / 2.53 | 1352 runs |
+
+Q struck through the weakest pair (and the Q-only weakest) with 48 fC per node, judged over 100 ns:
+
+| corner | pair | case | Q |
+|---|---|---|---|
+| typ | I2+I6 | hold/1 | never wrong |
+| typ | I2+I6 | hold/0 | never wrong |
+| typ | I4+QI | hold/1 | 11.76 ns wrong, back for good 11.79 ns after the strike |
+| typ | I4+QI | hold/0 | 9.94 ns wrong, back for good 9.97 ns after the strike |
+| slow | I2+I6 | hold/1 | never wrong |
+| slow | I2+I6 | hold/0 | never wrong |
+| slow | I4+QI | hold/1 | 8.87 ns wrong, back for good 8.91 ns after the strike |
+| slow | I4+QI | hold/0 | 34.15 ns wrong, back for good 34.18 ns after the strike |
+| fast | I4+I6 | hold/1 | never wrong |
+| fast | I4+I6 | hold/0 | never wrong |
+
+Pairs that do not recover from every charge up to each stated charge per node:
+
+| corner | 10 fC | 20 fC | 30 fC |
+|---|---|---|---|
+| typ | none | none | I2+I6, I4+QI |
+| slow | none | I2+I6 | I2+I6, I4+QI |
+| fast | none | none | none |
+
+Charge ceiling per pair: [`build/cells/hrld_x2/dnu_ceiling.png`](../build/cells/hrld_x2/dnu_ceiling.png) (`make` draws it from data/dnu_ceiling.json; not committed). LET = Q / (10.3 fC/um per MeV cm2/mg x collection depth), silicon: 3.6 eV per pair, 2.32 g/cm3 (Dodd and Massengill, IEEE TNS 50(3) 583, 2003: 1 pC/um ~ 97 MeV cm2/mg); depth 1 um or 2 um assumed for 130 nm bulk; each node of a pair is taken to collect Q.
+
