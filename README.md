@@ -187,8 +187,9 @@ output path that cannot be written (checked with a probe file before the work st
 tool (KLayout, kpex, ngspice batch runs, OpenROAD, Icarus) runs in a process group of its own:
 Ctrl-C or SIGTERM ends them all and a cell's outputs appear only as its run ends (a staging
 folder beside `build/cells/NAME`), so no GDS or LEF is left without its verdict; a run that ends
-leaves no deck folder in `build/spice` (`keddun table`, resim, writecheck, equiv; `keddun lib`
-and `keddun inject` still do: UNMET `char-scratch`, `inject-scratch`).
+leaves no deck folder in `build/spice` (`keddun table`, `keddun inject`, which also stages its
+reports, resim, writecheck, equiv; `keddun lib` still does: UNMET `char-scratch`; `keddun flow`
+writes its report in place: UNMET `inject-scratch`).
 
 - `keddun/gen/` (rules, place, route, pins, draw, antenna, check) draws cells of up to 12
   transistors the way the kit's cells are drawn: P and N rows with diffusion sharing (column
