@@ -46,7 +46,7 @@ A figure leaves the list in the commit that meets it, with the measurement in th
 | shiftreg-time | #27 | OpenROAD time of shiftreg16 against the kit-cell block of the same structure, same run | <= 2x | 8.00x-10.26x over six runs of `python -m keddun flow shiftreg16` on ed0b1be's library on an 8-core shared machine, 2 OpenROAD threads (ours 92.4-118.1 s, the kit cells' 10.2-12.8 s), nearly all detailed routing; a wall-time figure, so not in the committed report/shiftreg16.md: each run writes it to build/flow/shiftreg16/times.tsv | `make block`, then build/flow/shiftreg16/times.tsv |
 | pairs-apart-hrld | #27 | hrld's DNU-weak pairs (I2+I6, I4+QI) placed apart, spacing beside each pair, the ceiling re-measured | placed and reported | I2+I6 3.38 um apart on the partitioned layout (5.78 before the ring keep-out moved its pieces) | `keddun inject hrld_x1 --pairs all --corner all` |
 | inject-scratch | #30 | `keddun flow` stages its outputs (an interrupted or failed run leaves no half-written report) | built | it checks its output paths first and ends every child on SIGINT/SIGTERM (issue 38), but writes its report and run folder in place; `keddun inject` stages its reports and removes its deck folders since issue 28 | `keddun flow shiftreg16` interrupted |
-| dffr-dnu | #28 | dffr_x1/x2 on the extracted netlists, each clock phase (master holding, slave holding), typ and slow: Qcrit, all-pair DNU ceiling, Q-only, permanent-upset charge, Q-wrong time at 48 fC, recorded in data/dnu_ceiling.json and in report/compare.md's flip-flop rows and ranked answer | measured | not measured: 16 storage nodes, 120 pairs x 2 phases x 2 stored values = 480 pair-cases; a 4-node subset on the schematic took 500 CPU-s (about 20 CPU-s a pair-case), so about 2.7 CPU-h per flop and corner in its one ngspice session, longer than this session had left after the latches (132 CPU-min for every latch and dlhq_1 at typ and slow); report/compare.md's flip-flop rows read n/a and none qualifies in the ranked answer (switch level: 240 pairs x 2 values recover in both phases) | `keddun inject dffr_x1 --corner typ,slow --record` |
+| dffr-dnu | #28 | dffr_x1/x2 on the extracted netlists, each clock phase (master holding, slave holding), typ and slow: Qcrit, all-pair DNU ceiling, Q-only, permanent-upset charge, Q-wrong time at 48 fC, recorded in data/dnu_ceiling.json and in report/compare.md's flip-flop rows and ranked answer | measured | not measured: 16 storage nodes, 120 pairs x 2 phases x 2 stored values = 480 pair-cases; a 4-node subset on the schematic took 500 CPU-s (about 20 CPU-s a pair-case), so about 2.7 CPU-h per flop and corner in its one ngspice session, longer than this session had left after the latches (132 CPU-min for every latch and dlhq_1 at typ and slow); and the bench does not hold the extracted dffr_x1 yet: `keddun inject dffr_x1 --corner typ --pairs none` stops at its settled check, clk0 phase (slave holding, master following D), x1.mi1 at 0.965 V when the strike comes (1.8 ns, D turned at 1.2 ns), so T_DATA/T_INJ need a longer settle for the flop; report/compare.md's flip-flop rows read n/a and none qualifies in the ranked answer (switch level: 240 pairs x 2 values recover in both phases) | `keddun inject dffr_x1 --corner typ,slow --record` |
 | inject-cost | #28 | one latch, one corner, every node and pair | <= 8 CPU-min (same window, pulse and resolution) | met for hrld_x1 (6.2 typ / 7.3 slow CPU-min, was 23.1 with the old stepping on the same search), hrld_x2, rfc_x1/x2, dice_x1/x2 (0.9-6.6 CPU-min a corner); not for hrldf_x1 (8.5), hrldf_x2 (8.9), tmr_x1 (11.6), tmr_x2 (11.9 CPU-min a corner, mean of typ and slow: more nodes and pairs, 7-8 nodes); `/usr/bin/time` of `keddun inject NAME --corner typ,slow --jobs 2` at 5e109a8 | `keddun inject tmr_x1 --pairs all --corner typ` |
 | generator | #29 | every cell on keddun/gen; keddun/layout.py and its partition-and-join code deleted; Cell, POWER, RoutingError live in gen | layout.py gone | partitioned pieces joined on Metal3/Metal4 (hrld, hrldf, dffr); rfc, tmr, dice flat on keddun/layout.py with Metal2 | `make cells` |
 | rail-keepout | #29 | no metal above Metal1 within 0.50 um of a rail's centre (strap via stacks land anywhere) | every cell | dffr_x1, dffr_x2 drawn with a 0.25 um keep-out (their pieces need 11 over-the-cell Metal4 tracks, 10 fit outside 0.50 um); flow.merge_lef refuses them under a strap PDN | `keddun cell dffr_x1` |
