@@ -1261,11 +1261,22 @@ def load_table(path) -> dict:
         raise KeddunError(f"{p}: not a ceiling table ({e})") from None
 
 
+def stated_table(path) -> dict:
+    """The stated table that a check, the comparison table or a datasheet reads: a missing file
+    is an error, never an empty table that would leave every figure unchecked or n/a, and every
+    entry is a cell -> corner -> figures mapping."""
+    p = Path(path)
+    if not p.is_file():
+        raise KeddunError(f"{p}: no such file; every stated DNU figure is missing (keddun inject "
+                          "NAME --corner typ,slow --record writes them)")
+    data = load_table(p)
+    if not all(isinstance(e, dict) for v in data["cells"].values() for e in v.values()):
+        raise KeddunError(f"{p}: not a ceiling table (cells is not cell -> corner -> figures)")
+    return data
+
+
 def _table_cells(path) -> dict:
-    """The cells of a table a check reads: a missing file is an error, never an empty table."""
-    if not Path(path).is_file():
-        raise KeddunError(f"{path}: no such file (the stated ceilings a check reads)")
-    return load_table(path)["cells"]
+    return stated_table(path)["cells"]
 
 
 def _number(v) -> bool:

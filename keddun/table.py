@@ -166,13 +166,7 @@ def dnu_data(path=None) -> dict:
     a one-line error (never an empty table that would print every figure n/a)."""
     from . import inject
     p = Path(path or inject.TABLE)
-    if not p.is_file():
-        raise KeddunError(f"{p} missing: it states every DNU figure (keddun inject NAME --pairs all "
-                          "--corner typ,slow --record writes it)")
-    data = inject.load_table(p)
-    if not isinstance(data["cells"], dict) or not all(
-            isinstance(v, dict) and all(isinstance(e, dict) for e in v.values()) for v in data["cells"].values()):
-        raise KeddunError(f"{p}: not a ceiling table (cells is not cell -> corner -> figures)")
+    data = inject.stated_table(p)
     data["path"] = str(p)
     # every entry read once here, so a garbled figure stops a stage before it writes anything
     for cell, per in data["cells"].items():
